@@ -1,0 +1,102 @@
+.subckt bias_ref EN IB_CP IB_VCO0 IB_VCO1 IB_VCO2 IB_VCO3 IB_BUF IB_DIV IB_MON VMID VMIDH VVAR VG2 VDD VSS
+* enable
+XMenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; static
+XMenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; static
+
+* ptat loop, weak inversion, 8:1
+XMpa pa nb VDD VDD sg13_lv_pmos w=8u l=2u ; long for matching
+XMpac na pcore pa VDD sg13_lv_pmos w=8u l=1u ; cascode, supply rejection
+XMpb pb nb VDD VDD sg13_lv_pmos w=8u l=2u ; long for matching
+XMpbc nb pcore pb VDD sg13_lv_pmos w=8u l=1u ; cascode, diode loop closed at its drain
+XMn1 n1d na VSS VSS sg13_lv_nmos w=8u l=1u ; weak inversion at 7 uA
+XMn1c na ncas n1d VSS sg13_lv_nmos w=8u l=1u ; cascode, diode loop closed at its drain
+XMn2 n2d na ns VSS sg13_lv_nmos w=8u l=1u m=8 ; 8 x n1
+XMn2c nb ncas n2d VSS sg13_lv_nmos w=8u l=1u m=8 ; cascode, supply rejection
+Xr1 ns VSS VSS rppd w=1u l=51.3u ; 13.2 kohm, sets the ptat share
+
+* cascode gates
+XMk1 pcore na VSS VSS sg13_lv_nmos w=8u l=1u ; 7 uA copy of n1
+XMk2 pcore pcore VDD VDD sg13_lv_pmos w=2u l=2u ; about VDD - 0.7 V
+XMk3 kc nb VDD VDD sg13_lv_pmos w=8u l=2u ; 7 uA
+XMk4 ncas pcore kc VDD sg13_lv_pmos w=8u l=1u ; cascode
+XMk5 ncas ncas VSS VSS sg13_lv_nmos w=0.5u l=2u ; about 0.62 V, 0.2 V across each sink
+
+* ctat branch, gate-source voltage of n3 across r2
+XMpc pc nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy biases n3
+XMpcc nd pcore pc VDD sg13_lv_pmos w=8u l=1u ; cascode
+XMn3 nd nc VSS VSS sg13_lv_nmos w=8u l=1u ; same density as n1
+XMn4 nctat nd nc VSS sg13_lv_nmos w=4u l=1u ; follower closes the loop
+XMpd pd nctat VDD VDD sg13_lv_pmos w=8u l=1u ; ctat reference
+XMpdc nctat pcore pd VDD sg13_lv_pmos w=8u l=1u ; cascode, diode loop closed at its drain
+Xr2 nc VSS VSS rppd w=1u l=69u ; 17.8 kohm, sets the ctat share
+
+* start-up, released once na rises
+XMsp start enb VDD VDD sg13_lv_pmos w=0.5u l=40u ; under 1 uA pull-up
+XMsd start na VSS VSS sg13_lv_nmos w=4u l=0.5u ; holds start low while the loop runs
+XMst nb start na VSS sg13_lv_nmos w=0.5u l=0.5u ; kicks current into both loop branches
+XMsx start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; parks the kick when disabled
+
+* shutdown
+XMx1 nb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; ptat gates to VDD
+XMx2 na enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; ptat gates to VSS
+XMx3 nd enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; ctat follower off
+XMx4 nctat EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; ctat gates to VDD
+XMx5 unit enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; every sink off
+XMx6 pbias EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; voltage sources off
+XMx7 pcas EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; voltage sources off
+XMx8 pcore EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; cascodes off
+XMx9 ncas enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; cascodes off
+
+* unit current, ptat plus ctat
+XMs1 s1 nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat share
+XMs1c unit pcore s1 VDD sg13_lv_pmos w=8u l=1u ; cascode
+XMs2 s2 nctat VDD VDD sg13_lv_pmos w=8u l=1u ; ctat share
+XMs2c unit pcore s2 VDD sg13_lv_pmos w=8u l=1u ; cascode
+XMu uc unit VSS VSS sg13_lv_nmos w=4u l=2u ; unit reference
+XMuc unit ncas uc VSS sg13_lv_nmos w=8u l=1u ; cascode, diode loop closed at its drain
+
+* sinks, each a copy of the unit reference and its cascode
+XMcp1 cpc unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMcp2 IB_CP ncas cpc VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMvco01 vco0c unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMvco02 IB_VCO0 ncas vco0c VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMvco11 vco1c unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMvco12 IB_VCO1 ncas vco1c VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMvco21 vco2c unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMvco22 IB_VCO2 ncas vco2c VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMvco31 vco3c unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMvco32 IB_VCO3 ncas vco3c VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMbuf1 bufc unit VSS VSS sg13_lv_nmos w=4u l=2u m=16 ; 16 units
+XMbuf2 IB_BUF ncas bufc VSS sg13_lv_nmos w=8u l=1u m=16 ; cascode
+XMdiv1 divc unit VSS VSS sg13_lv_nmos w=4u l=2u m=5 ; 5 units
+XMdiv2 IB_DIV ncas divc VSS sg13_lv_nmos w=8u l=1u m=5 ; cascode
+XMmon1 monc unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMmon2 IB_MON ncas monc VSS sg13_lv_nmos w=8u l=1u ; cascode
+
+* pmos unit and cascode gate for the voltage sources
+XMpu1 puc unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMpu2 pbias ncas puc VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMpr prc pbias VDD VDD sg13_lv_pmos w=8u l=1u ; reference of the voltage sources, 0.15 V across it
+XMprc pbias pcas prc VDD sg13_lv_pmos w=16u l=1u ; cascode, diode loop closed at its drain
+XMcu1 cuc unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMcu2 pcas ncas cuc VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMcd pcas pcas VDD VDD sg13_lv_pmos w=4u l=1u ; about VDD - 0.7 V
+
+* bias voltages, each (units x 20 uA) x one resistor
+XMmid1 smid pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
+XMmid2 VMID pcas smid VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
+Xrmid VMID VSS VSS rppd w=1u l=26.35u ; 6.84 kohm, 0.55 V
+Xcmid VMID VSS cap_cmim w=58u l=58u ; 5 pF
+XMhi1 shi pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
+XMhi2 VMIDH pcas shi VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
+Xrhi VMIDH VSS VSS rppd w=1u l=36.23u ; 9.38 kohm, 0.75 V
+Xchi VMIDH VSS cap_cmim w=58u l=58u ; 5 pF
+XMvar1 svar pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
+XMvar2 VVAR pcas svar VDD sg13_lv_pmos w=16u l=1u m=2 ; cascode, 0.35 V of headroom
+Xrvar VVAR VSS VSS rppd w=1u l=82.98u ; 21.4 kohm, 0.85 V
+Xcvar VVAR VSS cap_cmim w=52u l=52u ; 4 pF
+XMg21 sg2 pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
+XMg22 VG2 pcas sg2 VDD sg13_lv_pmos w=16u l=1u m=2 ; cascode
+Xrg2 VG2 VSS VSS rppd w=1u l=67.73u ; 17.5 kohm, 0.70 V
+Xcg2 VG2 VSS cap_cmim w=52u l=52u ; 4 pF
+.ends bias_ref

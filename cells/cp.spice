@@ -1,0 +1,107 @@
+.subckt cp UP UPB DN DNB HOLD HOLD_HI VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL VDD VSS
+* bias
+XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMtp vbt IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the amplifier tails
+XMtn vbt vbt VSS VSS sg13_lv_nmos w=2u l=1u ; tail mirror diode
+XMcp vcn IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the cascode gate
+XMcn vcn vcn VSS VSS sg13_lv_nmos w=1u l=1u ; about 0.6 V, 0.17 V across the sinks
+
+* code inverters
+XMi0p icp0b ICP0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMi0n icp0b ICP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMi1p icp1b ICP1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMi1n icp1b ICP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMi2p icp2b ICP2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMi2n icp2b ICP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+
+* pump reference, (6 + code) steps of 5 uA into the sink diode
+XMr6 iref IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=6 ; 30 uA base, Icp 270 uA, 1.12 um trims each finger to 5 uA
+XMr1 s1 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=1 ; 45 uA step
+XMr2 s2 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=2 ; 90 uA step
+XMr4 s4 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=4 ; 180 uA step
+XMs1 iref icp0b s1 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
+XMs2 iref icp1b s2 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
+XMs4 iref icp2b s4 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
+XMnr nr iref VSS VSS sg13_lv_nmos w=4u l=1u m=6 ; sink reference, 50 uA at code 4
+XMnrc iref vcn nr VSS sg13_lv_nmos w=4u l=0.5u m=3 ; cascode, closes the diode loop at its drain
+
+* main source, sink and steering pairs
+XMup sp vbp VDD VDD sg13_lv_pmos w=4u l=1u m=72 ; 9 x replica, saturated with 0.3 V at VCTRL 0.8 V
+XMdn snc iref VSS VSS sg13_lv_nmos w=4u l=1u m=54 ; 9 x reference, weak inversion
+XMdnc sn vcn snc VSS sg13_lv_nmos w=4u l=0.5u m=27 ; cascode, holds Icp flat, 0.1 V across it at VCTRL 0.3 V
+XMpo VCTRL gupon sp VDD sg13_lv_pmos w=18u l=0.13u ng=9 ; 9 x replica switch
+XMpd dump gupdump sp VDD sg13_lv_pmos w=18u l=0.13u ng=9 ; same as the output side
+XMno VCTRL gdnon sn VSS sg13_lv_nmos w=18u l=0.13u ng=9 ; 9 x replica switch
+XMnd dump gdndump sn VSS sg13_lv_nmos w=18u l=0.13u ng=9 ; same as the output side
+
+* replica branch with both switches on
+XMrp xp vbp VDD VDD sg13_lv_pmos w=4u l=1u m=8 ; one ninth of the source
+XMrps x VSS xp VDD sg13_lv_pmos w=2u l=0.13u ; one finger of the output switch
+XMrns x VDD xn VSS sg13_lv_nmos w=2u l=0.13u ; one finger of the output switch
+XMrnc xn vcn xnc VSS sg13_lv_nmos w=4u l=0.5u m=3 ; one ninth of the cascode
+XMrn xnc iref VSS VSS sg13_lv_nmos w=4u l=1u m=6 ; one ninth of the sink
+
+* matching amplifier, drives the source gates until the replica node equals VCTRL
+* the output is folded through mirrors, because a plain pair cannot pull the gates
+* below its own tail node when VCTRL sits at 0.8 V
+XMa1 a1 x ta VSS sg13_lv_nmos w=8u l=0.5u ; weak inversion, works down to 0.3 V input
+XMa2 a2 VCTRL ta VSS sg13_lv_nmos w=8u l=0.5u ; weak inversion, works down to 0.3 V input
+XMat ta vbt VSS VSS sg13_lv_nmos w=2u l=1u ; 20 uA tail
+XMa3 a1 a1 VDD VDD sg13_lv_pmos w=2u l=1u ; load diode
+XMa4 a2 a2 VDD VDD sg13_lv_pmos w=2u l=1u ; load diode
+XMa5 vbp a1 VDD VDD sg13_lv_pmos w=2u l=1u ; sources the x-side current
+XMa6 am a2 VDD VDD sg13_lv_pmos w=2u l=1u ; copies the VCTRL-side current
+XMa7 am am VSS VSS sg13_lv_nmos w=1u l=1u ; mirror diode
+XMa8 vbp am VSS VSS sg13_lv_nmos w=1u l=1u ; sinks the VCTRL-side current
+Xcm vbp x cap_cmim w=26u l=26u ; 1 pF miller cap around the replica source
+
+* dump amplifier, unity-gain follower of VCTRL
+XMb1 b1 VCTRL tb VSS sg13_lv_nmos w=20u l=0.5u ; weak inversion, works down to 0.3 V input
+XMb2 dump dump tb VSS sg13_lv_nmos w=20u l=0.5u ; weak inversion, works down to 0.3 V input
+XMb3 b1 b1 VDD VDD sg13_lv_pmos w=8u l=0.5u ; mirror load
+XMb4 dump b1 VDD VDD sg13_lv_pmos w=8u l=0.5u ; mirror load
+XMbt tb vbt VSS VSS sg13_lv_nmos w=2u l=1u m=8 ; 160 uA tail
+Xcd dump VSS cap_cmim w=36u l=36u ; 2 pF holds the dump node through short pulses
+
+* hold logic
+XMh1p holdb HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives four gating stages
+XMh1n holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives four gating stages
+XMh2p hib HOLD_HI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMh2n hib HOLD_HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMm1p enmid1 holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
+XMm2p enmid HOLD_HI enmid1 VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
+XMm1n enmid holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
+XMm2n enmid HOLD_HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
+XMm3p enmidb enmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMm3n enmidb enmid VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMk1p enhi1 holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
+XMk2p enhi hib enhi1 VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
+XMk1n enhi holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
+XMk2n enhi hib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
+XMk3p enhib enhi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMk3n enhib enhi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+
+* hold switches
+XMtm1 VCTRL enmid VMID VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
+XMtm2 VCTRL enmidb VMID VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
+XMth1 VCTRL enhi VMIDH VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
+XMth2 VCTRL enhib VMIDH VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
+
+* steering gates, one stage each from the detector's aligned pairs; hold parks both currents in the dump
+XMg1p gupon UP VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand2
+XMg2p gupon holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand2
+XMg1n gupon UP g1 VSS sg13_lv_nmos w=2u l=0.13u ; nand2, series pair
+XMg2n g1 holdb VSS VSS sg13_lv_nmos w=2u l=0.13u ; nand2, series pair
+XMg3p g3 UPB VDD VDD sg13_lv_pmos w=4u l=0.13u ; nor2, series pair
+XMg4p gupdump HOLD g3 VDD sg13_lv_pmos w=4u l=0.13u ; nor2, series pair
+XMg3n gupdump UPB VSS VSS sg13_lv_nmos w=1u l=0.13u ; nor2
+XMg4n gupdump HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u ; nor2
+XMg5p g5 DNB VDD VDD sg13_lv_pmos w=4u l=0.13u ; nor2, series pair
+XMg6p gdnon HOLD g5 VDD sg13_lv_pmos w=4u l=0.13u ; nor2, series pair
+XMg5n gdnon DNB VSS VSS sg13_lv_nmos w=1u l=0.13u ; nor2
+XMg6n gdnon HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u ; nor2
+XMg7p gdndump DN VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand2
+XMg8p gdndump holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand2
+XMg7n gdndump DN g7 VSS sg13_lv_nmos w=2u l=0.13u ; nand2, series pair
+XMg8n g7 holdb VSS VSS sg13_lv_nmos w=2u l=0.13u ; nand2, series pair
+.ends cp
