@@ -91,12 +91,12 @@ XMhi1 shi pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedan
 XMhi2 VMIDH pcas shi VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
 Xrhi VMIDH VSS VSS rppd w=1u l=36.23u ; 9.38 kohm, 0.75 V
 Xchi VMIDH VSS cap_cmim w=58u l=58u ; 5 pF
-XMvar1 svar pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
-XMvar2 VVAR pcas svar VDD sg13_lv_pmos w=16u l=1u m=2 ; cascode, 0.35 V of headroom
-Xrvar VVAR VSS VSS rppd w=1u l=82.98u ; 21.4 kohm, 0.85 V
+* VVAR has no cascode because 1.0 V leaves only 0.2 V across its source.
+XMvar1 VVAR pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
+Xrvar VVAR VSS VSS rppd w=1u l=90.5u ; 23.3 kohm, 1.02 V as the source leaves saturation
 Xcvar VVAR VSS cap_cmim w=52u l=52u ; 4 pF
 XMg21 sg2 pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
 XMg22 VG2 pcas sg2 VDD sg13_lv_pmos w=16u l=1u m=2 ; cascode
-Xrg2 VG2 VSS VSS rppd w=1u l=67.73u ; 17.5 kohm, 0.70 V
+Xrg2 VG2 VSS VSS rppd w=1u l=77.55u ; 20.0 kohm, 0.80 V
 Xcg2 VG2 VSS cap_cmim w=52u l=52u ; 4 pF
 .ends bias_ref

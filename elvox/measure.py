@@ -55,10 +55,15 @@ def load(path):
     data = np.array(rows)
     time = data[:, lowered.index("time")]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0)) + 1
         raise MeasureError(f"{path}: time does not increase at line {lines[bad + 1][0]}")
 
+    # ngspice writes a breakpoint, such as the stop time, twice; the repeat is dropped
+    keep = np.concatenate(([True], steps > 0))
+    data = data[keep]
+    if len(data) < 3:
+        raise MeasureError(f"{path}: {len(data)} distinct time points, at least 3 are needed")
     return {name: data[:, index].copy() for index, name in enumerate(names)}
 
 

@@ -393,3 +393,9 @@ def test_correction_sign_needs_error_and_pulses():
     quiet = np.zeros_like(t)
     with pytest.raises(MeasureError):
         measure.correction_sign_ok(t, quiet, quiet, LEVEL, 50e-12)
+
+
+def test_load_drops_repeated_stop_time():
+    table = measure.load(CASES / "repeated_end.txt")
+    assert len(table["time"]) == 4
+    assert table["time"][-1] == pytest.approx(15e-12)

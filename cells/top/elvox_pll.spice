@@ -1,0 +1,35 @@
+.subckt elvox_pll REF_INP REF_INN B0 B1 B2 B3 ICP0 ICP1 ICP2 HOLD HOLD_HI RING_EN DIV_RSTB
++ PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N
++ ROT REF_CK FB_CK Q4 VCTRL VTUNE VDD VSS
+
+* bias
+xbias VDD ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmid vmidh vvar vg2 VDD VSS bias_ref
+
+* reference path
+xrefbuf REF_INP REF_INN refp refn ib_div VDD VSS ref_buf
+xrefck refp refn REF_CK VDD VSS cml2cmos
+
+* detector, pump and filter
+xpfd REF_CK FB_CK up upb dn dnb VDD VSS pfd
+xcp up upb dn dnb HOLD HOLD_HI vmid vmidh ICP0 ICP1 ICP2 ib_cp VCTRL VDD VSS cp
+xlpf VCTRL VTUNE VDD VSS lpf
+
+* ring
+xring d0p d0n d1p d1n d2p d2n d3p d3n VTUNE vvar vg2 B0 B1 B2 B3 ib_vco0 ib_vco1 ib_vco2 ib_vco3
++ RING_EN VDD VSS vco_ring
+
+* phase buffers and divider drivers
+xtree d0p d0n d1p d1n d2p d2n d3p d3n PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N
++ PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N ck4p ck4n ib_buf VDD VSS ph_tree
+
+* feedback divider, 4 GHz to 125 MHz
+xdiv1 ck4p ck4n ck2p ck2n ib_div VDD VSS div2_cml
+xdiv2 ck2p ck2n ck1p ck1n ib_div VDD VSS div2_cml
+xck1 ck1p ck1n ck1 VDD VSS cml2cmos
+xtspc ck1 DIV_RSTB q2 Q4 q8 VDD VSS div8_tspc
+xretime q8 ck1p ck1n fbp fbn ib_div VDD VSS retime
+xfbck fbp fbn FB_CK VDD VSS cml2cmos
+
+* rotation
+xrot PH0P PH0N PH1P PH1N PH2P PH2N ROT ib_div VDD VSS rot_det
+.ends elvox_pll

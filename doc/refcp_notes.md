@@ -15,15 +15,15 @@ A start-up device (st) injects current from nb into na until na rises, then its 
 | IB_DIV | sink, 5 units | 100 uA |
 | VMID | 4 units into rmid | 0.550 V |
 | VMIDH | 4 units into rhi | 0.750 V |
-| VVAR | 2 units into rvar | 0.849 V |
-| VG2 | 2 units into rg2 | 0.700 V |
+| VVAR | 2 units into rvar, no cascode | 1.02 V |
+| VG2 | 2 units into rg2 | 0.797 V |
 | EN | high enables | |
 
 Each voltage is a cascoded PMOS copy of the unit current into one rppd of width 1 um, with a cap_cmim to VSS as filter (5 pF on VMID and VMIDH, 4 pF on VVAR and VG2). VMID and VMIDH carry 4 units, so that their 6.8 kohm and 9.4 kohm source impedances move the filter's 77 pF quickly when HOLD is asserted. The voltage is
 
 V = n x 20 uA x (257 ohm/um x l + 70 ohm)
 
-with n units (2 for VVAR and VG2) and l the resistor length in um. VVAR and VG2 are retuned by changing only the lengths of rvar and rg2. VVAR leaves only 0.35 V for the mirror and its cascode, so it must stay below about 0.9 V.
+with n units (2 for VVAR and VG2) and l the resistor length in um. VVAR and VG2 are retuned by changing only the lengths of rvar and rg2. The oscillator needs VVAR at 1.0 V and VG2 at 0.80 V. VVAR's source has no cascode, because 1.0 V leaves only 0.2 V across it at tt (0.14 V at ss_hot). Its source sits near the edge of saturation, and it follows the supply more than the cascoded sources. With the oscillator's values (bias op, no load) VVAR is 1.02, 0.98 and 1.03 V and VG2 0.80, 0.84 and 0.74 V at tt, ss_hot and ff_cold.
 
 | Result (testbench, corner) | Value |
 |---|---|

@@ -1,0 +1,91 @@
+# Elvox
+
+Elvox is a clock generator for the track-and-hold of a time-interleaved ADC on IHP SG13G2, using the
+1.2 V devices only. It is an integer-N charge-pump PLL that multiplies a 125 MHz reference by 32 and
+gives eight phases of 4.0 GHz, 45 degrees apart. The oscillator is a closed ring of four LC cores
+coupled by transformers, each core with a dual tank, resonant coupling set by its gate capacitor C2,
+an adaptive tail, a varactor and a 4-bit capacitor bank, after "A Multi-Phase Coupled Oscillator Using
+Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018), Sections II and III.
+
+```
+ REF_IN -50 ohm, 1 pF-> [ref_buf] -> [cml2cmos] -REF_CK-> [pfd] -UP,DN-> [cp] -VCTRL-> [lpf] -VTUNE-> [vco_ring]
+                                                            ^                                4 vco_core, 4 xfmr
+                                                          FB_CK                                    | D0..D3
+                                                            |                                      v
+ [retime] -> [cml2cmos] ------------------------------------+               [ph_tree: 8 ph_buf, 8 div_drv]
+    ^ Q8        ^ 1 GHz CML                                                     -> PH0..PH7 (30 fF a side)
+ [div8_tspc] <- [cml2cmos] <- [div2_cml] <- [div2_cml] <- PH0's div_drv          (7 div_load replicas)
+                                                          [rot_det]: PH1, PH2 sampled on PH0 -> ROT
+                                                          [bias_ref]: PTAT + CTAT -> IB_*, VMID, VMIDH, VVAR, VG2
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
+areas from the kit's device models and estimated wire loads (15 fF on each tank node). The loop bench
+(`elvox/blocks.py`) makes four runs at each corner: a band scan and a tuning run of the ring with its
+phase tree, a pilot run of the whole loop with VTUNE forced, the transistor run of ten reference cycles,
+and the settling run.
+
+RESULTS_TABLE
+
+Rows that are not built yet are listed with their reasons in `signoff/pending`, which CI prints. The
+last signoff table is kept in `runs/table.md`, and the wall time of that run in `runs/wall_time.md`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, the
+ihp-sg13g2 kit under `PDK_ROOT` and Python 3.11. `signoff run signoff/elvox.toml` judges every row of
+the specification at the corners tt, ss_hot and ff_cold. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+Two commands set up a fresh machine and do the work:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | Installs the Python packages, runs `signoff run` on each configuration in `signoff/` (the sign-off of the loop) and prints `signoff/pending` |
+| `make test` | Installs the Python packages and runs the tests of the waveform measurements |
+
+While designing, `make loop CORNER=tt` runs the loop bench alone at one corner, `make table` records the
+last run's table in `runs/`, and `make plots` redraws the plots in `doc/` from the last loop run at tt.
+
+## Blocks
+
+Every leaf block is one subcircuit in `cells/`, with VDD and VSS as its last ports. The levels above
+(`vco_ring`, `ph_tree`, `elvox_pll`) are in `cells/top/`. Bias currents follow one convention: each
+block takes a 20 uA unit on its own PMOS diode (`sg13_lv_pmos` 4/1 um) from a sink in `bias_ref`, and
+blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equally.
+
+| Cell | Ports | Function |
+|---|---|---|
+| bias_ref | EN IB_CP IB_VCO0..3 IB_BUF IB_DIV IB_MON VMID VMIDH VVAR VG2 | PTAT plus CTAT unit current, sinks and VSS-referred voltages |
+| ref_buf | INP INN OUTP OUTN IB | AC-coupled CML receiver of the 125 MHz reference |
+| cml2cmos | INP INN OUT | Self-biased CML to CMOS converter |
+| pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two sg13g2_dfrbp_1, reset delay above 150 ps |
+| cp | UP UPB DN DNB HOLD HOLD_HI VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL | Current-steering pump with a replica amplifier, 270 to 585 uA |
+| lpf | VCTRL VTUNE | R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF |
+| vco_core | DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN | One core with varactor, bank, C2 and adaptive tail |
+| xfmr | P1 P2 CT1 S1 S2 CT2 | Transformer pi model with Q set by `coil_q` |
+| ph_buf | INP INN OUTP OUTN IB | CML phase buffer, 1.0 mA |
+| div_drv | INP INN OUTP OUTN IB | CML stage between a phase buffer and the divider or its replica |
+| div_load | CKP CKN | Replica of the divider's clock input behind seven of the eight div_drv |
+| div2_cml | CKP CKN QP QN IB | CML divide-by-2 |
+| div8_tspc | CK RSTB Q2 Q4 Q8 | Three TSPC divide-by-2 stages |
+| retime | D CKP CKN QP QN IB | CML flip-flop that retimes Q8 on the 1 GHz clock |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB | Samples PH1 and PH2 on PH0's rising edge; ROT is high only when both are low |
+
+The design notes in `doc/` give the sizes and their reasons (`vco_notes.md`, `chain_notes.md`,
+`refcp_notes.md`), the loop bench (`loop_bench.md`), the design review (`design_review.rst`) and each
+design failure met with its cause and fix (`failures.md`).
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| cells/, cells/top/ | SPICE subcircuits, one block a file, and the levels above |
+| elvox/ | Loop bench (`blocks.py`), waveform measurements (`measure.py`), plots |
+| signoff/ | Configuration, locked limits and the pending list |
+| tests/ | Tests of the measurements; inputs written here are in `tests/cases/` |
+| doc/ | Design notes, review table, failure notes and plots |
+| runs/ | Recorded sign-off tables and run times |
