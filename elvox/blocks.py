@@ -22,6 +22,9 @@ F_OUT = N_DIV * F_REF
 VMID = 0.55
 SCAN_SEGMENT = 2.5e-9
 TUNE_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
+TUNE_START = 4e-9
+TUNE_SEGMENT = 6e-9
+TUNE_SETTLE = 2.5e-9
 
 # reference cycles of the transistor run, and its phase error (reference leads)
 TRAN_CYCLES = 10
@@ -30,7 +33,7 @@ TRAN_PHASE_ERROR = 150e-12
 # settling run: VTUNE preset to VMID by HOLD, and a phase error
 HOLD_RELEASE = 40e-9
 SETTLE_PHASE_ERROR = 1.0e-9
-SETTLE_TIME = 2.0e-6
+SETTLE_TIME = 3.0e-6
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
@@ -131,9 +134,10 @@ def divider_kicks(prefix):
 
 
 def reference(start):
-    # 0.8 Vpp sine from its rising zero crossing at start, through 50 ohm into 1 pF of pad
+    # 0.8 Vpp sine through 50 ohm into 1 pF of pad. It starts falling at start, so REF_CK, which
+    # rests mid-rail, goes low before its first rising edge half a period later.
     return "\n".join([
-        f"vref refs 0 sin(0 0.4 {F_REF:.6g} {start:.6g})",
+        f"vref refs 0 sin(0 0.4 {F_REF:.6g} {start:.6g} 0 180)",
         "rrefp refs refp 50",
         "cpadp refp 0 1p",
         "rrefn refn 0 50",
@@ -190,14 +194,27 @@ def band_scan(corner):
     return band, freqs
 
 
+# frequency over the settled part of each control step
+def tuning_frequencies(table):
+    t = measure.column(table, "time")
+    ph0 = measure.column(table, "v(ph0p,ph0n)")
+    freqs = []
+    for index in range(len(TUNE_POINTS)):
+        window = (t > segment_start(index) + TUNE_SETTLE) & (t < segment_start(index + 1))
+        freqs.append(measure.frequency(t[window], ph0[window]))
+    return np.array(freqs)
+
+
+def segment_start(index):
+    return TUNE_START + index * TUNE_SEGMENT
+
+
 def tune(corner, band):
-    segment = 8e-9
-    settle = 3e-9
     points = [(0.0, TUNE_POINTS[0])]
     for index in range(1, len(TUNE_POINTS)):
-        start = index * segment
+        start = segment_start(index)
         points += [(start, TUNE_POINTS[index - 1]), (start + 0.2e-9, TUNE_POINTS[index])]
-    stop = len(TUNE_POINTS) * segment
+    stop = segment_start(len(TUNE_POINTS))
     points.append((stop, TUNE_POINTS[-1]))
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     body = "\n".join([
@@ -209,20 +226,16 @@ def tune(corner, band):
         f"tran 5p {stop:.6g} 0 5p",
         "wrdata tune.txt v(ph0p,ph0n) v(vtune) i(vtune) i(vdd)",
     ]))
+    (folder / "band.txt").write_text(f"{band}\n")
     table = measure.load(folder / "tune.txt")
     t = measure.column(table, "time")
-    ph0 = measure.column(table, "v(ph0p,ph0n)")
+    freqs = tuning_frequencies(table)
     itune = measure.column(table, "i(vtune)")
-    freqs = []
-    for index in range(len(TUNE_POINTS)):
-        window = (t > index * segment + settle) & (t < (index + 1) * segment)
-        freqs.append(measure.frequency(t[window], ph0[window]))
-    freqs = np.array(freqs)
 
     # varactor load: charge taken by each control step, less the average current around it
     loads = []
     for index in range(1, len(TUNE_POINTS)):
-        start = index * segment
+        start = segment_start(index)
         before = (t > start - 2e-9) & (t < start)
         during = (t > start) & (t < start + 2e-9)
         base = np.mean(itune[before])
@@ -275,17 +288,35 @@ PLL_VECTORS = PHASE_VECTORS + ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)",
                                "v(xpll.up)", "v(xpll.dn)", "v(rot)", "i(vdd)"]
 DIVIDER_KICK = 5e-9
 RESET_RELEASE = 6.5e-9
-PILOT_REF_START = 8e-9
+PILOT_REF_START = 2e-9
 
 
 def rising(t, v, level):
     return measure.crossings(t, v, level, rising=True)
 
 
-# control voltage forced at the lock value: feedback edge times and the reference path's delay
-def pilot(corner, tuning):
-    stop = RESET_RELEASE + 3.2 / F_REF
+# The whole loop runs a little off the ring-and-tree tuning run at the same VTUNE, so a short run
+# of it at the tuning's lock voltage corrects that voltage first. The pilot proper then runs at
+# the corrected voltage, which the transistor run starts from, so that both start their dividers
+# from the same ring phase.
+def lock_voltage(corner, tuning):
+    stop = 14e-9
     body = pll_deck(tuning["band"], tuning["vtune_lock"], PILOT_REF_START, True)
+    folder = run_deck(corner, "trim", body, "\n".join([
+        f"tran 5p {stop:.6g} 0 5p",
+        "wrdata trim.txt v(ph0p,ph0n)",
+    ]))
+    table = measure.load(folder / "trim.txt")
+    t = measure.column(table, "time")
+    late = t > stop - 6e-9
+    fout = measure.frequency(t[late], measure.column(table, "v(ph0p,ph0n)")[late])
+    return tuning["vtune_lock"] + (F_OUT - fout) / tuning["kvco"], fout
+
+
+# control voltage forced: feedback edge times and the reference path's delay
+def pilot(corner, band, vtune):
+    stop = RESET_RELEASE + 2.5 / F_REF
+    body = pll_deck(band, vtune, PILOT_REF_START, True)
     folder = run_deck(corner, "pilot", body, "\n".join([
         f"tran 5p {stop:.6g} 0 5p",
         "wrdata pilot.txt v(ref_ck) v(fb_ck)",
@@ -301,21 +332,14 @@ def pilot(corner, tuning):
         raise BenchError(f"pilot run at {corner.name}: {len(fb)} feedback and {len(ref)} "
                          "reference edges, too few to place the reference")
     period = float(fb[2] - fb[1])
-    return {"fb_first": float(fb[0]), "fb_edge": float(fb[1]), "fb_period": period,
+    return {"vtune": vtune, "fb_edge": float(fb[0]), "fb_period": period,
             "fout": N_DIV / period, "ref_delay": float(ref[0] - PILOT_REF_START)}
 
 
-# the pilot's own frequency corrects the lock voltage; the feedback edge moves with it
-def lock_start(tuning, timing):
-    vtune = tuning["vtune_lock"] + (F_OUT - timing["fout"]) / tuning["kvco"]
-    stretch = timing["fout"] / F_OUT
-    edge = timing["fb_first"] + (timing["fb_edge"] - timing["fb_first"]) * stretch
-    return vtune, edge
-
-
 def transistor_run(corner, tuning, timing):
-    vtune, fb_edge = lock_start(tuning, timing)
-    # first reference edge lands TRAN_PHASE_ERROR ahead of a feedback edge
+    vtune = timing["vtune"]
+    # first reference edge lands TRAN_PHASE_ERROR ahead of the first feedback edge
+    fb_edge = timing["fb_edge"]
     ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"]
     start = fb_edge - 0.5 / F_REF
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
@@ -426,7 +450,10 @@ def main(argv):
     print(f"tune_vtune_lock_v = {tuning['vtune_lock']:.4f}")
     print(f"tune_vtune_load_pf = {tuning['load'] * 1e12:.3f}")
 
-    timing = pilot(corner, tuning)
+    vtune, trim_fout = lock_voltage(corner, tuning)
+    print(f"trim_fout_ghz = {trim_fout / 1e9:.5f}")
+    print(f"trim_vtune_v = {vtune:.4f}")
+    timing = pilot(corner, band, vtune)
     print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
     print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
     print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
