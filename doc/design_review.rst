@@ -60,8 +60,9 @@ First review
      - The phase-spacing budget is short by about 1 degree.
      - medium
      - Every phase buffer drives an identical ``div_drv`` whose load is a replica of the divider's
-       clock input. Buffer input pairs of 9.1 um2. Coil model takes a relative error ``dl`` for the
-       mismatch run.
+       clock input (``div_load``), and the seven phases that do not clock ``rot_det`` carry a copy of
+       its clock input (``rot_load``). Buffer input pairs of 9.1 um2. Coil model takes a relative
+       error ``dl`` for the mismatch run.
      - Pending: ``phases.spacing_err_deg`` over the mismatch run. The loop bench prints the spacings
        of its transistor run (``tran_spacing_deg``).
    * - 7

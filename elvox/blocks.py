@@ -380,8 +380,9 @@ def transistor_run(corner, tuning, timing):
 # reference path, detector, pump, filter and bias on transistors; oscillator and dividers
 # behavioural, fitted to the tuning run at this corner
 def settle_deck(tuning, corner):
-    # the feedback edge starts SETTLE_PHASE_ERROR behind the reference's zero crossing
-    offset = -SETTLE_PHASE_ERROR * F_REF
+    # the reference sine first rises half a period in; the feedback edge starts
+    # SETTLE_PHASE_ERROR behind it
+    offset = -0.5 - SETTLE_PHASE_ERROR * F_REF
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmid vmidh vvar vg2"

@@ -15,6 +15,7 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
  [retime] -> [cml2cmos] ------------------------------------+               [ph_tree: 8 ph_buf, 8 div_drv]
     ^ Q8        ^ 1 GHz CML                                                     -> PH0..PH7 (30 fF a side)
  [div8_tspc] <- [cml2cmos] <- [div2_cml] <- [div2_cml] <- PH0's div_drv          (7 div_load replicas)
+                                                          [rot_load] on PH1..PH7
                                                           [rot_det]: PH1, PH2 sampled on PH0 -> ROT
                                                           [bias_ref]: PTAT + CTAT -> IB_*, VMID, VMIDH, VVAR, VG2
 ```
@@ -74,6 +75,7 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 | div8_tspc | CK RSTB Q2 Q4 Q8 | Three TSPC divide-by-2 stages |
 | retime | D CKP CKN QP QN IB | CML flip-flop that retimes Q8 on the 1 GHz clock |
 | rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB | Samples PH1 and PH2 on PH0's rising edge; ROT is high only when both are low |
+| rot_load | INP INN | Copy of rot_det's clock input on each of the other seven phases |
 
 The design notes in `doc/` give the sizes and their reasons (`vco_notes.md`, `chain_notes.md`,
 `refcp_notes.md`), the loop bench (`loop_bench.md`), the design review (`design_review.rst`) and each

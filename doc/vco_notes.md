@@ -91,6 +91,8 @@ The preset band is 8, which reaches 4.0 GHz near VTUNE 0.45 V. Its Kvco is 162 t
 | Current with EN low | 0.16 mA (unit diodes and varactor strings) |
 | Run time | About 5 ms a time point on one thread |
 
+In the whole loop the drains also carry the phase buffers' 9.1 um2 input pairs, which load them more than the 60 fF above. The loop bench's band scan, with the product's phase tree, puts the ring about 2.5 % lower, and the band nearest 4.0 GHz at VMID is then band 6 at tt.
+
 ## Corners
 
 | Band 8 | f at 0.30, 0.55, 0.80 V (GHz) | Kvco (MHz/V) | Current (mA) | Swing (V) | Start-up (ns) |
