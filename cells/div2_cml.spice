@@ -5,15 +5,15 @@
 * because a tail under the clock pair and the data pair does not fit in 1.2 V.
 XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; shared 20 uA unit diode
 XMcopy replica IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; one unit for the replica
-XMreplica replica replica VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/10 of a clock device
+XMreplica replica replica VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 ; 28 uA/um, the clock devices' density
 Xrckp replica gate_p VSS rppd w=0.5u l=38u ; 20 kohm, 3 ns with the coupling cap
 Xrckn replica gate_n VSS rppd w=0.5u l=38u ; 20 kohm, 3 ns with the coupling cap
 Xcckp CKP gate_p cap_cmim w=10u l=10u ; 0.15 pF, four times the gate load
 Xcckn CKN gate_n cap_cmim w=10u l=10u ; 0.15 pF, four times the gate load
 
 * master latch, tracks while CKN is high
-XMck1t track1 gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 ; 0.2 mA at balance, 20 uA/um
-XMck1h hold1 gate_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 ; 0.2 mA at balance, 20 uA/um
+XMck1t track1 gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 ; 0.28 mA at balance, 28 uA/um
+XMck1h hold1 gate_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 ; 0.28 mA at balance, 28 uA/um
 XMd1p master_n QN track1 VSS sg13_lv_nmos w=6u l=0.13u ng=3 ; low vgs keeps the clock device saturated
 XMd1n master_p QP track1 VSS sg13_lv_nmos w=6u l=0.13u ng=3 ; low vgs keeps the clock device saturated
 XMx1p master_n master_p hold1 VSS sg13_lv_nmos w=6u l=0.13u ng=3 ; loop gain above 1.5 in hold

@@ -1,8 +1,8 @@
 .subckt div_load CKP CKN VDD VSS
 
 * gate bias near the divider replica's
-Xrtop VDD bias VSS rppd w=0.5u l=190u ; 100 kohm, 6 uA divider
-Xrbot bias VSS VSS rppd w=0.5u l=190u ; 100 kohm, bias at vdd/2 like the replica's 0.55 V
+Xrtop VDD bias VSS rppd w=0.5u l=175u ; 92 kohm, 6 uA divider
+Xrbot bias VSS VSS rppd w=0.5u l=205u ; 108 kohm, 0.65 V at tt like the replica
 Xcbias bias VSS cap_cmim w=10u l=10u ; 0.15 pF, holds the bias against the clock
 
 * one clock input of div2_cml, coupler and gates
