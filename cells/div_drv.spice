@@ -7,8 +7,8 @@ XMref bias_n bias_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; reference finger for
 XMtail tail bias_n VSS VSS sg13_lv_nmos w=36u l=0.5u ng=18 ; 18 fingers, 0.36 mA
 
 * input pair and loads
-XMinp OUTN INP tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; small gate load on the phase buffer
-XMinn OUTP INN tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; small gate load on the phase buffer
+XMinp OUTN INP tail VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; gain above 1.2 at 4 GHz, ss_hot
+XMinn OUTP INN tail VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; gain above 1.2 at 4 GHz, ss_hot
 Xrp VDD OUTP VSS rppd w=1u l=4.5u ; 1.2 kohm, 0.43 V swing
 Xrn VDD OUTN VSS rppd w=1u l=4.5u ; 1.2 kohm, 0.43 V swing
 

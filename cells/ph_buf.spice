@@ -7,8 +7,8 @@ XMref bias_n bias_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; reference finger for
 XMtail tail bias_n VSS VSS sg13_lv_nmos w=88u l=0.5u ng=44 ; 44 fingers, 0.96 mA with the drain at 0.65 V
 
 * input pair and loads
-XMinp OUTN INP tail VSS sg13_lv_nmos w=24u l=0.38u ng=8 ; 9.1 um2 each for phase-spacing match
-XMinn OUTP INN tail VSS sg13_lv_nmos w=24u l=0.38u ng=8 ; 9.1 um2 each for phase-spacing match
+XMinp OUTN INP tail VSS sg13_lv_nmos w=36u l=0.25u ng=12 ; 9 um2 for phase-spacing match, short for gm
+XMinn OUTP INN tail VSS sg13_lv_nmos w=36u l=0.25u ng=12 ; 9 um2 for phase-spacing match, short for gm
 Xrp VDD OUTP VSS rppd w=2u l=2.9u ; 400 ohm, 0.38 V swing
 Xrn VDD OUTN VSS rppd w=2u l=2.9u ; 400 ohm, 0.38 V swing
 

@@ -6,21 +6,21 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 
 | Cell | Ports | Topology | Current at tt |
 |---|---|---|---|
-| ph_buf | INP INN OUTP OUTN IB VDD VSS | CML pair with 400 ohm rppd loads, tail of 44 unit fingers | 1.00 mA |
-| div_drv | INP INN OUTP OUTN IB VDD VSS | CML pair with 1.2 kohm loads, tail of 18 unit fingers | 0.38 mA |
-| div2_cml | CKP CKN QP QN IB VDD VSS | Two CML latches with tail-less clock pairs, 1 kohm loads | 1.37 mA (first), 1.59 mA (second) |
+| ph_buf | INP INN OUTP OUTN IB VDD VSS | CML pair with 400 ohm rppd loads, tail of 44 unit fingers | 1.01 mA |
+| div_drv | INP INN OUTP OUTN IB VDD VSS | CML pair with 1.2 kohm loads, tail of 18 unit fingers | 0.39 mA |
+| div2_cml | CKP CKN QP QN IB VDD VSS | Two CML latches with tail-less clock pairs, 1 kohm loads | 1.39 mA (first), 1.61 mA (second) |
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.18 mA at 1 GHz, 0.16 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.03 mA |
-| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop, data complement from an inverter | 0.59 mA |
+| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop, data complement from an inverter | 0.61 mA |
 | rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | 0.27 mA |
 
 The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on the shared PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
 ### Phase buffer and divider driver
 
-The ph_buf input pair is 24 um by 0.38 um in eight fingers (9.1 um2 a device), so its offset stays within the spacing budget. The long channel costs little speed, because the pair is driven hard (0.3 V a side or more) and the output pole (400 ohm with 30 fF, the div_drv gates and the drains) sits near 7 GHz. The tail has 44 fingers rather than 48, because its drain sits 0.2 V above the reference diode's and the mirror gains about 9 %. The inputs take the oscillator's common mode of 1.2 V directly.
+The ph_buf input pair is 36 um by 0.25 um in twelve fingers (9 um2 a device), so its offset stays within the spacing budget. The channel is kept short for gm, because the ring's drains swing only about 0.18 V a side at ss_hot (whole loop) and a 0.38 um channel would give a small-signal gain of only 1.0 at 4 GHz there, against 1.25 with this one (ss_hot). The wider pair adds 3 fF a side to the ring's drain load (83 to 86 fF, ss_hot). The tail has 44 fingers rather than 48, because its drain sits 0.2 V above the reference diode's and the mirror gains about 9 %. The inputs take the oscillator's common mode of VDD directly.
 
-div_drv is a small pair (4 um) with 1.2 kohm loads, so the divider's coupling capacitors and clock gates are isolated from the phase buffer. Its 0.43 V swing is needed because the divider's gates see about 0.8 of it through the coupling capacitors.
+div_drv is a small pair (8 um) with 1.2 kohm loads, so the divider's coupling capacitors and clock gates are isolated from the phase buffer. Its 0.43 V swing is needed because the divider's gates see about 0.8 of it through the coupling capacitors. The 8 um pair gives a small-signal gain of 1.26 at 4 GHz at ss_hot, against 1.0 with 4 um.
 
 ### Divider latches
 
@@ -28,7 +28,7 @@ A CML latch with a tail current source under the clock pair and the data pair do
 
 The clock devices run class AB, so the latch current rises with clock amplitude. This is why the second divider, clocked by the first divider's larger swing, draws more than the first, and why retime's clock devices are biased at a lower density (10 uA/um). The coupling's high-pass corner is near 50 MHz.
 
-The bias density sets the divider's sensitivity. The output swing follows the clock devices' current, and the second divider is clocked by the first divider's output, so at 20 uA/um the first divider gave only 0.29 V differential at ss_hot and the second divider stalled. At 28 uA/um the first divider's output at ss_hot rises to 0.44 V. A higher density does not help, because the clock swing then no longer commutates the clock devices (at 40 uA/um the first divider fails at 3.6 GHz with 0.2 V a side at the chain input, ss_hot). div_load's gate bias is set to the replica's 0.65 V at tt, and it stays within 50 mV of the replica at ss_hot and ff_cold.
+The bias density sets the divider's sensitivity. The output swing follows the clock devices' current, and the second divider is clocked by the first divider's output, so at 20 uA/um the first divider gave only 0.29 V differential at ss_hot and the second divider stalled. At 28 uA/um the first divider's output at ss_hot rises to about 0.45 V. A higher density does not help, because the clock swing then no longer commutates the clock devices (at 40 uA/um the first divider fails at 3.6 GHz with 0.2 V a side at the chain input, ss_hot). div_load's gate bias is set to the replica's 0.65 V at tt, and it stays within 50 mV of the replica at ss_hot and ff_cold.
 
 retime and rot_det use the same latch. retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes 500 to 555 ps after the sampling edge at tt (660 to 745 ps at ss_hot, 385 to 425 ps at ff_cold), which leaves at least 255 ps of setup and 385 ps of hold. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates through 55 fF couplers and PH1 and PH2 carry one data pair each, and the other phases must carry dummy loads that match.
 
@@ -57,29 +57,29 @@ The chain bench drives ph_buf like the ring does, with a differential sine of 0.
 
 | Quantity (chain bench, 4.0 GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ph_buf output | 0.40 V | 0.40 V | 0.40 V |
-| div_drv output | 0.32 V | 0.30 V | 0.32 V |
-| First div2_cml output | 0.49 V | 0.44 V | 0.50 V |
-| Second div2_cml output | 0.76 V | 0.63 V | 0.79 V |
-| Input rising crossing to FB_CK rising edge | 403 ps | 449 ps | 347 ps |
+| ph_buf output | 0.40 V | 0.39 V | 0.39 V |
+| div_drv output | 0.35 V | 0.34 V | 0.35 V |
+| First div2_cml output | 0.50 V | 0.46 V | 0.52 V |
+| Second div2_cml output | 0.77 V | 0.65 V | 0.81 V |
+| Input rising crossing to FB_CK rising edge | 407 ps | 457 ps | 350 ps |
 
-FB_CK counts exactly 32 input cycles in every period at 3.6, 4.0 and 4.4 GHz at all three corners. At tt the delay splits into 28 ps (ph_buf), 30 ps (div_drv), 48 ps and 40 ps (the two dividers), 45 ps (retime) and 213 ps (cml2cmos into the flip-flop pin).
+FB_CK counts exactly 32 input cycles in every period at 3.6, 4.0 and 4.4 GHz at all three corners. At tt the delay splits into 27 ps (ph_buf), 32 ps (div_drv), 49 ps and 40 ps (the two dividers), 45 ps (retime) and 214 ps (cml2cmos into the flip-flop pin).
 
 | Currents at tt (chain bench, 4.0 GHz) | mA |
 |---|---|
-| ph_buf | 1.00 |
-| div_drv | 0.38 |
-| div2_cml, first | 1.37 |
-| div2_cml, second | 1.59 |
+| ph_buf | 1.01 |
+| div_drv | 0.39 |
+| div2_cml, first | 1.39 |
+| div2_cml, second | 1.61 |
 | cml2cmos, 1 GHz | 0.18 |
 | cml2cmos, FB_CK | 0.16 |
 | div8_tspc | 0.03 |
-| retime | 0.59 |
+| retime | 0.61 |
 | rot_det (rot_det bench, 4 GHz) | 0.27 |
 
 Note that the dividers draw more than their planned 1.5 mA and 1.0 mA, because of their higher clock bias and because retime follows the larger 1 GHz swing.
 
-With 0.2 V a side at the input, both dividers still toggle at ss_hot at 3.6 and 4.4 GHz (12 ns runs). At 0.15 V a side the second divider toggles at 3.6 GHz but stalls at 4.4 GHz (ss_hot), which is the limit found.
+With 0.15 V a side at the input, both dividers still toggle at 3.6 and 4.4 GHz at ss_hot and at 4.4 GHz at ff_cold (12 ns runs). In the whole loop at ss_hot the ring's drains swing 0.17 V a side, and the chain gives 0.32 V (ph_buf), 0.30 V (div_drv), 0.43 V and 0.62 V (the dividers), with 32 input cycles in every FB_CK period after the first one following the reset release.
 
 rot_det gives ROT high for +45 degrees and low for -45, 135 and -135 degrees at 3.4, 4.0 and 4.6 GHz at tt, and at 3.4 and 4.6 GHz at ss_hot and ff_cold. Its bench drives eight synthetic phases (0.2 V a side around 1.0 V through 400 ohm, 30 fF a side), which is the ph_buf output above.
 
