@@ -26,7 +26,10 @@ TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
 TUNE_SETTLE = 2.5e-9
 
-# reference cycles of the transistor run, and its phase error (reference leads)
+# whole-loop runs: divider start, reference start, and the transistor run's phase error
+DIVIDER_KICK = 5e-9
+RESET_RELEASE = 6.5e-9
+PILOT_REF_START = 2e-9
 TRAN_CYCLES = 10
 TRAN_PHASE_ERROR = 150e-12
 
@@ -286,9 +289,6 @@ def pll_deck(band, vtune, ref_start, forced):
 
 PLL_VECTORS = PHASE_VECTORS + ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)",
                                "v(xpll.up)", "v(xpll.dn)", "v(rot)", "i(vdd)"]
-DIVIDER_KICK = 5e-9
-RESET_RELEASE = 6.5e-9
-PILOT_REF_START = 2e-9
 
 
 def rising(t, v, level):
@@ -315,7 +315,7 @@ def lock_voltage(corner, tuning):
 
 # control voltage forced: feedback edge times and the reference path's delay
 def pilot(corner, band, vtune):
-    stop = RESET_RELEASE + 2.5 / F_REF
+    stop = RESET_RELEASE + 3.5 / F_REF
     body = pll_deck(band, vtune, PILOT_REF_START, True)
     folder = run_deck(corner, "pilot", body, "\n".join([
         f"tran 5p {stop:.6g} 0 5p",
@@ -328,19 +328,31 @@ def pilot(corner, band, vtune):
     ref = rising(t, measure.column(table, "v(ref_ck)"), half)
     fb = fb[fb > RESET_RELEASE]
     ref = ref[ref > PILOT_REF_START]
-    if len(fb) < 3 or len(ref) < 1:
+    if len(fb) < 4 or len(ref) < 1:
         raise BenchError(f"pilot run at {corner.name}: {len(fb)} feedback and {len(ref)} "
                          "reference edges, too few to place the reference")
-    period = float(fb[2] - fb[1])
-    return {"vtune": vtune, "fb_edge": float(fb[0]), "fb_period": period,
+
+    # The first divided period after reset can come out a 1 GHz cycle short, when the first Q8
+    # edge misses retime's next sample. The run aligns on the first full period.
+    periods = np.diff(fb)
+    period = float(periods[-1])
+    full = np.abs(periods / period - 1) < 0.01
+    first = int(np.argmax(full))
+    if not np.all(full[first:]):
+        raise BenchError(f"pilot run at {corner.name}: divided periods {periods * 1e9} ns")
+    return {"vtune": vtune, "fb_edge": float(fb[first]), "align": first, "fb_period": period,
             "fout": N_DIV / period, "ref_delay": float(ref[0] - PILOT_REF_START)}
 
 
 def transistor_run(corner, tuning, timing):
     vtune = timing["vtune"]
-    # first reference edge lands TRAN_PHASE_ERROR ahead of the first feedback edge
+    # a reference edge lands TRAN_PHASE_ERROR ahead of the first full divided period, with one
+    # more edge ahead of any short period before it
     fb_edge = timing["fb_edge"]
-    ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"]
+    ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"] - timing["align"] / F_REF
+    if ref_start < 0:
+        raise BenchError(f"transistor run at {corner.name}: the reference would start at "
+                         f"{ref_start * 1e9:.2f} ns")
     start = fb_edge - 0.5 / F_REF
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
     body = pll_deck(tuning["band"], vtune, ref_start, False)
@@ -372,7 +384,8 @@ def transistor_run(corner, tuning, timing):
     sign_ok = measure.correction_sign_ok(t, up, dn, half, float(errors[0]))
     supply = -measure.column(table, "i(vdd)")[late]
     power = corner.vdd * float(np.mean(supply[window]))
-    return {"counts": counts, "fout": fout, "spacings": spacings,
+    rot = measure.column(table, "v(rot)")[late][t > fb[-2]]
+    return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
             "sign_ok": sign_ok, "power": power, "errors": errors}
 
@@ -457,6 +470,7 @@ def main(argv):
     timing = pilot(corner, band, vtune)
     print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
     print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
+    print(f"pilot_short_periods = {timing['align']}")
     print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
     print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}")
 
@@ -479,6 +493,7 @@ def main(argv):
     for spacing in tran["spacings"]:
         print(f"tran_spacing_deg = {spacing:.3f}")
     print(f"tran_phase_error_ps = {tran['errors'][0] * 1e12:.2f}")
+    print(f"tran_rot_v = {tran['rot']:.3f}")
     print(f"power_mw = {tran['power'] * 1e3:.3f}")
     return 0
 
