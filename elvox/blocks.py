@@ -28,7 +28,7 @@ TUNE_SETTLE = 2.5e-9
 
 # whole-loop runs: divider start, reference start, and the transistor run's phase error
 DIVIDER_KICK = 5e-9
-RESET_RELEASE = 6.5e-9
+RESET_RELEASES = (6.5e-9, 7.0e-9, 7.25e-9)
 PILOT_REF_START = 2e-9
 TRAN_CYCLES = 10
 TRAN_PHASE_ERROR = 150e-12
@@ -258,7 +258,7 @@ def tune(corner, band):
 
 
 # the whole loop on transistors, with the control voltage forced or preset
-def pll_deck(band, vtune, ref_start, forced):
+def pll_deck(band, vtune, ref_start, forced, release):
     if forced:
         tune_lines = [f"vtune vtune_s 0 {vtune:.5f}", "rtune vtune_s vtune 10"]
     else:
@@ -279,7 +279,7 @@ def pll_deck(band, vtune, ref_start, forced):
         digital("hold", "hold", forced),
         digital("holdhi", "hold_hi", False),
         digital("en", "ring_en", True),
-        f"vrst div_rstb_s 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 50e-12:.4g} {{vdd}})",
+        f"vrst div_rstb_s 0 pwl(0 0 {release:.4g} 0 {release + 50e-12:.4g} {{vdd}})",
         "rrst div_rstb_s div_rstb 100",
         kick("xpll.d0p"),
         divider_kicks("xpll."),
@@ -301,7 +301,8 @@ def rising(t, v, level):
 # from the same ring phase.
 def lock_voltage(corner, tuning):
     stop = 14e-9
-    body = pll_deck(tuning["band"], tuning["vtune_lock"], PILOT_REF_START, True)
+    body = pll_deck(tuning["band"], tuning["vtune_lock"], PILOT_REF_START, True,
+                    RESET_RELEASES[0])
     folder = run_deck(corner, "trim", body, "\n".join([
         f"tran 5p {stop:.6g} 0 5p",
         "wrdata trim.txt v(ph0p,ph0n)",
@@ -315,8 +316,18 @@ def lock_voltage(corner, tuning):
 
 # control voltage forced: feedback edge times and the reference path's delay
 def pilot(corner, band, vtune):
-    stop = RESET_RELEASE + 3.5 / F_REF
-    body = pll_deck(band, vtune, PILOT_REF_START, True)
+    # The first divided period after reset comes out a 1 GHz cycle short when the first Q8 edge
+    # misses retime's next sample. A later release moves that edge away from the sample.
+    for release in RESET_RELEASES:
+        timing = pilot_run(corner, band, vtune, release)
+        if timing["align"] == 0:
+            break
+    return timing
+
+
+def pilot_run(corner, band, vtune, release):
+    stop = release + 3.5 / F_REF
+    body = pll_deck(band, vtune, PILOT_REF_START, True, release)
     folder = run_deck(corner, "pilot", body, "\n".join([
         f"tran 5p {stop:.6g} 0 5p",
         "wrdata pilot.txt v(ref_ck) v(fb_ck)",
@@ -326,22 +337,22 @@ def pilot(corner, band, vtune):
     half = corner.vdd / 2
     fb = rising(t, measure.column(table, "v(fb_ck)"), half)
     ref = rising(t, measure.column(table, "v(ref_ck)"), half)
-    fb = fb[fb > RESET_RELEASE]
+    fb = fb[fb > release]
     ref = ref[ref > PILOT_REF_START]
     if len(fb) < 4 or len(ref) < 1:
         raise BenchError(f"pilot run at {corner.name}: {len(fb)} feedback and {len(ref)} "
                          "reference edges, too few to place the reference")
 
-    # The first divided period after reset can come out a 1 GHz cycle short, when the first Q8
-    # edge misses retime's next sample. The run aligns on the first full period.
+    # the run aligns on the first full period
     periods = np.diff(fb)
     period = float(periods[-1])
     full = np.abs(periods / period - 1) < 0.01
     first = int(np.argmax(full))
     if not np.all(full[first:]):
         raise BenchError(f"pilot run at {corner.name}: divided periods {periods * 1e9} ns")
-    return {"vtune": vtune, "fb_edge": float(fb[first]), "align": first, "fb_period": period,
-            "fout": N_DIV / period, "ref_delay": float(ref[0] - PILOT_REF_START)}
+    return {"vtune": vtune, "release": release, "fb_edge": float(fb[first]), "align": first,
+            "fb_period": period, "fout": N_DIV / period,
+            "ref_delay": float(ref[0] - PILOT_REF_START)}
 
 
 def transistor_run(corner, tuning, timing):
@@ -355,7 +366,7 @@ def transistor_run(corner, tuning, timing):
                          f"{ref_start * 1e9:.2f} ns")
     start = fb_edge - 0.5 / F_REF
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
-    body = pll_deck(tuning["band"], vtune, ref_start, False)
+    body = pll_deck(tuning["band"], vtune, ref_start, False, timing["release"])
     folder = run_deck(corner, "tran", body, "\n".join([
         f"tran 5p {stop:.6g} 0 5p",
         f"wrdata tran.txt {' '.join(PLL_VECTORS)}",
@@ -471,6 +482,7 @@ def main(argv):
     print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
     print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
     print(f"pilot_short_periods = {timing['align']}")
+    print(f"pilot_reset_release_ns = {timing['release'] * 1e9:.2f}")
     print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
     print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}")
 
