@@ -1,6 +1,6 @@
 .subckt cp UP UPB DN DNB HOLD HOLD_HI VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL VDD VSS
 * bias
-XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; shared 20 uA unit diode
 XMtp vbt IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the amplifier tails
 XMtn vbt vbt VSS VSS sg13_lv_nmos w=2u l=1u ; tail mirror diode
 XMcp vcn IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the cascode gate

@@ -1,11 +1,11 @@
 .subckt pfd REF_CK FB_CK UP UPB DN DNB VDD VSS
 * flip-flops
-Xtie high VDD VSS sg13g2_tiehi
-Xffup upq upqb REF_CK high rstb VDD VSS sg13g2_dfrbp_1
-Xffdn dnq dnqb FB_CK high rstb VDD VSS sg13g2_dfrbp_1
+Xtie high VDD VSS sg13g2_tiehi ; d input of both flip-flops
+Xffup upq upqb REF_CK high rstb VDD VSS sg13g2_dfrbp_1 ; kit flip-flop, set by the reference edge
+Xffdn dnq dnqb FB_CK high rstb VDD VSS sg13g2_dfrbp_1 ; kit flip-flop, set by the feedback edge
 
 * reset
-Xrst rst upq dnq VDD VSS sg13g2_nand2_1
+Xrst rst upq dnq VDD VSS sg13g2_nand2_1 ; both set starts the reset
 Xdly rstb rst VDD VSS sg13g2_dlygate4sd2_1 ; about 210 ps at tt, long-channel stages keep it over 150 ps
 
 * up outputs

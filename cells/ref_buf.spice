@@ -1,6 +1,6 @@
 .subckt ref_buf INP INN OUTP OUTN IB VDD VSS
 * bias
-XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMbias IB IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; shared 20 uA unit diode
 XMtp tref IB VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA
 XMtn tref tref VSS VSS sg13_lv_nmos w=2u l=0.5u ; tail mirror diode
 
