@@ -29,7 +29,36 @@ areas from the kit's device models and estimated wire loads (15 fF on each tank 
 phase tree, a pilot run of the whole loop with VTUNE forced, the transistor run of ten reference cycles,
 and the settling run.
 
-RESULTS_TABLE
+All loop figures below come from one whole signoff run (`bash .ci/run` in a fresh clone on
+2026-12-20, table in `runs/table.md`, printed lines of the loop bench at each corner). Settling-run
+figures have the oscillator and dividers behavioural, fitted at the corner; transistor-run figures
+have every analog block on transistors.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|
+| lock_typical, lock (settle_locked) | 1 | 1 (locked at 0.44 us) | 1 (0.88 us) | 1 (0.83 us) | settling run, schematic | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok) | 1 | 1 | 1 | 1 | transistor run, schematic | met |
+| lock_count (tran_count, ten cycles) | 32 | 32 | 32 | 32 | transistor run, schematic | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 4.0035 | 4.0043 | 4.0019 | transistor run, schematic | met |
+| phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run, schematic | met |
+| power (power_mw) | 45 mW at tt | 36.40 | 26.77 | 52.96 | transistor run, schematic | met at tt; the stretch row misses at ff_cold |
+| model_agreement | 20 % | | | | model | not built |
+| cover_low, cover_high, band_overlap, bandwidth, peaking, jitter, supply_jitter, ref_spur | | | | | model and block benches | not built |
+| phase_spacing, phase_spacing_corners, startup, monitor | | | | | phases and monitor benches | not built |
+| logic and flow rows | | | | | logic benches | not built |
+
+Other figures of the same run:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Preset band (nearest 4.0 GHz at VMID) | 6 | 4 | 9 |
+| Kvco at 4.0 GHz (MHz/V) | 248 | 244 | 161 |
+| Lock voltage from the tuning run, then trimmed on the whole loop (V) | 0.587, 0.543 | 0.663, 0.610 | 0.618, 0.570 |
+| Cores' load on VTUNE (pF) | 0.89 | 0.87 | 0.93 |
+| Phase error at the transistor run's first edge (ps) | 144.7 | 149.2 | 141.0 |
+| Adjacent spacings in the transistor run (degrees) | 44.56 to 45.30 | 44.55 to 45.40 | 44.32 to 45.49 |
+| Static phase offset at the end of the settling run (ps) | 13.6 | 14.3 | 11.4 |
+
 
 Rows that are not built yet are listed with their reasons in `signoff/pending`, which CI prints. The
 last signoff table is kept in `runs/table.md`, and the wall time of that run in `runs/wall_time.md`.
