@@ -64,7 +64,7 @@ def spice_init(folder):
     shutil.copy(init, folder / ".spiceinit")
 
 
-def run_deck(corner, name, body, control):
+def transient(corner, name, body, step, stop, vectors):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
@@ -80,7 +80,8 @@ def run_deck(corner, name, body, control):
         "set num_threads=1\n"
         "set wr_singlescale\n"
         "set wr_vecnames\n"
-        f"{control}\n"
+        f"tran {step} {stop:.6g} 0 {step}\n"
+        f"wrdata {name}.txt {' '.join(vectors)}\n"
         "quit\n"
         ".endc\n"
         ".end\n"
@@ -96,7 +97,7 @@ def run_deck(corner, name, body, control):
               or "timestep too small" in line.lower()]
     if done.returncode != 0 or failed:
         raise BenchError(f"ngspice failed in {name} ({log}): {failed[:3] or done.returncode}")
-    return folder
+    return measure.load(folder / f"{name}.txt")
 
 
 def digital(name, node, high, resistance=100):
@@ -181,11 +182,7 @@ def band_scan(corner):
     schedule = [(0.0, codes[0])] + [(start + k * SCAN_SEGMENT, code) for k, code in enumerate(codes)]
     stop = start + len(codes) * SCAN_SEGMENT
     body = "\n".join([ring_deck(band_steps(schedule, stop)), f"vtune vtune 0 {VMID}"])
-    folder = run_deck(corner, "scan", body, "\n".join([
-        f"tran 5p {stop:.6g} 0 5p",
-        "wrdata scan.txt v(ph0p,ph0n)",
-    ]))
-    table = measure.load(folder / "scan.txt")
+    table = transient(corner, "scan", body, "5p", stop, ["v(ph0p,ph0n)"])
     t = measure.column(table, "time")
     ph0 = measure.column(table, "v(ph0p,ph0n)")
     freqs = {}
@@ -225,12 +222,9 @@ def tune(corner, band):
         f"vtune vtune_s 0 pwl({pwl})",
         "rtune vtune_s vtune 10",
     ])
-    folder = run_deck(corner, "tune", body, "\n".join([
-        f"tran 5p {stop:.6g} 0 5p",
-        "wrdata tune.txt v(ph0p,ph0n) v(vtune) i(vtune) i(vdd)",
-    ]))
-    (folder / "band.txt").write_text(f"{band}\n")
-    table = measure.load(folder / "tune.txt")
+    table = transient(corner, "tune", body, "5p", stop,
+                      ["v(ph0p,ph0n)", "v(vtune)", "i(vtune)", "i(vdd)"])
+    (corner.folder / "tune" / "band.txt").write_text(f"{band}\n")
     t = measure.column(table, "time")
     freqs = tuning_frequencies(table)
     itune = measure.column(table, "i(vtune)")
@@ -303,11 +297,7 @@ def lock_voltage(corner, tuning):
     stop = 14e-9
     body = pll_deck(tuning["band"], tuning["vtune_lock"], PILOT_REF_START, True,
                     RESET_RELEASES[0])
-    folder = run_deck(corner, "trim", body, "\n".join([
-        f"tran 5p {stop:.6g} 0 5p",
-        "wrdata trim.txt v(ph0p,ph0n)",
-    ]))
-    table = measure.load(folder / "trim.txt")
+    table = transient(corner, "trim", body, "5p", stop, ["v(ph0p,ph0n)"])
     t = measure.column(table, "time")
     late = t > stop - 6e-9
     fout = measure.frequency(t[late], measure.column(table, "v(ph0p,ph0n)")[late])
@@ -328,11 +318,7 @@ def pilot(corner, band, vtune):
 def pilot_run(corner, band, vtune, release):
     stop = release + 3.5 / F_REF
     body = pll_deck(band, vtune, PILOT_REF_START, True, release)
-    folder = run_deck(corner, "pilot", body, "\n".join([
-        f"tran 5p {stop:.6g} 0 5p",
-        "wrdata pilot.txt v(ref_ck) v(fb_ck)",
-    ]))
-    table = measure.load(folder / "pilot.txt")
+    table = transient(corner, "pilot", body, "5p", stop, ["v(ref_ck)", "v(fb_ck)"])
     t = measure.column(table, "time")
     half = corner.vdd / 2
     fb = rising(t, measure.column(table, "v(fb_ck)"), half)
@@ -367,11 +353,7 @@ def transistor_run(corner, tuning, timing):
     start = fb_edge - 0.5 / F_REF
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
     body = pll_deck(tuning["band"], vtune, ref_start, False, timing["release"])
-    folder = run_deck(corner, "tran", body, "\n".join([
-        f"tran 5p {stop:.6g} 0 5p",
-        f"wrdata tran.txt {' '.join(PLL_VECTORS)}",
-    ]))
-    table = measure.load(folder / "tran.txt")
+    table = transient(corner, "tran", body, "5p", stop, PLL_VECTORS)
     t = measure.column(table, "time")
     half = corner.vdd / 2
     late = t > start
@@ -444,11 +426,8 @@ def settle_deck(tuning, corner):
 
 def settle(corner, tuning):
     body = settle_deck(tuning, corner)
-    folder = run_deck(corner, "settle", body, "\n".join([
-        f"tran 40p {SETTLE_TIME:.6g} 0 40p",
-        "wrdata settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl)",
-    ]))
-    table = measure.load(folder / "settle.txt")
+    table = transient(corner, "settle", body, "40p", SETTLE_TIME,
+                      ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)"])
     t = measure.column(table, "time")
     half = corner.vdd / 2
     verdict = measure.judge_lock(t, measure.column(table, "v(ref_ck)"),
