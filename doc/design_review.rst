@@ -70,7 +70,8 @@ First review
      - high
      - The loop bench measures only what its runs need (tuning at the preset band in one transient, the
        feedback timing), and runs the settling and transistor runs in parallel.
-     - Timed whole run recorded in ``runs/``. Monitor parts pending.
+     - Timed whole run recorded in ``runs/``: 28 minutes on 8 cores, the loop bench's three corners
+       in parallel. Monitor parts pending.
    * - 8
      - The third pole's capacitor loads the second: 2 kohm with 2 pF costs 12 degrees of margin.
      - high
