@@ -25,9 +25,9 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank node). The loop bench
-(`elvox/blocks.py`) makes four runs at each corner: a band scan and a tuning run of the ring with its
-phase tree, a pilot run of the whole loop with VTUNE forced, the transistor run of ten reference cycles,
-and the settling run.
+(`elvox/blocks.py`, described in `doc/loop_bench.md`) makes six runs at each corner: a band scan and
+a tuning run of the ring with its phase tree, a trim and a pilot run of the whole loop with VTUNE
+forced, then the transistor run of ten reference cycles and the settling run.
 
 All loop figures below come from one whole signoff run (`bash .ci/run` in a fresh clone on
 2026-12-20, table in `runs/table.md`, printed lines of the loop bench at each corner). Settling-run
