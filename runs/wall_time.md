@@ -6,7 +6,8 @@ signoff/elvox.toml` 1688 s for its spec check, with the three corners of the loo
 Verdict SIGNOFF OPEN, exit 0. The table of that run is `runs/table.md`.
 
 A second run of the same script on the final commit, whose changes since the first touch only
-comments, documents, the pending list and how the loop bench writes its decks (the decks are the same),
+comments, documents, the pending list, the Makefile's table target and how the loop bench writes its
+decks (the decks are the same),
 took 32 min 10 s wall and 109 min CPU (spec check 1921 s), with the same figures and verdict.
 
 | Corner | Loop bench stages |
