@@ -285,10 +285,6 @@ PLL_VECTORS = PHASE_VECTORS + ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)",
                                "v(xpll.up)", "v(xpll.dn)", "v(rot)", "i(vdd)"]
 
 
-def rising(t, v, level):
-    return measure.crossings(t, v, level, rising=True)
-
-
 # The whole loop runs a little off the ring-and-tree tuning run at the same VTUNE, so a short run
 # of it at the tuning's lock voltage corrects that voltage first. The pilot proper then runs at
 # the corrected voltage, which the transistor run starts from, so that both start their dividers
@@ -321,8 +317,8 @@ def pilot_run(corner, band, vtune, release):
     table = transient(corner, "pilot", body, "5p", stop, ["v(ref_ck)", "v(fb_ck)"])
     t = measure.column(table, "time")
     half = corner.vdd / 2
-    fb = rising(t, measure.column(table, "v(fb_ck)"), half)
-    ref = rising(t, measure.column(table, "v(ref_ck)"), half)
+    fb = measure.crossings(t, measure.column(table, "v(fb_ck)"), half)
+    ref = measure.crossings(t, measure.column(table, "v(ref_ck)"), half)
     fb = fb[fb > release]
     ref = ref[ref > PILOT_REF_START]
     if len(fb) < 4 or len(ref) < 1:
@@ -354,30 +350,30 @@ def transistor_run(corner, tuning, timing):
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
     body = pll_deck(tuning["band"], vtune, ref_start, False, timing["release"])
     table = transient(corner, "tran", body, "5p", stop, PLL_VECTORS)
+    late = measure.column(table, "time") > start
+    table = {name: values[late] for name, values in table.items()}
     t = measure.column(table, "time")
     half = corner.vdd / 2
-    late = t > start
-    t = t[late]
-    ref_ck = measure.column(table, "v(ref_ck)")[late]
-    fb_ck = measure.column(table, "v(fb_ck)")[late]
-    ph0 = measure.column(table, "v(ph0p,ph0n)")[late]
+    ref_ck = measure.column(table, "v(ref_ck)")
+    fb_ck = measure.column(table, "v(fb_ck)")
+    ph0 = measure.column(table, "v(ph0p,ph0n)")
 
-    fb = rising(t, fb_ck, half)
+    fb = measure.crossings(t, fb_ck, half)
     if len(fb) < TRAN_CYCLES + 1:
         raise BenchError(f"transistor run at {corner.name}: {len(fb)} feedback edges in "
                          f"{TRAN_CYCLES + 1} reference cycles")
     window = (t >= fb[0] - 0.1e-9) & (t <= fb[-1] + 0.1e-9)
     counts = measure.cycle_counts(t[window], ph0[window], fb_ck[window], half)
     fout = measure.frequency(t[window], ph0[window])
-    phases = [measure.column(table, name)[late] for name in PHASE_VECTORS]
+    phases = [measure.column(table, name) for name in PHASE_VECTORS]
     spacings = measure.phase_spacings(t, phases, fb[0])
     _, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
-    up = measure.column(table, "v(xpll.up)")[late]
-    dn = measure.column(table, "v(xpll.dn)")[late]
+    up = measure.column(table, "v(xpll.up)")
+    dn = measure.column(table, "v(xpll.dn)")
     sign_ok = measure.correction_sign_ok(t, up, dn, half, float(errors[0]))
-    supply = -measure.column(table, "i(vdd)")[late]
+    supply = -measure.column(table, "i(vdd)")
     power = corner.vdd * float(np.mean(supply[window]))
-    rot = measure.column(table, "v(rot)")[late][t > fb[-2]]
+    rot = measure.column(table, "v(rot)")[t > fb[-2]]
     return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
             "sign_ok": sign_ok, "power": power, "errors": errors}
