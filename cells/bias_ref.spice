@@ -1,4 +1,4 @@
-.subckt bias_ref EN IB_CP IB_VCO0 IB_VCO1 IB_VCO2 IB_VCO3 IB_BUF IB_DIV IB_MON VMID VMIDH VVAR VG2 VDD VSS
+.subckt bias_ref EN IB_CP IB_VCO0 IB_VCO1 IB_VCO2 IB_VCO3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 VDD VSS
 * enable
 XMenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; static
 XMenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; static
@@ -83,6 +83,10 @@ XMcu2 pcas ncas cuc VSS sg13_lv_nmos w=8u l=1u ; cascode
 XMcd pcas pcas VDD VDD sg13_lv_pmos w=4u l=1u ; about VDD - 0.7 V
 
 * bias voltages, each (units x 20 uA) x one resistor
+XMlo1 slo pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
+XMlo2 VMIDL pcas slo VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
+Xrlo VMIDL VSS VSS rppd w=1u l=19.26u ; 5.0 kohm, 0.40 V
+Xclo VMIDL VSS cap_cmim w=58u l=58u ; 5 pF
 XMmid1 smid pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
 XMmid2 VMID pcas smid VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
 Xrmid VMID VSS VSS rppd w=1u l=26.35u ; 6.84 kohm, 0.55 V

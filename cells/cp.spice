@@ -1,4 +1,4 @@
-.subckt cp UP UPB DN DNB HOLD HOLD_HI VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL VDD VSS
+.subckt cp UP UPB DN DNB HOLD HOLD_SEL0 HOLD_SEL1 VMIDL VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL VDD VSS
 * bias
 XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; shared 20 uA unit diode
 XMtp vbt IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the amplifier tails
@@ -64,26 +64,42 @@ XMbt tb vbt VSS VSS sg13_lv_nmos w=2u l=1u m=8 ; 160 uA tail
 Xcd dump VSS cap_cmim w=36u l=36u ; 2 pF holds the dump node through short pulses
 
 * hold logic
-XMh1p holdb HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives four gating stages
-XMh1n holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives four gating stages
-XMh2p hib HOLD_HI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
-XMh2n hib HOLD_HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
-XMm1p enmid1 holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
-XMm2p enmid HOLD_HI enmid1 VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
-XMm1n enmid holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
-XMm2n enmid HOLD_HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
-XMm3p enmidb enmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
-XMm3n enmidb enmid VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMh1p holdb HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives four gating stages and three selects
+XMh1n holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives four gating stages and three selects
+XMh2p sel0b HOLD_SEL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMh2n sel0b HOLD_SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMh3p sel1b HOLD_SEL1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMh3n sel1b HOLD_SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+
+* level select: 00 VMID, 01 VMIDL, 1x VMIDH
+XMm1p enmid1 holdb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMm2p enmid2 HOLD_SEL0 enmid1 VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMm3p enmid HOLD_SEL1 enmid2 VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMm1n enmid holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMm2n enmid HOLD_SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMm3n enmid HOLD_SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMm4p enmidb enmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMm4n enmidb enmid VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
+XMl1p enlo1 holdb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMl2p enlo2 sel0b enlo1 VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMl3p enlo HOLD_SEL1 enlo2 VDD sg13_lv_pmos w=1.5u l=0.13u ; nor3, static
+XMl1n enlo holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMl2n enlo sel0b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMl3n enlo HOLD_SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor3, static
+XMl4p enlob enlo VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
+XMl4n enlob enlo VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
 XMk1p enhi1 holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
-XMk2p enhi hib enhi1 VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
+XMk2p enhi sel1b enhi1 VDD sg13_lv_pmos w=1u l=0.13u ; nor2, static
 XMk1n enhi holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
-XMk2n enhi hib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
+XMk2n enhi sel1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; nor2, static
 XMk3p enhib enhi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
 XMk3n enhib enhi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
 
 * hold switches
 XMtm1 VCTRL enmid VMID VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
 XMtm2 VCTRL enmidb VMID VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
+XMtl1 VCTRL enlo VMIDL VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
+XMtl2 VCTRL enlob VMIDL VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
 XMth1 VCTRL enhi VMIDH VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
 XMth2 VCTRL enhib VMIDH VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
 

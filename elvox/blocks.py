@@ -158,7 +158,7 @@ LOADS = "\n".join(f"cl{k}p ph{k}p 0 30f\ncl{k}n ph{k}n 0 30f" for k in range(8))
 def ring_deck(band_lines):
     return "\n".join([
         "vdd vdd 0 {vdd}",
-        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmid vmidh vvar vg2"
+        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2"
         " vdd 0 bias_ref",
         "xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3"
         " ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd 0 vco_ring",
@@ -261,7 +261,7 @@ def pll_deck(band, vtune, ref_start, forced, release):
                       " v(xpll.xpfd.xffup.net5)=0 v(xpll.xpfd.xffdn.net5)=0"]
     return "\n".join([
         "vdd vdd 0 {vdd}",
-        f"xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_hi ring_en div_rstb {PHASES}",
+        f"xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_rstb {PHASES}",
         "+ rot ref_ck fb_ck q4 vctrl vtune vdd 0 elvox_pll",
         reference(ref_start),
         "* track-and-hold load, 30 fF a side",
@@ -271,7 +271,8 @@ def pll_deck(band, vtune, ref_start, forced, release):
         digital("icp1", "icp1", False),
         digital("icp0", "icp0", False),
         digital("hold", "hold", forced),
-        digital("holdhi", "hold_hi", False),
+        digital("holdsel0", "hold_sel0", False),
+        digital("holdsel1", "hold_sel1", False),
         digital("en", "ring_en", True),
         f"vrst div_rstb_s 0 pwl(0 0 {release:.4g} 0 {release + 50e-12:.4g} {{vdd}})",
         "rrst div_rstb_s div_rstb 100",
@@ -387,12 +388,12 @@ def settle_deck(tuning, corner):
     offset = -0.5 - SETTLE_PHASE_ERROR * F_REF
     return "\n".join([
         "vdd vdd 0 {vdd}",
-        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmid vmidh vvar vg2"
+        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2"
         " vdd 0 bias_ref",
         "xrefbuf refp refn refcp refcn ib_div vdd 0 ref_buf",
         "xrefck refcp refcn ref_ck vdd 0 cml2cmos",
         "xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb hold hold_hi vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp",
+        "xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp",
         "xlpf vctrl vtune vdd 0 lpf",
         "xfbck fbp fbn fb_ck vdd 0 cml2cmos",
         "* unit diodes of the divider blocks, which share the reference buffer's bias net",
@@ -403,7 +404,8 @@ def settle_deck(tuning, corner):
         digital("icp0", "icp0", False),
         f"vhold hold_s 0 pwl(0 {{vdd}} {HOLD_RELEASE:.4g} {{vdd}} {HOLD_RELEASE + 50e-12:.4g} 0)",
         "rhold hold_s hold 100",
-        digital("holdhi", "hold_hi", False),
+        digital("holdsel0", "hold_sel0", False),
+        digital("holdsel1", "hold_sel1", False),
         "* behavioural oscillator and dividers: phase deviation in divided cycles",
         f"bdev 0 dev i=({tuning['kvco']:.6g}*(v(vtune)-{tuning['vtune_lock']:.6g}))/{N_DIV}",
         "cdev dev 0 1",

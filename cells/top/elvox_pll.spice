@@ -1,9 +1,9 @@
-.subckt elvox_pll REF_INP REF_INN B0 B1 B2 B3 ICP0 ICP1 ICP2 HOLD HOLD_HI RING_EN DIV_RSTB
+.subckt elvox_pll REF_INP REF_INN B0 B1 B2 B3 ICP0 ICP1 ICP2 HOLD HOLD_SEL0 HOLD_SEL1 RING_EN DIV_RSTB
 + PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N
 + ROT REF_CK FB_CK Q4 VCTRL VTUNE VDD VSS
 
 * bias
-xbias VDD ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmid vmidh vvar vg2 VDD VSS bias_ref
+xbias VDD ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 VDD VSS bias_ref
 
 * reference path
 xrefbuf REF_INP REF_INN refp refn ib_div VDD VSS ref_buf
@@ -11,7 +11,7 @@ xrefck refp refn REF_CK VDD VSS cml2cmos
 
 * detector, pump and filter
 xpfd REF_CK FB_CK up upb dn dnb VDD VSS pfd
-xcp up upb dn dnb HOLD HOLD_HI vmid vmidh ICP0 ICP1 ICP2 ib_cp VCTRL VDD VSS cp
+xcp up upb dn dnb HOLD HOLD_SEL0 HOLD_SEL1 vmidl vmid vmidh ICP0 ICP1 ICP2 ib_cp VCTRL VDD VSS cp
 xlpf VCTRL VTUNE VDD VSS lpf
 
 * ring
