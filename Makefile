@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop table plots clean
+.PHONY: setup test signoff loop model deck table plots clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -20,7 +20,14 @@ signoff: setup
 
 # one bench at one corner while designing
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# the model bench, or one of its steps (make deck STEP=pump CORNER=ss_hot AT=temp=-40)
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(AT),--at $(AT))
+
+deck: setup
+	ELVOX_DECK=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # the last run's table, recorded
 TABLE := build/signoff/elvox/spec/table.md

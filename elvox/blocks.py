@@ -8,11 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from elvox import measure
+from elvox.decks import KIT, STDCELLS, TOP_LEVELS, BenchError, Corner, spice_init
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TOP_LEVELS = ("vco_ring", "ph_tree", "elvox_pll")
 
 F_REF = 125e6
 N_DIV = 32
@@ -39,29 +37,6 @@ SETTLE_PHASE_ERROR = 1.0e-9
 SETTLE_TIME = 3.0e-6
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench under signoff") from None
-
-
-def spice_init(folder):
-    init = KIT / "libs.tech/ngspice/.spiceinit"
-    if not init.is_file():
-        raise BenchError(f"the kit's ngspice init file is missing: {init}")
-    shutil.copy(init, folder / ".spiceinit")
 
 
 def transient(corner, name, body, step, stop, vectors):
@@ -436,10 +411,13 @@ def settle(corner, tuning):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] != "loop":
-        print("usage: python3 -m elvox.blocks loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "model"):
+        print("usage: python3 -m elvox.blocks loop|model", file=sys.stderr)
         return 2
     corner = Corner()
+    if argv[1] == "model":
+        from elvox import model_bench
+        return model_bench.main(corner, os.environ.get("ELVOX_DECK"))
     band, scan = band_scan(corner)
     for code in sorted(scan):
         print(f"scan_freq_ghz = {scan[code] / 1e9:.5f}")

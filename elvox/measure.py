@@ -7,8 +7,11 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the column that must increase (time, or a sweep's variable such as frequency).
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -27,8 +30,8 @@ def load(path):
     if _is_number(names[0]):
         raise MeasureError(f"{path}: no header line (line {header_line} is numeric)")
     lowered = [name.lower() for name in names]
-    if "time" not in lowered:
-        raise MeasureError(f"{path}: header has no time column ({' '.join(names)})")
+    if scale not in lowered:
+        raise MeasureError(f"{path}: header has no {scale} column ({' '.join(names)})")
     if len(set(lowered)) != len(lowered):
         raise MeasureError(f"{path}: header repeats a column name ({' '.join(names)})")
 
@@ -53,11 +56,11 @@ def load(path):
         raise MeasureError(f"{path}: {len(rows)} data rows, at least 3 are needed")
 
     data = np.array(rows)
-    time = data[:, lowered.index("time")]
+    time = data[:, lowered.index(scale)]
     steps = np.diff(time)
     if np.any(steps < 0):
         bad = int(np.argmax(steps < 0)) + 1
-        raise MeasureError(f"{path}: time does not increase at line {lines[bad + 1][0]}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {lines[bad + 1][0]}")
 
     # ngspice writes a breakpoint, such as the stop time, twice; the repeat is dropped
     keep = np.concatenate(([True], steps > 0))
