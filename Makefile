@@ -20,14 +20,16 @@ signoff: setup
 
 # one bench at one corner while designing
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER) $(if $(AT),--at $(AT))
+	$(SIM) --out build/sim/loop.$(CORNER)$(AT) loop
 
 # the model bench, or one of its steps (make deck STEP=pump CORNER=ss_hot AT=temp=-40)
+# each target runs in its own folder, so that runs at other corners or steps go on beside it
+SIM = signoff sim $(CONFIG) --corner $(CORNER) $(if $(AT),--at $(AT))
 model: setup
-	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(AT),--at $(AT))
+	$(SIM) --out build/sim/model.$(CORNER)$(AT) model
 
 deck: setup
-	ELVOX_DECK=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) $(if $(AT),--at $(AT))
+	ELVOX_DECK=$(STEP) $(SIM) --out build/sim/$(STEP).$(CORNER)$(AT) model
 
 # the last run's table, recorded
 TABLE := build/signoff/elvox/spec/table.md
