@@ -1,0 +1,399 @@
+import bisect
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from elvox.measure import MeasureError
+
+SUPPLY_SINE_V = 0.01
+SUPPLY_SWEEP_HZ = (100e3, 50e6)
+PUMP_UNIT_CODES = 6
+
+
+@dataclass(frozen=True)
+class LoopParams:
+    icp: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    c_load: float
+    kvco: float
+    n: int = 32
+    f_ref: float = 125e6
+
+    @property
+    def period(self):
+        return 1.0 / self.f_ref
+
+    @property
+    def c_tune(self):
+        return self.c3 + self.c_load
+
+
+def pump_current(unit_icp, code):
+    """Pump current at an ICP code, from its value at code 4."""
+    return unit_icp * (PUMP_UNIT_CODES + code) / (PUMP_UNIT_CODES + 4)
+
+
+# filter
+
+def filter_equations(p):
+    """A and b of dx/dt = A x + b i for x = (V(zero), VCTRL, VTUNE) and pump current i."""
+    g1 = 1.0 / p.r1
+    g3 = 1.0 / p.r3
+    a = np.array([
+        [-g1 / p.c1, g1 / p.c1, 0.0],
+        [g1 / p.c2, -(g1 + g3) / p.c2, g3 / p.c2],
+        [0.0, g3 / p.c_tune, -g3 / p.c_tune],
+    ])
+    b = np.array([0.0, 1.0 / p.c2, 0.0])
+    return a, b
+
+
+def impedance(p, f):
+    """Transimpedance from pump current to VTUNE."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    zero_branch = p.r1 + 1.0 / (s * p.c1)
+    pole_branch = p.r3 + 1.0 / (s * p.c_tune)
+    z_ctrl = 1.0 / (s * p.c2 + 1.0 / zero_branch + 1.0 / pole_branch)
+    return z_ctrl / (1.0 + s * p.r3 * p.c_tune)
+
+
+def _phi(rate, t):
+    """Integral of exp(rate s) over 0 <= s <= t."""
+    x = rate * t
+    if abs(x) < 1e-6:
+        return t * (1.0 + x / 2.0)
+    return math.expm1(x) / rate
+
+
+def _psi(rate, t):
+    """Integral of _phi(rate, s) over 0 <= s <= t."""
+    x = rate * t
+    if abs(x) < 1e-4:
+        return t * t / 2.0 * (1.0 + x / 3.0)
+    return (_phi(rate, t) - t) / rate
+
+
+class Modes:
+    """The filter in its eigenbasis, where each mode relaxes on its own.
+
+    The network is passive RC, so the rates are real and one of them is zero (charge is kept).
+    """
+
+    def __init__(self, p):
+        a, b = filter_equations(p)
+        rates, vectors = np.linalg.eig(a)
+        self.rates = rates.real
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.drive = self.inverse @ b
+        self.vtune = self.vectors[2]
+
+    def areas(self, t):
+        """Integral of each mode's free response over 0 <= s <= t, per unit start value."""
+        return np.array([_phi(rate, t) for rate in self.rates])
+
+
+# sampled loop
+
+def open_loop(p, f):
+    """Open-loop gain of the loop sampled at f_ref, from reference edge error to feedback edge time.
+
+    A charge Icp e enters the filter at each reference edge, and the feedback edge moves by
+    T Kvco / N times the integral of VTUNE over the following period.
+    """
+    modes = Modes(p)
+    t = p.period
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * t)
+    residues = modes.vtune * modes.areas(t) * modes.drive
+    poles = np.exp(modes.rates * t)
+    charge_to_area = sum(r * z / (z - pole) for r, pole in zip(residues, poles))
+    return p.icp * p.kvco * t / p.n * charge_to_area / (z - 1.0)
+
+
+def open_loop_continuous(p, f):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return p.icp * p.kvco * impedance(p, f) / (p.n * s)
+
+
+def jitter_transfer(p, f, continuous=False):
+    gain = open_loop_continuous(p, f) if continuous else open_loop(p, f)
+    return gain / (1.0 + gain)
+
+
+def error_transfer(p, f, continuous=False):
+    gain = open_loop_continuous(p, f) if continuous else open_loop(p, f)
+    return 1.0 / (1.0 + gain)
+
+
+def closed_loop_poles(p):
+    """Roots of 1 + L(z) = 0."""
+    modes = Modes(p)
+    t = p.period
+    residues = modes.vtune * modes.areas(t) * modes.drive * p.icp * p.kvco * t / p.n
+    poles = np.exp(modes.rates * t)
+
+    # (z - 1) prod(z - p_k) + z sum(r_k prod_{j != k}(z - p_j))
+    denominator = np.poly(np.append(poles, 1.0))
+    numerator = np.zeros(1)
+    for k, residue in enumerate(residues):
+        others = np.poly(np.delete(poles, k))
+        numerator = np.polyadd(numerator, residue * np.polymul([1.0, 0.0], others))
+    return np.roots(np.polyadd(denominator, numerator))
+
+
+def stable(p):
+    return bool(np.all(np.abs(closed_loop_poles(p)) < 1.0))
+
+
+def _grid(p, points=4000):
+    return np.logspace(3, np.log10(0.499 * p.f_ref), points)
+
+
+def closed_loop(p, continuous=False):
+    """Bandwidth (Hz, where the jitter transfer falls 3 dB) and peaking (dB) of the loop."""
+    if not continuous and not stable(p):
+        raise MeasureError(f"the sampled loop is unstable (poles {closed_loop_poles(p)})")
+    f = _grid(p)
+    gain_db = 20 * np.log10(np.abs(jitter_transfer(p, f, continuous)))
+    peak = int(np.argmax(gain_db))
+    below = np.flatnonzero(gain_db[peak:] < -3.0)
+    if len(below) == 0:
+        raise MeasureError(f"the jitter transfer stays above -3 dB up to {f[-1]:.4g} Hz")
+    upper = peak + int(below[0])
+
+    # bisection between the grid points on either side of -3 dB
+    low, high = f[upper - 1], f[upper]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if 20 * math.log10(abs(jitter_transfer(p, middle, continuous))) < -3.0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high), float(gain_db[peak])
+
+
+def unity_gain(p, continuous=False):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
+    f = _grid(p)
+    magnitude = np.abs(open_loop_continuous(p, f) if continuous else open_loop(p, f))
+    crossing = np.flatnonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))
+    if len(crossing) == 0:
+        raise MeasureError("the open-loop gain never crosses unity")
+    k = int(crossing[0])
+    fraction = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    f_unity = f[k] * (f[k + 1] / f[k]) ** fraction
+    gain = open_loop_continuous(p, f_unity) if continuous else open_loop(p, f_unity)
+    return float(f_unity), float(180.0 + np.degrees(np.angle(gain)))
+
+
+def phase_step(p, error0_s, cycles):
+    """Phase error (feedback edge less reference edge, s) at each reference edge after a step."""
+    modes = Modes(p)
+    t = p.period
+    decay = np.exp(modes.rates * t)
+    area = modes.vtune * modes.areas(t)
+    seconds_per_area = p.kvco * t / p.n
+
+    state = np.zeros(3)
+    error = float(error0_s)
+    errors = []
+    for _ in range(int(cycles)):
+        errors.append(error)
+        state = state + modes.drive * p.icp * error
+        error -= seconds_per_area * float(area @ state)
+        state = state * decay
+    return np.array(errors)
+
+
+# supply pushing
+
+def supply_jitter_terms(p, push, f):
+    """Peak-to-peak jitter (s) of each supply path for the supply sine at frequencies f."""
+    try:
+        oscillator = abs(float(push["osc_hz_per_v"]))
+        path = abs(float(push["path_s_per_v"]))
+        buffer = abs(float(push["buf_s_per_v"]))
+    except KeyError as missing:
+        raise MeasureError(f"pushing figure {missing} is missing") from None
+    f = np.asarray(f, dtype=float)
+    f_out = p.n * p.f_ref
+    swing = 2 * SUPPLY_SINE_V
+
+    # a free-running oscillator moved by K A at fm wanders K A / (2 pi fm) cycles
+    free_running = oscillator * swing / (2 * np.pi * f * f_out)
+    return {
+        "oscillator": free_running * np.abs(error_transfer(p, f)),
+        "path": path * swing * np.abs(jitter_transfer(p, f)),
+        "buffer": np.full(f.shape, buffer * swing),
+    }
+
+
+def supply_jitter_ps(p, push, points=400):
+    """Worst peak-to-peak output jitter (ps) over the supply sweep, terms added in magnitude."""
+    f = np.logspace(np.log10(SUPPLY_SWEEP_HZ[0]), np.log10(SUPPLY_SWEEP_HZ[1]), points)
+    terms = supply_jitter_terms(p, push, f)
+    return float(np.max(sum(terms.values())) * 1e12)
+
+
+# plant
+
+class TuningCurve:
+    """Each band's measured frequency against VTUNE, held at its ends beyond the measured range."""
+
+    def __init__(self, curves):
+        self.points = {}
+        for band, (vtune, frequency) in curves.items():
+            vtune = np.asarray(vtune, dtype=float)
+            frequency = np.asarray(frequency, dtype=float)
+            if vtune.ndim != 1 or vtune.shape != frequency.shape or len(vtune) < 2:
+                raise MeasureError(f"band {band}: the tuning curve needs two or more (VTUNE, f) points")
+            if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency))):
+                raise MeasureError(f"band {band}: the tuning curve has a non-finite point")
+            order = np.argsort(vtune)
+            vtune, frequency = vtune[order], frequency[order]
+            if np.any(np.diff(vtune) <= 0):
+                raise MeasureError(f"band {band}: the tuning curve repeats a VTUNE value")
+            self.points[int(band)] = (vtune.tolist(), frequency.tolist())
+        if not self.points:
+            raise MeasureError("no tuning curves given")
+
+    @property
+    def bands(self):
+        return sorted(self.points)
+
+    def _curve(self, band):
+        try:
+            return self.points[int(band)]
+        except KeyError:
+            raise MeasureError(f"no tuning curve for band {band}") from None
+
+    def frequency(self, band, vtune):
+        volts, hertz = self._curve(band)
+        if vtune <= volts[0]:
+            return hertz[0]
+        if vtune >= volts[-1]:
+            return hertz[-1]
+        k = bisect.bisect_right(volts, vtune)
+        share = (vtune - volts[k - 1]) / (volts[k] - volts[k - 1])
+        return hertz[k - 1] + share * (hertz[k] - hertz[k - 1])
+
+    def kvco(self, band, vtune, step=5e-3):
+        """Slope of the curve (Hz/V) over VTUNE +- step."""
+        return (self.frequency(band, vtune + step) - self.frequency(band, vtune - step)) / (2 * step)
+
+    def vtune_at(self, band, target):
+        """VTUNE where the band reaches target (Hz), or None when it never does."""
+        volts, hertz = self._curve(band)
+        for k in range(1, len(volts)):
+            low, high = sorted((hertz[k - 1], hertz[k]))
+            if low <= target <= high and hertz[k] != hertz[k - 1]:
+                share = (target - hertz[k - 1]) / (hertz[k] - hertz[k - 1])
+                return volts[k - 1] + share * (volts[k] - volts[k - 1])
+        return None
+
+
+class Plant:
+    """Ring, divider, detector, pump and filter stepped one reference cycle at a time."""
+
+    HOLD_LEVELS = {0: "vmid", 1: "vmidl", 2: "vmidh", 3: "vmidh"}
+
+    def __init__(self, curve, params, levels, f_ref=125e6, n=32, vdd=1.2, currents=None,
+                 headroom=0.15):
+        self.curve = curve
+        self.params = params
+        self.levels = dict(levels)
+        missing = [name for name in ("vmidl", "vmid", "vmidh") if name not in self.levels]
+        if missing:
+            raise MeasureError(f"hold levels missing: {' '.join(missing)}")
+        self.f_ref = f_ref
+        self.n = n
+        self.period = 1.0 / f_ref
+        self.currents = dict(currents) if currents else None
+        self.compliance = (headroom, vdd - headroom)
+
+        modes = Modes(params)
+        self.rates = modes.rates.tolist()
+        self.drive = modes.drive.tolist()
+        self.to_modes = modes.inverse.tolist()
+        self.to_nodes = modes.vectors.tolist()
+        self.settle_zero = math.exp(-self.period / (params.r1 * params.c1))
+        self.settle_tune = math.exp(-self.period / (params.r3 * params.c_tune))
+
+        vmid = self.levels["vmid"]
+        self.nodes = [vmid, vmid, vmid]
+        self.divider_phase = 0.0
+        self.detector_phase = 0.0
+
+    @property
+    def vtune(self):
+        return self.nodes[2]
+
+    def icp(self, code):
+        if self.currents is not None:
+            return self.currents[int(code)]
+        return pump_current(self.params.icp, code)
+
+    def run(self, cycles, band, hold, hold_sel, icp_code):
+        hold = int(hold)
+        level = self.levels[self.HOLD_LEVELS[int(hold_sel) & 3]]
+        icp = self.icp(icp_code)
+        fb_edges = 0
+        q4_edges = 0
+        for _ in range(int(cycles)):
+            if hold:
+                mean_vtune = self._hold_cycle(level)
+            else:
+                mean_vtune = self._loop_cycle(icp)
+
+            advance = self.curve.frequency(band, mean_vtune) * self.period / self.n
+            before = self.divider_phase
+            after = before + advance
+            fb_edges += math.floor(after)
+            q4_edges += math.floor(2 * after) - math.floor(2 * before)
+            self.divider_phase = after - math.floor(after)
+
+            # the detector forgets phase beyond a whole cycle (a cycle slip), and while the
+            # pump is held its edges interleave, so the error seen at release is within half a cycle
+            detector = self.detector_phase + advance - 1.0
+            if hold:
+                detector -= math.floor(detector + 0.5)
+            self.detector_phase = min(1.0, max(-1.0, detector))
+        return {"fb_edges": fb_edges, "q4_edges": q4_edges, "vtune": self.vtune}
+
+    def _hold_cycle(self, level):
+        """VCTRL driven to the level. C1 follows through R1 and VTUNE through R3."""
+        zero, _, tune = self.nodes
+        tau_tune = self.params.r3 * self.params.c_tune
+        mean_tune = level + (tune - level) * tau_tune / self.period * (1.0 - self.settle_tune)
+        zero = level + (zero - level) * self.settle_zero
+        tune = level + (tune - level) * self.settle_tune
+        self.nodes = [zero, level, tune]
+        return mean_tune
+
+    def _loop_cycle(self, icp):
+        """One period with the pump on for the detector's error, the filter advanced exactly."""
+        error = -self.detector_phase * self.period
+        current = icp if error > 0 else -icp
+        low, high = self.compliance
+        vctrl = self.nodes[1]
+        if (current > 0 and vctrl >= high) or (current < 0 and vctrl <= low):
+            current = 0.0
+        width = abs(error)
+        rest = self.period - width
+
+        state = [sum(row[j] * self.nodes[j] for j in range(3)) for row in self.to_modes]
+        area = 0.0
+        for k, (m, rate) in enumerate(zip(state, self.rates)):
+            forced = self.drive[k] * current
+            pulse_integral = _phi(rate, width)
+            pulse_end = m * math.exp(rate * width) + forced * pulse_integral
+            state[k] = pulse_end * math.exp(rate * rest)
+            area += self.to_nodes[2][k] * (m * pulse_integral + forced * _psi(rate, width)
+                                           + pulse_end * _phi(rate, rest))
+        self.nodes = [sum(row[k] * state[k] for k in range(3)) for row in self.to_nodes]
+        return area / self.period

@@ -1,0 +1,92 @@
+from elvox import decks, measure, model
+from elvox.decks import BenchError
+from elvox.model_bench import step
+
+UNCALIBRATED_CODE = 4
+
+NEEDS = {
+    "ring": ("_curves", "_load_f", "_reaching", "_kvco", "_vlock"),
+    "pump": ("_icp", "_levels"),
+    "pushing": ("_push",),
+}
+
+
+def earlier_figures(results):
+    """The figures this step takes from earlier steps, or BenchError naming what is missing."""
+    figures = {}
+    for name, keys in NEEDS.items():
+        if name not in results:
+            raise BenchError(f"loopmodel needs the {name} step, which has not run")
+        missing = [key for key in keys if key not in results[name]]
+        if missing:
+            raise BenchError(f"loopmodel needs {' '.join(missing)} from the {name} step")
+        figures.update({key: results[name][key] for key in keys})
+    return figures
+
+
+def loop_params(filter_values, figures, band, code):
+    icp = {int(k): float(v) for k, v in figures["_icp"].items()}
+    if code not in icp:
+        raise BenchError(f"the pump step has no current for ICP code {code}")
+    if band not in figures["_kvco"] or band not in figures["_vlock"]:
+        raise BenchError(f"the ring step gives no Kvco or lock voltage for reaching band {band}")
+    return model.LoopParams(icp=icp[code], r1=filter_values["r1"], c1=filter_values["c1"],
+                            c2=filter_values["c2"], r3=filter_values["r3"],
+                            c3=filter_values["c3"], c_load=float(figures["_load_f"]),
+                            kvco=float(figures["_kvco"][band]))
+
+
+def loop_figures(filter_values, figures, logic):
+    """The printed loop figures from the filter's values and the earlier steps' figures."""
+    curve = model.TuningCurve(figures["_curves"])
+    levels = figures["_levels"]
+    reaching = [int(band) for band in figures["_reaching"]]
+    if not reaching:
+        raise BenchError("no band reaches 4.0 GHz, so the loop has no bandwidth to give")
+
+    printed = {key: [] for key in ("icp_code", "bw_mhz", "peaking_db", "bw_uncal_mhz",
+                                   "peaking_uncal_db")}
+    jitter = []
+    calibrated_params = {}
+    for band in reaching:
+        uncalibrated = loop_params(filter_values, figures, band, UNCALIBRATED_CODE)
+        bandwidth, peaking = model.closed_loop(uncalibrated)
+        printed["bw_uncal_mhz"].append(round(bandwidth / 1e6, 3))
+        printed["peaking_uncal_db"].append(round(peaking, 3))
+
+        code = int(logic.calibrate(curve, uncalibrated, levels, band))
+        calibrated = loop_params(filter_values, figures, band, code)
+        bandwidth, peaking = model.closed_loop(calibrated)
+        printed["icp_code"].append(code)
+        printed["bw_mhz"].append(round(bandwidth / 1e6, 3))
+        printed["peaking_db"].append(round(peaking, 3))
+        jitter.append(model.supply_jitter_ps(calibrated, figures["_push"]))
+        calibrated_params[band] = calibrated
+
+    # the plant takes Kvco from the curves, so any reaching band's params serve the cold start
+    vmid = levels["vmid"]
+    nearest = min(reaching, key=lambda band: abs(figures["_vlock"][band] - vmid))
+    start = logic.cold_start(curve, loop_params(filter_values, figures, nearest,
+                                                UNCALIBRATED_CODE), levels)
+    if start.get("lock_time_s") is None:
+        raise BenchError(f"the cold start did not lock ({start})")
+
+    printed["supply_jitter_ps"] = round(max(jitter), 3)
+    printed["lock_time_us"] = round(start["lock_time_s"] * 1e6, 3)
+    printed["r1_kohm"] = round(filter_values["r1"] / 1e3, 4)
+    printed["c1_pf"] = round(filter_values["c1"] * 1e12, 3)
+    printed["_filter"] = dict(filter_values)
+    printed["_params"] = calibrated_params
+    return printed
+
+
+@step("loopmodel")
+def loopmodel(corner, results):
+    figures = earlier_figures(results)
+    table = decks.run(corner, "lpf", params={"vbias": f"{figures['_levels']['vmid']:.4f}"},
+                      scale="frequency")
+    filter_values = measure.filter_values(table)
+
+    # imported here so that the model bench loads without the logic's simulator
+    from elvox import logic
+    return loop_figures(filter_values, figures, logic)

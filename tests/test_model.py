@@ -1,0 +1,446 @@
+import dataclasses
+import math
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from elvox import measure, model, model_step
+from elvox.decks import BenchError
+from elvox.measure import MeasureError
+from elvox.model import LoopParams, Plant, TuningCurve
+
+TT = LoopParams(icp=450e-6, r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.5e-12,
+                c_load=0.89e-12, kvco=248e6)
+LEVELS = {"vmidl": 0.45, "vmid": 0.55, "vmidh": 0.65}
+T_REF = 8e-9
+
+
+def scaled(**factors):
+    return dataclasses.replace(TT, **{name: getattr(TT, name) * k for name, k in factors.items()})
+
+
+def linear_curves(kvco=248e6, bands=16):
+    # band 7 reaches 4.0 GHz at 0.65 V
+    vtune = np.linspace(0.2, 0.9, 15)
+    return {band: (vtune, 4.0e9 + (band - 7) * 40e6 + kvco * (vtune - 0.65)) for band in range(bands)}
+
+
+def flat_curves(frequency):
+    return {0: ([0.2, 0.9], [frequency, frequency])}
+
+
+# tuning curve
+
+def test_curve_interpolates_between_points():
+    curve = TuningCurve({3: ([0.3, 0.5, 0.8], [3.9e9, 4.0e9, 4.06e9])})
+    assert curve.frequency(3, 0.4) == pytest.approx(3.95e9)
+    assert curve.frequency(3, 0.65) == pytest.approx(4.03e9)
+    assert curve.kvco(3, 0.4) == pytest.approx(500e6)
+    assert curve.vtune_at(3, 4.03e9) == pytest.approx(0.65)
+    assert curve.vtune_at(3, 4.1e9) is None
+
+
+def test_curve_holds_its_ends_and_sorts():
+    curve = TuningCurve({0: ([0.8, 0.3], [4.1e9, 3.9e9])})
+    assert curve.frequency(0, 0.0) == 3.9e9
+    assert curve.frequency(0, 1.2) == 4.1e9
+    assert curve.bands == [0]
+
+
+@pytest.mark.parametrize("curves", [
+    {},
+    {0: ([0.5], [4e9])},
+    {0: ([0.3, 0.5], [4e9])},
+    {0: ([0.3, 0.3], [4e9, 4.1e9])},
+    {0: ([0.3, float("nan")], [4e9, 4.1e9])},
+])
+def test_curve_rejects_garbled_points(curves):
+    with pytest.raises(MeasureError):
+        TuningCurve(curves)
+
+
+def test_curve_rejects_unknown_band():
+    with pytest.raises(MeasureError):
+        TuningCurve(flat_curves(4e9)).frequency(5, 0.5)
+
+
+# plant
+
+def test_plant_counts_edges_with_phase_carried():
+    plant = Plant(TuningCurve(flat_curves(4.1e9)), TT, LEVELS)
+    counts = [plant.run(100, 0, 1, 0, 4) for _ in range(10)]
+    assert sum(c["fb_edges"] for c in counts) == 1025
+    assert sum(c["q4_edges"] for c in counts) == 2050
+    assert {c["fb_edges"] for c in counts} == {102, 103}
+
+
+def test_plant_counts_slow_band():
+    plant = Plant(TuningCurve(flat_curves(3.9e9)), TT, LEVELS)
+    result = plant.run(1000, 0, 1, 0, 4)
+    assert result["fb_edges"] == 975
+    assert result["q4_edges"] == 1950
+
+
+@pytest.mark.parametrize("select, level", [(0, "vmid"), (1, "vmidl"), (2, "vmidh"), (3, "vmidh")])
+def test_plant_holds_selected_level(select, level):
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    result = plant.run(2000, 7, 1, select, 4)
+    assert result["vtune"] == pytest.approx(LEVELS[level], abs=1e-6)
+
+
+def test_plant_hold_follows_tuning_curve():
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    plant.run(1000, 7, 1, 2, 4)
+    result = plant.run(8192, 7, 1, 2, 4)
+    assert result["fb_edges"] == 8192
+
+
+@pytest.mark.parametrize("band, lock", [(7, 0.65), (8, 0.65 - 40 / 248), (6, 0.65 + 40 / 248)])
+def test_plant_locks_at_curve_crossing(band, lock):
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    plant.run(50, band, 1, 0, 4)
+    plant.run(3000, band, 0, 0, 4)
+    result = plant.run(1000, band, 0, 0, 4)
+    assert result["vtune"] == pytest.approx(lock, abs=1e-4)
+    assert result["fb_edges"] == 1000
+    assert result["q4_edges"] == 2000
+    assert abs(plant.detector_phase) < 1e-4
+
+
+def test_plant_out_of_range_band_rails():
+    # band 0 tops out at 3.72 GHz, so the pump drives VCTRL to its compliance limit
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    plant.run(3000, 0, 0, 0, 4)
+    result = plant.run(1000, 0, 0, 0, 4)
+    assert result["fb_edges"] < 950
+    assert plant.nodes[1] == pytest.approx(1.05, abs=0.02)
+
+
+def test_plant_pump_code_scales_current():
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    assert plant.icp(4) == pytest.approx(450e-6)
+    assert plant.icp(0) == pytest.approx(270e-6)
+    assert plant.icp(7) == pytest.approx(585e-6)
+    table = Plant(TuningCurve(linear_curves()), TT, LEVELS, currents={4: 400e-6})
+    assert table.icp(4) == 400e-6
+
+
+def test_plant_rejects_missing_level():
+    with pytest.raises(MeasureError):
+        Plant(TuningCurve(linear_curves()), TT, {"vmid": 0.55, "vmidh": 0.65})
+
+
+def test_plant_agrees_with_sampled_step():
+    # a small step, so the pump's pulse width hardly differs from the model's impulse
+    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
+    plant.nodes = [0.65, 0.65, 0.65]
+    step = 5e-12
+    plant.detector_phase = -step / T_REF
+    errors = []
+    for _ in range(40):
+        errors.append(-plant.detector_phase * T_REF)
+        plant.run(1, 7, 0, 0, 4)
+    expected = model.phase_step(TT, step, 40)
+    assert np.max(np.abs(np.array(errors) - expected)) < 0.01 * step
+
+
+# sampled loop
+
+def test_first_loop_figures_at_tt():
+    f_unity, margin = model.unity_gain(TT)
+    bandwidth, peaking = model.closed_loop(TT)
+    assert f_unity == pytest.approx(2.46e6, rel=0.01)
+    assert margin == pytest.approx(65.0, abs=1.0)
+    assert bandwidth == pytest.approx(3.74e6, rel=0.01)
+    assert peaking == pytest.approx(1.2, abs=0.05)
+
+
+def test_impedance_is_total_capacitance_at_low_frequency():
+    total = TT.c1 + TT.c2 + TT.c3 + TT.c_load
+    z = model.impedance(TT, 1e3)
+    assert abs(z) == pytest.approx(1 / (2 * math.pi * 1e3 * total), rel=2e-3)
+    assert np.degrees(np.angle(z)) == pytest.approx(-90.0, abs=1.0)
+
+
+def test_sampled_agrees_with_continuous_below_reference():
+    f = np.logspace(5, 6, 11)
+    ratio = model.jitter_transfer(TT, f) / model.jitter_transfer(TT, f, continuous=True)
+    assert np.max(np.abs(np.abs(ratio) - 1)) < 1e-3
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 0.05
+    sampled = model.closed_loop(TT)
+    continuous = model.closed_loop(TT, continuous=True)
+    assert sampled[0] == pytest.approx(continuous[0], rel=0.01)
+    assert sampled[1] == pytest.approx(continuous[1], abs=0.02)
+
+
+@pytest.mark.parametrize("gain, inside", [(0.6, False), (0.85, True), (1.15, False)])
+def test_loop_gain_against_window(gain, inside):
+    bandwidth, peaking = model.closed_loop(scaled(icp=gain))
+    assert (2.5e6 <= bandwidth <= 4.0e6 and peaking <= 2.0) == inside
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(1.0, 1.0), (1.12, 1.10), (0.89, 0.90)])
+@pytest.mark.parametrize("gain", [0.68, 1.05])
+def test_window_holds_with_filter_at_corner(resistance, capacitance, gain):
+    # Icp R1 Kvco kept at the gain times its tt value while R and C move
+    corner = scaled(r1=resistance, r3=resistance, c1=capacitance, c2=capacitance,
+                    c3=capacitance, icp=gain / resistance)
+    bandwidth, peaking = model.closed_loop(corner)
+    assert 2.5e6 <= bandwidth <= 4.0e6
+    assert peaking <= 2.0
+
+
+def test_doubled_kvco_is_caught():
+    bandwidth, _ = model.closed_loop(scaled(kvco=2.0))
+    assert bandwidth > 7e6
+    bandwidth, _ = model.closed_loop(scaled(kvco=0.5))
+    assert bandwidth < 2.0e6
+
+
+def test_swapped_pump_sign_grows():
+    swapped = scaled(icp=-1.0)
+    errors = model.phase_step(swapped, 10e-12, 50)
+    assert abs(errors[-1]) > 100 * 10e-12
+    assert not model.stable(swapped)
+    with pytest.raises(MeasureError):
+        model.closed_loop(swapped)
+
+
+def test_phase_step_first_cycles_match_integration():
+    # the filter and the feedback edge integrated by small steps, one pump impulse an edge
+    a, b = model.filter_equations(TT)
+    steps = 4000
+    h = T_REF / steps
+    state = np.zeros(3)
+    error = 20e-12
+    expected = []
+    for _ in range(4):
+        expected.append(error)
+        state = state + b * TT.icp * error
+        area = 0.0
+        for _ in range(steps):
+            k1 = a @ state
+            k2 = a @ (state + h / 2 * k1)
+            k3 = a @ (state + h / 2 * k2)
+            k4 = a @ (state + h * k3)
+            next_state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            area += h / 2 * (state[2] + next_state[2])
+            state = next_state
+        error -= TT.kvco * T_REF / TT.n * area
+    errors = model.phase_step(TT, 20e-12, 4)
+    assert errors == pytest.approx(expected, rel=1e-4)
+    assert errors[1] < errors[0]
+
+
+def test_phase_step_settles():
+    # the zero's slow pole leaves a tail of about 34 cycles after the undershoot near cycle 28
+    errors = model.phase_step(TT, 100e-12, 300)
+    assert errors[0] == 100e-12
+    assert -15e-12 < np.min(errors) < -12e-12
+    assert np.all(np.abs(errors[200:]) < 0.2e-12)
+
+
+# supply jitter
+
+PUSH = {"osc_hz_per_v": 8e6, "path_s_per_v": 30e-12, "buf_s_per_v": 25e-12}
+
+
+def only(name, value):
+    push = {key: 0.0 for key in PUSH}
+    push[name] = value
+    return push
+
+
+def test_buffer_pushing_adds_directly():
+    assert model.supply_jitter_ps(TT, only("buf_s_per_v", 25e-12)) == pytest.approx(0.5)
+    assert model.supply_jitter_ps(TT, only("buf_s_per_v", -25e-12)) == pytest.approx(0.5)
+
+
+def test_path_pushing_follows_jitter_transfer_peak():
+    _, peaking = model.closed_loop(TT)
+    expected = 0.6 * 10 ** (peaking / 20)
+    assert model.supply_jitter_ps(TT, only("path_s_per_v", 30e-12)) == pytest.approx(expected, rel=0.01)
+
+
+def test_oscillator_pushing_free_running():
+    # a loop far too slow to correct, so the worst is the free-running wander at 100 kHz
+    slow = scaled(icp=1e-6)
+    expected = 2 * 8e6 * 0.01 / (2 * math.pi * 100e3 * 4.0e9) * 1e12
+    assert model.supply_jitter_ps(slow, only("osc_hz_per_v", -8e6)) == pytest.approx(expected, rel=0.01)
+
+
+def test_oscillator_pushing_is_worst_near_bandwidth():
+    f = np.logspace(5, np.log10(50e6), 400)
+    term = model.supply_jitter_terms(TT, only("osc_hz_per_v", 8e6), f)["oscillator"]
+    worst = f[np.argmax(term)]
+    assert 1e6 < worst < 4e6
+    assert model.supply_jitter_ps(TT, only("osc_hz_per_v", 8e6)) == pytest.approx(2.73, abs=0.02)
+
+
+def test_supply_terms_add_in_magnitude():
+    total = model.supply_jitter_ps(TT, PUSH)
+    parts = [model.supply_jitter_ps(TT, only(name, value)) for name, value in PUSH.items()]
+    assert max(parts) < total <= sum(parts) + 1e-9
+    flipped = {"osc_hz_per_v": -8e6, "path_s_per_v": -30e-12, "buf_s_per_v": 25e-12}
+    assert model.supply_jitter_ps(TT, flipped) == pytest.approx(total)
+
+
+def test_supply_jitter_needs_every_term():
+    with pytest.raises(MeasureError):
+        model.supply_jitter_ps(TT, {"osc_hz_per_v": 8e6, "buf_s_per_v": 25e-12})
+
+
+# filter values and step agreement
+
+def lpf_table(r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.5e-12):
+    f = np.logspace(5, np.log10(2e6), 14)
+    w = 2 * np.pi * f
+    zero = 1 / (1 + 1j * w * r1 * c1)
+    ctrl = 1j * w * c1 * zero + 1j * w * c2
+    return {"frequency": f, "ctrl_re": ctrl.real, "ctrl_im": ctrl.imag, "tune_im": w * c3,
+            "zero_re": zero.real, "zero_im": zero.imag, "held_re": np.full(f.shape, 1 / r3)}
+
+
+def test_filter_values_known_network():
+    values = measure.filter_values(lpf_table())
+    assert values["r1"] == pytest.approx(4.67e3, rel=1e-6)
+    assert values["c1"] == pytest.approx(75e-12, rel=1e-6)
+    assert values["c2"] == pytest.approx(1.75e-12, rel=1e-6)
+    assert values["r3"] == pytest.approx(2.0e3, rel=1e-6)
+    assert values["c3"] == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_filter_values_tell_values_apart():
+    values = measure.filter_values(lpf_table(r1=9.34e3, c2=3.5e-12))
+    assert values["r1"] == pytest.approx(9.34e3, rel=1e-6)
+    assert values["c2"] == pytest.approx(3.5e-12, rel=1e-6)
+    assert values["c1"] == pytest.approx(75e-12, rel=1e-6)
+
+
+def test_filter_values_reject_garbled_tables():
+    table = lpf_table()
+    del table["zero_im"]
+    with pytest.raises(MeasureError):
+        measure.filter_values(table)
+    table = lpf_table()
+    table["ctrl_re"] = -table["ctrl_re"]
+    with pytest.raises(MeasureError):
+        measure.filter_values(table)
+    table = lpf_table()
+    table["tune_im"] = table["tune_im"] * np.linspace(1, 2, len(table["tune_im"]))
+    with pytest.raises(MeasureError):
+        measure.filter_values(table)
+
+
+def test_step_error_known_difference():
+    measured = np.array([100e-12, 80e-12, 50e-12, 30e-12])
+    model_errors = np.array([100e-12, 90e-12, 45e-12, 30e-12, 10e-12])
+    assert measure.step_error_pct(model_errors, measured, 100e-12) == pytest.approx(10.0)
+    assert measure.step_error_pct(measured, model_errors[:4], -50e-12) == pytest.approx(20.0)
+
+
+def test_step_error_catches_swapped_sign():
+    errors = model.phase_step(TT, 100e-12, 10)
+    assert measure.step_error_pct(errors, errors, 100e-12) == 0.0
+    assert measure.step_error_pct(errors, -errors, 100e-12) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model_errors, measured, step", [
+    ([1e-12, 2e-12], [1e-12, 2e-12, 3e-12], 1e-12),
+    ([1e-12], [], 1e-12),
+    ([1e-12, 2e-12], [1e-12, float("nan")], 1e-12),
+    ([1e-12], [1e-12], 0.0),
+])
+def test_step_error_rejects_bad_input(model_errors, measured, step):
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(model_errors, measured, step)
+
+
+# loopmodel step
+
+class FakeLogic:
+    def __init__(self, code):
+        self.code = code
+        self.calls = []
+
+    def calibrate(self, curve, params, levels, band):
+        self.calls.append((band, params.icp))
+        return self.code
+
+    def cold_start(self, curve, params, levels):
+        return {"band": 7, "icp_code": self.code, "lock_time_s": 150e-6}
+
+
+def earlier_results(reaching=(7, 8)):
+    icp = {code: 45e-6 * (6 + code) for code in range(8)}
+    return {
+        "ring": {"_curves": linear_curves(), "_load_f": 0.89e-12, "_reaching": list(reaching),
+                 "_kvco": {band: 248e6 for band in range(16)},
+                 "_vlock": {7: 0.65, 8: 0.65 - 40 / 248}},
+        "pump": {"_icp": icp, "_levels": LEVELS},
+        "pushing": {"_push": PUSH},
+    }
+
+
+def test_step_figures_per_reaching_band():
+    logic = FakeLogic(code=2)
+    figures = model_step.earlier_figures(earlier_results())
+    printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures, logic)
+    assert printed["bw_uncal_mhz"] == [pytest.approx(3.754, abs=0.01)] * 2
+    assert printed["peaking_uncal_db"] == [pytest.approx(1.2, abs=0.05)] * 2
+    assert printed["icp_code"] == [2, 2]
+    assert [band for band, _ in logic.calls] == [7, 8]
+    assert logic.calls[0][1] == pytest.approx(450e-6)
+
+    # code 2 is 0.8 of code 4's current
+    expected = model.closed_loop(scaled(icp=0.8))
+    assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
+    assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)
+    assert printed["lock_time_us"] == 150.0
+    assert printed["r1_kohm"] == pytest.approx(4.67)
+    assert printed["c1_pf"] == pytest.approx(75.0)
+    assert 3.0 < printed["supply_jitter_ps"] < 6.0
+
+
+def test_step_names_missing_step():
+    results = earlier_results()
+    del results["pushing"]
+    with pytest.raises(BenchError, match="pushing"):
+        model_step.loopmodel(None, results)
+    results = earlier_results()
+    del results["ring"]["_kvco"]
+    with pytest.raises(BenchError, match="_kvco"):
+        model_step.loopmodel(None, results)
+
+
+def test_step_needs_kvco_of_every_reaching_band():
+    results = earlier_results()
+    del results["ring"]["_vlock"][8]
+    figures = model_step.earlier_figures(results)
+    with pytest.raises(BenchError, match="band 8"):
+        model_step.loop_figures(measure.filter_values(lpf_table()), figures, FakeLogic(4))
+
+
+def test_step_without_reaching_band_fails():
+    with pytest.raises(BenchError):
+        figures = model_step.earlier_figures(earlier_results(()))
+        model_step.loop_figures(measure.filter_values(lpf_table()), figures, FakeLogic(4))
+
+
+def test_step_runs_deck_and_logic(monkeypatch):
+    runs = []
+
+    def fake_run(corner, deck, params=None, scale="time", **_):
+        runs.append((deck, params, scale))
+        return lpf_table()
+
+    fake_logic = types.ModuleType("elvox.logic")
+    fake_logic.calibrate = FakeLogic(4).calibrate
+    fake_logic.cold_start = FakeLogic(4).cold_start
+    monkeypatch.setitem(sys.modules, "elvox.logic", fake_logic)
+    monkeypatch.setattr(model_step.decks, "run", fake_run)
+    printed = model_step.loopmodel(None, earlier_results())
+    assert runs == [("lpf", {"vbias": "0.5500"}, "frequency")]
+    assert printed["bw_mhz"] == printed["bw_uncal_mhz"]
