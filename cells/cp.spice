@@ -1,10 +1,10 @@
 .subckt cp UP UPB DN DNB HOLD HOLD_SEL0 HOLD_SEL1 VMIDL VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL VDD VSS
 * bias
-XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; shared 20 uA unit diode
-XMtp vbt IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the amplifier tails
+XMbias IB_CP IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=4 ; 20 uA unit diode, 4 fingers of 5 uA
+XMtp vbt IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=4 ; 20 uA for the amplifier tails
 XMtn vbt vbt VSS VSS sg13_lv_nmos w=2u l=1u ; tail mirror diode
-XMcp vcn IB_CP VDD VDD sg13_lv_pmos w=4u l=1u ; 20 uA for the cascode gate
-XMcn vcn vcn VSS VSS sg13_lv_nmos w=1u l=1u ; about 0.6 V, 0.17 V across the sinks
+XMcp vcn IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=4 ; 20 uA for the cascode gate
+XMcn vcn vcn VSS VSS sg13_lv_nmos w=1u l=1u ; 0.60 V at tt, 0.18 to 0.20 V across the sinks
 
 * code inverters
 XMi0p icp0b ICP0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
@@ -14,11 +14,13 @@ XMi1n icp1b ICP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
 XMi2p icp2b ICP2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
 XMi2n icp2b ICP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
 
-* pump reference, (6 + code) steps of 5 uA into the sink diode
-XMr6 iref IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=6 ; 30 uA base, Icp 270 uA, 1.12 um trims each finger to 5 uA
-XMr1 s1 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=1 ; 45 uA step
-XMr2 s2 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=2 ; 90 uA step
-XMr4 s4 IB_CP VDD VDD sg13_lv_pmos w=1u l=1.12u m=4 ; 180 uA step
+* pump reference, (6 + code) fingers of 5 uA into the sink diode
+* Each finger is the unit diode's own finger, so Icp stays 22.5 unit currents at code 4 at
+* every corner, and Icp R1 follows the unit current times rppd as VMID does.
+XMr6 iref IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=6 ; 30 uA base, 270 uA of Icp
+XMr1 s1 IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=1 ; 5 uA, 45 uA step
+XMr2 s2 IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=2 ; 10 uA, 90 uA step
+XMr4 s4 IB_CP VDD VDD sg13_lv_pmos w=4u l=2u m=4 ; 20 uA, 180 uA step
 XMs1 iref icp0b s1 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
 XMs2 iref icp1b s2 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
 XMs4 iref icp2b s4 VDD sg13_lv_pmos w=1u l=0.13u ; code switch
@@ -26,9 +28,12 @@ XMnr nr iref VSS VSS sg13_lv_nmos w=4u l=1u m=6 ; sink reference, 50 uA at code 
 XMnrc iref vcn nr VSS sg13_lv_nmos w=4u l=0.5u m=3 ; cascode, closes the diode loop at its drain
 
 * main source, sink and steering pairs
-XMup sp vbp VDD VDD sg13_lv_pmos w=4u l=1u m=72 ; 9 x replica, saturated with 0.3 V at VCTRL 0.8 V
-XMdn snc iref VSS VSS sg13_lv_nmos w=4u l=1u m=54 ; 9 x reference, weak inversion
-XMdnc sn vcn snc VSS sg13_lv_nmos w=4u l=0.5u m=27 ; cascode, holds Icp flat, 0.1 V across it at VCTRL 0.3 V
+* Sink, cascode and switch need about 0.34 V at tt, so the cascode runs in triode below
+* VCTRL 0.40 V, and at ss_hot over the whole window. The replica has the same stack, so
+* UP still follows DN there, and Icp falls by 4.6 % at most.
+XMup sp vbp VDD VDD sg13_lv_pmos w=4u l=1u m=72 ; 9 x replica, 0.30 V across it at VCTRL 0.80 V at tt
+XMdn snc iref VSS VSS sg13_lv_nmos w=4u l=1u m=54 ; 9 x reference, 450 uA at code 4
+XMdnc sn vcn snc VSS sg13_lv_nmos w=4u l=0.5u m=27 ; cascode, saturated above VCTRL 0.40 V at tt
 XMpo VCTRL gupon sp VDD sg13_lv_pmos w=18u l=0.13u ng=9 ; 9 x replica switch
 XMpd dump gupdump sp VDD sg13_lv_pmos w=18u l=0.13u ng=9 ; same as the output side
 XMno VCTRL gdnon sn VSS sg13_lv_nmos w=18u l=0.13u ng=9 ; 9 x replica switch
@@ -47,10 +52,10 @@ XMrn xnc iref VSS VSS sg13_lv_nmos w=4u l=1u m=6 ; one ninth of the sink
 XMa1 a1 x ta VSS sg13_lv_nmos w=8u l=0.5u ; weak inversion, works down to 0.3 V input
 XMa2 a2 VCTRL ta VSS sg13_lv_nmos w=8u l=0.5u ; weak inversion, works down to 0.3 V input
 XMat ta vbt VSS VSS sg13_lv_nmos w=2u l=1u ; 20 uA tail
-XMa3 a1 a1 VDD VDD sg13_lv_pmos w=2u l=1u ; load diode
-XMa4 a2 a2 VDD VDD sg13_lv_pmos w=2u l=1u ; load diode
-XMa5 vbp a1 VDD VDD sg13_lv_pmos w=2u l=1u ; sources the x-side current
-XMa6 am a2 VDD VDD sg13_lv_pmos w=2u l=1u ; copies the VCTRL-side current
+XMa3 a1 a1 VDD VDD sg13_lv_pmos w=8u l=0.5u ; load diode, W/L 16 keeps a1 0.2 V above the tail at VCTRL 0.80 V
+XMa4 a2 a2 VDD VDD sg13_lv_pmos w=8u l=0.5u ; load diode, same as a3
+XMa5 vbp a1 VDD VDD sg13_lv_pmos w=8u l=0.5u ; sources the x-side current, same as a3
+XMa6 am a2 VDD VDD sg13_lv_pmos w=8u l=0.5u ; copies the VCTRL-side current, same as a4
 XMa7 am am VSS VSS sg13_lv_nmos w=1u l=1u ; mirror diode
 XMa8 vbp am VSS VSS sg13_lv_nmos w=1u l=1u ; sinks the VCTRL-side current
 Xcm vbp x cap_cmim w=26u l=26u ; 1 pF miller cap around the replica source
@@ -96,12 +101,12 @@ XMk3p enhib enhi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; static
 XMk3n enhib enhi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static
 
 * hold switches
-XMtm1 VCTRL enmid VMID VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
-XMtm2 VCTRL enmidb VMID VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
-XMtl1 VCTRL enlo VMIDL VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
-XMtl2 VCTRL enlob VMIDL VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
-XMth1 VCTRL enhi VMIDH VSS sg13_lv_nmos w=2u l=0.13u ; 1 kohm or less with the pmos
-XMth2 VCTRL enhib VMIDH VDD sg13_lv_pmos w=4u l=0.13u ; 1 kohm or less with the nmos
+XMtm1 VCTRL enmid VMID VSS sg13_lv_nmos w=8u l=0.13u ; with the pmos 0.2 to 0.5 kohm at tt, 3.8 kohm at worst
+XMtm2 VCTRL enmidb VMID VDD sg13_lv_pmos w=16u l=0.13u ; twice the nmos for the lower hole mobility
+XMtl1 VCTRL enlo VMIDL VSS sg13_lv_nmos w=8u l=0.13u ; with the pmos 0.2 to 0.5 kohm at tt, 3.8 kohm at worst
+XMtl2 VCTRL enlob VMIDL VDD sg13_lv_pmos w=16u l=0.13u ; twice the nmos for the lower hole mobility
+XMth1 VCTRL enhi VMIDH VSS sg13_lv_nmos w=8u l=0.13u ; with the pmos 0.2 to 0.5 kohm at tt, 3.8 kohm at worst
+XMth2 VCTRL enhib VMIDH VDD sg13_lv_pmos w=16u l=0.13u ; twice the nmos for the lower hole mobility
 
 * steering gates, one stage each from the detector's aligned pairs; hold parks both currents in the dump
 XMg1p gupon UP VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand2
