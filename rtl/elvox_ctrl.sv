@@ -84,7 +84,9 @@ module elvox_ctrl (
   localparam logic [3:0] FAILED       = 4'd13;
 
   // waits and windows in reference cycles
-  localparam int BIAS_CYCLES       = 64;
+  // bias_ref takes up to 20 us to start at ss, 1.14 V and -40 C, and VCTRL up to 6.3 us to
+  // settle through C1 after a hold-level change, so both waits are longer than they look
+  localparam int BIAS_CYCLES       = 2560;
   localparam int RING_CYCLES       = 40;
   localparam int DIVIDER_CYCLES    = 8;
   localparam int RING_WINDOW       = 64;
@@ -93,7 +95,7 @@ module elvox_ctrl (
   localparam int BAND_SETTLE       = 16;
   localparam int SEARCH_WINDOW     = 128;
   localparam int FINAL_WINDOW      = 1024;
-  localparam int CAL_SETTLE        = 640;
+  localparam int CAL_SETTLE        = 1024;
   localparam int CAL_WINDOW        = 8192;
   localparam int LOCK_WINDOW       = 64;
   localparam int LOCK_WINDOWS      = 4;

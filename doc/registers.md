@@ -45,14 +45,14 @@ asserted with VCTRL at VMID, BAND and ICP keep their last codes, and one flag sa
 | Code | State | Outputs | Length in REF_CK cycles | Next |
 |---|---|---|---|---|
 | 0 | IDLE | HOLD, BAND 15, ring off | until START | BIAS |
-| 1 | BIAS | HOLD, BAND 15, ring off, divider in reset | 64 | RING_START |
+| 1 | BIAS | HOLD, BAND 15, ring off, divider in reset | 2560 | RING_START |
 | 2 | RING_START | RING_EN high | 40 | RING_DIVIDER |
 | 3 | RING_DIVIDER | DIV_RSTB high | 8 | RING_CHECK |
 | 4 | RING_CHECK | Q4 counted, ROT watched | 64 | SEARCH (FINAL with a band override), RING_OFF, or FAILED on the third try |
 | 5 | RING_OFF | RING_EN and DIV_RSTB low | 16 | RING_START |
 | 6 | SEARCH | VCTRL at VMID, trial codes | 4 x (16 + 128) | FINAL |
 | 7 | FINAL | VCTRL at VMID | 16 + 1024 a code, one code or more | CALIBRATE (CLOSE with an ICP override), or FAILED |
-| 8 | CALIBRATE | VCTRL at two hold levels | 2 x (640 + 8192) | GAIN |
+| 8 | CALIBRATE | VCTRL at two hold levels | 2 x (1024 + 8192) | GAIN |
 | 9 | GAIN | | 9 | CLOSE, or FAILED |
 | 10 | CLOSE | HOLD low, loop closed | windows of 64, at most 128 windows | LOCKED, or FAILED |
 | 11 | LOCKED | LOCK high | until loss of lock | BIAS with re-search enabled, otherwise LOST |
@@ -73,8 +73,8 @@ counts (24 after reset, 47 MHz), so that no code reaches 4.0 GHz within the fine
 
 The loop gain is calibrated before the loop first closes. The 1024-cycle count of the chosen band at
 VMID gives the side of VMID on which the lock point lies. VCTRL is held at VMIDL and then VMID when the
-band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 640 cycles (5.1 us,
-for C1 through R1) and is counted over 8192 cycles. The count difference S is kept as SLOPE, and GAIN
+band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 1024 cycles (8.2 us,
+for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C) and is counted over 8192 cycles. The count difference S is kept as SLOPE, and GAIN
 picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the nearest code misses TARGET
 by more than S / 2, ICP is left at that end code and GAIN_FAIL is set. A difference of zero or less sets
 ICP to 7 and GAIN_FAIL.
