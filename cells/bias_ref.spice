@@ -85,7 +85,7 @@ XMcd pcas pcas VDD VDD sg13_lv_pmos w=4u l=1u ; about VDD - 0.7 V
 * bias voltages, each (units x 20 uA) x one resistor
 XMlo1 slo pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
 XMlo2 VMIDL pcas slo VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
-Xrlo VMIDL VSS VSS rppd w=1u l=19.26u ; 5.0 kohm, 0.40 V
+Xrlo VMIDL VSS VSS rppd w=1u l=20.0u ; 5.21 kohm, 0.42 V
 Xclo VMIDL VSS cap_cmim w=58u l=58u ; 5 pF
 XMmid1 smid pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
 XMmid2 VMID pcas smid VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
@@ -93,14 +93,29 @@ Xrmid VMID VSS VSS rppd w=1u l=26.35u ; 6.84 kohm, 0.55 V
 Xcmid VMID VSS cap_cmim w=58u l=58u ; 5 pF
 XMhi1 shi pbias VDD VDD sg13_lv_pmos w=8u l=1u m=4 ; 4 units, low source impedance for the hold switch
 XMhi2 VMIDH pcas shi VDD sg13_lv_pmos w=16u l=1u m=4 ; cascode
-Xrhi VMIDH VSS VSS rppd w=1u l=36.23u ; 9.38 kohm, 0.75 V
+Xrhi VMIDH VSS VSS rppd w=1u l=31.3u ; 8.11 kohm, 0.65 V
 Xchi VMIDH VSS cap_cmim w=58u l=58u ; 5 pF
-* VVAR has no cascode because 1.0 V leaves only 0.2 V across its source.
-XMvar1 VVAR pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
-Xrvar VVAR VSS VSS rppd w=1u l=90.5u ; 23.3 kohm, 1.02 V as the source leaves saturation
+* varactor and gate bias
+* VVAR is a PMOS follower above an NMOS diode and VG2 a PMOS diode. A gate-source
+* drop moves little with the unit current, and the pull-ups run in weak inversion
+* so that they stay saturated with 0.1 V across them at 1.14 V.
+* The sink's gates are filtered because unit and ncas follow VDD above 1 MHz.
+Xrpf1 unit unitquiet VSS rppd w=0.5u l=190u ; 100 kohm
+Xcpf1 unitquiet VSS cap_cmim w=36u l=36u ; 2 pF, 0.8 MHz corner
+Xrpf2 ncas ncasquiet VSS rppd w=0.5u l=190u ; 100 kohm
+Xcpf2 ncasquiet VSS cap_cmim w=36u l=36u ; 2 pF
+XMpr1 prs unitquiet VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMpr2 pullgate ncasquiet prs VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMpr3 pullgate pullgate VDD VDD sg13_lv_pmos w=80u l=2u ; 0.25 uA/um, weak inversion
+Xcpr pullgate VDD cap_cmim w=26u l=26u ; 1 pF, holds the pull-ups' gates to VDD
+XMvr1 varref pullgate VDD VDD sg13_lv_pmos w=80u l=2u ; 1 unit
+XMvr2 varref varref VSS VSS sg13_lv_nmos w=40u l=1u ; diode, 0.5 uA/um
+Xrvq varref varquiet VSS rppd w=0.5u l=95u ; 50 kohm
+Xcvq varquiet VSS cap_cmim w=36u l=36u ; 2 pF, 1.6 MHz corner
+XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=4 ; 4 units, 14 uA of them to the four strings
+XMvar2 VSS varquiet VVAR VVAR sg13_lv_pmos w=32u l=0.5u ; follower
 Xcvar VVAR VSS cap_cmim w=52u l=52u ; 4 pF
-XMg21 sg2 pbias VDD VDD sg13_lv_pmos w=8u l=1u m=2 ; 2 units
-XMg22 VG2 pcas sg2 VDD sg13_lv_pmos w=16u l=1u m=2 ; cascode
-Xrg2 VG2 VSS VSS rppd w=1u l=77.55u ; 20.0 kohm, 0.80 V
+XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=2 ; 2 units
+XMg22 VSS VSS VG2 VG2 sg13_lv_pmos w=4u l=1u ; diode, 10 uA/um
 Xcg2 VG2 VSS cap_cmim w=52u l=52u ; 4 pF
 .ends bias_ref

@@ -120,3 +120,21 @@ Second review
      - Monitor not built. Rule for it: ``ph_mux`` also selects PHk with PH(k+2), and the scale runs from
        the zero to that 90-degree level. Skews of 5 degrees or more both ways.
      - Pending (``monitor_scale``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read as a whole, its single blocks were simulated again at the corners and
+at three crossings, and the revised plan for the logic, calibration, model and run time was read by
+one more reviewer. Rows 13 to 24 are the faults of the first loop, rows 25 to 29 those of the revised
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by

@@ -1,35 +1,33 @@
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from elvox import measure
+from elvox import decks, measure, model
 from elvox.decks import KIT, STDCELLS, TOP_LEVELS, BenchError, Corner, spice_init
-
-ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 125e6
 N_DIV = 32
 F_OUT = N_DIV * F_REF
 
 # band scan at VMID, largest capacitance first; then the chosen band's tuning
-VMID = 0.55
+SCAN_START = 4e-9
 SCAN_SEGMENT = 2.5e-9
 TUNE_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
 TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
 TUNE_SETTLE = 2.5e-9
 
-# whole-loop runs: divider start, reference start, and the transistor run's phase error
-DIVIDER_KICK = 5e-9
-RESET_RELEASES = (6.5e-9, 7.0e-9, 7.25e-9)
+# whole-loop runs
+RING_KICK = 0.3e-9
+RESET_REQUEST = 6.5e-9
 PILOT_REF_START = 2e-9
+PILOT_PERIODS = 2
+PILOT_AVERAGE = 10e-9
 TRAN_CYCLES = 10
 TRAN_PHASE_ERROR = 150e-12
+LOCK_WINDOW = (0.30, 0.80)
 
 # settling run: VTUNE preset to VMID by HOLD, and a phase error
 HOLD_RELEASE = 40e-9
@@ -38,135 +36,27 @@ SETTLE_TIME = 3.0e-6
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
+# loop model: the filter of cells/lpf.spice and the pump at the runs' code
+FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.5e-12}
+ICP_NOMINAL = 450e-6
+ICP_CODE = 4
 
-def transient(corner, name, body, step, stop, vectors):
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"* elvox {name} at {corner.name}\n"
-        f".include {corner.header}\n"
-        f".include {corner.netlist}\n"
-        f".include {STDCELLS}\n"
-        + "".join(f".include {ROOT / 'cells/top' / level}.spice\n" for level in TOP_LEVELS)
-        + f"{body}\n"
-        ".control\n"
-        "set num_threads=1\n"
-        "set wr_singlescale\n"
-        "set wr_vecnames\n"
-        f"tran {step} {stop:.6g} 0 {step}\n"
-        f"wrdata {name}.txt {' '.join(vectors)}\n"
-        "quit\n"
-        ".endc\n"
-        ".end\n"
-    )
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {name} ({log}): {failed[:3] or done.returncode}")
-    return measure.load(folder / f"{name}.txt")
-
-
-def digital(name, node, high, resistance=100):
-    level = "{vdd}" if high else "0"
-    return f"v{name} {node}_s 0 {level}\nr{name} {node}_s {node} {resistance}"
-
-
-def band_sources(code):
-    return "\n".join(digital(f"b{bit}", f"b{bit}", (code >> bit) & 1) for bit in range(4))
-
-
-def band_steps(schedule, stop):
-    # schedule: (start time, code) pairs; each bit's source steps in 20 ps
-    lines = []
-    for bit in range(4):
-        points = []
-        for index, (start, code) in enumerate(schedule):
-            level = "{vdd}" if (code >> bit) & 1 else "0"
-            end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
-            points += [f"{start + (20e-12 if index else 0):.6g} {level}", f"{end:.6g} {level}"]
-        lines.append(f"vb{bit} b{bit}_s 0 pwl({' '.join(points)})\nrb{bit} b{bit}_s b{bit} 100")
-    return "\n".join(lines)
-
-
-def kick(node):
-    # a 0.4 ns current pulse into one tank node starts the ring from rest
-    return f"ikick 0 {node} pwl(0 0 0.1n 0 0.2n 200u 0.5n 200u 0.6n 0)"
-
-
-def divider_kicks(prefix):
-    # A symmetric CML divider rests at its balance point in simulation, where noise would tip it
-    # on silicon. A 100 ps pulse into one output of each stage, once its clock runs, starts it.
-    lines = []
-    for name, node, at in (("kd1", "ck2p", DIVIDER_KICK), ("kd2", "ck1p", DIVIDER_KICK + 0.5e-9)):
-        lines.append(f"i{name} 0 {prefix}{node} pwl(0 0 {at:.4g} 0 {at + 20e-12:.4g} 300u "
-                     f"{at + 100e-12:.4g} 300u {at + 120e-12:.4g} 0)")
-    return "\n".join(lines)
-
-
-def reference(start):
-    # 0.8 Vpp sine through 50 ohm into 1 pF of pad. It starts falling at start, so REF_CK, which
-    # rests mid-rail, goes low before its first rising edge half a period later.
-    return "\n".join([
-        f"vref refs 0 sin(0 0.4 {F_REF:.6g} {start:.6g} 0 180)",
-        "rrefp refs refp 50",
-        "cpadp refp 0 1p",
-        "rrefn refn 0 50",
-        "cpadn refn 0 1p",
-    ])
-
-
-PHASES = " ".join(f"ph{k}p ph{k}n" for k in range(8))
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
-LOADS = "\n".join(f"cl{k}p ph{k}p 0 30f\ncl{k}n ph{k}n 0 30f" for k in range(8))
-
-
-# ring, bias, phase tree and first divider stage; control voltage stepped
-def ring_deck(band_lines):
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2"
-        " vdd 0 bias_ref",
-        "xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3"
-        " ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd 0 vco_ring",
-        f"xtree d0p d0n d1p d1n d2p d2n d3p d3n {PHASES} ck4p ck4n ib_buf vdd 0 ph_tree",
-        "* first divider stage as the driver's load, biased by its own unit here",
-        "xdiv1 ck4p ck4n ck2p ck2n ib_d1 vdd 0 div2_cml",
-        "idiv1 ib_d1 0 20u",
-        "* track-and-hold load, 30 fF a side",
-        LOADS,
-        band_lines,
-        digital("en", "ring_en", True),
-        kick("d0p"),
-    ])
 
 
 # every band at VMID in one transient; the preset band is the one nearest the target, as the
 # logic's search would leave it
 def band_scan(corner):
-    codes = list(range(15, -1, -1))
-    start = 4e-9
-    schedule = [(0.0, codes[0])] + [(start + k * SCAN_SEGMENT, code) for k, code in enumerate(codes)]
-    stop = start + len(codes) * SCAN_SEGMENT
-    body = "\n".join([ring_deck(band_steps(schedule, stop)), f"vtune vtune 0 {VMID}"])
-    table = transient(corner, "scan", body, "5p", stop, ["v(ph0p,ph0n)"])
+    table = decks.run(corner, "loop_scan")
     t = measure.column(table, "time")
     ph0 = measure.column(table, "v(ph0p,ph0n)")
     freqs = {}
-    for index, code in enumerate(codes):
-        end = start + (index + 1) * SCAN_SEGMENT
+    for index, code in enumerate(range(15, -1, -1)):
+        end = SCAN_START + (index + 1) * SCAN_SEGMENT
         window = (t > end - 1.2e-9) & (t < end)
         freqs[code] = measure.frequency(t[window], ph0[window])
-    band = min(freqs, key=lambda code: abs(freqs[code] - F_OUT))
-    return band, freqs
+    band = measure.nearest_band(freqs, F_OUT)
+    return band, {"freqs": freqs, "cpu": cpu_seconds(corner, "loop_scan")}
 
 
 # frequency over the settled part of each control step
@@ -185,21 +75,7 @@ def segment_start(index):
 
 
 def tune(corner, band):
-    points = [(0.0, TUNE_POINTS[0])]
-    for index in range(1, len(TUNE_POINTS)):
-        start = segment_start(index)
-        points += [(start, TUNE_POINTS[index - 1]), (start + 0.2e-9, TUNE_POINTS[index])]
-    stop = segment_start(len(TUNE_POINTS))
-    points.append((stop, TUNE_POINTS[-1]))
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    body = "\n".join([
-        ring_deck(band_sources(band)),
-        f"vtune vtune_s 0 pwl({pwl})",
-        "rtune vtune_s vtune 10",
-    ])
-    table = transient(corner, "tune", body, "5p", stop,
-                      ["v(ph0p,ph0n)", "v(vtune)", "i(vtune)", "i(vdd)"])
-    (corner.folder / "tune" / "band.txt").write_text(f"{band}\n")
+    table = decks.run(corner, "loop_tune", params={"band": band})
     t = measure.column(table, "time")
     freqs = tuning_frequencies(table)
     itune = measure.column(table, "i(vtune)")
@@ -213,119 +89,91 @@ def tune(corner, band):
         base = np.mean(itune[before])
         charge = np.trapezoid(itune[during] - base, t[during])
         loads.append(-charge / (TUNE_POINTS[index] - TUNE_POINTS[index - 1]))
-    if np.any(np.diff(freqs) <= 0):
-        raise BenchError(f"tuning at band {band} is not monotonic: {freqs}")
+    return {"band": band, "vtune": np.array(TUNE_POINTS), "freq": freqs,
+            "load": float(np.mean(loads)), "cpu": cpu_seconds(corner, "loop_tune")}
+
+
+# The scan's short steps can read a band about a step off, so when the preset band misses the
+# target its neighbour on the target's side is tuned, as the logic's final comparison would do.
+def tune_preset(corner, band):
+    tuning = tune(corner, band)
+    freqs = tuning["freq"]
     if not freqs[0] <= F_OUT <= freqs[-1]:
-        raise BenchError(f"band {band} spans {freqs[0] / 1e9:.3f} to "
-                         f"{freqs[-1] / 1e9:.3f} GHz and misses {F_OUT / 1e9:.3f} GHz")
-    vtune_lock = float(np.interp(F_OUT, freqs, TUNE_POINTS))
-    above = int(np.searchsorted(freqs, F_OUT))
-    kvco = float((freqs[above] - freqs[above - 1])
-                 / (TUNE_POINTS[above] - TUNE_POINTS[above - 1]))
-    return {"band": band, "vtune": np.array(TUNE_POINTS), "freq": freqs, "kvco": kvco,
-            "vtune_lock": vtune_lock, "load": float(np.mean(loads))}
+        neighbour = band - 1 if F_OUT > freqs[-1] else band + 1
+        if not 0 <= neighbour <= 15:
+            raise BenchError(f"band {band} misses {F_OUT / 1e9:.3f} GHz and has no neighbour")
+        cpu = tuning["cpu"]
+        tuning = tune(corner, neighbour)
+        tuning["cpu"] += cpu
+    tuning["vtune_lock"] = measure.curve_voltage(TUNE_POINTS, tuning["freq"], F_OUT)
+    tuning["kvco"] = measure.curve_slope(TUNE_POINTS, tuning["freq"], tuning["vtune_lock"])
+    return tuning
 
 
-# the whole loop on transistors, with the control voltage forced or preset
-def pll_deck(band, vtune, ref_start, forced, release):
-    if forced:
-        tune_lines = [f"vtune vtune_s 0 {vtune:.5f}", "rtune vtune_s vtune 10"]
-    else:
-        # in lock the detector rests between edges, so its flip-flops start cleared
-        tune_lines = [f".ic v(vtune)={vtune:.5f} v(vctrl)={vtune:.5f}"
-                      " v(xpll.xpfd.xffup.net5)=0 v(xpll.xpfd.xffdn.net5)=0"]
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        f"xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_rstb {PHASES}",
-        "+ rot ref_ck fb_ck q4 vctrl vtune vdd 0 elvox_pll",
-        reference(ref_start),
-        "* track-and-hold load, 30 fF a side",
-        LOADS,
-        band_sources(band),
-        digital("icp2", "icp2", True),
-        digital("icp1", "icp1", False),
-        digital("icp0", "icp0", False),
-        digital("hold", "hold", forced),
-        digital("holdsel0", "hold_sel0", False),
-        digital("holdsel1", "hold_sel1", False),
-        digital("en", "ring_en", True),
-        f"vrst div_rstb_s 0 pwl(0 0 {release:.4g} 0 {release + 50e-12:.4g} {{vdd}})",
-        "rrst div_rstb_s div_rstb 100",
-        kick("xpll.d0p"),
-        divider_kicks("xpll."),
-        *tune_lines,
-    ])
+def cpu_seconds(corner, deck):
+    return measure.analysis_seconds(corner.folder / deck / f"{deck}.log")
 
 
-PLL_VECTORS = PHASE_VECTORS + ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)",
-                               "v(xpll.up)", "v(xpll.dn)", "v(rot)", "i(vdd)"]
+def edges(table, name, level):
+    return measure.crossings(measure.column(table, "time"), measure.column(table, name), level)
 
 
-# The whole loop runs a little off the ring-and-tree tuning run at the same VTUNE, so a short run
-# of it at the tuning's lock voltage corrects that voltage first. The pilot proper then runs at
-# the corrected voltage, which the transistor run starts from, so that both start their dividers
-# from the same ring phase.
-def lock_voltage(corner, tuning):
-    stop = 14e-9
-    body = pll_deck(tuning["band"], tuning["vtune_lock"], PILOT_REF_START, True,
-                    RESET_RELEASES[0])
-    table = transient(corner, "trim", body, "5p", stop, ["v(ph0p,ph0n)"])
-    t = measure.column(table, "time")
-    late = t > stop - 6e-9
-    fout = measure.frequency(t[late], measure.column(table, "v(ph0p,ph0n)")[late])
-    return tuning["vtune_lock"] + (F_OUT - fout) / tuning["kvco"], fout
-
-
-# control voltage forced: feedback edge times and the reference path's delay
-def pilot(corner, band, vtune):
-    # The first divided period after reset comes out a 1 GHz cycle short when the first Q8 edge
-    # misses retime's next sample. A later release moves that edge away from the sample.
-    for release in RESET_RELEASES:
-        timing = pilot_run(corner, band, vtune, release)
-        if timing["align"] == 0:
-            break
-    return timing
-
-
-def pilot_run(corner, band, vtune, release):
-    stop = release + 3.5 / F_REF
-    body = pll_deck(band, vtune, PILOT_REF_START, True, release)
-    table = transient(corner, "pilot", body, "5p", stop, ["v(ref_ck)", "v(fb_ck)"])
+# The whole loop at the tuning's lock voltage, VTUNE forced and HOLD asserted: its own frequency
+# there, the trimmed lock voltage, the feedback edge times and the reference path's delay.
+def pilot(corner, tuning):
+    vtune = tuning["vtune_lock"]
+    stop = RESET_REQUEST + 4.5e-9 + PILOT_PERIODS / F_REF
+    table = decks.run(corner, "loop_pilot", params={
+        "band": tuning["band"], "vtune": f"{vtune:.5f}", "ref_start": f"{PILOT_REF_START:.6g}",
+        "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
     t = measure.column(table, "time")
     half = corner.vdd / 2
-    fb = measure.crossings(t, measure.column(table, "v(fb_ck)"), half)
-    ref = measure.crossings(t, measure.column(table, "v(ref_ck)"), half)
+
+    # whole-loop frequency and the trimmed voltage on the moved tuning curve
+    late = t > stop - PILOT_AVERAGE
+    fout = measure.frequency(t[late], measure.column(table, "v(ph0p,ph0n)")[late])
+    curve, vlock = measure.anchored_curve(tuning["vtune"], tuning["freq"], fout, vtune, F_OUT)
+
+    # release against the 1 GHz clock, in cycles after its falling crossing
+    releases = edges(table, "v(div_rstb)", half)
+    if len(releases) != 1:
+        raise BenchError(f"pilot run at {corner.name}: DIV_RSTB rose {len(releases)} times")
+    release = float(releases[0])
+    clock_falls = measure.crossings(t, measure.column(table, "v(xpll.ck1p,xpll.ck1n)"), rising=False)
+    before = clock_falls[clock_falls < release]
+    if len(before) < 2:
+        raise BenchError(f"pilot run at {corner.name}: the 1 GHz clock is not running at release")
+    release_phase = (release - before[-1]) / (before[-1] - before[-2])
+
+    fb = edges(table, "v(fb_ck)", half)
     fb = fb[fb > release]
+    ref = edges(table, "v(ref_ck)", half)
     ref = ref[ref > PILOT_REF_START]
-    if len(fb) < 4 or len(ref) < 1:
-        raise BenchError(f"pilot run at {corner.name}: {len(fb)} feedback and {len(ref)} "
-                         "reference edges, too few to place the reference")
-
-    # the run aligns on the first full period
-    periods = np.diff(fb)
-    period = float(periods[-1])
-    full = np.abs(periods / period - 1) < 0.01
-    first = int(np.argmax(full))
-    if not np.all(full[first:]):
-        raise BenchError(f"pilot run at {corner.name}: divided periods {periods * 1e9} ns")
-    return {"vtune": vtune, "release": release, "fb_edge": float(fb[first]), "align": first,
-            "fb_period": period, "fout": N_DIV / period,
-            "ref_delay": float(ref[0] - PILOT_REF_START)}
+    if len(ref) < 1:
+        raise BenchError(f"pilot run at {corner.name}: no reference edge")
+    first, period = measure.first_full_period(fb, PILOT_PERIODS)
+    return {"vtune": vtune, "fout": fout, "curve": curve, "vlock": vlock,
+            "release": release, "release_phase": release_phase,
+            "fb_edge": float(fb[first]), "align": first, "fb_period": period,
+            "ref_delay": float(ref[0] - PILOT_REF_START), "cpu": cpu_seconds(corner, "loop_pilot")}
 
 
+# every analog block on transistors for ten reference cycles, started in lock at the trimmed
+# voltage with the reference lagging
 def transistor_run(corner, tuning, timing):
-    vtune = timing["vtune"]
-    # a reference edge lands TRAN_PHASE_ERROR ahead of the first full divided period, with one
-    # more edge ahead of any short period before it
-    fb_edge = timing["fb_edge"]
-    ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"] - timing["align"] / F_REF
+    # The pilot ran at the tuning's lock voltage, so its edges are stretched to the trimmed
+    # frequency, counting from the ring's kick.
+    scale = timing["fout"] / F_OUT
+    fb_edge = RING_KICK + (timing["fb_edge"] - RING_KICK) * scale
+    ref_start = fb_edge + TRAN_PHASE_ERROR - timing["ref_delay"] - timing["align"] / F_REF
     if ref_start < 0:
         raise BenchError(f"transistor run at {corner.name}: the reference would start at "
                          f"{ref_start * 1e9:.2f} ns")
-    start = fb_edge - 0.5 / F_REF
     stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
-    body = pll_deck(tuning["band"], vtune, ref_start, False, timing["release"])
-    table = transient(corner, "tran", body, "5p", stop, PLL_VECTORS)
+    table = decks.run(corner, "loop_tran", params={
+        "band": tuning["band"], "vtune": f"{timing['vlock']:.5f}",
+        "ref_start": f"{ref_start:.6g}", "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
+    start = fb_edge - 0.25 / F_REF
     late = measure.column(table, "time") > start
     table = {name: values[late] for name, values in table.items()}
     t = measure.column(table, "time")
@@ -338,76 +186,124 @@ def transistor_run(corner, tuning, timing):
     if len(fb) < TRAN_CYCLES + 1:
         raise BenchError(f"transistor run at {corner.name}: {len(fb)} feedback edges in "
                          f"{TRAN_CYCLES + 1} reference cycles")
+    fb = fb[:TRAN_CYCLES + 1]
     window = (t >= fb[0] - 0.1e-9) & (t <= fb[-1] + 0.1e-9)
     counts = measure.cycle_counts(t[window], ph0[window], fb_ck[window], half)
     fout = measure.frequency(t[window], ph0[window])
     phases = [measure.column(table, name) for name in PHASE_VECTORS]
     spacings = measure.phase_spacings(t, phases, fb[0])
+
+    # the error trend decides, the pump's balance is only shown
     _, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
+    errors = errors[:TRAN_CYCLES + 1]
+    shrinks = measure.error_shrinks(errors, -1, TRAN_CYCLES)
     up = measure.column(table, "v(xpll.up)")
     dn = measure.column(table, "v(xpll.dn)")
-    sign_ok = measure.correction_sign_ok(t, up, dn, half, float(errors[0]))
-    supply = -measure.column(table, "i(vdd)")
-    power = corner.vdd * float(np.mean(supply[window]))
+    balance = measure.high_time(t, up, half) - measure.high_time(t, dn, half)
+
+    power = measure.mean_power(t, -measure.column(table, "i(vdd)"), corner.vdd, fb[0], fb[-1])
     rot = measure.column(table, "v(rot)")[t > fb[-2]]
     return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
-            "sign_ok": sign_ok, "power": power, "errors": errors}
+            "shrinks": shrinks, "errors": errors, "balance": balance, "power": power,
+            "cpu": cpu_seconds(corner, "loop_tran")}
 
 
 # reference path, detector, pump, filter and bias on transistors; oscillator and dividers
-# behavioural, fitted to the tuning run at this corner
-def settle_deck(tuning, corner):
-    # the reference sine first rises half a period in; the feedback edge starts
-    # SETTLE_PHASE_ERROR behind it
-    offset = -0.5 - SETTLE_PHASE_ERROR * F_REF
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        "xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2"
-        " vdd 0 bias_ref",
-        "xrefbuf refp refn refcp refcn ib_div vdd 0 ref_buf",
-        "xrefck refcp refcn ref_ck vdd 0 cml2cmos",
-        "xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp",
-        "xlpf vctrl vtune vdd 0 lpf",
-        "xfbck fbp fbn fb_ck vdd 0 cml2cmos",
-        "* unit diodes of the divider blocks, which share the reference buffer's bias net",
-        *[f"xunit{k} ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1" for k in range(4)],
-        reference(0.0),
-        digital("icp2", "icp2", True),
-        digital("icp1", "icp1", False),
-        digital("icp0", "icp0", False),
-        f"vhold hold_s 0 pwl(0 {{vdd}} {HOLD_RELEASE:.4g} {{vdd}} {HOLD_RELEASE + 50e-12:.4g} 0)",
-        "rhold hold_s hold 100",
-        digital("holdsel0", "hold_sel0", False),
-        digital("holdsel1", "hold_sel1", False),
-        "* behavioural oscillator and dividers: phase deviation in divided cycles",
-        f"bdev 0 dev i=({tuning['kvco']:.6g}*(v(vtune)-{tuning['vtune_lock']:.6g}))/{N_DIV}",
-        "cdev dev 0 1",
-        "rdev dev 0 1e12",
-        f"cvar vtune 0 {tuning['load']:.4g}",
-        f"bfb fbi 0 v=tanh(40*sin(2*pi*({F_REF:.6g}*time+v(dev)+{offset:.6g})))",
-        "bfbp fbps 0 v={vdd}-0.2+0.2*v(fbi)",
-        "bfbn fbns 0 v={vdd}-0.2-0.2*v(fbi)",
-        "rfbp fbps fbp 500",
-        "rfbn fbns fbn 500",
-        "cfbp fbp 0 10f",
-        "cfbn fbn 0 10f",
-        ".ic v(dev)=0",
-    ])
-
-
-def settle(corner, tuning):
-    body = settle_deck(tuning, corner)
-    table = transient(corner, "settle", body, "40p", SETTLE_TIME,
-                      ["v(ref_ck)", "v(fb_ck)", "v(vtune)", "v(vctrl)"])
+# behavioural, on the tuning curve moved to the trimmed lock voltage
+def settle(corner, tuning, timing):
+    params = {"hold_release": f"{HOLD_RELEASE:.6g}", "load": f"{tuning['load']:.4g}",
+              "phase_offset": f"{-0.5 - SETTLE_PHASE_ERROR * F_REF:.6g}",
+              "stop": f"{SETTLE_TIME:.6g}"}
+    for k, (volts, hertz) in enumerate(zip(TUNE_POINTS, timing["curve"])):
+        params[f"vt{k}"] = f"{volts:.6g}"
+        params[f"df{k}"] = f"{hertz - F_OUT:.8g}"
+    table = decks.run(corner, "loop_settle", params=params)
     t = measure.column(table, "time")
     half = corner.vdd / 2
-    verdict = measure.judge_lock(t, measure.column(table, "v(ref_ck)"),
-                                 measure.column(table, "v(fb_ck)"), half,
-                                 LOCK_TOLERANCE, LOCK_HOLD)
+    ref_ck = measure.column(table, "v(ref_ck)")
+    fb_ck = measure.column(table, "v(fb_ck)")
+    verdict = measure.judge_lock(t, ref_ck, fb_ck, half, LOCK_TOLERANCE, LOCK_HOLD)
     verdict["vtune_final"] = float(measure.column(table, "v(vtune)")[-1])
+    times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
+    verdict["errors"] = errors[times > HOLD_RELEASE]
+    verdict["cpu"] = cpu_seconds(corner, "loop_settle")
     return verdict
+
+
+# the model's response to the run's first error, with the corner's measured Kvco and load
+def step_agreement(tuning, timing, errors):
+    params = model.LoopParams(
+        icp=model.pump_current(ICP_NOMINAL, ICP_CODE), c_load=tuning["load"],
+        kvco=measure.curve_slope(TUNE_POINTS, timing["curve"], timing["vlock"]), **FILTER)
+    response = model.phase_step(params, errors[0], len(errors))
+    return measure.step_error_pct(response[1:], errors[1:], errors[0])
+
+
+def check_window(corner, what, volts):
+    low, high = LOCK_WINDOW
+    if not low <= volts <= high:
+        raise BenchError(f"{what} at {corner.name} is {volts:.4f} V, outside {low} to {high} V")
+
+
+def loop(corner):
+    band, scan = band_scan(corner)
+    for code in sorted(scan["freqs"]):
+        print(f"scan_freq_ghz = {scan['freqs'][code] / 1e9:.5f}")
+    print(f"scan_band = {band}")
+
+    tuning = tune_preset(corner, band)
+    print(f"tune_band = {tuning['band']}")
+    for freq in tuning["freq"]:
+        print(f"tune_freq_ghz = {freq / 1e9:.5f}")
+    print(f"tune_kvco_mhz_per_v = {tuning['kvco'] / 1e6:.2f}")
+    print(f"tune_vtune_lock_v = {tuning['vtune_lock']:.4f}")
+    print(f"tune_vtune_load_pf = {tuning['load'] * 1e12:.3f}")
+
+    timing = pilot(corner, tuning)
+    print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
+    print(f"trim_vtune_v = {timing['vlock']:.4f}")
+    print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
+    print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
+    print(f"pilot_short_periods = {timing['align']}")
+    print(f"pilot_reset_release_ns = {timing['release'] * 1e9:.3f}")
+    print(f"pilot_release_phase = {timing['release_phase']:.3f}")
+    print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}", flush=True)
+    check_window(corner, "the trimmed lock voltage", timing["vlock"])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, corner, tuning, timing)
+        running = pool.submit(transistor_run, corner, tuning, timing)
+        verdict = settling.result()
+        tran = running.result()
+
+    print(f"settle_locked = {int(verdict['locked'])}")
+    if verdict["lock_time"] is not None:
+        print(f"settle_lock_time_us = {verdict['lock_time'] * 1e6:.4f}")
+    print(f"settle_final_error_ps = {verdict['final_error'] * 1e12:.3f}")
+    print(f"settle_vtune_final_v = {verdict['vtune_final']:.4f}")
+    for count in tran["counts"]:
+        print(f"tran_count = {count}")
+    print(f"tran_phase_error_ps = {tran['errors'][0] * 1e12:.2f}")
+    for error in tran["errors"][1:]:
+        print(f"tran_error_ps = {error * 1e12:.2f}")
+    print(f"tran_updn_ps = {tran['balance'] * 1e12:.2f}")
+    print(f"tran_sign_ok = {int(tran['shrinks'])}")
+    print(f"tran_fout_ghz = {tran['fout'] / 1e9:.5f}")
+    print(f"tran_order_ok = {int(tran['order_ok'])}")
+    for spacing in tran["spacings"]:
+        print(f"tran_spacing_deg = {spacing:.3f}")
+    print(f"tran_rot_v = {tran['rot']:.3f}")
+    print(f"power_mw = {tran['power'] * 1e3:.3f}")
+    for errors in (verdict["errors"], tran["errors"]):
+        print(f"step_err_pct = {step_agreement(tuning, timing, errors):.2f}")
+
+    runs = (("scan", scan), ("tune", tuning), ("pilot", timing), ("tran", tran),
+            ("settle", verdict))
+    for name, run in runs:
+        print(f"{name}_cpu_s = {run['cpu']:.1f}")
+    check_window(corner, "VTUNE at the end of the settling run", verdict["vtune_final"])
+    return 0
 
 
 def main(argv):
@@ -418,51 +314,7 @@ def main(argv):
     if argv[1] == "model":
         from elvox import model_bench
         return model_bench.main(corner, os.environ.get("ELVOX_DECK"))
-    band, scan = band_scan(corner)
-    for code in sorted(scan):
-        print(f"scan_freq_ghz = {scan[code] / 1e9:.5f}")
-    print(f"scan_band = {band}")
-
-    tuning = tune(corner, band)
-    for freq in tuning["freq"]:
-        print(f"tune_freq_ghz = {freq / 1e9:.5f}")
-    print(f"tune_kvco_mhz_per_v = {tuning['kvco'] / 1e6:.2f}")
-    print(f"tune_vtune_lock_v = {tuning['vtune_lock']:.4f}")
-    print(f"tune_vtune_load_pf = {tuning['load'] * 1e12:.3f}")
-
-    vtune, trim_fout = lock_voltage(corner, tuning)
-    print(f"trim_fout_ghz = {trim_fout / 1e9:.5f}")
-    print(f"trim_vtune_v = {vtune:.4f}")
-    timing = pilot(corner, band, vtune)
-    print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
-    print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
-    print(f"pilot_short_periods = {timing['align']}")
-    print(f"pilot_reset_release_ns = {timing['release'] * 1e9:.2f}")
-    print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
-    print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, corner, tuning)
-        running = pool.submit(transistor_run, corner, tuning, timing)
-        verdict = settling.result()
-        tran = running.result()
-
-    print(f"settle_locked = {int(verdict['locked'])}")
-    if verdict["lock_time"] is not None:
-        print(f"settle_lock_time_us = {verdict['lock_time'] * 1e6:.4f}")
-    print(f"settle_final_error_ps = {verdict['final_error'] * 1e12:.3f}")
-    print(f"settle_vtune_final_v = {verdict['vtune_final']:.4f}")
-    for count in tran["counts"][:TRAN_CYCLES]:
-        print(f"tran_count = {count}")
-    print(f"tran_sign_ok = {int(tran['sign_ok'])}")
-    print(f"tran_fout_ghz = {tran['fout'] / 1e9:.5f}")
-    print(f"tran_order_ok = {int(tran['order_ok'])}")
-    for spacing in tran["spacings"]:
-        print(f"tran_spacing_deg = {spacing:.3f}")
-    print(f"tran_phase_error_ps = {tran['errors'][0] * 1e12:.2f}")
-    print(f"tran_rot_v = {tran['rot']:.3f}")
-    print(f"power_mw = {tran['power'] * 1e3:.3f}")
-    return 0
+    return loop(corner)
 
 
 if __name__ == "__main__":

@@ -249,3 +249,826 @@ def correction_sign_ok(t, up, dn, level, phase_error):
         raise MeasureError("no UP or DN pulse was seen")
     net = high_time(t, up, level) - high_time(t, dn, level)
     return net > 0 if phase_error > 0 else net < 0
+
+
+# loop filter and loop model
+
+def filter_values(table, spread=0.05):
+    """R1, C1, C2, R3 and C3 of the loop filter from the lpf deck's port currents.
+
+    Each row is a frequency of the sweep. The values are the median over the rows, and a row
+    more than spread away from it means the cell is not the expected network.
+    """
+    w = 2 * np.pi * column(table, "frequency")
+    ctrl = column(table, "ctrl_re") + 1j * column(table, "ctrl_im")
+    zero = column(table, "zero_re") + 1j * column(table, "zero_im")
+    tune = column(table, "tune_im")
+    held = column(table, "held_re")
+
+    # VCTRL's current is jw C1 V(zero) + jw C2 with 1 V on both ports
+    with np.errstate(divide="ignore", invalid="ignore"):
+        c1 = -ctrl.real / (w * zero.imag)
+        c2 = (ctrl.imag - w * c1 * zero.real) / w
+        r1 = np.imag(1 / zero - 1) / (w * c1)
+        values = {"r1": r1, "c1": c1, "c2": c2, "r3": 1 / np.abs(held), "c3": tune / w}
+
+    result = {}
+    for name, rows in values.items():
+        if not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+            raise MeasureError(f"filter {name} is not a positive finite value in every row")
+        middle = float(np.median(rows))
+        worst = float(np.max(np.abs(rows / middle - 1)))
+        if worst > spread:
+            raise MeasureError(f"filter {name} varies by {100 * worst:.1f} % over the sweep")
+        result[name] = middle
+    return result
+
+
+def step_error_pct(model_errors, measured_errors, initial_step):
+    """Largest model-less-measured phase error over the measured cycles, in % of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    if initial_step == 0 or not np.isfinite(initial_step):
+        raise MeasureError(f"initial step {initial_step!r} must be finite and nonzero")
+    if measured_errors.ndim != 1 or len(measured_errors) == 0:
+        raise MeasureError("no measured phase errors given")
+    if model_errors.ndim != 1 or len(model_errors) < len(measured_errors):
+        raise MeasureError(
+            f"{model_errors.size} model cycles for {len(measured_errors)} measured ones"
+        )
+    difference = model_errors[:len(measured_errors)] - measured_errors
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("a phase error is not finite")
+    return float(100 * np.max(np.abs(difference)) / abs(initial_step))
+
+
+# loop bench
+
+def mean_power(t, current, vdd, start, stop):
+    """Supply power (W) from the time-weighted mean of current over start to stop.
+
+    ngspice's steps are uneven, so the current is integrated over time, not averaged by sample.
+    """
+    t, current = _pair(t, current)
+    if not stop > start:
+        raise MeasureError(f"power window {start:g} to {stop:g} s is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(
+            f"power window {start:g} to {stop:g} s is outside the waveform ({t[0]:g} to {t[-1]:g} s)"
+        )
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, current)
+    return vdd * float(np.trapezoid(values, times) / (stop - start))
+
+
+def nearest_band(frequencies, target):
+    """Band code whose frequency (Hz) is nearest target; frequencies maps code to Hz."""
+    if not frequencies:
+        raise MeasureError("no band frequencies given")
+    bad = [code for code, value in frequencies.items() if not np.isfinite(value) or value <= 0]
+    if bad:
+        raise MeasureError(f"band {bad[0]} has no valid frequency ({frequencies[bad[0]]!r})")
+    return min(frequencies, key=lambda code: abs(frequencies[code] - target))
+
+
+def first_full_period(edges, periods_needed=3, tolerance=0.01):
+    """Index of the feedback edge that starts the first full divided period, and that period.
+
+    The last period is taken as full. Every period from the first full one on must match it
+    within tolerance, so a short or long period later in the run is an error.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < periods_needed + 1:
+        raise MeasureError(f"{edges.size} feedback edges, at least {periods_needed + 1} are needed")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("feedback edges are not in time order")
+    period = float(periods[-1])
+    full = np.abs(periods / period - 1) <= tolerance
+    first = int(np.argmax(full))
+    if not np.all(full[first:]) or len(periods) - first < periods_needed:
+        raise MeasureError(f"divided periods {np.round(periods * 1e9, 4)} ns do not settle")
+    return first, period
+
+
+def error_shrinks(errors, applied_sign, cycles, fraction=0.5):
+    """True when the phase error after the given number of cycles is fraction or less of the first.
+
+    errors[0] is the error at the first reference edge, and errors[k] the error k cycles later.
+    applied_sign is the sign of the error that the run sets up (-1 with the reference lagging);
+    a first error of the other sign means the run did not start as set up, and fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if applied_sign not in (-1, 1):
+        raise MeasureError(f"applied_sign must be -1 or 1, not {applied_sign!r}")
+    if cycles < 1 or errors.ndim != 1 or len(errors) < cycles + 1:
+        raise MeasureError(f"{errors.size} phase errors, {cycles + 1} are needed for {cycles} cycles")
+    if not np.all(np.isfinite(errors[:cycles + 1])):
+        raise MeasureError("a phase error is not finite")
+    first = errors[0]
+    if first == 0:
+        raise MeasureError("the first phase error is zero, so no shrink can be judged")
+    if np.sign(first) != applied_sign:
+        return False
+    return bool(abs(errors[cycles]) <= fraction * abs(first))
+
+
+def _tuning_points(vtune, frequencies):
+    vtune = np.asarray(vtune, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtune.ndim != 1 or vtune.shape != frequencies.shape or len(vtune) < 2:
+        raise MeasureError("a tuning curve needs two or more (VTUNE, frequency) points")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("the tuning curve has a non-finite point")
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("the tuning curve's VTUNE points do not increase")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError(f"the tuning curve is not monotonic: {frequencies}")
+    return vtune, frequencies
+
+
+def curve_frequency(vtune, frequencies, volts):
+    """Frequency of a measured tuning curve at volts, linear between points, never extrapolated."""
+    vtune, frequencies = _tuning_points(vtune, frequencies)
+    if not vtune[0] <= volts <= vtune[-1]:
+        raise MeasureError(f"{volts:.4f} V is outside the curve ({vtune[0]:g} to {vtune[-1]:g} V)")
+    return float(np.interp(volts, vtune, frequencies))
+
+
+def curve_voltage(vtune, frequencies, target):
+    """VTUNE at which a measured tuning curve reaches target (Hz)."""
+    vtune, frequencies = _tuning_points(vtune, frequencies)
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(
+            f"the curve spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz "
+            f"and misses {target / 1e9:.4f} GHz"
+        )
+    return float(np.interp(target, frequencies, vtune))
+
+
+def curve_slope(vtune, frequencies, volts):
+    """Slope (Hz/V) of the curve's segment that holds volts."""
+    vtune, frequencies = _tuning_points(vtune, frequencies)
+    if not vtune[0] <= volts <= vtune[-1]:
+        raise MeasureError(f"{volts:.4f} V is outside the curve ({vtune[0]:g} to {vtune[-1]:g} V)")
+    k = min(max(int(np.searchsorted(vtune, volts)), 1), len(vtune) - 1)
+    return float((frequencies[k] - frequencies[k - 1]) / (vtune[k] - vtune[k - 1]))
+
+
+def anchored_curve(vtune, frequencies, measured, volts, target):
+    """The tuning curve shifted by a whole-loop offset, and the voltage where it reaches target.
+
+    measured is the whole loop's frequency at volts. The curve is moved so that it passes through
+    measured at volts; the returned lock voltage is where the moved curve reaches target.
+    """
+    offset = measured - curve_frequency(vtune, frequencies, volts)
+    shifted = np.asarray(frequencies, dtype=float) + offset
+    return shifted, curve_voltage(vtune, shifted, target)
+
+
+def analysis_seconds(log):
+    """CPU seconds of an ngspice run, from the line that 'rusage time' writes in its log."""
+    path = Path(log)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    found = [line for line in text.splitlines() if line.strip().startswith("Total analysis time")]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} 'Total analysis time' lines, one is needed")
+    try:
+        return float(found[0].split("=")[1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: cannot read {found[0].strip()!r}") from None
+
+
+# oscillator tuning
+
+def cycle_swings(t, v, level=None):
+    """Half the peak-to-peak of v in each cycle between its rising crossings of level.
+
+    level defaults to midway between the extremes of v, which suits a single-ended drain.
+    """
+    t, v = _pair(t, v)
+    if level is None:
+        level = (np.max(v) + np.min(v)) / 2
+    edges = crossings(t, v, level)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising crossings of {level:.4g}, at least 2 are needed")
+    bounds = np.searchsorted(t, edges)
+    return np.array([np.ptp(v[begin:end]) / 2 for begin, end in zip(bounds[:-1], bounds[1:])])
+
+
+def oscillation(t, v, least_swing, decay=0.1, growth=None):
+    """Mean frequency in Hz of a differential signal that keeps oscillating over the whole window.
+
+    Every cycle (rising zero crossing to the next) must swing least_swing or more, the last cycle
+    may swing no more than decay (a fraction) below the first, and no stretch of the window, its
+    ends included, may go 1.5 periods without a rising crossing. With growth given, the last cycle
+    may also swing no more than that fraction above the first, which catches a start-up that has
+    not finished.
+    """
+    t, v = _pair(t, v)
+    edges = crossings(t, v)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising zero crossings, at least 3 are needed")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    longest = np.max(np.diff(np.concatenate(([t[0]], edges, [t[-1]]))))
+    if longest > 1.5 * period:
+        raise MeasureError(f"no rising crossing for {longest * 1e9:.3f} ns "
+                           f"({longest / period:.1f} periods), so the oscillation stops")
+    swings = cycle_swings(t, v, 0.0)
+    if np.min(swings) < least_swing:
+        raise MeasureError(f"a cycle swings {np.min(swings):.4f} V, "
+                           f"less than the least {least_swing:.4f} V")
+    if swings[-1] < (1 - decay) * swings[0]:
+        raise MeasureError(f"the swing decays from {swings[0]:.4f} to {swings[-1]:.4f} V")
+    if growth is not None and swings[-1] > (1 + growth) * swings[0]:
+        raise MeasureError(f"the swing still grows from {swings[0]:.4f} to {swings[-1]:.4f} V")
+    return 1 / period
+
+
+def _slopes(vtune, frequencies):
+    vtune, frequencies = _tuning_points(vtune, frequencies)
+    return (vtune[1:] + vtune[:-1]) / 2, np.diff(frequencies) / np.diff(vtune)
+
+
+def slope_at(vtune, frequencies, volts):
+    """Slope (Hz/V) of a tuning curve at volts.
+
+    Each segment's slope is placed at its midpoint and interpolated between midpoints, which is
+    exact for a quadratic curve. Outside the first and last midpoints the end slope holds.
+    """
+    curve_frequency(vtune, frequencies, volts)
+    midpoints, slopes = _slopes(vtune, frequencies)
+    return float(np.interp(volts, midpoints, slopes))
+
+
+def lock_point(vtune, frequencies, target):
+    """VTUNE at which a tuning curve reaches target (Hz), and its slope (Hz/V) there."""
+    volts = curve_voltage(vtune, frequencies, target)
+    return volts, slope_at(vtune, frequencies, volts)
+
+
+def slope_flatness(vtune, frequencies, reference):
+    """Largest deviation of a segment's slope from the slope at reference (V), as a fraction of
+    the latter, and the least segment slope (Hz/V)."""
+    middle = slope_at(vtune, frequencies, reference)
+    slopes = _slopes(vtune, frequencies)[1]
+    return float(np.max(np.abs(slopes - middle)) / middle), float(np.min(slopes))
+
+
+def coverage(curves, target):
+    """Lowest and highest frequency reached without a gap from target (Hz) over the bands.
+
+    curves maps each band to its (vtune, frequency) points. A band covers its lowest to its
+    highest frequency.
+    """
+    spans = []
+    for vtune, frequencies in curves.values():
+        frequencies = _tuning_points(vtune, frequencies)[1]
+        spans.append((float(frequencies[0]), float(frequencies[-1])))
+    if not any(low <= target <= high for low, high in spans):
+        raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz")
+    low = high = target
+    grown = True
+    while grown:
+        grown = False
+        for start, end in spans:
+            if start <= high and end >= low and (start < low or end > high):
+                low, high = min(low, start), max(high, end)
+                grown = True
+    return low, high
+
+
+def band_overlaps(curves, vmid):
+    """Overlap of each pair of adjacent band codes, as a fraction of their step.
+
+    curves maps each code to its (vtune, frequency) points. A higher code adds capacitance, so it
+    must be lower in frequency at vmid (V), and the step is that difference. The overlap is the
+    part of the two bands' ranges that both cover, negative when a gap lies between them.
+    """
+    codes = sorted(curves)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError(f"band codes must be two or more and consecutive, not {codes}")
+    fractions = []
+    for code in codes[:-1]:
+        upper = _tuning_points(*curves[code])[1]
+        lower = _tuning_points(*curves[code + 1])[1]
+        step = curve_frequency(*curves[code], vmid) - curve_frequency(*curves[code + 1], vmid)
+        if step <= 0:
+            raise MeasureError(f"band {code + 1} is not below band {code} at {vmid:.4f} V")
+        shared = min(upper[-1], lower[-1]) - max(upper[0], lower[0])
+        fractions.append(float(shared / step))
+    return fractions
+
+
+def time_mean(t, v, start, stop):
+    """Mean of v from start to stop, weighted by time, so that uneven time steps do not bias it."""
+    t, v = _pair(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start:g} to {stop:g} s is not inside the data ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > start) & (t < stop)
+    points = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, t, v), points) / (stop - start))
+
+
+def step_capacitance(t, current, voltage, at, before, after):
+    """Capacitance (F) from the charge that a source delivers across a voltage step at time at.
+
+    current flows into the load. Its mean over the before seconds ahead of the step is its base,
+    and the charge above the base is integrated over the after seconds from the step. The step
+    is voltage's mean over the last fifth of that time less its mean ahead of the step.
+    """
+    base = time_mean(t, current, at - before, at)
+    charge = (time_mean(t, current, at, at + after) - base) * after
+    change = time_mean(t, voltage, at + 0.8 * after, at + after) - time_mean(t, voltage, at - before, at)
+    if abs(change) < 1e-3:
+        raise MeasureError(f"the voltage moves only {change * 1e3:.3f} mV across the step")
+    return float(charge / change)
+
+
+def terminal_stress(devices):
+    """Largest voltage between any two terminals of any device, with the device and terminals.
+
+    devices maps each device to its terminals, and each terminal to its waveform.
+    """
+    worst = None
+    for device, terminals in devices.items():
+        names = list(terminals)
+        if len(names) < 2:
+            raise MeasureError(f"device {device} has {len(names)} terminals, 2 or more are needed")
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                a = np.asarray(terminals[first], dtype=float)
+                b = np.asarray(terminals[second], dtype=float)
+                if a.shape != b.shape or a.size == 0:
+                    raise MeasureError(f"device {device}: {first} and {second} differ in length")
+                peak = float(np.max(np.abs(a - b)))
+                if worst is None or peak > worst[0]:
+                    worst = (peak, device, first, second)
+    if worst is None:
+        raise MeasureError("no devices given")
+    return worst
+
+
+# pump and reference spur
+
+def pump_mismatch(up, down):
+    """UP/DN mismatch (Iup - Idn) / mean at each point of a sweep.
+
+    up is the current that UP drives into VCTRL and down the current that DN draws out of it,
+    both positive. A current of the wrong sign means the pump's sides are swapped.
+    """
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size == 0:
+        raise MeasureError(f"UP and DN currents differ in shape ({up.shape} and {down.shape})")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("a pump current is not finite")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a pump current is zero or of the wrong sign")
+    return (up - down) / ((up + down) / 2)
+
+
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no values, or a value that is not finite")
+    return float(values.flat[np.argmax(np.abs(values))])
+
+
+def tone_amplitude(t, v, frequency, start, points=64):
+    """Amplitude of the component of v at frequency, over the whole cycles from start on.
+
+    v is resampled evenly, points to a cycle, and fitted with an offset, a straight line and the
+    tone together, so that a slow drift across the window does not read as part of the tone.
+    """
+    t, v = _pair(t, v)
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency!r} must be positive")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+    cycles = int(np.floor((t[-1] - start) * frequency + 1e-6))
+    if cycles < 2:
+        raise MeasureError(f"{cycles} whole cycles after {start:g} s, at least 2 are needed")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("the signal has a value that is not finite")
+
+    grid = start + np.arange(cycles * points) / (points * frequency)
+    samples = np.interp(grid, t, v)
+    angle = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def reference_spur_dbc(kvco, amplitude, f_ref):
+    """Reference spur in dBc of a sinusoidal FM, 20 log10(Kvco A / (2 f_ref)).
+
+    kvco in Hz/V, amplitude A of the control ripple at f_ref in V (not peak to peak).
+    """
+    for name, value in (("kvco", kvco), ("amplitude", amplitude), ("f_ref", f_ref)):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value!r} must be positive and finite")
+    return float(20 * np.log10(kvco * amplitude / (2 * f_ref)))
+
+
+# supply pushing
+
+def phasors(table, name):
+    """Complex column NAME of an .ac table written as re_NAME and im_NAME."""
+    return column(table, f"re_{name}") + 1j * column(table, f"im_{name}")
+
+
+def worst_transfer(freq, transfer, low, high):
+    """Largest magnitude of a transfer over low to high, which the sweep must cover."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer)
+    if freq.shape != transfer.shape or freq.size == 0:
+        raise MeasureError(f"frequency and transfer differ in shape ({freq.shape} and "
+                           f"{transfer.shape})")
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep covers {freq[0]:g} to {freq[-1]:g} Hz, not {low:g} to "
+                           f"{high:g} Hz")
+    band = (freq >= low * (1 - 1e-6)) & (freq <= high * (1 + 1e-6))
+    return float(np.max(np.abs(transfer[band])))
+
+
+def at_frequency(freq, transfer, target):
+    """A complex transfer interpolated at target, in magnitude and phase, on a log axis."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep ({freq[0]:g} to "
+                           f"{freq[-1]:g} Hz)")
+    axis = np.log(freq)
+    magnitude = np.interp(np.log(target), axis, np.abs(transfer))
+    phase = np.interp(np.log(target), axis, np.unwrap(np.angle(transfer)))
+    return complex(magnitude * np.exp(1j * phase))
+
+
+def tone_fit(t, values, tones, order=2):
+    """Phasors of known tones in a sampled signal over a polynomial background of the given order.
+
+    The signal is modelled as a polynomial in t plus Re{A_f exp(j 2 pi f t)} for each tone f, and
+    the A_f are returned in the order of tones. The window must hold nine tenths of a period of
+    the lowest tone and of the beat between any two, or the tones can't be told apart.
+    """
+    t, values = _pair(t, values)
+    tones = [float(f) for f in tones]
+    if not tones or min(tones) <= 0:
+        raise MeasureError(f"tones must be positive frequencies, not {tones}")
+    span = t[-1] - t[0] if t.size else 0.0
+    gaps = [abs(a - b) for i, a in enumerate(tones) for b in tones[i + 1:]]
+    lowest = min(tones + gaps)
+    if lowest <= 0 or span * lowest < 0.9:
+        raise MeasureError(f"a window of {span:g} s can't separate tones {tones} Hz")
+    count = order + 1 + 2 * len(tones)
+    if t.size < 2 * count:
+        raise MeasureError(f"{t.size} samples for {count} unknowns")
+
+    centre = 0.5 * (t[0] + t[-1])
+    scaled = (t - centre) / (0.5 * span)
+    columns = [scaled ** power for power in range(order + 1)]
+    for f in tones:
+        columns += [np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < count:
+        raise MeasureError("the tones and the background can't be separated in this window")
+    pairs = solution[order + 1:].reshape(-1, 2)
+    return [complex(cos, -sin) for cos, sin in pairs]
+
+
+def sine_phasor(amplitude, phase_degrees=0.0):
+    """Phasor of amplitude * sin(2 pi f t + phase), as ngspice's SIN source writes it."""
+    return complex(amplitude * np.exp(1j * (np.radians(phase_degrees) - np.pi / 2)))
+
+
+def edge_shift(base, other, start, stop):
+    """Time shift of other's edges against base's nearest, for base's edges from start to stop."""
+    base = np.asarray(base, dtype=float)
+    other = np.asarray(other, dtype=float)
+    base = base[(base >= start) & (base <= stop)]
+    if base.size < 3 or other.size < 3:
+        raise MeasureError(f"{base.size} base and {other.size} other edges, at least 3 each")
+    after = np.clip(np.searchsorted(other, base), 1, other.size - 1)
+    nearest = np.where(other[after] - base < base - other[after - 1], after, after - 1)
+    shift = other[nearest] - base
+    period = np.median(np.diff(base))
+    if np.max(np.abs(shift)) > 0.25 * period or np.unique(nearest).size != nearest.size:
+        raise MeasureError("the two runs' edges drift apart by more than a quarter period")
+    return base, shift
+
+
+def grid_shift(edges, period, start, stop):
+    """Each edge's lag behind a grid of the given period through the first edge after start."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3 or period <= 0:
+        raise MeasureError(f"{edges.size} edges between {start:g} and {stop:g} s and a period "
+                           f"of {period:g} s")
+    steps = np.diff(edges) / period
+    if np.any(np.abs(steps - np.round(steps)) > 0.25) or np.any(np.round(steps) < 1):
+        raise MeasureError(f"edges between {start:g} and {stop:g} s miss a grid of {period:g} s")
+    index = np.concatenate(([0.0], np.cumsum(np.round(steps))))
+    return edges, edges - edges[0] - index * period
+
+
+def delay_pushing(times, shift, tones, supply, order=2):
+    """Delay sensitivity in s/V at each tone, from edge time shifts under supply tones.
+
+    supply holds the supply's phasor (V) at each tone. A positive real part means the edge comes
+    later as the supply rises.
+    """
+    if len(supply) != len(tones):
+        raise MeasureError(f"{len(tones)} tones but {len(supply)} supply phasors")
+    found = tone_fit(times, shift, tones, order)
+    return [response / source for response, source in zip(found, supply)]
+
+
+def partial_derivatives(changes, responses, worst_condition=100.0):
+    """Solve responses = changes @ derivatives, one run a row and one variable a column."""
+    changes = np.asarray(changes, dtype=float)
+    responses = np.asarray(responses, dtype=float)
+    if changes.ndim != 2 or changes.shape[0] != changes.shape[1] or \
+            responses.shape != (changes.shape[0],):
+        raise MeasureError(f"{changes.shape} changes for {responses.shape} responses, "
+                           "one square row a run is needed")
+    condition = np.linalg.cond(changes)
+    if not np.isfinite(condition) or condition > worst_condition:
+        raise MeasureError(f"the runs' changes can't be told apart (condition {condition:.3g})")
+    return np.linalg.solve(changes, responses)
+
+
+def cycle_mean(t, v, edges):
+    """Mean of v over the whole cycles between the first and the last of edges."""
+    t, v = _pair(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError(f"{edges.size} edges inside {t[0]:g} to {t[-1]:g} s, 2 are needed")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (v[1:] + v[:-1]))))
+    total = np.interp(edges[-1], t, area) - np.interp(edges[0], t, area)
+    return float(total / (edges[-1] - edges[0]))
+
+
+def start_time(t, v, fraction=0.9, bin_width=0.5e-9):
+    """First time the peak of |v| in a bin reaches fraction of its level over the last 2 ns."""
+    t, v = _pair(t, v)
+    count = int((t[-1] - t[0]) // bin_width)
+    if count < 8:
+        raise MeasureError(f"a run of {t[-1] - t[0]:g} s is too short to find the start")
+    index = np.minimum(((t - t[0]) // bin_width).astype(int), count - 1)
+    peaks = np.zeros(count)
+    np.maximum.at(peaks, index, np.abs(v))
+    final = np.mean(peaks[-int(2e-9 // bin_width):])
+    if final <= 0:
+        raise MeasureError("the signal never leaves zero")
+    return float(t[0] + bin_width * np.argmax(peaks >= fraction * final))
+
+
+def frequency_shift(base, other, start, stop):
+    """Frequency of other less that of base (Hz), from the slope of their edges' time shift."""
+    times, shift = edge_shift(base, other, start, stop)
+    slope = np.polyfit(times, shift, 1)[0]
+    frequency = (times.size - 1) / (times[-1] - times[0])
+    return float(-frequency * slope / (1 + slope))
+
+
+def frequency_pushing(base, other, start, stop, tones, supply, order=2):
+    """Frequency pushing in Hz/V at each tone, from a run with a supply sine against one without.
+
+    The edge time shift is fitted with the tones, and the frequency phasor is -f j w times the
+    shift's phasor, f being base's mean frequency.
+    """
+    if len(supply) != len(tones):
+        raise MeasureError(f"{len(tones)} tones but {len(supply)} supply phasors")
+    times, shift = edge_shift(base, other, start, stop)
+    frequency = (times.size - 1) / (times[-1] - times[0])
+    found = tone_fit(times, shift, tones, order)
+    return [-frequency * 2j * np.pi * f * shifted / source
+            for f, shifted, source in zip(tones, found, supply)]
+
+
+def disagreement_pct(measured, predicted):
+    """Magnitude of predicted less measured, in percent of measured."""
+    if measured == 0:
+        raise MeasureError("the measured value is zero, so no disagreement can be given")
+    return float(100 * abs(predicted - measured) / abs(measured))
+
+
+# resonant coupling sweep
+
+def spectral_peak(t, v, low, high):
+    """Frequency (Hz) and amplitude (V) of the largest line of v between low and high.
+
+    The line is found on the windowed spectrum of v resampled evenly, and its amplitude is then
+    fitted as a tone at that frequency, so that the window's shape does not scale it.
+    """
+    t, v = _pair(t, v)
+    if not 0 < low < high:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is not a band")
+    span = t[-1] - t[0] if t.size else 0.0
+    if t.size < 16 or span * low < 3:
+        raise MeasureError(f"a window of {span:g} s holds fewer than 3 periods at {low:g} Hz")
+    step = np.min(np.diff(t))
+    if step <= 0 or 1 / (2 * step) < high:
+        raise MeasureError(f"samples {step:g} s apart can't show {high:g} Hz")
+
+    # eightfold padding puts the bins a small fraction of a line's width apart
+    even = np.linspace(t[0], t[-1], int(np.ceil(span / step)) + 1)
+    samples = np.interp(even, t, v)
+    samples = (samples - samples.mean()) * np.hanning(samples.size)
+    size = 8 * samples.size
+    magnitude = np.abs(np.fft.rfft(samples, size))
+    bins = np.fft.rfftfreq(size, even[1] - even[0])
+    inside = np.flatnonzero((bins >= low) & (bins <= high))
+    if inside.size < 3:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz holds no spectral line")
+    index = int(inside[np.argmax(magnitude[inside])])
+    if 0 < index < size // 2:
+        before, here, after = np.log(magnitude[index - 1:index + 2] + 1e-300)
+        curve = before - 2 * here + after
+        shift = 0.5 * (before - after) / curve if curve < 0 else 0.0
+    else:
+        shift = 0.0
+    frequency = float(bins[index] + shift * (bins[1] - bins[0]))
+    amplitude = abs(tone_fit(t, v, [frequency], order=1)[0])
+    return frequency, float(amplitude)
+
+
+def ring_mode(t, v, split, floor):
+    """Mode of the ring from one drain signal, with the lower and upper lines (Hz, V).
+
+    The mode is "lower" or "doubled" by whether the largest line below or above split (Hz) is
+    the larger, and "none" when neither reaches floor (V).
+    """
+    low = spectral_peak(t, v, split / 3, split)[0]
+    high = spectral_peak(t, v, split, 3 * split)[0]
+
+    # both lines fitted at once, so that the larger does not leak into the smaller
+    lower, upper = (abs(phasor) for phasor in tone_fit(t, v, [low, high], order=1))
+    if max(lower, upper) < floor:
+        mode = "none"
+    else:
+        mode = "lower" if lower >= upper else "doubled"
+    return mode, (low, float(lower)), (high, float(upper))
+
+
+def coupling_gains(t, drains, gates, frequency):
+    """V2/V1 of each transformer: the gate swing of core j+1 over the drain swing of core j."""
+    if len(drains) != len(gates) or len(drains) < 2:
+        raise MeasureError(f"{len(drains)} drains and {len(gates)} gates, equal and at least 2")
+    drain = [abs(tone_fit(t, v, [frequency], order=1)[0]) for v in drains]
+    gate = [abs(tone_fit(t, v, [frequency], order=1)[0]) for v in gates]
+    if min(drain) <= 0:
+        raise MeasureError("a drain has no swing at the given frequency")
+    return np.array([gate[(j + 1) % len(gate)] / drain[j] for j in range(len(drain))])
+
+
+def ring_lags(t, drains, frequency):
+    """Lag in degrees of each core behind the one before it, at the given frequency.
+
+    The last lag is that of core 0 inverted behind the last core, because the ring closes
+    crossed, so every lag is 45 degrees in the intended mode of four cores.
+    """
+    if len(drains) < 2:
+        raise MeasureError(f"{len(drains)} drains, at least 2 are needed")
+    phasors = [tone_fit(t, v, [frequency], order=1)[0] for v in drains]
+    if min(abs(p) for p in phasors) <= 0:
+        raise MeasureError("a drain has no swing at the given frequency")
+    phasors.append(-phasors[0])
+    lags = [np.degrees(np.angle(phasors[j] / phasors[j + 1])) for j in range(len(drains))]
+    return wrap_degrees(lags)
+
+
+def impedance_peaks(frequencies, impedance):
+    """Frequencies (Hz) and magnitudes (ohm) of the local maxima of |Z| over a sweep."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if frequencies.ndim != 1 or frequencies.shape != magnitude.shape or frequencies.size < 3:
+        raise MeasureError("the sweep needs at least 3 points with one impedance each")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the sweep's frequencies do not increase")
+    index = np.flatnonzero((magnitude[1:-1] > magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:])) + 1
+    return [(float(frequencies[i]), float(magnitude[i])) for i in index]
+
+
+def resonance(frequencies, impedance, near):
+    """Frequency (Hz), Q and resistance (ohm) where the phase of Z falls through zero nearest near.
+
+    Q is half the frequency times the slope of the phase (rad/Hz) there, which is the Q of a
+    parallel tank and the effective Q of a tank loaded by other resonators.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != impedance.shape or frequencies.size < 3:
+        raise MeasureError("the sweep needs at least 3 points with one impedance each")
+    phase = np.unwrap(np.angle(impedance))
+    falls = np.flatnonzero((phase[:-1] > 0) & (phase[1:] <= 0))
+    if falls.size == 0:
+        raise MeasureError("the phase of the impedance never falls through zero")
+    i = int(falls[np.argmin(np.abs(frequencies[falls] - near))])
+    fraction = phase[i] / (phase[i] - phase[i + 1])
+    at = frequencies[i] + fraction * (frequencies[i + 1] - frequencies[i])
+    slope = (phase[i] - phase[i + 1]) / (frequencies[i + 1] - frequencies[i])
+    resistance = abs(impedance[i] + fraction * (impedance[i + 1] - impedance[i]))
+    return float(at), float(0.5 * at * slope), float(resistance)
+
+
+def leeson_dbc(frequency, q, resistance, amplitude, offset, temperature, factor=2.0, cores=4):
+    """Phase noise (dBc/Hz) at offset by Leeson's formula for a ring of equal coupled tanks.
+
+    The carrier power is amplitude squared over twice the tank resistance, the noise is factor
+    times kT, and coupling the cores lowers the noise by their number.
+    """
+    if min(frequency, q, resistance, amplitude, offset, factor, cores) <= 0:
+        raise MeasureError("every argument of the noise estimate must be positive")
+    kelvin = temperature + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"{temperature} C is below absolute zero")
+    power = amplitude ** 2 / (2 * resistance)
+    ratio = 2 * factor * 1.380649e-23 * kelvin / power * (frequency / (2 * q * offset)) ** 2
+    return float(10 * np.log10(ratio / cores))
+
+
+# divider sensitivity
+
+def schmitt_edges(t, v, threshold):
+    """Rising zero crossings of v that lead from below -threshold to above +threshold."""
+    t, v = _pair(t, v)
+    if not threshold > 0:
+        raise MeasureError(f"threshold must be positive, not {threshold}")
+    levels = np.where(v > threshold, 1, np.where(v < -threshold, -1, 0))
+    marked = np.flatnonzero(levels)
+    rises = np.flatnonzero((levels[marked[:-1]] == -1) & (levels[marked[1:]] == 1))
+    edges = []
+    for rise in rises:
+        low, high = marked[rise], marked[rise + 1]
+        edges.append(crossings(t[low:high + 1], v[low:high + 1])[-1])
+    return np.array(edges)
+
+
+def count_ratio(t, clock, output, start, stop, threshold):
+    """Clock cycles in each full output cycle between start and stop, and the output's coverage.
+
+    Returns (counts, covered): counts has the rising clock zero crossings in each output cycle
+    taken between the output's schmitt_edges, covered is True when output edges lie
+    within three clock periods of both ends of the window.
+    """
+    t, clock = _pair(t, clock)
+    t, output = _pair(t, output)
+    if not stop > start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples between {start:g} and {stop:g} s")
+    clock_edges = crossings(t[inside], clock[inside])
+    if len(clock_edges) < 4:
+        raise MeasureError(f"{len(clock_edges)} clock edges between {start:g} and {stop:g} s")
+    period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
+    output_edges = schmitt_edges(t[inside], output[inside], threshold)
+    if len(output_edges) < 2:
+        return [], False
+    bounds = np.searchsorted(clock_edges, output_edges)
+    counts = [int(count) for count in np.diff(bounds)]
+    covered = (output_edges[0] - start < 3 * period) and (stop - output_edges[-1] < 3 * period)
+    return counts, bool(covered)
+
+
+def divides_by(t, clock, output, start, stop, threshold, ratio=2):
+    """True when every output cycle in the window holds exactly ratio clock cycles and the
+    output runs from one end of the window to the other."""
+    counts, covered = count_ratio(t, clock, output, start, stop, threshold)
+    return covered and len(counts) >= 2 and all(count == ratio for count in counts)
+
+
+def swing_a_side(t, v, start, stop):
+    """Amplitude a side of the differential signal v between start and stop, from its peak to peak."""
+    t, v = _pair(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples between {start:g} and {stop:g} s")
+    return float((np.max(v[inside]) - np.min(v[inside])) / 4)
+
+
+def least_dividing_swing(swings, divided):
+    """Least swing from which every larger swing divides too.
+
+    swings and divided are taken in pairs, in any order; a swing that divides below one that
+    fails does not count. Raises MeasureError when the largest swing fails.
+    """
+    swings = np.asarray(swings, dtype=float)
+    divided = np.asarray(divided, dtype=bool)
+    if swings.size == 0 or swings.shape != divided.shape:
+        raise MeasureError(f"{swings.size} swings and {divided.size} verdicts given")
+    order = np.argsort(swings)
+    swings = swings[order]
+    divided = divided[order]
+    if not divided[-1]:
+        raise MeasureError(f"no division even at the largest swing, {swings[-1]:g} V")
+    failed = np.flatnonzero(~divided)
+    return float(swings[failed[-1] + 1] if len(failed) else swings[0])

@@ -28,3 +28,9 @@ def main(corner, only=None):
         results[name] = function(corner, results)
         show({key: value for key, value in results[name].items() if not key.startswith("_")})
     return 0
+
+
+from elvox import oscillator  # noqa: E402,F401
+from elvox import pump  # noqa: E402,F401
+from elvox import divider  # noqa: E402,F401
+from elvox import pushing  # noqa: E402,F401

@@ -30,7 +30,7 @@ xtspc ck1 DIV_RSTB q2 Q4 q8 VDD VSS div8_tspc
 xretime q8 ck1p ck1n fbp fbn ib_div VDD VSS retime
 xfbck fbp fbn FB_CK VDD VSS cml2cmos
 
-* rotation, with its clock load copied on the other seven phases
+* rotation, with its clock input copied on the other seven phases and its data input on the other six
 xrot PH0P PH0N PH1P PH1N PH2P PH2N ROT ib_div VDD VSS rot_det
 xrl1 PH1P PH1N VDD VSS rot_load
 xrl2 PH2P PH2N VDD VSS rot_load
@@ -39,4 +39,10 @@ xrl4 PH4P PH4N VDD VSS rot_load
 xrl5 PH5P PH5N VDD VSS rot_load
 xrl6 PH6P PH6N VDD VSS rot_load
 xrl7 PH7P PH7N VDD VSS rot_load
+xrd0 PH0P PH0N VDD VSS rot_dload
+xrd3 PH3P PH3N VDD VSS rot_dload
+xrd4 PH4P PH4N VDD VSS rot_dload
+xrd5 PH5P PH5N VDD VSS rot_dload
+xrd6 PH6P PH6N VDD VSS rot_dload
+xrd7 PH7P PH7N VDD VSS rot_dload
 .ends elvox_pll

@@ -1,0 +1,101 @@
+* elvox loop bench: whole loop with VTUNE forced, HOLD asserted
+.param band=6
+.param vtune=0.55
+.param ref_start=2n
+.param request=6.5n
+.param stop=26n
+.csparam stop_time={stop}
+
+vdd vdd 0 {vdd}
+xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_rstb
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
++ rot ref_ck fb_ck q4 vctrl vtune vdd 0 elvox_pll
+
+* 0.8 Vpp reference through 50 ohm into 1 pF of pad, falling from ref_start, so REF_CK, which
+* rests mid-rail, goes low before its first rising edge half a period later
+vref refs 0 sin(0 0.4 125meg {ref_start} 0 180)
+rrefp refs refp 50
+cpadp refp 0 1p
+rrefn refn 0 50
+cpadn refn 0 1p
+
+* track-and-hold load
+cl0p ph0p 0 30f
+cl0n ph0n 0 30f
+cl1p ph1p 0 30f
+cl1n ph1n 0 30f
+cl2p ph2p 0 30f
+cl2n ph2n 0 30f
+cl3p ph3p 0 30f
+cl3n ph3n 0 30f
+cl4p ph4p 0 30f
+cl4n ph4n 0 30f
+cl5p ph5p 0 30f
+cl5n ph5n 0 30f
+cl6p ph6p 0 30f
+cl6n ph6n 0 30f
+cl7p ph7p 0 30f
+cl7n ph7n 0 30f
+
+* band code and pump code 4
+vb0 b0_s 0 {vdd*(band-2*floor(band/2))}
+rb0 b0_s b0 100
+vb1 b1_s 0 {vdd*(floor(band/2)-2*floor(band/4))}
+rb1 b1_s b1 100
+vb2 b2_s 0 {vdd*(floor(band/4)-2*floor(band/8))}
+rb2 b2_s b2 100
+vb3 b3_s 0 {vdd*floor(band/8)}
+rb3 b3_s b3 100
+vicp2 icp2_s 0 {vdd}
+ricp2 icp2_s icp2 100
+vicp1 icp1_s 0 0
+ricp1 icp1_s icp1 100
+vicp0 icp0_s 0 0
+ricp0 icp0_s icp0 100
+
+* hold at VMID, ring enabled
+vhold hold_s 0 {vdd}
+rhold hold_s hold 100
+vholdsel0 hold_sel0_s 0 0
+rholdsel0 hold_sel0_s hold_sel0 100
+vholdsel1 hold_sel1_s 0 0
+rholdsel1 hold_sel1_s hold_sel1 100
+ven ring_en_s 0 {vdd}
+ren ring_en_s ring_en 100
+
+* control voltage forced
+vtune vtune_s 0 {vtune}
+rtune vtune_s vtune 10
+
+* ring and divider starts
+* A symmetric CML divider rests at its balance point in simulation, where noise would tip it on
+* silicon, so each stage gets a 100 ps pulse into one output once its clock runs.
+ikick 0 xpll.d0p pwl(0 0 0.1n 0 0.2n 200u 0.5n 200u 0.6n 0)
+ikd1 0 xpll.ck2p pwl(0 0 5n 0 5.02n 300u 5.1n 300u 5.12n 0)
+ikd2 0 xpll.ck1p pwl(0 0 5.5n 0 5.52n 300u 5.6n 300u 5.62n 0)
+
+* divider reset release
+* The request is sampled on the falling crossing of the CML 1 GHz clock and released 250 ps later,
+* in the middle of the TSPC clock's low half, so the first Q8 edge never lands at retime's sample.
+vrequest request_s 0 pwl(0 0 {request} 0 {request+50p} {vdd})
+bsense ck1_sense 0 v=v(xpll.ck1n)-v(xpll.ck1p)
+asense [ck1_sense] [ck1_d] clock_bridge
+arequest [request_s] [request_d] level_bridge
+async request_d ck1_d NULL NULL release_d NULL release_ff
+arelease [release_d] [div_rstb_s] release_bridge
+rrst div_rstb_s div_rstb 100
+.model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model level_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model release_ff d_dff(clk_delay=250p rise_delay=1p fall_delay=1p)
+.model release_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p $&stop_time 0 5p
+rusage time
+wrdata loop_pilot.txt v(ph0p,ph0n) v(ref_ck) v(fb_ck) v(div_rstb) v(xpll.ck1p,xpll.ck1n)
+quit
+.endc
+.end

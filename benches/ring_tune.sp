@@ -1,0 +1,113 @@
+* elvox ring tuning, band codes stepped at one tuning voltage
+.param vtune_level=0.55
+.param code0=15
+.param code1=7
+.param code2=3
+.param code3=1
+.param code4=0
+.param slots=5
+.param core_probe=1
+.param first=10n
+.param segment=3.25n
+.param load_step=0
+.param tail=0.1n
+.param edge=20p
+.param finish={first+(slots-1)*segment}
+.param stop={finish+tail}
+.csparam stop={stop}
+.csparam core_probe={core_probe}
+.func level(code, bit) {vdd*(floor(code/pow(2,bit))-2*floor(code/pow(2,bit+1)))}
+.func slot(k) {first+(k-1)*segment}
+
+* supplies
+* The ring has its own source so that its current is read alone.
+vdd vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
+
+* bias, ring and phase tree
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2
++ vdd 0 bias_ref
+xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3
++ ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd_ring 0 vco_ring
+xtree d0p d0n d1p d1n d2p d2n d3p d3n ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
++ ck4p ck4n ib_buf vdd 0 ph_tree
+
+* first divider stage as the driver's load, on its own unit
+xdiv1 ck4p ck4n ck2p ck2n ib_d1 vdd 0 div2_cml
+idiv1 ib_d1 0 20u
+
+* track-and-hold load
+cl0p ph0p 0 30f
+cl0n ph0n 0 30f
+cl1p ph1p 0 30f
+cl1n ph1n 0 30f
+cl2p ph2p 0 30f
+cl2n ph2n 0 30f
+cl3p ph3p 0 30f
+cl3n ph3n 0 30f
+cl4p ph4p 0 30f
+cl4n ph4n 0 30f
+cl5p ph5p 0 30f
+cl5n ph5n 0 30f
+cl6p ph6p 0 30f
+cl6n ph6n 0 30f
+cl7p ph7p 0 30f
+cl7n ph7n 0 30f
+
+* band code, one code a slot
+vb0 b0_s 0 pwl(0 {level(code0,0)}
++ {slot(1)} {level(code0,0)} {slot(1)+edge} {level(code1,0)}
++ {slot(2)} {level(code1,0)} {slot(2)+edge} {level(code2,0)}
++ {slot(3)} {level(code2,0)} {slot(3)+edge} {level(code3,0)}
++ {slot(4)} {level(code3,0)} {slot(4)+edge} {level(code4,0)})
+rb0 b0_s b0 100
+vb1 b1_s 0 pwl(0 {level(code0,1)}
++ {slot(1)} {level(code0,1)} {slot(1)+edge} {level(code1,1)}
++ {slot(2)} {level(code1,1)} {slot(2)+edge} {level(code2,1)}
++ {slot(3)} {level(code2,1)} {slot(3)+edge} {level(code3,1)}
++ {slot(4)} {level(code3,1)} {slot(4)+edge} {level(code4,1)})
+rb1 b1_s b1 100
+vb2 b2_s 0 pwl(0 {level(code0,2)}
++ {slot(1)} {level(code0,2)} {slot(1)+edge} {level(code1,2)}
++ {slot(2)} {level(code1,2)} {slot(2)+edge} {level(code2,2)}
++ {slot(3)} {level(code2,2)} {slot(3)+edge} {level(code3,2)}
++ {slot(4)} {level(code3,2)} {slot(4)+edge} {level(code4,2)})
+rb2 b2_s b2 100
+vb3 b3_s 0 pwl(0 {level(code0,3)}
++ {slot(1)} {level(code0,3)} {slot(1)+edge} {level(code1,3)}
++ {slot(2)} {level(code1,3)} {slot(2)+edge} {level(code2,3)}
++ {slot(3)} {level(code2,3)} {slot(3)+edge} {level(code3,3)}
++ {slot(4)} {level(code3,3)} {slot(4)+edge} {level(code4,3)})
+rb3 b3_s b3 100
+
+* enable and tuning voltage, with a step after the last slot for the load
+ven ring_en_s 0 {vdd}
+ren ring_en_s ring_en 100
+vtune vtune_s 0 pwl(0 {vtune_level} {finish} {vtune_level} {finish+200p} {vtune_level+load_step})
+rtune vtune_s vtune 10
+
+* start from rest
+* A 0.4 ns pulse across one tank starts the ring, which rests at its balance point in
+* simulation. It is large so that the slow corner has settled within the first slot.
+ikick d0n d0p pwl(0 0 0.1n 0 0.2n 1m 0.5n 1m 0.6n 0)
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p $&stop 0 5p
+wrdata ring_tune.txt v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
++ v(vtune) v(vmid) i(vring) i(vtune)
+* every node of core 0 that a transistor touches
+if core_probe > 0
+wrdata core.txt v(d0p) v(xring.g0p) v(xring.xcore0.source) v(d0n) v(xring.g0n) v(xring.xcore0.tailp)
++ v(xring.xcore0.tailn) v(ib_vco0) v(vdd_ring) v(xring.xcore0.diode) v(xring.xcore0.bias) v(xring.xcore0.disable)
++ v(ring_en) v(vtune) v(xring.xcore0.varhp) v(xring.xcore0.varhn) v(xring.xcore0.varmp) v(xring.xcore0.varmn)
++ v(xring.xcore0.varlp) v(xring.xcore0.varln) v(xring.xcore0.off0) v(b0) v(xring.xcore0.off1) v(b1)
++ v(xring.xcore0.off2) v(b2) v(xring.xcore0.off3) v(b3) v(xring.xcore0.bank0p) v(xring.xcore0.bank0n)
++ v(xring.xcore0.bank1p) v(xring.xcore0.bank1n) v(xring.xcore0.bank2p) v(xring.xcore0.bank2n) v(xring.xcore0.bank3p) v(xring.xcore0.bank3n)
+end
+quit
+.endc
+.end

@@ -1,0 +1,294 @@
+import re
+import sys
+
+import numpy as np
+
+from elvox import decks, measure
+from elvox.decks import ROOT, BenchError
+from elvox.model_bench import step
+
+F_OUT = 4.0e9
+CODES = range(16)
+CORES = 4
+
+# tuning voltages
+# Every band is measured at the window's ends, and the bands that reach F_OUT inside it too.
+ENDS = (0.30, 0.80)
+INNER = (0.40, 0.55, 0.65)
+
+# slot timing
+# The first slot holds the start-up. Each later slot starts with a new band code, and every
+# slot is measured over its last WINDOW, 2 ns after the change.
+FIRST = 10e-9
+SEGMENT = 3.25e-9
+WINDOW = 1.25e-9
+TAIL = 0.1e-9
+SLOTS = 5
+
+# vtune load step, after the last slot of the run at LOAD_LEVEL
+LOAD_LEVEL = 0.55
+LOAD_STEP = 0.1
+LOAD_AFTER = 3e-9
+
+# A differential swing below this counts as a stopped ring. It lies far below a working ring's
+# swing, so only a dying tank is caught by it.
+LEAST_SWING = 0.1
+
+DRAINS = [f"v(d{core}{side})" for core in range(CORES) for side in "pn"]
+
+
+def window(slot):
+    end = FIRST + slot * SEGMENT
+    return end - WINDOW, end
+
+
+def inside(table, start, stop):
+    t = measure.column(table, "time")
+    keep = (t >= start) & (t <= stop)
+    return {name: values[keep] for name, values in table.items()}
+
+
+def differential(table):
+    return measure.column(table, "v(d0p)") - measure.column(table, "v(d0n)")
+
+
+# core 0 probes
+
+def netlist_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(lines, name):
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens[:2] == [".subckt", name]:
+            return [token for token in tokens[2:] if "=" not in token]
+    raise BenchError(f"no .subckt {name}")
+
+
+def instance(lines, name):
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens and tokens[0] == name:
+            return [token for token in tokens[1:] if "=" not in token]
+    raise BenchError(f"no instance {name}")
+
+
+def core_devices():
+    """Each transistor of core 0 with the vectors of its drain, gate, source and bulk."""
+    core = netlist_lines(ROOT / "cells/vco_core.spice")
+    ring = netlist_lines(ROOT / "cells/top/vco_ring.spice")
+    deck = netlist_lines(decks.BENCHES / "ring_tune.sp")
+
+    # core port to ring node to bench node
+    ring_ports = subckt_ports(ring, "vco_ring")
+    bench_nodes = dict(zip(ring_ports, instance(deck, "xring")[:-1]))
+    core_nodes = dict(zip(subckt_ports(core, "vco_core"), instance(ring, "xcore0")[:-1]))
+
+    def vector(node):
+        if node in core_nodes:
+            outer = core_nodes[node]
+            outer = bench_nodes.get(outer, f"xring.{outer}")
+        else:
+            outer = f"xring.xcore0.{node}"
+        return None if outer == "0" else f"v({outer})"
+
+    devices = {}
+    for line in core:
+        tokens = line.lower().split()
+        if not tokens[0].startswith("x"):
+            continue
+        model = [token for token in tokens if "=" not in token][-1]
+        if model.startswith("sg13_lv_"):
+            devices[tokens[0]] = dict(zip("dgsb", (vector(node) for node in tokens[1:5])))
+    if not devices:
+        raise BenchError("no transistor found in cells/vco_core.spice")
+    return devices
+
+
+def probed_vectors():
+    text = (decks.BENCHES / "ring_tune.sp").read_text().replace("\n+", " ")
+    found = re.search(r"^wrdata\s+core\.txt\s+(.*)$", text, re.MULTILINE)
+    if not found:
+        raise BenchError("benches/ring_tune.sp writes no core.txt")
+    return set(found.group(1).lower().split())
+
+
+def check_probes(devices):
+    needed = {vector for terminals in devices.values() for vector in terminals.values() if vector}
+    probed = probed_vectors()
+    if needed != probed:
+        raise BenchError("the core.txt list in benches/ring_tune.sp does not match the core's "
+                         f"transistor nodes: add {sorted(needed - probed)}, "
+                         f"drop {sorted(probed - needed)}")
+
+
+def core_stress(table, devices):
+    zero = np.zeros_like(measure.column(table, "time"))
+    terminals = {device: {pin: zero if vector is None else measure.column(table, vector)
+                          for pin, vector in pins.items()}
+                 for device, pins in devices.items()}
+    return measure.terminal_stress(terminals)
+
+
+# runs
+
+def chains(codes):
+    """The codes split into sequences in which every step only turns band bits off.
+
+    A bit turned on takes tens of nanoseconds to settle, because its switch conducts only once
+    its capacitor nodes have slewed from VDD through the bank's bias resistors. A bit turned off
+    settles within 2 ns. Each sequence runs as its own transient from the operating point.
+    """
+    left = sorted(codes, key=lambda code: (-bin(code).count("1"), -code))
+    found = []
+    while left:
+        chain = [left.pop(0)]
+        while True:
+            below = [code for code in left if code & chain[-1] == code]
+            if not below:
+                break
+            chain.append(max(below, key=lambda code: (bin(code).count("1"), code)))
+            left.remove(chain[-1])
+        found.append(chain)
+    return found
+
+
+def tune_run(corner, level, chain, probe=False, load_step=0.0):
+    if not 1 <= len(chain) <= SLOTS:
+        raise BenchError(f"a run holds 1 to {SLOTS} band codes, not {chain}")
+    codes = chain + [chain[-1]] * (SLOTS - len(chain))
+    params = {f"code{slot}": str(code) for slot, code in enumerate(codes)}
+    params.update({"vtune_level": f"{level:.4f}", "slots": str(len(chain)),
+                   "core_probe": str(int(probe)), "first": f"{FIRST:.4g}",
+                   "segment": f"{SEGMENT:.4g}", "load_step": f"{load_step:.4f}",
+                   "tail": f"{TAIL + (LOAD_AFTER if load_step else 0):.4g}"})
+    outputs = ["ring_tune.txt", "core.txt"] if probe else ["ring_tune.txt"]
+    return decks.run(corner, "ring_tune", params, outputs=outputs,
+                     tag=f"ring_{round(level * 100):03d}_{chain[0]:02d}")
+
+
+def read_slots(table, level, chain):
+    """Frequency and least drain swing a side of each code, one slot a code."""
+    found = {}
+    failures = []
+    for slot, code in enumerate(chain):
+        part = inside(table, *window(slot))
+        t = measure.column(part, "time")
+        try:
+            frequency = measure.oscillation(t, differential(part), LEAST_SWING, growth=0.1)
+            swing = min(float(np.min(measure.cycle_swings(t, measure.column(part, drain))))
+                        for drain in DRAINS)
+        except measure.MeasureError as error:
+            failures.append(f"band {code} at {level:.2f} V: {error}")
+            continue
+        found[code] = (frequency, swing)
+    if failures:
+        raise BenchError("the ring does not sustain oscillation: " + "; ".join(failures))
+    return found
+
+
+@step("ring")
+def ring(corner, results):
+    devices = core_devices()
+    check_probes(devices)
+
+    # every band at both ends of the window
+    full = chains(CODES)
+    points = {code: {} for code in CODES}
+    stress = None
+    for level in ENDS:
+        for chain in full:
+            probe = 0 in chain
+            tables = tune_run(corner, level, chain, probe)
+            table = tables["ring_tune.txt"]
+            for code, value in read_slots(table, level, chain).items():
+                points[code][level] = value
+            if probe:
+                worst = core_stress(inside(tables["core.txt"], *window(chain.index(0))), devices)
+                stress = worst if stress is None or worst[0] > stress[0] else stress
+                vmid = measure.time_mean(measure.column(table, "time"),
+                                         measure.column(table, "v(vmid)"), *window(0))
+    reaching = [code for code in CODES
+                if points[code][ENDS[0]][0] <= F_OUT <= points[code][ENDS[1]][0]]
+    if not reaching:
+        spans = ", ".join(f"{code}: {points[code][ENDS[0]][0] / 1e9:.3f} to "
+                          f"{points[code][ENDS[1]][0] / 1e9:.3f}" for code in CODES)
+        raise BenchError(f"no band reaches {F_OUT / 1e9:.1f} GHz at {corner.name} (GHz, {spans})")
+
+    # the reaching bands inside the window
+    # Each run repeats the start of an end run up to its last reaching band, so that every
+    # point of a band's curve has the same history.
+    parts = [chain[:max(chain.index(code) for code in chain if code in reaching) + 1]
+             for chain in full if set(chain) & set(reaching)]
+    currents = {}
+    for level in INNER:
+        for index, chain in enumerate(parts):
+            load_step = LOAD_STEP if level == LOAD_LEVEL and index == len(parts) - 1 else 0.0
+            table = tune_run(corner, level, chain, load_step=load_step)["ring_tune.txt"]
+            found = read_slots(table, level, chain)
+            for code in reaching:
+                if code in found:
+                    points[code][level] = found[code]
+            if level == LOAD_LEVEL:
+                for code in found:
+                    currents[code] = (found[code][0], ring_current(table, chain.index(code)))
+            if load_step:
+                load = vtune_load(table, len(chain))
+    nearest = min(currents, key=lambda code: abs(currents[code][0] - F_OUT))
+    core_current = currents[nearest][1] / CORES
+
+    curves = {}
+    for code in CODES:
+        levels = sorted(points[code])
+        curves[code] = (np.array(levels), np.array([points[code][v][0] for v in levels]))
+    swing_min = min(swing for code in CODES for _, swing in points[code].values())
+
+    low, high = measure.coverage(curves, F_OUT)
+    overlaps = measure.band_overlaps(curves, vmid)
+    kvco, vlock, flatness, least = {}, {}, {}, {}
+    for code in reaching:
+        vlock[code], kvco[code] = measure.lock_point(*curves[code], F_OUT)
+        flatness[code], least[code] = measure.slope_flatness(*curves[code], vmid)
+
+    print(f"ring at {corner.name}: VMID {vmid:.4f} V, core_vmax_v across {stress[2]} and "
+          f"{stress[3]} of {stress[1]}", file=sys.stderr)
+    return {
+        "cover_lo_ghz": round(low / 1e9, 4),
+        "cover_hi_ghz": round(high / 1e9, 4),
+        "overlap_frac": [round(fraction, 3) for fraction in overlaps],
+        "band_freq_ghz": [round(measure.curve_frequency(*curves[code], vmid) / 1e9, 4)
+                          for code in CODES],
+        "kvco_mhz_per_v": [round(kvco[code] / 1e6, 1) for code in reaching],
+        "kvco_flat_pct": [round(flatness[code] * 100, 1) for code in reaching],
+        "kvco_min_mhz_per_v": [round(least[code] / 1e6, 1) for code in reaching],
+        "core_ma": round(core_current * 1e3, 3),
+        "core_vmax_v": round(stress[0], 3),
+        "ring_swing_min_v": round(swing_min, 3),
+        "vtune_load_pf": round(load * 1e12, 3),
+        "_curves": curves,
+        "_reaching": reaching,
+        "_kvco": kvco,
+        "_vlock": vlock,
+        "_load_f": load,
+        "_swing_min_v": swing_min,
+    }
+
+
+def ring_current(table, slot):
+    t = measure.column(table, "time")
+    return -measure.time_mean(t, measure.column(table, "i(vring)"), *window(slot))
+
+
+def vtune_load(table, slots):
+    t = measure.column(table, "time")
+    finish = FIRST + (slots - 1) * SEGMENT
+    return measure.step_capacitance(t, -measure.column(table, "i(vtune)"),
+                                    measure.column(table, "v(vtune)"), finish, WINDOW, LOAD_AFTER)

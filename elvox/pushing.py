@@ -1,0 +1,411 @@
+import re
+
+import numpy as np
+
+from elvox import decks, measure
+from elvox.decks import ROOT, BenchError
+from elvox.model_bench import step
+
+F_OUT = 4.0e9
+F_REF = 125e6
+BAND = (100e3, 50e6)
+RIPPLE = 0.01
+
+CORE = ROOT / "cells/vco_core.spice"
+RING = ROOT / "cells/top/vco_ring.spice"
+RING_INSTANCE = "xring"
+
+# the tail's filtered bias node and the tail gates it feeds; the varactor feeds are read from
+# the core itself
+TAIL_FEED = "BIAS"
+TAIL_GATES = ("TAILP", "TAILN")
+
+# ring: a supply step and a small current into each bias node, then two supply tones, each
+# against one run without either
+STEP = 0.02
+INJECTION = 0.5e-6
+MOST_INJECTION = 50e-6
+OP_STOP = 20e-12
+STEP_SETTLE = 4.5e-9
+STEP_SPAN = 4e-9
+RING_TONES = (25e6, 50e6)
+RING_WINDOW = (6.5e-9, 42.9e-9)
+RING_STOP = 43e-9
+PROBE_STOP = 5e-9
+PROBE_WINDOW = (3.5e-9, 4.9e-9)
+
+# paths and buffer
+PATH_TONES = (5e6, 25e6)
+PATH_WINDOW = (120e-9, 320e-9)
+PATH_STOP = 320e-9
+BUFFER_TONES = (25e6, 50e6)
+BUFFER_WINDOW = (2e-9, 42e-9)
+BUFFER_STOP = 42e-9
+
+
+# nodes of the core
+
+def netlist_lines(path, name):
+    """The body of .subckt name in path, continuation lines joined and comments dropped."""
+    lines, inside = [], False
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == name:
+            inside = True
+        elif inside and words[0] == ".ends":
+            break
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"no .subckt {name} in {path}")
+    return lines
+
+
+def core_paths():
+    """Each node feeding the varactor gates through a resistor, with the gates it feeds.
+
+    The tail feed is added by name. Nodes are in lower case, as ngspice names them.
+    """
+    lines = netlist_lines(CORE, "vco_core")
+    ports = [word.lower() for word in lines[0].split()[2:]]
+    gates = {line.split()[2].lower() for line in lines[1:] if "rfmode=1" in line.lower()}
+    if not gates:
+        raise BenchError(f"no varactor (rfmode=1) in {CORE}")
+    feeds = {}
+    for line in lines[1:]:
+        words = line.lower().split()
+        if len(words) < 5 or words[4] != "rppd":
+            continue
+        ends = words[1:3]
+        for index, node in enumerate(ends):
+            if node in gates:
+                feeds.setdefault(ends[1 - index], []).append(node)
+    unfed = gates - {gate for fed in feeds.values() for gate in fed}
+    if unfed:
+        raise BenchError(f"varactor gates without a feed resistor in {CORE}: {sorted(unfed)}")
+
+    nodes = {word.lower() for line in lines[1:] for word in line.split()[1:5]}
+    tail = [node.lower() for node in (TAIL_FEED, *TAIL_GATES)]
+    missing = [node for node in tail if node not in nodes]
+    if missing:
+        raise BenchError(f"{CORE} has no {' or '.join(missing)}: update TAIL_FEED and TAIL_GATES")
+    feeds[tail[0]] = tail[1:]
+    return ports, feeds
+
+
+def core_instances():
+    lines = netlist_lines(RING, "vco_ring")
+    found = [line.split()[0].lower() for line in lines[1:]
+             if line.lower().split()[-1] == "vco_core"]
+    if not found:
+        raise BenchError(f"no vco_core instance in {RING}")
+    return found
+
+
+def paths():
+    """The bias paths into the ring: name, feed node, the nodes it feeds, and whether the feed
+    lies inside every core (True) or at the ring's level, as VVAR and VG2 do.
+    """
+    ports, feeds = core_paths()
+    found = {"vg2": ("vg2", ["vg2"], False)}
+    for feed, gates in feeds.items():
+        if feed in ports:
+            found[feed] = (feed, gates, False)
+        elif feed == TAIL_FEED.lower():
+            found["tail"] = (feed, gates, True)
+        else:
+            found[f"string_{feed}"] = (feed, gates, True)
+    return found
+
+
+def hierarchical(node, core):
+    return f"{RING_INSTANCE}.{core}.{node}"
+
+
+def probe_name(node):
+    return "core_" + re.sub(r"\W", "_", node)
+
+
+# generated includes
+
+def probes_include(found, injected=None):
+    # A bench may drive a bias node from an ideal source to take a partial derivative. Here a
+    # small current into one node moves it by about STEP and the runs are solved together, so
+    # that every other node keeps its own network.
+    cores = core_instances()
+    names, lines = ["vvar", "vg2", "vmid", "ib_vco0"], []
+    for name, (feed, gates, inside) in found.items():
+        for node in ([feed] if inside else []) + [gate for gate in gates if gate != feed]:
+            probe = probe_name(node)
+            if probe not in names:
+                lines.append(f"eprobe_{probe} {probe} 0 {hierarchical(node, cores[0])} 0 1")
+                names.append(probe)
+    if injected:
+        name, current = injected
+        feed, _, inside = found[name]
+        targets = [hierarchical(feed, core) for core in cores] if inside else [feed]
+        lines += [f"iinject{index} 0 {node} {current:.4g}" for index, node in enumerate(targets)]
+    lines += [".control", f"set probes = ( {' '.join(names)} )", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def write(corner, tag, name, text):
+    folder = corner.folder / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+# runs
+
+def band_bits(band):
+    return {f"bit{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def bias_run(corner, found, band, vtune):
+    tag = f"push_bias_{band}"
+    write(corner, tag, "push_probes.spice", probes_include(found))
+    params = {**band_bits(band), "vtune_v": f"{vtune:.5f}"}
+    tables = decks.run(corner, "push_bias", params, tag=tag,
+                       outputs=["push_op.txt", "push_ac.txt"], scale="frequency")
+    return tables["push_op.txt"], tables["push_ac.txt"]
+
+
+def ring_run(corner, tag, found, band, vtune, stop, injected=None, params=None):
+    """The ring's table: core 0's drains and the probes on the bias nodes.
+
+    injected is a path's name and the current (A) into its feed, or None.
+    """
+    write(corner, tag, "push_probes.spice", probes_include(found, injected))
+    params = {**band_bits(band), "vtune_v": f"{vtune:.5f}", "stop": f"{stop:.4g}",
+              **(params or {})}
+    return decks.run(corner, "push_ring", params, tag=tag)
+
+
+def drain_edges(table):
+    return measure.crossings(measure.column(table, "time"), measure.column(table, "v(d0p,d0n)"))
+
+
+def feed_levels(table, found):
+    """Each feed's operating point, the table's first row."""
+    return {name: float(measure.column(table, probe_name(feed) if inside else feed)[0])
+            for name, (feed, _, inside) in found.items()}
+
+
+def gate_means(table, found, start, stop):
+    """Each path's gate node averaged over the whole cycles from start to stop."""
+    t = measure.column(table, "time")
+    edges = drain_edges(table)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return {name: measure.cycle_mean(t, measure.column(table, "vg2" if name == "vg2"
+                                                       else probe_name(fed[0])), edges)
+            for name, (_, fed, _) in found.items()}
+
+
+def nearest_band(corner, results, found, vtune):
+    """The band nearest F_OUT at VMID: from the ring step's figures, or found here by short runs."""
+    ring = results.get("ring", {})
+    if "band_freq_ghz" in ring:
+        freqs = ring["band_freq_ghz"]
+        return int(np.argmin([abs(f * 1e9 - F_OUT) for f in freqs]))
+
+    # code 15 holds the most capacitance, so the frequency falls as the code rises
+    seen = {}
+
+    def probe(code):
+        if code not in seen:
+            edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune,
+                                         PROBE_STOP))
+            edges = edges[(edges >= PROBE_WINDOW[0]) & (edges <= PROBE_WINDOW[1])]
+            if len(edges) < 3:
+                raise BenchError(f"the ring does not run at band {code} at {corner.name}")
+            seen[code] = (len(edges) - 1) / (edges[-1] - edges[0])
+        return seen[code]
+
+    code = 8
+    direction = 1 if probe(code) > F_OUT else -1
+    while 0 <= code + direction <= 15:
+        if abs(probe(code + direction) - F_OUT) >= abs(probe(code) - F_OUT):
+            break
+        code += direction
+    return code
+
+
+def injections(corner, found, band, vtune, rest):
+    """The current into each feed that moves it by about STEP, from operating points alone."""
+    currents = {}
+    for name in found:
+        moved = feed_levels(ring_run(corner, f"push_op_{name}", found, band, vtune, OP_STOP,
+                                     (name, INJECTION)), found)
+        change = moved[name] - rest[name]
+        if change <= 0:
+            raise BenchError(f"{INJECTION:g} A into {name} moved it by {change:g} V "
+                             f"at {corner.name}")
+        currents[name] = min(INJECTION * STEP / change, MOST_INJECTION)
+    return currents
+
+
+def tone_params(tones):
+    return {"tone_a": RIPPLE, "tone_b": RIPPLE, "freq_a": f"{tones[0]:.6g}",
+            "freq_b": f"{tones[1]:.6g}"}
+
+
+def supply_phasors(tones):
+    return [measure.sine_phasor(RIPPLE)] * len(tones)
+
+
+# figures
+
+def transfers(ac, found):
+    freq = measure.column(ac, "frequency")
+    bias = {"vvar": "vvar", "vg2": "vg2", "vmid": "vmid"}
+    for name, (feed, _, inside) in found.items():
+        if inside:
+            bias[name] = probe_name(feed)
+    worst = {name: measure.worst_transfer(freq, measure.phasors(ac, probe), *BAND)
+             for name, probe in bias.items()}
+
+    # the cores' unit diodes hang from VDD, so their ripple is VDD's less IB_VCO's
+    worst["ib_vco"] = measure.worst_transfer(freq, 1 - measure.phasors(ac, "ib_vco0"), *BAND)
+
+    gates = {}
+    for name, (feed, fed, _) in found.items():
+        probe = "vg2" if name == "vg2" else probe_name(fed[0])
+        gates[name] = measure.phasors(ac, probe)
+    return freq, worst, gates
+
+
+def prediction(freq, gates, sensitivity, at):
+    total = sensitivity["vdd"]
+    for name, transfer in gates.items():
+        total += sensitivity[name] * measure.at_frequency(freq, transfer, at)
+    return total
+
+
+def band_prediction(freq, gates, sensitivity):
+    total = np.full(freq.shape, sensitivity["vdd"], dtype=complex)
+    for name, transfer in gates.items():
+        total += sensitivity[name] * transfer
+    band = (freq >= BAND[0]) & (freq <= BAND[1])
+    return float(np.max(np.abs(total[band])))
+
+
+def tone_run(corner, deck, tones, stop, amplitude=RIPPLE):
+    params = {**tone_params(tones), "tone_a": amplitude, "tone_b": amplitude,
+              "stop": f"{stop:.4g}"}
+    return decks.run(corner, deck, params, tag=deck if amplitude else f"{deck}_quiet")
+
+
+def path_pushing(corner):
+    # the sources drive both paths on an exact 8 ns grid, so the grid is the quiet run
+    table = tone_run(corner, "push_paths", PATH_TONES, PATH_STOP)
+    t = measure.column(table, "time")
+    found = {}
+    for name in ("ref_ck", "fb_ck"):
+        edges = measure.crossings(t, measure.column(table, f"v({name})"), corner.vdd / 2)
+        times, shift = measure.grid_shift(edges, 1 / F_REF, *PATH_WINDOW)
+        found[name] = measure.delay_pushing(times, shift, PATH_TONES, supply_phasors(PATH_TONES))
+    return found
+
+
+def buffer_pushing(corner):
+    # The buffer's shift is a few tens of femtoseconds, near the integration's own error, so it
+    # is taken against a run without tones rather than against the input's grid.
+    edges = []
+    for amplitude in (0.0, RIPPLE):
+        table = tone_run(corner, "push_buffer", BUFFER_TONES, BUFFER_STOP, amplitude)
+        edges.append(measure.crossings(measure.column(table, "time"),
+                                       measure.column(table, "out")))
+    times, shift = measure.edge_shift(*edges, *BUFFER_WINDOW)
+    return measure.delay_pushing(times, shift, BUFFER_TONES, supply_phasors(BUFFER_TONES))
+
+
+def ps(value):
+    return round(abs(value) * 1e12, 2)
+
+
+def mhz(value):
+    return round(abs(value) / 1e6, 2)
+
+
+@step("pushing")
+def pushing(corner, results):
+    found = paths()
+
+    # bias networks from VDD, at the band nearest F_OUT with VTUNE at VMID
+    op, _ = bias_run(corner, found, 8, 0.55)
+    vtune = float(measure.column(op, "vmid")[0])
+    band = nearest_band(corner, results, found, vtune)
+    op, ac = bias_run(corner, found, band, vtune)
+    vtune = float(measure.column(op, "vmid")[0])
+    freq, worst, gates = transfers(ac, found)
+
+    # ring: the supply stepped, then a small current into each bias node, one run each, from a
+    # little after the ring has started
+    quiet = ring_run(corner, "push_base", found, band, vtune, RING_STOP)
+    base = drain_edges(quiet)
+    begin = measure.start_time(measure.column(quiet, "time"),
+                               measure.column(quiet, "v(d0p,d0n)")) + STEP_SETTLE
+    window = (begin, begin + STEP_SPAN)
+    rest = gate_means(quiet, found, *window)
+    currents = injections(corner, found, band, vtune, feed_levels(quiet, found))
+    names = ["vdd", *found]
+    changes, shifts = [], []
+    for name in names:
+        extra = {"step_vdd": STEP} if name == "vdd" else {}
+        injected = (name, currents[name]) if name in currents else None
+        table = ring_run(corner, f"push_step_{name}", found, band, vtune, window[1] + 0.1e-9,
+                         injected, params=extra)
+        moved = gate_means(table, found, *window)
+        changes.append([extra.get("step_vdd", 0.0)] + [moved[path] - rest[path] for path in found])
+        shifts.append(measure.frequency_shift(base, drain_edges(table), *window))
+    sensitivity = dict(zip(names, measure.partial_derivatives(changes, shifts)))
+
+    # ring under two supply tones
+    sine = drain_edges(ring_run(corner, "push_sine", found, band, vtune, RING_STOP,
+                                params=tone_params(RING_TONES)))
+    measured = measure.frequency_pushing(base, sine, *RING_WINDOW, RING_TONES,
+                                         supply_phasors(RING_TONES))
+    predicted = [prediction(freq, gates, sensitivity, f) for f in RING_TONES]
+    agree = [measure.disagreement_pct(m, p) for m, p in zip(measured, predicted)]
+    model_worst = band_prediction(freq, gates, sensitivity)
+
+    # delays
+    path = path_pushing(corner)
+    difference = [r - f for r, f in zip(path["ref_ck"], path["fb_ck"])]
+    buffer = buffer_pushing(corner)
+
+    strings = [name for name in found if name.startswith("string_")]
+    return {
+        "push_band": band,
+        "push_vtune_v": round(vtune, 4),
+        "transfer_vvar_pct": round(100 * worst["vvar"], 2),
+        "transfer_string_pct": [round(100 * worst[name], 2) for name in strings],
+        "transfer_vg2_pct": round(100 * worst["vg2"], 2),
+        "transfer_vmid_pct": round(100 * worst["vmid"], 2),
+        "transfer_tail_pct": round(100 * worst["tail"], 2),
+        "transfer_ib_vco_pct": round(100 * worst["ib_vco"], 2),
+        "sens_vdd_mhz_per_v": round(sensitivity["vdd"] / 1e6, 1),
+        "sens_vvar_mhz_per_v": round(sensitivity["vvar"] / 1e6, 1),
+        "sens_string_mhz_per_v": [round(sensitivity[name] / 1e6, 1) for name in strings],
+        "sens_vg2_mhz_per_v": round(sensitivity["vg2"] / 1e6, 1),
+        "sens_tail_mhz_per_v": round(sensitivity["tail"] / 1e6, 1),
+        "push_osc_mhz_per_v": [mhz(value) for value in measured],
+        "push_predict_mhz_per_v": [mhz(value) for value in predicted],
+        "push_agree_pct": [round(value, 1) for value in agree],
+        "push_model_max_mhz_per_v": round(model_worst / 1e6, 2),
+        "ref_ps_per_v": [ps(value) for value in path["ref_ck"]],
+        "fb_ps_per_v": [ps(value) for value in path["fb_ck"]],
+        "path_diff_ps_per_v": [ps(value) for value in difference],
+        "buf_ps_per_v": [ps(value) for value in buffer],
+        "_push": {
+            "osc_hz_per_v": max(model_worst, *(abs(value) for value in measured)),
+            "path_s_per_v": max(abs(value) for value in difference),
+            "buf_s_per_v": max(abs(value) for value in buffer),
+        },
+    }

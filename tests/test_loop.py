@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+from elvox import measure
+from elvox.measure import MeasureError
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+LEVEL = 0.6
+TUNE_POINTS = np.array([0.30, 0.40, 0.50, 0.60, 0.70, 0.80])
+
+
+def pulse_train(t, edges, widths):
+    # 0 to 1.2 V pulses with 20 ps ramps, one for each edge
+    v = np.zeros_like(t)
+    for edge, width in zip(edges, widths):
+        rise = np.clip((t - edge) / 20e-12, 0, 1)
+        fall = np.clip((t - edge - width) / 20e-12, 0, 1)
+        v += 2 * LEVEL * (rise - fall)
+    return v
+
+
+def loop_signals(errors):
+    # reference edges every period, feedback edges offset by each error (feedback less reference)
+    ref_edges = 2e-9 + np.arange(len(errors)) * T_REF
+    fb_edges = ref_edges + np.asarray(errors)
+    t = np.arange(0, ref_edges[-1] + T_REF, 1e-12)
+    ref_ck = pulse_train(t, ref_edges, np.full(len(errors), T_REF / 2))
+    fb_ck = pulse_train(t, fb_edges, np.full(len(errors), T_REF / 2))
+    return t, ref_ck, fb_ck, ref_edges
+
+
+# power
+
+def test_power_weights_uneven_steps():
+    # 10 mA for 1 ns in two points, then 30 mA for 1 ns in 1001 points
+    t = np.concatenate(([0.0, 0.999e-9], np.linspace(1e-9, 2e-9, 1001)))
+    current = np.where(t < 1e-9, 10e-3, 30e-3)
+    power = measure.mean_power(t, current, 1.2, 0.0, 2e-9)
+    assert power == pytest.approx(1.2 * 20e-3, rel=2e-3)
+    assert 1.2 * np.mean(current) == pytest.approx(1.2 * 30e-3, rel=0.02)
+
+
+def test_power_of_a_window():
+    t = np.linspace(0, 10e-9, 101)
+    current = 5e-3 + 1e-3 * (t > 4e-9)
+    assert measure.mean_power(t, current, 1.2, 5e-9, 10e-9) == pytest.approx(7.2e-3)
+    assert measure.mean_power(t, current, 1.2, 0.0, 3e-9) == pytest.approx(6.0e-3)
+
+
+def test_power_window_must_lie_in_the_run():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full_like(t, 5e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.mean_power(t, current, 1.2, 5e-9, 12e-9)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.mean_power(t, current, 1.2, 5e-9, 5e-9)
+    with pytest.raises(MeasureError, match="shape"):
+        measure.mean_power(t, current[:-1], 1.2, 0, 5e-9)
+
+
+# band choice
+
+@pytest.mark.parametrize("codes", [(6, 7), (7, 6)])
+def test_nearest_band_either_order(codes):
+    below, above = codes
+    found = {below: 3.990e9, above: 4.015e9, 3: 3.8e9}
+    assert measure.nearest_band(found, 4.0e9) == below
+    found = {below: 3.980e9, above: 4.015e9, 3: 3.8e9}
+    assert measure.nearest_band(found, 4.0e9) == above
+
+
+def test_nearest_band_is_not_the_one_below():
+    # a search that stops below the target would pick 7
+    assert measure.nearest_band({7: 3.955e9, 8: 4.005e9}, 4.0e9) == 8
+
+
+def test_nearest_band_needs_frequencies():
+    with pytest.raises(MeasureError):
+        measure.nearest_band({}, 4.0e9)
+    with pytest.raises(MeasureError, match="band 5"):
+        measure.nearest_band({4: 3.9e9, 5: float("nan")}, 4.0e9)
+
+
+# alignment
+
+def test_first_full_period_after_a_short_one():
+    edges = 10e-9 + np.array([0.0, 7e-9, 15e-9, 23e-9, 31e-9])
+    first, period = measure.first_full_period(edges)
+    assert first == 1
+    assert period == pytest.approx(8e-9)
+
+
+def test_first_full_period_at_once():
+    edges = 10e-9 + np.arange(5) * 8e-9
+    assert measure.first_full_period(edges) == (0, pytest.approx(8e-9))
+
+
+def test_first_full_period_after_a_doubled_one():
+    edges = 10e-9 + np.array([0.0, 16e-9, 24e-9, 32e-9, 40e-9])
+    assert measure.first_full_period(edges)[0] == 1
+
+
+def test_first_full_period_rejects_a_late_short_period():
+    edges = 10e-9 + np.array([0.0, 8e-9, 15e-9, 23e-9, 31e-9])
+    with pytest.raises(MeasureError, match="do not settle"):
+        measure.first_full_period(edges)
+
+
+def test_first_full_period_needs_edges():
+    with pytest.raises(MeasureError, match="at least 4"):
+        measure.first_full_period([1e-9, 9e-9, 17e-9])
+
+
+# phase-error trend
+
+def shrinking(first, ratio, cycles=10):
+    # the error at the first edge and after each of the cycles, reaching first * ratio at the end
+    return first * ratio ** (np.arange(cycles + 1) / cycles)
+
+
+def test_shrinking_lagging_error_passes():
+    t, ref_ck, fb_ck, _ = loop_signals(shrinking(-150e-12, 0.4))
+    _, errors = measure.phase_errors(t, ref_ck, fb_ck, LEVEL)
+    assert errors[0] == pytest.approx(-150e-12, abs=1e-12)
+    assert measure.error_shrinks(errors, -1, 10)
+
+
+def test_error_shrinking_too_little_fails():
+    t, ref_ck, fb_ck, _ = loop_signals(shrinking(-150e-12, 0.6))
+    _, errors = measure.phase_errors(t, ref_ck, fb_ck, LEVEL)
+    assert not measure.error_shrinks(errors, -1, 10)
+
+
+def test_growing_error_fails_though_up_is_longer():
+    # the reference leads, so UP is the right pulse, but the error grows
+    errors = shrinking(150e-12, 1.5)
+    t, ref_ck, fb_ck, ref_edges = loop_signals(errors)
+    fb_edges = ref_edges + errors
+
+    up = pulse_train(t, ref_edges, errors + 50e-12)
+    dn = pulse_train(t, fb_edges, np.full(len(errors), 50e-12))
+    _, found = measure.phase_errors(t, ref_ck, fb_ck, LEVEL)
+    assert measure.correction_sign_ok(t, up, dn, LEVEL, found[0])
+    assert not measure.error_shrinks(found, 1, 10)
+
+
+def test_swapped_sign_fails():
+    # the run set the reference lagging, but the feedback edge comes after it
+    t, ref_ck, fb_ck, _ = loop_signals(shrinking(150e-12, 0.4))
+    _, errors = measure.phase_errors(t, ref_ck, fb_ck, LEVEL)
+    assert measure.error_shrinks(errors, 1, 10)
+    assert not measure.error_shrinks(errors, -1, 10)
+
+
+def test_shrink_is_judged_after_the_tenth_cycle():
+    errors = np.concatenate((shrinking(-150e-12, 0.3, 9), [-100e-12], [-10e-12]))
+    assert not measure.error_shrinks(errors, -1, 10)
+    assert measure.error_shrinks(errors, -1, 9)
+    assert measure.error_shrinks(errors, -1, 11)
+
+
+def test_shrink_needs_an_error_for_every_cycle():
+    with pytest.raises(MeasureError, match="11 are needed for 10 cycles"):
+        measure.error_shrinks(shrinking(-150e-12, 0.4, 9), -1, 10)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.error_shrinks(np.zeros(11), -1, 10)
+    with pytest.raises(MeasureError, match="applied_sign"):
+        measure.error_shrinks(shrinking(-150e-12, 0.4), 0, 10)
+
+
+# tuning-curve lookup
+
+def curve(volts):
+    # 3.9 GHz at 0.30 V, 250 MHz/V rising to 310 MHz/V
+    return 3.9e9 + 250e6 * (volts - 0.3) + 120e6 * (volts - 0.3) ** 2
+
+
+def test_curve_lookup_between_points():
+    freqs = curve(TUNE_POINTS)
+    assert measure.curve_frequency(TUNE_POINTS, freqs, 0.40) == pytest.approx(curve(0.40))
+    expected = (curve(0.50) + curve(0.60)) / 2
+    assert measure.curve_frequency(TUNE_POINTS, freqs, 0.55) == pytest.approx(expected)
+    assert measure.curve_slope(TUNE_POINTS, freqs, 0.55) == pytest.approx(
+        (curve(0.60) - curve(0.50)) / 0.1)
+    assert measure.curve_slope(TUNE_POINTS, freqs, 0.30) == pytest.approx(
+        (curve(0.40) - curve(0.30)) / 0.1)
+
+
+def test_curve_voltage_inverts_the_lookup():
+    freqs = curve(TUNE_POINTS)
+    volts = measure.curve_voltage(TUNE_POINTS, freqs, 4.0e9)
+    assert measure.curve_frequency(TUNE_POINTS, freqs, volts) == pytest.approx(4.0e9)
+    assert 0.60 < volts < 0.70
+
+
+def test_anchored_curve_passes_through_the_target():
+    # the whole loop runs 11 MHz slow of the tuning run at 0.587 V
+    freqs = curve(TUNE_POINTS)
+    measured = np.interp(0.587, TUNE_POINTS, freqs) - 11e6
+    shifted, lock = measure.anchored_curve(TUNE_POINTS, freqs, measured, 0.587, 4.0e9)
+    assert shifted - freqs == pytest.approx(np.full(6, -11e6))
+    assert measure.curve_frequency(TUNE_POINTS, shifted, lock) == pytest.approx(4.0e9)
+    assert lock > measure.curve_voltage(TUNE_POINTS, freqs, 4.0e9)
+
+
+def test_curve_rejects_bad_points():
+    freqs = curve(TUNE_POINTS)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.curve_frequency(TUNE_POINTS, freqs, 0.85)
+    with pytest.raises(MeasureError, match="misses"):
+        measure.curve_voltage(TUNE_POINTS, freqs, 4.2e9)
+    with pytest.raises(MeasureError, match="not monotonic"):
+        measure.curve_frequency(TUNE_POINTS, freqs[::-1], 0.5)
+    with pytest.raises(MeasureError, match="two or more"):
+        measure.curve_frequency(TUNE_POINTS, freqs[:-1], 0.5)
+
+
+# ngspice's own time
+
+def test_analysis_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 8961\nTotal analysis time (seconds) = 41.2513\n")
+    assert measure.analysis_seconds(log) == pytest.approx(41.2513)
+    log.write_text("No. of Data Rows : 8961\n")
+    with pytest.raises(MeasureError, match="0 'Total"):
+        measure.analysis_seconds(log)
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.analysis_seconds(tmp_path / "missing.log")

@@ -1,51 +1,143 @@
 # Loop bench
 
-`elvox/blocks.py` is the bench named loop in `signoff/elvox.toml`. Signoff runs it once at each corner.
-It writes its decks from the corner's header and the netlist of the listed cells, includes the levels
-above from `cells/top/`, and runs ngspice on one thread in its own folder. Every deck uses trap
-integration with a fixed maximum step, and every figure comes from the waveforms through
-`elvox/measure.py`. A failed simulation or a missing waveform ends the bench with an error, so no row
-is printed from it.
+`elvox/blocks.py` is the bench named loop in `signoff/elvox.toml`, and signoff runs it once at each
+corner. Its decks are the plain ngspice files `benches/loop_*.sp`. The runner in `elvox/decks.py`
+copies each deck into the corner's folder, puts the corner's models, the listed cells and the
+levels above after the title line, and replaces the `.param` defaults that the bench passes. Every
+deck runs on one thread with trap integration and a fixed maximum step, writes its waveforms with
+`wrdata` and reports its own CPU time (`rusage time`). Every figure comes from the waveforms
+through `elvox/measure.py`. A failed simulation or a missing waveform ends the bench with an error,
+so no row is printed from it.
 
 ## Runs
 
-| Run | Circuit | Purpose | Printed |
-|---|---|---|---|
-| scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = VMID (0.55 V), 2.5 ns each, largest capacitance first. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
-| tune | as scan, at the preset band | VTUNE stepped from 0.30 to 0.80 V in six 6 ns steps. Gives the frequency at each step, Kvco at 4.0 GHz, the lock voltage, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
-| trim | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted, 14 ns | The whole loop runs about 0.2 % away from the ring-and-tree tuning run at the same VTUNE. Its own frequency corrects the lock voltage through Kvco | `trim_fout_ghz`, `trim_vtune_v` |
-| pilot | elvox_pll, VTUNE forced to the trimmed voltage, HOLD asserted | The feedback edge times, the whole loop's own frequency at that voltage, and the reference path's delay. When the first divided period after reset comes out a 1 GHz cycle short (the first Q8 edge missed retime's sample), the pilot runs again with the reset released 0.5 ns, then 0.75 ns, later | `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_fout_ghz` |
-| tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock with a phase error | `tran_count`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_phase_error_ps`, `tran_rot_v`, `power_mw` |
-| settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors; oscillator and dividers behavioural | The settling run: from the preset band, VTUNE preset to VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_final_error_ps`, `settle_vtune_final_v` |
+The runs follow one another, except that the settling and transistor runs start together once the
+pilot is done.
 
-The settling and transistor runs start together once the pilot is done. The whole bench took 28 minutes at ff_cold, its slowest corner, in the run recorded in `runs/wall_time.md`.
+| Run | Deck | Circuit | Purpose | Printed |
+|---|---|---|---|---|
+| scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
+| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
+| pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the feedback edge times and the reference path's delay | `pilot_fout_ghz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
+| tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference lagging | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
+| settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the preset band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_final_error_ps`, `settle_vtune_final_v` |
+
+Each run also prints its CPU time as `RUN_cpu_s`, and both runs are compared with the loop model
+(`step_err_pct`, settling run first).
+
+## Pilot and trim
+
+The whole loop runs a little away from the ring-and-tree tuning run at the same VTUNE, because the
+divider, retime and rotation loads differ. The pilot runs it once at the tuning's lock voltage and
+measures its frequency over the last 10 ns. The tuning curve is moved by that difference, and the
+trimmed lock voltage is where the moved curve reaches 4.0 GHz. The same run gives the feedback edge
+times and the delay from the reference source to REF_CK.
+
+The TSPC divider leaves reset on DIV_RSTB. A release near a rising edge of its 1 GHz clock can make
+the first Q8 edge late, and retime then samples it a cycle later, so the first divided period comes
+out a cycle short. The bench therefore releases DIV_RSTB at a known point of the CML 1 GHz clock's
+cycle. A request at 6.5 ns is sampled on the next falling crossing of CK1P less CK1N and released
+250 ps later, in the middle of the TSPC clock's low half. The sampling flip-flop and its bridges
+are XSPICE models in the testbench, outside the IP, where they stand in for the logic that drives
+DIV_RSTB. `pilot_release_phase` gives the release
+in cycles after that falling crossing, and `pilot_short_periods` counts divided periods before the
+first full one (0 when the release works). The first full period is found by
+`measure.first_full_period`.
 
 ## Transistor run
 
 The ring starts from rest by a 70 fC current kick into one tank node, and its mode and rotation come
-out of the waveforms. Each CML divider gets a 30 fC kick into one output once its clock runs, because
-a symmetric latch pair can rest at its balance point in simulation. The TSPC stages leave reset at
-the pilot's release time (6.5 ns unless the pilot moved it). VTUNE and VCTRL start at the trimmed
-voltage, the pilot's own, so both runs start their dividers from the same ring phase. The detector's flip-flops start cleared, as they rest between edges in lock. The
-reference sine starts half a period before its first rising crossing, placed so that the first
-REF_CK edge leads the first FB_CK edge by 150 ps.
+out of the waveforms. Each CML divider gets a 30 fC kick into one output once its clock runs,
+because a symmetric latch pair can rest at its balance point in simulation. The kicks are
+simulation aids and stay only as long as the dividers need them to start. VTUNE and VCTRL start at
+the trimmed voltage and the detector's flip-flops start cleared, as they rest between edges in
+lock. The reset is released as in the pilot.
+
+The pilot ran at the tuning's lock voltage, so its feedback edge is stretched to the trimmed
+frequency, counted from the ring's kick at 0.3 ns. The reference sine starts half a period before
+its first rising crossing, placed so that the first REF_CK edge comes 150 ps after the first
+FB_CK edge. The reference lags, so the oscillator must slow down, and any drift of the ring that
+speeds it up works against the correction.
 
 | Figure | Definition |
 |---|---|
+| tran_phase_error_ps | Phase error at the first REF_CK rising edge, the nearest FB_CK rising edge less the REF_CK edge (negative when the reference lags) |
+| tran_error_ps | Phase error at the REF_CK edge that ends each of the ten cycles |
+| tran_sign_ok | 1 when the first error is negative, as applied, and the error after the tenth cycle is half of the first or less in magnitude (`measure.error_shrinks`) |
+| tran_updn_ps | Time UP is high less time DN is high over the run, printed as a diagnostic only |
 | tran_count | Rising zero crossings of PH0 between successive FB_CK rising edges, one value for each of the ten divided cycles |
 | tran_fout_ghz | PH0's frequency over those cycles |
 | tran_order_ok | 1 when every adjacent spacing lies within 10 degrees of +45 (PHk lags PH(k-1)) and the frequency is within 1 % of 32 times the reference |
-| tran_sign_ok | 1 when the pump's UP time less its DN time over the run has the sign of the first phase error (FB_CK edge less REF_CK edge) |
-| power_mw | Mean supply current over the ten cycles times VDD, with the 30 fF loads and without the reference source |
+| power_mw | Supply current over the ten divided cycles, integrated over ngspice's uneven steps and divided by their duration, times VDD, with the 30 fF loads and without the reference source |
+
+The lock row is judged on the loop's own signals at the detector's inputs, not on the pump's
+pulses. With UP and DN swapped at the pump, or VCTRL left open, the error grows or stays, and the
+row fails.
+
+The reference receiver is AC-coupled, and the sine starts only about 4 ns before the first REF_CK
+edge. Its first edges therefore come progressively late while the coupling settles. At tt the
+REF_CK period fell from 8.020 ns to 8.000 ns over the ten cycles, which added about 60 ps of lag
+and made the error grow for the first two cycles before it shrank. This works against the check,
+as a real reference that has run for a long time would not.
 
 ## Settling run
 
-The behavioural oscillator integrates its frequency error, Kvco (VTUNE - Vlock) from the tuning run,
-into a phase in divided cycles. Its feedback clock is a CML pair of 0.2 V a side with edges of about
-30 ps, driven through 500 ohm into the real cml2cmos of the feedback path. VTUNE carries the four
-cores' load measured in the tuning run. The reference path, detector, pump, filter and bias are the
-product's cells. HOLD holds VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind
-the reference. The run lasts 2 us at a 40 ps maximum step.
+The behavioural oscillator integrates its frequency error into a phase in divided cycles. Its
+frequency against VTUNE is the tuning run's six points, each moved by the pilot's whole-loop
+difference, so the curve passes through 4.0 GHz at the trimmed lock voltage. Between the points it
+is linear, and beyond 0.30 and 0.80 V it follows the end segments. The feedback clock is a CML pair
+of 0.2 V a side with edges of about 30 ps, driven through 500 ohm into the real cml2cmos of the
+feedback path. VTUNE carries the four cores' load measured in the tuning run. The reference path,
+detector, pump, filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds
+VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run
+lasts 3 us at a 40 ps maximum step.
 
-The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within 25 ps,
-for at least 40 reference cycles up to the end of the run.
+The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
+25 ps, for at least 40 reference cycles up to the end of the run. The bench fails when the trimmed
+lock voltage or VTUNE at the end of the run lies outside 0.30 to 0.80 V.
+
+## Comparison with the model
+
+Both runs are compared with the loop model's response to a phase step (`elvox.model.phase_step`).
+The model takes the pump's nominal 450 uA at code 4, the filter of `cells/lpf.spice` (R1 4.67 kohm,
+C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF), the VTUNE load and the slope of the moved tuning
+curve at the trimmed voltage from the same corner's runs. Its step is the run's own first error,
+taken at the first REF_CK edge after HOLD falls in the settling run and at the first edge in the
+transistor run. `step_err_pct` is the largest difference between the model's and the run's error
+over the run's cycles, in percent of that first error (`measure.step_error_pct`). It is printed
+twice, for the settling run and then for the transistor run.
+
+## Results
+
+Figures of the runs at tt (`make loop CORNER=tt`, schematic). The tuning and settling figures have
+the oscillator behavioural where the run says so.
+
+| Figure | Run | tt |
+|---|---|---|
+| Preset band (nearest 4.0 GHz at 0.55 V) | scan | 8 |
+| Kvco at the tuning's lock voltage (MHz/V) | tune | 213 |
+| Lock voltage of the tuning run (V) | tune | 0.579 |
+| Cores' load on VTUNE (pF) | tune | 0.72 |
+| Whole-loop frequency at that voltage (GHz) | pilot | 4.0143 |
+| Trimmed lock voltage (V) | pilot | 0.512 |
+| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.281 |
+| Divided periods before the first full one | pilot | 0 |
+| Locked, lock time (us) | settle | 1, 0.876 |
+| Static phase offset at the end (ps) | settle | 19.9 |
+| VTUNE at the end (V) | settle | 0.512 |
+| Phase error at the first edge (ps) | tran | -156.1 |
+| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 |
+| Error after ten cycles over the first | tran | 0.31 (tran_sign_ok 1) |
+| UP less DN high time (ps) | tran | -1417 |
+| Cycles of PH0 in each divided cycle | tran | 32 in all ten |
+| Output frequency (GHz) | tran | 3.9915 |
+| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 |
+| Supply power (mW) | tran | 33.3 |
+| step_err_pct against the model (%) | settle, tran | 14.2, 28.9 |
+
+The transistor run misses the model agreement row (20 %) because of the reference receiver's
+settling, which the model does not contain. The settling run's static offset wandered between 11
+and 25 ps over the last 60 cycles, close to the 25 ps lock tolerance.
+
+The CPU time of each run is kept in `runs/cpu.md`.
+

@@ -1,113 +1,106 @@
 # Oscillator
 
-The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques" (Jiang, Noori, Dai, IEEE JSSC 2018), Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap at VDD) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the mode that starts is the lower mode in which core j+1 lags core j by 45 degrees. Reversing the direction of the coupling (core j+1 driving the gates of core j) reverses the rotation.
+The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap at VDD) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
 
 ## Core
 
-Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. The two tail devices XM3 and XM4 share the source node of the pair. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered, VSS-referred node. That node is a diode fed with two 20 uA units mirrored from the standard PMOS diode on IB, followed by a 40 kohm and 2 pF filter. EN low opens the mirror branch and pulls the filtered node to VSS, which turns the tails and the core off.
+Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. Two tail devices (XM3, XM4) share the pair's source node. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered node.
 
-The drain capacitance C1 is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are held at VSS by rppd. The varactor is sg13_lv_nmos with rfmode=1, with source and drain on VTUNE and the gate coupled to the tank through a MIM capacitor, so the frequency rises with VTUNE. It is split into three sections a side, biased at VVAR and at two levels of a local string fed by one mirrored unit (0.87 V and 0.71 V at tt). The sections invert one after another across the VTUNE window. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
+The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 32 times the diode, so the tails carry 2 x 32 x 40 uA = 2.56 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
+
+The drain capacitance C1 is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased through rppd from the inverted bit, which is made by a small inverter in the core. An off switch therefore rests with its nodes at VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
+
+The varactor is sg13_lv_nmos with rfmode=1, with source and drain on VTUNE and the gate coupled to the tank through a MIM capacitor, so the frequency rises with VTUNE. It is split into three sections a side. The top section is biased at VVAR, the lower two at 0.87 and 0.71 of VVAR from an rppd string (250 kohm) inside each core, so every section bias is referred to VSS. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
 | Item | Value | Reason |
 |---|---|---|
-| L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance and the varactor load on VTUNE |
-| Half-coil coupling kc | 0.5 | Cross coupling of each half pair is k (1 + kc) / 2 = 0.45 |
-| Coil loss | Series R for Q = 2 coil_q at 4 GHz, parallel R for Q = 2 coil_q | Q is coil_q at 4 GHz and 0.8 coil_q at 8 GHz |
-| Winding capacitance | Self-resonance of each winding alone at 16 GHz | Apparent primary Q 8.6 and apparent L 3.1 nH at 4 GHz (tt) |
-| C2 | 60 fF | Larger C2 lowers the doubled-frequency mode's start-up gain |
-| C_F, R_b | 30 fF, 20 kohm | A third of the drain swing on the tail gate |
-| XM1, XM2 | 40/0.13 um | Start-up within 4 ns at code 15 |
-| XM3, XM4 | 60/0.2 um, 60 times the diode | 3.4 mA a core in oscillation at tt |
-| Fixed C | 260 fF, DP to DN | Centres band 8 at 4.0 GHz |
+| L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
+| C2 | 60 fF | First loop's value, kept until the C2 sweep. A larger C2 moves the gate-side resonance toward the oscillation frequency and invites the doubled-frequency mode (paper, Section III-A) |
+| XM1, XM2 | 40/0.13 um, 20 fingers | 32 uA/um at the tails' current |
+| XM3, XM4 | 64/0.5 um each, 32 times the diode | 2.56 mA in the tails. The 1.6 V limit at ff_cold band 0 caps the current (see below) |
+| C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate (8.7 mV against 0.23 V at tt). With 30 fF the tails rectified the swing and ran away at ff_cold |
+| Fixed C | 260 fF, DP to DN | Places band 8 near 4.0 GHz |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
-| Varactor sections | 22 um on 280 fF (VVAR), 11 um on 175 fF (0.87 V), 11 um on 175 fF (0.71 V), all l = 0.3 um | Kvco near 200 MHz/V over the window |
-| VG2, VVAR | 0.80 V, 1.00 V | VVAR places the top section's transition near VTUNE 0.6 V |
-| Tail current | 3.4 mA a core at band 8 (2.5 mA at rest) | Budget 4.0 mA |
+| Varactor sections | 22 um on 280 fF (VVAR), 11 um on 175 fF (0.87 VVAR), 11 um on 175 fF (0.71 VVAR), all l = 0.3 um | Staggered transitions across the VTUNE window |
+| VVAR, VG2 | 0.87 V, 0.84 V at tt | VVAR is held low enough for its pull-up to stay saturated at 1.14 V. VG2 leaves about 0.3 V across the tails |
 
-## Measured at tt
+## Shared source node
 
-The testbench drives the ring with ideal bias: each IB sunk by 20 uA, VG2 and VVAR through 10 kohm, and VTUNE stepped 0.30, 0.425, 0.55, 0.675 and 0.80 V for 4 ns each after 6 ns at 0.30 V. Every drain carries 60 fF for the phase buffer and rot_det. The ring starts from rest after a 20 fC kick into D0P. Frequency comes from the differential zero crossings of core 0 over the last 2.4 ns of each step, at 5 ps a time point.
+The paper gives each side its own tail source. Here the sources were separated and joined by a MIM capacitor so that each tail alone sets its side's DC current. With 2 pF the ring started in the 135-degree mode at 8.7 GHz even with a kick. With 6 pF it ran in the lower mode when kicked, but from rest at tt band 15 it started in the 135-degree mode at 8.5 GHz, whereas the shared node started in the lower mode. The capacitor also left the sources' common second harmonic in place (107 mV against 124 mV for the shared node, both at 3.55 mA, tt, band 8), because the two sources still move together at twice the frequency. The shared node is therefore kept. At 2.5 mA its second harmonic is 76 mV (tt, band 8, VTUNE 0.80 V), against 0.24 V in the first loop. The ring's noise has not been compared between the two arrangements.
 
-```
-ring bench, band 8
-.include /work/hdr/tt.spice
-.include /work/main/cells/xfmr.spice
-.include /work/main/cells/vco_core.spice
-.include /work/main/cells/top/vco_ring.spice
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 {vdd}
-Iib0 ib0 0 20u
-Iib1 ib1 0 20u
-Iib2 ib2 0 20u
-Iib3 ib3 0 20u
-Vvarsrc vvars 0 1.0
-Rvvar vvars vvar 10k
-Vg2src vg2s 0 0.8
-Rvg2 vg2s vg2 10k
-Vtune vtune 0 pwl(0 0.30 9.9n 0.30 10n 0.425 13.9n 0.425 14n 0.55 17.9n 0.55 18n 0.675 21.9n 0.675 22n 0.8 25.9n 0.8)
-Xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib0 ib1 ib2 ib3 en vdd 0 vco_ring
-Cl0p d0p 0 60f
-Cl0n d0n 0 60f
-Cl1p d1p 0 60f
-Cl1n d1n 0 60f
-Cl2p d2p 0 60f
-Cl2n d2n 0 60f
-Cl3p d3p 0 60f
-Cl3n d3n 0 60f
-Ikick 0 d0p pulse(0 200u 0.1n 20p 20p 100p 1)
-.option method=trap
-.tran 5p 26n 0 5p
-.control
-set num_threads=1
-run
-wrdata band8.dat v(d0p,d0n) v(d1p,d1n) v(d2p,d2n) v(d3p,d3n) i(vdd)
-.endc
-.end
-```
+## Bias from bias_ref
 
-| Band code | f at 0.30 V (GHz) | f at 0.55 V (GHz) | f at 0.80 V (GHz) | Kvco over the window (MHz/V) |
-|---|---|---|---|---|
-| 0 | 4.349 | 4.411 | 4.470 | 241 |
-| 4 | 4.143 | 4.199 | 4.251 | 216 |
-| 7 | 4.012 | 4.065 | 4.113 | 201 |
-| 8 | 3.971 | 4.023 | 4.069 | 197 |
-| 9 | 3.933 | 3.984 | 4.029 | 193 |
-| 11 | 3.855 | 3.904 | 3.947 | 184 |
-| 15 | 3.710 | 3.755 | 3.794 | 168 |
+VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (0.25 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and ncas nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
 
-The preset band is 8, which reaches 4.0 GHz near VTUNE 0.45 V. Its Kvco is 162 to 225 MHz/V across the four steps (197 MHz/V mean), lowest at the top of the window. The band step is 42 MHz from 7 to 8 and 39 MHz from 8 to 9, so the fine range of band 8 (98 MHz) is 2.3 to 2.5 steps. Coverage at tt is 3.71 to 4.47 GHz.
+VVAR is held near 0.87 V. At 1.06 V, where the varactor sections would sit best, the pull-up leaves saturation at 1.14 V and VVAR moves by 0.48 of the VDD ripple at ss_hot.
 
-| Quantity at tt | Value |
-|---|---|
-| Rotation, codes 0, 8, 15, kicks of both signs at 15 | Core j+1 lags core j by 45.0 degrees |
-| Start-up to 90 % swing | 2.8 ns (code 0), 3.5 ns (code 8), 4.0 ns (code 15) |
-| Supply current, four cores | 13.6 mA at band 8 (14.6 at band 0, 13.0 at band 15) |
-| Differential drain swing | 0.80 V amplitude at band 8 |
-| VTUNE capacitance, four cores at rest | 1.53 pF at 0.30 V, 0.90 pF at 0.55 V, 0.50 pF at 0.80 V |
-| Current with EN low | 0.16 mA (unit diodes and varactor strings) |
-| Run time | About 5 ms a time point on one thread |
+Supply rejection was measured by .ac from VDD on bias_ref alone, with four core strings and four IB diodes as loads. Each entry is the node's movement as a fraction of the VDD ripple.
 
-In the whole loop the drains also carry the phase buffers' 9.1 um2 input pairs, which load them more than the 60 fF above. The loop bench's band scan, with the product's phase tree, puts the ring about 2.5 % lower, and the band nearest 4.0 GHz at VMID is then band 6 at tt.
-
-## Corners
-
-| Band 8 | f at 0.30, 0.55, 0.80 V (GHz) | Kvco (MHz/V) | Current (mA) | Swing (V) | Start-up (ns) |
+| Node | Corner | 100 kHz | 1 MHz | 10 MHz | 50 MHz |
 |---|---|---|---|---|---|
-| ss_hot | 3.878, 3.925, 3.976 | 149 to 244 | 7.8 | 0.36 | 5.6 |
-| ff_cold | 4.103, 4.142, 4.184 | 148 to 167 | 23.8 | 1.38 | 1.9 |
+| VVAR | tt | 1.9 % | 3.1 % | 5.6 % | 5.2 % |
+| VVAR | ss_hot | 5.1 % | 4.9 % | 6.0 % | 5.1 % |
+| VVAR | ff_cold | 1.6 % | 2.8 % | 5.3 % | 5.3 % |
+| String, 0.71 VVAR | tt | 1.3 % | 2.2 % | 3.9 % | 3.5 % |
+| String, 0.71 VVAR | ss_hot | 3.6 % | 3.5 % | 4.3 % | 3.4 % |
+| String, 0.71 VVAR | ff_cold | 1.2 % | 2.0 % | 3.8 % | 3.6 % |
+| VG2 | tt | 3.2 % | 5.2 % | 5.5 % | 3.0 % |
+| VG2 | ss_hot | 10.5 % | 10.6 % | 6.1 % | 3.2 % |
+| VG2 | ff_cold | 2.7 % | 4.7 % | 6.1 % | 3.2 % |
 
-Both corners start in the intended rotation. Note that the tail current moves by a factor of three between the corners. The tails run near the triode edge, so their current follows the pair's gate-source voltage against the fixed VG2, and ss_hot loses both current and swing. At ss_hot band 8 no longer reaches 4.0 GHz, and the band search must move to a lower code. Coverage at the corners (codes 0 and 15) has not been run yet.
+The first loop's VVAR moved by 69 % and its string by 21 to 26 %. The 3 % target is still missed at most points. A VG2 follower on the VVAR reference met it better (1.3 to 3.7 %), but it sat at 0.80 V at ss_hot, the tails left saturation and the drain amplitude at band 15 fell to 0.06 V.
+
+## Measured
+
+The figures below come from the schematic, in a deck built like the model bench's ring deck: bias_ref, vco_ring with its four cores and transformers, ph_tree, one div2_cml as the driver's load, 30 fF a side on every phase, VTUNE through 10 ohm, a 0.4 ns current kick into D0P, 5 ps time points. The ring's own VDD source gives the core current (a quarter of it). The same arrangement is the model bench's ring step, benches/ring_tune.sp, run by `make deck STEP=ring CORNER=tt`. Swing a side is half of one drain's peak-to-peak, as the ring step measures it.
+
+| Corner, band 8, VTUNE 0.55 V | Core current (mA) | Against tt |
+|---|---|---|
+| tt | 2.47 | |
+| ss_hot | 2.35 | -4.9 % |
+| ff_cold | 2.69 | +8.8 % |
+| ss_hot at -40 C | 2.33 | -5.5 % |
+| ff_cold at 1.14 V and 125 C | 2.75 | +11.6 % |
+| tt at 1.14 V and -40 C | 2.46 | -0.4 % |
+
+Every run above ran in the lower mode with core j+1 lagging core j by 45.0 degrees. VVAR falls with temperature, as the varactors' threshold does, because it is made of gate-source drops (0.69 V at ff_cold, 1.14 V, 125 C, against 1.01 V at ss_hot, -40 C).
+
+| Corner and band | f at VTUNE 0.55 V (GHz) | Core current (mA) | Swing a side (V) |
+|---|---|---|---|
+| tt, band 8 | 3.974 | 2.47 | 0.23 |
+| tt, band 15 | 3.711 | 2.47 | 0.22 |
+| ff_cold, band 0 | 4.37 at 0.30 V, 4.50 at 0.80 V | 2.71 | 0.30 |
+| ss_hot, band 15 | 3.616 | 2.29 | 0.15 |
+
+At ff_cold band 0 the largest voltages are 1.593 V drain-bulk, 1.323 V drain-source, 1.232 V gate-drain and 0.791 V gate-source on XM1 (XM2 1.594 V drain-bulk), 1.566 V on the bank's off switches and 1.201 V gate-bulk on the varactors. The core's load on VTUNE, four cores at rest by .ac at tt, is 1.20 pF at 0.30 V, 0.55 pF at 0.55 V and 0.49 pF at 0.80 V.
+
+| Band 8 | f at 0.30, 0.55, 0.80 V (GHz) | Kvco 0.30 to 0.55 V (MHz/V) | Kvco 0.55 to 0.80 V (MHz/V) |
+|---|---|---|---|
+| tt | 3.910, 3.974, 4.000 | 256 | 101 |
+| ss_hot | 3.825, 3.882, 3.901 | 226 | 76 |
+| ff_cold | 4.011, 4.080, 4.108 | 276 | 113 |
+
+Band 8 tops out at 4.000 GHz at tt and misses 4.0 GHz at ss_hot, so the search lands on a lower code there, and at ff_cold it reaches 4.0 GHz below 0.30 V, so a higher code is used. Coverage spans at least 3.58 to 4.50 GHz (ss_hot band 15 to ff_cold band 0), so 3.90 to 4.10 GHz is inside the 16 bands at every corner, but the overlaps of all adjacent bands have not been measured here.
+
+The ring step at ss_hot (benches/ring_tune.sp, every band) gives coverage from 3.575 to 4.284 GHz, adjacent bands overlapping by 0.48 to 1.46 of a step, and two bands reaching 4.0 GHz, with Kvco at lock of 293 and 264 MHz/V. Inside 0.30 to 0.80 V their Kvco falls to 28 MHz/V (114 and 134 % from its value at VMID). Its core current is 2.35 mA, its largest core voltage 1.377 V (band 0) and its least swing 0.148 V a side.
+
+Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 46.8 degrees, still growing at 14 ns), and nothing grew from the simulator's rest point at ss_hot band 15 within 16 ns (both with tails 33 times the diode). At ff_cold band 0 it started from rest in the 135-degree mode at 9.16 GHz and stayed there (0.11 V amplitude at 14 ns), while a 4 fC kick, a twentieth of the bench's, gave the lower mode. The 135-degree mode therefore has gain at ff_cold band 0, and the startup row is expected to fail there until that is removed.
+
+## Open problems
+
+Kvco is not flat. The sections' transitions follow their biases, and with VVAR at 0.87 V the top section turns over near VTUNE 0.5 V, so Kvco above VMID falls to about 100 MHz/V against 250 MHz/V below it. A flat Kvco wants VVAR near 1.05 V, which the supply rejection does not allow with a pull-up from 1.14 V.
+
+The swing at ss_hot band 15 is 0.15 V a side against the 0.3 V required, and the core current is 2.5 mA at tt, not 3.5 mA. The drains swing about VDD, so the drain-bulk voltage of XM1, XM2 and the bank switches reaches VDD plus the swing, which must stay under 1.6 V at ff_cold band 0 (1.26 V supply). That allows 0.34 V a side, and the tank reaches 0.30 V there at 2.7 mA. With a fixed current the swing at ff_cold band 0 is twice that at ss_hot band 15 (coil Q 12 against 10, the higher frequency and the bank switches' loss), while the two limits allow a ratio of 1.13. Both can be met only with amplitude control, which sets the tail current from the measured swing, or with a lower drain common mode.
+
+The 135-degree mode near 9.2 GHz starts from rest at ff_cold band 0, where the tank has its least capacitance and the pair its most gain. The C2 sweep must include this start.
 
 ## Failures met
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| No oscillation, 1.7 mA a core | With VG2 at 0.75 V the tail devices sat at 0.1 V drain voltage | VG2 raised to 0.80 V, pair and tails widened |
-| Start-up took 14 ns at code 15 | Separate sources per side left each half degenerated by its triode tail | The pair shares one source node |
-| Core j+1 led core j by 45 degrees | With separate sources the other rotation had more gain | Reversing the coupling direction fixed it there, but with the shared source node the rotation flipped back, so the ring keeps Tj from core j to core j+1 with S1 on the N gate |
-| Band step 58 MHz from 7 to 8 against 45 elsewhere | Off-switch parasitics of the lower bits | MSB trimmed to 238 fF |
-| Kvco fell to 105 MHz/V at 0.80 V, with the lowest section idle | The string levels placed the lowest transition below VTUNE 0.30 V | String levels raised to 0.71 V and 0.87 V, the VVAR section doubled |
+| Ring in the 135-degree mode at 8.7 GHz | Probably the 2 pF between the separate sources, which degenerates the pair more at 4 GHz than at 8.7 GHz | 6 pF, and finally the shared node |
+| Ring started from rest in the 135-degree mode (tt band 15) | Separate sources with 6 pF between them | Shared source node |
+| VVAR moved by 0.72 of the VDD ripple | Follower's pull-up in triode with 0.08 V across it | VVAR lowered to 0.87 V and the pull-ups moved to weak inversion |
+| Drain amplitude at ss_hot band 15 fell to 0.06 V | VG2 follower at 0.80 V at ss_hot took the tails out of saturation | VG2 back on a PMOS diode (0.91 V at ss_hot) |
+| Drains peaked at 1.76 V at ff_cold band 0 | 4.0 mA a core | Tails cut from 44 to 32 times the diode |
+| Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | Not yet known. The mode has gain at the fast, cold corner with the least tank capacitance | Open |

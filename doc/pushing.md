@@ -1,0 +1,89 @@
+# Supply pushing
+
+A ripple on VDD reaches the output phase in two ways. It pulls the ring's frequency, through the
+bias networks that feed the cores and through the drains' own tie to VDD, and it moves the delays
+of the reference path, the feedback path and the phase buffers. The model bench's step `pushing`
+(`elvox/pushing.py`) measures both at the corner, on the schematic, and passes three numbers to
+the loop model in `_push`: the ring's pushing in Hz/V, the difference of the two paths' delay
+sensitivities in s/V and the phase buffer's in s/V. Every figure is computed in
+`elvox/measure.py`, and a run that fails or a waveform that can't be read ends the step with an
+error.
+
+## Bias transfer
+
+`benches/push_bias.sp` holds bias_ref, the four cores of vco_ring and the eight phase buffers at
+the band nearest 4.0 GHz, with VTUNE held at VMID through 10 ohm. VDD carries the .ac source, and
+the sweep runs from 100 kHz to 50 MHz at 20 points a decade after an operating point. The step
+writes the probe list into the run folder, so the deck follows the core when its nodes change.
+The varactor feeds are read from `cells/vco_core.spice`: every node that reaches a varactor gate
+through an rppd resistor. The tail feed and its gates are named in `TAIL_FEED` and `TAIL_GATES`,
+and the step stops with an error when the core no longer has them.
+
+Each transfer is the node's ripple as a share of the VDD ripple, and its worst over the band is
+printed. VVAR, the string and VG2 must stay at 3 % or less. The unit diodes of the cores hang from
+VDD, so their figure is the ripple across the diode (VDD less IB_VCO), which is what the mirrors
+copy. The transfers that the ring model uses are taken one step further, at the nodes the feeds
+drive: the varactor gates, the tail gates and VG2. Above the corner of each feed resistor with
+its coupling capacitor, a gate follows the drain it is coupled to, and the drains sit on VDD
+through the coil's centre tap.
+
+## Ring
+
+`benches/push_ring.sp` is the same circuit in a transient at 5 ps, started by an 80 fC kick into
+D0P. Frequency comes from the rising zero crossings of core 0's differential drain voltage. All
+runs share the start-up, and each is compared with the run without a disturbance (`push_base`)
+edge by edge, so the slow settling of the bias nodes after start-up cancels.
+
+The sensitivities are partial derivatives of the frequency. Six runs of 10 ns each move one
+variable: VDD by 20 mV, or one bias node by a current into it (VVAR, each string node, the tail
+feed and VG2, the internal nodes in all four cores). Each current is sized from two operating
+points (with 0.5 uA and without) to move its own node by about 20 mV, and is kept under 50 uA.
+Each run's operating point gives every node's change, and the slope of its edge shift from 6 to
+10 ns gives the frequency change. The six runs are solved together, so a node that a current also
+moves through a shared resistor (the string hangs from VVAR) is accounted for, and every other
+node keeps its own network. The VDD figure is then the direct effect with every bias node still:
+the drains on their centre taps, the bank switches on their inverted bits and the buffers' load.
+
+`push_sine` puts two 10 mV tones on VDD at 25 and 50 MHz, and its edge shift against `push_base`
+from 6.5 to 42.9 ns is fitted with both tones and a quadratic background. The frequency phasor is
+the shift's phasor times -f j w, and its ratio to the supply phasor is the pushing at that tone.
+The prediction is the direct figure plus the sum, over the paths, of each sensitivity times the
+.ac transfer to the nodes it reaches, in magnitude and phase. The same sum over the whole band
+gives the worst pushing, which goes to the loop model unless a tone measured more. The tones sit
+at the top of the band because a period of the lower one has to fit in the run, and the ring costs
+about 3 s of CPU for each simulated ns.
+
+## Paths and buffer
+
+`benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference
+path is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side.
+The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made as a divider
+stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and its data
+is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one 20 uA
+unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin. Both
+drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
+fitted from 120 to 320 ns, after ref_buf's input coupling has settled. The difference of the two
+complex sensitivities is the figure that the supply jitter row uses.
+
+`benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine of 0.35 V a side,
+centred on VDD as the drains are, through 50 ohm. Its load is one phase's share: div_drv with
+div_load, rot_load and 30 fF a side. The buffer's shift is tens of femtoseconds, so its output
+edges are compared with a run without tones.
+
+## Figures
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| push_band, push_vtune_v | Band and VTUNE of every ring run | |
+| transfer_vvar_pct, transfer_string_pct, transfer_vg2_pct | Worst transfer from VDD, 100 kHz to 50 MHz, one a string node | 3 % |
+| transfer_vmid_pct, transfer_tail_pct, transfer_ib_vco_pct | The same for VMID, the tail feed and the ripple across the cores' unit diode | |
+| sens_vdd_mhz_per_v, sens_vvar_mhz_per_v, sens_string_mhz_per_v, sens_vg2_mhz_per_v, sens_tail_mhz_per_v | Partial derivatives of the ring's frequency | |
+| push_osc_mhz_per_v | Ring pushing from the supply tones, one a tone | 8 MHz/V |
+| push_predict_mhz_per_v | The sum of sensitivity times transfer at each tone | |
+| push_agree_pct | Magnitude of prediction less measurement, in percent of the measurement | 20 % |
+| push_model_max_mhz_per_v | Worst of the prediction over the band | |
+| ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
+| path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
+| buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
+
+## Results
