@@ -82,7 +82,7 @@ At ff_cold band 0 the largest voltages are 1.593 V drain-bulk, 1.323 V drain-sou
 
 Band 8 tops out at 4.000 GHz at tt and misses 4.0 GHz at ss_hot, so the search lands on a lower code there, and at ff_cold it reaches 4.0 GHz below 0.30 V, so a higher code is used. Coverage spans at least 3.58 to 4.50 GHz (ss_hot band 15 to ff_cold band 0), so 3.90 to 4.10 GHz is inside the 16 bands at every corner, but the overlaps of all adjacent bands have not been measured here.
 
-The ring step at ss_hot (benches/ring_tune.sp, every band) gives coverage from 3.575 to 4.284 GHz, adjacent bands overlapping by 0.48 to 1.46 of a step, and two bands reaching 4.0 GHz, with Kvco at lock of 293 and 264 MHz/V. Inside 0.30 to 0.80 V their Kvco falls to 28 MHz/V (114 and 134 % from its value at VMID). Its core current is 2.35 mA, its largest core voltage 1.377 V (band 0) and its least swing 0.148 V a side.
+The ring step at tt (benches/ring_tune.sp, every band) gives coverage from 3.651 to 4.387 GHz, adjacent overlaps of 0.71 to 2.16 of a step, and two bands reaching 4.0 GHz with Kvco at lock of 315 and 288 MHz/V. Inside 0.30 to 0.80 V their Kvco falls to 35 MHz/V (82 and 84 % from its value at VMID). Its core current is 2.49 mA, its largest core voltage 1.481 V, its least swing 0.21 V a side and the four cores' load on VTUNE 0.61 pF. The ring step at ss_hot gives coverage from 3.575 to 4.284 GHz, adjacent bands overlapping by 0.48 to 1.46 of a step, and two bands reaching 4.0 GHz, with Kvco at lock of 293 and 264 MHz/V. Inside 0.30 to 0.80 V their Kvco falls to 28 MHz/V (114 and 134 % from its value at VMID). Its core current is 2.35 mA, its largest core voltage 1.377 V (band 0) and its least swing 0.148 V a side.
 
 Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 46.8 degrees, still growing at 14 ns), and nothing grew from the simulator's rest point at ss_hot band 15 within 16 ns (both with tails 33 times the diode). At ff_cold band 0 it started from rest in the 135-degree mode at 9.16 GHz and stayed there (0.11 V amplitude at 14 ns), while a 4 fC kick, a twentieth of the bench's, gave the lower mode. The 135-degree mode therefore has gain at ff_cold band 0, and the startup row is expected to fail there until that is removed.
 
