@@ -43,7 +43,7 @@ table:
 	@echo "runs/table.md and runs/values.csv written"
 
 plots: setup
-	$(PYTHON) -m elvox.plots
+	$(PYTHON) -m elvox.plots $(SPEC)
 
 clean:
 	rm -rf build spec
