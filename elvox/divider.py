@@ -12,17 +12,20 @@ SETTLE = 3e-9
 # differential output threshold for a counted edge
 THRESHOLD = 0.05
 
-# clock across each stage's inputs and its output; the second stage runs alone at half frequency
+# source, clock across the stage's inputs and its output; the second stage runs alone at half
+# frequency. Cycles are counted on the source, because a stage that runs free kicks back onto its
+# inputs at twice its own rate, which a count at the pins would take for a divided clock.
 STAGES = {
-    "first": ("v(ck4p,ck4n)", "v(ck2p,ck2n)"),
-    "second": ("v(sck2p,sck2n)", "v(sck1p,sck1n)"),
+    "first": ("v(firstp_s,firstn_s)", "v(ck4p,ck4n)", "v(ck2p,ck2n)"),
+    "second": ("v(secondp_s,secondn_s)", "v(sck2p,sck2n)", "v(sck1p,sck1n)"),
 }
 
 
 def least_swings(table, frequency):
     t = measure.column(table, "time")
     least = {}
-    for stage, (clock_name, output_name) in STAGES.items():
+    for stage, (source_name, clock_name, output_name) in STAGES.items():
+        source = measure.column(table, source_name)
         clock = measure.column(table, clock_name)
         output = measure.column(table, output_name)
         swings = []
@@ -31,7 +34,7 @@ def least_swings(table, frequency):
             start = index * SEGMENT + SETTLE
             stop = (index + 1) * SEGMENT
             swings.append(measure.swing_a_side(t, clock, start, stop))
-            verdicts.append(measure.divides_by(t, clock, output, start, stop, THRESHOLD))
+            verdicts.append(measure.divides_by(t, source, output, start, stop, THRESHOLD))
         try:
             least[stage] = measure.least_dividing_swing(swings, verdicts)
         except measure.MeasureError as error:

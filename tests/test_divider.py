@@ -130,6 +130,8 @@ def test_least_dividing_swing_rejects_unpaired_input():
 # divider step on synthetic tables
 
 def synthetic_run(threshold):
+    from elvox import divider
+
     def run(corner, deck, params=None, tag=None, outputs=None, scale="time"):
         frequency = float(params["freq"])
         segment = float(params["seg"])
@@ -138,9 +140,10 @@ def synthetic_run(threshold):
         # as in the deck, each step's ramp starts just after the segment's end
         amplitude = np.array(amplitudes)[np.clip(np.ceil(t / segment).astype(int) - 1, 0, 7)]
         table = {"time": t}
-        for clock_name, output_name, rate in (("v(ck4p,ck4n)", "v(ck2p,ck2n)", frequency),
-                                              ("v(sck2p,sck2n)", "v(sck1p,sck1n)", frequency / 2)):
-            table[clock_name] = 2 * amplitude * np.sin(2 * np.pi * rate * t)
+        for (source_name, clock_name, output_name), rate in zip(divider.STAGES.values(),
+                                                                (frequency, frequency / 2)):
+            table[source_name] = 2 * amplitude * np.sin(2 * np.pi * rate * t)
+            table[clock_name] = table[source_name]
             divided_output = 0.4 * np.tanh(5 * np.sin(np.pi * rate * t + 0.3))
             table[output_name] = np.where(amplitude >= threshold, divided_output, 0.01)
         return table

@@ -28,7 +28,7 @@ A CML latch with a tail current source under the clock pair and the data pair do
 
 The clock devices run class AB, so the latch current rises with clock amplitude. This is why the second divider, clocked by the first divider's larger swing, draws more than the first, and why retime's clock devices are biased at a lower density (10 uA/um). The coupling's high-pass corner is near 50 MHz.
 
-A divider must leave its balanced state by itself, because nothing but noise and mismatch starts it on silicon. The first loop's cell (equal data and cross pairs, 1 kohm loads, 28 uA/um) did not. At small clock swings it ran free near 4 GHz instead of dividing, and under a large clock its balanced state was stable: at ss_hot, 2 GHz and 0.26 V a side, a second stage started from rest stayed balanced for 30 ns, and a charge of 3 uA for 40 ps into one output died away where 30 uA started it. The cross pairs are therefore 1.75 times the data pairs, which makes the balanced state unstable, and the clock devices run at 20 uA/um with 1.5 kohm loads, which keeps the 0.3 V swing a side at 0.2 mA a latch with less current.
+A divider must leave its balanced state by itself, because nothing but noise and mismatch starts it on silicon. The first loop's cell (equal data and cross pairs, 1 kohm loads, 28 uA/um) did not. At small clock swings it ran free near 4 GHz instead of dividing, and under a large clock its balanced state was stable: at ss_hot, 2 GHz and 0.26 V a side, a second stage started from rest stayed balanced for 30 ns, and a charge of 3 uA for 40 ps into one output died away where 30 uA started it. The cross pairs are therefore 1.75 times the data pairs, which makes the balanced state unstable, and the clock devices run at 20 uA/um with 1.5 kohm loads, which keeps the 0.3 V swing a side at 0.2 mA a latch with less current. With no clock at its input, the divider runs free (1.979 GHz at ss_hot in the ring start run, runs/ring_divider_start.md), so a divided count alone does not show that the ring runs.
 
 | Variant (scratch runs of the divider deck at ss_hot, coarser grids) | Least swing a side, first stage, 4.6 and 3.4 GHz | Second stage, 2.3 and 1.7 GHz |
 |---|---|---|
@@ -80,7 +80,7 @@ The loads were compared by their admittance at 4 GHz, each input driven by an id
 | div2_cml clock input | 26.8 fF | 26.4 fF | 27.3 fF |
 | div_load | 26.6 fF | 25.5 fF | 27.7 fF |
 
-A phase's share of rot_det at tt is now 11.3 fF on PH0, 10.8 fF on PH1, 10.9 fF on PH2 and 11.3 fF on PH3 to PH7, against 9.6, 9.3, 9.4 and 8.2 fF in the first loop. The remaining difference comes from rot_dload. In rot_det the data pair's tail is switched by PH0, and a pair biased at rest shows 0.4 to 0.5 fF more than the clocked one. A pair with no tail current still shows 1.26 fF, so no DC bias of the same devices removes it.
+A phase's share of rot_det at tt is now 11.3 fF on PH0, 10.8 fF on PH1, 10.9 fF on PH2 and 11.3 fF on PH3 to PH7, against 9.6, 9.3, 9.4 and 8.2 fF in the first loop. The remaining difference comes from rot_dload. In rot_det the data pair's tail is switched by PH0, and a pair biased at rest shows 0.4 to 0.55 fF more than the clocked one. A pair with no tail current still shows 1.26 fF, so no DC bias of the same devices removes it.
 
 ### Converter and TSPC divider
 
@@ -122,7 +122,7 @@ The converter alone, driven by a 125 MHz sine of 0.2 V a side through 1 kohm, sw
 
 ### Divider sensitivity
 
-The model bench's divider step (benches/divider.sp) finds each stage's least input swing without a kick. The first stage is driven through 1.2 kohm a side, as from div_drv, and loaded by the second stage with its converter and retime. A second copy of the second stage is driven alone at half the frequency through 1 kohm a side, as from the first stage. Both sources are sines around a CML common mode, and their amplitude rises in eight steps of 8 ns from rest (0.04 to 0.22 V a side at the source). A step passes when every output cycle in its last 5 ns holds exactly two input cycles and the output runs to both ends of the window. The least swing is the input swing a side at the pins, measured from peak to peak, in the lowest step above the last failing one. The grid's steps are about 17 mV at the pins, so the figures are upper bounds.
+The model bench's divider step (benches/divider.sp) finds each stage's least input swing without a kick. The first stage is driven through 1.2 kohm a side, as from div_drv, and loaded by the second stage with its converter and retime. A second copy of the second stage is driven alone at half the frequency through 1 kohm a side, as from the first stage. Both sources are sines around a CML common mode, and their amplitude rises in eight steps of 8 ns from rest (0.04 to 0.22 V a side at the source). A step passes when every output cycle in its last 5 ns holds exactly two input cycles and the output runs to both ends of the window. Input cycles are counted on the source, because a free-running stage kicks back onto its pins at twice its own rate. The least swing is the input swing a side at the pins, measured from peak to peak, in the lowest step above the last failing one. The grid's steps are about 17 mV at the pins, so the figures are upper bounds.
 
 | Least swing a side, worse stage (divider step, schematic) | 3.4 GHz | 3.8 GHz | 4.2 GHz | 4.6 GHz |
 |---|---|---|---|---|
