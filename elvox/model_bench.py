@@ -1,3 +1,6 @@
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
 from elvox.decks import BenchError
 
 # Each step measures at the corner and returns its figures as a dict. A value that is a list
@@ -12,21 +15,42 @@ def step(name):
     return register
 
 
+# two lanes run side by side, each in its order, then the rest in registration order
+LANES = (("ring", "spur", "divider"), ("pump", "pushing"))
+PRINTING = threading.Lock()
+
+
 def show(figures):
-    for name, value in figures.items():
-        for item in value if isinstance(value, (list, tuple)) else [value]:
-            print(f"{name} = {item}", flush=True)
+    with PRINTING:
+        for name, value in figures.items():
+            for item in value if isinstance(value, (list, tuple)) else [value]:
+                print(f"{name} = {item}", flush=True)
+
+
+def run_step(name, corner, results):
+    results[name] = STEPS[name](corner, results)
+    show({key: value for key, value in results[name].items() if not key.startswith("_")})
+
+
+def run_lane(lane, corner, results):
+    for name in lane:
+        run_step(name, corner, results)
 
 
 def main(corner, only=None):
     if only and only not in STEPS:
         raise BenchError(f"no model-bench step {only!r} (steps: {' '.join(STEPS)})")
     results = {}
-    for name, function in STEPS.items():
-        if only and name != only:
-            continue
-        results[name] = function(corner, results)
-        show({key: value for key, value in results[name].items() if not key.startswith("_")})
+    if only:
+        run_step(only, corner, results)
+        return 0
+    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+        for lane in [pool.submit(run_lane, lane, corner, results) for lane in LANES]:
+            lane.result()
+    laned = {name for lane in LANES for name in lane}
+    for name in STEPS:
+        if name not in laned:
+            run_step(name, corner, results)
     return 0
 
 
@@ -34,3 +58,4 @@ from elvox import oscillator  # noqa: E402,F401
 from elvox import pump  # noqa: E402,F401
 from elvox import divider  # noqa: E402,F401
 from elvox import pushing  # noqa: E402,F401
+from elvox import model_step  # noqa: E402,F401
