@@ -104,3 +104,33 @@ The 135-degree mode near 9.2 GHz starts from rest at ff_cold band 0, where the t
 | Drain amplitude at ss_hot band 15 fell to 0.06 V | VG2 follower at 0.80 V at ss_hot took the tails out of saturation | VG2 back on a PMOS diode (0.91 V at ss_hot) |
 | Drains peaked at 1.76 V at ff_cold band 0 | 4.0 mA a core | Tails cut from 44 to 32 times the diode |
 | Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | Not yet known. The mode has gain at the fast, cold corner with the least tank capacitance | Open |
+
+## Resonant coupling
+
+C2 (Xc2p, Xc2n) joins each drain to the opposite gate and, with L2 and the gate's own capacitance, sets the gate-side resonance. A larger C2 pulls that resonance down toward the oscillation frequency and raises V2/V1, the gate swing that core j+1 takes from core j, as in the paper's Section II-B. V2/V1 must exceed k (L2/L1)^0.5 = 1.04. The same resonance carries the doubled mode (the 135-degree mode), in which the drains swing little and the gates fully. The paper raises C2 until that mode appears and stops short of it (Section III-A, Table II), and C2 is chosen here the same way.
+
+The sweep is benches/c2_sweep.sp, run at one corner by the model-bench step c2 in elvox/c2_sweep.py. The script makes copies of vco_core and vco_ring whose C2 side is a parameter, and runs the ring with bias_ref and the eight phase buffers at band 0 and VTUNE 0.55 V. Band 0 is used because the doubled mode has its most gain where the tank capacitance is least. Each value gets the runs below. The transients last 15 ns, and their figures come from the last 3 ns.
+
+| Run | Stimulus | Result |
+|---|---|---|
+| Tank | .ac with EN low, 1 A between D0P and D0N | Tank resonance, Q and resistance, and the gate-side resonance as the upper peak of the drain impedance |
+| From rest | 20 fC in 20 ps into D0P, each sign | The mode that wins when both grow from one broadband kick |
+| Burst | 3 mA at the gate-side resonance across core 0's drains, decaying in 3 ns | Whether a ring started in the doubled mode stays there |
+
+The mode is the larger of the drain's spectral lines below and above 6 GHz. The frequency, V2/V1 (averaged over the four transformers), lag of core j+1 behind core j, differential drain amplitude and core current in the table come from the positive kick. The noise column is an estimate only. It is Leeson's formula at 1 MHz with the tank run's Q and resistance, the measured drain amplitude, a noise factor of 2 and 6 dB for four coupled cores. It follows Q and swing against C2 and is not a phase-noise figure. The second kick and the burst are skipped once a run has left the lower mode, and a corner stops at its first failing value.
+
+| C2 (fF) | Corner | + kick | - kick | Burst | f (GHz) | V2/V1 | Lag (deg) | Amplitude (V) | Core current (mA) | Gate-side resonance (GHz) | Tank Q | Noise (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 15 | tt | lower | lower | lower | 4.301 | 1.28 | 45.0 | 0.52 | 2.48 | 11.05 | 6.64 | -118.1 |
+| 15 | ss_hot | lower | lower | lower | 4.240 | 1.27 | 45.0 | 0.45 | 2.35 | 11.05 | 6.46 | -115.7 |
+| 15 | ff_cold | lower | lower | lower | 4.380 | 1.30 | 45.0 | 0.59 | 2.64 | 11.07 | 6.81 | -120.2 |
+| 30 | tt | lower | lower | lower | 4.287 | 1.31 | 45.0 | 0.50 | 2.48 | 10.35 | 6.50 | -117.8 |
+| 30 | ss_hot | lower | lower | lower | 4.227 | 1.30 | 45.0 | 0.44 | 2.35 | 10.30 | 6.22 | -115.4 |
+| 30 | ff_cold | lower | lower | doubled | 4.366 | 1.32 | 45.0 | 0.57 | 2.64 | 10.43 | 6.74 | -120.0 |
+| 60 | ff_cold | doubled | | | 9.075 | 5.10 | 135.0 | 0.15 | 2.67 | 9.68 | 5.06 | |
+
+All figures are from the schematic, c2_sweep deck, band 0, at the corner named in the row. The table is recorded in runs/c2_sweep.md and plotted in doc/c2_sweep.png. At tt and ss_hot the sweep was run at 15 and 30 fF only, because ff_cold already fails at 30 fF. At ff_cold, 60 fF was run alone to show the present value.
+
+C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner, one sweep step below the least value that fails at any corner. ff_cold fails first. At 30 fF the ring starts there in the lower mode from either kick, but once started in the doubled mode it stays there at 9.6 GHz. At the present 60 fF the doubled mode starts there from rest (9.08 GHz, core j+1 lagging by 135 degrees). At 15 fF every corner returns to the lower mode from the burst. C2 should therefore be 15 fF (Xc2p and Xc2n 3.1 um square), which is a change from 60 fF.
+
+At 15 fF V2/V1 stays between 1.27 and 1.30 at band 0, and is 1.20 at band 15, ss_hot (3.596 GHz, 0.31 V amplitude, lag 45.0 degrees, c2_sweep deck, schematic), so the coupling keeps its margin over 1.04. V2/V1 falls only from 1.31 to 1.28 between 30 and 15 fF at tt, because the gate-side resonance at 10 to 11 GHz is well above the oscillation frequency either way. Band 0 rises by about 0.3 % from 30 to 15 fF. The move from 60 fF, which has not been run in the lower mode, should raise every tuning curve by about 1 % on the same slope, so the band search and the tuning runs must be repeated. The noise estimate changes by less than 0.5 dB over the clean values.
