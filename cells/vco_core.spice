@@ -5,8 +5,8 @@ XM1 DP GP SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; 2 um fingers, 32 uA/um a
 XM2 DN GN SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; matches XM1
 
 * gate coupling
-Xc2p DP GN cap_cmim w=3.1u l=3.1u ; 15 fF, gate-side resonance near 11 GHz, a factor of two below the doubled mode at ff_cold band 0
-Xc2n DN GP cap_cmim w=6.3u l=6.3u ; matches Xc2p
+Xc2p DP GN cap_cmim w=3.1u l=3.1u ; 15 fF, half the least value at which the doubled mode held at ff_cold band 0
+Xc2n DN GP cap_cmim w=3.1u l=3.1u ; matches Xc2p
 
 * adaptive tail
 * The two tails share the pair's source node. Separate sources joined by 6 pF kept

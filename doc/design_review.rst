@@ -138,3 +138,124 @@ plan.
      - Severity
      - Fix as built
      - Covered by
+   * - 13
+     - The core's enable switch sat between the tail mirror and its diode and starved the diode (5 uA
+       of 40 at ss, 1.14 V, -40 C, where the ring did not start), and the tail current followed VDD.
+     - high
+     - The enable is out of the reference path: EN low pulls the tail gates to VSS and the mirror
+       gate to VDD. The 20 uA unit sets the current through a 40 uA diode at a tail ratio of 32.
+       Core current 2.47 mA at tt, within -5.5 and +11.6 % at the corners and crossings.
+     - Model bench ring step (``model.core_ma``) at every corner; the crossings recorded in
+       ``runs/crossings.md``; pushing step.
+   * - 14
+     - The adaptive tail ran away at ff_cold: 5.7 mA a core, gate-drain 1.90 V and drain-source 1.72 V.
+     - medium
+     - C_F cut to 10 fF (3 % of the drain swing on the tail gate), tail ratio 32. The shared source
+       node is kept because separate sources started in the 135 degree mode; its second harmonic is
+       76 mV against 0.24 V before.
+     - ``model.core_vmax_v`` held to 1.6 V by the project's own row ``core_stress`` at every corner.
+   * - 15
+     - With ICP fixed the loop bandwidth left its window at ss_hot (4.11 MHz) and ff_cold (2.30 MHz),
+       and a chord from VMID to VMIDH misreads the lock point's Kvco.
+     - high
+     - Loop-gain calibration in the logic from a chord of hold levels on the lock point's side
+       (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
+       corner and crossing). Kvco is not yet flat (see pending).
+     - ``model.bw_mhz`` and ``model.peaking_db`` after the logic's calibration in Icarus, for every
+       band that reaches 4.0 GHz at every corner, with the uncalibrated figures beside them.
+   * - 16
+     - VVAR followed VDD by 0.69 V/V and the varactor string by 0.21 to 0.26.
+     - high
+     - VVAR from a PMOS follower on a filtered diode of one unit, the string as fractions of VVAR
+       inside each core, VG2 on a PMOS diode of two units. VVAR moves 1.6 to 6 % and VG2 2.7 to
+       10.6 % of a ripple (limit 3 %).
+     - Pushing step (``model.transfer_*``) and ``model.supply_jitter_ps``. The remaining excess is
+       listed in ``signoff/pending``.
+   * - 17
+     - The first divider did not divide at band 15 at ss_hot without the bench's kick.
+     - high
+     - Divider bias and loads revised; the least dividing swing is measured from rest without a kick.
+     - Model bench divider step (``model.div_min_swing_mv``, ``model.div_margin``) at every corner;
+       the ring and first divider from rest at band 15 at ss_hot, recorded in
+       ``runs/ring_divider_start.md``.
+   * - 18
+     - The transistor run judged lock at the detector, whose sign the bench's set-up fixes.
+     - high
+     - The reference lags by the applied error, and ``loop.tran_sign_ok`` is 1 only when the phase
+       error from FB_CK against REF_CK has shrunk to half or less by the tenth cycle. Every cycle's
+       error is printed, the UP/DN balance only as a diagnostic.
+     - Loop bench; known-answer tests in ``tests/test_loop.py`` (UP longer while the error grows
+       must fail).
+   * - 19
+     - The settling run's oscillator took one slope from the ring-and-tree run, anchored at the wrong
+       lock voltage, and nothing checked the window.
+     - medium
+     - The behavioural oscillator follows the measured tuning curve, shifted to pass through 4.0 GHz
+       at the whole loop's trimmed lock voltage; the bench stops when that voltage leaves 0.30 to
+       0.80 V.
+     - Loop bench; a test of the curve lookup.
+   * - 20
+     - A decaying tank read as an oscillator.
+     - medium
+     - Frequency is measured only where the swing holds a least value and neither decays nor still
+       grows.
+     - ``tests/test_oscillator.py``: a decaying sine and a ring that stops halfway must fail.
+   * - 21
+     - C2 = 60 fF leaves the gate-side resonance near 6 GHz, and the resonant coupling was not shown.
+     - medium
+     - C2 swept at tt, ss_hot and ff_cold (frequency, mode, V2/V1), recorded in ``runs/c2_sweep.md``
+       and the oscillator note.
+     - The sweep (``make c2-sweep``, outside CI). The planted oversized-C2 or crossed-T3 fault waits
+       for the phases bench's startup row (pending).
+   * - 22
+     - PH1 and PH2 carried rot_det's data inputs on top of a full rot_load.
+     - medium
+     - rot_det's data-input load (``rot_dload``) is copied on PH0 and PH3 to PH7, and rot_load on
+       every phase but PH0.
+     - Loop bench's transistor run prints every spacing (``tran_spacing_deg``); the phases bench's
+       spacing rows are pending.
+   * - 23
+     - The bank's off switches were held at VSS and conducted under the swing at ff_cold.
+     - medium
+     - Each switch node is fed through its rppd from the inverted bit, so an off switch rests at VDD.
+     - Ring step at every corner (``model.core_vmax_v`` includes the bank switches).
+   * - 24
+     - Figures computed in the bench were untested, and the run time was heading past CI's.
+     - medium
+     - Every bench figure is computed in ``elvox/measure.py`` with known-answer tests; the loop
+       bench's trim is folded into its pilot; CPU time a bench and corner is kept in ``runs/cpu.md``.
+     - ``make test``; the timed whole run in ``runs/wall_time.md``.
+   * - 25
+     - A pump-step calibration measures the wrong quantity.
+     - high
+     - Calibration from a chord of hold levels made like VMID, counted over 8192 cycles a level after
+       8.2 us of settling, ICP chosen so that (6 + ICP) times the count difference is nearest the
+       target.
+     - ``model.bw_mhz`` after calibration at every corner; logic cases across Kvco 0.88 to 1.12.
+   * - 26
+     - The calibration had no sound place in the sequence, and with no band reaching 4.0 GHz the
+       sequencer waited for ever.
+     - high
+     - Search, then calibration with VCTRL held, then the loop closed, LOCK and arming. Every wait
+       has a timeout ending with HOLD and a flag (BAND_FAIL, GAIN_FAIL, ROT_FAIL).
+     - Logic cases: no band, calibration that can't succeed, drift with exactly one re-search and no
+       loss during calibration.
+   * - 27
+     - The band search could not resolve a band step, and REF_CK could not count the divider.
+     - high
+     - Final comparison over 1024 cycles; FB_CK and Q4 counted by their own counters and crossed to
+       REF_CK in Gray code.
+     - Logic case sweeping the target across a band in tenths of a step at Kvco 0.88 and 1.12 times
+       nominal. The flow's clock declarations are pending with the flow.
+   * - 28
+     - The monitor could not reach its resolution.
+     - high
+     - The logic's monitor search reads the zero and 90-degree codes and reports each pair against
+       the mean. The monitor's cells are not built.
+     - Logic case of the monitor search against known skews; ``monitor.err_deg`` pending.
+   * - 29
+     - The CPU budget was already spent.
+     - high
+     - CPU time measured a bench, run and corner in ``runs/cpu.md``.
+     - Timed whole run in ``runs/wall_time.md``; the excess over 180 CPU-minutes is listed in
+       ``signoff/pending``.

@@ -404,8 +404,8 @@ def pushing(corner, results):
         "path_diff_ps_per_v": [ps(value) for value in difference],
         "buf_ps_per_v": [ps(value) for value in buffer],
         "_push": {
-            "osc_hz_per_v": max(model_worst, *(abs(value) for value in measured)),
-            "path_s_per_v": max(abs(value) for value in difference),
-            "buf_s_per_v": max(abs(value) for value in buffer),
+            "osc_hz_per_v": float(max(model_worst, *(abs(value) for value in measured))),
+            "path_s_per_v": float(max(abs(value) for value in difference)),
+            "buf_s_per_v": float(max(abs(value) for value in buffer)),
         },
     }

@@ -17,13 +17,19 @@ pilot is done.
 | Run | Deck | Circuit | Purpose | Printed |
 |---|---|---|---|---|
 | scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
-| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
+| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the feedback edge times and the reference path's delay | `pilot_fout_ghz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
 | tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference lagging | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
 | settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the preset band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_final_error_ps`, `settle_vtune_final_v` |
 
 Each run also prints its CPU time as `RUN_cpu_s`, and both runs are compared with the loop model
 (`step_err_pct`, settling run first).
+
+The scan's short steps can read a band up to about one band step away from the same band started
+from rest (at ff_cold the scan read band 11 at 3.996 GHz, while its own tuning run reached only
+3.987 GHz at 0.80 V). When the preset band's curve misses 4.0 GHz within 0.30 to 0.80 V, the
+neighbouring band on the side of 4.0 GHz is tuned instead, as the logic's final comparison with
+the neighbouring code would do, and `tune_band` names the band used.
 
 ## Pilot and trim
 
@@ -109,35 +115,36 @@ twice, for the settling run and then for the transistor run.
 
 ## Results
 
-Figures of the runs at tt (`make loop CORNER=tt`, schematic). The tuning and settling figures have
-the oscillator behavioural where the run says so.
+Figures of the runs at tt and ff_cold (`make loop CORNER=...`, schematic). The settling run has the
+oscillator and dividers behavioural, and every other run is on transistors. The bench was not run
+at ss_hot in this round.
 
-| Figure | Run | tt |
-|---|---|---|
-| Preset band (nearest 4.0 GHz at 0.55 V) | scan | 8 |
-| Kvco at the tuning's lock voltage (MHz/V) | tune | 213 |
-| Lock voltage of the tuning run (V) | tune | 0.579 |
-| Cores' load on VTUNE (pF) | tune | 0.72 |
-| Whole-loop frequency at that voltage (GHz) | pilot | 4.0143 |
-| Trimmed lock voltage (V) | pilot | 0.512 |
-| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.281 |
-| Divided periods before the first full one | pilot | 0 |
-| Locked, lock time (us) | settle | 1, 0.876 |
-| Static phase offset at the end (ps) | settle | 19.9 |
-| VTUNE at the end (V) | settle | 0.512 |
-| Phase error at the first edge (ps) | tran | -156.1 |
-| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 |
-| Error after ten cycles over the first | tran | 0.31 (tran_sign_ok 1) |
-| UP less DN high time (ps) | tran | -1417 |
-| Cycles of PH0 in each divided cycle | tran | 32 in all ten |
-| Output frequency (GHz) | tran | 3.9915 |
-| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 |
-| Supply power (mW) | tran | 33.3 |
-| step_err_pct against the model (%) | settle, tran | 14.2, 28.9 |
+| Figure | Run | tt | ff_cold |
+|---|---|---|---|
+| Preset band (nearest 4.0 GHz at 0.55 V), band tuned | scan, tune | 8, 8 | 11, 10 |
+| Kvco at the tuning's lock voltage (MHz/V) | tune | 213 | 214 |
+| Lock voltage of the tuning run (V) | tune | 0.579 | 0.556 |
+| Cores' load on VTUNE (pF) | tune | 0.72 | 0.72 |
+| Whole-loop frequency at that voltage (GHz) | pilot | 4.0143 | 4.0162 |
+| Trimmed lock voltage (V) | pilot | 0.512 | 0.486 |
+| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.281 | 0.283 |
+| Divided periods before the first full one | pilot | 0 | 0 |
+| Locked, lock time (us) | settle | 1, 0.876 | 1, 0.740 |
+| Static phase offset at the end (ps) | settle | 19.9 | 10.7 |
+| VTUNE at the end (V) | settle | 0.512 | 0.486 |
+| step_err_pct against the model (%) | settle | 14.2 | 17.8 |
+| Phase error at the first edge (ps) | tran | -156.1 | TRAN_FF_FIRST |
+| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 | TRAN_FF_ERRORS |
+| Error after ten cycles over the first, tran_sign_ok | tran | 0.31, 1 | TRAN_FF_RATIO |
+| UP less DN high time (ps) | tran | -1417 | TRAN_FF_UPDN |
+| Cycles of PH0 in each divided cycle | tran | 32 in all ten | TRAN_FF_COUNT |
+| Output frequency (GHz) | tran | 3.9915 | TRAN_FF_FOUT |
+| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 | TRAN_FF_SPACING |
+| Supply power (mW) | tran | 33.3 | TRAN_FF_POWER |
+| step_err_pct against the model (%) | tran | 28.9 | TRAN_FF_STEP |
 
-The transistor run misses the model agreement row (20 %) because of the reference receiver's
+The transistor run misses the model agreement row (20 %) at tt because of the reference receiver's
 settling, which the model does not contain. The settling run's static offset wandered between 11
-and 25 ps over the last 60 cycles, close to the 25 ps lock tolerance.
+and 25 ps over the last 60 cycles at tt, close to the 25 ps lock tolerance.
 
 The CPU time of each run is kept in `runs/cpu.md`.
-

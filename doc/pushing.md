@@ -34,15 +34,18 @@ D0P. Frequency comes from the rising zero crossings of core 0's differential dra
 runs share the start-up, and each is compared with the run without a disturbance (`push_base`)
 edge by edge, so the slow settling of the bias nodes after start-up cancels.
 
-The sensitivities are partial derivatives of the frequency. Six runs of 10 ns each move one
+The sensitivities are partial derivatives of the frequency. Six short runs each move one
 variable: VDD by 20 mV, or one bias node by a current into it (VVAR, each string node, the tail
 feed and VG2, the internal nodes in all four cores). Each current is sized from two operating
 points (with 0.5 uA and without) to move its own node by about 20 mV, and is kept under 50 uA.
-Each run's operating point gives every node's change, and the slope of its edge shift from 6 to
-10 ns gives the frequency change. The six runs are solved together, so a node that a current also
-moves through a shared resistor (the string hangs from VVAR) is accounted for, and every other
-node keeps its own network. The VDD figure is then the direct effect with every bias node still:
-the drains on their centre taps, the bank switches on their inverted bits and the buffers' load.
+The runs are read over 4 ns that begin 4.5 ns after the ring has started, which is when the drain
+swing of `push_base` first reaches 90 % of its final level. In
+that window each run gives the slope of its edge shift, so its frequency change, and the change
+of every gate node averaged over whole cycles. The six runs are solved together, so a node that a
+current also moves through a shared resistor (the string hangs from VVAR) and a node that drifts
+while the swing settles are both accounted for, and every node keeps its own network. The VDD
+figure is then the direct effect with every gate still: the drains on their centre taps, the
+bank switches on their inverted bits and the buffers' load.
 
 `push_sine` puts two 10 mV tones on VDD at 25 and 50 MHz, and its edge shift against `push_base`
 from 6.5 to 42.9 ns is fitted with both tones and a quadratic background. The frequency phasor is
@@ -87,3 +90,52 @@ edges are compared with a run without tones.
 | buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
 
 ## Results
+
+Every figure below comes from the schematic, in the model bench's step `pushing` at the corner
+(decks push_bias, push_ring, push_paths and push_buffer), with vco_core, bias_ref and the path
+cells as they stood when this page was written.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| push_band, push_vtune_v | 8, 0.550 V | 8, 0.602 V | FF_BAND |
+| transfer_vvar_pct | 17.6 | 18.5 | FF_VVAR |
+| transfer_string_pct (0.87, 0.71 of VVAR) | 24.2, 25.0 | 24.4, 25.0 | FF_STRING |
+| transfer_vg2_pct | 14.2 | 14.5 | FF_VG2 |
+| transfer_vmid_pct | 12.9 | 27.9 | FF_VMID |
+| transfer_tail_pct | 2.4 | 6.3 | FF_TAIL |
+| transfer_ib_vco_pct | 7.4 | 17.2 | FF_IB |
+| sens_vdd_mhz_per_v | 10.1 | -8.0 | FF_SVDD |
+| sens_vvar_mhz_per_v | -149.3 | -94.4 | FF_SVVAR |
+| sens_string_mhz_per_v | -41.2, -1.5 | -9.5, -0.3 | FF_SSTRING |
+| sens_vg2_mhz_per_v | -3.0 | 12.9 | FF_SVG2 |
+| sens_tail_mhz_per_v | 446 | 364 | FF_STAIL |
+| push_osc_mhz_per_v (25, 50 MHz) | 111.8, 123.6 | 46.2, 58.1 | FF_OSC |
+| push_predict_mhz_per_v | 123.3, 131.4 | 78.1, 78.6 | FF_PRED |
+| push_agree_pct | 11.5, 8.9 | 69.3, 36.2 | FF_AGREE |
+| push_model_max_mhz_per_v | 131.4 | 78.7 | FF_MAX |
+| ref_ps_per_v (5, 25 MHz) | 313, 318 | 423, 433 | FF_REF |
+| fb_ps_per_v | 328, 423 | 453, 600 | FF_FB |
+| path_diff_ps_per_v | 40, 172 | 67, 247 | FF_DIFF |
+| buf_ps_per_v (25, 50 MHz) | 2.1, 2.4 | 2.6, 2.9 | FF_BUF |
+| CPU, s | 788 | 762 | FF_CPU |
+
+The ring pushes 50 to 160 MHz/V against 8 MHz/V. Nearly all of it comes through the varactor
+gates. Each gate sits between a 280 fF or 175 fF coupling capacitor to its drain and a 50 kohm
+feed, so above about 2 MHz it follows the drain, which follows VDD, and the .ac puts 65 to 85 % of
+the ripple on the gates at 25 to 50 MHz. The same gates push the ripple back through their feed
+resistors into VVAR and the string, which is why VVAR moves by 18 % here against a few percent on
+bias_ref alone. The tail feed adds 10 to 20 MHz/V and VG2 about 2 MHz/V.
+
+The prediction agrees with the tones within 12 % at tt but overstates them by 36 to 69 % at
+ss_hot. The gates' ripple in the tone run itself matches the .ac within a few percent at both
+corners, so the gap lies in the sensitivities. At ss_hot the frequency's response to the top
+varactor's bias keeps growing through the window as the swing settles, and the tones at 25 and 50
+MHz do not see the slow part of it. The worst over the band therefore errs high at ss_hot, and it
+is the figure that goes to the loop model.
+
+The paths share cml2cmos, whose self-bias makes each path move 230 to 600 ps/V, and the two agree
+within 40 to 67 ps/V at 5 MHz. At 25 MHz the feedback path moves 100 to 170 ps/V more than the
+reference path. Retime's clock gates are coupled through 0.1 pF to a VSS-referred replica, so the
+CML clock's common mode, which hangs from VDD through the divider's loads, reaches them above
+about 10 MHz. The two tones therefore differ by more than 20 % for the feedback path, and the
+difference misses 30 ps/V at both. The phase buffer moves 2 to 3 ps/V against 25.

@@ -13,6 +13,10 @@ are not counted here.
 | loop | tran | tt | 93 | 1231 | 13.2 |
 | loop | settle | tt | 3000 | 1014 | 0.34 |
 | loop | all five | tt | | 2962 | |
+| loop | scan | ff_cold | 44 | 174 | 4.0 |
+| loop | tune, two bands | ff_cold | 80 | 390 | 4.9 |
+| loop | pilot | ff_cold | 27 | 585 | 21.7 |
+| loop | settle | ff_cold | 3000 | 1169 | 0.39 |
 
 The loop bench takes 49 CPU-minutes at tt, and about 33 minutes of wall time because the settling
 and transistor runs go together. The whole loop on transistors now takes 39 to 41 ms a time point
