@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop model deck table plots clean
+.PHONY: setup test signoff loop model deck c2-sweep table plots clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -30,6 +30,11 @@ model: setup
 
 deck: setup
 	ELVOX_DECK=$(STEP) $(SIM) --out build/sim/$(STEP).$(CORNER)$(AT) model
+
+# the resonant-coupling sweep, outside CI
+c2-sweep: setup
+	ELVOX_DECK=c2 signoff sim $(CONFIG) --corner tt,ss_hot,ff_cold -j 1 --out build/sim/c2 model
+	$(PYTHON) -m elvox.c2_sweep report build/sim/c2
 
 # the last run's table and values, recorded
 SPEC := build/signoff/elvox/spec
