@@ -97,27 +97,27 @@ cells as they stood when this page was written.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| push_band, push_vtune_v | 8, 0.550 V | 8, 0.602 V | FF_BAND |
-| transfer_vvar_pct | 17.6 | 18.5 | FF_VVAR |
-| transfer_string_pct (0.87, 0.71 of VVAR) | 24.2, 25.0 | 24.4, 25.0 | FF_STRING |
-| transfer_vg2_pct | 14.2 | 14.5 | FF_VG2 |
-| transfer_vmid_pct | 12.9 | 27.9 | FF_VMID |
-| transfer_tail_pct | 2.4 | 6.3 | FF_TAIL |
-| transfer_ib_vco_pct | 7.4 | 17.2 | FF_IB |
-| sens_vdd_mhz_per_v | 10.1 | -8.0 | FF_SVDD |
-| sens_vvar_mhz_per_v | -149.3 | -94.4 | FF_SVVAR |
-| sens_string_mhz_per_v | -41.2, -1.5 | -9.5, -0.3 | FF_SSTRING |
-| sens_vg2_mhz_per_v | -3.0 | 12.9 | FF_SVG2 |
-| sens_tail_mhz_per_v | 446 | 364 | FF_STAIL |
-| push_osc_mhz_per_v (25, 50 MHz) | 111.8, 123.6 | 46.2, 58.1 | FF_OSC |
-| push_predict_mhz_per_v | 123.3, 131.4 | 78.1, 78.6 | FF_PRED |
-| push_agree_pct | 11.5, 8.9 | 69.3, 36.2 | FF_AGREE |
-| push_model_max_mhz_per_v | 131.4 | 78.7 | FF_MAX |
-| ref_ps_per_v (5, 25 MHz) | 313, 318 | 423, 433 | FF_REF |
-| fb_ps_per_v | 328, 423 | 453, 600 | FF_FB |
-| path_diff_ps_per_v | 40, 172 | 67, 247 | FF_DIFF |
-| buf_ps_per_v (25, 50 MHz) | 2.1, 2.4 | 2.6, 2.9 | FF_BUF |
-| CPU, s | 788 | 762 | FF_CPU |
+| push_band, push_vtune_v | 8, 0.550 V | 8, 0.602 V | 10, 0.511 V |
+| transfer_vvar_pct | 17.6 | 18.5 | 17.1 |
+| transfer_string_pct (0.87, 0.71 of VVAR) | 24.2, 25.0 | 24.4, 25.0 | 23.9, 24.8 |
+| transfer_vg2_pct | 14.2 | 14.5 | 14.3 |
+| transfer_vmid_pct | 12.9 | 27.9 | 14.0 |
+| transfer_tail_pct | 2.4 | 6.3 | 2.4 |
+| transfer_ib_vco_pct | 7.4 | 17.2 | 7.8 |
+| sens_vdd_mhz_per_v | 10.1 | -8.0 | 14.1 |
+| sens_vvar_mhz_per_v | -149.3 | -94.4 | -155.2 |
+| sens_string_mhz_per_v | -41.2, -1.5 | -9.5, -0.3 | -60.0, -10.5 |
+| sens_vg2_mhz_per_v | -3.0 | 12.9 | -10.2 |
+| sens_tail_mhz_per_v | 446 | 364 | 466 |
+| push_osc_mhz_per_v (25, 50 MHz) | 111.8, 123.6 | 46.2, 58.1 | 143.6, 157.3 |
+| push_predict_mhz_per_v | 123.3, 131.4 | 78.1, 78.6 | 134.0, 148.8 |
+| push_agree_pct | 11.5, 8.9 | 69.3, 36.2 | 12.2, 5.4 |
+| push_model_max_mhz_per_v | 131.4 | 78.7 | 148.8 |
+| ref_ps_per_v (5, 25 MHz) | 313, 318 | 423, 433 | 228, 229 |
+| fb_ps_per_v | 328, 423 | 453, 600 | 237, 353 |
+| path_diff_ps_per_v | 40, 172 | 67, 247 | 40, 194 |
+| buf_ps_per_v (25, 50 MHz) | 2.1, 2.4 | 2.6, 2.9 | 1.8, 2.1 |
+| CPU, s | 788 | 762 | 810 |
 
 The ring pushes 50 to 160 MHz/V against 8 MHz/V. Nearly all of it comes through the varactor
 gates. Each gate sits between a 280 fF or 175 fF coupling capacitor to its drain and a 50 kohm
@@ -126,7 +126,7 @@ the ripple on the gates at 25 to 50 MHz. The same gates push the ripple back thr
 resistors into VVAR and the string, which is why VVAR moves by 18 % here against a few percent on
 bias_ref alone. The tail feed adds 10 to 20 MHz/V and VG2 about 2 MHz/V.
 
-The prediction agrees with the tones within 12 % at tt but overstates them by 36 to 69 % at
+The prediction agrees with the tones within 12 % at tt and ff_cold but overstates them by 36 to 69 % at
 ss_hot. The gates' ripple in the tone run itself matches the .ac within a few percent at both
 corners, so the gap lies in the sensitivities. At ss_hot the frequency's response to the top
 varactor's bias keeps growing through the window as the swing settles, and the tones at 25 and 50
