@@ -133,17 +133,17 @@ at ss_hot in this round.
 | Static phase offset at the end (ps) | settle | 19.9 | 10.7 |
 | VTUNE at the end (V) | settle | 0.512 | 0.486 |
 | step_err_pct against the model (%) | settle | 14.2 | 17.8 |
-| Phase error at the first edge (ps) | tran | -156.1 | TRAN_FF_FIRST |
-| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 | TRAN_FF_ERRORS |
-| Error after ten cycles over the first, tran_sign_ok | tran | 0.31, 1 | TRAN_FF_RATIO |
-| UP less DN high time (ps) | tran | -1417 | TRAN_FF_UPDN |
-| Cycles of PH0 in each divided cycle | tran | 32 in all ten | TRAN_FF_COUNT |
-| Output frequency (GHz) | tran | 3.9915 | TRAN_FF_FOUT |
-| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 | TRAN_FF_SPACING |
-| Supply power (mW) | tran | 33.3 | TRAN_FF_POWER |
-| step_err_pct against the model (%) | tran | 28.9 | TRAN_FF_STEP |
+| Phase error at the first edge (ps) | tran | -156.1 | -155.1 |
+| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 | -184.1, -189.1, -179.3, -162.0, -141.8, -120.2, -97.6, -75.7, -55.5, -37.3 |
+| Error after ten cycles over the first, tran_sign_ok | tran | 0.31, 1 | 0.24, 1 |
+| UP less DN high time (ps) | tran | -1417 | -1429 |
+| Cycles of PH0 in each divided cycle | tran | 32 in all ten | 32 in all ten |
+| Output frequency (GHz) | tran | 3.9915 | 3.9902 |
+| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 | 44.86 to 45.15, 1 |
+| Supply power (mW) | tran | 33.3 | 37.0 |
+| step_err_pct against the model (%) | tran | 28.9 | 41.2 |
 
-The transistor run misses the model agreement row (20 %) at tt because of the reference receiver's
+The transistor run misses the model agreement row (20 %) at both corners because of the reference receiver's
 settling, which the model does not contain. The settling run's static offset wandered between 11
 and 25 ps over the last 60 cycles at tt, close to the 25 ps lock tolerance.
 
