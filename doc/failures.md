@@ -78,3 +78,25 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 |---|---|---|
 | FB_CK and Q4 counters ran four times slower in Icarus | A Gray-to-binary function | A reduction-XOR expression |
 | FB_CK and Q4 counters stayed unknown | RSTB started low with no falling edge | The bench drives a reset edge, and the reset test checks every output |
+
+## Second round: dividers, phase loads and C2
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The first loop's div2_cml never divided without a kick, ran free at small swings, and had a stable balanced state under a large clock | Equal data and cross-coupled pairs | Cross pairs 1.75 times the data pairs, 1.5 kohm loads, 20 uA/um; divides from rest down to 102 mV a side at the worst crossing |
+| rot_load and div_load were lighter than the inputs they copy | Dummies with their drains at VSS miss the real devices' Miller charge | Wider dummies on a diode bias, within 0.2 and 0.8 fF |
+| The divider step counted a free-running stage's kickback as the clock | Counting at the divider's pins | Cycles are counted at the source |
+| A slow kick hid the doubled mode | A 0.4 ns kick puts little energy near 8 to 9 GHz | Mode checks use a 20 ps, 20 fC kick |
+| The doubled mode started from rest at ff_cold band 0 with C2 = 60 fF and held once started with 30 fF | The gate-side resonance came down to 9.7 to 10.4 GHz, where the pair still has gain at the least tank capacitance | C2 = 15 fF, which puts it at 11.1 GHz |
+| The ring and first divider did not start from rest at band 15 at ss_hot with no kick | A perfectly symmetric ring rests at its balance point in a noiseless simulation | Open: the noise-level starts of the phases bench judge start-up |
+
+## Second round: pushing and loop bench
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The ring pushes 46 to 157 MHz/V against 8 | The varactor gates are AC-coupled to the drains, which sit on VDD, and follow them above about 2 MHz | Open, listed in signoff/pending |
+| The two paths' delays differ by 40 to 247 ps/V | cml2cmos is self-biased from VDD, and retime's clock gates see the CML clock's VDD-referred common mode above 10 MHz | Open, listed in signoff/pending |
+| A ring with every bias held by ideal sources drifted 1.2 MHz from the real one | Bias and VG2 move 2 to 3 mV as the gate charge redistributes after start-up | Every ring run is compared with a run of the same circuit, and nodes are moved by small calibrated currents |
+| The sensitivity window at ss_hot caught the start-up | That ring starts about 2 ns later | The window starts 4.5 ns after the swing reaches 90 % |
+| The transistor run's error grew for two cycles, and the model differed by 29 to 41 % | The AC-coupled reference receiver is still settling, so REF_CK's period falls from 8.020 to 8.000 ns over the ten cycles | Open, listed in signoff/pending |
+| A transistor run failed on a cell being added | cells/top is included live while the cell netlist is a snapshot | Rerun |
