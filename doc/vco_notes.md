@@ -15,7 +15,7 @@ The varactor is sg13_lv_nmos with rfmode=1, with source and drain on VTUNE and t
 | Item | Value | Reason |
 |---|---|---|
 | L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
-| C2 | 60 fF | First loop's value, kept until the C2 sweep. A larger C2 moves the gate-side resonance toward the oscillation frequency and invites the doubled-frequency mode (paper, Section III-A) |
+| C2 | 15 fF | The largest value of the sweep (below) that stays in the lower mode with margin at every corner. A larger C2 moves the gate-side resonance toward the oscillation frequency and invites the doubled-frequency mode (paper, Section III-A) |
 | XM1, XM2 | 40/0.13 um, 20 fingers | 32 uA/um at the tails' current |
 | XM3, XM4 | 64/0.5 um each, 32 times the diode | 2.56 mA in the tails. The 1.6 V limit at ff_cold band 0 caps the current (see below) |
 | C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate (8.7 mV against 0.23 V at tt). With 30 fF the tails rectified the swing and ran away at ff_cold |
@@ -92,7 +92,7 @@ Kvco is not flat. The sections' transitions follow their biases, and with VVAR a
 
 The swing at ss_hot band 15 is 0.15 V a side against the 0.3 V required, and the core current is 2.5 mA at tt, not 3.5 mA. The drains swing about VDD, so the drain-bulk voltage of XM1, XM2 and the bank switches reaches VDD plus the swing, which must stay under 1.6 V at ff_cold band 0 (1.26 V supply). That allows 0.34 V a side, and the tank reaches 0.30 V there at 2.7 mA. With a fixed current the swing at ff_cold band 0 is twice that at ss_hot band 15 (coil Q 12 against 10, the higher frequency and the bank switches' loss), while the two limits allow a ratio of 1.13. Both can be met only with amplitude control, which sets the tail current from the measured swing, or with a lower drain common mode.
 
-The 135-degree mode near 9.2 GHz starts from rest at ff_cold band 0, where the tank has its least capacitance and the pair its most gain. The C2 sweep must include this start.
+The 135-degree mode near 9.2 GHz started from rest at ff_cold band 0 with C2 at 60 fF, where the tank has its least capacitance and the pair its most gain. The C2 sweep below includes this start, and C2 is now 15 fF, at which the ring returns to the lower mode there.
 
 ## Failures met
 
@@ -103,7 +103,7 @@ The 135-degree mode near 9.2 GHz starts from rest at ff_cold band 0, where the t
 | VVAR moved by 0.72 of the VDD ripple | Follower's pull-up in triode with 0.08 V across it | VVAR lowered to 0.87 V and the pull-ups moved to weak inversion |
 | Drain amplitude at ss_hot band 15 fell to 0.06 V | VG2 follower at 0.80 V at ss_hot took the tails out of saturation | VG2 back on a PMOS diode (0.91 V at ss_hot) |
 | Drains peaked at 1.76 V at ff_cold band 0 | 4.0 mA a core | Tails cut from 44 to 32 times the diode |
-| Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | Not yet known. The mode has gain at the fast, cold corner with the least tank capacitance | Open |
+| Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | C2 = 60 fF brought the gate-side resonance down to about 9.7 GHz, where the pair still has gain at the least tank capacitance | C2 = 15 fF (sweep below); the start from rest at 15 fF is for the phases bench's startup row |
 
 ## Resonant coupling
 
@@ -131,6 +131,6 @@ The mode is the larger of the drain's spectral lines below and above 6 GHz. The 
 
 All figures are from the schematic, c2_sweep deck, band 0, at the corner named in the row. The table is recorded in runs/c2_sweep.md and plotted in doc/c2_sweep.png. At tt and ss_hot the sweep was run at 15 and 30 fF only, because ff_cold already fails at 30 fF. At ff_cold, 60 fF was run alone to show the present value.
 
-C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner, one sweep step below the least value that fails at any corner. ff_cold fails first. At 30 fF the ring starts there in the lower mode from either kick, but once started in the doubled mode it stays there at 9.6 GHz. At the present 60 fF the doubled mode starts there from rest (9.08 GHz, core j+1 lagging by 135 degrees). At 15 fF every corner returns to the lower mode from the burst. C2 should therefore be 15 fF (Xc2p and Xc2n 3.1 um square), which is a change from 60 fF.
+C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner, one sweep step below the least value that fails at any corner. ff_cold fails first. At 30 fF the ring starts there in the lower mode from either kick, but once started in the doubled mode it stays there at 9.6 GHz. At the present 60 fF the doubled mode starts there from rest (9.08 GHz, core j+1 lagging by 135 degrees). At 15 fF every corner returns to the lower mode from the burst. C2 is therefore 15 fF (Xc2p and Xc2n 3.1 um square), changed from 60 fF. The other figures in this note were taken with 60 fF, and the tuning curves move up by about 1 % with the change (the ring step's figures in the whole run are with 15 fF).
 
 At 15 fF V2/V1 stays between 1.27 and 1.30 at band 0, and is 1.20 at band 15, ss_hot (3.596 GHz, 0.31 V amplitude, lag 45.0 degrees, c2_sweep deck, schematic), so the coupling keeps its margin over 1.04. V2/V1 falls only from 1.31 to 1.28 between 30 and 15 fF at tt, because the gate-side resonance at 10 to 11 GHz is well above the oscillation frequency either way. Band 0 rises by about 0.3 % from 30 to 15 fF. The move from 60 fF, which has not been run in the lower mode, should raise every tuning curve by about 1 % on the same slope, so the band search and the tuning runs must be repeated. The noise estimate changes by less than 0.5 dB over the clean values.
