@@ -1,0 +1,57 @@
+# Crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
+allow, with `signoff sim ... --at` on a corner (or, where noted, a scratch deck with signoff's corner
+header). All figures are from the schematic.
+
+| Crossing | How it is run |
+|---|---|
+| slow and cold | ss_hot at temp=-40 (ss, 1.14 V, R and C wcs) |
+| fast, hot and low supply | ff_cold at vdd=1.14 and temp=125 (ff, R and C bcs) |
+| typical, cold and low supply | tt at vdd=1.14 and temp=-40 |
+| passives against transistors | tt with R and C both wcs, and both bcs (scratch deck) |
+
+## Hold levels and pump (`make deck STEP=pump`)
+
+| Run | VMIDL (V) | VMID (V) | VMIDH (V) | Worst UP/DN mismatch |
+|---|---|---|---|---|
+| ss_hot at -40 C | 0.459 | 0.601 | 0.710 | 0.039 % |
+| ff_cold at 1.14 V and 125 C | 0.412 | 0.539 | 0.638 | 0.333 % |
+| tt, R and C wcs (scratch deck) | 0.411 | 0.539 | 0.637 | not run |
+| tt, R and C bcs (scratch deck) | 0.430 | 0.564 | 0.667 | not run |
+| ff at 1.14 V and -40 C (scratch deck) | 0.387 | 0.507 | 0.599 | not run |
+
+Every level stays inside 0.35 to 0.75 V. At ss, 1.14 V and -40 C, bias_ref takes 19.9 us after a 1 us
+supply ramp to bring VMID to 95 % (about 1 us at the three corners), and a zero-current solution also
+exists there. The logic's bias wait is 2560 reference cycles (20.5 us) for this reason.
+
+## Dividers (`make deck STEP=divider`)
+
+Least input swing a side at which both stages divide from rest without a kick, worse stage, in mV.
+
+| Run | 3.4 GHz | 3.8 GHz | 4.2 GHz | 4.6 GHz |
+|---|---|---|---|---|
+| ss_hot at -40 C | 63.3 | 61.1 | 59.6 | 41.8 |
+| ff_cold at 1.14 V and 125 C | 101.5 | 98.4 | 95.7 | 77.8 |
+| tt at 1.14 V and -40 C | 64.8 | 62.2 | 60.1 | 58.6 |
+
+The worst, 101.5 mV, is below half of the ring's least swing at the corners (0.148 V a side at
+ss_hot gives 74 mV, so the divider's margin there is below 1; see `signoff/pending`).
+
+## Oscillator core (scratch ring decks with bias_ref, vco_ring, ph_tree and one div2_cml, band 8, VTUNE 0.55 V)
+
+| Run | Core current (mA) | Against tt |
+|---|---|---|
+| tt | 2.47 | |
+| ss_hot at -40 C | 2.33 | -5.5 % |
+| ff_cold at 1.14 V and 125 C | 2.75 | +11.6 % |
+| tt at 1.14 V and -40 C | 2.46 | -0.4 % |
+
+The core current stays within 15 % of tt at every crossing. These runs were made with C2 at 60 fF,
+before the change to 15 fF.
+
+## Not run at the crossings
+
+The ring step of the model bench (about 20 CPU-minutes a run), the pushing step, the spur step and
+the loop bench (50 to 70 CPU-minutes a run) were not run at the crossings. The logic bench has no
+corner.
