@@ -134,3 +134,66 @@ All figures are from the schematic, c2_sweep deck, band 0, at the corner named i
 C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner, one sweep step below the least value that fails at any corner. ff_cold fails first. At 30 fF the ring starts there in the lower mode from either kick, but once started in the doubled mode it stays there at 9.6 GHz. At the present 60 fF the doubled mode starts there from rest (9.08 GHz, core j+1 lagging by 135 degrees). At 15 fF every corner returns to the lower mode from the burst. C2 is therefore 15 fF (Xc2p and Xc2n 3.1 um square), changed from 60 fF. The other figures in this note were taken with 60 fF, and the tuning curves move up by about 1 % with the change (the ring step's figures in the whole run are with 15 fF).
 
 At 15 fF V2/V1 stays between 1.27 and 1.30 at band 0, and is 1.20 at band 15, ss_hot (3.596 GHz, 0.31 V amplitude, lag 45.0 degrees, c2_sweep deck, schematic), so the coupling keeps its margin over 1.04. V2/V1 falls only from 1.31 to 1.28 between 30 and 15 fF at tt, because the gate-side resonance at 10 to 11 GHz is well above the oscillation frequency either way. Band 0 rises by about 0.3 % from 30 to 15 fF. The move from 60 fF, which has not been run in the lower mode, should raise every tuning curve by about 1 % on the same slope, so the band search and the tuning runs must be repeated. The noise estimate changes by less than 0.5 dB over the clean values.
+
+## Varactor, second attempt
+
+A second attempt looked for a varactor arrangement whose Kvco stays within 15 % of its value at VMID over 0.30 to 0.80 V, and never falls below 125 MHz/V, with section biases that are referred to VSS and reject the supply. No arrangement reached that within the supply rejection that VVAR allows. The cell files are unchanged.
+
+### Method
+
+Each candidate was screened by its effective capacitance at 4 GHz. A section (varactor, coupling MIM and bias rppd) was driven on its tank terminal by a sine of the ring step's swing a side (0.23 V at tt, 0.15 V at ss_hot, 0.30 V at ff_cold) around VDD, VTUNE was stepped from 0.20 to 0.90 V in 0.05 V steps, and the fundamental of the drive current gave the capacitance a side. The present three sections give 122.6 fF a side at 0.30 V and 64.5 fF at 0.80 V. With 1.7 MHz of frequency for each fF a side this predicts segment slopes of 332, 301, 153 and 34 MHz/V at tt, against 309, 288, 158 and 35 MHz/V from the ring step (band 7), so the estimate was used to rank candidates at all three corners.
+
+### PMOS in accumulation
+
+In transient, sg13_lv_pmos with its channel and n-well on VTUNE and its gate on the tank does show an accumulation capacitance, but only with the gate 0.4 V or more above VTUNE, and it is still rising with the gate 1.2 V above. With gate biases of 0.3 to 0.8 V the window instead reaches the device's inversion (gate 0.15 V or more below VTUNE), where the capacitance rises with VTUNE and Kvco changes sign. With the gate at 1.1 V the slope between 0.60 and 0.80 V is 6 fF/V for an 11 um device, against about 60 fF/V for an NMOS section of the same size in its transition. A shorter NMOS (l = 0.13 um) does not move the transition up and changes by 5 fF instead of 21 fF at 11 um.
+
+### More NMOS sections
+
+An NMOS section with its channel on VTUNE changes its capacitance within about 0.2 V of its gate bias less 0.4 V. The best mix of 11 um sections on 175 fF, with biases in 0.05 V steps from 0.50 V up to a highest bias, was fitted to a constant slope at each corner separately. The table gives the largest deviation of a 0.05 V segment's slope from that constant. These are lower bounds, because one set of sizes must serve every corner.
+
+| Highest gate bias | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.87 V | 95 % | 93 % | 92 % |
+| 0.95 V | 77 % | 84 % | 52 % |
+| 1.00 V | 57 % | 70 % | 32 % |
+| 1.05 V | 35 % | 45 % | 18 % |
+| 1.10 V | 18 % | 20 % | 9 % |
+
+A flat Kvco therefore needs a top bias near 1.1 V. VVAR was raised in bias_ref by narrowing the follower's NMOS diode (XMvr2), and its rejection was measured by .ac from VDD with the four core strings as load. Each entry is the largest movement from 100 kHz to 50 MHz as a fraction of the VDD ripple. The slow corner at -40 C is ss_hot's crossing at 1.14 V, where VVAR is highest.
+
+| XMvr2 width | VVAR at tt | tt | ss_hot | ss_hot at -40 C | ff_cold |
+|---|---|---|---|---|---|
+| 40 um (present) | 0.868 V | 5.5 % | 6.1 % | 11.1 % (VVAR 1.005 V) | 5.4 % |
+| 20 um | 0.916 V | 5.8 % | 7.3 % | 26.7 % | 5.5 % |
+| 10 um | 0.972 V | 6.5 % | 15.1 % | 49.5 % | 5.7 % |
+| 6 um | 1.018 V | 8.4 % | 33.4 % | 62.3 % | 5.8 % |
+| 4 um | 1.058 V | 15.0 % | 49.0 % | 71.9 % | 6.1 % |
+
+The pull-up loses saturation at the slow corner as soon as VVAR passes about 0.92 V, so the bias that a flat Kvco needs cannot be made this way. Note that the present VVAR already moves by 11 % of the ripple at ss_hot at -40 C, which the rejection table above does not cover.
+
+### Floating pair
+
+The one arrangement that improved the estimate with the present VVAR places each varactor between the two tank nodes. One NMOS has its gate coupled to DP and its channel coupled to DN, the other the reverse, with the gates on VVAR and the channels on VTUNE through 50 kohm. The device then sees the differential swing, about twice the single-ended one, which spreads its transition over about 0.4 V either side. One pair of 11 um devices on 175 fF replaces the three sections with nearly the same capacitance at 0.55 V (79.9 fF a side against 76.5 fF).
+
+| Corner, estimate at VVAR 0.87 V | Segment slopes (MHz/V) | Flatness | Least (MHz/V) |
+|---|---|---|---|
+| tt | 226, 227, 196, 137 | 34 % | 137 |
+| ss_hot | 239, 299, 234, 105 | 55 % | 105 |
+| ff_cold | 186, 186, 172, 144 | 21 % | 144 |
+
+The pair was then run in the ring step at tt (benches/ring_tune.sp, schematic), on a copy of the cells and of the deck whose list of probed core nodes was changed for the new nodes. The ring oscillated near 4 GHz in every band. Both columns were taken with C2 at 60 fF.
+
+| Ring step at tt | Present sections | Floating pair |
+|---|---|---|
+| Kvco at lock (MHz/V) | 315, 288 | 210, 211, 110 |
+| Flatness | 81 %, 84 % | 30 %, 29 %, 50 % |
+| Least Kvco (MHz/V) | 39, 35 | 142, 144, 110 |
+| Coverage (GHz) | 3.651 to 4.387 | 3.658 to 4.397 |
+| Adjacent overlap (step) | 0.71 to 2.16 | 0.76 to 1.70 |
+| Core current (mA) | 2.49 | 2.49 |
+| Least swing a side (V) | 0.21 | 0.216 |
+| VTUNE load (pF) | 0.61 | 0.46 |
+
+Three bands reach 4.0 GHz with the pair. The third (band 8) reaches only 4.004 GHz at 0.80 V, and its slope falls to 110 MHz/V over 0.65 to 0.80 V. The ring step measures the load within 3 ns of a 0.1 V step on VTUNE, which is shorter than the 11 ns that a channel node takes to charge through its 50 kohm, so the 0.46 pF misses most of the pair's load. By arithmetic the eight channel nodes of the ring add about 8 x 225 fF = 1.8 pF on VTUNE at the loop's frequencies, against about 1 pF allowed.
+
+The pair meets the 15 % at no corner, and its flatness depends on the swing, so it is worst at ss_hot, where the swing is least. It also loads VTUNE with nearly twice the allowed capacitance, and because VTUNE no longer touches a core transistor, the ring step's list of probed core nodes would have to change with it. The pair was therefore not adopted. It was not run at ss_hot or ff_cold in the ring step, nor in the loop bench.
