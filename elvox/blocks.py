@@ -40,6 +40,7 @@ LOCK_HOLD = 40
 FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.5e-12}
 ICP_NOMINAL = 450e-6
 ICP_CODE = 4
+TUNE_TRIES = 5
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
 
@@ -93,18 +94,23 @@ def tune(corner, band):
             "load": float(np.mean(loads)), "cpu": cpu_seconds(corner, "loop_tune")}
 
 
-# The scan's short steps can read a band about a step off, so when the preset band misses the
-# target its neighbour on the target's side is tuned, as the logic's final comparison would do.
+# The scan's short steps can read a band a few steps off, because a bank bit that turns on takes
+# longer to settle than a scan step. While the tuned band misses the target, the next band on the
+# target's side is tuned, as the logic's final comparison with the neighbouring code would do.
 def tune_preset(corner, band):
-    tuning = tune(corner, band)
-    freqs = tuning["freq"]
-    if not freqs[0] <= F_OUT <= freqs[-1]:
-        neighbour = band - 1 if F_OUT > freqs[-1] else band + 1
-        if not 0 <= neighbour <= 15:
-            raise BenchError(f"band {band} misses {F_OUT / 1e9:.3f} GHz and has no neighbour")
-        cpu = tuning["cpu"]
-        tuning = tune(corner, neighbour)
-        tuning["cpu"] += cpu
+    cpu = 0.0
+    for _ in range(TUNE_TRIES):
+        tuning = tune(corner, band)
+        cpu += tuning["cpu"]
+        freqs = tuning["freq"]
+        if freqs[0] <= F_OUT <= freqs[-1]:
+            break
+        band = band - 1 if F_OUT > freqs[-1] else band + 1
+        if not 0 <= band <= 15:
+            raise BenchError(f"no band reaches {F_OUT / 1e9:.3f} GHz next to band {tuning['band']}")
+    else:
+        raise BenchError(f"{TUNE_TRIES} tuned bands from the scan's choice miss {F_OUT / 1e9:.3f} GHz")
+    tuning["cpu"] = cpu
     tuning["vtune_lock"] = measure.curve_voltage(TUNE_POINTS, tuning["freq"], F_OUT)
     tuning["kvco"] = measure.curve_slope(TUNE_POINTS, tuning["freq"], tuning["vtune_lock"])
     return tuning
