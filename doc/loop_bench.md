@@ -25,11 +25,12 @@ pilot is done.
 Each run also prints its CPU time as `RUN_cpu_s`, and both runs are compared with the loop model
 (`step_err_pct`, settling run first).
 
-The scan's short steps can read a band up to about one band step away from the same band started
-from rest (at ff_cold the scan read band 11 at 3.996 GHz, while its own tuning run reached only
-3.987 GHz at 0.80 V). When the preset band's curve misses 4.0 GHz within 0.30 to 0.80 V, the
-neighbouring band on the side of 4.0 GHz is tuned instead, as the logic's final comparison with
-the neighbouring code would do, and `tune_band` names the band used.
+The scan's short steps can read a band several steps away from the same band started from rest,
+because a bank bit that turns on settles in 4 to 11 ns, longer than a scan step (at ss_hot the scan
+read code 7 at 4.273 GHz and chose band 8, whose own tuning run reached only 3.977 GHz at 0.80 V).
+While the tuned band's curve misses 4.0 GHz within 0.30 to 0.80 V, the next band on the side of
+4.0 GHz is tuned, up to five bands, as the logic's final comparison with the neighbouring code would
+do, and `tune_band` names the band used.
 
 ## Pilot and trim
 
