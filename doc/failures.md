@@ -100,6 +100,7 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The sensitivity window at ss_hot caught the start-up | That ring starts about 2 ns later | The window starts 4.5 ns after the swing reaches 90 % |
 | The transistor run's error grew for two cycles, and the model differed by 29 to 41 % | The AC-coupled reference receiver is still settling, so REF_CK's period falls from 8.020 to 8.000 ns over the ten cycles | Open, listed in signoff/pending |
 | A transistor run failed on a cell being added | cells/top is included live while the cell netlist is a snapshot | Rerun |
+| The whole run's loop bench stopped at ss_hot: the scan chose band 8, and band 7, tuned next, reached only 3.977 GHz | The scan read codes after a bit turned on several steps off (code 7 at 4.273 GHz), and only one neighbour was tried | Bands are tuned one after another toward 4.0 GHz, up to five |
 
 ## Second round: varactor, second attempt
 
@@ -108,4 +109,3 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The top of the window (0.65 to 0.80 V) gets almost no Kvco | The varactor gate bias is limited to about 0.92 V by the supply-rejection rule, and a flat Kvco needs a section near 1.1 V | Open, listed in signoff/pending |
 | A PMOS varactor in accumulation tuned the wrong way | With its gate biased at 0.3 to 0.8 V it is in inversion inside the window | Not adopted |
 | A floating NMOS pair gave 29 to 50 % flatness at tt but about 1.8 pF on VTUNE | Each device's channel charges through 50 kohm | Not adopted; the ring step's 3 ns load window misses that charge |
-| The whole run's loop bench stopped at ss_hot: the scan chose band 8, and band 7, tuned next, reached only 3.977 GHz | The scan read codes after a bit turned on several steps off (code 7 at 4.273 GHz), and only one neighbour was tried | Bands are tuned one after another toward 4.0 GHz, up to five |
