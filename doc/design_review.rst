@@ -167,14 +167,17 @@ plan.
      - VVAR followed VDD by 0.69 V/V and the varactor string by 0.21 to 0.26.
      - high
      - VVAR from a PMOS follower on a filtered diode of one unit, the string as fractions of VVAR
-       inside each core, VG2 on a PMOS diode of two units. VVAR moves 1.6 to 6 % and VG2 2.7 to
-       10.6 % of a ripple (limit 3 %).
+       inside each core, VG2 on a PMOS diode of two units. On bias_ref alone VVAR moves 1.6 to 6 %
+       and VG2 2.7 to 10.6 % of a ripple; in circuit the varactor gates' ripple flows back through
+       their feeds and VVAR moves 17 to 18 % (limit 3 %). The ring still pushes 120 to 157 MHz/V.
      - Pushing step (``model.transfer_*``) and ``model.supply_jitter_ps``. The remaining excess is
        listed in ``signoff/pending``.
    * - 17
      - The first divider did not divide at band 15 at ss_hot without the bench's kick.
      - high
-     - Divider bias and loads revised; the least dividing swing is measured from rest without a kick.
+     - Cross-coupled pairs 1.75 times the data pairs, 1.5 kohm loads, 20 uA/um: both stages divide
+       from rest without a kick down to 59 to 82 mV a side at the corners and 102 mV at the worst
+       crossing.
      - Model bench divider step (``model.div_min_swing_mv``, ``model.div_margin``) at every corner;
        the ring and first divider from rest at band 15 at ss_hot, recorded in
        ``runs/ring_divider_start.md``.
@@ -203,8 +206,10 @@ plan.
    * - 21
      - C2 = 60 fF leaves the gate-side resonance near 6 GHz, and the resonant coupling was not shown.
      - medium
-     - C2 swept at tt, ss_hot and ff_cold (frequency, mode, V2/V1), recorded in ``runs/c2_sweep.md``
-       and the oscillator note.
+     - C2 swept at tt, ss_hot and ff_cold (frequency, mode from kicks of both signs and a burst at
+       the gate-side resonance, V2/V1, a Leeson estimate of noise), recorded in
+       ``runs/c2_sweep.md`` and the oscillator note. 60 fF started the doubled mode at ff_cold band
+       0 and 30 fF held it there, so C2 is 15 fF (V2/V1 1.27 to 1.30).
      - The sweep (``make c2-sweep``, outside CI). The planted oversized-C2 or crossed-T3 fault waits
        for the phases bench's startup row (pending).
    * - 22
