@@ -68,11 +68,16 @@ def loop_figures(filter_values, figures, logic):
     nearest = min(reaching, key=lambda band: abs(figures["_vlock"][band] - vmid))
     start = logic.cold_start(curve, loop_params(filter_values, figures, nearest,
                                                 UNCALIBRATED_CODE), levels)
-    if start.get("lock_time_s") is None:
-        raise BenchError(f"the cold start did not lock ({start})")
-
     printed["supply_jitter_ps"] = round(max(jitter), 3)
-    printed["lock_time_us"] = round(start["lock_time_s"] * 1e6, 3)
+
+    # A cold start that ends in a failed state (a GAIN_FAIL, say) is the logic doing its job, so
+    # it is printed as not locked and its lock time, which it does not have, is left out.
+    locked = start.get("lock_time_s") is not None
+    printed["cold_start_locked"] = int(locked)
+    if locked:
+        printed["lock_time_us"] = round(start["lock_time_s"] * 1e6, 3)
+    else:
+        print(f"cold start did not lock: {start}", flush=True)
     printed["r1_kohm"] = round(filter_values["r1"] / 1e3, 4)
     printed["c1_pf"] = round(filter_values["c1"] * 1e12, 3)
     printed["_filter"] = dict(filter_values)

@@ -399,9 +399,24 @@ def test_step_figures_per_reaching_band():
     assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
     assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)
     assert printed["lock_time_us"] == 150.0
+    assert printed["cold_start_locked"] == 1
     assert printed["r1_kohm"] == pytest.approx(4.67)
     assert printed["c1_pf"] == pytest.approx(75.0)
     assert 3.0 < printed["supply_jitter_ps"] < 6.0
+
+
+def test_step_prints_a_failed_cold_start_as_unlocked():
+    class FailingLogic(FakeLogic):
+        def cold_start(self, curve, params, levels):
+            return {"band": 11, "icp_code": 7, "lock_time_s": None, "state": "failed",
+                    "flags": ["gain_fail"]}
+
+    figures = model_step.earlier_figures(earlier_results())
+    printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures,
+                                      FailingLogic(7))
+    assert printed["cold_start_locked"] == 0
+    assert "lock_time_us" not in printed
+    assert printed["icp_code"] == [7, 7]
 
 
 def test_step_names_missing_step():
