@@ -26,9 +26,35 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
 The figures below come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
-(RESULTS_RUN).
+(run A: `bash .ci/run` in a fresh clone of the commit that added this round's pending list, with
+an empty HOME, on this machine, 2026-12-20). In run A the model bench stopped at ff_cold after its
+ring, spur and divider steps, because a cold start that ended in GAIN_FAIL raised an error. That
+was changed to print the cold start as not locked, and the model bench was run again at ff_cold
+alone (run B: `make model CORNER=ff_cold` on the next commit). The recorded table and values are
+run A's.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|
+| lock_typical, lock (settle_locked) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator and dividers behavioural) | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-174.5 to -17.1 ps) | 1 (-172.0 to -26.9 ps) | 1 (-189.1 to -60.0 ps) | loop bench, transistor run | met |
+| lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9899 | 3.9905 | 3.9911 | transistor run | met |
+| phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
+| power (power_mw) | 45 mW at tt | 32.25 | 28.11 | 37.06 | transistor run | met |
+| model_agreement (step_err_pct: settling, transistor) | 20 % | 43.6, 32.8 | 40.0, 26.1 | 17.0, 38.1 | model against both runs | missed |
+| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.672 | 3.588 | 3.780 | model bench, ring step | met |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.441 | 4.334 | 4.544 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 0.806 | 0.598 | 0.611 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.79, 3.29 | 5.24, 3.27 | 3.85, 3.66 (B) | model after the logic's calibration | missed at ss_hot |
+| peaking (peaking_db) | 2 dB | 1.15, 1.26 | 0.82, 1.09 | 1.33, 1.37 (B) | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 56.8 | 40.3 | 61.4 (B) | model with the pushing step | missed |
+| ref_spur (spur_dbc) | -40 dBc | -75.2 | -73.5 | -76.8 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.513 | 1.403 | 1.629 | ring step, band 0 | missed at ff_cold |
+| logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 11, 0 | | | logic bench (RTL in Icarus) | met |
+| cold_start (stretch, lock_time_us) | 5 us | 192.7 | 192.2 | not locked (GAIN_FAIL) (B) | model with the logic's search | missed (stretch) |
+| jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
+
+(B) marks figures from run B. Other figures of the same runs: Kvco at lock 311 and 242 MHz/V at tt, 304 and 196 at ss_hot, 303 and 200 at ff_cold, but not flat (77 to 127 % over the window); core current 2.47, 2.34 and 2.66 mA; hold levels 0.42, 0.55, 0.65 V at tt; pump current 456 uA at code 4 at tt with a worst UP/DN mismatch of 0.2 %; the ring pushes 62 to 157 MHz/V; the dividers divide from rest down to 59 to 82 mV a side.
 
 Rows that are not built or not met are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
