@@ -24,3 +24,30 @@ The loop bench takes 49 CPU-minutes at tt and 68 at ff_cold, and about 33 minute
 and transistor runs go together. The whole loop on transistors now takes 39 to 41 ms a time point
 and about 2.9 ps a step on average, so the ten-cycle transistor run alone takes 20 CPU-minutes. The
 25 CPU-minute aim for the bench at one corner is missed by that run.
+
+## Whole run
+
+The same figures from the loop bench in the whole run recorded in `runs/table.md` (three corners
+and the model bench side by side on 8 cores). The ss_hot tuning covers three bands, because the
+scan's choice missed 4.0 GHz twice.
+
+| Corner | scan | tune | pilot | tran | settle | Loop bench, CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 200 | 206 | 418 | 1101 | 937 | 47.7 |
+| ss_hot | 180 | 572 | 280 | 832 | 842 | 45.1 |
+| ff_cold | 201 | 200 | 561 | 1437 | 915 | 55.2 |
+
+The model bench's decks do not print their own CPU time. Its steps' CPU time was measured one
+step at a time, each alone at one corner while other simulations ran: ring 18 to 21 CPU-minutes,
+pushing about 13, spur 2 to 2.5, divider about 2, pump about 1, and the loop model's Icarus runs
+under 1, so about 37 to 40 CPU-minutes a corner. The lanes run side by side, so a corner takes
+about 30 minutes of wall time on a loaded machine.
+
+| Part of the whole run | CPU minutes |
+|---|---|
+| loop bench, three corners | 148 |
+| model bench, three corners | about 115 |
+| logic bench | under 1 |
+| filter fault: model bench again at three corners | about 115 |
+| logic fault: logic bench again | under 1 |
+| Sum | about 380, against 180 |
