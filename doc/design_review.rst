@@ -160,7 +160,9 @@ plan.
      - high
      - Loop-gain calibration in the logic from a chord of hold levels on the lock point's side
        (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
-       corner and crossing). Kvco is not yet flat (see pending).
+       corner and crossing). Kvco is not yet flat, so the chord misreads the lock point: the
+       calibrated bandwidth is 3.29 to 3.85 MHz at tt and ff_cold but 5.24 MHz at one band at
+       ss_hot, and the cold start ends in GAIN_FAIL at ff_cold (both in ``signoff/pending``).
      - ``model.bw_mhz`` and ``model.peaking_db`` after the logic's calibration in Icarus, for every
        band that reaches 4.0 GHz at every corner, with the uncalibrated figures beside them.
    * - 16
