@@ -16,20 +16,21 @@
 | Transistor run at typical, every analog block on transistors, ten reference cycles started in lock: the pump corrects the applied phase error with the right sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run at every corner, as lock_transistors_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run: oscillator cycles in each of the ten divided cycles | at least 32, at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 4.0043 | GHz | ss_hot | 4.0019 | 4.0043 | met on the schematic |
+| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 3.9899 | GHz | tt | 3.9899 | 3.9911 | met on the schematic |
 | Transistor run: the eight buffer outputs step by +45 degrees in the intended rotation | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 |  | % |  |  |  | not measured |
-| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 36.398 | mW | tt | 36.398 | 36.398 | met on the schematic |
-| Supply power in lock at every corner, printed only | at most 45 | 52.963 | mW | ff_cold | 26.765 | 52.963 | missed on the schematic (stretch) |
+| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 | 43.59 | % | tt | 16.97 | 43.59 | missed on the schematic |
+| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 32.249 | mW | tt | 32.249 | 32.249 | met on the schematic |
+| Supply power in lock at every corner, printed only | at most 45 | 37.058 | mW | ff_cold | 28.105 | 37.058 | met on the schematic (stretch) |
 | Each adjacent phase spacing's deviation from 45 degrees, untrimmed, at the buffer outputs, over the fixed-seed mismatch run (extracted oscillator bench) | at most 3 |  | deg |  |  |  | not measured |
 | The same without mismatch, at every corner | at most 3 |  | deg |  |  |  | not measured |
 | Ring started from rest with its enable ramped, at band codes 0 and 15 and start kicks of both signs: each start ends in the intended mode and rotation, one value a start (schematic, extracted once drawn) | at least 1 |  |  |  |  |  | not measured |
 | Monitor's reported deviation of each pair from the mean, against the directly measured one, for known skews in both directions (transistors) | at most 2 |  | deg |  |  |  | not measured |
-| Failed checks of the self-checking logic bench closed around the model (RTL) | at most 0 |  |  |  |  |  | not measured |
-| Cases run: lock, no band reaches 4.0 GHz, loss of lock, registers, monitor search, frequency monitor | at least 6 |  |  |  |  |  | not measured |
-| Output bits unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Failed checks of the self-checking logic bench closed around the model (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Cases run: lock, no band reaches 4.0 GHz, loss of lock, registers, monitor search, frequency monitor | at least 6 | 11 |  | tt | 11 | 11 | met |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations and open nets after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 |  | V |  |  |  | not measured |

@@ -1,20 +1,20 @@
 # Whole signoff run
 
-`bash .ci/run` in a fresh clone, with an empty HOME and nothing beside the clone, on this machine (8
-cores), 2026-12-20: 28 min 16 s wall, 96 min CPU. The tests took under a second and `signoff run
-signoff/elvox.toml` 1688 s for its spec check, with the three corners of the loop bench in parallel.
-Verdict SIGNOFF OPEN, exit 0. The table of that run is `runs/table.md`.
+Run A: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
+machine (8 cores), 2026-12-20. The tests took 11 s (250 passed). `signoff run signoff/elvox.toml`
+took 2413 s (40 minutes) for its spec check, with the loop and model benches' three corners and the
+logic bench side by side, and 1571 s (26 minutes) for its faults, so about 67 minutes of wall time in
+all. CPU time is in `runs/cpu.md` (about 380 CPU-minutes).
 
-A second run of the same script on the final commit, whose changes since the first touch only
-comments, documents, the pending list, the Makefile's table target and how the loop bench writes its
-decks (the decks are the same),
-took 32 min 10 s wall and 109 min CPU (spec check 1921 s), with the same figures and verdict.
+Verdict SIGNOFF FAIL, exit 2, for two causes that were then mended without a second whole run:
+the model bench stopped at ff_cold after its ring, spur and divider steps, because a cold start that
+ended in GAIN_FAIL raised an error, so every model row had no value there; and for the same reason
+the filter fault found spec:peaking failing without the fault. The cold start is now printed as not
+locked, and the model bench at ff_cold alone (run B, `make model CORNER=ff_cold`) gave every model
+figure, with peaking met (1.33 and 1.37 dB). The pending list was set from runs A and B. The rows
+that run A found missed besides those are listed in `signoff/pending`: bandwidth at ss_hot,
+supply_jitter, model_agreement, core_stress at ff_cold, and the rows not built.
 
-| Corner | Loop bench stages |
-|---|---|
-| tt | scan, tune, trim and pilot about 9 min, then the settling and transistor runs together |
-| ss_hot | as tt, with the pilot run twice (the first reset release gave a short first divided period) |
-| ff_cold | slowest: the transistor run took 16 min, and the bench 28 min in all |
+The table of run A is `runs/table.md`, its values `runs/values.csv`.
 
-On a machine with two cores the three corners would share them, and the run would take about three
-times as long.
+On a machine with two cores the same run would take about 380 / 2 = 190 minutes, over CI's 120.
