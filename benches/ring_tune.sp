@@ -103,8 +103,8 @@ wrdata ring_tune.txt v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
 if core_probe > 0
 wrdata core.txt v(d0p) v(xring.g0p) v(xring.xcore0.source) v(d0n) v(xring.g0n) v(xring.xcore0.tailp)
 + v(xring.xcore0.tailn) v(ib_vco0) v(vdd_ring) v(xring.xcore0.diode) v(xring.xcore0.bias) v(xring.xcore0.disable)
-+ v(ring_en) v(vtune) v(xring.xcore0.varhp) v(xring.xcore0.varhn) v(xring.xcore0.varmp) v(xring.xcore0.varmn)
-+ v(xring.xcore0.varlp) v(xring.xcore0.varln) v(xring.xcore0.off0) v(b0) v(xring.xcore0.off1) v(b1)
++ v(ring_en) v(xring.xcore0.vargp) v(xring.xcore0.vargn) v(xring.xcore0.varcp) v(xring.xcore0.varcn)
++ v(xring.xcore0.off0) v(b0) v(xring.xcore0.off1) v(b1)
 + v(xring.xcore0.off2) v(b2) v(xring.xcore0.off3) v(b3) v(xring.xcore0.bank0p) v(xring.xcore0.bank0n)
 + v(xring.xcore0.bank1p) v(xring.xcore0.bank1n) v(xring.xcore0.bank2p) v(xring.xcore0.bank2n) v(xring.xcore0.bank3p) v(xring.xcore0.bank3n)
 end

@@ -112,7 +112,7 @@ XMvr1 varref pullgate VDD VDD sg13_lv_pmos w=80u l=2u ; 1 unit
 XMvr2 varref varref VSS VSS sg13_lv_nmos w=40u l=1u ; diode, 0.5 uA/um
 Xrvq varref varquiet VSS rppd w=0.5u l=95u ; 50 kohm
 Xcvq varquiet VSS cap_cmim w=36u l=36u ; 2 pF, 1.6 MHz corner
-XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=4 ; 4 units, 14 uA of them to the four strings
+XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=4 ; 4 units
 XMvar2 VSS varquiet VVAR VVAR sg13_lv_pmos w=32u l=0.5u ; follower
 Xcvar VVAR VSS cap_cmim w=52u l=52u ; 4 pF
 XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=2 ; 2 units

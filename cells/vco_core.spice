@@ -33,37 +33,23 @@ XMstop IB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; mirror gate to VDD
 XMinvp DISABLE EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter
 XMinvn DISABLE EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; inverter
 
-* varactor section bias, divided from VVAR
-Xrstringa VVAR VARMID VSS rppd w=0.5u l=62u ; 32.5 kohm, 0.87 of VVAR
-Xrstringb VARMID VARLOW VSS rppd w=0.5u l=76u ; 40 kohm, 0.71 of VVAR
-Xrstringc VARLOW VSS VSS rppd w=0.5u l=337u ; 177.5 kohm, 3.5 uA at 0.87 V
-Xcstringa VARMID VSS cap_cmim w=26u l=26u ; 1 pF filter
-Xcstringb VARLOW VSS cap_cmim w=26u l=26u ; 1 pF filter
-
-* varactor, three staggered sections a side
-* The top section sits on VVAR and the lower two on the string, so the sections
-* invert one after another as VTUNE rises.
-Xcvhp DP VARHP cap_cmim w=13.6u l=13.6u ; 280 fF, about twice the varactor
-Xcvhn DN VARHN cap_cmim w=13.6u l=13.6u ; matches Xcvhp
-Xcvmp DP VARMP cap_cmim w=10.7u l=10.7u ; 175 fF
-Xcvmn DN VARMN cap_cmim w=10.7u l=10.7u ; 175 fF
-Xcvlp DP VARLP cap_cmim w=10.7u l=10.7u ; 175 fF
-Xcvln DN VARLN cap_cmim w=10.7u l=10.7u ; 175 fF
-Xrvhp VVAR VARHP VSS rppd w=0.5u l=95u ; 50 kohm, light tank load
-Xrvhn VVAR VARHN VSS rppd w=0.5u l=95u ; matches Xrvhp
-Xrvmp VARMID VARMP VSS rppd w=0.5u l=95u ; matches Xrvhp
-Xrvmn VARMID VARMN VSS rppd w=0.5u l=95u ; matches Xrvhp
-Xrvlp VARLOW VARLP VSS rppd w=0.5u l=95u ; matches Xrvhp
-Xrvln VARLOW VARLN VSS rppd w=0.5u l=95u ; matches Xrvhp
-XMvhp VTUNE VARHP VTUNE VSS sg13_lv_nmos w=22u l=0.3u ng=11 rfmode=1 ; on VVAR, twice the lower sections
-XMvhn VTUNE VARHN VTUNE VSS sg13_lv_nmos w=22u l=0.3u ng=11 rfmode=1 ; matches XMvhp
-XMvmp VTUNE VARMP VTUNE VSS sg13_lv_nmos w=11u l=0.3u ng=6 rfmode=1 ; on 0.87 of VVAR
-XMvmn VTUNE VARMN VTUNE VSS sg13_lv_nmos w=11u l=0.3u ng=6 rfmode=1 ; matches XMvmp
-XMvlp VTUNE VARLP VTUNE VSS sg13_lv_nmos w=11u l=0.3u ng=6 rfmode=1 ; on 0.71 of VVAR
-XMvln VTUNE VARLN VTUNE VSS sg13_lv_nmos w=11u l=0.3u ng=6 rfmode=1 ; matches XMvlp
+* varactor, one floating pair
+* Each device has its gate coupled to one drain and its channel to the other, so both
+* terminals carry the drains' supply ripple. The gate feed is trimmed by .ac to 8.4 kohm,
+* where both feeds settle in about 3 ns and the ripple across the device is least.
+Xcvgp DP VARGP cap_cmim w=13.6u l=13.6u ; 280 fF, about 3.5 times the inverted device (78 fF)
+Xcvgn DN VARGN cap_cmim w=13.6u l=13.6u ; matches Xcvgp
+Xcvcp DP VARCP cap_cmim w=8.9u l=8.9u ; 120 fF, the larger part of the load on VTUNE
+Xcvcn DN VARCN cap_cmim w=8.9u l=8.9u ; matches Xcvcp
+Xrvgp VVAR VARGP VSS rppd w=0.5u l=16u ; 8.4 kohm with about 350 fF, 2.9 ns
+Xrvgn VVAR VARGN VSS rppd w=0.5u l=16u ; matches Xrvgp
+Xrvcp VTUNE VARCP VSS rppd w=0.5u l=38u ; 20 kohm with about 150 fF, 3.0 ns
+Xrvcn VTUNE VARCN VSS rppd w=0.5u l=38u ; matches Xrvcp
+XMvp VARCN VARGP VARCN VSS sg13_lv_nmos w=16u l=0.3u ng=8 rfmode=1 ; gate on the DP side, about 78 fF inverted
+XMvn VARCP VARGN VARCP VSS sg13_lv_nmos w=16u l=0.3u ng=8 rfmode=1 ; matches XMvp
 
 * fixed tank capacitance
-Xcfix DP DN cap_cmim w=13.1u l=13.1u ; 260 fF, brings band 8 near 4 GHz
+Xcfix DP DN cap_cmim w=12.8u l=12.8u ; 249 fF, brings band 8 near 4 GHz
 
 * band bank
 * The switch nodes follow the inverted bit, so an off switch rests at VDD and stays

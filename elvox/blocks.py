@@ -37,7 +37,7 @@ LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
 # loop model: the filter of cells/lpf.spice and the pump at the runs' code
-FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.5e-12}
+FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.1e-12}
 ICP_NOMINAL = 450e-6
 ICP_CODE = 4
 TUNE_TRIES = 5

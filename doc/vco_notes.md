@@ -10,7 +10,7 @@ The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PM
 
 The drain capacitance C1 is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased through rppd from the inverted bit, which is made by a small inverter in the core. An off switch therefore rests with its nodes at VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
-The varactor is sg13_lv_nmos with rfmode=1, with source and drain on VTUNE and the gate coupled to the tank through a MIM capacitor, so the frequency rises with VTUNE. It is split into three sections a side. The top section is biased at VVAR, the lower two at 0.87 and 0.71 of VVAR from an rppd string (250 kohm) inside each core, so every section bias is referred to VSS. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
+The varactor is a floating pair of sg13_lv_nmos devices with rfmode=1. XMvp has its gate coupled to DP and its source and drain coupled to DN, and XMvn the reverse, so each device sees the differential swing. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS. Above the feeds' corner (about 55 MHz) both terminals follow the drains, which sit on VDD, so a supply ripple moves them together. The two feeds have the same time constant for that reason. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
 | Item | Value | Reason |
 |---|---|---|
@@ -19,9 +19,9 @@ The varactor is sg13_lv_nmos with rfmode=1, with source and drain on VTUNE and t
 | XM1, XM2 | 40/0.13 um, 20 fingers | 32 uA/um at the tails' current |
 | XM3, XM4 | 64/0.5 um each, 32 times the diode | 2.56 mA in the tails. The 1.6 V limit at ff_cold band 0 caps the current (see below) |
 | C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate (8.7 mV against 0.23 V at tt). With 30 fF the tails rectified the swing and ran away at ff_cold |
-| Fixed C | 260 fF, DP to DN | Places band 8 near 4.0 GHz |
+| Fixed C | 249 fF, DP to DN | Places band 8 near 4.0 GHz |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
-| Varactor sections | 22 um on 280 fF (VVAR), 11 um on 175 fF (0.87 VVAR), 11 um on 175 fF (0.71 VVAR), all l = 0.3 um | Staggered transitions across the VTUNE window |
+| Varactor pair | 16/0.3 um, 8 fingers, gate on 280 fF, channel on 120 fF | The channel's MIM sets most of the load on VTUNE (see "Varactor, third attempt") |
 | VVAR, VG2 | 0.87 V, 0.84 V at tt | VVAR is held low enough for its pull-up to stay saturated at 1.14 V. VG2 leaves about 0.3 V across the tails |
 
 ## Shared source node
@@ -52,7 +52,7 @@ The first loop's VVAR moved by 69 % and its string by 21 to 26 %. The 3 % target
 
 ## Measured
 
-The figures below come from the schematic, in a deck built like the model bench's ring deck: bias_ref, vco_ring with its four cores and transformers, ph_tree, one div2_cml as the driver's load, 30 fF a side on every phase, VTUNE through 10 ohm, a 0.4 ns current kick into D0P, 5 ps time points. The ring's own VDD source gives the core current (a quarter of it). The same arrangement is the model bench's ring step, benches/ring_tune.sp, run by `make deck STEP=ring CORNER=tt`. Swing a side is half of one drain's peak-to-peak, as the ring step measures it.
+The figures in this section were taken with the three staggered sections that preceded the floating pair, and those of the pair are under "Varactor, third attempt". They come from the schematic, in a deck built like the model bench's ring deck: bias_ref, vco_ring with its four cores and transformers, ph_tree, one div2_cml as the driver's load, 30 fF a side on every phase, VTUNE through 10 ohm, a 0.4 ns current kick into D0P, 5 ps time points. The ring's own VDD source gives the core current (a quarter of it). The same arrangement is the model bench's ring step, benches/ring_tune.sp, run by `make deck STEP=ring CORNER=tt`. Swing a side is half of one drain's peak-to-peak, as the ring step measures it.
 
 | Corner, band 8, VTUNE 0.55 V | Core current (mA) | Against tt |
 |---|---|---|
@@ -88,7 +88,7 @@ Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 
 
 ## Open problems
 
-Kvco is not flat. The sections' transitions follow their biases, and with VVAR at 0.87 V the top section turns over near VTUNE 0.5 V, so Kvco above VMID falls to about 100 MHz/V against 250 MHz/V below it. A flat Kvco wants VVAR near 1.05 V, which the supply rejection does not allow with a pull-up from 1.14 V.
+Kvco is not flat. With the floating pair it deviates by 21 to 44 % from its value at VMID over 0.30 to 0.80 V, because VVAR at 0.87 V centres the pair's transition near VTUNE 0.45 V and the slope falls over 0.65 to 0.80 V. A flat Kvco wants a bias near 1.1 V, which the supply rejection does not allow with a pull-up from 1.14 V. The channel MIMs of the pair also couple VTUNE to the drains, so in the loop VTUNE carries part of the supply ripple, which the pushing benches do not see ("Varactor, third attempt").
 
 The swing at ss_hot band 15 is 0.15 V a side against the 0.3 V required, and the core current is 2.5 mA at tt, not 3.5 mA. The drains swing about VDD, so the drain-bulk voltage of XM1, XM2 and the bank switches reaches VDD plus the swing, which must stay under 1.6 V at ff_cold band 0 (1.26 V supply). That allows 0.34 V a side, and the tank reaches 0.30 V there at 2.7 mA. With a fixed current the swing at ff_cold band 0 is twice that at ss_hot band 15 (coil Q 12 against 10, the higher frequency and the bank switches' loss), while the two limits allow a ratio of 1.13. Both can be met only with amplitude control, which sets the tail current from the measured swing, or with a lower drain common mode.
 
@@ -104,6 +104,8 @@ The 135-degree mode near 9.2 GHz started from rest at ff_cold band 0 with C2 at 
 | Drain amplitude at ss_hot band 15 fell to 0.06 V | VG2 follower at 0.80 V at ss_hot took the tails out of saturation | VG2 back on a PMOS diode (0.91 V at ss_hot) |
 | Drains peaked at 1.76 V at ff_cold band 0 | 4.0 mA a core | Tails cut from 44 to 32 times the diode |
 | Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | C2 = 60 fF brought the gate-side resonance down to about 9.7 GHz, where the pair still has gain at the least tank capacitance | C2 = 15 fF (sweep below); the start from rest at 15 fF is for the phases bench's startup row |
+| Frequency fell as VTUNE rose (varactor screen, all corners) | Sections turned round, with the gate on VTUNE and the channel on a low bias, so inversion grows with VTUNE | Not used. The floating pair keeps the rising slope |
+| VVAR moved by 30 % of the supply ripple with the pair | 32 gate feeds of 8.4 kohm tie VVAR to gate nodes coupled to the drains | Open. VVAR needs a few hundred pF, or the pushing stays near 40 to 50 MHz/V |
 
 ## Resonant coupling
 
@@ -197,3 +199,88 @@ The pair was then run in the ring step at tt (benches/ring_tune.sp, schematic), 
 Three bands reach 4.0 GHz with the pair. The third (band 8) reaches only 4.004 GHz at 0.80 V, and its slope falls to 110 MHz/V over 0.65 to 0.80 V. The ring step measures the load within 3 ns of a 0.1 V step on VTUNE, which is shorter than the 11 ns that a channel node takes to charge through its 50 kohm, so the 0.46 pF misses most of the pair's load. By arithmetic the eight channel nodes of the ring add about 8 x 225 fF = 1.8 pF on VTUNE at the loop's frequencies, against about 1 pF allowed.
 
 The pair meets the 15 % at no corner, and its flatness depends on the swing, so it is worst at ss_hot, where the swing is least. It also loads VTUNE with nearly twice the allowed capacitance, and because VTUNE no longer touches a core transistor, the ring step's list of probed core nodes would have to change with it. The pair was therefore not adopted. It was not run at ss_hot or ff_cold in the ring step, nor in the loop bench.
+
+## Varactor, third attempt
+
+The third attempt adopts the floating pair of the second attempt, resized so that its load on VTUNE stays near the filter's budget and with its two feeds matched for supply ripple. Kvco still misses 15 % at every corner, but its deviation falls from 76 to 127 % to 19 to 44 %, its least value meets 125 MHz/V at every corner, and coverage and overlap are kept. The supply ripple across the varactor falls by more than ten times, but VVAR now carries more of it, so the ring's pushing falls only to 36 to 51 MHz/V. The sections turned round, which were tried first, tune the wrong way.
+
+### Sections turned round
+
+Each section had its gate coupled to the tank through 175 fF and fed from VTUNE through 50 kohm, with its source and drain on a low bias of 0, 0.15, 0.30 or 0.45 V (11 um, l = 0.3 um). It was screened as in the second attempt, at the corner's swing a side. Inversion grows as the gate rises above the channel, and the gate now carries VTUNE, so the capacitance rises with VTUNE and the frequency falls.
+
+| Four equal sections | C a side at 0.30, 0.55, 0.80 V (fF) | Estimated Kvco by segment (MHz/V) | Flatness of its magnitude |
+|---|---|---|---|
+| tt | 80.4, 106.4, 138.1 | -150, -195, -215, -216 | 28 % |
+| ss_hot | 79.5, 105.0, 135.7 | -152, -187, -206, -212 | 23 % |
+| ff_cold | 83.8, 110.9, 142.2 | -156, -203, -220, -207 | 27 % |
+
+The segments are those of the ring step (0.30, 0.40, 0.55, 0.65 and 0.80 V). Weighting six biases from 0 to 0.5 V in 0.1 V steps (3, 0, 2, 0, 1.5 and 1.5 units) brings the magnitude within 4 to 5 % at all three corners by the same estimate. The arrangement was still not used. The pump, the logic's band search and calibration, the loop model and the ring step's curve checks all require the frequency to rise with VTUNE, and reversing the loop's sense touches every one of them. Each gate node also puts its coupling capacitor and its device on VTUNE, about 200 fF, and the ring has 32 of them, so the load would be about 6.4 pF against about 1 pF. Placing the gate directly on VTUNE and coupling the channel to the tank gives the same sign (86 to 153 fF a side over 0.30 to 0.80 V at tt).
+
+The sign follows from the device. With NMOS or PMOS alike, a capacitance that falls as VTUNE rises needs the terminal away from VTUNE to sit about one threshold (0.4 V) above the transition, which is 0.7 to 1.2 V for this window. The floating pair eases this because the differential swing spreads each transition over about 0.4 V either side of its centre.
+
+### Floating pair
+
+Each core has one pair (XMvp and XMvn, 16 um, l = 0.3 um). Against the second attempt's pair, the device is wider and its gate MIM larger (280 fF) for more tuning range, and its channel MIM is smaller (120 fF) because that capacitor makes up most of the load on VTUNE. The gate feed is 8.4 kohm from VVAR and the channel feed 20 kohm from VTUNE. Both nodes then settle in about 3 ns, which keeps the pole that the channel feed adds to the tuning path near 55 MHz and gives both terminals the same share of the drains' ripple. The gate feed was trimmed by .ac to the value at which the ripple across the device is least (below). The fixed capacitor is 249 fF, because the pair has about 22 fF a side more than the sections at VMID. VVAR stays at 0.87 V, and the string is removed.
+
+The feeds add little loss. The gate node follows its drain by about 0.87, so its 8.4 kohm appears as about 11 kohm a side, and the channel node's 20 kohm, followed by about 0.69, as about 42 kohm. Together they are about 9 kohm a side against the tank's 400 ohm a side at Q 11, which costs about 4 % of the swing.
+
+The ring step (benches/ring_tune.sp, schematic, `make deck STEP=ring` at each corner) was run with the pair as it now stands in cells/vco_core.spice.
+
+| Ring step, floating pair | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Bands reaching 4.0 GHz | 7, 8, 9 | 5, 6, 7 | 10, 11, 12 |
+| Kvco at lock (MHz/V) | 243.3, 250.9, 239.1 | 264.3, 279.5, 181.9 | 226.3, 211.9, 147.5 |
+| kvco_flat_pct | 26.1, 19.0, 44.4 | 34.9, 40.4, 39.1 | 24.5, 27.3, 37.9 |
+| kvco_min_mhz_per_v | 187.0, 205.2, 151.9 | 164.8, 152.8, 147.9 | 184.0, 156.5, 147.5 |
+| Coverage (GHz) | 3.682 to 4.476 | 3.594 to 4.382 | 3.796 to 4.586 |
+| Adjacent overlap (step) | 1.11 to 1.98 | 1.09 to 2.37 | 1.09 to 2.02 |
+| Core current (mA) | 2.470 | 2.333 | 2.655 |
+| core_vmax_v | 1.510 | 1.401 | 1.621 |
+| Least swing a side (V) | 0.222 | 0.153 | 0.276 |
+| vtune_load_pf | 0.803 | 0.765 | 0.821 |
+
+With the staggered sections the whole run gave a flatness of 76 to 127 % and a least Kvco of 31 to 56 MHz/V at the three corners, and 1.629 V at ff_cold band 0. Three bands reach 4.0 GHz at every corner with the pair (7 to 9 at tt, 5 to 7 at ss_hot, 10 to 12 at ff_cold). In every band the slope is 200 to 300 MHz/V up to 0.65 V and falls to 146 to 205 MHz/V over 0.65 to 0.80 V. VVAR at 0.87 V centres the pair's transition near VTUNE 0.45 V, and the spread that the swing gives does not reach the top of the window, so the 15 % is missed for the same reason as before, by less. The largest core voltage is the drain-bulk voltage of the cross-coupled pair and still misses 1.6 V at ff_cold by 21 mV, as the varactor barely changes the swing there.
+
+The ring step reads the load on VTUNE within 3 ns of a 0.1 V step, which is about one time constant of the channel feed. By .ac, the four pairs at rest load VTUNE with the following.
+
+| Four cores, by .ac at 1 MHz | VTUNE 0.30 V | 0.55 V | 0.80 V |
+|---|---|---|---|
+| tt | 1.57 pF | 1.22 pF | 1.17 pF |
+| ss_hot | 1.64 pF | 1.34 pF | 1.27 pF |
+| ff_cold | 1.51 pF | 1.13 pF | 1.08 pF |
+
+C3 in cells/lpf.spice is therefore lowered from 0.5 to 0.1 pF, so that R3 with C3 and the cores' load stays at 2.4 to 3.5 ns, against 2.0 to 3.4 ns before. The pole of the channel feed (about 55 MHz) is not in the loop model and costs about 4 degrees of phase at 3.5 MHz.
+
+### Supply pushing
+
+.ac on one pair, with both drains carrying the supply ripple and VTUNE and VVAR held, gives the ripple across the device (gate less channel) as a share of the supply ripple. The top section of the staggered set (gate less VTUNE) is given for comparison.
+
+| Ripple across the varactor | 5 MHz | 25 MHz | 50 MHz |
+|---|---|---|---|
+| Pair, tt | 0.1 % | 0.6 to 1.2 % | 1.5 to 2.8 % |
+| Pair, ss_hot | 0.1 % | 0.9 to 1.6 % | 2.0 to 3.4 % |
+| Pair, ff_cold | 0.1 % | 0.4 to 0.9 % | 1.1 to 2.3 % |
+| Sections, tt | 37 to 38 % | 71 to 82 % | 75 to 87 % |
+| Sections, ss_hot | 44 to 45 % | 75 to 85 % | 78 to 89 % |
+| Sections, ff_cold | 31 to 32 % | 67 to 78 % | 71 to 85 % |
+
+The ranges are over VTUNE 0.30, 0.55 and 0.80 V for the sections and 0.30 and 0.80 V for the pair. What is left of the pair's ripple comes from the two nodes' responses, which are not exactly alike.
+
+The pushing step (decks push_bias and push_ring, schematic) was run with the pair at the three corners. The sections' figures are those of the pushing page (doc/pushing.md).
+
+| Pushing step | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, VTUNE | 9, 0.550 V | 9, 0.602 V | 11, 0.511 V |
+| push_osc_mhz_per_v at 25 and 50 MHz, pair | 41.3, 36.4 | 48.6, 43.2 | 50.8, 35.9 |
+| push_osc_mhz_per_v at 25 and 50 MHz, sections | 111.8, 123.6 | 46.2, 58.1 | 143.6, 157.3 |
+| sens_vdd_mhz_per_v, pair | 8.8 | -10.6 | 9.5 |
+| transfer_vvar_pct, pair (sections) | 30.2 (17.6) | 30.7 (18.5) | 29.9 (17.1) |
+| sens_vvar_mhz_per_v, pair (sections) | -227.6 (-149.3) | -215.9 (-94.4) | -205.2 (-155.2) |
+| push_predict_mhz_per_v, pair | 91.6, 114.6 | 111.9, 137.1 | 72.7, 91.8 |
+| push_agree_pct, pair | 225, 380 | 248, 383 | 145, 282 |
+
+The ring pushes 36 to 51 MHz/V with the pair against 46 to 157 MHz/V with the sections. That is a third or less at tt and ff_cold and about the same at ss_hot, and still far from 8 MHz/V. What remains comes through VVAR. The 32 gate feeds tie VVAR to gate nodes that are coupled by 280 fF to drains on VDD, together about 9 pF behind 260 ohm, against VVAR's 4 pF and its follower, so VVAR moves by 30 % of the ripple (18 % with the sections' 50 kohm feeds). Below the gate feed's corner the gates follow VVAR while the channels stay on VTUNE. The product of 0.30 of the ripple, about 0.9 at 25 MHz and 0.7 at 50 MHz for the feed, and 215 MHz/V is about 60 and 45 MHz/V, the size measured. Removing this path needs a VVAR that is stiff against the gates' coupling, a few hundred pF at 5 to 25 MHz.
+
+The step's prediction is 1.4 to 3.2 times the tones and fails its 20 % agreement, because it multiplies the gates' ripple by the gates' sensitivity and has no term for the channel nodes, which carry the same ripple from the drains. Its worst over the band (92 to 137 MHz/V) is the figure that goes to the loop model, so the model's supply jitter overstates the pair's pushing until the step counts the channel feed as a path.
+
+The pushing benches hold VTUNE through 10 ohm, which hides one path. The channel MIMs couple VTUNE to the drains by about 1 pF in the ring, against C2 through R3 and C1 through R1 to VSS. With the filter, four pairs and the pump open, .ac at tt puts 4 % of the supply ripple on VTUNE at 1.1 MHz, 16 % at 4.6 MHz and 36 % at 31 MHz, and below the feed's corner the channel follows VTUNE, so the ripple across the device is about the same. In the same deck the staggered sections, with VVAR held and C3 at 0.5 pF, have 9 %, 34 % and 71 % across their top section. The pair therefore halves the varactor's share of the supply path in the loop, but the part that passes through VTUNE is in neither the pushing figures nor the loop model. A smaller channel MIM or a larger C3 would reduce it, at the cost of tuning range or of the filter's third pole.
