@@ -47,6 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 56u 0 5n
+rusage time
 wrdata pump.txt i(vctrl) v(vctrl) v(vmidl) v(vmid) v(vmidh)
 quit
 .endc

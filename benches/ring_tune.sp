@@ -7,9 +7,10 @@
 .param code4=0
 .param slots=5
 .param core_probe=1
-.param first=10n
-.param segment=3.25n
+.param first=4.5n
+.param segment=2.75n
 .param load_step=0
+.param load_wait=0
 .param tail=0.1n
 .param edge=20p
 .param finish={first+(slots-1)*segment}
@@ -83,13 +84,19 @@ rb3 b3_s b3 100
 * enable and tuning voltage, with a step after the last slot for the load
 ven ring_en_s 0 {vdd}
 ren ring_en_s ring_en 100
-vtune vtune_s 0 pwl(0 {vtune_level} {finish} {vtune_level} {finish+200p} {vtune_level+load_step})
+vtune vtune_s 0 pwl(0 {vtune_level} {finish+load_wait} {vtune_level}
++ {finish+load_wait+200p} {vtune_level+load_step})
 rtune vtune_s vtune 10
 
 * start from rest
-* A 0.4 ns pulse across one tank starts the ring, which rests at its balance point in
-* simulation. It is large so that the slow corner has settled within the first slot.
-ikick d0n d0p pwl(0 0 0.1n 0 0.2n 1m 0.5n 1m 0.6n 0)
+* The ring rests at its balance point in simulation. A 50 ps pulse across every tank, each
+* core 31 ps (45 degrees) after the one before, starts it in the 45-degree mode at nearly
+* its full swing. A kick on one tank alone also set off the other modes, whose beat moved
+* the frequency by up to 50 MHz over the first 6 ns.
+ikick0 d0n d0p pwl(0 0 100p 0 110p 3m 150p 3m 160p 0)
+ikick1 d1n d1p pwl(0 0 131p 0 141p 3m 181p 3m 191p 0)
+ikick2 d2n d2p pwl(0 0 162p 0 172p 3m 212p 3m 222p 0)
+ikick3 d3n d3p pwl(0 0 193p 0 203p 3m 243p 3m 253p 0)
 
 .option method=trap
 .control
@@ -97,6 +104,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop 0 5p
+rusage time
 wrdata ring_tune.txt v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
 + v(vtune) v(vmid) i(vring) i(vtune)
 * every node of core 0 that a transistor touches

@@ -18,16 +18,19 @@ INNER = (0.40, 0.55, 0.65)
 
 # slot timing
 # The first slot holds the start-up. Each later slot starts with a new band code, and every
-# slot is measured over its last WINDOW, 2 ns after the change.
-FIRST = 10e-9
-SEGMENT = 3.25e-9
+# slot is measured over its last WINDOW, 1.5 ns after the change.
+FIRST = 4.5e-9
+SEGMENT = 2.75e-9
 WINDOW = 1.25e-9
 TAIL = 0.1e-9
 SLOTS = 5
 
 # vtune load step, after the last slot of the run at LOAD_LEVEL
+# The step waits LOAD_WAIT after that slot. The varactor feeds are still settling from the
+# start-up until about 10 ns, and their current would read as load.
 LOAD_LEVEL = 0.55
 LOAD_STEP = 0.1
+LOAD_WAIT = 5e-9
 LOAD_AFTER = 3e-9
 
 # A differential swing below this counts as a stopped ring. It lies far below a working ring's
@@ -169,7 +172,8 @@ def tune_run(corner, level, chain, probe=False, load_step=0.0):
     params.update({"vtune_level": f"{level:.4f}", "slots": str(len(chain)),
                    "core_probe": str(int(probe)), "first": f"{FIRST:.4g}",
                    "segment": f"{SEGMENT:.4g}", "load_step": f"{load_step:.4f}",
-                   "tail": f"{TAIL + (LOAD_AFTER if load_step else 0):.4g}"})
+                   "load_wait": f"{LOAD_WAIT if load_step else 0:.4g}",
+                   "tail": f"{TAIL + (LOAD_WAIT + LOAD_AFTER if load_step else 0):.4g}"})
     outputs = ["ring_tune.txt", "core.txt"] if probe else ["ring_tune.txt"]
     return decks.run(corner, "ring_tune", params, outputs=outputs,
                      tag=f"ring_{round(level * 100):03d}_{chain[0]:02d}")
@@ -289,6 +293,6 @@ def ring_current(table, slot):
 
 def vtune_load(table, slots):
     t = measure.column(table, "time")
-    finish = FIRST + (slots - 1) * SEGMENT
+    at = FIRST + (slots - 1) * SEGMENT + LOAD_WAIT
     return measure.step_capacitance(t, -measure.column(table, "i(vtune)"),
-                                    measure.column(table, "v(vtune)"), finish, WINDOW, LOAD_AFTER)
+                                    measure.column(table, "v(vtune)"), at, WINDOW, LOAD_AFTER)

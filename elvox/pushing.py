@@ -27,12 +27,15 @@ INJECTION = 0.5e-6
 MOST_INJECTION = 50e-6
 OP_STOP = 20e-12
 STEP_SETTLE = 4.5e-9
-STEP_SPAN = 4e-9
+STEP_SPAN = 3e-9
 RING_TONES = (25e6, 50e6)
 RING_WINDOW = (6.5e-9, 42.9e-9)
 RING_STOP = 43e-9
 PROBE_STOP = 5e-9
 PROBE_WINDOW = (3.5e-9, 4.9e-9)
+
+# a typical band step, for the band search's first jump
+BAND_STEP = 45e6
 
 # paths and buffer
 PATH_TONES = (5e6, 25e6)
@@ -214,26 +217,40 @@ def nearest_band(corner, results, found, vtune):
         freqs = ring["band_freq_ghz"]
         return int(np.argmin([abs(f * 1e9 - F_OUT) for f in freqs]))
 
-    # code 15 holds the most capacitance, so the frequency falls as the code rises
+    def probe(code):
+        edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune, PROBE_STOP))
+        edges = edges[(edges >= PROBE_WINDOW[0]) & (edges <= PROBE_WINDOW[1])]
+        if len(edges) < 3:
+            raise BenchError(f"the ring does not run at band {code} at {corner.name}")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    return bracketing_band(probe)
+
+
+def bracketing_band(probe, first=8, codes=range(16)):
+    """The code whose frequency lies nearest F_OUT, probe giving a code's frequency.
+
+    Code 15 holds the most capacitance, so the frequency falls as the code rises. The search
+    jumps from the first probe by BAND_STEP a code and then walks until F_OUT is bracketed.
+    """
     seen = {}
 
-    def probe(code):
+    def frequency(code):
         if code not in seen:
-            edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune,
-                                         PROBE_STOP))
-            edges = edges[(edges >= PROBE_WINDOW[0]) & (edges <= PROBE_WINDOW[1])]
-            if len(edges) < 3:
-                raise BenchError(f"the ring does not run at band {code} at {corner.name}")
-            seen[code] = (len(edges) - 1) / (edges[-1] - edges[0])
+            seen[code] = probe(code)
         return seen[code]
 
-    code = 8
-    direction = 1 if probe(code) > F_OUT else -1
-    while 0 <= code + direction <= 15:
-        if abs(probe(code + direction) - F_OUT) >= abs(probe(code) - F_OUT):
-            break
-        code += direction
-    return code
+    guess = first + round((frequency(first) - F_OUT) / BAND_STEP)
+    code = min(max(guess, codes[0]), codes[-1])
+    while True:
+        above = frequency(code) > F_OUT
+        neighbour = code + 1 if above else code - 1
+        if neighbour not in codes:
+            return code
+        if (frequency(neighbour) > F_OUT) != above:
+            nearer = abs(frequency(neighbour) - F_OUT) < abs(frequency(code) - F_OUT)
+            return neighbour if nearer else code
+        code = neighbour
 
 
 def injections(corner, found, band, vtune, rest):

@@ -233,3 +233,40 @@ def test_paths_follow_the_core():
         if inside:
             assert feed in text
         assert all(gate in text or gate == "vg2" for gate in gates)
+
+
+# band search
+
+def band_table(top, steps):
+    return {code: top - sum(steps[:code]) for code in range(16)}
+
+
+@pytest.mark.parametrize("top, steps", [
+    (4.38e9, [45e6] * 15),
+    (4.47e9, [52e6, 30e6, 60e6, 41e6] * 3 + [50e6, 38e6, 47e6]),
+    (4.02e9, [20e6] * 15),
+    (4.90e9, [40e6] * 15),
+    (3.90e9, [40e6] * 15),
+])
+def test_bracketing_band_finds_the_nearest(top, steps):
+    from elvox import pushing
+
+    table = band_table(top, steps)
+    probed = []
+
+    def probe(code):
+        probed.append(code)
+        return table[code]
+
+    nearest = min(table, key=lambda code: abs(table[code] - F_OUT))
+    assert pushing.bracketing_band(probe) == nearest
+    assert len(probed) == len(set(probed))
+
+
+def test_bracketing_band_probes_little_near_the_guess():
+    from elvox import pushing
+
+    table = band_table(4.47e9, [44e6] * 15)
+    probed = []
+    pushing.bracketing_band(lambda code: probed.append(code) or table[code])
+    assert len(probed) <= 3
