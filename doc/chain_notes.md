@@ -11,7 +11,7 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 | div2_cml | CKP CKN QP QN IB VDD VSS | Two CML latches with tail-less clock pairs, cross pairs 1.75 times the data pairs, 1.5 kohm loads | 1.06 mA (first), 1.19 mA (second) |
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.18 mA at 1 GHz, 0.16 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.03 mA |
-| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop, data complement from an inverter | 0.61 mA |
+| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.35 mA |
 | rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | 0.27 mA |
 
 The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on the shared PMOS diode, copies it once, and mirrors it from an NMOS reference.
@@ -26,7 +26,7 @@ div_drv is a small pair (8 um) with 1.2 kohm loads, so the divider's coupling ca
 
 A CML latch with a tail current source under the clock pair and the data pair does not fit in 1.2 V in this kit. With the clock at the output common mode (about 1.0 V), the clock pair is deep in triode under the data pair and the latch stops regenerating. The clock pairs therefore have no tail. Their gates are driven through 0.15 pF cap_cmim couplers and biased through 20 kohm from an NMOS replica that carries one unit, so the DC current is a mirror of the unit (0.2 mA a clock device at balance, 20 uA/um). The coupling also makes the clock input independent of the driver's common mode, so div_drv, the first divider and PH0's buffer can all drive the same cell.
 
-The clock devices run class AB, so the latch current rises with clock amplitude. This is why the second divider, clocked by the first divider's larger swing, draws more than the first, and why retime's clock devices are biased at a lower density (10 uA/um). The coupling's high-pass corner is near 50 MHz.
+The clock devices run class AB, so the latch current rises with clock amplitude. This is why the second divider, clocked by the first divider's larger swing, draws more than the first. The coupling's high-pass corner is near 50 MHz.
 
 A divider must leave its balanced state by itself, because nothing but noise and mismatch starts it on silicon. The first loop's cell (equal data and cross pairs, 1 kohm loads, 28 uA/um) did not. At small clock swings it ran free near 4 GHz instead of dividing, and under a large clock its balanced state was stable: at ss_hot, 2 GHz and 0.26 V a side, a second stage started from rest stayed balanced for 30 ns, and a charge of 3 uA for 40 ps into one output died away where 30 uA started it. The cross pairs are therefore 1.75 times the data pairs, which makes the balanced state unstable, and the clock devices run at 20 uA/um with 1.5 kohm loads, which keeps the 0.3 V swing a side at 0.2 mA a latch with less current. With no clock at its input, the divider runs free (1.979 GHz at ss_hot in the ring start run, runs/ring_divider_start.md), so a divided count alone does not show that the ring runs.
 
@@ -42,7 +42,7 @@ A divider must leave its balanced state by itself, because nothing but noise and
 
 div_load's gates are biased from a 0.5 um diode at the replica's density, fed through 60 kohm, so the bias follows the replica over temperature (0.619, 0.613 and 0.611 V against the replica's 0.607, 0.617 and 0.584 V at tt, ss_hot and ff_cold). Its dummy gates are 21 um a side rather than the divider's 20 um, because the divider's clock devices have drains that move against their gates and a dummy with its drain at VSS lacks that Miller charge.
 
-retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes 500 to 555 ps after the sampling edge at tt (660 to 745 ps at ss_hot, 385 to 425 ps at ff_cold), which leaves at least 255 ps of setup and 385 ps of hold. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
+retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime's clock pairs have a tail of about 140 uA a latch. It fits because the AC-coupled clock gates are biased from a replica standing on 10 kohm (0.80 to 0.86 V at the corners), below the clock's common mode, and it keeps the latch current from following the clock's amplitude and its VDD-referred common mode (Path delays in pushing.md). retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes 500 to 555 ps after the sampling edge at tt (660 to 745 ps at ss_hot, 385 to 425 ps at ff_cold), which leaves at least 255 ps of setup and 385 ps of hold. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
 
 ### Rotation detector
 
@@ -111,7 +111,7 @@ FB_CK counts exactly 32 input cycles in every period at 3.6, 4.0 and 4.4 GHz at 
 | cml2cmos, 1 GHz | 0.18 |
 | cml2cmos, FB_CK | 0.16 |
 | div8_tspc | 0.03 |
-| retime | 0.61 |
+| retime (retime current deck, 1 GHz clock of 0.4 V a side) | 0.35 |
 | rot_det (rot_det bench, 4 GHz) | 0.27 |
 
 The divider current deck drives the first div2_cml through 1.2 kohm a side with 0.18 V a side at its pins at 4.0 GHz, and loads the second with cml2cmos and retime. The two dividers draw 2.25 mA together against the planned 2.5 mA (1.5 mA and 1.0 mA). The second draws more than its share, because its class-AB clock devices follow the first divider's output of 0.28 V a side. At ss_hot they draw 0.93 and 0.98 mA, and at ff_cold 1.15 and 1.36 mA.
@@ -126,14 +126,14 @@ The model bench's divider step (benches/divider.sp) finds each stage's least inp
 
 | Least swing a side, worse stage (divider step, schematic) | 3.4 GHz | 3.8 GHz | 4.2 GHz | 4.6 GHz |
 |---|---|---|---|---|
-| tt | 67.2 mV | 63.3 mV | 60.8 mV | 58.9 mV |
-| ss_hot | 82.4 mV | 79.9 mV | 78.1 mV | 59.9 mV |
-| ff_cold | 66.7 mV | 63.4 mV | 60.8 mV | 58.5 mV |
+| tt | 71.4 mV | 63.3 mV | 60.7 mV | 58.7 mV |
+| ss_hot | 82.3 mV | 79.8 mV | 78.0 mV | 59.8 mV |
+| ff_cold | 81.9 mV | 63.4 mV | 60.7 mV | 58.4 mV |
 | ss_hot at -40 C | 63.3 mV | 61.1 mV | 59.6 mV | 41.8 mV |
 | ff_cold at 1.14 V and 125 C | 101.5 mV | 98.4 mV | 95.7 mV | 77.8 mV |
 | tt at 1.14 V and -40 C | 64.8 mV | 62.2 mV | 60.1 mV | 58.6 mV |
 
-The second stage sets every figure. The first stage divides from 24 to 40 mV a side over the same runs. Half the ring's least swing, about 0.15 V a side at ss_hot, lies above every figure, the fast, hot and low-supply crossing at 3.4 GHz being the closest (1.48 times). The step prints div_margin, half of the ring step's least swing over the worst figure, only when the ring step has run in the same model bench.
+The second stage sets every figure. The first stage divides from 24 to 40 mV a side over the same runs. The three corners were run with the tailed retime as load, and the crossings with the earlier, tail-less one. The new load moved the second stage at ff_cold and 3.4 GHz up by one step of the grid (from 66.7 mV). Half the ring's least swing, about 0.15 V a side at ss_hot, lies above every figure, the fast, hot and low-supply crossing at 3.4 GHz being the closest (1.48 times). The step prints div_margin, half of the ring step's least swing over the worst figure, only when the ring step has run in the same model bench.
 
 ## Simulation notes
 

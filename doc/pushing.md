@@ -92,8 +92,9 @@ edges are compared with a run without tones.
 ## Results
 
 Every figure below comes from the schematic, in the model bench's step `pushing` at the corner
-(decks push_bias, push_ring, push_paths and push_buffer), with vco_core, bias_ref and the path
-cells as they stood when this page was written.
+(decks push_bias, push_ring, push_paths and push_buffer), with vco_core and bias_ref as they
+stand. The path rows were taken with the earlier retime, whose clock devices had no tail. The
+paths' figures with the present cells are in the next section.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -133,9 +134,54 @@ varactor's bias keeps growing through the window as the swing settles, and the t
 MHz do not see the slow part of it. The worst over the band therefore errs high at ss_hot, and it
 is the figure that goes to the loop model.
 
-The paths share cml2cmos, whose self-bias makes each path move 230 to 600 ps/V, and the two agree
-within 40 to 67 ps/V at 5 MHz. At 25 MHz the feedback path moves 100 to 170 ps/V more than the
-reference path. Retime's clock gates are coupled through 0.1 pF to a VSS-referred replica, so the
-CML clock's common mode, which hangs from VDD through the divider's loads, reaches them above
-about 10 MHz. The two tones therefore differ by more than 20 % for the feedback path, and the
-difference misses 30 ps/V at both. The phase buffer moves 2 to 3 ps/V against 25.
+With the earlier retime the two paths agreed within 40 to 67 ps/V at 5 MHz, but at 25 MHz the
+feedback path moved 100 to 170 ps/V more than the reference path. The phase buffer moves 2 to 3
+ps/V against 25.
+
+## Path delays (second attempt)
+
+Each path's delay moves by 230 to 430 ps/V, nearly all of it in cml2cmos. Both paths end in that
+converter, so only the difference between them reaches the detector. retime now has a tail of
+eight unit fingers under the clock pair of each latch (about 140 uA at 0.2 V). The clock gates are
+still AC-coupled through 0.1 pF, and they are biased from a replica diode standing on 10 kohm. The
+clock's common mode hangs from VDD through the divider's loads and passes the couplers above their
+corner (80 MHz), but it now moves only the tail node. In the earlier cell the clock devices had no
+tail, so the same ripple set the latch current, and the feedback path's sensitivity grew with
+frequency.
+
+| Figure (push_paths, 5 and 25 MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_ps_per_v | 313.0, 317.8 | 423.0, 432.6 | 227.6, 228.8 |
+| fb_ps_per_v | 332.1, 327.6 | 431.7, 424.2 | 229.8, 226.8 |
+| path_diff_ps_per_v | 19.3, 13.7 | 8.6, 9.1 | 2.8, 3.2 |
+| path_diff_ps_per_v, earlier retime | 40.1, 172.3 | 67.1, 247.4 | 39.9, 193.6 |
+
+The figures come from the model bench's step `pushing` at each corner (deck push_paths, schematic).
+Hand runs of the same deck through the step's own fit gave the same values, and the variants
+below are such hand runs. path_diff_ps_per_v meets 30 ps/V at all three corners, and buf_ps_per_v
+stays at 1.8 to 2.9 ps/V. The supply-jitter row is still set by the ring's pushing.
+
+ref_buf and cml2cmos are unchanged. retime's loads are 2.7 kohm, which keeps 0.37 V a side at the
+lower current. With a 1 GHz clock of 0.4 V a side the cell draws 0.348, 0.337 and 0.351 mA at tt,
+ss_hot and ff_cold, against 0.343, 0.323 and 0.342 mA before. At ss_hot and a 1.15 GHz clock it
+captures a Q8 edge that arrives up to 830 ps after the sampling edge, as the earlier cell did (both
+scratch decks). The divider step still divides at every corner, and its worst figure is unchanged
+(82.3 mV a side, ss_hot, 3.4 GHz). At ff_cold and 3.4 GHz the second stage now needs one step of
+the grid more (81.9 mV against 66.7 mV).
+
+| Variant (push_paths, path_diff at 5 and 25 MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Tailed retime, 200 uA a latch, 2 kohm loads | 10.3, 7.6 | 34.2, 31.9 | 4.5, 5.0 |
+| The same, cml2cmos biased from a threshold reference | 11.1, 12.4 | 58.4, 58.9 | 8.1, 10.2 |
+| First row, ref_buf's pairs at 16 um | 17.9, 14.9 | 21.4, 20.6 | 7.3, 7.8 |
+| As built, 140 uA a latch, 2.7 kohm loads | 19.3, 13.7 | 8.6, 9.1 | 2.8, 3.2 |
+
+The threshold reference (a gate voltage across an rppd, with a start-up circuit) held cml2cmos's
+tail current to about 3 %/V of the supply, against about 130 %/V for the self-bias, and cut each
+path's sensitivity by 33 to 39 % (the reference path to 194, 260 and 153 ps/V). The rest lies in
+the converter's output inverter, whose threshold follows VDD while the node that drives it slews
+slowly, and that share depends on the input edge. At ss_hot the reference edge reaches its
+converter at 1.3 V/ns and retime's at 7 V/ns, so the two converters differed more and the
+self-bias was kept. Wider ref_buf pairs steepen the reference edge to 1.7 V/ns and help at ss_hot,
+but they add to ref_buf's own sensitivity at tt, and the as-built retime balances the corners
+without them.
