@@ -1,6 +1,6 @@
 * elvox loop bench: settling run with behavioural oscillator and dividers
 .param hold_release=40n
-.param phase_offset=-0.625
+.param phase_offset=-0.375
 .param load=0.9p
 .param vt0=0.30
 .param vt1=0.40
@@ -34,8 +34,9 @@ xunit1 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xunit2 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xunit3 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
-* 0.8 Vpp reference through 50 ohm into 1 pF of pad, first rising half a period in
-vref refs 0 sin(0 0.4 125meg 0 0 180)
+* 0.8 Vpp reference through 50 ohm into 1 pF of pad, stepped to its trough at 0 as in the transistor run
+vref refs refstep sin(0 0.4 125meg 0 0 270)
+vstep refstep 0 pulse(0.4 0 0 10p 10p 1 2)
 rrefp refs refp 50
 cpadp refp 0 1p
 rrefn refn 0 50
@@ -81,7 +82,7 @@ set wr_singlescale
 set wr_vecnames
 tran 40p $&stop_time 0 40p
 rusage time
-wrdata loop_settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl)
+wrdata loop_settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xlpf.zero)
 quit
 .endc
 .end

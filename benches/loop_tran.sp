@@ -11,9 +11,12 @@ xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_r
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 + rot ref_ck fb_ck q4 vctrl vtune vdd 0 elvox_pll
 
-* 0.8 Vpp reference through 50 ohm into 1 pF of pad, falling from ref_start, so REF_CK, which
-* rests mid-rail, goes low before its first rising edge half a period later
-vref refs 0 sin(0 0.4 125meg {ref_start} 0 180)
+* 0.8 Vpp reference through 50 ohm into 1 pF of pad, first rising a quarter period after ref_start
+* The source rests at 0 V and steps to the sine's trough at ref_start, where the receiver's 20 ns
+* coupling is already near its steady state. Started at a zero crossing, the sine leaves an offset
+* that delays REF_CK by tens of ps while it decays.
+vref refs refstep sin(0 0.4 125meg {ref_start} 0 270)
+vstep refstep 0 pulse(0.4 0 {ref_start} 10p 10p 1 2)
 rrefp refs refp 50
 cpadp refp 0 1p
 rrefn refn 0 50
@@ -94,7 +97,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
 rusage time
-wrdata loop_tran.txt v(ph0p,ph0n) v(ph1p,ph1n) v(ph2p,ph2n) v(ph3p,ph3n) v(ph4p,ph4n) v(ph5p,ph5n) v(ph6p,ph6n) v(ph7p,ph7n) v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xpll.up) v(xpll.dn) v(rot) i(vdd)
+wrdata loop_tran.txt v(ph0p,ph0n) v(ph1p,ph1n) v(ph2p,ph2n) v(ph3p,ph3n) v(ph4p,ph4n) v(ph5p,ph5n) v(ph6p,ph6n) v(ph7p,ph7n) v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn) v(rot) i(vdd)
 quit
 .endc
 .end

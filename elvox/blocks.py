@@ -11,9 +11,10 @@ F_REF = 125e6
 N_DIV = 32
 F_OUT = N_DIV * F_REF
 
-# band scan at VMID, largest capacitance first; then the chosen band's tuning
+# band scan at VMID in two halves, largest capacitance first; then the chosen band's tuning
 SCAN_START = 4e-9
 SCAN_SEGMENT = 2.5e-9
+SCAN_BANDS = 8
 TUNE_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
 TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
@@ -32,7 +33,7 @@ LOCK_WINDOW = (0.30, 0.80)
 # settling run: VTUNE preset to VMID by HOLD, and a phase error
 HOLD_RELEASE = 40e-9
 SETTLE_PHASE_ERROR = 1.0e-9
-SETTLE_TIME = 3.0e-6
+SETTLE_CYCLES = 240
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
@@ -45,19 +46,32 @@ TUNE_TRIES = 5
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
 
 
-# every band at VMID in one transient; the preset band is the one nearest the target, as the
-# logic's search would leave it
-def band_scan(corner):
-    table = decks.run(corner, "loop_scan")
+# every band at VMID, the upper and lower eight side by side; the preset band is the one nearest
+# the target, as the logic's search would leave it
+def scan_half(corner, upper):
+    tag = "loop_scan_upper" if upper else "loop_scan_lower"
+    stop = SCAN_START + SCAN_BANDS * SCAN_SEGMENT
+    table = decks.run(corner, "loop_scan", params={"upper": upper, "stop": f"{stop:.6g}"}, tag=tag)
     t = measure.column(table, "time")
     ph0 = measure.column(table, "v(ph0p,ph0n)")
     freqs = {}
-    for index, code in enumerate(range(15, -1, -1)):
+    for index in range(SCAN_BANDS):
+        code = SCAN_BANDS * upper + SCAN_BANDS - 1 - index
         end = SCAN_START + (index + 1) * SCAN_SEGMENT
         window = (t > end - 1.2e-9) & (t < end)
         freqs[code] = measure.frequency(t[window], ph0[window])
+    return freqs, cpu_seconds(corner, "loop_scan", tag)
+
+
+def band_scan(corner):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        halves = [pool.submit(scan_half, corner, upper) for upper in (1, 0)]
+        results = [half.result() for half in halves]
+    freqs = {}
+    for half, _ in results:
+        freqs.update(half)
     band = measure.nearest_band(freqs, F_OUT)
-    return band, {"freqs": freqs, "cpu": cpu_seconds(corner, "loop_scan")}
+    return band, {"freqs": freqs, "cpu": sum(cpu for _, cpu in results)}
 
 
 # frequency over the settled part of each control step
@@ -116,8 +130,8 @@ def tune_preset(corner, band):
     return tuning
 
 
-def cpu_seconds(corner, deck):
-    return measure.analysis_seconds(corner.folder / deck / f"{deck}.log")
+def cpu_seconds(corner, deck, tag=None):
+    return measure.analysis_seconds(corner.folder / (tag or deck) / f"{deck}.log")
 
 
 def edges(table, name, level):
@@ -175,7 +189,7 @@ def transistor_run(corner, tuning, timing):
     if ref_start < 0:
         raise BenchError(f"transistor run at {corner.name}: the reference would start at "
                          f"{ref_start * 1e9:.2f} ns")
-    stop = fb_edge + (TRAN_CYCLES + 0.5) / F_REF
+    stop = fb_edge + TRAN_CYCLES / F_REF + 1e-9
     table = decks.run(corner, "loop_tran", params={
         "band": tuning["band"], "vtune": f"{timing['vlock']:.5f}",
         "ref_start": f"{ref_start:.6g}", "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
@@ -200,8 +214,8 @@ def transistor_run(corner, tuning, timing):
     spacings = measure.phase_spacings(t, phases, fb[0])
 
     # the error trend decides, the pump's balance is only shown
-    _, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
-    errors = errors[:TRAN_CYCLES + 1]
+    edge_times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
+    edge_times, errors = edge_times[:TRAN_CYCLES + 1], errors[:TRAN_CYCLES + 1]
     shrinks = measure.error_shrinks(errors, -1, TRAN_CYCLES)
     up = measure.column(table, "v(xpll.up)")
     dn = measure.column(table, "v(xpll.dn)")
@@ -212,6 +226,7 @@ def transistor_run(corner, tuning, timing):
     return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
             "shrinks": shrinks, "errors": errors, "balance": balance, "power": power,
+            "start": loop_start(table, "xpll.xlpf.zero", edge_times, errors),
             "cpu": cpu_seconds(corner, "loop_tran")}
 
 
@@ -219,8 +234,8 @@ def transistor_run(corner, tuning, timing):
 # behavioural, on the tuning curve moved to the trimmed lock voltage
 def settle(corner, tuning, timing):
     params = {"hold_release": f"{HOLD_RELEASE:.6g}", "load": f"{tuning['load']:.4g}",
-              "phase_offset": f"{-0.5 - SETTLE_PHASE_ERROR * F_REF:.6g}",
-              "stop": f"{SETTLE_TIME:.6g}"}
+              "phase_offset": f"{-0.25 - SETTLE_PHASE_ERROR * F_REF:.6g}",
+              "stop": f"{SETTLE_CYCLES / F_REF:.6g}"}
     for k, (volts, hertz) in enumerate(zip(TUNE_POINTS, timing["curve"])):
         params[f"vt{k}"] = f"{volts:.6g}"
         params[f"df{k}"] = f"{hertz - F_OUT:.8g}"
@@ -232,17 +247,34 @@ def settle(corner, tuning, timing):
     verdict = measure.judge_lock(t, ref_ck, fb_ck, half, LOCK_TOLERANCE, LOCK_HOLD)
     verdict["vtune_final"] = float(measure.column(table, "v(vtune)")[-1])
     times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
-    verdict["errors"] = errors[times > HOLD_RELEASE]
+    released = times > HOLD_RELEASE
+    verdict["errors"] = errors[released]
+    verdict["start"] = loop_start(table, "xlpf.zero", times[released], errors[released])
     verdict["cpu"] = cpu_seconds(corner, "loop_settle")
     return verdict
 
 
-# the model's response to the run's first error, with the corner's measured Kvco and load
-def step_agreement(tuning, timing, errors):
+# The filter's nodes are read just before the first pump pulse, which starts at the feedback edge
+# when the reference lags.
+def loop_start(table, zero, edge_times, errors):
+    if len(edge_times) < 2:
+        raise BenchError(f"{len(edge_times)} reference edges after the loop closes, 2 are needed")
+    t = measure.column(table, "time")
+    at = edge_times[0] + min(float(errors[0]), 0.0) - 10e-12
+    nodes = [float(np.interp(at, t, measure.column(table, f"v({name})")))
+             for name in (zero, "vctrl", "vtune")]
+    return {"nodes": nodes, "periods": np.diff(edge_times)}
+
+
+# the model's response from the run's own start: its first error, filter nodes and reference edges,
+# on the moved tuning curve with the corner's measured load
+def step_agreement(tuning, timing, errors, start):
     params = model.LoopParams(
         icp=model.pump_current(ICP_NOMINAL, ICP_CODE), c_load=tuning["load"],
         kvco=measure.curve_slope(TUNE_POINTS, timing["curve"], timing["vlock"]), **FILTER)
-    response = model.phase_step(params, errors[0], len(errors))
+    curve = model.TuningCurve({tuning["band"]: (TUNE_POINTS, timing["curve"])})
+    response = model.phase_response(curve, tuning["band"], params, start["nodes"], errors[0],
+                                    len(errors), start["periods"], ICP_CODE)
     return measure.step_error_pct(response[1:], errors[1:], errors[0])
 
 
@@ -301,8 +333,8 @@ def loop(corner):
         print(f"tran_spacing_deg = {spacing:.3f}")
     print(f"tran_rot_v = {tran['rot']:.3f}")
     print(f"power_mw = {tran['power'] * 1e3:.3f}")
-    for errors in (verdict["errors"], tran["errors"]):
-        print(f"step_err_pct = {step_agreement(tuning, timing, errors):.2f}")
+    for run in (verdict, tran):
+        print(f"step_err_pct = {step_agreement(tuning, timing, run['errors'], run['start']):.2f}")
 
     runs = (("scan", scan), ("tune", tuning), ("pilot", timing), ("tran", tran),
             ("settle", verdict))

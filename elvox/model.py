@@ -397,3 +397,38 @@ class Plant:
                                            + pulse_end * _phi(rate, rest))
         self.nodes = [sum(row[k] * state[k] for k in range(3)) for row in self.to_nodes]
         return area / self.period
+
+
+def phase_response(curve, band, params, nodes, error0_s, cycles, reference_periods=None,
+                   icp_code=4):
+    """Phase error (feedback edge less reference edge, s) at each reference edge of the closed loop.
+
+    The plant starts from a run's own state: the filter's nodes (C1's node, VCTRL, VTUNE) in volts
+    and the error at the first edge. reference_periods are the run's periods between its edges;
+    a longer period brings the feedback edge earlier against the reference.
+    """
+    nodes = [float(volts) for volts in nodes]
+    if len(nodes) != 3 or not all(math.isfinite(volts) for volts in nodes):
+        raise MeasureError(f"three finite filter node voltages are needed, not {nodes}")
+    if not math.isfinite(error0_s) or int(cycles) < 1:
+        raise MeasureError("a finite first error and one or more cycles are needed")
+    periods = np.full(int(cycles), 1.0 / params.f_ref)
+    if reference_periods is not None:
+        measured = np.asarray(reference_periods, dtype=float)
+        if measured.ndim != 1 or len(measured) < int(cycles) - 1:
+            raise MeasureError(f"{measured.size} reference periods for {int(cycles)} edges")
+        if not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+            raise MeasureError("a reference period is not finite and positive")
+        periods[:int(cycles) - 1] = measured[:int(cycles) - 1]
+
+    level = nodes[1]
+    plant = Plant(curve, params, {"vmidl": level, "vmid": level, "vmidh": level},
+                  f_ref=params.f_ref, n=params.n)
+    plant.nodes = nodes
+    plant.detector_phase = -error0_s / plant.period
+    errors = []
+    for period in periods:
+        errors.append(-plant.detector_phase * plant.period)
+        plant.run(1, band, 0, 0, icp_code)
+        plant.detector_phase += (period - plant.period) / plant.period
+    return np.array(errors)

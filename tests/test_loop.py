@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from elvox import measure
+from elvox import blocks, measure
+from elvox.decks import BenchError
 from elvox.measure import MeasureError
 
 F_REF = 125e6
@@ -227,3 +228,24 @@ def test_analysis_seconds(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(MeasureError, match="no such file"):
         measure.analysis_seconds(tmp_path / "missing.log")
+
+
+# loop start for the model
+
+def test_loop_start_reads_nodes_before_the_first_pulse():
+    t = np.linspace(0, 20e-9, 2001)
+    table = {"time": t, "v(zero)": np.full_like(t, 0.50), "v(vctrl)": 0.50 + 1e7 * t,
+             "v(vtune)": 0.52 - 1e6 * t}
+    edges = np.array([9e-9, 17.02e-9])
+    start = blocks.loop_start(table, "zero", edges, np.array([-150e-12, -160e-12]))
+    assert start["nodes"] == pytest.approx([0.50, 0.50 + 1e7 * 8.84e-9, 0.52 - 1e6 * 8.84e-9])
+    assert start["periods"] * 1e9 == pytest.approx([8.02])
+    late = blocks.loop_start(table, "zero", edges, np.array([150e-12, 140e-12]))
+    assert late["nodes"][1] == pytest.approx(0.50 + 1e7 * 8.99e-9)
+
+
+def test_loop_start_needs_two_edges():
+    t = np.linspace(0, 20e-9, 11)
+    table = {"time": t, "v(zero)": t, "v(vctrl)": t, "v(vtune)": t}
+    with pytest.raises(BenchError):
+        blocks.loop_start(table, "zero", np.array([9e-9]), np.array([-150e-12]))

@@ -459,3 +459,57 @@ def test_step_runs_deck_and_logic(monkeypatch):
     printed = model_step.loopmodel(None, earlier_results())
     assert runs == [("lpf", {"vbias": "0.5500"}, "frequency")]
     assert printed["bw_mhz"] == printed["bw_uncal_mhz"]
+
+
+# phase response from a run's own start
+
+def lock_curve(kvco=248e6):
+    vtune = np.linspace(0.2, 0.9, 15)
+    return TuningCurve({7: (vtune, 4.0e9 + kvco * (vtune - 0.65))})
+
+
+LOCKED = [0.65, 0.65, 0.65]
+
+
+@pytest.mark.parametrize("step", [20e-12, -150e-12])
+def test_phase_response_follows_phase_step(step):
+    response = model.phase_response(lock_curve(), 7, TT, LOCKED, step, 40)
+    expected = model.phase_step(TT, step, 40)
+    assert measure.step_error_pct(response[1:], expected[1:], step) < 0.1
+
+
+def test_phase_response_frequency_error():
+    # 10 mV above lock is 2.48 MHz fast, so the feedback edge gains 4.96 ps a cycle
+    idle = dataclasses.replace(TT, icp=1e-12)
+    errors = model.phase_response(lock_curve(), 7, idle, [0.66, 0.66, 0.66], 0.0, 3)
+    assert errors * 1e12 == pytest.approx([0.0, -4.96, -9.92], abs=0.01)
+
+
+def test_phase_response_late_reference_edge():
+    plain = model.phase_response(lock_curve(), 7, TT, LOCKED, -100e-12, 3)
+    late = model.phase_response(lock_curve(), 7, TT, LOCKED, -100e-12, 3, [8.01e-9, 8e-9])
+    assert (late[1] - plain[1]) * 1e12 == pytest.approx(-10.0, abs=1e-6)
+    assert late[0] == plain[0]
+
+
+@pytest.mark.parametrize("params, kvco", [
+    (scaled(icp=0.5), 248e6),
+    (scaled(icp=2.0), 248e6),
+    (TT, 124e6),
+    (TT, 496e6),
+])
+def test_wrong_pump_or_kvco_disagrees(params, kvco):
+    run = model.phase_response(lock_curve(), 7, TT, LOCKED, -150e-12, 11)
+    wrong = model.phase_response(lock_curve(kvco), 7, params, LOCKED, -150e-12, 11)
+    assert measure.step_error_pct(wrong[1:], run[1:], run[0]) > 30.0
+
+
+@pytest.mark.parametrize("nodes, periods", [
+    ([0.65, 0.65], None),
+    ([0.65, float("nan"), 0.65], None),
+    (LOCKED, [8e-9]),
+    (LOCKED, [8e-9, -8e-9, 8e-9]),
+])
+def test_phase_response_rejects_bad_start(nodes, periods):
+    with pytest.raises(MeasureError):
+        model.phase_response(lock_curve(), 7, TT, nodes, 10e-12, 4, periods)

@@ -11,12 +11,13 @@ so no row is printed from it.
 
 ## Runs
 
-The runs follow one another, except that the settling and transistor runs start together once the
-pilot is done.
+The runs follow one another, except that the two halves of the scan go together, and the settling
+and transistor runs start together once the pilot is done. The bench therefore runs two ngspice
+processes at most.
 
 | Run | Deck | Circuit | Purpose | Printed |
 |---|---|---|---|---|
-| scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
+| scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first, in two runs of eight bands (15 to 8 and 7 to 0) side by side. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
 | tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the feedback edge times and the reference path's delay | `pilot_fout_ghz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
 | tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference lagging | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
@@ -58,13 +59,21 @@ out of the waveforms. Each CML divider gets a 30 fC kick into one output once it
 because a symmetric latch pair can rest at its balance point in simulation. The kicks are
 simulation aids and stay only as long as the dividers need them to start. VTUNE and VCTRL start at
 the trimmed voltage and the detector's flip-flops start cleared, as they rest between edges in
-lock. The reset is released as in the pilot.
+lock. The reset is released as in the pilot. The run stops 1 ns after the tenth cycle's feedback
+edge would come in lock.
 
 The pilot ran at the tuning's lock voltage, so its feedback edge is stretched to the trimmed
-frequency, counted from the ring's kick at 0.3 ns. The reference sine starts half a period before
-its first rising crossing, placed so that the first REF_CK edge comes 150 ps after the first
-FB_CK edge. The reference lags, so the oscillator must slow down, and any drift of the ring that
-speeds it up works against the correction.
+frequency, counted from the ring's kick at 0.3 ns. The reference source rests at 0 V and steps to
+the trough of its sine a quarter period before the first rising crossing, placed so that the first
+REF_CK edge comes 150 ps after the first FB_CK edge. The reference lags, so the oscillator must
+slow down, and any drift of the ring that speeds it up works against the correction.
+
+The receiver's input coupling (20 kohm with 1 pF, a 20 ns time constant) is near its steady state
+at the sine's trough, so REF_CK's period is even from the first edge. A sine started at a zero
+crossing leaves an offset of about 1/(2 pi f tau), a sixteenth of its amplitude, on the coupling.
+In the first version of the bench this made REF_CK's period fall from 8.020 to 8.000 ns over the
+ten cycles at tt and added about 60 ps of lag. The pilot and the settling run start their
+reference the same way.
 
 | Figure | Definition |
 |---|---|
@@ -81,12 +90,6 @@ The lock row is judged on the loop's own signals at the detector's inputs, not o
 pulses. With UP and DN swapped at the pump, or VCTRL left open, the error grows or stays, and the
 row fails.
 
-The reference receiver is AC-coupled, and the sine starts only about 4 ns before the first REF_CK
-edge. Its first edges therefore come progressively late while the coupling settles. At tt the
-REF_CK period fell from 8.020 ns to 8.000 ns over the ten cycles, which added about 60 ps of lag
-and made the error grow for the first two cycles before it shrank. This works against the check,
-as a real reference that has run for a long time would not.
-
 ## Settling run
 
 The behavioural oscillator integrates its frequency error into a phase in divided cycles. Its
@@ -97,7 +100,8 @@ of 0.2 V a side with edges of about 30 ps, driven through 500 ohm into the real 
 feedback path. VTUNE carries the four cores' load measured in the tuning run. The reference path,
 detector, pump, filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds
 VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run
-lasts 3 us at a 40 ps maximum step.
+lasts 240 reference cycles (1.92 us) at a 40 ps maximum step. Lock came after 121 cycles at tt, 92
+at ff_cold and 148 at ss_hot, so 240 cycles leave room for the 40 held cycles and some 50 more.
 
 The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
 25 ps, for at least 40 reference cycles up to the end of the run. The bench fails when the trimmed
@@ -105,47 +109,75 @@ lock voltage or VTUNE at the end of the run lies outside 0.30 to 0.80 V.
 
 ## Comparison with the model
 
-Both runs are compared with the loop model's response to a phase step (`elvox.model.phase_step`).
-The model takes the pump's nominal 450 uA at code 4, the filter of `cells/lpf.spice` (R1 4.67 kohm,
-C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF), the VTUNE load and the slope of the moved tuning
-curve at the trimmed voltage from the same corner's runs. Its step is the run's own first error,
-taken at the first REF_CK edge after HOLD falls in the settling run and at the first edge in the
-transistor run. `step_err_pct` is the largest difference between the model's and the run's error
-over the run's cycles, in percent of that first error (`measure.step_error_pct`). It is printed
-twice, for the settling run and then for the transistor run.
+Both runs are compared with the loop model's plant (`elvox.model.phase_response`), stepped one
+reference cycle at a time from the run's own state when the loop closes. That state is the phase
+error at the first compared REF_CK edge, the three filter nodes (C1's node, VCTRL and VTUNE) just
+before the first pump pulse, and the run's measured REF_CK periods. Its oscillator is the moved
+tuning curve of the tuning run, linear between the six points, so the frequency error at the start
+and the change of Kvco over the run's VTUNE excursion are both included. The pump is the nominal
+450 uA at code 4 with pulses as wide as the error, the filter is that of `cells/lpf.spice` (R1
+4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF) and the VTUNE load is the tuning run's.
+The settling run is compared from the first REF_CK edge after HOLD falls, the transistor run from
+its first edge.
+
+`step_err_pct` is the largest difference between the model's and the run's error over the run's
+cycles, in percent of the first error (`measure.step_error_pct`). It is printed twice, for the
+settling run and then for the transistor run, and must be 20 % or less. A model with half or twice
+the pump current or Kvco differs from the loop it was made from by more than 30 % on a 150 ps step
+(`tests/test_model.py`). Against the runs at the three corners such a model differs by
+21 to 65 %, and least in the settling run at ff_cold, where half or twice the pump current gives
+21 and 24 %.
+
+The transistor run's ring is started from rest 9 ns before the first edge, and its frequency then
+falls by about 2 MHz over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
+(time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced (4.0162 GHz
+at 9 ns to 4.0150 GHz at 25 ns at tt). The model does not contain this drift, which helps the
+correction and accounts for most of the transistor run's remaining difference.
+
+The first version gave the model only the first error, with the filter at rest and Kvco as the
+slope of the curve's segment at the trimmed voltage. At tt that segment gives 213 MHz/V, while
+the transistor run swings VTUNE down to 0.47 V, where the curve's segment gives 275 MHz/V, and the
+settling run starts with VTUNE at VMID (0.55 V, about 8 MHz fast) and swings it up to 0.73 V, where
+Kvco falls to 35 MHz/V. Together with the reference's settling these gave 14 to 44 % for the
+settling run and 26 to 41 % for the transistor run. The waveforms of that version, replayed
+through the new comparison, give 4.2 and 3.7 % at tt and 5.7 and 4.6 % at ff_cold, and the
+transistor run's figure rises to 29 and 37 % when the model is given an even reference instead of
+the measured one.
 
 ## Results
 
-Figures of the runs at tt and ff_cold (`make loop CORNER=...`, schematic). The settling run has the
-oscillator and dividers behavioural, and every other run is on transistors. The bench was not run
-at ss_hot in this round.
+Figures of the runs at the three corners (`make loop CORNER=...`, schematic). The settling run has
+the oscillator and dividers behavioural, and every other run is on transistors. These settling runs
+lasted 200 cycles. The length was raised to 240 cycles afterwards, because only 51 cycles were held
+at ss_hot, and the longer run has not been made.
 
-| Figure | Run | tt | ff_cold |
-|---|---|---|---|
-| Preset band (nearest 4.0 GHz at 0.55 V), band tuned | scan, tune | 8, 8 | 11, 10 |
-| Kvco at the tuning's lock voltage (MHz/V) | tune | 213 | 214 |
-| Lock voltage of the tuning run (V) | tune | 0.579 | 0.556 |
-| Cores' load on VTUNE (pF) | tune | 0.72 | 0.72 |
-| Whole-loop frequency at that voltage (GHz) | pilot | 4.0143 | 4.0162 |
-| Trimmed lock voltage (V) | pilot | 0.512 | 0.486 |
-| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.281 | 0.283 |
-| Divided periods before the first full one | pilot | 0 | 0 |
-| Locked, lock time (us) | settle | 1, 0.876 | 1, 0.740 |
-| Static phase offset at the end (ps) | settle | 19.9 | 10.7 |
-| VTUNE at the end (V) | settle | 0.512 | 0.486 |
-| step_err_pct against the model (%) | settle | 14.2 | 17.8 |
-| Phase error at the first edge (ps) | tran | -156.1 | -155.1 |
-| Phase error after each of the ten cycles (ps) | tran | -175.8, -179.0, -171.3, -156.2, -137.5, -118.1, -99.5, -81.7, -64.9, -48.9 | -184.1, -189.1, -179.3, -162.0, -141.8, -120.2, -97.6, -75.7, -55.5, -37.3 |
-| Error after ten cycles over the first, tran_sign_ok | tran | 0.31, 1 | 0.24, 1 |
-| UP less DN high time (ps) | tran | -1417 | -1429 |
-| Cycles of PH0 in each divided cycle | tran | 32 in all ten | 32 in all ten |
-| Output frequency (GHz) | tran | 3.9915 | 3.9902 |
-| Adjacent spacings (degrees), tran_order_ok | tran | 44.90 to 45.12, 1 | 44.86 to 45.15, 1 |
-| Supply power (mW) | tran | 33.3 | 37.0 |
-| step_err_pct against the model (%) | tran | 28.9 | 41.2 |
+| Figure | Run | tt | ff_cold | ss_hot |
+|---|---|---|---|---|
+| Preset band (nearest 4.0 GHz at 0.55 V), band tuned | scan, tune | 8, 8 | 11, 11 | 6, 6 |
+| Kvco at the tuning's lock voltage (MHz/V) | tune | 224 | 216 | 207 |
+| Lock voltage of the tuning run (V) | tune | 0.517 | 0.583 | 0.562 |
+| Cores' load on VTUNE (pF) | tune | 0.72 | 0.72 | 0.70 |
+| Whole-loop frequency at that voltage (GHz) | pilot | 4.0152 | 4.0152 | 4.0123 |
+| Trimmed lock voltage (V) | pilot | 0.460 | 0.513 | 0.503 |
+| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.285 | 0.283 | 0.279 |
+| Divided periods before the first full one | pilot | 0 | 0 | 0 |
+| Locked, lock time (us) | settle | 1, 0.970 | 1, 0.738 | 1, 1.186 |
+| Static phase offset at the end (ps) | settle | 10.2 | 9.7 | -5.4 |
+| VTUNE at the end (V) | settle | 0.460 | 0.513 | 0.502 |
+| step_err_pct against the model (%) | settle | 3.88 | 6.36 | 5.58 |
+| Phase error at the first edge (ps) | tran | -150.7 | -159.4 | -151.9 |
+| Phase error after each of the ten cycles (ps) | tran | -154.3, -140.0, -119.8, -96.6, -73.9, -53.8, -36.5, -21.3, -7.6, 4.6 | -158.7, -147.7, -131.7, -114.7, -98.7, -83.1, -67.6, -53.0, -40.1, -28.4 | -159.0, -149.8, -132.6, -110.9, -87.4, -65.0, -45.4, -29.5, -17.0, -6.9 |
+| Error after ten cycles over the first, tran_sign_ok | tran | 0.03, 1 | 0.18, 1 | 0.05, 1 |
+| UP less DN high time (ps) | tran | -877 | -1114 | -985 |
+| Cycles of PH0 in each divided cycle | tran | 32 in all ten | 32 in all ten | 32 in all ten |
+| Output frequency (GHz) | tran | 3.9921 | 3.9936 | 3.9921 |
+| Adjacent spacings (degrees), tran_order_ok | tran | 44.87 to 45.14, 1 | 44.85 to 45.15, 1 | 44.87 to 45.14, 1 |
+| Supply power (mW) | tran | 32.3 | 37.1 | 28.1 |
+| step_err_pct against the model (%) | tran | 15.17 | 4.47 | 11.04 |
 
-The transistor run misses the model agreement row (20 %) at both corners because of the reference receiver's
-settling, which the model does not contain. The settling run's static offset wandered between 11
-and 25 ps over the last 60 cycles at tt, close to the 25 ps lock tolerance.
+The model agreement row (20 %) is met at every corner in this second attempt. The transistor run's
+figure is the larger at tt and ss_hot because of the ring's start-up drift described above. The
+REF_CK periods of the transistor run lie within 2.4 ps of 8.000 ns from the first edge at every
+corner.
 
 The CPU time of each run is kept in `runs/cpu.md`.
