@@ -86,7 +86,9 @@ arequest [request_s] [request_d] level_bridge
 async request_d ck1_d NULL NULL release_d NULL release_ff
 arelease [release_d] [div_rstb_s] release_bridge
 rrst div_rstb_s div_rstb 100
-.model clock_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+* The clock sense has 20 mV of hysteresis. With one threshold at zero the balanced divider
+* at the operating point made the bridge alternate and the transient fail to start.
+.model clock_bridge adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)
 .model level_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model release_ff d_dff(clk_delay=250p rise_delay=1p fall_delay=1p)
 .model release_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
