@@ -77,9 +77,13 @@ def core_paths():
     """
     lines = netlist_lines(CORE, "vco_core")
     ports = [word.lower() for word in lines[0].split()[2:]]
-    gates = {line.split()[2].lower() for line in lines[1:] if "rfmode=1" in line.lower()}
-    if not gates:
+    varactors = [line.lower().split() for line in lines[1:] if "rfmode=1" in line.lower()]
+    if not varactors:
         raise BenchError(f"no varactor (rfmode=1) in {CORE}")
+
+    # a channel that sits on its own node rather than on a port is fed like a gate
+    gates = {words[2] for words in varactors}
+    gates |= {node for words in varactors for node in (words[1], words[3]) if node not in ports}
     feeds = {}
     for line in lines[1:]:
         words = line.lower().split()
@@ -127,6 +131,11 @@ def paths():
     return found
 
 
+def held(feed):
+    """VTUNE is held by the benches, so its path is moved and read at the nodes it feeds."""
+    return feed == "vtune"
+
+
 def hierarchical(node, core):
     return f"{RING_INSTANCE}.{core}.{node}"
 
@@ -151,8 +160,13 @@ def probes_include(found, injected=None):
                 names.append(probe)
     if injected:
         name, current = injected
-        feed, _, inside = found[name]
-        targets = [hierarchical(feed, core) for core in cores] if inside else [feed]
+        feed, gates, inside = found[name]
+        if held(feed):
+            targets = [hierarchical(gate, core) for core in cores for gate in gates]
+        elif inside:
+            targets = [hierarchical(feed, core) for core in cores]
+        else:
+            targets = [feed]
         lines += [f"iinject{index} 0 {node} {current:.4g}" for index, node in enumerate(targets)]
     lines += [".control", f"set probes = ( {' '.join(names)} )", ".endc"]
     return "\n".join(lines) + "\n"
@@ -196,8 +210,12 @@ def drain_edges(table):
 
 def feed_levels(table, found):
     """Each feed's operating point, the table's first row."""
-    return {name: float(measure.column(table, probe_name(feed) if inside else feed)[0])
-            for name, (feed, _, inside) in found.items()}
+    def level(feed, gates, inside):
+        if held(feed):
+            return probe_name(gates[0])
+        return probe_name(feed) if inside else feed
+
+    return {name: float(measure.column(table, level(*path))[0]) for name, path in found.items()}
 
 
 def gate_means(table, found, start, stop):
@@ -412,6 +430,8 @@ def pushing(corner, results):
         "sens_string_mhz_per_v": [round(sensitivity[name] / 1e6, 1) for name in strings],
         "sens_vg2_mhz_per_v": round(sensitivity["vg2"] / 1e6, 1),
         "sens_tail_mhz_per_v": round(sensitivity["tail"] / 1e6, 1),
+        **({"sens_channel_mhz_per_v": round(sensitivity["vtune"] / 1e6, 1)}
+           if "vtune" in sensitivity else {}),
         "push_osc_mhz_per_v": [mhz(value) for value in measured],
         "push_predict_mhz_per_v": [mhz(value) for value in predicted],
         "push_agree_pct": [round(value, 1) for value in agree],

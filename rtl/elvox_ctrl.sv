@@ -498,15 +498,13 @@ module elvox_ctrl (
                 GAIN_FAIL <= 1'b1;
                 state <= FAILED;
               end else begin
+                // a slope outside the codes' reach is flagged, and the loop still closes at
+                // the end code, where it is stable with a bandwidth off its window
                 ICP <= best_code;
-                if (best_error > {4'd0, slope} >> 1) begin
-                  GAIN_FAIL <= 1'b1;
-                  state <= FAILED;
-                end else begin
-                  state <= CLOSE;
-                  timer <= 14'(LOCK_WINDOW - 1);
-                  count <= '0;
-                end
+                GAIN_FAIL <= best_error > {4'd0, slope} >> 1;
+                state <= CLOSE;
+                timer <= 14'(LOCK_WINDOW - 1);
+                count <= '0;
               end
             end else begin
               if (gain_error < best_error) begin

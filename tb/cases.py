@@ -259,11 +259,11 @@ async def calibration_fails(dut, tally):
         await cold_start(bench, tally, cases["cold_start"]["lock_limit_cycles"])
         out = bench.out
         label = f"Kvco x{scale}"
-        tally.check(out.state == FAILED and out.gain_fail == 1,
-                    f"{label}: no GAIN_FAIL ({STATES[out.state]})")
+        tally.check(out.gain_fail == 1, f"{label}: no GAIN_FAIL ({STATES[out.state]})")
         tally.check(out.icp == icp, f"{label}: ICP {out.icp}, expected the end code {icp}")
-        tally.check(out.hold == 1 and out.lock == 0 and out.band_fail == 0,
-                    f"{label}: HOLD {out.hold}, LOCK {out.lock}, BAND_FAIL {out.band_fail}")
+        tally.check(out.state == LOCKED and out.lock == 1 and out.hold == 0 and out.band_fail == 0,
+                    f"{label}: {STATES[out.state]}, HOLD {out.hold}, LOCK {out.lock}, "
+                    f"BAND_FAIL {out.band_fail}")
 
 
 @case

@@ -3,6 +3,7 @@ import pytest
 
 from elvox import measure
 from elvox.measure import MeasureError
+from elvox.decks import BenchError
 
 F_OUT = 4.0e9
 TONES = (25e6, 50e6)
@@ -270,3 +271,62 @@ def test_bracketing_band_probes_little_near_the_guess():
     probed = []
     pushing.bracketing_band(lambda code: probed.append(code) or table[code])
     assert len(probed) <= 3
+
+
+FLOATING_CORE = """.subckt vco_core DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN VDD VSS
+XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=64u l=0.5u
+Xrbp BIAS TAILP VSS rppd w=0.5u l=38u
+XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=64u l=0.5u
+Xrbn BIAS TAILN VSS rppd w=0.5u l=38u
+Xrvgp VVAR VARGP VSS rppd w=0.5u l=16u
+Xrvcp VTUNE VARCP VSS rppd w=0.5u l=38u
+XMvp VARCN VARGP VARCN VSS sg13_lv_nmos w=16u l=0.3u ng=8 rfmode=1
+Xrvgn VVAR VARGN VSS rppd w=0.5u l=16u
+Xrvcn VTUNE VARCN VSS rppd w=0.5u l=38u
+XMvn VARCP VARGN VARCP VSS sg13_lv_nmos w=16u l=0.3u ng=8 rfmode=1
+.ends vco_core
+"""
+
+
+def test_floating_channels_are_a_path_fed_from_vtune(tmp_path, monkeypatch):
+    from elvox import pushing
+
+    core = tmp_path / "vco_core.spice"
+    core.write_text(FLOATING_CORE)
+    monkeypatch.setattr(pushing, "CORE", core)
+    _, feeds = pushing.core_paths()
+    assert sorted(feeds["vtune"]) == ["varcn", "varcp"]
+    assert sorted(feeds["vvar"]) == ["vargn", "vargp"]
+    assert feeds["bias"] == ["tailp", "tailn"]
+
+
+def test_channel_on_a_port_is_no_path(tmp_path, monkeypatch):
+    from elvox import pushing
+
+    core = tmp_path / "vco_core.spice"
+    core.write_text(FLOATING_CORE.replace("XMvp VARCN VARGP VARCN", "XMvp VTUNE VARGP VTUNE")
+                    .replace("XMvn VARCP VARGN VARCP", "XMvn VTUNE VARGN VTUNE")
+                    .replace("Xrvcp VTUNE VARCP VSS rppd w=0.5u l=38u\n", "")
+                    .replace("Xrvcn VTUNE VARCN VSS rppd w=0.5u l=38u\n", ""))
+    monkeypatch.setattr(pushing, "CORE", core)
+    _, feeds = pushing.core_paths()
+    assert "vtune" not in feeds
+
+
+def test_unfed_channel_fails(tmp_path, monkeypatch):
+    from elvox import pushing
+
+    core = tmp_path / "vco_core.spice"
+    core.write_text(FLOATING_CORE.replace("Xrvcn VTUNE VARCN VSS rppd w=0.5u l=38u\n", ""))
+    monkeypatch.setattr(pushing, "CORE", core)
+    with pytest.raises(BenchError):
+        pushing.core_paths()
+
+
+def test_held_vtune_is_injected_at_its_nodes():
+    from elvox import pushing
+
+    found = {"vtune": ("vtune", ["varcp", "varcn"], False)}
+    text = pushing.probes_include(found, ("vtune", 1e-6))
+    assert "iinject0 0 xring.xcore0.varcp 1e-06" in text
+    assert "0 vtune " not in text

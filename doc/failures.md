@@ -57,9 +57,10 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | Drain swing at ss_hot band 15 fell to 0.06 V | A VG2 follower sat at 0.80 V and took the tails out of saturation | VG2 back on a PMOS diode of two units |
 | Drains peaked at 1.76 V at ff_cold band 0 with 4.0 mA a core | Tail ratio of 44 | Tail ratio 32, 2.5 mA a core |
 | Ring starts from rest in the 135 degree mode at 9.16 GHz at ff_cold band 0 | Open: the upper mode has the larger small-signal gain at the smallest tank capacitance | Open, listed in signoff/pending |
-| Kvco falls to 28 to 48 MHz/V above 0.65 V in every band | Every varactor section switches below about 0.5 V, because VVAR can't rise toward 1.1 V and still reject the supply | Open, listed in signoff/pending |
+| Kvco falls to 28 to 48 MHz/V above 0.65 V in every band | Every varactor section switches below about 0.5 V, because VVAR can't rise toward 1.1 V and still reject the supply | One floating pair a side (gate coupled to one drain, channel to the other): least Kvco 148 MHz/V or more, flatness 19 to 44 %, still open |
 | A band bit that turns on took 4 to 11 ns to settle | Off switches are held at VDD through 50 kohm, so a switch conducts only once its nodes have discharged | The ring step only turns bits off within a transient |
-| Band 15 at ss_hot read above band 14 | Start-up took about 10 ns with a 200 uA kick into one node | The ring step kicks 1 mA across the tank, waits 10 ns in its first slot and checks that the swing no longer grows |
+| Band 15 at ss_hot read above band 14 | Start-up took about 10 ns with a 200 uA kick into one node | The ring step kicks 1 mA across the tank, waits 10 ns in its first slot and checks that the swing no longer grows (replaced, see below) |
+| The frequency moved by up to 50 MHz over the first 6 ns of a ring run | A kick into one tank set off the ring's other modes, which beat with the wanted one | Short kicks into all four tanks, each core 31 ps after the one before, so the first slot is 4.5 ns |
 
 ## Second round: pump and hold levels
 
@@ -94,8 +95,8 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| The ring pushes 46 to 157 MHz/V against 8 | The varactor gates are AC-coupled to the drains, which sit on VDD, and follow them above about 2 MHz | Open, listed in signoff/pending |
-| The two paths' delays differ by 40 to 247 ps/V | cml2cmos is self-biased from VDD, and retime's clock gates see the CML clock's VDD-referred common mode above 10 MHz | Open, listed in signoff/pending |
+| The ring pushes 46 to 157 MHz/V against 8 | The varactor gates are AC-coupled to the drains, which sit on VDD, and follow them above about 2 MHz | The floating pair carries the ripple on both terminals (36 to 51 MHz/V); the rest comes through VVAR, open |
+| The two paths' delays differ by 40 to 247 ps/V | retime's tail-less clock devices, with AC-coupled gates, turned the clock's VDD-referred common mode into latch current | A tail under each retime clock pair, its gates on a replica diode: 2.8 to 19.3 ps/V |
 | A ring with every bias held by ideal sources drifted 1.2 MHz from the real one | Bias and VG2 move 2 to 3 mV as the gate charge redistributes after start-up | Every ring run is compared with a run of the same circuit, and nodes are moved by small calibrated currents |
 | The sensitivity window at ss_hot caught the start-up | That ring starts about 2 ns later | The window starts 4.5 ns after the swing reaches 90 % |
 | The transistor run's error grew for two cycles, and the model differed by 29 to 41 % | The AC-coupled reference receiver is still settling, so REF_CK's period falls from 8.020 to 8.000 ns over the ten cycles | Open, listed in signoff/pending |
@@ -109,3 +110,18 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The top of the window (0.65 to 0.80 V) gets almost no Kvco | The varactor gate bias is limited to about 0.92 V by the supply-rejection rule, and a flat Kvco needs a section near 1.1 V | Open, listed in signoff/pending |
 | A PMOS varactor in accumulation tuned the wrong way | With its gate biased at 0.3 to 0.8 V it is in inversion inside the window | Not adopted |
 | A floating NMOS pair gave 29 to 50 % flatness at tt but about 1.8 pF on VTUNE | Each device's channel charges through 50 kohm | Not adopted; the ring step's 3 ns load window misses that charge |
+
+## Third round
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Varactor sections turned round (gate on VTUNE, channel on a low bias) tuned the wrong way | Inversion grows as the gate rises above the channel, so the capacitance rises with VTUNE | Not used; the floating pair keeps a rising frequency |
+| VVAR moves 30 % of a VDD ripple with the floating pair | Its eight low-resistance gate feeds a core tie it to about 9 pF coupled to the drains | Open, listed in signoff/pending |
+| A ring deck cut after the phase buffers ran about 10 MHz high and moved Kvco by 6 to 9 % | The phase tree's own load on the drains is more than the 60 fF that stood in for it | The ring deck keeps the whole tree |
+| The divider's least swing read one amplitude step high with 6 ns segments | The stage had not settled after the frequency step | 8 ns segments kept |
+| The VTUNE load read 7 % high right after the first slot | The varactor feeds were still settling | The load step waits 5 ns |
+| In the transistor run REF_CK came about 60 ps late over the first cycles | The AC-coupled receiver's sine started at a zero crossing, which leaves a decaying offset on its 20 ns coupling | The source rests at 0 V and steps to the sine's trough |
+| The reference input carried -0.4 V of DC from the start | ngspice's SIN holds its phase's value before its delay | A pulse source in series cancels it until the reference starts |
+| The loop model disagreed with runs whose VTUNE crosses segments of the tuning curve | One Kvco at the lock point | The model steps through the measured curve from the run's own start state |
+| cml2cmos biased from a threshold reference left the paths 58 ps/V apart at ss_hot | The output inverter's trip point follows VDD while its input slews slowly, and the two paths' input edges differ | Not used; retime was fixed instead |
+| The transistor run did not start with the floating-pair core at ss_hot | The bench's clock sense had one threshold at zero, and the balanced divider at the operating point made it alternate | 20 mV of hysteresis in the sense, which lies in the testbench |

@@ -48,6 +48,11 @@ peaking is the maximum of 20 log |H|, both searched from 1 kHz to f_ref/2. A loo
 poles lie outside the unit circle raises an error instead of giving figures. `phase_step` runs the
 recursion above from a phase error e_0 with the filter at rest and returns e_k at each edge.
 
+The loop bench compares its runs with `phase_response` instead. It steps the plant below one
+reference cycle at a time from a run's own state (the first error, the three filter nodes and the
+measured reference periods), with the oscillator read from the measured tuning curve, so that a run
+whose VTUNE crosses segments of the curve is followed without a single Kvco.
+
 At tt with the first loop's values (Icp 450 uA, R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm,
 C3 0.5 pF, C_L 0.89 pF, Kvco 248 MHz/V, N 32) the model gives the following. The loop gain is
 scaled through Icp.

@@ -76,8 +76,9 @@ VMID gives the side of VMID on which the lock point lies. VCTRL is held at VMIDL
 band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 1024 cycles (8.2 us,
 for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C) and is counted over 8192 cycles. The count difference S is kept as SLOPE, and GAIN
 picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the nearest code misses TARGET
-by more than S / 2, ICP is left at that end code and GAIN_FAIL is set. A difference of zero or less sets
-ICP to 7 and GAIN_FAIL.
+by more than S / 2, ICP is left at that end code, GAIN_FAIL is set and the loop still closes, because it
+is stable at either end code with its bandwidth off the window. A difference of zero or less sets ICP to 7
+and GAIN_FAIL and stops in FAILED, as the band then does not tune.
 
 The reset value of TARGET lands the nominal design at code 4. A chord of 210 MHz/V over the 0.15 V
 between two hold levels is 31.5 MHz at the ring, or 1.97 MHz at Q4, so 8192 reference cycles

@@ -52,7 +52,7 @@ The first loop's VVAR moved by 69 % and its string by 21 to 26 %. The 3 % target
 
 ## Measured
 
-The figures in this section were taken with the three staggered sections that preceded the floating pair, and those of the pair are under "Varactor, third attempt". They come from the schematic, in a deck built like the model bench's ring deck: bias_ref, vco_ring with its four cores and transformers, ph_tree, one div2_cml as the driver's load, 30 fF a side on every phase, VTUNE through 10 ohm, a 0.4 ns current kick into D0P, 5 ps time points. The ring's own VDD source gives the core current (a quarter of it). The same arrangement is the model bench's ring step, benches/ring_tune.sp, run by `make deck STEP=ring CORNER=tt`. Swing a side is half of one drain's peak-to-peak, as the ring step measures it.
+The figures in this section were taken with the three staggered sections that preceded the floating pair, and those of the pair are under "Varactor, third attempt". They come from the schematic, in a deck built like the model bench's ring deck: bias_ref, vco_ring with its four cores and transformers, ph_tree, one div2_cml as the driver's load, 30 fF a side on every phase, VTUNE through 10 ohm, a 0.4 ns current kick into D0P, 5 ps time points. The ring's own VDD source gives the core current (a quarter of it). The model bench's ring step, benches/ring_tune.sp, run by `make deck STEP=ring CORNER=tt`, uses the same circuit but now starts the ring with short kicks into all four tanks, each core 31 ps after the one before, so that the ring starts in its own mode within about 2 ns. Swing a side is half of one drain's peak-to-peak, as the ring step measures it.
 
 | Corner, band 8, VTUNE 0.55 V | Core current (mA) | Against tt |
 |---|---|---|
