@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop model deck c2-sweep table plots clean
+.PHONY: setup test signoff loop model deck c2-sweep table plots cpu-table clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -52,3 +52,8 @@ plots: setup
 
 clean:
 	rm -rf build spec
+
+# the last whole run's CPU time, from its ngspice logs
+cpu-table:
+	$(PYTHON) -m elvox.cpu_table build/signoff/elvox > runs/cpu_whole_run.md
+	@echo "runs/cpu_whole_run.md written"

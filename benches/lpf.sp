@@ -18,6 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 10 100k 2meg
+rusage time
 let ctrl_re = real(-i(vctrl_same))
 let ctrl_im = imag(-i(vctrl_same))
 let tune_im = imag(-i(vtune_same))

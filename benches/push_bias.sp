@@ -87,6 +87,7 @@ foreach node $probes
   set columns = ( $columns re_$node im_$node )
 end
 wrdata push_ac.txt $columns
+rusage time
 quit
 .endc
 .end
