@@ -179,7 +179,7 @@ module elvox_ctrl (
       icp_override <= 1'b0;
       override_band <= 4'd15;
       override_icp <= 3'd4;
-      target <= 16'd1290;
+      target <= 16'd1097;
       reach <= 8'd24;
       fmon_length <= 8'd16;
       monitor_index <= 3'd0;

@@ -80,11 +80,13 @@ by more than S / 2, ICP is left at that end code, GAIN_FAIL is set and the loop 
 is stable at either end code with its bandwidth off the window. A difference of zero or less sets ICP to 7
 and GAIN_FAIL and stops in FAILED, as the band then does not tune.
 
-The reset value of TARGET lands the nominal design at code 4. A chord of 210 MHz/V over the 0.15 V
-between two hold levels is 31.5 MHz at the ring, or 1.97 MHz at Q4, so 8192 reference cycles
-(65.5 us) give a difference of 31.5 MHz x 8192 / (16 x 125 MHz) = 129.0 counts. At code 4 the pump has
-10 units, so TARGET is 10 x 129 = 1290 (0x050A). A code step changes the loop gain by 1/(6 + ICP),
-from 17 % at code 0 to 8 % at code 6, and S is good to about two counts in 129.
+A chord of 210 MHz/V over the 0.15 V between two hold levels is 31.5 MHz at the ring, or 1.97 MHz
+at Q4, so 8192 reference cycles (65.5 us) give a difference of 31.5 MHz x 8192 / (16 x 125 MHz) = 129.0
+counts, and 10 pump units (code 4) on that chord make 1290. That product gave calibrated bandwidths of
+3.4 to 4.1 MHz at tt, close to the top of the 2.5 to 4 MHz window. The reset value of TARGET is
+therefore 0.85 of it, 1097 (0x0449), which moves every calibrated bandwidth toward the window's
+geometric centre of 3.16 MHz. A code step changes the loop gain by 1/(6 + ICP), from 17 % at code 0
+to 8 % at code 6, and S is good to about two counts in 129.
 
 ## Lock and loss of lock
 
@@ -134,8 +136,8 @@ that should stay set.
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x00 | 0 START (pulse), 1 RESEARCH_EN, 2 MON_START (pulse), 3 FMON_START (pulse), 4 BAND_OVR, 5 ICP_OVR, 6 CLEAR_LOSS (pulse) |
 | 0x01 | OVERRIDE | RW | 0x4F | 3:0 band used with BAND_OVR, 6:4 ICP used with ICP_OVR |
-| 0x02 | TARGET_LOW | RW | 0x0A | Calibration target, bits 7:0 |
-| 0x03 | TARGET_HIGH | RW | 0x05 | Calibration target, bits 15:8 |
+| 0x02 | TARGET_LOW | RW | 0x49 | Calibration target, bits 7:0 |
+| 0x03 | TARGET_HIGH | RW | 0x04 | Calibration target, bits 15:8 |
 | 0x04 | REACH | RW | 0x18 | Largest miss of 2048 at an end band before BAND_FAIL |
 | 0x05 | FMON_LENGTH | RW | 0x10 | Frequency monitor window in units of 64 cycles |
 | 0x06 | STATUS | R | 0x00 | 0 LOCK, 1 LOSS, 2 BAND_FAIL, 3 GAIN_FAIL, 4 ROT_FAIL, 5 LOCK_FAIL, 6 MON_DONE, 7 FMON_DONE |
