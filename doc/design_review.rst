@@ -160,9 +160,11 @@ plan.
      - high
      - Loop-gain calibration in the logic from a chord of hold levels on the lock point's side
        (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
-       corner and crossing). Kvco is not yet flat, so the chord misreads the lock point: the
-       calibrated bandwidth is 3.29 to 3.85 MHz at tt and ff_cold but 5.24 MHz at one band at
-       ss_hot, and the cold start ends in GAIN_FAIL at ff_cold (both in ``signoff/pending``).
+       corner and crossing), TARGET 1097 to centre the bandwidth in its window, and a slope
+       beyond the codes' reach flagged by GAIN_FAIL while the loop still closes at the end code.
+       With the floating-pair varactor the calibrated bandwidth is 2.67 to 3.97 MHz at every
+       corner and the cold start locks at every corner (run D). Kvco is still 23 to 40 % from
+       flat (``signoff/pending``), so the chord's reading limits the margin.
      - ``model.bw_mhz`` and ``model.peaking_db`` after the logic's calibration in Icarus, for every
        band that reaches 4.0 GHz at every corner, with the uncalibrated figures beside them.
    * - 16
@@ -170,8 +172,9 @@ plan.
      - high
      - VVAR from a PMOS follower on a filtered diode of one unit, the string as fractions of VVAR
        inside each core, VG2 on a PMOS diode of two units. On bias_ref alone VVAR moves 1.6 to 6 %
-       and VG2 2.7 to 10.6 % of a ripple; in circuit the varactor gates' ripple flows back through
-       their feeds and VVAR moves 17 to 18 % (limit 3 %). The ring still pushes 120 to 157 MHz/V.
+       and VG2 2.7 to 10.6 % of a ripple. The varactor is now a floating pair whose gate and
+       channel both carry the drains' ripple, so the ring pushes 36 to 51 MHz/V (was 46 to 157),
+       but its gate feeds tie VVAR to the drains and VVAR moves 30 % (limit 3 %, run C).
      - Pushing step (``model.transfer_*``) and ``model.supply_jitter_ps``. The remaining excess is
        listed in ``signoff/pending``.
    * - 17
@@ -230,7 +233,9 @@ plan.
      - Figures computed in the bench were untested, and the run time was heading past CI's.
      - medium
      - Every bench figure is computed in ``elvox/measure.py`` with known-answer tests; the loop
-       bench's trim is folded into its pilot; CPU time a bench and corner is kept in ``runs/cpu.md``.
+       bench's trim is folded into its pilot; CPU time a bench and corner is kept in ``runs/cpu.md``
+       and generated from the whole run's logs by ``make cpu-table``. The run is still over its
+       budget (``signoff/pending``).
      - ``make test``; the timed whole run in ``runs/wall_time.md``.
    * - 25
      - A pump-step calibration measures the wrong quantity.

@@ -25,36 +25,37 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
-The figures below come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
-(run A: `bash .ci/run` in a fresh clone of the commit that added this round's pending list, with
-an empty HOME, on this machine, 2026-12-20). In run A the model bench stopped at ff_cold after its
-ring, spur and divider steps, because a cold start that ended in GAIN_FAIL raised an error. That
-was changed to print the cold start as not locked, and the model bench was run again at ff_cold
-alone (run B: `make model CORNER=ff_cold` on the next commit). The recorded table and values are
-run A's.
+Most figures come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
+(run C: `bash .ci/run` in a fresh clone with an empty HOME, on this machine, 2026-12-20). After
+run C the calibration's TARGET was lowered to centre the bandwidth in its window, and the model
+bench was run again at each corner alone (run D: `make model CORNER=...`); the rows marked (D)
+come from run D, whose other figures equal run C's.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, lock (settle_locked) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator and dividers behavioural) | met |
-| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-174.5 to -17.1 ps) | 1 (-172.0 to -26.9 ps) | 1 (-189.1 to -60.0 ps) | loop bench, transistor run | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-165.1 to -47.7 ps) | 1 (-173.8 to -75.1 ps) | 1 (-144.2 to -34.3 ps) | loop bench, transistor run | met |
 | lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
-| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9899 | 3.9905 | 3.9911 | transistor run | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9940 | 3.9949 | 3.9945 | transistor run | met |
 | phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
-| power (power_mw) | 45 mW at tt | 32.25 | 28.11 | 37.06 | transistor run | met |
-| model_agreement (step_err_pct: settling, transistor) | 20 % | 43.6, 32.8 | 40.0, 26.1 | 17.0, 38.1 | model against both runs | missed |
-| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.672 | 3.588 | 3.780 | model bench, ring step | met |
-| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.441 | 4.334 | 4.544 | ring step | met |
-| band_overlap (overlap_frac, least) | 0.20 step | 0.806 | 0.598 | 0.611 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.79, 3.29 | 5.24, 3.27 | 3.85, 3.66 (B) | model after the logic's calibration | missed at ss_hot |
-| peaking (peaking_db) | 2 dB | 1.15, 1.26 | 0.82, 1.09 | 1.33, 1.37 (B) | model | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 56.8 | 40.3 | 61.4 (B) | model with the pushing step | missed |
-| ref_spur (spur_dbc) | -40 dBc | -75.2 | -73.5 | -76.8 | spur step with the ring's Kvco | met |
-| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.513 | 1.403 | 1.629 | ring step, band 0 | missed at ff_cold |
+| power (power_mw) | 45 mW at tt | 31.97 | 28.02 | 36.55 | transistor run | met |
+| model_agreement (step_err_pct: settling, transistor) | 20 % | 5.4, 19.5 | 7.8, 30.3 | 7.3, 13.4 | model against both runs | missed at ss_hot |
+| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.679 | 3.597 | 3.793 | model bench, ring step | met |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.485 | 4.381 | 4.585 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 1.124 | 0.996 | 0.990 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 2.67, 3.02, 3.67 (D) | 2.71, 3.31, 3.91 (D) | 3.06, 3.97, 3.24 (D) | model after the logic's calibration | met |
+| peaking (peaking_db) | 2 dB | 1.41, 1.30, 1.14 (D) | 1.19, 1.04, 0.94 (D) | 1.52, 1.27, 1.46 (D) | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 18.0 | 20.8 | 19.3 | model with the pushing step | missed |
+| ref_spur (spur_dbc) | -40 dBc | -75.8 | -72.6 | -77.8 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.510 | 1.402 | 1.614 | ring step, band 0 | missed at ff_cold |
 | logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 11, 0 | | | logic bench (RTL in Icarus) | met |
-| cold_start (stretch, lock_time_us) | 5 us | 192.7 | 192.2 | not locked (GAIN_FAIL) (B) | model with the logic's search | missed (stretch) |
+| cold_start (stretch, lock_time_us) | 5 us | 192.2 (D) | 192.2 (D) | 192.2 (D) | model with the logic's search | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-(B) marks figures from run B. Other figures of the same runs: Kvco at lock 311 and 242 MHz/V at tt, 304 and 196 at ss_hot, 303 and 200 at ff_cold, but not flat (77 to 127 % over the window); core current 2.47, 2.34 and 2.66 mA; hold levels 0.42, 0.55, 0.65 V at tt; pump current 456 uA at code 4 at tt with a worst UP/DN mismatch of 0.2 %; the ring pushes 62 to 157 MHz/V; the dividers divide from rest down to 59 to 82 mV a side.
+Other figures of run C: Kvco at lock 246 to 255 MHz/V at tt, 183 to 283 at ss_hot and 179 to 243 at
+ff_cold, 23 to 40 % from flat over the window but never below 144 MHz/V; core current 2.48, 2.35
+and 2.75 mA; the ring pushes 36 to 51 MHz/V and the reference and feedback paths differ by 2.8 to
+19.3 ps/V; the dividers' margin is 1.54, 0.91 and 1.72.
 
 Rows that are not built or not met are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
@@ -85,6 +86,7 @@ While designing, one bench runs at one corner:
 | `make deck STEP=divider CORNER=ss_hot AT=temp=-40` | The same at a crossing (`AT=vdd=1.14`, `AT=temp=125` and so on) |
 | `make c2-sweep` | The C2 sweep at three corners, outside CI, written to `runs/c2_sweep.md` |
 | `make table` | Records the last whole run's table and values in `runs/` |
+| `make cpu-table` | Records the last whole run's CPU time, from its ngspice logs, in `runs/cpu_whole_run.md` |
 | `make plots` | Redraws the tuning curves at each corner and the lock transient at tt in `doc/` from the last whole run |
 
 Each writes its logs and run folders under `build/`. The logic bench runs by itself with

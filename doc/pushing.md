@@ -138,6 +138,41 @@ With the earlier retime the two paths agreed within 40 to 67 ps/V at 5 MHz, but 
 feedback path moved 100 to 170 ps/V more than the reference path. The phase buffer moves 2 to 3
 ps/V against 25.
 
+## Floating-pair varactor
+
+The core's varactor is now one floating pair a side (the oscillator note, "Varactor, third
+attempt"). Each device has its gate coupled to one drain and fed from VVAR through 8.4 kohm, and its
+channel coupled to the other drain and fed from VTUNE through 20 kohm, so both terminals carry the
+drains' ripple. The channel nodes are a path of their own: VTUNE is held by the bench, so the step
+moves them by a current into every channel node of the four cores and reads them there. Without
+that path the sum counted the gates' ripple and missed the channels' equal one, and overstated
+the tones 1.4 to 3.2 times.
+
+Every figure is from the schematic, in the whole signoff run C (the model bench's pushing step).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| push_band, push_vtune_v | 9, 0.550 V | 9, 0.602 V | 11, 0.511 V |
+| transfer_vvar_pct | 30.2 | 30.7 | 29.9 |
+| transfer_vg2_pct | 9.1 | 11.1 | 9.2 |
+| sens_vvar_mhz_per_v | -229.0 | -217.6 | -207.8 |
+| sens_channel_mhz_per_v | 251.2 | 234.7 | 246.1 |
+| sens_tail_mhz_per_v | 388 | 238 | 479 |
+| push_osc_mhz_per_v (25, 50 MHz) | 41.3, 36.4 | 48.6, 43.2 | 50.8, 35.9 |
+| push_predict_mhz_per_v | 41.8, 49.4 | 59.8, 46.7 | 33.1, 48.9 |
+| push_agree_pct | 9.0, 35.7 | 56.6, 40.9 | 35.7, 69.1 |
+| push_model_max_mhz_per_v | 49.4 | 60.6 | 48.9 |
+| path_diff_ps_per_v (5, 25 MHz) | 19.3, 13.7 | 8.6, 9.1 | 2.8, 3.2 |
+
+The ring now pushes 36 to 51 MHz/V, a third of the three sections' figure, and the paths differ by
+3 to 19 ps/V. Nearly all of the ring's pushing now comes through VVAR, which moves 30 % of the
+ripple because the eight gate feeds of a core tie it to about 9 pF that is coupled to the drains.
+With VVAR still, the gate and channel sensitivities are nearly equal and opposite, so the sum of
+two large terms decides the prediction, which agrees with the tones only within 9 to 69 %. The loop
+model takes the larger of the worst prediction and the tones, 49 to 61 MHz/V, and gives 18.0, 20.8
+and 19.3 ps pk-pk at tt, ss_hot and ff_cold against the specification's 6 ps. A few hundred
+picofarads on VVAR, or a VVAR buffer that holds it against the gates' charge, is the next step.
+
 ## Path delays (second attempt)
 
 Each path's delay moves by 230 to 430 ps/V, nearly all of it in cml2cmos. Both paths end in that
