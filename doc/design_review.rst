@@ -249,7 +249,9 @@ plan.
        sequencer waited for ever.
      - high
      - Search, then calibration with VCTRL held, then the loop closed, LOCK and arming. Every wait
-       has a timeout ending with HOLD and a flag (BAND_FAIL, GAIN_FAIL, ROT_FAIL).
+       has a timeout ending with HOLD and a flag (BAND_FAIL, GAIN_FAIL, ROT_FAIL). A slope beyond
+       the ICP codes' reach is flagged by GAIN_FAIL and the loop still closes at the end code,
+       while a slope of zero or less stops with HOLD.
      - Logic cases: no band, calibration that can't succeed, drift with exactly one re-search and no
        loss during calibration.
    * - 27
