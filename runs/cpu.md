@@ -1,53 +1,53 @@
 # CPU time of the benches
 
-Each figure is ngspice's own analysis time for one run on one thread, as it prints it with
-`rusage time`, on this machine (8 cores of an Intel Xeon at 2.0 GHz, other simulations running
-beside it). The loop bench was run alone at one corner with `make loop CORNER=...`. Fault reruns
-are not counted here.
+Each figure is ngspice's own analysis time for one run on one thread, as its log prints it with
+`rusage time`, on this machine (8 cores of an Intel Xeon at 2.0 GHz). The table of the last whole
+run, step by step, is `runs/cpu_whole_run.md`, generated from the run's logs by `make cpu-table`.
 
-| Bench | Run | Corner | Simulated ns | CPU s | CPU s per simulated ns |
-|---|---|---|---|---|---|
-| loop | scan | tt | 44 | 169 | 3.8 |
-| loop | tune | tt | 40 | 161 | 4.0 |
-| loop | pilot | tt | 27 | 387 | 14.3 |
-| loop | tran | tt | 93 | 1231 | 13.2 |
-| loop | settle | tt | 3000 | 1014 | 0.34 |
-| loop | all five | tt | | 2962 | |
-| loop | scan | ff_cold | 44 | 174 | 4.0 |
-| loop | tune, two bands | ff_cold | 80 | 361 | 4.5 |
-| loop | pilot | ff_cold | 27 | 585 | 21.7 |
-| loop | tran | ff_cold | 93 | 1782 | 19.2 |
-| loop | settle | ff_cold | 3000 | 1169 | 0.39 |
-| loop | all five | ff_cold | | 4071 | |
+## Whole run C
 
-The loop bench takes 49 CPU-minutes at tt and 68 at ff_cold, and about 33 minutes of wall time because the settling
-and transistor runs go together. The whole loop on transistors now takes 39 to 41 ms a time point
-and about 2.9 ps a step on average, so the ten-cycle transistor run alone takes 20 CPU-minutes. The
-25 CPU-minute aim for the bench at one corner is missed by that run.
+Run C is the whole `bash .ci/run` recorded in `runs/wall_time.md`. While it ran, up to eight other
+simulations ran beside it on the same cores (the loop bench at ss_hot and ff_cold and the model
+bench at three corners), so its CPU seconds are inflated against a quiet machine. The ten-cycle
+transistor run at ff_cold, for example, took 2282 s in run C and 1421 s alone.
 
-## Whole run
-
-The same figures from the loop bench in the whole run recorded in `runs/table.md` (three corners
-and the model bench side by side on 8 cores). The ss_hot tuning covers three bands, because the
-scan's choice missed 4.0 GHz twice.
-
-| Corner | scan | tune | pilot | tran | settle | Loop bench, CPU minutes |
-|---|---|---|---|---|---|---|
-| tt | 200 | 206 | 418 | 1101 | 937 | 47.7 |
-| ss_hot | 180 | 572 | 280 | 832 | 842 | 45.1 |
-| ff_cold | 201 | 200 | 561 | 1437 | 915 | 55.2 |
-
-The model bench's decks do not print their own CPU time. Its steps' CPU time was measured one
-step at a time, each alone at one corner while other simulations ran: ring 18 to 21 CPU-minutes,
-pushing about 13, spur 2 to 2.5, divider about 2, pump about 1, and the loop model's Icarus runs
-under 1, so about 37 to 40 CPU-minutes a corner. The lanes run side by side, so a corner takes
-about 30 minutes of wall time on a loaded machine.
-
-| Part of the whole run | CPU minutes |
+| Part of run C | CPU minutes |
 |---|---|
-| loop bench, three corners | 148 |
-| model bench, three corners | about 115 |
-| logic bench | under 1 |
-| filter fault: model bench again at three corners | about 115 |
-| logic fault: logic bench again | under 1 |
-| Sum | about 380, against 180 |
+| loop bench, tt, ss_hot, ff_cold | 55.2, 46.7, 73.1 |
+| model bench, tt, ss_hot, ff_cold | 34.9, 30.8, 35.8 |
+| logic bench | Icarus only, not counted |
+| filter fault: model bench again at three corners | 86.3 |
+| logic fault: logic bench again | Icarus only, not counted |
+| Sum | 362.7, against 180 |
+
+## The loop bench alone
+
+Run alone at one corner with `make loop CORNER=...`, on the three-section varactor that preceded the
+floating pair, the loop bench took 41.9 CPU-minutes at tt, 46.9 at ff_cold and 27.9 at ss_hot (scan
+145 to 234 s, tune 123 to 194, pilot 232 to 482, transistor run 736 to 1421, settling run 440 to 525).
+The scan now runs as two decks of eight bands side by side, the settling run stops after 240
+reference cycles, and the transistor run 1 ns after its tenth feedback edge. The ten-cycle transistor
+run keeps every analog block on transistors and takes 12 to 24 CPU-minutes by itself, so the 25
+CPU-minute aim a corner is missed by that run.
+
+## The model bench alone
+
+Each step was run alone with `make deck STEP=... CORNER=...` on the same cells, before and after
+this round's shortening of its runs.
+
+| Step | Before, CPU minutes | After, tt | After, ff_cold |
+|---|---|---|---|
+| ring | 18 to 21 | 10.0 | 8.4 |
+| pushing | about 13 | 9.1 | 9.3 |
+| spur | 2 to 2.5 | 1.3 | 1.4 |
+| divider | about 2 | about 2 | about 2 |
+| pump | about 1 | about 1 | about 1 |
+| Sum | 37 to 40 | about 23.6 | about 22 |
+
+The ring step now starts all four tanks with short kicks 31 ps apart, so its first slot is 4.5 ns
+instead of 10 ns. The pushing step's band search jumps by a typical band step from band 8, and its
+step runs are read over 3 ns. The aim of 10 CPU-minutes a corner is missed: the ring's 18 runs from
+rest cost 3.5 to 4.7 CPU-seconds for each simulated ns, and the pushing step's two supply-tone runs
+need 43 ns each to fit a period of the 25 MHz tone.
+
+On a 2-core machine run C's 363 CPU-minutes would take about three hours, over CI's 120 minutes.
