@@ -20,7 +20,7 @@ through an rppd resistor. The tail feed and its gates are named in `TAIL_FEED` a
 and the step stops with an error when the core no longer has them.
 
 Each transfer is the node's ripple as a share of the VDD ripple, and its worst over the band is
-printed. VVAR, the string and VG2 must stay at 3 % or less. The unit diodes of the cores hang from
+printed. VVAR and VG2 must stay at 3 % or less. The unit diodes of the cores hang from
 VDD, so their figure is the ripple across the diode (VDD less IB_VCO), which is what the mirrors
 copy. The transfers that the ring model uses are taken one step further, at the nodes the feeds
 drive: the varactor gates, the tail gates and VG2. Above the corner of each feed resistor with
@@ -92,9 +92,9 @@ edges are compared with a run without tones.
 ## Results
 
 Every figure below comes from the schematic, in the model bench's step `pushing` at the corner
-(decks push_bias, push_ring, push_paths and push_buffer), with vco_core and bias_ref as they
-stand. The path rows were taken with the earlier retime, whose clock devices had no tail. The
-paths' figures with the present cells are in the next section.
+(decks push_bias, push_ring, push_paths and push_buffer), with the three-section varactor that
+preceded the floating pair. The path rows were taken with the earlier retime, whose clock devices had no tail. The
+paths' figures with the present cells are in the sections "Floating-pair varactor" and "Path delays (second attempt)".
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
