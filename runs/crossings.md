@@ -50,8 +50,32 @@ ss_hot gives 74 mV, so the divider's margin there is below 1; see `signoff/pendi
 The core current stays within 15 % of tt at every crossing. These runs were made with C2 at 60 fF,
 before the change to 15 fF.
 
+## Ring step (`ELVOX_DECK=ring signoff sim ... --at`, floating-pair varactor)
+
+| Run | cover_lo (GHz) | cover_hi (GHz) | Least overlap (step) | Kvco at lock (MHz/V) | Flatness (%) | Least Kvco (MHz/V) | Core current (mA) | core_vmax (V) | Least swing (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 3.565 | 4.378 | see below | 260, 292, 208 | 24 to 30 | 208 | 2.371 | 1.421 | 0.188 |
+| ff_cold at 1.14 V and 125 C | 3.807 | 4.568 | see below | 242, 218, 137 | 29 to 34 | 133 | 2.789 | 1.485 | 0.257 |
+| tt at 1.14 V and -40 C | 3.672 | 4.482 | see below | 251, 266, 237 | 20 to 44 | 159 | 2.460 | 1.455 | 0.227 |
+
+The least overlap over the three runs is 0.83 of a step. Coverage, overlap and the least Kvco are met at
+every crossing. The core current is within -4.5 and +12.3 % of run C's 2.483 mA at tt, inside 15 %.
+Kvco is no flatter than at the corners (signoff/pending).
+
+## Pushing step (`ELVOX_DECK=pushing signoff sim ... --at`)
+
+| Run | push_osc (MHz/V, 25 and 50 MHz) | Worst over the band (MHz/V) | path_diff (ps/V, 5 and 25 MHz) | transfer_vvar (%) |
+|---|---|---|---|---|
+| ss_hot at -40 C | stopped | | | |
+| ff_cold at 1.14 V and 125 C | 45.8, 37.9 | 41.5 | 42.4, 37.8 | 31.0 |
+| tt at 1.14 V and -40 C | 53.4, 45.9 | 45.6 | 43.4, 30.0 | 29.9 |
+
+At ss_hot at -40 C the step stopped: a 0.5 uA current into VG2 moved it by -0.41 V, because the
+operating point with the injection landed in bias_ref's zero-current state (signoff/pending,
+bias_ref_start). At the other two crossings the paths differ by 30 to 43 ps/V, above the 19 ps/V
+at the corners.
+
 ## Not run at the crossings
 
-The ring step of the model bench (about 20 CPU-minutes a run), the pushing step, the spur step and
-the loop bench (50 to 70 CPU-minutes a run) were not run at the crossings. The logic bench has no
-corner.
+The spur step needs the ring step's figures in the same run and was not run at the crossings, nor
+was the loop bench (40 to 70 CPU-minutes a run). The logic bench has no corner.
