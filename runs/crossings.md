@@ -54,11 +54,11 @@ before the change to 15 fF.
 
 | Run | cover_lo (GHz) | cover_hi (GHz) | Least overlap (step) | Kvco at lock (MHz/V) | Flatness (%) | Least Kvco (MHz/V) | Core current (mA) | core_vmax (V) | Least swing (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot at -40 C | 3.565 | 4.378 | see below | 260, 292, 208 | 24 to 30 | 208 | 2.371 | 1.421 | 0.188 |
-| ff_cold at 1.14 V and 125 C | 3.807 | 4.568 | see below | 242, 218, 137 | 29 to 34 | 133 | 2.789 | 1.485 | 0.257 |
-| tt at 1.14 V and -40 C | 3.672 | 4.482 | see below | 251, 266, 237 | 20 to 44 | 159 | 2.460 | 1.455 | 0.227 |
+| ss_hot at -40 C | 3.565 | 4.378 | 1.10 | 260, 292, 208 | 24 to 30 | 208 | 2.371 | 1.421 | 0.188 |
+| ff_cold at 1.14 V and 125 C | 3.807 | 4.568 | 0.83 | 242, 218, 137 | 29 to 34 | 133 | 2.789 | 1.485 | 0.257 |
+| tt at 1.14 V and -40 C | 3.672 | 4.482 | 1.17 | 251, 266, 237 | 20 to 44 | 159 | 2.460 | 1.455 | 0.227 |
 
-The least overlap over the three runs is 0.83 of a step. Coverage, overlap and the least Kvco are met at
+Coverage, overlap and the least Kvco are met at
 every crossing. The core current is within -4.5 and +12.3 % of run C's 2.483 mA at tt, inside 15 %.
 Kvco is no flatter than at the corners (signoff/pending).
 
