@@ -116,7 +116,7 @@ before the first pump pulse, and the run's measured REF_CK periods. Its oscillat
 tuning curve of the tuning run, linear between the six points, so the frequency error at the start
 and the change of Kvco over the run's VTUNE excursion are both included. The pump is the nominal
 450 uA at code 4 with pulses as wide as the error, the filter is that of `cells/lpf.spice` (R1
-4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF) and the VTUNE load is the tuning run's.
+4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF) and the VTUNE load is the tuning run's.
 The settling run is compared from the first REF_CK edge after HOLD falls, the transistor run from
 its first edge.
 
@@ -146,10 +146,17 @@ the measured one.
 
 ## Results
 
-Figures of the runs at the three corners (`make loop CORNER=...`, schematic). The settling run has
-the oscillator and dividers behavioural, and every other run is on transistors. These settling runs
-lasted 200 cycles. The length was raised to 240 cycles afterwards, because only 51 cycles were held
-at ss_hot, and the longer run has not been made.
+Figures of the runs at the three corners (`make loop CORNER=...`, schematic), made with the
+three-section varactor that preceded the floating pair. The settling run has the oscillator and
+dividers behavioural, and every other run is on transistors. These settling runs lasted 200
+cycles; the length was then raised to 240 cycles, because only 51 cycles were held at ss_hot.
+
+With the floating-pair varactor and 240 cycles, in the whole run C, step_err_pct is 5.4 and 19.5 %
+at tt, 7.8 and 30.3 % at ss_hot and 7.3 and 13.4 % at ff_cold, so the transistor run at ss_hot
+misses the 20 %. There the error first grows from -173.8 to -183.5 ps and has shrunk only to
+-75.1 ps after ten cycles. The pair's channel nodes follow VTUNE through 20 kohm with 1.1 to 1.6 pF
+in all, about 4 ns, which the model's plant does not contain, and the tuning run's 2 ns window reads
+0.48 pF of that load. The other run C figures are in the README.
 
 | Figure | Run | tt | ff_cold | ss_hot |
 |---|---|---|---|---|
@@ -175,7 +182,7 @@ at ss_hot, and the longer run has not been made.
 | Supply power (mW) | tran | 32.3 | 37.1 | 28.1 |
 | step_err_pct against the model (%) | tran | 15.17 | 4.47 | 11.04 |
 
-The model agreement row (20 %) is met at every corner in this second attempt. The transistor run's
+With the three-section varactor the model agreement row (20 %) was met at every corner in this second attempt. The transistor run's
 figure is the larger at tt and ss_hot because of the ring's start-up drift described above. The
 REF_CK periods of the transistor run lie within 2.4 ps of 8.000 ns from the first edge at every
 corner.
