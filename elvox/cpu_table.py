@@ -1,9 +1,8 @@
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+from elvox.measure import MeasureError, analysis_seconds
 
 # run folders that belong to one step
 STEPS = (("ring_", "ring"), ("push_", "pushing"), ("divider_", "divider"), ("spur", "spur"),
@@ -22,14 +21,6 @@ def step_of(folder):
     return folder
 
 
-def analysis_seconds(log):
-    """ngspice's own analysis time in one log, summed over its analyses."""
-    found = ANALYSIS.findall(log.read_text(errors="replace"))
-    if not found:
-        raise TableError(f"{log} gives no analysis time")
-    return sum(float(value) for value in found)
-
-
 def collect(spec):
     """CPU seconds by (bench, corner, step) under one run's spec folder."""
     totals = defaultdict(float)
@@ -37,7 +28,10 @@ def collect(spec):
         for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
             for log in sorted(corner.glob("*/*.log")):
                 key = (bench.name, corner.name, step_of(log.parent.name))
-                totals[key] += analysis_seconds(log)
+                try:
+                    totals[key] += analysis_seconds(log)
+                except MeasureError as error:
+                    raise TableError(str(error)) from None
     return totals
 
 

@@ -13,7 +13,8 @@ def write_log(root, bench, corner, folder, seconds):
 def test_steps_and_corners_are_summed(tmp_path):
     write_log(tmp_path, "model", "tt", "ring_030_03", [12.0])
     write_log(tmp_path, "model", "tt", "ring_080_03", [18.0])
-    write_log(tmp_path, "model", "tt", "push_sine", [1.5, 2.5])
+    write_log(tmp_path, "model", "tt", "push_sine", [1.5])
+    write_log(tmp_path, "model", "tt", "push_base", [2.5])
     write_log(tmp_path, "loop", "ss_hot", "loop_tran", [600.0])
     totals = cpu_table.collect(tmp_path / "spec")
     assert totals[("model", "tt", "ring")] == pytest.approx(30.0)
