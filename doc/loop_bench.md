@@ -155,7 +155,7 @@ With the floating-pair varactor and 240 cycles, in the whole run C, step_err_pct
 at tt, 7.8 and 30.3 % at ss_hot and 7.3 and 13.4 % at ff_cold, so the transistor run at ss_hot
 misses the 20 %. There the error first grows from -173.8 to -183.5 ps and has shrunk only to
 -75.1 ps after ten cycles. The pair's channel nodes follow VTUNE through 20 kohm with 1.1 to 1.6 pF
-in all, about 4 ns, which the model's plant does not contain, and the tuning run's 2 ns window reads
+in all, 3 to 4 ns, which the model's plant does not contain, and the tuning run's 2 ns window reads
 0.48 pF of that load. The other run C figures are in the README.
 
 | Figure | Run | tt | ff_cold | ss_hot |
