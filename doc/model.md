@@ -157,3 +157,44 @@ step's order.
 
 The step stops with an error that names the missing step when the ring, pump or pushing figures are
 absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
+
+## Reused simulations
+
+`elvox.decks.run` stores the tables of every deck run that succeeds under `build/cache/decks/KEY/`,
+together with its ngspice log. When a later run has the same key, the stored tables are copied into
+its run folder and nothing is simulated. The key is a SHA-256 hash of the following parts:
+
+| Part | Content |
+|---|---|
+| Deck | Title line and body with the parameters filled in, without the include lines that the runner adds |
+| Own includes | Text of each file that the deck includes from its run folder (`push_probes.spice`) |
+| Subcircuits | Exact text of every `.subckt` that the deck reaches, directly or through other subcircuits, in the cell netlist, the kit's standard cells and `cells/top/`, and any statement outside a subcircuit in those files |
+| Header | The corner's model header, which names the kit's corner libraries and sections |
+| Kit | Contents of the kit's `libs.tech/ngspice` folder (model libraries, OSDI files and init file) |
+| Simulator | The version line of `ngspice -v` |
+
+The include paths are left out, so a copy of the project at another path finds the entries of the
+original. This is the case when signoff plants a fault in a copy of the project and its build. A
+subcircuit that the deck does not reach is left out as well, so the loop filter fault reruns only
+the model bench decks that contain the filter (`spur` and `lpf`) and reads every other one from the
+cache.
+
+An entry is written into a temporary folder and then renamed, because the model bench runs its two
+lanes in threads. A run that fails, or whose tables can't be read, is never stored. A reused deck
+leaves `DECK.reused` in its run folder in place of `DECK.log`, with the key and the CPU seconds of
+the run that stored it, and a line on stderr names the deck and the key. `make cpu-table` counts a
+reused deck as 0 s and lists it separately with the stored run's CPU time. Code that reads a deck's
+CPU time should call `decks.cpu_seconds`, which returns 0 for a reused deck.
+
+With the loop filter fault planted in a copy of the project and its build, the model bench
+simulated only `spur` and `lpf` at each corner and reused every other deck.
+
+| Corner | Simulated (CPU min) | Reused decks | Their stored runs (CPU min) |
+|---|---|---|---|
+| tt | 1.4 | 45 | 25.6 |
+| ss_hot | 1.4 | 41 | 23.5 |
+| ff_cold | 1.5 | 42 | 28.3 |
+
+Note that a timed whole run must start without `build/cache/`, because decks stored by an earlier
+run would otherwise be reused and the recorded CPU time would be too low. Removing the folder is
+always safe (`make clean` removes it with the rest of the build).
