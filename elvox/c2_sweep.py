@@ -78,7 +78,7 @@ def run(corner, tag, params, output, scale, band=BAND):
     bits = {f"bit{k}": (band >> k) & 1 for k in range(4)}
     table = decks.run(corner, "c2_sweep", params={**bits, "vtune_v": VTUNE, **params}, tag=tag,
                       outputs=[output], scale=scale)[output]
-    return table, measure.analysis_seconds(folder / "c2_sweep.log")
+    return table, decks.cpu_seconds(folder, "c2_sweep")
 
 
 # drain-side impedance with the ring disabled: the tank's resonance, Q and resistance, and the

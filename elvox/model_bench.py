@@ -16,7 +16,8 @@ def step(name):
 
 
 # two lanes run side by side, each in its order, then the rest in registration order
-LANES = (("ring", "spur", "divider"), ("pump", "pushing"))
+# spur needs both the ring's Kvco and the pump's hold levels, so it waits for both lanes
+LANES = (("ring", "divider"), ("pump", "pushing"))
 PRINTING = threading.Lock()
 
 

@@ -228,13 +228,12 @@ def gate_means(table, found, start, stop):
             for name, (_, fed, _) in found.items()}
 
 
-def nearest_band(corner, results, found, vtune):
-    """The band nearest F_OUT at VMID: from the ring step's figures, or found here by short runs."""
-    ring = results.get("ring", {})
-    if "band_freq_ghz" in ring:
-        freqs = ring["band_freq_ghz"]
-        return int(np.argmin([abs(f * 1e9 - F_OUT) for f in freqs]))
+def nearest_band(corner, found, vtune):
+    """The band nearest F_OUT at VMID, found by short runs of this step's own.
 
+    The ring step runs in the other lane, so its figures may or may not be there yet, and the
+    band must not depend on which lane finished first.
+    """
     def probe(code):
         edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune, PROBE_STOP))
         edges = edges[(edges >= PROBE_WINDOW[0]) & (edges <= PROBE_WINDOW[1])]
@@ -375,7 +374,7 @@ def pushing(corner, results):
     # bias networks from VDD, at the band nearest F_OUT with VTUNE at VMID
     op, _ = bias_run(corner, found, 8, 0.55)
     vtune = float(measure.column(op, "vmid")[0])
-    band = nearest_band(corner, results, found, vtune)
+    band = nearest_band(corner, found, vtune)
     op, ac = bias_run(corner, found, band, vtune)
     vtune = float(measure.column(op, "vmid")[0])
     freq, worst, gates = transfers(ac, found)
