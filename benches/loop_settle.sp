@@ -1,7 +1,9 @@
 * elvox loop bench: settling run with behavioural oscillator and dividers
 .param hold_release=40n
 .param phase_offset=-0.375
-.param load=0.9p
+.param c_fast=0.02p
+.param r_ch=2.5k
+.param c_ch=1.3p
 .param vt0=0.30
 .param vt1=0.40
 .param vt2=0.50
@@ -63,10 +65,14 @@ rholdsel1 hold_sel1_s hold_sel1 100
 * passes through 4.0 GHz at the whole loop's trimmed lock voltage. Their integral over N is the
 * feedback clock's phase deviation in divided cycles, which starts phase_offset cycles from the
 * reference's first rising edge.
-bdev 0 dev i=pwl(v(vtune), vt0, df0, vt1, df1, vt2, df2, vt3, df3, vt4, df4, vt5, df5)/32
+* The cores' load is the tuning run's fit: c_fast on VTUNE, and the varactor channels' c_ch
+* behind r_ch. The frequency follows the channel node, as in the cores.
+bdev 0 dev i=pwl(v(vch), vt0, df0, vt1, df1, vt2, df2, vt3, df3, vt4, df4, vt5, df5)/32
 cdev dev 0 1
 rdev dev 0 1e12
-cvar vtune 0 {load}
+cfast vtune 0 {c_fast}
+rch vtune vch {r_ch}
+cch vch 0 {c_ch}
 bfb fbi 0 v=tanh(40*sin(2*pi*(125e6*time+v(dev)+phase_offset)))
 bfbp fbps 0 v={vdd}-0.2+0.2*v(fbi)
 bfbn fbns 0 v={vdd}-0.2-0.2*v(fbi)
@@ -82,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 tran 40p $&stop_time 0 40p
 rusage time
-wrdata loop_settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xlpf.zero)
+wrdata loop_settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xlpf.zero) v(vch)
 quit
 .endc
 .end

@@ -1,6 +1,7 @@
 * elvox loop bench: tuning of the ring and phase tree at one band
 .param band=6
-.param stop=40n
+.param record=16n
+.param stop={34n+record}
 .csparam stop_time={stop}
 
 vdd vdd 0 {vdd}
@@ -48,8 +49,10 @@ vb3 b3_s 0 {vdd*(floor(band/8))}
 rb3 b3_s b3 100
 
 * VTUNE held 6 ns at each point from 0.30 to 0.80 V after 4 ns of ring start, each step taking 0.2 ns
+* The 0.70 V point is held for the whole record, so that the varactor channels' charge after
+* the step to it can be fitted.
 vtune vtune_s 0 pwl(0 0.30 10n 0.30 10.2n 0.40 16n 0.40 16.2n 0.50 22n 0.50 22.2n 0.60
-+ 28n 0.60 28.2n 0.70 34n 0.70 34.2n 0.80 40n 0.80)
++ 28n 0.60 28.2n 0.70 {28n+record} 0.70 {28.2n+record} 0.80 {34n+record} 0.80)
 rtune vtune_s vtune 10
 
 .control

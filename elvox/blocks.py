@@ -20,6 +20,14 @@ TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
 TUNE_SETTLE = 2.5e-9
 
+# The step to 0.70 V, next to the lock voltage at every corner, is held LOAD_RECORD for the
+# varactor channels' charge, about four of their time constants. Its frequency is still read
+# 2.5 to 6 ns after the step, as at the other points.
+LOAD_INDEX = 4
+LOAD_RECORD = 16e-9
+LOAD_RISE = 0.2e-9
+LOAD_BEFORE = 0.5e-9
+
 # whole-loop runs
 RING_KICK = 0.3e-9
 RESET_REQUEST = 6.5e-9
@@ -44,6 +52,8 @@ ICP_CODE = 4
 TUNE_TRIES = 5
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
+TRAN_CHANNELS = ("xpll.xring.xcore0.varcp", "xpll.xring.xcore0.varcn")
+CHANNEL_AVERAGE = 0.5e-9
 
 
 # every band at VMID, the upper and lower eight side by side; the preset band is the one nearest
@@ -74,38 +84,39 @@ def band_scan(corner):
     return band, {"freqs": freqs, "cpu": sum(cpu for _, cpu in results)}
 
 
-# frequency over the settled part of each control step
-def tuning_frequencies(table):
+# frequency over the settled part of each control step, and the channel nodes' mean voltage there
+def tuning_frequencies(table, channel):
     t = measure.column(table, "time")
     ph0 = measure.column(table, "v(ph0p,ph0n)")
-    freqs = []
+    volts = measure.channel_voltage(t, measure.column(table, "v(vtune)"), channel["tau"])
+    freqs, means = [], []
     for index in range(len(TUNE_POINTS)):
-        window = (t > segment_start(index) + TUNE_SETTLE) & (t < segment_start(index + 1))
+        start = segment_start(index)
+        window = (t > start + TUNE_SETTLE) & (t < start + TUNE_SEGMENT)
         freqs.append(measure.frequency(t[window], ph0[window]))
-    return np.array(freqs)
+        means.append(measure.time_mean(t, volts, start + TUNE_SETTLE, start + TUNE_SEGMENT))
+    return np.array(freqs), np.array(means)
 
 
 def segment_start(index):
-    return TUNE_START + index * TUNE_SEGMENT
+    longer = LOAD_RECORD - TUNE_SEGMENT if index > LOAD_INDEX else 0.0
+    return TUNE_START + index * TUNE_SEGMENT + longer
 
 
 def tune(corner, band):
-    table = decks.run(corner, "loop_tune", params={"band": band})
+    table = decks.run(corner, "loop_tune", params={"band": band, "record": f"{LOAD_RECORD:.6g}"})
     t = measure.column(table, "time")
-    freqs = tuning_frequencies(table)
-    itune = measure.column(table, "i(vtune)")
 
-    # varactor load: charge taken by each control step, less the average current around it
-    loads = []
-    for index in range(1, len(TUNE_POINTS)):
-        start = segment_start(index)
-        before = (t > start - 2e-9) & (t < start)
-        during = (t > start) & (t < start + 2e-9)
-        base = np.mean(itune[before])
-        charge = np.trapezoid(itune[during] - base, t[during])
-        loads.append(-charge / (TUNE_POINTS[index] - TUNE_POINTS[index - 1]))
-    return {"band": band, "vtune": np.array(TUNE_POINTS), "freq": freqs,
-            "load": float(np.mean(loads)), "cpu": cpu_seconds(corner, "loop_tune")}
+    # the cores' load on VTUNE, split into its direct part and the varactor channels behind R_ch
+    channel = measure.channel_load(t, -measure.column(table, "i(vtune)"),
+                                   measure.column(table, "v(vtune)"), segment_start(LOAD_INDEX),
+                                   LOAD_RISE, LOAD_BEFORE, LOAD_RECORD)
+
+    # The channels are still 30 to 40 mV behind each step where its frequency is read, and the
+    # frequency follows them, so each point is placed at their mean voltage there.
+    freqs, volts = tuning_frequencies(table, channel)
+    return {"band": band, "vtune": volts, "freq": freqs, "channel": channel,
+            "load": channel["c_fast"] + channel["c_ch"], "cpu": cpu_seconds(corner, "loop_tune")}
 
 
 # The scan's short steps can read a band a few steps off, because a bank bit that turns on takes
@@ -125,8 +136,8 @@ def tune_preset(corner, band):
     else:
         raise BenchError(f"{TUNE_TRIES} tuned bands from the scan's choice miss {F_OUT / 1e9:.3f} GHz")
     tuning["cpu"] = cpu
-    tuning["vtune_lock"] = measure.curve_voltage(TUNE_POINTS, tuning["freq"], F_OUT)
-    tuning["kvco"] = measure.curve_slope(TUNE_POINTS, tuning["freq"], tuning["vtune_lock"])
+    tuning["vtune_lock"] = measure.curve_voltage(tuning["vtune"], tuning["freq"], F_OUT)
+    tuning["kvco"] = measure.curve_slope(tuning["vtune"], tuning["freq"], tuning["vtune_lock"])
     return tuning
 
 
@@ -226,17 +237,19 @@ def transistor_run(corner, tuning, timing):
     return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
             "shrinks": shrinks, "errors": errors, "balance": balance, "power": power,
-            "start": loop_start(table, "xpll.xlpf.zero", edge_times, errors),
+            "start": loop_start(table, "xpll.xlpf.zero", TRAN_CHANNELS, edge_times, errors),
             "cpu": cpu_seconds(corner, "loop_tran")}
 
 
 # reference path, detector, pump, filter and bias on transistors; oscillator and dividers
 # behavioural, on the tuning curve moved to the trimmed lock voltage
 def settle(corner, tuning, timing):
-    params = {"hold_release": f"{HOLD_RELEASE:.6g}", "load": f"{tuning['load']:.4g}",
+    channel = tuning["channel"]
+    params = {"hold_release": f"{HOLD_RELEASE:.6g}", "c_fast": f"{channel['c_fast']:.4g}",
+              "r_ch": f"{channel['r_ch']:.5g}", "c_ch": f"{channel['c_ch']:.4g}",
               "phase_offset": f"{-0.25 - SETTLE_PHASE_ERROR * F_REF:.6g}",
               "stop": f"{SETTLE_CYCLES / F_REF:.6g}"}
-    for k, (volts, hertz) in enumerate(zip(TUNE_POINTS, timing["curve"])):
+    for k, (volts, hertz) in enumerate(zip(tuning["vtune"], timing["curve"])):
         params[f"vt{k}"] = f"{volts:.6g}"
         params[f"df{k}"] = f"{hertz - F_OUT:.8g}"
     table = decks.run(corner, "loop_settle", params=params)
@@ -249,30 +262,35 @@ def settle(corner, tuning, timing):
     times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
     released = times > HOLD_RELEASE
     verdict["errors"] = errors[released]
-    verdict["start"] = loop_start(table, "xlpf.zero", times[released], errors[released])
+    verdict["start"] = loop_start(table, "xlpf.zero", ("vch",), times[released], errors[released])
     verdict["cpu"] = cpu_seconds(corner, "loop_settle")
     return verdict
 
 
 # The filter's nodes are read just before the first pump pulse, which starts at the feedback edge
-# when the reference lags.
-def loop_start(table, zero, edge_times, errors):
+# when the reference lags. The channel nodes carry the tanks' swing through their MIMs, so both
+# sides are averaged over the last CHANNEL_AVERAGE.
+def loop_start(table, zero, channels, edge_times, errors):
     if len(edge_times) < 2:
         raise BenchError(f"{len(edge_times)} reference edges after the loop closes, 2 are needed")
     t = measure.column(table, "time")
     at = edge_times[0] + min(float(errors[0]), 0.0) - 10e-12
     nodes = [float(np.interp(at, t, measure.column(table, f"v({name})")))
              for name in (zero, "vctrl", "vtune")]
+    channel = np.mean([measure.column(table, f"v({name})") for name in channels], axis=0)
+    nodes.append(measure.time_mean(t, channel, at - CHANNEL_AVERAGE, at))
     return {"nodes": nodes, "periods": np.diff(edge_times)}
 
 
 # the model's response from the run's own start: its first error, filter nodes and reference edges,
 # on the moved tuning curve with the corner's measured load
 def step_agreement(tuning, timing, errors, start):
+    channel = tuning["channel"]
     params = model.LoopParams(
-        icp=model.pump_current(ICP_NOMINAL, ICP_CODE), c_load=tuning["load"],
-        kvco=measure.curve_slope(TUNE_POINTS, timing["curve"], timing["vlock"]), **FILTER)
-    curve = model.TuningCurve({tuning["band"]: (TUNE_POINTS, timing["curve"])})
+        icp=model.pump_current(ICP_NOMINAL, ICP_CODE), c_load=channel["c_fast"],
+        r_ch=channel["r_ch"], c_ch=channel["c_ch"],
+        kvco=measure.curve_slope(tuning["vtune"], timing["curve"], timing["vlock"]), **FILTER)
+    curve = model.TuningCurve({tuning["band"]: (tuning["vtune"], timing["curve"])})
     response = model.phase_response(curve, tuning["band"], params, start["nodes"], errors[0],
                                     len(errors), start["periods"], ICP_CODE)
     return measure.step_error_pct(response[1:], errors[1:], errors[0])
@@ -297,6 +315,9 @@ def loop(corner):
     print(f"tune_kvco_mhz_per_v = {tuning['kvco'] / 1e6:.2f}")
     print(f"tune_vtune_lock_v = {tuning['vtune_lock']:.4f}")
     print(f"tune_vtune_load_pf = {tuning['load'] * 1e12:.3f}")
+    print(f"tune_c_fast_pf = {tuning['channel']['c_fast'] * 1e12:.4f}")
+    print(f"tune_c_ch_pf = {tuning['channel']['c_ch'] * 1e12:.3f}")
+    print(f"tune_r_ch_kohm = {tuning['channel']['r_ch'] / 1e3:.3f}")
 
     timing = pilot(corner, tuning)
     print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -1072,3 +1073,93 @@ def least_dividing_swing(swings, divided):
         raise MeasureError(f"no division even at the largest swing, {swings[-1]:g} V")
     failed = np.flatnonzero(~divided)
     return float(swings[failed[-1] + 1] if len(failed) else swings[0])
+
+
+# varactor channel load
+
+def channel_load(t, current, voltage, at, rise, before, after, points=400):
+    """C_fast, R_ch and C_ch (F, ohm, F) from the charge a source delivers after a voltage step.
+
+    The load is C_fast on the driven node and R_ch in series with C_ch behind it, so the charge is
+    Q(t) = dV (C_fast + C_ch (1 - exp(-t/tau))) with tau = R_ch C_ch, counted from the middle of
+    the step's rise. current flows into the load. The current over the before seconds ahead of
+    the step is taken as the tail of an earlier change that still decays with tau, so its
+    remaining charge is removed. The step is voltage's mean over the last fifth of the record
+    less its mean ahead of the step. The record from the end of the rise to after is fitted. A
+    direct part that fits slightly negative, within the fit's error, is given as zero.
+    """
+    t, current = _pair(t, current)
+    t, voltage = _pair(t, voltage)
+    if not (rise >= 0 and before > 0 and after > 2 * rise):
+        raise MeasureError(f"a record of {after:g} s after a rise of {rise:g} s can't be fitted")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("the charge record has a sample that is not finite")
+    pre_current = time_mean(t, current, at - before, at)
+    change = time_mean(t, voltage, at + 0.8 * after, at + after) - time_mean(t, voltage, at - before, at)
+    if abs(change) < 1e-3:
+        raise MeasureError(f"the voltage moves only {change * 1e3:.3f} mV across the step")
+
+    # charge from the step's start, sampled evenly over the fitted part
+    inside = (t > at) & (t < at + after)
+    times = np.concatenate(([at], t[inside], [at + after]))
+    flow = np.interp(times, t, current)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(times) * (flow[1:] + flow[:-1]) / 2)))
+    sample = np.linspace(at + rise, at + after, points)
+    charge = np.interp(sample, times, charge)
+    elapsed = sample - (at + rise / 2)
+
+    def fit(tau):
+        rising = -np.expm1(-elapsed / tau)
+        tail = pre_current * before / (tau * math.expm1(before / tau))
+        target = charge - tail * tau * rising
+        basis = np.column_stack((np.full(points, change), change * rising))
+        (c_fast, c_ch), *_ = np.linalg.lstsq(basis, target, rcond=None)
+        return float(np.sum((basis @ (c_fast, c_ch) - target) ** 2)), c_fast, c_ch
+
+    # tau over a log grid, then golden-section search around the best point
+    grid = np.geomspace(rise / 4 + after / 1000, 4 * after, 60)
+    errors = [fit(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"no time constant fits the charge record (best at the grid's end, "
+                           f"{grid[best]:g} s)")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(math.exp(left))[0] < fit(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    residual, c_fast, c_ch = fit(tau)
+    if c_ch <= 0:
+        raise MeasureError(f"the slow part of the charge fits {c_ch:g} F, not a channel load")
+    if c_fast < -0.02 * c_ch:
+        raise MeasureError(f"the direct part of the charge fits {c_fast:g} F")
+    if tau > 2 * after:
+        raise MeasureError(f"the fitted time constant {tau:g} s is longer than twice the record")
+    scale = abs(change) * (abs(c_fast) + c_ch)
+    return {"c_fast": max(float(c_fast), 0.0), "c_ch": float(c_ch), "r_ch": tau / float(c_ch),
+            "tau": tau, "rms": float(math.sqrt(residual / points) / scale)}
+
+
+def channel_voltage(t, voltage, tau):
+    """The channel nodes' voltage behind the driven node, a lag of tau from voltage's first value.
+
+    Each sample interval is solved exactly for a voltage that moves linearly across it.
+    """
+    t, voltage = _pair(t, voltage)
+    if not (tau > 0 and math.isfinite(tau)):
+        raise MeasureError(f"the channel's time constant must be positive, not {tau!r}")
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the channel needs two or more samples in increasing time")
+    channel = np.empty_like(voltage)
+    channel[0] = voltage[0]
+    steps = np.diff(t)
+    slopes = np.diff(voltage) / steps
+    decays = np.exp(-steps / tau)
+    for k in range(1, len(t)):
+        lag = slopes[k - 1] * tau
+        channel[k] = voltage[k] - lag + (channel[k - 1] - voltage[k - 1] + lag) * decays[k - 1]
+    return channel

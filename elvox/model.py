@@ -23,6 +23,8 @@ class LoopParams:
     kvco: float
     n: int = 32
     f_ref: float = 125e6
+    r_ch: float = 0.0
+    c_ch: float = 0.0
 
     @property
     def period(self):
@@ -31,6 +33,11 @@ class LoopParams:
     @property
     def c_tune(self):
         return self.c3 + self.c_load
+
+    @property
+    def channel(self):
+        """True when the varactors' channel nodes are a node of their own behind R_ch."""
+        return self.c_ch > 0
 
 
 def pump_current(unit_icp, code):
@@ -41,25 +48,42 @@ def pump_current(unit_icp, code):
 # filter
 
 def filter_equations(p):
-    """A and b of dx/dt = A x + b i for x = (V(zero), VCTRL, VTUNE) and pump current i."""
+    """A and b of dx/dt = A x + b i for x = (V(zero), VCTRL, VTUNE[, V(channel)]) and pump current i.
+
+    The last node is the one that tunes the oscillator: the channel node when the params have one,
+    else VTUNE.
+    """
+    if p.c_ch < 0 or (p.channel and p.r_ch <= 0):
+        raise MeasureError(f"the channel needs a positive R_ch and C_ch, not {p.r_ch} and {p.c_ch}")
     g1 = 1.0 / p.r1
     g3 = 1.0 / p.r3
-    a = np.array([
-        [-g1 / p.c1, g1 / p.c1, 0.0],
-        [g1 / p.c2, -(g1 + g3) / p.c2, g3 / p.c2],
-        [0.0, g3 / p.c_tune, -g3 / p.c_tune],
-    ])
-    b = np.array([0.0, 1.0 / p.c2, 0.0])
+    gch = 1.0 / p.r_ch if p.channel else 0.0
+    size = 4 if p.channel else 3
+    a = np.zeros((size, size))
+    a[0, :2] = [-g1 / p.c1, g1 / p.c1]
+    a[1, :3] = [g1 / p.c2, -(g1 + g3) / p.c2, g3 / p.c2]
+    a[2, 1:3] = [g3 / p.c_tune, -(g3 + gch) / p.c_tune]
+    if p.channel:
+        a[2, 3] = gch / p.c_tune
+        a[3, 2:] = [gch / p.c_ch, -gch / p.c_ch]
+    b = np.zeros(size)
+    b[1] = 1.0 / p.c2
     return a, b
 
 
 def impedance(p, f):
-    """Transimpedance from pump current to VTUNE."""
+    """Transimpedance from pump current to the node that tunes the oscillator."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
+    tune_admittance = s * p.c_tune
+    if p.channel:
+        tune_admittance = tune_admittance + 1.0 / (p.r_ch + 1.0 / (s * p.c_ch))
     zero_branch = p.r1 + 1.0 / (s * p.c1)
-    pole_branch = p.r3 + 1.0 / (s * p.c_tune)
+    pole_branch = p.r3 + 1.0 / tune_admittance
     z_ctrl = 1.0 / (s * p.c2 + 1.0 / zero_branch + 1.0 / pole_branch)
-    return z_ctrl / (1.0 + s * p.r3 * p.c_tune)
+    z_tune = z_ctrl / (1.0 + p.r3 * tune_admittance)
+    if p.channel:
+        return z_tune / (1.0 + s * p.r_ch * p.c_ch)
+    return z_tune
 
 
 def _phi(rate, t):
@@ -91,7 +115,7 @@ class Modes:
         self.vectors = vectors.real
         self.inverse = np.linalg.inv(self.vectors)
         self.drive = self.inverse @ b
-        self.vtune = self.vectors[2]
+        self.tuning = self.vectors[-1]
 
     def areas(self, t):
         """Integral of each mode's free response over 0 <= s <= t, per unit start value."""
@@ -104,12 +128,12 @@ def open_loop(p, f):
     """Open-loop gain of the loop sampled at f_ref, from reference edge error to feedback edge time.
 
     A charge Icp e enters the filter at each reference edge, and the feedback edge moves by
-    T Kvco / N times the integral of VTUNE over the following period.
+    T Kvco / N times the integral of the tuning node over the following period.
     """
     modes = Modes(p)
     t = p.period
     z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * t)
-    residues = modes.vtune * modes.areas(t) * modes.drive
+    residues = modes.tuning * modes.areas(t) * modes.drive
     poles = np.exp(modes.rates * t)
     charge_to_area = sum(r * z / (z - pole) for r, pole in zip(residues, poles))
     return p.icp * p.kvco * t / p.n * charge_to_area / (z - 1.0)
@@ -134,7 +158,7 @@ def closed_loop_poles(p):
     """Roots of 1 + L(z) = 0."""
     modes = Modes(p)
     t = p.period
-    residues = modes.vtune * modes.areas(t) * modes.drive * p.icp * p.kvco * t / p.n
+    residues = modes.tuning * modes.areas(t) * modes.drive * p.icp * p.kvco * t / p.n
     poles = np.exp(modes.rates * t)
 
     # (z - 1) prod(z - p_k) + z sum(r_k prod_{j != k}(z - p_j))
@@ -196,10 +220,10 @@ def phase_step(p, error0_s, cycles):
     modes = Modes(p)
     t = p.period
     decay = np.exp(modes.rates * t)
-    area = modes.vtune * modes.areas(t)
+    area = modes.tuning * modes.areas(t)
     seconds_per_area = p.kvco * t / p.n
 
-    state = np.zeros(3)
+    state = np.zeros(len(modes.rates))
     error = float(error0_s)
     errors = []
     for _ in range(int(cycles)):
@@ -317,21 +341,36 @@ class Plant:
         self.compliance = (headroom, vdd - headroom)
 
         modes = Modes(params)
+        self.size = len(modes.rates)
         self.rates = modes.rates.tolist()
         self.drive = modes.drive.tolist()
         self.to_modes = modes.inverse.tolist()
         self.to_nodes = modes.vectors.tolist()
-        self.settle_zero = math.exp(-self.period / (params.r1 * params.c1))
-        self.settle_tune = math.exp(-self.period / (params.r3 * params.c_tune))
+
+        # with VCTRL driven, every other node relaxes towards it on its own network
+        a, _ = filter_equations(params)
+        self.held = [node for node in range(self.size) if node != 1]
+        rates, vectors = np.linalg.eig(a[np.ix_(self.held, self.held)])
+        rates, vectors = rates.real, vectors.real
+        inverse = np.linalg.inv(vectors)
+        decay = np.exp(rates * self.period)
+        share = np.array([_phi(rate, self.period) for rate in rates]) / self.period
+        self.hold_end = ((vectors * decay) @ inverse).tolist()
+        self.hold_mean = ((vectors[-1] * share) @ inverse).tolist()
 
         vmid = self.levels["vmid"]
-        self.nodes = [vmid, vmid, vmid]
+        self.nodes = [vmid] * self.size
         self.divider_phase = 0.0
         self.detector_phase = 0.0
 
     @property
     def vtune(self):
         return self.nodes[2]
+
+    @property
+    def tuning(self):
+        """The voltage that tunes the oscillator (the channel node, or VTUNE without one)."""
+        return self.nodes[-1]
 
     def icp(self, code):
         if self.currents is not None:
@@ -346,11 +385,11 @@ class Plant:
         q4_edges = 0
         for _ in range(int(cycles)):
             if hold:
-                mean_vtune = self._hold_cycle(level)
+                mean_tuning = self._hold_cycle(level)
             else:
-                mean_vtune = self._loop_cycle(icp)
+                mean_tuning = self._loop_cycle(icp)
 
-            advance = self.curve.frequency(band, mean_vtune) * self.period / self.n
+            advance = self.curve.frequency(band, mean_tuning) * self.period / self.n
             before = self.divider_phase
             after = before + advance
             fb_edges += math.floor(after)
@@ -366,14 +405,13 @@ class Plant:
         return {"fb_edges": fb_edges, "q4_edges": q4_edges, "vtune": self.vtune}
 
     def _hold_cycle(self, level):
-        """VCTRL driven to the level. C1 follows through R1 and VTUNE through R3."""
-        zero, _, tune = self.nodes
-        tau_tune = self.params.r3 * self.params.c_tune
-        mean_tune = level + (tune - level) * tau_tune / self.period * (1.0 - self.settle_tune)
-        zero = level + (zero - level) * self.settle_zero
-        tune = level + (tune - level) * self.settle_tune
-        self.nodes = [zero, level, tune]
-        return mean_tune
+        """VCTRL driven to the level. C1 follows through R1, VTUNE and the channel through R3."""
+        offsets = [self.nodes[node] - level for node in self.held]
+        mean = level + sum(weight * offset for weight, offset in zip(self.hold_mean, offsets))
+        self.nodes = [level] * self.size
+        for node, row in zip(self.held, self.hold_end):
+            self.nodes[node] = level + sum(weight * offset for weight, offset in zip(row, offsets))
+        return mean
 
     def _loop_cycle(self, icp):
         """One period with the pump on for the detector's error, the filter advanced exactly."""
@@ -386,16 +424,16 @@ class Plant:
         width = abs(error)
         rest = self.period - width
 
-        state = [sum(row[j] * self.nodes[j] for j in range(3)) for row in self.to_modes]
+        state = [sum(row[j] * self.nodes[j] for j in range(self.size)) for row in self.to_modes]
         area = 0.0
         for k, (m, rate) in enumerate(zip(state, self.rates)):
             forced = self.drive[k] * current
             pulse_integral = _phi(rate, width)
             pulse_end = m * math.exp(rate * width) + forced * pulse_integral
             state[k] = pulse_end * math.exp(rate * rest)
-            area += self.to_nodes[2][k] * (m * pulse_integral + forced * _psi(rate, width)
-                                           + pulse_end * _phi(rate, rest))
-        self.nodes = [sum(row[k] * state[k] for k in range(3)) for row in self.to_nodes]
+            area += self.to_nodes[-1][k] * (m * pulse_integral + forced * _psi(rate, width)
+                                            + pulse_end * _phi(rate, rest))
+        self.nodes = [sum(row[k] * state[k] for k in range(self.size)) for row in self.to_nodes]
         return area / self.period
 
 
@@ -403,13 +441,17 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
                    icp_code=4):
     """Phase error (feedback edge less reference edge, s) at each reference edge of the closed loop.
 
-    The plant starts from a run's own state: the filter's nodes (C1's node, VCTRL, VTUNE) in volts
-    and the error at the first edge. reference_periods are the run's periods between its edges;
-    a longer period brings the feedback edge earlier against the reference.
+    The plant starts from a run's own state: the filter's nodes (C1's node, VCTRL, VTUNE and, when
+    the params have one, the channel node) in volts and the error at the first edge. Without a
+    channel voltage the channel starts at VTUNE. reference_periods are the run's periods between
+    its edges; a longer period brings the feedback edge earlier against the reference.
     """
     nodes = [float(volts) for volts in nodes]
-    if len(nodes) != 3 or not all(math.isfinite(volts) for volts in nodes):
-        raise MeasureError(f"three finite filter node voltages are needed, not {nodes}")
+    size = 4 if params.channel else 3
+    if len(nodes) == 3 and size == 4:
+        nodes.append(nodes[2])
+    if len(nodes) != size or not all(math.isfinite(volts) for volts in nodes):
+        raise MeasureError(f"{size} finite filter node voltages are needed, not {nodes}")
     if not math.isfinite(error0_s) or int(cycles) < 1:
         raise MeasureError("a finite first error and one or more cycles are needed")
     periods = np.full(int(cycles), 1.0 / params.f_ref)

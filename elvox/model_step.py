@@ -5,7 +5,7 @@ from elvox.model_bench import step
 UNCALIBRATED_CODE = 4
 
 NEEDS = {
-    "ring": ("_curves", "_load_f", "_reaching", "_kvco", "_vlock"),
+    "ring": ("_curves", "_channel", "_reaching", "_kvco", "_vlock"),
     "pump": ("_icp", "_levels"),
     "pushing": ("_push",),
 }
@@ -30,9 +30,11 @@ def loop_params(filter_values, figures, band, code):
         raise BenchError(f"the pump step has no current for ICP code {code}")
     if band not in figures["_kvco"] or band not in figures["_vlock"]:
         raise BenchError(f"the ring step gives no Kvco or lock voltage for reaching band {band}")
+    channel = figures["_channel"]
     return model.LoopParams(icp=icp[code], r1=filter_values["r1"], c1=filter_values["c1"],
                             c2=filter_values["c2"], r3=filter_values["r3"],
-                            c3=filter_values["c3"], c_load=float(figures["_load_f"]),
+                            c3=filter_values["c3"], c_load=float(channel["c_fast"]),
+                            r_ch=float(channel["r_ch"]), c_ch=float(channel["c_ch"]),
                             kvco=float(figures["_kvco"][band]))
 
 

@@ -26,12 +26,15 @@ TAIL = 0.1e-9
 SLOTS = 5
 
 # vtune load step, after the last slot of the run at LOAD_LEVEL
-# The step waits LOAD_WAIT after that slot. The varactor feeds are still settling from the
-# start-up until about 10 ns, and their current would read as load.
+# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about four time
+# constants of the varactor channels behind their 20 kohm feeds. Their current from the start-up
+# still flows at the step and is removed as the tail of the same time constant.
 LOAD_LEVEL = 0.55
 LOAD_STEP = 0.1
 LOAD_WAIT = 5e-9
-LOAD_AFTER = 3e-9
+LOAD_AFTER = 16e-9
+LOAD_RISE = 0.2e-9
+LOAD_BEFORE = 0.5e-9
 
 # A differential swing below this counts as a stopped ring. It lies far below a working ring's
 # swing, so only a dying tank is caught by it.
@@ -245,7 +248,7 @@ def ring(corner, results):
                 for code in found:
                     currents[code] = (found[code][0], ring_current(table, chain.index(code)))
             if load_step:
-                load = vtune_load(table, len(chain))
+                channel = vtune_load(table, len(chain))
     nearest = min(currents, key=lambda code: abs(currents[code][0] - F_OUT))
     core_current = currents[nearest][1] / CORES
 
@@ -276,12 +279,16 @@ def ring(corner, results):
         "core_ma": round(core_current * 1e3, 3),
         "core_vmax_v": round(stress[0], 3),
         "ring_swing_min_v": round(swing_min, 3),
-        "vtune_load_pf": round(load * 1e12, 3),
+        "vtune_load_pf": round((channel["c_fast"] + channel["c_ch"]) * 1e12, 3),
+        "vtune_c_fast_pf": round(channel["c_fast"] * 1e12, 4),
+        "vtune_c_ch_pf": round(channel["c_ch"] * 1e12, 3),
+        "vtune_r_ch_kohm": round(channel["r_ch"] / 1e3, 3),
         "_curves": curves,
         "_reaching": reaching,
         "_kvco": kvco,
         "_vlock": vlock,
-        "_load_f": load,
+        "_load_f": channel["c_fast"] + channel["c_ch"],
+        "_channel": channel,
         "_swing_min_v": swing_min,
     }
 
@@ -294,5 +301,6 @@ def ring_current(table, slot):
 def vtune_load(table, slots):
     t = measure.column(table, "time")
     at = FIRST + (slots - 1) * SEGMENT + LOAD_WAIT
-    return measure.step_capacitance(t, -measure.column(table, "i(vtune)"),
-                                    measure.column(table, "v(vtune)"), at, WINDOW, LOAD_AFTER)
+    return measure.channel_load(t, -measure.column(table, "i(vtune)"),
+                                measure.column(table, "v(vtune)"), at, LOAD_RISE, LOAD_BEFORE,
+                                LOAD_AFTER)

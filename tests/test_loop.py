@@ -233,19 +233,50 @@ def test_analysis_seconds(tmp_path):
 # loop start for the model
 
 def test_loop_start_reads_nodes_before_the_first_pulse():
-    t = np.linspace(0, 20e-9, 2001)
+    t = np.linspace(0, 20e-9, 20001)
+    swing = 0.3 * np.sin(2 * np.pi * 4e9 * t)
     table = {"time": t, "v(zero)": np.full_like(t, 0.50), "v(vctrl)": 0.50 + 1e7 * t,
-             "v(vtune)": 0.52 - 1e6 * t}
+             "v(vtune)": 0.52 - 1e6 * t, "v(chp)": 0.56 + swing, "v(chn)": 0.58 - swing}
     edges = np.array([9e-9, 17.02e-9])
-    start = blocks.loop_start(table, "zero", edges, np.array([-150e-12, -160e-12]))
-    assert start["nodes"] == pytest.approx([0.50, 0.50 + 1e7 * 8.84e-9, 0.52 - 1e6 * 8.84e-9])
+    start = blocks.loop_start(table, "zero", ("chp", "chn"), edges, np.array([-150e-12, -160e-12]))
+    assert start["nodes"][:3] == pytest.approx([0.50, 0.50 + 1e7 * 8.84e-9, 0.52 - 1e6 * 8.84e-9])
+    assert start["nodes"][3] == pytest.approx(0.57, abs=1e-4)
     assert start["periods"] * 1e9 == pytest.approx([8.02])
-    late = blocks.loop_start(table, "zero", edges, np.array([150e-12, 140e-12]))
+    late = blocks.loop_start(table, "zero", ("chp", "chn"), edges, np.array([150e-12, 140e-12]))
     assert late["nodes"][1] == pytest.approx(0.50 + 1e7 * 8.99e-9)
 
 
 def test_loop_start_needs_two_edges():
     t = np.linspace(0, 20e-9, 11)
-    table = {"time": t, "v(zero)": t, "v(vctrl)": t, "v(vtune)": t}
+    table = {"time": t, "v(zero)": t, "v(vctrl)": t, "v(vtune)": t, "v(vch)": t}
     with pytest.raises(BenchError):
-        blocks.loop_start(table, "zero", np.array([9e-9]), np.array([-150e-12]))
+        blocks.loop_start(table, "zero", ("vch",), np.array([9e-9]), np.array([-150e-12]))
+
+
+def test_loop_start_needs_the_channel():
+    t = np.linspace(0, 20e-9, 2001)
+    table = {"time": t, "v(zero)": t, "v(vctrl)": t, "v(vtune)": t}
+    with pytest.raises(MeasureError):
+        blocks.loop_start(table, "zero", ("vch",), np.array([9e-9, 17e-9]), np.array([-150e-12, -1e-10]))
+
+
+# tuning points at the channel voltage
+
+def test_tuning_points_sit_on_the_static_curve():
+    # a ring whose frequency follows a channel 3.7 ns behind the tuning run's VTUNE
+    tau = 3.7e-9
+    t = np.arange(0, blocks.segment_start(len(blocks.TUNE_POINTS)) + 1e-10, 2e-12)
+    vtune = np.full_like(t, blocks.TUNE_POINTS[0])
+    for index in range(1, len(blocks.TUNE_POINTS)):
+        step = blocks.TUNE_POINTS[index] - blocks.TUNE_POINTS[index - 1]
+        vtune += step * np.clip((t - blocks.segment_start(index)) / 0.2e-9, 0.0, 1.0)
+    channel = measure.channel_voltage(t, vtune, tau)
+    frequency = 4.0e9 + 250e6 * (channel - 0.6)
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(t) * (frequency[1:] + frequency[:-1]) / 2)))
+    table = {"time": t, "v(ph0p,ph0n)": np.sin(2 * np.pi * phase), "v(vtune)": vtune}
+
+    freqs, volts = blocks.tuning_frequencies(table, {"tau": tau})
+    assert freqs == pytest.approx(4.0e9 + 250e6 * (volts - 0.6), abs=0.2e6)
+    assert np.all(volts[1:] < np.array(blocks.TUNE_POINTS[1:]) - 0.01)
+    lagging = 4.0e9 + 250e6 * (np.array(blocks.TUNE_POINTS) - 0.6)
+    assert np.max(np.abs(freqs - lagging)) > 2.5e6

@@ -14,6 +14,10 @@ from elvox.model import LoopParams, Plant, TuningCurve
 TT = LoopParams(icp=450e-6, r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.5e-12,
                 c_load=0.89e-12, kvco=248e6)
 LEVELS = {"vmidl": 0.45, "vmid": 0.55, "vmidh": 0.65}
+
+# the cores' load as the floating-pair varactor gives it, about 1.4 pF behind 2.7 kohm
+CHANNEL = dataclasses.replace(TT, c_load=0.03e-12, r_ch=2.7e3, c_ch=1.35e-12)
+LUMPED = dataclasses.replace(TT, c_load=1.38e-12)
 T_REF = 8e-9
 
 
@@ -132,17 +136,18 @@ def test_plant_rejects_missing_level():
         Plant(TuningCurve(linear_curves()), TT, {"vmid": 0.55, "vmidh": 0.65})
 
 
-def test_plant_agrees_with_sampled_step():
+@pytest.mark.parametrize("params", [TT, CHANNEL])
+def test_plant_agrees_with_sampled_step(params):
     # a small step, so the pump's pulse width hardly differs from the model's impulse
-    plant = Plant(TuningCurve(linear_curves()), TT, LEVELS)
-    plant.nodes = [0.65, 0.65, 0.65]
+    plant = Plant(TuningCurve(linear_curves()), params, LEVELS)
+    plant.nodes = [0.65] * plant.size
     step = 5e-12
     plant.detector_phase = -step / T_REF
     errors = []
     for _ in range(40):
         errors.append(-plant.detector_phase * T_REF)
         plant.run(1, 7, 0, 0, 4)
-    expected = model.phase_step(TT, step, 40)
+    expected = model.phase_step(params, step, 40)
     assert np.max(np.abs(np.array(errors) - expected)) < 0.01 * step
 
 
@@ -157,20 +162,22 @@ def test_first_loop_figures_at_tt():
     assert peaking == pytest.approx(1.2, abs=0.05)
 
 
-def test_impedance_is_total_capacitance_at_low_frequency():
-    total = TT.c1 + TT.c2 + TT.c3 + TT.c_load
-    z = model.impedance(TT, 1e3)
+@pytest.mark.parametrize("params", [TT, CHANNEL])
+def test_impedance_is_total_capacitance_at_low_frequency(params):
+    total = params.c1 + params.c2 + params.c3 + params.c_load + params.c_ch
+    z = model.impedance(params, 1e3)
     assert abs(z) == pytest.approx(1 / (2 * math.pi * 1e3 * total), rel=2e-3)
     assert np.degrees(np.angle(z)) == pytest.approx(-90.0, abs=1.0)
 
 
-def test_sampled_agrees_with_continuous_below_reference():
+@pytest.mark.parametrize("params", [TT, CHANNEL])
+def test_sampled_agrees_with_continuous_below_reference(params):
     f = np.logspace(5, 6, 11)
-    ratio = model.jitter_transfer(TT, f) / model.jitter_transfer(TT, f, continuous=True)
+    ratio = model.jitter_transfer(params, f) / model.jitter_transfer(params, f, continuous=True)
     assert np.max(np.abs(np.abs(ratio) - 1)) < 1e-3
     assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 0.05
-    sampled = model.closed_loop(TT)
-    continuous = model.closed_loop(TT, continuous=True)
+    sampled = model.closed_loop(params)
+    continuous = model.closed_loop(params, continuous=True)
     assert sampled[0] == pytest.approx(continuous[0], rel=0.01)
     assert sampled[1] == pytest.approx(continuous[1], abs=0.02)
 
@@ -208,17 +215,18 @@ def test_swapped_pump_sign_grows():
         model.closed_loop(swapped)
 
 
-def test_phase_step_first_cycles_match_integration():
+@pytest.mark.parametrize("params", [TT, CHANNEL])
+def test_phase_step_first_cycles_match_integration(params):
     # the filter and the feedback edge integrated by small steps, one pump impulse an edge
-    a, b = model.filter_equations(TT)
+    a, b = model.filter_equations(params)
     steps = 4000
     h = T_REF / steps
-    state = np.zeros(3)
+    state = np.zeros(len(b))
     error = 20e-12
     expected = []
     for _ in range(4):
         expected.append(error)
-        state = state + b * TT.icp * error
+        state = state + b * params.icp * error
         area = 0.0
         for _ in range(steps):
             k1 = a @ state
@@ -226,10 +234,10 @@ def test_phase_step_first_cycles_match_integration():
             k3 = a @ (state + h / 2 * k2)
             k4 = a @ (state + h * k3)
             next_state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-            area += h / 2 * (state[2] + next_state[2])
+            area += h / 2 * (state[-1] + next_state[-1])
             state = next_state
-        error -= TT.kvco * T_REF / TT.n * area
-    errors = model.phase_step(TT, 20e-12, 4)
+        error -= params.kvco * T_REF / params.n * area
+    errors = model.phase_step(params, 20e-12, 4)
     assert errors == pytest.approx(expected, rel=1e-4)
     assert errors[1] < errors[0]
 
@@ -376,7 +384,8 @@ class FakeLogic:
 def earlier_results(reaching=(7, 8)):
     icp = {code: 45e-6 * (6 + code) for code in range(8)}
     return {
-        "ring": {"_curves": linear_curves(), "_load_f": 0.89e-12, "_reaching": list(reaching),
+        "ring": {"_curves": linear_curves(), "_reaching": list(reaching),
+                 "_channel": {"c_fast": 0.89e-12, "r_ch": 0.0, "c_ch": 0.0},
                  "_kvco": {band: 248e6 for band in range(16)},
                  "_vlock": {7: 0.65, 8: 0.65 - 40 / 248}},
         "pump": {"_icp": icp, "_levels": LEVELS},
@@ -513,3 +522,89 @@ def test_wrong_pump_or_kvco_disagrees(params, kvco):
 def test_phase_response_rejects_bad_start(nodes, periods):
     with pytest.raises(MeasureError):
         model.phase_response(lock_curve(), 7, TT, nodes, 10e-12, 4, periods)
+
+
+# varactor channel
+
+def test_channel_node_lags_vtune():
+    a, b = model.filter_equations(CHANNEL)
+    assert a.shape == (4, 4)
+    assert a[3, 2] == pytest.approx(1 / (CHANNEL.r_ch * CHANNEL.c_ch))
+    assert a[2, 2] == pytest.approx(-(1 / CHANNEL.r3 + 1 / CHANNEL.r_ch) / CHANNEL.c_tune)
+    assert np.all(np.abs(a.sum(axis=1)) < 1e-9 * np.abs(a).max(axis=1))
+    f = 40e6
+    lag = model.impedance(CHANNEL, f) / model.impedance(dataclasses.replace(CHANNEL, r_ch=1.0), f)
+    assert np.degrees(np.angle(lag)) < -20
+
+
+def test_small_channel_resistance_is_the_lumped_load():
+    merged = dataclasses.replace(CHANNEL, r_ch=1.0)
+    assert model.closed_loop(merged)[0] == pytest.approx(model.closed_loop(LUMPED)[0], rel=1e-3)
+    assert model.closed_loop(merged)[1] == pytest.approx(model.closed_loop(LUMPED)[1], abs=1e-3)
+
+
+def test_channel_lag_widens_and_peaks():
+    lumped_bandwidth, lumped_peaking = model.closed_loop(LUMPED)
+    bandwidth, peaking = model.closed_loop(CHANNEL)
+    assert bandwidth == pytest.approx(3.97e6, rel=0.01)
+    assert peaking == pytest.approx(1.34, abs=0.02)
+    assert bandwidth > lumped_bandwidth and peaking > lumped_peaking
+
+
+def test_channel_needs_its_resistance():
+    with pytest.raises(MeasureError):
+        model.filter_equations(dataclasses.replace(CHANNEL, r_ch=0.0))
+
+
+def test_hold_moves_the_channel_as_integrated():
+    plant = Plant(TuningCurve(linear_curves()), CHANNEL, LEVELS)
+    plant.run(1, 7, 1, 2, 4)
+
+    # VCTRL at VMIDH from VMID, the rest integrated by small steps
+    a, _ = model.filter_equations(CHANNEL)
+    held = [0, 2, 3]
+    sub_a = a[np.ix_(held, held)]
+    steps = 4000
+    h = T_REF / steps
+    offsets = np.full(3, LEVELS["vmid"] - LEVELS["vmidh"])
+    for _ in range(steps):
+        k1 = sub_a @ offsets
+        k2 = sub_a @ (offsets + h / 2 * k1)
+        k3 = sub_a @ (offsets + h / 2 * k2)
+        k4 = sub_a @ (offsets + h * k3)
+        offsets = offsets + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    expected = LEVELS["vmidh"] + offsets
+    assert plant.nodes[1] == LEVELS["vmidh"]
+    assert [plant.nodes[k] for k in held] == pytest.approx(expected.tolist(), abs=1e-9)
+    assert plant.tuning < plant.vtune < LEVELS["vmidh"]
+
+
+def test_phase_response_starts_channel_at_vtune():
+    three = model.phase_response(lock_curve(), 7, CHANNEL, LOCKED, -150e-12, 11)
+    four = model.phase_response(lock_curve(), 7, CHANNEL, LOCKED + [0.65], -150e-12, 11)
+    assert three == pytest.approx(four)
+    with pytest.raises(MeasureError):
+        model.phase_response(lock_curve(), 7, CHANNEL, LOCKED + [0.65, 0.65], -150e-12, 11)
+    with pytest.raises(MeasureError):
+        model.phase_response(lock_curve(), 7, TT, LOCKED + [0.65], -150e-12, 11)
+
+
+def test_channel_offset_moves_the_frequency():
+    # the channel 10 mV above lock runs 2.48 MHz fast while it decays through R_ch into a
+    # VTUNE made stiff
+    idle = dataclasses.replace(CHANNEL, icp=1e-12, c3=1e-6)
+    errors = model.phase_response(lock_curve(), 7, idle, LOCKED + [0.66], 0.0, 2)
+    tau = CHANNEL.r_ch * CHANNEL.c_ch
+    assert errors[1] * 1e12 == pytest.approx(-4.96 * tau / T_REF * (1 - math.exp(-T_REF / tau)),
+                                             rel=0.05)
+
+
+def test_step_takes_the_channel():
+    logic = FakeLogic(code=4)
+    results = earlier_results()
+    results["ring"]["_channel"] = {"c_fast": 0.03e-12, "r_ch": 2.7e3, "c_ch": 1.35e-12}
+    figures = model_step.earlier_figures(results)
+    printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures, logic)
+    expected = model.closed_loop(dataclasses.replace(CHANNEL, c3=0.5e-12))
+    assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
+    assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)

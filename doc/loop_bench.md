@@ -18,7 +18,7 @@ processes at most.
 | Run | Deck | Circuit | Purpose | Printed |
 |---|---|---|---|---|
 | scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first, in two runs of eight bands (15 to 8 and 7 to 0) side by side. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
-| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the charge that the four cores take from VTUNE at each step (their load on the filter) | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf` |
+| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the feedback edge times and the reference path's delay | `pilot_fout_ghz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
 | tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference lagging | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
 | settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the preset band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_final_error_ps`, `settle_vtune_final_v` |
@@ -32,6 +32,27 @@ read code 7 at 4.273 GHz and chose band 8, whose own tuning run reached only 3.9
 While the tuned band's curve misses 4.0 GHz within 0.30 to 0.80 V, the next band on the side of
 4.0 GHz is tuned, up to five bands, as the logic's final comparison with the neighbouring code would
 do, and `tune_band` names the band used.
+
+## Varactor channel load
+
+Each core's floating-pair varactor takes its channel from VTUNE through 20 kohm, so the cores load
+VTUNE with a small direct part C_fast and, behind R_ch (the eight feeds in parallel), the channel
+nodes' C_ch. The varactors follow the channel nodes, not VTUNE. After the step from 0.60 to 0.70 V
+the charge that the VTUNE source delivers is fitted over 16 ns, about four time constants, with
+
+    Q(t) = dV (C_fast + C_ch (1 - exp(-t / (R_ch C_ch))))
+
+counted from the middle of the 0.2 ns rise (`measure.channel_load`). The current still flowing
+just before the step is the tail of the step to 0.60 V, so its remaining charge is removed with the
+same time constant. `tune_vtune_load_pf` is C_fast + C_ch, the load at the loop's frequencies.
+
+The frequency of each point is read 2.5 to 6 ns after its step, when the channel nodes still lag
+VTUNE by about 30 to 40 mV. Each point is therefore placed at the channel nodes' mean voltage over its
+window, computed from the VTUNE waveform with the fitted time constant
+(`measure.channel_voltage`). The curve is then the static frequency against the channel voltage,
+which is VTUNE in steady state. Placed at the step's VTUNE instead, the curve reads 5 to 12 MHz
+low, by an amount that follows the local Kvco, so that the pilot's offset did not hold away from
+the pilot's voltage.
 
 ## Pilot and trim
 
@@ -95,9 +116,11 @@ row fails.
 The behavioural oscillator integrates its frequency error into a phase in divided cycles. Its
 frequency against VTUNE is the tuning run's six points, each moved by the pilot's whole-loop
 difference, so the curve passes through 4.0 GHz at the trimmed lock voltage. Between the points it
-is linear, and beyond 0.30 and 0.80 V it follows the end segments. The feedback clock is a CML pair
+is linear, and beyond the end points it follows the end segments. VTUNE carries the tuning run's
+C_fast, and R_ch and C_ch lead from it to a channel node, whose voltage sets the frequency as in
+the cores. The feedback clock is a CML pair
 of 0.2 V a side with edges of about 30 ps, driven through 500 ohm into the real cml2cmos of the
-feedback path. VTUNE carries the four cores' load measured in the tuning run. The reference path,
+feedback path. The reference path,
 detector, pump, filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds
 VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run
 lasts 240 reference cycles (1.92 us) at a 40 ps maximum step. Lock came after 121 cycles at tt, 92
@@ -111,12 +134,15 @@ lock voltage or VTUNE at the end of the run lies outside 0.30 to 0.80 V.
 
 Both runs are compared with the loop model's plant (`elvox.model.phase_response`), stepped one
 reference cycle at a time from the run's own state when the loop closes. That state is the phase
-error at the first compared REF_CK edge, the three filter nodes (C1's node, VCTRL and VTUNE) just
-before the first pump pulse, and the run's measured REF_CK periods. Its oscillator is the moved
+error at the first compared REF_CK edge, the filter nodes (C1's node, VCTRL and VTUNE) just
+before the first pump pulse, the channel node's mean over the 0.5 ns before it (core 0's two
+channel nodes in the transistor run, whose swing cancels in their mean), and the run's measured
+REF_CK periods. Its oscillator is the moved
 tuning curve of the tuning run, linear between the six points, so the frequency error at the start
 and the change of Kvco over the run's VTUNE excursion are both included. The pump is the nominal
 450 uA at code 4 with pulses as wide as the error, the filter is that of `cells/lpf.spice` (R1
-4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF) and the VTUNE load is the tuning run's.
+4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF) and the cores' load is the tuning run's
+C_fast, R_ch and C_ch, with the frequency taken from the channel node.
 The settling run is compared from the first REF_CK edge after HOLD falls, the transistor run from
 its first edge.
 
@@ -124,15 +150,15 @@ its first edge.
 cycles, in percent of the first error (`measure.step_error_pct`). It is printed twice, for the
 settling run and then for the transistor run, and must be 20 % or less. A model with half or twice
 the pump current or Kvco differs from the loop it was made from by more than 30 % on a 150 ps step
-(`tests/test_model.py`). Against the runs at the three corners such a model differs by
-21 to 65 %, and least in the settling run at ff_cold, where half or twice the pump current gives
-21 and 24 %.
+(`tests/test_model.py`). Against the runs of the third attempt at tt and ss_hot such a model
+differs by 22 to 41 %, and least in the settling run at ss_hot with twice the pump current
+(21.9 %).
 
 The transistor run's ring is started from rest 9 ns before the first edge, and its frequency then
 falls by about 2 MHz over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
 (time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced (4.0162 GHz
 at 9 ns to 4.0150 GHz at 25 ns at tt). The model does not contain this drift, which helps the
-correction and accounts for most of the transistor run's remaining difference.
+correction.
 
 The first version gave the model only the first error, with the filter at rest and Kvco as the
 slope of the curve's segment at the trimmed voltage. At tt that segment gives 213 MHz/V, while
@@ -154,9 +180,8 @@ cycles; the length was then raised to 240 cycles, because only 51 cycles were he
 With the floating-pair varactor and 240 cycles, in the whole run C, step_err_pct is 5.4 and 19.5 %
 at tt, 7.8 and 30.3 % at ss_hot and 7.3 and 13.4 % at ff_cold, so the transistor run at ss_hot
 misses the 20 %. There the error first grows from -173.8 to -183.5 ps and has shrunk only to
--75.1 ps after ten cycles. The pair's channel nodes follow VTUNE through 20 kohm with 1.1 to 1.6 pF
-in all, 3 to 4 ns, which the model's plant does not contain, and the tuning run's 2 ns window reads
-0.48 pF of that load. The other run C figures are in the README.
+-75.1 ps after ten cycles. The third attempt (below) meets the row at tt and ss_hot. The other run C
+figures are in the README.
 
 | Figure | Run | tt | ff_cold | ss_hot |
 |---|---|---|---|---|
@@ -188,3 +213,36 @@ REF_CK periods of the transistor run lie within 2.4 ps of 8.000 ns from the firs
 corner.
 
 The CPU time of each run is kept in `runs/cpu.md`.
+
+## Third attempt
+
+Run C missed the model agreement row at ss_hot in the transistor run (30.3 %) after two attempts
+(the reference started at its trough, and the model stepped from the run's own state). The third
+attempt gives the plant the floating pair's channel node. The loop model gained the node behind
+R_ch, with the frequency taken from it (`doc/model.md`). The tuning run fits C_fast, R_ch and C_ch
+to a 16 ns charge record and places its points at the channel voltage, and the settling run's
+behavioural oscillator carries the same load and follows the same node.
+
+Replayed through the new comparison, run C's waveforms give 7.0 % for the transistor run at ss_hot
+and 6.6 % at tt (their settling runs still had the lumped load, so their figures do not apply).
+The new loop bench was then run at ss_hot and tt (`make loop CORNER=...`, schematic). It was
+not run at ff_cold, where run C met the row with 7.3 and 13.4 %.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Band tuned, lock voltage of the tuning run (V) | 9, 0.658 | 7, 0.698 |
+| C_fast, C_ch (pF), R_ch (kohm) | 0.024, 1.271, 2.471 | 0.024, 1.347, 2.747 |
+| Channel lag behind VTUNE where the points are read (mV) | 28 to 33 | 34 to 42 |
+| Whole-loop frequency at the lock voltage (GHz), trimmed lock voltage (V) | 4.01295, 0.604 | 4.01227, 0.638 |
+| Locked, lock time (us), final error (ps) | 1, 0.266, 11.1 | 1, 0.394, 12.0 |
+| Transistor run errors, first and after ten cycles (ps) | -158.5, -33.3 | -161.3, -21.6 |
+| Channel node less VTUNE at the transistor run's first edge (mV) | 2.8 | 1.9 |
+| step_err_pct, settling and transistor run (%) | 5.99, 6.21 | 8.78, 5.43 |
+
+The row is met at both corners. Most of the gain comes from the tuning curve. Its points, placed at
+the step's VTUNE, read the frequency 5 to 12 MHz low by an amount that follows the local Kvco, so
+the pilot's offset, taken at the lock voltage of the tuning run, left the curve about 5 MHz slow
+at the transistor run's voltages. With the points at the channel voltage and the whole load
+lumped on VTUNE the transistor run gives 8.5 % at ss_hot and 9.5 % at tt, and the channel node
+brings these to 5.4 and 6.2 %.
+

@@ -10,31 +10,38 @@ response and the plant that the logic's testbench closes around. The model bench
 ## Filter
 
 The filter (`cells/lpf.spice`) has R1 in series with C1 and C2 from VCTRL to VSS, and R3 from VCTRL
-to VTUNE, where C3 and the four cores' varactor load C_L sit. With V_z the node between R1 and C1 and
-i the pump current, its state equations are
+to VTUNE, where C3 sits. The four cores load VTUNE in two parts. C_L is the load on VTUNE itself.
+Each core's floating-pair varactor takes its channel from VTUNE through 20 kohm, so the eight
+channel nodes form a second node V_ch, with C_ch to VSS behind R_ch (about 2.5 kohm with 1.3 pF).
+The varactors set the frequency from V_ch, not from VTUNE. With V_z the node between R1 and C1 and
+i the pump current, the state equations are
 
-    C1 dV_z/dt       = (V_CTRL - V_z) / R1
-    C2 dV_CTRL/dt    = i - (V_CTRL - V_z) / R1 - (V_CTRL - V_TUNE) / R3
-    (C3 + C_L) dV_TUNE/dt = (V_CTRL - V_TUNE) / R3
+    C1 dV_z/dt            = (V_CTRL - V_z) / R1
+    C2 dV_CTRL/dt         = i - (V_CTRL - V_z) / R1 - (V_CTRL - V_TUNE) / R3
+    (C3 + C_L) dV_TUNE/dt = (V_CTRL - V_TUNE) / R3 - (V_TUNE - V_ch) / R_ch
+    C_ch dV_ch/dt         = (V_TUNE - V_ch) / R_ch
 
-written dx/dt = A x + b i. The transimpedance from the pump to VTUNE is
+written dx/dt = A x + b i. With Y_T = s (C3 + C_L) + 1/(R_ch + 1/(s C_ch)) the admittance at VTUNE,
+the transimpedance from the pump to V_ch is
 
-    Z(s) = 1 / (s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/(s (C3 + C_L)))) / (1 + s R3 (C3 + C_L))
+    Z(s) = 1 / (s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/Y_T)) / (1 + R3 Y_T) / (1 + s R_ch C_ch)
 
-The network is passive, so A has real eigenvalues lambda_m (one of them zero) and the model works in
-its eigenbasis, where each mode m relaxes as exp(lambda_m t).
+`LoopParams` takes R_ch and C_ch as `r_ch` and `c_ch`. With C_ch at zero the channel node is
+dropped, and the model has three nodes with the frequency taken from VTUNE, as before the floating
+pair. The network is passive, so A has real eigenvalues lambda_m (one of them zero) and the model
+works in its eigenbasis, where each mode m relaxes as exp(lambda_m t).
 
 ## Sampled loop
 
 The phase error e_k is the feedback edge's time less the reference edge's time at reference edge k,
 so it is positive when the reference leads. With T = 1/f_ref, each edge delivers the charge Icp e_k
-and the feedback edge then moves by the integral of VTUNE over the following period:
+and the feedback edge then moves by the integral of the tuning node V_ch over the following period:
 
     x_k+      = x_k + b Icp e_k
-    e_k+1     = e_k - (Kvco T / N) integral over 0..T of V_TUNE
+    e_k+1     = e_k - (Kvco T / N) integral over 0..T of V_ch
     x_k+1     = exp(A T) x_k+
 
-With c_m, d_m the mode weights of VTUNE and of a unit charge and phi_m = (exp(lambda_m T) - 1) /
+With c_m, d_m the mode weights of V_ch and of a unit charge and phi_m = (exp(lambda_m T) - 1) /
 lambda_m, the open-loop gain is
 
     L(z) = (Icp Kvco T / N) 1/(z - 1) sum over m of c_m d_m phi_m z / (z - exp(lambda_m T))
@@ -49,9 +56,10 @@ poles lie outside the unit circle raises an error instead of giving figures. `ph
 recursion above from a phase error e_0 with the filter at rest and returns e_k at each edge.
 
 The loop bench compares its runs with `phase_response` instead. It steps the plant below one
-reference cycle at a time from a run's own state (the first error, the three filter nodes and the
-measured reference periods), with the oscillator read from the measured tuning curve, so that a run
-whose VTUNE crosses segments of the curve is followed without a single Kvco.
+reference cycle at a time from a run's own state (the first error, the filter nodes with the
+channel node, and the measured reference periods), with the oscillator read from the measured
+tuning curve, so that a run whose V_ch crosses segments of the curve is followed without a single
+Kvco. The tuning curve is the static one, frequency against V_ch settled at VTUNE.
 
 At tt with the first loop's values (Icp 450 uA, R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm,
 C3 0.5 pF, C_L 0.89 pF, Kvco 248 MHz/V, N 32) the model gives the following. The loop gain is
@@ -97,12 +105,13 @@ feedback edges (ring cycles over 32) and the Q4 edges (ring cycles over 16) comp
 with VTUNE at its end. The divider's fractional phase carries over from one call to the next.
 
 While HOLD is asserted, VCTRL is driven to the selected level (HOLD_SEL 0 VMID, 1 VMIDL, 2 or 3
-VMIDH) from the first cycle. VTUNE follows through R3 with a time constant of about 3 ns, and C1
-through R1 with about 350 ns, so VTUNE is at the level within one cycle and the filter keeps the
-charge on C1 when the loop closes. With HOLD released, the pump drives Icp (6 + code) / 10, with Icp
-the code-4 current of the parameters, for the detector's error at the start of each cycle, and the
-filter is advanced exactly through the pulse and the rest of the period. In every cycle the ring runs
-at the tuning curve's frequency for the mean VTUNE over that cycle. `TuningCurve` interpolates each
+VMIDH) from the first cycle. The other nodes relax towards it exactly, C1 through R1 with about
+350 ns, and VTUNE and the channel through R3 and R_ch in a few ns, so the channel is at the level
+within a few cycles and the filter keeps the charge on C1 when the loop closes. With HOLD released,
+the pump drives Icp (6 + code) / 10, with Icp the code-4 current of the parameters, for the
+detector's error at the start of each cycle, and the filter is advanced exactly through the pulse
+and the rest of the period. In every cycle the ring runs at the tuning curve's frequency for the
+mean V_ch over that cycle. `TuningCurve` interpolates each
 band's measured points linearly and holds the end values beyond them.
 
 The detector's error is limited to one reference period, and a larger phase difference is dropped,
@@ -118,11 +127,16 @@ at a rail and the feedback count short. For small errors the plant follows `phas
 | Input | Source |
 |---|---|
 | R1, C1, C2, R3, C3 | `benches/lpf.sp`, the lpf cell at the corner |
-| C_L | ring step, `_load_f` |
+| C_L, R_ch, C_ch | ring step, `_channel` |
 | Tuning curves, reaching bands | ring step, `_curves` and `_reaching` |
 | Kvco at each reaching band's lock point | ring step, `_kvco` |
 | Pump current at each ICP code, hold levels | pump step, `_icp` and `_levels` |
 | K_push, D_path, D_buf | pushing step, `_push` |
+
+The ring step steps VTUNE from 0.55 to 0.65 V after its last slot at 0.55 V and fits the charge
+over the next 16 ns as the loop bench's tuning run does (`doc/loop_bench.md`, "Varactor channel
+load"). It prints C_fast + C_ch as `vtune_load_pf` and the three values as `vtune_c_fast_pf`,
+`vtune_c_ch_pf` and `vtune_r_ch_kohm`. The spur step takes the sum as its load on VTUNE.
 
 The lpf deck biases two copies of the cell at VMID and runs an .ac sweep from 100 kHz to 2 MHz.
 With 1 V on both ports, R3 carries no current, so VCTRL's current is j w C1 V_z + j w C2 with
@@ -157,3 +171,30 @@ step's order.
 
 The step stops with an error that names the missing step when the ring, pump or pushing figures are
 absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
+
+## Third attempt
+
+The third attempt at the model agreement row added the channel node to the plant (see "Filter")
+and met the row at ss_hot (`doc/loop_bench.md`). The same plant moves the calibrated bandwidth and
+peaking. The channel's lag costs phase near the unity-gain frequency, so at the same ICP code the
+bandwidth rises by about 7 % and the peaking by about 0.12 dB against the lumped load that the ring
+step read before.
+
+The figures below were computed with the new plant from the ring step run alone at each corner
+(`make deck STEP=ring CORNER=...`, schematic), with the pump's currents and hold levels and the
+lpf values of run D, and with the logic's calibration in Icarus. The model bench itself was not
+run. The ring step gave C_fast 0.015, 0.014 and 0.017 pF, C_ch 1.286, 1.364 and 1.197 pF and R_ch
+2.447, 2.730 and 2.202 kohm at tt, ss_hot and ff_cold.
+
+| Corner | ICP codes | bw_mhz | peaking_db |
+|---|---|---|---|
+| tt | 1, 2, 4 | 2.83, 3.21, 3.92 | 1.52, 1.41, 1.25 |
+| ss_hot | 1, 1, 7 | 3.38, 3.56, 4.18 | 1.20, 1.16, 1.07 |
+| ff_cold | 3, 7, 7 | 3.21, 4.20, 3.40 | 1.63, 1.38, 1.57 |
+
+With TARGET at its reset value of 1097 the bandwidth leaves its 4.0 MHz limit in one band at
+ss_hot and one at ff_cold, each at code 7. The calibration's slope counts (S) give the code that
+any TARGET would pick, and every band at every corner lies inside the window for a TARGET from 975
+to 1025. At 1000 the bandwidths are 2.80 to 3.52 MHz at tt, 2.90 to 3.86 MHz at ss_hot and 2.86
+to 3.87 MHz at ff_cold, with peaking of 1.76 dB or less.
+
