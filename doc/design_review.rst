@@ -160,7 +160,7 @@ plan.
      - high
      - Loop-gain calibration in the logic from a chord of hold levels on the lock point's side
        (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
-       corner and crossing), TARGET 1097 to centre the bandwidth in its window, and a slope
+       corner and crossing), TARGET 1000 to centre the bandwidth in its window, and a slope
        beyond the codes' reach flagged by GAIN_FAIL while the loop still closes at the end code.
        With the floating-pair varactor the calibrated bandwidth is 2.67 to 3.97 MHz at every
        corner and the cold start locks at every corner (run D). Kvco is still 23 to 40 % from
