@@ -9,9 +9,9 @@ XMpac na pcore pa VDD sg13_lv_pmos w=8u l=1u ; cascode, supply rejection
 XMpb pb nb VDD VDD sg13_lv_pmos w=8u l=2u ; long for matching
 XMpbc nb pcore pb VDD sg13_lv_pmos w=8u l=1u ; cascode, diode loop closed at its drain
 XMn1 n1d na VSS VSS sg13_lv_nmos w=8u l=1u ; weak inversion at 7 uA
-XMn1c na ncas n1d VSS sg13_lv_nmos w=8u l=1u ; cascode, diode loop closed at its drain
+XMn1c na ncore n1d VSS sg13_lv_nmos w=8u l=1u ; cascode, diode loop closed at its drain
 XMn2 n2d na ns VSS sg13_lv_nmos w=8u l=1u m=8 ; 8 x n1
-XMn2c nb ncas n2d VSS sg13_lv_nmos w=8u l=1u m=8 ; cascode, supply rejection
+XMn2c nb ncore n2d VSS sg13_lv_nmos w=8u l=1u m=8 ; cascode, supply rejection
 Xr1 ns VSS VSS rppd w=1u l=51.3u ; 13.2 kohm, sets the ptat share
 
 * cascode gates
@@ -20,6 +20,11 @@ XMk2 pcore pcore VDD VDD sg13_lv_pmos w=2u l=2u ; about VDD - 0.7 V
 XMk3 kc nb VDD VDD sg13_lv_pmos w=8u l=2u ; 7 uA
 XMk4 ncas pcore kc VDD sg13_lv_pmos w=8u l=1u ; cascode
 XMk5 ncas ncas VSS VSS sg13_lv_nmos w=0.5u l=2u ; about 0.62 V, 0.2 V across each sink
+* The loop's own cascodes get a lower gate than the sinks' because ncas reaches 0.77 V at ss_hot,
+* which puts n2c in triode and lets the ptat current follow VDD (17 %/V, about 3 %/V with ncore).
+XMk6 kd nb VDD VDD sg13_lv_pmos w=8u l=2u ; 7 uA
+XMk7 ncore pcore kd VDD sg13_lv_pmos w=8u l=1u ; cascode
+XMk8 ncore ncore VSS VSS sg13_lv_nmos w=1u l=2u ; twice the width of k5, 0.08 to 0.17 V below ncas
 
 * ctat branch, gate-source voltage of n3 across r2
 XMpc pc nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy biases n3
@@ -35,6 +40,9 @@ XMsp start enb VDD VDD sg13_lv_pmos w=0.5u l=40u ; under 1 uA pull-up
 XMsd start na VSS VSS sg13_lv_nmos w=4u l=0.5u ; holds start low while the loop runs
 XMst nb start na VSS sg13_lv_nmos w=0.5u l=0.5u ; kicks current into both loop branches
 XMsx start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; parks the kick when disabled
+* With EN rising on a steady supply at ss and -40 C, na charges while the loop cascodes are
+* still off and holds the kick low. A weak pull-up keeps ncore above zero to avoid that state.
+XMsc ncore enb VDD VDD sg13_lv_pmos w=0.5u l=40u ; under 1 uA against k6's 7 uA
 
 * shutdown
 XMx1 nb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; ptat gates to VDD
@@ -46,6 +54,7 @@ XMx6 pbias EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; voltage sources off
 XMx7 pcas EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; voltage sources off
 XMx8 pcore EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; cascodes off
 XMx9 ncas enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; cascodes off
+XMx10 ncore enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; cascodes off
 
 * unit current, ptat plus ctat
 XMs1 s1 nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat share
@@ -106,16 +115,19 @@ Xrpf2 ncas ncasquiet VSS rppd w=0.5u l=190u ; 100 kohm
 Xcpf2 ncasquiet VSS cap_cmim w=36u l=36u ; 2 pF
 XMpr1 prs unitquiet VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
 XMpr2 pullgate ncasquiet prs VSS sg13_lv_nmos w=8u l=1u ; cascode
-XMpr3 pullgate pullgate VDD VDD sg13_lv_pmos w=80u l=2u ; 0.25 uA/um, weak inversion
+XMpr3 pullgate pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 ; 0.08 uA/um, weak inversion, long for low gds
 Xcpr pullgate VDD cap_cmim w=26u l=26u ; 1 pF, holds the pull-ups' gates to VDD
-XMvr1 varref pullgate VDD VDD sg13_lv_pmos w=80u l=2u ; 1 unit
+XMvr1 varref pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 ; 1 unit
 XMvr2 varref varref VSS VSS sg13_lv_nmos w=40u l=1u ; diode, 0.5 uA/um
 Xrvq varref varquiet VSS rppd w=0.5u l=95u ; 50 kohm
 Xcvq varquiet VSS cap_cmim w=36u l=36u ; 2 pF, 1.6 MHz corner
-XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=4 ; 4 units
+XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=4 ; 4 units
 XMvar2 VSS varquiet VVAR VVAR sg13_lv_pmos w=32u l=0.5u ; follower
-Xcvar VVAR VSS cap_cmim w=52u l=52u ; 4 pF
-XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=80u l=2u m=2 ; 2 units
+* The cores' gate feeds couple about 2.2 pF from the drains, which sit on VDD, into VVAR.
+* Inverted MOS capacitors hold VVAR and VG2 from about 0.5 MHz up, where the follower and the
+* diode lose their hold.
+XMcvar VSS VVAR VSS VSS sg13_lv_nmos w=10u l=5u m=320 ; 16,000 um2 at 12.4 fF/um2, 200 pF, 90 times the coupling
+XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=2 ; 2 units
 XMg22 VSS VSS VG2 VG2 sg13_lv_pmos w=4u l=1u ; diode, 10 uA/um
-Xcg2 VG2 VSS cap_cmim w=52u l=52u ; 4 pF
+XMcg2 VSS VG2 VSS VSS sg13_lv_nmos w=10u l=5u m=80 ; 4,000 um2, 50 pF
 .ends bias_ref

@@ -220,3 +220,83 @@ converter at 1.3 V/ns and retime's at 7 V/ns, so the two converters differed mor
 self-bias was kept. Wider ref_buf pairs steepen the reference edge to 1.7 V/ns and help at ss_hot,
 but they add to ref_buf's own sensitivity at tt, and the as-built retime balances the corners
 without them.
+
+## VVAR held against the gates' charge (third attempt)
+
+The eight gate feeds of the ring (two a core, each 280 fF from a drain and 8.4 kohm to VVAR)
+couple about 2.24 pF from the drains into VVAR, and the drains sit on VDD through the coils'
+centre taps. VVAR had 4 pF and a PMOS follower, so it moved by 30 % at 40 MHz. As a capacitive
+divider, 3 % needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. At the low end the follower
+holds it: with gm = 0.72 mS (1.4 kohm at tt), the coupled current at 100 kHz (1.4 uA/V) moves VVAR
+by 0.2 %, so below about 1 MHz the limit is bias_ref's own ripple.
+
+That ripple was largest at ss_hot, where the unit current followed VDD by 11 %/V. The PTAT loop's
+NMOS cascodes shared ncas with the sinks, and at ss_hot ncas (0.77 V) put XMn2c in triode, so the
+drain of XMn2 followed nb and with it VDD. The changes in bias_ref are these:
+
+| Change | Effect |
+|---|---|
+| XMcvar, 320 sg13_lv_nmos of 10 by 5 um with the gate on VVAR and the rest on VSS (16,000 um2, 200 pF), in place of the 4 pF MIM | Holds VVAR from the follower's corner (about 0.5 MHz) up |
+| XMcg2, 80 of the same on VG2 (4,000 um2, 50 pF), in place of the 4 pF MIM | The same for VG2 |
+| The loop's cascodes XMn1c and XMn2c on their own gate ncore (XMk6 to XMk8), 0.08 to 0.17 V below ncas | The unit current moves by 1.2 to 2.9 %/V at the three corners |
+| The pull-ups and their reference XMpr3 at 240 by 6 um in 24 fingers, from 80 by 2 um | The VVAR pull-up moves by 8 to 10 %/V, against 13 to 29 %/V |
+| XMsc, a pull-up of under 1 uA on ncore while EN is high | Start-up, below |
+
+The MOS capacitor gives 12.4 fF/um2 at 0.87 V at tt (11.7 at ss_hot, 13.0 at ff_cold), about
+eight times cap_cmim, which would need 130,000 um2 for the same 200 pF. Its gate leakage is
+largest at ff_cold: 2.4 uA on VVAR and 0.34 uA on VG2 (at 0.78 V), against the follower's 80 uA.
+
+VVAR stays at 0.887, 0.868 and 0.857 V at tt, ss_hot and ff_cold (0.888, 0.871 and 0.858 V before),
+and VG2 at 0.845, 0.906 and 0.780 V (0.844, 0.907 and 0.778 V). The unit current falls by 1.0 % at
+tt and 2.4 % at ss_hot and is unchanged at ff_cold, so VMID falls by 5 and 14 mV. bias_ref draws
+0.508 mA at tt, 3.6 uA more than before.
+
+Every figure below is from the schematic, in the model bench's step `pushing` at the corner
+(`make deck STEP=pushing`, decks push_bias, push_ring, push_paths and push_buffer).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| push_band, push_vtune_v | 9, 0.545 V | 9, 0.588 V | 11, 0.510 V |
+| transfer_vvar_pct | 2.04 | 2.49 | 1.88 |
+| transfer_vg2_pct | 2.81 | 4.59 | 2.63 |
+| transfer_vmid_pct | 11.6 | 17.9 | 12.3 |
+| transfer_tail_pct | 2.1 | 4.7 | 2.0 |
+| transfer_ib_vco_pct | 6.4 | 16.1 | 6.7 |
+| sens_vdd_mhz_per_v | 8.9 | -5.4 | 12.2 |
+| sens_vvar_mhz_per_v | -232.4 | -226.4 | -203.3 |
+| sens_channel_mhz_per_v | 254.0 | 244.9 | 248.3 |
+| sens_tail_mhz_per_v | 402 | 252 | 486 |
+| push_osc_mhz_per_v (25, 50 MHz) | 21.6, 25.7 | 24.1, 22.2 | 7.4, 12.8 |
+| push_predict_mhz_per_v | 23.4, 32.4 | 12.2, 15.9 | 29.3, 43.6 |
+| push_agree_pct | 19.9, 66.1 | 56.4, 37.8 | 319, 318 |
+| push_model_max_mhz_per_v | 32.4 | 15.9 | 43.6 |
+| path_diff_ps_per_v (5, 25 MHz) | 19.3, 13.7 | 8.6, 9.1 | 2.8, 3.2 |
+
+VVAR now moves by 1.9 to 2.5 % and meets 3 % at every corner. VG2 meets it at tt and ff_cold but
+moves by 4.6 % at ss_hot, where 0.23 V is left across its pull-up and the diode's 1/gm (7.8 kohm)
+turns the pull-up's 13 %/V into 4 % of the ripple. The ring's pushing in the tones fell from 36 to 51
+MHz/V to 7 to 26 MHz/V, but only the 25 MHz tone at ff_cold meets 8 MHz/V. With VVAR still, the varactor's gate and channel nodes both follow the drains
+above their feeds' corners (33 % at 25 MHz at tt), and what is left comes from three terms of
+similar size: the difference of the gate and channel sensitivities, the tail feed and the drains'
+own tie to VDD. The first two lie in the core. The prediction is the difference of two large sums
+and overstates the tones at ff_cold three to four times, and the loop model takes the larger of the
+worst prediction and the tones.
+
+The whole model bench at each corner (`make model`, schematic) gives supply_jitter_ps of 15.3, 11.1
+and 17.8 ps at tt, ss_hot and ff_cold (18.0, 20.8 and 19.3 ps before), still against 6 ps. Nearly
+all of it is the ring's term at about 1 MHz, where the loop model applies one flat pushing, the larger of
+the worst prediction over the band and the tones (32.4, 24.1 and 43.6 MHz/V). With the tones' own figures in its place, tt would give 12.2 ps and
+ff_cold about 5 ps, and 8 MHz/V gives 4.1 ps at tt. The lower unit current at ss_hot shows in the
+ring step there: 2.30 mA a core (2.35 before), a swing of 0.145 V (0.150 V) and div_margin 0.88
+(0.91).
+
+At ss and -40 C, VVAR sits at 1.03 V, which leaves 0.11 V across its pull-up, and it moves by 11 %
+at 100 kHz as before (hand .ac of push_bias's circuit, scratch deck).
+
+After EN rises on a steady supply, VVAR comes within 1 % of its final value in 3.4, 3.6 and 3.0 us
+at tt, ss_hot and ff_cold (3.1, 1.2 and 10.3 us before), well inside the 20.5 us that the logic
+waits. At ss, 1.14 V and -40 C the earlier cell never started after an EN edge, because na charged
+while the loop's cascodes were off and XMsd held the kick low. With XMsc it settles in 3.5 us. After a
+1 us supply ramp with EN high, VMID is within 1 % 0.2 us after the ramp and VVAR 3.4 us after it
+(18.6 and 19.0 us before). These start-up times come from bias_ref alone in a scratch deck, with
+each sink loaded by 1 kohm to VDD.
