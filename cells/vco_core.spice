@@ -1,7 +1,7 @@
 .subckt vco_core DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN VDD VSS
 
 * cross-coupled pair
-XM1 DP GP SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; 2 um fingers, 32 uA/um at the tails' 2.56 mA
+XM1 DP GP SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; 2 um fingers, 36 uA/um at the tails' 2.88 mA
 XM2 DN GN SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; matches XM1
 
 * gate coupling
@@ -12,8 +12,8 @@ Xc2n DN GP cap_cmim w=3.1u l=3.1u ; matches Xc2p
 * The two tails share the pair's source node. Separate sources joined by 6 pF kept
 * the same second harmonic there and started the ring from rest in the 135-degree
 * mode near 8.5 GHz.
-XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=64u l=0.5u ng=32 ; 32 times the diode, 1.28 mA
-XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=64u l=0.5u ng=32 ; matches XM3
+XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=72u l=0.5u ng=36 ; 36 times the diode, 1.44 mA
+XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=72u l=0.5u ng=36 ; matches XM3
 Xcfp DN TAILP cap_cmim w=2.6u l=2.6u ; 10 fF, about 3 % of the drain swing on a 0.3 pF tail gate
 Xcfn DP TAILN cap_cmim w=2.6u l=2.6u ; matches Xcfp
 Xrbp BIAS TAILP VSS rppd w=0.5u l=38u ; 20 kohm, slow against the period
@@ -52,8 +52,10 @@ XMvn VARCP VARGN VARCP VSS sg13_lv_nmos w=16u l=0.3u ng=8 rfmode=1 ; matches XMv
 Xcfix DP DN cap_cmim w=12.8u l=12.8u ; 249 fF, brings band 8 near 4 GHz
 
 * band bank
-* The switch nodes follow the inverted bit, so an off switch rests at VDD and stays
-* off under the swing, and an on switch has its full gate drive.
+* The switch nodes sit on a divider from the inverted bit, so an off switch rests at 0.55 of
+* VDD and stays off under the swing, and an on switch has its full gate drive. At VDD the
+* off nodes peaked above 1.6 V at ff_cold band 0. With an equal divider the transient's
+* operating point failed at ss, 1.14 V, -40 C (band 3, VTUNE 0.80 V).
 XMo0p OFF0 B0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter
 XMo0n OFF0 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; inverter
 XMo1p OFF1 B1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter
@@ -66,22 +68,30 @@ Xcb0p DP BANK0P cap_cmim w=4.5u l=4.5u ; 31 fF, one band step
 Xcb0n DN BANK0N cap_cmim w=4.5u l=4.5u ; 31 fF
 XMb0 BANK0P B0 BANK0N VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; sized with its capacitor, width doubles a bit
 Xrb0p BANK0P OFF0 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd0p BANK0P VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF0
 Xrb0n BANK0N OFF0 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd0n BANK0N VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF0
 Xcb1p DP BANK1P cap_cmim w=6.4u l=6.4u ; 62 fF
 Xcb1n DN BANK1N cap_cmim w=6.4u l=6.4u ; 62 fF
 XMb1 BANK1P B1 BANK1N VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; twice XMb0
 Xrb1p BANK1P OFF1 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd1p BANK1P VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF1
 Xrb1n BANK1N OFF1 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd1n BANK1N VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF1
 Xcb2p DP BANK2P cap_cmim w=9.0u l=9.0u ; 124 fF
 Xcb2n DN BANK2N cap_cmim w=9.0u l=9.0u ; 124 fF
 XMb2 BANK2P B2 BANK2N VSS sg13_lv_nmos w=16u l=0.13u ng=8 ; twice XMb1
 Xrb2p BANK2P OFF2 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd2p BANK2P VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF2
 Xrb2n BANK2N OFF2 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd2n BANK2N VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF2
 Xcb3p DP BANK3P cap_cmim w=12.5u l=12.5u ; 238 fF, trimmed for the switch parasitics
 Xcb3n DN BANK3N cap_cmim w=12.5u l=12.5u ; matches Xcb3p
 XMb3 BANK3P B3 BANK3N VSS sg13_lv_nmos w=32u l=0.13u ng=16 ; twice XMb2
 Xrb3p BANK3P OFF3 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd3p BANK3P VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF3
 Xrb3n BANK3N OFF3 VSS rppd w=0.5u l=95u ; 50 kohm
+Xrd3n BANK3N VSS VSS rppd w=0.5u l=118u ; 60 kohm, 0.55 of OFF3
 
 * estimated wire load until layout
 Cwdp DP VSS 15f

@@ -1,23 +1,24 @@
 # Oscillator
 
-The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap at VDD) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
+The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap fed from VDD through 58 ohm) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
 
 ## Core
 
 Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. Two tail devices (XM3, XM4) share the pair's source node. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered node.
 
-The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 32 times the diode, so the tails carry 2 x 32 x 40 uA = 2.56 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
+The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 36 times the diode, so the tails carry 2 x 36 x 40 uA = 2.88 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
 
-The drain capacitance C1 is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased through rppd from the inverted bit, which is made by a small inverter in the core. An off switch therefore rests with its nodes at VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
+The drain capacitance C1 is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased from the inverted bit, which is made by a small inverter in the core, through a divider of 50 kohm from the bit and 60 kohm to VSS (rppd). An off switch therefore rests with its nodes at 0.55 of VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
-The varactor is a floating pair of sg13_lv_nmos devices with rfmode=1. XMvp has its gate coupled to DP and its source and drain coupled to DN, and XMvn the reverse, so each device sees the differential swing. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS. Above the feeds' corner (about 55 MHz) both terminals follow the drains, which sit on VDD, so a supply ripple moves them together. The two feeds have the same time constant for that reason. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
+The varactor is a floating pair of sg13_lv_nmos devices with rfmode=1. XMvp has its gate coupled to DP and its source and drain coupled to DN, and XMvn the reverse, so each device sees the differential swing. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS. Above the feeds' corner (about 55 MHz) both terminals follow the drains, whose taps follow VDD, so a supply ripple moves them together. The two feeds have the same time constant for that reason. Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
 | Item | Value | Reason |
 |---|---|---|
 | L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
 | C2 | 15 fF | The largest value of the sweep (below) that stays in the lower mode with margin at every corner. A larger C2 moves the gate-side resonance toward the oscillation frequency and invites the doubled-frequency mode (paper, Section III-A) |
-| XM1, XM2 | 40/0.13 um, 20 fingers | 32 uA/um at the tails' current |
-| XM3, XM4 | 64/0.5 um each, 32 times the diode | 2.56 mA in the tails. The 1.6 V limit at ff_cold band 0 caps the current (see below) |
+| XM1, XM2 | 40/0.13 um, 20 fingers | 36 uA/um at the tails' current |
+| XM3, XM4 | 72/0.5 um each, 36 times the diode | 2.88 mA in the tails, raised from 2.56 mA with the drain taps' resistors (see "Peak voltage, third attempt") |
+| Drain tap | 58 ohm rppd from VDD, 15 pF to VSS, one a core | Lowers the drains' common mode by about 0.17 V at tt so that the peaks stay under 1.6 V at ff_cold band 0 |
 | C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate (8.7 mV against 0.23 V at tt). With 30 fF the tails rectified the swing and ran away at ff_cold |
 | Fixed C | 249 fF, DP to DN | Places band 8 near 4.0 GHz |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
@@ -90,7 +91,7 @@ Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 
 
 Kvco is not flat. With the floating pair it deviates by 21 to 44 % from its value at VMID over 0.30 to 0.80 V, because VVAR at 0.87 V centres the pair's transition near VTUNE 0.45 V and the slope falls over 0.65 to 0.80 V. A flat Kvco wants a bias near 1.1 V, which the supply rejection does not allow with a pull-up from 1.14 V. The channel MIMs of the pair also couple VTUNE to the drains, so in the loop VTUNE carries part of the supply ripple, which the pushing benches do not see ("Varactor, third attempt").
 
-The swing at ss_hot band 15 is 0.15 V a side against the 0.3 V required, and the core current is 2.5 mA at tt, not 3.5 mA. The drains swing about VDD, so the drain-bulk voltage of XM1, XM2 and the bank switches reaches VDD plus the swing, which must stay under 1.6 V at ff_cold band 0 (1.26 V supply). That allows 0.34 V a side, and the tank reaches 0.30 V there at 2.7 mA. With a fixed current the swing at ff_cold band 0 is twice that at ss_hot band 15 (coil Q 12 against 10, the higher frequency and the bank switches' loss), while the two limits allow a ratio of 1.13. Both can be met only with amplitude control, which sets the tail current from the measured swing, or with a lower drain common mode.
+The swing at ss_hot is 0.184 V a side against the 0.3 V required. With a fixed current the swing at ff_cold band 0 is nearly twice that at ss_hot band 15 (coil Q 12 against 10, the higher frequency and the bank switches' loss). The drain taps' resistors lower the drains' common mode, which allowed the tails to rise to 36 times the diode with the largest core voltage at 1.535 V at ff_cold ("Peak voltage, third attempt"). More current is held back by a component near the gate-side resonance at ss, -40 C band 15 and, next, by the gates' peak, so the rest of the swing needs amplitude control.
 
 The 135-degree mode near 9.2 GHz started from rest at ff_cold band 0 with C2 at 60 fF, where the tank has its least capacitance and the pair its most gain. The C2 sweep below includes this start, and C2 is now 15 fF, at which the ring returns to the lower mode there.
 
@@ -105,6 +106,9 @@ The 135-degree mode near 9.2 GHz started from rest at ff_cold band 0 with C2 at 
 | Drains peaked at 1.76 V at ff_cold band 0 | 4.0 mA a core | Tails cut from 44 to 32 times the diode |
 | Ring started from rest in the 135-degree mode at 9.16 GHz (ff_cold band 0) | C2 = 60 fF brought the gate-side resonance down to about 9.7 GHz, where the pair still has gain at the least tank capacitance | C2 = 15 fF (sweep below); the start from rest at 15 fF is for the phases bench's startup row |
 | Frequency fell as VTUNE rose (varactor screen, all corners) | Sections turned round, with the gate on VTUNE and the channel on a low bias, so inversion grows with VTUNE | Not used. The floating pair keeps the rising slope |
+| Bank off nodes reached 1.605 V at ff_cold band 0 (screening deck) | Nodes held at VDD swing with the drains, so a lower drain common mode does not help them | Off nodes at 0.55 of VDD on a divider of 50 and 60 kohm |
+| Transient's operating point failed in bias_ref at ss, 1.14 V, -40 C (ring step, band 3, VTUNE 0.80 V) | The equal 50 kohm divider on the bank's off nodes. The plain .op of the same deck converged, so the cause is the solver's path rather than the circuit | 60 kohm to VSS, which converged at that point |
+| Drain waveforms broke up at ff_cold band 11 and ss_hot band 15, with a kink at mid-swing | 3.75 pF on the drain tap resonated with the primary's common-mode inductance | 15 pF on each tap |
 | VVAR moved by 30 % of the supply ripple with the pair | 32 gate feeds of 8.4 kohm tie VVAR to gate nodes coupled to the drains | Open. VVAR needs a few hundred pF, or the pushing stays near 40 to 50 MHz/V |
 
 ## Resonant coupling
@@ -284,3 +288,61 @@ The ring pushes 36 to 51 MHz/V with the pair against 46 to 157 MHz/V with the se
 The step's prediction is 1.4 to 3.2 times the tones and fails its 20 % agreement, because it multiplies the gates' ripple by the gates' sensitivity and has no term for the channel nodes, which carry the same ripple from the drains. Its worst over the band (92 to 137 MHz/V) is the figure that goes to the loop model, so the model's supply jitter overstates the pair's pushing until the step counts the channel feed as a path.
 
 The pushing benches hold VTUNE through 10 ohm, which hides one path. The channel MIMs couple VTUNE to the drains by about 1 pF in the ring, against C2 through R3 and C1 through R1 to VSS. With the filter, four pairs and the pump open, .ac at tt puts 4 % of the supply ripple on VTUNE at 1.1 MHz, 16 % at 4.6 MHz and 36 % at 31 MHz, and below the feed's corner the channel follows VTUNE, so the ripple across the device is about the same. In the same deck the staggered sections, with VVAR held and C3 at 0.5 pF, have 9 %, 34 % and 71 % across their top section. The pair therefore halves the varactor's share of the supply path in the loop, but the part that passes through VTUNE is in neither the pushing figures nor the loop model. A smaller channel MIM or a larger C3 would reduce it, at the cost of tuning range or of the filter's third pole.
+
+## Peak voltage, third attempt
+
+The largest voltage across a core device is reached at ff_cold band 0, where the drains swing most about their common mode. The first attempt cut the tails from 44 to 32 times the diode after the drains peaked at 1.76 V. The second, the floating-pair varactor, brought the peak from 1.629 to 1.614 V, with the swing at ss_hot still 0.150 V a side. The third attempt lowers the drains' common mode instead. Each primary's centre tap is fed from VDD through 58 ohm of rppd (20 by 4.2 um) and held by 15 pF to VSS, and the tails are raised to 36 times the diode. The bank's off nodes, which sat on VDD and swung with the drains, now rest at 0.55 of VDD on a divider of 50 kohm from the inverted bit and 60 kohm to VSS.
+
+### Method
+
+A drain peaks at VDD - I R + A, where A is its swing a side. The rppd moves against the core current across the corners (52 ohm at ff_cold, 58 at tt, 64 at ss_hot), so I R is nearly the same at every corner and the resistor does not follow the current as hoped. It is a fixed shift of the common mode, which is spent on tail current. The shift is bounded at ss_hot, where the pair leaves saturation once the drain falls below its gate less one threshold, and the gate swings about 1.3 times the drain around VG2.
+
+Candidates were screened on copies of the ring step's deck holding one band for 4.5 ns (bias_ref, vco_ring, ph_tree and the divider load, schematic). The peak is the largest voltage between two terminals of any device of core 0 at ff_cold band 0 (VTUNE 0.30 and 0.80 V), and the swing is the least of the eight drains at ss_hot band 15 (VTUNE 0.30 and 0.80 V). Tap resistances are given at tt, and the bank divider was two 50 kohm.
+
+| Tap resistor, tap capacitor, tails | Peak at ff_cold band 0 (V) | Swing at ss_hot band 15 (V) |
+|---|---|---|
+| None (VDD), 32 times | 1.635 to 1.645 (bank off nodes 1.605 to 1.614) | 0.150 |
+| 49 ohm, 15 pF, 32 times | 1.515 | 0.151 |
+| 58 ohm, 15 pF, 36 times | 1.542 to 1.546 | 0.184 |
+| 79 ohm, 15 pF, 40 times | 1.514 to 1.520 | 0.215 |
+| 79 ohm, 15 pF, 44 times | 1.534 to 1.536 | 0.244 |
+| 93 ohm, 15 pF, 44 times | 1.497 to 1.517 | 0.243 |
+| 109 ohm, 15 pF, 44 times | 1.483 to 1.504 | 0.239 |
+
+The bank's off nodes follow the drains' swing on top of their own bias, so at VDD they reached 1.605 V at ff_cold band 0 with the old tails, whatever the drains' common mode. Two 100 kohm resistors for the divider, which keep the old loss, lowered band 0 by 2.0 % through their own capacitance, and two 50 kohm by 0.8 %, so short resistors are used. With two 50 kohm the transient's operating point failed at ss, 1.14 V, -40 C at one point of the ring step (band 3, VTUNE 0.80 V), although a plain .op of the same deck converged, so the lower resistor is 60 kohm. Each off bit draws about 22 uA from VDD through its two dividers, 88 uA a core at band 0. Every band at ff_cold (0, 4, 8, 11, 12 and 15 at 0.30 V) peaked below band 0 in the screen with 58 ohm and 36 times.
+
+The tap capacitor must hold the tap at the harmonics. With 3.75 pF the drains carried strong harmonics and a kink at mid-swing at ff_cold band 11 and ss_hot band 15, which split cycles in the swing measurement. With 15 pF (or with no capacitor) the waveforms were clean there. With 15 pF the tap's second harmonic is 3.2 mV pk-pk at tt band 8, against 41 mV without a capacitor.
+
+The tails stop at 36 times the diode. With 44 times and 93 ohm the ring step met every figure at the three corners (largest core voltage 1.473 V at ff_cold, swing 0.243 V at ss_hot, 3.57 mA at tt). At ss, 1.14 V, -40 C, however, the drains at band 15 carried a large component near 11 GHz, the gate-side resonance and three times the band's 3.6 GHz, and the ring step's swing fell to 0.015 V through split cycles. 40 times with 79 ohm did the same in the screen, and 36 times with 58 ohm was clean (0.226 V a side at band 15, VTUNE 0.30 V). With more current the gates also become the limit, because their peak is VG2 plus the gate swing, which the tap does not lower.
+
+### Runs
+
+The ring step (`make deck STEP=ring`, benches/ring_tune.sp, schematic) was run at each corner and at the two crossings with the design as it stands. The figures before are those of the whole run C (runs/values.csv and the pending list), and the Kvco at lock before is from the ring step with the floating pair (table under "Varactor, third attempt").
+
+| Ring step | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| core_vmax_v | 1.510 | 1.404 | 1.402 | 1.301 | 1.614 | 1.535 |
+| Where | | drain-bulk, XM2 | | gate-bulk, XM2 | drain-bulk, pair | drain-bulk, XM1 |
+| core_ma | 2.48 | 2.884 | 2.35 | 2.658 | 2.75 | 3.217 |
+| Against tt | | | -5.2 % | -7.8 % | +10.9 % | +11.5 % |
+| ring_swing_min_v | 0.220 | 0.265 | 0.150 | 0.184 | 0.282 | 0.339 |
+| cover_lo_ghz, cover_hi_ghz | 3.679, 4.485 | 3.704, 4.461 | 3.597, 4.381 | 3.613, 4.372 | 3.793, 4.585 | 3.824, 4.560 |
+| Least overlap_frac | 1.124 | 0.742 | 0.996 | 0.768 | 0.990 | 0.638 |
+| kvco_mhz_per_v | 243.3, 250.9, 239.1 | 265.1, 242.9 | 264.3, 279.5, 181.9 | 262.2, 208.2 | 226.3, 211.9, 147.5 | 205.4, 172.9 |
+| kvco_flat_pct | 27 to 35 | 36.1, 30.1 | 37 to 40 | 28.5, 30.6 | 23 to 29 | 9.4, 18.3 |
+| kvco_min_mhz_per_v | 144 to 188 at the three corners | 154.1, 169.5 | | 158.6, 153.0 | | 179.6, 164.9 |
+| vtune_load_pf | 0.803 | 0.795 | 0.765 | 0.754 | 0.821 | 0.828 |
+
+| Ring step at a crossing | Before | After |
+|---|---|---|
+| ss at 1.14 V and -40 C: core_ma, against tt | 2.371 | 2.740, -5.0 % |
+| ring_swing_min_v | 0.188 | 0.226 |
+| core_vmax_v | 1.421 | 1.308 |
+| Bands reaching 4.0 GHz, least kvco_min_mhz_per_v | | 3, 195.9 |
+| ff at 1.14 V and 125 C | 2.789, 0.257 V, 1.485 V | not run |
+
+The crossing at ff, 1.14 V and 125 C was not run with 36 times the diode for lack of time. With 44 times and 93 ohm it gave 3.736 mA (+4.6 % against that design's tt), a swing of 0.383 V, 1.425 V and a least Kvco of 123.9 MHz/V. The divider step was not rerun, because its bench drives div2_cml from sources and holds none of these cells. With its last least dividing swing at ss_hot (82.4 mV at 3.4 GHz) the margin at ss_hot becomes 1.12, against 0.91 before.
+
+### Met and missed
+
+The largest core voltage is met at every corner, with 65 mV of margin at ff_cold band 0 (1.535 V, drain-bulk of the pair). The swing at ss_hot rises from 0.150 to 0.184 V a side but still misses 0.3 V, and the divider's margin there passes 1. The core current rises from 2.48 to 2.88 mA at tt, within -7.8 and +11.5 % at the corners and -5.0 % at ss, 1.14 V, -40 C. Two bands reach 4.0 GHz at tt, ss_hot and ff_cold instead of three, and the least overlap falls to 0.64 of a step against 0.2. Kvco flatness improves at ss_hot and ff_cold and stays at 30 to 36 % at tt. The C2 sweep, the pushing step, the loop bench and a start from rest have not been run with this design.
