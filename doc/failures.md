@@ -116,7 +116,7 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | Symptom | Cause | Fix |
 |---|---|---|
 | Varactor sections turned round (gate on VTUNE, channel on a low bias) tuned the wrong way | Inversion grows as the gate rises above the channel, so the capacitance rises with VTUNE | Not used; the floating pair keeps a rising frequency |
-| VVAR moves 30 % of a VDD ripple with the floating pair | Its eight low-resistance gate feeds a core tie it to about 9 pF coupled to the drains | Open, listed in signoff/pending |
+| VVAR moves 30 % of a VDD ripple with the floating pair | The cores' eight gate feeds couple about 2.2 pF from the drains into a node held by 4 pF | A 200 pF MOS capacitor on VVAR (fourth round): 1.9 to 2.5 % |
 | A ring deck cut after the phase buffers ran about 10 MHz high and moved Kvco by 6 to 9 % | The phase tree's own load on the drains is more than the 60 fF that stood in for it | The ring deck keeps the whole tree |
 | The divider's least swing read one amplitude step high with 6 ns segments | The stage had not settled after the frequency step | 8 ns segments kept |
 | The VTUNE load read 7 % high right after the first slot | The varactor feeds were still settling | The load step waits 5 ns |
@@ -125,3 +125,18 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The loop model disagreed with runs whose VTUNE crosses segments of the tuning curve | One Kvco at the lock point | The model steps through the measured curve from the run's own start state |
 | cml2cmos biased from a threshold reference left the paths 58 ps/V apart at ss_hot | The output inverter's trip point follows VDD while its input slews slowly, and the two paths' input edges differ | Not used; retime was fixed instead |
 | The transistor run did not start with the floating-pair core at ss_hot | The bench's clock sense had one threshold at zero, and the balanced divider at the operating point made it alternate | 20 mV of hysteresis in the sense, which lies in the testbench |
+
+## Fourth round
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The loop model missed the transistor run by 30 % at ss_hot | The floating pair's channel nodes lag VTUNE by 3.1 to 3.7 ns, the tune run's 2 ns window read 0.48 pF of 1.37, and its points sat 30 to 40 mV above the channel voltage, so the curve read 5 to 12 MHz low | A fourth node behind R_ch in the model and the settling run, the load fitted over 16 ns, and the points placed at the channel voltage |
+| The PTAT current followed VDD by 17 %/V at ss_hot | The shared cascode gate at 0.77 V put one cascode in triode | The loop's cascodes take their own gate |
+| bias_ref stayed at zero current after EN rose with the supply already up at ss, 1.14 V, -40 C | A node charged while the loop's cascodes were off, and the start-up device held the kick low | A pull-up of under 1 uA on the cascodes' gate while enabled |
+| The bank's off nodes peaked at 1.605 V at ff_cold band 0 | Nodes held at VDD swing with the drains, so a lower drain common mode does not help them | The off nodes rest at 0.55 of VDD on a divider |
+| The drains lost their shape with 3.75 pF on the primary's tap | The tap resonated with the winding | 15 pF on the tap, which also cuts its second harmonic from 41 to 3.2 mV at tt |
+| The transient operating point failed in bias_ref at ss, 1.14 V, -40 C, band 3 with a 50/50 kohm bank divider | The solver's path, since a plain .op of the same deck converged | 60 kohm to VSS in the divider |
+| The ring broke up near 11 GHz at ss, 1.14 V, -40 C band 15 with tails at 44 units | A component near three times the band's frequency, close to the gate side's resonance | Tails at 36 units with a 58 ohm tap; the rest of the swing needs amplitude control |
+| The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
+| The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
+

@@ -62,6 +62,18 @@ Coverage, overlap and the least Kvco are met at
 every crossing. The core current is within -4.5 and +12.3 % of run C's 2.483 mA at tt, inside 15 %.
 Kvco is no flatter than at the corners (signoff/pending).
 
+After the primary taps were fed through 58 ohm and the tails raised to 36 units, the ring step was
+run again at the slow, cold crossing (`make deck STEP=ring CORNER=ss_hot AT=temp=-40`).
+
+| Run | cover_lo (GHz) | cover_hi (GHz) | Least overlap (step) | Kvco at lock (MHz/V) | Flatness (%) | Least Kvco (MHz/V) | Core current (mA) | core_vmax (V) | Least swing (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 3.583 | 4.367 | 0.81 | 239, 258, 203 | 17 to 21 | 196 | 2.740 | 1.308 | 0.226 |
+
+The core current is 5.0 % below the tt figure of the same ring step (2.884 mA). The fast, hot,
+low-supply crossing was run only on an intermediate design (tails at 44 units, 93 ohm taps), where
+the least Kvco was 123.9 MHz/V against 125 (3.736 mA, 1.425 V, swing 0.383 V); it has not been run on
+the design as it stands.
+
 ## Pushing step (`ELVOX_DECK=pushing signoff sim ... --at`)
 
 | Run | push_osc (MHz/V, 25 and 50 MHz) | Worst over the band (MHz/V) | path_diff (ps/V, 5 and 25 MHz) | transfer_vvar (%) |
