@@ -160,11 +160,12 @@ plan.
      - high
      - Loop-gain calibration in the logic from a chord of hold levels on the lock point's side
        (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
-       corner and crossing), TARGET 1000 to centre the bandwidth in its window, and a slope
-       beyond the codes' reach flagged by GAIN_FAIL while the loop still closes at the end code.
-       With the floating-pair varactor the calibrated bandwidth is 2.67 to 3.97 MHz at every
-       corner and the cold start locks at every corner (run D). Kvco is still 23 to 40 % from
-       flat (``signoff/pending``), so the chord's reading limits the margin.
+       corner and crossing), the chord below VMID scaled by 49/64 to the upper chord's span,
+       TARGET 820 to centre the bandwidth in its window, and a slope beyond the codes' reach
+       flagged by GAIN_FAIL while the loop still closes at the end code. The calibrated bandwidth
+       is 2.83 to 3.64 MHz at every corner and the cold start locks at every corner (run F).
+       Kvco is still up to 34 % from flat (``signoff/pending``), so the chord's reading limits
+       the margin.
      - ``model.bw_mhz`` and ``model.peaking_db`` after the logic's calibration in Icarus, for every
        band that reaches 4.0 GHz at every corner, with the uncalibrated figures beside them.
    * - 16

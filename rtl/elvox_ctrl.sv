@@ -179,7 +179,7 @@ module elvox_ctrl (
       icp_override <= 1'b0;
       override_band <= 4'd15;
       override_icp <= 3'd4;
-      target <= 16'd1000;
+      target <= 16'd820;
       reach <= 8'd24;
       fmon_length <= 8'd16;
       monitor_index <= 3'd0;
@@ -221,6 +221,8 @@ module elvox_ctrl (
   logic        cal_step;
   logic [15:0] cal_low;
   logic [15:0] slope;
+  logic [15:0] chord;
+  logic [15:0] chord_scaled;
   logic [3:0]  gain_step;
   logic [19:0] product;
   logic [19:0] best_error;
@@ -260,6 +262,11 @@ module elvox_ctrl (
 
   assign crossed    = neighbour && (code_count > FINAL_TARGET ? result <= FINAL_TARGET
                                                               : result >= FINAL_TARGET);
+  // a chord below VMID spans about 1.3 times the one above it (the hold levels' rppd lengths),
+  // so its count difference is scaled by 49/64 to the upper chord's span
+  assign chord        = result > cal_low ? result - cal_low : 16'd0;
+  assign chord_scaled = count_vmid > FINAL_TARGET ? chord - (chord >> 2) + (chord >> 6) : chord;
+
   assign next_step  = icp_override ? CLOSE : CALIBRATE;
   assign next_timer = icp_override ? 14'(LOCK_WINDOW - 1) : 14'(CAL_SETTLE + CAL_WINDOW - 1);
 
@@ -480,8 +487,8 @@ module elvox_ctrl (
                 timer <= 14'(CAL_SETTLE + CAL_WINDOW - 1);
               end else begin
                 state <= GAIN;
-                slope <= result > cal_low ? result - cal_low : 16'd0;
-                product <= result > cal_low ? 20'(result - cal_low) * 20'd6 : 20'd0;
+                slope <= chord_scaled;
+                product <= 20'(chord_scaled) * 20'd6;
                 gain_step <= '0;
                 best_error <= '1;
                 best_code <= '0;

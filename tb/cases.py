@@ -19,7 +19,8 @@ SEARCH = STATES.index("search")
 CAL_WINDOW = 8192
 FINAL_WINDOW = 1024
 PUMP_UNITS = 6
-RESET_TARGET = 1000
+RESET_TARGET = 820
+LOWER_CHORD_SCALE = 49 / 64
 
 
 class Tally:
@@ -103,12 +104,14 @@ def nearest_bands(curve):
 def chord_counts(curve, band, hold_levels):
     """Q4 count difference of the calibration and its side of VMID."""
     vmid = hold_levels["vmid"]
-    if curve.frequency(band, vmid) > TARGET_HZ:
+    below = curve.frequency(band, vmid) > TARGET_HZ
+    if below:
         low, high = hold_levels["vmidl"], vmid
     else:
         low, high = vmid, hold_levels["vmidh"]
-    return (q4_count(curve.frequency(band, high), CAL_WINDOW)
-            - q4_count(curve.frequency(band, low), CAL_WINDOW))
+    counts = (q4_count(curve.frequency(band, high), CAL_WINDOW)
+              - q4_count(curve.frequency(band, low), CAL_WINDOW))
+    return counts * LOWER_CHORD_SCALE if below else counts
 
 
 def icp_codes(slope, target=RESET_TARGET, spread=2.0):

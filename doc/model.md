@@ -193,10 +193,19 @@ run. The ring step gave C_fast 0.015, 0.014 and 0.017 pF, C_ch 1.286, 1.364 and 
 | ff_cold | 3, 7, 7 | 3.21, 4.20, 3.40 | 1.63, 1.38, 1.57 |
 
 With TARGET at its former reset value of 1097 the bandwidth leaves its 4.0 MHz limit in one band at
-ss_hot and one at ff_cold, each at code 7. The calibration's slope counts (S) give the code that
-any TARGET would pick, and every band at every corner lies inside the window for a TARGET from 975
-to 1025. TARGET now resets to 1000, where the bandwidths are 2.80 to 3.52 MHz at tt, 2.90 to 3.86 MHz at ss_hot and 2.86
-to 3.87 MHz at ff_cold, with peaking of 1.76 dB or less.
+ss_hot and one at ff_cold, each at code 7. TARGET was first lowered to 1000 for that reason. The
+whole run on the core with fed primary taps (run E) then gave 4.371 MHz at ss_hot band 7, which
+calibrates on the chord above VMID, while band 6 calibrated below VMID gave 3.256 MHz. The chord
+below VMID spans about 1.3 times the one above it, so bands fast at VMID read a larger slope and got
+fewer pump units for the same Kvco. The logic now scales the lower chord by 49/64, and TARGET resets
+to 820. The model bench at each corner, with every block simulation reused from run E and only the
+loop model and the logic's calibration run again (run F), gave these figures.
+
+| Corner | ICP codes | bw_mhz | peaking_db |
+|---|---|---|---|
+| tt | 1, 2 | 2.949, 3.043 | 1.484, 1.455 |
+| ss_hot | 1, 4 | 3.256, 3.635 | 1.222, 1.149 |
+| ff_cold | 4, 5 | 3.009, 2.825 | 1.697, 1.769 |
 
 ## Reused simulations
 

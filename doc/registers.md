@@ -74,20 +74,23 @@ counts (24 after reset, 47 MHz), so that no code reaches 4.0 GHz within the fine
 The loop gain is calibrated before the loop first closes. The 1024-cycle count of the chosen band at
 VMID gives the side of VMID on which the lock point lies. VCTRL is held at VMIDL and then VMID when the
 band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 1024 cycles (8.2 us,
-for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C) and is counted over 8192 cycles. The count difference S is kept as SLOPE, and GAIN
-picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the nearest code misses TARGET
-by more than S / 2, ICP is left at that end code, GAIN_FAIL is set and the loop still closes, because it
-is stable at either end code with its bandwidth off the window. A difference of zero or less sets ICP to 7
-and GAIN_FAIL and stops in FAILED, as the band then does not tune.
+for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C) and is counted over 8192 cycles.
+The chord below VMID spans about 1.3 times the one above it, as the hold levels' rppd lengths set, so
+its count difference is scaled by 49/64. The difference, so scaled to the upper chord's span, is kept
+as S in SLOPE, and GAIN picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the
+nearest code misses TARGET by more than S / 2, ICP is left at that end code, GAIN_FAIL is set and the
+loop still closes, because it is stable at either end code with its bandwidth off the window. A
+difference of zero or less sets ICP to 7 and GAIN_FAIL and stops in FAILED, as the band then does not
+tune.
 
-A chord of 210 MHz/V over the 0.15 V between two hold levels is 31.5 MHz at the ring, or 1.97 MHz
-at Q4, so 8192 reference cycles (65.5 us) give a difference of 31.5 MHz x 8192 / (16 x 125 MHz) = 129.0
-counts, and 10 pump units (code 4) on that chord make 1290. That product gave calibrated bandwidths of
-3.4 to 4.1 MHz at tt, close to the top of the 2.5 to 4 MHz window. The varactor channels' lag behind
-VTUNE, once in the loop model, raises the bandwidth at a given code by about 7 %. The reset value of
-TARGET is therefore 1000 (0x03E8), about 0.78 of 1290, which the model's slope counts place in the
-middle of the range (975 to 1025) that keeps every band at every corner inside the window. A code step changes the loop gain by 1/(6 + ICP), from 17 % at code 0
-to 8 % at code 6, and S is good to about two counts in 129.
+A chord of 210 MHz/V over the 0.10 V between VMID and VMIDH is 21 MHz at the ring, or 1.31 MHz at Q4,
+so 8192 reference cycles (65.5 us) give a difference of 21 MHz x 8192 / (16 x 125 MHz) = 86.0 counts,
+and 10 pump units (code 4) on that chord make 860. The loop's bandwidth follows the product of the
+pump units and Kvco at the lock point. The reset value of TARGET is 820 (0x0334), which put the
+calibrated bandwidth of every reaching band at 2.83 to 3.64 MHz at the three corners in the model
+bench, inside the 2.5 to 4 MHz window with at least 0.3 MHz to either edge. A code step changes the
+loop gain by 1/(6 + ICP), from 17 % at code 0 to 8 % at code 6, and S is good to about two counts in
+86.
 
 ## Lock and loss of lock
 
@@ -137,7 +140,7 @@ that should stay set.
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x00 | 0 START (pulse), 1 RESEARCH_EN, 2 MON_START (pulse), 3 FMON_START (pulse), 4 BAND_OVR, 5 ICP_OVR, 6 CLEAR_LOSS (pulse) |
 | 0x01 | OVERRIDE | RW | 0x4F | 3:0 band used with BAND_OVR, 6:4 ICP used with ICP_OVR |
-| 0x02 | TARGET_LOW | RW | 0xE8 | Calibration target, bits 7:0 |
+| 0x02 | TARGET_LOW | RW | 0x34 | Calibration target, bits 7:0 |
 | 0x03 | TARGET_HIGH | RW | 0x03 | Calibration target, bits 15:8 |
 | 0x04 | REACH | RW | 0x18 | Largest miss of 2048 at an end band before BAND_FAIL |
 | 0x05 | FMON_LENGTH | RW | 0x10 | Frequency monitor window in units of 64 cycles |
