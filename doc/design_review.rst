@@ -143,16 +143,18 @@ plan.
        of 40 at ss, 1.14 V, -40 C, where the ring did not start), and the tail current followed VDD.
      - high
      - The enable is out of the reference path: EN low pulls the tail gates to VSS and the mirror
-       gate to VDD. The 20 uA unit sets the current through a 40 uA diode at a tail ratio of 32.
-       Core current 2.47 mA at tt, within -5.5 and +11.6 % at the corners and crossings.
+       gate to VDD. The 20 uA unit sets the current through a 40 uA diode at a tail ratio of 36,
+       with each primary's tap fed through 58 ohm. Core current 2.85 mA at tt, within -8.8 and
+       +12.5 % at the corners (run E) and -5.0 % at ss, 1.14 V and -40 C.
      - Model bench ring step (``model.core_ma``) at every corner; the crossings recorded in
        ``runs/crossings.md``; pushing step.
    * - 14
      - The adaptive tail ran away at ff_cold: 5.7 mA a core, gate-drain 1.90 V and drain-source 1.72 V.
      - medium
-     - C_F cut to 10 fF (3 % of the drain swing on the tail gate), tail ratio 32. The shared source
-       node is kept because separate sources started in the 135 degree mode; its second harmonic is
-       76 mV against 0.24 V before.
+     - C_F cut to 10 fF (3 % of the drain swing on the tail gate). The shared source node is kept
+       because separate sources started in the 135 degree mode; its second harmonic is 76 mV against
+       0.24 V before. Each primary's tap is fed through 58 ohm with 15 pF, which lowers the drains'
+       common mode, and the bank's off nodes rest at 0.55 of VDD: 1.535 V at ff_cold band 0 (run E).
      - ``model.core_vmax_v`` held to 1.6 V by the project's own row ``core_stress`` at every corner.
    * - 15
      - With ICP fixed the loop bandwidth left its window at ss_hot (4.11 MHz) and ff_cold (2.30 MHz),
@@ -175,7 +177,8 @@ plan.
        inside each core, VG2 on a PMOS diode of two units. On bias_ref alone VVAR moves 1.6 to 6 %
        and VG2 2.7 to 10.6 % of a ripple. The varactor is now a floating pair whose gate and
        channel both carry the drains' ripple, so the ring pushes 36 to 51 MHz/V (was 46 to 157),
-       but its gate feeds tie VVAR to the drains and VVAR moves 30 % (limit 3 %, run C).
+       but its gate feeds tie VVAR to the drains. A 200 pF MOS capacitor now holds VVAR to 1.9 to
+       2.5 % and 50 pF holds VG2 to 2.6 to 4.6 % (run E); VG2 misses 3 % at ss_hot.
      - Pushing step (``model.transfer_*``) and ``model.supply_jitter_ps``. The remaining excess is
        listed in ``signoff/pending``.
    * - 17
@@ -228,15 +231,19 @@ plan.
    * - 23
      - The bank's off switches were held at VSS and conducted under the swing at ff_cold.
      - medium
-     - Each switch node is fed through its rppd from the inverted bit, so an off switch rests at VDD.
+     - Each switch node is fed through its rppd from the inverted bit, with 60 kohm to VSS, so an off
+       switch rests at 0.55 of VDD, which keeps its node's peak below 1.6 V as it swings with the
+       drains.
      - Ring step at every corner (``model.core_vmax_v`` includes the bank switches).
    * - 24
      - Figures computed in the bench were untested, and the run time was heading past CI's.
      - medium
      - Every bench figure is computed in ``elvox/measure.py`` with known-answer tests; the loop
        bench's trim is folded into its pilot; CPU time a bench and corner is kept in ``runs/cpu.md``
-       and generated from the whole run's logs by ``make cpu-table``. The run is still over its
-       budget (``signoff/pending``).
+       and generated from the whole run's logs by ``make cpu-table``. A deck whose inputs, down to
+       every subcircuit it reaches, are unchanged reuses its stored result, so the filter fault
+       reruns only the decks that contain the filter. The run is still over its budget
+       (``signoff/pending``).
      - ``make test``; the timed whole run in ``runs/wall_time.md``.
    * - 25
      - A pump-step calibration measures the wrong quantity.
