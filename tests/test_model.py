@@ -21,6 +21,15 @@ LUMPED = dataclasses.replace(TT, c_load=1.38e-12)
 T_REF = 8e-9
 
 
+def runge_kutta(a, state, h):
+    """One classical fourth-order step of dx/dt = A x."""
+    k1 = a @ state
+    k2 = a @ (state + h / 2 * k1)
+    k3 = a @ (state + h / 2 * k2)
+    k4 = a @ (state + h * k3)
+    return state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+
 def scaled(**factors):
     return dataclasses.replace(TT, **{name: getattr(TT, name) * k for name, k in factors.items()})
 
@@ -229,11 +238,7 @@ def test_phase_step_first_cycles_match_integration(params):
         state = state + b * params.icp * error
         area = 0.0
         for _ in range(steps):
-            k1 = a @ state
-            k2 = a @ (state + h / 2 * k1)
-            k3 = a @ (state + h / 2 * k2)
-            k4 = a @ (state + h * k3)
-            next_state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            next_state = runge_kutta(a, state, h)
             area += h / 2 * (state[-1] + next_state[-1])
             state = next_state
         error -= params.kvco * T_REF / params.n * area
@@ -568,11 +573,7 @@ def test_hold_moves_the_channel_as_integrated():
     h = T_REF / steps
     offsets = np.full(3, LEVELS["vmid"] - LEVELS["vmidh"])
     for _ in range(steps):
-        k1 = sub_a @ offsets
-        k2 = sub_a @ (offsets + h / 2 * k1)
-        k3 = sub_a @ (offsets + h / 2 * k2)
-        k4 = sub_a @ (offsets + h * k3)
-        offsets = offsets + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        offsets = runge_kutta(sub_a, offsets, h)
     expected = LEVELS["vmidh"] + offsets
     assert plant.nodes[1] == LEVELS["vmidh"]
     assert [plant.nodes[k] for k in held] == pytest.approx(expected.tolist(), abs=1e-9)
