@@ -25,37 +25,34 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
-Most figures come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
-(run C: `bash .ci/run` in a fresh clone with an empty HOME, on this machine, 2026-12-20). After
-run C the calibration's TARGET was lowered to centre the bandwidth in its window, and the model
-bench was run again at each corner alone (run D: `make model CORNER=...`); the rows marked (D)
-come from run D, whose other figures equal run C's.
+The figures come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
+(run G: `bash .ci/run` in a fresh clone with an empty HOME, on this machine, 2026-12-21).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, lock (settle_locked) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator and dividers behavioural) | met |
-| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-165.1 to -47.7 ps) | 1 (-173.8 to -75.1 ps) | 1 (-144.2 to -34.3 ps) | loop bench, transistor run | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-156.7 to -35.9 ps) | 1 (-158.9 to -26.0 ps) | 1 (-144.2 to -28.2 ps) | loop bench, transistor run | met |
 | lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
-| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9940 | 3.9949 | 3.9945 | transistor run | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9940 | 3.9934 | 3.9944 | transistor run | met |
 | phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
-| power (power_mw) | 45 mW at tt | 31.97 | 28.02 | 36.55 | transistor run | met |
-| model_agreement (step_err_pct: settling, transistor) | 20 % | 5.4, 19.5 | 7.8, 30.3 | 7.3, 13.4 | model against both runs | missed at ss_hot |
-| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.679 | 3.597 | 3.793 | model bench, ring step | met |
-| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.485 | 4.381 | 4.585 | ring step | met |
-| band_overlap (overlap_frac, least) | 0.20 step | 1.124 | 0.996 | 0.990 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 2.67, 3.02, 3.67 (D) | 2.71, 3.31, 3.91 (D) | 3.06, 3.97, 3.24 (D) | model after the logic's calibration | met |
-| peaking (peaking_db) | 2 dB | 1.41, 1.30, 1.14 (D) | 1.19, 1.04, 0.94 (D) | 1.52, 1.27, 1.46 (D) | model | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 18.0 | 20.8 | 19.3 | model with the pushing step | missed |
-| ref_spur (spur_dbc) | -40 dBc | -75.8 | -72.6 | -77.8 | spur step with the ring's Kvco | met |
-| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.510 | 1.402 | 1.614 | ring step, band 0 | missed at ff_cold |
+| power (power_mw) | 45 mW at tt | 33.11 | 28.53 | 38.20 | transistor run | met |
+| model_agreement (step_err_pct: settling, transistor) | 20 % | 6.1, 6.0 | 6.7, 5.8 | 6.3, 10.6 | model against both runs | met |
+| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.704 | 3.613 | 3.823 | model bench, ring step | met |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.461 | 4.372 | 4.560 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 0.753 | 0.788 | 0.646 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 2.949, 3.043 | 3.256, 3.635 | 3.009, 2.825 | model after the logic's calibration | met |
+| peaking (peaking_db) | 2 dB | 1.48, 1.46 | 1.22, 1.15 | 1.70, 1.77 | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 18.8 | 13.1 | 14.6 | model with the pushing step | missed |
+| ref_spur (spur_dbc) | -40 dBc | -78.2 | -76.8 | -81.4 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.402 | 1.290 | 1.535 | ring step, band 0 | met |
 | logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 11, 0 | | | logic bench (RTL in Icarus) | met |
-| cold_start (stretch, lock_time_us) | 5 us | 192.2 (D) | 192.2 (D) | 192.2 (D) | model with the logic's search | missed (stretch) |
+| cold_start (stretch, lock_time_us) | 5 us | 192.7 | 192.2 | 192.2 | model with the logic's search | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-Other figures of run C: Kvco at lock 246 to 255 MHz/V at tt, 183 to 283 at ss_hot and 179 to 243 at
-ff_cold, 23 to 40 % from flat over the window but never below 144 MHz/V; core current 2.48, 2.35
-and 2.75 mA; the ring pushes 36 to 51 MHz/V and the reference and feedback paths differ by 2.8 to
-19.3 ps/V; the dividers' margin is 1.54, 0.91 and 1.72.
+Other figures of run G: Kvco at lock 269 and 243 MHz/V at tt, 266 and 211 at ss_hot and 206 and 175
+at ff_cold, 10 to 34 % from flat over the window but never below 152 MHz/V; core current 2.85, 2.60
+and 3.21 mA; the ring pushes 19 to 41 MHz/V and the reference and feedback paths differ by 2.8 to
+19.3 ps/V; VVAR moves 1.9 to 2.5 % of a supply ripple; the dividers' margin is 1.83, 1.08 and 2.07.
 
 Rows that are not built or not met are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.

@@ -246,3 +246,7 @@ at the transistor run's voltages. With the points at the channel voltage and the
 lumped on VTUNE the transistor run gives 8.5 % at ss_hot and 9.5 % at tt, and the channel node
 brings these to 5.4 and 6.2 %.
 
+
+The whole run G, on the core with fed primary taps and the held VVAR, gives step_err_pct of 6.11 and
+6.04 % at tt, 6.73 and 5.83 % at ss_hot and 6.33 and 10.55 % at ff_cold (settling and transistor
+run, schematic), so the row is met at every corner.
