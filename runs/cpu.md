@@ -4,6 +4,18 @@ Each figure is ngspice's own analysis time for one run on one thread, as its log
 `rusage time`, on this machine (8 cores of an Intel Xeon at 2.0 GHz). The table of the last whole
 run, step by step, is `runs/cpu_whole_run.md`, generated from the run's logs by `make cpu-table`.
 
+## Whole run G
+
+Run G ran alone on the machine. Each reused deck counts 0 s, and the table lists it as reused.
+
+| Part of run G | CPU minutes |
+|---|---|
+| loop bench, tt, ss_hot, ff_cold | 65.0, 49.0, 82.9 |
+| model bench, tt, ss_hot, ff_cold | 32.9, 27.7, 35.8 |
+| filter fault: the decks that contain the filter, at three corners | 5.0 |
+| logic bench and logic fault | Icarus only, not counted |
+| Sum | 298.3, against 180 |
+
 ## Whole run C
 
 Run C is the whole `bash .ci/run` recorded in `runs/wall_time.md`. While it ran, up to eight other

@@ -1,5 +1,18 @@
 # Whole signoff run
 
+Run G: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
+machine (8 cores), 2026-12-21, with no other simulation beside it. The tests passed (330).
+`signoff run signoff/elvox.toml` took 4118 s (69 minutes) for its spec check and 125 s for its
+faults, 4264 s (71 minutes) for the whole `.ci/run`. The loop bench at ff_cold is the longest path.
+Verdict SIGNOFF OPEN, exit 0, both faults caught. The table of run G is `runs/table.md`, its values
+`runs/values.csv`, its CPU time `runs/cpu_whole_run.md`.
+
+An earlier whole run on the tree before the calibration's chord fix (run E, 2026-12-21) ended SIGNOFF
+FAIL on one row, bandwidth 4.371 MHz at ss_hot, and took 3921 s for its spec check with three model
+bench runs beside it for a few minutes.
+
+## Run C
+
 Run C: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
 machine (8 cores), 2026-12-20. The tests took 10 s (279 passed). `signoff run signoff/elvox.toml`
 took 3648 s (61 minutes) for its spec check, with the loop and model benches' three corners and the
