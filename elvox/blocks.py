@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from elvox import decks, measure, model
-from elvox.decks import KIT, STDCELLS, TOP_LEVELS, BenchError, Corner, spice_init
+from elvox.decks import BenchError, Corner
 
 F_REF = 125e6
 N_DIV = 32

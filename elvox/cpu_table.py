@@ -29,36 +29,19 @@ def run_folders(spec):
 
 
 def collect(spec):
-    """CPU seconds by (bench, corner, step) under one run's spec folder; a reused deck adds 0."""
+    """CPU seconds by (bench, corner, step) under one run's spec folder."""
     totals = defaultdict(float)
     for bench, corner, folder in run_folders(spec):
         key = (bench, corner, step_of(folder.name))
         for log in sorted(folder.glob("*.log")):
-            if log.with_suffix(".reused").exists():
-                continue
             try:
                 totals[key] += analysis_seconds(log)
             except MeasureError as error:
                 raise TableError(str(error)) from None
-        if any(folder.glob("*.reused")):
-            totals[key] += 0.0
     return totals
 
 
-def reused(spec):
-    """(bench, corner, run folder, cache key, CPU seconds of the stored run) of every reused deck."""
-    found = []
-    for bench, corner, folder in run_folders(spec):
-        for marker in sorted(folder.glob("*.reused")):
-            try:
-                fields = dict(line.split(None, 1) for line in marker.read_text().splitlines() if line.strip())
-                found.append((bench, corner, folder.name, fields["key"].strip(), float(fields["seconds"])))
-            except (KeyError, ValueError):
-                raise TableError(f"{marker}: no key or seconds line") from None
-    return found
-
-
-def table(totals, title, reuses=()):
+def table(totals, title):
     lines = [f"### {title}", "", "| Bench | Corner | Step | CPU s |", "|---|---|---|---|"]
     by_corner = defaultdict(float)
     for (bench, corner, step), seconds in sorted(totals.items()):
@@ -68,14 +51,6 @@ def table(totals, title, reuses=()):
     for (bench, corner), seconds in sorted(by_corner.items()):
         lines.append(f"| {bench} | {corner} | {seconds / 60:.1f} |")
     lines += ["", f"Sum: {sum(totals.values()) / 60:.1f} CPU-minutes of ngspice analysis.", ""]
-    if reuses:
-        lines += ["Decks whose stored result was reused count 0 s above. The last column is the "
-                  "CPU time of the run that stored the result.", "",
-                  "| Bench | Corner | Run | Cache key | Stored run CPU s |", "|---|---|---|---|---|"]
-        lines += [f"| {bench} | {corner} | {folder} | {key} | {seconds:.0f} |"
-                  for bench, corner, folder, key, seconds in reuses]
-        lines += ["", f"Reused: {len(reuses)} decks, {sum(item[4] for item in reuses) / 60:.1f} "
-                  "CPU-minutes not simulated again.", ""]
     return lines, sum(totals.values())
 
 
@@ -88,13 +63,13 @@ def report(build):
              "# CPU time of the last whole run", "",
              "Each figure is the sum of ngspice's own analysis time over the decks of one step, as "
              "each deck's log prints it. Icarus and Python time is not counted.", ""]
-    part, grand = table(collect(spec), "Spec check", reused(spec))
+    part, grand = table(collect(spec), "Spec check")
     lines += part
     faults = build / "faults"
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
         run = fault / "run" / "spec"
         if run.is_dir():
-            part, seconds = table(collect(run), f"Fault {fault.name}", reused(run))
+            part, seconds = table(collect(run), f"Fault {fault.name}")
             lines += part
             grand += seconds
     lines.append(f"Whole run: {grand / 60:.1f} CPU-minutes of ngspice analysis.")

@@ -1,0 +1,26 @@
+import pytest
+
+from elvox import decks
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(decks.BenchError, match="PDK_ROOT"):
+        decks.kit()
+
+
+def test_kit_root_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(decks.BenchError, match="ihp-sg13g2"):
+        decks.kit()
+
+
+def test_parameter_missing_from_the_deck_fails():
+    with pytest.raises(decks.BenchError):
+        decks.filled("* title\n.param band=6\n", {"vtune": 0.5})
+
+
+def test_parameter_is_replaced():
+    title, body = decks.filled("* title\n.param band=6\n.param vtune=0.55\n", {"band": 11})
+    assert title == "* title"
+    assert ".param band=11" in body and ".param vtune=0.55" in body
