@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elvox import decks, measure, model_bench
+from elvox import decks, measure
 from elvox.decks import BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,11 +209,6 @@ def c2_step(corner, results):
     return figures(sweep(corner, swept_values()))
 
 
-# registered only when asked for by name, so that the model bench never runs it by default
-if os.environ.get("ELVOX_DECK") == "c2":
-    model_bench.step("c2")(c2_step)
-
-
 # recorded table and plot from the runs at every corner
 
 def load_runs(folder):
@@ -329,8 +324,10 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m elvox.c2_sweep [report [FOLDER]]", file=sys.stderr)
         return 2
-    model_bench.show({key: value for key, value in figures(sweep(Corner(), swept_values())).items()
-                      if not key.startswith("_")})
+    for key, values in figures(sweep(Corner(), swept_values())).items():
+        if not key.startswith("_"):
+            for value in values:
+                print(f"{key} = {value}", flush=True)
     return 0
 
 

@@ -1,6 +1,5 @@
 from elvox import decks, measure
 from elvox.decks import BenchError
-from elvox.model_bench import step
 
 FREQUENCIES = (3.4e9, 3.8e9, 4.2e9, 4.6e9)
 
@@ -43,7 +42,6 @@ def least_swings(table, frequency):
     return least
 
 
-@step("divider")
 def divider(corner, results):
     worst = []
     for frequency in FREQUENCIES:

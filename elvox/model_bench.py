@@ -1,23 +1,29 @@
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
+from elvox import c2_sweep, divider, model_step, oscillator, pump, pushing
 from elvox.decks import BenchError
 
 # Each step measures at the corner and returns its figures as a dict. A value that is a list
 # prints one line an element. Later steps read earlier steps' figures from results.
-STEPS = {}
+STEPS = {
+    "ring": oscillator.ring,
+    "divider": divider.divider,
+    "pump": pump.pump,
+    "pushing": pushing.pushing,
+    "spur": pump.spur,
+    "loopmodel": model_step.loopmodel,
+}
 
-
-def step(name):
-    def register(function):
-        STEPS[name] = function
-        return function
-    return register
-
-
-# two lanes run side by side, each in its order, then the rest in registration order
+# two lanes run side by side, each in its order, then the rest in the table's order
 # spur needs both the ring's Kvco and the pump's hold levels, so it waits for both lanes
 LANES = (("ring", "divider"), ("pump", "pushing"))
+
+# run only when asked for by name, never in the whole bench
+NAMED_ONLY = {
+    "c2": c2_sweep.c2_step,
+}
+
 PRINTING = threading.Lock()
 
 
@@ -29,7 +35,8 @@ def show(figures):
 
 
 def run_step(name, corner, results):
-    results[name] = STEPS[name](corner, results)
+    function = STEPS.get(name) or NAMED_ONLY[name]
+    results[name] = function(corner, results)
     show({key: value for key, value in results[name].items() if not key.startswith("_")})
 
 
@@ -39,8 +46,9 @@ def run_lane(lane, corner, results):
 
 
 def main(corner, only=None):
-    if only and only not in STEPS:
-        raise BenchError(f"no model-bench step {only!r} (steps: {' '.join(STEPS)})")
+    if only and only not in STEPS and only not in NAMED_ONLY:
+        known = " ".join([*STEPS, *NAMED_ONLY])
+        raise BenchError(f"no model-bench step {only!r} (steps: {known})")
     results = {}
     if only:
         run_step(only, corner, results)
@@ -53,11 +61,3 @@ def main(corner, only=None):
         if name not in laned:
             run_step(name, corner, results)
     return 0
-
-
-from elvox import oscillator  # noqa: E402,F401
-from elvox import pump  # noqa: E402,F401
-from elvox import divider  # noqa: E402,F401
-from elvox import pushing  # noqa: E402,F401
-from elvox import model_step  # noqa: E402,F401
-from elvox import c2_sweep  # noqa: E402,F401

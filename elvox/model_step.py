@@ -1,6 +1,5 @@
 from elvox import decks, measure, model
 from elvox.decks import BenchError
-from elvox.model_bench import step
 
 UNCALIBRATED_CODE = 4
 
@@ -87,7 +86,6 @@ def loop_figures(filter_values, figures, logic):
     return printed
 
 
-@step("loopmodel")
 def loopmodel(corner, results):
     figures = earlier_figures(results)
     table = decks.run(corner, "lpf", params={"vbias": f"{figures['_levels']['vmid']:.4f}"},

@@ -5,7 +5,6 @@ import numpy as np
 
 from elvox import decks, measure
 from elvox.decks import ROOT, BenchError
-from elvox.model_bench import step
 
 F_OUT = 4.0e9
 CODES = range(16)
@@ -202,7 +201,6 @@ def read_slots(table, level, chain):
     return found
 
 
-@step("ring")
 def ring(corner, results):
     devices = core_devices()
     check_probes(devices)

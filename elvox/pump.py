@@ -2,7 +2,6 @@ import numpy as np
 
 from elvox import decks, measure
 from elvox.decks import BenchError
-from elvox.model_bench import step
 
 F_REF = 125e6
 CODES = range(8)
@@ -31,7 +30,6 @@ def staircase(t, current, segment):
     ])
 
 
-@step("pump")
 def pump(corner, results):
     table = decks.run(corner, "pump")
     t = measure.column(table, "time")
@@ -67,7 +65,6 @@ def pump(corner, results):
     }
 
 
-@step("spur")
 def spur(corner, results):
     ring = results.get("ring", {})
     if not ring.get("_kvco") or "_load_f" not in ring:

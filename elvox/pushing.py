@@ -4,7 +4,6 @@ import numpy as np
 
 from elvox import decks, measure
 from elvox.decks import ROOT, BenchError
-from elvox.model_bench import step
 
 F_OUT = 4.0e9
 F_REF = 125e6
@@ -367,7 +366,6 @@ def mhz(value):
     return round(abs(value) / 1e6, 2)
 
 
-@step("pushing")
 def pushing(corner, results):
     found = paths()
 
