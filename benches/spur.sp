@@ -57,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 tran 2p 88n 0 10p
 rusage time
-wrdata spur.txt v(vtune) v(vctrl) v(ref_ck) v(fb_ck)
+wrdata spur.txt v(vtune) v(vctrl) v(ref_ck) v(fb_ck) v(up) v(dn)
 quit
 .endc
 .end

@@ -242,6 +242,21 @@ def high_time(t, v, level):
     return float(np.sum(above * step))
 
 
+def pulse_widths(t, v, level, start, least=2):
+    """Width of each whole pulse of v above level that rises after start."""
+    rises = crossings(t, v, level)
+    falls = crossings(t, v, level, rising=False)
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if len(widths) < least:
+        raise MeasureError(f"{len(widths)} whole pulses after {start:g} s, at least {least} needed")
+    return np.array(widths)
+
+
 def correction_sign_ok(t, up, dn, level, phase_error):
     """True when UP high time less DN high time has the sign of phase_error."""
     if phase_error == 0:

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from elvox import measure
 from elvox.measure import MeasureError
 
 SUPPLY_SINE_V = 0.01
@@ -232,6 +233,48 @@ def phase_step(p, error0_s, cycles):
         error -= seconds_per_area * float(area @ state)
         state = state * decay
     return np.array(errors)
+
+
+# pump mismatch
+
+def _check_pump(up, down, reset):
+    for name, value in (("UP current", up), ("DN current", down), ("reset width", reset)):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value!r} must be positive and finite")
+
+
+def static_offset(up, down, reset):
+    """Phase error (s, feedback edge less reference edge) that a mismatched pump holds in lock.
+
+    Both sides are on for the detector's reset width at every edge. In lock the net charge of a
+    cycle is zero, so the weaker side must stay on longer, and its lead is the offset.
+    """
+    _check_pump(up, down, reset)
+    return reset * (down - up) / min(up, down)
+
+
+def pump_tone(up, down, reset, f_ref):
+    """Amplitude (A) of the pump current's component at f_ref in lock.
+
+    UP is on from the reference edge and DN from the feedback edge, and both end one reset width
+    after the later of the two.
+    """
+    error = static_offset(up, down, reset)
+    end = max(error, 0.0) + reset
+    w = 2 * np.pi * f_ref
+
+    def pulse(start, stop):
+        return (np.exp(-1j * w * start) - np.exp(-1j * w * stop)) / (1j * w)
+
+    return float(2 * f_ref * abs(up * pulse(0.0, end) - down * pulse(error, end)))
+
+
+def mismatch_spur(p, up, down, reset):
+    """Tuning-node ripple (V) and reference spur (dBc) that the pump's mismatch gives in lock."""
+    ripple = pump_tone(up, down, reset, p.f_ref) * float(abs(impedance(p, p.f_ref)))
+    if ripple == 0.0:
+        raise MeasureError("the pump's sides are equal, so the mismatch gives no spur to print")
+    return ripple, measure.reference_spur_dbc(p.kvco, ripple, p.f_ref)
 
 
 # supply pushing

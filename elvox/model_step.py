@@ -1,3 +1,5 @@
+import numpy as np
+
 from elvox import decks, measure, model
 from elvox.decks import BenchError
 
@@ -5,8 +7,9 @@ UNCALIBRATED_CODE = 4
 
 NEEDS = {
     "ring": ("_curves", "_channel", "_reaching", "_kvco", "_vlock"),
-    "pump": ("_icp", "_levels"),
+    "pump": ("_icp", "_levels", "_sides"),
     "pushing": ("_push",),
+    "spur": ("_reset_s",),
 }
 
 
@@ -37,6 +40,33 @@ def loop_params(filter_values, figures, band, code):
                             kvco=float(figures["_kvco"][band]))
 
 
+def pump_sides(figures, code, vctrl):
+    """UP and DN currents (A) at an ICP code and VCTRL, from the pump step's sweep."""
+    sides = figures["_sides"]
+    try:
+        levels = np.asarray(sides["vctrl"], dtype=float)
+        up = np.asarray(sides["up"][code], dtype=float)
+        down = np.asarray(sides["down"][code], dtype=float)
+    except KeyError as missing:
+        raise BenchError(f"the pump step's sweep has no {missing} for ICP code {code}") from None
+    measure.pump_mismatch(up, down)
+    if levels.shape != up.shape or np.any(np.diff(levels) <= 0):
+        raise BenchError("the pump step's VCTRL levels do not rise one to a current")
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise BenchError(f"VCTRL {vctrl:.3f} V is outside the pump's sweep "
+                         f"({levels[0]:.2f} to {levels[-1]:.2f} V)")
+    return float(np.interp(vctrl, levels, up)), float(np.interp(vctrl, levels, down))
+
+
+def mismatch_figures(params, figures, band, code):
+    """Mismatch (%), static phase offset (ps) and reference spur (dBc) of a band in lock."""
+    up, down = pump_sides(figures, code, float(figures["_vlock"][band]))
+    reset = float(figures["_reset_s"])
+    _, spur = model.mismatch_spur(params, up, down, reset)
+    return (100 * (up - down) / ((up + down) / 2), model.static_offset(up, down, reset) * 1e12,
+            spur)
+
+
 def loop_figures(filter_values, figures, logic):
     """The printed loop figures from the filter's values and the earlier steps' figures."""
     curve = model.TuningCurve(figures["_curves"])
@@ -46,8 +76,10 @@ def loop_figures(filter_values, figures, logic):
         raise BenchError("no band reaches 4.0 GHz, so the loop has no bandwidth to give")
 
     printed = {key: [] for key in ("icp_code", "bw_mhz", "peaking_db", "bw_uncal_mhz",
-                                   "peaking_uncal_db")}
+                                   "peaking_uncal_db", "icp_mismatch_lock_pct",
+                                   "static_offset_ps")}
     jitter = []
+    spurs = []
     calibrated_params = {}
     for band in reaching:
         uncalibrated = loop_params(filter_values, figures, band, UNCALIBRATED_CODE)
@@ -62,6 +94,10 @@ def loop_figures(filter_values, figures, logic):
         printed["bw_mhz"].append(round(bandwidth / 1e6, 3))
         printed["peaking_db"].append(round(peaking, 3))
         jitter.append(model.supply_jitter_ps(calibrated, figures["_push"]))
+        mismatch, offset, spur = mismatch_figures(calibrated, figures, band, code)
+        printed["icp_mismatch_lock_pct"].append(round(mismatch, 3))
+        printed["static_offset_ps"].append(round(offset, 3))
+        spurs.append(spur)
         calibrated_params[band] = calibrated
 
     # the plant takes Kvco from the curves, so any reaching band's params serve the cold start
@@ -70,6 +106,7 @@ def loop_figures(filter_values, figures, logic):
     start = logic.cold_start(curve, loop_params(filter_values, figures, nearest,
                                                 UNCALIBRATED_CODE), levels)
     printed["supply_jitter_ps"] = round(max(jitter), 3)
+    printed["spur_model_dbc"] = round(max(spurs), 2)
 
     # A cold start that ends in a failed state (a GAIN_FAIL, say) is the logic doing its job, so
     # it is printed as not locked and its lock time, which it does not have, is left out.

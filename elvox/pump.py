@@ -44,6 +44,7 @@ def pump(corner, results):
 
     currents = {}
     mismatches = []
+    sides = {"vctrl": VCTRL_LEVELS.copy(), "up": {}, "down": {}}
     for code in CODES:
         # UP drives current into the forcing source, DN draws it out
         up = staircase(t, current, 2 * code)
@@ -53,6 +54,8 @@ def pump(corner, results):
             raise BenchError(f"code {code} gives {least * 1e6:.1f} uA, so the pump or its bias is off")
         mismatches.append(measure.largest_magnitude(measure.pump_mismatch(up, down)))
         currents[code] = float(np.interp(levels["vmid"], VCTRL_LEVELS, (up + down) / 2))
+        sides["up"][code] = up
+        sides["down"][code] = down
 
     return {
         "vmidl_v": round(levels["vmidl"], 4),
@@ -62,7 +65,13 @@ def pump(corner, results):
         "icp_mismatch_pct": [round(100 * value, 3) for value in mismatches],
         "_levels": levels,
         "_icp": currents,
+        "_sides": sides,
     }
+
+
+def spur_kvco(kvco):
+    """The largest of the reaching bands' Kvco, so that the spur is the worst of theirs."""
+    return max(kvco.values())
 
 
 def spur(corner, results):
@@ -72,7 +81,7 @@ def spur(corner, results):
     levels = results.get("pump", {}).get("_levels")
     if not levels:
         raise BenchError("the hold levels are missing: the pump step must run first")
-    kvco = max(ring["_kvco"].values())
+    kvco = spur_kvco(ring["_kvco"])
 
     params = {"vmid": f"{levels['vmid']:.5f}", "vtune_load": f"{ring['_load_f']:.4g}"}
     table = decks.run(corner, "spur", params=params)
@@ -85,8 +94,15 @@ def spur(corner, results):
     if np.max(np.abs(errors)) > SPUR_PHASE_TOLERANCE:
         raise BenchError(f"the clocks are {np.max(np.abs(errors)) * 1e12:.1f} ps apart, not in lock")
 
+    # both sides are on for the reset width, the later side's pulse when one path leads a little
+    reset = min(float(np.median(measure.pulse_widths(t, measure.column(table, f"v({side})"), half,
+                                                     SPUR_START)))
+                for side in ("up", "dn"))
+
     ripple = measure.tone_amplitude(t, measure.column(table, "v(vtune)"), F_REF, SPUR_START)
     return {
         "vtune_ripple_mv": round(ripple * 1e3, 5),
         "spur_dbc": round(measure.reference_spur_dbc(kvco, ripple, F_REF), 2),
+        "pfd_reset_ps": round(reset * 1e12, 2),
+        "_reset_s": reset,
     }

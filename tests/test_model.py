@@ -386,6 +386,18 @@ class FakeLogic:
         return {"band": 7, "icp_code": self.code, "lock_time_s": 150e-6}
 
 
+PUMP_VCTRL = np.array([0.30, 0.40, 0.50, 0.55, 0.60, 0.70, 0.80])
+RESET = 200e-12
+
+
+def pump_sweep(slope=0.1):
+    """UP rising 10 % a volt from DN at 0.55 V, so the mismatch changes sign across the window."""
+    icp = {code: 45e-6 * (6 + code) for code in range(8)}
+    return {"vctrl": PUMP_VCTRL.copy(),
+            "up": {code: icp[code] * (1 + slope * (PUMP_VCTRL - 0.55)) for code in icp},
+            "down": {code: np.full(PUMP_VCTRL.shape, icp[code]) for code in icp}}
+
+
 def earlier_results(reaching=(7, 8)):
     icp = {code: 45e-6 * (6 + code) for code in range(8)}
     return {
@@ -393,8 +405,9 @@ def earlier_results(reaching=(7, 8)):
                  "_channel": {"c_fast": 0.89e-12, "r_ch": 0.0, "c_ch": 0.0},
                  "_kvco": {band: 248e6 for band in range(16)},
                  "_vlock": {7: 0.65, 8: 0.65 - 40 / 248}},
-        "pump": {"_icp": icp, "_levels": LEVELS},
+        "pump": {"_icp": icp, "_levels": LEVELS, "_sides": pump_sweep()},
         "pushing": {"_push": PUSH},
+        "spur": {"_reset_s": RESET},
     }
 
 
