@@ -305,6 +305,97 @@ def test_supply_jitter_needs_every_term():
         model.supply_jitter_ps(TT, {"osc_hz_per_v": 8e6, "buf_s_per_v": 25e-12})
 
 
+# pump mismatch
+
+def test_static_offset_known_answers():
+    # DN twice UP with a quarter-period reset: UP must stay on a quarter period longer
+    assert model.static_offset(1.0, 2.0, T_REF / 4) == pytest.approx(T_REF / 4)
+    assert model.static_offset(2.0, 1.0, T_REF / 4) == pytest.approx(-T_REF / 4)
+    assert model.static_offset(455e-6, 445e-6, 200e-12) == pytest.approx(-200e-12 * 10 / 445)
+    assert model.static_offset(445e-6, 455e-6, 200e-12) == pytest.approx(200e-12 * 10 / 445)
+    assert model.static_offset(450e-6, 450e-6, 200e-12) == 0.0
+
+
+def test_static_offset_leaves_no_net_charge():
+    for up, down in ((430e-6, 470e-6), (470e-6, 430e-6)):
+        error = model.static_offset(up, down, 180e-12)
+        up_width = 180e-12 + max(error, 0.0)
+        down_width = 180e-12 + max(-error, 0.0)
+        assert up * up_width - down * down_width == pytest.approx(0.0, abs=1e-22)
+
+
+def test_pump_tone_known_answer_in_both_orders():
+    # UP 1 on half a period, DN 2 on its second quarter: the fundamental is 2/pi
+    assert model.pump_tone(1.0, 2.0, T_REF / 4, 1 / T_REF) == pytest.approx(2 / math.pi, rel=1e-9)
+    assert model.pump_tone(2.0, 1.0, T_REF / 4, 1 / T_REF) == pytest.approx(2 / math.pi, rel=1e-9)
+
+
+def test_pump_tone_of_short_pulses_is_their_first_moment():
+    # zero net charge leaves the first moment: w f_ref I_weak (reset + |e|) |e|
+    for up, down in ((440e-6, 460e-6), (460e-6, 440e-6)):
+        error = model.static_offset(up, down, 200e-12)
+        weak = min(up, down)
+        expected = 2 * math.pi * 125e6 ** 2 * weak * (200e-12 + abs(error)) * abs(error)
+        assert model.pump_tone(up, down, 200e-12, 125e6) == pytest.approx(expected, rel=0.03)
+
+
+def pulse_train(p, up, down, reset, cycles=40, points=200):
+    """V_ch of the filter driven by the locked pump's pulses, stepped exactly mode by mode."""
+    modes = model.Modes(p)
+    error = model.static_offset(up, down, reset)
+    end = max(error, 0.0) + reset
+    start = min(error, 0.0)
+    pieces = [(start, 0.0, -down), (0.0, error, up), (max(error, 0.0), end, up - down)]
+    pieces = [piece for piece in pieces if piece[1] > piece[0]]
+    rest = np.linspace(end, start + p.period, points)
+    pieces += [(a, b, 0.0) for a, b in zip(rest[:-1], rest[1:])]
+
+    state = np.zeros(len(modes.rates))
+    times, values = [], []
+    for cycle in range(cycles):
+        for a, b, current in pieces:
+            step = b - a
+            x = modes.rates * step
+            area = np.where(np.abs(x) < 1e-12, step, np.expm1(x) / np.where(x == 0, 1, modes.rates))
+            state = np.exp(x) * state + area * modes.drive * current
+            times.append(cycle * p.period + b)
+            values.append(float(modes.tuning @ state))
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("up, down", [(400e-6, 500e-6), (500e-6, 400e-6)])
+def test_mismatch_ripple_follows_the_filter(up, down):
+    t, v = pulse_train(CHANNEL, up, down, 200e-12)
+    measured = measure.tone_amplitude(t, v, 125e6, 20 * T_REF)
+    ripple, spur = model.mismatch_spur(CHANNEL, up, down, 200e-12)
+    assert ripple == pytest.approx(measured, rel=0.01)
+    assert spur == pytest.approx(20 * math.log10(248e6 * measured / 250e6), abs=0.1)
+
+
+def test_mismatch_spur_follows_kvco_and_mismatch():
+    _, spur = model.mismatch_spur(TT, 445e-6, 455e-6, 200e-12)
+    _, doubled_kvco = model.mismatch_spur(scaled(kvco=2.0), 445e-6, 455e-6, 200e-12)
+    _, doubled_mismatch = model.mismatch_spur(TT, 440e-6, 460e-6, 200e-12)
+    assert doubled_kvco - spur == pytest.approx(6.02, abs=0.01)
+    # twice the mismatch, and a little more because the longer side also grows with the offset
+    assert 6.02 < doubled_mismatch - spur < 6.6
+
+
+@pytest.mark.parametrize("up, down, reset", [(0.0, 450e-6, 200e-12), (450e-6, -450e-6, 200e-12),
+                                             (450e-6, 450e-6, 0.0), (np.nan, 450e-6, 200e-12),
+                                             (450e-6, 450e-6, np.inf)])
+def test_mismatch_rejects_bad_input(up, down, reset):
+    with pytest.raises(MeasureError):
+        model.static_offset(up, down, reset)
+    with pytest.raises(MeasureError):
+        model.mismatch_spur(TT, up, down, reset)
+
+
+def test_matched_pump_has_no_spur_to_print():
+    with pytest.raises(MeasureError):
+        model.mismatch_spur(TT, 450e-6, 450e-6, 200e-12)
+
+
 # filter values and step agreement
 
 def lpf_table(r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.5e-12):
@@ -432,6 +523,44 @@ def test_step_figures_per_reaching_band():
     assert 3.0 < printed["supply_jitter_ps"] < 6.0
 
 
+def test_step_takes_the_mismatch_at_each_band_lock_point():
+    figures = model_step.earlier_figures(earlier_results())
+    printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures, FakeLogic(2))
+
+    # UP is 1 % strong at band 7's 0.65 V and 0.613 % weak at band 8's 0.4887 V
+    weak = 0.1 * 40 / 248 - 0.01
+    assert printed["icp_mismatch_lock_pct"] == [pytest.approx(100 * 0.01 / 1.005, abs=1e-3),
+                                                pytest.approx(-100 * weak / (1 - weak / 2), abs=1e-3)]
+    assert printed["static_offset_ps"] == [pytest.approx(-2.0, abs=1e-3),
+                                           pytest.approx(200 * weak / (1 - weak), abs=1e-3)]
+
+    params = model_step.loop_params(measure.filter_values(lpf_table()), figures, 7, 2)
+    icp = 45e-6 * 8
+    _, spur = model.mismatch_spur(params, icp * 1.01, icp, RESET)
+    assert printed["spur_model_dbc"] == pytest.approx(spur, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco", [{7: 300e6, 8: 150e6}, {7: 150e6, 8: 300e6}])
+def test_step_prints_the_worst_band(kvco):
+    results = earlier_results()
+    results["ring"]["_kvco"] = kvco
+    results["pump"]["_sides"] = pump_sweep(slope=0.0)
+    results["pump"]["_sides"]["up"] = {code: 1.01 * up for code, up
+                                       in results["pump"]["_sides"]["up"].items()}
+    figures = model_step.earlier_figures(results)
+    values = measure.filter_values(lpf_table())
+    printed = model_step.loop_figures(values, figures, FakeLogic(2))
+
+    params = {band: model_step.loop_params(values, figures, band, 2) for band in (7, 8)}
+    jitter = [model.supply_jitter_ps(params[band], PUSH) for band in (7, 8)]
+    spur = [model.mismatch_spur(params[band], 1.01 * 45e-6 * 8, 45e-6 * 8, RESET)[1]
+            for band in (7, 8)]
+    assert max(jitter) - min(jitter) > 0.5
+    assert max(spur) - min(spur) > 5.0
+    assert printed["supply_jitter_ps"] == pytest.approx(max(jitter), abs=1e-3)
+    assert printed["spur_model_dbc"] == pytest.approx(max(spur), abs=0.01)
+
+
 def test_step_prints_a_failed_cold_start_as_unlocked():
     class FailingLogic(FakeLogic):
         def cold_start(self, curve, params, levels):
@@ -455,6 +584,51 @@ def test_step_names_missing_step():
     del results["ring"]["_kvco"]
     with pytest.raises(BenchError, match="_kvco"):
         model_step.loopmodel(None, results)
+
+
+def test_step_needs_the_spur_step_and_the_pump_sweep():
+    results = earlier_results()
+    del results["spur"]
+    with pytest.raises(BenchError, match="spur"):
+        model_step.earlier_figures(results)
+    results = earlier_results()
+    del results["pump"]["_sides"]
+    with pytest.raises(BenchError, match="_sides"):
+        model_step.earlier_figures(results)
+
+
+def test_pump_sides_interpolate_between_levels():
+    figures = {"_sides": pump_sweep()}
+    up, down = model_step.pump_sides(figures, 4, 0.65)
+    assert up == pytest.approx(450e-6 * 1.01)
+    assert down == pytest.approx(450e-6)
+    up, _ = model_step.pump_sides(figures, 0, 0.45)
+    assert up == pytest.approx(270e-6 * 0.99)
+
+
+def garbled(change):
+    sides = pump_sweep()
+    change(sides)
+    return {"_sides": sides}
+
+
+@pytest.mark.parametrize("figures, error", [
+    (garbled(lambda sides: sides["up"].pop(4)), BenchError),
+    (garbled(lambda sides: sides.pop("vctrl")), BenchError),
+    (garbled(lambda sides: sides["down"].__setitem__(4, -sides["down"][4])), MeasureError),
+    (garbled(lambda sides: sides["up"].__setitem__(4, sides["up"][4][:5])), MeasureError),
+    (garbled(lambda sides: sides["up"][4].__setitem__(2, np.nan)), MeasureError),
+    (garbled(lambda sides: sides.__setitem__("vctrl", sides["vctrl"][::-1])), BenchError),
+])
+def test_pump_sides_reject_garbled_sweep(figures, error):
+    with pytest.raises(error):
+        model_step.pump_sides(figures, 4, 0.6)
+
+
+@pytest.mark.parametrize("vctrl", [0.25, 0.85])
+def test_pump_sides_reject_a_lock_point_outside_the_sweep(vctrl):
+    with pytest.raises(BenchError, match="outside"):
+        model_step.pump_sides({"_sides": pump_sweep()}, 4, vctrl)
 
 
 def test_step_needs_kvco_of_every_reaching_band():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elvox import measure
+from elvox import measure, pump
 from elvox.measure import MeasureError
 
 F_REF = 125e6
@@ -124,3 +124,78 @@ def test_spur_bad_input_raises():
         measure.reference_spur_dbc(-250e6, 1e-3, F_REF)
     with pytest.raises(MeasureError):
         measure.reference_spur_dbc(250e6, float("nan"), F_REF)
+
+
+def test_spur_takes_the_largest_kvco_in_both_orders():
+    assert pump.spur_kvco({6: 180e6, 7: 260e6, 8: 210e6}) == 260e6
+    assert pump.spur_kvco({6: 260e6, 7: 180e6, 8: 210e6}) == 260e6
+    assert pump.spur_kvco({8: 210e6, 7: 180e6, 6: 260e6}) == 260e6
+
+
+# detector reset width
+
+def pulses(t, rises, width, vdd=1.2, edge=20e-12):
+    """Trapezoidal pulses of the given width at half swing."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip(np.minimum(t - rise + edge / 2, rise + width + edge / 2 - t) / edge,
+                                  0.0, 1.0))
+    return vdd * v
+
+
+def test_pulse_widths_known_answer():
+    t = uneven_time(6)
+    rises = 1e-9 + np.arange(6) / F_REF
+    found = measure.pulse_widths(t, pulses(t, rises, 210e-12), 0.6, 2e-9)
+    assert found == pytest.approx(np.full(5, 210e-12), abs=0.5e-12)
+
+
+def test_pulse_widths_leave_out_a_cut_pulse():
+    t = uneven_time(4)
+    v = pulses(t, np.arange(4) / F_REF + 2e-9, 210e-12)
+    # the window ends inside the last pulse
+    kept = t < 3 / F_REF + 2.1e-9
+    assert len(measure.pulse_widths(t[kept], v[kept], 0.6, 0.0)) == 3
+
+
+def test_pulse_widths_need_pulses():
+    t = uneven_time(4)
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t, np.zeros_like(t), 0.6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t, pulses(t, [1e-9], 210e-12), 0.6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(t, pulses(t, [1e-9, 9e-9], 210e-12)[:-1], 0.6, 0.0)
+
+
+class Corner:
+    vdd = 1.2
+
+
+def spur_table(up_width, down_width, ripple=1e-3):
+    t = uneven_time(11)
+    edges = 0.5e-9 + np.arange(11) / F_REF
+    clock = pulses(t, edges - 0.1e-9, 4e-9)
+    return {"time": t, "v(ref_ck)": clock, "v(fb_ck)": clock,
+            "v(up)": pulses(t, edges, up_width), "v(dn)": pulses(t, edges, down_width),
+            "v(vtune)": 0.55 + ripple * np.sin(2 * np.pi * F_REF * t)}
+
+
+@pytest.mark.parametrize("up_width, down_width", [(214e-12, 210e-12), (210e-12, 214e-12)])
+def test_spur_step_reads_the_reset_width(monkeypatch, up_width, down_width):
+    monkeypatch.setattr(pump.decks, "run", lambda *args, **kwargs: spur_table(up_width, down_width))
+    results = {"ring": {"_kvco": {7: 250e6, 8: 200e6}, "_load_f": 1.3e-12},
+               "pump": {"_levels": {"vmid": 0.55}}}
+    found = pump.spur(Corner(), results)
+    assert found["_reset_s"] == pytest.approx(210e-12, abs=0.2e-12)
+    assert found["pfd_reset_ps"] == pytest.approx(210.0, abs=0.2)
+    assert found["spur_dbc"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_spur_step_needs_the_detector_pulses(monkeypatch):
+    table = spur_table(210e-12, 210e-12)
+    table["v(dn)"] = np.zeros_like(table["time"])
+    monkeypatch.setattr(pump.decks, "run", lambda *args, **kwargs: table)
+    results = {"ring": {"_kvco": {7: 250e6}, "_load_f": 1.3e-12}, "pump": {"_levels": {"vmid": 0.55}}}
+    with pytest.raises(MeasureError):
+        pump.spur(Corner(), results)
