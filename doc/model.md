@@ -6,6 +6,9 @@ are advanced exactly over one reference period, and the feedback edge moves by t
 of the oscillator's frequency. The same equations give the loop's transfer functions, its phase-step
 response and the plant that the logic's testbench closes around. The model bench's last step,
 `loopmodel` in `elvox/model_step.py`, feeds it with the block benches' figures at the corner.
+The bench's steps are listed by name in `elvox/model_bench.py`. The ring and divider steps run in
+one lane and the pump and pushing steps in another, side by side, and then the spur and loopmodel
+steps run in turn.
 
 ## Filter
 
@@ -90,6 +93,39 @@ outside the loop. `supply_jitter_ps` gives the worst J over 400 frequencies spac
 from 100 kHz to 50 MHz, in ps. The first loop's budget sensitivities (8 MHz/V, 30 ps/V and 25 ps/V)
 give 3.91 ps at a loop gain of 1 and 4.39 ps at 0.85.
 
+## Pump mismatch
+
+The pump's UP current I_up and DN current I_dn differ a little. The detector turns both on at every
+reference edge for its reset width t_rst, the width of each pulse when the two clocks arrive in
+phase. In lock the net charge of a cycle is zero, so the weaker side stays on longer by the static
+phase offset
+
+    e = t_rst (I_dn - I_up) / min(I_up, I_dn)
+
+with e the feedback edge's time less the reference edge's, as in the sampled loop. A strong UP
+side therefore makes the feedback edge early. Over one period the pump drives I_up from the
+reference edge (t = 0) and -I_dn from the feedback edge (t = e), and both stop at
+t_end = max(e, 0) + t_rst. The net charge is zero, but the pulse pair has a component at f_ref of
+amplitude
+
+    I_1 = 2 f_ref | I_up (1 - exp(-j w t_end)) - I_dn (exp(-j w e) - exp(-j w t_end)) | / w
+
+with w = 2 pi f_ref. For pulses short against the period, I_1 is close to w f_ref I_weak (t_rst +
+|e|) |e|, so the spur grows with the square of the reset width. The ripple of the tuning node is
+A = I_1 |Z(j w)|, with Z the transimpedance from the pump to V_ch given under "Filter", and the
+spur is the sideband of a narrowband FM, 20 log10(Kvco A / (2 f_ref)). Far above the loop's
+bandwidth the loop does not correct this ripple, so the open-loop ripple is the one that counts.
+
+`model.static_offset`, `model.pump_tone` and `model.mismatch_spur` give e, I_1 and the pair (A,
+spur). The loopmodel step takes I_up and I_dn at the band's calibrated code and at its lock voltage,
+interpolated linearly between the pump step's VCTRL levels, and t_rst from the spur step. A lock
+voltage outside the pump step's levels stops the step, as does a sweep with a missing code, a
+current of the wrong sign or levels that do not rise.
+
+The model counts only the static mismatch of the currents. The charge that the switches inject and
+the feedthrough of the detector's edges are in the spur step's transistor run but not in the model,
+so the model's spur is a lower bound on the bench's.
+
 ## Agreement with transistors
 
 `measure.step_error_pct` compares a model's phase-step response with a run's phase errors, both
@@ -131,6 +167,8 @@ at a rail and the feedback count short. For small errors the plant follows `phas
 | Tuning curves, reaching bands | ring step, `_curves` and `_reaching` |
 | Kvco at each reaching band's lock point | ring step, `_kvco` |
 | Pump current at each ICP code, hold levels | pump step, `_icp` and `_levels` |
+| UP and DN currents at each ICP code and VCTRL level | pump step, `_sides` |
+| Detector reset width t_rst | spur step, `_reset_s` (printed as `pfd_reset_ps`) |
 | K_push, D_path, D_buf | pushing step, `_push` |
 
 The ring step steps VTUNE from 0.55 to 0.65 V after its last slot at 0.55 V and fits the charge
@@ -166,11 +204,14 @@ step's order.
 | `bw_uncal_mhz` | Bandwidth at ICP code 4 (MHz) |
 | `peaking_uncal_db` | Peaking at ICP code 4 (dB) |
 | `supply_jitter_ps` | Worst supply jitter over the reaching bands, calibrated (ps pk-pk) |
+| `icp_mismatch_lock_pct` | (I_up - I_dn) over their mean at the calibrated code and the lock voltage (%) |
+| `static_offset_ps` | Static phase offset e from that mismatch (ps, positive when the reference leads) |
+| `spur_model_dbc` | Worst reference spur from that mismatch over the reaching bands (dBc) |
 | `lock_time_us` | Cold-start lock time from `elvox.logic.cold_start`, band search and calibration included (us) |
 | `r1_kohm`, `c1_pf` | R1 and C1 measured at the corner |
 
-The step stops with an error that names the missing step when the ring, pump or pushing figures are
-absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
+The step stops with an error that names the missing step when the ring, pump, pushing or spur figures
+are absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
 
 ## Third attempt
 
@@ -206,44 +247,3 @@ loop model and the logic's calibration run again (run F), gave these figures.
 | tt | 1, 2 | 2.949, 3.043 | 1.484, 1.455 |
 | ss_hot | 1, 4 | 3.256, 3.635 | 1.222, 1.149 |
 | ff_cold | 4, 5 | 3.009, 2.825 | 1.697, 1.769 |
-
-## Reused simulations
-
-`elvox.decks.run` stores the tables of every deck run that succeeds under `build/cache/decks/KEY/`,
-together with its ngspice log. When a later run has the same key, the stored tables are copied into
-its run folder and nothing is simulated. The key is a SHA-256 hash of the following parts:
-
-| Part | Content |
-|---|---|
-| Deck | Title line and body with the parameters filled in, without the include lines that the runner adds |
-| Own includes | Text of each file that the deck includes from its run folder (`push_probes.spice`) |
-| Subcircuits | Exact text of every `.subckt` that the deck reaches, directly or through other subcircuits, in the cell netlist, the kit's standard cells and `cells/top/`, and any statement outside a subcircuit in those files |
-| Header | The corner's model header, which names the kit's corner libraries and sections |
-| Kit | Contents of the kit's `libs.tech/ngspice` folder (model libraries, OSDI files and init file) |
-| Simulator | The version line of `ngspice -v` |
-
-The include paths are left out, so a copy of the project at another path finds the entries of the
-original. This is the case when signoff plants a fault in a copy of the project and its build. A
-subcircuit that the deck does not reach is left out as well, so the loop filter fault reruns only
-the model bench decks that contain the filter (`spur` and `lpf`) and reads every other one from the
-cache.
-
-An entry is written into a temporary folder and then renamed, because the model bench runs its two
-lanes in threads. A run that fails, or whose tables can't be read, is never stored. A reused deck
-leaves `DECK.reused` in its run folder in place of `DECK.log`, with the key and the CPU seconds of
-the run that stored it, and a line on stderr names the deck and the key. `make cpu-table` counts a
-reused deck as 0 s and lists it separately with the stored run's CPU time. Code that reads a deck's
-CPU time should call `decks.cpu_seconds`, which returns 0 for a reused deck.
-
-With the loop filter fault planted in a copy of the project and its build, the model bench
-simulated only `spur` and `lpf` at each corner and reused every other deck.
-
-| Corner | Simulated (CPU min) | Reused decks | Their stored runs (CPU min) |
-|---|---|---|---|
-| tt | 1.4 | 45 | 25.6 |
-| ss_hot | 1.4 | 41 | 23.5 |
-| ff_cold | 1.5 | 42 | 28.3 |
-
-Note that a timed whole run must start without `build/cache/`, because decks stored by an earlier
-run would otherwise be reused and the recorded CPU time would be too low. Removing the folder is
-always safe (`make clean` removes it with the rest of the build).
