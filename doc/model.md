@@ -126,6 +126,25 @@ The model counts only the static mismatch of the currents. The charge that the s
 the feedthrough of the detector's edges are in the spur step's transistor run but not in the model,
 so the model's spur is a lower bound on the bench's.
 
+The model bench run alone at tt (`make model CORNER=tt`, schematic, 2026-12-21, 33 CPU-minutes)
+gave the figures below. Each list has one value for each of the two reaching bands, whose Kvco at
+lock is 268.5 and 242.9 MHz/V. The pump step's largest mismatch over 0.30 to 0.80 V is 0.092 to
+0.127 % over the eight codes, but near VMID, where the bands lock, it is a fifth of that.
+
+| Figure | tt |
+|---|---|
+| `icp_code` | 1, 2 |
+| `icp_mismatch_lock_pct` | 0.019, 0.018 |
+| `pfd_reset_ps` (spur step) | 552.8 |
+| `static_offset_ps` | -0.103, -0.097 |
+| `spur_model_dbc` | -131.5 |
+| `spur_dbc` (spur step, transistors) | -78.2 |
+| `vtune_ripple_mv` (spur step) | 0.115 |
+
+The static mismatch accounts for a small part of the bench's spur. The spur step's ripple is about
+50 dB above the model's, so the switches' charge injection and the detector's feedthrough set the
+spur, and the mismatch is not the part to improve.
+
 ## Agreement with transistors
 
 `measure.step_error_pct` compares a model's phase-step response with a run's phase errors, both
