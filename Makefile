@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop model deck c2-sweep table plots cpu-table clean
+.PHONY: setup test signoff loop model deck c2-sweep bench-notes table plots cpu-table clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -24,6 +24,7 @@ loop: setup
 
 # the model bench, or one of its steps (make deck STEP=pump CORNER=ss_hot AT=temp=-40)
 # each target runs in its own folder, so that runs at other corners or steps go on beside it
+comma := ,
 SIM = signoff sim $(CONFIG) --corner $(CORNER) $(if $(AT),--at $(AT))
 model: setup
 	$(SIM) --out build/sim/model.$(CORNER)$(AT) model
@@ -35,6 +36,11 @@ deck: setup
 c2-sweep: setup
 	ELVOX_DECK=c2 signoff sim $(CONFIG) --corner tt,ss_hot,ff_cold -j 1 --out build/sim/c2 model
 	$(PYTHON) -m elvox.c2_sweep report build/sim/c2
+
+# the design notes' benches at one corner, outside CI (make bench-notes CORNER=tt JOB=bias,hold)
+bench-notes: setup
+	ELVOX_NOTES=$(JOB) signoff sim benches/notes.toml notes --corner $(CORNER) $(if $(AT),--at $(AT)) \
+	  --out build/sim/notes.$(CORNER)$(AT)$(if $(JOB),.$(subst $(comma),_,$(JOB)))
 
 # the last run's table and values, recorded
 SPEC := build/signoff/elvox/spec

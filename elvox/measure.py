@@ -1163,3 +1163,166 @@ def channel_voltage(t, voltage, tau):
         lag = slopes[k - 1] * tau
         channel[k] = voltage[k] - lag + (channel[k - 1] - voltage[k - 1] + lag) * decays[k - 1]
     return channel
+
+
+# design notes' benches
+
+def settling_time(t, v, final, tolerance, start):
+    """Seconds from start until v enters final +- tolerance and stays there to the end."""
+    t, v = _pair(t, v)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s is not inside the data ({t[0]:g} to {t[-1]:g} s)")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    after = t >= start
+    outside = np.flatnonzero(after & (np.abs(v - final) > tolerance))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"the signal is still {v[-1] - final:+.4g} from its final value at the end")
+    level = final + tolerance * np.sign(v[last] - final)
+    fraction = (level - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def edge_delays(t, cause, effect, cause_level, effect_level, cause_rising=True,
+                effect_rising=True, start=0.0, limit=None):
+    """Delay from each crossing of cause after start to the next crossing of effect.
+
+    A cause crossing whose next effect crossing comes later than limit is an error, and the
+    cause crossings after the effect's last one are left out.
+    """
+    causes = crossings(t, cause, cause_level, cause_rising)
+    causes = causes[causes >= start]
+    effects = crossings(t, effect, effect_level, effect_rising)
+    delays = []
+    for moment in causes:
+        later = effects[effects > moment]
+        if len(later) == 0:
+            break
+        if limit is not None and later[0] - moment > limit:
+            raise MeasureError(f"no effect crossing within {limit:g} s of the cause at {moment:g} s")
+        delays.append(float(later[0] - moment))
+    if not delays:
+        raise MeasureError(f"no cause crossing after {start:g} s is followed by an effect crossing")
+    return np.array(delays)
+
+
+def pulse_widths(t, v, level, high=True, start=0.0):
+    """Widths of the whole pulses of v above level (or below it, high=False) after start."""
+    rises = crossings(t, v, level, rising=high)
+    falls = crossings(t, v, level, rising=not high)
+    rises = rises[rises >= start]
+    widths = []
+    for moment in rises:
+        later = falls[falls > moment]
+        if len(later):
+            widths.append(float(later[0] - moment))
+    if not widths:
+        raise MeasureError(f"no whole pulse {'above' if high else 'below'} {level:g} after {start:g} s")
+    return np.array(widths)
+
+
+def transition_times(t, v, low, high, rising=True, start=0.0):
+    """Time of each edge after start from low to high (rising) or from high to low (falling)."""
+    if not high > low:
+        raise MeasureError(f"the high level {high:g} is not above the low level {low:g}")
+    first = crossings(t, v, low if rising else high, rising)
+    last = crossings(t, v, high if rising else low, rising)
+    first = first[first >= start]
+    times = []
+    for moment in first:
+        later = last[last > moment]
+        if len(later):
+            times.append(float(later[0] - moment))
+    if not times:
+        raise MeasureError(f"no whole {'rising' if rising else 'falling'} edge after {start:g} s")
+    return np.array(times)
+
+
+def edge_chain(t, signals, levels, start=0.0):
+    """Delay of each stage of a chain, walking back from each last-stage rising edge after start.
+
+    signals run from the chain's input to its output. From each rising crossing of the last
+    signal, the latest crossing of the signal before it, in either direction, is taken as its
+    cause, and so on to the input. Returns one array a stage, each with one delay an edge.
+    """
+    if len(signals) < 2 or len(levels) != len(signals):
+        raise MeasureError(f"{len(signals)} signals and {len(levels)} levels given")
+    every = [np.sort(np.concatenate((crossings(t, signal, level, True),
+                                     crossings(t, signal, level, False))))
+             for signal, level in zip(signals, levels)]
+    finals = crossings(t, signals[-1], levels[-1], True)
+    finals = finals[finals >= start]
+    if len(finals) == 0:
+        raise MeasureError(f"no rising edge of the last signal after {start:g} s")
+    delays = [[] for _ in signals[1:]]
+    for final in finals:
+        moment = final
+        for stage in range(len(signals) - 2, -1, -1):
+            earlier = every[stage][every[stage] < moment]
+            if len(earlier) == 0:
+                raise MeasureError(f"stage {stage} has no crossing before {moment:g} s")
+            delays[stage].append(float(moment - earlier[-1]))
+            moment = earlier[-1]
+    return [np.array(stage) for stage in delays]
+
+
+def ac_capacitance(frequency, susceptance_current):
+    """Capacitance (F) from the imaginary part of a current driven by a 1 V AC source."""
+    frequency = np.asarray(frequency, dtype=float)
+    current = np.asarray(susceptance_current, dtype=float)
+    if frequency.shape != current.shape or np.any(frequency <= 0):
+        raise MeasureError("frequencies must be positive and match the currents")
+    values = current / (2 * np.pi * frequency)
+    if np.any(values <= 0):
+        raise MeasureError("the load is not capacitive at every frequency")
+    return float(np.median(values))
+
+
+def value_at(x, y, at):
+    """y at x = at, interpolated linearly; at must lie inside x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) < 2:
+        raise MeasureError("x and y must match and hold at least two points")
+    if not np.all(np.diff(x) > 0):
+        raise MeasureError("x must increase")
+    if not x[0] - 1e-12 <= at <= x[-1] + 1e-12:
+        raise MeasureError(f"{at:g} is outside {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(at, x, y))
+
+
+def sensitivity(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) < 2 or np.ptp(x) == 0:
+        raise MeasureError("a slope needs at least two distinct x values with matching y")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def spread_pct(values):
+    """Largest less least value, in percent of their mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or np.mean(values) == 0:
+        raise MeasureError("a spread needs at least two values with a nonzero mean")
+    return float(100 * (np.max(values) - np.min(values)) / np.mean(values))
+
+
+def crossing_skew(t, a, b, level, start=0.0):
+    """For each crossing of a after start, its time less that of the nearest opposite crossing of b."""
+    skews = []
+    for rising in (True, False):
+        own = crossings(t, a, level, rising)
+        other = crossings(t, b, level, not rising)
+        own = own[own >= start]
+        if len(other) == 0:
+            continue
+        for moment in own:
+            nearest = other[np.argmin(np.abs(other - moment))]
+            skews.append(float(moment - nearest))
+    if not skews:
+        raise MeasureError(f"no pair of opposite crossings after {start:g} s")
+    return np.array(skews)

@@ -1,0 +1,317 @@
+import os
+import sys
+
+import numpy as np
+
+from elvox import decks, measure
+from elvox.decks import BenchError
+
+# Each job runs its decks at the corner and returns its figures. ELVOX_NOTES names the jobs to
+# run, with commas between them; without it every job runs.
+JOBS = {}
+
+
+def job(name):
+    def register(function):
+        JOBS[name] = function
+        return function
+    return register
+
+
+def cpu(corner, *runs):
+    return round(sum(decks.cpu_seconds(corner.folder / folder, deck) for folder, deck in runs), 1)
+
+
+# bias_ref
+
+SINKS = ("i(vmcp)", "i(vmv0)", "i(vmv1)", "i(vmv2)", "i(vmv3)", "i(vmmon)", "i(vmbuf)", "i(vmdiv)")
+VOLTAGES = ("vmidl", "vmid", "vmidh", "vvar", "vg2")
+
+
+@job("bias")
+def bias(corner):
+    tables = decks.run(corner, "bias_op", outputs=["bias_vdd.txt", "bias_off.txt"], scale="v-sweep")
+    sweep = tables["bias_vdd.txt"]
+    vdd = measure.column(sweep, "v-sweep")
+    temperature = measure.load(corner.folder / "bias_op" / "bias_temp.txt", "temp-sweep")
+
+    def at(name, volts=corner.vdd):
+        return measure.value_at(vdd, measure.column(sweep, name), volts)
+
+    unit = at("i(vmcp)")
+    if unit < 10e-6:
+        raise BenchError(f"the unit current is {unit * 1e6:.2f} uA: bias_ref sits in its zero-current state")
+    own = -at("i(vsup)") - sum(at(name) for name in SINKS)
+    degrees = measure.column(temperature, "temp-sweep")
+    over_temperature = [measure.value_at(degrees, measure.column(temperature, "i(vmcp)"), value)
+                        for value in (-40, 27, 125)]
+    off = measure.column(tables["bias_off.txt"], "v-sweep")
+    figures = {
+        "bias_unit_ua": round(unit * 1e6, 2),
+        "bias_buf_ua": round(at("i(vmbuf)") * 1e6, 1),
+        "bias_div_ua": round(at("i(vmdiv)") * 1e6, 1),
+        "bias_own_ma": round(own * 1e3, 3),
+    }
+    for name in VOLTAGES:
+        figures[f"bias_{name}_v"] = round(at(f"v({name})"), 4)
+    figures["bias_unit_vdd_pct"] = round(
+        100 * (at("i(vmcp)", 1.26) - at("i(vmcp)", 1.14)) / at("i(vmcp)", 1.20), 2)
+    figures["bias_dv_dvdd"] = [round(measure.sensitivity(vdd, measure.column(sweep, f"v({name})")), 3)
+                               for name in ("vmid", "vmidh", "vg2", "vvar")]
+    figures["bias_unit_temp_ua"] = [round(value * 1e6, 2) for value in over_temperature]
+    figures["bias_temp_spread_pct"] = round(measure.spread_pct(over_temperature), 2)
+    figures["bias_off_na"] = round(
+        -measure.value_at(off, measure.column(tables["bias_off.txt"], "i(vsup)"), corner.vdd) * 1e9, 1)
+    figures["bias_cpu_s"] = cpu(corner, ("bias_op", "bias_op"))
+    return figures
+
+
+START_RUNS = {
+    "ramp": {"supply_start": "0", "en_rise": "1n"},
+    "en": {"supply_start": "{vdd}", "en_rise": "1u"},
+}
+START_EVENT = 1e-6
+START_TOLERANCE = 0.01
+
+
+@job("bias_start")
+def bias_start(corner):
+    figures = {}
+    runs = []
+    for name, params in START_RUNS.items():
+        tag = f"bias_start_{name}"
+        table = decks.run(corner, "bias_start", params=params, tag=tag)
+        runs.append((tag, "bias_start"))
+        t = measure.column(table, "time")
+        for node in ("vmid", "vvar"):
+            v = measure.column(table, f"v({node})")
+            final = measure.time_mean(t, v, t[-1] - 1e-6, t[-1])
+            if node == "vmid" and final < 0.3:
+                raise BenchError(f"{name}: VMID ends at {final:.3f} V, bias_ref did not start")
+            settle = measure.settling_time(t, v, final, START_TOLERANCE * final, START_EVENT)
+            figures[f"start_{name}_{node}_us"] = round(settle * 1e6, 2)
+    figures["bias_start_cpu_s"] = cpu(corner, *runs)
+    return figures
+
+
+TRANSFER_POINTS = (100e3, 1e6, 10e6, 50e6)
+
+
+@job("bias_ac")
+def bias_ac(corner):
+    tables = decks.run(corner, "bias_ac", outputs=["bias_ac.txt"], scale="frequency")
+    table = tables["bias_ac.txt"]
+    operating = measure.load(corner.folder / "bias_ac" / "bias_ac_op.txt", "v-sweep")
+    frequency = measure.column(table, "frequency")
+    figures = {"bias_ac_vvar_v": round(measure.value_at(
+        measure.column(operating, "v-sweep"), measure.column(operating, "v(vvar)"), corner.vdd), 4)}
+    for node in ("vvar", "vg2"):
+        magnitude = measure.column(table, f"{node}_mag")
+        figures[f"bias_ac_{node}_pct"] = [
+            round(100 * measure.value_at(frequency, magnitude, point), 2) for point in TRANSFER_POINTS]
+        figures[f"bias_ac_{node}_worst_pct"] = round(100 * float(np.max(magnitude)), 2)
+    figures["bias_ac_cpu_s"] = cpu(corner, ("bias_ac", "bias_ac"))
+    return figures
+
+
+# hold levels
+
+HOLD_CHANGES = (("vmid", 0.0), ("vmidl", 8e-6), ("vmidh", 16e-6), ("vmid", 32e-6))
+HOLD_SLOT = 8e-6
+HOLD_TOLERANCE = 1e-3
+
+
+@job("hold")
+def hold(corner):
+    table = decks.run(corner, "hold")
+    t = measure.column(table, "time")
+    vctrl = measure.column(table, "v(vctrl)")
+    settles = []
+    for level, at in HOLD_CHANGES:
+        end = at + HOLD_SLOT
+        target = measure.time_mean(t, measure.column(table, f"v({level})"), end - 0.5e-6, end)
+        inside = t <= end
+        settles.append(measure.settling_time(t[inside], vctrl[inside], target, HOLD_TOLERANCE, at))
+    third = (t >= 24e-6) & (t <= 32e-6)
+    drift = np.max(np.abs(vctrl[third] - measure.column(table, "v(vmidh)")[third]))
+
+    ron = decks.run(corner, "hold_ron", outputs=["hold_ron.txt"], scale="i-sweep")["hold_ron.txt"]
+    current = measure.column(ron, "i-sweep")
+    return {
+        "hold_settle_us": [round(value * 1e6, 2) for value in settles],
+        "hold_sel11_mv": round(float(drift) * 1e3, 3),
+        "hold_ron_kohm": [round(measure.sensitivity(current, measure.column(ron, name)) / 1e3, 3)
+                          for name in ("gate1", "gate0", "gate2")],
+        "hold_cpu_s": cpu(corner, ("hold", "hold"), ("hold_ron", "hold_ron")),
+    }
+
+
+# reference path
+
+REF_WINDOW = 120e-9
+
+
+@job("ref_path")
+def ref_path(corner):
+    table = decks.run(corner, "ref_path")
+    t = measure.column(table, "time")
+    half = corner.vdd / 2
+    sine = measure.column(table, "v(refs)")
+    buffered = measure.column(table, "v(refcp,refcn)")
+    ref_ck = measure.column(table, "v(ref_ck)")
+    drive = measure.column(table, "v(sp,sn)")
+    conv_ck = measure.column(table, "v(conv_ck)")
+
+    def delay(cause, effect, level, rising):
+        return float(np.mean(measure.edge_delays(t, cause, effect, 0.0, level, rising, rising,
+                                                 REF_WINDOW, limit=2e-9)))
+
+    counts = [len(measure.crossings(t[t >= REF_WINDOW], ref_ck[t >= REF_WINDOW], corner.vdd * share))
+              for share in (0.2, 0.5, 0.8)]
+    if len(set(counts)) != 1:
+        raise BenchError(f"REF_CK has {counts} rising crossings at 20, 50 and 80 %")
+    low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
+    return {
+        "ref_buf_delay_ps": [round(delay(sine, buffered, 0.0, rising) * 1e12, 1) for rising in (True, False)],
+        "ref_ck_delay_ps": [round(delay(sine, ref_ck, half, rising) * 1e12, 1) for rising in (True, False)],
+        "ref_ck_edge_ps": [round(float(np.mean(measure.transition_times(t, ref_ck, low, high, rising, REF_WINDOW)))
+                                 * 1e12, 1) for rising in (True, False)],
+        "ref_ck_edges": counts[1],
+        "ref_buf_ma": round(measure.time_mean(t, measure.column(table, "i(vrb)"), REF_WINDOW, t[-1]) * 1e3, 3),
+        "ref_conv_ma": round(measure.time_mean(t, measure.column(table, "i(vcv)"), REF_WINDOW, t[-1]) * 1e3, 3),
+        "conv_delay_ps": [round(delay(drive, conv_ck, half, rising) * 1e12, 1) for rising in (True, False)],
+        "conv_ma": round(measure.time_mean(t, measure.column(table, "i(vcs)"), REF_WINDOW, t[-1]) * 1e3, 3),
+        "ref_path_cpu_s": cpu(corner, ("ref_path", "ref_path")),
+    }
+
+
+# detector
+
+PFD_SKEWS = {"in_phase": "0", "ref_early": "200p"}
+PFD_START = 4e-9
+
+
+@job("pfd")
+def pfd(corner):
+    figures = {}
+    runs = []
+    half = corner.vdd / 2
+    for name, skew in PFD_SKEWS.items():
+        tag = f"pfd_{name}"
+        table = decks.run(corner, "pfd", params={"skew": skew}, tag=tag)
+        runs.append((tag, "pfd"))
+        t = measure.column(table, "time")
+
+        def signal(node):
+            return measure.column(table, f"v({node})")
+
+        up = float(np.mean(measure.pulse_widths(t, signal("up"), half, start=PFD_START)))
+        dn = float(np.mean(measure.pulse_widths(t, signal("dn"), half, start=PFD_START)))
+        figures[f"pfd_{name}_up_dn_ps"] = [round(up * 1e12, 1), round(dn * 1e12, 1)]
+        if name == "in_phase":
+            figures["pfd_reset_delay_ps"] = round(float(np.mean(measure.edge_delays(
+                t, signal("xpfd.rst"), signal("xpfd.rstb"), half, half, False, False, PFD_START,
+                limit=2e-9))) * 1e12, 1)
+            figures["pfd_reset_pulse_ps"] = round(float(np.mean(measure.pulse_widths(
+                t, signal("xpfd.rstb"), half, high=False, start=PFD_START))) * 1e12, 1)
+            figures["pfd_ck_to_up_ps"] = round(float(np.mean(measure.edge_delays(
+                t, signal("ref_ck"), signal("up"), half, half, start=PFD_START, limit=2e-9))) * 1e12, 1)
+            skews = np.concatenate([measure.crossing_skew(t, signal(a), signal(b), half, PFD_START)
+                                    for a, b in (("up", "upb"), ("dn", "dnb"))])
+            figures["pfd_pair_skew_ps"] = round(float(np.max(np.abs(skews))) * 1e12, 1)
+    figures["pfd_cpu_s"] = cpu(corner, *runs)
+    return figures
+
+
+# clock chain
+
+CHAIN_FREQUENCIES = (3.6e9, 4.0e9, 4.4e9)
+CHAIN_STAGES = ("v(inp,inn)", "v(php,phn)", "v(ck4p,ck4n)", "v(ck2p,ck2n)", "v(ck1p,ck1n)",
+                "v(fbp,fbn)", "v(fb_ck)")
+CHAIN_BLOCKS = (("ph_buf", "i(vsbuf)"), ("div_drv", "i(vsdrv)"), ("div2_cml_first", "i(vsdiv1)"),
+                ("div2_cml_second", "i(vsdiv2)"), ("cml2cmos_1ghz", "i(vsck1)"),
+                ("div8_tspc", "i(vstspc)"), ("retime", "i(vsret)"), ("cml2cmos_fb", "i(vsfb)"))
+CHAIN_SETTLE = 10e-9
+CHAIN_PERIOD = 8e-9
+
+
+@job("chain")
+def chain(corner):
+    figures = {}
+    runs = []
+    for frequency in CHAIN_FREQUENCIES:
+        tag = f"chain_{frequency / 1e9:.1f}ghz"
+        table = decks.run(corner, "chain", params={"freq": f"{frequency:.6g}"}, tag=tag)
+        runs.append((tag, "chain"))
+        t = measure.column(table, "time")
+        counts = measure.cycle_counts(t, measure.column(table, "v(inp,inn)"),
+                                      measure.column(table, "v(fb_ck)"), corner.vdd / 2)
+        figures[f"chain_count_{frequency / 1e9:.1f}ghz"] = counts[-2:]
+        if frequency != 4.0e9:
+            continue
+        end = t[-1]
+        for name, node in zip(("ph_buf", "div_drv", "div2_first", "div2_second"), CHAIN_STAGES[1:5]):
+            figures[f"chain_{name}_peak_v"] = round(
+                2 * measure.swing_a_side(t, measure.column(table, node), end - 4e-9, end), 3)
+        levels = [0.0] * (len(CHAIN_STAGES) - 1) + [corner.vdd / 2]
+        stages = measure.edge_chain(t, [measure.column(table, node) for node in CHAIN_STAGES], levels,
+                                    CHAIN_SETTLE)
+        delays = [float(np.mean(stage)) for stage in stages]
+        figures["chain_stage_delay_ps"] = [round(value * 1e12, 1) for value in delays]
+        figures["chain_delay_ps"] = round(sum(delays) * 1e12, 1)
+        for block, node in CHAIN_BLOCKS:
+            figures[f"chain_{block}_ma"] = round(
+                measure.time_mean(t, measure.column(table, node), end - CHAIN_PERIOD, end) * 1e3, 3)
+    figures["chain_cpu_s"] = cpu(corner, *runs)
+    return figures
+
+
+# oscillator load on VTUNE
+
+@job("vtune_ac")
+def vtune_ac(corner):
+    names = ["vtune_030.txt", "vtune_055.txt", "vtune_080.txt"]
+    tables = decks.run(corner, "vtune_ac", outputs=names, scale="frequency")
+    return {
+        "vtune_ac_pf": [round(measure.ac_capacitance(measure.column(tables[name], "frequency"),
+                                                     measure.column(tables[name], "load")) * 1e12, 3)
+                        for name in names],
+        "vtune_ac_cpu_s": cpu(corner, ("vtune_ac", "vtune_ac")),
+    }
+
+
+# loop filter
+
+@job("lpf")
+def lpf(corner):
+    table = decks.run(corner, "lpf", params={"vbias": "0.55"}, scale="frequency")
+    values = measure.filter_values(table)
+    return {
+        "lpf_r1_kohm": round(values["r1"] / 1e3, 4),
+        "lpf_c1_pf": round(values["c1"] * 1e12, 3),
+        "lpf_c2_pf": round(values["c2"] * 1e12, 4),
+        "lpf_r3_kohm": round(values["r3"] / 1e3, 4),
+        "lpf_c3_pf": round(values["c3"] * 1e12, 4),
+        "lpf_cpu_s": cpu(corner, ("lpf", "lpf")),
+    }
+
+
+def main():
+    corner = decks.Corner()
+    wanted = [name for name in os.environ.get("ELVOX_NOTES", "").split(",") if name]
+    unknown = [name for name in wanted if name not in JOBS]
+    if unknown:
+        raise BenchError(f"no notes job {' '.join(unknown)} (jobs: {' '.join(JOBS)})")
+    for name in wanted or JOBS:
+        for figure, value in JOBS[name](corner).items():
+            for item in value if isinstance(value, (list, tuple)) else [value]:
+                print(f"{figure} = {item}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"notes bench: {error}", file=sys.stderr)
+        sys.exit(1)
