@@ -1326,3 +1326,22 @@ def crossing_skew(t, a, b, level, start=0.0):
     if not skews:
         raise MeasureError(f"no pair of opposite crossings after {start:g} s")
     return np.array(skews)
+
+
+def input_capacitance(t, voltage, current, frequency, start, stop):
+    """Capacitance (F) of a pin from the fundamental of the current its source delivers.
+
+    current flows out of the source's positive terminal into the pin, which ngspice reports
+    with the opposite sign, so it is passed here as ngspice gives it. Harmonics up to the third
+    are fitted with the fundamental.
+    """
+    t, voltage = _pair(t, voltage)
+    t, current = _pair(t, current)
+    inside = (t >= start) & (t <= stop)
+    tones = [frequency, 2 * frequency, 3 * frequency]
+    drive = tone_fit(t[inside], voltage[inside], tones, order=0)[0]
+    flow = -tone_fit(t[inside], current[inside], tones, order=0)[0]
+    half_swing = np.ptp(voltage[inside]) / 2
+    if not half_swing > 0 or abs(drive) < 0.5 * half_swing:
+        raise MeasureError("the pin's voltage is not mainly a sine at the frequency")
+    return float((flow / drive).imag / (2 * np.pi * frequency))

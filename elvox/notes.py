@@ -266,6 +266,70 @@ def chain(corner):
     return figures
 
 
+# rotation detector and phase loads
+
+ROTATIONS = {"plus45": (45, 90), "minus45": (-45, -90), "plus135": (135, 270), "minus135": (-135, -270)}
+SWEEP_LAGS = (-10, 0, 10, 20)
+ROT_FREQUENCIES = {"tt": (3.4e9, 4.0e9, 4.6e9)}
+ROT_SWEEP = (3.4e9, 4.6e9)
+ROT_WINDOW = 1e-9
+
+
+def rot_levels(table, corner):
+    t = measure.column(table, "time")
+    end = t[-1]
+    return [int(measure.time_mean(t, measure.column(table, f"v(rot_{set_name})"), end - ROT_WINDOW, end)
+                > corner.vdd / 2) for set_name in "abcd"]
+
+
+@job("rot_det")
+def rot_det(corner):
+    figures = {}
+    runs = []
+    for frequency in ROT_FREQUENCIES.get(corner.name, ROT_SWEEP):
+        tag = f"rot_det_{frequency / 1e9:.1f}ghz"
+        params = {"freq": f"{frequency:.6g}"}
+        for set_name, (lag1, lag2) in zip("abcd", ROTATIONS.values()):
+            params.update({f"lag1_{set_name}": str(lag1), f"lag2_{set_name}": str(lag2)})
+        table = decks.run(corner, "rot_det", params=params, tag=tag)
+        runs.append((tag, "rot_det"))
+        figures[f"rot_{frequency / 1e9:.1f}ghz"] = rot_levels(table, corner)
+        if frequency == 4.0e9 or (corner.name not in ROT_FREQUENCIES and frequency == ROT_SWEEP[0]):
+            t = measure.column(table, "time")
+            figures["rot_det_ma"] = round(measure.time_mean(t, measure.column(table, "i(vsa)"),
+                                                            t[-1] - ROT_WINDOW, t[-1]) * 1e3, 3)
+    for frequency in ROT_SWEEP:
+        tag = f"rot_sweep_{frequency / 1e9:.1f}ghz"
+        params = {"freq": f"{frequency:.6g}"}
+        for set_name, lag in zip("abcd", SWEEP_LAGS):
+            params.update({f"lag1_{set_name}": str(lag), f"lag2_{set_name}": "90"})
+        table = decks.run(corner, "rot_det", params=params, tag=tag)
+        runs.append((tag, "rot_det"))
+        figures[f"rot_sweep_{frequency / 1e9:.1f}ghz"] = rot_levels(table, corner)
+    figures["rot_det_cpu_s"] = cpu(corner, *runs)
+    return figures
+
+
+ADMITTANCE_PINS = (("rot_det_clock", "rck0p", "v.xrck0.vp"), ("rot_load", "rlp", "v.xrl.vp"),
+                   ("rot_det_data_ph1", "rd1p", "v.xrd1.vp"), ("rot_det_data_ph2", "rd2p", "v.xrd2.vp"),
+                   ("rot_dload", "rdlp", "v.xrdl.vp"), ("div2_cml_clock", "dckp", "v.xdck.vp"),
+                   ("div_load", "dlp", "v.xdl.vp"))
+ADMITTANCE_FREQUENCY = 4e9
+
+
+@job("admittance")
+def admittance(corner):
+    table = decks.run(corner, "admittance")
+    t = measure.column(table, "time")
+    figures = {}
+    for name, node, source in ADMITTANCE_PINS:
+        figures[f"cin_{name}_ff"] = round(measure.input_capacitance(
+            t, measure.column(table, f"v({node})"), measure.column(table, f"i({source})"),
+            ADMITTANCE_FREQUENCY, t[-1] - 2e-9, t[-1]) * 1e15, 2)
+    figures["admittance_cpu_s"] = cpu(corner, ("admittance", "admittance"))
+    return figures
+
+
 # oscillator load on VTUNE
 
 @job("vtune_ac")
@@ -294,6 +358,36 @@ def lpf(corner):
         "lpf_c3_pf": round(values["c3"] * 1e12, 4),
         "lpf_cpu_s": cpu(corner, ("lpf", "lpf")),
     }
+
+
+# loop model at nominal values
+
+NOMINAL = dict(icp=450e-6, r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.1e-12, c_load=0.02e-12,
+               r_ch=2.5e3, c_ch=1.3e-12, kvco=250e6)
+LOOP_GAINS = (0.60, 0.68, 0.85, 1.00, 1.05, 1.15)
+BUDGET_PUSH = {"osc_hz_per_v": 8e6, "path_s_per_v": 30e-12, "buf_s_per_v": 25e-12}
+
+
+@job("loop_gain")
+def loop_gain(corner):
+    from elvox import model
+    figures = {name: [] for name in ("gain_unity_mhz", "gain_margin_deg", "gain_bw_mhz", "gain_peaking_db")}
+    for gain in LOOP_GAINS:
+        params = model.LoopParams(**dict(NOMINAL, icp=NOMINAL["icp"] * gain))
+        unity, margin = model.unity_gain(params)
+        bandwidth, peaking = model.closed_loop(params)
+        figures["gain_unity_mhz"].append(round(unity / 1e6, 2))
+        figures["gain_margin_deg"].append(round(margin, 1))
+        figures["gain_bw_mhz"].append(round(bandwidth / 1e6, 2))
+        figures["gain_peaking_db"].append(round(peaking, 2))
+    nominal = model.LoopParams(**NOMINAL)
+    bandwidth, peaking = model.closed_loop(nominal, continuous=True)
+    figures["gain_continuous_bw_mhz"] = round(bandwidth / 1e6, 2)
+    figures["gain_continuous_peaking_db"] = round(peaking, 2)
+    figures["gain_budget_jitter_ps"] = [
+        round(model.supply_jitter_ps(model.LoopParams(**dict(NOMINAL, icp=NOMINAL["icp"] * gain)),
+                                     BUDGET_PUSH), 2) for gain in (1.0, 0.85)]
+    return figures
 
 
 def main():

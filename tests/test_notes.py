@@ -124,3 +124,16 @@ def test_spread_pct_in_both_orders():
     assert measure.spread_pct([21.0, 19.0]) == pytest.approx(10.0)
     with pytest.raises(MeasureError):
         measure.spread_pct([20.0])
+
+
+def test_input_capacitance_of_a_lossy_capacitor_with_harmonics():
+    f = 4e9
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = 1.0 + 0.2 * np.sin(2 * np.pi * f * t)
+    into_pin = 10e-15 * 0.2 * 2 * np.pi * f * np.cos(2 * np.pi * f * t) + 1e-3 * 0.2 * np.sin(2 * np.pi * f * t)
+    into_pin = into_pin + 20e-6 * np.sin(2 * np.pi * 2 * f * t)
+    # ngspice gives a source's current the other way round
+    assert measure.input_capacitance(t, v, -into_pin, f, 0, 2e-9) == pytest.approx(10e-15, rel=1e-3)
+    assert measure.input_capacitance(t, v, into_pin, f, 0, 2e-9) == pytest.approx(-10e-15, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.input_capacitance(t, np.ones_like(t), -into_pin, f, 0, 2e-9)

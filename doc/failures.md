@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first loop, with its cause and the fix that was kept. The
-oscillator's own list is in the oscillator note, and is repeated here in short.
+Each failure met while building the loop, with its cause and the fix that was kept. Figures are
+from the schematic, in the bench named, on the design of the round the entry belongs to.
 
 ## Oscillator
 
@@ -139,4 +139,22 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The ring broke up near 11 GHz at ss, 1.14 V, -40 C band 15 with tails at 44 units | A component near three times the band's frequency, close to the gate side's resonance | Tails at 36 units with a 58 ohm tap; the rest of the swing needs amplitude control |
 | The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
 | The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
-| The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820 (2.83 to 3.64 MHz, run F) |
+| The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820. The figures after the fix came from a model-bench run built on run E's stored block results and are superseded by the whole run's bandwidth row |
+
+## Attempts moved from the design notes
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Three staggered NMOS varactor sections gave a Kvco 76 to 127 % from its value at VMID, down to 31 to 56 MHz/V above 0.65 V (ring step) | Every section switches below about 0.5 V | Floating pair: 19 to 44 % and at least 148 MHz/V in the ring step of that round |
+| Raising VVAR toward 1.1 V by narrowing its diode (XMvr2 40 to 4 um) moved VVAR by 27 to 72 % of a ripple at ss, 1.14 V, -40 C | The pull-up leaves saturation once VVAR passes about 0.92 V there | VVAR kept near 0.87 V; Kvco flatness stays open |
+| With the staggered sections 37 to 89 % of a supply ripple appeared across the varactor (.ac, 5 to 50 MHz) | Gate on a coupled node, channel on VTUNE held | Floating pair, both terminals on the drains: 0.1 to 3.4 % |
+| The pushing step's prediction overstated the tones 1.4 to 3.2 times with the floating pair | The sum counted the gates' ripple and had no term for the channel nodes, which carry the same ripple | The channel nodes are a path of their own in the step |
+| Drains and bank off nodes peaked at 1.605 to 1.645 V at ff_cold band 0 with the taps on VDD (screening deck) | The drains' common mode sat at VDD | Taps fed through 58 ohm with 15 pF, tails 36 times the diode, bank off nodes at 0.55 of VDD |
+| Tails at 40 and 44 times with 79 and 93 ohm taps broke up near 11 GHz at ss, 1.14 V, -40 C band 15 (ring step, swing read 0.015 V) | A component at three times the band's frequency, near the gate-side resonance | 36 times with 58 ohm, clean there |
+| Two 100 kohm bank dividers lowered band 0 by 2.0 % | Their own capacitance on the switch nodes | 50 and 60 kohm |
+| The settling run held lock for only 51 cycles at ss_hot in 200 cycles | Lock came after 148 cycles there | 240 reference cycles |
+| The calibrated bandwidth left 4.0 MHz in one band at ss_hot and one at ff_cold, each at ICP code 7, once the channel node was in the model (ring step alone at each corner with the model) | TARGET at its former reset value of 1097 | TARGET lowered, and later the lower chord scaled (entry above) |
+| Every model-bench deck of the filter fault and two figures of the pending list came from stored results of another run | A content-addressed result cache in the deck runner reused a deck whose inputs had not changed | Cache removed; every deck is simulated in the run that prints its figure |
+| cml2cmos on a threshold reference (its tail held to about 3 %/V) cut each path's delay pushing by a third but left the paths 58 ps/V apart at ss_hot | The output inverter's trip point follows VDD while its input slews, and the reference edge (1.3 V/ns) is slower than retime's (7 V/ns) | Self-bias kept; retime given a tail instead |
+| Wider ref_buf pairs (16 um) steepened the reference edge but raised ref_buf's own pushing at tt | More gate capacitance on the first stage's load | Not used |
+| Separate tail sources joined by a MIM kept the sources' second harmonic (107 mV against 124 mV shared, tt band 8) | The two sources still move together at twice the frequency | Shared source node |

@@ -27,9 +27,8 @@ Each run also prints its CPU time as `RUN_cpu_s`, and both runs are compared wit
 (`step_err_pct`, settling run first).
 
 The scan's short steps can read a band several steps away from the same band started from rest,
-because a bank bit that turns on settles in 4 to 11 ns, longer than a scan step (at ss_hot the scan
-read code 7 at 4.273 GHz and chose band 8, whose own tuning run reached only 3.977 GHz at 0.80 V).
-While the tuned band's curve misses 4.0 GHz within 0.30 to 0.80 V, the next band on the side of
+because a bank bit that turns on settles in 4 to 11 ns, longer than a scan step
+(`scan_band_readings` in `signoff/pending`). While the tuned band's curve misses 4.0 GHz within 0.30 to 0.80 V, the next band on the side of
 4.0 GHz is tuned, up to five bands, as the logic's final comparison with the neighbouring code would
 do, and `tune_band` names the band used.
 
@@ -50,9 +49,9 @@ The frequency of each point is read 2.5 to 6 ns after its step, when the channel
 VTUNE by about 30 to 40 mV. Each point is therefore placed at the channel nodes' mean voltage over its
 window, computed from the VTUNE waveform with the fitted time constant
 (`measure.channel_voltage`). The curve is then the static frequency against the channel voltage,
-which is VTUNE in steady state. Placed at the step's VTUNE instead, the curve reads 5 to 12 MHz
-low, by an amount that follows the local Kvco, so that the pilot's offset did not hold away from
-the pilot's voltage.
+which is VTUNE in steady state. Placed at the step's VTUNE instead, the curve reads low by an amount
+that follows the local Kvco, and the pilot's offset does not hold away from the pilot's voltage
+(see the failure notes).
 
 ## Pilot and trim
 
@@ -92,8 +91,7 @@ slow down, and any drift of the ring that speeds it up works against the correct
 The receiver's input coupling (20 kohm with 1 pF, a 20 ns time constant) is near its steady state
 at the sine's trough, so REF_CK's period is even from the first edge. A sine started at a zero
 crossing leaves an offset of about 1/(2 pi f tau), a sixteenth of its amplitude, on the coupling.
-In the first version of the bench this made REF_CK's period fall from 8.020 to 8.000 ns over the
-ten cycles at tt and added about 60 ps of lag. The pilot and the settling run start their
+The pilot and the settling run start their
 reference the same way.
 
 | Figure | Definition |
@@ -123,8 +121,8 @@ of 0.2 V a side with edges of about 30 ps, driven through 500 ohm into the real 
 feedback path. The reference path,
 detector, pump, filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds
 VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run
-lasts 240 reference cycles (1.92 us) at a 40 ps maximum step. Lock came after 121 cycles at tt, 92
-at ff_cold and 148 at ss_hot, so 240 cycles leave room for the 40 held cycles and some 50 more.
+lasts 240 reference cycles (1.92 us) at a 40 ps maximum step, which leaves room for the 40 held
+cycles, the lock time (`settle_lock_time_us`) and the 40 locked cycles that the judgement needs.
 
 The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
 25 ps, for at least 40 reference cycles up to the end of the run. The bench fails when the trimmed
@@ -150,103 +148,22 @@ its first edge.
 cycles, in percent of the first error (`measure.step_error_pct`). It is printed twice, for the
 settling run and then for the transistor run, and must be 20 % or less. A model with half or twice
 the pump current or Kvco differs from the loop it was made from by more than 30 % on a 150 ps step
-(`tests/test_model.py`). Against the runs of the third attempt at tt and ss_hot such a model
-differs by 22 to 41 %, and least in the settling run at ss_hot with twice the pump current
-(21.9 %).
+(`tests/test_model.py`).
 
 The transistor run's ring is started from rest 9 ns before the first edge, and its frequency then
 falls by about 2 MHz over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
-(time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced (4.0162 GHz
-at 9 ns to 4.0150 GHz at 25 ns at tt). The model does not contain this drift, which helps the
-correction.
-
-The first version gave the model only the first error, with the filter at rest and Kvco as the
-slope of the curve's segment at the trimmed voltage. At tt that segment gives 213 MHz/V, while
-the transistor run swings VTUNE down to 0.47 V, where the curve's segment gives 275 MHz/V, and the
-settling run starts with VTUNE at VMID (0.55 V, about 8 MHz fast) and swings it up to 0.73 V, where
-Kvco falls to 35 MHz/V. Together with the reference's settling these gave 14 to 44 % for the
-settling run and 26 to 41 % for the transistor run. The waveforms of that version, replayed
-through the new comparison, give 4.2 and 3.7 % at tt and 5.7 and 4.6 % at ff_cold, and the
-transistor run's figure rises to 29 and 37 % when the model is given an even reference instead of
-the measured one.
+(time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced. The model
+does not contain this drift, which helps the correction.
 
 ## Results
 
-Figures of the runs at the three corners (`make loop CORNER=...`, schematic), made with the
-three-section varactor that preceded the floating pair. The settling run has the oscillator and
-dividers behavioural, and every other run is on transistors. These settling runs lasted 200
-cycles; the length was then raised to 240 cycles, because only 51 cycles were held at ss_hot.
+The loop bench's rows are lock_typical and lock (settling run), lock_transistors_typical,
+lock_transistors, lock_count, lock_mode and phase_order (transistor run), power and power_corners,
+and model_agreement (`step_err_pct`, settling run first). Their figures at each corner are those of
+the last whole run, in `runs/table.md` and `runs/values.csv`, and every other figure in the tables
+above is printed by the bench in the same run (schematic; the settling run has the oscillator and
+dividers behavioural). The REF_CK periods of the transistor run lie within a few ps of 8.000 ns
+from the first edge, because the reference starts at its trough.
 
-With the floating-pair varactor and 240 cycles, in the whole run C, step_err_pct is 5.4 and 19.5 %
-at tt, 7.8 and 30.3 % at ss_hot and 7.3 and 13.4 % at ff_cold, so the transistor run at ss_hot
-misses the 20 %. There the error first grows from -173.8 to -183.5 ps and has shrunk only to
--75.1 ps after ten cycles. The third attempt (below) meets the row at tt and ss_hot. The other run C
-figures are in the README.
-
-| Figure | Run | tt | ff_cold | ss_hot |
-|---|---|---|---|---|
-| Preset band (nearest 4.0 GHz at 0.55 V), band tuned | scan, tune | 8, 8 | 11, 11 | 6, 6 |
-| Kvco at the tuning's lock voltage (MHz/V) | tune | 224 | 216 | 207 |
-| Lock voltage of the tuning run (V) | tune | 0.517 | 0.583 | 0.562 |
-| Cores' load on VTUNE (pF) | tune | 0.72 | 0.72 | 0.70 |
-| Whole-loop frequency at that voltage (GHz) | pilot | 4.0152 | 4.0152 | 4.0123 |
-| Trimmed lock voltage (V) | pilot | 0.460 | 0.513 | 0.503 |
-| Reset release after the 1 GHz clock's falling crossing (cycles) | pilot | 0.285 | 0.283 | 0.279 |
-| Divided periods before the first full one | pilot | 0 | 0 | 0 |
-| Locked, lock time (us) | settle | 1, 0.970 | 1, 0.738 | 1, 1.186 |
-| Static phase offset at the end (ps) | settle | 10.2 | 9.7 | -5.4 |
-| VTUNE at the end (V) | settle | 0.460 | 0.513 | 0.502 |
-| step_err_pct against the model (%) | settle | 3.88 | 6.36 | 5.58 |
-| Phase error at the first edge (ps) | tran | -150.7 | -159.4 | -151.9 |
-| Phase error after each of the ten cycles (ps) | tran | -154.3, -140.0, -119.8, -96.6, -73.9, -53.8, -36.5, -21.3, -7.6, 4.6 | -158.7, -147.7, -131.7, -114.7, -98.7, -83.1, -67.6, -53.0, -40.1, -28.4 | -159.0, -149.8, -132.6, -110.9, -87.4, -65.0, -45.4, -29.5, -17.0, -6.9 |
-| Error after ten cycles over the first, tran_sign_ok | tran | 0.03, 1 | 0.18, 1 | 0.05, 1 |
-| UP less DN high time (ps) | tran | -877 | -1114 | -985 |
-| Cycles of PH0 in each divided cycle | tran | 32 in all ten | 32 in all ten | 32 in all ten |
-| Output frequency (GHz) | tran | 3.9921 | 3.9936 | 3.9921 |
-| Adjacent spacings (degrees), tran_order_ok | tran | 44.87 to 45.14, 1 | 44.85 to 45.15, 1 | 44.87 to 45.14, 1 |
-| Supply power (mW) | tran | 32.3 | 37.1 | 28.1 |
-| step_err_pct against the model (%) | tran | 15.17 | 4.47 | 11.04 |
-
-With the three-section varactor the model agreement row (20 %) was met at every corner in this second attempt. The transistor run's
-figure is the larger at tt and ss_hot because of the ring's start-up drift described above. The
-REF_CK periods of the transistor run lie within 2.4 ps of 8.000 ns from the first edge at every
-corner.
-
-The CPU time of each run is kept in `runs/cpu.md`.
-
-## Third attempt
-
-Run C missed the model agreement row at ss_hot in the transistor run (30.3 %) after two attempts
-(the reference started at its trough, and the model stepped from the run's own state). The third
-attempt gives the plant the floating pair's channel node. The loop model gained the node behind
-R_ch, with the frequency taken from it (Loop model, "Filter"). The tuning run fits C_fast, R_ch and C_ch
-to a 16 ns charge record and places its points at the channel voltage, and the settling run's
-behavioural oscillator carries the same load and follows the same node.
-
-Replayed through the new comparison, run C's waveforms give 7.0 % for the transistor run at ss_hot
-and 6.6 % at tt (their settling runs still had the lumped load, so their figures do not apply).
-The new loop bench was then run at ss_hot and tt (`make loop CORNER=...`, schematic). It was
-not run at ff_cold, where run C met the row with 7.3 and 13.4 %.
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| Band tuned, lock voltage of the tuning run (V) | 9, 0.658 | 7, 0.698 |
-| C_fast, C_ch (pF), R_ch (kohm) | 0.024, 1.271, 2.471 | 0.024, 1.347, 2.747 |
-| Channel lag behind VTUNE where the points are read (mV) | 28 to 33 | 34 to 42 |
-| Whole-loop frequency at the lock voltage (GHz), trimmed lock voltage (V) | 4.01295, 0.604 | 4.01227, 0.638 |
-| Locked, lock time (us), final error (ps) | 1, 0.266, 11.1 | 1, 0.394, 12.0 |
-| Transistor run errors, first and after ten cycles (ps) | -158.5, -33.3 | -161.3, -21.6 |
-| Channel node less VTUNE at the transistor run's first edge (mV) | 2.8 | 1.9 |
-| step_err_pct, settling and transistor run (%) | 5.99, 6.21 | 8.78, 5.43 |
-
-The row is met at both corners. Most of the gain comes from the tuning curve. Its points, placed at
-the step's VTUNE, read the frequency 5 to 12 MHz low by an amount that follows the local Kvco, so
-the pilot's offset, taken at the lock voltage of the tuning run, left the curve about 5 MHz slow
-at the transistor run's voltages. With the points at the channel voltage and the whole load
-lumped on VTUNE the transistor run gives 8.5 % at ss_hot and 9.5 % at tt, and the channel node
-brings these to 5.4 and 6.2 %.
-
-
-The whole run G, on the core with fed primary taps and the held VVAR, gives step_err_pct of 6.11 and
-6.04 % at tt, 6.73 and 5.83 % at ss_hot and 6.33 and 10.55 % at ff_cold (settling and transistor
-run, schematic), so the row is met at every corner.
+The CPU time of each run is kept in `runs/cpu.md` and, for the last whole run,
+`runs/cpu_whole_run.md`.

@@ -61,20 +61,23 @@ channel node, and the measured reference periods), with the oscillator read from
 tuning curve, so that a run whose V_ch crosses segments of the curve is followed without a single
 Kvco. The tuning curve is the static one, frequency against V_ch settled at VTUNE.
 
-At tt with the first loop's values (Icp 450 uA, R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm,
-C3 0.5 pF, C_L 0.89 pF, Kvco 248 MHz/V, N 32) the model gives the following. The loop gain is
-scaled through Icp.
+With the nominal values of the design (Icp 450 uA at code 4, R1 4.67 kohm, C1 75 pF, C2 1.75 pF,
+R3 2.0 kohm, C3 0.1 pF, C_L 0.02 pF, R_ch 2.5 kohm, C_ch 1.3 pF, Kvco 250 MHz/V, N 32) the model
+gives the following (notes bench loop_gain, `make bench-notes CORNER=tt JOB=loop_gain`, model only).
+The loop gain is scaled through Icp.
 
 | Loop gain | Unity gain (MHz) | Margin (degrees) | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|
-| 0.60 | 1.54 | 64.2 | 2.24 | 1.69 |
-| 0.68 | 1.73 | 64.8 | 2.53 | 1.55 |
-| 0.85 | 2.12 | 65.2 | 3.17 | 1.33 |
-| 1.00 | 2.46 | 64.8 | 3.75 | 1.20 |
-| 1.05 | 2.58 | 64.6 | 3.95 | 1.16 |
-| 1.15 | 2.80 | 64.1 | 4.36 | 1.09 |
+| 0.60 | 1.55 | 62.5 | 2.32 | 1.74 |
+| 0.68 | 1.73 | 62.8 | 2.63 | 1.60 |
+| 0.85 | 2.12 | 62.7 | 3.31 | 1.39 |
+| 1.00 | 2.46 | 62.0 | 3.94 | 1.25 |
+| 1.05 | 2.57 | 61.7 | 4.15 | 1.22 |
+| 1.15 | 2.79 | 60.9 | 4.57 | 1.16 |
 
-The continuous model gives 3.74 MHz and 1.20 dB at a loop gain of 1.
+The continuous model gives 3.93 MHz and 1.25 dB at a loop gain of 1. The loop-gain calibration
+aims below the nominal gain, so that the measured bands land inside 2.5 to 4 MHz
+(`bandwidth` and `peaking` rows in `runs/table.md`).
 
 ## Supply jitter
 
@@ -87,8 +90,9 @@ K_push (Hz/V) is the oscillator's pushing, whose free-running phase wander the l
 its bandwidth. D_path (s/V) is the delay pushing of the reference path less that of the feedback
 path, which the loop passes to the output in band. D_buf (s/V) is the phase buffer's delay pushing,
 outside the loop. `supply_jitter_ps` gives the worst J over 400 frequencies spaced evenly in log
-from 100 kHz to 50 MHz, in ps. The first loop's budget sensitivities (8 MHz/V, 30 ps/V and 25 ps/V)
-give 3.91 ps at a loop gain of 1 and 4.39 ps at 0.85.
+from 100 kHz to 50 MHz, in ps. The budget sensitivities of the plan (8 MHz/V, 30 ps/V and 25 ps/V)
+give 3.94 ps at a loop gain of 1 and 4.42 ps at 0.85 with the nominal values above (notes bench
+loop_gain).
 
 ## Agreement with transistors
 
@@ -142,14 +146,8 @@ The lpf deck biases two copies of the cell at VMID and runs an .ac sweep from 10
 With 1 V on both ports, R3 carries no current, so VCTRL's current is j w C1 V_z + j w C2 with
 V_z = 1 / (1 + j w R1 C1) and VTUNE's current is j w C3. With VTUNE held at its bias, the current
 through it is 1 / R3. Each value is the median over the sweep, and a row more than 5 % from it stops
-the step. A hand run of the deck with the kit's typical, worst and best resistor and capacitor
-sections gave these values.
-
-| Section | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
-|---|---|---|---|---|---|
-| typical, 27 C | 4.674 | 75.02 | 1.756 | 1.999 | 0.502 |
-| worst, 125 C | 5.239 | 82.52 | 1.931 | 2.237 | 0.552 |
-| best, -40 C | 4.172 | 67.54 | 1.581 | 1.788 | 0.452 |
+the step. The five values at the three corners are given in the filter's section of the note on the
+reference path, detector, pump, filter and bias (notes bench lpf).
 
 ## Figures
 
@@ -171,79 +169,3 @@ step's order.
 
 The step stops with an error that names the missing step when the ring, pump or pushing figures are
 absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
-
-## Third attempt
-
-The third attempt at the model agreement row added the channel node to the plant (see "Filter")
-and met the row at ss_hot (Loop bench, "Third attempt"). The same plant moves the calibrated bandwidth and
-peaking. The channel's lag costs phase near the unity-gain frequency, so at the same ICP code the
-bandwidth rises by about 7 % and the peaking by about 0.12 dB against the lumped load that the ring
-step read before.
-
-The figures below were computed with the new plant from the ring step run alone at each corner
-(`make deck STEP=ring CORNER=...`, schematic), with the pump's currents and hold levels and the
-lpf values of run D, and with the logic's calibration in Icarus. The model bench itself was not
-run. The ring step gave C_fast 0.015, 0.014 and 0.017 pF, C_ch 1.286, 1.364 and 1.197 pF and R_ch
-2.447, 2.730 and 2.202 kohm at tt, ss_hot and ff_cold.
-
-| Corner | ICP codes | bw_mhz | peaking_db |
-|---|---|---|---|
-| tt | 1, 2, 4 | 2.83, 3.21, 3.92 | 1.52, 1.41, 1.25 |
-| ss_hot | 1, 1, 7 | 3.38, 3.56, 4.18 | 1.20, 1.16, 1.07 |
-| ff_cold | 3, 7, 7 | 3.21, 4.20, 3.40 | 1.63, 1.38, 1.57 |
-
-With TARGET at its former reset value of 1097 the bandwidth leaves its 4.0 MHz limit in one band at
-ss_hot and one at ff_cold, each at code 7. TARGET was first lowered to 1000 for that reason. The
-whole run on the core with fed primary taps (run E) then gave 4.371 MHz at ss_hot band 7, which
-calibrates on the chord above VMID, while band 6 calibrated below VMID gave 3.256 MHz. The chord
-below VMID spans about 1.3 times the one above it, so bands fast at VMID read a larger slope and got
-fewer pump units for the same Kvco. The logic now scales the lower chord by 49/64, and TARGET resets
-to 820. The model bench at each corner, with every block simulation reused from run E and only the
-loop model and the logic's calibration run again (run F), gave these figures.
-
-| Corner | ICP codes | bw_mhz | peaking_db |
-|---|---|---|---|
-| tt | 1, 2 | 2.949, 3.043 | 1.484, 1.455 |
-| ss_hot | 1, 4 | 3.256, 3.635 | 1.222, 1.149 |
-| ff_cold | 4, 5 | 3.009, 2.825 | 1.697, 1.769 |
-
-## Reused simulations
-
-`elvox.decks.run` stores the tables of every deck run that succeeds under `build/cache/decks/KEY/`,
-together with its ngspice log. When a later run has the same key, the stored tables are copied into
-its run folder and nothing is simulated. The key is a SHA-256 hash of the following parts:
-
-| Part | Content |
-|---|---|
-| Deck | Title line and body with the parameters filled in, without the include lines that the runner adds |
-| Own includes | Text of each file that the deck includes from its run folder (`push_probes.spice`) |
-| Subcircuits | Exact text of every `.subckt` that the deck reaches, directly or through other subcircuits, in the cell netlist, the kit's standard cells and `cells/top/`, and any statement outside a subcircuit in those files |
-| Header | The corner's model header, which names the kit's corner libraries and sections |
-| Kit | Contents of the kit's `libs.tech/ngspice` folder (model libraries, OSDI files and init file) |
-| Simulator | The version line of `ngspice -v` |
-
-The include paths are left out, so a copy of the project at another path finds the entries of the
-original. This is the case when signoff plants a fault in a copy of the project and its build. A
-subcircuit that the deck does not reach is left out as well, so the loop filter fault reruns only
-the model bench decks that contain the filter (`spur` and `lpf`) and reads every other one from the
-cache.
-
-An entry is written into a temporary folder and then renamed, because the model bench runs its two
-lanes in threads. A run that fails, or whose tables can't be read, is never stored. A reused deck
-leaves `DECK.reused` in its run folder in place of `DECK.log`, with the key and the CPU seconds of
-the run that stored it, and a line on stderr names the deck and the key. `make cpu-table` counts a
-reused deck as 0 s and lists it separately with the stored run's CPU time. Code that reads a deck's
-CPU time should call `decks.cpu_seconds`, which returns 0 for a reused deck.
-
-With the loop filter fault planted in a copy of the project and its build, the model bench
-simulated only `spur` and `lpf` at each corner and reused every other deck.
-
-| Corner | Simulated (CPU min) | Reused decks | Their stored runs (CPU min) |
-|---|---|---|---|
-| tt | 1.4 | 45 | 25.6 |
-| ss_hot | 1.4 | 41 | 23.5 |
-| ff_cold | 1.5 | 42 | 28.3 |
-
-Note that a timed whole run must start without `build/cache/`, because decks stored by an earlier
-run would otherwise be reused and the recorded CPU time would be too low. Removing the folder is
-always safe (`make clean` removes it with the rest of the build).
