@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and arithmetic. Each finding is kept below
-with its failing case, severity, the fix as built and the run or test that covers it. Where the covering
-test belongs to a part that is not built yet, the row says so and the matching item stands in
-``signoff/pending``.
+The plan was reviewed twice before circuit work, by reading and arithmetic, and the first closed loop
+was reviewed once more with its netlists, benches and waveforms. Each finding is kept below with its
+failing case, severity, the fix as built and the run or test that covers it. A test named here is in
+``tests/`` (pytest) or is a case of the logic bench in ``tb/cases.py``; a figure is printed by the bench
+named, and a row of the specification is recorded in ``runs/table.md`` and ``runs/values.csv``. Where
+the covering run belongs to a part that is not built yet, the row says so and names the item that
+stands for it in ``signoff/pending``.
 
 First review
 ------------
@@ -22,61 +25,72 @@ First review
      - With Icp 200 uA, R1 17 kohm, C1 17 pF and Kvco 150 MHz/V the jitter-transfer bandwidth is
        3.83 MHz, so Kvco 4 % high leaves the 2.5 to 4 MHz window.
      - high
-     - Loop set for 3.1 MHz and 1.5 dB at Kvco 200 MHz/V. The impedance level was later cut by three
-       (finding 9): Icp 450 uA at code 4 of a 3-bit ICP (270 to 585 uA), R1 4.67 kohm, C1 75 pF.
-       Icp comes from the rppd-set unit current, so Icp R1 tracks the resistor corner.
-     - Pending: ``model.bw_mhz`` and ``model.peaking_db`` need the loop model. The loop bench prints
-       Kvco at the preset band (``tune_kvco_mhz_per_v``).
+     - The impedance level was cut by three (finding 9): Icp 450 uA at code 4 of a 3-bit ICP (270 to
+       585 uA), R1 4.67 kohm, C1 75 pF. Icp comes from the rppd-set unit current, so Icp R1 tracks
+       the resistor corner, and the logic calibrates ICP from a chord of hold levels (finding 15).
+     - Rows bandwidth and peaking (``model.bw_mhz``, ``model.peaking_db``) for every band that reaches
+       4.0 GHz at every corner. ``tests/test_model.py::test_loop_gain_against_window``: 0.6 and 1.15
+       times the loop gain miss the window, 0.85 lies inside.
    * - 2
      - A search against the 4.0 GHz count ends one band low and needs VTUNE outside 0.30 to 0.80 V at
        ss_hot.
      - high
-     - Fine range of two band steps or more is the oscillator's target. The nearest-band search is
-       logic.
-     - Pending: logic bench sweep and ``model.overlap_frac``.
+     - Nearest-band search in the logic, with the final code compared against its neighbour over
+       1024 cycles. Two or three bands reach 4.0 GHz at every corner.
+     - Row band_overlap (``model.overlap_frac``) at every corner. Logic case ``target_sweep`` (the
+       target across a band in tenths of a step at Kvco 0.88 and 1.12 times nominal).
    * - 3
      - Rippling TSPC stages in the feedback path push about 230 ps/V against 40 ps/V on the reference
        side.
      - high
-     - Feedback edge retimed by a CML flip-flop (``retime``) on the 1 GHz CML clock. Reference received
-       by a CML pair with one VSS-referred bias. Both paths end in ``cml2cmos``.
-     - Pending: supply-sine pushing benches of both paths.
+     - Feedback edge retimed by a CML flip-flop (``retime``, tailed clock pairs) on the 1 GHz CML clock.
+       Reference received by a CML pair with one VSS-referred bias. Both paths end in ``cml2cmos``.
+     - Model bench pushing step: ``path_diff_ps_per_v`` and ``buf_ps_per_v`` with a supply sine at every
+       corner, feeding row supply_jitter. The crossings are recorded in ``runs/crossings.md``. Pending:
+       ``path_diff_crossings`` (30 to 43 ps/V at two crossings) and ``elvox:spec:supply_jitter``.
    * - 4
      - The crossed ring admits 45, -45 and 135 degrees a core and an upper mode near twice the
        frequency, and a run that starts in one mode proves nothing about start-up.
      - high
      - Coil loss split between series and parallel resistance, so Q is ``coil_q`` from 3.5 to 4.5 GHz
        and falls near 8 GHz. Band code 15 is the largest capacitance. ``rot_det`` samples PH1 and PH2
-       on PH0 (second review, case 3). The transistor run starts the ring from a current kick and
-       ``elvox/measure.py`` judges mode and phase order from its waveforms.
-     - Loop bench: ``tran_fout_ghz``, ``tran_order_ok``. Pending: ``startup`` row (phases bench) and
-       the crossed-T3 fault.
+       on PH0 (finding 11) and the logic checks ROT before it searches. The transistor run starts the
+       ring from a current kick and ``elvox/measure.py`` judges mode and phase order from its
+       waveforms.
+     - Rows lock_mode and phase_order (loop bench transistor run, every corner). Logic case
+       ``wrong_rotation_at_start``. Pending: ``elvox:spec:startup``, ``startup_noise_starts`` and
+       ``fault_circuit_loop`` (the crossed-T3 fault).
    * - 5
      - The loss-of-lock flag fires during every band search and restarts it.
      - medium
-     - Logic not built.
-     - Pending: logic case with re-search enabled.
+     - Loss of lock is armed only in the locked state, and a re-search starts on the event, not on the
+       sticky flag.
+     - Logic cases ``drift_after_lock`` (one search, lock held, exactly one re-search after a frequency
+       step) and ``loss_without_research``.
    * - 6
      - The phase-spacing budget is short by about 1 degree.
      - medium
      - Every phase buffer drives an identical ``div_drv`` whose load is a replica of the divider's
-       clock input (``div_load``), and the seven phases that do not clock ``rot_det`` carry a copy of
-       its clock input (``rot_load``). Buffer input pairs of 9.1 um2. Coil model takes a relative
-       error ``dl`` for the mismatch run.
-     - Pending: ``phases.spacing_err_deg`` over the mismatch run. The loop bench prints the spacings
-       of its transistor run (``tran_spacing_deg``).
+       clock input (``div_load``), and every phase carries the same share of ``rot_det``
+       (``rot_load``, ``rot_dload``). Buffer input pairs of 9 um2. The coil model takes a relative error
+       ``dl`` for the mismatch run.
+     - Pending: ``elvox:spec:phase_spacing`` and ``elvox:spec:phase_spacing_corners`` (the phases bench).
+       The loop bench prints the spacings of its transistor run (``tran_spacing_deg``), and the notes
+       bench admittance compares each copy with the input it copies (``doc/chain_notes.md``).
    * - 7
      - The monitor bench and the oscillator sweeps overrun CI.
      - high
-     - The loop bench measures only what its runs need (tuning at the preset band in one transient, the
-       feedback timing), and runs the settling and transistor runs in parallel.
-     - Timed whole run recorded in ``runs/``: 28 minutes on 8 cores, the loop bench's three corners
-       in parallel. Monitor parts pending.
+     - The loop bench measures only what its runs need (tuning at the preset band, the feedback
+       timing), and runs the settling and transistor runs side by side. The ring step turns bits off
+       within one transient and measures the inner points only where a band reaches 4.0 GHz.
+     - Timed whole run recorded in ``runs/wall_time.md`` and ``runs/cpu_whole_run.md``, over its budget:
+       pending ``run_time``. The monitor's benches are pending (``elvox:spec:monitor``).
    * - 8
      - The third pole's capacitor loads the second: 2 kohm with 2 pF costs 12 degrees of margin.
      - high
      - Superseded by finding 9, which sizes the filter for the measured varactor load.
-     - Pending: loop model built from the filter's and the ring's measured values.
+     - Rows bandwidth and peaking from the loop model built with the filter's values at the corner
+       (lpf deck) and the ring step's measured VTUNE load.
 
 Second review
 -------------
@@ -94,40 +108,43 @@ Second review
      - A 2.5 % fine range at 4 GHz needs varactors whose swing alone puts well over 1 pF on VTUNE,
        against 0.35 pF allowed for C3. Peaking then exceeds 2 dB.
      - high
-     - Filter impedance cut by three: Icp and C1 tripled, C2 plus C3 3.75 pF, R1 4.67 kohm, R3 2 kohm
-       for about 4 ns with the load. The loop bench measures the cores' VTUNE load at each corner
-       (``tune_vtune_load_pf``) and puts it in the settling run's oscillator.
-     - Loop bench. Pending: the loop model's use of the measured load.
+     - Filter impedance cut by three: Icp and C1 tripled, R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0
+       kohm, C3 0.1 pF, so that the cores' load (1.1 to 1.6 pF) is the third pole's capacitance. The
+       ring step and the loop bench's tuning run measure the load with its channel lag
+       (``vtune_load_pf``, ``tune_vtune_load_pf``), and the loop model and the settling run carry it.
+     - Rows bandwidth, peaking and model_agreement at every corner. ``tests/test_channel.py`` (the load
+       fit) and ``tests/test_model.py::test_channel_lag_widens_and_peaks``.
    * - 10
      - While locked, a frequency error under 1/64 (62 MHz) never gives a window count two off, so loss
        of lock is not flagged, and a small offset can still set lock.
      - high
-     - Logic not built. Rule for it: keep a running feedback-minus-reference count while locked, not
-       cleared between windows, and flag a move of two from its value at lock.
-     - Pending (``loss_of_lock_drift``).
+     - While locked the logic keeps a running feedback-minus-reference count that is never cleared
+       between windows, and flags a move of two from its value at lock.
+     - Logic case ``drift_after_lock``.
    * - 11
      - A start kick of either sign gives the same start, and PH2 alone accepts the -135 degree
        rotation, in which PH2 also reads low at PH0's edge.
      - high
      - ``rot_det`` samples PH1 and PH2, and ROT is high only when both are low, which only the +45
        degree rotation gives.
-     - ``rot_det`` checked with synthetic phases in four rotations (``doc/chain_notes.md``). Pending:
-       noise-level starts favouring the wrong rotations (``startup_noise_starts``).
+     - Notes bench rot_det (four rotations from synthetic phases, ``doc/chain_notes.md``). Logic case
+       ``wrong_rotation_at_start``. Pending: ``startup_noise_starts``.
    * - 12
      - The monitor scales from the zero to the 45-degree mean, which assumes a straight XOR
        characteristic. Real edges make it read deviations about 1.9 times too large.
      - high
-     - Monitor not built. Rule for it: ``ph_mux`` also selects PHk with PH(k+2), and the scale runs from
-       the zero to that 90-degree level. Skews of 5 degrees or more both ways.
-     - Pending (``monitor_scale``).
+     - The logic's monitor search reads the zero and 90-degree codes and reports each pair against the
+       mean. The monitor's cells are not built.
+     - Logic case ``monitor_search`` against a modelled monitor. Pending: ``monitor_scale`` and
+       ``elvox:spec:monitor``.
 
 Review of the first loop
 ------------------------
 
-The first closed loop was read as a whole, its single blocks were simulated again at the corners and
-at three crossings, and the revised plan for the logic, calibration, model and run time was read by
-one more reviewer. Rows 13 to 24 are the faults of the first loop, rows 25 to 29 those of the revised
-plan.
+The first closed loop was read as a whole and its single blocks were simulated again at the corners
+and at three crossings. The revised plan for the logic, calibration, model and run time was then read
+against the specification alone, by reading and arithmetic. Rows 13 to 24 are the faults of the first
+loop, rows 25 to 29 those of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +161,17 @@ plan.
      - high
      - The enable is out of the reference path: EN low pulls the tail gates to VSS and the mirror
        gate to VDD. The 20 uA unit sets the current through a 40 uA diode at a tail ratio of 36,
-       with each primary's tap fed through 58 ohm. Core current 2.85 mA at tt, within -8.8 and
-       +12.5 % at the corners (run E) and -5.0 % at ss, 1.14 V and -40 C.
-     - Model bench ring step (``model.core_ma``) at every corner; the crossings recorded in
-       ``runs/crossings.md``; pushing step.
+       with each primary's tap fed through 58 ohm.
+     - Model bench ring step (``model.core_ma``) at every corner; the slow, cold crossing in
+       ``runs/crossings.md`` (-5.0 % against tt). Pending: ``core_current`` (below the plan's 3.5 mA).
    * - 14
      - The adaptive tail ran away at ff_cold: 5.7 mA a core, gate-drain 1.90 V and drain-source 1.72 V.
      - medium
      - C_F cut to 10 fF (3 % of the drain swing on the tail gate). The shared source node is kept
-       because separate sources started in the 135 degree mode; its second harmonic is 76 mV against
-       0.24 V before. Each primary's tap is fed through 58 ohm with 15 pF, which lowers the drains'
-       common mode, and the bank's off nodes rest at 0.55 of VDD: 1.535 V at ff_cold band 0 (run E).
-     - ``model.core_vmax_v`` held to 1.6 V by the project's own row ``core_stress`` at every corner.
+       because separate sources started in the 135 degree mode. Each primary's tap is fed through
+       58 ohm with 15 pF, which lowers the drains' common mode, and the bank's off nodes rest at 0.55
+       of VDD.
+     - Row core_stress (``model.core_vmax_v``, the project's own 1.6 V) at every corner.
    * - 15
      - With ICP fixed the loop bandwidth left its window at ss_hot (4.11 MHz) and ff_cold (2.30 MHz),
        and a chord from VMID to VMIDH misreads the lock point's Kvco.
@@ -164,40 +180,39 @@ plan.
        (VMIDL 0.42, VMID 0.55, VMIDH 0.65 V, unit currents into rppd, inside 0.35 to 0.75 V at every
        corner and crossing), the chord below VMID scaled by 49/64 to the upper chord's span,
        TARGET 820 to centre the bandwidth in its window, and a slope beyond the codes' reach
-       flagged by GAIN_FAIL while the loop still closes at the end code. The calibrated bandwidth
-       is 2.83 to 3.64 MHz at every corner and the cold start locks at every corner (run F).
-       Kvco is still up to 34 % from flat (``signoff/pending``), so the chord's reading limits
-       the margin.
-     - ``model.bw_mhz`` and ``model.peaking_db`` after the logic's calibration in Icarus, for every
-       band that reaches 4.0 GHz at every corner, with the uncalibrated figures beside them.
+       flagged by GAIN_FAIL while the loop still closes at the end code.
+     - Rows bandwidth and peaking after the logic's calibration in Icarus, for every band that reaches
+       4.0 GHz at every corner (``model.bw_uncal_mhz`` printed beside them), and row cold_start. The
+       hold levels at the crossings are in ``runs/crossings.md``. Pending: ``kvco_flatness``, which
+       limits the chord's reading.
    * - 16
      - VVAR followed VDD by 0.69 V/V and the varactor string by 0.21 to 0.26.
      - high
-     - VVAR from a PMOS follower on a filtered diode of one unit, the string as fractions of VVAR
-       inside each core, VG2 on a PMOS diode of two units. On bias_ref alone VVAR moves 1.6 to 6 %
-       and VG2 2.7 to 10.6 % of a ripple. The varactor is now a floating pair whose gate and
-       channel both carry the drains' ripple, so the ring pushes 36 to 51 MHz/V (was 46 to 157),
-       but its gate feeds tie VVAR to the drains. A 200 pF MOS capacitor now holds VVAR to 1.9 to
-       2.5 % and 50 pF holds VG2 to 2.6 to 4.6 % (run E); VG2 misses 3 % at ss_hot.
-     - Pushing step (``model.transfer_*``) and ``model.supply_jitter_ps``. The remaining excess is
-       listed in ``signoff/pending``.
+     - VVAR from a PMOS follower on a filtered diode of one unit and VG2 on a PMOS diode of two units,
+       both with weak-inversion pull-ups, and held by MOS capacitors of 200 and 50 pF against the
+       charge that the varactor gate feeds couple from the drains. The varactor is a floating pair
+       whose gate and channel both carry the drains' ripple, and the string is removed.
+     - Model bench pushing step (``transfer_vvar_pct``, ``transfer_vg2_pct``) at every corner, and the
+       notes bench bias_ac at the corners and the slow, cold crossing (``doc/vco_notes.md``). Pending:
+       ``bias_supply_rejection`` (VG2 at ss_hot) and ``elvox:spec:supply_jitter``.
    * - 17
      - The first divider did not divide at band 15 at ss_hot without the bench's kick.
      - high
      - Cross-coupled pairs 1.75 times the data pairs, 1.5 kohm loads, 20 uA/um: both stages divide
-       from rest without a kick down to 59 to 82 mV a side at the corners and 102 mV at the worst
-       crossing.
-     - Model bench divider step (``model.div_min_swing_mv``, ``model.div_margin``) at every corner;
-       the ring and first divider from rest at band 15 at ss_hot, recorded in
-       ``runs/ring_divider_start.md``.
+       from rest without a kick.
+     - Model bench divider step (``model.div_min_swing_mv``, ``model.div_margin``) at every corner, and
+       its crossings in ``runs/crossings.md``; the notes bench chain divides by 32 from rest at 3.6 to
+       4.4 GHz. The ring's own start from rest at band 15 at ss_hot failed
+       (``runs/ring_divider_start.md``): pending ``ring_start_rest``.
    * - 18
      - The transistor run judged lock at the detector, whose sign the bench's set-up fixes.
      - high
      - The reference lags by the applied error, and ``loop.tran_sign_ok`` is 1 only when the phase
        error from FB_CK against REF_CK has shrunk to half or less by the tenth cycle. Every cycle's
        error is printed, the UP/DN balance only as a diagnostic.
-     - Loop bench; known-answer tests in ``tests/test_loop.py`` (UP longer while the error grows
-       must fail).
+     - Rows lock_transistors_typical and lock_transistors at every corner.
+       ``tests/test_loop.py::test_growing_error_fails_though_up_is_longer`` and
+       ``test_swapped_sign_fails``.
    * - 19
      - The settling run's oscillator took one slope from the ring-and-tree run, anchored at the wrong
        lock voltage, and nothing checked the window.
@@ -205,53 +220,53 @@ plan.
      - The behavioural oscillator follows the measured tuning curve, shifted to pass through 4.0 GHz
        at the whole loop's trimmed lock voltage; the bench stops when that voltage leaves 0.30 to
        0.80 V.
-     - Loop bench; a test of the curve lookup.
+     - Rows lock_typical and lock at every corner. ``tests/test_loop.py::test_curve_lookup_between_points``
+       and ``test_anchored_curve_passes_through_the_target``.
    * - 20
      - A decaying tank read as an oscillator.
      - medium
      - Frequency is measured only where the swing holds a least value and neither decays nor still
        grows.
-     - ``tests/test_oscillator.py``: a decaying sine and a ring that stops halfway must fail.
+     - ``tests/test_oscillator.py::test_decaying_sine_fails`` and ``test_ring_that_stops_halfway_fails``.
    * - 21
      - C2 = 60 fF leaves the gate-side resonance near 6 GHz, and the resonant coupling was not shown.
      - medium
      - C2 swept at tt, ss_hot and ff_cold (frequency, mode from kicks of both signs and a burst at
-       the gate-side resonance, V2/V1, a Leeson estimate of noise), recorded in
-       ``runs/c2_sweep.md`` and the oscillator note. 60 fF started the doubled mode at ff_cold band
-       0 and 30 fF held it there, so C2 is 15 fF (V2/V1 1.27 to 1.30).
-     - The sweep (``make c2-sweep``, outside CI). The planted oversized-C2 or crossed-T3 fault waits
-       for the phases bench's startup row (pending).
+       the gate-side resonance, V2/V1, a Leeson estimate of noise). 60 fF started the doubled mode at
+       ff_cold band 0 and 30 fF held it there, so C2 is 15 fF.
+     - The sweep (``make c2-sweep``, outside CI), recorded in ``runs/c2_sweep.md``. Pending:
+       ``fault_circuit_loop`` (an oversized-C2 or crossed-T3 fault for the startup row) and
+       ``ring_start_rest``.
    * - 22
      - PH1 and PH2 carried rot_det's data inputs on top of a full rot_load.
      - medium
      - rot_det's data-input load (``rot_dload``) is copied on PH0 and PH3 to PH7, and rot_load on
        every phase but PH0.
-     - Loop bench's transistor run prints every spacing (``tran_spacing_deg``); the phases bench's
-       spacing rows are pending.
+     - Notes bench admittance (each copy against the input it copies). The loop bench's transistor run
+       prints every spacing (``tran_spacing_deg``). Pending: ``elvox:spec:phase_spacing_corners``.
    * - 23
      - The bank's off switches were held at VSS and conducted under the swing at ff_cold.
      - medium
      - Each switch node is fed through its rppd from the inverted bit, with 60 kohm to VSS, so an off
        switch rests at 0.55 of VDD, which keeps its node's peak below 1.6 V as it swings with the
        drains.
-     - Ring step at every corner (``model.core_vmax_v`` includes the bank switches).
+     - Row core_stress at every corner (``model.core_vmax_v`` includes the bank switches).
    * - 24
      - Figures computed in the bench were untested, and the run time was heading past CI's.
      - medium
      - Every bench figure is computed in ``elvox/measure.py`` with known-answer tests; the loop
-       bench's trim is folded into its pilot; CPU time a bench and corner is kept in ``runs/cpu.md``
-       and generated from the whole run's logs by ``make cpu-table``. A deck whose inputs, down to
-       every subcircuit it reaches, are unchanged reuses its stored result, so the filter fault
-       reruns only the decks that contain the filter. The run is still over its budget
-       (``signoff/pending``).
-     - ``make test``; the timed whole run in ``runs/wall_time.md``.
+       bench's trim is folded into its pilot; CPU time a bench and corner is generated from the whole
+       run's logs by ``make cpu-table``.
+     - ``make test``. The timed whole run in ``runs/wall_time.md`` and ``runs/cpu_whole_run.md`` is
+       over its budget: pending ``run_time``.
    * - 25
      - A pump-step calibration measures the wrong quantity.
      - high
      - Calibration from a chord of hold levels made like VMID, counted over 8192 cycles a level after
        8.2 us of settling, ICP chosen so that (6 + ICP) times the count difference is nearest the
        target.
-     - ``model.bw_mhz`` after calibration at every corner; logic cases across Kvco 0.88 to 1.12.
+     - Rows bandwidth and peaking after the calibration at every corner. Logic cases ``target_sweep``
+       (Kvco 0.88 and 1.12 times nominal) and ``calibration_fails``.
    * - 26
      - The calibration had no sound place in the sequence, and with no band reaching 4.0 GHz the
        sequencer waited for ever.
@@ -260,24 +275,26 @@ plan.
        has a timeout ending with HOLD and a flag (BAND_FAIL, GAIN_FAIL, ROT_FAIL). A slope beyond
        the ICP codes' reach is flagged by GAIN_FAIL and the loop still closes at the end code,
        while a slope of zero or less stops with HOLD.
-     - Logic cases: no band, calibration that can't succeed, drift with exactly one re-search and no
-       loss during calibration.
+     - Logic cases ``no_band_reaches``, ``calibration_fails``, ``lock_timeout`` and ``drift_after_lock``
+       (exactly one re-search, no loss during calibration).
    * - 27
      - The band search could not resolve a band step, and REF_CK could not count the divider.
      - high
      - Final comparison over 1024 cycles; FB_CK and Q4 counted by their own counters and crossed to
        REF_CK in Gray code.
-     - Logic case sweeping the target across a band in tenths of a step at Kvco 0.88 and 1.12 times
-       nominal. The flow's clock declarations are pending with the flow.
+     - Logic case ``target_sweep``. Pending: ``elvox:spec:flow_routing`` (the flow's clock groups).
    * - 28
      - The monitor could not reach its resolution.
      - high
      - The logic's monitor search reads the zero and 90-degree codes and reports each pair against
        the mean. The monitor's cells are not built.
-     - Logic case of the monitor search against known skews; ``monitor.err_deg`` pending.
+     - Logic case ``monitor_search`` against known skews. Pending: ``elvox:spec:monitor``,
+       ``monitor_scale`` and the monitor's cells (``ph_mux``, ``xor_cml``, ``rc_avg``, ``comp``,
+       ``mon_dac``).
    * - 29
      - The CPU budget was already spent.
      - high
-     - CPU time measured a bench, run and corner in ``runs/cpu.md``.
-     - Timed whole run in ``runs/wall_time.md``; the excess over 180 CPU-minutes is listed in
-       ``signoff/pending``.
+     - CPU time measured a bench, run and corner in ``runs/cpu.md``, and generated for the whole run
+       in ``runs/cpu_whole_run.md``.
+     - Timed whole run in ``runs/wall_time.md``; the excess over 180 CPU-minutes is pending
+       ``run_time``.

@@ -1345,3 +1345,20 @@ def input_capacitance(t, voltage, current, frequency, start, stop):
     if not half_swing > 0 or abs(drive) < 0.5 * half_swing:
         raise MeasureError("the pin's voltage is not mainly a sine at the frequency")
     return float((flow / drive).imag / (2 * np.pi * frequency))
+
+
+def lag_after(t, clock, signal, clock_level, signal_level, start=0.0):
+    """For each crossing of signal after start, in either direction, the time since the latest
+    rising crossing of clock."""
+    edges = crossings(t, clock, clock_level, True)
+    changes = np.sort(np.concatenate((crossings(t, signal, signal_level, True),
+                                      crossings(t, signal, signal_level, False))))
+    changes = changes[changes >= start]
+    lags = []
+    for moment in changes:
+        earlier = edges[edges < moment]
+        if len(earlier):
+            lags.append(float(moment - earlier[-1]))
+    if not lags:
+        raise MeasureError(f"no change of the signal after a clock edge after {start:g} s")
+    return np.array(lags)

@@ -259,6 +259,9 @@ def chain(corner):
         delays = [float(np.mean(stage)) for stage in stages]
         figures["chain_stage_delay_ps"] = [round(value * 1e12, 1) for value in delays]
         figures["chain_delay_ps"] = round(sum(delays) * 1e12, 1)
+        lags = measure.lag_after(t, measure.column(table, "v(ck1p,ck1n)"), measure.column(table, "v(q8)"),
+                                 0.0, corner.vdd / 2, CHAIN_SETTLE)
+        figures["chain_q8_after_ps"] = [round(float(np.min(lags)) * 1e12, 1), round(float(np.max(lags)) * 1e12, 1)]
         for block, node in CHAIN_BLOCKS:
             figures[f"chain_{block}_ma"] = round(
                 measure.time_mean(t, measure.column(table, node), end - CHAIN_PERIOD, end) * 1e3, 3)

@@ -137,3 +137,17 @@ def test_input_capacitance_of_a_lossy_capacitor_with_harmonics():
     assert measure.input_capacitance(t, v, into_pin, f, 0, 2e-9) == pytest.approx(-10e-15, rel=1e-3)
     with pytest.raises(MeasureError):
         measure.input_capacitance(t, np.ones_like(t), -into_pin, f, 0, 2e-9)
+
+
+def test_lag_after_both_directions():
+    clock = square(1e-9)
+    signal = square(8e-9, delay=0.52e-9, duty=0.5)
+    lags = measure.lag_after(T, clock, signal, 0.5, 0.5)
+    assert np.allclose(lags, 520e-12, atol=1e-12)
+    assert len(lags) >= 4
+    later = square(8e-9, delay=0.52e-9, duty=0.53)
+    lags = measure.lag_after(T, clock, later, 0.5, 0.5)
+    assert lags.min() == pytest.approx(520e-12, abs=1e-12)
+    assert lags.max() == pytest.approx(760e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.lag_after(T, clock, np.zeros_like(T), 0.5, 0.5)

@@ -17,7 +17,7 @@ terminals and little of it appears across the device. What remains comes from VV
 tail feed, and from the drains' own tie to VDD. VVAR and VG2 are held by MOS capacitors of 200 and
 50 pF against the charge that the gate feeds couple from the drains.
 
-Each path's delay moves by 230 to 430 ps/V, nearly all of it in cml2cmos. Both paths end in that
+Each path's delay moves by a few hundred ps/V (`ref_ps_per_v`, `fb_ps_per_v`), nearly all of it in cml2cmos. Both paths end in that
 converter, so only the difference between them reaches the detector. retime has a tail of eight
 unit fingers under the clock pair of each latch (about 140 uA at 0.2 V) and 2.7 kohm loads, which
 keep 0.37 V a side. The clock gates are AC-coupled through 0.1 pF and biased from a replica diode

@@ -128,7 +128,7 @@ The notes bench hold (benches/hold.sp and benches/hold_ron.sp) gives the gates' 
 | VMIDH to VMID | 3.80 us | 4.80 us | @ff_h3 |
 | Largest move when HOLD_SEL goes from 10 to 11 | 0.008 mV | 0.022 mV | @ff_h11 |
 
-Every selection lands on its own level, and UP moves nothing while HOLD is high. VCTRL follows C1 through R1, the level's resistor and the gate with a time constant of about 1 us, and VTUNE follows VCTRL within 0.1 us. The calibration's count window must therefore start 6.5 us or more after a level change. A window that starts at once reads the chord short by about the time constant over the window (1.1 us over 65.5 us, 1.7 %).
+Every selection lands on its own level, and UP moves nothing while HOLD is high. VCTRL follows C1 through R1, the level's resistor and the gate with a time constant of about 1 us, and VTUNE follows VCTRL through R3 within a few ns. The calibration's count window must therefore start 6.5 us or more after a level change. A window that starts at once reads the chord short by about the time constant over the window (1.1 us over 65.5 us, 1.7 %).
 
 ## lpf
 

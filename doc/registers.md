@@ -74,7 +74,7 @@ counts (24 after reset, 47 MHz), so that no code reaches 4.0 GHz within the fine
 The loop gain is calibrated before the loop first closes. The 1024-cycle count of the chosen band at
 VMID gives the side of VMID on which the lock point lies. VCTRL is held at VMIDL and then VMID when the
 band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 1024 cycles (8.2 us,
-for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C) and is counted over 8192 cycles.
+for C1 through R1, which take up to @hold_ssc at ss, 1.14 V and -40 C, notes bench hold) and is counted over 8192 cycles.
 The chord below VMID spans about 1.3 times the one above it, as the hold levels' rppd lengths set, so
 its count difference is scaled by 49/64. The difference, so scaled to the upper chord's span, is kept
 as S in SLOPE, and GAIN picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the
@@ -86,9 +86,9 @@ tune.
 A chord of 210 MHz/V over the 0.10 V between VMID and VMIDH is 21 MHz at the ring, or 1.31 MHz at Q4,
 so 8192 reference cycles (65.5 us) give a difference of 21 MHz x 8192 / (16 x 125 MHz) = 86.0 counts,
 and 10 pump units (code 4) on that chord make 860. The loop's bandwidth follows the product of the
-pump units and Kvco at the lock point. The reset value of TARGET is 820 (0x0334), which put the
-calibrated bandwidth of every reaching band at 2.83 to 3.64 MHz at the three corners in the model
-bench, inside the 2.5 to 4 MHz window with at least 0.3 MHz to either edge. A code step changes the
+pump units and Kvco at the lock point. The reset value of TARGET is 820 (0x0334), which centres the
+calibrated bandwidth of every reaching band in the 2.5 to 4 MHz window at the three corners (rows
+bandwidth and peaking in `runs/table.md`, model bench after the logic's calibration). A code step changes the
 loop gain by 1/(6 + ICP), from 17 % at code 0 to 8 % at code 6, and S is good to about two counts in
 86.
 

@@ -10,7 +10,7 @@ The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PM
 
 The drain capacitance is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased from the inverted bit, which a small inverter in the core makes, through a divider of 50 kohm from the bit and 60 kohm to VSS (rppd). An off switch therefore rests with its nodes at 0.55 of VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
-Each primary's centre tap is fed from VDD through 58 ohm of rppd (20 by 4.2 um) and held by 15 pF to VSS. The resistor lowers the drains' common mode by about 0.17 V at tt, which keeps the largest terminal voltage under 1.6 V at ff_cold band 0, where the drains swing most. A drain peaks at VDD - I R + A with A its swing a side. The rppd moves against the core current across the corners, so I R is nearly the same at every corner and the tap acts as a fixed shift of the common mode. The 15 pF holds the tap at the harmonics (its second harmonic is about 3 mV pk-pk at tt band 8).
+Each primary's centre tap is fed from VDD through 58 ohm of rppd (20 by 4.2 um) and held by 15 pF to VSS. The resistor lowers the drains' common mode by about 0.17 V at tt, which keeps the largest terminal voltage under 1.6 V at ff_cold band 0, where the drains swing most. A drain peaks at VDD - I R + A with A its swing a side. The rppd moves against the core current across the corners, so I R is nearly the same at every corner and the tap acts as a fixed shift of the common mode. The 15 pF holds the tap at the harmonics, because with 3.75 pF the tap resonated with the winding and the drains lost their shape.
 
 Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
@@ -58,7 +58,7 @@ The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.
 
 VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (240 by 6 um, 0.08 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and cascode nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
 
-The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VDD through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitor's gate leakage is largest at ff_cold, about 2.4 uA on VVAR against the follower's 80 uA.
+The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VDD through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
 
 The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_ref with the ring at rest at band 8 as its load, VTUNE on VMID, and drives VDD by .ac from 100 kHz to 50 MHz. Each entry is the node's movement as a share of the VDD ripple, this round.
 
@@ -99,5 +99,7 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 The largest core voltage is the drain-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
 
 ## Open items
+
+The varactors' channel MIMs couple VTUNE to the drains by about 1 pF in the ring, so in the closed loop VTUNE carries part of the supply ripple. The pushing benches hold VTUNE through 10 ohm and do not see this path, and the loop model does not contain it.
 
 These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the swing at ss_hot against 0.3 V a side (ring_swing_ss_hot), the core current against the plan's 3.5 mA (core_current), and the ring's start from rest with no kick (ring_start_rest). The swing at ss_hot is held back by the break-up near 11 GHz at ss, 1.14 V, -40 C with more tail current and by the gates' peak (VG2 plus the gate swing, which the tap does not lower), so the rest of the swing needs amplitude control.

@@ -6,13 +6,16 @@ run, step by step, is `runs/cpu_whole_run.md`, generated from the run's logs by 
 
 ## Whole run G
 
-Run G ran alone on the machine. Each reused deck counts 0 s, and the table lists it as reused.
+Run G ran alone on the machine. Its filter fault simulated only the spur deck at each corner and
+reused the spec check's stored results for every other deck, which counts 0 s below. That cache has
+since been removed, so a fault now costs a full model bench at three corners, as much as the spec
+check's model bench (96.4 CPU-minutes in run G).
 
 | Part of run G | CPU minutes |
 |---|---|
 | loop bench, tt, ss_hot, ff_cold | 65.0, 49.0, 82.9 |
 | model bench, tt, ss_hot, ff_cold | 32.9, 27.7, 35.8 |
-| filter fault: the decks that contain the filter, at three corners | 5.0 |
+| filter fault: the spur deck at three corners, every other deck reused | 5.0 |
 | logic bench and logic fault | Icarus only, not counted |
 | Sum | 298.3, against 180 |
 

@@ -4,7 +4,11 @@ Run G: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the
 machine (8 cores), 2026-12-21, with no other simulation beside it. The tests passed (330).
 `signoff run signoff/elvox.toml` took 4118 s (69 minutes) for its spec check and 125 s for its
 faults, 4264 s (71 minutes) for the whole `.ci/run`. The loop bench at ff_cold is the longest path.
-Verdict SIGNOFF OPEN, exit 0, both faults caught. The table of run G is `runs/table.md`, its values
+Verdict SIGNOFF OPEN, exit 0, both faults caught. The faults took only 125 s because the deck
+runner of that tree still reused stored results: the filter fault simulated the spur deck at each
+corner and read every other model-bench deck from the spec check's results, so its verdict did not
+come from a simulation of its own. That cache has since been removed, and a fault now reruns the
+model bench in full (96.4 CPU-minutes at three corners in run G's spec check). The table of run G is `runs/table.md`, its values
 `runs/values.csv`, its CPU time `runs/cpu_whole_run.md`.
 
 An earlier whole run on the tree before the calibration's chord fix (run E, 2026-12-21) ended SIGNOFF
@@ -22,7 +26,6 @@ cores for much of that time, so these are upper figures. CPU time is in `runs/cp
 
 Verdict SIGNOFF OPEN, exit 0: every failing item was on the pending list, and both faults were
 caught. After run C the calibration's TARGET was lowered, and the model bench was run again at
-each corner alone (run D); its bandwidth, peaking and cold-start figures are in the README, and the
-pending list was set from runs C and D.
+each corner alone (run D).
 
-The table of run C is `runs/table.md`, its values `runs/values.csv`.
+Run C's table and values were replaced in `runs/table.md` and `runs/values.csv` by run G's.
