@@ -272,7 +272,7 @@ def chain(corner):
 # rotation detector and phase loads
 
 ROTATIONS = {"plus45": (45, 90), "minus45": (-45, -90), "plus135": (135, 270), "minus135": (-135, -270)}
-SWEEP_LAGS = (-10, 0, 10, 20)
+SWEEP_LAGS = ((-10, 0, 10, 20), (25, 30, 35, 40))
 ROT_FREQUENCIES = {"tt": (3.4e9, 4.0e9, 4.6e9)}
 ROT_SWEEP = (3.4e9, 4.6e9)
 ROT_WINDOW = 1e-9
@@ -302,13 +302,16 @@ def rot_det(corner):
             figures["rot_det_ma"] = round(measure.time_mean(t, measure.column(table, "i(vsa)"),
                                                             t[-1] - ROT_WINDOW, t[-1]) * 1e3, 3)
     for frequency in ROT_SWEEP:
-        tag = f"rot_sweep_{frequency / 1e9:.1f}ghz"
-        params = {"freq": f"{frequency:.6g}"}
-        for set_name, lag in zip("abcd", SWEEP_LAGS):
-            params.update({f"lag1_{set_name}": str(lag), f"lag2_{set_name}": "90"})
-        table = decks.run(corner, "rot_det", params=params, tag=tag)
-        runs.append((tag, "rot_det"))
-        figures[f"rot_sweep_{frequency / 1e9:.1f}ghz"] = rot_levels(table, corner)
+        levels = []
+        for part, lags in enumerate(SWEEP_LAGS):
+            tag = f"rot_sweep_{frequency / 1e9:.1f}ghz_{part}"
+            params = {"freq": f"{frequency:.6g}"}
+            for set_name, lag in zip("abcd", lags):
+                params.update({f"lag1_{set_name}": str(lag), f"lag2_{set_name}": "90"})
+            table = decks.run(corner, "rot_det", params=params, tag=tag)
+            runs.append((tag, "rot_det"))
+            levels += rot_levels(table, corner)
+        figures[f"rot_sweep_{frequency / 1e9:.1f}ghz"] = levels
     figures["rot_det_cpu_s"] = cpu(corner, *runs)
     return figures
 
@@ -330,6 +333,30 @@ def admittance(corner):
             t, measure.column(table, f"v({node})"), measure.column(table, f"i({source})"),
             ADMITTANCE_FREQUENCY, t[-1] - 2e-9, t[-1]) * 1e15, 2)
     figures["admittance_cpu_s"] = cpu(corner, ("admittance", "admittance"))
+    return figures
+
+
+# ring and dividers from rest
+
+START_NODES = (("ring_drain", "v(d0p,d0n)"), ("ph0", "v(ph0p,ph0n)"), ("div_input", "v(ck4p,ck4n)"),
+               ("div_first", "v(ck2p,ck2n)"), ("div_second", "v(ck1p,ck1n)"))
+START_WINDOW = (30e-9, 40e-9)
+START_LEAST = 5e-3
+
+
+@job("ring_start")
+def ring_start(corner):
+    table = decks.run(corner, "ring_start")
+    t = measure.column(table, "time")
+    figures = {}
+    for name, node in START_NODES:
+        v = measure.column(table, node)
+        swing = measure.swing_a_side(t, v, *START_WINDOW)
+        figures[f"start_{name}_swing_mv"] = round(swing * 1e3, 2)
+        # a node that barely moves has no frequency to give
+        if swing > START_LEAST:
+            figures[f"start_{name}_ghz"] = round(measure.frequency(t, v, START_WINDOW[0]) / 1e9, 4)
+    figures["ring_start_cpu_s"] = cpu(corner, ("ring_start", "ring_start"))
     return figures
 
 

@@ -151,7 +151,7 @@ the pump current or Kvco differs from the loop it was made from by more than 30 
 (`tests/test_model.py`).
 
 The transistor run's ring is started from rest 9 ns before the first edge, and its frequency then
-falls by about 2 MHz over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
+falls slowly over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
 (time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced. The model
 does not contain this drift, which helps the correction.
 

@@ -10,26 +10,26 @@ The PMOS loop mirrors, the NMOS loop pair and every output sink are cascoded. Th
 
 | Port | Kind | bias, tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| IB_CP, IB_VCO0..3, IB_MON | sink, 1 unit | 19.87 uA | 19.04 uA | @ff_unit |
-| IB_BUF | sink, 16 units | 317.9 uA | 304.6 uA | @ff_buf |
-| IB_DIV | sink, 5 units | 99.3 uA | 95.2 uA | @ff_div |
-| VMIDL | 4 units into rlo | 0.416 V | 0.449 V | @ff_vmidl |
-| VMID | 4 units into rmid | 0.545 V | 0.588 V | @ff_vmid |
-| VMIDH | 4 units into rhi | 0.645 V | 0.695 V | @ff_vmidh |
-| VVAR | PMOS follower on an NMOS diode of one unit, 200 pF MOS capacitor | 0.887 V | 0.868 V | @ff_vvar |
-| VG2 | PMOS diode of two units, 50 pF MOS capacitor | 0.845 V | 0.906 V | @ff_vg2 |
+| IB_CP, IB_VCO0..3, IB_MON | sink, 1 unit | 19.87 uA | 19.04 uA | 20.78 uA |
+| IB_BUF | sink, 16 units | 317.9 uA | 304.6 uA | 332.4 uA |
+| IB_DIV | sink, 5 units | 99.3 uA | 95.2 uA | 103.9 uA |
+| VMIDL | 4 units into rlo | 0.416 V | 0.449 V | 0.390 V |
+| VMID | 4 units into rmid | 0.545 V | 0.588 V | 0.510 V |
+| VMIDH | 4 units into rhi | 0.645 V | 0.695 V | 0.604 V |
+| VVAR | PMOS follower on an NMOS diode of one unit, 200 pF MOS capacitor | 0.887 V | 0.868 V | 0.857 V |
+| VG2 | PMOS diode of two units, 50 pF MOS capacitor | 0.845 V | 0.906 V | 0.780 V |
 | EN | high enables | | | |
 
 The notes bench bias (benches/bias_op.sp) holds bias_ref with every sink on its count of unit PMOS diodes (4/1 um), sweeps VDD from 1.14 to 1.26 V and the temperature from -40 to 125 C by .dc, and repeats the supply sweep with EN low. The table's values are at the corner's own supply.
 
 | Result (bias bench) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bias_ref's own supply current | 0.509 mA | 0.498 mA | @ff_own |
-| Unit current change, VDD 1.14 to 1.26 V | 0.49 % | 1.47 % | @ff_vddpct |
-| dV/dVDD of VMID, VMIDH, VG2, VVAR (static) | 0.031, 0.041, 0.019, 0.011 | 0.042, 0.060, 0.026, 0.012 | @ff_dv |
-| Supply current with EN low | 50 nA | 745 nA | @ff_off |
+| bias_ref's own supply current | 0.509 mA | 0.498 mA | 0.529 mA |
+| Unit current change, VDD 1.14 to 1.26 V | 0.49 % | 1.47 % | 0.61 % |
+| dV/dVDD of VMID, VMIDH, VG2, VVAR (static) | 0.031, 0.041, 0.019, 0.011 | 0.042, 0.060, 0.026, 0.012 | 0.034, 0.043, 0.019, 0.011 |
+| Supply current with EN low | 50 nA | 745 nA | 19 nA |
 
-At tt the unit current is 20.48, 19.87 and 19.83 uA at -40, 27 and 125 C, a spread of 3.2 %. With the resistor and capacitor sections moved alone at tt (corners tt_rc_wcs and tt_rc_bcs of the notes configuration) VMID is @rcw_vmid V and @rcb_vmid V.
+At tt the unit current is 20.48, 19.87 and 19.83 uA at -40, 27 and 125 C, a spread of 3.2 %. With the resistor and capacitor sections moved alone at tt (corners tt_rc_wcs and tt_rc_bcs of the notes configuration) VMID is 0.534 V and 0.557 V.
 
 ### Hold levels
 
@@ -51,10 +51,10 @@ The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same l
 |---|---|---|---|---|
 | tt | 0.36 us | 3.19 us | 0.60 us | 3.35 us |
 | ss_hot | 0.56 us | 3.40 us | 1.03 us | 3.56 us |
-| ff_cold | @ff_s1 | @ff_s2 | @ff_s3 | @ff_s4 |
-| ss_hot at -40 C | @ssc_s1 | @ssc_s2 | @ssc_s3 | @ssc_s4 |
+| ff_cold | 0.09 us | 2.78 us | 0.85 us | 2.93 us |
+| ss_hot at -40 C | 0.69 us | 3.39 us | 1.26 us | 3.50 us |
 
-VVAR is the slowest node, because its 200 pF charges through the follower. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
+VVAR is the slowest node, because its 200 pF charges through the follower. bias_ref starts at every corner and at the slow, cold crossing, where a zero-current DC solution also exists, within 3.5 us of either event. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
 
 ## ref_buf
 
@@ -64,12 +64,12 @@ The notes bench ref_path (benches/ref_path.sp) drives INP with a 0.8 Vpp sine th
 
 | Result (ref_path) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Sine zero crossing to ref_buf output crossing, rising and falling | 64.6, 67.0 ps | @ss_rb | @ff_rb |
-| Sine zero crossing to REF_CK at VDD/2, rising and falling | 297.4, 306.6 ps | @ss_rck | @ff_rck |
-| REF_CK 20-80 % edges, rising and falling | 51.2, 52.8 ps | @ss_edge | @ff_edge |
-| Supply current of ref_buf, of cml2cmos | 0.482, 0.158 mA | @ss_cur | @ff_cur |
+| Sine zero crossing to ref_buf output crossing, rising and falling | 64.6, 67.0 ps | 84.8, 87.0 ps | 40.8, 43.7 ps |
+| Sine zero crossing to REF_CK at VDD/2, rising and falling | 297.4, 306.6 ps | 374.9, 373.9 ps | 229.6, 252.7 ps |
+| REF_CK 20-80 % edges, rising and falling | 51.2, 52.8 ps | 62.3, 63.9 ps | 43.9, 46.9 ps |
+| Supply current of ref_buf, of cml2cmos | 0.482, 0.158 mA | 0.472, 0.126 mA | 0.494, 0.203 mA |
 
-REF_CK has exactly one rising crossing a reference period at each of the 20 %, 50 % and 80 % levels, which the bench checks. The same deck drives a second cml2cmos alone from a 125 MHz sine of 0.2 V a side around 1.0 V through 1 kohm a side. It switches rail to rail with @conv_tt (rising, falling) and draws @convma_tt mA at tt.
+REF_CK has exactly one rising crossing a reference period at each of the 20 %, 50 % and 80 % levels, which the bench checks. The same deck drives a second cml2cmos alone from a 125 MHz sine of 0.2 V a side around 1.0 V through 1 kohm a side. It switches rail to rail with 318.9 and 338.4 ps of delay (rising, falling) and draws 0.167 mA at tt.
 
 The delay pushing of the whole reference path is measured with a supply sine by the pushing step (`ref_ps_per_v`, Supply pushing).
 
@@ -81,12 +81,12 @@ The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through 
 
 | Result (pfd) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reset delay, NAND output to RESET_B | 213.2 ps | @ss_rd | @ff_rd |
-| RESET_B low pulse | 473.5 ps | @ss_rp | @ff_rp |
-| UP and DN width, edges in phase | 551.0, 550.9 ps | @ss_w0 | @ff_w0 |
-| UP and DN width, REF_CK 200 ps early | 736.3, 535.7 ps | @ss_w2 | @ff_w2 |
-| Largest crossing skew, UP against UPB and DN against DNB | 4.1 ps | @ss_sk | @ff_sk |
-| REF_CK to UP | 255.6 ps | @ss_ck | @ff_ck |
+| Reset delay, NAND output to RESET_B | 213.2 ps | 298.8 ps | 154.8 ps |
+| RESET_B low pulse | 473.5 ps | 667.8 ps | 343.6 ps |
+| UP and DN width, edges in phase | 551.0, 550.9 ps | 771.4, 771.2 ps | 398.9, 398.8 ps |
+| UP and DN width, REF_CK 200 ps early | 736.3, 535.7 ps | 951.2, 750.6 ps | 588.2, 387.7 ps |
+| Largest crossing skew, UP against UPB and DN against DNB | 4.1 ps | 7.5 ps | 2.4 ps |
+| REF_CK to UP | 255.6 ps | 354.7 ps | 183.6 ps |
 
 The reset delay must stay above 150 ps, and it is least at ff_cold. A longer delay gate would add margin there, at the cost of a longer overlap pulse at every corner.
 
@@ -115,18 +115,18 @@ While HOLD is high, one transmission gate ties VCTRL to the level that HOLD_SEL 
 | 1 | 0 | 1 | VMIDL |
 | 1 | 1 | x | VMIDH |
 
-Each gate's enable comes from a static NOR of HOLD's complement and the selects (NOR3 for VMID and VMIDL, NOR2 for VMIDH), with an inverter for the PMOS side. The gates are 8 um NMOS and 16 um PMOS at minimum length.
+Each gate's enable comes from a static NOR of HOLD's complement and the selects (NOR3 for VMID and VMIDL, NOR2 for VMIDH), with an inverter for the PMOS side. The gates are 8 um NMOS and 16 um PMOS at minimum length, so that the VMID gate keeps a few kohm at ss, 1.14 V and -40 C, where neither device has much gate drive.
 
 The notes bench hold (benches/hold.sp and benches/hold_ron.sp) gives the gates' on-resistance from a current of up to 1 uA forced into VCTRL at each selection, and runs bias_ref, cp and lpf with 1.3 pF on VTUNE from VCTRL at 0.30 V with HOLD high and HOLD_SEL stepped through 00, 01, 10, 11 and 00 every 8 us, with UP held on throughout.
 
-| Result (hold) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Gate on-resistance at VMIDL, VMID, VMIDH | 0.21, 0.41, 0.54 kohm | 0.41, 0.81, 0.66 kohm | @ff_ron |
-| Settling to 1 mV, 0.30 V to VMID | 4.61 us | 5.82 us | @ff_h0 |
-| VMID to VMIDL | 3.32 us | 4.22 us | @ff_h1 |
-| VMIDL to VMIDH | 5.08 us | 6.07 us | @ff_h2 |
-| VMIDH to VMID | 3.80 us | 4.80 us | @ff_h3 |
-| Largest move when HOLD_SEL goes from 10 to 11 | 0.008 mV | 0.022 mV | @ff_h11 |
+| Result (hold) | tt | ss_hot | ff_cold | ss_hot at -40 C |
+|---|---|---|---|---|
+| Gate on-resistance at VMIDL, VMID, VMIDH | 0.21, 0.41, 0.54 kohm | 0.41, 0.81, 0.66 kohm | 0.13, 0.21, 0.28 kohm | 0.63, 3.97, 0.96 kohm |
+| Settling to 1 mV, 0.30 V to VMID | 4.61 us | 5.82 us | 3.57 us | 6.66 us |
+| VMID to VMIDL | 3.32 us | 4.22 us | 2.61 us | 4.25 us |
+| VMIDL to VMIDH | 5.08 us | 6.07 us | 4.02 us | 6.26 us |
+| VMIDH to VMID | 3.80 us | 4.80 us | 2.96 us | 5.67 us |
+| Largest move when HOLD_SEL goes from 10 to 11 | 0.008 mV | 0.022 mV | 0.006 mV | 0.037 mV |
 
 Every selection lands on its own level, and UP moves nothing while HOLD is high. VCTRL follows C1 through R1, the level's resistor and the gate with a time constant of about 1 us, and VTUNE follows VCTRL through R3 within a few ns. The calibration's count window must therefore start 6.5 us or more after a level change. A window that starts at once reads the chord short by about the time constant over the window (1.1 us over 65.5 us, 1.7 %).
 
@@ -139,8 +139,8 @@ The lpf deck (benches/lpf.sp) drives both ports alike and then with VTUNE held, 
 | Result (notes bench lpf) | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
 |---|---|---|---|---|---|
 | tt | 4.674 | 75.02 | 1.756 | 1.999 | 0.102 |
-| ss_hot | @ss_lpf |
-| ff_cold | @ff_lpf |
+| ss_hot | 5.240 | 82.52 | 1.931 | 2.237 | 0.112 |
+| ff_cold | 4.172 | 67.54 | 1.581 | 1.788 | 0.092 |
 
 ## Reference spur
 

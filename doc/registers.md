@@ -74,7 +74,7 @@ counts (24 after reset, 47 MHz), so that no code reaches 4.0 GHz within the fine
 The loop gain is calibrated before the loop first closes. The 1024-cycle count of the chosen band at
 VMID gives the side of VMID on which the lock point lies. VCTRL is held at VMIDL and then VMID when the
 band is fast at VMID, and at VMID and then VMIDH otherwise. Each level settles for 1024 cycles (8.2 us,
-for C1 through R1, which take up to @hold_ssc at ss, 1.14 V and -40 C, notes bench hold) and is counted over 8192 cycles.
+for C1 through R1, which take up to 6.3 us at ss, 1.14 V and -40 C, notes bench hold) and is counted over 8192 cycles.
 The chord below VMID spans about 1.3 times the one above it, as the hold levels' rppd lengths set, so
 its count difference is scaled by 49/64. The difference, so scaled to the upper chord's span, is kept
 as S in SLOPE, and GAIN picks the ICP code for which (6 + ICP) x S is nearest TARGET. When even the

@@ -65,9 +65,11 @@ The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_r
 | bias_ac | VVAR (V) | VVAR at 0.1, 1, 10, 50 MHz (%) | Worst (%) | VG2 at 0.1, 1, 10, 50 MHz (%) | Worst (%) |
 |---|---|---|---|---|---|
 | tt | 0.887 | 1.26, 1.76, 1.33, 0.99 | 2.03 | 2.10, 2.16, 0.97, 0.90 | 2.81 |
-| ss_hot | | | | | |
-| ff_cold | | | | | |
-| ss_hot at -40 C | | | | | |
+| ss_hot | 0.868 | 1.81, 1.93, 1.53, 1.03 | 2.50 | 4.34, 2.91, 1.19, 1.09 | 4.63 |
+| ff_cold | 0.857 | 1.06, 1.70, 1.17, 0.95 | 1.87 | 1.78, 2.20, 0.89, 0.83 | 2.62 |
+| ss_hot at -40 C | 1.030 | 10.95, 9.35, 2.59, 1.72 | 11.46 | 4.28, 6.89, 1.18, 0.61 | 7.60 |
+
+VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.23 V is left across its pull-up, and both miss it at the slow, cold crossing, where VVAR sits at 1.03 V with about 0.11 V across its pull-up (bias_supply_rejection in `signoff/pending`).
 
 The pushing step measures the same transfers with the phase buffers in place (`transfer_vvar_pct`, `transfer_vg2_pct`), and those are the figures the pushing model uses (Supply pushing).
 
@@ -78,8 +80,8 @@ The four cores load VTUNE through their varactor channels. The notes bench vtune
 | vtune_ac, four cores | VTUNE 0.30 V | 0.55 V | 0.80 V |
 |---|---|---|---|
 | tt | 1.574 pF | 1.236 pF | 1.173 pF |
-| ss_hot | | | |
-| ff_cold | | | |
+| ss_hot | 1.635 pF | 1.336 pF | 1.267 pF |
+| ff_cold | 1.505 pF | 1.113 pF | 1.080 pF |
 
 At the loop's frequencies the channel nodes have settled, so the load is C_fast + C_ch. The ring step fits the same load from the charge that a 0.1 V step on a running ring takes over 16 ns (`vtune_load_pf`, `vtune_c_fast_pf`, `vtune_c_ch_pf`, `vtune_r_ch_kohm`), and those are the figures that the loop model uses. C3 in cells/lpf.spice is 0.1 pF, so that R3 with C3 and this load gives 2.4 to 3.5 ns.
 
