@@ -12,7 +12,7 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.181 mA at 1 GHz, 0.158 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.030 mA |
 | retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.358 mA |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | @rot_ma mA (rot_det bench, 4 GHz) |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | 0.278 mA (rot_det bench, 4 GHz) |
 
 The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on its own PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
@@ -32,7 +32,7 @@ A divider must leave its balanced state by itself, because nothing but noise and
 
 div_load's gates are biased from a 0.5 um diode at the replica's density, fed through 60 kohm, so the bias follows the replica over temperature. Its dummy gates are 21 um a side rather than the divider's 20 um, because the divider's clock devices have drains that move against their gates and a dummy with its drain at VSS lacks that Miller charge.
 
-retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime's clock pairs have a tail of about 140 uA a latch. It fits because the AC-coupled clock gates are biased from a replica standing on 10 kohm, below the clock's common mode, and it keeps the latch current from following the clock's amplitude and its VDD-referred common mode (Supply pushing, "Design"). retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes @q8 after the sampling edge (chain bench, tt, ss_hot and ff_cold), which leaves at least @setup of setup and @hold of hold in the 1 ns cycle. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
+retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime's clock pairs have a tail of about 140 uA a latch. It fits because the AC-coupled clock gates are biased from a replica standing on 10 kohm, below the clock's common mode, and it keeps the latch current from following the clock's amplitude and its VDD-referred common mode (Supply pushing, "Design"). retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes 510 to 562 ps after the sampling edge at tt, 671 to 751 ps at ss_hot and 392 to 432 ps at ff_cold (chain bench, 4.0 GHz), which leaves at least 249 ps of setup and 392 ps of hold in the 1 ns cycle. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
 
 ### Rotation detector
 
@@ -47,15 +47,19 @@ Both samples are taken on the rising edge of PH0. In the intended rotation PH1 a
 
 A sample of PH2 alone would accept the -135 degree rotation. The decision is correct while the effective sampling instant lies between 45 degrees before and 90 degrees after PH0's crossing. Each slave output goes through a comparator of 10 uA with a push-pull mirror output, which gives full CMOS levels from static CML inputs, then into a NOR2.
 
-The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 1.0 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. A second run keeps PH2 lagging by 90 degrees and sets PH1's lag to -10, 0, 10 and 20 degrees, which places the decision's edge.
+The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 1.0 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
 
-| rot_det bench | +45, -45, 135, -135 degrees | PH1 lagging -10, 0, 10, 20 degrees |
+| rot_det bench | ROT at +45, -45, 135, -135 degrees | ROT's edge in PH1's lag |
 |---|---|---|
-| tt, 3.4 GHz | @rot_tt34 | @sw_tt34 |
-| tt, 4.0 GHz | @rot_tt40 | |
-| tt, 4.6 GHz | @rot_tt46 | @sw_tt46 |
-| ss_hot, 3.4 and 4.6 GHz | @rot_ss | @sw_ss |
-| ff_cold, 3.4 and 4.6 GHz | @rot_ff | @sw_ff |
+| tt, 3.4 GHz | 1, 0, 0, 0 | 20 to 25 degrees |
+| tt, 4.0 GHz | 1, 0, 0, 0 | |
+| tt, 4.6 GHz | 1, 0, 0, 0 | 0 to 10 degrees |
+| ss_hot, 3.4 GHz | 1, 0, 0, 0 | 25 to 30 degrees |
+| ss_hot, 4.6 GHz | 1, 0, 0, 0 | 10 to 20 degrees |
+| ff_cold, 3.4 GHz | 1, 0, 0, 0 | 10 to 20 degrees |
+| ff_cold, 4.6 GHz | 1, 0, 0, 0 | 0 to 10 degrees |
+
+ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 15 degrees (ss_hot, 3.4 GHz). The effective sampling instant lies later in the cycle at the lower frequency.
 
 ### Phase loads
 
@@ -71,13 +75,13 @@ The notes bench admittance (benches/admittance.sp) drives each input and each co
 
 | Input capacitance a side, 4 GHz (admittance) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rot_det clock input, PH0 | @cin_a | | |
-| rot_load | @cin_b | | |
-| rot_det data input, PH1 | @cin_c | | |
-| rot_det data input, PH2 | @cin_d | | |
-| rot_dload | @cin_e | | |
-| div2_cml clock input | @cin_f | | |
-| div_load | @cin_g | | |
+| rot_det clock input, PH0 | 9.26 fF | 9.08 fF | 9.44 fF |
+| rot_load | 9.55 fF | 9.26 fF | 9.84 fF |
+| rot_det data input, PH1 | 1.07 fF | 1.04 fF | 1.12 fF |
+| rot_det data input, PH2 | 1.29 fF | 1.25 fF | 1.34 fF |
+| rot_dload | 1.61 fF | 1.54 fF | 1.71 fF |
+| div2_cml clock input | 23.49 fF | 23.20 fF | 24.39 fF |
+| div_load | 25.57 fF | 24.21 fF | 26.97 fF |
 
 In rot_det the data pair's tail is switched by PH0, and a pair biased at rest shows a little more capacitance than the clocked one, so rot_dload is slightly heavier than the data input it copies.
 
@@ -93,14 +97,14 @@ The notes bench chain (benches/chain.sp) drives ph_buf as the ring does, with a 
 
 | Chain bench, 4.0 GHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ph_buf output | 0.392 V | @ss_c1 | @ff_c1 |
-| div_drv output | 0.375 V | @ss_c2 | @ff_c2 |
-| First div2_cml output | 0.575 V | @ss_c3 | @ff_c3 |
-| Second div2_cml output | 0.856 V | @ss_c4 | @ff_c4 |
-| Input crossing to FB_CK rising edge | 463.9 ps | @ss_d | @ff_d |
-| First and second div2_cml current | 1.081, 1.266 mA | @ss_i | @ff_i |
+| ph_buf output | 0.392 V | 0.389 V | 0.391 V |
+| div_drv output | 0.375 V | 0.365 V | 0.374 V |
+| First div2_cml output | 0.575 V | 0.509 V | 0.590 V |
+| Second div2_cml output | 0.856 V | 0.745 V | 0.899 V |
+| Input crossing to FB_CK rising edge | 463.9 ps | 540.3 ps | 403.7 ps |
+| First and second div2_cml current | 1.081, 1.266 mA | 0.937, 1.037 mA | 1.183, 1.446 mA |
 
-At tt the delay splits into 27.5 ps (ph_buf), 30.8 ps (div_drv), 73.8 ps and 73.0 ps (the two dividers), 53.5 ps (retime) and 205.2 ps (cml2cmos into the flip-flop pin). FB_CK counts exactly 32 input cycles in each of the last two periods at 3.6, 4.0 and 4.4 GHz at @chain_counts. The two dividers draw 2.35 mA together at tt against the plan's 2.5 mA (1.5 mA and 1.0 mA), and the second draws more than its 1.0 mA because its class-AB clock devices follow the first divider's swing (divider_current in `signoff/pending`).
+At tt the delay splits into 27.5 ps (ph_buf), 30.8 ps (div_drv), 73.8 ps and 73.0 ps (the two dividers), 53.5 ps (retime) and 205.2 ps (cml2cmos into the flip-flop pin). FB_CK counts exactly 32 input cycles in each of the last two periods at 3.6, 4.0 and 4.4 GHz at tt, ss_hot and ff_cold. The two dividers draw 2.35 mA together at tt against the plan's 2.5 mA (1.5 mA and 1.0 mA), and the second draws more than its 1.0 mA because its class-AB clock devices follow the first divider's swing (divider_current in `signoff/pending`).
 
 ## Divider sensitivity
 

@@ -1,15 +1,15 @@
 # Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
-allow, with `signoff sim ... --at` on a corner (or, where noted, a scratch deck with signoff's corner
-header). All figures are from the schematic.
+allow, with `signoff sim ... --at` on a corner, or with the notes benches (`make bench-notes`, whose
+configuration adds the corners tt_rc_wcs and tt_rc_bcs). All figures are from the schematic.
 
 | Crossing | How it is run |
 |---|---|
 | slow and cold | ss_hot at temp=-40 (ss, 1.14 V, R and C wcs) |
 | fast, hot and low supply | ff_cold at vdd=1.14 and temp=125 (ff, R and C bcs) |
 | typical, cold and low supply | tt at vdd=1.14 and temp=-40 |
-| passives against transistors | tt with R and C both wcs, and both bcs (scratch deck) |
+| passives against transistors | tt with R and C both wcs, and both bcs (corners tt_rc_wcs and tt_rc_bcs) |
 
 ## Hold levels and pump (`make deck STEP=pump`)
 
@@ -17,13 +17,21 @@ header). All figures are from the schematic.
 |---|---|---|---|---|
 | ss_hot at -40 C | 0.459 | 0.601 | 0.710 | 0.039 % |
 | ff_cold at 1.14 V and 125 C | 0.412 | 0.539 | 0.638 | 0.333 % |
-| tt, R and C wcs (scratch deck) | 0.411 | 0.539 | 0.637 | not run |
-| tt, R and C bcs (scratch deck) | 0.430 | 0.564 | 0.667 | not run |
-| ff at 1.14 V and -40 C (scratch deck) | 0.387 | 0.507 | 0.599 | not run |
+| tt, R and C wcs (notes bench bias, this round) | 0.407 | 0.534 | 0.632 | not run |
+| tt, R and C bcs (notes bench bias, this round) | 0.426 | 0.557 | 0.659 | not run |
+| ff at 1.14 V and -40 C (notes bench bias, this round) | 0.387 | 0.506 | 0.599 | not run |
 
-Every level stays inside 0.35 to 0.75 V. At ss, 1.14 V and -40 C, bias_ref takes 19.9 us after a 1 us
-supply ramp to bring VMID to 95 % (about 1 us at the three corners), and a zero-current solution also
-exists there. The logic's bias wait is 2560 reference cycles (20.5 us) for this reason.
+Every level stays inside 0.35 to 0.75 V. The pump rows were run on an earlier bias_ref, before the
+loop's cascodes took their own gate. A zero-current DC solution exists at ss, 1.14 V and -40 C. With
+the pull-up on the loop's cascode gate, the notes bench bias_start (this round) brings VMID within 1 %
+of its value 0.69 us after a 1 us supply ramp and 1.26 us after an EN edge there, and VVAR in 3.39
+and 3.50 us. The logic's bias wait is 2560 reference cycles (20.5 us).
+
+## Bias supply transfer and hold (notes benches bias_ac and hold, this round)
+
+| Run | VVAR (V) | VVAR worst transfer (%) | VG2 worst transfer (%) | Hold gates at VMIDL, VMID, VMIDH (kohm) | Longest hold settling to 1 mV (us) |
+|---|---|---|---|---|---|
+| ss_hot at -40 C | 1.030 | 11.46 (10.95 at 100 kHz) | 7.60 | 0.63, 3.97, 0.96 | 6.26 (VMIDL to VMIDH) |
 
 ## Dividers (`make deck STEP=divider`)
 
@@ -48,7 +56,8 @@ ss_hot gives 74 mV, so the divider's margin there is below 1; see `signoff/pendi
 | tt at 1.14 V and -40 C | 2.46 | -0.4 % |
 
 The core current stays within 15 % of tt at every crossing. These runs were made with C2 at 60 fF,
-before the change to 15 fF.
+before the change to 15 fF, on a core that has since changed, and are superseded by the ring step
+rows below.
 
 ## Ring step (`ELVOX_DECK=ring signoff sim ... --at`, floating-pair varactor)
 
@@ -82,7 +91,9 @@ the design as it stands.
 | ff_cold at 1.14 V and 125 C | 45.8, 37.9 | 41.5 | 42.4, 37.8 | 31.0 |
 | tt at 1.14 V and -40 C | 53.4, 45.9 | 45.6 | 43.4, 30.0 | 29.9 |
 
-At ss_hot at -40 C the step stopped: a 0.5 uA current into VG2 moved it by -0.41 V, because the
+These runs were made before VVAR and VG2 were held by MOS capacitors, so their push_osc and
+transfer_vvar columns are superseded; the path_diff column does not involve the ring. At ss_hot at
+-40 C the step stopped: a 0.5 uA current into VG2 moved it by -0.41 V, because the
 operating point with the injection landed in bias_ref's zero-current state (signoff/pending,
 bias_ref_start). At the other two crossings the paths differ by 30 to 43 ps/V, above the 19 ps/V
 at the corners.
