@@ -4,7 +4,7 @@ These five cells set the loop's input side. bias_ref makes every bias current an
 
 ## bias_ref
 
-The unit current is the sum of a PTAT and a CTAT current. The PTAT part comes from an 8:1 weak-inversion loop with r1 (13.2 kohm) in the source of the wide side. The CTAT part is the gate-source voltage of n3, biased by a PTAT copy, held across r2 (17.8 kohm) by the follower n4. Two PMOS copies sum them into the unit diode. The r1 to r2 ratio sets the temperature coefficient and their common scale sets the 20 uA. Both currents scale as 1/R, so a voltage made of the unit current and an rppd follows the unit current's process and temperature spread but not the resistor corner alone.
+The unit current is the sum of a PTAT and a CTAT current. The PTAT part comes from an 8:1 weak-inversion loop with r1 (13.2 kohm) in the source of the wide side. The CTAT part is the gate-source voltage of n3, biased by a PTAT copy, held across r2 (17.8 kohm) by the follower n4. Two PMOS copies sum them into the unit diode. The r1 to r2 ratio sets the temperature coefficient and their common scale sets the 20 uA. Both currents scale as 1/R, so a voltage made of the unit current and an rppd follows the unit current's process and temperature spread and moves little with the resistor corner alone.
 
 The PMOS loop mirrors, the NMOS loop pair and every output sink are cascoded. The loop's own NMOS cascodes take their own gate (ncore), 0.08 to 0.17 V below the sinks' cascode gate (ncas), because ncas reaches 0.77 V at ss_hot and would put the loop's wide cascode in triode. A start-up device injects current from nb into na until na rises, then its gate is pulled down. A pull-up of under 1 uA holds ncore above zero while EN is high, because with EN rising on a steady supply at ss and -40 C na can charge while the loop's cascodes are still off and hold the kick low. EN low pulls the loop gates to their rails, parks the start-up and turns off every sink and voltage source.
 
@@ -29,7 +29,7 @@ The notes bench bias (benches/bias_op.sp) holds bias_ref with every sink on its 
 | dV/dVDD of VMID, VMIDH, VG2, VVAR (static) | 0.031, 0.041, 0.019, 0.011 | 0.042, 0.060, 0.026, 0.012 | 0.034, 0.043, 0.019, 0.011 |
 | Supply current with EN low | 50 nA | 745 nA | 19 nA |
 
-At tt the unit current is 20.48, 19.87 and 19.83 uA at -40, 27 and 125 C, a spread of 3.2 %. With the resistor and capacitor sections moved alone at tt (corners tt_rc_wcs and tt_rc_bcs of the notes configuration) VMID is 0.534 V and 0.557 V.
+At tt the unit current is 20.48, 19.87 and 19.83 uA at -40, 27 and 125 C, a spread of 3.2 %. With the resistor and capacitor sections moved alone at tt (corners tt_rc_wcs and tt_rc_bcs of the notes configuration) VMID is 0.534 V and 0.557 V, 2.0 % below and 2.3 % above its tt value, while the unit current moves by -11 % and +14 % (17.71 and 22.58 uA).
 
 ### Hold levels
 
@@ -54,7 +54,7 @@ The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same l
 | ff_cold | 0.09 us | 2.78 us | 0.85 us | 2.93 us |
 | ss_hot at -40 C | 0.69 us | 3.39 us | 1.26 us | 3.50 us |
 
-VVAR is the slowest node, because its 200 pF charges through the follower. bias_ref starts at every corner and at the slow, cold crossing, where a zero-current DC solution also exists, within 3.5 us of either event. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
+VVAR is the slowest node, because its 200 pF charges through the follower. bias_ref starts at every corner and at the slow, cold crossing, where a zero-current DC solution also exists, within 3.6 us of either event. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
 
 ## ref_buf
 
