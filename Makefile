@@ -24,7 +24,6 @@ loop: setup
 
 # the model bench, or one of its steps (make deck STEP=pump CORNER=ss_hot AT=temp=-40)
 # each target runs in its own folder, so that runs at other corners or steps go on beside it
-comma := ,
 SIM = signoff sim $(CONFIG) --corner $(CORNER) $(if $(AT),--at $(AT))
 model: setup
 	$(SIM) --out build/sim/model.$(CORNER)$(AT) model
@@ -38,6 +37,7 @@ c2-sweep: setup
 	$(PYTHON) -m elvox.c2_sweep report build/sim/c2
 
 # the design notes' benches at one corner, outside CI (make bench-notes CORNER=tt JOB=bias,hold)
+comma := ,
 bench-notes: setup
 	ELVOX_NOTES=$(JOB) signoff sim benches/notes.toml notes --corner $(CORNER) $(if $(AT),--at $(AT)) \
 	  --out build/sim/notes.$(CORNER)$(AT)$(if $(JOB),.$(subst $(comma),_,$(JOB)))
