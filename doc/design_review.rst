@@ -232,9 +232,10 @@ loop, rows 25 to 29 those of the revised plan.
      - C2 = 60 fF leaves the gate-side resonance near 6 GHz, and the resonant coupling was not shown.
      - medium
      - C2 swept at tt, ss_hot and ff_cold (frequency, mode from kicks of both signs and a burst at
-       the gate-side resonance, V2/V1, a Leeson estimate of noise). 60 fF started the doubled mode at
-       ff_cold band 0 and 30 fF held it there, so C2 is 15 fF.
-     - The sweep (``make c2-sweep``, outside CI), recorded in ``runs/c2_sweep.md``. Pending:
+       the gate-side resonance, V2/V1, a Leeson estimate of noise). 30 fF holds the doubled mode at
+       ff_cold band 0 once started, and 60 fF starts it from rest at tt, so C2 is 15 fF.
+     - The sweep (``make c2-sweep``, outside CI), rerun this round on the core as built and recorded in
+       ``runs/c2_sweep.md``. Pending:
        ``fault_circuit_loop`` (an oversized-C2 or crossed-T3 fault for the startup row) and
        ``ring_start_rest``.
    * - 22

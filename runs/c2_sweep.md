@@ -2,16 +2,16 @@
 
 | C2 (fF) | Corner | From rest, + kick | From rest, - kick | After the burst | f (GHz) | V2/V1 | Lag (deg) | Drain amplitude (V) | Core current (mA) | Gate-side resonance (GHz) | Tank Q | Noise at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 15 | tt | lower | lower | lower | 4.301 | 1.28 | 45.0 | 0.52 | 2.48 | 11.05 | 6.64 | -118.1 |
-| 15 | ss_hot | lower | lower | lower | 4.240 | 1.27 | 45.0 | 0.45 | 2.35 | 11.05 | 6.46 | -115.7 |
-| 15 | ff_cold | lower | lower | lower | 4.380 | 1.30 | 45.0 | 0.59 | 2.64 | 11.07 | 6.81 | -120.2 |
-| 30 | tt | lower | lower | lower | 4.287 | 1.31 | 45.0 | 0.50 | 2.48 | 10.35 | 6.50 | -117.8 |
-| 30 | ss_hot | lower | lower | lower | 4.227 | 1.30 | 45.0 | 0.44 | 2.35 | 10.30 | 6.22 | -115.4 |
-| 30 | ff_cold | lower | lower | doubled | 4.366 | 1.32 | 45.0 | 0.57 | 2.64 | 10.43 | 6.74 | -120.0 |
-| 60 | tt | not run | | | | | | | | | | |
-| 60 | ss_hot | not run | | | | | | | | | | |
-| 60 | ff_cold | doubled | not run | not run | 9.075 | 5.10 | 135.0 | 0.15 | 2.67 | 9.68 | 5.06 |  |
+| 15 | tt | lower | lower | lower | 4.319 | 1.29 | 45.0 | 0.58 | 2.86 | 11.05 | 6.53 | -119.0 |
+| 15 | ss_hot | lower | lower | lower | 4.247 | 1.28 | 45.0 | 0.50 | 2.65 | 11.05 | 6.33 | -116.5 |
+| 15 | ff_cold | lower | lower | lower | 4.409 | 1.30 | 45.0 | 0.68 | 3.11 | 11.07 | 6.68 | -121.3 |
+| 30 | tt | lower | lower | lower | 4.305 | 1.31 | 45.0 | 0.56 | 2.86 | 10.35 | 6.38 | -118.7 |
+| 30 | ss_hot | lower | lower | lower | 4.234 | 1.30 | 45.0 | 0.49 | 2.65 | 10.30 | 6.11 | -116.1 |
+| 30 | ff_cold | lower | lower | doubled | 4.394 | 1.33 | 45.0 | 0.66 | 3.11 | 10.43 | 6.62 | -121.0 |
+| 60 | tt | doubled | not run | not run | 8.907 | 5.08 | 135.0 | 0.14 | 2.87 | 9.55 | 4.59 |  |
+| 60 | ss_hot | lower | lower | doubled | 4.206 | 1.36 | 45.0 | 0.45 | 2.65 | 9.45 | 4.24 | -113.2 |
+| 60 | ff_cold | not run | | | | | | | | | | |
 
 First C2 with the doubled mode at any corner: 30 fF.
 Largest C2 clean at every corner below it: 15 fF.
-Simulation time: 18.4 CPU minutes.
+Simulation time: 19.4 CPU minutes.

@@ -27,5 +27,6 @@ The chain was run twice at each corner, the second time with Q8 recorded for ret
 the rotation detector twice at tt, the second time with the longer sweep of PH1's lag. The notes
 quote the second runs, and the figures that both runs print agree.
 
-The divider step's crossings (`runs/crossings.md`) and the C2 sweep (`runs/c2_sweep.md`) are
-committed benches of the model bench; their CPU time is in their own records.
+The divider step at the crossings (`runs/crossings.md`) and the C2 sweep (`runs/c2_sweep.md`) were
+also rerun this round; both are steps of the model bench, and their CPU time is in their own
+records.

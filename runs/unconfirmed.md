@@ -16,5 +16,4 @@ a statement without the figure, until a committed bench prints it.
 | Static delay change of ref_buf and of the reference path for a DC supply step (+3.5 and -270 ps/V) | Same | Superseded by the pushing step's supply-sine figures (`ref_ps_per_v`) |
 | Share of the supply ripple on VTUNE in the closed loop through the varactors' channel MIMs (4, 16 and 36 % at 1.1, 4.6 and 31 MHz at tt) | Oscillator | .ac deck with the filter, four pairs and the pump open, not in the repository; the path is named in the note without a figure |
 | The MOS capacitors' gate leakage at ff_cold (2.4 uA on VVAR, 0.34 uA on VG2) | Oscillator | Operating-point deck not in the repository |
-| The C2 sweep's table (`runs/c2_sweep.md`) | Oscillator | Recorded on the core before the primary taps were fed through 58 ohm and the tails raised to 36 units; not rerun on the core as built within this round's time (the sweep takes about 18 CPU-minutes) |
 | The transistor run's ring falls by about 2 MHz over the 40 ns after its start (pilot at tt, 4.0162 to 4.0150 GHz) | Loop bench | Read from a pilot of an earlier round; the pilot prints its frequency over its last 10 ns only |
