@@ -46,7 +46,7 @@ just before the step is the tail of the step to 0.60 V, so its remaining charge 
 same time constant. `tune_vtune_load_pf` is C_fast + C_ch, the load at the loop's frequencies.
 
 The frequency of each point is read 2.5 to 6 ns after its step, when the channel nodes still lag
-VTUNE by about 30 to 40 mV. Each point is therefore placed at the channel nodes' mean voltage over its
+VTUNE by several tens of millivolts of its 0.1 V step. Each point is therefore placed at the channel nodes' mean voltage over its
 window, computed from the VTUNE waveform with the fitted time constant
 (`measure.channel_voltage`). The curve is then the static frequency against the channel voltage,
 which is VTUNE in steady state. Placed at the step's VTUNE instead, the curve reads low by an amount
