@@ -139,7 +139,7 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The ring broke up near 11 GHz at ss, 1.14 V, -40 C band 15 with tails at 44 units | A component near three times the band's frequency, close to the gate side's resonance | Tails at 36 units with a 58 ohm tap; the rest of the swing needs amplitude control |
 | The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
 | The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
-| The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820. The figures after the fix came from a model-bench run built on run E's stored block results and are superseded by the whole run's bandwidth row |
+| The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 (run E was built partly on reused deck results, so these figures are superseded) | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820. The figures after the fix came from a model-bench run built on run E's stored block results and are superseded by the whole run's bandwidth row |
 
 ## Attempts moved from the design notes
 
