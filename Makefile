@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop model deck c2-sweep table plots cpu-table clean
+.PHONY: setup test signoff loop model deck c2-sweep bench-notes table plots cpu-table clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -35,6 +35,12 @@ deck: setup
 c2-sweep: setup
 	ELVOX_DECK=c2 signoff sim $(CONFIG) --corner tt,ss_hot,ff_cold -j 1 --out build/sim/c2 model
 	$(PYTHON) -m elvox.c2_sweep report build/sim/c2
+
+# the design notes' benches at one corner, outside CI (make bench-notes CORNER=tt JOB=bias,hold)
+comma := ,
+bench-notes: setup
+	ELVOX_NOTES=$(JOB) signoff sim benches/notes.toml notes --corner $(CORNER) $(if $(AT),--at $(AT)) \
+	  --out build/sim/notes.$(CORNER)$(AT)$(if $(JOB),.$(subst $(comma),_,$(JOB)))
 
 # the last run's table and values, recorded
 SPEC := build/signoff/elvox/spec
