@@ -242,21 +242,6 @@ def high_time(t, v, level):
     return float(np.sum(above * step))
 
 
-def pulse_widths(t, v, level, start, least=2):
-    """Width of each whole pulse of v above level that rises after start."""
-    rises = crossings(t, v, level)
-    falls = crossings(t, v, level, rising=False)
-    rises = rises[rises >= start]
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            widths.append(later[0] - rise)
-    if len(widths) < least:
-        raise MeasureError(f"{len(widths)} whole pulses after {start:g} s, at least {least} needed")
-    return np.array(widths)
-
-
 def correction_sign_ok(t, up, dn, level, phase_error):
     """True when UP high time less DN high time has the sign of phase_error."""
     if phase_error == 0:
@@ -1224,8 +1209,8 @@ def edge_delays(t, cause, effect, cause_level, effect_level, cause_rising=True,
     return np.array(delays)
 
 
-def pulse_widths(t, v, level, high=True, start=0.0):
-    """Widths of the whole pulses of v above level (or below it, high=False) after start."""
+def pulse_widths(t, v, level, start=0.0, least=1, high=True):
+    """Widths of the whole pulses of v above level (below it, high=False) that begin after start."""
     rises = crossings(t, v, level, rising=high)
     falls = crossings(t, v, level, rising=not high)
     rises = rises[rises >= start]
@@ -1234,8 +1219,9 @@ def pulse_widths(t, v, level, high=True, start=0.0):
         later = falls[falls > moment]
         if len(later):
             widths.append(float(later[0] - moment))
-    if not widths:
-        raise MeasureError(f"no whole pulse {'above' if high else 'below'} {level:g} after {start:g} s")
+    if len(widths) < max(least, 1):
+        raise MeasureError(f"{len(widths)} whole pulses {'above' if high else 'below'} {level:g} "
+                           f"after {start:g} s, at least {max(least, 1)} needed")
     return np.array(widths)
 
 

@@ -96,7 +96,7 @@ def spur(corner, results):
 
     # both sides are on for the reset width, the later side's pulse when one path leads a little
     reset = min(float(np.median(measure.pulse_widths(t, measure.column(table, f"v({side})"), half,
-                                                     SPUR_START)))
+                                                     SPUR_START, least=2)))
                 for side in ("up", "dn"))
 
     ripple = measure.tone_amplitude(t, measure.column(table, "v(vtune)"), F_REF, SPUR_START)

@@ -146,7 +146,7 @@ def pulses(t, rises, width, vdd=1.2, edge=20e-12):
 def test_pulse_widths_known_answer():
     t = uneven_time(6)
     rises = 1e-9 + np.arange(6) / F_REF
-    found = measure.pulse_widths(t, pulses(t, rises, 210e-12), 0.6, 2e-9)
+    found = measure.pulse_widths(t, pulses(t, rises, 210e-12), 0.6, 2e-9, least=2)
     assert found == pytest.approx(np.full(5, 210e-12), abs=0.5e-12)
 
 
@@ -155,17 +155,17 @@ def test_pulse_widths_leave_out_a_cut_pulse():
     v = pulses(t, np.arange(4) / F_REF + 2e-9, 210e-12)
     # the window ends inside the last pulse
     kept = t < 3 / F_REF + 2.1e-9
-    assert len(measure.pulse_widths(t[kept], v[kept], 0.6, 0.0)) == 3
+    assert len(measure.pulse_widths(t[kept], v[kept], 0.6, 0.0, least=2)) == 3
 
 
 def test_pulse_widths_need_pulses():
     t = uneven_time(4)
     with pytest.raises(MeasureError):
-        measure.pulse_widths(t, np.zeros_like(t), 0.6, 0.0)
+        measure.pulse_widths(t, np.zeros_like(t), 0.6, 0.0, least=2)
     with pytest.raises(MeasureError):
-        measure.pulse_widths(t, pulses(t, [1e-9], 210e-12), 0.6, 0.0)
+        measure.pulse_widths(t, pulses(t, [1e-9], 210e-12), 0.6, 0.0, least=2)
     with pytest.raises(MeasureError):
-        measure.pulse_widths(t, pulses(t, [1e-9, 9e-9], 210e-12)[:-1], 0.6, 0.0)
+        measure.pulse_widths(t, pulses(t, [1e-9, 9e-9], 210e-12)[:-1], 0.6, 0.0, least=2)
 
 
 class Corner:
