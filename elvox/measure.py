@@ -1163,3 +1163,27 @@ def channel_voltage(t, voltage, tau):
         lag = slopes[k - 1] * tau
         channel[k] = voltage[k] - lag + (channel[k - 1] - voltage[k - 1] + lag) * decays[k - 1]
     return channel
+
+
+def logic_level(t, v, start, stop, vdd, margin=0.2):
+    """1 or 0 for a CMOS signal that stays within margin of VDD or VSS from start to stop, None between."""
+    if not 0 < margin < 0.5:
+        raise MeasureError(f"margin must lie between 0 and half the supply, not {margin}")
+    t, v = _pair(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples between {start:g} and {stop:g} s")
+    highest, lowest = float(np.max(v[inside])), float(np.min(v[inside]))
+    if lowest >= (1 - margin) * vdd:
+        return 1
+    if highest <= margin * vdd:
+        return 0
+    return None
+
+
+def division_ratio(counts, least=3):
+    """The clock cycles in every output cycle when they are all equal (a divided or locked output),
+    else None (an output that runs free of its clock)."""
+    if len(counts) < least:
+        raise MeasureError(f"{len(counts)} output cycles, at least {least} are needed")
+    return int(counts[0]) if all(count == counts[0] for count in counts) else None

@@ -61,3 +61,4 @@ from elvox import divider  # noqa: E402,F401
 from elvox import pushing  # noqa: E402,F401
 from elvox import model_step  # noqa: E402,F401
 from elvox import c2_sweep  # noqa: E402,F401
+from elvox import rot_det  # noqa: E402,F401

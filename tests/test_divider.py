@@ -172,3 +172,39 @@ def test_divider_step_fails_when_a_stage_never_divides(monkeypatch):
     monkeypatch.setattr(decks, "run", synthetic_run(1.0))
     with pytest.raises(decks.BenchError):
         divider.divider(None, {"ring": {"_swing_min_v": 0.30}})
+
+
+# division ratio
+
+def test_division_ratio_of_a_divide_by_two_and_four():
+    for ratio in (2, 4):
+        counts, _ = measure.count_ratio(T, CLOCK, divided(ratio), START, STOP, THRESHOLD)
+        assert measure.division_ratio(counts) == ratio
+
+
+def test_division_ratio_of_a_free_running_output():
+    free = 0.4 * np.tanh(5 * np.sin(2 * np.pi * 1.1e9 * T))
+    counts, _ = measure.count_ratio(T, CLOCK, free, START, STOP, THRESHOLD)
+    assert measure.division_ratio(counts) is None
+
+
+def test_division_ratio_needs_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.division_ratio([2, 2])
+
+
+# logic level
+
+def test_logic_level_high_low_and_between():
+    t = np.linspace(0, 10e-9, 1001)
+    step = np.where(t < 5e-9, 0.05, 1.15)
+    assert measure.logic_level(t, step, 6e-9, 10e-9, 1.2) == 1
+    assert measure.logic_level(t, step, 0, 4e-9, 1.2) == 0
+    assert measure.logic_level(t, step, 4e-9, 6e-9, 1.2) is None
+    assert measure.logic_level(t, np.full(t.shape, 0.6), 0, 10e-9, 1.2) is None
+
+
+def test_logic_level_needs_samples():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(t, t, 20e-9, 30e-9, 1.2)

@@ -30,8 +30,9 @@ xtspc ck1 DIV_RSTB q2 Q4 q8 VDD VSS div8_tspc
 xretime q8 ck1p ck1n fbp fbn ib_div VDD VSS retime
 xfbck fbp fbn FB_CK VDD VSS cml2cmos
 
-* rotation, with its clock input copied on the other seven phases and its data input on the other six
-xrot PH0P PH0N PH1P PH1N PH2P PH2N ROT ib_div VDD VSS rot_det
+* rotation, reset while RING_EN is low
+* Its clock input is copied on the other seven phases and its data input on the other six.
+xrot PH0P PH0N PH1P PH1N PH2P PH2N RING_EN ROT ib_div VDD VSS rot_det
 xrl1 PH1P PH1N VDD VSS rot_load
 xrl2 PH2P PH2N VDD VSS rot_load
 xrl3 PH3P PH3N VDD VSS rot_load
