@@ -47,12 +47,19 @@ def calibrate(curve, params, levels, band):
 def cold_start(curve, params, levels):
     """Band, ICP code and lock time (s) of the whole sequence from reset.
 
-    A sequence that ends in the failed state gives a lock time of None, its state and its flags.
+    A locked start also gives the time (s) of each part of the sequence in parts_s: bias wait, ring
+    check, search, final comparison, calibration and closing. A sequence that ends in the failed
+    state gives a lock time of None, its state and its flags.
     """
     result = _run("cold_start", curve, params, levels)
     start = {"band": int(result["band"]), "icp_code": int(result["icp_code"]), "lock_time_s": None}
     if result["locked"]:
         start["lock_time_s"] = float(result["lock_time_s"])
+        parts = {name: float(seconds) for name, seconds in result["parts_s"].items()}
+        if abs(sum(parts.values()) - start["lock_time_s"]) > 2 * 8e-9:
+            raise LogicError(f"the cold start's parts add up to {sum(parts.values()):.4g} s, "
+                             f"not its lock time {start['lock_time_s']:.4g} s")
+        start["parts_s"] = parts
     else:
         start["state"] = result["state"]
         start["flags"] = [name for name in ("band_fail", "gain_fail", "rot_fail") if result[name]]

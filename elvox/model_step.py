@@ -78,6 +78,8 @@ def loop_figures(filter_values, figures, logic):
     printed["cold_start_locked"] = int(locked)
     if locked:
         printed["lock_time_us"] = round(start["lock_time_s"] * 1e6, 3)
+        for part, seconds in start["parts_s"].items():
+            printed[f"lock_{part}_us"] = round(seconds * 1e6, 3)
     else:
         print(f"cold start did not lock: {start}", flush=True)
     printed["r1_kohm"] = round(filter_values["r1"] / 1e3, 4)

@@ -82,6 +82,7 @@ module elvox_ctrl (
   localparam logic [3:0] LOCKED       = 4'd11;
   localparam logic [3:0] LOST         = 4'd12;
   localparam logic [3:0] FAILED       = 4'd13;
+  localparam logic [3:0] RING_TUNE    = 4'd14;
 
   // waits and windows in reference cycles
   // bias_ref takes up to 20 us to start at ss, 1.14 V and -40 C, and VCTRL up to 6.3 us to
@@ -108,6 +109,11 @@ module elvox_ctrl (
   localparam logic [15:0] FINAL_TARGET  = 16'd2048;
   localparam logic [15:0] RING_LOW      = 16'd96;
   localparam logic [15:0] RING_HIGH     = 16'd160;
+
+  // Codes 15 and 0 lie 18 to 20 counts apart in a window (575 to 640 MHz at VMID), and the ring
+  // must gain half of that at code 0. A first divider that runs free ignores BAND, and its
+  // 127 to 147 counts would pass the mode limits alone.
+  localparam logic [15:0] RING_STEP     = 16'd10;
 
   // monitor selections
   localparam logic [3:0] SELECT_ZERO   = 4'd8;
@@ -144,6 +150,7 @@ module elvox_ctrl (
   elvox_gray_count fb_count (.CK(FB_CK), .RSTB(RSTB), .REF_CK(REF_CK), .DELTA(fb_delta));
   elvox_gray_count q4_count (.CK(Q4), .RSTB(RSTB), .REF_CK(REF_CK), .DELTA(q4_delta));
 
+  // ROT is cleared with rot_det itself while the ring is off
   always_ff @(posedge REF_CK or negedge RSTB)
     if (!RSTB) begin
       rot_first <= 1'b0;
@@ -151,8 +158,8 @@ module elvox_ctrl (
       comp_first <= 1'b0;
       comp_seen <= 1'b0;
     end else begin
-      rot_first <= ROT;
-      rot_seen <= rot_first;
+      rot_first <= ROT && RING_EN;
+      rot_seen <= rot_first && RING_EN;
       comp_first <= COMP;
       comp_seen <= comp_first;
     end
@@ -213,6 +220,8 @@ module elvox_ctrl (
   logic        in_window, timer_done;
   logic [1:0]  tries;
   logic        rot_bad;
+  logic [15:0] ring_slow;
+  logic        ring_good;
   logic [1:0]  search_bit;
   logic [3:0]  code;
   logic [15:0] code_count;
@@ -240,7 +249,8 @@ module elvox_ctrl (
 
   always_comb
     case (state)
-      RING_CHECK:     window = 14'(RING_WINDOW);
+      RING_CHECK,
+      RING_TUNE:      window = 14'(RING_WINDOW);
       SEARCH:         window = 14'(SEARCH_WINDOW);
       FINAL:          window = 14'(FINAL_WINDOW);
       CALIBRATE:      window = 14'(CAL_WINDOW);
@@ -259,6 +269,10 @@ module elvox_ctrl (
   logic        crossed;
   logic [3:0]  next_step;
   logic [13:0] next_timer;
+
+  assign ring_good  = state == RING_TUNE && !rot_bad && rot_seen
+                      && ring_slow >= RING_LOW && ring_slow <= RING_HIGH
+                      && result >= RING_LOW && result <= RING_HIGH && result >= ring_slow + RING_STEP;
 
   assign crossed    = neighbour && (code_count > FINAL_TARGET ? result <= FINAL_TARGET
                                                               : result >= FINAL_TARGET);
@@ -291,6 +305,7 @@ module elvox_ctrl (
       count <= '0;
       tries <= '0;
       rot_bad <= 1'b0;
+      ring_slow <= '0;
       search_bit <= '0;
       code <= 4'd15;
       code_count <= '0;
@@ -372,34 +387,43 @@ module elvox_ctrl (
               rot_bad <= 1'b0;
             end
 
-          // rotation and mode check
-          RING_CHECK: begin
+          // rotation, then the count at code 15 against code 0
+          RING_CHECK,
+          RING_TUNE: begin
             if (!rot_seen)
               rot_bad <= 1'b1;
             if (timer_done) begin
-              tries <= tries + 2'd1;
-              if (!rot_bad && rot_seen && result >= RING_LOW && result <= RING_HIGH) begin
-                count <= '0;
-                if (band_override) begin
-                  state <= FINAL;
-                  timer <= 14'(BAND_SETTLE + FINAL_WINDOW - 1);
-                  code <= override_band;
-                  BAND <= override_band;
-                  neighbour <= 1'b0;
-                end else begin
-                  state <= SEARCH;
-                  timer <= 14'(BAND_SETTLE + SEARCH_WINDOW - 1);
-                  search_bit <= 2'd3;
-                  BAND <= 4'b1000;
-                end
-              end else if (tries == 2'(RING_TRIES - 1)) begin
-                state <= FAILED;
-                ROT_FAIL <= 1'b1;
+              count <= '0;
+              if (state == RING_CHECK && !rot_bad && rot_seen) begin
+                state <= RING_TUNE;
+                timer <= 14'(BAND_SETTLE + RING_WINDOW - 1);
+                ring_slow <= result;
+                BAND <= 4'd0;
               end else begin
-                state <= RING_OFF;
-                timer <= 14'(RING_OFF_CYCLES - 1);
-                RING_EN <= 1'b0;
-                DIV_RSTB <= 1'b0;
+                tries <= tries + 2'd1;
+                if (ring_good) begin
+                  if (band_override) begin
+                    state <= FINAL;
+                    timer <= 14'(BAND_SETTLE + FINAL_WINDOW - 1);
+                    code <= override_band;
+                    BAND <= override_band;
+                    neighbour <= 1'b0;
+                  end else begin
+                    state <= SEARCH;
+                    timer <= 14'(BAND_SETTLE + SEARCH_WINDOW - 1);
+                    search_bit <= 2'd3;
+                    BAND <= 4'b1000;
+                  end
+                end else if (tries == 2'(RING_TRIES - 1)) begin
+                  state <= FAILED;
+                  ROT_FAIL <= 1'b1;
+                end else begin
+                  state <= RING_OFF;
+                  timer <= 14'(RING_OFF_CYCLES - 1);
+                  RING_EN <= 1'b0;
+                  DIV_RSTB <= 1'b0;
+                  BAND <= 4'd15;
+                end
               end
             end
           end

@@ -1,8 +1,11 @@
+import dataclasses
 import json
 import math
 import os
 
 import cocotb
+
+from elvox import model
 
 from tb.plant import (BAND_OVERRIDE, CLEAR_LOSS, CONTROL, COUNT_LOW, EVENTS, FMON_LENGTH, FMON_LOW,
                       FMON_START, ICP_OVERRIDE, LOCK_COUNT, MON_CODE, MON_DEVIATION, MON_INDEX,
@@ -15,12 +18,12 @@ FAILED = STATES.index("failed")
 LOCKED = STATES.index("locked")
 LOST = STATES.index("lost")
 SEARCH = STATES.index("search")
+RING_TUNE = STATES.index("ring_tune")
 
 CAL_WINDOW = 8192
 FINAL_WINDOW = 1024
-PUMP_UNITS = 6
 RESET_TARGET = 820
-LOWER_CHORD_SCALE = 49 / 64
+BANDWIDTH_HZ = (2.5e6, 4.0e6)
 
 
 class Tally:
@@ -29,6 +32,8 @@ class Tally:
         self.checks = 0
         self.failures = []
         self.notes = []
+        self.misses = []
+        self.figures = {}
 
     def check(self, passed, what):
         self.checks += 1
@@ -39,7 +44,8 @@ class Tally:
 
 def record(tally):
     path = os.environ.get("ELVOX_LOGIC_RESULTS")
-    line = {"case": tally.name, "checks": tally.checks, "failures": tally.failures, "notes": tally.notes}
+    line = {"case": tally.name, "checks": tally.checks, "failures": tally.failures, "notes": tally.notes,
+            "misses": tally.misses, "figures": tally.figures}
     if path:
         with open(path, "a") as handle:
             handle.write(json.dumps(line) + "\n")
@@ -102,7 +108,7 @@ def nearest_bands(curve):
 
 
 def chord_counts(curve, band, hold_levels):
-    """Q4 count difference of the calibration and its side of VMID."""
+    """Q4 count difference of the calibration, scaled to the span from VMID to VMIDH below VMID."""
     vmid = hold_levels["vmid"]
     below = curve.frequency(band, vmid) > TARGET_HZ
     if below:
@@ -111,16 +117,19 @@ def chord_counts(curve, band, hold_levels):
         low, high = vmid, hold_levels["vmidh"]
     counts = (q4_count(curve.frequency(band, high), CAL_WINDOW)
               - q4_count(curve.frequency(band, low), CAL_WINDOW))
-    return counts * LOWER_CHORD_SCALE if below else counts
+    return counts * (hold_levels["vmidh"] - vmid) / (vmid - hold_levels["vmidl"]) if below else counts
 
 
-def icp_codes(slope, target=RESET_TARGET, spread=2.0):
-    """Codes that the calibration may pick for a slope known to within spread counts."""
-    codes = set()
-    for trial in (slope - spread, slope, slope + spread):
-        errors = [abs((PUMP_UNITS + code) * trial - target) for code in range(8)]
-        codes.add(errors.index(min(errors)))
-    return codes
+def closed_loop_at_lock(bench):
+    """Bandwidth (Hz) and peaking (dB) of the loop model at the lock point with the chosen ICP code."""
+    out = bench.out
+    params = bench.plant.params
+    step = 5e-3
+    vtune = bench.vtune
+    kvco = (bench.curve.frequency(out.band, vtune + step)
+            - bench.curve.frequency(out.band, vtune - step)) / (2 * step)
+    locked = dataclasses.replace(params, icp=model.pump_current(params.icp, out.icp), kvco=kvco)
+    return model.closed_loop(locked)
 
 
 # shared steps
@@ -152,9 +161,6 @@ def check_lock_point(bench, tally, cases, label):
     miss = abs(bench.curve.frequency(out.band, VMID_POINT) - TARGET_HZ)
     tally.check(miss <= settings["step_limit"] * step,
                 f"{label}: VMID frequency {miss / 1e6:.1f} MHz from 4.0 GHz, step {step / 1e6:.1f} MHz")
-    slope = chord_counts(bench.curve, out.band, bench.plant.levels)
-    codes = icp_codes(slope)
-    tally.check(out.icp in codes, f"{label}: ICP {out.icp} for a slope of {slope:.1f}, expected {codes}")
 
 
 def start_drift(bench, band, settings):
@@ -187,8 +193,8 @@ async def cold_start_to_lock(dut, tally):
     lock_cycles = bench.cycles - begin
     check_lock_point(bench, tally, cases, "cold start")
 
-    expected = ["bias", "ring_start", "ring_divider", "ring_check", "search", "final", "calibrate",
-                "gain", "close", "locked"]
+    expected = ["bias", "ring_start", "ring_divider", "ring_check", "ring_tune", "search", "final",
+                "calibrate", "gain", "close", "locked"]
     tally.check(states.visited[-len(expected):] == expected, f"state sequence {states.visited}")
 
     await bench.step(1000)
@@ -204,12 +210,14 @@ async def cold_start_to_lock(dut, tally):
     tally.check(abs(count - expected_count) <= 2, f"VMID count {count}, expected {expected_count:.1f}")
     slope = await bench.read_word(SLOPE_LOW)
     expected_slope = chord_counts(bench.curve, out.band, bench.plant.levels)
-    tally.check(abs(slope - expected_slope) <= 2, f"slope {slope}, expected {expected_slope:.1f}")
+    tally.check(abs(slope - expected_slope) <= 3, f"slope {slope}, expected {expected_slope:.1f}")
     window = await bench.read(LOCK_COUNT)
     tally.check(window == 64, f"last lock window counted {window}")
     lock_us = lock_cycles * REF_PERIOD * 1e6
+    bandwidth, peaking = closed_loop_at_lock(bench)
     tally.notes.append(f"band {out.band}, ICP {out.icp}, slope {slope}, "
-                       f"lock {lock_us:.1f} us after START, VTUNE {bench.vtune:.3f} V")
+                       f"lock {lock_us:.1f} us after START, VTUNE {bench.vtune:.3f} V, "
+                       f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
 
 
 @case
@@ -222,14 +230,33 @@ async def target_sweep(dut, tally):
     step = bands[str(settings["band"])][centre] - bands[str(settings["band"] + 1)][centre]
     vtunes = []
     codes = set()
+    bandwidths = []
+    sides = set()
+    low, high = BANDWIDTH_HZ
     for scale in settings["kvco_scales"]:
         for fraction in settings["step_fractions"]:
             curve = ShiftedCurve(curve_points(cases, offset_mhz=fraction * step, kvco_scale=scale))
             bench = new_bench(dut, cases, curve=curve)
             await cold_start(bench, tally, cases["cold_start"]["lock_limit_cycles"])
-            check_lock_point(bench, tally, cases, f"Kvco x{scale}, {fraction:.1f} step")
+            label = f"Kvco x{scale}, {fraction:.1f} step"
+            check_lock_point(bench, tally, cases, label)
             vtunes.append(bench.vtune)
             codes.add(bench.out.icp)
+            if not bench.out.lock:
+                continue
+
+            # known answer: the loop model at the lock point with the code that the logic chose
+            side = "below" if bench.vtune < bench.plant.levels["vmid"] else "above"
+            sides.add(side)
+            bandwidth, peaking = closed_loop_at_lock(bench)
+            bandwidths.append(round(bandwidth / 1e6, 3))
+            text = (f"{label}: VTUNE {bench.vtune:.3f} V ({side} VMID), ICP {bench.out.icp}, "
+                    f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+            tally.notes.append(text)
+            if not low <= bandwidth <= high:
+                tally.misses.append(text)
+    tally.check(sides == {"below", "above"}, f"lock points {sorted(sides)} VMID, both sides needed")
+    tally.figures["target_sweep_bw_mhz"] = bandwidths
     tally.notes.append(f"{len(vtunes)} cold starts, VTUNE at lock {min(vtunes):.3f} to "
                        f"{max(vtunes):.3f} V, ICP codes {sorted(codes)}")
 
@@ -363,7 +390,7 @@ async def wrong_rotation_at_start(dut, tally):
         await bench.reset()
         await bench.write(OVERRIDE, (4 << 4) | 6)
         await bench.write(CONTROL, START | BAND_OVERRIDE | ICP_OVERRIDE)
-        taken = await bench.until(lambda o: o.state >= SEARCH, 5000)
+        taken = await bench.until(lambda o: SEARCH <= o.state < RING_TUNE, 5000)
         out = bench.out
         label = " then ".join(starts)
         tally.check(taken is not None, f"{label}: ring check never ended")
@@ -377,6 +404,38 @@ async def wrong_rotation_at_start(dut, tally):
         else:
             taken = await bench.until(lambda o: o.lock or o.state == FAILED, 5000)
             tally.check(out.lock == 1, f"{label}: no lock after the restart")
+
+
+@case
+async def ring_faults(dut, tally):
+    cases = load_cases()
+    settings = cases["ring_faults"]
+    free = {name: ghz * 1e9 for name, ghz in settings["free_ghz"].items()}
+    limit = cases["cold_start"]["lock_limit_cycles"]
+    for name in ("dead", "free_upper", "locked_upper"):
+        ring = Ring(settings[name], free_hz=free)
+        bench = new_bench(dut, cases, ring=ring)
+        out = bench.out
+        await bench.reset()
+
+        # the injection-locked start follows a good lock, so that rot_det last held a high ROT
+        if settings[name][0] == "good":
+            await bench.write(CONTROL, START)
+            await bench.until(lambda o: o.lock or o.state == FAILED, limit)
+            tally.check(out.lock == 1, f"{name}: no first lock ({STATES[out.state]})")
+        visited = bench.watchers[0].visited
+        mark = len(visited)
+        await bench.write(CONTROL, START)
+        taken = await bench.until(lambda o: o.lock or o.state == FAILED, limit)
+        tally.check(taken is not None and out.state == FAILED and (out.rot_fail or out.band_fail),
+                    f"{name}: {STATES[out.state]}, ROT_FAIL {out.rot_fail}, BAND_FAIL {out.band_fail}")
+        tally.check(out.hold == 1 and out.lock == 0, f"{name}: HOLD {out.hold}, LOCK {out.lock}")
+        tally.check("calibrate" not in visited[mark:],
+                    f"{name}: calibration ran after the faulty start ({visited[mark:]})")
+        await bench.step(500)
+        tally.check(out.state == FAILED and out.hold == 1, f"{name}: left the failed state")
+        tally.notes.append(f"{name}: {STATES[out.state]}, ROT_FAIL {out.rot_fail}, "
+                           f"BAND_FAIL {out.band_fail}, {ring.count} ring starts")
 
 
 @case

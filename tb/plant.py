@@ -50,7 +50,7 @@ CLEAR_LOSS = 0x40
 
 # sequencer states
 STATES = ["idle", "bias", "ring_start", "ring_divider", "ring_check", "ring_off", "search", "final",
-          "calibrate", "gain", "close", "locked", "lost", "failed"]
+          "calibrate", "gain", "close", "locked", "lost", "failed", "ring_tune"]
 
 
 def load_cases(path=CASES):
@@ -62,7 +62,8 @@ def loop_params(cases):
     loop = cases["loop"]
     return LoopParams(icp=loop["icp_ua"] * 1e-6, r1=loop["r1_ohm"], c1=loop["c1_pf"] * 1e-12,
                       c2=loop["c2_pf"] * 1e-12, r3=loop["r3_ohm"], c3=loop["c3_pf"] * 1e-12,
-                      c_load=loop["c_load_pf"] * 1e-12, kvco=loop["kvco_mhz_per_v"] * 1e6)
+                      c_load=loop["c_load_pf"] * 1e-12, kvco=loop["kvco_mhz_per_v"] * 1e6,
+                      r_ch=loop["r_ch_ohm"], c_ch=loop["c_ch_pf"] * 1e-12)
 
 
 def levels(cases):
@@ -96,10 +97,23 @@ class ShiftedCurve:
 
 
 class Ring:
-    """Rotation and mode of each ring start in turn. Starts beyond the list are good."""
+    """Mode of each ring start in turn, the first divider's output and rot_det. Starts beyond the list are good.
 
-    def __init__(self, starts=()):
+    good, reverse: the intended mode, either way round.
+    upper: the doubled mode divided as a clock, so Q4 runs at twice the count.
+    dead, free_upper: the first divider runs free at a frequency of its own that ignores BAND (no ring,
+    or the doubled mode above its reach), with ROT high as a detector that kept an old sample gives.
+    locked_upper: the doubled mode with the first divider locked to a quarter of it, so Q4 follows
+    BAND at the intended count, and rot_det, which cannot sample the doubled mode, keeps what it held.
+    rot_det is reset while RING_EN is low.
+    """
+
+    STALE = ("dead", "free_upper")
+
+    def __init__(self, starts=(), free_hz=None):
         self.starts = list(starts)
+        self.free = dict(free_hz or {})
+        self.held = 0
         self.reset()
 
     def reset(self):
@@ -112,14 +126,29 @@ class Ring:
             self.outcome = self.starts[self.count] if self.count < len(self.starts) else "good"
             self.count += 1
         self.running = on
+        if not on:
+            self.held = 0
+        elif self.outcome in ("good", "upper"):
+            self.held = 1
+        elif self.outcome == "reverse":
+            self.held = 0
 
     @property
     def rot(self):
-        return int(self.running and self.outcome != "reverse")
+        if not self.running:
+            return 0
+        return 1 if self.outcome in self.STALE else self.held
 
     @property
     def mode(self):
         return 2.0 if self.outcome == "upper" else 1.0
+
+    @property
+    def free_hz(self):
+        """The ring frequency that the free-running first divider's output stands for, or None."""
+        if self.outcome not in self.STALE:
+            return None
+        return self.free[self.outcome]
 
 
 class Monitor:
@@ -232,7 +261,9 @@ class Bench:
         before = self.plant.divider_phase
         counts = self.plant.run(1, out.band, out.hold, out.hold_sel, out.icp)
         advance = 0.0
-        if self.ring.running and out.div_rstb:
+        if self.ring.running and out.div_rstb and self.ring.free_hz:
+            advance = self.ring.free_hz * REF_PERIOD / 16.0
+        elif self.ring.running and out.div_rstb:
             advance = 2.0 * self.ring.mode * (counts["fb_edges"] + self.plant.divider_phase - before)
         else:
             self.phase = 0.25

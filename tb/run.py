@@ -88,6 +88,7 @@ def main(argv=None):
             if args.bench in ("logic", "cases"):
                 names, outcomes = run_cases(build_dir, args.rtl.resolve(), args.only)
                 failures = 0
+                figures = []
                 for name in names:
                     entry = outcomes.get(name)
                     if entry is None:
@@ -100,6 +101,15 @@ def main(argv=None):
                         print(f"  {note}")
                     for what in entry["failures"]:
                         print(f"  failed: {what}")
+                    for what in entry.get("misses", []):
+                        print(f"  listed miss: {what}")
+                    for figure, values in entry.get("figures", {}).items():
+                        for value in values if isinstance(values, list) else [values]:
+                            figures.append(f"{figure} = {value}")
+                    if name == "target_sweep":
+                        figures.append(f"target_sweep_misses = {len(entry.get('misses', []))}")
+                for line in figures:
+                    print(line)
                 print(f"failures = {failures}")
                 print(f"cases = {len(names)}")
                 missing = [name for name in names if name not in outcomes]

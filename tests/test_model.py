@@ -383,7 +383,9 @@ class FakeLogic:
         return self.code
 
     def cold_start(self, curve, params, levels):
-        return {"band": 7, "icp_code": self.code, "lock_time_s": 150e-6}
+        parts = {"bias": 20e-6, "ring": 2e-6, "search": 4e-6, "final": 16e-6, "cal": 107e-6,
+                 "close": 1e-6}
+        return {"band": 7, "icp_code": self.code, "lock_time_s": 150e-6, "parts_s": parts}
 
 
 def earlier_results(reaching=(7, 8)):
@@ -413,6 +415,8 @@ def test_step_figures_per_reaching_band():
     assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
     assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)
     assert printed["lock_time_us"] == 150.0
+    assert printed["lock_bias_us"] == 20.0
+    assert printed["lock_cal_us"] == 107.0
     assert printed["cold_start_locked"] == 1
     assert printed["r1_kohm"] == pytest.approx(4.67)
     assert printed["c1_pf"] == pytest.approx(75.0)

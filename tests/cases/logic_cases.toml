@@ -1,4 +1,7 @@
-# Inputs of the logic bench. The tuning curves are typed to resemble the first loop's at tt:
+# Inputs of the logic bench. The filter is the lpf cell's, the hold levels are bias_ref's at tt as
+# built, and the cores' load is the loop bench's tuning run at tt (C_fast, C_ch and R_ch of the
+# varactor channels). The pump gives 450 uA at ICP code 4. The tuning curves are typed to resemble
+# the first loop's at tt:
 # band steps of 58 MHz (band 0) to 27 MHz (band 15), about 105 MHz of fine range over
 # 0.30 to 0.80 V, Kvco from 225 MHz/V (band 0) to 195 MHz/V (band 15) at VMID, and 4.0 GHz
 # between bands 6 and 7.
@@ -9,14 +12,16 @@ r1_ohm = 4670.0
 c1_pf = 75.0
 c2_pf = 1.75
 r3_ohm = 2000.0
-c3_pf = 0.5
-c_load_pf = 0.9
+c3_pf = 0.1
+c_load_pf = 0.024
+r_ch_ohm = 2471.0
+c_ch_pf = 1.271
 kvco_mhz_per_v = 213.0
 
 [levels]
-vmidl = 0.40
+vmidl = 0.420
 vmid = 0.55
-vmidh = 0.70
+vmidh = 0.651
 
 [curve]
 vtune = [0.10, 0.30, 0.425, 0.55, 0.675, 0.80, 1.00]
@@ -71,6 +76,15 @@ settle_cycles = 3000
 starts = [["reverse"], ["upper"], ["reverse", "reverse", "reverse"]]
 expected_tries = [2, 2, 3]
 expected_fail = [0, 0, 1]
+
+# The first divider runs free at 1.979 GHz with no clock (ring and divider start at ss_hot), which
+# gives the count of a 3.958 GHz ring, and at about 2.2 GHz with the doubled mode at its input.
+# The injection-locked start follows a good lock and a new START.
+[ring_faults]
+dead = ["dead", "dead", "dead"]
+free_upper = ["free_upper", "free_upper", "free_upper"]
+locked_upper = ["good", "locked_upper", "locked_upper", "locked_upper"]
+free_ghz = {dead = 3.958, free_upper = 4.40}
 
 [registers]
 override_band = 5
