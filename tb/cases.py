@@ -430,8 +430,8 @@ async def ring_faults(dut, tally):
         tally.check(taken is not None and out.state == FAILED and (out.rot_fail or out.band_fail),
                     f"{name}: {STATES[out.state]}, ROT_FAIL {out.rot_fail}, BAND_FAIL {out.band_fail}")
         tally.check(out.hold == 1 and out.lock == 0, f"{name}: HOLD {out.hold}, LOCK {out.lock}")
-        tally.check("calibrate" not in visited[mark:],
-                    f"{name}: calibration ran after the faulty start ({visited[mark:]})")
+        tally.check("search" not in visited[mark:] and "final" not in visited[mark:],
+                    f"{name}: the ring check let the start through ({visited[mark:]})")
         await bench.step(500)
         tally.check(out.state == FAILED and out.hold == 1, f"{name}: left the failed state")
         tally.notes.append(f"{name}: {STATES[out.state]}, ROT_FAIL {out.rot_fail}, "
