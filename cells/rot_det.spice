@@ -79,8 +79,8 @@ XMa2o high2 amp2_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 * stops and starts.
 XMrip reset RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, two small gates to drive
 XMrin reset RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; inverter, two small gates to drive
-XMr1m master1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; about 1 kohm on, so 0.2 V against the 5 kohm load, far past the 0.2 V swing
-XMr1s sample1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; about 1 kohm on, so 0.2 V against the 5 kohm load, far past the 0.2 V swing
+XMr1m master1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
+XMr1s sample1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
 
 * output nor
 XMn1 ROT high1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic gate, minimum

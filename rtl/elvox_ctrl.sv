@@ -110,9 +110,9 @@ module elvox_ctrl (
   localparam logic [15:0] RING_LOW      = 16'd96;
   localparam logic [15:0] RING_HIGH     = 16'd160;
 
-  // Codes 15 and 0 lie 18 to 20 counts apart in a window (575 to 640 MHz at VMID), and the ring
-  // must gain half of that at code 0. A first divider that runs free ignores BAND, and its
-  // 127 to 147 counts would pass the mode limits alone.
+  // Codes 15 and 0 lie about 20 counts apart in a window (640 MHz at VMID), and the ring must gain
+  // half of that at code 0. A first divider that runs free ignores BAND, and its 127 to 147
+  // counts would pass the mode limits alone.
   localparam logic [15:0] RING_STEP     = 16'd10;
 
   // monitor selections

@@ -12,7 +12,7 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.18 mA at 1 GHz, 0.16 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.03 mA |
 | retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.35 mA |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | 0.27 mA |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset from RING_EN | 0.27 mA |
 
 The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on the shared PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
@@ -56,6 +56,10 @@ Both samples are taken on the rising edge of PH0. In the intended rotation PH1 a
 | -135 degrees | high | low | low |
 
 A sample of PH2 alone would accept the -135 degree rotation. The decision is correct while the effective sampling instant lies between 45 degrees before and 90 degrees after PH0's crossing. Measured with PH1 lagging by a swept angle, ROT changes between -10 and 0 degrees at 4.6 GHz and between 0 and 10 degrees at 3.4 GHz (rot_det bench, tt), so about 40 degrees remain on the tight side. Each slave output goes through a comparator of 10 uA with a push-pull mirror output, which gives full CMOS levels from static CML inputs, then into a NOR2.
+
+When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The first comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH1, and ROT is low whenever the first sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, so sampling is unchanged.
+
+RSTB is driven by RING_EN. While it is low, an inverter turns on two NMOS of 0.5 um that pull the first sample's master and slave to a high PH1, and ROT is low. They draw about 0.15 mA each through the 5 kohm loads, which puts the master 0.73 V and the slave 0.85 V from balance at tt, against the latch's 0.2 V swing. The logic clears its own copy of ROT with RING_EN as well. The reset draws about 0.3 mA while the ring is off and nothing while it runs.
 
 ### Phase loads
 
@@ -116,7 +120,20 @@ FB_CK counts exactly 32 input cycles in every period at 3.6, 4.0 and 4.4 GHz at 
 
 The divider current deck drives the first div2_cml through 1.2 kohm a side with 0.18 V a side at its pins at 4.0 GHz, and loads the second with cml2cmos and retime. The two dividers draw 2.25 mA together against the planned 2.5 mA (1.5 mA and 1.0 mA). The second draws more than its share, because its class-AB clock devices follow the first divider's output of 0.28 V a side. At ss_hot they draw 0.93 and 0.98 mA, and at ff_cold 1.15 and 1.36 mA.
 
-rot_det gives ROT high for +45 degrees and low for -45, 135 and -135 degrees at 3.4, 4.0 and 4.6 GHz at tt, and at 3.4 and 4.6 GHz at ss_hot and ff_cold. Its bench drives eight synthetic phases (0.2 V a side around 1.0 V through 400 ohm, 30 fF a side), which is the ph_buf output above.
+rot_det gives ROT high for +45 degrees and low for -45, 135 and -135 degrees at 3.4, 4.0 and 4.6 GHz at tt, and at 3.4 and 4.6 GHz at ss_hot and ff_cold (rot_det bench of the first loop, before the reset). Its bench drives eight synthetic phases (0.2 V a side around 1.0 V through 400 ohm, 30 fF a side), which is the ph_buf output above.
+
+The reset is checked by `benches/rot_det.sp` (`make deck STEP=rot_det CORNER=tt`, schematic). It drives the same synthetic phases, loads them with rot_det's copies and the eight div_drv as in elvox_pll, and drives the first div2_cml from PH0's div_drv with the rest of the feedback divider behind it. RING_EN comes through 100 ohm with 50 ps edges. One 30 ns transient runs the ring forward at 4.0 GHz, stops it with RING_EN high, takes RING_EN low, raises it with the ring still stopped, restarts the ring forward and finally runs it reversed after another reset. ROT is read as a logic level in the last nanosecond of each segment.
+
+| Segment (rot_det bench, schematic) | Wanted ROT | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| forward, 4.0 GHz | 1 | 1 | 1 | 1 |
+| ring stopped, RING_EN high | 0 | 0 | 0 | 0 |
+| RING_EN low | 0 | 0 | 0 | 0 |
+| RING_EN high, ring still stopped | 0 | 0 | 0 | 0 |
+| forward again | 1 | 1 | 1 | 1 |
+| reversed, after a reset | 0 | 0 | 0 | 0 |
+
+The first div2_cml divides PH0 by two in the forward segment at all three corners. Each run took 65 to 108 s of CPU. Before the comparator's mirror was doubled, the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
 
 The converter alone, driven by a 125 MHz sine of 0.2 V a side through 1 kohm, switches rail to rail with 315 ps rising and 334 ps falling delay and draws 0.17 mA (tt).
 

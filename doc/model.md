@@ -167,6 +167,7 @@ step's order.
 | `peaking_uncal_db` | Peaking at ICP code 4 (dB) |
 | `supply_jitter_ps` | Worst supply jitter over the reaching bands, calibrated (ps pk-pk) |
 | `lock_time_us` | Cold-start lock time from `elvox.logic.cold_start`, band search and calibration included (us) |
+| `lock_bias_us`, `lock_ring_us`, `lock_search_us`, `lock_final_us`, `lock_cal_us`, `lock_close_us` | The same cold start's time in the bias wait, the ring check (with any restarts), the binary search, the final comparison, the calibration and the closed loop up to LOCK (us), which add up to `lock_time_us` |
 | `r1_kohm`, `c1_pf` | R1 and C1 measured at the corner |
 
 The step stops with an error that names the missing step when the ring, pump or pushing figures are

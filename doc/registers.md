@@ -6,7 +6,7 @@ REF_CK and reset asynchronously by RSTB (active low). Every output is a flip-flo
 known from the moment RSTB falls. FB_CK and Q4 are counted by six-bit counters clocked by their own
 falling edges, and the counts cross into the REF_CK domain in Gray code. Falling edges are used because
 in lock the rising edges of FB_CK and Q4 land on those of REF_CK. ROT and COMP are taken through two
-flip-flops each.
+flip-flops each, and the two flip-flops of ROT are cleared while RING_EN is low.
 
 ## Ports
 
@@ -16,7 +16,7 @@ flip-flops each.
 | RSTB | in | 1 | Asynchronous reset, active low |
 | FB_CK | in | 1 | Divided feedback clock (125 MHz in lock) |
 | Q4 | in | 1 | Divide-by-16 output of the divider (250 MHz in lock), used for the band and gain counts |
-| ROT | in | 1 | High when the ring runs at +45 degrees a core |
+| ROT | in | 1 | High when the ring runs at +45 degrees a core. rot_det is reset by RING_EN, so ROT is low while the ring is off and stays low when PH0 does not run |
 | COMP | in | 1 | Monitor comparator, high when the averaged XOR level is above the DAC |
 | ADDR | in | 5 | Register address |
 | WDATA | in | 8 | Write data, taken on the rising edge of REF_CK while WE is high |
@@ -48,8 +48,9 @@ asserted with VCTRL at VMID, BAND and ICP keep their last codes, and one flag sa
 | 1 | BIAS | HOLD, BAND 15, ring off, divider in reset | 2560 | RING_START |
 | 2 | RING_START | RING_EN high | 40 | RING_DIVIDER |
 | 3 | RING_DIVIDER | DIV_RSTB high | 8 | RING_CHECK |
-| 4 | RING_CHECK | Q4 counted, ROT watched | 64 | SEARCH (FINAL with a band override), RING_OFF, or FAILED on the third try |
-| 5 | RING_OFF | RING_EN and DIV_RSTB low | 16 | RING_START |
+| 4 | RING_CHECK | BAND 15, Q4 counted, ROT watched | 64 | RING_TUNE, RING_OFF, or FAILED on the third try |
+| 14 | RING_TUNE | BAND 0, Q4 counted, ROT watched | 16 + 64 | SEARCH (FINAL with a band override), RING_OFF, or FAILED on the third try |
+| 5 | RING_OFF | RING_EN and DIV_RSTB low, BAND 15 | 16 | RING_START |
 | 6 | SEARCH | VCTRL at VMID, trial codes | 4 x (16 + 128) | FINAL |
 | 7 | FINAL | VCTRL at VMID | 16 + 1024 a code, one code or more | CALIBRATE (CLOSE with an ICP override), or FAILED |
 | 8 | CALIBRATE | VCTRL at two hold levels | 2 x (1024 + 8192) | GAIN |
@@ -59,9 +60,19 @@ asserted with VCTRL at VMID, BAND and ICP keep their last codes, and one flag sa
 | 12 | LOST | loop closed, LOCK low | until START | BIAS |
 | 13 | FAILED | HOLD, VCTRL at VMID | until START | BIAS |
 
-The ring check passes when ROT is high on every cycle of the window and the Q4 count lies between 96
-and 160, which is 3.0 to 5.0 GHz at the ring. A reversed ring or one in the doubled-frequency mode is
-stopped for 16 cycles and started again. After three tries ROT_FAIL is set.
+The ring check counts Q4 over 64 cycles at code 15, the lowest frequency, and again at code 0, the
+highest, after 16 cycles to settle. It passes when ROT is high on every cycle of both windows, both
+counts lie between 96 and 160 (3.0 to 5.0 GHz at the ring), and the count at code 0 exceeds the one at
+code 15 by 10 or more. The two codes lie about 640 MHz apart at VMID, 20 counts in a window, so a ring
+that tunes must show at least half the expected step in the right direction. The step is what tells a
+running ring from the first divider running free, which reads 127 to 147 counts with no clock or with
+the doubled mode at its input and ignores BAND. A reversed ring, a dead one or one in the
+doubled-frequency mode is stopped for 16 cycles and started again. After three tries ROT_FAIL is set.
+
+The doubled mode can also pull the first divider onto a quarter of its frequency, and Q4 then follows
+BAND at the intended count. Only ROT tells that start apart. rot_det is reset while RING_EN is low, and
+a first sample at balance reads as a high PH1, so ROT stays low when PH0 stops or runs too fast to be
+sampled, and a restart never sees the ROT of the run before.
 
 The band search is binary over BAND[3:0] with VCTRL held at VMID. Each trial sets the next bit, waits
 16 cycles and counts Q4 over 128 cycles against 256, the count at 4.0 GHz. A count below 256 clears
@@ -167,22 +178,32 @@ calibration.
 
 The testbench in `tb/` runs the controller in Icarus through cocotb, closed around the loop model's plant
 (`elvox.model.Plant`), with the tuning curves and case settings typed into `tests/cases/logic_cases.toml`.
+The plant has the design's filter (R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF), the
+hold levels as built at tt (VMIDL 0.420, VMID 0.55, VMIDH 0.651 V), the varactor channels of the loop
+bench's tuning run at tt (C_fast 0.024 pF, R_ch 2.471 kohm, C_ch 1.271 pF) and 450 uA at ICP code 4.
 `python3 -m tb.run logic` runs every case and the reset test and prints `failures`, `cases` and
-`reset_unknown`. The cases are listed below.
+`reset_unknown`, with `target_sweep_bw_mhz` for each start and `target_sweep_misses`. A start whose
+bandwidth falls outside 2.5 to 4 MHz is printed as a listed miss and not counted in `failures`. The
+bandwidth is computed by `elvox.model.closed_loop` from the plant's values, the slope of the tuning
+curve at the lock point and the pump current of the chosen code, never from the controller's TARGET or
+chord scaling. The cases are listed below.
 
 | Case | Checks |
 |---|---|
-| cold_start_to_lock | Outputs after reset, the state sequence, band, VTUNE at lock, ICP, registers after lock |
-| target_sweep | 4.0 GHz moved across a band step in tenths, at Kvco 0.88 and 1.12 times nominal: band, VTUNE at lock within 0.30 to 0.80 V and 0.7 step of VMID, ICP |
+| cold_start_to_lock | Outputs after reset, the state sequence, band, VTUNE at lock, registers after lock, the slope against the chord of the curve between the hold levels |
+| target_sweep | 4.0 GHz moved across a band step in tenths, at Kvco 0.88 and 1.12 times nominal: band, VTUNE at lock within 0.30 to 0.80 V and 0.7 step of VMID, lock points on both sides of VMID, and the closed-loop bandwidth of the loop model at the lock point with the chosen ICP (known answer, 2.5 to 4 MHz, a miss is listed) |
 | no_band_reaches | All bands below, then all above 4.0 GHz: BAND_FAIL at the nearest end code, HOLD, no calibration |
 | calibration_fails | A chord far too flat and far too steep: GAIN_FAIL with ICP at 7 and 0 |
 | drift_after_lock | A band that drifts after lock, over 32 us, until its top is 1 % under 4.0 GHz: one loss event, exactly one re-search, none during calibration, lock regained on another band |
 | loss_without_research | The same drift with RESEARCH_EN clear: LOST with the loop closed, one loss event, no re-search |
 | lock_timeout | A forced band that can't reach 4.0 GHz with the loop closed: FAILED with LOCK_FAIL and HOLD |
-| wrong_rotation_at_start | A reversed start, a doubled-mode start, three reversed starts (ROT_FAIL) |
+| wrong_rotation_at_start | A reversed start, a doubled-mode start at twice the count, three reversed starts (ROT_FAIL) |
+| ring_faults | A dead ring and the doubled mode with the first divider running free (Q4 at a count that ignores BAND, ROT held high), and the doubled mode with the divider locked to a quarter (Q4 following BAND at the intended count) after a good lock: each caught by the ring check, ROT_FAIL with HOLD |
 | register_block | Reset values, read and write patterns, read-only registers, overrides |
 | monitor_search | Codes and deviations against known skews of 3 to 6 degrees both ways |
 | frequency_monitor | Counts in lock and held at VMID on a band away from 4.0 GHz |
 
 `elvox/logic.py` runs the same controller for the loop model: `calibrate` with the band forced through
-BAND_OVR, and `cold_start` for the whole sequence.
+BAND_OVR, and `cold_start` for the whole sequence, with the time spent in each part (bias wait, ring
+check, search, final comparison, calibration and closing), which the model bench prints as
+`lock_bias_us`, `lock_ring_us`, `lock_search_us`, `lock_final_us`, `lock_cal_us` and `lock_close_us`.
