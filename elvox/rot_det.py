@@ -17,6 +17,8 @@ RESET_WINDOWS = (
     ("reverse", 29e-9, 30e-9, 0),
 )
 
+STOPPED_WINDOW = (8e-9, 15.5e-9)
+
 # upper mode: the lower mode runs first, RING_EN falls and rises, then the ring runs in the
 # 135-degree mode until the end
 UPPER_FREQUENCIES = (8.0e9, 8.6e9, 9.1e9)
@@ -62,6 +64,14 @@ def reset_check(corner, results):
     ratio, frequency = divider(table, *LOWER_WINDOW)
     figures["rot_reset_ok"] = int(good)
     figures["div1_ratio_4ghz"] = "free" if ratio is None else ratio
+
+    # with PH0 stopped the first divider runs on by itself
+    t = measure.column(table, "time")
+    output = measure.column(table, "v(ck2p,ck2n)")
+    inside = (t >= STOPPED_WINDOW[0]) & (t <= STOPPED_WINDOW[1])
+    free = measure.frequency(t[inside], output[inside])
+    figures["div1_free_ghz"] = round(free / 1e9, 3)
+    figures["div1_free_q4_count_64"] = round(free / 8 * 64 * 8e-9, 1)
     figures["rot_det_cpu_s"] = round(decks.cpu_seconds(corner.folder / "rot_det", "rot_det"), 1)
     return figures
 

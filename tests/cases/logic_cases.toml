@@ -77,14 +77,14 @@ starts = [["reverse"], ["upper"], ["reverse", "reverse", "reverse"]]
 expected_tries = [2, 2, 3]
 expected_fail = [0, 0, 1]
 
-# The first divider runs free at 1.979 GHz with no clock (ring and divider start at ss_hot), which
-# gives the count of a 3.958 GHz ring, and at about 2.2 GHz with the doubled mode at its input.
-# The injection-locked start follows a good lock and a new START.
+# The first divider runs free at 2.181 GHz with PH0 stopped and at 2.216 GHz with the doubled mode
+# at 8.6 GHz at its input (rot_det bench and upper-mode runs at tt), the counts of a 4.362 and a
+# 4.432 GHz ring. The quarter-locked start follows a good lock and a new START.
 [ring_faults]
 dead = ["dead", "dead", "dead"]
 free_upper = ["free_upper", "free_upper", "free_upper"]
 locked_upper = ["good", "locked_upper", "locked_upper", "locked_upper"]
-free_ghz = {dead = 3.958, free_upper = 4.40}
+free_ghz = {dead = 4.362, free_upper = 4.432}
 
 [registers]
 override_band = 5

@@ -140,3 +140,12 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
 | The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
 | The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820 (2.83 to 3.64 MHz, run F) |
+
+## Fifth round: ring check and rotation detector
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| rot_det kept ROT high with PH0 stopped (1.14 V at tt) | With no clock the latches fall to balance, and the comparators at zero input happened to read both samples low | The first comparator's PMOS mirror is twice the diode, so a balanced first sample reads a high PH1, and RING_EN resets the first sample |
+| After a reset with the ring stopped, ROT drifted up through 0.3 V within 4 ns | The reset set the latches, which could not hold without a clock | The same doubled mirror |
+| The ring check would pass a dead ring or the doubled mode | One window of 96 to 160 Q4 counts, which the first divider running free (127 to 147 counts) also gives | Q4 counted at codes 15 and 0, which must differ by 10 counts or more in the tuning direction |
+| The rot_det deck's operating point failed with the divider chain out of reset | The TSPC divider and retime had no consistent static state with every latch at balance | DIV_RSTB low at the start and raised with RING_EN, as the logic drives it |
