@@ -133,7 +133,7 @@ The reset is checked by `benches/rot_det.sp` (`make deck STEP=rot_det CORNER=tt`
 | forward again | 1 | 1 | 1 | 1 |
 | reversed, after a reset | 0 | 0 | 0 | 0 |
 
-The first div2_cml divides PH0 by two in the forward segment at all three corners. Each run took 65 to 108 s of CPU. Before the comparator's mirror was doubled, the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
+The first div2_cml divides PH0 by two in the forward segment at all three corners. With PH0 stopped it runs free at 2.181, 1.996 and 2.319 GHz at tt, ss_hot and ff_cold, which the ring check would count as 139.6, 127.7 and 148.4 Q4 edges in 64 cycles, inside its 96 to 160. Each run took 51 to 69 s of CPU. Before the comparator's mirror was doubled, the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
 
 The converter alone, driven by a 125 MHz sine of 0.2 V a side through 1 kohm, switches rail to rail with 315 ps rising and 334 ps falling delay and draws 0.17 mA (tt).
 
