@@ -58,7 +58,7 @@ XMa1l amp1_left sample1_n amp1_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static 
 XMa1r amp1_right sample1_p amp1_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static input, small
 XMa1dl amp1_left amp1_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
 XMa1dr amp1_right amp1_right VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
-XMa1u high1 amp1_right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; twice the mirror, so a sample at balance reads high
+XMa1u high1 amp1_right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; two units, 10 uA against the 5 uA sunk at balance, so a balanced sample reads high
 XMa1m amp1_mirror amp1_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; unity mirror
 XMa1d amp1_mirror amp1_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 XMa1o high1 amp1_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
