@@ -18,7 +18,7 @@ xrck0 rck0p rck0n phase lag=0 freq={freq}
 xrd1 rd1p rd1n phase lag=45 freq={freq}
 xrd2 rd2p rd2n phase lag=90 freq={freq}
 irot ibrot 0 20u
-xrot rck0p rck0n rd1p rd1n rd2p rd2n rot ibrot vdd 0 rot_det
+xrot rck0p rck0n rd1p rd1n rd2p rd2n vdd rot ibrot vdd 0 rot_det
 crot rot 0 5f
 
 * the copies

@@ -1,69 +1,115 @@
-* elvox notes: rotation detector against four sets of synthetic phases
-.param freq=4g
-.param lag1_a=45
-.param lag2_a=90
-.param lag1_b=-45
-.param lag2_b=-90
-.param lag1_c=135
-.param lag2_c=270
-.param lag1_d=-135
-.param lag2_d=-270
-.param stop=6n
-.csparam stop={stop}
-.csparam step={1 / (100 * freq)}
+* elvox rot_det and first divider on synthetic phases: reset by RING_EN, two rings in turn
+
+.param f1=4e9
+.param lag1=45
+.param f2=4e9
+.param lag2=-45
+.param amp=0.2
+.param cm=1.0
+.param low0=1n
+.param off1=10n
+.param on1=12n
+.param off2=23n
+.param on2=24n
+.param start1=1n
+.param stop1=6n
+.param start3=16n
+.param stop3=22n
+.param start2=24.5n
+.param stop2=30n
+.param tstop=30n
+.param edge=50p
+.param ramp=0.2n
+.param tstep={1/(40*max(f1,f2))}
+.csparam tstep={tstep}
+.csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
-vsa vdd vdd_a 0
 
-* each set: PH0, PH1 lagging PH0 by lag1 and PH2 by lag2, 0.2 V a side around 1.0 V
-* through 400 ohm with 30 fF a side, as a phase buffer drives them
-.subckt phases ph0p ph0n ph1p ph1n ph2p ph2n lag1=45 lag2=90 freq=4g
-v0p s0p 0 sin(1.0 0.2 {freq} 0 0 90)
-v0n s0n 0 sin(1.0 0.2 {freq} 0 0 270)
-v1p s1p 0 sin(1.0 0.2 {freq} 0 0 {90 - lag1})
-v1n s1n 0 sin(1.0 0.2 {freq} 0 0 {270 - lag1})
-v2p s2p 0 sin(1.0 0.2 {freq} 0 0 {90 - lag2})
-v2n s2n 0 sin(1.0 0.2 {freq} 0 0 {270 - lag2})
-r0p s0p ph0p 400
-r0n s0n ph0n 400
-r1p s1p ph1p 400
-r1n s1n ph1n 400
-r2p s2p ph2p 400
-r2n s2n ph2n 400
-c0p ph0p 0 30f
-c0n ph0n 0 30f
-c1p ph1p 0 30f
-c1n ph1n 0 30f
-c2p ph2p 0 30f
-c2n ph2n 0 30f
-.ends phases
+* ring amplitudes: the first ring runs twice, the second once
+vamp1 amp1 0 pwl(0 0 {start1} 0 {start1+ramp} {amp} {stop1} {amp} {stop1+ramp} 0
++ {start3} 0 {start3+ramp} {amp} {stop3} {amp} {stop3+ramp} 0)
+vamp2 amp2 0 pwl(0 0 {start2} 0 {start2+ramp} {amp} {stop2} {amp} {stop2+ramp} 0)
 
-xpa a0p a0n a1p a1n a2p a2n phases lag1={lag1_a} lag2={lag2_a} freq={freq}
-xpb b0p b0n b1p b1n b2p b2n phases lag1={lag1_b} lag2={lag2_b} freq={freq}
-xpc c0p c0n c1p c1n c2p c2n phases lag1={lag1_c} lag2={lag2_c} freq={freq}
-xpd d0p d0n d1p d1n d2p d2n phases lag1={lag1_d} lag2={lag2_d} freq={freq}
+* RING_EN from the logic, low three times
+ven ring_en_s 0 pwl(0 0 {low0} 0 {low0+edge} {vdd} {off1} {vdd} {off1+edge} 0 {on1} 0
++ {on1+edge} {vdd} {off2} {vdd} {off2+edge} 0 {on2} 0 {on2+edge} {vdd})
+ren ring_en_s ring_en 100
+vdiv div_rstb_s 0 pwl(0 0 {low0} 0 {low0+edge} {vdd})
+rdiv div_rstb_s div_rstb 100
 
-* one 20 uA unit each; set a has its own supply so that its current is read alone
-iba iba 0 20u
-ibb ibb 0 20u
-ibc ibc 0 20u
-ibd ibd 0 20u
-xrota a0p a0n a1p a1n a2p a2n rot_a iba vdd_a 0 rot_det
-xrotb b0p b0n b1p b1n b2p b2n rot_b ibb vdd 0 rot_det
-xrotc c0p c0n c1p c1n c2p c2n rot_c ibc vdd 0 rot_det
-xrotd d0p d0n d1p d1n d2p d2n rot_d ibd vdd 0 rot_det
-crota rot_a 0 5f
-crotb rot_b 0 5f
-crotc rot_c 0 5f
-crotd rot_d 0 5f
+* PHk lags PH0 by k times the ring's lag a phase, through ph_buf's 400 ohm and its 30 fF a side
+.subckt phase OUTP OUTN AMP1 AMP2 k=0
+bp sp 0 v={cm}+v(amp1)*sin(2*pi*f1*time-k*lag1*pi/180)+v(amp2)*sin(2*pi*f2*time-k*lag2*pi/180)
+bn sn 0 v={cm}-v(amp1)*sin(2*pi*f1*time-k*lag1*pi/180)-v(amp2)*sin(2*pi*f2*time-k*lag2*pi/180)
+rp sp OUTP 400
+rn sn OUTN 400
+cp OUTP 0 30f
+cn OUTN 0 30f
+.ends
+xph0 ph0p ph0n amp1 amp2 phase k=0
+xph1 ph1p ph1n amp1 amp2 phase k=1
+xph2 ph2p ph2n amp1 amp2 phase k=2
+xph3 ph3p ph3n amp1 amp2 phase k=3
+xph4 ph4p ph4n amp1 amp2 phase k=4
+xph5 ph5p ph5n amp1 amp2 phase k=5
+xph6 ph6p ph6n amp1 amp2 phase k=6
+xph7 ph7p ph7n amp1 amp2 phase k=7
+
+* divider drivers, PH0's into the feedback divider
+xdrv0 ph0p ph0n ck4p ck4n ib_buf vdd 0 div_drv
+xdrv1 ph1p ph1n r1p r1n ib_buf vdd 0 div_drv
+xdrv2 ph2p ph2n r2p r2n ib_buf vdd 0 div_drv
+xdrv3 ph3p ph3n r3p r3n ib_buf vdd 0 div_drv
+xdrv4 ph4p ph4n r4p r4n ib_buf vdd 0 div_drv
+xdrv5 ph5p ph5n r5p r5n ib_buf vdd 0 div_drv
+xdrv6 ph6p ph6n r6p r6n ib_buf vdd 0 div_drv
+xdrv7 ph7p ph7n r7p r7n ib_buf vdd 0 div_drv
+xload1 r1p r1n vdd 0 div_load
+xload2 r2p r2n vdd 0 div_load
+xload3 r3p r3n vdd 0 div_load
+xload4 r4p r4n vdd 0 div_load
+xload5 r5p r5n vdd 0 div_load
+xload6 r6p r6n vdd 0 div_load
+xload7 r7p r7n vdd 0 div_load
+ibuf ib_buf 0 160u
+
+* feedback divider as in elvox_pll
+xdiv1 ck4p ck4n ck2p ck2n ib_div vdd 0 div2_cml
+xdiv2 ck2p ck2n ck1p ck1n ib_div vdd 0 div2_cml
+xck1 ck1p ck1n ck1 vdd 0 cml2cmos
+xtspc ck1 div_rstb q2 q4 q8 vdd 0 div8_tspc
+xretime q8 ck1p ck1n fbp fbn ib_div vdd 0 retime
+xfbck fbp fbn fb_ck vdd 0 cml2cmos
+cfb fb_ck 0 10f
+
+* rotation detector and its copies, as in elvox_pll, with the logic's input on ROT
+xrot ph0p ph0n ph1p ph1n ph2p ph2n ring_en rot ib_div vdd 0 rot_det
+crot rot 0 5f
+xrl1 ph1p ph1n vdd 0 rot_load
+xrl2 ph2p ph2n vdd 0 rot_load
+xrl3 ph3p ph3n vdd 0 rot_load
+xrl4 ph4p ph4n vdd 0 rot_load
+xrl5 ph5p ph5n vdd 0 rot_load
+xrl6 ph6p ph6n vdd 0 rot_load
+xrl7 ph7p ph7n vdd 0 rot_load
+xrd0 ph0p ph0n vdd 0 rot_dload
+xrd3 ph3p ph3n vdd 0 rot_dload
+xrd4 ph4p ph4n vdd 0 rot_dload
+xrd5 ph5p ph5n vdd 0 rot_dload
+xrd6 ph6p ph6n vdd 0 rot_dload
+xrd7 ph7p ph7n vdd 0 rot_dload
+idiv ib_div 0 80u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran $&step $&stop 0 $&step
+tran $&tstep $&tstop 0 $&tstep
 rusage time
-wrdata rot_det.txt v(rot_a) v(rot_b) v(rot_c) v(rot_d) i(vsa)
+wrdata rot_det.txt v(ph0p,ph0n) v(ring_en) v(rot) v(ck4p,ck4n) v(ck2p,ck2n) v(ck1p,ck1n) v(q4)
++ v(xrot.master1_p,xrot.master1_n) v(xrot.sample1_p,xrot.sample1_n)
 quit
 .endc
+
 .end

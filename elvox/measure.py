@@ -1363,3 +1363,27 @@ def lag_after(t, clock, signal, clock_level, signal_level, start=0.0):
     if not lags:
         raise MeasureError(f"no change of the signal after a clock edge after {start:g} s")
     return np.array(lags)
+
+
+def logic_level(t, v, start, stop, vdd, margin=0.2):
+    """1 or 0 for a CMOS signal that stays within margin of VDD or VSS from start to stop, None between."""
+    if not 0 < margin < 0.5:
+        raise MeasureError(f"margin must lie between 0 and half the supply, not {margin}")
+    t, v = _pair(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples between {start:g} and {stop:g} s")
+    highest, lowest = float(np.max(v[inside])), float(np.min(v[inside]))
+    if lowest >= (1 - margin) * vdd:
+        return 1
+    if highest <= margin * vdd:
+        return 0
+    return None
+
+
+def division_ratio(counts, least=3):
+    """The clock cycles in every output cycle when they are all equal (a divided or locked output),
+    else None (an output that runs free of its clock)."""
+    if len(counts) < least:
+        raise MeasureError(f"{len(counts)} output cycles, at least {least} are needed")
+    return int(counts[0]) if all(count == counts[0] for count in counts) else None

@@ -1,7 +1,7 @@
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from elvox import c2_sweep, divider, model_step, oscillator, pump, pushing
+from elvox import c2_sweep, divider, model_step, oscillator, pump, pushing, rot_det
 from elvox.decks import BenchError
 
 # Each step measures at the corner and returns its figures as a dict. A value that is a list
@@ -22,6 +22,8 @@ LANES = (("ring", "divider"), ("pump", "pushing"))
 # run only when asked for by name, never in the whole bench
 NAMED_ONLY = {
     "c2": c2_sweep.c2_step,
+    "rot_det": rot_det.reset_check,
+    "upper_mode": rot_det.upper_mode,
 }
 
 PRINTING = threading.Lock()

@@ -294,8 +294,8 @@ def rot_det(corner):
         params = {"freq": f"{frequency:.6g}"}
         for set_name, (lag1, lag2) in zip("abcd", ROTATIONS.values()):
             params.update({f"lag1_{set_name}": str(lag1), f"lag2_{set_name}": str(lag2)})
-        table = decks.run(corner, "rot_det", params=params, tag=tag)
-        runs.append((tag, "rot_det"))
+        table = decks.run(corner, "rot_rotation", params=params, tag=tag)
+        runs.append((tag, "rot_rotation"))
         figures[f"rot_{frequency / 1e9:.1f}ghz"] = rot_levels(table, corner)
         if frequency == 4.0e9 or (corner.name not in ROT_FREQUENCIES and frequency == ROT_SWEEP[0]):
             t = measure.column(table, "time")
@@ -308,8 +308,8 @@ def rot_det(corner):
             params = {"freq": f"{frequency:.6g}"}
             for set_name, lag in zip("abcd", lags):
                 params.update({f"lag1_{set_name}": str(lag), f"lag2_{set_name}": "90"})
-            table = decks.run(corner, "rot_det", params=params, tag=tag)
-            runs.append((tag, "rot_det"))
+            table = decks.run(corner, "rot_rotation", params=params, tag=tag)
+            runs.append((tag, "rot_rotation"))
             levels += rot_levels(table, corner)
         figures[f"rot_sweep_{frequency / 1e9:.1f}ghz"] = levels
     figures["rot_det_cpu_s"] = cpu(corner, *runs)

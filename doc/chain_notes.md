@@ -12,7 +12,7 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.181 mA at 1 GHz, 0.158 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.030 mA |
 | retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.358 mA |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2 | 0.278 mA (rot_det bench, 4 GHz) |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset while RSTB (RING_EN) is low | 0.278 mA (rot_det bench, 4 GHz) |
 
 The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on its own PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
@@ -60,6 +60,10 @@ The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each
 | ff_cold, 4.6 GHz | 1, 0, 0, 0 | 0 to 10 degrees |
 
 ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 15 degrees (ss_hot, 3.4 GHz). The effective sampling instant lies later in the cycle at the lower frequency.
+
+When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The first comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH1, and ROT is low whenever the first sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, so sampling is unchanged.
+
+RSTB is driven by RING_EN. While it is low, an inverter turns on two NMOS of 0.5 um that pull the first sample's master and slave to a high PH1, and ROT is low. They draw about 0.15 mA each through the 5 kohm loads, which puts the master 0.73 V and the slave 0.85 V from balance at tt, against the latch's 0.2 V swing. The logic clears its own copy of ROT with RING_EN as well. The reset draws about 0.3 mA while the ring is off and nothing while it runs.
 
 ### Phase loads
 
@@ -111,6 +115,22 @@ At tt the delay splits into 27.5 ps (ph_buf), 30.8 ps (div_drv), 73.8 ps and 73.
 The model bench's divider step (benches/divider.sp, `make deck STEP=divider`) finds each stage's least input swing without a kick. The first stage is driven through 1.2 kohm a side, as from div_drv, and loaded by the second stage with its converter and retime. A second copy of the second stage is driven alone at half the frequency through 1 kohm a side, as from the first stage. Both sources are sines around a CML common mode, and their amplitude rises in eight steps of 8 ns from rest (0.04 to 0.22 V a side at the source). A step passes when every output cycle in its last 5 ns holds exactly two input cycles and the output runs to both ends of the window. Input cycles are counted on the source, because a free-running stage kicks back onto its pins at twice its own rate. The least swing is the input swing a side at the pins, measured from peak to peak, in the lowest step above the last failing one. The grid's steps are about 17 mV at the pins, so the figures are upper bounds.
 
 The step prints the worse stage's least swing at 3.4, 3.8, 4.2 and 4.6 GHz (`div_min_swing_mv`), and `div_margin`, half of the ring step's least swing over the worst of them, when the ring step has run in the same model bench. The second stage sets every figure. The crossings are recorded in `runs/crossings.md`.
+
+## Rotation detector reset
+
+The reset is checked by `benches/rot_det.sp` (`make deck STEP=rot_det CORNER=tt`, schematic). It drives the same synthetic phases, loads them with rot_det's copies and the eight div_drv as in elvox_pll, and drives the first div2_cml from PH0's div_drv with the rest of the feedback divider behind it. RING_EN comes through 100 ohm with 50 ps edges. One 30 ns transient runs the ring forward at 4.0 GHz, stops it with RING_EN high, takes RING_EN low, raises it with the ring still stopped, restarts the ring forward and finally runs it reversed after another reset. ROT is read as a logic level in the last nanosecond of each segment.
+
+| Segment (rot_det bench, schematic) | Wanted ROT | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| forward, 4.0 GHz | 1 | 1 | 1 | 1 |
+| ring stopped, RING_EN high | 0 | 0 | 0 | 0 |
+| RING_EN low | 0 | 0 | 0 | 0 |
+| RING_EN high, ring still stopped | 0 | 0 | 0 | 0 |
+| forward again | 1 | 1 | 1 | 1 |
+| reversed, after a reset | 0 | 0 | 0 | 0 |
+
+The first div2_cml divides PH0 by two in the forward segment at all three corners. With PH0 stopped it runs free at 2.181, 1.996 and 2.319 GHz at tt, ss_hot and ff_cold, which the ring check would count as 139.6, 127.7 and 148.4 Q4 edges in 64 cycles, inside its 96 to 160. Each run took 51 to 69 s of CPU. Before the comparator's mirror was doubled, the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
+
 
 ## Simulation notes
 

@@ -158,3 +158,12 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | cml2cmos on a threshold reference (its tail held to about 3 %/V) cut each path's delay pushing by a third but left the paths 58 ps/V apart at ss_hot | The output inverter's trip point follows VDD while its input slews, and the reference edge (1.3 V/ns) is slower than retime's (7 V/ns) | Self-bias kept; retime given a tail instead |
 | Wider ref_buf pairs (16 um) steepened the reference edge but raised ref_buf's own pushing at tt | More gate capacitance on the first stage's load | Not used |
 | Separate tail sources joined by a MIM kept the sources' second harmonic (107 mV against 124 mV shared, tt band 8) | The two sources still move together at twice the frequency | Shared source node |
+
+## Ring check and rotation detector
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| rot_det kept ROT high with PH0 stopped (1.14 V at tt) | With no clock the latches fall to balance, and the comparators at zero input happened to read both samples low | The first comparator's PMOS mirror is twice the diode, so a balanced first sample reads a high PH1, and RING_EN resets the first sample |
+| After a reset with the ring stopped, ROT drifted up through 0.3 V within 4 ns | The reset set the latches, which could not hold without a clock | The same doubled mirror |
+| The ring check would pass a dead ring or the doubled mode | One window of 96 to 160 Q4 counts, which the first divider running free (127 to 147 counts) also gives | Q4 counted at codes 15 and 0, which must differ by 10 counts or more in the tuning direction |
+| The rot_det deck's operating point failed with the divider chain out of reset | The TSPC divider and retime had no consistent static state with every latch at balance | DIV_RSTB low at the start and raised with RING_EN, as the logic drives it |

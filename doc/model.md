@@ -225,7 +225,24 @@ step's order.
 | `static_offset_ps` | Static phase offset e from that mismatch (ps, positive when the reference leads) |
 | `spur_model_dbc` | Worst reference spur from that mismatch over the reaching bands (dBc) |
 | `lock_time_us` | Cold-start lock time from `elvox.logic.cold_start`, band search and calibration included (us) |
+| `lock_bias_us`, `lock_ring_us`, `lock_search_us`, `lock_final_us`, `lock_cal_us`, `lock_close_us` | The same cold start's time in the bias wait, the ring check (with any restarts), the binary search, the final comparison, the calibration and the closed loop up to LOCK (us), which add up to `lock_time_us` |
 | `r1_kohm`, `c1_pf` | R1 and C1 measured at the corner |
 
 The step stops with an error that names the missing step when the ring, pump, pushing or spur figures
 are absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
+
+The cold start is dominated by the calibration. At tt the model bench (`make model CORNER=tt`,
+schematic, with the two-code ring check) gave a lock time of 193.4 us, made up as follows.
+
+| Part (model bench, tt) | Reference cycles | Time (us) |
+|---|---|---|
+| Bias wait | 2560 | 20.5 |
+| Ring check, codes 15 and 0 | 192 | 1.5 |
+| Binary search | 4 x (16 + 128) | 4.6 |
+| Final comparison, two codes | 2 x (16 + 1024) | 16.6 |
+| Calibration, two hold levels | 2 x (1024 + 8192) + 9 | 147.5 |
+| Loop closed up to LOCK | 320 | 2.6 |
+
+The bias wait is set by bias_ref's start at ss, 1.14 V and -40 C, and the calibration's two 8192-cycle
+windows by the resolution of the chord. Counting a faster clock than Q4 in the calibration would shorten
+its windows in proportion, which the controller does not do yet.
