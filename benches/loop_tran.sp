@@ -95,6 +95,9 @@ rrst div_rstb_s div_rstb 100
 
 .control
 set num_threads=1
+* The XSPICE devices would make ngspice cut trtol to 1 for the whole circuit. Keeping 7, as in
+* the tuning run, keeps the step and so the frequency the trapezoidal rule reads alike.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p

@@ -11,10 +11,8 @@ F_REF = 125e6
 N_DIV = 32
 F_OUT = N_DIV * F_REF
 
-# band scan at VMID in two halves, largest capacitance first; then the chosen band's tuning
-SCAN_START = 4e-9
-SCAN_SEGMENT = 2.5e-9
-SCAN_BANDS = 8
+# band search at VMID, one run from rest for each code read; then the chosen band's tuning
+BAND_READ = (4.5e-9, 6.5e-9)
 TUNE_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
 TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
@@ -32,23 +30,23 @@ LOAD_BEFORE = 0.5e-9
 RING_KICK = 0.3e-9
 RESET_REQUEST = 6.5e-9
 PILOT_REF_START = 2e-9
-PILOT_PERIODS = 2
 PILOT_AVERAGE = 10e-9
 TRAN_CYCLES = 10
 TRAN_PHASE_ERROR = 150e-12
+TRAN_VTUNE_BEFORE = 2e-9
 LOCK_WINDOW = (0.30, 0.80)
 
 # settling run: VTUNE preset to VMID by HOLD, and a phase error
 HOLD_RELEASE = 40e-9
 SETTLE_PHASE_ERROR = 1.0e-9
-SETTLE_CYCLES = 240
+SETTLE_CYCLES = 140
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
-# loop model: the filter of cells/lpf.spice and the pump at the runs' code
-FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.1e-12}
-ICP_NOMINAL = 450e-6
+# the pump at the runs' code, read after its loops settle in each half of the pump run
 ICP_CODE = 4
+PUMP_UP = (380e-9, 495e-9)
+PUMP_DOWN = (880e-9, 995e-9)
 TUNE_TRIES = 5
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
@@ -56,32 +54,21 @@ TRAN_CHANNELS = ("xpll.xring.xcore0.varcp", "xpll.xring.xcore0.varcn")
 CHANNEL_AVERAGE = 0.5e-9
 
 
-# every band at VMID, the upper and lower eight side by side; the preset band is the one nearest
-# the target, as the logic's search would leave it
-def scan_half(corner, upper):
-    tag = "loop_scan_upper" if upper else "loop_scan_lower"
-    stop = SCAN_START + SCAN_BANDS * SCAN_SEGMENT
-    table = decks.run(corner, "loop_scan", params={"upper": upper, "stop": f"{stop:.6g}"}, tag=tag)
+# One run from rest for each code that the search reads. The code is set before the operating
+# point, so that the bank's off nodes start settled: a bit turned on in a running ring takes tens
+# of ns to settle, as its off nodes slew through the bank's bias resistors.
+def band_frequency(corner, code):
+    tag = f"loop_band_{code:02d}"
+    table = decks.run(corner, "loop_band", params={"band": code, "stop": f"{BAND_READ[1]:.6g}"},
+                      tag=tag)
     t = measure.column(table, "time")
-    ph0 = measure.column(table, "v(ph0p,ph0n)")
-    freqs = {}
-    for index in range(SCAN_BANDS):
-        code = SCAN_BANDS * upper + SCAN_BANDS - 1 - index
-        end = SCAN_START + (index + 1) * SCAN_SEGMENT
-        window = (t > end - 1.2e-9) & (t < end)
-        freqs[code] = measure.frequency(t[window], ph0[window])
-    return freqs, cpu_seconds(corner, "loop_scan", tag)
+    return measure.frequency(t, measure.column(table, "v(ph0p,ph0n)"), start=BAND_READ[0])
 
 
-def band_scan(corner):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        halves = [pool.submit(scan_half, corner, upper) for upper in (1, 0)]
-        results = [half.result() for half in halves]
-    freqs = {}
-    for half, _ in results:
-        freqs.update(half)
-    band = measure.nearest_band(freqs, F_OUT)
-    return band, {"freqs": freqs, "cpu": sum(cpu for _, cpu in results)}
+def band_search(corner):
+    band, readings = measure.band_search(lambda code: band_frequency(corner, code), F_OUT)
+    cpu = sum(cpu_seconds(corner, "loop_band", f"loop_band_{code:02d}") for code in readings)
+    return band, {"freqs": readings, "cpu": cpu}
 
 
 # frequency over the settled part of each control step, and the channel nodes' mean voltage there
@@ -119,9 +106,8 @@ def tune(corner, band):
             "load": channel["c_fast"] + channel["c_ch"], "cpu": cpu_seconds(corner, "loop_tune")}
 
 
-# The scan's short steps can read a band a few steps off, because a bank bit that turns on takes
-# longer to settle than a scan step. While the tuned band misses the target, the next band on the
-# target's side is tuned, as the logic's final comparison with the neighbouring code would do.
+# The search reads at VMID over a short window, so its band can miss the target within the
+# control window. While it does, the next band on the target's side is tuned.
 def tune_preset(corner, band):
     cpu = 0.0
     for _ in range(TUNE_TRIES):
@@ -134,7 +120,7 @@ def tune_preset(corner, band):
         if not 0 <= band <= 15:
             raise BenchError(f"no band reaches {F_OUT / 1e9:.3f} GHz next to band {tuning['band']}")
     else:
-        raise BenchError(f"{TUNE_TRIES} tuned bands from the scan's choice miss {F_OUT / 1e9:.3f} GHz")
+        raise BenchError(f"{TUNE_TRIES} tuned bands from the search's choice miss {F_OUT / 1e9:.3f} GHz")
     tuning["cpu"] = cpu
     tuning["vtune_lock"] = measure.curve_voltage(tuning["vtune"], tuning["freq"], F_OUT)
     tuning["kvco"] = measure.curve_slope(tuning["vtune"], tuning["freq"], tuning["vtune_lock"])
@@ -150,19 +136,20 @@ def edges(table, name, level):
 
 
 # The whole loop at the tuning's lock voltage, VTUNE forced and HOLD asserted: its own frequency
-# there, the trimmed lock voltage, the feedback edge times and the reference path's delay.
+# there, the trimmed lock voltage, the first feedback edge and the reference path's delay.
 def pilot(corner, tuning):
     vtune = tuning["vtune_lock"]
-    stop = RESET_REQUEST + 4.5e-9 + PILOT_PERIODS / F_REF
+    stop = RESET_REQUEST + 4.5e-9 + 1 / F_REF
     table = decks.run(corner, "loop_pilot", params={
         "band": tuning["band"], "vtune": f"{vtune:.5f}", "ref_start": f"{PILOT_REF_START:.6g}",
         "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
     t = measure.column(table, "time")
+    ph0 = measure.column(table, "v(ph0p,ph0n)")
     half = corner.vdd / 2
 
     # whole-loop frequency and the trimmed voltage on the moved tuning curve
     late = t > stop - PILOT_AVERAGE
-    fout = measure.frequency(t[late], measure.column(table, "v(ph0p,ph0n)")[late])
+    fout = measure.frequency(t[late], ph0[late])
     curve, vlock = measure.anchored_curve(tuning["vtune"], tuning["freq"], fout, vtune, F_OUT)
 
     # release against the 1 GHz clock, in cycles after its falling crossing
@@ -176,27 +163,36 @@ def pilot(corner, tuning):
         raise BenchError(f"pilot run at {corner.name}: the 1 GHz clock is not running at release")
     release_phase = (release - before[-1]) / (before[-1] - before[-2])
 
-    fb = edges(table, "v(fb_ck)", half)
+    # the first divided period must be whole, or the transistor run's edges would be misplaced
+    fb_ck = measure.column(table, "v(fb_ck)")
+    fb = measure.crossings(t, fb_ck, half)
     fb = fb[fb > release]
+    if len(fb) < 2:
+        raise BenchError(f"pilot run at {corner.name}: {len(fb)} feedback edges after the release")
+    window = (t >= fb[0] - 0.1e-9) & (t <= fb[1] + 0.1e-9)
+    cycles = measure.cycle_counts(t[window], ph0[window], fb_ck[window], half)[0]
+    if cycles != N_DIV:
+        raise BenchError(f"pilot run at {corner.name}: the first divided period holds {cycles} "
+                         f"cycles, not {N_DIV}")
     ref = edges(table, "v(ref_ck)", half)
     ref = ref[ref > PILOT_REF_START]
     if len(ref) < 1:
         raise BenchError(f"pilot run at {corner.name}: no reference edge")
-    first, period = measure.first_full_period(fb, PILOT_PERIODS)
     return {"vtune": vtune, "fout": fout, "curve": curve, "vlock": vlock,
-            "release": release, "release_phase": release_phase,
-            "fb_edge": float(fb[first]), "align": first, "fb_period": period,
+            "release": release, "release_phase": release_phase, "fb_edge": float(fb[0]),
+            "fb_period": float(fb[1] - fb[0]), "first_cycles": cycles,
             "ref_delay": float(ref[0] - PILOT_REF_START), "cpu": cpu_seconds(corner, "loop_pilot")}
 
 
-# every analog block on transistors for ten reference cycles, started in lock at the trimmed
-# voltage with the reference lagging
+# Every analog block on transistors for ten reference cycles, started in lock at the trimmed
+# voltage with the reference leading. The cores' AC-coupled bias nodes pull the ring slower over
+# the run, which works against the correction that a leading reference needs.
 def transistor_run(corner, tuning, timing):
     # The pilot ran at the tuning's lock voltage, so its edges are stretched to the trimmed
     # frequency, counting from the ring's kick.
     scale = timing["fout"] / F_OUT
     fb_edge = RING_KICK + (timing["fb_edge"] - RING_KICK) * scale
-    ref_start = fb_edge + TRAN_PHASE_ERROR - timing["ref_delay"] - timing["align"] / F_REF
+    ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"]
     if ref_start < 0:
         raise BenchError(f"transistor run at {corner.name}: the reference would start at "
                          f"{ref_start * 1e9:.2f} ns")
@@ -227,7 +223,11 @@ def transistor_run(corner, tuning, timing):
     # the error trend decides, the pump's balance is only shown
     edge_times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
     edge_times, errors = edge_times[:TRAN_CYCLES + 1], errors[:TRAN_CYCLES + 1]
-    shrinks = measure.error_shrinks(errors, -1, TRAN_CYCLES)
+    start = loop_start(table, "xpll.xlpf.zero", TRAN_CHANNELS, edge_times, errors)
+    vtune = measure.column(table, "v(vtune)")
+    vtune_change = measure.level_change(t, vtune, (start["at"] - TRAN_VTUNE_BEFORE, start["at"]),
+                                        (edge_times[-2], edge_times[-1]))
+    corrects = measure.loop_corrects(errors, 1, TRAN_CYCLES, vtune_change)
     up = measure.column(table, "v(xpll.up)")
     dn = measure.column(table, "v(xpll.dn)")
     balance = measure.high_time(t, up, half) - measure.high_time(t, dn, half)
@@ -236,8 +236,8 @@ def transistor_run(corner, tuning, timing):
     rot = measure.column(table, "v(rot)")[t > fb[-2]]
     return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
-            "shrinks": shrinks, "errors": errors, "balance": balance, "power": power,
-            "start": loop_start(table, "xpll.xlpf.zero", TRAN_CHANNELS, edge_times, errors),
+            "corrects": corrects, "vtune_change": vtune_change, "errors": errors,
+            "balance": balance, "power": power, "start": start,
             "cpu": cpu_seconds(corner, "loop_tran")}
 
 
@@ -267,8 +267,8 @@ def settle(corner, tuning, timing):
     return verdict
 
 
-# The filter's nodes are read just before the first pump pulse, which starts at the feedback edge
-# when the reference lags. The channel nodes carry the tanks' swing through their MIMs, so both
+# The filter's nodes are read just before the first pump pulse, which starts at the reference
+# edge when the reference leads and at the feedback edge when it lags. The channel nodes carry the tanks' swing through their MIMs, so both
 # sides are averaged over the last CHANNEL_AVERAGE.
 def loop_start(table, zero, channels, edge_times, errors):
     if len(edge_times) < 2:
@@ -279,21 +279,43 @@ def loop_start(table, zero, channels, edge_times, errors):
              for name in (zero, "vctrl", "vtune")]
     channel = np.mean([measure.column(table, f"v({name})") for name in channels], axis=0)
     nodes.append(measure.time_mean(t, channel, at - CHANNEL_AVERAGE, at))
-    return {"nodes": nodes, "periods": np.diff(edge_times)}
+    return {"nodes": nodes, "periods": np.diff(edge_times), "at": at}
 
 
-# the model's response from the run's own start: its first error, filter nodes and reference edges,
-# on the moved tuning curve with the corner's measured load
-def step_agreement(tuning, timing, errors, start):
+# the filter at the trimmed lock voltage and the pump at the runs' code, both at the corner
+def loop_blocks(corner, vctrl):
+    table = decks.run(corner, "lpf", params={"vbias": f"{vctrl:.4f}"}, scale="frequency")
+    filter_values = measure.filter_values(table)
+    table = decks.run(corner, "loop_pump", params={"vctrl": f"{vctrl:.4f}"})
+    icp = measure.pump_current(measure.column(table, "time"), measure.column(table, "i(vctrl)"),
+                               PUMP_UP, PUMP_DOWN)
+    cpu = cpu_seconds(corner, "lpf") + cpu_seconds(corner, "loop_pump")
+    return {"filter": filter_values, "icp": icp, "cpu": cpu}
+
+
+# the loop model on the moved tuning curve, with the corner's filter, pump and measured load
+def loop_model(tuning, timing, parts):
     channel = tuning["channel"]
     params = model.LoopParams(
-        icp=model.pump_current(ICP_NOMINAL, ICP_CODE), c_load=channel["c_fast"],
-        r_ch=channel["r_ch"], c_ch=channel["c_ch"],
-        kvco=measure.curve_slope(tuning["vtune"], timing["curve"], timing["vlock"]), **FILTER)
+        icp=parts["icp"], c_load=channel["c_fast"], r_ch=channel["r_ch"], c_ch=channel["c_ch"],
+        kvco=measure.curve_slope(tuning["vtune"], timing["curve"], timing["vlock"]),
+        **parts["filter"])
     curve = model.TuningCurve({tuning["band"]: (tuning["vtune"], timing["curve"])})
+    return curve, params
+
+
+# the model's response from the run's own start: its first error, filter nodes and reference edges
+def step_agreement(tuning, timing, parts, errors, start):
+    curve, params = loop_model(tuning, timing, parts)
     response = model.phase_response(curve, tuning["band"], params, start["nodes"], errors[0],
                                     len(errors), start["periods"], ICP_CODE)
     return measure.step_error_pct(response[1:], errors[1:], errors[0])
+
+
+def gain_ratio(tuning, timing, parts, errors, start):
+    curve, params = loop_model(tuning, timing, parts)
+    return model.gain_ratio(curve, tuning["band"], params, start["nodes"], errors,
+                            start["periods"], ICP_CODE)
 
 
 def check_window(corner, what, volts):
@@ -303,10 +325,10 @@ def check_window(corner, what, volts):
 
 
 def loop(corner):
-    band, scan = band_scan(corner)
-    for code in sorted(scan["freqs"]):
-        print(f"scan_freq_ghz = {scan['freqs'][code] / 1e9:.5f}")
-    print(f"scan_band = {band}")
+    band, search = band_search(corner)
+    for code in sorted(search["freqs"]):
+        print(f"search_freq_ghz = {search['freqs'][code] / 1e9:.5f}")
+    print(f"search_band = {band}")
 
     tuning = tune_preset(corner, band)
     print(f"tune_band = {tuning['band']}")
@@ -321,14 +343,22 @@ def loop(corner):
 
     timing = pilot(corner, tuning)
     print(f"pilot_fout_ghz = {timing['fout'] / 1e9:.5f}")
+    print(f"pilot_offset_mhz = {(timing['fout'] - F_OUT) / 1e6:.3f}")
     print(f"trim_vtune_v = {timing['vlock']:.4f}")
     print(f"pilot_ref_delay_ns = {timing['ref_delay'] * 1e9:.4f}")
     print(f"pilot_fb_edge_ns = {timing['fb_edge'] * 1e9:.4f}")
-    print(f"pilot_short_periods = {timing['align']}")
+    print(f"pilot_first_cycles = {timing['first_cycles']}")
     print(f"pilot_reset_release_ns = {timing['release'] * 1e9:.3f}")
     print(f"pilot_release_phase = {timing['release_phase']:.3f}")
     print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}", flush=True)
     check_window(corner, "the trimmed lock voltage", timing["vlock"])
+
+    parts = loop_blocks(corner, timing["vlock"])
+    print(f"model_icp_ua = {parts['icp'] * 1e6:.2f}")
+    for name in ("r1", "r3"):
+        print(f"model_{name}_kohm = {parts['filter'][name] / 1e3:.4f}")
+    for name in ("c1", "c2", "c3"):
+        print(f"model_{name}_pf = {parts['filter'][name] * 1e12:.4f}", flush=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle, corner, tuning, timing)
@@ -339,6 +369,7 @@ def loop(corner):
     print(f"settle_locked = {int(verdict['locked'])}")
     if verdict["lock_time"] is not None:
         print(f"settle_lock_time_us = {verdict['lock_time'] * 1e6:.4f}")
+    print(f"settle_held_cycles = {verdict['held_cycles']}")
     print(f"settle_final_error_ps = {verdict['final_error'] * 1e12:.3f}")
     print(f"settle_vtune_final_v = {verdict['vtune_final']:.4f}")
     for count in tran["counts"]:
@@ -346,21 +377,24 @@ def loop(corner):
     print(f"tran_phase_error_ps = {tran['errors'][0] * 1e12:.2f}")
     for error in tran["errors"][1:]:
         print(f"tran_error_ps = {error * 1e12:.2f}")
+    print(f"tran_vtune_mv = {tran['vtune_change'] * 1e3:.3f}")
     print(f"tran_updn_ps = {tran['balance'] * 1e12:.2f}")
-    print(f"tran_sign_ok = {int(tran['shrinks'])}")
+    print(f"tran_sign_ok = {int(tran['corrects'])}")
     print(f"tran_fout_ghz = {tran['fout'] / 1e9:.5f}")
     print(f"tran_order_ok = {int(tran['order_ok'])}")
     for spacing in tran["spacings"]:
         print(f"tran_spacing_deg = {spacing:.3f}")
     print(f"tran_rot_v = {tran['rot']:.3f}")
-    print(f"power_mw = {tran['power'] * 1e3:.3f}")
-    for run in (verdict, tran):
-        print(f"step_err_pct = {step_agreement(tuning, timing, run['errors'], run['start']):.2f}")
+    print(f"power_mw = {tran['power'] * 1e3:.3f}", flush=True)
 
-    runs = (("scan", scan), ("tune", tuning), ("pilot", timing), ("tran", tran),
-            ("settle", verdict))
+    runs = (("search", search), ("tune", tuning), ("pilot", timing), ("blocks", parts),
+            ("tran", tran), ("settle", verdict))
     for name, run in runs:
         print(f"{name}_cpu_s = {run['cpu']:.1f}")
+    for run in (verdict, tran):
+        print(f"step_err_pct = {step_agreement(tuning, timing, parts, run['errors'], run['start']):.2f}")
+    for run in (verdict, tran):
+        print(f"gain_ratio = {gain_ratio(tuning, timing, parts, run['errors'], run['start']):.3f}")
     check_window(corner, "VTUNE at the end of the settling run", verdict["vtune_final"])
     return 0
 

@@ -6,8 +6,9 @@ from elvox.measure import MeasureError, analysis_seconds
 
 # run folders that belong to one step
 STEPS = (("ring_", "ring"), ("push_", "pushing"), ("divider_", "divider"), ("spur", "spur"),
-         ("pump", "pump"), ("lpf", "lpf"), ("loop_scan", "scan"), ("loop_tune", "tune"),
-         ("loop_pilot", "pilot"), ("loop_tran", "tran"), ("loop_settle", "settle"))
+         ("pump", "pump"), ("lpf", "lpf"), ("loop_band", "search"), ("loop_tune", "tune"),
+         ("loop_pilot", "pilot"), ("loop_pump", "pump"), ("loop_tran", "tran"),
+         ("loop_settle", "settle"))
 
 
 class TableError(Exception):

@@ -353,6 +353,56 @@ def first_full_period(edges, periods_needed=3, tolerance=0.01):
     return first, period
 
 
+def band_search(read, target, bits=4):
+    """Band code and every reading of a binary search at one control voltage, as the logic runs it.
+
+    Higher codes are slower. From the top bit down, each bit is set and kept while the code's
+    frequency is at least target. The result is then compared with its neighbour across target
+    and the nearer one is kept. read(code) gives a code's frequency (Hz) and is called once a code.
+    """
+    readings = {}
+
+    def reading(code):
+        if code not in readings:
+            value = float(read(code))
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"band {code} has no valid frequency ({value!r})")
+            readings[code] = value
+        return readings[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if reading(trial) >= target:
+            code = trial
+
+    # the slower neighbour was read as a trial; below code 0 and above the top there is none
+    here = reading(code)
+    if here != target:
+        neighbour = code + 1 if here > target else code - 1
+        if 0 <= neighbour < 1 << bits and abs(reading(neighbour) - target) < abs(here - target):
+            code = neighbour
+    return code, readings
+
+
+def pump_current(t, current, up_window, down_window):
+    """Mean of the UP and DN currents (A) of a pump run with VCTRL forced.
+
+    current is the forcing source's current, positive while UP drives the node. Each window is
+    a (start, stop) pair after the pump's loops have settled.
+    """
+    up = time_mean(t, current, *up_window)
+    down = -time_mean(t, current, *down_window)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise MeasureError(f"the pump gives {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    return (up + down) / 2
+
+
+def level_change(t, v, before, after):
+    """Mean of v over the window after less its mean over the window before; each a (start, stop)."""
+    return time_mean(t, v, *after) - time_mean(t, v, *before)
+
+
 def error_shrinks(errors, applied_sign, cycles, fraction=0.5):
     """True when the phase error after the given number of cycles is fraction or less of the first.
 
@@ -373,6 +423,18 @@ def error_shrinks(errors, applied_sign, cycles, fraction=0.5):
     if np.sign(first) != applied_sign:
         return False
     return bool(abs(errors[cycles]) <= fraction * abs(first))
+
+
+def loop_corrects(errors, applied_sign, cycles, vtune_change, fraction=0.5):
+    """True when the error shrinks as error_shrinks judges and VTUNE moves to correct it.
+
+    The tuning curves rise with VTUNE, so a reference that leads (applied_sign 1) needs VTUNE to
+    rise and one that lags needs it to fall.
+    """
+    if not np.isfinite(vtune_change):
+        raise MeasureError(f"VTUNE's change {vtune_change!r} is not finite")
+    shrinks = error_shrinks(errors, applied_sign, cycles, fraction)
+    return bool(shrinks and np.sign(vtune_change) == applied_sign)
 
 
 def _tuning_points(vtune, frequencies):

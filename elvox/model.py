@@ -1,6 +1,6 @@
 import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -474,3 +474,53 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
         plant.run(1, band, 0, 0, icp_code)
         plant.detector_phase += (period - plant.period) / plant.period
     return np.array(errors)
+
+
+def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_code=4,
+               span=(0.25, 4.0), points=33, worst_rms=0.2):
+    """The factor on the model's pump current whose phase response best fits a run's errors.
+
+    The response starts from the run's own state, as in phase_response, and the fit is least
+    squares over errors[1:], the cycles that step_error_pct compares. Scaling the pump current
+    scales Icp R1 Kvco, the loop gain. A best fit at either end of span, or a fit that leaves an
+    rms residual above worst_rms of the first error, means the record is not this loop's response.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 3:
+        raise MeasureError(f"{errors.size} phase errors, at least 3 are needed for a fit")
+    if not np.all(np.isfinite(errors)) or errors[0] == 0:
+        raise MeasureError("the phase errors must be finite with a nonzero first error")
+
+    def misfit(factor):
+        scaled = replace(params, icp=params.icp * factor)
+        response = phase_response(curve, band, scaled, nodes, errors[0], len(errors),
+                                  reference_periods, icp_code)
+        return float(np.sum((response[1:] - errors[1:]) ** 2))
+
+    grid = np.geomspace(span[0], span[1], points)
+    costs = [misfit(factor) for factor in grid]
+    best = int(np.argmin(costs))
+    if best in (0, points - 1):
+        raise MeasureError(f"the best loop-gain factor lies at the end of {span[0]} to {span[1]}")
+
+    # golden section in log factor between the grid's neighbours of the best point
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    cost_left, cost_right = misfit(math.exp(left)), misfit(math.exp(right))
+    for _ in range(40):
+        if cost_left < cost_right:
+            high, right, cost_right = right, left, cost_left
+            left = high - ratio * (high - low)
+            cost_left = misfit(math.exp(left))
+        else:
+            low, left, cost_left = left, right, cost_right
+            right = low + ratio * (high - low)
+            cost_right = misfit(math.exp(right))
+    factor = math.exp((low + high) / 2)
+
+    rms = math.sqrt(misfit(factor) / (len(errors) - 1))
+    if rms > worst_rms * abs(errors[0]):
+        raise MeasureError(f"the best fit leaves {1e12 * rms:.1f} ps rms against a "
+                           f"{1e12 * abs(errors[0]):.1f} ps first error")
+    return factor

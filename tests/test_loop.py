@@ -1,7 +1,9 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from elvox import blocks, measure
+from elvox import blocks, measure, model
 from elvox.decks import BenchError
 from elvox.measure import MeasureError
 
@@ -280,3 +282,201 @@ def test_tuning_points_sit_on_the_static_curve():
     assert np.all(volts[1:] < np.array(blocks.TUNE_POINTS[1:]) - 0.01)
     lagging = 4.0e9 + 250e6 * (np.array(blocks.TUNE_POINTS) - 0.6)
     assert np.max(np.abs(freqs - lagging)) > 2.5e6
+
+
+# band search
+
+def bands(top, step=48e6):
+    # band 0 fastest, every code step slower
+    return lambda code: top - step * code
+
+
+def test_band_search_reads_four_codes_and_keeps_the_nearer():
+    # 4.41 GHz at code 0: code 8 reads 4.026 GHz and code 9 3.978 GHz, so 9 is the nearer
+    band, readings = measure.band_search(bands(4.41e9), 4.0e9)
+    assert band == 9
+    assert sorted(readings) == [8, 9, 10, 12]
+
+
+def test_band_search_keeps_the_code_when_it_is_nearer():
+    # code 8 reads 4.006 GHz and code 9 3.958 GHz
+    band, readings = measure.band_search(bands(4.39e9), 4.0e9)
+    assert band == 8
+    assert 9 in readings
+
+
+@pytest.mark.parametrize("top, expected", [(4.41e9, 9), (4.39e9, 8)])
+def test_band_search_matches_the_nearest_band(top, expected):
+    every = {code: bands(top)(code) for code in range(16)}
+    assert measure.nearest_band(every, 4.0e9) == expected
+    assert measure.band_search(bands(top), 4.0e9)[0] == expected
+
+
+def test_band_search_at_the_ends():
+    # every band too fast ends at 15; every band too slow reads code 0 as well and ends there
+    assert measure.band_search(bands(5.0e9), 4.0e9)[0] == 15
+    band, readings = measure.band_search(bands(3.9e9), 4.0e9)
+    assert band == 0
+    assert sorted(readings) == [0, 1, 2, 4, 8]
+    # code 0 just above the target, code 1 farther below it
+    band, readings = measure.band_search(bands(4.01e9), 4.0e9)
+    assert band == 0
+
+
+def test_band_search_reads_each_code_once():
+    calls = []
+
+    def read(code):
+        calls.append(code)
+        return 4.41e9 - 48e6 * code
+
+    measure.band_search(read, 4.0e9)
+    assert len(calls) == len(set(calls)) == 4
+
+
+def test_band_search_rejects_a_bad_reading():
+    with pytest.raises(MeasureError, match="band 8"):
+        measure.band_search(lambda code: float("nan") if code == 8 else 4.0e9, 4.0e9)
+    with pytest.raises(MeasureError, match="band 12"):
+        measure.band_search(lambda code: 0.0 if code == 12 else 4.1e9, 4.0e9)
+
+
+# pump current
+
+def pump_run(up, down):
+    t = np.linspace(0, 1e-6, 2001)
+    current = np.where(t < 500e-9, up, -down)
+    return t, current + 20e-6 * np.exp(-t / 50e-9)
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    t, current = pump_run(470e-6, 450e-6)
+    assert measure.pump_current(t, current, blocks.PUMP_UP, blocks.PUMP_DOWN) == pytest.approx(
+        460e-6, rel=1e-3)
+
+
+def test_pump_current_needs_both_directions():
+    t, current = pump_run(470e-6, -5e-6)
+    with pytest.raises(MeasureError, match="down"):
+        measure.pump_current(t, current, blocks.PUMP_UP, blocks.PUMP_DOWN)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.pump_current(t[:1500], current[:1500], blocks.PUMP_UP, blocks.PUMP_DOWN)
+
+
+# VTUNE's change and the transistor run's verdict
+
+def test_level_change_averages_the_ripple():
+    # 5 mV rise under a 20 mV ripple at the reference frequency
+    t = np.linspace(0, 100e-9, 100001)
+    v = 0.60 + 5e-3 * (t > 50e-9) + 0.02 * np.sin(2 * np.pi * F_REF * t)
+    change = measure.level_change(t, v, (8e-9, 16e-9), (80e-9, 88e-9))
+    assert change == pytest.approx(5e-3, abs=1e-5)
+    assert measure.level_change(t, v, (80e-9, 88e-9), (8e-9, 16e-9)) == pytest.approx(-5e-3, abs=1e-5)
+
+
+def test_leading_error_halved_with_vtune_rising_passes():
+    assert measure.loop_corrects(shrinking(150e-12, 0.3), 1, 10, 4e-3)
+
+
+def test_lagging_error_halved_with_vtune_falling_passes():
+    assert measure.loop_corrects(shrinking(-150e-12, 0.3), -1, 10, -4e-3)
+
+
+def test_error_not_halved_fails_though_vtune_rises():
+    assert not measure.loop_corrects(shrinking(150e-12, 0.6), 1, 10, 4e-3)
+
+
+def test_vtune_moving_the_wrong_way_fails_though_the_error_halves():
+    assert not measure.loop_corrects(shrinking(150e-12, 0.3), 1, 10, -4e-3)
+    assert not measure.loop_corrects(shrinking(-150e-12, 0.3), -1, 10, 4e-3)
+    assert not measure.loop_corrects(shrinking(150e-12, 0.3), 1, 10, 0.0)
+
+
+def test_error_of_the_other_sign_fails():
+    assert not measure.loop_corrects(shrinking(-150e-12, 0.3), 1, 10, 4e-3)
+
+
+def test_verdict_needs_a_vtune_change():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.loop_corrects(shrinking(150e-12, 0.3), 1, 10, float("nan"))
+
+
+# model agreement from the corner's own filter and pump
+
+FILTER = {"r1": 4.67e3, "c1": 75e-12, "c2": 1.75e-12, "r3": 2.0e3, "c3": 0.1e-12}
+
+
+def model_case():
+    freqs = curve(TUNE_POINTS)
+    lock = measure.curve_voltage(TUNE_POINTS, freqs, 4.0e9)
+    tuning = {"band": 9, "vtune": TUNE_POINTS, "freq": freqs,
+              "channel": {"c_fast": 0.024e-12, "r_ch": 2.5e3, "c_ch": 1.3e-12}}
+    timing = {"curve": freqs, "vlock": lock}
+    start = {"nodes": [lock] * 4, "periods": np.full(10, T_REF)}
+    return tuning, timing, {"filter": dict(FILTER), "icp": 450e-6}, start
+
+
+def model_record(tuning, timing, parts, start, gain=1.0, first=150e-12, cycles=11):
+    loop_curve, params = blocks.loop_model(tuning, timing, parts)
+    return model.phase_response(loop_curve, tuning["band"], replace(params, icp=gain * params.icp),
+                                start["nodes"], first, cycles, start["periods"])
+
+
+def test_step_agreement_follows_the_filter():
+    tuning, timing, parts, start = model_case()
+    errors = model_record(tuning, timing, parts, start)
+    assert blocks.step_agreement(tuning, timing, parts, errors, start) == pytest.approx(0, abs=1e-6)
+    for change in ({"r1": 1.5 * FILTER["r1"]}, {"c1": 0.5 * FILTER["c1"]}):
+        changed = dict(parts, filter=dict(FILTER, **change))
+        assert blocks.step_agreement(tuning, timing, changed, errors, start) > 5
+
+
+def test_step_agreement_follows_the_pump():
+    tuning, timing, parts, start = model_case()
+    errors = model_record(tuning, timing, parts, start)
+    stronger = dict(parts, icp=1.3 * parts["icp"])
+    assert blocks.step_agreement(tuning, timing, stronger, errors, start) > 10
+
+
+@pytest.mark.parametrize("gain", [1.3, 0.75])
+def test_gain_ratio_finds_the_record_gain(gain):
+    tuning, timing, parts, start = model_case()
+    errors = model_record(tuning, timing, parts, start, gain)
+    assert blocks.gain_ratio(tuning, timing, parts, errors, start) == pytest.approx(gain, rel=0.02)
+
+
+def test_gain_ratio_of_a_settling_record():
+    # a longer record with a leading and then a lagging start
+    tuning, timing, parts, start = model_case()
+    start = dict(start, periods=np.full(139, T_REF))
+    for first in (-900e-12, 400e-12):
+        errors = model_record(tuning, timing, parts, start, 1.3, first, 140)
+        assert blocks.gain_ratio(tuning, timing, parts, errors, start) == pytest.approx(1.3, rel=0.02)
+
+
+def test_gain_ratio_of_a_flat_record_fails():
+    tuning, timing, parts, start = model_case()
+    with pytest.raises(MeasureError, match="end of"):
+        blocks.gain_ratio(tuning, timing, parts, np.full(11, 150e-12), start)
+
+
+def test_gain_ratio_of_a_garbled_record_fails():
+    tuning, timing, parts, start = model_case()
+    errors = model_record(tuning, timing, parts, start, 1.3)
+    garbled = errors.copy()
+    garbled[1:] = np.random.default_rng(7).permutation(errors[1:]) * np.resize([1, -1], 10)
+    with pytest.raises(MeasureError):
+        blocks.gain_ratio(tuning, timing, parts, garbled, start)
+    growing = errors[0] * 1.1 ** np.arange(11)
+    with pytest.raises(MeasureError):
+        blocks.gain_ratio(tuning, timing, parts, growing, start)
+
+
+def test_gain_ratio_needs_a_record():
+    tuning, timing, parts, start = model_case()
+    with pytest.raises(MeasureError, match="at least 3"):
+        blocks.gain_ratio(tuning, timing, parts, np.array([150e-12, 100e-12]), start)
+    errors = model_record(tuning, timing, parts, start)
+    errors[4] = float("nan")
+    with pytest.raises(MeasureError, match="finite"):
+        blocks.gain_ratio(tuning, timing, parts, errors, start)

@@ -1,6 +1,6 @@
-* elvox loop bench: band scan of the ring and phase tree at VMID
-.param upper=1
-.param stop=24n
+* elvox loop bench: ring and phase tree at one band code and VMID, from rest
+.param band=8
+.param stop=6.5n
 .csparam stop_time={stop}
 
 vdd vdd 0 {vdd}
@@ -37,14 +37,14 @@ ven ring_en_s 0 {vdd}
 ren ring_en_s ring_en 100
 ikick 0 d0p pwl(0 0 0.1n 0 0.2n 200u 0.5n 200u 0.6n 0)
 
-* eight bands from 15 down to 8 (upper=1) or from 7 down to 0, 2.5 ns each from 4 ns
-vb0 b0_s 0 pwl(0 {vdd} 6.5n {vdd} 6.52n 0 9n 0 9.02n {vdd} 11.5n {vdd} 11.52n 0 14n 0 14.02n {vdd} 16.5n {vdd} 16.52n 0 19n 0 19.02n {vdd} 21.5n {vdd} 21.52n 0)
+* band code, set before the operating point so that the bank's off nodes start settled
+vb0 b0_s 0 {vdd*(band-2*floor(band/2))}
 rb0 b0_s b0 100
-vb1 b1_s 0 pwl(0 {vdd} 9n {vdd} 9.02n 0 14n 0 14.02n {vdd} 19n {vdd} 19.02n 0)
+vb1 b1_s 0 {vdd*(floor(band/2)-2*floor(band/4))}
 rb1 b1_s b1 100
-vb2 b2_s 0 pwl(0 {vdd} 14n {vdd} 14.02n 0)
+vb2 b2_s 0 {vdd*(floor(band/4)-2*floor(band/8))}
 rb2 b2_s b2 100
-vb3 b3_s 0 {vdd*upper}
+vb3 b3_s 0 {vdd*floor(band/8)}
 rb3 b3_s b3 100
 
 * VTUNE at VMID
@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
 rusage time
-wrdata loop_scan.txt v(ph0p,ph0n)
+wrdata loop_band.txt v(ph0p,ph0n)
 quit
 .endc
 .end
