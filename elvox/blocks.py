@@ -17,6 +17,7 @@ TUNE_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
 TUNE_START = 4e-9
 TUNE_SEGMENT = 6e-9
 TUNE_SETTLE = 2.5e-9
+TUNE_TRIES = 5
 
 # The step to 0.70 V, next to the lock voltage at every corner, is held LOAD_RECORD for the
 # varactor channels' charge, about four of their time constants. Its frequency is still read
@@ -47,7 +48,6 @@ LOCK_HOLD = 40
 ICP_CODE = 4
 PUMP_UP = (380e-9, 495e-9)
 PUMP_DOWN = (880e-9, 995e-9)
-TUNE_TRIES = 5
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
 TRAN_CHANNELS = ("xpll.xring.xcore0.varcp", "xpll.xring.xcore0.varcn")
@@ -200,8 +200,8 @@ def transistor_run(corner, tuning, timing):
     table = decks.run(corner, "loop_tran", params={
         "band": tuning["band"], "vtune": f"{timing['vlock']:.5f}",
         "ref_start": f"{ref_start:.6g}", "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
-    start = fb_edge - 0.25 / F_REF
-    late = measure.column(table, "time") > start
+    whole = table
+    late = measure.column(table, "time") > fb_edge - 0.25 / F_REF
     table = {name: values[late] for name, values in table.items()}
     t = measure.column(table, "time")
     half = corner.vdd / 2
@@ -224,8 +224,9 @@ def transistor_run(corner, tuning, timing):
     edge_times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
     edge_times, errors = edge_times[:TRAN_CYCLES + 1], errors[:TRAN_CYCLES + 1]
     start = loop_start(table, "xpll.xlpf.zero", TRAN_CHANNELS, edge_times, errors)
-    vtune = measure.column(table, "v(vtune)")
-    vtune_change = measure.level_change(t, vtune, (start["at"] - TRAN_VTUNE_BEFORE, start["at"]),
+    vtune_change = measure.level_change(measure.column(whole, "time"),
+                                        measure.column(whole, "v(vtune)"),
+                                        (start["at"] - TRAN_VTUNE_BEFORE, start["at"]),
                                         (edge_times[-2], edge_times[-1]))
     corrects = measure.loop_corrects(errors, 1, TRAN_CYCLES, vtune_change)
     up = measure.column(table, "v(xpll.up)")

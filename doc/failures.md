@@ -140,3 +140,13 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
 | The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
 | The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820 (2.83 to 3.64 MHz, run F) |
+
+## Fifth round: loop bench
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The loop bench took 49 to 83 CPU-minutes a corner in run G, 31 to 44 of them in the transistor run | Every deck that holds an XSPICE device makes ngspice cut trtol to 1 for the whole circuit, about 2.5 times the time points of the same run at 7 | `set xtrtol=7` in the pilot and transistor decks |
+| The pilot read the whole loop about 3.5 MHz away from the tuning run for the step size alone | The pilot stepped at about 1.3 ps and the tuning run at 5 ps, and the trapezoidal rule reads a 4 GHz oscillator low by (omega h)^2/12 | One step setting across the search, tuning, pilot and transistor runs |
+| The band scan read a band several codes away from the same band started from rest (code 7 at 4.273 GHz at ss_hot, whose own tuning run reached only 3.977 GHz) | A bank bit that turns on settles in tens of ns, as its off nodes slew from 0.55 of VDD through the bank's bias resistors, longer than the 2.5 ns scan step | The band is found by the logic's binary search, one run from rest for each code read, with the code applied before the operating point |
+| The transistor run could pass with a loop too weak to correct by itself | It started with the reference lagging, and the ring's own drift of about 2 MHz slower over 40 ns helped that correction | The run starts with the reference leading, and VTUNE's change must have the correction's sign |
+| The model agreement vouched for a loop gain up to 30 % off | The model took the filter's and pump's typed values at every corner (450 uA, where the pump gives 475.5 uA at ff_cold) | The filter and pump are simulated at the corner, and the fitted loop-gain ratio is held within 15 % |
