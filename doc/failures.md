@@ -150,3 +150,7 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The band scan read a band several codes away from the same band started from rest (code 7 at 4.273 GHz at ss_hot, whose own tuning run reached only 3.977 GHz) | A bank bit that turns on settles in tens of ns, as its off nodes slew from 0.55 of VDD through the bank's bias resistors, longer than the 2.5 ns scan step | The band is found by the logic's binary search, one run from rest for each code read, with the code applied before the operating point |
 | The transistor run could pass with a loop too weak to correct by itself | It started with the reference lagging, and the ring's own drift of about 2 MHz slower over 40 ns helped that correction | The run starts with the reference leading, and VTUNE's change must have the correction's sign |
 | The model agreement vouched for a loop gain up to 30 % off | The model took the filter's and pump's typed values at every corner (450 uA, where the pump gives 475.5 uA at ff_cold) | The filter and pump are simulated at the corner, and the fitted loop-gain ratio is held within 15 % |
+| The loop bench at tt stopped with an error after its last deck | VTUNE's level before the first pump pulse was read from the transistor run's record after it had been cut 2 ns before the first feedback edge | VTUNE's change is read from the whole record |
+| At ff_cold the settling run held lock for 36 cycles of 140, against 40 | The search's band left the trimmed lock voltage about 0.13 V above VMID, and lock came after 100 cycles | The settling run lasts 170 cycles |
+| At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | Kvco of 166 MHz/V at ICP code 4, the ring's drift against the correction, and a pump that delivers 0.90 of its DC charge in short pulses | Not fixed; listed as a miss |
+| gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | The charge reaching the filter is 0.93 (tt) to 0.90 (ff_cold) of the pump's DC current times the net UP time, so the model's pump is too strong for short pulses | Not fixed; listed as a miss |

@@ -194,4 +194,27 @@ Figures of the runs with `make loop CORNER=...` (schematic). The settling run ha
 and dividers behavioural, and every other run is on transistors. The CPU time of each run is kept
 in `runs/loop_cpu.md`.
 
-RESULTS
+The runs at tt (L1) and ff_cold (L2) had the settling run at 140 cycles. L1's figures are from its
+own waveforms, read again by the bench after a fix to the reading of VTUNE's change.
+
+| Figure | Run | tt (L1) | ff_cold (L2) |
+|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 |
+| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 |
+| Pump at code 4 (uA) | blocks | 451.7 | 476.6 |
+| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 |
+| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 |
+| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 |
+| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 |
+| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 |
+| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 |
+| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 |
+
+At ff_cold the settling run locked too late to hold 40 cycles within 140, which led to the
+170 cycles above. The transistor run's error fell to 0.518 of the first, against half, and
+gain_ratio of the settling run is below 0.85. Over the transistor run's ten cycles the charge
+that reaches the filter's capacitors is 0.934 (tt) and 0.902 (ff_cold) of the pump's DC current at
+code 4 times the net time UP is high, so the pump's short pulses deliver less current than the
+model counts, and the model's loop gain is high by about that much.

@@ -11,24 +11,24 @@ figures are good to about a third. Run G ran alone on the machine.
 
 | Run | Simulated | Run G, tt | This build, tt | This build, ff_cold |
 |---|---|---|---|---|
-| search (run G: scan of 16 bands) | 4 or 5 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | FF_SEARCH_NS |
-| tune | 50 ns | 4.7 | 5.2 | FF_TUNE_NS |
-| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | FF_PILOT_NS |
-| blocks (loop_pump) | 1 us at a 5 ns step | | 0.0012 | FF_PUMP_NS |
-| tran | 89.5 ns | about 22 | 10.5 | FF_TRAN_NS |
-| settle | 1.12 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | FF_SETTLE_NS |
+| search (run G: scan of 16 bands) | 4 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | 5.8 |
+| tune | 50 ns | 4.7 | 5.2 | 5.3 |
+| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | 12.5 |
+| blocks (loop_pump) | 1 us at a 5 ns step | | 0.0012 | 0.0017 |
+| tran | 89.4 to 89.5 ns | about 22 | 10.5 | 11.9 |
+| settle | 1.12 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | 0.38 |
 
 ## CPU seconds of each step
 
 | Step | Run G, tt | Run G, ss_hot | Run G, ff_cold | This build, tt | This build, ff_cold |
 |---|---|---|---|---|---|
-| search (run G: scan) | 323 | 279 | 395 | 120 | FF_SEARCH |
-| tune | 236 | 223 | 296 | 260 | FF_TUNE |
-| pilot | 714 | 488 | 969 | 280 | FF_PILOT |
-| blocks (lpf and loop_pump) | | | | 1.2 | FF_BLOCKS |
-| tran | 2031 | 1343 | 2636 | 941 | FF_TRAN |
-| settle | 594 | 608 | 675 | 396 | FF_SETTLE |
-| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | FF_SUM |
+| search (run G: scan) | 323 | 279 | 395 | 120 | 151 |
+| tune | 236 | 223 | 296 | 260 | 264 |
+| pilot | 714 | 488 | 969 | 280 | 238 |
+| blocks (lpf and loop_pump) | | | | 1.2 | 1.7 |
+| tran | 2031 | 1343 | 2636 | 941 | 1060 |
+| settle | 594 | 608 | 675 | 396 | 429 |
+| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | 35.7 |
 
 The aim of about 18 CPU-minutes a corner is missed. The transistor run is 47 % of the sum at tt by
 itself: its 89.5 ns of the whole PLL need about 19300 time points at the 5 ps maximum step, which
@@ -39,9 +39,9 @@ is the least of 50 steps a 4 GHz cycle that a frequency reading needs.
 | Run | Corner | What changed | Figures | CPU |
 |---|---|---|---|---|
 | Scratch A (not committed) | tt | Run G's bench with `xtrtol=7` in the transistor deck only, reference lagging | Band 9, tuning lock 0.6251 V, pilot 4.00996 GHz (offset 9.96 MHz, pilot at trtol 1), trimmed 0.5806 V; errors -147.94, -143.75, -128.42, -108.64, -87.01, -65.68, -45.73, -27.20, -9.98, 6.01, 20.48 ps; tran_fout 3.99148 GHz | scan 207, tune 221, pilot 812, tran 1324 s (18352 points) |
-| SCRATCH_B | | | | |
+| Scratch B (not committed) | tt | Run G's bench with `xtrtol=7` in the pilot and transistor decks, reference lagging, on scratch A's tuning run | Pilot 4.00631 GHz (offset 6.31 MHz), trimmed 0.5969 V; errors -152.69, -155.82, -147.74, -134.24, -118.13, -101.71, -86.13, -71.55, -57.68, -44.48, -32.36 ps; tran_fout 3.99386 GHz | pilot 295 s (27 ns, 5901 points), tran 996 s (18408 points) |
 | L1 | tt | Every change of this build (bisection, xtrtol in pilot and transistor decks, pilot of one period, settling run of 140 cycles, reference leading, model from the corner's filter and pump, gain_ratio) | See below | search 120, tune 260, pilot 280, blocks 1.2, tran 941, settle 396 s: 33.3 CPU-minutes |
-| L2 | ff_cold | As L1 | See below | FF_CPU |
+| L2 | ff_cold | As L1 | See below | search 151, tune 264, pilot 238, blocks 1.7, tran 1060, settle 429 s: 35.7 CPU-minutes |
 
 L1 stopped with an error after its last deck: VTUNE's level before the first pump pulse was read
 from the transistor run's record after it had been cut 2 ns before the first feedback edge. The
@@ -50,14 +50,48 @@ without simulating again. L2 ran with the corrected code.
 
 | Figure | L1, tt | L2, ff_cold |
 |---|---|---|
-| Search readings (GHz) and band | 8: 4.02669, 9: 3.99140, 10: 3.94698, 12: 3.86432; band 9 | FF_SEARCH_READ |
-| Tuned band, lock voltage of the tuning run (V), Kvco there (MHz/V) | 9, 0.6251, 223.8 | FF_TUNE_FIG |
-| Pilot frequency (GHz), offset (MHz), trimmed lock voltage (V) | 4.00667, 6.67, 0.5953 | FF_PILOT_FIG |
-| First divided period (PH0 cycles), reset release phase | 32, 0.286 | FF_PILOT_CYC |
-| Pump at code 4 (uA), R1 (kohm), C1, C2, C3 (pF), R3 (kohm) | 451.73, 4.674, 75.02, 1.756, 0.102, 1.999 | FF_BLOCKS_FIG |
-| Settling: locked, lock time (us), held cycles, final error (ps), final VTUNE (V) | 1, 0.266, 107, 5.8, 0.594 | FF_SETTLE_FIG |
-| Transistor run errors (ps), first and after each cycle | 147.20, 138.09, 129.95, 119.20, 107.30, 95.91, 85.72, 76.49, 67.71, 59.14, 51.31 | FF_TRAN_ERR |
-| tran_vtune_mv, tran_sign_ok | 18.87, 1 | FF_TRAN_SIGN |
-| tran_fout_ghz, tran_order_ok, power_mw | 4.00472, 1, 33.14 | FF_TRAN_MISC |
-| step_err_pct, settling and transistor run (%) | 6.65, 9.51 | FF_STEP |
-| gain_ratio, settling and transistor run | 0.916, 0.901 | FF_GAIN |
+| Search readings (GHz) and band | 8: 4.02669, 9: 3.99140, 10: 3.94698, 12: 3.86432; band 9 | 8: 4.13505, 10: 4.05711, 11: 4.02645, 12: 3.97662; band 12 |
+| Tuned band, lock voltage of the tuning run (V), Kvco there (MHz/V) | 9, 0.6251, 223.8 | 12, 0.7213, 165.8 |
+| Pilot frequency (GHz), offset (MHz), trimmed lock voltage (V) | 4.00667, 6.67, 0.5953 | 4.00640, 6.40, 0.6827 |
+| First divided period (PH0 cycles), reset release phase | 32, 0.286 | 32, 0.284 |
+| Pump at code 4 (uA), R1 (kohm), C1, C2, C3 (pF), R3 (kohm) | 451.73, 4.674, 75.02, 1.756, 0.102, 1.999 | 476.57, 4.172, 67.54, 1.581, 0.092, 1.788 |
+| Settling (140 cycles): locked, lock time (us), held cycles, final error (ps), final VTUNE (V) | 1, 0.266, 107, 5.8, 0.594 | 0, 0.834, 36, -9.2, 0.683 |
+| Transistor run errors (ps), first and after each cycle | 147.20, 138.09, 129.95, 119.20, 107.30, 95.91, 85.72, 76.49, 67.71, 59.14, 51.31 | 146.39, 141.59, 135.94, 128.21, 120.12, 112.35, 104.60, 96.68, 89.11, 82.26, 75.86 |
+| tran_vtune_mv, tran_sign_ok | 18.87, 1 | 24.24, 0 |
+| tran_fout_ghz, tran_order_ok, power_mw | 4.00472, 1, 33.14 | 4.00364, 1, 38.39 |
+| step_err_pct, settling and transistor run (%) | 6.65, 9.51 | 11.78, 9.15 |
+| gain_ratio, settling and transistor run | 0.916, 0.901 | 0.835, 0.879 |
+
+L2's settling and transistor runs shared the machine for their first 4 minutes with a third run of
+this build's checks, so its CPU figures read somewhat high.
+
+## xtrtol alone
+
+Run G at tt gave step_err_pct 6.11 and 6.04 %, transistor-run errors from -156.7 to -35.9 ps and
+tran_fout 3.99401 GHz (`runs/values.csv`, README). Scratch A set xtrtol=7 in the transistor deck
+only, so that its pilot still stepped at about 1.3 ps. The pilot then read the whole loop 3.65 MHz
+faster than scratch B's pilot at the same voltage, the trimmed voltage came out 16 mV low, and the
+errors moved by up to 56 ps (ending at +20.5 ps) with tran_fout 2.5 MHz low. With both decks at
+xtrtol=7 (scratch B), the first error is within 4 ps of run G's, the last within 3.5 ps
+(-32.4 against -35.9 ps), and tran_fout within 0.15 MHz, while the pilot took 10.9 s a simulated
+ns against 30.1 and the transistor run 11.1 against about 22.
+
+## Misses of L2 (ff_cold)
+
+- The settling run of 140 cycles locked after 100 cycles (0.834 us) and held 36, against 40. The
+  band search left the trimmed lock voltage about 0.13 V above VMID (band 12, 3.977 GHz at VMID on
+  the ring and tree), against about 0.045 V at tt, where lock came after 33 cycles. The bench
+  now runs 170 cycles. L2 was not run again with them.
+- The transistor run's error fell from 146.4 to 75.9 ps (0.518 of the first) against half, so
+  tran_sign_ok is 0, while VTUNE rose by 24.2 mV as the correction needs. The loop runs at ICP
+  code 4, where Kvco at the trimmed voltage is 166 MHz/V against 224 at tt, the ring's own drift
+  (about 2 MHz slower over 40 ns) works against the correction, and the pump delivers less charge
+  than the model counts (below).
+- gain_ratio is 0.835 for the settling run against 0.85 (0.879 for the transistor run). In the
+  settling run the oscillator is the model's own curve with the same channel load, and the filter
+  values come from the same cell's .ac, so the term that differs is the pump. Over the transistor
+  run's ten cycles, the charge that reaches the filter's capacitors (C1, C2, C3, C_fast and C_ch
+  times their nodes' change) is 0.934 at tt and 0.902 at ff_cold of the pump's DC current at
+  code 4 times the time UP is high less the time DN is high. Short pulses therefore deliver about
+  7 to 10 % less current than the 500 ns halves of the pump run, and the model, which takes the
+  DC current for pulses as wide as the error, has too high a loop gain by about that much.
