@@ -167,3 +167,17 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | After a reset with the ring stopped, ROT drifted up through 0.3 V within 4 ns | The reset set the latches, which could not hold without a clock | The same doubled mirror |
 | The ring check would pass a dead ring or the doubled mode | One window of 96 to 160 Q4 counts, which the first divider running free (127 to 147 counts) also gives | Q4 counted at codes 15 and 0, which must differ by 10 counts or more in the tuning direction |
 | The rot_det deck's operating point failed with the divider chain out of reset | The TSPC divider and retime had no consistent static state with every latch at balance | DIV_RSTB low at the start and raised with RING_EN, as the logic drives it |
+
+## Loop bench run time and agreement
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The loop bench took 49 to 83 CPU-minutes a corner in run G, 31 to 44 of them in the transistor run | Every deck that holds an XSPICE device makes ngspice cut trtol to 1 for the whole circuit, about 2.5 times the time points of the same run at 7 | `set xtrtol=7` in the pilot and transistor decks |
+| The pilot read the whole loop about 3.5 MHz away from the tuning run for the step size alone | The pilot stepped at about 1.3 ps and the tuning run at 5 ps, and the trapezoidal rule reads a 4 GHz oscillator low by (omega h)^2/12 | One step setting across the search, tuning, pilot and transistor runs |
+| The band scan read a band several codes away from the same band started from rest (code 7 at 4.273 GHz at ss_hot, whose own tuning run reached only 3.977 GHz) | A bank bit that turns on settles in tens of ns, as its off nodes slew from 0.55 of VDD through the bank's bias resistors, longer than the 2.5 ns scan step | The band is found by the logic's binary search, one run from rest for each code read, with the code applied before the operating point |
+| The transistor run could pass with a loop too weak to correct by itself | It started with the reference lagging, and the ring's own drift of about 2 MHz slower over 40 ns helped that correction | The run starts with the reference leading, and VTUNE's change must have the correction's sign |
+| The model agreement vouched for a loop gain up to 30 % off | The model took the filter's and pump's typed values at every corner (450 uA, where the pump gives 475.5 uA at ff_cold) | The filter and pump are simulated at the corner, and the fitted loop-gain ratio is held within 15 % |
+| The loop bench at tt stopped with an error after its last deck | VTUNE's level before the first pump pulse was read from the transistor run's record after it had been cut 2 ns before the first feedback edge | VTUNE's change is read from the whole record |
+| At ff_cold the settling run held lock for 36 cycles of 140, against 40 | The search's band left the trimmed lock voltage about 0.13 V above VMID, and lock came after 100 cycles | The settling run lasts 170 cycles |
+| At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | Kvco of 166 MHz/V at ICP code 4, the ring's drift against the correction, and a pump that delivers 0.90 of its DC charge in short pulses | Not fixed; listed as a miss |
+| gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | The charge reaching the filter is 0.93 (tt) to 0.90 (ff_cold) of the pump's DC current times the net UP time, so the model's pump is too strong for short pulses | Not fixed; listed as a miss |

@@ -1,36 +1,59 @@
 # Loop bench
 
 `elvox/blocks.py` is the bench named loop in `signoff/elvox.toml`, and signoff runs it once at each
-corner. Its decks are the plain ngspice files `benches/loop_*.sp`. The runner in `elvox/decks.py`
-copies each deck into the corner's folder, puts the corner's models, the listed cells and the
-levels above after the title line, and replaces the `.param` defaults that the bench passes. Every
-deck runs on one thread with trap integration and a fixed maximum step, writes its waveforms with
-`wrdata` and reports its own CPU time (`rusage time`). Every figure comes from the waveforms
-through `elvox/measure.py`. A failed simulation or a missing waveform ends the bench with an error,
-so no row is printed from it.
+corner. Its decks are the plain ngspice files `benches/loop_*.sp`, with `benches/lpf.sp` for the
+filter. The runner in `elvox/decks.py` copies each deck into the corner's folder, puts the corner's
+models, the listed cells and the levels above after the title line, and replaces the `.param`
+defaults that the bench passes. Every deck runs on one thread with trap integration and a fixed
+maximum step, writes its waveforms with `wrdata` and reports its own CPU time (`rusage time`).
+Every deck is simulated in the run that prints its figures, and no result is kept between runs.
+Every figure comes from the waveforms through `elvox/measure.py`. A failed simulation or a missing
+waveform ends the bench with an error, so no row is printed from it.
 
 ## Runs
 
-The runs follow one another, except that the two halves of the scan go together, and the settling
-and transistor runs start together once the pilot is done. The bench therefore runs two ngspice
-processes at most.
+The runs follow one another, except that the settling and transistor runs start together once the
+filter and pump have been simulated. The bench therefore runs two ngspice processes at most.
 
 | Run | Deck | Circuit | Purpose | Printed |
 |---|---|---|---|---|
-| scan | loop_scan | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | All sixteen bands at VTUNE = 0.55 V, 2.5 ns each, largest capacitance first, in two runs of eight bands (15 to 8 and 7 to 0) side by side. The band nearest 4.0 GHz becomes the preset band, as the logic's nearest-band search would leave it | `scan_freq_ghz`, `scan_band` |
-| tune | loop_tune | as scan, at the preset band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
-| pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the feedback edge times and the reference path's delay | `pilot_fout_ghz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_short_periods`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
-| tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference lagging | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
-| settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the preset band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_final_error_ps`, `settle_vtune_final_v` |
+| search | loop_band | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | The band, by the logic's binary search at VTUNE = 0.55 V, one run from rest for each code read | `search_freq_ghz`, `search_band` |
+| tune | loop_tune | as search, at the chosen band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
+| pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the first feedback edge and the reference path's delay | `pilot_fout_ghz`, `pilot_offset_mhz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_first_cycles`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
+| blocks | lpf, loop_pump | lpf alone; bias_ref and cp with VCTRL forced | The filter's values (.ac) and the pump's current at ICP code 4, both at the trimmed lock voltage, for the loop model | `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
+| tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference leading | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_vtune_mv`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
+| settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the chosen band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_held_cycles`, `settle_final_error_ps`, `settle_vtune_final_v` |
 
-Each run also prints its CPU time as `RUN_cpu_s`, and both runs are compared with the loop model
-(`step_err_pct`, settling run first).
+Each run also prints its CPU time as `RUN_cpu_s`. Both closed-loop runs are then compared with the
+loop model (`step_err_pct` and `gain_ratio`, settling run first).
 
-The scan's short steps can read a band several steps away from the same band started from rest,
-because a bank bit that turns on settles in 4 to 11 ns, longer than a scan step
-(`scan_band_readings` in `signoff/pending`). While the tuned band's curve misses 4.0 GHz within 0.30 to 0.80 V, the next band on the side of
-4.0 GHz is tuned, up to five bands, as the logic's final comparison with the neighbouring code would
-do, and `tune_band` names the band used.
+## Step setting
+
+The search, tuning, pilot and transistor runs all use `tran 5p` with a 5 ps maximum step and
+ngspice's default trtol of 7. The pilot and transistor decks hold XSPICE devices (the reset
+release below), which make ngspice cut trtol to 1 for the whole circuit, so both set `xtrtol=7`.
+The trapezoidal rule reads a 4 GHz oscillator low by about (omega h)^2/12, so runs whose
+frequencies are compared must step alike. `pilot_offset_mhz` is the pilot's frequency less 4.0 GHz,
+which is the tuning curve's frequency at the voltage the pilot is forced to, so it shows the
+difference between the whole loop and the ring with its phase tree.
+
+## Band search
+
+The search follows the control logic. From code 8 down to code 1, each bit is set and kept while
+the code runs at 4.0 GHz or faster at VTUNE = 0.55 V (higher codes are slower). The result is then
+compared with its neighbour across 4.0 GHz, which the search has already read, and the nearer one
+is kept (`measure.band_search`). Four runs are needed, and a fifth (code 0) only when every code
+is slower than 4.0 GHz.
+
+Each code is read in its own run from rest, with the band code applied before the operating point.
+A bank bit that turns on in a running ring takes tens of ns to settle, because its off nodes slew
+from 0.55 of VDD through the bank's bias resistors, so a code changed within one run would be read
+too early. The ring is kicked at 0.3 ns and the frequency is read from 4.5 to 6.5 ns.
+
+The search reads at one voltage over a short window, so its band can still miss 4.0 GHz within
+0.30 to 0.80 V. While the tuned band's curve misses 4.0 GHz, the next band on the side of 4.0 GHz
+is tuned, up to five bands, as the logic's final comparison with the neighbouring code would do,
+and `tune_band` names the band used.
 
 ## Varactor channel load
 
@@ -46,20 +69,20 @@ just before the step is the tail of the step to 0.60 V, so its remaining charge 
 same time constant. `tune_vtune_load_pf` is C_fast + C_ch, the load at the loop's frequencies.
 
 The frequency of each point is read 2.5 to 6 ns after its step, when the channel nodes still lag
-VTUNE by several tens of millivolts of its 0.1 V step. Each point is therefore placed at the channel nodes' mean voltage over its
-window, computed from the VTUNE waveform with the fitted time constant
+VTUNE by about 30 to 40 mV. Each point is therefore placed at the channel nodes' mean voltage over
+its window, computed from the VTUNE waveform with the fitted time constant
 (`measure.channel_voltage`). The curve is then the static frequency against the channel voltage,
-which is VTUNE in steady state. Placed at the step's VTUNE instead, the curve reads low by an amount
-that follows the local Kvco, and the pilot's offset does not hold away from the pilot's voltage
-(see the failure notes).
+which is VTUNE in steady state. Placed at the step's VTUNE, the curve would read 5 to 12 MHz low,
+by an amount that follows the local Kvco.
 
 ## Pilot and trim
 
 The whole loop runs a little away from the ring-and-tree tuning run at the same VTUNE, because the
-divider, retime and rotation loads differ. The pilot runs it once at the tuning's lock voltage and
-measures its frequency over the last 10 ns. The tuning curve is moved by that difference, and the
-trimmed lock voltage is where the moved curve reaches 4.0 GHz. The same run gives the feedback edge
-times and the delay from the reference source to REF_CK.
+divider, retime and rotation loads differ. The pilot runs it at the tuning's lock voltage for one
+divided period after the dividers leave reset and measures its frequency over the last 10 ns. The
+tuning curve is moved by that difference, and the trimmed lock voltage is where the moved curve
+reaches 4.0 GHz. The same run gives the first feedback edge and the delay from the reference
+source to REF_CK.
 
 The TSPC divider leaves reset on DIV_RSTB. A release near a rising edge of its 1 GHz clock can make
 the first Q8 edge late, and retime then samples it a cycle later, so the first divided period comes
@@ -67,10 +90,9 @@ out a cycle short. The bench therefore releases DIV_RSTB at a known point of the
 cycle. A request at 6.5 ns is sampled on the next falling crossing of CK1P less CK1N and released
 250 ps later, in the middle of the TSPC clock's low half. The sampling flip-flop and its bridges
 are XSPICE models in the testbench, outside the IP, where they stand in for the logic that drives
-DIV_RSTB. `pilot_release_phase` gives the release
-in cycles after that falling crossing, and `pilot_short_periods` counts divided periods before the
-first full one (0 when the release works). The first full period is found by
-`measure.first_full_period`.
+DIV_RSTB. `pilot_release_phase` gives the release in cycles after that falling crossing.
+`pilot_first_cycles` counts PH0's cycles in the first divided period, and the bench stops with an
+error unless it is 32, because the transistor run's reference is placed from that edge.
 
 ## Transistor run
 
@@ -83,31 +105,36 @@ lock. The reset is released as in the pilot. The run stops 1 ns after the tenth 
 edge would come in lock.
 
 The pilot ran at the tuning's lock voltage, so its feedback edge is stretched to the trimmed
-frequency, counted from the ring's kick at 0.3 ns. The reference source rests at 0 V and steps to
-the trough of its sine a quarter period before the first rising crossing, placed so that the first
-REF_CK edge comes 150 ps after the first FB_CK edge. The reference lags, so the oscillator must
-slow down, and any drift of the ring that speeds it up works against the correction.
+frequency, counted from the ring's kick. The reference source rests at 0 V and steps to the trough
+of its sine a quarter period before the first rising crossing, placed so that the first REF_CK
+edge comes 150 ps before the first FB_CK edge. The reference leads, so the oscillator must speed up
+and VTUNE must rise.
+
+The ring started from rest falls by about 2 MHz over its first 40 ns while the cores' AC-coupled
+varactor and tail bias nodes (time constants of 6 to 80 ns) settle. The pilot shows the same fall
+with VTUNE forced. This drift slows the ring, which works against the correction a leading
+reference needs, so it can't make the run pass. The loop model does not contain it.
 
 The receiver's input coupling (20 kohm with 1 pF, a 20 ns time constant) is near its steady state
 at the sine's trough, so REF_CK's period is even from the first edge. A sine started at a zero
-crossing leaves an offset of about 1/(2 pi f tau), a sixteenth of its amplitude, on the coupling.
-The pilot and the settling run start their
-reference the same way.
+crossing would leave an offset of about 1/(2 pi f tau), a sixteenth of its amplitude, on the
+coupling. The pilot and the settling run start their reference the same way.
 
 | Figure | Definition |
 |---|---|
-| tran_phase_error_ps | Phase error at the first REF_CK rising edge, the nearest FB_CK rising edge less the REF_CK edge (negative when the reference lags) |
+| tran_phase_error_ps | Phase error at the first REF_CK rising edge, the nearest FB_CK rising edge less the REF_CK edge (positive when the reference leads) |
 | tran_error_ps | Phase error at the REF_CK edge that ends each of the ten cycles |
-| tran_sign_ok | 1 when the first error is negative, as applied, and the error after the tenth cycle is half of the first or less in magnitude (`measure.error_shrinks`) |
+| tran_vtune_mv | VTUNE's mean over the last reference cycle less its mean over the 2 ns before the first pump pulse |
+| tran_sign_ok | 1 when the first error is positive, as applied, the error after the tenth cycle is half of the first or less in magnitude, and `tran_vtune_mv` is positive (`measure.loop_corrects`) |
 | tran_updn_ps | Time UP is high less time DN is high over the run, printed as a diagnostic only |
 | tran_count | Rising zero crossings of PH0 between successive FB_CK rising edges, one value for each of the ten divided cycles |
 | tran_fout_ghz | PH0's frequency over those cycles |
 | tran_order_ok | 1 when every adjacent spacing lies within 10 degrees of +45 (PHk lags PH(k-1)) and the frequency is within 1 % of 32 times the reference |
 | power_mw | Supply current over the ten divided cycles, integrated over ngspice's uneven steps and divided by their duration, times VDD, with the 30 fF loads and without the reference source |
 
-The lock row is judged on the loop's own signals at the detector's inputs, not on the pump's
-pulses. With UP and DN swapped at the pump, or VCTRL left open, the error grows or stays, and the
-row fails.
+The lock row is judged on the loop's own signals, the phase errors at the detector's inputs and
+VTUNE, not on the pump's pulses. With UP and DN swapped at the pump, or VCTRL left open, the error
+grows or stays and VTUNE falls or stays, and the row fails.
 
 ## Settling run
 
@@ -116,17 +143,19 @@ frequency against VTUNE is the tuning run's six points, each moved by the pilot'
 difference, so the curve passes through 4.0 GHz at the trimmed lock voltage. Between the points it
 is linear, and beyond the end points it follows the end segments. VTUNE carries the tuning run's
 C_fast, and R_ch and C_ch lead from it to a channel node, whose voltage sets the frequency as in
-the cores. The feedback clock is a CML pair
-of 0.2 V a side with edges of about 30 ps, driven through 500 ohm into the real cml2cmos of the
-feedback path. The reference path,
-detector, pump, filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds
-VCTRL at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run
-lasts 240 reference cycles (1.92 us) at a 40 ps maximum step, which leaves room for the 40 held
-cycles, the lock time (`settle_lock_time_us`) and the 40 locked cycles that the judgement needs.
+the cores. The feedback clock is a CML pair of 0.2 V a side with edges of about 30 ps, driven
+through 500 ohm into the real cml2cmos of the feedback path. The reference path, detector, pump,
+filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds VCTRL at VMID for
+the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
+reference cycles (1.36 us) at a 40 ps maximum step. The time to lock follows the distance from
+VMID to the trimmed lock voltage, which the band search leaves at up to about half a band step.
+Lock came after 33 cycles at tt (about 0.045 V from VMID) and 100 cycles at ff_cold (about 0.13 V), so 170
+cycles hold the 40 judged cycles with some 30 to spare.
 
 The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
-25 ps, for at least 40 reference cycles up to the end of the run. The bench fails when the trimmed
-lock voltage or VTUNE at the end of the run lies outside 0.30 to 0.80 V.
+25 ps, for at least 40 reference cycles up to the end of the run (`settle_held_cycles` counts
+them). The bench fails when the trimmed lock voltage or VTUNE at the end of the run lies outside
+0.30 to 0.80 V.
 
 ## Comparison with the model
 
@@ -135,35 +164,57 @@ reference cycle at a time from the run's own state when the loop closes. That st
 error at the first compared REF_CK edge, the filter nodes (C1's node, VCTRL and VTUNE) just
 before the first pump pulse, the channel node's mean over the 0.5 ns before it (core 0's two
 channel nodes in the transistor run, whose swing cancels in their mean), and the run's measured
-REF_CK periods. Its oscillator is the moved
-tuning curve of the tuning run, linear between the six points, so the frequency error at the start
-and the change of Kvco over the run's VTUNE excursion are both included. The pump is the nominal
-450 uA at code 4 with pulses as wide as the error, the filter is that of `cells/lpf.spice` (R1
-4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF) and the cores' load is the tuning run's
-C_fast, R_ch and C_ch, with the frequency taken from the channel node.
-The settling run is compared from the first REF_CK edge after HOLD falls, the transistor run from
-its first edge.
+REF_CK periods. The settling run is compared from the first REF_CK edge after HOLD falls, the
+transistor run from its first edge.
+
+The model is built from the corner's own blocks, never from typed values:
+
+| Model term | Source |
+|---|---|
+| Oscillator | The tuning run's curve moved by the pilot's offset, linear between the six points, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
+| Cores' load | The tuning run's C_fast, R_ch and C_ch, with the frequency taken from the channel node |
+| Filter | R1, C1, C2, R3 and C3 from the lpf deck's .ac at the trimmed lock voltage (`measure.filter_values`) |
+| Pump | The mean of the UP and DN currents at ICP code 4 with VCTRL forced to the trimmed lock voltage, each read 380 to 495 ns into its 500 ns half of the loop_pump run (`measure.pump_current`), with pulses as wide as the error |
 
 `step_err_pct` is the largest difference between the model's and the run's error over the run's
-cycles, in percent of the first error (`measure.step_error_pct`). It is printed twice, for the
-settling run and then for the transistor run, and must be 20 % or less. A model with half or twice
-the pump current or Kvco differs from the loop it was made from by more than 30 % on a 150 ps step
-(`tests/test_model.py`).
+cycles, in percent of the first error (`measure.step_error_pct`). It is printed for the settling
+run and then for the transistor run, and must be 20 % or less.
 
-The transistor run's ring is started from rest 9 ns before the first edge, and its frequency then
-falls slowly over the next 40 ns while the cores' AC-coupled varactor and tail bias nodes
-(time constants of 6 to 80 ns) settle. The pilot shows the same fall with VTUNE forced. The model
-does not contain this drift, which helps the correction.
+A step error of 20 % lets the loop gain be about 30 % off, so the gain is also fitted.
+`gain_ratio` is the factor on the model's pump current (a scale on Icp R1 Kvco) whose response
+fits the run's errors best in least squares over the same cycles (`elvox.model.gain_ratio`). The
+factor is searched from 0.25 to 4. A best fit at either end of that range, or one that leaves an
+rms residual above a fifth of the first error, ends the bench with an error, because such a
+record is not the loop's step response. The project holds `gain_ratio` within 0.85 to 1.15 at every
+corner, for the settling run and then the transistor run.
 
 ## Results
 
-The loop bench's rows are lock_typical and lock (settling run), lock_transistors_typical,
-lock_transistors, lock_count, lock_mode and phase_order (transistor run), power and power_corners,
-and model_agreement (`step_err_pct`, settling run first). Their figures at each corner are those of
-the last whole run, in `runs/table.md` and `runs/values.csv`, and every other figure in the tables
-above is printed by the bench in the same run (schematic; the settling run has the oscillator and
-dividers behavioural). The REF_CK periods of the transistor run lie within a few ps of 8.000 ns
-from the first edge, because the reference starts at its trough.
+Figures of the runs with `make loop CORNER=...` (schematic). The settling run has the oscillator
+and dividers behavioural, and every other run is on transistors. The CPU time of each run is kept
+in `runs/loop_cpu.md`.
 
-The CPU time of each run is kept in `runs/cpu.md` and, for the last whole run,
-`runs/cpu_whole_run.md`.
+The runs at tt (L1) and ff_cold (L2) had the settling run at 140 cycles. L1's figures are from its
+own waveforms, read again by the bench after a fix to the reading of VTUNE's change.
+
+| Figure | Run | tt (L1) | ff_cold (L2) |
+|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 |
+| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 |
+| Pump at code 4 (uA) | blocks | 451.7 | 476.6 |
+| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 |
+| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 |
+| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 |
+| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 |
+| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 |
+| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 |
+| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 |
+
+At ff_cold the settling run locked too late to hold 40 cycles within 140, which led to the
+170 cycles above. The transistor run's error fell to 0.518 of the first, against half, and
+gain_ratio of the settling run is below 0.85. Over the transistor run's ten cycles the charge
+that reaches the filter's capacitors is 0.934 (tt) and 0.902 (ff_cold) of the pump's DC current at
+code 4 times the net time UP is high, so the pump's short pulses deliver less current than the
+model counts, and the model's loop gain is high by about that much.
