@@ -51,36 +51,37 @@ Xr2sp VDD sample2_p VSS rppd w=0.5u l=9.5u ; 5 kohm, 0.2 V swing
 Xr2sn VDD sample2_n VSS rppd w=0.5u l=9.5u ; 5 kohm, 0.2 V swing
 
 * first sample to cmos, high when the sample is high
-* With PH0 stopped both latches fall to balance within a few ns. This comparator then reads
-* a high PH1, so a dead ring gives ROT low whatever the last run left.
 XMa1t amp1_tail replica VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; half the replica, 10 uA
 XMa1l amp1_left sample1_n amp1_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static input, small
 XMa1r amp1_right sample1_p amp1_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static input, small
 XMa1dl amp1_left amp1_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
 XMa1dr amp1_right amp1_right VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
-XMa1u high1 amp1_right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; two units, 10 uA against the 5 uA sunk at balance, so a balanced sample reads high
+XMa1u high1 amp1_right VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; unity mirror
 XMa1m amp1_mirror amp1_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; unity mirror
 XMa1d amp1_mirror amp1_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 XMa1o high1 amp1_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 
 * second sample to cmos, high when the sample is high
+* With PH0 stopped both latches fall to balance within a few ns. This comparator then reads a
+* high PH2, so a dead ring gives ROT low whatever the last run left. Its offset sits on PH2,
+* which has 90 degrees of margin in the +45 rotation, and not on PH1, which has only 45.
 XMa2t amp2_tail replica VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; half the replica, 10 uA
 XMa2l amp2_left sample2_n amp2_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static input, small
 XMa2r amp2_right sample2_p amp2_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; static input, small
 XMa2dl amp2_left amp2_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
 XMa2dr amp2_right amp2_right VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; diode load
-XMa2u high2 amp2_right VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; unity mirror
+XMa2u high2 amp2_right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; two units, 10 uA against the 5 uA sunk at balance, so a balanced sample reads high
 XMa2m amp2_mirror amp2_left VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; unity mirror
 XMa2d amp2_mirror amp2_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 XMa2o high2 amp2_mirror VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; unity mirror
 
 * reset while RSTB is low
-* Both latches of the first sample are forced to a high PH1, which holds ROT low while the ring
+* Both latches of the second sample are forced to a high PH2, which holds ROT low while the ring
 * stops and starts.
 XMrip reset RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, two small gates to drive
 XMrin reset RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; inverter, two small gates to drive
-XMr1m master1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
-XMr1s sample1_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
+XMr2m master2_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
+XMr2s sample2_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 0.15 mA through the 5 kohm load, 0.75 V, over three times the 0.2 V swing
 
 * output nor
 XMn1 ROT high1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic gate, minimum

@@ -61,9 +61,9 @@ The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each
 
 ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 15 degrees (ss_hot, 3.4 GHz). The effective sampling instant lies later in the cycle at the lower frequency.
 
-When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The first comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH1, and ROT is low whenever the first sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, so sampling is unchanged.
+When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The second comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH2, and ROT is low whenever the second sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, but a sample taken near its phase's crossing regenerates slowly and the offset moves the decision later. The offset sits on PH2, which crosses 90 degrees after PH0 in the +45 degree rotation, and not on PH1, which crosses 45 degrees after it. Placed on PH1 it moved PH1's edge in the table above past 45 degrees at ss_hot and 3.4 GHz, so the +45 degree rotation read ROT low there (notes bench rot_det, this round). With the offset on PH2 the table above is unchanged (notes bench rot_det at tt, ss_hot and ff_cold, after the change).
 
-RSTB is driven by RING_EN. While it is low, an inverter turns on two NMOS of 0.5 um that pull the first sample's master and slave to a high PH1, and ROT is low. They draw about 0.15 mA each through the 5 kohm loads, which puts the master 0.73 V and the slave 0.85 V from balance at tt, against the latch's 0.2 V swing. The logic clears its own copy of ROT with RING_EN as well. The reset draws about 0.3 mA while the ring is off and nothing while it runs.
+RSTB is driven by RING_EN. While it is low, an inverter turns on two NMOS of 0.5 um that pull the second sample's master and slave to a high PH2, and ROT is low. They draw about 0.15 mA each through the 5 kohm loads, which puts the master 0.73 V and the slave 0.85 V from balance at tt, against the latch's 0.2 V swing. The logic clears its own copy of ROT with RING_EN as well. The reset draws about 0.3 mA while the ring is off and nothing while it runs.
 
 ### Phase loads
 
@@ -129,7 +129,7 @@ The reset is checked by `benches/rot_det.sp` (`make deck STEP=rot_det CORNER=tt`
 | forward again | 1 | 1 | 1 | 1 |
 | reversed, after a reset | 0 | 0 | 0 | 0 |
 
-The first div2_cml divides PH0 by two in the forward segment at all three corners. With PH0 stopped it runs free at 2.181, 1.996 and 2.319 GHz at tt, ss_hot and ff_cold, which the ring check would count as 139.6, 127.7 and 148.4 Q4 edges in 64 cycles, inside its 96 to 160. Each run took 51 to 69 s of CPU. Before the comparator's mirror was doubled, the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
+The first div2_cml divides PH0 by two in the forward segment at all three corners. With PH0 stopped it runs free at 2.181, 1.996 and 2.319 GHz at tt, ss_hot and ff_cold, which the ring check would count as 139.6, 127.7 and 148.4 Q4 edges in 64 cycles, inside its 96 to 160. Each run took 67 to 76 s of CPU (rot_det step at tt, ss_hot and ff_cold, with the offset on the second comparator). With unity mirrors in both comparators the tt run gave 1 with the ring stopped and RING_EN high, and ROT drifted up through 0.3 V within 4 ns after the reset was released with the ring stopped.
 
 
 ## Simulation notes

@@ -163,8 +163,9 @@ from the schematic, in the bench named, on the design of the round the entry bel
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| rot_det kept ROT high with PH0 stopped (1.14 V at tt) | With no clock the latches fall to balance, and the comparators at zero input happened to read both samples low | The first comparator's PMOS mirror is twice the diode, so a balanced first sample reads a high PH1, and RING_EN resets the first sample |
+| rot_det kept ROT high with PH0 stopped (1.14 V at tt) | With no clock the latches fall to balance, and the comparators at zero input happened to read both samples low | The second comparator's PMOS mirror is twice the diode, so a balanced second sample reads a high PH2, and RING_EN resets the second sample |
 | After a reset with the ring stopped, ROT drifted up through 0.3 V within 4 ns | The reset set the latches, which could not hold without a clock | The same doubled mirror |
+| With the doubled mirror on the first comparator, the +45 degree rotation read ROT low at ss_hot and 3.4 GHz, and PH1's edge moved from 20 to 25 degrees to 30 to 35 at tt and 3.4 GHz (notes bench rot_det) | A sample taken near PH1's crossing regenerates slowly, and the comparator's offset moved the decision later, past PH1's 45 degrees | The offset and the reset moved to the second sample, whose phase has 90 degrees of margin; the edges are back at 20 to 25, 25 to 30 and 10 to 20 degrees at 3.4 GHz at tt, ss_hot and ff_cold |
 | The ring check would pass a dead ring or the doubled mode | One window of 96 to 160 Q4 counts, which the first divider running free (127 to 147 counts) also gives | Q4 counted at codes 15 and 0, which must differ by 10 counts or more in the tuning direction |
 | The rot_det deck's operating point failed with the divider chain out of reset | The TSPC divider and retime had no consistent static state with every latch at balance | DIV_RSTB low at the start and raised with RING_EN, as the logic drives it |
 

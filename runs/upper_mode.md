@@ -28,8 +28,8 @@ cycles, which is what the ring check counts.
 | Setting | Value |
 |---|---|
 | Corner | tt from the signoff header |
-| Netlist | Schematic, cells of this tree with rot_det's reset |
-| Transient | 30 ns, step 1/40 of the upper frequency, 121 to 155 s of CPU a run on one thread |
+| Netlist | Schematic, cells of this tree with rot_det's reset and its offset on the second comparator |
+| Transient | 30 ns, step 1/40 of the upper frequency, 105 to 135 s of CPU a run on one thread |
 
 ## Result
 
@@ -48,8 +48,8 @@ each of these starts through.
 rot_det read ROT low in the upper mode at every frequency after the reset. Its latches still follow the
 phases in part there (the master swings 0.05 to 0.09 V and the slave sits 0.035 to 0.07 V on the side
 of a low PH1), and with the 135-degree lag PH1 is low and PH2 high at PH0's rising edge, which reads as
-a wrong rotation. A latch that lost its clock altogether would also read low, because the first
-comparator reads a balanced sample as a high PH1.
+a wrong rotation. A latch that lost its clock altogether would also read low, because the second
+comparator reads a balanced sample as a high PH2.
 
 ## What the logic does with it
 
