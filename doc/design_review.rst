@@ -299,3 +299,142 @@ loop, rows 25 to 29 those of the revised plan.
        in ``runs/cpu_whole_run.md``.
      - Timed whole run in ``runs/wall_time.md``; the excess over 180 CPU-minutes is pending
        ``run_time``.
+
+Third review
+------------
+
+The calibrated loop (19 of 30 items met on the schematic at tt, ss_hot and ff_cold, supply jitter
+missed) was read again by arithmetic and with single runs: the core, its biases and pushing benches,
+the loop bench and its CPU time, the control logic with its bench and the model, and the documents,
+tests and pending list. Eleven ring runs at tt separated the pushing paths, one 8 ns piece of the
+transistor run was timed with two step settings, the logic bench was run with two added cases, and
+the loop was recomputed by an independent continuous calculation. The revised plan (the regulated
+rail, the run-time table, the ring check) was then read against the specification alone, by
+arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltage of 1 to 3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 30
+     - A content-addressed result cache reused 122 decks (92 CPU-minutes) in the whole run, the
+       filter fault reran two decks instead of its bench, and two pending figures came from a run
+       built on another run's results.
+     - high
+     - The cache, its markers and their tests are removed. Every deck is simulated in the run that
+       prints its figure, and a fault reruns its bench in full.
+     - ``runs/cpu_whole_run.md`` of run H, generated from the logs of every deck of that run;
+       ``tests/test_cpu_table.py``.
+   * - 31
+     - With XSPICE devices in a deck ngspice cut trtol to 1 for the whole circuit: the transistor
+       run stepped at 1.3 ps where it asked for 5, and the pilot read 3.5 MHz apart from the tuning
+       run for the step size alone.
+     - high
+     - ``set xtrtol=7`` in the pilot and transistor decks, and one ``tran 5p`` setting across the
+       band search, tuning, pilot and transistor runs. The bench prints ``pilot_offset_mhz``.
+     - Loop bench at tt with both decks at xtrtol=7 and the earlier start: the ten errors within
+       4 ps and the output frequency within 0.15 MHz of run G, the pilot at 10.9 s a simulated ns
+       against 30.1, the transistor run at 11.1 against about 22 (``runs/loop_cpu.md``).
+   * - 32
+     - The model applied the supply tones' pushing at every frequency, and the ring with its
+       buffers and tap pushes 19.7 MHz/V below 3 MHz, more than the loop allows.
+     - high
+     - Belongs to the regulated rail (vreg), the next part of the work: pushing taken by frequency
+       in the model, and one rail for the four taps and the eight phase buffers.
+     - Pending: ``elvox:spec:supply_jitter`` and ``vreg``.
+   * - 33
+     - The model agreement was built from typed filter and pump values at every corner and scored a
+       loop gain 1.3 times too high at 14.5 %.
+     - high
+     - The model takes R1, C1, C2, R3 and C3 from the lpf deck's .ac and the pump's charge a cycle
+       in pulse mode, both at the corner and the trimmed lock voltage; the typed values are gone.
+       ``loop.gain_ratio``, the loop-gain factor fitted between each run and the model, is held
+       within 0.85 to 1.15 as the project's own row. The transistor run starts with the reference
+       leading, against the ring's own start-up drift, and needs VTUNE to rise.
+     - ``test_step_agreement_follows_the_filter`` and the gain-fit tests in ``tests/test_loop.py``;
+       row gain_ratio at every corner (run H).
+   * - 34
+     - The ring check accepted a dead ring or the doubled mode: a free-running first divider gives
+       127 to 148 Q4 counts in 64 cycles, inside the accepted 96 to 160, and rot_det held its last
+       value when PH0 stopped.
+     - high
+     - Q4 is counted at codes 15 and 0, and code 0 must read 10 or more counts higher (half the
+       20-count step), with ROT high through both windows. rot_det is reset while RING_EN is low,
+       its second comparator reads a clockless sample as a high PH2, and the logic's copy of ROT is
+       cleared with it.
+     - Logic case ``ring_faults`` (dead ring and free-running doubled mode, each ROT_FAIL with HOLD);
+       the rot_det step (``make deck STEP=rot_det``) at tt, ss_hot and ff_cold.
+   * - 35
+     - The logic bench's calibration checks restated the RTL's constants, and its plant had the
+       first loop's hold levels and filter, with which 15 of 20 target_sweep starts calibrated
+       under 2.5 MHz.
+     - medium
+     - The plant takes the hold levels as built (0.420, 0.55 and 0.651 V), the filter of the cell
+       and the varactor channel. Each target_sweep start's calibrated bandwidth is computed by the
+       loop model from the plant's values and the chosen code.
+     - Logic case ``target_sweep``: 20 starts on both sides of VMID, 2.896 to 3.314 MHz, no listed
+       miss (logic bench, run H).
+   * - 36
+     - The model had no pump mismatch.
+     - medium
+     - The loop model takes UP and DN currents from the pump step at each reaching band's code and
+       lock voltage and the detector's pulse width from the spur step, and prints the static
+       phase offset and the mismatch's reference spur beside the spur step's figure.
+     - Pump-mismatch tests in ``tests/test_model.py`` (known answers, both orders, garbled sweep);
+       ``static_offset_ps`` and ``spur_model_dbc`` at every corner (run H).
+   * - 37
+     - Figures in the notes came from testbenches outside the repository, and some notes were
+       stale (C3, supply jitter, a record that showed a failure).
+     - medium
+     - The notes' benches are in ``benches/`` and run by ``make bench-notes``, outside CI. Each
+       figure names its run, figures that were not rerun are listed in ``runs/unconfirmed.md``, and
+       the notes describe the design as built, with attempts in the failure notes.
+     - ``runs/notes_benches.md``; ``tests/test_notes.py``.
+   * - 38
+     - The pending list blamed the band search for the cold start, where 147.5 of 192.2 us is
+       calibration.
+     - low
+     - The model bench prints the lock time with its parts (``lock_bias_us``, ``lock_ring_us``,
+       ``lock_search_us``, ``lock_final_us``, ``lock_cal_us``, ``lock_close_us``). The stretch row
+       stays unmet, with that breakdown.
+     - Model bench at every corner (run H); pending ``stretch_rows``.
+   * - 39
+     - Worst-case picks were tested with equal values.
+     - low
+     - Tests with unequal values in both orders for the supply jitter and the model spur over bands,
+       the spur step's Kvco and reset width, and the pushing maxima.
+     - ``test_step_prints_the_worst_band``, ``test_spur_takes_the_largest_kvco_in_both_orders``,
+       ``test_spur_step_reads_the_reset_width`` and the pushing pick's test in
+       ``tests/test_pushing.py``.
+   * - 40
+     - vreg has no working point at ss_hot: with 0.17 V or less across a 1 mm pass device at 20 mA
+       it sits in triode and rejects 0 to 1 dB.
+     - high
+     - Belongs to the regulated rail, the next part of the work.
+     - Pending: ``vreg``.
+   * - 41
+     - The rail's reference, made like VMID, spreads three times its window.
+     - high
+     - Belongs to the regulated rail, the next part of the work (VREFR from a PTAT-plus-CTAT voltage
+       in rppd ratios).
+     - Pending: ``vreg``.
+   * - 42
+     - The start-up line of the CPU table is half what its runs need.
+     - medium
+     - Belongs to the start-up bench, which is not built: starts capped at 20 ns, the favoured noise
+       starts carrying the kicks, and the start-up fault failing a row of one start.
+     - Pending: ``elvox:spec:startup`` and ``startup_noise_starts``.
+   * - 43
+     - The doubled mode could pass the ring check by a divide-by-4 injection lock, and rot_det's
+       latch could hold a stale 1.
+     - medium
+     - rot_det is reset while RING_EN is low and reads a clockless sample as a wrong rotation. The
+       first div2_cml and rot_det were run at 8.0, 8.6 and 9.1 GHz: the divider runs free at the
+       first two and locks to a quarter of the input at 9.1 GHz, and ROT is low at all three.
+     - ``runs/upper_mode.md`` (``make deck STEP=upper_mode``, tt); logic case ``ring_faults``
+       (quarter-locked doubled mode with ROT stale, ROT_FAIL with HOLD).
