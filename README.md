@@ -61,9 +61,10 @@ Rows that are not built or not met are listed with their reasons and best figure
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus
 Verilog, the ihp-sg13g2 kit under `PDK_ROOT` and Python 3.11 (with cocotb, installed by the make
-targets). `signoff run signoff/elvox.toml` judges every row of
-the specification at the corners tt, ss_hot and ff_cold, and plants the two faults in
-`tests/faults/`. Its last line is the verdict, and only
+targets). `PDK_ROOT` must be set: the benches and `.ci/run` stop with a message when it is not.
+`signoff run signoff/elvox.toml` judges every row of the specification at the corners tt, ss_hot
+and ff_cold, and plants the two faults in `tests/faults/`. Every deck is simulated in the run that
+prints its figure, and a fault reruns its bench in full. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Two commands set up a fresh machine and do the work:
@@ -81,9 +82,11 @@ While designing, one bench runs at one corner:
 | `make model CORNER=ss_hot` | The model bench: ring, pump, spur, divider and pushing steps, then the loop model |
 | `make deck STEP=pump CORNER=ff_cold` | One step of the model bench |
 | `make deck STEP=divider CORNER=ss_hot AT=temp=-40` | The same at a crossing (`AT=vdd=1.14`, `AT=temp=125` and so on) |
+| `make deck STEP=rot_det CORNER=tt` | rot_det's reset and stopped-clock check with the first divider behind PH0 (`STEP=upper_mode` runs both in the upper mode, `runs/upper_mode.md`) |
+| `make bench-notes CORNER=tt JOB=bias,hold` | The design notes' benches at one corner, outside CI, recorded in `runs/notes_benches.md` |
 | `make c2-sweep` | The C2 sweep at three corners, outside CI, written to `runs/c2_sweep.md` |
 | `make table` | Records the last whole run's table and values in `runs/` |
-| `make cpu-table` | Records the last whole run's CPU time, from its ngspice logs, in `runs/cpu_whole_run.md` |
+| `make cpu-table` | Records the last whole run's CPU time, from the ngspice log of every deck it simulated, in `runs/cpu_whole_run.md` |
 | `make plots` | Redraws the tuning curves at each corner and the lock transient at tt in `doc/` from the last whole run |
 
 Each writes its logs and run folders under `build/`. The logic bench runs by itself with
@@ -103,7 +106,7 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 | cml2cmos | INP INN OUT | Self-biased CML to CMOS converter |
 | pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two sg13g2_dfrbp_1, reset delay above 150 ps |
 | cp | UP UPB DN DNB HOLD HOLD_SEL0 HOLD_SEL1 VMIDL VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL | Current-steering pump with a replica amplifier, 45 uA x (6 + ICP); HOLD ties VCTRL to VMID (HOLD_SEL 00), VMIDL (01) or VMIDH (1x) |
-| lpf | VCTRL VTUNE | R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.5 pF |
+| lpf | VCTRL VTUNE | R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF |
 | vco_core | DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN | One core with varactor, bank, C2 and adaptive tail |
 | xfmr | P1 P2 CT1 S1 S2 CT2 | Transformer pi model with Q set by `coil_q` |
 | ph_buf | INP INN OUTP OUTN IB | CML phase buffer, 1.0 mA |
@@ -112,7 +115,7 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 | div2_cml | CKP CKN QP QN IB | CML divide-by-2 |
 | div8_tspc | CK RSTB Q2 Q4 Q8 | Three TSPC divide-by-2 stages |
 | retime | D CKP CKN QP QN IB | CML flip-flop that retimes Q8 on the 1 GHz clock |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N ROT IB | Samples PH1 and PH2 on PH0's rising edge; ROT is high only when both are low |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB | Samples PH1 and PH2 on PH0's rising edge; ROT is high only when both are low, and low while RSTB (RING_EN) is low or PH0 is stopped |
 | rot_load | INP INN | Copy of rot_det's clock input on each of the other seven phases |
 | rot_dload | INP INN | Copy of rot_det's data input on PH0 and PH3 to PH7 |
 
@@ -131,10 +134,10 @@ its cause and fix (`failures.md`).
 | Folder | Contents |
 |---|---|
 | cells/, cells/top/ | SPICE subcircuits, one block a file, and the levels above |
-| benches/ | Plain ngspice decks, filled with the corner's models and cells by `elvox/decks.py` |
+| benches/ | Plain ngspice decks, filled with the corner's models and cells by `elvox/decks.py`; `benches/notes.toml` runs the design notes' benches |
 | elvox/ | Loop and model benches (`blocks.py`, `model_bench.py` and its steps), loop model (`model.py`), measurements (`measure.py`), the logic's runner (`logic.py`), plots |
 | rtl/, tb/ | Control logic and its cocotb bench |
 | signoff/ | Configuration, locked limits and the pending list |
 | tests/ | Tests of the measurements and the model; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | Design notes, review table, failure notes and plots |
-| runs/ | Recorded sign-off tables and run times |
+| runs/ | Recorded sign-off tables, run times, sweeps and the notes' bench runs (`runs/unconfirmed.md` lists the note figures not rerun) |
