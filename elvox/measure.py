@@ -854,6 +854,25 @@ def frequency_pushing(base, other, start, stop, tones, supply, order=2):
             for f, shifted, source in zip(tones, found, supply)]
 
 
+def loop_pushing(model_worst, measured, path_difference, buffer):
+    """The pushing that the loop model takes from the pushing step.
+
+    The ring's figure (Hz/V) is the largest of the model's worst over the band and the measured
+    tones, the paths' (s/V) the largest difference of the two paths, and the buffer's (s/V) its
+    largest delay pushing, each by magnitude over the tones.
+    """
+    groups = {"ring": [model_worst, *measured], "path": list(path_difference),
+              "buffer": list(buffer)}
+    found = {}
+    for name, values in groups.items():
+        sizes = np.abs(np.asarray(values, dtype=complex))
+        if sizes.size < 2 or not np.all(np.isfinite(sizes)):
+            raise MeasureError(f"the {name} pushing needs two or more finite values, not {values}")
+        found[name] = float(np.max(sizes))
+    return {"osc_hz_per_v": found["ring"], "path_s_per_v": found["path"],
+            "buf_s_per_v": found["buffer"]}
+
+
 def disagreement_pct(measured, predicted):
     """Magnitude of predicted less measured, in percent of measured."""
     if measured == 0:

@@ -439,9 +439,5 @@ def pushing(corner, results):
         "fb_ps_per_v": [ps(value) for value in path["fb_ck"]],
         "path_diff_ps_per_v": [ps(value) for value in difference],
         "buf_ps_per_v": [ps(value) for value in buffer],
-        "_push": {
-            "osc_hz_per_v": float(max(model_worst, *(abs(value) for value in measured))),
-            "path_s_per_v": float(max(abs(value) for value in difference)),
-            "buf_s_per_v": float(max(abs(value) for value in buffer)),
-        },
+        "_push": measure.loop_pushing(model_worst, measured, difference, buffer),
     }

@@ -330,3 +330,30 @@ def test_held_vtune_is_injected_at_its_nodes():
     text = pushing.probes_include(found, ("vtune", 1e-6))
     assert "iinject0 0 xring.xcore0.varcp 1e-06" in text
     assert "0 vtune " not in text
+
+
+# what the loop model takes
+
+def test_loop_pushing_takes_the_largest_in_both_orders():
+    ring = [25e6 + 10e6j, -41e6]
+    paths = [-19.3e-12, 2.8e-12]
+    buffers = [2.1e-12, -2.4e-12]
+    found = measure.loop_pushing(29.7e6, ring, paths, buffers)
+    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    assert found["path_s_per_v"] == pytest.approx(19.3e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    found = measure.loop_pushing(29.7e6, ring[::-1], paths[::-1], buffers[::-1])
+    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    assert found["path_s_per_v"] == pytest.approx(19.3e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    # the model's worst wins when it is the largest
+    assert measure.loop_pushing(50e6, ring, paths, buffers)["osc_hz_per_v"] == pytest.approx(50e6)
+
+
+def test_loop_pushing_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [1e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [np.nan], [1e-12, 2e-12], [1e-12, 2e-12])
