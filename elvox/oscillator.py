@@ -26,13 +26,13 @@ TAIL = 0.1e-9
 SLOTS = 5
 
 # vtune load step, after the last slot of the run at LOAD_LEVEL
-# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about four time
+# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about three time
 # constants of the varactor channels behind their 20 kohm feeds. Their current from the start-up
 # still flows at the step and is removed as the tail of the same time constant.
 LOAD_LEVEL = 0.55
 LOAD_STEP = 0.1
 LOAD_WAIT = 5e-9
-LOAD_AFTER = 16e-9
+LOAD_AFTER = 10e-9
 LOAD_RISE = 0.2e-9
 LOAD_BEFORE = 0.5e-9
 
@@ -144,27 +144,14 @@ def core_stress(table, devices):
     return measure.terminal_stress(terminals)
 
 
-# runs
-
-def chains(codes):
-    """The codes split into sequences in which every step only turns band bits off.
-
-    A bit turned on takes tens of nanoseconds to settle, because its switch conducts only once
-    its capacitor nodes have slewed from VDD through the bank's bias resistors. A bit turned off
-    settles within 2 ns. Each sequence runs as its own transient from the operating point.
-    """
-    left = sorted(codes, key=lambda code: (-bin(code).count("1"), -code))
-    found = []
-    while left:
-        chain = [left.pop(0)]
-        while True:
-            below = [code for code in left if code & chain[-1] == code]
-            if not below:
-                break
-            chain.append(max(below, key=lambda code: (bin(code).count("1"), code)))
-            left.remove(chain[-1])
-        found.append(chain)
-    return found
+# end runs, one chain of band codes a run
+# Every step of a chain only turns bank bits off. A bit turned on takes tens of nanoseconds to
+# settle, because its switch conducts only once its capacitor nodes have slewed from VDD through
+# the bank's bias resistors, whereas a bit turned off settles within 2 ns. Each chain runs as its
+# own transient from the operating point, and six are the fewest that hold all 16 codes. Each
+# pair of codes that can reach F_OUT together (7 and 6, 9 and 8, 11 and 10) sits in one chain,
+# so that one inner run a level holds both.
+CHAINS = ((15, 13, 9, 8, 0), (11, 10, 2), (7, 6, 4), (14, 12), (5, 1), (3,))
 
 
 def tune_run(corner, level, chain, probe=False, load_step=0.0):
@@ -208,7 +195,7 @@ def ring(corner, results):
     check_probes(devices)
 
     # every band at both ends of the window
-    full = chains(CODES)
+    full = [list(chain) for chain in CHAINS]
     points = {code: {} for code in CODES}
     stress = None
     for level in ENDS:

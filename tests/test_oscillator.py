@@ -268,16 +268,23 @@ def test_core_probes_match_the_cell():
     assert all(pins["b"] in (None, "v(vdd_ring)") for pins in devices.values())
 
 
-@pytest.mark.parametrize("codes, count", [(range(16), 6), ([5, 6, 7], 2), ([8], 1)])
-def test_chains_only_turn_bits_off(codes, count):
-    found = oscillator.chains(codes)
-    assert sorted(code for chain in found for code in chain) == sorted(codes)
-    assert len(found) == count
-    for chain in found:
+def test_chains_hold_every_code_once_and_only_turn_bits_off():
+    chains = oscillator.CHAINS
+    assert sorted(code for chain in chains for code in chain) == list(range(16))
+    assert len(chains) == 6
+    for chain in chains:
         assert len(chain) <= oscillator.SLOTS
         for before, after in zip(chain, chain[1:]):
             assert after & before == after
             assert after != before
+
+
+@pytest.mark.parametrize("pair", [(7, 6), (9, 8), (11, 10)])
+def test_reaching_pairs_share_a_chain(pair):
+    held = [chain for chain in oscillator.CHAINS if pair[0] in chain]
+    assert len(held) == 1
+    chain = held[0]
+    assert pair[1] in chain and chain.index(pair[1]) == chain.index(pair[0]) + 1
 
 
 def test_unfinished_start_up_fails_when_asked():

@@ -39,7 +39,7 @@ def write_run(folder, level, chain, name=None):
 
 
 def write_step(folder):
-    full = oscillator.chains(oscillator.CODES)
+    full = [list(chain) for chain in oscillator.CHAINS]
     for level in oscillator.ENDS:
         for chain in full:
             write_run(folder, level, chain)

@@ -38,7 +38,7 @@ The sensitivities are partial derivatives of the frequency. Six short runs each 
 variable: VDD by 20 mV, or one bias node by a current into it (VVAR, each string node, the tail
 feed and VG2, the internal nodes in all four cores). Each current is sized from two operating
 points (with 0.5 uA and without) to move its own node by about 20 mV, and is kept under 50 uA.
-The runs are read over 4 ns that begin 4.5 ns after the ring has started, which is when the drain
+The runs are read over 3 ns that begin 4.5 ns after the ring has started, which is when the drain
 swing of `push_base` first reaches 90 % of its final level. In
 that window each run gives the slope of its edge shift, so its frequency change, and the change
 of every gate node averaged over whole cycles. The six runs are solved together, so a node that a
@@ -88,6 +88,10 @@ edges are compared with a run without tones.
 | ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
 | buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
+
+The loop model takes three numbers from `_push` (`measure.loop_pushing`): the largest of
+push_model_max_mhz_per_v and the tones' push_osc_mhz_per_v, the larger path_diff_ps_per_v and the
+larger buf_ps_per_v, each by magnitude.
 
 ## Results
 

@@ -187,7 +187,7 @@ The varactors load VTUNE with far more than the 0.35 pF first planned for C3. Th
 
 ## Reference spur
 
-The spur deck runs the detector and the pump in lock with the filter and bias_ref, at code 4. Both clocks come from one 0.8 Vpp, 125 MHz sine through two copies of the reference path (50 ohm and 1 pF at each input, ref_buf, cml2cmos), so they reach the detector in phase. The filter starts charged to VMID through .ic and the detector's flip-flops start cleared, as in lock, so that no long settle is simulated. The cores' load on VTUNE is the ring step's measured value. From 40 ns on, the 125 MHz component of VTUNE is fitted over ten whole cycles together with a straight line, because the open loop drifts slowly. The spur is the sideband of a sinusoidal FM,
+The spur deck runs the detector and the pump in lock with the filter and bias_ref, at code 4. Both clocks come from one 0.8 Vpp, 125 MHz sine through two copies of the reference path (50 ohm and 1 pF at each input, ref_buf, cml2cmos), so they reach the detector in phase. The filter starts charged to VMID through .ic and the detector's flip-flops start cleared, as in lock, so that no long settle is simulated. The cores' load on VTUNE is the ring step's measured value. From 32 ns on, the 125 MHz component of VTUNE is fitted over five whole cycles together with a straight line, because the open loop drifts slowly. The spur is the sideband of a sinusoidal FM,
 
 spur = 20 log10(Kvco A / (2 f_ref))
 
