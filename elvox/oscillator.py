@@ -148,10 +148,12 @@ def core_stress(table, devices):
 # Every step of a chain only turns bank bits off. A bit turned on takes tens of nanoseconds to
 # settle, because its switch conducts only once its capacitor nodes have slewed from VDD through
 # the bank's bias resistors, whereas a bit turned off settles within 2 ns. Each chain runs as its
-# own transient from the operating point, and six are the fewest that hold all 16 codes. Each
-# pair of codes that can reach F_OUT together (7 and 6, 9 and 8, 11 and 10) sits in one chain,
-# so that one inner run a level holds both.
-CHAINS = ((15, 13, 9, 8, 0), (11, 10, 2), (7, 6, 4), (14, 12), (5, 1), (3,))
+# own transient from the operating point, and six are the fewest that hold all 16 codes.
+# Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several
+# nanoseconds, which reaches Kvco through the inner points. Every code that can reach F_OUT at a
+# corner (6 to 11) is therefore read in the first slot or after bit 0 alone has turned off, and
+# each inner run holds one or two slots.
+CHAINS = ((9, 8, 0), (7, 6, 4), (11, 10, 2), (15, 14, 12), (13, 5, 1), (3,))
 
 
 def tune_run(corner, level, chain, probe=False, load_step=0.0):

@@ -279,12 +279,11 @@ def test_chains_hold_every_code_once_and_only_turn_bits_off():
             assert after != before
 
 
-@pytest.mark.parametrize("pair", [(7, 6), (9, 8), (11, 10)])
-def test_reaching_pairs_share_a_chain(pair):
-    held = [chain for chain in oscillator.CHAINS if pair[0] in chain]
-    assert len(held) == 1
-    chain = held[0]
-    assert pair[1] in chain and chain.index(pair[1]) == chain.index(pair[0]) + 1
+@pytest.mark.parametrize("band", range(6, 12))
+def test_reaching_candidates_are_read_first_or_after_bit_0(band):
+    chain = [chain for chain in oscillator.CHAINS if band in chain][0]
+    slot = chain.index(band)
+    assert slot == 0 or (slot == 1 and chain[0] == band + 1 and band % 2 == 0)
 
 
 def test_unfinished_start_up_fails_when_asked():
