@@ -140,3 +140,11 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 | The model bench stopped at tt with the hold levels missing | spur, in the ring's lane, needs the pump's levels and ran before the pump finished once the ring was reused from the cache | spur runs after both lanes |
 | The pushing step picked band 8 in one run and band 9 in the next | It took the ring step's figures when that lane had finished, else probed | It always probes |
 | The calibrated bandwidth reached 4.37 MHz at ss_hot band 7 in run E while band 6 gave 3.26 | The chord below VMID spans 1.3 times the one above it, so bands fast at VMID read a larger slope and got fewer pump units, and band 7's upper chord also runs into the curve's flattening above 0.65 V | The lower chord is scaled by 49/64 in the logic, and TARGET resets to 820 (2.83 to 3.64 MHz, run F) |
+
+## Fifth round: model bench run time
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Kvco at lock read 12 and 15 % above runs that held the band for 20 ns (run G, tt) | Bands 8 and 9 were read 2.75 ns after bit 2 turned off, on a frequency ripple of up to 5 MHz | The codes that can reach 4.0 GHz are read in the first slot or after bit 0 alone turns off |
+| With bands 9 and 8 read late in one chain (15, 13, 9, 8, 0), band 9's Kvco read 170 MHz/V against 217 held | Band 9 followed bit 2's turn-off by 5.5 ns | Not kept |
+| Pump levels read 300 ns into each 500 ns level at tt differed from the settled reading by 100 to 750 ppm in the UP segments | The replica loop settles slowly after UP's VCTRL steps | 500 ns levels kept |

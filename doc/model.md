@@ -134,7 +134,7 @@ at a rail and the feedback count short. For small errors the plant follows `phas
 | K_push, D_path, D_buf | pushing step, `_push` |
 
 The ring step steps VTUNE from 0.55 to 0.65 V after its last slot at 0.55 V and fits the charge
-over the next 16 ns as the loop bench's tuning run does (Loop bench, "Varactor channel
+over the next 10 ns, as the loop bench's tuning run does over 16 ns (Loop bench, "Varactor channel
 load"). It prints C_fast + C_ch as `vtune_load_pf` and the three values as `vtune_c_fast_pf`,
 `vtune_c_ch_pf` and `vtune_r_ch_kohm`. The spur step takes the sum as its load on VTUNE.
 

@@ -87,6 +87,33 @@ The ring step at tt (benches/ring_tune.sp, every band) gives coverage from 3.651
 
 Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 46.8 degrees, still growing at 14 ns), and nothing grew from the simulator's rest point at ss_hot band 15 within 16 ns (both with tails 33 times the diode). At ff_cold band 0 it started from rest in the 135-degree mode at 9.16 GHz and stayed there (0.11 V amplitude at 14 ns), while a 4 fC kick, a twentieth of the bench's, gave the lower mode. The 135-degree mode therefore has gain at ff_cold band 0, and the startup row is expected to fail there until that is removed.
 
+## Ring step
+
+The model bench's ring step (elvox/oscillator.py, benches/ring_tune.sp) measures the 16 tuning curves in transients of the circuit described under "Measured". Each run is one transient from the operating point at one VTUNE level. All four tanks are kicked at the start, and the band code changes at the start of each later slot. The first slot lasts 4.5 ns and each later slot 2.75 ns, and every slot is read over its last 1.25 ns, so a reading begins 1.5 ns after a change of code.
+
+Within a run the codes only turn bank bits off, because a bit turned on settles only after tens of nanoseconds, once its switch nodes have slewed through the bank's bias resistors, while a bit turned off settles within 2 ns. Six chains are the fewest that hold all 16 codes under that rule.
+
+| Runs | VTUNE | Codes, one a slot |
+|---|---|---|
+| End runs, six at each level | 0.30 and 0.80 V | 9, 8, 0; 7, 6, 4; 11, 10, 2; 15, 14, 12; 13, 5, 1; 3 |
+| Inner runs, at each level | 0.40, 0.55 and 0.65 V | Each end chain that holds a reaching band, up to its last reaching band |
+| Load step | 0.55 to 0.65 V | In the last inner run at 0.55 V, 5 ns after its last slot, recorded for 10 ns |
+
+A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, and the first slot carries a smaller one from the start. The codes that can reach 4.0 GHz at a corner (6 to 11) are therefore read in the first slot or right after bit 0 alone has turned off, which also keeps each inner run to one or two slots. Band 0 sits in the run of 9, 8 and 0, which writes every node of core 0 for the largest core voltage at both ends of the window.
+
+Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 10 ns, about three time constants of the channel feeds. On run G's tt record the fit over 10 ns gave the same load within 0.001 pF and R_ch within 0.003 kohm as over 16 ns.
+
+At tt the readings of bands 8 and 9 were compared with runs that held band 9 for 20 ns and then band 8 for 5 ns at each level. Run G's schedule read band 9 after bit 2 had turned off and band 8 after bit 2 as well, and gave Kvco at lock 12 and 15 % above the held runs. The present schedule reads them first and after bit 0, and comes within 5 %.
+
+| tt, MHz/V | Held 20 ns | Run G's schedule | Present schedule |
+|---|---|---|---|
+| Kvco at lock, band 8 | 233.8 | 268.5 | 242.3 |
+| Kvco at lock, band 9 | 216.6 | 242.9 | 204.8 |
+| Least segment slope, band 8 | 180.0 | 158.8 | 166.0 |
+| Least segment slope, band 9 | 176.0 | 172.7 | 165.6 |
+
+The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
+
 ## Open problems
 
 Kvco is not flat. With the floating pair it deviates by 21 to 44 % from its value at VMID over 0.30 to 0.80 V, because VVAR at 0.87 V centres the pair's transition near VTUNE 0.45 V and the slope falls over 0.65 to 0.80 V. A flat Kvco wants a bias near 1.1 V, which the supply rejection does not allow with a pull-up from 1.14 V. The channel MIMs of the pair also couple VTUNE to the drains, so in the loop VTUNE carries part of the supply ripple, which the pushing benches do not see ("Varactor, third attempt").
