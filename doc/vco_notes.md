@@ -103,7 +103,9 @@ A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V
 
 Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 10 ns, about three time constants of the channel feeds. On run G's tt record the fit over 10 ns gave the same load within 0.001 pF and R_ch within 0.003 kohm as over 16 ns.
 
-At tt the readings of bands 8 and 9 were compared with runs that held band 9 for 20 ns and then band 8 for 5 ns at each level. Run G's schedule read band 9 after bit 2 had turned off and band 8 after bit 2 as well, and gave Kvco at lock 12 and 15 % above the held runs. The present schedule reads them first and after bit 0, and comes within 5 %.
+The end runs simulate 110 ns in all at every corner, and the inner runs one or two slots a level with the load step's 15 ns on top. At tt the step runs 15 transients of 147 ns in all, against 18 of 192 ns with run G's schedule.
+
+The figures below are from the schematic at tt, from the ring step run alone with each schedule and from copies of its deck. The readings of bands 8 and 9 were compared with runs that held band 9 for 20 ns and then band 8 for 5 ns at each level. Run G's schedule read band 9 after bit 2 had turned off and band 8 after bit 2 as well, and gave Kvco at lock 12 and 15 % above the held runs. The present schedule reads them first and after bit 0, and comes within 6 %.
 
 | tt, MHz/V | Held 20 ns | Run G's schedule | Present schedule |
 |---|---|---|---|

@@ -1,0 +1,71 @@
+# Model bench run time
+
+Each CPU figure is ngspice's own analysis time ("Total analysis time" in each deck's log), summed
+over the decks of one step. Simulated time is the sum of the decks' transient stop times (the
+operating-point and .ac decks count 0 ns). The runs of this round shared the 8 cores with up to
+nine other ngspice runs, so their CPU seconds read higher than on a quiet machine, and the same
+deck varied by up to 1.8 times between two of them (the divider: 202 s and 114 s at tt).
+
+| Run | What ran | Schedule |
+|---|---|---|
+| G | The whole signoff run, alone on the machine (the CPU table of the whole run) | Before this round |
+| G-tt | `make deck STEP=... CORNER=tt` for ring, pushing, divider and pump on run G's code, this round; the spur deck by hand with run G's Kvco and VTUNE load | Before this round |
+| N | `make model CORNER=...` at tt, ss_hot and ff_cold, one after the other, this round | This round |
+
+## CPU per step
+
+| Step | G tt, ss_hot, ff_cold (s) | G-tt: ns, s, s/ns | N tt: ns, s, s/ns | N ss_hot: ns, s, s/ns | N ff_cold: ns, s, s/ns |
+|---|---|---|---|---|---|
+| ring | 973, 717, 1071 | 191.8, 950, 4.95 | 147.2, 689, 4.68 | SS_RING | FF_RING |
+| pushing | 690, 632, 756 | 560.6, 601, 1.07 | 560.6, 616, 1.10 | SS_PUSH | FF_PUSH |
+| divider | 162, 143, 146 | 256, 202, 0.79 | 256, 114, 0.45 | SS_DIV | FF_DIV |
+| pump | 83, 78, 86 | 56000, 81, 0.0015 | 56000, 55, 0.0010 | SS_PUMP | FF_PUMP |
+| spur | 66, 91, 91 | 88, 110, 1.25 | 72, 58, 0.81 | SS_SPUR | FF_SPUR |
+| lpf | 0, 0, 0 | | 0 (.ac) | 0 | 0 |
+| Sum, CPU-minutes | 32.9, 27.7, 35.8 | 32.4 | 25.5 | SS_SUM | FF_SUM |
+
+Within the pushing step at tt (G-tt), the ring decks (push_ring: start probes, the quiet run, five
+step runs and the two-tone run) took 493 s for 156.6 ns (3.15 s/ns), the paths 78 s for 320 ns,
+the buffer 26 s for 84 ns and the .ac and operating points 3 s.
+
+## Figures at tt beside run G
+
+Run G's schedule rerun at tt (G-tt) gave every figure of run G. Each difference is set beside the
+figure's resolution, taken as the largest change when the window of every reading of run G's
+records moves 0.125 or 0.25 ns earlier. The pushing, pump and divider figures are the same to the
+last digit, because their decks did not change.
+
+| Figure | Run G | N | Difference | Resolution |
+|---|---|---|---|---|
+| cover_lo_ghz | 3.7037 | 3.7037 | 0 | 0.0005 |
+| cover_hi_ghz | 4.461 | 4.4762 | +0.0152 | 0.0048 |
+| overlap_frac, least | 0.753 | 0.753 | 0, largest change of one overlap 0.206 | 0.263 |
+| band_freq_ghz | 4.4032 to 3.7487 | 4.407 to 3.7487 | at most 0.0038 (band 0) | 0.0028 |
+| kvco_mhz_per_v | 268.5, 242.9 | 242.3, 204.8 | -26.2, -38.1 | 7.9 |
+| kvco_flat_pct | 31.2, 29.1 | 27.6, 25.1 | -3.6, -4.0 | 11.9 |
+| kvco_min_mhz_per_v | 158.8, 172.7 | 166.0, 165.6 | +7.2, -7.1 | 19.9 |
+| core_ma | 2.851 | 2.892 | +0.041 | 0.003 |
+| core_vmax_v | 1.402 | 1.397 | -0.005 | 0.002 |
+| ring_swing_min_v | 0.261 | 0.261 | 0 | 0.003 |
+| vtune_load_pf | 1.303 | 1.300 | -0.003 | |
+| vtune_c_fast_pf, vtune_c_ch_pf, vtune_r_ch_kohm | 0.0155, 1.287, 2.462 | 0.0151, 1.285, 2.459 | -0.0004, -0.002, -0.003 | |
+| div_margin | 1.83 | 1.832 | 0 | |
+| spur_dbc | -78.19 | -79.03 | -0.84 | |
+| bw_mhz | 2.949, 3.043 | 3.035, 3.197 | +0.086, +0.154 | |
+| peaking_db | 1.484, 1.455 | 1.457, 1.411 | -0.027, -0.044 | |
+| supply_jitter_ps | 18.831 | 18.337 | -0.494 | |
+| lock_time_us | 192.72 | 192.208 | -0.51 | |
+
+Kvco at lock moved by more than the window shift resolves. Runs that held band 9 for 20 ns and
+then band 8 for 5 ns at each of the five levels gave 216.6 and 233.8 MHz/V for bands 9 and 8.
+Run G's schedule read both bands 2.75 ns after bit 2 turned off and came 12 and 15 % high; the
+present schedule reads band 9 in the first slot and band 8 after bit 0 alone, and comes within 6 %.
+The bandwidth, peaking, supply jitter and spur follow Kvco. The core current falls with a time
+constant of about 5 ns after the start (2.892 mA a core over the first slot's window, 2.779 mA at
+20 ns), and is now read at band 9 in the first slot instead of 2.75 ns later. cover_hi_ghz and
+band 0's frequency are read 1.5 ns after bit 3 turns off in both schedules, where run G's records
+move by 10 to 25 MHz when the window moves 0.5 ns.
+
+## Figures at ss_hot and ff_cold beside run G
+
+FIGURES_OTHER
