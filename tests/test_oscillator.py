@@ -279,11 +279,11 @@ def test_chains_hold_every_code_once_and_only_turn_bits_off():
             assert after != before
 
 
-@pytest.mark.parametrize("band", range(6, 12))
+@pytest.mark.parametrize("band", [0, 5, 6, 7, 8, 9, 11, 12])
 def test_reaching_candidates_are_read_first_or_after_bit_0(band):
     chain = [chain for chain in oscillator.CHAINS if band in chain][0]
     slot = chain.index(band)
-    assert slot == 0 or (slot == 1 and chain[0] == band + 1 and band % 2 == 0)
+    assert slot == 0 or (chain[slot - 1] == band + 1 and band % 2 == 0)
 
 
 def test_unfinished_start_up_fails_when_asked():

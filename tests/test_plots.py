@@ -3,7 +3,7 @@ import pytest
 
 from elvox import oscillator, plots
 
-STEP = 5e-12
+STEP = 2.5e-12
 
 
 def band_frequency(code, volts):
