@@ -95,11 +95,11 @@ Within a run the codes only turn bank bits off, because a bit turned on settles 
 
 | Runs | VTUNE | Codes, one a slot |
 |---|---|---|
-| End runs, six at each level | 0.30 and 0.80 V | 9, 8, 0; 7, 6, 4; 11, 10, 2; 15, 14, 12; 13, 5, 1; 3 |
+| End runs, six at each level | 0.30 and 0.80 V | 15, 14, 10, 2; 13, 12, 4; 11, 3, 1, 0; 9, 8; 7, 6; 5 |
 | Inner runs, at each level | 0.40, 0.55 and 0.65 V | Each end chain that holds a reaching band, up to its last reaching band |
 | Load step | 0.55 to 0.65 V | In the last inner run at 0.55 V, 5 ns after its last slot, recorded for 10 ns |
 
-A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, and the first slot carries a smaller one from the start. The codes that can reach 4.0 GHz at a corner (6 to 11) are therefore read in the first slot or right after bit 0 alone has turned off, which also keeps each inner run to one or two slots. Band 0 sits in the run of 9, 8 and 0, which writes every node of core 0 for the largest core voltage at both ends of the window.
+A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at the window's ends. The codes that can reach 4.0 GHz at a corner (5 to 12) are therefore read in the first slot or right after bit 0 alone has turned off, except code 10, since no six chains serve all eight. The inner runs then hold one or two slots. Band 0, which sets the top of the coverage, also follows bit 0, in the run of 11, 3, 1 and 0, which writes every node of core 0 for the largest core voltage at both ends of the window.
 
 Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 10 ns, about three time constants of the channel feeds. On run G's tt record the fit over 10 ns gave the same load within 0.001 pF and R_ch within 0.003 kohm as over 16 ns.
 
