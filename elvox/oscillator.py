@@ -148,13 +148,13 @@ def core_stress(table, devices):
 # Every step of a chain only turns bank bits off. A bit turned on takes tens of nanoseconds to
 # settle, because its switch conducts only once its capacitor nodes have slewed from VDD through
 # the bank's bias resistors, whereas a bit turned off settles within 2 ns. Each chain runs as its
-# own transient from the operating point, and six are the fewest that hold all 16 codes.
+# own transient from the operating point.
 # Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several
-# nanoseconds, which reaches Kvco through the inner points and can move a band across 4.0 GHz at
-# the window's ends. The codes that can reach F_OUT at a corner (5 to 12) are therefore read in
-# the first slot or after bit 0 alone has turned off, except code 10, which no six chains can
-# also serve. Band 0, which sets the top of the coverage, follows bit 0 too.
-CHAINS = ((15, 14, 10, 2), (13, 12, 4), (11, 3, 1, 0), (9, 8), (7, 6), (5,))
+# nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at
+# the window's ends. Every code that can reach F_OUT at a corner (5 to 12) and band 0, which sets
+# the top of the coverage, is therefore read in the first slot or after bit 0 alone has turned
+# off. That takes seven chains, one more than the fewest that hold all 16 codes.
+CHAINS = ((15, 14), (13, 12, 4), (11, 10, 2), (9, 8), (7, 6), (5,), (3, 1, 0))
 
 
 def tune_run(corner, level, chain, probe=False, load_step=0.0):

@@ -271,7 +271,7 @@ def test_core_probes_match_the_cell():
 def test_chains_hold_every_code_once_and_only_turn_bits_off():
     chains = oscillator.CHAINS
     assert sorted(code for chain in chains for code in chain) == list(range(16))
-    assert len(chains) == 6
+    assert len(chains) == 7
     for chain in chains:
         assert len(chain) <= oscillator.SLOTS
         for before, after in zip(chain, chain[1:]):
@@ -279,7 +279,7 @@ def test_chains_hold_every_code_once_and_only_turn_bits_off():
             assert after != before
 
 
-@pytest.mark.parametrize("band", [0, 5, 6, 7, 8, 9, 11, 12])
+@pytest.mark.parametrize("band", [0, 5, 6, 7, 8, 9, 10, 11, 12])
 def test_reaching_candidates_are_read_first_or_after_bit_0(band):
     chain = [chain for chain in oscillator.CHAINS if band in chain][0]
     slot = chain.index(band)
