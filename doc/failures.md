@@ -147,5 +147,6 @@ oscillator's own list is in the oscillator note, and is repeated here in short.
 |---|---|---|
 | Kvco at lock read 12 and 15 % above runs that held the band for 20 ns (run G, tt) | Bands 8 and 9 were read 2.75 ns after bit 2 turned off, on a frequency ripple of up to 5 MHz | The codes that can reach 4.0 GHz are read in the first slot or after bit 0 alone turns off |
 | With bands 9 and 8 read late in one chain (15, 13, 9, 8, 0), band 9's Kvco read 170 MHz/V against 217 held | Band 9 followed bit 2's turn-off by 5.5 ns | Not kept |
-| A third band (5) reached 4.0 GHz at ss_hot and moved the overlap of bands 4 and 5 from 2.03 to 2.52 steps | Band 5 was read 1.5 ns after bit 3 turned off (chain 13, 5, 1); run G read it alone in the first slot | Codes 5 to 12 and band 0 are read first or after bit 0 alone, except code 10 |
+| A third band (5) reached 4.0 GHz at ss_hot and moved the overlap of bands 4 and 5 from 2.03 to 2.52 steps | Band 5 was read 1.5 ns after bit 3 turned off (chain 13, 5, 1); run G read it alone in the first slot | Codes 5 to 12 and band 0 are read first or after bit 0 alone, in seven chains |
+| With six chains and code 10 after bit 2, band 10 read 3.9996 GHz at 0.30 V at ff_cold and counted as reaching 4.0 GHz | No six chains read all of codes 5 to 12 first or after bit 0 | Seven chains |
 | Pump levels read 300 ns into each 500 ns level at tt differed from the settled reading by 100 to 750 ppm in the UP segments | The replica loop settles slowly after UP's VCTRL steps | 500 ns levels kept |

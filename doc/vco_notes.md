@@ -91,19 +91,19 @@ Without a kick, the ring started from rest in the lower mode at tt band 15 (lag 
 
 The model bench's ring step (elvox/oscillator.py, benches/ring_tune.sp) measures the 16 tuning curves in transients of the circuit described under "Measured". Each run is one transient from the operating point at one VTUNE level. All four tanks are kicked at the start, and the band code changes at the start of each later slot. The first slot lasts 4.5 ns and each later slot 2.75 ns, and every slot is read over its last 1.25 ns, so a reading begins 1.5 ns after a change of code.
 
-Within a run the codes only turn bank bits off, because a bit turned on settles only after tens of nanoseconds, once its switch nodes have slewed through the bank's bias resistors, while a bit turned off settles within 2 ns. Six chains are the fewest that hold all 16 codes under that rule.
+Within a run the codes only turn bank bits off, because a bit turned on settles only after tens of nanoseconds, once its switch nodes have slewed through the bank's bias resistors, while a bit turned off settles within 2 ns.
 
 | Runs | VTUNE | Codes, one a slot |
 |---|---|---|
-| End runs, six at each level | 0.30 and 0.80 V | 15, 14, 10, 2; 13, 12, 4; 11, 3, 1, 0; 9, 8; 7, 6; 5 |
+| End runs, seven at each level | 0.30 and 0.80 V | 15, 14; 13, 12, 4; 11, 10, 2; 9, 8; 7, 6; 5; 3, 1, 0 |
 | Inner runs, at each level | 0.40, 0.55 and 0.65 V | Each end chain that holds a reaching band, up to its last reaching band |
 | Load step | 0.55 to 0.65 V | In the last inner run at 0.55 V, 5 ns after its last slot, recorded for 10 ns |
 
-A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at the window's ends. The codes that can reach 4.0 GHz at a corner (5 to 12) are therefore read in the first slot or right after bit 0 alone has turned off, except code 10, since no six chains serve all eight. The inner runs then hold one or two slots. Band 0, which sets the top of the coverage, also follows bit 0, in the run of 11, 3, 1 and 0, which writes every node of core 0 for the largest core voltage at both ends of the window.
+A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at the window's ends. The codes that can reach 4.0 GHz at a corner (5 to 12) are therefore read in the first slot or right after bit 0 alone has turned off, and so is band 0, which sets the top of the coverage. This takes seven chains, one more than the fewest that hold all 16 codes under the rule, and keeps each inner run to one or two slots. The run of 3, 1 and 0 writes every node of core 0 for the largest core voltage at both ends of the window.
 
 Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 10 ns, about three time constants of the channel feeds. On run G's tt record the fit over 10 ns gave the same load within 0.001 pF and R_ch within 0.003 kohm as over 16 ns.
 
-The end runs simulate 110 ns in all at every corner, and the inner runs one or two slots a level with the load step's 15 ns on top. At tt the step runs 15 transients of 147 ns in all, against 18 of 192 ns with run G's schedule.
+The end runs simulate 114 ns in all at every corner, and the inner runs one or two slots a level with the load step's 15 ns on top. At tt the step runs 17 transients of 151 ns in all, against 18 of 192 ns with run G's schedule.
 
 The figures below are from the schematic at tt, from the ring step run alone with each schedule and from copies of its deck. The readings of bands 8 and 9 were compared with runs that held band 9 for 20 ns and then band 8 for 5 ns at each level. Run G's schedule read band 9 after bit 2 had turned off and band 8 after bit 2 as well, and gave Kvco at lock 12 and 15 % above the held runs. The present schedule reads them first and after bit 0, and comes within 6 %.
 
