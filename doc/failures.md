@@ -182,3 +182,13 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | At ff_cold the settling run held lock for 36 cycles of 140, against 40 | The search's band left the trimmed lock voltage about 0.13 V above VMID, and lock came after 100 cycles | The settling run lasts 170 cycles |
 | At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | Kvco of 166 MHz/V at ICP code 4, the ring's drift against the correction, and a pump that delivers 0.90 of its DC charge in short pulses | Not fixed; listed as a miss |
 | gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | The charge reaching the filter is 0.93 (tt) to 0.90 (ff_cold) of the pump's DC current times the net UP time, so the model's pump is too strong for short pulses | Not fixed; listed as a miss |
+
+## Model bench run time
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Kvco at lock read 12 and 15 % above runs that held the band for 20 ns (run G, tt) | Bands 8 and 9 were read 2.75 ns after bit 2 turned off, on a frequency ripple of up to 5 MHz | The codes that can reach 4.0 GHz are read in the first slot or after bit 0 alone turns off |
+| With bands 9 and 8 read late in one chain (15, 13, 9, 8, 0), band 9's Kvco read 170 MHz/V against 217 held | Band 9 followed bit 2's turn-off by 5.5 ns | Not kept |
+| A third band (5) reached 4.0 GHz at ss_hot and moved the overlap of bands 4 and 5 from 2.03 to 2.52 steps | Band 5 was read 1.5 ns after bit 3 turned off (chain 13, 5, 1); run G read it alone in the first slot | Codes 5 to 12 and band 0 are read first or after bit 0 alone, in seven chains |
+| With six chains and code 10 after bit 2, band 10 read 3.9996 GHz at 0.30 V at ff_cold and counted as reaching 4.0 GHz | No six chains read all of codes 5 to 12 first or after bit 0 | Seven chains |
+| Pump levels read 300 ns into each 500 ns level at tt differed from the settled reading by 100 to 750 ppm in the UP segments | The replica loop settles slowly after UP's VCTRL steps | 500 ns levels kept |

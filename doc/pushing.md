@@ -115,6 +115,10 @@ them is the row supply_jitter in `runs/table.md` and `runs/values.csv`.
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
 | buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
 
+The loop model takes three numbers from `_push` (`measure.loop_pushing`): the largest of
+push_model_max_mhz_per_v and the tones' push_osc_mhz_per_v, the larger path_diff_ps_per_v and the
+larger buf_ps_per_v, each by magnitude.
+
 The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
 in `signoff/pending`). What is left comes from three terms of similar size: the difference of the
 gate and channel sensitivities, the tail feed and the drains' own tie to VDD. VG2 misses 3 % at
