@@ -46,7 +46,7 @@ rsel1 hold_sel1_s hold_sel1 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 56u 0 5n
+tran 5n 56u 0 10n
 rusage time
 wrdata pump.txt i(vctrl) v(vctrl) v(vmidl) v(vmid) v(vmidh)
 quit

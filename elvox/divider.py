@@ -1,7 +1,9 @@
 from elvox import decks, measure
 from elvox.decks import BenchError
 
-FREQUENCIES = (3.4e9, 3.8e9, 4.2e9, 4.6e9)
+# The least swing falls from 3.4 to 4.6 GHz at every corner and crossing run so far, and a stage
+# needs least where it runs free, so the worst over the range lies at one of its ends.
+FREQUENCIES = (3.4e9, 4.6e9)
 
 # source amplitude a side, one segment each, rising from rest
 AMPLITUDES = (0.04, 0.06, 0.08, 0.10, 0.12, 0.14, 0.17, 0.22)

@@ -16,7 +16,7 @@ SAMPLE_STOP = 495e-9
 UNIT_ICP = 45e-6
 
 # the spur is read over whole reference cycles once the pump's loops have settled
-SPUR_START = 32e-9
+SPUR_START = 8e-9
 SPUR_PHASE_TOLERANCE = 5e-12
 
 

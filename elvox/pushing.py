@@ -36,6 +36,9 @@ PROBE_WINDOW = (3.5e-9, 4.9e-9)
 # a typical band step, for the band search's first jump
 BAND_STEP = 45e6
 
+# a code within this share of the local band step of F_OUT is taken without probing past it
+CLEARLY_NEAREST = 0.3
+
 # paths and buffer
 PATH_TONES = (5e6, 25e6)
 PATH_WINDOW = (120e-9, 320e-9)
@@ -247,7 +250,9 @@ def bracketing_band(probe, first=8, codes=range(16)):
     """The code whose frequency lies nearest F_OUT, probe giving a code's frequency.
 
     Code 15 holds the most capacitance, so the frequency falls as the code rises. The search
-    jumps from the first probe by BAND_STEP a code and then walks until F_OUT is bracketed.
+    jumps from the first probe by BAND_STEP a code and then walks until F_OUT is bracketed, or
+    until a code lies within CLEARLY_NEAREST of a band step of F_OUT, the step taken from the
+    nearest code already probed.
     """
     seen = {}
 
@@ -256,10 +261,20 @@ def bracketing_band(probe, first=8, codes=range(16)):
             seen[code] = probe(code)
         return seen[code]
 
+    def clearly_nearest(code):
+        others = [other for other in seen if other != code]
+        if not others:
+            return False
+        other = min(others, key=lambda other: abs(other - code))
+        step = abs(seen[other] - seen[code]) / abs(other - code)
+        return abs(seen[code] - F_OUT) < CLEARLY_NEAREST * step
+
     guess = first + round((frequency(first) - F_OUT) / BAND_STEP)
     code = min(max(guess, codes[0]), codes[-1])
     while True:
         above = frequency(code) > F_OUT
+        if clearly_nearest(code):
+            return code
         neighbour = code + 1 if above else code - 1
         if neighbour not in codes:
             return code

@@ -273,6 +273,20 @@ def test_bracketing_band_probes_little_near_the_guess():
     assert len(probed) <= 3
 
 
+
+@pytest.mark.parametrize("table, nearest, probes", [
+    ({8: 4.043e9, 9: 4.008e9, 10: 3.965e9}, 9, [8, 9]),
+    ({8: 3.970e9, 7: 4.005e9, 6: 4.046e9}, 7, [8, 7]),
+    ({8: 4.043e9, 9: 4.015e9, 10: 3.990e9}, 10, [8, 9, 10]),
+    ({8: 3.960e9, 7: 3.985e9, 6: 4.020e9}, 7, [8, 7, 6]),
+])
+def test_bracketing_band_stops_at_a_clearly_near_code(table, nearest, probes):
+    from elvox import pushing
+
+    probed = []
+    assert pushing.bracketing_band(lambda code: probed.append(code) or table[code]) == nearest
+    assert probed == probes
+
 FLOATING_CORE = """.subckt vco_core DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN VDD VSS
 XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=64u l=0.5u
 Xrbp BIAS TAILP VSS rppd w=0.5u l=38u
