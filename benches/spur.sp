@@ -55,7 +55,7 @@ rsel1 hold_sel1_s hold_sel1 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 48n 0 10p
+tran 2p 40n 0 10p
 rusage time
 wrdata spur.txt v(vtune) v(vctrl) v(ref_ck) v(fb_ck) v(up) v(dn)
 quit

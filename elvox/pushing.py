@@ -19,17 +19,17 @@ RING_INSTANCE = "xring"
 TAIL_FEED = "BIAS"
 TAIL_GATES = ("TAILP", "TAILN")
 
-# ring: a supply step and a small current into each bias node, then two supply tones, each
-# against one run without either
+# ring: a supply step and a small current into each bias node, then a supply tone, each against
+# one run without either. The tone sits at the top of the band, where the prediction is largest.
 STEP = 0.02
 INJECTION = 0.5e-6
 MOST_INJECTION = 50e-6
 OP_STOP = 20e-12
 STEP_SETTLE = 4.5e-9
 STEP_SPAN = 3e-9
-RING_TONES = (25e6, 50e6)
-RING_WINDOW = (6.5e-9, 42.9e-9)
-RING_STOP = 43e-9
+RING_TONES = (50e6,)
+RING_WINDOW = (6.5e-9, 26.5e-9)
+RING_STOP = 27e-9
 PROBE_STOP = 5e-9
 PROBE_WINDOW = (3.5e-9, 4.9e-9)
 
@@ -299,8 +299,12 @@ def injections(corner, found, band, vtune, rest):
 
 
 def tone_params(tones):
-    return {"tone_a": RIPPLE, "tone_b": RIPPLE, "freq_a": f"{tones[0]:.6g}",
-            "freq_b": f"{tones[1]:.6g}"}
+    """The deck's two supply sources, the second off when there is one tone."""
+    if not 1 <= len(tones) <= 2:
+        raise BenchError(f"the decks take one or two supply tones, not {len(tones)}")
+    second = tones[1] if len(tones) == 2 else tones[0]
+    return {"tone_a": RIPPLE, "tone_b": RIPPLE if len(tones) == 2 else 0.0,
+            "freq_a": f"{tones[0]:.6g}", "freq_b": f"{second:.6g}"}
 
 
 def supply_phasors(tones):
@@ -413,7 +417,7 @@ def pushing(corner, results):
         shifts.append(measure.frequency_shift(base, drain_edges(table), *window))
     sensitivity = dict(zip(names, measure.partial_derivatives(changes, shifts)))
 
-    # ring under two supply tones
+    # ring under a supply tone
     sine = drain_edges(ring_run(corner, "push_sine", found, band, vtune, RING_STOP,
                                 params=tone_params(RING_TONES)))
     measured = measure.frequency_pushing(base, sine, *RING_WINDOW, RING_TONES,

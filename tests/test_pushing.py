@@ -371,3 +371,23 @@ def test_loop_pushing_refuses_missing_values():
         measure.loop_pushing(30e6, [40e6], [1e-12], [1e-12, 2e-12])
     with pytest.raises(MeasureError):
         measure.loop_pushing(30e6, [np.nan], [1e-12, 2e-12], [1e-12, 2e-12])
+
+
+def test_tone_params_for_one_and_two_tones():
+    from elvox import pushing
+
+    one = pushing.tone_params((50e6,))
+    assert (one["tone_a"], one["tone_b"], one["freq_a"]) == (pushing.RIPPLE, 0.0, "5e+07")
+    two = pushing.tone_params((25e6, 50e6))
+    assert (two["tone_b"], two["freq_a"], two["freq_b"]) == (pushing.RIPPLE, "2.5e+07", "5e+07")
+    for tones in ((), (5e6, 25e6, 50e6)):
+        with pytest.raises(pushing.BenchError):
+            pushing.tone_params(tones)
+
+
+def test_ring_window_resolves_its_tone():
+    from elvox import pushing
+
+    span = pushing.RING_WINDOW[1] - pushing.RING_WINDOW[0]
+    assert span * min(pushing.RING_TONES) >= 0.9
+    assert pushing.RING_WINDOW[1] < pushing.RING_STOP

@@ -114,7 +114,7 @@ At tt the delay splits into 27.5 ps (ph_buf), 30.8 ps (div_drv), 73.8 ps and 73.
 
 The model bench's divider step (benches/divider.sp, `make deck STEP=divider`) finds each stage's least input swing without a kick. The first stage is driven through 1.2 kohm a side, as from div_drv, and loaded by the second stage with its converter and retime. A second copy of the second stage is driven alone at half the frequency through 1 kohm a side, as from the first stage. Both sources are sines around a CML common mode, and their amplitude rises in eight steps of 8 ns from rest (0.04 to 0.22 V a side at the source). A step passes when every output cycle in its last 5 ns holds exactly two input cycles and the output runs to both ends of the window. Input cycles are counted on the source, because a free-running stage kicks back onto its pins at twice its own rate. The least swing is the input swing a side at the pins, measured from peak to peak, in the lowest step above the last failing one. The grid's steps are about 17 mV at the pins, so the figures are upper bounds.
 
-The step prints the worse stage's least swing at 3.4, 3.8, 4.2 and 4.6 GHz (`div_min_swing_mv`), and `div_margin`, half of the ring step's least swing over the worst of them, when the ring step has run in the same model bench. The second stage sets every figure. The crossings are recorded in `runs/crossings.md`.
+The step prints the worse stage's least swing at 3.4 and 4.6 GHz (`div_min_swing_mv`), and `div_margin`, half of the ring step's least swing over the worst of them, when the ring step has run in the same model bench. The second stage sets every figure. The least swing fell from 3.4 to 4.6 GHz in every run of all four frequencies on record (tt in `runs/model_cpu.md` and the three crossings in `runs/crossings.md`), as it does below a stage's free-running frequency, so the worst over the range lies at one of its ends and only the ends are run.
 
 ## Rotation detector reset
 

@@ -65,18 +65,25 @@ and every node keeps its own network. The VDD figure is then the direct effect w
 still: the drains on their centre taps, the bank switches on their inverted bits and the buffers'
 load.
 
-`push_sine` puts two 10 mV tones on VDD at 25 and 50 MHz, and its edge shift against `push_base`
-from 6.5 to 42.9 ns is fitted with both tones and a quadratic background. The frequency phasor is
-the shift's phasor times -f j w, and its ratio to the supply phasor is the pushing at that tone.
-The prediction is the direct figure plus the sum, over the paths, of each sensitivity times the
-.ac transfer to the nodes it reaches, in magnitude and phase. The same sum over the whole band
-gives the worst pushing. The tones sit at the top of the band because a period of the lower one
-has to fit in the run, and the ring costs about 3 s of CPU for each simulated ns.
+`push_sine` puts one 10 mV tone on VDD at 50 MHz, and its edge shift against `push_base` from
+6.5 to 26.5 ns, one period of the tone, is fitted with the tone and a quadratic background. The
+frequency phasor is the shift's phasor times -f j w, and its ratio to the supply phasor is the
+pushing at the tone. The prediction is the direct figure plus the sum, over the paths, of each
+sensitivity times the .ac transfer to the nodes it reaches, in magnitude and phase. The same sum
+over the whole band gives the worst pushing. The tone sits at the top of the band, where the
+prediction is largest, and a period of it has to fit in the run, which costs about 3 s of CPU for
+each simulated ns. Two tones in the band (25 and 50 MHz) need 36 ns of window, because their
+difference has to be resolved as well.
+
+The band nearest 4.0 GHz is found by 5 ns runs of the same deck, read from 3.5 to 4.9 ns. The
+search jumps from band 8 by a typical band step and walks until 4.0 GHz is bracketed. It stops
+early at a band that lies within 0.3 of the local band step of 4.0 GHz, the step taken from the
+nearest band already run, because a neighbour could then be nearer only if its own step were under 0.6 of that step.
 
 With VVAR held, the gate and channel sensitivities are nearly equal and opposite, so the
-prediction is the difference of two large sums and agrees with the tones only loosely
+prediction is the difference of two large sums and agrees with the tone only loosely
 (`pushing_agreement` in `signoff/pending`). The loop model therefore takes the larger of the worst
-prediction over the band and the tones, at every frequency.
+prediction over the band and the tone, at every frequency.
 
 ## Paths and buffer
 
@@ -107,16 +114,16 @@ them is the row supply_jitter in `runs/table.md` and `runs/values.csv`.
 | transfer_vvar_pct, transfer_vg2_pct | Worst transfer from VDD, 100 kHz to 50 MHz | 3 % |
 | transfer_vmid_pct, transfer_tail_pct, transfer_ib_vco_pct | The same for VMID, the tail feed and the ripple across the cores' unit diode | |
 | sens_vdd_mhz_per_v, sens_vvar_mhz_per_v, sens_channel_mhz_per_v, sens_vg2_mhz_per_v, sens_tail_mhz_per_v | Partial derivatives of the ring's frequency | |
-| push_osc_mhz_per_v | Ring pushing from the supply tones, one a tone | 8 MHz/V |
-| push_predict_mhz_per_v | The sum of sensitivity times transfer at each tone | |
+| push_osc_mhz_per_v | Ring pushing from the 50 MHz supply tone | 8 MHz/V |
+| push_predict_mhz_per_v | The sum of sensitivity times transfer at the tone | |
 | push_agree_pct | Magnitude of prediction less measurement, in percent of the measurement | 20 % |
 | push_model_max_mhz_per_v | Worst of the prediction over the band | |
 | ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
 | buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
 
-The loop model takes three numbers from `_push` (`measure.loop_pushing`): the largest of
-push_model_max_mhz_per_v and the tones' push_osc_mhz_per_v, the larger path_diff_ps_per_v and the
+The loop model takes three numbers from `_push` (`measure.loop_pushing`): the larger of
+push_model_max_mhz_per_v and push_osc_mhz_per_v, the larger path_diff_ps_per_v and the
 larger buf_ps_per_v, each by magnitude.
 
 The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
