@@ -78,7 +78,8 @@ difference has to be resolved as well.
 The band nearest 4.0 GHz is found by 5 ns runs of the same deck, read from 3.5 to 4.9 ns. The
 search jumps from band 8 by a typical band step and walks until 4.0 GHz is bracketed. It stops
 early at a band that lies within 0.3 of the local band step of 4.0 GHz, the step taken from the
-nearest band already run, because a neighbour could then be nearer only if its own step were under 0.6 of that step.
+nearest band already run, because a neighbour could then be nearer only if its own step were
+under 0.6 of that step.
 
 With VVAR held, the gate and channel sensitivities are nearly equal and opposite, so the
 prediction is the difference of two large sums and agrees with the tone only loosely

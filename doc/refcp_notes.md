@@ -102,7 +102,7 @@ Each switch gate is driven by one gate stage from the detector's aligned pairs. 
 
 ### Pump current and balance
 
-The model bench's pump step (benches/pump.sp, `make deck STEP=pump`) forces VCTRL with a source and steps it through 0.30, 0.40, 0.50, 0.55, 0.60, 0.70 and 0.80 V, first with UP held on and DN off and then the reverse, for each code in turn. The deck is a transient staircase with 500 ns a level rather than a DC sweep, because at ss and -40 C bias_ref has a zero-current DC solution that a DC sweep can fall into. Each level is read as the mean over its last 115 ns. The transient's step is held to 10 ns, which moves the readings by at most 34 ppm against a 5 ns step at tt, about the 0.01 uA that `icp_ua` is printed to. Icp is the mean of the UP and DN currents at VMID (`icp_ua`, one a code). The mismatch is (Iup - Idn) over their mean, and `icp_mismatch_pct` gives its value of largest magnitude over 0.30 to 0.80 V for each code. The replica loop rings for about 100 ns after each step at ff_cold at the low codes (`pump_replica_ringing` in `signoff/pending`). Icp at code 4 times the filter's R1 (`r1_kohm`, loop model step) moves like VMID across the corners.
+The model bench's pump step (benches/pump.sp, `make deck STEP=pump`) forces VCTRL with a source and steps it through 0.30, 0.40, 0.50, 0.55, 0.60, 0.70 and 0.80 V, first with UP held on and DN off and then the reverse, for each code in turn. The deck is a transient staircase with 500 ns a level rather than a DC sweep, because at ss and -40 C bias_ref has a zero-current DC solution that a DC sweep can fall into. Each level is read as the mean from 380 to 495 ns into it. The transient's step is held to 10 ns, which moves the readings by at most 34 ppm against a 5 ns step at tt, about the 0.01 uA that `icp_ua` is printed to. Icp is the mean of the UP and DN currents at VMID (`icp_ua`, one a code). The mismatch is (Iup - Idn) over their mean, and `icp_mismatch_pct` gives its value of largest magnitude over 0.30 to 0.80 V for each code. The replica loop rings for about 100 ns after each step at ff_cold at the low codes (`pump_replica_ringing` in `signoff/pending`). Icp at code 4 times the filter's R1 (`r1_kohm`, loop model step) moves like VMID across the corners.
 
 ### Hold select
 
