@@ -15,7 +15,11 @@ iref ib_ref 0 20u
 ifb ib_fb 0 20u
 
 * reference path: 0.8 Vpp sine through 50 ohm and 1 pF of pad a side
-vref refs 0 sin(0 0.4 125meg 0 0 0)
+* The sine starts at its trough, so that its running mean stays near zero and leaves no offset on
+* ref_buf's input coupling. SIN holds that value through the operating point, which the step
+* source cancels until the transient starts.
+vref refs_sine 0 sin(0 0.4 125meg 0 0 270)
+vrefstart refs refs_sine pulse(0.4 0 0 1p 1p 1 2)
 rrefp refs refp 50
 cpadp refp 0 1p
 rrefn refn 0 50

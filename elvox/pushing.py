@@ -41,11 +41,11 @@ CLEARLY_NEAREST = 0.3
 
 # paths and buffer
 PATH_TONES = (5e6, 25e6)
-PATH_WINDOW = (120e-9, 320e-9)
-PATH_STOP = 320e-9
-BUFFER_TONES = (25e6, 50e6)
-BUFFER_WINDOW = (2e-9, 42e-9)
-BUFFER_STOP = 42e-9
+PATH_WINDOW = (80e-9, 280e-9)
+PATH_STOP = 280e-9
+BUFFER_TONES = (50e6,)
+BUFFER_WINDOW = (2e-9, 22e-9)
+BUFFER_STOP = 22e-9
 
 
 # nodes of the core
@@ -298,12 +298,12 @@ def injections(corner, found, band, vtune, rest):
     return currents
 
 
-def tone_params(tones):
+def tone_params(tones, amplitude=RIPPLE):
     """The deck's two supply sources, the second off when there is one tone."""
     if not 1 <= len(tones) <= 2:
         raise BenchError(f"the decks take one or two supply tones, not {len(tones)}")
     second = tones[1] if len(tones) == 2 else tones[0]
-    return {"tone_a": RIPPLE, "tone_b": RIPPLE if len(tones) == 2 else 0.0,
+    return {"tone_a": amplitude, "tone_b": amplitude if len(tones) == 2 else 0.0,
             "freq_a": f"{tones[0]:.6g}", "freq_b": f"{second:.6g}"}
 
 
@@ -348,8 +348,7 @@ def band_prediction(freq, gates, sensitivity):
 
 
 def tone_run(corner, deck, tones, stop, amplitude=RIPPLE):
-    params = {**tone_params(tones), "tone_a": amplitude, "tone_b": amplitude,
-              "stop": f"{stop:.4g}"}
+    params = {**tone_params(tones, amplitude), "stop": f"{stop:.4g}"}
     return decks.run(corner, deck, params, tag=deck if amplitude else f"{deck}_quiet")
 
 

@@ -380,14 +380,19 @@ def test_tone_params_for_one_and_two_tones():
     assert (one["tone_a"], one["tone_b"], one["freq_a"]) == (pushing.RIPPLE, 0.0, "5e+07")
     two = pushing.tone_params((25e6, 50e6))
     assert (two["tone_b"], two["freq_a"], two["freq_b"]) == (pushing.RIPPLE, "2.5e+07", "5e+07")
+    quiet = pushing.tone_params((25e6, 50e6), 0.0)
+    assert (quiet["tone_a"], quiet["tone_b"]) == (0.0, 0.0)
     for tones in ((), (5e6, 25e6, 50e6)):
         with pytest.raises(pushing.BenchError):
             pushing.tone_params(tones)
 
 
-def test_ring_window_resolves_its_tone():
+def test_windows_resolve_their_tones():
     from elvox import pushing
 
-    span = pushing.RING_WINDOW[1] - pushing.RING_WINDOW[0]
-    assert span * min(pushing.RING_TONES) >= 0.9
-    assert pushing.RING_WINDOW[1] < pushing.RING_STOP
+    for tones, window, stop in ((pushing.RING_TONES, pushing.RING_WINDOW, pushing.RING_STOP),
+                                (pushing.BUFFER_TONES, pushing.BUFFER_WINDOW, pushing.BUFFER_STOP),
+                                (pushing.PATH_TONES, pushing.PATH_WINDOW, pushing.PATH_STOP)):
+        gaps = [abs(a - b) for a in tones for b in tones if a != b]
+        assert (window[1] - window[0]) * min(list(tones) + gaps) >= 0.9
+        assert window[1] <= stop
