@@ -923,13 +923,15 @@ def loop_pushing(model_worst, measured, path_difference, buffer):
     tones, the paths' (s/V) the largest difference of the two paths, and the buffer's (s/V) its
     largest delay pushing, each by magnitude over the tones.
     """
+    if len(measured) < 1:
+        raise MeasureError("the ring pushing needs a measured tone besides the model's worst")
     groups = {"ring": [model_worst, *measured], "path": list(path_difference),
               "buffer": list(buffer)}
     found = {}
     for name, values in groups.items():
         sizes = np.abs(np.asarray(values, dtype=complex))
-        if sizes.size < 2 or not np.all(np.isfinite(sizes)):
-            raise MeasureError(f"the {name} pushing needs two or more finite values, not {values}")
+        if sizes.size < 1 or not np.all(np.isfinite(sizes)):
+            raise MeasureError(f"the {name} pushing needs finite values, not {values}")
         found[name] = float(np.max(sizes))
     return {"osc_hz_per_v": found["ring"], "path_s_per_v": found["path"],
             "buf_s_per_v": found["buffer"]}

@@ -368,9 +368,22 @@ def test_loop_pushing_refuses_missing_values():
     with pytest.raises(MeasureError):
         measure.loop_pushing(30e6, [], [1e-12, 2e-12], [1e-12, 2e-12])
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [40e6], [1e-12], [1e-12, 2e-12])
+        measure.loop_pushing(30e6, [40e6], [], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [])
     with pytest.raises(MeasureError):
         measure.loop_pushing(30e6, [np.nan], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [np.inf])
+
+
+def test_loop_pushing_from_one_tone():
+    found = measure.loop_pushing(29.7e6, [-40.8e6], [-15.5e-12, 16.1e-12], [2.4e-12])
+    assert found["osc_hz_per_v"] == pytest.approx(40.8e6)
+    assert found["path_s_per_v"] == pytest.approx(16.1e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    assert measure.loop_pushing(45e6, [-40.8e6], [1e-12], [2e-12])["osc_hz_per_v"] == \
+        pytest.approx(45e6)
 
 
 def test_tone_params_for_one_and_two_tones():

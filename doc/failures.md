@@ -193,5 +193,5 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | With six chains and code 10 after bit 2, band 10 read 3.9996 GHz at 0.30 V at ff_cold and counted as reaching 4.0 GHz | No six chains read all of codes 5 to 12 first or after bit 0 | Seven chains |
 | Pump levels read 300 ns into each 500 ns level at tt differed from the settled reading by 100 to 750 ppm in the UP segments | The replica loop settles slowly after UP's VCTRL steps | 500 ns levels kept |
 | Pump deck with its step held to 20 ns instead of 5 ns: UP and DN readings moved by up to 254 ppm and one level's mismatch by 0.025 points at tt | The replica loop's settling after each VCTRL step is integrated coarsely | 10 ns, which moves them by at most 34 ppm and 0.003 points |
-| Path delays read from 100 ns instead of 120 ns in the same tt run: path_diff_ps_per_v at 5 MHz 25.0 against 19.3 ps/V (49.8 from 80 ns) | ref_buf's input coupling is still settling | The window stays at 120 to 320 ns |
+| Path delays read from 100 ns instead of 120 ns in the same tt run: path_diff_ps_per_v at 5 MHz 25.0 against 19.3 ps/V (49.8 from 80 ns) | The reference sine started at a zero crossing, which leaves a decaying offset on ref_buf's input coupling | The sine starts at its trough. Readings from 80, 100 and 120 ns then agree within 2.4 ps/V, and the paths are read from 80 to 280 ns |
 | Ring step runs read over 2 ns instead of 3 ns of the same tt runs: sens_vg2_mhz_per_v -11.0 against -7.5, the prediction at 50 MHz 28.5 against 29.7 MHz/V | The bias nodes still move within the window | 3 ns kept |

@@ -90,18 +90,24 @@ prediction over the band and the tone, at every frequency.
 
 `benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference
 path is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side.
+The sine starts at its trough, because a start at a zero crossing leaves an offset on ref_buf's
+input coupling that decays over more than 100 ns. A step source in series holds the input at
+0 V for the operating point.
 The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made as a divider
 stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and its data
 is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one 20 uA
 unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin. Both
 drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
-fitted from 120 to 320 ns, after ref_buf's input coupling has settled. The difference of the two
+fitted from 80 to 280 ns, one period of the lower tone. The feedback path is still settling at
+60 ns. The difference of the two
 complex sensitivities is the figure that the supply jitter row uses.
 
 `benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine of 0.35 V a side,
 centred on VDD as the drains are, through 50 ohm. Its load is one phase's share: div_drv with
 div_load, rot_load and 30 fF a side. The buffer's shift is tens of femtoseconds, so its output
-edges are compared with a run without tones.
+edges are compared with a run without the tone. The tone is 10 mV at 50 MHz, where the buffer's
+sensitivity read 2.43 ps/V against 2.13 at 25 MHz (tt, schematic, model bench before this change),
+and the edges are fitted from 2 to 22 ns.
 
 ## Figures
 
@@ -121,11 +127,11 @@ them is the row supply_jitter in `runs/table.md` and `runs/values.csv`.
 | push_model_max_mhz_per_v | Worst of the prediction over the band | |
 | ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
-| buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
+| buf_ps_per_v | Phase buffer delay sensitivity at 50 MHz | 25 ps/V |
 
 The loop model takes three numbers from `_push` (`measure.loop_pushing`): the larger of
-push_model_max_mhz_per_v and push_osc_mhz_per_v, the larger path_diff_ps_per_v and the
-larger buf_ps_per_v, each by magnitude.
+push_model_max_mhz_per_v and push_osc_mhz_per_v, the larger path_diff_ps_per_v and
+buf_ps_per_v, each by magnitude.
 
 The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
 in `signoff/pending`). What is left comes from three terms of similar size: the difference of the
