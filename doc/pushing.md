@@ -88,19 +88,17 @@ prediction over the band and the tone, at every frequency.
 
 ## Paths and buffer
 
-`benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference
-path is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side.
-The sine starts at its trough, because a start at a zero crossing leaves an offset on ref_buf's
-input coupling that decays over more than 100 ns. A step source in series holds the input at
-0 V for the operating point.
-The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made as a divider
-stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and its data
-is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one 20 uA
-unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin. Both
-drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
-fitted from 80 to 280 ns, one period of the lower tone. The feedback path is still settling at
-60 ns. The difference of the two
-complex sensitivities is the figure that the supply jitter row uses.
+`benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference path
+is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side. The
+sine starts at its trough, because a start at a zero crossing leaves an offset on ref_buf's input
+coupling that decays over more than 100 ns. A step source in series holds the input at 0 V for the
+operating point. The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made
+as a divider stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and
+its data is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one
+20 uA unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin.
+Both drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
+fitted from 80 to 280 ns, one period of the lower tone. The feedback path is still settling at 60
+ns. The difference of the two complex sensitivities is the figure that the supply jitter row uses.
 
 `benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine of 0.35 V a side,
 centred on VDD as the drains are, through 50 ohm. Its load is one phase's share: div_drv with

@@ -69,3 +69,48 @@ move by 10 to 25 MHz when the window moves 0.5 ns.
 ## Figures at ss_hot and ff_cold beside run G
 
 FIGURES_OTHER
+
+## Pushing, divider, pump and spur steps
+
+These steps were cut as follows, and each was run before and after at tt on this machine while
+other ngspice runs shared it. The before runs (P0) are `make deck STEP=pushing|divider|pump
+CORNER=tt` on the code before the change. The spur step needs the ring step's Kvco and VTUNE load,
+so its deck was run by hand through the step's own code with run N's values at tt (Kvco 242.3 and
+204.8 MHz/V, 1.300 pF) and the pump's VMID of P0, before (P0) and after (P1). The after runs (P1)
+are the same commands on the changed code.
+
+| Step | Change |
+|---|---|
+| pushing | The ring's two 25 and 50 MHz tones over 43 ns became one 50 MHz tone over 27 ns (window 6.5 to 26.5 ns), and the quiet run follows it. The band search stops at a band within 0.3 of a band step of 4.0 GHz. The reference sine of the paths deck starts at its trough, and the paths are read from 80 to 280 ns instead of 120 to 320 ns. The buffer runs one 50 MHz tone over 22 ns instead of two over 42 ns. |
+| divider | 3.4 and 4.6 GHz instead of 3.4, 3.8, 4.2 and 4.6 GHz |
+| pump | The transient's step limit is 10 ns instead of 5 ns |
+| spur | The fit starts at 8 ns and covers four reference cycles, and the run stops at 40 ns instead of 72 ns |
+
+| Step | P0 tt: ns, s | P1 tt: ns, s | P1 ss_hot: ns, s | P1 ff_cold: ns, s |
+|---|---|---|---|---|
+| pushing, ring decks | 156.6, 519.8 | PUSH_RING_TT | PUSH_RING_SS | PUSH_RING_FF |
+| pushing, paths | 320, 73.7 | PUSH_PATHS_TT | PUSH_PATHS_SS | PUSH_PATHS_FF |
+| pushing, buffer | 84, 24.6 | PUSH_BUF_TT | PUSH_BUF_SS | PUSH_BUF_FF |
+| pushing, .ac and operating points | 0, 4.7 | PUSH_AC_TT | PUSH_AC_SS | PUSH_AC_FF |
+| pushing | 560.6, 622.8 | PUSH_TT | PUSH_SS | PUSH_FF |
+| divider | 256, 162.8 | 128, 82.7 | DIV_SS | DIV_FF |
+| pump | 56000, 50.7 | 56000, 29.4 | 56000, 36.6 | 56000, 36.3 |
+| spur | 72, 76.8 | 40, 38.4 | SPUR_SS | SPUR_FF |
+| Sum, CPU-minutes | 14.1 | SUM_TT | SUM_SS | SUM_FF |
+
+### Figures at tt, before and after
+
+The resolution is the change that a figure's own reading shows with the settings it already had:
+the print step, the divider's amplitude grid, or the spread of the spur when its fit window moves.
+
+| Figure | P0 | P1 | Difference | Resolution |
+|---|---|---|---|---|
+| vmidl_v, vmid_v, vmidh_v | 0.4157, 0.5447, 0.6445 | 0.4157, 0.5447, 0.6445 | under 1 uV | 0.0001 |
+| icp_ua, codes 0 to 7 | 274.13, 318.68, 363.05, 407.67, 451.42, 496.05, 540.46, 585.09 | 274.13, 318.68, 363.06, 407.67, 451.42, 496.05, 540.46, 585.09 | at most 0.01 | 0.01 |
+| icp_mismatch_pct, codes 0 to 7 | 0.127, 0.114, 0.105, 0.098, 0.094, 0.092, 0.093, 0.096 | 0.128, 0.115, 0.105, 0.099, 0.094, 0.093, 0.093, 0.096 | at most 0.001 | 0.001 |
+| _sides, UP and DN at every code and level | | | at most 34 ppm, and the mismatch at any level at most 0.0034 points | |
+| div_min_swing_mv | 71.4, 63.3, 60.7, 58.7 (3.4, 3.8, 4.2, 4.6 GHz) | 71.4, 58.7 (3.4, 4.6 GHz) | 0 at the frequencies kept, and the worst (71.4) is the same | about 17 (amplitude grid) |
+| vtune_ripple_mv | 0.11542 | 0.11631 | +0.00089 | |
+| spur_dbc | -79.03 | -78.96 | +0.07 | 0.8 dB: P0 reads -79.25 to -78.43 with fits of four or five cycles from 8 to 32 ns |
+| pfd_reset_ps | 552.75 | 552.83 | +0.08 | |
+PUSH_ROWS
