@@ -113,4 +113,19 @@ the print step, the divider's amplitude grid, or the spread of the spur when its
 | vtune_ripple_mv | 0.11542 | 0.11631 | +0.00089 | |
 | spur_dbc | -79.03 | -78.96 | +0.07 | 0.8 dB: P0 reads -79.25 to -78.43 with fits of four or five cycles from 8 to 32 ns |
 | pfd_reset_ps | 552.75 | 552.83 | +0.08 | |
-PUSH_ROWS
+| push_band, push_vtune_v | 9, 0.5447 | 9, 0.5447 | 0 (band 10 is no longer run) | |
+| transfer_*_pct, sens_*_mhz_per_v, push_model_max_mhz_per_v | | | 0 (the same decks) | |
+| push_osc_mhz_per_v | 35.02, 40.79 (25, 50 MHz) | 39.91 (50 MHz) | -0.88 at 50 MHz | 0.19 (P1) and 0.09 (P0) when the window moves 0.25 or 0.5 ns earlier |
+| push_predict_mhz_per_v | 25.63, 29.71 | 29.71 | 0 at 50 MHz | |
+| push_agree_pct | 30.7, 29.0 | 27.9 | -1.1 at 50 MHz | 0.4 |
+| ref_ps_per_v (5, 25 MHz) | 313.02, 317.84 | 316.37, 316.23 | +3.35, -1.61 | 4.8 (P1, windows from 80, 100 and 120 ns) |
+| fb_ps_per_v | 332.05, 327.62 | 330.82, 327.24 | -1.23, -0.38 | 1.2 |
+| path_diff_ps_per_v | 19.32, 13.66 | 15.49, 16.11 | -3.83, +2.45 | 2.4 (P1); P0 read 25.0 and 49.8 at 5 MHz from 100 and 80 ns |
+| buf_ps_per_v | 2.13, 2.43 (25, 50 MHz) | 2.48 (50 MHz) | +0.05 at 50 MHz | |
+| _push: ring, paths, buffer | 40.79 MHz/V, 19.32 ps/V, 2.43 ps/V | 39.91 MHz/V, 16.11 ps/V, 2.48 ps/V | -0.88, -3.21, +0.05 | |
+
+The paths' figures moved because the P0 deck's reference sine started at a zero crossing, and the
+offset that it left on ref_buf's input coupling was still decaying at 120 ns. With the sine started
+at its trough, the readings from 80, 100 and 120 ns agree within the resolution given. The supply
+jitter that the loop model makes of `_push` was not run here, because it needs the ring step; it
+follows the ring's and the paths' figures, which both fell.
