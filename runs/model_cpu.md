@@ -77,7 +77,8 @@ other ngspice runs shared it. The before runs (P0) are `make deck STEP=pushing|d
 CORNER=tt` on the code before the change. The spur step needs the ring step's Kvco and VTUNE load,
 so its deck was run by hand through the step's own code with run N's values at tt (Kvco 242.3 and
 204.8 MHz/V, 1.300 pF) and the pump's VMID of P0, before (P0) and after (P1). The after runs (P1)
-are the same commands on the changed code.
+are the same commands on the changed code. At ss_hot and ff_cold the spur deck ran with the tt
+Kvco and load and the corner's own VMID from its P1 pump run, so only its CPU time is the corner's.
 
 | Step | Change |
 |---|---|
@@ -88,15 +89,15 @@ are the same commands on the changed code.
 
 | Step | P0 tt: ns, s | P1 tt: ns, s | P1 ss_hot: ns, s | P1 ff_cold: ns, s |
 |---|---|---|---|---|
-| pushing, ring decks | 156.6, 519.8 | PUSH_RING_TT | PUSH_RING_SS | PUSH_RING_FF |
-| pushing, paths | 320, 73.7 | PUSH_PATHS_TT | PUSH_PATHS_SS | PUSH_PATHS_FF |
-| pushing, buffer | 84, 24.6 | PUSH_BUF_TT | PUSH_BUF_SS | PUSH_BUF_FF |
-| pushing, .ac and operating points | 0, 4.7 | PUSH_AC_TT | PUSH_AC_SS | PUSH_AC_FF |
-| pushing | 560.6, 622.8 | PUSH_TT | PUSH_SS | PUSH_FF |
-| divider | 256, 162.8 | 128, 82.7 | DIV_SS | DIV_FF |
+| pushing, ring decks | 156.6, 519.8 | 119.6, 438.4 | 127.1, 419.0 | PUSH_RING_FF |
+| pushing, paths | 320, 73.7 | 280, 69.8 | 280, 70.0 | PUSH_PATHS_FF |
+| pushing, buffer | 84, 24.6 | 44, 14.3 | 44, 13.6 | PUSH_BUF_FF |
+| pushing, .ac and operating points | 0, 4.7 | 0, 4.4 | 0, 1.3 | PUSH_AC_FF |
+| pushing | 560.6, 622.8 | 443.6, 527.0 | 451.1, 503.9 | PUSH_FF |
+| divider | 256, 162.8 | 128, 82.7 | 128, 114.3 | 128, 123.3 |
 | pump | 56000, 50.7 | 56000, 29.4 | 56000, 36.6 | 56000, 36.3 |
-| spur | 72, 76.8 | 40, 38.4 | SPUR_SS | SPUR_FF |
-| Sum, CPU-minutes | 14.1 | SUM_TT | SUM_SS | SUM_FF |
+| spur | 72, 76.8 | 40, 38.4 | 40, 63.2 | 40, 62.5 |
+| Sum, CPU-minutes | 15.2 | 11.3 | 12.0 | SUM_FF |
 
 ### Figures at tt, before and after
 
