@@ -89,15 +89,23 @@ Kvco and load and the corner's own VMID from its P1 pump run, so only its CPU ti
 
 | Step | P0 tt: ns, s | P1 tt: ns, s | P1 ss_hot: ns, s | P1 ff_cold: ns, s |
 |---|---|---|---|---|
-| pushing, ring decks | 156.6, 519.8 | 119.6, 438.4 | 127.1, 419.0 | PUSH_RING_FF |
-| pushing, paths | 320, 73.7 | 280, 69.8 | 280, 70.0 | PUSH_PATHS_FF |
-| pushing, buffer | 84, 24.6 | 44, 14.3 | 44, 13.6 | PUSH_BUF_FF |
-| pushing, .ac and operating points | 0, 4.7 | 0, 4.4 | 0, 1.3 | PUSH_AC_FF |
-| pushing | 560.6, 622.8 | 443.6, 527.0 | 451.1, 503.9 | PUSH_FF |
+| pushing, ring decks | 156.6, 519.8 | 119.6, 438.4 | 127.1, 419.0 | 122.1, 657.5 |
+| pushing, paths | 320, 73.7 | 280, 69.8 | 280, 70.0 | 280, 67.0 |
+| pushing, buffer | 84, 24.6 | 44, 14.3 | 44, 13.6 | 44, 14.0 |
+| pushing, .ac and operating points | 0, 4.7 | 0, 4.4 | 0, 1.3 | 0, 7.1 |
+| pushing | 560.6, 622.8 | 443.6, 527.0 | 451.1, 503.9 | 446.1, 745.6 |
 | divider | 256, 162.8 | 128, 82.7 | 128, 114.3 | 128, 123.3 |
 | pump | 56000, 50.7 | 56000, 29.4 | 56000, 36.6 | 56000, 36.3 |
 | spur | 72, 76.8 | 40, 38.4 | 40, 63.2 | 40, 62.5 |
-| Sum, CPU-minutes | 15.2 | 11.3 | 12.0 | SUM_FF |
+| Sum, CPU-minutes | 15.2 | 11.3 | 12.0 | 16.1 |
+
+The same deck took different times in these runs (the divider's 3.4 GHz deck 33 s at tt and 49
+and 52 s at ss_hot and ff_cold). The pushing step stays at 500 to 750 s a corner, against about 150 s
+aimed at. At every corner the prediction's worst over the band is its value at 50 MHz (29.71,
+19.78 and 30.77 MHz/V at tt, ss_hot and ff_cold in P1), which is where the tone sits. Within it at tt, the five step runs take 209 s for 55.5 ns, the quiet and tone runs
+196 s for 54 ns, the band probes 28 s and the paths 70 s. Each step run repeats the ring's 3.5 ns
+start and 4.5 ns settle to read 3 ns, and the step's sensitivities moved by up to 3.5 MHz/V when
+that read was cut to 2 ns, so the step runs were kept (see the failure notes).
 
 ### Figures at tt, before and after
 
