@@ -25,13 +25,13 @@ TAIL = 0.1e-9
 SLOTS = 5
 
 # vtune load step, after the last slot of the run at LOAD_LEVEL
-# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about four time
+# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about three time
 # constants of the varactor channels behind their 20 kohm feeds. Their current from the start-up
 # still flows at the step and is removed as the tail of the same time constant.
 LOAD_LEVEL = 0.55
 LOAD_STEP = 0.1
 LOAD_WAIT = 5e-9
-LOAD_AFTER = 16e-9
+LOAD_AFTER = 10e-9
 LOAD_RISE = 0.2e-9
 LOAD_BEFORE = 0.5e-9
 
@@ -143,27 +143,17 @@ def core_stress(table, devices):
     return measure.terminal_stress(terminals)
 
 
-# runs
-
-def chains(codes):
-    """The codes split into sequences in which every step only turns band bits off.
-
-    A bit turned on takes tens of nanoseconds to settle, because its switch conducts only once
-    its capacitor nodes have slewed from VDD through the bank's bias resistors. A bit turned off
-    settles within 2 ns. Each sequence runs as its own transient from the operating point.
-    """
-    left = sorted(codes, key=lambda code: (-bin(code).count("1"), -code))
-    found = []
-    while left:
-        chain = [left.pop(0)]
-        while True:
-            below = [code for code in left if code & chain[-1] == code]
-            if not below:
-                break
-            chain.append(max(below, key=lambda code: (bin(code).count("1"), code)))
-            left.remove(chain[-1])
-        found.append(chain)
-    return found
+# end runs, one chain of band codes a run
+# Every step of a chain only turns bank bits off. A bit turned on takes tens of nanoseconds to
+# settle, because its switch conducts only once its capacitor nodes have slewed from VDD through
+# the bank's bias resistors, whereas a bit turned off settles within 2 ns. Each chain runs as its
+# own transient from the operating point.
+# Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several
+# nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at
+# the window's ends. Every code that can reach F_OUT at a corner (5 to 12) and band 0, which sets
+# the top of the coverage, is therefore read in the first slot or after bit 0 alone has turned
+# off. That takes seven chains, one more than the fewest that hold all 16 codes.
+CHAINS = ((15, 14), (13, 12, 4), (11, 10, 2), (9, 8), (7, 6), (5,), (3, 1, 0))
 
 
 def tune_run(corner, level, chain, probe=False, load_step=0.0):
@@ -206,7 +196,7 @@ def ring(corner, results):
     check_probes(devices)
 
     # every band at both ends of the window
-    full = chains(CODES)
+    full = [list(chain) for chain in CHAINS]
     points = {code: {} for code in CODES}
     stress = None
     for level in ENDS:

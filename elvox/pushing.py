@@ -19,30 +19,33 @@ RING_INSTANCE = "xring"
 TAIL_FEED = "BIAS"
 TAIL_GATES = ("TAILP", "TAILN")
 
-# ring: a supply step and a small current into each bias node, then two supply tones, each
-# against one run without either
+# ring: a supply step and a small current into each bias node, then a supply tone, each against
+# one run without either. The tone sits at the top of the band, where the prediction is largest.
 STEP = 0.02
 INJECTION = 0.5e-6
 MOST_INJECTION = 50e-6
 OP_STOP = 20e-12
 STEP_SETTLE = 4.5e-9
 STEP_SPAN = 3e-9
-RING_TONES = (25e6, 50e6)
-RING_WINDOW = (6.5e-9, 42.9e-9)
-RING_STOP = 43e-9
+RING_TONES = (50e6,)
+RING_WINDOW = (6.5e-9, 26.5e-9)
+RING_STOP = 27e-9
 PROBE_STOP = 5e-9
 PROBE_WINDOW = (3.5e-9, 4.9e-9)
 
 # a typical band step, for the band search's first jump
 BAND_STEP = 45e6
 
+# a code within this share of the local band step of F_OUT is taken without probing past it
+CLEARLY_NEAREST = 0.3
+
 # paths and buffer
 PATH_TONES = (5e6, 25e6)
-PATH_WINDOW = (120e-9, 320e-9)
-PATH_STOP = 320e-9
-BUFFER_TONES = (25e6, 50e6)
-BUFFER_WINDOW = (2e-9, 42e-9)
-BUFFER_STOP = 42e-9
+PATH_WINDOW = (80e-9, 280e-9)
+PATH_STOP = 280e-9
+BUFFER_TONES = (50e6,)
+BUFFER_WINDOW = (2e-9, 22e-9)
+BUFFER_STOP = 22e-9
 
 
 # nodes of the core
@@ -247,7 +250,9 @@ def bracketing_band(probe, first=8, codes=range(16)):
     """The code whose frequency lies nearest F_OUT, probe giving a code's frequency.
 
     Code 15 holds the most capacitance, so the frequency falls as the code rises. The search
-    jumps from the first probe by BAND_STEP a code and then walks until F_OUT is bracketed.
+    jumps from the first probe by BAND_STEP a code and then walks until F_OUT is bracketed, or
+    until a code lies within CLEARLY_NEAREST of a band step of F_OUT, the step taken from the
+    nearest code already probed.
     """
     seen = {}
 
@@ -256,10 +261,20 @@ def bracketing_band(probe, first=8, codes=range(16)):
             seen[code] = probe(code)
         return seen[code]
 
+    def clearly_nearest(code):
+        others = [other for other in seen if other != code]
+        if not others:
+            return False
+        other = min(others, key=lambda other: abs(other - code))
+        step = abs(seen[other] - seen[code]) / abs(other - code)
+        return abs(seen[code] - F_OUT) < CLEARLY_NEAREST * step
+
     guess = first + round((frequency(first) - F_OUT) / BAND_STEP)
     code = min(max(guess, codes[0]), codes[-1])
     while True:
         above = frequency(code) > F_OUT
+        if clearly_nearest(code):
+            return code
         neighbour = code + 1 if above else code - 1
         if neighbour not in codes:
             return code
@@ -283,9 +298,13 @@ def injections(corner, found, band, vtune, rest):
     return currents
 
 
-def tone_params(tones):
-    return {"tone_a": RIPPLE, "tone_b": RIPPLE, "freq_a": f"{tones[0]:.6g}",
-            "freq_b": f"{tones[1]:.6g}"}
+def tone_params(tones, amplitude=RIPPLE):
+    """The deck's two supply sources, the second off when there is one tone."""
+    if not 1 <= len(tones) <= 2:
+        raise BenchError(f"the decks take one or two supply tones, not {len(tones)}")
+    second = tones[1] if len(tones) == 2 else tones[0]
+    return {"tone_a": amplitude, "tone_b": amplitude if len(tones) == 2 else 0.0,
+            "freq_a": f"{tones[0]:.6g}", "freq_b": f"{second:.6g}"}
 
 
 def supply_phasors(tones):
@@ -329,8 +348,7 @@ def band_prediction(freq, gates, sensitivity):
 
 
 def tone_run(corner, deck, tones, stop, amplitude=RIPPLE):
-    params = {**tone_params(tones), "tone_a": amplitude, "tone_b": amplitude,
-              "stop": f"{stop:.4g}"}
+    params = {**tone_params(tones, amplitude), "stop": f"{stop:.4g}"}
     return decks.run(corner, deck, params, tag=deck if amplitude else f"{deck}_quiet")
 
 
@@ -398,7 +416,7 @@ def pushing(corner, results):
         shifts.append(measure.frequency_shift(base, drain_edges(table), *window))
     sensitivity = dict(zip(names, measure.partial_derivatives(changes, shifts)))
 
-    # ring under two supply tones
+    # ring under a supply tone
     sine = drain_edges(ring_run(corner, "push_sine", found, band, vtune, RING_STOP,
                                 params=tone_params(RING_TONES)))
     measured = measure.frequency_pushing(base, sine, *RING_WINDOW, RING_TONES,
@@ -437,9 +455,5 @@ def pushing(corner, results):
         "fb_ps_per_v": [ps(value) for value in path["fb_ck"]],
         "path_diff_ps_per_v": [ps(value) for value in difference],
         "buf_ps_per_v": [ps(value) for value in buffer],
-        "_push": {
-            "osc_hz_per_v": float(max(model_worst, *(abs(value) for value in measured))),
-            "path_s_per_v": float(max(abs(value) for value in difference)),
-            "buf_s_per_v": float(max(abs(value) for value in buffer)),
-        },
+        "_push": measure.loop_pushing(model_worst, measured, difference, buffer),
     }

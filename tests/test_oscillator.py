@@ -268,16 +268,22 @@ def test_core_probes_match_the_cell():
     assert all(pins["b"] in (None, "v(vdd_ring)") for pins in devices.values())
 
 
-@pytest.mark.parametrize("codes, count", [(range(16), 6), ([5, 6, 7], 2), ([8], 1)])
-def test_chains_only_turn_bits_off(codes, count):
-    found = oscillator.chains(codes)
-    assert sorted(code for chain in found for code in chain) == sorted(codes)
-    assert len(found) == count
-    for chain in found:
+def test_chains_hold_every_code_once_and_only_turn_bits_off():
+    chains = oscillator.CHAINS
+    assert sorted(code for chain in chains for code in chain) == list(range(16))
+    assert len(chains) == 7
+    for chain in chains:
         assert len(chain) <= oscillator.SLOTS
         for before, after in zip(chain, chain[1:]):
             assert after & before == after
             assert after != before
+
+
+@pytest.mark.parametrize("band", [0, 5, 6, 7, 8, 9, 10, 11, 12])
+def test_reaching_candidates_are_read_first_or_after_bit_0(band):
+    chain = [chain for chain in oscillator.CHAINS if band in chain][0]
+    slot = chain.index(band)
+    assert slot == 0 or (chain[slot - 1] == band + 1 and band % 2 == 0)
 
 
 def test_unfinished_start_up_fails_when_asked():

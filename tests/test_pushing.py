@@ -273,6 +273,20 @@ def test_bracketing_band_probes_little_near_the_guess():
     assert len(probed) <= 3
 
 
+
+@pytest.mark.parametrize("table, nearest, probes", [
+    ({8: 4.043e9, 9: 4.008e9, 10: 3.965e9}, 9, [8, 9]),
+    ({8: 3.970e9, 7: 4.005e9, 6: 4.046e9}, 7, [8, 7]),
+    ({8: 4.043e9, 9: 4.015e9, 10: 3.990e9}, 10, [8, 9, 10]),
+    ({8: 3.960e9, 7: 3.985e9, 6: 4.020e9}, 7, [8, 7, 6]),
+])
+def test_bracketing_band_stops_at_a_clearly_near_code(table, nearest, probes):
+    from elvox import pushing
+
+    probed = []
+    assert pushing.bracketing_band(lambda code: probed.append(code) or table[code]) == nearest
+    assert probed == probes
+
 FLOATING_CORE = """.subckt vco_core DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN VDD VSS
 XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=64u l=0.5u
 Xrbp BIAS TAILP VSS rppd w=0.5u l=38u
@@ -330,3 +344,68 @@ def test_held_vtune_is_injected_at_its_nodes():
     text = pushing.probes_include(found, ("vtune", 1e-6))
     assert "iinject0 0 xring.xcore0.varcp 1e-06" in text
     assert "0 vtune " not in text
+
+
+# what the loop model takes
+
+def test_loop_pushing_takes_the_largest_in_both_orders():
+    ring = [25e6 + 10e6j, -41e6]
+    paths = [-19.3e-12, 2.8e-12]
+    buffers = [2.1e-12, -2.4e-12]
+    found = measure.loop_pushing(29.7e6, ring, paths, buffers)
+    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    assert found["path_s_per_v"] == pytest.approx(19.3e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    found = measure.loop_pushing(29.7e6, ring[::-1], paths[::-1], buffers[::-1])
+    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    assert found["path_s_per_v"] == pytest.approx(19.3e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    # the model's worst wins when it is the largest
+    assert measure.loop_pushing(50e6, ring, paths, buffers)["osc_hz_per_v"] == pytest.approx(50e6)
+
+
+def test_loop_pushing_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [np.nan], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [np.inf])
+
+
+def test_loop_pushing_from_one_tone():
+    found = measure.loop_pushing(29.7e6, [-40.8e6], [-15.5e-12, 16.1e-12], [2.4e-12])
+    assert found["osc_hz_per_v"] == pytest.approx(40.8e6)
+    assert found["path_s_per_v"] == pytest.approx(16.1e-12)
+    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
+    assert measure.loop_pushing(45e6, [-40.8e6], [1e-12], [2e-12])["osc_hz_per_v"] == \
+        pytest.approx(45e6)
+
+
+def test_tone_params_for_one_and_two_tones():
+    from elvox import pushing
+
+    one = pushing.tone_params((50e6,))
+    assert (one["tone_a"], one["tone_b"], one["freq_a"]) == (pushing.RIPPLE, 0.0, "5e+07")
+    two = pushing.tone_params((25e6, 50e6))
+    assert (two["tone_b"], two["freq_a"], two["freq_b"]) == (pushing.RIPPLE, "2.5e+07", "5e+07")
+    quiet = pushing.tone_params((25e6, 50e6), 0.0)
+    assert (quiet["tone_a"], quiet["tone_b"]) == (0.0, 0.0)
+    for tones in ((), (5e6, 25e6, 50e6)):
+        with pytest.raises(pushing.BenchError):
+            pushing.tone_params(tones)
+
+
+def test_windows_resolve_their_tones():
+    from elvox import pushing
+
+    for tones, window, stop in ((pushing.RING_TONES, pushing.RING_WINDOW, pushing.RING_STOP),
+                                (pushing.BUFFER_TONES, pushing.BUFFER_WINDOW, pushing.BUFFER_STOP),
+                                (pushing.PATH_TONES, pushing.PATH_WINDOW, pushing.PATH_STOP)):
+        gaps = [abs(a - b) for a in tones for b in tones if a != b]
+        assert (window[1] - window[0]) * min(list(tones) + gaps) >= 0.9
+        assert window[1] <= stop

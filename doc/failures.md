@@ -182,3 +182,16 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | At ff_cold the settling run held lock for 36 cycles of 140, against 40 | The search's band left the trimmed lock voltage about 0.13 V above VMID, and lock came after 100 cycles | The settling run lasts 170 cycles |
 | At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | Kvco of 166 MHz/V at ICP code 4, the ring's drift against the correction, and a pump that delivers 0.90 of its DC charge in short pulses | Not fixed; listed as a miss |
 | gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | The charge reaching the filter is 0.93 (tt) to 0.90 (ff_cold) of the pump's DC current times the net UP time, so the model's pump is too strong for short pulses | Not fixed; listed as a miss |
+
+## Model bench run time
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Kvco at lock read 12 and 15 % above runs that held the band for 20 ns (run G, tt) | Bands 8 and 9 were read 2.75 ns after bit 2 turned off, on a frequency ripple of up to 5 MHz | The codes that can reach 4.0 GHz are read in the first slot or after bit 0 alone turns off |
+| With bands 9 and 8 read late in one chain (15, 13, 9, 8, 0), band 9's Kvco read 170 MHz/V against 217 held | Band 9 followed bit 2's turn-off by 5.5 ns | Not kept |
+| A third band (5) reached 4.0 GHz at ss_hot and moved the overlap of bands 4 and 5 from 2.03 to 2.52 steps | Band 5 was read 1.5 ns after bit 3 turned off (chain 13, 5, 1); run G read it alone in the first slot | Codes 5 to 12 and band 0 are read first or after bit 0 alone, in seven chains |
+| With six chains and code 10 after bit 2, band 10 read 3.9996 GHz at 0.30 V at ff_cold and counted as reaching 4.0 GHz | No six chains read all of codes 5 to 12 first or after bit 0 | Seven chains |
+| Pump levels read 300 ns into each 500 ns level at tt differed from the settled reading by 100 to 750 ppm in the UP segments | The replica loop settles slowly after UP's VCTRL steps | 500 ns levels kept |
+| Pump deck with its step held to 20 ns instead of 5 ns: UP and DN readings moved by up to 254 ppm and one level's mismatch by 0.025 points at tt | The replica loop's settling after each VCTRL step is integrated coarsely | 10 ns, which moves them by at most 34 ppm and 0.003 points |
+| Path delays read from 100 ns instead of 120 ns in the same tt run: path_diff_ps_per_v at 5 MHz 25.0 against 19.3 ps/V (49.8 from 80 ns) | The reference sine started at a zero crossing, which leaves a decaying offset on ref_buf's input coupling | The sine starts at its trough. Readings from 80, 100 and 120 ns then agree within 2.4 ps/V, and the paths are read from 80 to 280 ns |
+| Ring step runs read over 2 ns instead of 3 ns of the same tt runs: sens_vg2_mhz_per_v -11.0 against -7.5, the prediction at 50 MHz 28.5 against 29.7 MHz/V | The bias nodes still move within the window | 3 ns kept |

@@ -65,35 +65,47 @@ and every node keeps its own network. The VDD figure is then the direct effect w
 still: the drains on their centre taps, the bank switches on their inverted bits and the buffers'
 load.
 
-`push_sine` puts two 10 mV tones on VDD at 25 and 50 MHz, and its edge shift against `push_base`
-from 6.5 to 42.9 ns is fitted with both tones and a quadratic background. The frequency phasor is
-the shift's phasor times -f j w, and its ratio to the supply phasor is the pushing at that tone.
-The prediction is the direct figure plus the sum, over the paths, of each sensitivity times the
-.ac transfer to the nodes it reaches, in magnitude and phase. The same sum over the whole band
-gives the worst pushing. The tones sit at the top of the band because a period of the lower one
-has to fit in the run, and the ring costs about 3 s of CPU for each simulated ns.
+`push_sine` puts one 10 mV tone on VDD at 50 MHz, and its edge shift against `push_base` from
+6.5 to 26.5 ns, one period of the tone, is fitted with the tone and a quadratic background. The
+frequency phasor is the shift's phasor times -f j w, and its ratio to the supply phasor is the
+pushing at the tone. The prediction is the direct figure plus the sum, over the paths, of each
+sensitivity times the .ac transfer to the nodes it reaches, in magnitude and phase. The same sum
+over the whole band gives the worst pushing. The tone sits at the top of the band, where the
+prediction is largest, and a period of it has to fit in the run, which costs about 3 s of CPU for
+each simulated ns. Two tones in the band (25 and 50 MHz) need 36 ns of window, because their
+difference has to be resolved as well.
+
+The band nearest 4.0 GHz is found by 5 ns runs of the same deck, read from 3.5 to 4.9 ns. The
+search jumps from band 8 by a typical band step and walks until 4.0 GHz is bracketed. It stops
+early at a band that lies within 0.3 of the local band step of 4.0 GHz, the step taken from the
+nearest band already run, because a neighbour could then be nearer only if its own step were
+under 0.6 of that step.
 
 With VVAR held, the gate and channel sensitivities are nearly equal and opposite, so the
-prediction is the difference of two large sums and agrees with the tones only loosely
+prediction is the difference of two large sums and agrees with the tone only loosely
 (`pushing_agreement` in `signoff/pending`). The loop model therefore takes the larger of the worst
-prediction over the band and the tones, at every frequency.
+prediction over the band and the tone, at every frequency.
 
 ## Paths and buffer
 
-`benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference
-path is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side.
-The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made as a divider
-stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and its data
-is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one 20 uA
-unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin. Both
-drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
-fitted from 120 to 320 ns, after ref_buf's input coupling has settled. The difference of the two
-complex sensitivities is the figure that the supply jitter row uses.
+`benches/push_paths.sp` runs both paths on one supply with tones at 5 and 25 MHz. The reference path
+is ref_buf then cml2cmos, driven by the 0.8 Vpp 125 MHz sine through 50 ohm and 1 pF a side. The
+sine starts at its trough, because a start at a zero crossing leaves an offset on ref_buf's input
+coupling that decays over more than 100 ns. A step source in series holds the input at 0 V for the
+operating point. The feedback path is retime then cml2cmos. Retime's clock is a 1 GHz CML pair made
+as a divider stage makes it (0.4 mA steered between two 1 kohm rppd loads to VDD, 50 ps edges), and
+its data is a Q8 edge once every 8 ns, a quarter clock cycle after a clock edge. Each block has one
+20 uA unit into its own diode, and each cml2cmos output carries 5 fF for a flip-flop's clock pin.
+Both drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's lag behind the grid is
+fitted from 80 to 280 ns, one period of the lower tone. The feedback path is still settling at 60
+ns. The difference of the two complex sensitivities is the figure that the supply jitter row uses.
 
 `benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine of 0.35 V a side,
 centred on VDD as the drains are, through 50 ohm. Its load is one phase's share: div_drv with
 div_load, rot_load and 30 fF a side. The buffer's shift is tens of femtoseconds, so its output
-edges are compared with a run without tones.
+edges are compared with a run without the tone. The tone is 10 mV at 50 MHz, where the buffer's
+sensitivity read 2.43 ps/V against 2.13 at 25 MHz (tt, schematic, model bench before this change),
+and the edges are fitted from 2 to 22 ns.
 
 ## Figures
 
@@ -107,13 +119,17 @@ them is the row supply_jitter in `runs/table.md` and `runs/values.csv`.
 | transfer_vvar_pct, transfer_vg2_pct | Worst transfer from VDD, 100 kHz to 50 MHz | 3 % |
 | transfer_vmid_pct, transfer_tail_pct, transfer_ib_vco_pct | The same for VMID, the tail feed and the ripple across the cores' unit diode | |
 | sens_vdd_mhz_per_v, sens_vvar_mhz_per_v, sens_channel_mhz_per_v, sens_vg2_mhz_per_v, sens_tail_mhz_per_v | Partial derivatives of the ring's frequency | |
-| push_osc_mhz_per_v | Ring pushing from the supply tones, one a tone | 8 MHz/V |
-| push_predict_mhz_per_v | The sum of sensitivity times transfer at each tone | |
+| push_osc_mhz_per_v | Ring pushing from the 50 MHz supply tone | 8 MHz/V |
+| push_predict_mhz_per_v | The sum of sensitivity times transfer at the tone | |
 | push_agree_pct | Magnitude of prediction less measurement, in percent of the measurement | 20 % |
 | push_model_max_mhz_per_v | Worst of the prediction over the band | |
 | ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
-| buf_ps_per_v | Phase buffer delay sensitivity, one a tone | 25 ps/V |
+| buf_ps_per_v | Phase buffer delay sensitivity at 50 MHz | 25 ps/V |
+
+The loop model takes three numbers from `_push` (`measure.loop_pushing`): the larger of
+push_model_max_mhz_per_v and push_osc_mhz_per_v, the larger path_diff_ps_per_v and
+buf_ps_per_v, each by magnitude.
 
 The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
 in `signoff/pending`). What is left comes from three terms of similar size: the difference of the
