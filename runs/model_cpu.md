@@ -29,7 +29,7 @@ Each entry is simulated ns, CPU seconds and CPU seconds a simulated ns.
 | divider | 162, 143, 146 | 256, 202, 0.79 | A: 256, 114, 0.45 | A: 256, 144, 0.56 | not run |
 | pump | 83, 78, 86 | 56000, 81, 0.0015 | A: 56000, 55, 0.0010 | A: 56000, 56, 0.0010 | B: 56000, 66, 0.0012 |
 | spur | 66, 91, 91 | 88, 110, 1.25 | A: 72, 58, 0.81 | A: 72, 90, 1.24 | not run |
-| Sum, CPU-minutes | 32.9, 27.7, 35.8 | 32.4 | 26.5 | SUM_SS | about 32 (divider and spur from run G) |
+| Sum, CPU-minutes | 32.9, 27.7, 35.8 | 32.4 | 26.5 | SUM_SS | about 33 (divider and spur from run G) |
 
 Within the pushing step at tt (G-tt), the ring decks (push_ring: the band probes, the quiet run,
 five step runs and the two-tone run) took 493 s for 156.6 ns (3.15 s a ns), the paths 78 s for
