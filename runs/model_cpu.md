@@ -24,12 +24,12 @@ Each entry is simulated ns, CPU seconds and CPU seconds a simulated ns.
 
 | Step | G: CPU s at tt, ss_hot, ff_cold | G-tt | tt, this round | ss_hot, this round | ff_cold, this round |
 |---|---|---|---|---|---|
-| ring | 973, 717, 1071 | 191.8, 950, 4.95 | 150.9, 748, 4.95 | N_SS | 164.7, 959, 5.82 |
+| ring | 973, 717, 1071 | 191.8, 950, 4.95 | 150.9, 748, 4.95 | 150.9, 629, 4.16 | 164.7, 959, 5.82 |
 | pushing | 690, 632, 756 | 560.6, 601, 1.07 | A: 560.6, 616, 1.10 | A: 563.1, 549, 0.97 | B: 558.1, 740, 1.33 |
 | divider | 162, 143, 146 | 256, 202, 0.79 | A: 256, 114, 0.45 | A: 256, 144, 0.56 | not run |
 | pump | 83, 78, 86 | 56000, 81, 0.0015 | A: 56000, 55, 0.0010 | A: 56000, 56, 0.0010 | B: 56000, 66, 0.0012 |
 | spur | 66, 91, 91 | 88, 110, 1.25 | A: 72, 58, 0.81 | A: 72, 90, 1.24 | not run |
-| Sum, CPU-minutes | 32.9, 27.7, 35.8 | 32.4 | 26.5 | SUM_SS | about 33 (divider and spur from run G) |
+| Sum, CPU-minutes | 32.9, 27.7, 35.8 | 32.4 | 26.5 | 24.5 | about 33 (divider and spur from run G) |
 
 Within the pushing step at tt (G-tt), the ring decks (push_ring: the band probes, the quiet run,
 five step runs and the two-tone run) took 493 s for 156.6 ns (3.15 s a ns), the paths 78 s for
@@ -77,7 +77,20 @@ At ff_cold band 11 and the load step are read as in run G. Band 12 now follows b
 bit 1, and bands 8 and 9, read 1.5 ns after bit 2 turned off in run G, are now read first and
 after bit 0, which moves their overlap by 0.73 of a step.
 
-SS_TABLE
+| Figure at ss_hot | Run G | N | Difference |
+|---|---|---|---|
+| cover_lo_ghz | 3.6129 | 3.6129 | 0 |
+| cover_hi_ghz | 4.3723 | 4.3726 | +0.0003 |
+| overlap_frac, least | 0.788 | 0.733 | -0.055 |
+| overlap_frac, largest change | 1.122 (bands 1 and 2) | 0.899 | -0.223 |
+| kvco_mhz_per_v (bands 6, 7) | 266, 211 | 266.1, 210.8 | 0 |
+| kvco_flat_pct, kvco_min_mhz_per_v | | 31.4, 33.6; 158.5, 151.9 | |
+| core_ma | 2.60 | 2.600 | 0 |
+| core_vmax_v | 1.290 | 1.287 | -0.003 |
+| ring_swing_min_v, vtune_load_pf, vtune_r_ch_kohm | | 0.178, 1.377, 2.746 | |
+
+At ss_hot the reaching bands 6 and 7, the core current and the load step are read exactly as in
+run G.
 
 Kvco at lock at tt moved by more than the window shift resolves. Runs that held band 9 for 20 ns
 and then band 8 for 5 ns at each of the five levels gave 216.6 and 233.8 MHz/V for bands 9 and 8.
