@@ -1,4 +1,5 @@
 * elvox loop bench: settling run with behavioural oscillator and dividers
+.param icp=4
 .param hold_release=40n
 .param phase_offset=-0.375
 .param c_fast=0.02p
@@ -44,12 +45,12 @@ cpadp refp 0 1p
 rrefn refn 0 50
 cpadn refn 0 1p
 
-* pump code 4
-vicp2 icp2_s 0 {vdd}
+* ICP code
+vicp2 icp2_s 0 {vdd*floor(icp/4)}
 ricp2 icp2_s icp2 100
-vicp1 icp1_s 0 0
+vicp1 icp1_s 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
 ricp1 icp1_s icp1 100
-vicp0 icp0_s 0 0
+vicp0 icp0_s 0 {vdd*(icp-2*floor(icp/2))}
 ricp0 icp0_s icp0 100
 
 * VCTRL held at VMID until hold_release

@@ -1,5 +1,6 @@
-* elvox loop bench: whole loop started in lock with the reference lagging
+* elvox loop bench: whole loop started in lock with the reference leading
 .param band=6
+.param icp=4
 .param vtune=0.55
 .param ref_start=2n
 .param request=6.5n
@@ -40,7 +41,7 @@ cl6n ph6n 0 30f
 cl7p ph7p 0 30f
 cl7n ph7n 0 30f
 
-* band code and pump code 4
+* band and ICP codes
 vb0 b0_s 0 {vdd*(band-2*floor(band/2))}
 rb0 b0_s b0 100
 vb1 b1_s 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -49,11 +50,11 @@ vb2 b2_s 0 {vdd*(floor(band/4)-2*floor(band/8))}
 rb2 b2_s b2 100
 vb3 b3_s 0 {vdd*floor(band/8)}
 rb3 b3_s b3 100
-vicp2 icp2_s 0 {vdd}
+vicp2 icp2_s 0 {vdd*floor(icp/4)}
 ricp2 icp2_s icp2 100
-vicp1 icp1_s 0 0
+vicp1 icp1_s 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
 ricp1 icp1_s icp1 100
-vicp0 icp0_s 0 0
+vicp0 icp0_s 0 {vdd*(icp-2*floor(icp/2))}
 ricp0 icp0_s icp0 100
 
 * loop closed, ring enabled

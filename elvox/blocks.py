@@ -44,10 +44,13 @@ SETTLE_CYCLES = 170
 LOCK_TOLERANCE = 25e-12
 LOCK_HOLD = 40
 
-# the pump at the runs' code, read after its loops settle in each half of the pump run
-ICP_CODE = 4
-PUMP_UP = (380e-9, 495e-9)
-PUMP_DOWN = (880e-9, 995e-9)
+# The pump's charge a cycle in pulse mode at skews on both sides of the transistor run's error,
+# taken over the last PUMP_TAKEN of PUMP_CYCLES cycles, once the replica loop is periodic.
+PUMP_SKEWS = (-150e-12, -50e-12, 50e-12, 150e-12)
+PUMP_FIRST = 6e-9
+PUMP_CYCLES = 4
+PUMP_TAKEN = 2
+UNCALIBRATED_CODE = 4
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
 TRAN_CHANNELS = ("xpll.xring.xcore0.varcp", "xpll.xring.xcore0.varcn")
@@ -187,7 +190,7 @@ def pilot(corner, tuning):
 # Every analog block on transistors for ten reference cycles, started in lock at the trimmed
 # voltage with the reference leading. The cores' AC-coupled bias nodes pull the ring slower over
 # the run, which works against the correction that a leading reference needs.
-def transistor_run(corner, tuning, timing):
+def transistor_run(corner, tuning, timing, code):
     # The pilot ran at the tuning's lock voltage, so its edges are stretched to the trimmed
     # frequency, counting from the ring's kick.
     scale = timing["fout"] / F_OUT
@@ -198,7 +201,7 @@ def transistor_run(corner, tuning, timing):
                          f"{ref_start * 1e9:.2f} ns")
     stop = fb_edge + TRAN_CYCLES / F_REF + 1e-9
     table = decks.run(corner, "loop_tran", params={
-        "band": tuning["band"], "vtune": f"{timing['vlock']:.5f}",
+        "band": tuning["band"], "icp": code, "vtune": f"{timing['vlock']:.5f}",
         "ref_start": f"{ref_start:.6g}", "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
     whole = table
     late = measure.column(table, "time") > fb_edge - 0.25 / F_REF
@@ -244,9 +247,9 @@ def transistor_run(corner, tuning, timing):
 
 # reference path, detector, pump, filter and bias on transistors; oscillator and dividers
 # behavioural, on the tuning curve moved to the trimmed lock voltage
-def settle(corner, tuning, timing):
+def settle(corner, tuning, timing, code):
     channel = tuning["channel"]
-    params = {"hold_release": f"{HOLD_RELEASE:.6g}", "c_fast": f"{channel['c_fast']:.4g}",
+    params = {"icp": code, "hold_release": f"{HOLD_RELEASE:.6g}", "c_fast": f"{channel['c_fast']:.4g}",
               "r_ch": f"{channel['r_ch']:.5g}", "c_ch": f"{channel['c_ch']:.4g}",
               "phase_offset": f"{-0.25 - SETTLE_PHASE_ERROR * F_REF:.6g}",
               "stop": f"{SETTLE_CYCLES / F_REF:.6g}"}
@@ -283,22 +286,76 @@ def loop_start(table, zero, channels, edge_times, errors):
     return {"nodes": nodes, "periods": np.diff(edge_times), "at": at}
 
 
-# the filter at the trimmed lock voltage and the pump at the runs' code, both at the corner
-def loop_blocks(corner, vctrl):
+# the filter at the trimmed lock voltage, at the corner
+def loop_filter(corner, vctrl):
     table = decks.run(corner, "lpf", params={"vbias": f"{vctrl:.4f}"}, scale="frequency")
-    filter_values = measure.filter_values(table)
-    table = decks.run(corner, "loop_pump", params={"vctrl": f"{vctrl:.4f}"})
-    icp = measure.pump_current(measure.column(table, "time"), measure.column(table, "i(vctrl)"),
-                               PUMP_UP, PUMP_DOWN)
-    cpu = cpu_seconds(corner, "lpf") + cpu_seconds(corner, "loop_pump")
-    return {"filter": filter_values, "icp": icp, "cpu": cpu}
+    return {"filter": measure.filter_values(table), "cpu": cpu_seconds(corner, "lpf")}
 
 
-# the loop model on the moved tuning curve, with the corner's filter, pump and measured load
+# The product's detector driving the pump with VCTRL held at the trimmed lock voltage, one run for
+# each skew. The pump's pulses are as short as the loop's, so its current is the slope of charge
+# against skew, not its DC value. bias_ref in the same runs gives the hold levels.
+def pump_charge(corner, vctrl, code):
+    charges, levels, cpu = [], None, 0.0
+    stop = PUMP_FIRST + (PUMP_CYCLES - 0.5) / F_REF + 0.1e-9
+    for skew in PUMP_SKEWS:
+        tag = f"loop_pump_{code}_{round(skew * 1e12):+d}"
+        table = decks.run(corner, "loop_pump", params={
+            "vctrl": f"{vctrl:.4f}", "skew": f"{skew:.6g}", "icp": code,
+            "first": f"{PUMP_FIRST:.6g}", "stop": f"{stop:.6g}"}, tag=tag)
+        t = measure.column(table, "time")
+        cycles = measure.cycle_charges(t, measure.column(table, "i(vctrl)"), PUMP_FIRST,
+                                       1 / F_REF, PUMP_CYCLES)
+        charges.append(cycles[-PUMP_TAKEN:])
+        if levels is None:
+            end = t[-1]
+            levels = {name: measure.time_mean(t, measure.column(table, f"v({name})"),
+                                              end - 1 / F_REF, end)
+                      for name in ("vmidl", "vmid", "vmidh")}
+        cpu += cpu_seconds(corner, "loop_pump", tag)
+    icp, offset = measure.pump_gain(PUMP_SKEWS, charges)
+    return {"icp": icp, "offset": offset, "charges": np.array(charges), "levels": levels,
+            "code": code, "cpu": cpu}
+
+
+# The code that the logic's calibration picks on the loop's own tuning curve and the corner's hold
+# levels. Its holds and counts do not use the pump, so the code 4 pump serves for the plant.
+# The sequence's ring check counts bands 0 and 15 before the band override takes effect. The
+# loop bench tunes one band only, so the others are its curve moved by the search's mean step
+# per code, which only that check reads.
+def calibrate(tuning, timing, parts, readings):
+    from elvox import logic
+
+    codes = np.array(sorted(readings), dtype=float)
+    if len(codes) < 2:
+        raise BenchError(f"the search read {len(codes)} code, two are needed for its step")
+    step = -np.polyfit(codes, [readings[code] for code in sorted(readings)], 1)[0]
+    if not step > 0:
+        raise BenchError(f"the search's codes do not slow the ring ({step / 1e6:.1f} MHz a code)")
+    _, params = loop_model(tuning, timing, parts)
+    curves = {band: (tuning["vtune"], np.asarray(timing["curve"]) - step * (band - tuning["band"]))
+              for band in range(16)}
+    code = logic.calibrate(model.TuningCurve(curves), params, parts["levels"], tuning["band"])
+    return code, step
+
+
+def loop_blocks(corner, tuning, timing, search):
+    parts = loop_filter(corner, timing["vlock"])
+    first = pump_charge(corner, timing["vlock"], UNCALIBRATED_CODE)
+    parts.update(icp=first["icp"], code=UNCALIBRATED_CODE, levels=first["levels"])
+    code, step = calibrate(tuning, timing, parts, search["freqs"])
+    pump = first if code == UNCALIBRATED_CODE else pump_charge(corner, timing["vlock"], code)
+    cpu = parts["cpu"] + first["cpu"] + (pump["cpu"] if pump is not first else 0.0)
+    parts.update(icp=pump["icp"], code=code, offset=pump["offset"], charges=pump["charges"],
+                 icp_uncalibrated=first["icp"], band_step=step, cpu=cpu)
+    return parts
+
+
+# parts["icp"] is the pump's effective current at parts["code"], and LoopParams holds it at code 4
 def loop_model(tuning, timing, parts):
     channel = tuning["channel"]
     params = model.LoopParams(
-        icp=parts["icp"], c_load=channel["c_fast"], r_ch=channel["r_ch"], c_ch=channel["c_ch"],
+        icp=parts["icp"] * model.pump_current(1.0, UNCALIBRATED_CODE) / model.pump_current(1.0, parts["code"]), c_load=channel["c_fast"], r_ch=channel["r_ch"], c_ch=channel["c_ch"],
         kvco=measure.curve_slope(tuning["vtune"], timing["curve"], timing["vlock"]),
         **parts["filter"])
     curve = model.TuningCurve({tuning["band"]: (tuning["vtune"], timing["curve"])})
@@ -309,14 +366,14 @@ def loop_model(tuning, timing, parts):
 def step_agreement(tuning, timing, parts, errors, start):
     curve, params = loop_model(tuning, timing, parts)
     response = model.phase_response(curve, tuning["band"], params, start["nodes"], errors[0],
-                                    len(errors), start["periods"], ICP_CODE)
+                                    len(errors), start["periods"], parts["code"])
     return measure.step_error_pct(response[1:], errors[1:], errors[0])
 
 
 def gain_ratio(tuning, timing, parts, errors, start):
     curve, params = loop_model(tuning, timing, parts)
     return model.gain_ratio(curve, tuning["band"], params, start["nodes"], errors,
-                            start["periods"], ICP_CODE)
+                            start["periods"], parts["code"])
 
 
 def check_window(corner, what, volts):
@@ -354,7 +411,15 @@ def loop(corner):
     print(f"pilot_fb_period_ns = {timing['fb_period'] * 1e9:.4f}", flush=True)
     check_window(corner, "the trimmed lock voltage", timing["vlock"])
 
-    parts = loop_blocks(corner, timing["vlock"])
+    parts = loop_blocks(corner, tuning, timing, search)
+    for name in ("vmidl", "vmid", "vmidh"):
+        print(f"pump_{name}_v = {parts['levels'][name]:.4f}")
+    print(f"pump_icp_code4_ua = {parts['icp_uncalibrated'] * 1e6:.2f}")
+    print(f"cal_band_step_mhz = {parts['band_step'] / 1e6:.2f}")
+    print(f"icp_code = {parts['code']}")
+    for skew, cycles in zip(PUMP_SKEWS, parts["charges"]):
+        print(f"pump_charge_fc = {np.mean(cycles) * 1e15:.3f}")
+    print(f"pump_offset_fc = {parts['offset'] * 1e15:.3f}")
     print(f"model_icp_ua = {parts['icp'] * 1e6:.2f}")
     for name in ("r1", "r3"):
         print(f"model_{name}_kohm = {parts['filter'][name] / 1e3:.4f}")
@@ -362,8 +427,8 @@ def loop(corner):
         print(f"model_{name}_pf = {parts['filter'][name] * 1e12:.4f}", flush=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, corner, tuning, timing)
-        running = pool.submit(transistor_run, corner, tuning, timing)
+        settling = pool.submit(settle, corner, tuning, timing, parts["code"])
+        running = pool.submit(transistor_run, corner, tuning, timing, parts["code"])
         verdict = settling.result()
         tran = running.result()
 

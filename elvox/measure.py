@@ -385,17 +385,53 @@ def band_search(read, target, bits=4):
     return code, readings
 
 
-def pump_current(t, current, up_window, down_window):
-    """Mean of the UP and DN currents (A) of a pump run with VCTRL forced.
+def cycle_charges(t, current, first, period, count):
+    """Charge (C) of current over count windows of one period, the first centred on first.
 
-    current is the forcing source's current, positive while UP drives the node. Each window is
-    a (start, stop) pair after the pump's loops have settled.
+    current is positive while it flows into the node. Each window runs from half a period
+    before its edge to half a period after, so the pump's pulses at the edge fall inside it.
     """
-    up = time_mean(t, current, *up_window)
-    down = -time_mean(t, current, *down_window)
-    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
-        raise MeasureError(f"the pump gives {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
-    return (up + down) / 2
+    if count < 1 or not period > 0:
+        raise MeasureError(f"{count} windows of {period:g} s are not a record")
+    starts = first - period / 2 + period * np.arange(count)
+    return np.array([time_mean(t, current, start, start + period) * period for start in starts])
+
+
+def pump_gain(skews, charges, spread=0.05):
+    """Effective pump current (A) and offset charge (C) from the charge a cycle at known skews.
+
+    skews are the feedback edge less the reference edge (s, positive while the reference leads),
+    one for each row of charges, which holds the charge into VCTRL of each cycle taken once the
+    run is periodic. The current is the slope of the mean charge against skew. A run whose cycles
+    still differ, or whose means leave the line, by more than spread of the largest charge the
+    slope gives over the skews is not periodic or not a pump, and fails.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim == 1:
+        charges = charges[:, None]
+    if skews.ndim != 1 or len(skews) < 3 or charges.shape[0] != len(skews) or charges.shape[1] < 1:
+        raise MeasureError(f"{skews.size} skews and charges of shape {charges.shape}: "
+                           f"three skews or more, each with its cycles, are needed")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a skew or charge is not finite")
+    if skews.min() >= 0 or skews.max() <= 0:
+        raise MeasureError("the skews must lie on both sides of zero")
+    means = charges.mean(axis=1)
+    slope, offset = np.polyfit(skews, means, 1)
+    if slope <= 0:
+        raise MeasureError(f"the pump's charge falls as the reference leads "
+                           f"({slope * 1e6:.1f} uA): UP and DN act the wrong way")
+    scale = spread * slope * np.max(np.abs(skews))
+    unsettled = float(np.max(charges.max(axis=1) - charges.min(axis=1)))
+    if unsettled > scale:
+        raise MeasureError(f"the charge still moves by {unsettled * 1e15:.2f} fC from cycle to "
+                           f"cycle, against {scale * 1e15:.2f} fC")
+    residual = float(np.max(np.abs(means - (slope * skews + offset))))
+    if residual > scale:
+        raise MeasureError(f"the charge leaves the line by {residual * 1e15:.2f} fC, against "
+                           f"{scale * 1e15:.2f} fC")
+    return float(slope), float(offset)
 
 
 def level_change(t, v, before, after):

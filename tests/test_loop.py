@@ -341,26 +341,80 @@ def test_band_search_rejects_a_bad_reading():
         measure.band_search(lambda code: 0.0 if code == 12 else 4.1e9, 4.0e9)
 
 
-# pump current
+# pump charge in pulse mode
 
-def pump_run(up, down):
-    t = np.linspace(0, 1e-6, 2001)
-    current = np.where(t < 500e-9, up, -down)
-    return t, current + 20e-6 * np.exp(-t / 50e-9)
+SKEWS = np.array(blocks.PUMP_SKEWS)
 
 
-def test_pump_current_is_the_mean_of_up_and_down():
-    t, current = pump_run(470e-6, 450e-6)
-    assert measure.pump_current(t, current, blocks.PUMP_UP, blocks.PUMP_DOWN) == pytest.approx(
-        460e-6, rel=1e-3)
+def pump_record(icp, offset, skew, cycles=blocks.PUMP_CYCLES, settling=0.0, tail=2e-9):
+    # a pulse of icp for the skew at each reference edge, an offset charge in the reset pulse
+    # and a settling tail
+    t = np.arange(0, blocks.PUMP_FIRST + cycles * T_REF, 1e-12)
+    current = settling * np.exp(-t / tail)
+    for k in range(cycles):
+        edge = blocks.PUMP_FIRST + k * T_REF
+        start, stop = (edge, edge + skew) if skew > 0 else (edge + skew, edge)
+        current += np.where((t >= start) & (t < stop), np.sign(skew) * icp, 0.0)
+        current += np.where((t >= edge + 0.3e-9) & (t < edge + 0.5e-9), offset / 0.2e-9, 0.0)
+    return t, current
 
 
-def test_pump_current_needs_both_directions():
-    t, current = pump_run(470e-6, -5e-6)
-    with pytest.raises(MeasureError, match="down"):
-        measure.pump_current(t, current, blocks.PUMP_UP, blocks.PUMP_DOWN)
+def pump_charges(icp, offset, skews=SKEWS, **options):
+    charges = []
+    for skew in skews:
+        t, current = pump_record(icp, offset, skew, **options)
+        cycles = measure.cycle_charges(t, current, blocks.PUMP_FIRST, T_REF, blocks.PUMP_CYCLES)
+        charges.append(cycles[-blocks.PUMP_TAKEN:])
+    return np.array(charges)
+
+
+def test_cycle_charges_of_known_pulses():
+    t, current = pump_record(450e-6, -2e-15, 150e-12, settling=20e-6)
+    charges = measure.cycle_charges(t, current, blocks.PUMP_FIRST, T_REF, blocks.PUMP_CYCLES)
+    assert charges[1:] == pytest.approx(np.full(blocks.PUMP_CYCLES - 1, 450e-6 * 150e-12 - 2e-15), rel=5e-3)
     with pytest.raises(MeasureError, match="not inside"):
-        measure.pump_current(t[:1500], current[:1500], blocks.PUMP_UP, blocks.PUMP_DOWN)
+        measure.cycle_charges(t, current, blocks.PUMP_FIRST, T_REF, blocks.PUMP_CYCLES + 1)
+
+
+@pytest.mark.parametrize("icp", [420e-6, 610e-6])
+def test_pump_gain_is_the_slope_of_charge(icp):
+    slope, offset = measure.pump_gain(SKEWS, pump_charges(icp, -2.5e-15))
+    assert slope == pytest.approx(icp, rel=5e-3)
+    assert offset == pytest.approx(-2.5e-15, abs=0.3e-15)
+
+
+def test_pump_gain_in_either_skew_order():
+    charges = pump_charges(450e-6, 1e-15)
+    forward = measure.pump_gain(SKEWS, charges)
+    backward = measure.pump_gain(SKEWS[::-1], charges[::-1])
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_pump_gain_of_swapped_up_and_down_fails():
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.pump_gain(SKEWS, -pump_charges(450e-6, 0.0))
+
+
+def test_pump_gain_of_a_garbled_record_fails():
+    charges = pump_charges(450e-6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.pump_gain(SKEWS, charges[[2, 0, 3, 1]])
+    with pytest.raises(MeasureError, match="cycle to cycle"):
+        measure.pump_gain(SKEWS, charges * np.array([1.0, 1.3]))
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.pump_gain(SKEWS, np.where(charges > 0, np.nan, charges))
+
+
+def test_pump_gain_needs_a_periodic_run():
+    with pytest.raises(MeasureError, match="cycle to cycle"):
+        measure.pump_gain(SKEWS, pump_charges(450e-6, 0.0, settling=100e-6, tail=20e-9))
+
+
+def test_pump_gain_needs_skews_of_both_signs():
+    with pytest.raises(MeasureError, match="both sides"):
+        measure.pump_gain(np.abs(SKEWS), pump_charges(450e-6, 0.0, np.abs(SKEWS)))
+    with pytest.raises(MeasureError, match="three skews"):
+        measure.pump_gain(SKEWS[:2], pump_charges(450e-6, 0.0)[:2])
 
 
 # VTUNE's change and the transistor run's verdict
@@ -413,7 +467,7 @@ def model_case():
               "channel": {"c_fast": 0.024e-12, "r_ch": 2.5e3, "c_ch": 1.3e-12}}
     timing = {"curve": freqs, "vlock": lock}
     start = {"nodes": [lock] * 4, "periods": np.full(10, T_REF)}
-    return tuning, timing, {"filter": dict(FILTER), "icp": 450e-6}, start
+    return tuning, timing, {"filter": dict(FILTER), "icp": 450e-6, "code": 4}, start
 
 
 def model_record(tuning, timing, parts, start, gain=1.0, first=150e-12, cycles=11):
@@ -436,6 +490,16 @@ def test_step_agreement_follows_the_pump():
     errors = model_record(tuning, timing, parts, start)
     stronger = dict(parts, icp=1.3 * parts["icp"])
     assert blocks.step_agreement(tuning, timing, stronger, errors, start) > 10
+
+
+def test_step_agreement_takes_the_current_at_the_runs_code():
+    # the same effective current at code 7 gives the same response as at code 4
+    tuning, timing, parts, start = model_case()
+    errors = model_record(tuning, timing, parts, start)
+    at_seven = dict(parts, code=7)
+    assert blocks.step_agreement(tuning, timing, at_seven, errors, start) == pytest.approx(0, abs=1e-6)
+    _, params = blocks.loop_model(tuning, timing, at_seven)
+    assert model.pump_current(params.icp, 7) == pytest.approx(parts["icp"], rel=1e-12)
 
 
 @pytest.mark.parametrize("gain", [1.3, 0.75])
