@@ -48,7 +48,7 @@ LOCK_HOLD = 40
 # taken over the last PUMP_TAKEN of PUMP_CYCLES cycles, once the replica loop is periodic.
 PUMP_SKEWS = (-150e-12, -50e-12, 50e-12, 150e-12)
 PUMP_FIRST = 6e-9
-PUMP_CYCLES = 4
+PUMP_CYCLES = 3
 PUMP_TAKEN = 2
 UNCALIBRATED_CODE = 4
 

@@ -544,3 +544,12 @@ def test_gain_ratio_needs_a_record():
     errors[4] = float("nan")
     with pytest.raises(MeasureError, match="finite"):
         blocks.gain_ratio(tuning, timing, parts, errors, start)
+
+
+def test_calibration_needs_the_search_step():
+    tuning, timing, parts, _ = model_case()
+    parts = dict(parts, levels={"vmidl": 0.45, "vmid": 0.55, "vmidh": 0.65})
+    with pytest.raises(BenchError, match="two are needed"):
+        blocks.calibrate(tuning, timing, parts, {9: 3.99e9})
+    with pytest.raises(BenchError, match="do not slow"):
+        blocks.calibrate(tuning, timing, parts, {8: 3.95e9, 9: 3.99e9, 10: 4.03e9})

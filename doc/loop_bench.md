@@ -20,7 +20,7 @@ filter and pump have been simulated. The bench therefore runs two ngspice proces
 | search | loop_band | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | The band, by the logic's binary search at VTUNE = 0.55 V, one run from rest for each code read | `search_freq_ghz`, `search_band` |
 | tune | loop_tune | as search, at the chosen band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the first feedback edge and the reference path's delay | `pilot_fout_ghz`, `pilot_offset_mhz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_first_cycles`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
-| blocks | lpf, loop_pump | lpf alone; bias_ref and cp with VCTRL forced | The filter's values (.ac) and the pump's current at ICP code 4, both at the trimmed lock voltage, for the loop model | `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
+| blocks | lpf, loop_pump | lpf alone; bias_ref, pfd and cp with VCTRL forced | The filter's values (.ac) at the trimmed lock voltage, the hold levels, the ICP code of the logic's calibration and the pump's charge a cycle at that code, for the runs and the loop model | `pump_vmidl_v`, `pump_vmid_v`, `pump_vmidh_v`, `pump_icp_code4_ua`, `cal_band_step_mhz`, `icp_code`, `pump_charge_fc`, `pump_offset_fc`, `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
 | tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference leading | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_vtune_mv`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
 | settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the chosen band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_held_cycles`, `settle_final_error_ps`, `settle_vtune_final_v` |
 
@@ -145,7 +145,7 @@ is linear, and beyond the end points it follows the end segments. VTUNE carries 
 C_fast, and R_ch and C_ch lead from it to a channel node, whose voltage sets the frequency as in
 the cores. The feedback clock is a CML pair of 0.2 V a side with edges of about 30 ps, driven
 through 500 ohm into the real cml2cmos of the feedback path. The reference path, detector, pump,
-filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds VCTRL at VMID for
+filter and bias are the product's cells, with the pump at the calibrated code. HOLD holds VCTRL at VMID for
 the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
 reference cycles (1.36 us) at a 40 ps maximum step. The time to lock follows the distance from
 VMID to the trimmed lock voltage, which the band search leaves at up to about half a band step.
@@ -156,6 +156,29 @@ The loop is judged locked when every REF_CK edge from some time on finds its FB_
 25 ps, for at least 40 reference cycles up to the end of the run (`settle_held_cycles` counts
 them). The bench fails when the trimmed lock voltage or VTUNE at the end of the run lies outside
 0.30 to 0.80 V.
+
+## Pump and ICP code
+
+The product runs its loop at the ICP code that its calibration picks, so both closed-loop runs do
+the same. The code comes from the control logic itself (`logic.calibrate`, the RTL in Icarus),
+run on the loop's own tuning curve (the tuning run moved by the pilot's offset) with the hold
+levels VMIDL, VMID and VMIDH that bias_ref gives in the pump runs at the corner. With the band
+overridden, the sequence still counts bands 0 and 15 in its ring check before it reaches the
+chosen band. The loop bench tunes one band only, so the others are given its curve moved by the
+search's mean frequency step per code (`cal_band_step_mhz`), which only that check reads. A code
+left by GAIN_FAIL is used as the product would use it. `icp_code` is printed.
+
+The pump is measured as it works in the loop. The product's pfd drives the cp, both with
+bias_ref, and VCTRL is held by a source at the trimmed lock voltage. REF_CK and FB_CK are kit
+inverters driven through 200 ohm at 125 MHz, with FB_CK rising -150, -50, +50 and +150 ps after
+REF_CK, one run of three reference cycles for each skew at a 20 ps maximum step. The charge into
+VCTRL is integrated over each cycle, from half a period before its edge to half a period after
+(`measure.cycle_charges`), and the last two cycles of each run are kept. The effective current
+`model_icp_ua` is the slope of charge against skew (`measure.pump_gain`), and the intercept
+`pump_offset_fc` is the charge of a cycle at zero skew. The fit fails when the slope is not
+positive, or when the kept cycles of a run differ, or the means leave the line, by more than 5 %
+of the largest charge that the slope gives over the skews. The pump runs at code 4 first, for the
+hold levels and `pump_icp_code4_ua`, and again at the calibrated code when that differs.
 
 ## Comparison with the model
 
@@ -174,7 +197,7 @@ The model is built from the corner's own blocks, never from typed values:
 | Oscillator | The tuning run's curve moved by the pilot's offset, linear between the six points, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
 | Cores' load | The tuning run's C_fast, R_ch and C_ch, with the frequency taken from the channel node |
 | Filter | R1, C1, C2, R3 and C3 from the lpf deck's .ac at the trimmed lock voltage (`measure.filter_values`) |
-| Pump | The mean of the UP and DN currents at ICP code 4 with VCTRL forced to the trimmed lock voltage, each read 380 to 495 ns into its 500 ns half of the loop_pump run (`measure.pump_current`), with pulses as wide as the error |
+| Pump | The effective current at the calibrated code, the slope of the pump's charge a cycle against skew in pulse mode (see below), with pulses as wide as the error |
 
 `step_err_pct` is the largest difference between the model's and the run's error over the run's
 cycles, in percent of the first error (`measure.step_error_pct`). It is printed for the settling
