@@ -179,5 +179,6 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The model agreement vouched for a loop gain up to 30 % off | The model took the filter's and pump's typed values at every corner (450 uA, where the pump gives 475.5 uA at ff_cold) | The filter and pump are simulated at the corner, and the fitted loop-gain ratio is held within 15 % |
 | The loop bench at tt stopped with an error after its last deck | VTUNE's level before the first pump pulse was read from the transistor run's record after it had been cut 2 ns before the first feedback edge | VTUNE's change is read from the whole record |
 | At ff_cold the settling run held lock for 36 cycles of 140, against 40 | The search's band left the trimmed lock voltage about 0.13 V above VMID, and lock came after 100 cycles | The settling run lasts 170 cycles |
-| At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | Kvco of 166 MHz/V at ICP code 4, the ring's drift against the correction, and a pump that delivers 0.90 of its DC charge in short pulses | Not fixed; listed as a miss |
-| gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | The charge reaching the filter is 0.93 (tt) to 0.90 (ff_cold) of the pump's DC current times the net UP time, so the model's pump is too strong for short pulses | Not fixed; listed as a miss |
+| At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | The loop ran at a fixed ICP code 4, where the product's calibration picks code 5 for Kvco of 166 MHz/V, and the ring's drift works against the correction | The loop bench runs at the code of the logic's own calibration on its tuning curve and hold levels. At code 5 the error fell from 146.3 to 69.1 ps (0.472) with VTUNE rising 25.5 mV, and the settling run locked after 62 cycles and held 108 of 170 |
+| gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | First taken to be the pump's DC current, as the charge reaching the filter in the transistor run is 0.93 (tt) to 0.90 (ff_cold) of that current times the net UP time | The pump is measured in pulse mode, with the product's pfd and VCTRL held. Its effective current is within 1.2 % of the DC value (471.0 against 476.6 uA at ff_cold), so the ratio moved by about 1 % only |
+| gain_ratio of the settling run at ff_cold still 0.827 at code 5 (L3) | The deficit lies in the first 30 cycles, fitted from cycle 40 on the ratio is 0.958. In that part the pump's own charge a cycle (a 0 V source between pump and VCTRL in a 330 ns copy of the deck) is 0.79 to 0.85 of its current times the net UP time for 280 to 680 ps pulses, after ringing between 0.61 and 1.19 over the first ten cycles, while VCTRL rises 0.1 to 0.35 V during each pulse. With VCTRL held, pulses of 500 and 1000 ps give 0.97 to 0.99 | Not fixed; listed as a miss |

@@ -217,27 +217,42 @@ Figures of the runs with `make loop CORNER=...` (schematic). The settling run ha
 and dividers behavioural, and every other run is on transistors. The CPU time of each run is kept
 in `runs/loop_cpu.md`.
 
-The runs at tt (L1) and ff_cold (L2) had the settling run at 140 cycles. L1's figures are from its
-own waveforms, read again by the bench after a fix to the reading of VTUNE's change.
+L1 (tt) and L2 (ff_cold) ran the loop at ICP code 4 with the pump's DC current in the model and a
+settling run of 140 cycles. L3 (ff_cold) is the bench as described here, at the calibrated code,
+with the pump in pulse mode and 170 settling cycles.
 
-| Figure | Run | tt (L1) | ff_cold (L2) |
-|---|---|---|---|
-| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 |
-| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 |
-| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 |
-| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 |
-| Pump at code 4 (uA) | blocks | 451.7 | 476.6 |
-| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 |
-| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 |
-| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 |
-| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 |
-| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 |
-| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 |
-| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 |
+| Figure | Run | tt (L1) | ff_cold (L2) | ff_cold (L3) |
+|---|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 | 12, 12 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 | 0.7213, 165.8 |
+| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 | 0.022, 1.191, 2.212 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 | 6.38, 0.6829 |
+| VMIDL, VMID, VMIDH (V) | blocks | | | 0.3897, 0.5104, 0.6040 |
+| ICP code | blocks | 4 (fixed) | 4 (fixed) | 5 (calibrated) |
+| Pump at code 4 (uA) | blocks | 451.7 (DC) | 476.6 (DC) | 471.0 (pulse mode) |
+| Pump at the run's code (uA), offset (fC) | blocks | | | 517.5, -1.56 |
+| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.172, 67.54, 1.581, 1.788, 0.092 |
+| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 | 1, 0.498, 108 |
+| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 | 146.3, 69.1 |
+| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 | 25.5, 1 |
+| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 | 4.00398, 38.46 |
+| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 | 13.36, 8.58 |
+| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 | 0.827, 0.895 |
 
-At ff_cold the settling run locked too late to hold 40 cycles within 140, which led to the
-170 cycles above. The transistor run's error fell to 0.518 of the first, against half, and
-gain_ratio of the settling run is below 0.85. Over the transistor run's ten cycles the charge
-that reaches the filter's capacitors is 0.934 (tt) and 0.902 (ff_cold) of the pump's DC current at
-code 4 times the net time UP is high, so the pump's short pulses deliver less current than the
-model counts, and the model's loop gain is high by about that much.
+At the calibrated code the transistor run at ff_cold halves its error (0.472 of the first) and the
+settling run locks after 62 cycles. The settling run's gain_ratio at ff_cold stays below 0.85.
+
+In pulse mode the pump's effective current is within 1.2 % of its DC value (471.0 against
+476.6 uA at ff_cold, and 449.8 against 451.7 uA at tt in a pump run of this bench's deck alone),
+so the model's pump was not the cause of the low ratio. The settling run's deficit lies in its
+large-signal part. Fitted from later edges of L3's own record, the ratio is 0.812 from cycle 10
+(969 ps), 0.833 from cycle 20 (624 ps), 0.847 from cycle 30 (357 ps) and 0.958 from cycle 40
+(181 ps). A copy of L3's settling deck, cut to 330 ns and with a 0 V source between the pump and
+VCTRL, shows the cause. The pump's own charge a cycle in the first 35 cycles after release is
+0.61 to 1.19 of 517.5 uA times the net UP time, ringing over about six cycles at first and then
+settling at 0.79 to 0.85 for pulses of 280 to 680 ps, while VCTRL rises by 0.1 to 0.35 V during
+each pulse (C2 takes the pulse, about 0.33 V/ns). With VCTRL held by a source, pulses as wide give
+0.97 to 0.99 of that current (-500, +500 and +1000 ps at the lock voltage), and held at 0.80, 0.90
+and 1.00 V the charge at +150 ps is 76.1, 73.9 and 61.5 fC. The pump therefore loses current when
+its output moves fast and far during a pulse, which a measurement with VCTRL held cannot show and
+the model, with one current for every pulse, does not follow.

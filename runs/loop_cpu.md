@@ -9,26 +9,26 @@ figures are good to about a third. Run G ran alone on the machine.
 
 ## Seconds per simulated ns
 
-| Run | Simulated | Run G, tt | This build, tt | This build, ff_cold |
-|---|---|---|---|---|
-| search (run G: scan of 16 bands) | 4 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | 5.8 |
-| tune | 50 ns | 4.7 | 5.2 | 5.3 |
-| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | 12.5 |
-| blocks (loop_pump) | 1 us at a 5 ns step | | 0.0012 | 0.0017 |
-| tran | 89.4 to 89.5 ns | about 22 | 10.5 | 11.9 |
-| settle | 1.12 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | 0.38 |
+| Run | Simulated | Run G, tt | L1, tt | L2, ff_cold | L3, ff_cold |
+|---|---|---|---|---|---|
+| search (run G: scan of 16 bands) | 4 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | 5.8 | 5.5 |
+| tune | 50 ns | 4.7 | 5.2 | 5.3 | 6.4 |
+| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | 12.5 | 13.4 |
+| blocks (loop_pump) | L1, L2: 1 us at a 5 ns step; L3: 8 runs of 34 ns at a 20 ps step | | 0.0012 | 0.0017 | 0.50 |
+| tran | 89.4 to 89.5 ns | about 22 | 10.5 | 11.9 | 12.8 |
+| settle | L1, L2: 1.12 us; L3: 1.36 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | 0.38 | 0.37 |
 
 ## CPU seconds of each step
 
-| Step | Run G, tt | Run G, ss_hot | Run G, ff_cold | This build, tt | This build, ff_cold |
-|---|---|---|---|---|---|
-| search (run G: scan) | 323 | 279 | 395 | 120 | 151 |
-| tune | 236 | 223 | 296 | 260 | 264 |
-| pilot | 714 | 488 | 969 | 280 | 238 |
-| blocks (lpf and loop_pump) | | | | 1.2 | 1.7 |
-| tran | 2031 | 1343 | 2636 | 941 | 1060 |
-| settle | 594 | 608 | 675 | 396 | 429 |
-| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | 35.7 |
+| Step | Run G, tt | Run G, ss_hot | Run G, ff_cold | L1, tt | L2, ff_cold | L3, ff_cold |
+|---|---|---|---|---|---|---|
+| search (run G: scan) | 323 | 279 | 395 | 120 | 151 | 142 |
+| tune | 236 | 223 | 296 | 260 | 264 | 319 |
+| pilot | 714 | 488 | 969 | 280 | 238 | 254 |
+| blocks (lpf and loop_pump) | | | | 1.2 | 1.7 | 135 |
+| tran | 2031 | 1343 | 2636 | 941 | 1060 | 1141 |
+| settle | 594 | 608 | 675 | 396 | 429 | 507 |
+| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | 35.7 | 41.6 |
 
 The aim of about 18 CPU-minutes a corner is missed. The transistor run is 47 % of the sum at tt by
 itself: its 89.5 ns of the whole PLL need about 19300 time points at the 5 ps maximum step, which
@@ -42,6 +42,7 @@ is the least of 50 steps a 4 GHz cycle that a frequency reading needs.
 | Scratch B (not committed) | tt | Run G's bench with `xtrtol=7` in the pilot and transistor decks, reference lagging, on scratch A's tuning run | Pilot 4.00631 GHz (offset 6.31 MHz), trimmed 0.5969 V; errors -152.69, -155.82, -147.74, -134.24, -118.13, -101.71, -86.13, -71.55, -57.68, -44.48, -32.36 ps; tran_fout 3.99386 GHz | pilot 295 s (27 ns, 5901 points), tran 996 s (18408 points) |
 | L1 | tt | Every change of this build (bisection, xtrtol in pilot and transistor decks, pilot of one period, settling run of 140 cycles, reference leading, model from the corner's filter and pump, gain_ratio) | See below | search 120, tune 260, pilot 280, blocks 1.2, tran 941, settle 396 s: 33.3 CPU-minutes |
 | L2 | ff_cold | As L1 | See below | search 151, tune 264, pilot 238, blocks 1.7, tran 1060, settle 429 s: 35.7 CPU-minutes |
+| L3 | ff_cold | ICP code from the logic's calibration, pump in pulse mode (four cycles a skew, codes 4 and 5), settling run of 170 cycles | See below | search 142, tune 319, pilot 254, blocks 135, tran 1141, settle 507 s: 41.6 CPU-minutes |
 
 L1 stopped with an error after its last deck: VTUNE's level before the first pump pulse was read
 from the transistor run's record after it had been cut 2 ns before the first feedback edge. The
@@ -95,3 +96,25 @@ ns against 30.1 and the transistor run 11.1 against about 22.
   code 4 times the time UP is high less the time DN is high. Short pulses therefore deliver about
   7 to 10 % less current than the 500 ns halves of the pump run, and the model, which takes the
   DC current for pulses as wide as the error, has too high a loop gain by about that much.
+
+## L3 (ff_cold)
+
+| Figure | L3, ff_cold |
+|---|---|
+| Band, tuning lock voltage (V), Kvco (MHz/V) | 12, 0.7213, 165.8 |
+| Pilot offset (MHz), trimmed lock voltage (V) | 6.38, 0.6829 |
+| VMIDL, VMID, VMIDH (V), search step per code (MHz) | 0.3897, 0.5104, 0.6040, 38.77 |
+| icp_code, pump at code 4 and at code 5 (uA, pulse mode), offset (fC) | 5, 471.02, 517.54, -1.56 |
+| Charge a cycle at -150, -50, +50, +150 ps, code 5 (fC) | -78.47, -28.89, 25.03, 76.08 |
+| Settling (170 cycles): locked, lock time (us), held cycles, final error (ps), final VTUNE (V) | 1, 0.498, 108, 6.2, 0.683 |
+| Transistor run errors (ps), first and after each cycle | 146.32, 141.22, 134.84, 126.30, 117.34, 108.75, 100.13, 91.53, 83.37, 75.94, 69.10 |
+| tran_vtune_mv, tran_sign_ok | 25.46, 1 |
+| tran_fout_ghz, tran_order_ok, power_mw | 4.00398, 1, 38.46 |
+| step_err_pct, settling and transistor run (%) | 13.36, 8.58 |
+| gain_ratio, settling and transistor run | 0.827, 0.895 |
+
+L3 ran while the machine carried a load average of 3 to 5. Its sum of 41.6 CPU-minutes is above
+the aim of about 35: the pump runs add 2.3 minutes, the settling run's 170 cycles 1.3 more than
+140, and the tuning run read 319 s against 264 in L2 for the same deck. The pump runs now take
+three cycles a skew (the charge of the second and third cycles agreed within 0.3 fC at tt), about
+100 s at two codes. At ff_cold, L3 locked after 62 cycles, so 140 cycles would still leave 78 held.
