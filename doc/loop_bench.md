@@ -145,12 +145,13 @@ is linear, and beyond the end points it follows the end segments. VTUNE carries 
 C_fast, and R_ch and C_ch lead from it to a channel node, whose voltage sets the frequency as in
 the cores. The feedback clock is a CML pair of 0.2 V a side with edges of about 30 ps, driven
 through 500 ohm into the real cml2cmos of the feedback path. The reference path, detector, pump,
-filter and bias are the product's cells, with the pump at the calibrated code. HOLD holds VCTRL at VMID for
-the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
+filter and bias are the product's cells, with the pump at the calibrated code. HOLD holds VCTRL
+at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
 reference cycles (1.36 us) at a 40 ps maximum step. The time to lock follows the distance from
 VMID to the trimmed lock voltage, which the band search leaves at up to about half a band step.
-Lock came after 33 cycles at tt (about 0.045 V from VMID) and 100 cycles at ff_cold (about 0.13 V), so 170
-cycles hold the 40 judged cycles with some 30 to spare.
+At ICP code 4, lock came after 33 cycles at tt (about 0.045 V from VMID) and 100 cycles at
+ff_cold (about 0.13 V), which set the 170 cycles. At the calibrated code 5, ff_cold locked after
+62 cycles and held 108.
 
 The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
 25 ps, for at least 40 reference cycles up to the end of the run (`settle_held_cycles` counts
