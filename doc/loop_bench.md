@@ -219,29 +219,30 @@ and dividers behavioural, and every other run is on transistors. The CPU time of
 in `runs/loop_cpu.md`.
 
 L1 (tt) and L2 (ff_cold) ran the loop at ICP code 4 with the pump's DC current in the model and a
-settling run of 140 cycles. L3 (ff_cold) is the bench as described here, at the calibrated code,
-with the pump in pulse mode and 170 settling cycles.
+settling run of 140 cycles. L3 (ff_cold) and L4 (tt) are the bench as described here, at the
+calibrated code, with the pump in pulse mode and 170 settling cycles (L3 with four cycles a skew).
 
-| Figure | Run | tt (L1) | ff_cold (L2) | ff_cold (L3) |
-|---|---|---|---|---|
-| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 | 12, 12 |
-| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 | 0.7213, 165.8 |
-| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 | 0.022, 1.191, 2.212 |
-| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 | 6.38, 0.6829 |
-| VMIDL, VMID, VMIDH (V) | blocks | | | 0.3897, 0.5104, 0.6040 |
-| ICP code | blocks | 4 (fixed) | 4 (fixed) | 5 (calibrated) |
-| Pump at code 4 (uA) | blocks | 451.7 (DC) | 476.6 (DC) | 471.0 (pulse mode) |
-| Pump at the run's code (uA), offset (fC) | blocks | | | 517.5, -1.56 |
-| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.172, 67.54, 1.581, 1.788, 0.092 |
-| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 | 1, 0.498, 108 |
-| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 | 146.3, 69.1 |
-| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 | 25.5, 1 |
-| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 | 4.00398, 38.46 |
-| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 | 13.36, 8.58 |
-| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 | 0.827, 0.895 |
+| Figure | Run | tt (L1) | ff_cold (L2) | ff_cold (L3) | tt (L4) |
+|---|---|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 | 12, 12 | 9, 9 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 | 0.7213, 165.8 | 0.6251, 223.8 |
+| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 | 0.022, 1.191, 2.212 | 0.023, 1.277, 2.470 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 | 6.38, 0.6829 | 6.68, 0.5953 |
+| VMIDL, VMID, VMIDH (V) | blocks | | | 0.3897, 0.5104, 0.6040 | 0.4157, 0.5447, 0.6445 |
+| ICP code | blocks | 4 (fixed) | 4 (fixed) | 5 (calibrated) | 3 (calibrated) |
+| Pump at code 4 (uA) | blocks | 451.7 (DC) | 476.6 (DC) | 471.0 (pulse mode) | 451.1 (pulse mode) |
+| Pump at the run's code (uA), offset (fC) | blocks | | | 517.5, -1.56 | 407.6, -2.51 |
+| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.674, 75.02, 1.756, 1.999, 0.102 |
+| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 | 1, 0.498, 108 | 1, 0.554, 101 |
+| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 | 146.3, 69.1 | 147.2, 60.4 |
+| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 | 25.5, 1 | 18.6, 1 |
+| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 | 4.00398, 38.46 | 4.00427, 33.07 |
+| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 | 13.36, 8.58 | 6.33, 10.25 |
+| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 | 0.827, 0.895 | 0.915, 0.887 |
 
-At the calibrated code the transistor run at ff_cold halves its error (0.472 of the first) and the
-settling run locks after 62 cycles. The settling run's gain_ratio at ff_cold stays below 0.85.
+At the calibrated code the transistor run halves its error at ff_cold (0.472 of the first) and at
+tt (0.410), and the settling run locks after 62 and 64 cycles. The settling run's gain_ratio at
+ff_cold stays below 0.85. ss_hot has not been run with this bench.
 
 In pulse mode the pump's effective current is within 1.2 % of its DC value (471.0 against
 476.6 uA at ff_cold, and 449.8 against 451.7 uA at tt in a pump run of this bench's deck alone),

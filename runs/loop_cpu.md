@@ -9,26 +9,26 @@ figures are good to about a third. Run G ran alone on the machine.
 
 ## Seconds per simulated ns
 
-| Run | Simulated | Run G, tt | L1, tt | L2, ff_cold | L3, ff_cold |
-|---|---|---|---|---|---|
-| search (run G: scan of 16 bands) | 4 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | 5.8 | 5.5 |
-| tune | 50 ns | 4.7 | 5.2 | 5.3 | 6.4 |
-| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | 12.5 | 13.4 |
-| blocks (loop_pump) | L1, L2: 1 us at a 5 ns step; L3: 8 runs of 34 ns at a 20 ps step | | 0.0012 | 0.0017 | 0.50 |
-| tran | 89.4 to 89.5 ns | about 22 | 10.5 | 11.9 | 12.8 |
-| settle | L1, L2: 1.12 us; L3: 1.36 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | 0.38 | 0.37 |
+| Run | Simulated | Run G, tt | L1, tt | L2, ff_cold | L3, ff_cold | L4, tt |
+|---|---|---|---|---|---|---|
+| search (run G: scan of 16 bands) | 4 runs of 6.5 ns (run G: 2 of 24 ns) | 6.7 | 4.6 | 5.8 | 5.5 | 4.5 |
+| tune | 50 ns | 4.7 | 5.2 | 5.3 | 6.4 | 4.4 |
+| pilot | 19 ns (run G: 27 ns) | 26.4 | 14.8 | 12.5 | 13.4 | 13.0 |
+| blocks (loop_pump) | L1, L2: 1 us at a 5 ns step; L3: 8 runs of 34 ns at a 20 ps step | | 0.0012 | 0.0017 | 0.50 | 0.72 |
+| tran | 89.4 to 89.5 ns | about 22 | 10.5 | 11.9 | 12.8 | 12.6 |
+| settle | L1, L2: 1.12 us; L3: 1.36 us (run G: 1.92 us) at a 40 ps step | 0.31 | 0.35 | 0.38 | 0.37 | 0.45 |
 
 ## CPU seconds of each step
 
-| Step | Run G, tt | Run G, ss_hot | Run G, ff_cold | L1, tt | L2, ff_cold | L3, ff_cold |
-|---|---|---|---|---|---|---|
-| search (run G: scan) | 323 | 279 | 395 | 120 | 151 | 142 |
-| tune | 236 | 223 | 296 | 260 | 264 | 319 |
-| pilot | 714 | 488 | 969 | 280 | 238 | 254 |
-| blocks (lpf and loop_pump) | | | | 1.2 | 1.7 | 135 |
-| tran | 2031 | 1343 | 2636 | 941 | 1060 | 1141 |
-| settle | 594 | 608 | 675 | 396 | 429 | 507 |
-| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | 35.7 | 41.6 |
+| Step | Run G, tt | Run G, ss_hot | Run G, ff_cold | L1, tt | L2, ff_cold | L3, ff_cold | L4, tt |
+|---|---|---|---|---|---|---|---|
+| search (run G: scan) | 323 | 279 | 395 | 120 | 151 | 142 | 118 |
+| tune | 236 | 223 | 296 | 260 | 264 | 319 | 219 |
+| pilot | 714 | 488 | 969 | 280 | 238 | 254 | 248 |
+| blocks (lpf and loop_pump) | | | | 1.2 | 1.7 | 135 | 146 |
+| tran | 2031 | 1343 | 2636 | 941 | 1060 | 1141 | 1123 |
+| settle | 594 | 608 | 675 | 396 | 429 | 507 | 619 |
+| Sum, CPU-minutes | 65.0 | 49.0 | 82.9 | 33.3 | 35.7 | 41.6 | 41.2 |
 
 The aim of about 18 CPU-minutes a corner is missed. The transistor run is 47 % of the sum at tt by
 itself: its 89.5 ns of the whole PLL need about 19300 time points at the 5 ps maximum step, which
@@ -43,6 +43,7 @@ is the least of 50 steps a 4 GHz cycle that a frequency reading needs.
 | L1 | tt | Every change of this build (bisection, xtrtol in pilot and transistor decks, pilot of one period, settling run of 140 cycles, reference leading, model from the corner's filter and pump, gain_ratio) | See below | search 120, tune 260, pilot 280, blocks 1.2, tran 941, settle 396 s: 33.3 CPU-minutes |
 | L2 | ff_cold | As L1 | See below | search 151, tune 264, pilot 238, blocks 1.7, tran 1060, settle 429 s: 35.7 CPU-minutes |
 | L3 | ff_cold | ICP code from the logic's calibration, pump in pulse mode (four cycles a skew, codes 4 and 5), settling run of 170 cycles | See below | search 142, tune 319, pilot 254, blocks 135, tran 1141, settle 507 s: 41.6 CPU-minutes |
+| L4 | tt | As L3 with three cycles a skew (codes 4 and 3) | See below | search 118, tune 219, pilot 248, blocks 146, tran 1123, settle 619 s: 41.2 CPU-minutes |
 
 L1 stopped with an error after its last deck: VTUNE's level before the first pump pulse was read
 from the transistor run's record after it had been cut 2 ns before the first feedback edge. The
@@ -97,24 +98,26 @@ ns against 30.1 and the transistor run 11.1 against about 22.
   7 to 10 % less current than the 500 ns halves of the pump run, and the model, which takes the
   DC current for pulses as wide as the error, has too high a loop gain by about that much.
 
-## L3 (ff_cold)
+## L3 (ff_cold) and L4 (tt)
 
-| Figure | L3, ff_cold |
-|---|---|
-| Band, tuning lock voltage (V), Kvco (MHz/V) | 12, 0.7213, 165.8 |
-| Pilot offset (MHz), trimmed lock voltage (V) | 6.38, 0.6829 |
-| VMIDL, VMID, VMIDH (V), search step per code (MHz) | 0.3897, 0.5104, 0.6040, 38.77 |
-| icp_code, pump at code 4 and at code 5 (uA, pulse mode), offset (fC) | 5, 471.02, 517.54, -1.56 |
-| Charge a cycle at -150, -50, +50, +150 ps, code 5 (fC) | -78.47, -28.89, 25.03, 76.08 |
-| Settling (170 cycles): locked, lock time (us), held cycles, final error (ps), final VTUNE (V) | 1, 0.498, 108, 6.2, 0.683 |
-| Transistor run errors (ps), first and after each cycle | 146.32, 141.22, 134.84, 126.30, 117.34, 108.75, 100.13, 91.53, 83.37, 75.94, 69.10 |
-| tran_vtune_mv, tran_sign_ok | 25.46, 1 |
-| tran_fout_ghz, tran_order_ok, power_mw | 4.00398, 1, 38.46 |
-| step_err_pct, settling and transistor run (%) | 13.36, 8.58 |
-| gain_ratio, settling and transistor run | 0.827, 0.895 |
+| Figure | L3, ff_cold | L4, tt |
+|---|---|---|
+| Band, tuning lock voltage (V), Kvco (MHz/V) | 12, 0.7213, 165.8 | 9, 0.6251, 223.8 |
+| Pilot offset (MHz), trimmed lock voltage (V) | 6.38, 0.6829 | 6.68, 0.5953 |
+| VMIDL, VMID, VMIDH (V), search step per code (MHz) | 0.3897, 0.5104, 0.6040, 38.77 | 0.4157, 0.5447, 0.6445, 41.00 |
+| icp_code, pump at code 4 and at code 5 (uA, pulse mode), offset (fC) | 5, 471.02, 517.54, -1.56 | 3, 451.13, 407.55, -2.51 |
+| Charge a cycle at -150, -50, +50, +150 ps, code 5 (fC) | -78.47, -28.89, 25.03, 76.08 | -63.33, -23.95, 19.08, 58.17 (code 3) |
+| Settling (170 cycles): locked, lock time (us), held cycles, final error (ps), final VTUNE (V) | 1, 0.498, 108, 6.2, 0.683 | 1, 0.554, 101, 9.4, 0.595 |
+| Transistor run errors (ps), first and after each cycle | 146.32, 141.22, 134.84, 126.30, 117.34, 108.75, 100.13, 91.53, 83.37, 75.94, 69.10 | 147.22, 138.48, 131.25, 121.53, 110.73, 100.41, 91.12, 82.79, 75.39, 67.99, 60.40 |
+| tran_vtune_mv, tran_sign_ok | 25.46, 1 | 18.60, 1 |
+| tran_fout_ghz, tran_order_ok, power_mw | 4.00398, 1, 38.46 | 4.00427, 1, 33.07 |
+| step_err_pct, settling and transistor run (%) | 13.36, 8.58 | 6.33, 10.25 |
+| gain_ratio, settling and transistor run | 0.827, 0.895 | 0.915, 0.887 |
 
-L3 ran while the machine carried a load average of 3 to 5. Its sum of 41.6 CPU-minutes is above
+L3 and L4 ran while the machine carried a load average of 3 to 5 (L4's pump runs took 146 s for
+three cycles a skew against L3's 135 s for four). Their sums of 41.6 and 41.2 CPU-minutes are above
 the aim of about 35: the pump runs add 2.3 minutes, the settling run's 170 cycles 1.3 more than
 140, and the tuning run read 319 s against 264 in L2 for the same deck. The pump runs now take
 three cycles a skew (the charge of the second and third cycles agreed within 0.3 fC at tt), about
-100 s at two codes. At ff_cold, L3 locked after 62 cycles, so 140 cycles would still leave 78 held.
+100 s at two codes. L3 locked after 62 cycles and L4 after 64, so 140 cycles would still leave 70 or more held, and
+would save about 100 s a corner.
