@@ -118,6 +118,6 @@ L3 and L4 ran while the machine carried a load average of 3 to 5 (L4's pump runs
 three cycles a skew against L3's 135 s for four). Their sums of 41.6 and 41.2 CPU-minutes are above
 the aim of about 35: the pump runs add 2.3 minutes, the settling run's 170 cycles 1.3 more than
 140, and the tuning run read 319 s against 264 in L2 for the same deck. The pump runs now take
-three cycles a skew (the charge of the second and third cycles agreed within 0.3 fC at tt), about
-100 s at two codes. L3 locked after 62 cycles and L4 after 64, so 140 cycles would still leave 70 or more held, and
+three cycles a skew (the charge of the second and third cycles agreed within 0.3 fC at tt).
+L3 locked after 62 cycles and L4 after 64, so 140 cycles would still leave 70 or more held, and
 would save about 100 s a corner.
