@@ -20,7 +20,7 @@ filter and pump have been simulated. The bench therefore runs two ngspice proces
 | search | loop_band | bias_ref, vco_ring and ph_tree with the first div2_cml, 30 fF a side on every phase | The band, by the logic's binary search at VTUNE = 0.55 V, one run from rest for each code read | `search_freq_ghz`, `search_band` |
 | tune | loop_tune | as search, at the chosen band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the first feedback edge and the reference path's delay | `pilot_fout_ghz`, `pilot_offset_mhz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_first_cycles`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
-| blocks | lpf, loop_pump | lpf alone; bias_ref and cp with VCTRL forced | The filter's values (.ac) and the pump's current at ICP code 4, both at the trimmed lock voltage, for the loop model | `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
+| blocks | lpf, loop_pump | lpf alone; bias_ref, pfd and cp with VCTRL forced | The filter's values (.ac) at the trimmed lock voltage, the hold levels, the ICP code of the logic's calibration and the pump's charge a cycle at that code, for the runs and the loop model | `pump_vmidl_v`, `pump_vmid_v`, `pump_vmidh_v`, `pump_icp_code4_ua`, `cal_band_step_mhz`, `icp_code`, `pump_charge_fc`, `pump_offset_fc`, `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
 | tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference leading | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_vtune_mv`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
 | settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the chosen band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_held_cycles`, `settle_final_error_ps`, `settle_vtune_final_v` |
 
@@ -145,17 +145,41 @@ is linear, and beyond the end points it follows the end segments. VTUNE carries 
 C_fast, and R_ch and C_ch lead from it to a channel node, whose voltage sets the frequency as in
 the cores. The feedback clock is a CML pair of 0.2 V a side with edges of about 30 ps, driven
 through 500 ohm into the real cml2cmos of the feedback path. The reference path, detector, pump,
-filter and bias are the product's cells, with the pump at ICP code 4. HOLD holds VCTRL at VMID for
-the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
+filter and bias are the product's cells, with the pump at the calibrated code. HOLD holds VCTRL
+at VMID for the first 40 ns, and the feedback edge starts 1 ns behind the reference. The run lasts 170
 reference cycles (1.36 us) at a 40 ps maximum step. The time to lock follows the distance from
 VMID to the trimmed lock voltage, which the band search leaves at up to about half a band step.
-Lock came after 33 cycles at tt (about 0.045 V from VMID) and 100 cycles at ff_cold (about 0.13 V), so 170
-cycles hold the 40 judged cycles with some 30 to spare.
+At ICP code 4, lock came after 33 cycles at tt (about 0.045 V from VMID) and 100 cycles at
+ff_cold (about 0.13 V), which set the 170 cycles. At the calibrated code 5, ff_cold locked after
+62 cycles and held 108.
 
 The loop is judged locked when every REF_CK edge from some time on finds its FB_CK edge within
 25 ps, for at least 40 reference cycles up to the end of the run (`settle_held_cycles` counts
 them). The bench fails when the trimmed lock voltage or VTUNE at the end of the run lies outside
 0.30 to 0.80 V.
+
+## Pump and ICP code
+
+The product runs its loop at the ICP code that its calibration picks, so both closed-loop runs do
+the same. The code comes from the control logic itself (`logic.calibrate`, the RTL in Icarus),
+run on the loop's own tuning curve (the tuning run moved by the pilot's offset) with the hold
+levels VMIDL, VMID and VMIDH that bias_ref gives in the pump runs at the corner. With the band
+overridden, the sequence still counts bands 0 and 15 in its ring check before it reaches the
+chosen band. The loop bench tunes one band only, so the others are given its curve moved by the
+search's mean frequency step per code (`cal_band_step_mhz`), which only that check reads. A code
+left by GAIN_FAIL is used as the product would use it. `icp_code` is printed.
+
+The pump is measured as it works in the loop. The product's pfd drives the cp, both with
+bias_ref, and VCTRL is held by a source at the trimmed lock voltage. REF_CK and FB_CK are kit
+inverters driven through 200 ohm at 125 MHz, with FB_CK rising -150, -50, +50 and +150 ps after
+REF_CK, one run of three reference cycles for each skew at a 20 ps maximum step. The charge into
+VCTRL is integrated over each cycle, from half a period before its edge to half a period after
+(`measure.cycle_charges`), and the last two cycles of each run are kept. The effective current
+`model_icp_ua` is the slope of charge against skew (`measure.pump_gain`), and the intercept
+`pump_offset_fc` is the charge of a cycle at zero skew. The fit fails when the slope is not
+positive, or when the kept cycles of a run differ, or the means leave the line, by more than 5 %
+of the largest charge that the slope gives over the skews. The pump runs at code 4 first, for the
+hold levels and `pump_icp_code4_ua`, and again at the calibrated code when that differs.
 
 ## Comparison with the model
 
@@ -174,7 +198,7 @@ The model is built from the corner's own blocks, never from typed values:
 | Oscillator | The tuning run's curve moved by the pilot's offset, linear between the six points, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
 | Cores' load | The tuning run's C_fast, R_ch and C_ch, with the frequency taken from the channel node |
 | Filter | R1, C1, C2, R3 and C3 from the lpf deck's .ac at the trimmed lock voltage (`measure.filter_values`) |
-| Pump | The mean of the UP and DN currents at ICP code 4 with VCTRL forced to the trimmed lock voltage, each read 380 to 495 ns into its 500 ns half of the loop_pump run (`measure.pump_current`), with pulses as wide as the error |
+| Pump | The effective current at the calibrated code, the slope of the pump's charge a cycle against skew in pulse mode (see below), with pulses as wide as the error |
 
 `step_err_pct` is the largest difference between the model's and the run's error over the run's
 cycles, in percent of the first error (`measure.step_error_pct`). It is printed for the settling
@@ -194,27 +218,43 @@ Figures of the runs with `make loop CORNER=...` (schematic). The settling run ha
 and dividers behavioural, and every other run is on transistors. The CPU time of each run is kept
 in `runs/loop_cpu.md`.
 
-The runs at tt (L1) and ff_cold (L2) had the settling run at 140 cycles. L1's figures are from its
-own waveforms, read again by the bench after a fix to the reading of VTUNE's change.
+L1 (tt) and L2 (ff_cold) ran the loop at ICP code 4 with the pump's DC current in the model and a
+settling run of 140 cycles. L3 (ff_cold) and L4 (tt) are the bench as described here, at the
+calibrated code, with the pump in pulse mode and 170 settling cycles (L3 with four cycles a skew).
 
-| Figure | Run | tt (L1) | ff_cold (L2) |
-|---|---|---|---|
-| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 |
-| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 |
-| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 |
-| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 |
-| Pump at code 4 (uA) | blocks | 451.7 | 476.6 |
-| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 |
-| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 |
-| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 |
-| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 |
-| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 |
-| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 |
-| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 |
+| Figure | Run | tt (L1) | ff_cold (L2) | ff_cold (L3) | tt (L4) |
+|---|---|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 | 12, 12 | 9, 9 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 | 0.7213, 165.8 | 0.6251, 223.8 |
+| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 | 0.022, 1.191, 2.212 | 0.023, 1.277, 2.470 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 | 6.38, 0.6829 | 6.68, 0.5953 |
+| VMIDL, VMID, VMIDH (V) | blocks | | | 0.3897, 0.5104, 0.6040 | 0.4157, 0.5447, 0.6445 |
+| ICP code | blocks | 4 (fixed) | 4 (fixed) | 5 (calibrated) | 3 (calibrated) |
+| Pump at code 4 (uA) | blocks | 451.7 (DC) | 476.6 (DC) | 471.0 (pulse mode) | 451.1 (pulse mode) |
+| Pump at the run's code (uA), offset (fC) | blocks | | | 517.5, -1.56 | 407.6, -2.51 |
+| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.674, 75.02, 1.756, 1.999, 0.102 |
+| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 | 1, 0.498, 108 | 1, 0.554, 101 |
+| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 | 146.3, 69.1 | 147.2, 60.4 |
+| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 | 25.5, 1 | 18.6, 1 |
+| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 | 4.00398, 38.46 | 4.00427, 33.07 |
+| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 | 13.36, 8.58 | 6.33, 10.25 |
+| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 | 0.827, 0.895 | 0.915, 0.887 |
 
-At ff_cold the settling run locked too late to hold 40 cycles within 140, which led to the
-170 cycles above. The transistor run's error fell to 0.518 of the first, against half, and
-gain_ratio of the settling run is below 0.85. Over the transistor run's ten cycles the charge
-that reaches the filter's capacitors is 0.934 (tt) and 0.902 (ff_cold) of the pump's DC current at
-code 4 times the net time UP is high, so the pump's short pulses deliver less current than the
-model counts, and the model's loop gain is high by about that much.
+At the calibrated code the transistor run halves its error at ff_cold (0.472 of the first) and at
+tt (0.410), and the settling run locks after 62 and 64 cycles. The settling run's gain_ratio at
+ff_cold stays below 0.85. ss_hot has not been run with this bench.
+
+In pulse mode the pump's effective current is within 1.2 % of its DC value (471.0 against
+476.6 uA at ff_cold, and 449.8 against 451.7 uA at tt in a pump run of this bench's deck alone),
+so the model's pump was not the cause of the low ratio. The settling run's deficit lies in its
+large-signal part. Fitted from later edges of L3's own record, the ratio is 0.812 from cycle 10
+(969 ps), 0.833 from cycle 20 (624 ps), 0.847 from cycle 30 (357 ps) and 0.958 from cycle 40
+(181 ps). A copy of L3's settling deck, cut to 330 ns and with a 0 V source between the pump and
+VCTRL, shows the cause. The pump's own charge a cycle in the first 35 cycles after release is
+0.61 to 1.19 of 517.5 uA times the net UP time, ringing over about six cycles at first and then
+settling at 0.79 to 0.85 for pulses of 280 to 680 ps, while VCTRL rises by 0.1 to 0.35 V during
+each pulse (C2 takes the pulse, about 0.33 V/ns). With VCTRL held by a source, pulses as wide give
+0.97 to 0.99 of that current (-500, +500 and +1000 ps at the lock voltage), and held at 0.80, 0.90
+and 1.00 V the charge at +150 ps is 76.1, 73.9 and 61.5 fC. The pump therefore loses current when
+its output moves fast and far during a pulse, which a measurement with VCTRL held cannot show and
+the model, with one current for every pulse, does not follow.
