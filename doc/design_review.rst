@@ -339,7 +339,8 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
        band search, tuning, pilot and transistor runs. The bench prints ``pilot_offset_mhz``.
      - Loop bench at tt with both decks at xtrtol=7 and the earlier start: the ten errors within
        4 ps and the output frequency within 0.15 MHz of run G, the pilot at 10.9 s a simulated ns
-       against 30.1, the transistor run at 11.1 against about 22 (``runs/loop_cpu.md``).
+       against 30.1, the transistor run at 11.1 against about 22 (``runs/loop_cpu.md``); the CPU
+       table of run H (``runs/cpu_whole_run.md``).
    * - 32
      - The model applied the supply tones' pushing at every frequency, and the ring with its
        buffers and tap pushes 19.7 MHz/V below 3 MHz, more than the loop allows.
@@ -351,13 +352,17 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - The model agreement was built from typed filter and pump values at every corner and scored a
        loop gain 1.3 times too high at 14.5 %.
      - high
-     - The model takes R1, C1, C2, R3 and C3 from the lpf deck's .ac and the pump's charge a cycle
-       in pulse mode, both at the corner and the trimmed lock voltage; the typed values are gone.
-       ``loop.gain_ratio``, the loop-gain factor fitted between each run and the model, is held
-       within 0.85 to 1.15 as the project's own row. The transistor run starts with the reference
-       leading, against the ring's own start-up drift, and needs VTUNE to rise.
-     - ``test_step_agreement_follows_the_filter`` and the gain-fit tests in ``tests/test_loop.py``;
-       row gain_ratio at every corner (run H).
+     - The model takes R1, C1, C2, R3 and C3 from the lpf deck's .ac and the pump's current as the
+       slope of its charge a cycle against skew in pulse mode, both at the corner and the trimmed
+       lock voltage; the typed values are gone. The runs use the ICP code that the logic's own
+       calibration picks on the bench's tuning curve and hold levels. ``loop.gain_ratio``, the
+       loop-gain factor fitted between each run and the model, is held within 0.85 to 1.15 as the
+       project's own row. The transistor run starts with the reference leading, against the ring's
+       own start-up drift, and needs VTUNE to rise.
+     - ``test_step_agreement_follows_the_filter``, the ``pump_gain`` and gain-fit tests in
+       ``tests/test_loop.py``; rows model_agreement and gain_ratio at every corner (run H). The
+       settling run's ratio at ff_cold is listed in ``signoff/pending`` (``elvox:spec:gain_ratio``,
+       ``pump_large_signal``).
    * - 34
      - The ring check accepted a dead ring or the doubled mode: a free-running first divider gives
        127 to 148 Q4 counts in 64 cycles, inside the accepted 96 to 160, and rot_det held its last
