@@ -25,34 +25,42 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
-The figures come from one whole signoff run, recorded in `runs/table.md` and `runs/values.csv`
-(run G: `bash .ci/run` in a fresh clone with an empty HOME, on this machine, 2026-12-21).
+The figures come from one whole signoff run in which every deck was simulated, recorded in
+`runs/table.md` and `runs/values.csv` (run H: `bash .ci/run` in a fresh clone with an empty HOME
+and nothing beside it, on this machine, 2026-12-21).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, lock (settle_locked) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator and dividers behavioural) | met |
-| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle) | 1 | 1 (-156.7 to -35.9 ps) | 1 (-158.9 to -26.0 ps) | 1 (-144.2 to -28.2 ps) | loop bench, transistor run | met |
+| lock_typical, lock (settle_locked) | 1 | 1 (0.474 us) | 1 (0.506 us) | 1 (0.810 us) | loop bench, settling run (oscillator and dividers behavioural) | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle, VTUNE rising) | 1 | 1 (147.2 to 59.0 ps) | 1 (145.3 to 48.4 ps) | 1 (146.3 to 69.9 ps) | loop bench, transistor run, reference leading | met |
 | lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
-| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 3.9940 | 3.9934 | 3.9944 | transistor run | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 4.0043 | 4.0048 | 4.0040 | transistor run | met |
 | phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
-| power (power_mw) | 45 mW at tt | 33.11 | 28.53 | 38.20 | transistor run | met |
-| model_agreement (step_err_pct: settling, transistor) | 20 % | 6.1, 6.0 | 6.7, 5.8 | 6.3, 10.6 | model against both runs | met |
+| power (power_mw) | 45 mW at tt | 33.07 | 28.50 | 38.46 | transistor run | met |
+| model_agreement (step_err_pct: settling, transistor) | 20 % | 6.3, 9.3 | 7.5, 6.3 | 13.6, 9.1 | model from the corner's filter and pump against both runs | met |
+| gain_ratio (the project's own: settling, transistor) | 0.85 to 1.15 | 0.919, 0.898 | 0.884, 0.965 | 0.821, 0.884 | loop gain fitted between each run and the model | missed at ff_cold |
 | cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.704 | 3.613 | 3.823 | model bench, ring step | met |
-| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.461 | 4.372 | 4.560 | ring step | met |
-| band_overlap (overlap_frac, least) | 0.20 step | 0.753 | 0.788 | 0.646 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 2.949, 3.043 | 3.256, 3.635 | 3.009, 2.825 | model after the logic's calibration | met |
-| peaking (peaking_db) | 2 dB | 1.48, 1.46 | 1.22, 1.15 | 1.70, 1.77 | model | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 18.8 | 13.1 | 14.6 | model with the pushing step | missed |
-| ref_spur (spur_dbc) | -40 dBc | -78.2 | -76.8 | -81.4 | spur step with the ring's Kvco | met |
-| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.402 | 1.290 | 1.535 | ring step, band 0 | met |
-| logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 11, 0 | | | logic bench (RTL in Icarus) | met |
-| cold_start (stretch, lock_time_us) | 5 us | 192.7 | 192.2 | 192.2 | model with the logic's search | missed (stretch) |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.470 | 4.373 | 4.568 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 0.674 | 0.733 | 0.615 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.035, 3.197 | 3.256, 3.635 | 3.008, 2.784 | model after the logic's calibration | met |
+| peaking (peaking_db) | 2 dB | 1.46, 1.41 | 1.22, 1.15 | 1.70, 1.79 | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 17.9 | 13.3 | 14.8 | model with the pushing step | missed |
+| ref_spur (spur_dbc) | -40 dBc | -79.0 | -76.1 | -81.5 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.394 | 1.287 | 1.526 | ring step, band 0 | met |
+| logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 12, 0 | | | logic bench (RTL in Icarus) | met |
+| cold_start (stretch, lock_time_us) | 5 us | 192.8 | 192.8 | 192.8 | model with the logic's search and calibration | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-Other figures of run G: Kvco at lock 269 and 243 MHz/V at tt, 266 and 211 at ss_hot and 206 and 175
-at ff_cold, 10 to 34 % from flat over the window but never below 152 MHz/V; core current 2.85, 2.60
-and 3.21 mA; the ring pushes 19 to 41 MHz/V and the reference and feedback paths differ by 2.8 to
-19.3 ps/V; VVAR moves 1.9 to 2.5 % of a supply ripple; the dividers' margin is 1.83, 1.08 and 2.07.
+Other figures of run H: the loop bench ran at ICP code 3, 3 and 5 (the logic's calibration on its
+own tuning curve) with Kvco 224, 236 and 166 MHz/V at its band; the model bench's Kvco at lock is 242
+and 205 MHz/V at tt, 266 and 211 at ss_hot and 206 and 173 at ff_cold, 10 to 34 % from flat over the
+window but never below 151 MHz/V; core current 2.89, 2.60 and 3.21 mA; the ring pushes 26 to 40
+MHz/V in the 50 MHz supply tone and the reference and feedback paths differ by 3.3 to 16.1 ps/V;
+VVAR moves 1.9 to 2.5 % of a supply ripple; the dividers' margin is 1.83, 1.08 and 2.07. Of the
+192.8 us cold start, 147.5 us is the calibration's two hold levels, 20.5 us the bias wait, 16.6 us
+the final comparison, 4.6 us the binary search, 1.5 us the ring check and 2.0 us the closing. The
+pump's current mismatch gives a static offset of 0.08 to 0.20 ps and a model spur of -125 to -131 dBc,
+against the spur step's -76 to -82 dBc, which also holds the switches' charge injection.
 
 Rows that are not built or not met are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.

@@ -8,50 +8,56 @@ Each figure is the sum of ngspice's own analysis time over the decks of one step
 
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
-| loop | ff_cold | pilot | 969 |
-| loop | ff_cold | scan | 395 |
-| loop | ff_cold | settle | 675 |
-| loop | ff_cold | tran | 2636 |
-| loop | ff_cold | tune | 296 |
-| loop | ss_hot | pilot | 488 |
-| loop | ss_hot | scan | 279 |
-| loop | ss_hot | settle | 608 |
-| loop | ss_hot | tran | 1343 |
-| loop | ss_hot | tune | 223 |
-| loop | tt | pilot | 714 |
-| loop | tt | scan | 323 |
-| loop | tt | settle | 594 |
-| loop | tt | tran | 2031 |
-| loop | tt | tune | 236 |
-| model | ff_cold | divider | 146 |
+| loop | ff_cold | lpf | 0 |
+| loop | ff_cold | pilot | 329 |
+| loop | ff_cold | pump | 152 |
+| loop | ff_cold | search | 261 |
+| loop | ff_cold | settle | 632 |
+| loop | ff_cold | tran | 1262 |
+| loop | ff_cold | tune | 415 |
+| loop | ss_hot | lpf | 0 |
+| loop | ss_hot | pilot | 266 |
+| loop | ss_hot | pump | 179 |
+| loop | ss_hot | search | 168 |
+| loop | ss_hot | settle | 557 |
+| loop | ss_hot | tran | 980 |
+| loop | ss_hot | tune | 328 |
+| loop | tt | lpf | 0 |
+| loop | tt | pilot | 297 |
+| loop | tt | pump | 173 |
+| loop | tt | search | 206 |
+| loop | tt | settle | 591 |
+| loop | tt | tran | 1070 |
+| loop | tt | tune | 342 |
+| model | ff_cold | divider | 98 |
 | model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 86 |
-| model | ff_cold | pushing | 756 |
-| model | ff_cold | ring | 1071 |
-| model | ff_cold | spur | 91 |
-| model | ss_hot | divider | 143 |
+| model | ff_cold | pump | 71 |
+| model | ff_cold | pushing | 864 |
+| model | ff_cold | ring | 1302 |
+| model | ff_cold | spur | 59 |
+| model | ss_hot | divider | 107 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 78 |
-| model | ss_hot | pushing | 632 |
-| model | ss_hot | ring | 717 |
-| model | ss_hot | spur | 91 |
-| model | tt | divider | 162 |
+| model | ss_hot | pump | 67 |
+| model | ss_hot | pushing | 699 |
+| model | ss_hot | ring | 931 |
+| model | ss_hot | spur | 53 |
+| model | tt | divider | 95 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 83 |
-| model | tt | pushing | 690 |
-| model | tt | ring | 973 |
-| model | tt | spur | 66 |
+| model | tt | pump | 70 |
+| model | tt | pushing | 741 |
+| model | tt | ring | 1091 |
+| model | tt | spur | 50 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| loop | ff_cold | 82.9 |
-| loop | ss_hot | 49.0 |
-| loop | tt | 65.0 |
-| model | ff_cold | 35.8 |
-| model | ss_hot | 27.7 |
-| model | tt | 32.9 |
+| loop | ff_cold | 50.8 |
+| loop | ss_hot | 41.3 |
+| loop | tt | 44.7 |
+| model | ff_cold | 39.9 |
+| model | ss_hot | 31.0 |
+| model | tt | 34.1 |
 
-Sum: 293.3 CPU-minutes of ngspice analysis.
+Sum: 241.8 CPU-minutes of ngspice analysis.
 
 ### Fault logic_loss_of_lock_cleared
 
@@ -67,160 +73,31 @@ Sum: 0.0 CPU-minutes of ngspice analysis.
 
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
-| model | ff_cold | divider | 0 |
+| model | ff_cold | divider | 69 |
 | model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 0 |
-| model | ff_cold | pushing | 0 |
-| model | ff_cold | ring | 0 |
-| model | ff_cold | spur | 98 |
-| model | ss_hot | divider | 0 |
+| model | ff_cold | pump | 24 |
+| model | ff_cold | pushing | 510 |
+| model | ff_cold | ring | 898 |
+| model | ff_cold | spur | 45 |
+| model | ss_hot | divider | 87 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 0 |
-| model | ss_hot | pushing | 0 |
-| model | ss_hot | ring | 0 |
-| model | ss_hot | spur | 104 |
-| model | tt | divider | 0 |
+| model | ss_hot | pump | 24 |
+| model | ss_hot | pushing | 427 |
+| model | ss_hot | ring | 607 |
+| model | ss_hot | spur | 50 |
+| model | tt | divider | 91 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 0 |
-| model | tt | pushing | 0 |
-| model | tt | ring | 0 |
-| model | tt | spur | 99 |
+| model | tt | pump | 26 |
+| model | tt | pushing | 425 |
+| model | tt | ring | 716 |
+| model | tt | spur | 46 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| model | ff_cold | 1.6 |
-| model | ss_hot | 1.7 |
-| model | tt | 1.6 |
+| model | ff_cold | 25.8 |
+| model | ss_hot | 19.9 |
+| model | tt | 21.7 |
 
-Sum: 5.0 CPU-minutes of ngspice analysis.
+Sum: 67.4 CPU-minutes of ngspice analysis.
 
-Decks whose stored result was reused count 0 s above. The last column is the CPU time of the run that stored the result.
-
-| Bench | Corner | Run | Cache key | Stored run CPU s |
-|---|---|---|---|---|
-| model | ff_cold | divider_3.4ghz | 2c9c126e90a374f37b649900a5ed3cf0 | 36 |
-| model | ff_cold | divider_3.8ghz | 7d47d8be64181aa4b0f9d2fb723c03cb | 40 |
-| model | ff_cold | divider_4.2ghz | b3c12caafc4d3570bb0809d9a8b06978 | 29 |
-| model | ff_cold | divider_4.6ghz | 2f24f75a5ea06605b160792f8dd5d4e8 | 40 |
-| model | ff_cold | pump | 626a272e4176d699184208fc7198e6fe | 86 |
-| model | ff_cold | push_band_11 | 52bbeaefc7e6f6ff522097dad249ff8c | 25 |
-| model | ff_cold | push_band_12 | bec85e666af1fae8a7ea1856429d6545 | 20 |
-| model | ff_cold | push_band_8 | 1eec78f642435fc9828b6fed7f59933d | 29 |
-| model | ff_cold | push_base | 1290102472554f4774e3bb24b9eb8564 | 186 |
-| model | ff_cold | push_bias_12 | d95acdba82e814103c267f80b596f06e | 3 |
-| model | ff_cold | push_bias_8 | a7705406f5e1db0afc86cd8036024d75 | 6 |
-| model | ff_cold | push_buffer | adbf69513d04fec4da02ed6e2f490e82 | 11 |
-| model | ff_cold | push_buffer_quiet | 4ad5a1ddcb0db533875efd1c6d278c1c | 10 |
-| model | ff_cold | push_op_tail | 496409a45525acc1fa140d461613bf10 | 1 |
-| model | ff_cold | push_op_vg2 | 17eecdddb803e996969c76fd32601058 | 1 |
-| model | ff_cold | push_op_vtune | c8c55f0e9081e02f7f9b09bed2d790fc | 2 |
-| model | ff_cold | push_op_vvar | d02ebd1cac4c686cf5bbfe33314b558b | 2 |
-| model | ff_cold | push_paths | 931254d633cc598eb169efac50990f71 | 60 |
-| model | ff_cold | push_sine | ea25861f050bb9d19694a6c53e96fc27 | 168 |
-| model | ff_cold | push_step_tail | 4d11c35de0e1789cd8a8fa1cf2ddf025 | 48 |
-| model | ff_cold | push_step_vdd | 1f18a455c552cdaee3424374d2a52480 | 45 |
-| model | ff_cold | push_step_vg2 | abe02e74eeaa924e313a41a0cd85c777 | 48 |
-| model | ff_cold | push_step_vtune | ece9c29a49316cec2e1d55141520b632 | 49 |
-| model | ff_cold | push_step_vvar | 03ea311289c6863abba02841a5dc47af | 43 |
-| model | ff_cold | ring_030_03 | 75c18e3221ccac3063ad1f7656428d48 | 29 |
-| model | ff_cold | ring_030_05 | c33ab9e7a7d2107816c3565b17c91baa | 24 |
-| model | ff_cold | ring_030_07 | 6c5356acbc79d6ad5e3a27e06c102593 | 60 |
-| model | ff_cold | ring_030_11 | 4ca5b98b86d60c994139cfea8b67229a | 60 |
-| model | ff_cold | ring_030_13 | 8af9771d5767c2f9b3ad307d1ee247b9 | 74 |
-| model | ff_cold | ring_030_15 | 817855fc768cdc2e0d1143afba2ef5b7 | 110 |
-| model | ff_cold | ring_040_11 | 7d47a9370533bba2a82875e237acb46e | 23 |
-| model | ff_cold | ring_040_15 | 26b0511e60f8d7bcaf5995aa73578a61 | 48 |
-| model | ff_cold | ring_055_11 | 832d7575971d132d685d76893831c99b | 147 |
-| model | ff_cold | ring_055_15 | 73bcae83e57e3d4fb0568d18578e6791 | 44 |
-| model | ff_cold | ring_065_11 | 1de7430ec6c27bd4acab13e7b0c972a5 | 28 |
-| model | ff_cold | ring_065_15 | 213fcc02c53f5f903532585165a98812 | 62 |
-| model | ff_cold | ring_080_03 | e82aadbfc71d6eed73def1f56d612dd7 | 32 |
-| model | ff_cold | ring_080_05 | b7b0eb604c5e6055fa1c76d09d245988 | 30 |
-| model | ff_cold | ring_080_07 | 2d648352364d37fe417a70d1c4f354d2 | 63 |
-| model | ff_cold | ring_080_11 | c4f28638b6704bb0820cc9067d55ea86 | 68 |
-| model | ff_cold | ring_080_13 | d8957b93c588fd17454c7941bb3d585b | 65 |
-| model | ff_cold | ring_080_15 | 6f831b208fcaa5090d2958d6ca7a8401 | 104 |
-| model | ss_hot | divider_3.4ghz | dbaa2be45ffd5685b7dfc9ef090028a8 | 36 |
-| model | ss_hot | divider_3.8ghz | f138bd9aa55cfe91c68ae42e48c2ada0 | 33 |
-| model | ss_hot | divider_4.2ghz | a430d9d71aa38ec255888d7c331e2075 | 38 |
-| model | ss_hot | divider_4.6ghz | fd64890d6e409f55542603d1b39c84b6 | 37 |
-| model | ss_hot | pump | 241ee66ce375fa69f0e9e0ffaf379c18 | 78 |
-| model | ss_hot | push_band_8 | 4c6843cd88c7d13bb6cfb0b56657514b | 18 |
-| model | ss_hot | push_band_9 | e8fa036c21746a86fc84d710a04038b0 | 17 |
-| model | ss_hot | push_base | 227352a9090e1453a2a93b9d41b3e933 | 162 |
-| model | ss_hot | push_bias_8 | efc4c8939507d4998061e39281730926 | 1 |
-| model | ss_hot | push_bias_9 | 0213d477dc1386348d5d651089f71a05 | 0 |
-| model | ss_hot | push_buffer | 535a3c144bff495fa45b0761761a8ad3 | 12 |
-| model | ss_hot | push_buffer_quiet | cabc68a5d90eeda1c1d836f931aafa2f | 11 |
-| model | ss_hot | push_op_tail | c727ed4559999db5c3ac14211c1ef071 | 1 |
-| model | ss_hot | push_op_vg2 | b682d839dad81522402a9ca51f376a16 | 1 |
-| model | ss_hot | push_op_vtune | e794298ce455f8d0e75016f61e61b9dc | 0 |
-| model | ss_hot | push_op_vvar | 6b2bfb1a01dbbe2da51a3564d3795130 | 0 |
-| model | ss_hot | push_paths | 906db3b325af354bdc061bd179b11c55 | 65 |
-| model | ss_hot | push_sine | 2daf7edf921843a7621255dc922b9379 | 147 |
-| model | ss_hot | push_step_tail | 5be9a2708bca70c7340dc2bfaedd6e98 | 41 |
-| model | ss_hot | push_step_vdd | e9fa8ca06ee79584a368f145371b19f0 | 38 |
-| model | ss_hot | push_step_vg2 | c6f9febfe3939be6847cde2924d8b4f9 | 35 |
-| model | ss_hot | push_step_vtune | e3d4a495c76d5b23cfc4b40fa1734dd6 | 43 |
-| model | ss_hot | push_step_vvar | 26c1e747ee8b7a1a53740909e12cc00a | 40 |
-| model | ss_hot | ring_030_03 | d61baeb31e09af06fe14626864598ff0 | 22 |
-| model | ss_hot | ring_030_05 | 09f0de1928a01ecac18eda50ce0e73bb | 18 |
-| model | ss_hot | ring_030_07 | c48dbf84a080140890e9218dd179387a | 49 |
-| model | ss_hot | ring_030_11 | 0ec1d68490ea4ec3c1b880a0e6dd136b | 49 |
-| model | ss_hot | ring_030_13 | 26dca6099b1d03df4e4cd8a4a32caf72 | 67 |
-| model | ss_hot | ring_030_15 | 7949f3d59520c4e8c4c0ae9922577f7e | 78 |
-| model | ss_hot | ring_040_07 | 0adfad4d199279f032bd7a21bb7693ef | 36 |
-| model | ss_hot | ring_055_07 | e2845f7692f42d38700a09edb2c2b42e | 123 |
-| model | ss_hot | ring_065_07 | ebcc90c273179cd9858ddd0ad8242fb9 | 31 |
-| model | ss_hot | ring_080_03 | f7842b8e985ba297073f3ca1b8074f40 | 23 |
-| model | ss_hot | ring_080_05 | 44f4a7a8f709283e9cf42d96ba6e43e8 | 23 |
-| model | ss_hot | ring_080_07 | 0ba81d5de508db55f539194f1f9f86d3 | 47 |
-| model | ss_hot | ring_080_11 | e64274b7a674b61cc48dbd187debc950 | 46 |
-| model | ss_hot | ring_080_13 | 6f02fc53410bf511d3b18d27cbe70041 | 44 |
-| model | ss_hot | ring_080_15 | c5ac4df5d21275e238d019558948a2c6 | 60 |
-| model | tt | divider_3.4ghz | d7bf5a0fb4715b295902567151e91cb6 | 34 |
-| model | tt | divider_3.8ghz | 9eb20a47c013ab9a33b53f8778897349 | 41 |
-| model | tt | divider_4.2ghz | 09214a980ed4a1a5b5587d6fb4c7a78b | 44 |
-| model | tt | divider_4.6ghz | f3c72eec105aecb514b94f6b51104f13 | 43 |
-| model | tt | pump | a3119a0543129cf0d2fc577fe3cfc12d | 83 |
-| model | tt | push_band_10 | 788d3a747cc75bc2565a4afb10056f07 | 19 |
-| model | tt | push_band_8 | c66f704bb6d0023893942986790e216d | 30 |
-| model | tt | push_band_9 | 7a22ec5b3b901d10f4d5408169c38e2f | 28 |
-| model | tt | push_base | 878524a18f53fbc5d377e7ba0d4f1f52 | 159 |
-| model | tt | push_bias_8 | 55fc550e91f6cf4238f4f3cbb1bcbd36 | 4 |
-| model | tt | push_bias_9 | 6551ab9d65578cf5daf7f539666a4212 | 3 |
-| model | tt | push_buffer | ef80a65ad24bf4cb3d57be03440b9b96 | 10 |
-| model | tt | push_buffer_quiet | eed920423a28efc7be9791d46507d607 | 11 |
-| model | tt | push_op_tail | 5880ecaece93d4864e05e6e5774edaeb | 1 |
-| model | tt | push_op_vg2 | c1a5d7f74c28f34dfefa29b84f3f2469 | 1 |
-| model | tt | push_op_vtune | 46f71c902ef90f84686b6abe70744b87 | 1 |
-| model | tt | push_op_vvar | 9ef45e981a6156d702a57aa230c30fa1 | 1 |
-| model | tt | push_paths | 92e540bb4dfd11f8b9afd8eafd35fca3 | 69 |
-| model | tt | push_sine | 3544c0801747302bf51bfdf6e7a9700f | 145 |
-| model | tt | push_step_tail | 696d61ab5fe03bdc078385a0f4b4f7ad | 47 |
-| model | tt | push_step_vdd | 6b170419e3f54c04e4161957ab8519a8 | 40 |
-| model | tt | push_step_vg2 | ce07647e1f07579c5b27681834e35247 | 43 |
-| model | tt | push_step_vtune | b3fd4586325e6e6d094c62cde504de8e | 37 |
-| model | tt | push_step_vvar | 70db57a638a3446f18d77e52cb2b4142 | 42 |
-| model | tt | ring_030_03 | ff9979feeff3a4a7beef3d10b3843f81 | 22 |
-| model | tt | ring_030_05 | dd094c906f99cf531ef76955b7086752 | 27 |
-| model | tt | ring_030_07 | 26c2ba6a14647e2f3a86485e5715c5e0 | 52 |
-| model | tt | ring_030_11 | 5ac161a3a3707b0e43429d3bef569c3b | 52 |
-| model | tt | ring_030_13 | 7d7a1c8e1bd79adf92e11cd61b6c2c43 | 55 |
-| model | tt | ring_030_15 | 13fa66262430cadb0552b47bd0899605 | 86 |
-| model | tt | ring_040_13 | fd26283e78149067d31d736495306e19 | 35 |
-| model | tt | ring_040_15 | 811995bb6761d5605338be6f5bae7604 | 50 |
-| model | tt | ring_055_13 | d99a1b3847b7302f446aaebac6adc90d | 119 |
-| model | tt | ring_055_15 | 5891cf04eec9d5198d647d4d85d1f68a | 56 |
-| model | tt | ring_065_13 | bab86961d5dc007ab0c640aaf5382fdb | 39 |
-| model | tt | ring_065_15 | 220cc3a79187e9360e9160ce914a694f | 56 |
-| model | tt | ring_080_03 | a59dd2b03afeda3f4567f0de75d497a2 | 27 |
-| model | tt | ring_080_05 | 9a45aaabc7df4d8b08c36a1335a5df49 | 30 |
-| model | tt | ring_080_07 | d237708251989f80fb2b9da07baedb6d | 63 |
-| model | tt | ring_080_11 | 10245f9121ecf71787824bbae9df4fb9 | 60 |
-| model | tt | ring_080_13 | 466a3fe38a83f428b698efcd15c124b2 | 61 |
-| model | tt | ring_080_15 | 1aa453a95912d039c7417d218f6fea21 | 81 |
-
-Reused: 122 decks, 92.3 CPU-minutes not simulated again.
-
-Whole run: 298.3 CPU-minutes of ngspice analysis.
+Whole run: 309.2 CPU-minutes of ngspice analysis.

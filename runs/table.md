@@ -2,35 +2,36 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest output frequency reached continuously from 4.0 GHz down, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at most 3.9 | 3.8233 | GHz | ff_cold | 3.6129 | 3.8233 | met on the schematic |
-| Highest output frequency reached continuously from 4.0 GHz up, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at least 4.1 | 4.3723 | GHz | ss_hot | 4.3723 | 4.5597 | met on the schematic |
-| Overlap of each pair of adjacent bands over the control window, as a fraction of their step, one value a pair (oscillator bench; schematic, extracted once drawn) | at least 0.2 | 0.646 | step | ff_cold | 0.646 | 2.554 | met on the schematic |
-| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.825 | MHz | ff_cold | 2.825 | 3.635 | met on the schematic |
-| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.769 | dB | ff_cold | 1.149 | 1.769 | met on the schematic |
+| Highest output frequency reached continuously from 4.0 GHz up, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at least 4.1 | 4.3726 | GHz | ss_hot | 4.3726 | 4.5681 | met on the schematic |
+| Overlap of each pair of adjacent bands over the control window, as a fraction of their step, one value a pair (oscillator bench; schematic, extracted once drawn) | at least 0.2 | 0.615 | step | ff_cold | 0.615 | 2.344 | met on the schematic |
+| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.784 | MHz | ff_cold | 2.784 | 3.635 | met on the schematic |
+| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.787 | dB | ff_cold | 1.149 | 1.787 | met on the schematic |
 | Integrated jitter, rms, 10 kHz to 62.5 MHz, with a -150 dBc/Hz reference floor (model from .noise and the impulse sensitivity function) | at most 1.5 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter 1.0 ps rms | at most 1 |  | ps |  |  |  | not measured (stretch) |
-| Peak-to-peak jitter for a 10 mV supply sine, worst over 100 kHz to 50 MHz (model, with pushing from the oscillator, buffer and divider benches) | at most 6 | 18.831 | ps | tt | 13.124 | 18.831 | missed on the schematic |
-| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -76.82 | dBc | ss_hot | -81.43 | -76.82 | met on the schematic |
-| Stretch: cold-start lock, band search included (model with the logic's search) | at most 5 | 192.72 | us | tt | 192.21 | 192.72 | missed on the schematic (stretch) |
+| Peak-to-peak jitter for a 10 mV supply sine, worst over 100 kHz to 50 MHz (model, with pushing from the oscillator, buffer and divider benches) | at most 6 | 17.879 | ps | tt | 13.261 | 17.879 | missed on the schematic |
+| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -76.07 | dBc | ss_hot | -81.53 | -76.07 | met on the schematic |
+| Stretch: cold-start lock, band search included (model with the logic's search) | at most 5 | 192.85 | us | tt | 192.85 | 192.85 | missed on the schematic (stretch) |
 | Settling run at typical: from preset band code and control voltage with a phase error, the loop reaches and holds lock (reference path, detector, pump, filter and bias on transistors; oscillator and dividers behavioural, fitted to their benches at the corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling run at every corner, as lock_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run at typical, every analog block on transistors, ten reference cycles started in lock: the pump corrects the applied phase error with the right sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run at every corner, as lock_transistors_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run: oscillator cycles in each of the ten divided cycles | at least 32, at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 3.9933 | GHz | ss_hot | 3.9933 | 3.9943 | met on the schematic |
+| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 4.0047 | GHz | ss_hot | 4.0039 | 4.0047 | met on the schematic |
 | Transistor run: the eight buffer outputs step by +45 degrees in the intended rotation | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 | 10.55 | % | ff_cold | 5.83 | 10.55 | met on the schematic |
-| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 33.112 | mW | tt | 33.112 | 33.112 | met on the schematic |
-| Supply power in lock at every corner, printed only | at most 45 | 38.2 | mW | ff_cold | 28.526 | 38.2 | met on the schematic (stretch) |
+| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 | 13.62 | % | ff_cold | 6.28 | 13.62 | met on the schematic |
+| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 33.074 | mW | tt | 33.074 | 33.074 | met on the schematic |
+| Supply power in lock at every corner, printed only | at most 45 | 38.461 | mW | ff_cold | 28.499 | 38.461 | met on the schematic (stretch) |
 | Each adjacent phase spacing's deviation from 45 degrees, untrimmed, at the buffer outputs, over the fixed-seed mismatch run (extracted oscillator bench) | at most 3 |  | deg |  |  |  | not measured |
 | The same without mismatch, at every corner | at most 3 |  | deg |  |  |  | not measured |
 | Ring started from rest with its enable ramped, at band codes 0 and 15 and start kicks of both signs: each start ends in the intended mode and rotation, one value a start (schematic, extracted once drawn) | at least 1 |  |  |  |  |  | not measured |
 | Monitor's reported deviation of each pair from the mean, against the directly measured one, for known skews in both directions (transistors) | at most 2 |  | deg |  |  |  | not measured |
 | Failed checks of the self-checking logic bench closed around the model (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Cases run: lock, no band reaches 4.0 GHz, loss of lock, registers, monitor search, frequency monitor | at least 6 | 11 |  | tt | 11 | 11 | met |
+| Cases run: lock, no band reaches 4.0 GHz, loss of lock, registers, monitor search, frequency monitor | at least 6 | 12 |  | tt | 12 | 12 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations and open nets after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 | 1.535 | V | ff_cold | 1.29 | 1.535 | met on the schematic |
+| Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 | 1.526 | V | ff_cold | 1.287 | 1.526 | met on the schematic |
+| Loop-gain factor (a scale on Icp R1 Kvco) that best fits the model's phase-step response, built from the filter, pump and tuning curve simulated at the corner, to each closed-loop run's errors: settling run, then transistor run (loop bench, schematic) | at least 0.85, at most 1.15 | 0.821 |  | ff_cold | 0.821 | 0.965 | missed on the schematic |

@@ -1,5 +1,25 @@
 # Whole signoff run
 
+Run H: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
+machine (8 cores), 2026-12-21, with no other simulation beside it. No deck result was reused: the
+deck runner keeps no cache, and each fault reran its bench in full. The tests passed (423).
+`signoff run signoff/elvox.toml` took 2460 s (41 minutes) for its spec check, with the loop and
+model benches' three corners and the logic bench side by side, and 1064 s (18 minutes) for its
+faults, 3535 s (59 minutes) for `make signoff` and 59.6 minutes for the whole `.ci/run`, of which
+286 CPU-minutes were user time. The loop bench at ff_cold is the longest path. Verdict SIGNOFF OPEN,
+exit 0, both faults caught (the filter fault reran the model bench at the three corners). The table
+of run H is `runs/table.md`, its values `runs/values.csv`, its CPU time `runs/cpu_whole_run.md`:
+309.2 CPU-minutes of ngspice analysis, 241.8 in the spec check and 67.4 in the filter fault.
+
+The spec check ran nine to eleven ngspice processes on the eight cores, and its CPU figures read
+high against a run alone, as the kit notes say of shared cores. The model bench took 105.0
+CPU-minutes at the three corners in the spec check and 67.4 in the fault's rerun of the same decks
+with six processes. On a 2-core machine the whole run would take about as many wall minutes as
+half its CPU-minutes, so about 120 to 155 minutes, over CI's 120 (`run_time` in
+`signoff/pending`).
+
+## Run G
+
 Run G: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
 machine (8 cores), 2026-12-21, with no other simulation beside it. The tests passed (330).
 `signoff run signoff/elvox.toml` took 4118 s (69 minutes) for its spec check and 125 s for its
