@@ -231,17 +231,18 @@ step's order.
 The step stops with an error that names the missing step when the ring, pump, pushing or spur figures
 are absent, when no band reaches 4.0 GHz, and when the cold start does not lock.
 
-The cold start is dominated by the calibration. At tt the model bench (`make model CORNER=tt`,
-schematic, with the two-code ring check) gave a lock time of 193.4 us, made up as follows.
+The cold start is dominated by the calibration. In run H the model bench gave a lock time of
+192.8 us at every corner (the plant's curves differ, but every wait is a fixed count), made up as
+follows.
 
-| Part (model bench, tt) | Reference cycles | Time (us) |
+| Part (model bench, run H) | Reference cycles | Time (us) |
 |---|---|---|
 | Bias wait | 2560 | 20.5 |
 | Ring check, codes 15 and 0 | 192 | 1.5 |
 | Binary search | 4 x (16 + 128) | 4.6 |
 | Final comparison, two codes | 2 x (16 + 1024) | 16.6 |
 | Calibration, two hold levels | 2 x (1024 + 8192) + 9 | 147.5 |
-| Loop closed up to LOCK | 320 | 2.6 |
+| Loop closed up to LOCK | 256 | 2.0 |
 
 The bias wait is set by bias_ref's start at ss, 1.14 V and -40 C, and the calibration's two 8192-cycle
 windows by the resolution of the chord. Counting a faster clock than Q4 in the calibration would shorten
