@@ -1305,6 +1305,20 @@ def settling_time(t, v, final, tolerance, start):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def _next_after(starts, ends, start):
+    """For each time in starts from start on, its start and the gap to the next time in ends.
+
+    Starts after the last of ends are left out.
+    """
+    pairs = []
+    for moment in starts[starts >= start]:
+        later = ends[ends > moment]
+        if len(later) == 0:
+            break
+        pairs.append((float(moment), float(later[0] - moment)))
+    return pairs
+
+
 def edge_delays(t, cause, effect, cause_level, effect_level, cause_rising=True,
                 effect_rising=True, start=0.0, limit=None):
     """Delay from each crossing of cause after start to the next crossing of effect.
@@ -1312,17 +1326,12 @@ def edge_delays(t, cause, effect, cause_level, effect_level, cause_rising=True,
     A cause crossing whose next effect crossing comes later than limit is an error, and the
     cause crossings after the effect's last one are left out.
     """
-    causes = crossings(t, cause, cause_level, cause_rising)
-    causes = causes[causes >= start]
-    effects = crossings(t, effect, effect_level, effect_rising)
-    delays = []
-    for moment in causes:
-        later = effects[effects > moment]
-        if len(later) == 0:
-            break
-        if limit is not None and later[0] - moment > limit:
+    pairs = _next_after(crossings(t, cause, cause_level, cause_rising),
+                        crossings(t, effect, effect_level, effect_rising), start)
+    for moment, delay in pairs:
+        if limit is not None and delay > limit:
             raise MeasureError(f"no effect crossing within {limit:g} s of the cause at {moment:g} s")
-        delays.append(float(later[0] - moment))
+    delays = [delay for _, delay in pairs]
     if not delays:
         raise MeasureError(f"no cause crossing after {start:g} s is followed by an effect crossing")
     return np.array(delays)
@@ -1330,14 +1339,8 @@ def edge_delays(t, cause, effect, cause_level, effect_level, cause_rising=True,
 
 def pulse_widths(t, v, level, start=0.0, least=1, high=True):
     """Widths of the whole pulses of v above level (below it, high=False) that begin after start."""
-    rises = crossings(t, v, level, rising=high)
-    falls = crossings(t, v, level, rising=not high)
-    rises = rises[rises >= start]
-    widths = []
-    for moment in rises:
-        later = falls[falls > moment]
-        if len(later):
-            widths.append(float(later[0] - moment))
+    widths = [width for _, width in _next_after(crossings(t, v, level, rising=high),
+                                                crossings(t, v, level, rising=not high), start)]
     if len(widths) < max(least, 1):
         raise MeasureError(f"{len(widths)} whole pulses {'above' if high else 'below'} {level:g} "
                            f"after {start:g} s, at least {max(least, 1)} needed")
@@ -1348,14 +1351,8 @@ def transition_times(t, v, low, high, rising=True, start=0.0):
     """Time of each edge after start from low to high (rising) or from high to low (falling)."""
     if not high > low:
         raise MeasureError(f"the high level {high:g} is not above the low level {low:g}")
-    first = crossings(t, v, low if rising else high, rising)
-    last = crossings(t, v, high if rising else low, rising)
-    first = first[first >= start]
-    times = []
-    for moment in first:
-        later = last[last > moment]
-        if len(later):
-            times.append(float(later[0] - moment))
+    times = [gap for _, gap in _next_after(crossings(t, v, low if rising else high, rising),
+                                           crossings(t, v, high if rising else low, rising), start)]
     if not times:
         raise MeasureError(f"no whole {'rising' if rising else 'falling'} edge after {start:g} s")
     return np.array(times)
