@@ -426,7 +426,7 @@ def loop(corner):
     for name in ("c1", "c2", "c3"):
         print(f"model_{name}_pf = {parts['filter'][name] * 1e12:.4f}", flush=True)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=decks.workers(2)) as pool:
         settling = pool.submit(settle, corner, tuning, timing, parts["code"])
         running = pool.submit(transistor_run, corner, tuning, timing, parts["code"])
         verdict = settling.result()

@@ -18,6 +18,22 @@ class BenchError(RuntimeError):
     pass
 
 
+def workers(wanted):
+    """How many decks a bench may simulate at once.
+
+    signoff hands every bench one core and says so in OMP_NUM_THREADS, so under signoff a bench
+    runs one ngspice at a time and the run never holds more simulations than cores.
+    """
+    granted = os.environ.get("OMP_NUM_THREADS")
+    if granted is None:
+        return wanted
+    try:
+        cores = int(granted)
+    except ValueError:
+        raise BenchError(f"OMP_NUM_THREADS is {granted!r}, not a count of cores") from None
+    return max(1, min(wanted, cores))
+
+
 def kit():
     """The kit's folder under PDK_ROOT, which must be set."""
     root = os.environ.get("PDK_ROOT")

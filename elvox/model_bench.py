@@ -1,7 +1,7 @@
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from elvox import c2_sweep, divider, model_step, oscillator, pump, pushing, rot_det
+from elvox import c2_sweep, decks, divider, model_step, oscillator, pump, pushing, rot_det
 from elvox.decks import BenchError
 
 # Each step measures at the corner and returns its figures as a dict. A value that is a list
@@ -15,8 +15,8 @@ STEPS = {
     "loopmodel": model_step.loopmodel,
 }
 
-# two lanes run side by side, each in its order, then the rest in the table's order
-# spur needs both the ring's Kvco and the pump's hold levels, so it waits for both lanes
+# two lanes, side by side when the bench is given two cores, then the rest in the table's order
+# spur needs the ring's Kvco and the pump's hold levels, so it waits for both lanes
 LANES = (("ring", "divider"), ("pump", "pushing"))
 
 # run only when asked for by name, never in the whole bench
@@ -55,7 +55,7 @@ def main(corner, only=None):
     if only:
         run_step(only, corner, results)
         return 0
-    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+    with ThreadPoolExecutor(max_workers=decks.workers(len(LANES))) as pool:
         for lane in [pool.submit(run_lane, lane, corner, results) for lane in LANES]:
             lane.result()
     laned = {name for lane in LANES for name in lane}
