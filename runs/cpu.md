@@ -66,3 +66,26 @@ rest cost 3.5 to 4.7 CPU-seconds for each simulated ns, and the pushing step's t
 need 43 ns each to fit a period of the 25 MHz tone.
 
 On a 2-core machine run C's 363 CPU-minutes would take about three hours, over CI's 120 minutes.
+
+## Cost of a time point
+
+Run H's first ring-tuning deck at tt (band 15, VTUNE 0.30 V) was cut to 3.1 ns and run by hand
+with `rusage all`, two to four decks at a time on this machine. The ring with its phase tree takes
+704 accepted points at the 5 ps step, 3.6 Newton iterations a point and 23 to 26 ms a point, of
+which 79 % is the devices' load. The same deck without the phase tree and the divider stage took
+10.2 s against 16.5 s. The transistor run's first 12 ns at tt took 2810 points, 3.7 iterations a
+point and 60 ms a point (168 s), 74 % of it in the load.
+
+| Setting beside `method=trap` | Iterations | CPU s |
+|---|---|---|
+| none | 2518 | 16.5, 18.4 |
+| reltol=2e-3 | 2404 | 21.0 |
+| reltol=5e-3 | 2262 | 20.8 |
+| vntol=1e-5 | 2517 | 19.6 |
+| abstol=1e-10 | 2365 | 18.9 |
+| vntol=1e-5 abstol=1e-10 reltol=2e-3 | 2243 | 18.2 |
+| trtol=20 | 2511 | 19.6 |
+| bypass=1 | 2518 | 16.6 |
+
+No setting cut the time by more than the spread between runs of the same deck, so the decks keep
+the simulator's defaults, and the run's time follows from the simulated nanoseconds alone.

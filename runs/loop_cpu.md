@@ -121,3 +121,22 @@ the aim of about 35: the pump runs add 2.3 minutes, the settling run's 170 cycle
 three cycles a skew (the charge of the second and third cycles agreed within 0.3 fC at tt).
 L3 locked after 62 cycles and L4 after 64, so 140 cycles would still leave 70 or more held, and
 would save about 100 s a corner.
+
+## Settling run's step
+
+Run H's settling deck at tt (170 cycles, 1.36 us) was run again by hand alone on this machine with
+only its largest step changed, and read by the bench's own judgement (`measure.judge_lock` and
+`measure.phase_errors`). A larger step resolves the reference and feedback edges at the detector
+less finely, and the errors then scatter by more than the 25 ps lock tolerance.
+
+| Largest step | Points | CPU s | Locked, lock time (us), held cycles | Last three errors (ps) |
+|---|---|---|---|---|
+| 40 ps (run H, under load) | 34466 | 591 | 1, 0.474, 111 | 8.69, 10.76, 11.77 |
+| 60 ps | 23642 | 541 | 1, 0.298, 133 | 9.54, 11.24, 17.67 |
+| 100 ps | 14619 | 384 | 0, 1.346, 2 | 31.90, 23.22, -7.44 |
+| 200 ps | 5048 | 207 | 0, 0.754, 2 | 31.70, 0.08, 5.11 |
+
+At 60 ps the run took more Newton iterations a point and saved little, and it read a lock time
+0.18 us earlier than at 40 ps for the same circuit, so the step stays at 40 ps. The run's length
+stays at 170 cycles, because the settling run at ff_cold in run H locked after 0.81 us (101
+cycles), and 140 cycles would leave 39 held cycles against the 40 judged.
