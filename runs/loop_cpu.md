@@ -136,6 +136,18 @@ less finely, and the errors then scatter by more than the 25 ps lock tolerance.
 | 100 ps | 14619 | 384 | 0, 1.346, 2 | 31.90, 23.22, -7.44 |
 | 200 ps | 5048 | 207 | 0, 0.754, 2 | 31.70, 0.08, 5.11 |
 
+A pulse source into its own resistor, whose corners fall 0.25 ns before and 0.7 ns after each
+reference edge, makes the simulator land on those times and restart with short steps there. With
+it the run read worse, not better:
+
+| Largest step, with the edge marks | Points | CPU s | Locked, lock time (us), held cycles | Last three errors (ps) |
+|---|---|---|---|---|
+| 100 ps | 19621 | 353 | 0, none, 0 | -22.25, -12.17, -31.76 |
+| 200 ps | 14099 | 287 | 0, 1.354, 1 | -19.55, -31.03, -21.90 |
+
+The errors settle 30 to 40 ps away from the 40 ps run's, so the pump's pulses themselves, and not
+only their reading, need the finer step.
+
 At 60 ps the run took more Newton iterations a point and saved little, and it read a lock time
 0.18 us earlier than at 40 ps for the same circuit, so the step stays at 40 ps. The run's length
 stays at 170 cycles, because the settling run at ff_cold in run H locked after 0.81 us (101
