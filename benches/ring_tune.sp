@@ -7,18 +7,19 @@
 .param code4=0
 .param slots=5
 .param core_probe=1
-.param first=4.5n
-.param segment=2.75n
+.param change1=4.5n
+.param change2=6.75n
+.param change3=9n
+.param change4=11.25n
+.param finish=13.25n
 .param load_step=0
 .param load_wait=0
 .param tail=0.1n
 .param edge=20p
-.param finish={first+(slots-1)*segment}
 .param stop={finish+tail}
 .csparam stop={stop}
 .csparam core_probe={core_probe}
 .func level(code, bit) {vdd*(floor(code/pow(2,bit))-2*floor(code/pow(2,bit+1)))}
-.func slot(k) {first+(k-1)*segment}
 
 * supplies
 * The ring has its own source so that its current is read alone.
@@ -57,28 +58,28 @@ cl7n ph7n 0 30f
 
 * band code, one code a slot
 vb0 b0_s 0 pwl(0 {level(code0,0)}
-+ {slot(1)} {level(code0,0)} {slot(1)+edge} {level(code1,0)}
-+ {slot(2)} {level(code1,0)} {slot(2)+edge} {level(code2,0)}
-+ {slot(3)} {level(code2,0)} {slot(3)+edge} {level(code3,0)}
-+ {slot(4)} {level(code3,0)} {slot(4)+edge} {level(code4,0)})
++ {change1} {level(code0,0)} {change1+edge} {level(code1,0)}
++ {change2} {level(code1,0)} {change2+edge} {level(code2,0)}
++ {change3} {level(code2,0)} {change3+edge} {level(code3,0)}
++ {change4} {level(code3,0)} {change4+edge} {level(code4,0)})
 rb0 b0_s b0 100
 vb1 b1_s 0 pwl(0 {level(code0,1)}
-+ {slot(1)} {level(code0,1)} {slot(1)+edge} {level(code1,1)}
-+ {slot(2)} {level(code1,1)} {slot(2)+edge} {level(code2,1)}
-+ {slot(3)} {level(code2,1)} {slot(3)+edge} {level(code3,1)}
-+ {slot(4)} {level(code3,1)} {slot(4)+edge} {level(code4,1)})
++ {change1} {level(code0,1)} {change1+edge} {level(code1,1)}
++ {change2} {level(code1,1)} {change2+edge} {level(code2,1)}
++ {change3} {level(code2,1)} {change3+edge} {level(code3,1)}
++ {change4} {level(code3,1)} {change4+edge} {level(code4,1)})
 rb1 b1_s b1 100
 vb2 b2_s 0 pwl(0 {level(code0,2)}
-+ {slot(1)} {level(code0,2)} {slot(1)+edge} {level(code1,2)}
-+ {slot(2)} {level(code1,2)} {slot(2)+edge} {level(code2,2)}
-+ {slot(3)} {level(code2,2)} {slot(3)+edge} {level(code3,2)}
-+ {slot(4)} {level(code3,2)} {slot(4)+edge} {level(code4,2)})
++ {change1} {level(code0,2)} {change1+edge} {level(code1,2)}
++ {change2} {level(code1,2)} {change2+edge} {level(code2,2)}
++ {change3} {level(code2,2)} {change3+edge} {level(code3,2)}
++ {change4} {level(code3,2)} {change4+edge} {level(code4,2)})
 rb2 b2_s b2 100
 vb3 b3_s 0 pwl(0 {level(code0,3)}
-+ {slot(1)} {level(code0,3)} {slot(1)+edge} {level(code1,3)}
-+ {slot(2)} {level(code1,3)} {slot(2)+edge} {level(code2,3)}
-+ {slot(3)} {level(code2,3)} {slot(3)+edge} {level(code3,3)}
-+ {slot(4)} {level(code3,3)} {slot(4)+edge} {level(code4,3)})
++ {change1} {level(code0,3)} {change1+edge} {level(code1,3)}
++ {change2} {level(code1,3)} {change2+edge} {level(code2,3)}
++ {change3} {level(code2,3)} {change3+edge} {level(code3,3)}
++ {change4} {level(code3,3)} {change4+edge} {level(code4,3)})
 rb3 b3_s b3 100
 
 * enable and tuning voltage, with a step after the last slot for the load

@@ -16,22 +16,27 @@ ENDS = (0.30, 0.80)
 INNER = (0.40, 0.55, 0.65)
 
 # slot timing
-# The first slot holds the start-up. Each later slot starts with a new band code, and every
-# slot is measured over its last WINDOW, 1.5 ns after the change.
+# The kick and every change of bit 1 or above set off a ripple of swing and frequency with a
+# period of about 2.7 ns, which dies out over some 6 ns. Read 4.5 ns after the kick, a band lies
+# within about 3 MHz of its value held for 16 ns, and 3 ns after the kick up to 20 MHz above it,
+# so the first slot stays at 4.5 ns. A change of bit 0 alone adds little ripple, so the slot after
+# it is short. A slot after any other change holds only codes that can't reach F_OUT. Every slot
+# is read over its last WINDOW.
 FIRST = 4.5e-9
-SEGMENT = 2.75e-9
+SHORT = 2.0e-9
+SEGMENT = 2.25e-9
 WINDOW = 1.25e-9
 TAIL = 0.1e-9
 SLOTS = 5
 
 # vtune load step, after the last slot of the run at LOAD_LEVEL
-# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about three time
+# The step waits LOAD_WAIT after that slot and is recorded for LOAD_AFTER, about two time
 # constants of the varactor channels behind their 20 kohm feeds. Their current from the start-up
 # still flows at the step and is removed as the tail of the same time constant.
 LOAD_LEVEL = 0.55
 LOAD_STEP = 0.1
 LOAD_WAIT = 5e-9
-LOAD_AFTER = 10e-9
+LOAD_AFTER = 6e-9
 LOAD_RISE = 0.2e-9
 LOAD_BEFORE = 0.5e-9
 
@@ -42,8 +47,19 @@ LEAST_SWING = 0.1
 DRAINS = [f"v(d{core}{side})" for core in range(CORES) for side in "pn"]
 
 
-def window(slot):
-    end = FIRST + slot * SEGMENT
+def bit_0_only(before, after):
+    return before - after == 1 and before % 2 == 1
+
+
+def slot_ends(chain):
+    ends = [FIRST]
+    for before, after in zip(chain, chain[1:]):
+        ends.append(ends[-1] + (SHORT if bit_0_only(before, after) else SEGMENT))
+    return ends
+
+
+def window(chain, slot):
+    end = slot_ends(chain)[slot]
     return end - WINDOW, end
 
 
@@ -160,10 +176,14 @@ def tune_run(corner, level, chain, probe=False, load_step=0.0):
     if not 1 <= len(chain) <= SLOTS:
         raise BenchError(f"a run holds 1 to {SLOTS} band codes, not {chain}")
     codes = chain + [chain[-1]] * (SLOTS - len(chain))
+    ends = slot_ends(chain)
+    # unused changes keep the last code and lie past the end of the run
+    changes = ends + [ends[-1] + k * SEGMENT for k in range(1, SLOTS - len(chain) + 1)]
     params = {f"code{slot}": str(code) for slot, code in enumerate(codes)}
+    params.update({f"change{slot}": f"{changes[slot - 1]:.6g}" for slot in range(1, SLOTS)})
     params.update({"vtune_level": f"{level:.4f}", "slots": str(len(chain)),
-                   "core_probe": str(int(probe)), "first": f"{FIRST:.4g}",
-                   "segment": f"{SEGMENT:.4g}", "load_step": f"{load_step:.4f}",
+                   "core_probe": str(int(probe)), "finish": f"{ends[-1]:.6g}",
+                   "load_step": f"{load_step:.4f}",
                    "load_wait": f"{LOAD_WAIT if load_step else 0:.4g}",
                    "tail": f"{TAIL + (LOAD_WAIT + LOAD_AFTER if load_step else 0):.4g}"})
     outputs = ["ring_tune.txt", "core.txt"] if probe else ["ring_tune.txt"]
@@ -176,7 +196,7 @@ def read_slots(table, level, chain):
     found = {}
     failures = []
     for slot, code in enumerate(chain):
-        part = inside(table, *window(slot))
+        part = inside(table, *window(chain, slot))
         t = measure.column(part, "time")
         try:
             frequency = measure.oscillation(t, differential(part), LEAST_SWING, growth=0.1)
@@ -207,10 +227,11 @@ def ring(corner, results):
             for code, value in read_slots(table, level, chain).items():
                 points[code][level] = value
             if probe:
-                worst = core_stress(inside(tables["core.txt"], *window(chain.index(0))), devices)
+                core = inside(tables["core.txt"], *window(chain, chain.index(0)))
+                worst = core_stress(core, devices)
                 stress = worst if stress is None or worst[0] > stress[0] else stress
                 vmid = measure.time_mean(measure.column(table, "time"),
-                                         measure.column(table, "v(vmid)"), *window(0))
+                                         measure.column(table, "v(vmid)"), *window(chain, 0))
     reaching = [code for code in CODES
                 if points[code][ENDS[0]][0] <= F_OUT <= points[code][ENDS[1]][0]]
     if not reaching:
@@ -234,9 +255,9 @@ def ring(corner, results):
                     points[code][level] = found[code]
             if level == LOAD_LEVEL:
                 for code in found:
-                    currents[code] = (found[code][0], ring_current(table, chain.index(code)))
+                    currents[code] = (found[code][0], ring_current(table, chain, chain.index(code)))
             if load_step:
-                channel = vtune_load(table, len(chain))
+                channel = vtune_load(table, chain)
     nearest = min(currents, key=lambda code: abs(currents[code][0] - F_OUT))
     core_current = currents[nearest][1] / CORES
 
@@ -281,14 +302,14 @@ def ring(corner, results):
     }
 
 
-def ring_current(table, slot):
+def ring_current(table, chain, slot):
     t = measure.column(table, "time")
-    return -measure.time_mean(t, measure.column(table, "i(vring)"), *window(slot))
+    return -measure.time_mean(t, measure.column(table, "i(vring)"), *window(chain, slot))
 
 
-def vtune_load(table, slots):
+def vtune_load(table, chain):
     t = measure.column(table, "time")
-    at = FIRST + (slots - 1) * SEGMENT + LOAD_WAIT
+    at = slot_ends(chain)[-1] + LOAD_WAIT
     return measure.channel_load(t, -measure.column(table, "i(vtune)"),
                                 measure.column(table, "v(vtune)"), at, LOAD_RISE, LOAD_BEFORE,
                                 LOAD_AFTER)

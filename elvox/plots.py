@@ -76,17 +76,20 @@ def ring_curves(folder):
     vmid = []
     for deck in decks:
         params = deck_params(deck)
-        for name, value in (("first", oscillator.FIRST), ("segment", oscillator.SEGMENT)):
-            if not np.isclose(number(params, name, deck), value, rtol=1e-6, atol=0):
-                raise PlotError(f"{deck}: {name} is {params[name]}, the ring step now uses "
-                                f"{value:.4g}, so the run is from another version of the step")
         level = number(params, "vtune_level", deck)
         slots = int(number(params, "slots", deck))
         chain = [int(number(params, f"code{slot}", deck)) for slot in range(slots)]
+        ends = oscillator.slot_ends(chain)
+        timing = [(f"change{slot}", end) for slot, end in enumerate(ends[:-1], 1)]
+        for name, value in timing + [("finish", ends[-1])]:
+            if not np.isclose(number(params, name, deck), value, rtol=1e-6, atol=0):
+                raise PlotError(f"{deck}: {name} is {params[name]}, the ring step now uses "
+                                f"{value:.4g}, so the run is from another version of the step")
 
         table = measure.load(deck.parent / "ring_tune.txt")
         vmid.append(measure.time_mean(measure.column(table, "time"),
-                                      measure.column(table, "v(vmid)"), *oscillator.window(0)))
+                                      measure.column(table, "v(vmid)"),
+                                      *oscillator.window(chain, 0)))
         for code, (frequency, _) in oscillator.read_slots(table, level, chain).items():
             if level in points[code]:
                 raise PlotError(f"band {code} at {level:.2f} V appears in two runs under "

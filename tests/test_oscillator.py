@@ -279,6 +279,30 @@ def test_chains_hold_every_code_once_and_only_turn_bits_off():
             assert after != before
 
 
+@pytest.mark.parametrize("before, after, short", [(13, 12, True), (1, 0, True), (12, 4, False),
+                                                  (3, 1, False), (15, 12, False), (2, 0, False)])
+def test_only_a_change_of_bit_0_alone_is_short(before, after, short):
+    assert oscillator.bit_0_only(before, after) == short
+
+
+def test_slot_ends_and_windows():
+    first, long, short = oscillator.FIRST, oscillator.SEGMENT, oscillator.SHORT
+    assert short < long < first
+    chain = [11, 10, 2]
+    ends = oscillator.slot_ends(chain)
+    assert ends == pytest.approx([first, first + short, first + short + long])
+    for slot in range(3):
+        assert oscillator.window(chain, slot) == pytest.approx((ends[slot] - oscillator.WINDOW,
+                                                                ends[slot]))
+    assert oscillator.slot_ends([3, 1, 0]) == pytest.approx([first, first + long,
+                                                             first + long + short])
+    # every reading starts after its own change of code
+    for chain in oscillator.CHAINS:
+        ends = [0.0] + oscillator.slot_ends(list(chain))
+        for slot in range(len(chain)):
+            assert oscillator.window(list(chain), slot)[0] > ends[slot]
+
+
 @pytest.mark.parametrize("band", [0, 5, 6, 7, 8, 9, 10, 11, 12])
 def test_reaching_candidates_are_read_first_or_after_bit_0(band):
     chain = [chain for chain in oscillator.CHAINS if band in chain][0]

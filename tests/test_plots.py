@@ -16,18 +16,17 @@ REACHING = [5, 6, 7, 8]
 def write_run(folder, level, chain, name=None):
     run = folder / (name or f"ring_{round(level * 100):03d}_{chain[0]:02d}")
     run.mkdir()
-    params = {"vtune_level": f"{level:.4f}", "slots": len(chain),
-              "first": f"{oscillator.FIRST:.4g}", "segment": f"{oscillator.SEGMENT:.4g}"}
+    ends = oscillator.slot_ends(chain)
+    params = {"vtune_level": f"{level:.4f}", "slots": len(chain), "finish": f"{ends[-1]:.6g}"}
+    params.update({f"change{slot}": f"{end:.6g}" for slot, end in enumerate(ends[:-1], 1)})
     codes = chain + [chain[-1]] * (oscillator.SLOTS - len(chain))
     params.update({f"code{slot}": code for slot, code in enumerate(codes)})
     lines = ["* ring tuning"] + [f".param {name}={value}" for name, value in params.items()]
     (run / "ring_tune.sp").write_text("\n".join(lines + [".end"]) + "\n")
 
     # phase carried across the slots, each slot at its band's frequency
-    stop = oscillator.FIRST + (len(chain) - 1) * oscillator.SEGMENT + oscillator.TAIL
-    t = np.arange(int(stop / STEP) + 1) * STEP
-    slot = np.minimum(np.maximum(np.ceil((t - oscillator.FIRST) / oscillator.SEGMENT), 0),
-                      len(chain) - 1).astype(int)
+    t = np.arange(int((ends[-1] + oscillator.TAIL) / STEP) + 1) * STEP
+    slot = np.minimum(np.searchsorted(ends, t), len(chain) - 1)
     frequency = np.array([band_frequency(code, level) for code in chain])[slot]
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[1:] * STEP)))
     columns = {"time": t, "v(vmid)": np.full_like(t, 0.55)}
