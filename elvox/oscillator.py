@@ -17,9 +17,9 @@ INNER = (0.40, 0.55, 0.65)
 
 # slot timing
 # The kick and every change of bit 1 or above set off a ripple of swing and frequency with a
-# period of about 2.7 ns, which dies out over some 6 ns. Read 4.5 ns after the kick, a band lies
-# within about 3 MHz of its value held for 16 ns, and 3 ns after the kick up to 20 MHz above it,
-# so the first slot stays at 4.5 ns. A change of bit 0 alone adds little ripple, so the slot after
+# period of about 2.7 ns, which dies out over some 6 ns. Band 9 at tt reads 1.8 MHz above its
+# value held for 16 ns when read up to 4.5 ns after the kick, and 21 MHz above it when read up to
+# 3 ns after, so the first slot stays at 4.5 ns. A change of bit 0 alone adds little ripple, so the slot after
 # it is short. A slot after any other change holds only codes that can't reach F_OUT. Every slot
 # is read over its last WINDOW.
 FIRST = 4.5e-9

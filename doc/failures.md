@@ -196,3 +196,5 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Pump deck with its step held to 20 ns instead of 5 ns: UP and DN readings moved by up to 254 ppm and one level's mismatch by 0.025 points at tt | The replica loop's settling after each VCTRL step is integrated coarsely | 10 ns, which moves them by at most 34 ppm and 0.003 points |
 | Path delays read from 100 ns instead of 120 ns in the same tt run: path_diff_ps_per_v at 5 MHz 25.0 against 19.3 ps/V (49.8 from 80 ns) | The reference sine started at a zero crossing, which leaves a decaying offset on ref_buf's input coupling | The sine starts at its trough. Readings from 80, 100 and 120 ns then agree within 2.4 ps/V, and the paths are read from 80 to 280 ns |
 | Ring step runs read over 2 ns instead of 3 ns of the same tt runs: sens_vg2_mhz_per_v -11.0 against -7.5, the prediction at 50 MHz 28.5 against 29.7 MHz/V | The bias nodes still move within the window | 3 ns kept |
+| A ring step with a 4.0 ns first slot read Kvco at lock of band 9 at 191.6 MHz/V at tt, 11.5 % below the runs that held the band (216.6) | The start sets off a ripple of swing and frequency with a period of about 2.7 ns, which has not died out 4 ns after the kick, and its phase differs between tuning levels | The first slot stays at 4.5 ns |
+| With a 3.0 ns first slot the bands read first came out 11 to 19 MHz high at tt, those read after bit 0 3 to 4 MHz low, and band 14 lay only 10 MHz above band 15 at VMID, against 32 MHz | The readings lie on the first swing of the start's ripple | Not kept |

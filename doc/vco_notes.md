@@ -40,7 +40,7 @@ With VVAR near 0.87 V the pair's transition is centred near VTUNE 0.45 V, so the
 
 ## Ring step
 
-The model bench's ring step (elvox/oscillator.py, benches/ring_tune.sp) measures the 16 tuning curves in transients of the circuit described under "Measured". Each run is one transient from the operating point at one VTUNE level. All four tanks are kicked at the start, and the band code changes at the start of each later slot. The first slot lasts 4.5 ns and each later slot 2.75 ns, and every slot is read over its last 1.25 ns, so a reading begins 1.5 ns after a change of code.
+The model bench's ring step (elvox/oscillator.py, benches/ring_tune.sp) measures the 16 tuning curves in transients of the circuit described under "Measured". Each run is one transient from the operating point at one VTUNE level. All four tanks are kicked at the start, and the band code changes at the start of each later slot. The first slot lasts 4.5 ns. A later slot lasts 2.0 ns when only bit 0 turned off at its start and 2.25 ns after any other change, and every slot is read over its last 1.25 ns.
 
 Within a run the codes only turn bank bits off, because a bit turned on settles only after tens of nanoseconds, once its switch nodes have slewed through the bank's bias resistors, while a bit turned off settles within 2 ns.
 
@@ -48,22 +48,24 @@ Within a run the codes only turn bank bits off, because a bit turned on settles 
 |---|---|---|
 | End runs, seven at each level | 0.30 and 0.80 V | 15, 14; 13, 12, 4; 11, 10, 2; 9, 8; 7, 6; 5; 3, 1, 0 |
 | Inner runs, at each level | 0.40, 0.55 and 0.65 V | Each end chain that holds a reaching band, up to its last reaching band |
-| Load step | 0.55 to 0.65 V | In the last inner run at 0.55 V, 5 ns after its last slot, recorded for 10 ns |
+| Load step | 0.55 to 0.65 V | In the last inner run at 0.55 V, 5 ns after its last slot, recorded for 6 ns |
 
 A band reaches 4.0 GHz when 4.0 GHz lies between its readings at 0.30 and 0.80 V. An inner run repeats the start and codes of its end run, so every point of a band's curve has the same history. Turning off bit 1 or above leaves a ripple of up to 5 MHz on the frequency for several nanoseconds, which reaches Kvco through the inner points and can carry a band across 4.0 GHz at the window's ends. The codes that can reach 4.0 GHz at a corner (5 to 12) are therefore read in the first slot or right after bit 0 alone has turned off, and so is band 0, which sets the top of the coverage. This takes seven chains, one more than the fewest that hold all 16 codes under the rule, and keeps each inner run to one or two slots. The run of 3, 1 and 0 writes every node of core 0 for the largest core voltage at both ends of the window.
 
-Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 10 ns, about three time constants of the channel feeds. On run G's tt record the fit over 10 ns gave the same load within 0.001 pF and R_ch within 0.003 kohm as over 16 ns.
+Every reading must be a sustained oscillation: each cycle swings 0.1 V or more differentially, and the swing neither decays nor grows by more than 10 % across the window. The load step's charge is fitted over 6 ns, about two time constants of the channel feeds. On the tt record of run R0 (`runs/model_cpu.md`) the fit over 6 ns gave 0.001 pF less load and an R_ch 0.007 kohm lower than over 10 ns, and on run G's record 10 ns agreed with 16 ns within 0.001 pF and 0.003 kohm.
 
-The end runs simulate 114 ns in all at every corner, and the inner runs one or two slots a level with the load step's 15 ns on top. At tt the step runs 17 transients of 151 ns in all, against 18 of 192 ns with run G's schedule.
+The end runs simulate 102 ns in all at every corner, and the inner runs one or two slots a level with the load step's 11 ns on top. At tt the step runs 17 transients of 133 ns in all, against 151 ns with slots of 2.75 ns and 192 ns with run G's schedule.
 
 The figures below are from the schematic at tt, from the ring step run alone with each schedule and from copies of its deck. The readings of bands 8 and 9 were compared with runs that held band 9 for 20 ns and then band 8 for 5 ns at each level. Run G's schedule read band 9 after bit 2 had turned off and band 8 after bit 2 as well, and gave Kvco at lock 12 and 15 % above the held runs. The present schedule reads them first and after bit 0, and comes within 6 %.
 
-| tt, MHz/V | Held 20 ns | Run G's schedule | Present schedule |
-|---|---|---|---|
-| Kvco at lock, band 8 | 233.8 | 268.5 | 242.3 |
-| Kvco at lock, band 9 | 216.6 | 242.9 | 204.8 |
-| Least segment slope, band 8 | 180.0 | 158.8 | 166.0 |
-| Least segment slope, band 9 | 176.0 | 172.7 | 165.6 |
+| tt, MHz/V | Held 20 ns | Run G's schedule | Later slots of 2.75 ns | Present schedule |
+|---|---|---|---|---|
+| Kvco at lock, band 8 | 233.8 | 268.5 | 242.3 | 229.8 |
+| Kvco at lock, band 9 | 216.6 | 242.9 | 204.8 | 204.8 |
+| Least segment slope, band 8 | 180.0 | 158.8 | 166.0 | 179.1 |
+| Least segment slope, band 9 | 176.0 | 172.7 | 165.6 | 165.6 |
+
+The start and every change of bit 1 or above set off a ripple of swing and frequency with a period of about 2.7 ns, which dies out over some 6 ns. Band 9 held for 16.5 ns at 0.55 V (tt, a copy of the step's deck) settles at 3.9847 GHz from 7.3 ns on, and a reading over the first slot's window (3.25 to 4.5 ns) lies 1.8 MHz above it, one over 1.75 to 3.0 ns 21.3 MHz above it. Band 8, after bit 0 turned off at 4.5 ns, settles at 4.0201 GHz, and its reading 0.75 to 2.0 ns after the change lies 0.2 MHz below that, against 3.6 MHz above for a reading 1.5 to 2.75 ns after it. A shorter first slot therefore moves the bands read first away from those read after bit 0 and moves Kvco by up to 15 % (`runs/model_cpu.md`), and the first slot stays at 4.5 ns.
 
 The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
 

@@ -13,6 +13,8 @@ decks varied by up to 1.8 times between two runs (the divider at tt: 202 s and 1
 | A | `make model` at tt and ss_hot | 9, 8, 0; 7, 6, 4; 11, 10, 2; 15, 14, 12; 13, 5, 1; 3 |
 | B | `make model` at ff_cold, stopped after the pushing and pump steps | 15, 14, 10, 2; 13, 12, 4; 11, 3, 1, 0; 9, 8; 7, 6; 5 |
 | N | `make deck STEP=ring` at tt, ss_hot and ff_cold, the code as committed | 15, 14; 13, 12, 4; 11, 10, 2; 9, 8; 7, 6; 5; 3, 1, 0 |
+| R0 | `make deck STEP=ring` at tt on run N's code, while other runs shared the machine | As N |
+| R1 | The same at tt, ff_cold and ss_hot with the later slots of the last section | As N |
 
 Only the ring step's chains differ between A, B and N. The pushing, divider and pump decks are
 those of run G, so their figures are run G's to the last digit, and the spur deck differs from run
@@ -183,3 +185,150 @@ offset that it left on ref_buf's input coupling was still decaying at 120 ns. Wi
 at its trough, the readings from 80, 100 and 120 ns agree within the resolution given. The supply
 jitter that the loop model makes of `_push` was not run here, because it needs the ring step; it
 follows the ring's and the paths' figures, which both fell.
+
+## Ring step: later slots by the change that starts them
+
+The ring step's later slots now last 2.0 ns when only bit 0 turned off at their start and 2.25 ns
+after any other change, instead of 2.75 ns, and the VTUNE load step is recorded for 6 ns instead of
+10 ns. The first slot (4.5 ns), the seven chains, the inner runs, the 1.25 ns reading windows and
+the load step's 5 ns wait are unchanged. R0 is `make deck STEP=ring CORNER=tt` on the code before
+the change, and R1 the same command on the changed code at tt, ff_cold and ss_hot. Four to six
+other ngspice runs shared the machine during both, and one deck's CPU time ranged from 4.5 to 10 s
+a simulated ns (at tt R0's 0.80 V decks 6.4 to 10, R1's 4.5 to 6.5), so the simulated time is the
+firmer measure of the change.
+
+| Corner | Before: ns, CPU s | R1: ns, CPU s | Simulated time |
+|---|---|---|---|
+| tt | R0: 150.95, 1021.0 (run H 1091, run N 748) | 132.70, 780.6 | -12.1 % |
+| ff_cold | run N: 164.7, 959 (run H 1302) | 146.50, 975.0 | -11.1 % |
+| ss_hot | run N: 150.9, 629 (run H 931) | 132.70, 612.8 | -12.1 % |
+
+Scaled by simulated time from run N, the step would take about 660, 850 and 550 CPU seconds at
+tt, ff_cold and ss_hot on a machine as loaded as in run N. The aim of 450 CPU seconds at tt is
+missed, for the reasons under "Levers measured" below.
+
+| VTUNE | Codes | R0 tt: ns, CPU s | R1 tt: ns, CPU s |
+|---|---|---|---|
+| 0.30 V | 3, 1, 0 | 10.10, 58.5 | 8.85, 51.3 |
+| 0.30 V | 5 | 4.60, 26.4 | 4.60, 25.3 |
+| 0.30 V | 7, 6 | 7.35, 37.3 | 6.60, 35.5 |
+| 0.30 V | 9, 8 | 7.35, 45.2 | 6.60, 40.7 |
+| 0.30 V | 11, 10, 2 | 10.10, 53.2 | 8.85, 59.2 |
+| 0.30 V | 13, 12, 4 | 10.10, 59.3 | 8.85, 53.8 |
+| 0.30 V | 15, 14 | 7.35, 43.0 | 6.60, 36.8 |
+| 0.40 V | 9, 8 | 7.35, 42.5 | 6.60, 36.4 |
+| 0.55 V | 9, 8 and the load step | 22.35, 148.4 | 17.60, 101.0 |
+| 0.65 V | 9, 8 | 7.35, 51.7 | 6.60, 43.2 |
+| 0.80 V | 3, 1, 0 | 10.10, 89.1 | 8.85, 55.8 |
+| 0.80 V | 5 | 4.60, 46.0 | 4.60, 27.6 |
+| 0.80 V | 7, 6 | 7.35, 63.5 | 6.60, 35.9 |
+| 0.80 V | 9, 8 | 7.35, 61.6 | 6.60, 29.6 |
+| 0.80 V | 11, 10, 2 | 10.10, 77.9 | 8.85, 54.0 |
+| 0.80 V | 13, 12, 4 | 10.10, 70.9 | 8.85, 51.7 |
+| 0.80 V | 15, 14 | 7.35, 46.7 | 6.60, 42.8 |
+| Sum | | 150.95, 1021.0 | 132.70, 780.6 |
+
+| VTUNE | Codes | R1 ff_cold: ns, CPU s | R1 ss_hot: ns, CPU s |
+|---|---|---|---|
+| 0.30 V | 3, 1, 0 | 8.85, 59.3 | 8.85, 39.6 |
+| 0.30 V | 5 | 4.60, 34.2 | 4.60, 18.3 |
+| 0.30 V | 7, 6 | 6.60, 43.6 | 6.60, 29.4 |
+| 0.30 V | 9, 8 | 6.60, 40.7 | 6.60, 28.6 |
+| 0.30 V | 11, 10, 2 | 8.85, 68.0 | 8.85, 38.7 |
+| 0.30 V | 13, 12, 4 | 8.85, 57.3 | 8.85, 38.9 |
+| 0.30 V | 15, 14 | 6.60, 42.1 | 6.60, 31.5 |
+| 0.40 V | 7, 6 |  | 6.60, 33.1 |
+| 0.40 V | 11 | 4.60, 29.7 |  |
+| 0.40 V | 13, 12 | 6.60, 41.9 |  |
+| 0.55 V | 7, 6 and the load step |  | 17.60, 82.2 |
+| 0.55 V | 11 and the load step | 15.60, 99.8 |  |
+| 0.55 V | 13, 12 | 6.60, 43.1 |  |
+| 0.65 V | 7, 6 |  | 6.60, 27.5 |
+| 0.65 V | 11 | 4.60, 32.4 |  |
+| 0.65 V | 13, 12 | 6.60, 41.4 |  |
+| 0.80 V | 3, 1, 0 | 8.85, 63.3 | 8.85, 47.2 |
+| 0.80 V | 5 | 4.60, 32.2 | 4.60, 25.0 |
+| 0.80 V | 7, 6 | 6.60, 48.1 | 6.60, 32.6 |
+| 0.80 V | 9, 8 | 6.60, 34.3 | 6.60, 31.7 |
+| 0.80 V | 11, 10, 2 | 8.85, 67.4 | 8.85, 39.0 |
+| 0.80 V | 13, 12, 4 | 8.85, 52.2 | 8.85, 40.9 |
+| 0.80 V | 15, 14 | 6.60, 44.1 | 6.60, 28.7 |
+| Sum | | 146.50, 975.0 | 132.70, 612.8 |
+
+### Figures, before and after
+
+The resolution is the largest change of a figure when every window of R1's records moves 0.125 or
+0.25 ns earlier, and for the load figures the change between fits over 6 and 10 ns of R0's record.
+The held values are from runs that hold the band: at tt the 20 ns runs in the design notes of the
+oscillator, at ff_cold copies of R1's 13, 12 deck at each of the five levels with band 12 held to
+16.5 ns, read from 14.5 to 16.5 ns. The before figures at ff_cold and ss_hot are run N's, which are
+also run H's.
+
+| Figure at tt | R0 | R1 | Difference | Resolution | Held |
+|---|---|---|---|---|---|
+| cover_lo_ghz | 3.7037 | 3.7037 | 0 | 0.0005 | |
+| cover_hi_ghz | 4.4702 | 4.4726 | +0.0024 | 0.0015 | |
+| overlap_frac, least (bands 3 and 4) | 0.674 | 0.614 | -0.060 | 0.502 | |
+| overlap_frac, largest change (bands 8 and 9) | 1.835 | 2.049 | +0.214 | 0.502 | |
+| band_freq_ghz, largest change (bands 2 and 8) | 4.3049, 4.0224 | 4.3011, 4.0186 | -0.0038 | 0.0028 | |
+| kvco_mhz_per_v (bands 8, 9) | 242.3, 204.8 | 229.8, 204.8 | -12.5, 0 | 10.7 | 233.8, 216.6 |
+| kvco_flat_pct | 27.6, 25.1 | 21.8, 25.1 | -5.8, 0 | 4.4 | |
+| kvco_min_mhz_per_v | 166.0, 165.6 | 179.1, 165.6 | +13.1, 0 | 2.8 | 180.0, 176.0 |
+| core_ma | 2.892 | 2.892 | 0 | 0.001 | |
+| core_vmax_v | 1.394 | 1.397 | +0.003 | 0.002 | |
+| ring_swing_min_v | 0.261 | 0.261 | 0 | 0.003 | |
+| vtune_load_pf | 1.300 | 1.297 | -0.003 | 0.001 | |
+| vtune_c_fast_pf, vtune_c_ch_pf, vtune_r_ch_kohm | 0.0151, 1.285, 2.459 | 0.0146, 1.282, 2.453 | -0.0005, -0.003, -0.006 | 0.0004, 0.001, 0.007 | |
+
+| Figure at ff_cold | Run N | R1 | Difference | Resolution | Held |
+|---|---|---|---|---|---|
+| cover_lo_ghz | 3.8233 | 3.8233 | 0 | 0.0004 | |
+| cover_hi_ghz | 4.5681 | 4.5713 | +0.0032 | 0.0018 | |
+| overlap_frac, least | 0.615 | 0.785 | +0.170 | 0.359 | |
+| kvco_mhz_per_v (bands 11, 12) | 205.5, 172.7 | 205.5, 159.1 | 0, -13.6 | 9.3 | band 12: 165.5 |
+| kvco_flat_pct | 9.9, 17.3 | 9.9, 12.1 | 0, -5.2 | 11.4 | band 12: 18.7 |
+| kvco_min_mhz_per_v | 179.0, 168.0 | 179.0, 159.1 | 0, -8.9 | 22.6 | band 12: 164.0 |
+| core_ma | 3.208 | 3.208 | 0 | 0.002 | |
+| core_vmax_v | 1.526 | 1.531 | +0.005 | 0.001 | |
+| ring_swing_min_v | 0.338 | 0.338 | 0 | 0 | |
+| vtune_load_pf, vtune_r_ch_kohm | 1.209, 2.205 | 1.208, 2.198 | -0.001, -0.007 | | |
+
+| Figure at ss_hot | Run N | R1 | Difference | Resolution |
+|---|---|---|---|---|
+| cover_lo_ghz | 3.6129 | 3.6129 | 0 | 0.0048 |
+| cover_hi_ghz | 4.3726 | 4.3735 | +0.0009 | 0.0005 |
+| overlap_frac, least | 0.733 | 0.788 | +0.055 | 0.429 |
+| kvco_mhz_per_v (bands 6, 7) | 266.1, 210.8 | 262.4, 210.8 | -3.7, 0 | 8.8 |
+| kvco_flat_pct | 31.4, 33.6 | 31.1, 33.6 | -0.3, 0 | 2.4 |
+| kvco_min_mhz_per_v | 158.5, 151.9 | 166.1, 151.9 | +7.6, 0 | 3.6 |
+| core_ma | 2.600 | 2.600 | 0 | |
+| core_vmax_v | 1.287 | 1.289 | +0.002 | 0 |
+| ring_swing_min_v | 0.178 | 0.178 | 0 | |
+| vtune_load_pf, vtune_r_ch_kohm | 1.377, 2.746 | 1.375, 2.742 | -0.002, -0.004 | |
+
+Only the bands read after bit 0 alone (the even bands, among them bands 6, 8 and 12, which reach
+4.0 GHz) and the codes read after another change (4, 2 and 1) moved. Every row the step feeds stays
+met at the three corners (cover_low, cover_high, band_overlap and core_stress). The Kvco of the
+even reaching bands moved by more than its resolution at tt and ff_cold, and it moved toward the
+held runs at tt (229.8 against 233.8, before 242.3) and by as much the other way at ff_cold (159.1
+against 165.5, before 172.7). In the ff_cold runs with band 12 held, the old and new windows read
+the band 2.2 and -1.3 MHz from the held value at 0.55 V and 2.8 and -4.5 MHz at 0.80 V, and the
+lock point lies at 0.704 V on the old curve, 0.745 V on the new and 0.719 V on the held one. The loop model, spur step and cold start were not run
+on R1's figures.
+
+### Levers measured
+
+| Lever | What was run or read | Finding | Kept |
+|---|---|---|---|
+| First slot shorter than 4.5 ns | R0's records read again with the first window ending 3.0 to 4.5 ns; band 9 held 16.5 ns at 0.55 V (a copy of the deck, tt); whole steps M and X at tt | The start sets off a ripple of swing and frequency with a period of about 2.7 ns that dies out over some 6 ns. Band 9 held settles at 3.9847 GHz; the window ending at 4.5 ns reads 1.8 MHz above it, the one ending at 3.0 ns 21.3 MHz above it. Band 9's Kvco at lock reads 187 to 223 MHz/V as the window's end moves from 3.0 to 4.5 ns. M (first slot 4.0 ns, 124.2 ns, 780.6 CPU s) read band 9 at 191.6 MHz/V, 11.5 % below the held 216.6. X (first slot 3.0 ns and 1.0 ns windows, bit-0 slots 1.25 ns, other slots 2.0 ns: 94.45 ns, 593.6 CPU s) read the bands read first 11 to 19 MHz high and put band 14 only 10 MHz above band 15 at VMID | No |
+| Slots after bit 0 alone | R0's records with the window ending 1.25 to 2.75 ns after the change; band 9 then band 8 at 0.55 V held to 16.5 ns (tt) | Band 8's Kvco reads 211 to 246 MHz/V as the window's end moves from 1.25 to 2.75 ns, and 229.8 at 2.0 ns. Band 8 held settles at 4.0201 GHz, read 0.2 MHz below that by the window ending 2.0 ns after the change and 3.6 MHz above by the one ending at 2.75 ns | 2.0 ns |
+| Slots after other changes | R0's records with the window ending 1.5 to 2.75 ns after the change | Ending at 2.25 ns, band readings move by at most 2.0 MHz and overlaps by 0.25 step. Ending at 1.5 ns, band 2 at 0.80 V fails the growth check | 2.25 ns |
+| Fewer chains | R0's records after a change of bit 1 or 3 | The frequency swings over 4.298 to 4.314 GHz after 3 turns to 1, and 4.130 to 4.151 GHz after 12 turns to 4, over the whole 2.75 ns slot, as after the start | Seven chains |
+| Inner runs without chain prefixes | The chains | At tt and ss_hot the inner runs (9, 8 and 7, 6) hold no prefix. At ff_cold band 12 follows 13 in its end runs, and an inner run of 12 alone would read it in the first slot, on the start's ripple | Not run |
+| Shorter load record | R0's load step fitted over 5 to 10 ns; a copy of the 9, 8 deck at 0.55 V (tt) with the step 2 ns after the last slot | Over 6 ns the load is 0.001 pF lower and R_ch 0.007 kohm lower than over 10 ns. With a 2 ns wait, 7.5 ns after the kick, the load read 1.280 pF against 1.300 pF | 6 ns record, 5 ns wait |
+
+With seventeen runs from rest at tt (twenty at ff_cold), each starting with a 4.5 ns slot, the
+start slots alone take 76.5 ns at tt, 58 % of the step, and the step can't fall much below about
+120 ns without a first slot shorter than the start's ripple allows. At the 5 to 6 CPU seconds a
+simulated ns of this machine, 450 CPU seconds at tt needs about 80 ns, and so a start that does
+not set off the ripple, fewer runs from rest or fewer points on the curves.
