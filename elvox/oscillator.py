@@ -19,9 +19,9 @@ INNER = (0.40, 0.55, 0.65)
 # The kick and every change of bit 1 or above set off a ripple of swing and frequency with a
 # period of about 2.7 ns, which dies out over some 6 ns. Band 9 at tt reads 1.8 MHz above its
 # value held for 16 ns when read up to 4.5 ns after the kick, and 21 MHz above it when read up to
-# 3 ns after, so the first slot stays at 4.5 ns. A change of bit 0 alone adds little ripple, so the slot after
-# it is short. A slot after any other change holds only codes that can't reach F_OUT. Every slot
-# is read over its last WINDOW.
+# 3 ns after, so the first slot stays at 4.5 ns. A change of bit 0 alone adds little ripple, so
+# the slot after it is short. A slot after any other change holds only codes that can't reach
+# F_OUT. Every slot is read over its last WINDOW.
 FIRST = 4.5e-9
 SHORT = 2.0e-9
 SEGMENT = 2.25e-9
@@ -255,7 +255,8 @@ def ring(corner, results):
                     points[code][level] = found[code]
             if level == LOAD_LEVEL:
                 for code in found:
-                    currents[code] = (found[code][0], ring_current(table, chain, chain.index(code)))
+                    current = ring_current(table, chain, chain.index(code))
+                    currents[code] = (found[code][0], current)
             if load_step:
                 channel = vtune_load(table, chain)
     nearest = min(currents, key=lambda code: abs(currents[code][0] - F_OUT))
