@@ -9,6 +9,7 @@
 .param tone_b=0
 .param freq_a=25meg
 .param freq_b=50meg
+.param kick=200u
 .param stop=10n
 .csparam stop={stop}
 
@@ -56,7 +57,8 @@ cl6n ph6n 0 60f
 cl7p ph7p 0 60f
 cl7n ph7n 0 60f
 
-* band, enable, control voltage and a start kick into one tank
+* band, enable, control voltage and a start kick into one tank (the band probes set it to 0 and
+* start the ring from every tank)
 vb0 b0_s 0 {bit0*vdd}
 rb0 b0_s b0 100
 vb1 b1_s 0 {bit1*vdd}
@@ -69,9 +71,10 @@ ven ring_en_s 0 {vdd}
 ren ring_en_s ring_en 100
 vtune vtune_s 0 {vtune_v}
 rtune vtune_s vtune 10
-ikick 0 d0p pwl(0 0 0.1n 0 0.2n 200u 0.5n 200u 0.6n 0)
+ikick 0 d0p pwl(0 0 0.1n 0 0.2n {kick} 0.5n {kick} 0.6n 0)
 
-* probes on the bias nodes and a small current into one of them, written by the step
+* probes on the bias nodes, a small current into one of them and the probes' start, written by
+* the step
 .include push_probes.spice
 
 .control

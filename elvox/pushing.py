@@ -30,8 +30,14 @@ STEP_SPAN = 3e-9
 RING_TONES = (50e6,)
 RING_WINDOW = (6.5e-9, 26.5e-9)
 RING_STOP = 27e-9
-PROBE_STOP = 5e-9
-PROBE_WINDOW = (3.5e-9, 4.9e-9)
+PROBE_STOP = 3e-9
+PROBE_WINDOW = (1.5e-9, 2.9e-9)
+
+# The band probes start the ring as the ring step does, with a 50 ps pulse across every tank, each
+# core 31 ps (45 degrees) after the one before, which reaches nearly the full swing within 1 ns. The
+# step and tone runs keep the kick into one tank, because their sensitivities moved with the start.
+SPREAD_KICK = [f"ikick{core} d{core}n d{core}p pwl(0 0 {100 + 31 * core}p 0 {110 + 31 * core}p 3m "
+               f"{150 + 31 * core}p 3m {160 + 31 * core}p 0)" for core in range(4)]
 
 # a typical band step, for the band search's first jump
 BAND_STEP = 45e6
@@ -148,7 +154,7 @@ def probe_name(node):
 
 # generated includes
 
-def probes_include(found, injected=None):
+def probes_include(found, injected=None, spread=False):
     # A bench may drive a bias node from an ideal source to take a partial derivative. Here a
     # small current into one node moves it by about STEP and the runs are solved together, so
     # that every other node keeps its own network.
@@ -170,6 +176,8 @@ def probes_include(found, injected=None):
         else:
             targets = [feed]
         lines += [f"iinject{index} 0 {node} {current:.4g}" for index, node in enumerate(targets)]
+    if spread:
+        lines += SPREAD_KICK
     lines += [".control", f"set probes = ( {' '.join(names)} )", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -195,14 +203,15 @@ def bias_run(corner, found, band, vtune):
     return tables["push_op.txt"], tables["push_ac.txt"]
 
 
-def ring_run(corner, tag, found, band, vtune, stop, injected=None, params=None):
+def ring_run(corner, tag, found, band, vtune, stop, injected=None, params=None, spread=False):
     """The ring's table: core 0's drains and the probes on the bias nodes.
 
-    injected is a path's name and the current (A) into its feed, or None.
+    injected is a path's name and the current (A) into its feed, or None. spread starts the ring
+    from every tank instead of the kick into one.
     """
-    write(corner, tag, "push_probes.spice", probes_include(found, injected))
+    write(corner, tag, "push_probes.spice", probes_include(found, injected, spread))
     params = {**band_bits(band), "vtune_v": f"{vtune:.5f}", "stop": f"{stop:.4g}",
-              **(params or {})}
+              **({"kick": 0} if spread else {}), **(params or {})}
     return decks.run(corner, "push_ring", params, tag=tag)
 
 
@@ -237,7 +246,8 @@ def nearest_band(corner, found, vtune):
     band must not depend on which lane finished first.
     """
     def probe(code):
-        edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune, PROBE_STOP))
+        edges = drain_edges(ring_run(corner, f"push_band_{code}", found, code, vtune, PROBE_STOP,
+                                     spread=True))
         edges = edges[(edges >= PROBE_WINDOW[0]) & (edges <= PROBE_WINDOW[1])]
         if len(edges) < 3:
             raise BenchError(f"the ring does not run at band {code} at {corner.name}")

@@ -346,6 +346,18 @@ def test_held_vtune_is_injected_at_its_nodes():
     assert "0 vtune " not in text
 
 
+def test_probe_start_pulses_every_tank_45_degrees_apart():
+    from elvox import pushing
+
+    found = {"vg2": ("vg2", ["vg2"], False)}
+    assert "ikick" not in pushing.probes_include(found)
+    lines = [line.split() for line in pushing.probes_include(found, spread=True).splitlines()
+             if line.startswith("ikick")]
+    assert [line[1:3] for line in lines] == [[f"d{core}n", f"d{core}p"] for core in range(4)]
+    starts = [float(line[5].rstrip("p")) for line in lines]
+    assert np.allclose(np.diff(starts), 1e12 / pushing.F_OUT / 8, atol=0.5)
+
+
 # what the loop model takes
 
 def test_loop_pushing_takes_the_largest_in_both_orders():

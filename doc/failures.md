@@ -196,3 +196,6 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Pump deck with its step held to 20 ns instead of 5 ns: UP and DN readings moved by up to 254 ppm and one level's mismatch by 0.025 points at tt | The replica loop's settling after each VCTRL step is integrated coarsely | 10 ns, which moves them by at most 34 ppm and 0.003 points |
 | Path delays read from 100 ns instead of 120 ns in the same tt run: path_diff_ps_per_v at 5 MHz 25.0 against 19.3 ps/V (49.8 from 80 ns) | The reference sine started at a zero crossing, which leaves a decaying offset on ref_buf's input coupling | The sine starts at its trough. Readings from 80, 100 and 120 ns then agree within 2.4 ps/V, and the paths are read from 80 to 280 ns |
 | Ring step runs read over 2 ns instead of 3 ns of the same tt runs: sens_vg2_mhz_per_v -11.0 against -7.5, the prediction at 50 MHz 28.5 against 29.7 MHz/V | The bias nodes still move within the window | 3 ns kept |
+| Every ring run of the pushing step started from the four tanks and read 2.5 ns earlier: the prediction at 50 MHz rose from 30.8 to 47.6 MHz/V at ff_cold and from 29.7 to 35.5 at tt, and the tone from 39.9 to 40.6 at tt | The prediction is the small difference of the gate and channel terms, and the channel and tail sensitivities move with the start and the time of the read (31 to 48 MHz/V over 3 ns windows of step runs held for 20 ns at ff_cold) | Only the band probes take the four-tank start; the ring runs keep the kick into one tank and their windows |
+| Paths deck with its step limit at 20 ps and 40 ps instead of 10 ps: path_diff_ps_per_v at 5 MHz 7.8 and 26.2 against 15.5 ps/V at tt | The paths' delay shift under the tone is a few tenths of a ps, the size of the integration error at those steps | 10 ps kept |
+| The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |

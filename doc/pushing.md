@@ -75,7 +75,9 @@ prediction is largest, and a period of it has to fit in the run, which costs abo
 each simulated ns. Two tones in the band (25 and 50 MHz) need 36 ns of window, because their
 difference has to be resolved as well.
 
-The band nearest 4.0 GHz is found by 5 ns runs of the same deck, read from 3.5 to 4.9 ns. The
+The band nearest 4.0 GHz is found by 3 ns runs of the same deck, read from 1.5 to 2.9 ns. They
+start the ring as the ring step does, by a 150 fC pulse across each tank, each core 31 ps after
+the one before, so the ring runs in its 45-degree mode at nearly its full swing within 1 ns. The
 search jumps from band 8 by a typical band step and walks until 4.0 GHz is bracketed. It stops
 early at a band that lies within 0.3 of the local band step of 4.0 GHz, the step taken from the
 nearest band already run, because a neighbour could then be nearer only if its own step were
@@ -85,6 +87,15 @@ With VVAR held, the gate and channel sensitivities are nearly equal and opposite
 prediction is the difference of two large sums and agrees with the tone only loosely
 (`pushing_agreement` in `signoff/pending`). The loop model therefore takes the larger of the worst
 prediction over the band and the tone, at every frequency.
+
+The ring runs keep the kick into one tank, because the sensitivities depend on the start and on
+the time of the read. The tail feed's sensitivity still rises while the cores' bias settles after
+start-up, and a few percent on the channel sensitivity moves the prediction by several MHz/V. With
+every ring run started from the four tanks and read 2.5 ns earlier, the prediction rose from 30.8
+to 47.6 MHz/V at ff_cold (schematic). Step runs of that start held for 20 ns gave 31 to 48 MHz/V
+over 3 ns windows between 5.5 and 19 ns, and 38 MHz/V over 12 to 19 ns. A quiet and a tone run of
+the present start held for 47 ns at tt gave 41.3 to 42.5 MHz/V for the tone from windows starting
+at 10 to 26 ns, against 39.9 from 6.5 to 26.5 ns. These runs are recorded in `runs/model_cpu.md`.
 
 ## Paths and buffer
 
