@@ -199,3 +199,5 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Every ring run of the pushing step started from the four tanks and read 2.5 ns earlier: the prediction at 50 MHz rose from 30.8 to 47.6 MHz/V at ff_cold and from 29.7 to 35.5 at tt, and the tone from 39.9 to 40.6 at tt | The prediction is the small difference of the gate and channel terms, and the channel and tail sensitivities move with the start and the time of the read (31 to 48 MHz/V over 3 ns windows of step runs held for 20 ns at ff_cold) | Only the band probes take the four-tank start; the ring runs keep the kick into one tank and their windows |
 | Paths deck with its step limit at 20 ps and 40 ps instead of 10 ps: path_diff_ps_per_v at 5 MHz 7.8 and 26.2 against 15.5 ps/V at tt | The paths' delay shift under the tone is a few tenths of a ps, the size of the integration error at those steps | 10 ps kept |
 | The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |
+| The pushing step measured ss_hot at band 9, which settles at 3.907 GHz at VMID (band 7: 3.997) | Its 5 ns probes were read from 3.5 to 4.9 ns, and the one-tank start reaches 90 % of the swing only at 5.0 ns at ss_hot (band 8 read 4.017, band 9 3.986 GHz) | The probes start from every tank, run 3 ns and are read from 1.5 to 2.9 ns: band 7 reads 4.013 and band 8 3.958 GHz, and band 7 is taken |
+| The pushing step measures ff_cold at band 12, which settles at 3.968 GHz at VMID, while band 11 settles at 4.018 GHz | The probes read each band 11 to 22 MHz above its settled frequency | Open |
