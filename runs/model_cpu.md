@@ -183,3 +183,120 @@ offset that it left on ref_buf's input coupling was still decaying at 120 ns. Wi
 at its trough, the readings from 80, 100 and 120 ns agree within the resolution given. The supply
 jitter that the loop model makes of `_push` was not run here, because it needs the ring step; it
 follows the ring's and the paths' figures, which both fell.
+
+## Pushing step: band probes
+
+The band probes of the pushing step now start the ring as the ring step does, with a 50 ps pulse
+across every tank, each core 31 ps after the one before, and run 3 ns read from 1.5 to 2.9 ns
+instead of 5 ns read from 3.5 to 4.9 ns. Every other deck of the step is unchanged, so the step
+and tone runs keep the kick into one tank and their windows. The step simulates 439.6 ns at tt
+instead of 443.6 and 440.1 at ff_cold instead of 446.1, and at ss_hot it now measures band 7
+instead of band 9 (444.6 ns instead of 451.1).
+
+| Run | What ran |
+|---|---|
+| B0 | `make deck STEP=pushing` on the code before the change: tt in this worktree, ff_cold and ss_hot from an export of the same commit |
+| K | A trial on which every ring run started from the four tanks, the tone was read from 4 to 24 ns, the quiet and tone runs stopped at 24.5 ns and the probes ran as now: `make deck STEP=pushing` at tt and ff_cold |
+| S | The change as committed: `make deck STEP=pushing` at tt, ss_hot and ff_cold |
+| Single decks | Copies of B0's and K's ring decks run with ngspice: step runs held for 20 ns (K's start, ff_cold, all five; both starts, tt, channel only), a quiet and a tone run held for 47 ns (B0's start, tt), the paths deck at 20 and 40 ps steps (tt), and bands 8 and 9 at ss_hot and 11 at ff_cold held for 12 to 14 ns (B0's start) |
+
+The machine was shared with other ngspice runs, and the same deck took up to 28 % longer in
+one run than in another (push_base at tt: 113.9 s in B0, 88.7 s in S), so the simulated time is
+the measure of the change.
+
+### CPU per deck
+
+Each entry is simulated ns and CPU seconds. The step runs stop 0.1 ns after their window, which
+starts 4.5 ns after the ring has started.
+
+| Deck | B0 tt | K tt | S tt | B0 ff_cold | K ff_cold | S ff_cold | B0 ss_hot | S ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| push_band_* (probes) | 8, 9: 10, 42.7 | 8, 9: 6, 31.8 | 8, 9: 6, 25.8 | 8, 11, 12: 15, 77.0 | 8, 11, 12: 9, 52.7 | 8, 11, 12: 9, 49.4 | 8, 9: 10, 28.0 | 8, 7: 6, 18.5 |
+| push_bias_* (.op, .ac) | 0, 6.4 | 0, 6.8 | 0, 5.9 | 0, 10.6 | 0, 8.2 | 0, 7.3 | 0, 1.2 | 0, 1.0 |
+| push_op_* (four) | 0.08, 6.0 | 0.08, 6.4 | 0.08, 5.7 | 0.08, 7.4 | 0.08, 6.7 | 0.08, 6.5 | 0.08, 2.0 | 0.08, 2.0 |
+| push_base | 27, 113.9 | 24.5, 116.8 | 27, 88.7 | 27, 136.9 | 24.5, 134.0 | 27, 117.7 | 27, 91.9 | 27, 84.5 |
+| push_step_* (five) | 55.5, 240.4 | 43, 203.1 | 55.5, 199.2 | 53, 272.9 | 43, 207.8 | 53, 238.9 | 63, 173.3 | 60.5, 195.4 |
+| push_sine | 27, 135.7 | 24.5, 109.9 | 27, 112.1 | 27, 136.1 | 24.5, 100.3 | 27, 123.7 | 27, 88.5 | 27, 99.6 |
+| push_paths | 280, 82.9 | 280, 66.7 | 280, 63.5 | 280, 78.5 | 280, 64.6 | 280, 59.8 | 280, 64.0 | 280, 61.5 |
+| push_buffer, push_buffer_quiet | 44, 16.1 | 44, 13.3 | 44, 12.7 | 44, 14.2 | 44, 12.3 | 44, 9.7 | 44, 14.0 | 44, 12.9 |
+| Step | 443.6, 644.1 | 422.1, 554.9 | 439.6, 513.7 | 446.1, 733.6 | 425.1, 586.7 | 440.1, 613.0 | 451.1, 462.9 | 444.6, 475.1 |
+
+The ring decks of S are B0's, except that the probes save 2 ns each (4 ns at tt, 6 ns at ff_cold,
+about 15 to 25 s). At ss_hot the band moved from 9 to 7 (below), whose ring starts 0.5 ns sooner.
+
+### Figures
+
+At tt and ff_cold the probes chose the same bands as before (9 and 12), so every figure of S is
+B0's to the last digit. At ss_hot B0's probes were read before the ring had started: its one-tank
+start reaches 90 % of the swing at 5.0 ns there, and the probes read band 8 at 4.017 GHz and band
+9 at 3.986 GHz. Held for 12 ns, bands 8 and 9 settle at 3.943 and 3.907 GHz at VMID. S's probes
+read band 7 at 4.013 and band 8 at 3.958 GHz, and band 7 settles at 3.997 GHz in S's quiet run, so
+the step now measures the band nearest 4.0 GHz, one of the two that the ring step finds reaching
+it at ss_hot (6 and 7). The paths and the buffer do not depend on the band.
+
+| Figure at ss_hot | B0 (band 9) | S (band 7) |
+|---|---|---|
+| push_band, push_vtune_v | 9, 0.5881 | 7, 0.5881 |
+| transfer_vvar_pct, transfer_vg2_pct, transfer_vmid_pct, transfer_tail_pct, transfer_ib_vco_pct | 2.47, 4.59, 17.86, 4.69, 16.12 | the same |
+| sens_vdd_mhz_per_v | 1.9 | 5.8 |
+| sens_vvar_mhz_per_v | -207.6 | -215.8 |
+| sens_vg2_mhz_per_v | 10.3 | 6.1 |
+| sens_tail_mhz_per_v | 252.3 | 263.2 |
+| sens_channel_mhz_per_v | 225.8 | 235.0 |
+| push_osc_mhz_per_v | 31.33 | 28.31 |
+| push_predict_mhz_per_v, push_model_max_mhz_per_v | 19.78 | 24.49 |
+| push_agree_pct | 37.4 | 46.8 |
+| ref_ps_per_v, fb_ps_per_v, path_diff_ps_per_v, buf_ps_per_v | 427.06, 433.22; 423.7, 424.88; 3.61, 9.3; 2.94 | the same |
+| _push: ring, paths, buffer | 31.33 MHz/V, 9.3 ps/V, 2.94 ps/V | 28.31 MHz/V, 9.3 ps/V, 2.94 ps/V |
+| supply_jitter_ps (loop model) | 13.261 (run H) | not run with S |
+
+At ff_cold the probes of both B0 and S choose band 12, which settles at 3.968 GHz at VMID, while
+band 11 settles at 4.018 GHz (held for 14 ns) and lies nearer. The probes read every band 11 to 22
+MHz above its settled frequency at ff_cold and tt (band 12 at 3.979 in B0 and 3.990 in S, band 9
+at tt at 4.008 and 4.009 against 3.991), which moves the choice at ff_cold. This was not changed.
+
+### The trial K and its figures
+
+K started every ring run from the four tanks and read everything 2.5 ns earlier, which cut 21 ns
+of ring runs at tt. The resolution is the largest change when each window of the same run moves
+0.25 or 0.5 ns earlier.
+
+| Figure | B0 tt | K tt | Resolution (B0, K) | B0 ff_cold | K ff_cold | Resolution (B0, K) |
+|---|---|---|---|---|---|---|
+| sens_vdd_mhz_per_v | 16.9 | 17.8 | 0.8, 0.8 | 13.2 | 23.1 | 0.4, 0.7 |
+| sens_vvar_mhz_per_v | -211.6 | -212.3 | 0.9, 1.0 | -178.1 | -168.0 | 0.5, 3.0 |
+| sens_vg2_mhz_per_v | -7.5 | -7.5 | 1.7, 2.5 | -9.2 | -12.2 | 3.1, 1.0 |
+| sens_tail_mhz_per_v | 352.5 | 345.1 | 3.4, 9.2 | 308.5 | 293.6 | 23.5, 8.1 |
+| sens_channel_mhz_per_v | 217.5 | 229.4 | 0.4, 1.3 | 204.2 | 212.8 | 2.0, 1.8 |
+| push_osc_mhz_per_v | 39.91 | 40.64 | 0.19, 0.04 | 26.18 | 27.0 | 0.87, 0.09 |
+| push_predict_mhz_per_v, push_model_max_mhz_per_v | 29.71 | 35.52 | 0.99, 0.77 | 30.77 | 47.6 | 1.60, 2.79 |
+| push_agree_pct | 27.9 | 13.3 | 2.0, 1.8 | 22.9 | 77.2 | 6.5, 10.7 |
+
+The prediction moved by far more than its window resolution, and at ff_cold it sets the ring
+figure of `_push`, so K would have raised the supply jitter there by about half. Held longer, the
+reading does not settle within the step's budget: over 3 ns windows from 5.5 to 19 ns of K's step
+runs held for 20 ns at ff_cold the prediction read 47.6, 34.9, 45.4, 44.6, 31.3 and 44.5 MHz/V, and
+38.0 over 12 to 19 ns, while the tail sensitivity rose from 294 to 397 MHz/V. At tt, the channel
+step's frequency shift per volt read 216 (B0's start, 8 to 11 ns) and 229 (K's start, 5.5 to 8.5
+ns) against 223 and 224 at 15 to 19 ns with either start. B0's quiet and tone runs held for 47 ns
+at tt gave the tone 41.32, 41.72, 41.33, 42.49 and 42.19 MHz/V from windows starting at 10, 14, 18,
+22 and 26 ns, against 39.91 from 6.5 ns. K was therefore not kept.
+
+### Levers measured and not taken
+
+| Lever | Measured | Outcome |
+|---|---|---|
+| Four-tank start and earlier windows on every ring run (K) | 21 ns less at tt, about 90 s; the prediction moved from 30.8 to 47.6 MHz/V at ff_cold | Not kept (above) |
+| Step runs read earlier with B0's start (window 1 to 3 ns earlier, same runs) | sens_tail_mhz_per_v 342 to 299 against 352.5 at tt, the prediction 29.1 to 34.0 against 29.7 | Not kept |
+| Tone fitted without the quiet run, against a grid through its own edges | 67 to 3400 MHz/V against 39.9 at tt | The quiet run stays the tone's reference |
+| Tone window of 19 ns instead of 20 (stop 26 ns) | push_osc 39.87 against 39.91 at tt, 24.63 against 26.18 at ff_cold | Not kept: 2 ns for a change above the resolution at ff_cold |
+| Paths at 20 or 40 ps steps | 35 and 29 s against 83 s; path_diff_ps_per_v 7.8, 12.0 and 26.2, 20.9 against 15.5, 16.1 at tt | 10 ps kept |
+| Paths read from 60 to 260 ns | path_diff_ps_per_v 15.12, 16.12 against 15.49, 16.11, but ref_ps_per_v and fb_ps_per_v at 5 MHz both 6.8 higher (resolution 4.8 and 1.2) | Not kept |
+| Pushing after the ring step, taking its band and VMID | Saves the probes and one bias point, about 25 to 50 s a corner, but the ring step's lane would then hold the ring and the pushing steps in series, adding about 400 to 500 s of wall time to each model bench run, against a lane of pump and divider of about 150 s | Not taken |
+
+The step cannot reach 300 s with its present method. The ring costs about 3.2 to 4.5 s a simulated
+ns here. The tone needs a period of 50 MHz after the start, so the quiet and tone runs hold at
+least 2 x 24 ns, and the five step runs from rest hold at least 5 x 8.6 ns even with the four-tank
+start, which with the probes is about 100 ns or 310 to 440 s before the paths (60 to 83 s) and the
+buffer (10 to 16 s). The step runs' start and read already set the prediction to within the
+spread shown above, so moving them changes the figure that the supply jitter row takes at ff_cold.
