@@ -248,7 +248,13 @@ it at ss_hot (6 and 7). The paths and the buffer do not depend on the band.
 | push_agree_pct | 37.4 | 46.8 |
 | ref_ps_per_v, fb_ps_per_v, path_diff_ps_per_v, buf_ps_per_v | 427.06, 433.22; 423.7, 424.88; 3.61, 9.3; 2.94 | the same |
 | _push: ring, paths, buffer | 31.33 MHz/V, 9.3 ps/V, 2.94 ps/V | 28.31 MHz/V, 9.3 ps/V, 2.94 ps/V |
-| supply_jitter_ps (loop model) | 13.261 (run H) | not run with S |
+| supply_jitter_ps (loop model) | 13.261 (run H) | 12.01 (`make model CORNER=ss_hot` on S) |
+
+Every other row of that `make model CORNER=ss_hot` run reads as in run H (cover 3.6129 and 4.3726
+GHz, least overlap 0.733, bandwidth 3.256 and 3.635 MHz, peaking 1.222 and 1.149 dB, spur -76.07
+dBc, cold start 192.848 us, core stress 1.287 V). The supply jitter falls because the ring's figure
+in `_push` is the tone's (28.31 MHz/V at band 7 against 31.33 at band 9), and the band is a
+correction of the probes, not of a reading's window.
 
 At ff_cold the probes of both B0 and S choose band 12, which settles at 3.968 GHz at VMID, while
 band 11 settles at 4.018 GHz (held for 14 ns) and lies nearer. The probes read every band 11 to 22
