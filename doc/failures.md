@@ -198,7 +198,6 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Ring step runs read over 2 ns instead of 3 ns of the same tt runs: sens_vg2_mhz_per_v -11.0 against -7.5, the prediction at 50 MHz 28.5 against 29.7 MHz/V | The bias nodes still move within the window | 3 ns kept |
 | A ring step with a 4.0 ns first slot read Kvco at lock of band 9 at 191.6 MHz/V at tt, 11.5 % below the runs that held the band (216.6) | The start sets off a ripple of swing and frequency with a period of about 2.7 ns, which has not died out 4 ns after the kick, and its phase differs between tuning levels | The first slot stays at 4.5 ns |
 | With a 3.0 ns first slot the bands read first came out 11 to 19 MHz high at tt, those read after bit 0 3 to 4 MHz low, and band 14 lay only 10 MHz above band 15 at VMID, against 32 MHz | The readings lie on the first swing of the start's ripple | Not kept |
-
 | Every ring run of the pushing step started from the four tanks and read 2.5 ns earlier: the prediction at 50 MHz rose from 30.8 to 47.6 MHz/V at ff_cold and from 29.7 to 35.5 at tt, and the tone from 39.9 to 40.6 at tt | The prediction is the small difference of the gate and channel terms, and the channel and tail sensitivities move with the start and the time of the read (31 to 48 MHz/V over 3 ns windows of step runs held for 20 ns at ff_cold) | Only the band probes take the four-tank start; the ring runs keep the kick into one tank and their windows |
 | Paths deck with its step limit at 20 ps and 40 ps instead of 10 ps: path_diff_ps_per_v at 5 MHz 7.8 and 26.2 against 15.5 ps/V at tt | The paths' delay shift under the tone is a few tenths of a ps, the size of the integration error at those steps | 10 ps kept |
 | The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |
