@@ -296,9 +296,11 @@ loop, rows 25 to 29 those of the revised plan.
      - The CPU budget was already spent.
      - high
      - CPU time measured a bench, run and corner in ``runs/cpu.md``, and generated for the whole run
-       in ``runs/cpu_whole_run.md``.
-     - Timed whole run in ``runs/wall_time.md``; the excess over 180 CPU-minutes is pending
-       ``run_time``.
+       in ``runs/cpu_whole_run.md``. Each bench simulates one deck at a time under signoff, so the
+       run never holds more simulations than cores, and the ring step's later slots follow the
+       change that starts them.
+     - Timed whole run in ``runs/wall_time.md`` (run I, 250.5 CPU-minutes) and the floor of the
+       benches as built in ``runs/cpu.md``; the excess over 120 CPU-minutes is pending ``run_time``.
 
 Third review
 ------------
@@ -328,7 +330,7 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - high
      - The cache, its markers and their tests are removed. Every deck is simulated in the run that
        prints its figure, and a fault reruns its bench in full.
-     - ``runs/cpu_whole_run.md`` of run H, generated from the logs of every deck of that run;
+     - ``runs/cpu_whole_run.md`` of run I, generated from the logs of every deck of that run;
        ``tests/test_cpu_table.py``.
    * - 31
      - With XSPICE devices in a deck ngspice cut trtol to 1 for the whole circuit: the transistor
@@ -340,7 +342,7 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - Loop bench at tt with both decks at xtrtol=7 and the earlier start: the ten errors within
        4 ps and the output frequency within 0.15 MHz of run G, the pilot at 10.9 s a simulated ns
        against 30.1, the transistor run at 11.1 against about 22 (``runs/loop_cpu.md``); the CPU
-       table of run H (``runs/cpu_whole_run.md``).
+       table of run I (``runs/cpu_whole_run.md``).
    * - 32
      - The model applied the supply tones' pushing at every frequency, and the ring with its
        buffers and tap pushes 19.7 MHz/V below 3 MHz, more than the loop allows.

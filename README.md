@@ -26,7 +26,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
 The figures come from one whole signoff run in which every deck was simulated, recorded in
-`runs/table.md` and `runs/values.csv` (run H: `bash .ci/run` in a fresh clone with an empty HOME
+`runs/table.md` and `runs/values.csv` (run I: `bash .ci/run` in a fresh clone with an empty HOME
 and nothing beside it, on this machine, 2026-12-21).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
@@ -40,26 +40,26 @@ and nothing beside it, on this machine, 2026-12-21).
 | model_agreement (step_err_pct: settling, transistor) | 20 % | 6.3, 9.3 | 7.5, 6.3 | 13.6, 9.1 | model from the corner's filter and pump against both runs | met |
 | gain_ratio (the project's own: settling, transistor) | 0.85 to 1.15 | 0.919, 0.898 | 0.884, 0.965 | 0.821, 0.884 | loop gain fitted between each run and the model | missed at ff_cold |
 | cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.704 | 3.613 | 3.823 | model bench, ring step | met |
-| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.470 | 4.373 | 4.568 | ring step | met |
-| band_overlap (overlap_frac, least) | 0.20 step | 0.674 | 0.733 | 0.615 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.035, 3.197 | 3.256, 3.635 | 3.008, 2.784 | model after the logic's calibration | met |
-| peaking (peaking_db) | 2 dB | 1.46, 1.41 | 1.22, 1.15 | 1.70, 1.79 | model | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 17.9 | 13.3 | 14.8 | model with the pushing step | missed |
-| ref_spur (spur_dbc) | -40 dBc | -79.0 | -76.1 | -81.5 | spur step with the ring's Kvco | met |
-| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.394 | 1.287 | 1.526 | ring step, band 0 | met |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.473 | 4.374 | 4.571 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 0.614 | 0.788 | 0.785 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.240, 3.197 | 3.207, 3.634 | 3.307, 2.794 | model after the logic's calibration | met |
+| peaking (peaking_db) | 2 dB | 1.40, 1.41 | 1.23, 1.15 | 1.60, 1.78 | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 17.0 | 12.2 | 14.8 | model with the pushing step | missed |
+| ref_spur (spur_dbc) | -40 dBc | -79.4 | -76.2 | -81.5 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.397 | 1.289 | 1.531 | ring step, band 0 | met |
 | logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 12, 0 | | | logic bench (RTL in Icarus) | met |
 | cold_start (stretch, lock_time_us) | 5 us | 192.8 | 192.8 | 192.8 | model with the logic's search and calibration | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-Other figures of run H: the loop bench ran at ICP code 3, 3 and 5 (the logic's calibration on its
-own tuning curve) with Kvco 224, 236 and 166 MHz/V at its band; the model bench's Kvco at lock is 242
-and 205 MHz/V at tt, 266 and 211 at ss_hot and 206 and 173 at ff_cold, 10 to 34 % from flat over the
+Other figures of run I: the loop bench ran at ICP code 3, 3 and 5 (the logic's calibration on its
+own tuning curve) with Kvco 224, 236 and 166 MHz/V at its band; the model bench's Kvco at lock is 230
+and 205 MHz/V at tt, 262 and 211 at ss_hot and 206 and 159 at ff_cold, 10 to 34 % from flat over the
 window but never below 151 MHz/V; core current 2.89, 2.60 and 3.21 mA; the ring pushes 26 to 40
 MHz/V in the 50 MHz supply tone and the reference and feedback paths differ by 3.3 to 16.1 ps/V;
 VVAR moves 1.9 to 2.5 % of a supply ripple; the dividers' margin is 1.83, 1.08 and 2.07. Of the
 192.8 us cold start, 147.5 us is the calibration's two hold levels, 20.5 us the bias wait, 16.6 us
 the final comparison, 4.6 us the binary search, 1.5 us the ring check and 2.0 us the closing. The
-pump's current mismatch gives a static offset of 0.08 to 0.20 ps and a model spur of -125 to -131 dBc,
+pump's current mismatch gives a static offset of 0.08 to 0.20 ps and a model spur of -126 to -132 dBc,
 against the spur step's -76 to -82 dBc, which also holds the switches' charge injection.
 
 Rows that are not built or not met are listed with their reasons and best figures in

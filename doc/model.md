@@ -7,8 +7,10 @@ of the oscillator's frequency. The same equations give the loop's transfer funct
 response and the plant that the logic's testbench closes around. The model bench's last step,
 `loopmodel` in `elvox/model_step.py`, feeds it with the block benches' figures at the corner.
 The bench's steps are listed by name in `elvox/model_bench.py`. The ring and divider steps run in
-one lane and the pump and pushing steps in another, side by side, and then the spur and loopmodel
-steps run in turn.
+one lane and the pump and pushing steps in another, and then the spur and loopmodel steps run in
+turn. The lanes run side by side only when the bench is given two cores. signoff gives each bench
+one core (OMP_NUM_THREADS=1), so under signoff the bench simulates one deck at a time, and so does
+the loop bench with its settling and transistor runs.
 
 ## Filter
 

@@ -4,6 +4,55 @@ Each figure is ngspice's own analysis time for one run on one thread, as its log
 `rusage time`, on this machine (8 cores of an Intel Xeon at 2.0 GHz). The table of the last whole
 run, step by step, is `runs/cpu_whole_run.md`, generated from the run's logs by `make cpu-table`.
 
+## Whole run I
+
+Run I is the whole `bash .ci/run` recorded in `runs/wall_time.md`, with every bench simulating one
+deck at a time (at most six ngspice runs on the 8 cores in the spec check, three in the faults).
+Its step-by-step table is `runs/cpu_whole_run.md`.
+
+| Part of run I | tt | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|
+| loop bench: band search | 111 s | 94 s | 142 s | |
+| loop bench: tuning | 240 s | 213 s | 270 s | |
+| loop bench: pilot | 213 s | 171 s | 301 s | |
+| loop bench: pump in pulse mode (two codes, four skews) | 172 s | 154 s | 163 s | |
+| loop bench: settling run, 170 cycles at 40 ps | 621 s | 539 s | 634 s | |
+| loop bench: transistor run, ten cycles at 5 ps | 1009 s | 922 s | 1108 s | |
+| loop bench, CPU-minutes | 39.4 | 34.9 | 43.6 | 117.9 |
+| model bench: ring | 668 s | 557 s | 938 s | |
+| model bench: pushing | 587 s | 507 s | 656 s | |
+| model bench: divider, pump, spur | 194 s | 186 s | 156 s | |
+| model bench, CPU-minutes | 24.2 | 20.8 | 29.2 | 74.2 |
+| filter fault's model bench, CPU-minutes | 17.8 | 16.3 | 24.3 | 58.4 |
+| Whole run | | | | 250.5, against 120 (180 at most) |
+
+Against run H (309.2), the ring step's shorter later slots took 18 ns off each corner's ring
+(`runs/model_cpu.md`), and one deck at a time in each bench removed most of the slowdown that
+eleven runs on eight cores had added: the band search at tt took 111 s against 206 s in run H for
+the same decks, the pilot 213 s against 297 s. The settling and transistor runs read about as in
+run H.
+
+## Floor of the benches as built
+
+Each bench's time follows from the nanoseconds it must simulate, at 4 to 6 CPU-s a ns for the ring
+with its phase tree and 10 to 12 for the whole PLL (`Cost of a time point` below). The parts that
+set the floor, each measured this round:
+
+| Part | Simulated a corner | CPU a corner (run I) | What holds it there |
+|---|---|---|---|
+| Transistor run | 89.5 ns at 5 ps | 15 to 18.5 min | Ten reference cycles, the least the specification allows, and 50 steps a 4 GHz cycle |
+| Settling run | 1.36 us at 40 ps | 9 to 10.5 min | A 60 ps step saves little, 100 and 200 ps break the lock judgement (`runs/loop_cpu.md`); 170 cycles because ff_cold locks after 101 |
+| Pilot, tuning, band search, pump | 19, 53, 26 and 8 x 26 ns | 10.5 to 14.6 min | The trimmed lock voltage and the first feedback edge that the transistor run starts from, the curve and channel load of the settling run, the pump's charge at the calibrated code |
+| Ring step | 133 to 147 ns | 9 to 15.5 min | 17 to 20 runs from rest, each with a 4.5 ns first slot that the start's ripple needs (`runs/model_cpu.md`) |
+| Pushing step | 440 to 445 ns | 8.5 to 11 min | A period of the 50 MHz tone in the quiet and tone runs, five runs from rest, the paths' 200 ns window |
+
+With the model bench run twice (the spec check and the filter fault, which must move a model row
+and so reruns that bench at every corner), the loop bench's three corners (about 118 CPU-minutes)
+and the model bench's six runs (about 130) give about 250 CPU-minutes, against 120. The model bench
+alone, counted twice, is above 120. Reaching 120 needs a change to what the run holds rather than
+to its steps, for example a model-row fault at one corner, a ring start without the ripple so that
+the ring step needs fewer nanoseconds a start, or fewer runs from rest in the pushing step.
+
 ## Whole run G
 
 Run G ran alone on the machine. Its filter fault simulated only the spur deck at each corner and

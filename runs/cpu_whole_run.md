@@ -9,55 +9,55 @@ Each figure is the sum of ngspice's own analysis time over the decks of one step
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
 | loop | ff_cold | lpf | 0 |
-| loop | ff_cold | pilot | 329 |
-| loop | ff_cold | pump | 152 |
-| loop | ff_cold | search | 261 |
-| loop | ff_cold | settle | 632 |
-| loop | ff_cold | tran | 1262 |
-| loop | ff_cold | tune | 415 |
+| loop | ff_cold | pilot | 301 |
+| loop | ff_cold | pump | 163 |
+| loop | ff_cold | search | 142 |
+| loop | ff_cold | settle | 634 |
+| loop | ff_cold | tran | 1108 |
+| loop | ff_cold | tune | 270 |
 | loop | ss_hot | lpf | 0 |
-| loop | ss_hot | pilot | 266 |
-| loop | ss_hot | pump | 179 |
-| loop | ss_hot | search | 168 |
-| loop | ss_hot | settle | 557 |
-| loop | ss_hot | tran | 980 |
-| loop | ss_hot | tune | 328 |
+| loop | ss_hot | pilot | 171 |
+| loop | ss_hot | pump | 154 |
+| loop | ss_hot | search | 94 |
+| loop | ss_hot | settle | 539 |
+| loop | ss_hot | tran | 922 |
+| loop | ss_hot | tune | 213 |
 | loop | tt | lpf | 0 |
-| loop | tt | pilot | 297 |
-| loop | tt | pump | 173 |
-| loop | tt | search | 206 |
-| loop | tt | settle | 591 |
-| loop | tt | tran | 1070 |
-| loop | tt | tune | 342 |
-| model | ff_cold | divider | 98 |
+| loop | tt | pilot | 213 |
+| loop | tt | pump | 172 |
+| loop | tt | search | 111 |
+| loop | tt | settle | 621 |
+| loop | tt | tran | 1009 |
+| loop | tt | tune | 240 |
+| model | ff_cold | divider | 87 |
 | model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 71 |
-| model | ff_cold | pushing | 864 |
-| model | ff_cold | ring | 1302 |
-| model | ff_cold | spur | 59 |
-| model | ss_hot | divider | 107 |
+| model | ff_cold | pump | 38 |
+| model | ff_cold | pushing | 656 |
+| model | ff_cold | ring | 938 |
+| model | ff_cold | spur | 31 |
+| model | ss_hot | divider | 82 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 67 |
-| model | ss_hot | pushing | 699 |
-| model | ss_hot | ring | 931 |
-| model | ss_hot | spur | 53 |
-| model | tt | divider | 95 |
+| model | ss_hot | pump | 34 |
+| model | ss_hot | pushing | 507 |
+| model | ss_hot | ring | 557 |
+| model | ss_hot | spur | 70 |
+| model | tt | divider | 99 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 70 |
-| model | tt | pushing | 741 |
-| model | tt | ring | 1091 |
-| model | tt | spur | 50 |
+| model | tt | pump | 48 |
+| model | tt | pushing | 587 |
+| model | tt | ring | 668 |
+| model | tt | spur | 47 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| loop | ff_cold | 50.8 |
-| loop | ss_hot | 41.3 |
-| loop | tt | 44.7 |
-| model | ff_cold | 39.9 |
-| model | ss_hot | 31.0 |
-| model | tt | 34.1 |
+| loop | ff_cold | 43.6 |
+| loop | ss_hot | 34.9 |
+| loop | tt | 39.4 |
+| model | ff_cold | 29.2 |
+| model | ss_hot | 20.8 |
+| model | tt | 24.2 |
 
-Sum: 241.8 CPU-minutes of ngspice analysis.
+Sum: 192.1 CPU-minutes of ngspice analysis.
 
 ### Fault logic_loss_of_lock_cleared
 
@@ -73,31 +73,31 @@ Sum: 0.0 CPU-minutes of ngspice analysis.
 
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
-| model | ff_cold | divider | 69 |
+| model | ff_cold | divider | 68 |
 | model | ff_cold | lpf | 0 |
 | model | ff_cold | pump | 24 |
-| model | ff_cold | pushing | 510 |
-| model | ff_cold | ring | 898 |
-| model | ff_cold | spur | 45 |
-| model | ss_hot | divider | 87 |
+| model | ff_cold | pushing | 586 |
+| model | ff_cold | ring | 718 |
+| model | ff_cold | spur | 63 |
+| model | ss_hot | divider | 66 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 24 |
-| model | ss_hot | pushing | 427 |
-| model | ss_hot | ring | 607 |
-| model | ss_hot | spur | 50 |
-| model | tt | divider | 91 |
+| model | ss_hot | pump | 33 |
+| model | ss_hot | pushing | 394 |
+| model | ss_hot | ring | 436 |
+| model | ss_hot | spur | 48 |
+| model | tt | divider | 61 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 26 |
-| model | tt | pushing | 425 |
-| model | tt | ring | 716 |
-| model | tt | spur | 46 |
+| model | tt | pump | 31 |
+| model | tt | pushing | 412 |
+| model | tt | ring | 524 |
+| model | tt | spur | 42 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| model | ff_cold | 25.8 |
-| model | ss_hot | 19.9 |
-| model | tt | 21.7 |
+| model | ff_cold | 24.3 |
+| model | ss_hot | 16.3 |
+| model | tt | 17.8 |
 
-Sum: 67.4 CPU-minutes of ngspice analysis.
+Sum: 58.4 CPU-minutes of ngspice analysis.
 
-Whole run: 309.2 CPU-minutes of ngspice analysis.
+Whole run: 250.5 CPU-minutes of ngspice analysis.

@@ -2,14 +2,14 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest output frequency reached continuously from 4.0 GHz down, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at most 3.9 | 3.8233 | GHz | ff_cold | 3.6129 | 3.8233 | met on the schematic |
-| Highest output frequency reached continuously from 4.0 GHz up, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at least 4.1 | 4.3726 | GHz | ss_hot | 4.3726 | 4.5681 | met on the schematic |
-| Overlap of each pair of adjacent bands over the control window, as a fraction of their step, one value a pair (oscillator bench; schematic, extracted once drawn) | at least 0.2 | 0.615 | step | ff_cold | 0.615 | 2.344 | met on the schematic |
-| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.784 | MHz | ff_cold | 2.784 | 3.635 | met on the schematic |
-| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.787 | dB | ff_cold | 1.149 | 1.787 | met on the schematic |
+| Highest output frequency reached continuously from 4.0 GHz up, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at least 4.1 | 4.3735 | GHz | ss_hot | 4.3735 | 4.5713 | met on the schematic |
+| Overlap of each pair of adjacent bands over the control window, as a fraction of their step, one value a pair (oscillator bench; schematic, extracted once drawn) | at least 0.2 | 0.614 | step | tt | 0.614 | 2.538 | met on the schematic |
+| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.794 | MHz | ff_cold | 2.794 | 3.634 | met on the schematic |
+| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.782 | dB | ff_cold | 1.149 | 1.782 | met on the schematic |
 | Integrated jitter, rms, 10 kHz to 62.5 MHz, with a -150 dBc/Hz reference floor (model from .noise and the impulse sensitivity function) | at most 1.5 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter 1.0 ps rms | at most 1 |  | ps |  |  |  | not measured (stretch) |
-| Peak-to-peak jitter for a 10 mV supply sine, worst over 100 kHz to 50 MHz (model, with pushing from the oscillator, buffer and divider benches) | at most 6 | 17.879 | ps | tt | 13.261 | 17.879 | missed on the schematic |
-| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -76.07 | dBc | ss_hot | -81.53 | -76.07 | met on the schematic |
+| Peak-to-peak jitter for a 10 mV supply sine, worst over 100 kHz to 50 MHz (model, with pushing from the oscillator, buffer and divider benches) | at most 6 | 17.042 | ps | tt | 12.166 | 17.042 | missed on the schematic |
+| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -76.18 | dBc | ss_hot | -81.52 | -76.18 | met on the schematic |
 | Stretch: cold-start lock, band search included (model with the logic's search) | at most 5 | 192.85 | us | tt | 192.85 | 192.85 | missed on the schematic (stretch) |
 | Settling run at typical: from preset band code and control voltage with a phase error, the loop reaches and holds lock (reference path, detector, pump, filter and bias on transistors; oscillator and dividers behavioural, fitted to their benches at the corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling run at every corner, as lock_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -33,5 +33,5 @@
 | Worst setup slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 | 1.526 | V | ff_cold | 1.287 | 1.526 | met on the schematic |
+| Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 | 1.531 | V | ff_cold | 1.289 | 1.531 | met on the schematic |
 | Loop-gain factor (a scale on Icp R1 Kvco) that best fits the model's phase-step response, built from the filter, pump and tuning curve simulated at the corner, to each closed-loop run's errors: settling run, then transistor run (loop bench, schematic) | at least 0.85, at most 1.15 | 0.821 |  | ff_cold | 0.821 | 0.965 | missed on the schematic |

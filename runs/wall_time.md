@@ -1,5 +1,23 @@
 # Whole signoff run
 
+Run I: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
+machine (8 cores), 2026-12-21, with no other simulation beside it. No deck result was reused, and
+each fault reran its bench in full. Each bench now simulates one deck at a time, because signoff
+gives every bench one core (OMP_NUM_THREADS=1), so the spec check held at most six ngspice runs and
+the faults at most three. The tests passed (434). `signoff run signoff/elvox.toml` took 2654 s (44
+minutes) for its spec check and 1538 s (26 minutes) for its faults, 4193 s (70 minutes) for `make
+signoff` and 70.4 minutes for the whole `.ci/run`. The loop bench at ff_cold, now one deck at a
+time, is the longest path. Verdict SIGNOFF OPEN, exit 0, both faults caught. The table of run I is
+`runs/table.md`, its values `runs/values.csv`, its CPU time `runs/cpu_whole_run.md`: 250.5
+CPU-minutes of ngspice analysis, 192.1 in the spec check (loop bench 117.9, model bench 74.2) and
+58.4 in the filter fault's rerun of the model bench.
+
+A 2-core machine would run two benches at a time and take about half the CPU-minutes as wall
+time, so about 125 minutes for the simulations and the tests together, over CI's 120
+(`run_time` in `signoff/pending`).
+
+## Run H
+
 Run H: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
 machine (8 cores), 2026-12-21, with no other simulation beside it. No deck result was reused: the
 deck runner keeps no cache, and each fault reran its bench in full. The tests passed (423).
@@ -7,9 +25,9 @@ deck runner keeps no cache, and each fault reran its bench in full. The tests pa
 model benches' three corners and the logic bench side by side, and 1064 s (18 minutes) for its
 faults, 3535 s (59 minutes) for `make signoff` and 59.6 minutes for the whole `.ci/run`, of which
 286 CPU-minutes were user time. The loop bench at ff_cold is the longest path. Verdict SIGNOFF OPEN,
-exit 0, both faults caught (the filter fault reran the model bench at the three corners). The table
-of run H is `runs/table.md`, its values `runs/values.csv`, its CPU time `runs/cpu_whole_run.md`:
-309.2 CPU-minutes of ngspice analysis, 241.8 in the spec check and 67.4 in the filter fault.
+exit 0, both faults caught (the filter fault reran the model bench at the three corners). Its CPU
+time, generated then into `runs/cpu_whole_run.md` and since replaced by run I's, was 309.2
+CPU-minutes of ngspice analysis, 241.8 in the spec check and 67.4 in the filter fault.
 
 The spec check ran nine to eleven ngspice processes on the eight cores, and its CPU figures read
 high against a run alone, as the kit notes say of shared cores. The model bench took 105.0
@@ -28,8 +46,7 @@ Verdict SIGNOFF OPEN, exit 0, both faults caught. The faults took only 125 s bec
 runner of that tree still reused stored results: the filter fault simulated the spur deck at each
 corner and read every other model-bench deck from the spec check's results, so its verdict did not
 come from a simulation of its own. That cache has since been removed, and a fault now reruns the
-model bench in full (96.4 CPU-minutes at three corners in run G's spec check). The table of run G is `runs/table.md`, its values
-`runs/values.csv`, its CPU time `runs/cpu_whole_run.md`.
+model bench in full (96.4 CPU-minutes at three corners in run G's spec check). Run G's table, values and CPU time were replaced by run H's, and those by run I's.
 
 An earlier whole run on the tree before the calibration's chord fix (run E, 2026-12-21) ended SIGNOFF
 FAIL on one row, bandwidth 4.371 MHz at ss_hot, and took 3921 s for its spec check with three model
