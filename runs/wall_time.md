@@ -12,9 +12,10 @@ time, is the longest path. Verdict SIGNOFF OPEN, exit 0, both faults caught. The
 CPU-minutes of ngspice analysis, 192.1 in the spec check (loop bench 117.9, model bench 74.2) and
 58.4 in the filter fault's rerun of the model bench.
 
-A 2-core machine would run two benches at a time and take about half the CPU-minutes as wall
-time, so about 125 minutes for the simulations and the tests together, over CI's 120
-(`run_time` in `signoff/pending`).
+A 2-core machine would run two benches at a time in the spec check, whose benches at run I's
+CPU times pack into two lanes of about 94 and 99 minutes, and would give each of the two faults
+one core, so that the filter fault's three model benches run one after another (58 minutes). The
+whole run would then take about 160 minutes, over CI's 120 (`run_time` in `signoff/pending`).
 
 ## Run H
 
