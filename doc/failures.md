@@ -183,6 +183,8 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | At ff_cold the transistor run's error fell only to 0.518 of the first with the reference leading, while VTUNE rose 24.2 mV as it should | The loop ran at a fixed ICP code 4, where the product's calibration picks code 5 for Kvco of 166 MHz/V, and the ring's drift works against the correction | The loop bench runs at the code of the logic's own calibration on its tuning curve and hold levels. At code 5 the error fell from 146.3 to 69.1 ps (0.472) with VTUNE rising 25.5 mV, and the settling run locked after 62 cycles and held 108 of 170 |
 | gain_ratio of 0.835 for the settling run at ff_cold, against 0.85 | First taken to be the pump's DC current, as the charge reaching the filter in the transistor run is 0.93 (tt) to 0.90 (ff_cold) of that current times the net UP time | The pump is measured in pulse mode, with the product's pfd and VCTRL held. Its effective current is within 1.2 % of the DC value (471.0 against 476.6 uA at ff_cold), so the ratio moved by about 1 % only |
 | gain_ratio of the settling run at ff_cold still 0.827 at code 5 (L3) | The deficit lies in the first 30 cycles, fitted from cycle 40 on the ratio is 0.958. In that part the pump's own charge a cycle (a 0 V source between pump and VCTRL in a 330 ns copy of the deck) is 0.79 to 0.85 of its current times the net UP time for 280 to 680 ps pulses, after ringing between 0.61 and 1.19 over the first ten cycles, while VCTRL rises 0.1 to 0.35 V during each pulse. With VCTRL held, pulses of 500 and 1000 ps give 0.97 to 0.99 | Not fixed; listed as a miss |
+| The settling run at tt lost lock with its largest step at 100 or 200 ps (its last errors scattered up to 32 ps against the 25 ps tolerance), and at 60 ps saved only 8 % of its CPU | The detector's pulses and the edges it compares need the fine step, and a coarser one adds Newton iterations a point | The step stays at 40 ps (`runs/loop_cpu.md`) |
+| With pulse marks that put short steps around each reference edge, the settling run at 100 and 200 ps still lost lock, its errors settling 30 to 40 ps from the 40 ps run's | The pump's pulses themselves, not only their reading, need the finer step | Not kept (`runs/loop_cpu.md`) |
 
 ## Model bench run time
 
