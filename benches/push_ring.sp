@@ -10,6 +10,7 @@
 .param freq_a=25meg
 .param freq_b=50meg
 .param kick=200u
+.param spread=0
 .param stop=10n
 .csparam stop={stop}
 
@@ -57,8 +58,7 @@ cl6n ph6n 0 60f
 cl7p ph7p 0 60f
 cl7n ph7n 0 60f
 
-* band, enable, control voltage and a start kick into one tank (the band probes set it to 0 and
-* start the ring from every tank)
+* band, enable, control voltage and the start
 vb0 b0_s 0 {bit0*vdd}
 rb0 b0_s b0 100
 vb1 b1_s 0 {bit1*vdd}
@@ -73,8 +73,14 @@ vtune vtune_s 0 {vtune_v}
 rtune vtune_s vtune 10
 ikick 0 d0p pwl(0 0 0.1n 0 0.2n {kick} 0.5n {kick} 0.6n 0)
 
-* probes on the bias nodes, a small current into one of them and the probes' start, written by
-* the step
+* The band probes start the ring with a 50 ps pulse across every tank instead (spread), each core
+* 31 ps (45 degrees) after the one before, which reaches nearly the full swing within 1 ns.
+ikick0 d0n d0p pwl(0 0 100p 0 110p {spread} 150p {spread} 160p 0)
+ikick1 d1n d1p pwl(0 0 131p 0 141p {spread} 181p {spread} 191p 0)
+ikick2 d2n d2p pwl(0 0 162p 0 172p {spread} 212p {spread} 222p 0)
+ikick3 d3n d3p pwl(0 0 193p 0 203p {spread} 243p {spread} 253p 0)
+
+* probes on the bias nodes and a small current into one of them, written by the step
 .include push_probes.spice
 
 .control

@@ -952,25 +952,37 @@ def frequency_pushing(base, other, start, stop, tones, supply, order=2):
             for f, shifted, source in zip(tones, found, supply)]
 
 
-def loop_pushing(model_worst, measured, path_difference, buffer):
+def step_pushing(base, other, start, stop, step):
+    """Frequency pushing (Hz/V) of a supply step: other's frequency less base's, over step (V)."""
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"a supply step of {step!r} V gives no pushing")
+    return frequency_shift(base, other, start, stop) / step
+
+
+def loop_pushing(low, tones, measured, path_difference, buffer):
     """The pushing that the loop model takes from the pushing step.
 
-    The ring's figure (Hz/V) is the largest of the model's worst over the band and the measured
-    tones, the paths' (s/V) the largest difference of the two paths, and the buffer's (s/V) its
-    largest delay pushing, each by magnitude over the tones.
+    The ring's figures are the step's pushing low (Hz/V) and the measured pushing at each supply
+    tone (Hz), the paths' (s/V) the largest difference of the two paths, and the buffer's (s/V) its
+    largest delay pushing, each by magnitude over its tones.
     """
-    if len(measured) < 1:
-        raise MeasureError("the ring pushing needs a measured tone besides the model's worst")
-    groups = {"ring": [model_worst, *measured], "path": list(path_difference),
+    tones = [float(f) for f in tones]
+    if len(tones) < 1 or len(measured) != len(tones):
+        raise MeasureError(f"{len(measured)} measured ring tones for tones {tones}")
+    groups = {"low": [low], "ring": list(measured), "path": list(path_difference),
               "buffer": list(buffer)}
-    found = {}
+    sizes = {}
     for name, values in groups.items():
-        sizes = np.abs(np.asarray(values, dtype=complex))
-        if sizes.size < 1 or not np.all(np.isfinite(sizes)):
+        found = np.abs(np.asarray(values, dtype=complex))
+        if found.size < 1 or not np.all(np.isfinite(found)):
             raise MeasureError(f"the {name} pushing needs finite values, not {values}")
-        found[name] = float(np.max(sizes))
-    return {"osc_hz_per_v": found["ring"], "path_s_per_v": found["path"],
-            "buf_s_per_v": found["buffer"]}
+        sizes[name] = found
+    order = np.argsort(tones)
+    return {"low_hz_per_v": float(sizes["low"][0]),
+            "tone_hz": [tones[index] for index in order],
+            "tones_hz_per_v": [float(sizes["ring"][index]) for index in order],
+            "path_s_per_v": float(np.max(sizes["path"])),
+            "buf_s_per_v": float(np.max(sizes["buffer"]))}
 
 
 def disagreement_pct(measured, predicted):

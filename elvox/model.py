@@ -9,6 +9,7 @@ from elvox.measure import MeasureError
 
 SUPPLY_SINE_V = 0.01
 SUPPLY_SWEEP_HZ = (100e3, 50e6)
+LOW_PUSH_HZ = 3e6
 PUMP_UNIT_CODES = 6
 
 
@@ -279,15 +280,43 @@ def mismatch_spur(p, up, down, reset):
 
 # supply pushing
 
+def oscillator_pushing(push, f):
+    """The ring's pushing (Hz/V, by magnitude) for a supply ripple at frequencies f.
+
+    Up to LOW_PUSH_HZ it is the whole shift of a supply step, every path moving together
+    (low_hz_per_v). From the lowest tone up it is the tones' figures (tones_hz_per_v at tone_hz),
+    interpolated in log frequency between tones and held beyond the highest. Between LOW_PUSH_HZ
+    and the lowest tone neither was measured, so the largest of the step's and every tone's
+    figure is taken there.
+    """
+    try:
+        low = abs(float(push["low_hz_per_v"]))
+        tones = np.asarray(push["tone_hz"], dtype=float)
+        sizes = np.abs(np.asarray(push["tones_hz_per_v"], dtype=complex))
+    except KeyError as missing:
+        raise MeasureError(f"pushing figure {missing} is missing") from None
+    if tones.ndim != 1 or tones.size < 1 or tones.shape != sizes.shape:
+        raise MeasureError(f"{tones.size} tones for {sizes.size} tone pushings")
+    if not (np.all(np.isfinite(tones)) and np.all(np.isfinite(sizes)) and np.isfinite(low)):
+        raise MeasureError("the ring's pushing needs finite figures")
+    if np.any(np.diff(tones) <= 0) or tones[0] < LOW_PUSH_HZ:
+        raise MeasureError(f"the tones {tones.tolist()} Hz must rise from {LOW_PUSH_HZ:g} Hz up")
+
+    f = np.asarray(f, dtype=float)
+    found = np.interp(np.log(f), np.log(tones), sizes)
+    found = np.where(f < tones[0], max(low, float(np.max(sizes))), found)
+    return np.where(f <= LOW_PUSH_HZ, low, found)
+
+
 def supply_jitter_terms(p, push, f):
     """Peak-to-peak jitter (s) of each supply path for the supply sine at frequencies f."""
     try:
-        oscillator = abs(float(push["osc_hz_per_v"]))
         path = abs(float(push["path_s_per_v"]))
         buffer = abs(float(push["buf_s_per_v"]))
     except KeyError as missing:
         raise MeasureError(f"pushing figure {missing} is missing") from None
     f = np.asarray(f, dtype=float)
+    oscillator = oscillator_pushing(push, f)
     f_out = p.n * p.f_ref
     swing = 2 * SUPPLY_SINE_V
 

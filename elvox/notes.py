@@ -395,7 +395,8 @@ def lpf(corner):
 NOMINAL = dict(icp=450e-6, r1=4.67e3, c1=75e-12, c2=1.75e-12, r3=2.0e3, c3=0.1e-12, c_load=0.02e-12,
                r_ch=2.5e3, c_ch=1.3e-12, kvco=250e6)
 LOOP_GAINS = (0.60, 0.68, 0.85, 1.00, 1.05, 1.15)
-BUDGET_PUSH = {"osc_hz_per_v": 8e6, "path_s_per_v": 30e-12, "buf_s_per_v": 25e-12}
+BUDGET_PUSH = {"low_hz_per_v": 8e6, "tone_hz": [25e6, 50e6], "tones_hz_per_v": [8e6, 8e6],
+               "path_s_per_v": 30e-12, "buf_s_per_v": 25e-12}
 
 
 @job("loop_gain")

@@ -19,25 +19,23 @@ RING_INSTANCE = "xring"
 TAIL_FEED = "BIAS"
 TAIL_GATES = ("TAILP", "TAILN")
 
-# ring: a supply step and a small current into each bias node, then a supply tone, each against
-# one run without either. The tone sits at the top of the band, where the prediction is largest.
+# ring: a supply step and a small current into each bias node, then two supply tones, each against
+# one run without either. The tones need 0.9 of a period of 25 MHz, the lower tone and their beat.
 STEP = 0.02
 INJECTION = 0.5e-6
 MOST_INJECTION = 50e-6
 OP_STOP = 20e-12
 STEP_SETTLE = 4.5e-9
 STEP_SPAN = 3e-9
-RING_TONES = (50e6,)
-RING_WINDOW = (6.5e-9, 26.5e-9)
-RING_STOP = 27e-9
+RING_TONES = (25e6, 50e6)
+RING_WINDOW = (6.5e-9, 42.9e-9)
+RING_STOP = 43e-9
 PROBE_STOP = 3e-9
 PROBE_WINDOW = (1.5e-9, 2.9e-9)
 
-# The band probes start the ring as the ring step does, with a 50 ps pulse across every tank, each
-# core 31 ps (45 degrees) after the one before, which reaches nearly the full swing within 1 ns. The
+# The band probes start the ring as the ring step does, from every tank (the deck's spread). The
 # step and tone runs keep the kick into one tank, because their sensitivities moved with the start.
-SPREAD_KICK = [f"ikick{core} d{core}n d{core}p pwl(0 0 {100 + 31 * core}p 0 {110 + 31 * core}p 3m "
-               f"{150 + 31 * core}p 3m {160 + 31 * core}p 0)" for core in range(4)]
+SPREAD = 3e-3
 
 # a typical band step, for the band search's first jump
 BAND_STEP = 45e6
@@ -154,7 +152,7 @@ def probe_name(node):
 
 # generated includes
 
-def probes_include(found, injected=None, spread=False):
+def probes_include(found, injected=None):
     # A bench may drive a bias node from an ideal source to take a partial derivative. Here a
     # small current into one node moves it by about STEP and the runs are solved together, so
     # that every other node keeps its own network.
@@ -176,8 +174,6 @@ def probes_include(found, injected=None, spread=False):
         else:
             targets = [feed]
         lines += [f"iinject{index} 0 {node} {current:.4g}" for index, node in enumerate(targets)]
-    if spread:
-        lines += SPREAD_KICK
     lines += [".control", f"set probes = ( {' '.join(names)} )", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -209,9 +205,9 @@ def ring_run(corner, tag, found, band, vtune, stop, injected=None, params=None, 
     injected is a path's name and the current (A) into its feed, or None. spread starts the ring
     from every tank instead of the kick into one.
     """
-    write(corner, tag, "push_probes.spice", probes_include(found, injected, spread))
+    write(corner, tag, "push_probes.spice", probes_include(found, injected))
     params = {**band_bits(band), "vtune_v": f"{vtune:.5f}", "stop": f"{stop:.4g}",
-              **({"kick": 0} if spread else {}), **(params or {})}
+              **({"kick": 0, "spread": SPREAD} if spread else {}), **(params or {})}
     return decks.run(corner, "push_ring", params, tag=tag)
 
 
@@ -357,8 +353,8 @@ def band_prediction(freq, gates, sensitivity):
     return float(np.max(np.abs(total[band])))
 
 
-def tone_run(corner, deck, tones, stop, amplitude=RIPPLE):
-    params = {**tone_params(tones, amplitude), "stop": f"{stop:.4g}"}
+def tone_run(corner, deck, tones, stop, amplitude=RIPPLE, params=None):
+    params = {**tone_params(tones, amplitude), "stop": f"{stop:.4g}", **(params or {})}
     return decks.run(corner, deck, params, tag=deck if amplitude else f"{deck}_quiet")
 
 
@@ -374,12 +370,16 @@ def path_pushing(corner):
     return found
 
 
-def buffer_pushing(corner):
-    # The buffer's shift is a few tens of femtoseconds, near the integration's own error, so it
-    # is taken against a run without tones rather than against the input's grid.
+def buffer_pushing(corner, swing):
+    """The buffer's delay pushing (s/V) at each tone, driven with swing (V) a side.
+
+    The buffer's shift is a few tens of femtoseconds, near the integration's own error, so it is
+    taken against a run without tones rather than against the input's grid.
+    """
     edges = []
     for amplitude in (0.0, RIPPLE):
-        table = tone_run(corner, "push_buffer", BUFFER_TONES, BUFFER_STOP, amplitude)
+        table = tone_run(corner, "push_buffer", BUFFER_TONES, BUFFER_STOP, amplitude,
+                         params={"swing": f"{swing:.4f}"})
         edges.append(measure.crossings(measure.column(table, "time"),
                                        measure.column(table, "out")))
     times, shift = measure.edge_shift(*edges, *BUFFER_WINDOW)
@@ -423,10 +423,17 @@ def pushing(corner, results):
                          injected, params=extra)
         moved = gate_means(table, found, *window)
         changes.append([extra.get("step_vdd", 0.0)] + [moved[path] - rest[path] for path in found])
-        shifts.append(measure.frequency_shift(base, drain_edges(table), *window))
+        edges = drain_edges(table)
+        shifts.append(measure.frequency_shift(base, edges, *window))
+        if name == "vdd":
+            stepped = edges
     sensitivity = dict(zip(names, measure.partial_derivatives(changes, shifts)))
 
-    # ring under a supply tone
+    # The supply step run starts from its own operating point, so every bias has settled to the
+    # stepped supply and its shift is the whole pushing below the bias networks' corners.
+    low = measure.step_pushing(base, stepped, *window, STEP)
+
+    # ring under two supply tones
     sine = drain_edges(ring_run(corner, "push_sine", found, band, vtune, RING_STOP,
                                 params=tone_params(RING_TONES)))
     measured = measure.frequency_pushing(base, sine, *RING_WINDOW, RING_TONES,
@@ -435,10 +442,12 @@ def pushing(corner, results):
     agree = [measure.disagreement_pct(m, p) for m, p in zip(measured, predicted)]
     model_worst = band_prediction(freq, gates, sensitivity)
 
-    # delays
+    # delays, the buffer driven with the ring's own swing
     path = path_pushing(corner)
     difference = [r - f for r, f in zip(path["ref_ck"], path["fb_ck"])]
-    buffer = buffer_pushing(corner)
+    swing = measure.swing_a_side(measure.column(quiet, "time"), measure.column(quiet, "v(d0p,d0n)"),
+                                 *RING_WINDOW)
+    buffer = buffer_pushing(corner, swing)
 
     strings = [name for name in found if name.startswith("string_")]
     return {
@@ -457,6 +466,7 @@ def pushing(corner, results):
         "sens_tail_mhz_per_v": round(sensitivity["tail"] / 1e6, 1),
         **({"sens_channel_mhz_per_v": round(sensitivity["vtune"] / 1e6, 1)}
            if "vtune" in sensitivity else {}),
+        "push_low_mhz_per_v": mhz(low),
         "push_osc_mhz_per_v": [mhz(value) for value in measured],
         "push_predict_mhz_per_v": [mhz(value) for value in predicted],
         "push_agree_pct": [round(value, 1) for value in agree],
@@ -464,6 +474,7 @@ def pushing(corner, results):
         "ref_ps_per_v": [ps(value) for value in path["ref_ck"]],
         "fb_ps_per_v": [ps(value) for value in path["fb_ck"]],
         "path_diff_ps_per_v": [ps(value) for value in difference],
+        "buf_drive_v": round(swing, 3),
         "buf_ps_per_v": [ps(value) for value in buffer],
-        "_push": measure.loop_pushing(model_worst, measured, difference, buffer),
+        "_push": measure.loop_pushing(low, RING_TONES, measured, difference, buffer),
     }

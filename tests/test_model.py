@@ -257,52 +257,112 @@ def test_phase_step_settles():
 
 # supply jitter
 
-PUSH = {"osc_hz_per_v": 8e6, "path_s_per_v": 30e-12, "buf_s_per_v": 25e-12}
+TONES = [25e6, 50e6]
 
 
-def only(name, value):
-    push = {key: 0.0 for key in PUSH}
-    push[name] = value
-    return push
+def pushes(low, tones, path=0.0, buffer=0.0):
+    return {"low_hz_per_v": low, "tone_hz": TONES, "tones_hz_per_v": list(tones),
+            "path_s_per_v": path, "buf_s_per_v": buffer}
+
+
+def flat(value):
+    return pushes(value, [value, value])
+
+
+PUSH = pushes(8e6, [8e6, 8e6], 30e-12, 25e-12)
 
 
 def test_buffer_pushing_adds_directly():
-    assert model.supply_jitter_ps(TT, only("buf_s_per_v", 25e-12)) == pytest.approx(0.5)
-    assert model.supply_jitter_ps(TT, only("buf_s_per_v", -25e-12)) == pytest.approx(0.5)
+    assert model.supply_jitter_ps(TT, pushes(0, [0, 0], buffer=25e-12)) == pytest.approx(0.5)
+    assert model.supply_jitter_ps(TT, pushes(0, [0, 0], buffer=-25e-12)) == pytest.approx(0.5)
 
 
 def test_path_pushing_follows_jitter_transfer_peak():
     _, peaking = model.closed_loop(TT)
     expected = 0.6 * 10 ** (peaking / 20)
-    assert model.supply_jitter_ps(TT, only("path_s_per_v", 30e-12)) == pytest.approx(expected, rel=0.01)
+    assert model.supply_jitter_ps(TT, pushes(0, [0, 0], path=30e-12)) == \
+        pytest.approx(expected, rel=0.01)
 
 
 def test_oscillator_pushing_free_running():
     # a loop far too slow to correct, so the worst is the free-running wander at 100 kHz
     slow = scaled(icp=1e-6)
     expected = 2 * 8e6 * 0.01 / (2 * math.pi * 100e3 * 4.0e9) * 1e12
-    assert model.supply_jitter_ps(slow, only("osc_hz_per_v", -8e6)) == pytest.approx(expected, rel=0.01)
+    assert model.supply_jitter_ps(slow, flat(-8e6)) == pytest.approx(expected, rel=0.01)
 
 
 def test_oscillator_pushing_is_worst_near_bandwidth():
     f = np.logspace(5, np.log10(50e6), 400)
-    term = model.supply_jitter_terms(TT, only("osc_hz_per_v", 8e6), f)["oscillator"]
+    term = model.supply_jitter_terms(TT, flat(8e6), f)["oscillator"]
     worst = f[np.argmax(term)]
     assert 1e6 < worst < 4e6
-    assert model.supply_jitter_ps(TT, only("osc_hz_per_v", 8e6)) == pytest.approx(2.73, abs=0.02)
+    assert model.supply_jitter_ps(TT, flat(8e6)) == pytest.approx(2.73, abs=0.02)
 
 
 def test_supply_terms_add_in_magnitude():
     total = model.supply_jitter_ps(TT, PUSH)
-    parts = [model.supply_jitter_ps(TT, only(name, value)) for name, value in PUSH.items()]
+    parts = [model.supply_jitter_ps(TT, flat(8e6)),
+             model.supply_jitter_ps(TT, pushes(0, [0, 0], path=30e-12)),
+             model.supply_jitter_ps(TT, pushes(0, [0, 0], buffer=25e-12))]
     assert max(parts) < total <= sum(parts) + 1e-9
-    flipped = {"osc_hz_per_v": -8e6, "path_s_per_v": -30e-12, "buf_s_per_v": 25e-12}
+    flipped = pushes(-8e6, [-8e6, 8e6j], -30e-12, 25e-12)
     assert model.supply_jitter_ps(TT, flipped) == pytest.approx(total)
 
 
 def test_supply_jitter_needs_every_term():
+    for name in PUSH:
+        push = dict(PUSH)
+        del push[name]
+        with pytest.raises(MeasureError):
+            model.supply_jitter_ps(TT, push)
+
+
+# pushing by the ripple's frequency
+
+@pytest.mark.parametrize("low, high", [(20e6, 4e6), (4e6, 20e6)])
+def test_oscillator_pushing_by_band(low, high):
+    f = np.array([100e3, 1e6, 3e6, 3.1e6, 10e6, 24e6, 25e6, 35e6, 50e6])
+    found = model.oscillator_pushing(pushes(-low, [high, -high]), f)
+    between = max(low, high)
+    assert found == pytest.approx([low, low, low, between, between, between, high, high, high])
+
+    # each band's jitter term is the flat pushing's of that band
+    terms = model.supply_jitter_terms(TT, pushes(low, [high, high]), f)["oscillator"]
+    assert terms[:3] == pytest.approx(model.supply_jitter_terms(TT, flat(low), f[:3])["oscillator"])
+    assert terms[-3:] == pytest.approx(model.supply_jitter_terms(TT, flat(high), f[-3:])["oscillator"])
+
+
+def test_oscillator_pushing_between_unequal_tones():
+    # log interpolation: midway between 25 and 50 MHz in log is the mean, held beyond 50 MHz
+    push = pushes(1e6, [10e6, 30e6])
+    found = model.oscillator_pushing(push, [25e6, math.sqrt(25e6 * 50e6), 50e6, 60e6, 10e6])
+    assert found == pytest.approx([10e6, 20e6, 30e6, 30e6, 30e6])
+    found = model.oscillator_pushing(pushes(1e6, [30e6, 10e6]), [25e6, 50e6, 60e6])
+    assert found == pytest.approx([30e6, 10e6, 10e6])
+
+
+@pytest.mark.parametrize("low, high", [(8e6, 100 * 8e6), (100 * 8e6, 8e6)])
+def test_supply_jitter_follows_each_band(low, high):
+    # With a loop far too slow to correct, the free-running wander K / f is worst at the lowest
+    # frequency of the band with the larger pushing: 100 kHz for the step's figure, just above
+    # 3 MHz for the tones' (which rule from 3 MHz up when they are the larger).
+    slow = scaled(icp=1e-6)
+    worst, at = (low, 100e3) if low * 30 > high else (high, 3e6)
+    expected = 2 * worst * 0.01 / (2 * math.pi * at * 4.0e9) * 1e12
+    assert model.supply_jitter_ps(slow, pushes(low, [high, high])) == pytest.approx(expected, rel=0.03)
+
+
+def test_oscillator_pushing_refuses_bad_tones():
     with pytest.raises(MeasureError):
-        model.supply_jitter_ps(TT, {"osc_hz_per_v": 8e6, "buf_s_per_v": 25e-12})
+        model.oscillator_pushing(dict(PUSH, tone_hz=[50e6, 25e6]), [1e6])
+    with pytest.raises(MeasureError):
+        model.oscillator_pushing(dict(PUSH, tone_hz=[1e6, 25e6]), [1e6])
+    with pytest.raises(MeasureError):
+        model.oscillator_pushing(dict(PUSH, tones_hz_per_v=[8e6]), [1e6])
+    with pytest.raises(MeasureError):
+        model.oscillator_pushing(dict(PUSH, low_hz_per_v=np.nan), [1e6])
+    with pytest.raises(MeasureError):
+        model.oscillator_pushing(dict(PUSH, tone_hz=[]), [1e6])
 
 
 # pump mismatch

@@ -172,6 +172,20 @@ def test_frequency_shift_size_and_sign():
     assert measure.frequency_shift(base, slower, 3e-9, 8e-9) == pytest.approx(-1.3e6, rel=1e-3)
 
 
+def test_step_pushing_size_and_sign():
+    base = ring_edges(8e-9, lambda t: 0 * t)
+    faster = ring_edges(8e-9, lambda t: 0 * t + 0.4e6)
+    slower = ring_edges(8e-9, lambda t: 0 * t - 0.1e6)
+    assert measure.step_pushing(base, faster, 3e-9, 8e-9, 0.02) == pytest.approx(20e6, rel=1e-3)
+    assert measure.step_pushing(base, slower, 3e-9, 8e-9, 0.02) == pytest.approx(-5e6, rel=1e-3)
+    assert measure.step_pushing(base, slower, 3e-9, 8e-9, -0.02) == pytest.approx(5e6, rel=1e-3)
+    for step in (0.0, np.nan):
+        with pytest.raises(MeasureError):
+            measure.step_pushing(base, faster, 3e-9, 8e-9, step)
+    with pytest.raises(MeasureError):
+        measure.step_pushing(base, faster[:2], 3e-9, 8e-9, 0.02)
+
+
 def test_frequency_pushing_from_a_supply_sine():
     supply = [measure.sine_phasor(0.01), measure.sine_phasor(0.01)]
     # 40 MHz/V at 25 MHz in phase, 20 MHz/V at 50 MHz lagging 90 degrees
@@ -347,55 +361,62 @@ def test_held_vtune_is_injected_at_its_nodes():
 
 
 def test_probe_start_pulses_every_tank_45_degrees_apart():
-    from elvox import pushing
+    from elvox import decks, pushing
 
-    found = {"vg2": ("vg2", ["vg2"], False)}
-    assert "ikick" not in pushing.probes_include(found)
-    lines = [line.split() for line in pushing.probes_include(found, spread=True).splitlines()
-             if line.startswith("ikick")]
-    assert [line[1:3] for line in lines] == [[f"d{core}n", f"d{core}p"] for core in range(4)]
-    starts = [float(line[5].rstrip("p")) for line in lines]
+    deck = (decks.BENCHES / "push_ring.sp").read_text()
+    _, body = decks.filled(deck, {"spread": pushing.SPREAD})
+    lines = [line.split() for line in body.splitlines() if line.startswith("ikick")]
+    spread = [line for line in lines if "{spread}" in " ".join(line)]
+    assert [line[1:3] for line in spread] == [[f"d{core}n", f"d{core}p"] for core in range(4)]
+    starts = [float(line[5].rstrip("p")) for line in spread]
     assert np.allclose(np.diff(starts), 1e12 / pushing.F_OUT / 8, atol=0.5)
+    assert "ikick" not in pushing.probes_include({"vg2": ("vg2", ["vg2"], False)})
 
 
 # what the loop model takes
 
 def test_loop_pushing_takes_the_largest_in_both_orders():
-    ring = [25e6 + 10e6j, -41e6]
     paths = [-19.3e-12, 2.8e-12]
     buffers = [2.1e-12, -2.4e-12]
-    found = measure.loop_pushing(29.7e6, ring, paths, buffers)
-    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    found = measure.loop_pushing(-19.7e6, (25e6, 50e6), [25e6 + 10e6j, -41e6], paths, buffers)
+    assert found["low_hz_per_v"] == pytest.approx(19.7e6)
+    assert found["tone_hz"] == [25e6, 50e6]
+    assert found["tones_hz_per_v"] == pytest.approx([abs(25e6 + 10e6j), 41e6])
     assert found["path_s_per_v"] == pytest.approx(19.3e-12)
     assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
-    found = measure.loop_pushing(29.7e6, ring[::-1], paths[::-1], buffers[::-1])
-    assert found["osc_hz_per_v"] == pytest.approx(41e6)
+    found = measure.loop_pushing(19.7e6, (50e6, 25e6), [-41e6, 25e6 + 10e6j], paths[::-1],
+                                 buffers[::-1])
+    assert found["tone_hz"] == [25e6, 50e6]
+    assert found["tones_hz_per_v"] == pytest.approx([abs(25e6 + 10e6j), 41e6])
     assert found["path_s_per_v"] == pytest.approx(19.3e-12)
     assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
-    # the model's worst wins when it is the largest
-    assert measure.loop_pushing(50e6, ring, paths, buffers)["osc_hz_per_v"] == pytest.approx(50e6)
 
 
 def test_loop_pushing_refuses_missing_values():
+    tones = (25e6, 50e6)
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [], [1e-12, 2e-12], [1e-12, 2e-12])
+        measure.loop_pushing(5e6, tones, [], [1e-12, 2e-12], [1e-12, 2e-12])
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [40e6], [], [1e-12, 2e-12])
+        measure.loop_pushing(5e6, tones, [40e6], [1e-12, 2e-12], [1e-12, 2e-12])
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [])
+        measure.loop_pushing(5e6, tones, [40e6, 30e6], [], [1e-12, 2e-12])
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [np.nan], [1e-12, 2e-12], [1e-12, 2e-12])
+        measure.loop_pushing(5e6, tones, [40e6, 30e6], [1e-12, 2e-12], [])
     with pytest.raises(MeasureError):
-        measure.loop_pushing(30e6, [40e6], [1e-12, 2e-12], [np.inf])
+        measure.loop_pushing(5e6, tones, [np.nan, 30e6], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(np.inf, tones, [40e6, 30e6], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        measure.loop_pushing(5e6, tones, [40e6, 30e6], [1e-12, 2e-12], [np.inf])
 
 
-def test_loop_pushing_from_one_tone():
-    found = measure.loop_pushing(29.7e6, [-40.8e6], [-15.5e-12, 16.1e-12], [2.4e-12])
-    assert found["osc_hz_per_v"] == pytest.approx(40.8e6)
-    assert found["path_s_per_v"] == pytest.approx(16.1e-12)
-    assert found["buf_s_per_v"] == pytest.approx(2.4e-12)
-    assert measure.loop_pushing(45e6, [-40.8e6], [1e-12], [2e-12])["osc_hz_per_v"] == \
-        pytest.approx(45e6)
+def test_loop_pushing_feeds_the_model():
+    from elvox import model
+
+    found = measure.loop_pushing(-4e6, (25e6, 50e6), [30e6, -10e6j], [-15.5e-12, 16.1e-12],
+                                 [2.4e-12])
+    assert model.oscillator_pushing(found, [1e6, 10e6, 25e6, 50e6]) == \
+        pytest.approx([4e6, 30e6, 30e6, 10e6])
 
 
 def test_tone_params_for_one_and_two_tones():
