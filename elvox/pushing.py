@@ -27,6 +27,7 @@ MOST_INJECTION = 50e-6
 OP_STOP = 20e-12
 STEP_SETTLE = 4.5e-9
 STEP_SPAN = 3e-9
+LOW_SPAN = 6e-9
 RING_TONES = (25e6, 50e6)
 RING_WINDOW = (6.5e-9, 42.9e-9)
 RING_STOP = 43e-9
@@ -419,8 +420,10 @@ def pushing(corner, results):
     for name in names:
         extra = {"step_vdd": STEP} if name == "vdd" else {}
         injected = (name, currents[name]) if name in currents else None
-        table = ring_run(corner, f"push_step_{name}", found, band, vtune, window[1] + 0.1e-9,
-                         injected, params=extra)
+        # the supply step's run is held longer, for the whole pushing's wider window
+        stop = begin + (LOW_SPAN if name == "vdd" else STEP_SPAN) + 0.1e-9
+        table = ring_run(corner, f"push_step_{name}", found, band, vtune, stop, injected,
+                         params=extra)
         moved = gate_means(table, found, *window)
         changes.append([extra.get("step_vdd", 0.0)] + [moved[path] - rest[path] for path in found])
         edges = drain_edges(table)
@@ -429,9 +432,9 @@ def pushing(corner, results):
             stepped = edges
     sensitivity = dict(zip(names, measure.partial_derivatives(changes, shifts)))
 
-    # The supply step run starts from its own operating point, so every bias has settled to the
+    # The supply step's run starts from its own operating point, so every bias has settled to the
     # stepped supply and its shift is the whole pushing below the bias networks' corners.
-    low = measure.step_pushing(base, stepped, *window, STEP)
+    low = measure.step_pushing(base, stepped, begin, begin + LOW_SPAN, STEP)
 
     # ring under two supply tones
     sine = drain_edges(ring_run(corner, "push_sine", found, band, vtune, RING_STOP,
