@@ -89,14 +89,22 @@ aims below the nominal gain, so that the measured bands land inside 2.5 to 4 MHz
 A supply sine of amplitude A = 10 mV at f_m reaches the output by three paths, whose peak-to-peak
 jitter is added in magnitude:
 
-    J(f_m) = 2 A ( |K_push| / (2 pi f_m f_out) |1 - H(f_m)| + |D_path| |H(f_m)| + |D_buf| )
+    J(f_m) = 2 A ( |K_push(f_m)| / (2 pi f_m f_out) |1 - H(f_m)| + |D_path| |H(f_m)| + |D_buf| )
 
-K_push (Hz/V) is the oscillator's pushing, whose free-running phase wander the loop removes below
-its bandwidth. D_path (s/V) is the delay pushing of the reference path less that of the feedback
-path, which the loop passes to the output in band. D_buf (s/V) is the phase buffer's delay pushing,
-outside the loop. `supply_jitter_ps` gives the worst J over 400 frequencies spaced evenly in log
-from 100 kHz to 50 MHz, in ps. The budget sensitivities of the plan (8 MHz/V, 30 ps/V and 25 ps/V)
-give 3.94 ps at a loop gain of 1 and 4.42 ps at 0.85 with the nominal values above (notes bench
+K_push(f_m) (Hz/V) is the oscillator's pushing at the ripple's frequency, whose free-running
+phase wander the loop removes below its bandwidth. Up to 3 MHz it is the whole frequency shift of a
+supply step with every path moving together, so the biases, the coil taps and the buffers' supply
+all settled (push_low). From 25 MHz up it is the pushing measured at the supply tones of 25 and 50
+MHz, interpolated in log frequency between them and held at the 50 MHz figure beyond. Between 3
+and 25 MHz neither was measured, and the AC-coupled varactor and tail feeds move from their
+settled share of a ripple toward their share at the tones, so the largest of push_low and the
+two tones' figures is taken there (`model.oscillator_pushing`).
+
+D_path (s/V) is the delay pushing of the reference path less that of the feedback path, which
+the loop passes to the output in band. D_buf (s/V) is the phase buffer's delay pushing, outside
+the loop. `supply_jitter_ps` gives the worst J over 400 frequencies spaced evenly in log
+from 100 kHz to 50 MHz, in ps. The budget sensitivities of the plan (8 MHz/V at every frequency, 30 ps/V
+and 25 ps/V) give 3.94 ps at a loop gain of 1 and 4.42 ps at 0.85 with the nominal values above (notes bench
 loop_gain).
 
 ## Pump mismatch
@@ -194,7 +202,7 @@ at a rail and the feedback count short. For small errors the plant follows `phas
 | Pump current at each ICP code, hold levels | pump step, `_icp` and `_levels` |
 | UP and DN currents at each ICP code and VCTRL level | pump step, `_sides` |
 | Detector reset width t_rst | spur step, `_reset_s` (printed as `pfd_reset_ps`) |
-| K_push, D_path, D_buf | pushing step, `_push` |
+| push_low, the tones' pushing, D_path, D_buf | pushing step, `_push` |
 
 The ring step steps VTUNE from 0.55 to 0.65 V after its last slot at 0.55 V and fits the charge
 over the next 10 ns, as the loop bench's tuning run does over 16 ns (Loop bench, "Varactor channel

@@ -3,9 +3,9 @@
 A ripple on VDD reaches the output phase in two ways. It pulls the ring's frequency, through the
 bias networks that feed the cores and through the drains' own tie to VDD, and it moves the delays
 of the reference path, the feedback path and the phase buffers. The model bench's step `pushing`
-(`elvox/pushing.py`) measures both at the corner, on the schematic, and passes three numbers to
-the loop model in `_push`: the ring's pushing in Hz/V, the difference of the two paths' delay
-sensitivities in s/V and the phase buffer's in s/V. Every figure is computed in
+(`elvox/pushing.py`) measures both at the corner, on the schematic, and passes them to the loop
+model in `_push`: the ring's pushing in Hz/V below 3 MHz and at the supply tones of 25 and 50 MHz,
+the difference of the two paths' delay sensitivities in s/V and the phase buffer's in s/V. Every figure is computed in
 `elvox/measure.py`, and a run that fails or a waveform that can't be read ends the step with an
 error.
 
@@ -65,15 +65,27 @@ and every node keeps its own network. The VDD figure is then the direct effect w
 still: the drains on their centre taps, the bank switches on their inverted bits and the buffers'
 load.
 
-`push_sine` puts one 10 mV tone on VDD at 50 MHz, and its edge shift against `push_base` from
-6.5 to 26.5 ns, one period of the tone, is fitted with the tone and a quadratic background. The
-frequency phasor is the shift's phasor times -f j w, and its ratio to the supply phasor is the
-pushing at the tone. The prediction is the direct figure plus the sum, over the paths, of each
-sensitivity times the .ac transfer to the nodes it reaches, in magnitude and phase. The same sum
-over the whole band gives the worst pushing. The tone sits at the top of the band, where the
-prediction is largest, and a period of it has to fit in the run, which costs about 3 s of CPU for
-each simulated ns. Two tones in the band (25 and 50 MHz) need 36 ns of window, because their
-difference has to be resolved as well.
+The supply step's run starts from its own operating point at VDD + 20 mV, so every node of the
+ring, bias_ref and the buffers starts at its settled value for the stepped supply. Its frequency
+shift against `push_base`, divided by 20 mV, is the whole pushing with every path moving together
+(`push_low_mhz_per_v`), which the loop model takes below 3 MHz. It is read over 6 ns from the start
+of the step window, so this one run is held 3 ns longer than the others. Runs of the same deck held
+for 20 ns at tt (band 9, schematic, outside the step) show the reading's resolution. Over 6 ns
+windows starting 2.5 to 9.5 ns after the ring's start it read 20.3 to 18.4 MHz/V with a 20 mV step
+and 19.7 to 17.9 with 40 mV, and 19.2 and 19.2 in the step's own window. Over 3 ns windows it
+spread from 17.7 to 21.5 MHz/V. The reading falls by about 0.3 MHz/V a ns as the start-up's
+disturbance of the AC-coupled feeds dies away, so the step's figure may lie up to 10 % above the
+settled one. A run of the ring with its bias and buffers at tt outside the model bench, every
+supply stepped together, gave +19.7 MHz/V (design review, row 32).
+
+`push_sine` puts two 10 mV tones on VDD, at 25 and 50 MHz, and its edge shift against `push_base`
+from 6.5 to 42.9 ns is fitted with both tones and a quadratic background. The window holds 0.9 of
+a period of 25 MHz, the lower tone and the tones' difference, plus the 0.25 ns that an edge may
+fall short at either end. The frequency phasor is the shift's phasor times -f j w, and its ratio to
+the supply phasor is the pushing at each tone (`push_osc_mhz_per_v`, 25 MHz first). The prediction
+is the direct figure plus the sum, over the paths, of each sensitivity times the .ac transfer to
+the nodes it reaches, in magnitude and phase. The same sum over the whole band gives the worst
+pushing (`push_model_max_mhz_per_v`), which is printed as a check and not passed to the model.
 
 The band nearest 4.0 GHz is found by 3 ns runs of the same deck, read from 1.5 to 2.9 ns. They
 start the ring as the ring step does, by a 150 fC pulse across each tank, each core 31 ps after
@@ -84,9 +96,9 @@ nearest band already run, because a neighbour could then be nearer only if its o
 under 0.6 of that step.
 
 With VVAR held, the gate and channel sensitivities are nearly equal and opposite, so the
-prediction is the difference of two large sums and agrees with the tone only loosely
-(`pushing_agreement` in `signoff/pending`). The loop model therefore takes the larger of the worst
-prediction over the band and the tone, at every frequency.
+prediction is the difference of two large sums and agrees with the tones only loosely
+(`pushing_agreement` in `signoff/pending`). The loop model therefore takes measured figures only:
+the supply step's below 3 MHz and the tones' above (Loop model, "Supply jitter").
 
 The ring runs keep the kick into one tank, because the sensitivities depend on the start and on
 the time of the read. The tail feed's sensitivity still rises while the cores' bias settles after
@@ -111,9 +123,11 @@ Both drives lie on an exact 8 ns grid, so each REF_CK and FB_CK rising edge's la
 fitted from 80 to 280 ns, one period of the lower tone. The feedback path is still settling at 60
 ns. The difference of the two complex sensitivities is the figure that the supply jitter row uses.
 
-`benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine of 0.35 V a side,
-centred on VDD as the drains are, through 50 ohm. Its load is one phase's share: div_drv with
-div_load, rot_load and 30 fF a side. The buffer's shift is tens of femtoseconds, so its output
+`benches/push_buffer.sp` drives one ph_buf from a 4 GHz differential sine through 50 ohm,
+centred on VDD as the drains are. Its amplitude a side is the ring's own at the corner, a quarter
+of the peak-to-peak of core 0's differential drain voltage in `push_base` from 6.5 to 42.9 ns
+(`buf_drive_v`). Its load is one phase's share: div_drv with div_load, rot_load and 30 fF a
+side. The buffer's shift is tens of femtoseconds, so its output
 edges are compared with a run without the tone. The tone is 10 mV at 50 MHz, where the buffer's
 sensitivity read 2.43 ps/V against 2.13 at 25 MHz (tt, schematic, model bench before this change),
 and the edges are fitted from 2 to 22 ns.
@@ -130,17 +144,19 @@ them is the row supply_jitter in `runs/table.md` and `runs/values.csv`.
 | transfer_vvar_pct, transfer_vg2_pct | Worst transfer from VDD, 100 kHz to 50 MHz | 3 % |
 | transfer_vmid_pct, transfer_tail_pct, transfer_ib_vco_pct | The same for VMID, the tail feed and the ripple across the cores' unit diode | |
 | sens_vdd_mhz_per_v, sens_vvar_mhz_per_v, sens_channel_mhz_per_v, sens_vg2_mhz_per_v, sens_tail_mhz_per_v | Partial derivatives of the ring's frequency | |
-| push_osc_mhz_per_v | Ring pushing from the 50 MHz supply tone | 8 MHz/V |
-| push_predict_mhz_per_v | The sum of sensitivity times transfer at the tone | |
+| push_low_mhz_per_v | Ring pushing of a 20 mV supply step, every path moving together, by magnitude | 5 MHz/V |
+| push_osc_mhz_per_v | Ring pushing from the 25 and 50 MHz supply tones | |
+| push_predict_mhz_per_v | The sum of sensitivity times transfer at each tone | |
 | push_agree_pct | Magnitude of prediction less measurement, in percent of the measurement | 20 % |
 | push_model_max_mhz_per_v | Worst of the prediction over the band | |
 | ref_ps_per_v, fb_ps_per_v | Each path's delay sensitivity, one a tone | |
 | path_diff_ps_per_v | Magnitude of the reference path's sensitivity less the feedback path's, one a tone | 30 ps/V |
+| buf_drive_v | The ring's swing a side that drives the buffer | |
 | buf_ps_per_v | Phase buffer delay sensitivity at 50 MHz | 25 ps/V |
 
-The loop model takes three numbers from `_push` (`measure.loop_pushing`): the larger of
-push_model_max_mhz_per_v and push_osc_mhz_per_v, the larger path_diff_ps_per_v and
-buf_ps_per_v, each by magnitude.
+The loop model takes from `_push` (`measure.loop_pushing`) push_low_mhz_per_v, the two
+push_osc_mhz_per_v with their tones, the larger path_diff_ps_per_v and buf_ps_per_v, each by
+magnitude.
 
 The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
 in `signoff/pending`). What is left comes from three terms of similar size: the difference of the
