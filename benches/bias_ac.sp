@@ -1,7 +1,7 @@
 * elvox notes: supply transfer to bias_ref's oscillator biases with the ring's cores as load
 
 vsup vdd 0 dc {vdd} ac 1
-xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * the ring at rest, band 8, VTUNE on VMID; its drains reach VDD through the taps and coils
 xring d0p d0n d1p d1n d2p d2n d3p d3n vmid vvar vg2 0 0 0 vdd ib_vco0 ib_vco1 ib_vco2 ib_vco3

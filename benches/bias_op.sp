@@ -2,7 +2,7 @@
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias en ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * each sink on its count of unit pmos diodes, read through its own source
 vmcp dcp ib_cp 0

@@ -7,7 +7,7 @@
 * supply ramps over 1 us from supply_start; EN follows from en_rise to en_rise + 1 us
 vsup vdd 0 pwl(0 {supply_start} 1u {vdd})
 ven en 0 pwl(0 0 {en_rise} 0 {en_rise + 10n} {vdd})
-xbias en ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias en ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * each sink on its count of unit pmos diodes
 xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=4u l=1u

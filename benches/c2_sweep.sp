@@ -24,7 +24,7 @@ vring vdd_ring 0 {vdd}
 * ring, bias and the phase buffers that load the drains
 * The buffers' own loads are left at the track-and-hold's 30 fF. The divider drivers behind
 * them cost a third of the run time and move the drain load by little.
-xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd_ring 0
 + vco_ring_c2 c2_side={c2_side}
 xbuf0 d0p d0n ph0p ph0n ib_buf vdd 0 ph_buf

@@ -1,7 +1,7 @@
 * elvox notes: hold selection settling, from VCTRL at 0.30 V through VMID, VMIDL, VMIDH and back
 
 vdd vdd 0 {vdd}
-xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh 0 0 vdd ib_cp vctrl vdd 0 cp
 xlpf vctrl vtune vdd 0 lpf
 * the four cores' load on VTUNE, about 1.3 pF

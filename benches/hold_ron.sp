@@ -1,7 +1,7 @@
 * elvox notes: on-resistance of the pump's hold gates, one pump for each selection
 
 vdd vdd 0 {vdd}
-xbias vdd ib_cp0 ib_cp1 ib_cp2 vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp0 ib_cp1 ib_cp2 vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * HOLD high with the detector's outputs idle, HOLD_SEL 00, 01 and 10
 xcp0 0 vdd 0 vdd vdd 0 0 vmidl vmid vmidh 0 0 vdd ib_cp0 vctrl0 vdd 0 cp

@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 
 * bias, with the sinks that feed other blocks returned to the supply
-xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * detector and pump, VCTRL held at the trimmed lock voltage
 xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd

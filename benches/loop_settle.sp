@@ -23,7 +23,7 @@
 vdd vdd 0 {vdd}
 
 * reference path, detector, pump, filter and bias
-xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xrefbuf refp refn refcp refcn ib_div vdd 0 ref_buf
 xrefck refcp refcn ref_ck vdd 0 cml2cmos
 xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd

@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 
 * bias, with the sinks that feed other blocks returned to the supply
-xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 
 * pump, control voltage forced
 xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp

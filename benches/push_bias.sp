@@ -7,7 +7,7 @@
 
 * supply with the ripple source, ring, bias and phase buffers
 vdd vdd 0 dc {vdd} ac 1
-xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd 0 vco_ring
 xbuf0 d0p d0n ph0p ph0n ib_buf vdd 0 ph_buf
 xbuf1 d1p d1n ph1p ph1n ib_buf vdd 0 ph_buf

@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 
 * bias, with the divider blocks' unit diodes on the receivers' bias net
-xbias vdd ib_cp vdd vdd vdd vdd vdd ib_div vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
+xbias vdd ib_cp vdd vdd vdd vdd vdd ib_div vdd vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xunit0 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xunit1 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xunit2 ib_div ib_div vdd vdd sg13_lv_pmos w=4u l=1u ng=1

@@ -1,4 +1,4 @@
-.subckt bias_ref EN IB_CP IB_VCO0 IB_VCO1 IB_VCO2 IB_VCO3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 VDD VSS
+.subckt bias_ref EN IB_CP IB_VCO0 IB_VCO1 IB_VCO2 IB_VCO3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 VREFR VDD VSS
 * enable
 XMenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; static
 XMenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; static
@@ -55,6 +55,7 @@ XMx7 pcas EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; voltage sources off
 XMx8 pcore EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; cascodes off
 XMx9 ncas enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; cascodes off
 XMx10 ncore enb VSS VSS sg13_lv_nmos w=1u l=0.13u ; cascodes off
+XMx11 bgo EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; rail reference off
 
 * unit current, ptat plus ctat
 XMs1 s1 nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat share
@@ -130,4 +131,25 @@ XMcvar VSS VVAR VSS VSS sg13_lv_nmos w=10u l=5u m=320 ; 16,000 um2 at 12.4 fF/um
 XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=2 ; 2 units
 XMg22 VSS VSS VG2 VG2 sg13_lv_pmos w=4u l=1u ; diode, 10 uA/um
 XMcg2 VSS VG2 VSS VSS sg13_lv_nmos w=10u l=5u m=80 ; 4,000 um2, 50 pF
+
+* rail reference, a ptat copy plus the emitter voltage of a pnp over a resistor
+* A gate-source voltage moves 9 % with the process, so the ctat share comes from the
+* substrate pnp, whose emitter voltage moves with temperature alone.
+XMe1 e1 nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy biases the pnp
+XMe1c bge pcore e1 VDD sg13_lv_pmos w=8u l=1u ; cascode
+XQbg VSS VSS bge pnpMPA m=8 ; 8 in parallel keep the emitter under 0.85 V at -40 C
+XMbt bgt unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMba bgo bge bgt VSS sg13_lv_nmos w=8u l=1u
+XMbb bgd bgf bgt VSS sg13_lv_nmos w=8u l=1u
+XMbla bgo bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
+XMblb bgd bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
+Xcbg bgo VDD cap_cmim w=26u l=26u ; 1 pF, dominant pole
+XMbf bgf bgo VDD VDD sg13_lv_pmos w=8u l=1u ; forces the emitter voltage across rbg
+Xrbg bgf VSS VSS rppd w=1u l=255u ; 66 kohm, sets the ctat share
+XMbo rs1 bgo VDD VDD sg13_lv_pmos w=8u l=1u ; ctat copy
+XMrp rp nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy
+XMrpc rs1 pcore rp VDD sg13_lv_pmos w=8u l=1u ; cascode
+Xrref rs1 VSS VSS rppd w=1u l=79u ; 20 kohm, 0.35 V
+Xrrf rs1 VREFR VSS rppd w=0.5u l=95u ; 50 kohm
+Xcrf VREFR VSS cap_cmim w=58u l=58u ; 5 pF, 0.6 MHz corner
 .ends bias_ref

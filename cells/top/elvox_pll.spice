@@ -3,7 +3,10 @@
 + ROT REF_CK FB_CK Q4 VCTRL VTUNE VDD VSS
 
 * bias
-xbias VDD ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 VDD VSS bias_ref
+xbias VDD ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr VDD VSS bias_ref
+
+* rail for the coil taps and phase buffers
+xvreg VDD vrefr vreg VDD VSS vreg
 
 * reference path
 xrefbuf REF_INP REF_INN refp refn ib_div VDD VSS ref_buf
