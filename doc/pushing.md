@@ -132,6 +132,21 @@ edges are compared with a run without the tone. The tone is 10 mV at 50 MHz, whe
 sensitivity read 2.43 ps/V against 2.13 at 25 MHz (tt, schematic, model bench before this change),
 and the edges are fitted from 2 to 22 ns.
 
+## Supply paths of the ring
+
+Below 3 MHz every supply path of the ring moves together, and its pushing is the sum of paths of
+opposite sign. The phase buffers are DC-coupled to the drains, so their own supply moves the
+tanks' load, and the coil taps move the drains' common mode. With the taps fed from VDD through
+58 ohm and the buffers on VDD, the supply step reads push_low_mhz_per_v of 19.2, 15.0 and FFLOW
+MHz/V at tt, ss_hot and ff_cold (model bench pushing step, schematic, this round), against 5 MHz/V.
+The tones read 35.0 and 40.9 MHz/V at tt, 22.8 and 28.0 at ss_hot and FFTONES at ff_cold (25
+and 50 MHz).
+
+With the taps and the buffers on VREG, the same step moves VREG through vreg, because the stepped
+run starts from its own operating point, and push_low is then what the rail leaves of the paths
+above plus bias_ref's own share. The step has not yet been run with the rail, which reaches the
+ring with the core's VREG port.
+
 ## Figures
 
 Every figure is printed by the model bench at the corner (`make model CORNER=...` or

@@ -455,3 +455,45 @@ least 2 x 24 ns, and the five step runs from rest hold at least 5 x 8.6 ns even 
 start, which with the probes is about 100 ns or 310 to 440 s before the paths (60 to 83 s) and the
 buffer (10 to 16 s). The step runs' start and read already set the prediction to within the
 spread shown above, so moving them changes the figure that the supply jitter row takes at ff_cold.
+
+## Pushing by frequency
+
+The pushing step now reads the ring's whole pushing below 3 MHz from its supply step run, which is
+held 3 ns longer so that it is read over 6 ns, and fits both supply tones (25 and 50 MHz) in one
+tone run. The quiet and tone runs therefore hold 43 ns instead of 27 ns, because the fit needs 0.9
+of a period of 25 MHz, the lower tone and the tones' difference. The buffer is driven with the
+ring's own swing, which changes no run length. C0 is `make deck STEP=pushing CORNER=tt` on the
+code before the change (its ring deck already carried the four-tank pulses at zero amplitude), C1
+the same command on the changed code at tt and ss_hot, and M1 the pushing step of `make model
+CORNER=ff_cold` on the changed code. Other helpers' ngspice runs shared the machine throughout,
+and the same paths deck took 73.2 s in C0 and 39.9 s in C1 at tt, so the simulated time is the
+firmer measure.
+
+| Decks | C0 tt: ns, s | C1 tt: ns, s | C1 ss_hot: ns, s | M1 ff_cold: ns, s |
+|---|---|---|---|---|
+| Ring (probes, quiet, step and tone runs) | 115.5, 332.5 | 150.5, 524.6 | 155.5, 581.4 | FFRING |
+| Paths | 280, 73.2 | 280, 39.9 | 280, 61.0 | FFPATHS |
+| Buffer | 44, 14.6 | 44, 8.6 | 44, 11.9 | FFBUF |
+| .ac and operating points | 0, 7.3 | 0, 11.8 | 0, 3.5 | FFOP |
+| Pushing step | 439.5, 427.6 | 474.5, 584.9 | 479.5, 657.8 | FFSUM |
+
+The ring decks grow by 35 ns a corner (16 ns each for the quiet and tone runs and 3 ns for the
+supply step's run), about 100 s at C0's 2.9 s a simulated ns, against about 60 s allowed. The
+prediction's four injected step runs and their operating points (34.4 ns, 91 to 190 s in these
+runs) would more than pay for it, but their agreement figure is kept.
+
+The whole pushing's reading was checked at tt (band 9) with runs of the step's deck held for
+20 ns from their own operating points at VDD, VDD + 20 mV and VDD + 40 mV (42, 44 and 68 s).
+
+| Window after the ring's start | 20 mV: 3 ns, 6 ns | 40 mV: 3 ns, 6 ns |
+|---|---|---|
+| 2.5 ns | 21.49, 20.34 | 20.22, 19.66 |
+| 4.5 ns (the step's) | 20.18, 19.20 | 19.70, 19.16 |
+| 6.5 ns | 18.97, 18.77 | 19.19, 18.74 |
+| 9.5 ns | 19.20, 18.42 | 18.72, 17.87 |
+| 12.5 ns | 17.71, - | 17.14, - |
+
+Each entry is MHz/V. The two steps agree within 0.5 MHz/V in every window from 4.5 ns on, so 20
+mV is linear, and the 6 ns read halves the spread that the window's placement gives (17.9 to 20.3
+against 17.1 to 21.5 MHz/V). The reading falls by about 0.3 MHz/V a ns while the start-up's
+disturbance of the AC-coupled feeds dies away. C1 gave the same 19.2 MHz/V at tt.
