@@ -479,7 +479,7 @@ firmer measure.
 
 The ring decks grow by 35 ns a corner (16 ns each for the quiet and tone runs and 3 ns for the
 supply step's run), about 100 s at C0's 2.9 s a simulated ns, against about 60 s allowed. The
-prediction's four injected step runs and their operating points (34.4 ns, 91 to 190 s in these
+prediction's four injected step runs and their operating points (44.4 ns, 125 to 180 s in these
 runs) would more than pay for it, but their agreement figure is kept.
 
 The whole pushing's reading was checked at tt (band 9) with runs of the step's deck held for
