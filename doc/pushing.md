@@ -173,9 +173,10 @@ The loop model takes from `_push` (`measure.loop_pushing`) push_low_mhz_per_v, t
 push_osc_mhz_per_v with their tones, the larger path_diff_ps_per_v and buf_ps_per_v, each by
 magnitude.
 
-The ring's pushing misses 8 MHz/V and sets the supply jitter row, which is missed (supply_jitter
-in `signoff/pending`). What is left comes from three terms of similar size: the difference of the
-gate and channel sensitivities, the tail feed and the drains' own tie to VDD. VG2 misses 3 % at
+The ring's pushing below 3 MHz misses 5 MHz/V at every corner and sets the supply jitter row,
+which is missed (supply_jitter in `signoff/pending`) until the taps and buffers are on VREG. At
+the tones, what is left comes from three terms of similar size: the difference of the gate and
+channel sensitivities, the tail feed and the drains' own tie to VDD. VG2 misses 3 % at
 ss_hot, where about 0.23 V is left across its pull-up (bias_supply_rejection in
 `signoff/pending`). The paths' difference meets 30 ps/V at the three corners and is above it at
 two crossings (path_diff_crossings in `signoff/pending`, `runs/crossings.md`).
