@@ -87,6 +87,14 @@ is the direct figure plus the sum, over the paths, of each sensitivity times the
 the nodes it reaches, in magnitude and phase. The same sum over the whole band gives the worst
 pushing (`push_model_max_mhz_per_v`), which is printed as a check and not passed to the model.
 
+The 25 MHz tone is the weaker reading, because over 36 ns the edge shift's slow background is not
+quite quadratic and part of it falls on the lower tone. Refitting the same runs with the window
+starting at 4.5, 5.5 or 6.5 ns and a background of order 1 to 3 moved the 25 MHz figure over 32.4
+to 35.2 MHz/V at tt, 21.5 to 30.8 at ss_hot and 12.1 to 25.9 at ff_cold, and the 50 MHz figure
+over 40.2 to 40.6, 26.8 to 29.0 and 30.3 to 32.7 (run M1 in `runs/model_cpu.md`). Between 3 and 25 MHz the model takes the largest of the step's and the
+tones' figures, so an error of the lower tone reaches the supply jitter only where it is the
+largest of the three.
+
 The band nearest 4.0 GHz is found by 3 ns runs of the same deck, read from 1.5 to 2.9 ns. They
 start the ring as the ring step does, by a 150 fC pulse across each tank, each core 31 ps after
 the one before, so the ring runs in its 45-degree mode at nearly its full swing within 1 ns. The
@@ -137,10 +145,12 @@ and the edges are fitted from 2 to 22 ns.
 Below 3 MHz every supply path of the ring moves together, and its pushing is the sum of paths of
 opposite sign. The phase buffers are DC-coupled to the drains, so their own supply moves the
 tanks' load, and the coil taps move the drains' common mode. With the taps fed from VDD through
-58 ohm and the buffers on VDD, the supply step reads push_low_mhz_per_v of 19.2, 15.0 and FFLOW
-MHz/V at tt, ss_hot and ff_cold (model bench pushing step, schematic, this round), against 5 MHz/V.
-The tones read 35.0 and 40.9 MHz/V at tt, 22.8 and 28.0 at ss_hot and FFTONES at ff_cold (25
-and 50 MHz).
+58 ohm and the buffers on VDD, the supply step reads push_low_mhz_per_v of 19.33, 15.01 and
+32.3 MHz/V at tt, ss_hot and ff_cold, against 5 MHz/V. The tones read 34.4 and 40.4 MHz/V at tt,
+22.2 and 27.6 at ss_hot and 25.9 and 32.7 at ff_cold (25 and 50 MHz). These are run M1 of
+`runs/model_cpu.md`, the model bench at each corner with bias_ref making VREFR (schematic). With
+bias_ref before VREFR, the same step read 19.2 and 15.0 MHz/V at tt and ss_hot and 23.2 at
+ff_cold (runs C1 and C2).
 
 With the taps and the buffers on VREG, the same step moves VREG through vreg, because the stepped
 run starts from its own operating point, and push_low is then what the rail leaves of the paths

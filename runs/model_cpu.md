@@ -464,18 +464,21 @@ tone run. The quiet and tone runs therefore hold 43 ns instead of 27 ns, because
 of a period of 25 MHz, the lower tone and the tones' difference. The buffer is driven with the
 ring's own swing, which changes no run length. C0 is `make deck STEP=pushing CORNER=tt` on the
 code before the change (its ring deck already carried the four-tank pulses at zero amplitude), C1
-the same command on the changed code at tt and ss_hot, and M1 the pushing step of `make model
-CORNER=ff_cold` on the changed code. Other helpers' ngspice runs shared the machine throughout,
+the same command on the changed code at tt and ss_hot and C2 at ff_cold. M1 is `make model` at
+each corner on the changed code after bias_ref began to make VREFR for vreg (the taps and buffers
+still on VDD), whose pushing step is given here. Other helpers' ngspice runs shared the machine throughout,
 and the same paths deck took 73.2 s in C0 and 39.9 s in C1 at tt, so the simulated time is the
 firmer measure.
 
-| Decks | C0 tt: ns, s | C1 tt: ns, s | C1 ss_hot: ns, s | M1 ff_cold: ns, s |
-|---|---|---|---|---|
-| Ring (probes, quiet, step and tone runs) | 115.5, 332.5 | 150.5, 524.6 | 155.5, 581.4 | FFRING |
-| Paths | 280, 73.2 | 280, 39.9 | 280, 61.0 | FFPATHS |
-| Buffer | 44, 14.6 | 44, 8.6 | 44, 11.9 | FFBUF |
-| .ac and operating points | 0, 7.3 | 0, 11.8 | 0, 3.5 | FFOP |
-| Pushing step | 439.5, 427.6 | 474.5, 584.9 | 479.5, 657.8 | FFSUM |
+| Decks | C0 tt | C1 tt | C1 ss_hot | C2 ff_cold | M1 tt | M1 ss_hot | M1 ff_cold |
+|---|---|---|---|---|---|---|---|
+| Ring (probes, quiet, step and tone runs) | 115.5, 332.5 | 150.5, 524.6 | 155.5, 581.4 | 151.0, 499.9 | 150.5, 421.1 | 155.5, 348.7 | 151.0, 493.6 |
+| Paths | 280, 73.2 | 280, 39.9 | 280, 61.0 | 280, 37.5 | 280, 46.6 | 280, 34.8 | 280, 48.5 |
+| Buffer | 44, 14.6 | 44, 8.6 | 44, 11.9 | 44, 7.6 | 44, 7.8 | 44, 7.8 | 44, 7.1 |
+| .ac and operating points | 0, 7.3 | 0, 11.8 | 0, 3.5 | 0, 11.8 | 0, 11.1 | 0, 5.9 | 0, 9.5 |
+| Pushing step | 439.5, 427.6 | 474.5, 584.9 | 479.5, 657.8 | 475.0, 556.8 | 474.5, 486.6 | 479.5, 397.2 | 475.0, 558.7 |
+
+Each entry is simulated ns and CPU seconds.
 
 The ring decks grow by 35 ns a corner (16 ns each for the quiet and tone runs and 3 ns for the
 supply step's run), about 100 s at C0's 2.9 s a simulated ns, against about 60 s allowed. The
@@ -496,4 +499,18 @@ The whole pushing's reading was checked at tt (band 9) with runs of the step's d
 Each entry is MHz/V. The two steps agree within 0.5 MHz/V in every window from 4.5 ns on, so 20
 mV is linear, and the 6 ns read halves the spread that the window's placement gives (17.9 to 20.3
 against 17.1 to 21.5 MHz/V). The reading falls by about 0.3 MHz/V a ns while the start-up's
-disturbance of the AC-coupled feeds dies away. C1 gave the same 19.2 MHz/V at tt.
+disturbance of the AC-coupled feeds dies away. C1 gave the same 19.2 MHz/V at tt. Read from M1's
+own supply step runs over 3 and 6 ns windows placed 2.5 to 7.5 ns after the start, push_low spread
+over 18.7 to 20.8 MHz/V at tt, 14.8 to 15.3 at ss_hot and 25.3 to 35.2 at ff_cold.
+
+| Figure | M1 tt | M1 ss_hot | M1 ff_cold | Run I |
+|---|---|---|---|---|
+| push_low_mhz_per_v | 19.33 | 15.01 | 32.3 | |
+| push_osc_mhz_per_v (25, 50 MHz) | 34.38, 40.41 | 22.2, 27.63 | 25.92, 32.73 | 50 MHz only |
+| push_agree_pct (25, 50 MHz) | 12.3, 5.0 | 52.7, 46.4 | 133.2, 81.8 | 27.9, 46.8, 22.9 (50 MHz) |
+| buf_drive_v, buf_ps_per_v | 0.292, 1.91 | 0.232, 2.07 | 0.359, 2.20 | 0.35 drive |
+| supply_jitter_ps | 12.402 | 8.695 | 15.672 | 17.0, 12.2, 14.8 |
+
+C2 at ff_cold, with bias_ref before VREFR, read push_low 23.15 MHz/V, the tones 43.32 and 37.4
+MHz/V and agreement 126.5 and 71.4 %, so the ff_cold figures moved with bias_ref's change as well
+as with the fit. The supply jitter now follows push_low in the loop's band at every corner.
