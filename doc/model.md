@@ -98,7 +98,9 @@ all settled (push_low). From 25 MHz up it is the pushing measured at the supply 
 MHz, interpolated in log frequency between them and held at the 50 MHz figure beyond. Between 3
 and 25 MHz neither was measured, and the AC-coupled varactor and tail feeds move from their
 settled share of a ripple toward their share at the tones, so the largest of push_low and the
-two tones' figures is taken there (`model.oscillator_pushing`).
+two tones' figures is taken there (`model.oscillator_pushing`). The error transfer peaks near
+the loop's bandwidth, just below the rule's lower edge, so when a tone's figure is larger than
+push_low the worst J lies just above 3 MHz and is set by that tone.
 
 D_path (s/V) is the delay pushing of the reference path less that of the feedback path, which
 the loop passes to the output in band. D_buf (s/V) is the phase buffer's delay pushing, outside

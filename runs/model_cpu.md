@@ -513,4 +513,4 @@ over 18.7 to 20.8 MHz/V at tt, 14.8 to 15.3 at ss_hot and 25.3 to 35.2 at ff_col
 
 C2 at ff_cold, with bias_ref before VREFR, read push_low 23.15 MHz/V, the tones 43.32 and 37.4
 MHz/V and agreement 126.5 and 71.4 %, so the ff_cold figures moved with bias_ref's change as well
-as with the fit. The supply jitter now follows push_low in the loop's band at every corner.
+as with the fit.
