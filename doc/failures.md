@@ -205,3 +205,4 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |
 | The pushing step measured ss_hot at band 9, which settles at 3.907 GHz at VMID (band 7: 3.997) | Its 5 ns probes were read from 3.5 to 4.9 ns, and the one-tank start reaches 90 % of the swing only at 5.0 ns at ss_hot (band 8 read 4.017, band 9 3.986 GHz) | The probes start from every tank, run 3 ns and are read from 1.5 to 2.9 ns: band 7 reads 4.013 and band 8 3.958 GHz, and band 7 is taken |
 | The pushing step measures ff_cold at band 12, which settles at 3.968 GHz at VMID, while band 11 settles at 4.018 GHz | The probes read each band 11 to 22 MHz above its settled frequency | Open |
+| The 25 MHz supply tone at ff_cold read 25.9 MHz/V in run M1 and 43.3 in run C2, and 12.1 to 25.9 MHz/V when M1's runs were refitted from 4.5 to 6.5 ns with a background of order 1 to 3 (50 MHz: 30.3 to 32.7) | Over the 36 ns that the two tones need, the ring's slow drift after start-up against the quiet run is not quadratic, and part of it falls on the lower tone | Open: the model takes the larger of the step's and the tones' figures between 3 and 25 MHz, so the reading's error reaches the row only where the tone is the largest |
