@@ -132,24 +132,37 @@ XMg21 VG2 pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=2 ; 2 units
 XMg22 VSS VSS VG2 VG2 sg13_lv_pmos w=4u l=1u ; diode, 10 uA/um
 XMcg2 VSS VG2 VSS VSS sg13_lv_nmos w=10u l=5u m=80 ; 4,000 um2, 50 pF
 
-* rail reference, a ptat copy plus the emitter voltage of a pnp over a resistor
-* A gate-source voltage moves 9 % with the process, so the ctat share comes from the
-* substrate pnp, whose emitter voltage moves with temperature alone.
-XMe1 e1 nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy biases the pnp
-XMe1c bge pcore e1 VDD sg13_lv_pmos w=8u l=1u ; cascode
-XQbg VSS VSS bge pnpMPA m=8 ; 8 in parallel keep the emitter under 0.85 V at -40 C
+* rail reference, emitter voltages of substrate pnps in rppd ratios
+* A gate-source voltage moves 9 % and the weak-inversion ptat loop 8 % with the process, so
+* both shares come from the pnps: 1 and 8 in parallel at equal currents give the ptat share
+* across rbg1, and the emitter voltage across each rbg2 and rbg3 the ctat share. The pair senses
+* three quarters of each emitter voltage, which leaves its tail 0.2 V at 125 C and its drains
+* 0.2 V at -40 C.
+XMba bgo bgsa bgt VSS sg13_lv_nmos w=24u l=1u
+XMbb bgd bgsb bgt VSS sg13_lv_nmos w=24u l=1u
 XMbt bgt unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
-XMba bgo bge bgt VSS sg13_lv_nmos w=8u l=1u
-XMbb bgd bgf bgt VSS sg13_lv_nmos w=8u l=1u
 XMbla bgo bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
 XMblb bgd bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
 Xcbg bgo VDD cap_cmim w=26u l=26u ; 1 pF, dominant pole
-XMbf bgf bgo VDD VDD sg13_lv_pmos w=8u l=1u ; forces the emitter voltage across rbg
-Xrbg bgf VSS VSS rppd w=1u l=255u ; 66 kohm, sets the ctat share
-XMbo rs1 bgo VDD VDD sg13_lv_pmos w=8u l=1u ; ctat copy
-XMrp rp nb VDD VDD sg13_lv_pmos w=8u l=2u ; ptat copy
-XMrpc rs1 pcore rp VDD sg13_lv_pmos w=8u l=1u ; cascode
-Xrref rs1 VSS VSS rppd w=1u l=79u ; 20 kohm, 0.35 V
+XMbpa bga bgo VDD VDD sg13_lv_pmos w=16u l=2u
+XMbpb bgb bgo VDD VDD sg13_lv_pmos w=16u l=2u
+XQbga VSS VSS bga pnpMPA
+Xrbg1 bgb bgq VSS rppd w=1u l=62u ; 16 kohm, 3.4 uA of ptat share
+XQbgb VSS VSS bgq pnpMPA m=8
+Xrbg2a bga bgsa VSS rppd w=1u l=155u ; 160 kohm in all, sets the ctat share
+Xrbg3a bgsa VSS VSS rppd w=1u l=465u
+Xrbg2b bgb bgsb VSS rppd w=1u l=155u
+Xrbg3b bgsb VSS VSS rppd w=1u l=465u
+XMbpo rs1 bgo VDD VDD sg13_lv_pmos w=16u l=2u ; copy of one branch
+Xrref rs1 VSS VSS rppd w=1u l=167u ; 43 kohm, 0.35 V
 Xrrf rs1 VREFR VSS rppd w=0.5u l=95u ; 50 kohm
 Xcrf VREFR VSS cap_cmim w=58u l=58u ; 5 pF, 0.6 MHz corner
+* Both branches also rest at nearly zero current, where the pair is off. bgs rises and pulls
+* bgo down while a copy of the branch current is below an eighth of the ptat copy.
+XMbs1 bgs nb VDD VDD sg13_lv_pmos w=1u l=2u ; about 0.9 uA
+XMbsc bgn bgo VDD VDD sg13_lv_pmos w=4u l=2u ; a quarter of a branch
+XMbsd bgn bgn VSS VSS sg13_lv_nmos w=1u l=1u
+XMbs2 bgs bgn VSS VSS sg13_lv_nmos w=2u l=1u ; twice that, 3.8 uA in operation
+XMbs3 bgo bgs VSS VSS sg13_lv_nmos w=0.5u l=2u
+XMbs4 bgs enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends bias_ref

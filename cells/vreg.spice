@@ -3,7 +3,7 @@
 XMenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* own bias, 4:1 in weak inversion, so the ota's gm is set by rbias alone
+* own bias, 4:1 in weak inversion, so the pair's gm is set by rbias
 XMbp1 pb pb VDD VDD sg13_lv_pmos w=16u l=2u
 XMbp2 nb pb VDD VDD sg13_lv_pmos w=16u l=2u
 XMbn1 nb nb VSS VSS sg13_lv_nmos w=4u l=2u
@@ -17,32 +17,32 @@ XMsk pb start VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XMsx start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ota, vrefr against the divided rail
-* A pmos pair lets x fall to 0.1 V, where the gate drive below is off at every corner.
+* A pmos pair lets x fall to 0.2 V, which the sink below needs at 5 mA, 1.14 V and 125 C.
 XMt tail pb VDD VDD sg13_lv_pmos w=16u l=2u m=3 ; 15 uA, weak inversion to keep 0.15 V across it
-XMa d VREFR tail VDD sg13_lv_pmos w=40u l=0.5u ; 0.2 mS a side
-XMb x fb tail VDD sg13_lv_pmos w=40u l=0.5u
-XMla d d VSS VSS sg13_lv_nmos w=12u l=3u
-XMlb x d VSS VSS sg13_lv_nmos w=12u l=3u
-* Above the zero the ota's gain falls to gm x rz (about 0.55), so that the output pole
-* dominates and the loop crosses near 35 MHz whatever the load.
-Xrz x xz VSS rppd w=0.5u l=14u ; 7.4 kohm
-Xcx xz VSS cap_cmim w=49u l=49u ; 3.6 pF, zero near 6 MHz
+XMa d VREFR tail tail sg13_lv_pmos w=40u l=1u ; 0.25 mS a side
+XMb x fb tail tail sg13_lv_pmos w=40u l=1u
+XMla d d VSS VSS sg13_lv_nmos w=4u l=2u
+XMlb x d VSS VSS sg13_lv_nmos w=4u l=2u
+* Above the zero the ota's gain falls to gm x rz (about 0.9), so that the output pole
+* dominates and the loop crosses at 30 to 70 MHz from 5 to 25 mA.
+Xrz x xz VSS rppd w=0.5u l=6.6u ; 3.5 kohm
+Xcx xz VSS cap_cmim w=68u l=68u ; 7 pF, zero near 6 MHz
 
-* gate drive, a degenerated sink into a diode that the pass device mirrors 80:1
+* gate drive, a sink into a diode that the pass device mirrors 57:1
 * The diode holds the gate at a fixed gate-source voltage, so the gate follows VDD and the
 * pass current does not. A source follower from x would need x above VDD at 1.2 V.
-XMd3 g x s3 VSS sg13_lv_nmos w=16u l=0.4u
-Xrs3 s3 VSS VSS rppd w=2u l=2.3u ; 300 ohm
-XMdiode g g VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 m=5 ; 50 um, gate pole above 70 MHz at 5 mA
+XMd3 g x VSS VSS sg13_lv_nmos w=16u l=0.4u
+XMdiode g g VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 m=7 ; 70 um, gate pole near 100 MHz at 5 mA
+XMbleed g pb VDD VDD sg13_lv_pmos w=16u l=2u m=10 ; 50 uA, keeps x above 0.35 V at 5 mA
 
 * pass device
 * 4 mm keeps Vds - Vdsat above 50 mV at 25 mA with 0.29 V across it (ss, 1.14 V, 125 C).
 XMpass VREG g VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 m=400
 
 * divider, vrefr at 0.35 V sets the rail at 0.85 V
-Xrtop VREG fb VSS rppd w=1u l=236u ; 61 kohm
+Xrtop VREG fb VSS rppd w=1u l=233u ; 60 kohm
 Xrbot fb VSS VSS rppd w=1u l=163u ; 42 kohm
-Xcff VREG fb cap_cmim w=26u l=26u ; 1 pF, lead near 6 MHz against the divider's own pole
+Xcff VREG fb cap_cmim w=26u l=26u ; 1 pF, lead from 2.6 to 6.4 MHz
 
 * rail capacitor, inverted nmos
 XMcreg VSS VREG VSS VSS sg13_lv_nmos w=10u l=5u m=320 ; 16,000 um2, 200 pF
