@@ -1503,3 +1503,92 @@ def division_ratio(counts, least=3):
     if len(counts) < least:
         raise MeasureError(f"{len(counts)} output cycles, at least {least} are needed")
     return int(counts[0]) if all(count == counts[0] for count in counts) else None
+
+
+# regulated rail
+
+def rejection_db(freq, transfer, at):
+    """Supply rejection (dB) at a frequency, from the transfer of the supply to the rail."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if freq.shape != transfer.shape or freq.size < 2:
+        raise MeasureError(f"frequency and transfer differ in shape ({freq.shape} and {transfer.shape})")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))):
+        raise MeasureError("the transfer holds a value that is not a number")
+    gain = abs(at_frequency(freq, transfer, at))
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"the rail's transfer at {at:g} Hz is {gain!r}")
+    return float(-20 * np.log10(gain))
+
+
+def phase_margin(freq, loop):
+    """Crossover frequency and phase margin (degrees) of a loop gain, taken so that it is positive
+    and real at the lowest frequency.
+
+    Where the gain falls through 1 more than once, the least margin is returned with the frequency
+    at which it occurs.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.shape != loop.shape or freq.size < 3:
+        raise MeasureError(f"frequency and loop gain differ in shape ({freq.shape} and {loop.shape})")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("the loop gain holds a value that is not a number")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("the frequencies must be positive and increase")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {freq[0]:g} Hz, below 1")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain's phase is {phase[0]:.0f} degrees at {freq[0]:g} Hz, "
+                           "not near 0: the feedback's sign is wrong")
+    level = np.log(magnitude)
+    falls = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if len(falls) == 0:
+        raise MeasureError(f"the loop gain does not fall through 1 below {freq[-1]:g} Hz")
+    found = []
+    axis = np.log(freq)
+    for index in falls:
+        fraction = level[index] / (level[index] - level[index + 1])
+        crossing = axis[index] + fraction * (axis[index + 1] - axis[index])
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        found.append((180.0 + angle, float(np.exp(crossing))))
+    margin, at = min(found)
+    return at, float(margin)
+
+
+def density_at(freq, spectrum, at):
+    """A noise density interpolated at a frequency on log-log axes."""
+    freq = np.asarray(freq, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    if freq.shape != spectrum.shape or freq.size < 2:
+        raise MeasureError("frequency and noise density differ in shape")
+    if np.any(~np.isfinite(spectrum)) or np.any(spectrum <= 0):
+        raise MeasureError("the noise density holds a value that is not a positive number")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("the frequencies must be positive and increase")
+    if not freq[0] * (1 - 1e-9) <= at <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{at:g} Hz lies outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return float(np.exp(np.interp(np.log(at), np.log(freq), np.log(spectrum))))
+
+
+def saturation_margin(vds, vdsat):
+    """Vds - Vdsat of a device, either polarity, as magnitudes of matching sign."""
+    vds, vdsat = float(vds), float(vdsat)
+    if not (np.isfinite(vds) and np.isfinite(vdsat)):
+        raise MeasureError(f"Vds {vds!r} or Vdsat {vdsat!r} is not a number")
+    if vds * vdsat < 0:
+        raise MeasureError(f"Vds {vds:g} and Vdsat {vdsat:g} differ in sign")
+    return abs(vds) - abs(vdsat)
+
+
+def final_error_pct(t, v, reference, window):
+    """The mean of v over the last window, in percent away from reference."""
+    t, v = _pair(t, v)
+    if not reference > 0:
+        raise MeasureError(f"the reference must be positive, not {reference}")
+    if not 0 < window < t[-1] - t[0]:
+        raise MeasureError(f"the window {window:g} s does not fit the data")
+    final = time_mean(t, v, t[-1] - window, t[-1])
+    return float(100 * (final - reference) / reference)

@@ -1,7 +1,7 @@
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from elvox import c2_sweep, decks, divider, model_step, oscillator, pump, pushing, rot_det
+from elvox import c2_sweep, decks, divider, model_step, oscillator, pump, pushing, rot_det, vreg
 from elvox.decks import BenchError
 
 # Each step measures at the corner and returns its figures as a dict. A value that is a list
@@ -11,13 +11,14 @@ STEPS = {
     "divider": divider.divider,
     "pump": pump.pump,
     "pushing": pushing.pushing,
+    "vreg": vreg.vreg,
     "spur": pump.spur,
     "loopmodel": model_step.loopmodel,
 }
 
 # two lanes, side by side when the bench is given two cores, then the rest in the table's order
 # spur needs the ring's Kvco and the pump's hold levels, so it waits for both lanes
-LANES = (("ring", "divider"), ("pump", "pushing"))
+LANES = (("ring", "divider"), ("pump", "pushing", "vreg"))
 
 # run only when asked for by name, never in the whole bench
 NAMED_ONLY = {
