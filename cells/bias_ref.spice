@@ -143,12 +143,17 @@ XMbb bgd bgsb bgt VSS sg13_lv_nmos w=24u l=1u
 XMbt bgt unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
 XMbla bgo bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
 XMblb bgd bgd VDD VDD sg13_lv_pmos w=16u l=0.5u
-Xcbg bgo VDD cap_cmim w=26u l=26u ; 1 pF, dominant pole
+Xcbg bgo VDD cap_cmim w=52u l=52u ; 4 pF, dominant pole, damps the start at ss and -40 C
 XMbpa bga bgo VDD VDD sg13_lv_pmos w=16u l=2u
 XMbpb bgb bgo VDD VDD sg13_lv_pmos w=16u l=2u
 XQbga VSS VSS bga pnpMPA
 Xrbg1 bgb bgq VSS rppd w=1u l=62u ; 16 kohm, 3.4 uA of ptat share
 XQbgb VSS VSS bgq pnpMPA m=8
+* The emitters' wiring is taken as 54 fF on each node. Without it a transient at ff and -40 C
+* stops on a time step of 1e-20 s in the pnp as EN rises.
+Xcwa bga VSS cap_cmim w=6u l=6u
+Xcwb bgb VSS cap_cmim w=6u l=6u
+Xcwq bgq VSS cap_cmim w=6u l=6u
 Xrbg2a bga bgsa VSS rppd w=1u l=155u ; 160 kohm in all, sets the ctat share
 Xrbg3a bgsa VSS VSS rppd w=1u l=465u
 Xrbg2b bgb bgsb VSS rppd w=1u l=155u

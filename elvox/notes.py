@@ -94,6 +94,29 @@ def bias_start(corner):
     return figures
 
 
+# vreg's pass device
+
+PASS_WIDTHS_MM = (2, 3, 4)
+PASS_CURRENT = 25e-3
+RAIL = 0.85
+
+
+@job("pass")
+def pass_device(corner):
+    table = decks.run(corner, "vreg_pass", params={"rail": f"{RAIL}"}, scale="v-sweep")
+    margins = []
+    for width in PASS_WIDTHS_MM:
+        current = -measure.column(table, f"i(vm{width})")
+        vdsat = np.abs(measure.column(table, f"vdsat{width}"))
+        order = np.argsort(current)
+        if not current[order][0] < PASS_CURRENT < current[order][-1]:
+            raise BenchError(f"{width} mm never carries {PASS_CURRENT * 1e3:.0f} mA in the sweep")
+        at = measure.value_at(current[order], vdsat[order], PASS_CURRENT)
+        margins.append(round(1e3 * measure.saturation_margin(corner.vdd - RAIL, at), 1))
+    return {"pass_width_mm": list(PASS_WIDTHS_MM), "pass_margin_mv": margins,
+            "pass_cpu_s": cpu(corner, ("vreg_pass", "vreg_pass"))}
+
+
 TRANSFER_POINTS = (100e3, 1e6, 10e6, 50e6)
 
 
