@@ -6,7 +6,7 @@ import pytest
 from elvox import model_bench
 from elvox.decks import BenchError
 
-STEP_MODULES = ("oscillator", "pump", "divider", "pushing", "model_step", "c2_sweep")
+STEP_MODULES = ("oscillator", "pump", "divider", "pushing", "model_step", "c2_sweep", "vreg")
 
 
 def fake_steps(monkeypatch, names):
@@ -42,12 +42,12 @@ def test_table_holds_every_lane_step():
 
 
 def test_whole_bench_runs_lanes_then_the_rest(monkeypatch, capsys):
-    runs = fake_steps(monkeypatch, ["ring", "divider", "pump", "pushing", "spur", "loopmodel"])
+    runs = fake_steps(monkeypatch, ["ring", "divider", "pump", "pushing", "vreg", "spur", "loopmodel"])
     assert model_bench.main(None) == 0
-    assert sorted(runs[:4]) == ["divider", "pump", "pushing", "ring"]
+    assert sorted(runs[:5]) == ["divider", "pump", "pushing", "ring", "vreg"]
     assert runs.index("ring") < runs.index("divider")
-    assert runs.index("pump") < runs.index("pushing")
-    assert runs[4:] == ["spur", "loopmodel"]
+    assert runs.index("pump") < runs.index("pushing") < runs.index("vreg")
+    assert runs[5:] == ["spur", "loopmodel"]
     printed = capsys.readouterr().out
     assert "loopmodel_figure = 1" in printed
     assert "_kept" not in printed
