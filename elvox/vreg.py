@@ -104,7 +104,7 @@ def starts(corner, rails):
     for name, (node, event) in STARTS.items():
         v = measure.column(table, f"v({node})")
         reference = dc[name.removeprefix("en").removeprefix("ramp")]
-        errors.append(round(measure.final_error_pct(t, v, reference, FINAL_WINDOW), 3))
+        errors.append(round(measure.final_error_pct(t, v, reference, FINAL_WINDOW), 3) + 0.0)
         settle = measure.settling_time(t, v, reference, SETTLE_TOLERANCE * reference, event)
         settles.append(round(settle * 1e6, 3))
         peaks.append(round(float(np.max(v)), 4))

@@ -205,3 +205,18 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |
 | The pushing step measured ss_hot at band 9, which settles at 3.907 GHz at VMID (band 7: 3.997) | Its 5 ns probes were read from 3.5 to 4.9 ns, and the one-tank start reaches 90 % of the swing only at 5.0 ns at ss_hot (band 8 read 4.017, band 9 3.986 GHz) | The probes start from every tank, run 3 ns and are read from 1.5 to 2.9 ns: band 7 reads 4.013 and band 8 3.958 GHz, and band 7 is taken |
 | The pushing step measures ff_cold at band 12, which settles at 3.968 GHz at VMID, while band 11 settles at 4.018 GHz | The probes read each band 11 to 22 MHz above its settled frequency | Open |
+
+## Regulated rail
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| VREFR as a weighted sum of the unit loop's PTAT current and the CTAT gate-source voltage, into one rppd, moved -6.9 to +9.2 % over tt, ss_hot, ff_cold and both crossings at its best weighting (hand runs) | The gate-source voltage moves about 65 mV between ss and ff at equal temperature | The CTAT share from a substrate pnp's emitter voltage |
+| With the pnp as CTAT share and the unit loop as PTAT share, VREFR still moved -1.6 to +3.3 % | The weak-inversion loop's PTAT voltage is 8 % apart between ss and ff at 125 C (0.106 and 0.115 V) | Both shares from the pnps, 1 and 8 at equal currents: 0.3500 to 0.3525 V |
+| An NMOS source follower between the OTA and the pass gate: VREG 0.929 V at tt and 25 mA, the OTA's output pinned at 1.153 V | With its source on the gate near VDD - 0.55 V and its bulk on VSS, the follower drops about 0.5 V, so its input must sit near VDD | The gate held by a PMOS diode of 1/57 of the pass device, its current set by an NMOS sink from the OTA |
+| With a 300 ohm degenerated sink, VREG 0.90 V at 5 mA at ff, 1.14 V, 125 C, and 6 to 9 mV of OTA input error at 25 mA | The sink still drew more than 5 mA / N at the OTA's lowest output, and the output swung 0.27 V between loads against a gain of about 40 | No degeneration, a 50 uA bleed into the diode node, and the NMOS mirror sized so that its diode sits inside the output's range |
+| Phase margin 42 to 46 degrees at 5 mA at ff_cold | A 1.3 pF mirror node in the OTA (12 by 6 um loads) and the gate pole at 80:1 | 4 by 2 um loads, 57:1, 3.5 kohm in the OTA's lag network |
+| VREFR's branches settled at 0.24 V with 1.5 uA, the pnps off (tt) | Two branches of resistors and pnps also balance at nearly zero current, with the OTA's pair off | A start-up that pulls the OTA's output down while a copy of the branch current is below an eighth of the PTAT copy; a first start-up that sensed the emitter's voltage released too early at 125 C |
+| VREFR's supply transfer -19 dB at 100 kHz at ss, 1.14 V, -40 C | The OTA's pair, on emitter voltages of 0.86 V, sat in triode | The pair senses three quarters of each emitter voltage: -32 dB |
+| The start transient at ff_cold stopped on a time step of 2.5e-20 s in the pnp 0.15 us after EN rose | The pnps' emitter nodes had only the junctions' few fF | 54 fF of wiring on each emitter node |
+| At ss, 1.14 V, -40 C the rail took 7 us to settle after EN, VREFR's branches falling back to the zero-current state twice | The branch OTA's output with 1 pF overshot after the start-up released it | 4 pF on the OTA's output: 3.1 us |
+

@@ -105,6 +105,89 @@ VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.
 
 The pushing step measures the same transfers with the phase buffers in place (`transfer_vvar_pct`, `transfer_vg2_pct`), and those are the figures the pushing model uses (Supply pushing).
 
+## Regulated rail
+
+The four coil taps and the eight phase buffers are fed from VREG, which vreg makes from VDD at
+0.85 V. The rail is set at 0.85 V for every part of this round, because it leaves the pass device
+0.29 V at 1.14 V, enough to keep a device of a few millimetres saturated at 25 mA.
+
+The pass device is a PMOS of 4 mm at 0.13 um (400 devices of 10 um, four fingers each). Its gate
+sits on a PMOS diode of 70 um, the same device at 1/57 of the width, and an NMOS sink from the OTA's
+output sets the diode's current. The diode holds the gate at a fixed gate-source voltage, so the gate
+follows VDD and only the pass device's output conductance and the loop carry a ripple to the rail. A
+50 uA bleed into the diode node keeps the sink's gate above 0.35 V at 5 mA. The OTA is a PMOS pair
+whose body sits on its tail, comparing VREFR (0.35 V) with the rail divided by 60 and 42 kohm, with
+1 pF across the upper resistor. Its load carries 3.5 kohm and 7 pF to VSS, so that its gain falls to
+about 0.9 above 6 MHz and the rail's 200 pF of inverted NMOS (XMcreg, 16,000 um2) sets the dominant
+pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
+of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
+EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load.
+
+A source follower from the OTA to the gate, as first planned, does not fit. With its source on the
+gate at VDD - 0.55 V and its bulk on VSS, an NMOS follower drops about 0.5 V, so the OTA's output
+would have to sit above VDD at 1.2 V (Design failures, Regulated rail).
+
+The pass device's width comes from the notes bench pass (`make bench-notes JOB=pass`, schematic,
+benches/vreg_pass.sp), which holds the drain at 0.85 V and reads Vds - Vdsat where the device
+carries 25 mA.
+
+| Width | ss_hot (1.14 V, 125 C) | ss_hot at -40 C |
+|---|---|---|
+| 2 mm | 39.3 mV | 101.4 mV |
+| 3 mm | 64.5 mV | 124.4 mV |
+| 4 mm | 78.8 mV | 137.5 mV |
+
+A rail 3 % high takes another 26 mV, which leaves 3 mm at 39 mV and 4 mm at 53 mV, so 4 mm is
+used.
+
+VREFR is made in bias_ref from two substrate pnps (pnpMPA), one and eight in parallel, in two
+branches of equal current. The difference of their emitter voltages across 16 kohm gives the PTAT
+share, and each emitter voltage across 160 kohm the CTAT share, so VREFR is 43 kohm times the branch
+current and depends on rppd ratios and the pnps alone. The branch OTA senses three quarters of each
+emitter voltage, which keeps its pair saturated from -40 to 125 C, has 4 pF on its output, and a
+start-up pulls its output down while a copy of the branch current is below an eighth of the PTAT
+copy. VREFR reaches vreg through 50 kohm with 5 pF. A mix of the unit loop's PTAT current and a
+gate-source voltage, weighted for the least spread, moved 9 % over the corners and crossings in hand
+runs, because the gate-source voltage moves with the process and the weak-inversion loop's PTAT
+voltage 8 % between ss and ff at 125 C (Design failures, Regulated rail).
+
+VMIDL, VMID, VMIDH, VVAR, VG2 and the unit current are those of the bias_ref before VREFR to the last
+printed digit at tt, ss_hot, ff_cold, ss_hot at -40 C and ff_cold at 1.14 V and 125 C (notes bench
+bias, run on both cells this round). bias_ref's own current rises by 47 to 53 uA.
+
+The model bench's vreg step (`make deck STEP=vreg CORNER=...`, schematic, benches/vreg_ac.sp and
+benches/vreg_start.sp) runs bias_ref and vreg with a sink of kit NMOS mirrored from 50 uA as the
+load, 5 or 25 mA. It reads the operating point, the supply's transfer to the rail by .ac, the loop
+gain on a copy of vreg whose pair's gate is moved onto a 1 V AC source in series with the divider,
+the rail's noise by .noise, and the start after an EN edge and after a 1 us supply ramp, each judged
+against the .ac deck's operating point. Figures from this round, at 5 mA then 25 mA where two are
+given:
+
+| vreg step | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 1.14 V, 125 C |
+|---|---|---|---|---|---|
+| VREG (V) | 0.8524, 0.8436 | 0.8553, 0.8435 | 0.8507, 0.8434 | 0.8534, 0.8455 | 0.8585, 0.8464 |
+| VREFR (V) | 0.3505 | 0.3512 | 0.3500 | 0.3525 | 0.3503 |
+| Pass device's Vds - Vdsat at 25 mA (mV) | 176.6 | 86.1 | 257.9 | 141.9 | 76.5 |
+| Rejection at 0.1, 1, 3 MHz, 5 mA (dB) | 40.5, 29.0, 21.8 | 26.9, 26.8, 22.0 | 35.2, 29.3, 23.3 | 25.8, 22.7, 18.2 | 27.1, 30.3, 24.8 |
+| Rejection at 0.1, 1, 3 MHz, 25 mA (dB) | 36.2, 22.9, 16.7 | 25.4, 19.1, 14.1 | 35.9, 24.7, 18.8 | 25.9, 18.6, 14.2 | 26.3, 23.8, 16.9 |
+| Phase margin (degrees) | 64.5, 72.0 | 67.4, 81.1 | 62.7, 69.0 | 71.6, 73.0 | 62.5, 79.9 |
+| Crossover (MHz) | 32.3, 57.8 | 27.5, 45.9 | 36.4, 66.4 | 32.1, 61.1 | 29.1, 47.9 |
+| Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 167, 26 | 710, 159, 28 | 536, 173, 25 | 584, 134, 22 | 667, 209, 30 |
+| Settling to 1 % after EN, after the ramp (us) | 2.44, 3.04 | 3.07, 3.52 | 1.99, 2.50 | 3.07, 3.70 | 1.99, 2.41 |
+| CPU seconds of the step | 17.5 | 12.8 | 22.6 | 52.2 | 15.4 |
+
+The rail rises by about 1 % from 25 to 5 mA and spreads from 0.8434 to 0.8585 V. Its start never
+overshoots its final value, every start ends within 0.002 % of the operating point, and the pass
+device's terminals stay within VDD of each other (1.26 V at most). The rejection is 20 dB or more
+at 0.1 MHz in every run. It falls short of 20 dB at 3 MHz and 25 mA in every run, at 1 MHz and
+25 mA at ss_hot and at ss_hot at -40 C, and at 3 MHz and 5 mA at ss_hot at -40 C, and is 14.1 dB
+at the least. The noise below 1 MHz is VREFR's, carried to the rail with a gain of 2.43; a .noise
+summary at 100 kHz and tt, run by hand on the step's deck, puts most of it in bias_ref's pnp branches
+and their OTA. The step writes `vreg_`-named figures (model bench output): `vreg_v`, `vreg_load_ma`,
+`vreg_vrefr_v`, `vreg_headroom_mv`, `vreg_reject5_db`, `vreg_reject25_db`, `vreg_pm_deg`,
+`vreg_crossover_mhz`, `vreg_noise5_nv`, `vreg_noise25_nv`, `vreg_start_peak_v`,
+`vreg_start_stress_v`, `vreg_settle_us`, `vreg_end_pct` and `vreg_cpu_s`.
+
 ## Load on VTUNE
 
 The four cores load VTUNE through their varactor channels. The notes bench vtune_ac (`make bench-notes JOB=vtune_ac`, schematic) drives VTUNE by .ac at 1 MHz with the ring at rest at band 8, biased by bias_ref, and takes the load as the current's imaginary part over the angular frequency.

@@ -101,6 +101,22 @@ operating point with the injection landed in bias_ref's zero-current state (sign
 bias_ref_start). At the other two crossings the paths differ by 30 to 43 ps/V, above the 19 ps/V
 at the corners.
 
+## Rail (`make deck STEP=vreg`, this round)
+
+Run on vreg and bias_ref as they stand, with `--corner ss_hot --at temp=-40` and `--corner ff_cold
+--at vdd=1.14 --at temp=125`. The start runs hold 5 or 25 mA from the first instant and compare the
+rail with the operating point of the step's .ac deck.
+
+| Run | VREG at 5, 25 mA (V) | VREFR (V) | Vds - Vdsat at 25 mA (mV) | Start peak (V) | Settling to 1 % after EN, 5 and 25 mA (us) | After the 1 us ramp (us) | End against the operating point (%) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.07, 3.08 | 3.70, 3.71 | -0.001 | 52.2 |
+| ff_cold at 1.14 V and 125 C | 0.8585, 0.8464 | 0.3503 | 76.5 | 0.8585, 0.8464 | 1.99, 1.99 | 2.41, 2.41 | 0.000 | 15.4 |
+
+Neither start overshoots its final value, and the pass device's terminals stay within 1.14 V of each
+other. Rejection, margin and noise at both crossings are in the oscillator's design notes (Regulated
+rail). The notes bench bias at both crossings gives the same VMIDL, VMID, VMIDH, VVAR, VG2 and unit
+current as the bias_ref before VREFR.
+
 ## Not run at the crossings
 
 The spur step needs the ring step's figures in the same run and was not run at the crossings, nor
