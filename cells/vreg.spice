@@ -17,22 +17,21 @@ XMsk pb start VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XMsx start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ota, vrefr against the divided rail
-* A pmos pair lets x fall to 0.2 V, which the sink below needs at 5 mA, 1.14 V and 125 C.
 XMt tail pb VDD VDD sg13_lv_pmos w=16u l=2u m=3 ; 15 uA, weak inversion to keep 0.15 V across it
-XMa d VREFR tail tail sg13_lv_pmos w=40u l=1u ; 0.25 mS a side
+XMa d VREFR tail tail sg13_lv_pmos w=40u l=1u ; 0.24 mS a side, body on the tail for headroom at 1.14 V
 XMb x fb tail tail sg13_lv_pmos w=40u l=1u
 XMla d d VSS VSS sg13_lv_nmos w=4u l=2u
 XMlb x d VSS VSS sg13_lv_nmos w=4u l=2u
-* Above the zero the ota's gain falls to gm x rz (about 0.9), so that the output pole
-* dominates and the loop crosses at 30 to 70 MHz from 5 to 25 mA.
+* Above the zero the ota's gain falls to gm x rz (about 0.85), so that the output pole
+* dominates and the loop crosses at 28 to 66 MHz from 5 to 25 mA.
 Xrz x xz VSS rppd w=0.5u l=6.6u ; 3.5 kohm
 Xcx xz VSS cap_cmim w=68u l=68u ; 7 pF, zero near 6 MHz
 
 * gate drive, a sink into a diode that the pass device mirrors 57:1
 * The diode holds the gate at a fixed gate-source voltage, so the gate follows VDD and the
 * pass current does not. A source follower from x would need x above VDD at 1.2 V.
-XMd3 g x VSS VSS sg13_lv_nmos w=16u l=0.4u
-XMdiode g g VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 m=7 ; 70 um, gate pole near 100 MHz at 5 mA
+XMd3 g x VSS VSS sg13_lv_nmos w=16u l=0.4u ; 90 to 440 uA with x inside 0.37 to 0.65 V
+XMdiode g g VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 m=7 ; 70 um, gate pole above 100 MHz at 5 mA
 XMbleed g pb VDD VDD sg13_lv_pmos w=16u l=2u m=10 ; 50 uA, keeps x above 0.35 V at 5 mA
 
 * pass device

@@ -121,7 +121,9 @@ whose body sits on its tail, comparing VREFR (0.35 V) with the rail divided by 6
 about 0.9 above 6 MHz and the rail's 200 pF of inverted NMOS (XMcreg, 16,000 um2) sets the dominant
 pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
 of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
-EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load.
+EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load. With EN
+low and 170 ohm on the rail, hand runs give 27 uV and 0.18 uA at tt, and 8.7 mV and 53 uA at ff,
+1.26 V, 125 C, where the 4 mm device leaks.
 
 A source follower from the OTA to the gate, as first planned, does not fit. With its source on the
 gate at VDD - 0.55 V and its bulk on VSS, an NMOS follower drops about 0.5 V, so the OTA's output
