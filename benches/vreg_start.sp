@@ -33,6 +33,10 @@ irefr25 vddr nref_r25 50u
 xdioder25 nref_r25 nref_r25 0 0 sg13_lv_nmos w=10u l=4u
 xsinkr25 vreg_r25 nref_r25 0 0 sg13_lv_nmos w=10u l=4u m={heavy}
 
+* As the start-up turns the pnp branches on, the step can shrink to 1e-20 s and stop the run, with
+* the default gmin and with 1e-11 S. A 1 Tohm shunt on every node (1 pA at 1 V) lets it through.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -149,11 +149,11 @@ XMbpb bgb bgo VDD VDD sg13_lv_pmos w=16u l=2u
 XQbga VSS VSS bga pnpMPA
 Xrbg1 bgb bgq VSS rppd w=1u l=62u ; 16 kohm, 3.4 uA of ptat share
 XQbgb VSS VSS bgq pnpMPA m=8
-* The emitters' wiring is taken as 54 fF on each node. Without it a transient at ff and -40 C
-* stops on a time step of 1e-20 s in the pnp as EN rises.
-Xcwa bga VSS cap_cmim w=6u l=6u
-Xcwb bgb VSS cap_cmim w=6u l=6u
-Xcwq bgq VSS cap_cmim w=6u l=6u
+* Each emitter node carries 0.29 pF, which slows the branches' turn-on when the start-up
+* releases them.
+Xcwa bga VSS cap_cmim w=14u l=14u
+Xcwb bgb VSS cap_cmim w=14u l=14u
+Xcwq bgq VSS cap_cmim w=14u l=14u
 Xrbg2a bga bgsa VSS rppd w=1u l=155u ; 160 kohm in all, sets the ctat share
 Xrbg3a bgsa VSS VSS rppd w=1u l=465u
 Xrbg2b bgb bgsb VSS rppd w=1u l=155u
@@ -163,11 +163,12 @@ Xrref rs1 VSS VSS rppd w=1u l=167u ; 43 kohm, 0.35 V
 Xrrf rs1 VREFR VSS rppd w=0.5u l=95u ; 50 kohm
 Xcrf VREFR VSS cap_cmim w=58u l=58u ; 5 pF, 0.6 MHz corner
 * Both branches also rest at nearly zero current, where the pair is off. bgs rises and pulls
-* bgo down while a copy of the branch current is below an eighth of the ptat copy.
-XMbs1 bgs nb VDD VDD sg13_lv_pmos w=1u l=2u ; about 0.9 uA
+* bgo down while 3/8 of a branch's current is below 1.25 uA, a sixteenth of the unit,
+* so the branches are let go at 3.3 uA against 7.3 to 9.1 uA in operation.
+XMbs1 bgs pbias VDD VDD sg13_lv_pmos w=1u l=2u ; 1.25 uA
 XMbsc bgn bgo VDD VDD sg13_lv_pmos w=4u l=2u ; a quarter of a branch
 XMbsd bgn bgn VSS VSS sg13_lv_nmos w=1u l=1u
-XMbs2 bgs bgn VSS VSS sg13_lv_nmos w=2u l=1u ; twice that, 3.8 uA in operation
-XMbs3 bgo bgs VSS VSS sg13_lv_nmos w=0.5u l=2u
+XMbs2 bgs bgn VSS VSS sg13_lv_nmos w=1.5u l=1u
+XMbs3 bgo bgs VSS VSS sg13_lv_nmos w=0.5u l=4u
 XMbs4 bgs enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends bias_ref

@@ -25,7 +25,7 @@ XMlb x d VSS VSS sg13_lv_nmos w=4u l=2u
 * Above the zero the ota's gain falls to gm x rz (about 0.85), so that the output pole
 * dominates and the loop crosses at 28 to 66 MHz from 5 to 25 mA.
 Xrz x xz VSS rppd w=0.5u l=6.6u ; 3.5 kohm
-Xcx xz VSS cap_cmim w=68u l=68u ; 7 pF, zero near 6 MHz
+Xcx xz VSS cap_cmim w=57u l=57u ; 4.9 pF, zero near 9 MHz
 
 * gate drive, a sink into a diode that the pass device mirrors 57:1
 * The diode holds the gate at a fixed gate-source voltage, so the gate follows VDD and the

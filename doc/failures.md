@@ -216,7 +216,8 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | With a 300 ohm degenerated sink, VREG 0.90 V at 5 mA at ff, 1.14 V, 125 C, and 6 to 9 mV of OTA input error at 25 mA | The sink still drew more than 5 mA / N at the OTA's lowest output, and the output swung 0.27 V between loads against a gain of about 40 | No degeneration, a 50 uA bleed into the diode node, and the NMOS mirror sized so that its diode sits inside the output's range |
 | Phase margin 42 to 46 degrees at 5 mA at ff_cold | A 1.3 pF mirror node in the OTA (12 by 6 um loads) and the gate pole at 80:1 | 4 by 2 um loads, 57:1, 3.5 kohm in the OTA's lag network |
 | VREFR's branches settled at 0.24 V with 1.5 uA, the pnps off (tt) | Two branches of resistors and pnps also balance at nearly zero current, with the OTA's pair off | A start-up that pulls the OTA's output down while a copy of the branch current is below an eighth of the PTAT copy; a first start-up that sensed the emitter's voltage released too early at 125 C |
+| With 0.29 pF on the emitters, every start at ss, 1.14 V, -40 C stopped with VREG at 0.11 V and the emitters at 0.16 V | The start-up let go at 1.8 uA a branch, where the pnps and the OTA's pair are still off; its threshold, an eighth of the PTAT copy, is lowest when cold | The threshold taken from the unit current (1.25 uA against 3/8 of a branch, 3.3 uA a branch) |
 | VREFR's supply transfer -19 dB at 100 kHz at ss, 1.14 V, -40 C | The OTA's pair, on emitter voltages of 0.86 V, sat in triode | The pair senses three quarters of each emitter voltage: -32 dB |
-| The start transient at ff_cold stopped on a time step of 2.5e-20 s in the pnp 0.15 us after EN rose | The pnps' emitter nodes had only the junctions' few fF | 54 fF of wiring on each emitter node |
+| The start transient at ff_cold stopped on a time step of 2.5e-20 s in the pnp 0.15 us after EN rose; 54 fF and then 0.29 pF on each emitter moved the stop to other runs (tt, then ff_cold again) | Newton's iterations fail to converge in the pnp as the start-up turns the branches on; the pnps' saturation current is near 1e-19 A | A 1 Tohm shunt on every node of the start deck (rshunt, 1 pA at 1 V); gmin at 1e-11 S did not help; the 0.29 pF stays to slow the turn-on |
 | At ss, 1.14 V, -40 C the rail took 7 us to settle after EN, VREFR's branches falling back to the zero-current state twice | The branch OTA's output with 1 pF overshot after the start-up released it | 4 pF on the OTA's output: 3.1 us |
 

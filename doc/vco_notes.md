@@ -117,8 +117,8 @@ output sets the diode's current. The diode holds the gate at a fixed gate-source
 follows VDD and only the pass device's output conductance and the loop carry a ripple to the rail. A
 50 uA bleed into the diode node keeps the sink's gate above 0.35 V at 5 mA. The OTA is a PMOS pair
 whose body sits on its tail, comparing VREFR (0.35 V) with the rail divided by 60 and 42 kohm, with
-1 pF across the upper resistor. Its load carries 3.5 kohm and 7 pF to VSS, so that its gain falls to
-about 0.9 above 6 MHz and the rail's 200 pF of inverted NMOS (XMcreg, 16,000 um2) sets the dominant
+1 pF across the upper resistor. Its load carries 3.5 kohm and 4.9 pF to VSS, so that its gain falls to
+about 0.85 above 9 MHz and the rail's 200 pF of inverted NMOS (XMcreg, 16,000 um2) sets the dominant
 pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
 of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
 EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load. With EN
@@ -146,16 +146,18 @@ VREFR is made in bias_ref from two substrate pnps (pnpMPA), one and eight in par
 branches of equal current. The difference of their emitter voltages across 16 kohm gives the PTAT
 share, and each emitter voltage across 160 kohm the CTAT share, so VREFR is 43 kohm times the branch
 current and depends on rppd ratios and the pnps alone. The branch OTA senses three quarters of each
-emitter voltage, which keeps its pair saturated from -40 to 125 C, has 4 pF on its output, and a
-start-up pulls its output down while a copy of the branch current is below an eighth of the PTAT
-copy. VREFR reaches vreg through 50 kohm with 5 pF. A mix of the unit loop's PTAT current and a
+emitter voltage, which keeps its pair saturated from -40 to 125 C, and has 4 pF on its output. A
+start-up pulls that output down until the branches carry 3.3 uA, against 7.3 to 9.1 uA in
+operation; its threshold is a sixteenth of the unit current, which moves little with temperature.
+Each emitter node carries 0.29 pF, which slows the branches' turn-on when the start-up lets go.
+VREFR reaches vreg through 50 kohm with 5 pF. A mix of the unit loop's PTAT current and a
 gate-source voltage, weighted for the least spread, moved 9 % over the corners and crossings in hand
 runs, because the gate-source voltage moves with the process and the weak-inversion loop's PTAT
 voltage 8 % between ss and ff at 125 C (Design failures, Regulated rail).
 
 VMIDL, VMID, VMIDH, VVAR, VG2 and the unit current are those of the bias_ref before VREFR to the last
 printed digit at tt, ss_hot, ff_cold, ss_hot at -40 C and ff_cold at 1.14 V and 125 C (notes bench
-bias, run on both cells this round). bias_ref's own current rises by 47 to 53 uA.
+bias, run on both cells this round). bias_ref's own current rises by 43 to 55 uA.
 
 The model bench's vreg step (`make deck STEP=vreg CORNER=...`, schematic, benches/vreg_ac.sp and
 benches/vreg_start.sp) runs bias_ref and vreg with a sink of kit NMOS mirrored from 50 uA as the
@@ -167,23 +169,22 @@ given:
 
 | vreg step | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 1.14 V, 125 C |
 |---|---|---|---|---|---|
-| VREG (V) | 0.8524, 0.8436 | 0.8553, 0.8435 | 0.8507, 0.8434 | 0.8534, 0.8455 | 0.8585, 0.8464 |
-| VREFR (V) | 0.3505 | 0.3512 | 0.3500 | 0.3525 | 0.3503 |
-| Pass device's Vds - Vdsat at 25 mA (mV) | 176.6 | 86.1 | 257.9 | 141.9 | 76.5 |
-| Rejection at 0.1, 1, 3 MHz, 5 mA (dB) | 40.5, 29.0, 21.8 | 26.9, 26.8, 22.0 | 35.2, 29.3, 23.3 | 25.8, 22.7, 18.2 | 27.1, 30.3, 24.8 |
-| Rejection at 0.1, 1, 3 MHz, 25 mA (dB) | 36.2, 22.9, 16.7 | 25.4, 19.1, 14.1 | 35.9, 24.7, 18.8 | 25.9, 18.6, 14.2 | 26.3, 23.8, 16.9 |
-| Phase margin (degrees) | 64.5, 72.0 | 67.4, 81.1 | 62.7, 69.0 | 71.6, 73.0 | 62.5, 79.9 |
-| Crossover (MHz) | 32.3, 57.8 | 27.5, 45.9 | 36.4, 66.4 | 32.1, 61.1 | 29.1, 47.9 |
-| Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 167, 26 | 710, 159, 28 | 536, 173, 25 | 584, 134, 22 | 667, 209, 30 |
-| Settling to 1 % after EN, after the ramp (us) | 2.44, 3.04 | 3.07, 3.52 | 1.99, 2.50 | 3.07, 3.70 | 1.99, 2.41 |
-| CPU seconds of the step | 17.5 | 12.8 | 22.6 | 52.2 | 15.4 |
+| VREG (V) | 0.8524, 0.8436 | 0.8554, 0.8437 | 0.8507, 0.8434 | 0.8534, 0.8455 | 0.8588, 0.8466 |
+| VREFR (V) | 0.3505 | 0.3513 | 0.3500 | 0.3525 | 0.3504 |
+| Pass device's Vds - Vdsat at 25 mA (mV) | 176.6 | 85.9 | 257.9 | 141.9 | 76.2 |
+| Rejection at 0.1, 1, 3 MHz, 5 mA (dB) | 40.8, 31.4, 24.3 | 26.9, 28.4, 24.8 | 35.4, 31.2, 25.8 | 26.0, 24.9, 20.3 | 27.1, 30.6, 27.9 |
+| Rejection at 0.1, 1, 3 MHz, 25 mA (dB) | 36.9, 25.5, 19.0 | 25.5, 21.7, 16.3 | 36.4, 27.0, 21.1 | 26.3, 20.9, 16.2 | 26.4, 26.0, 19.5 |
+| Phase margin (degrees) | 59.3, 69.4 | 62.4, 78.4 | 56.9, 66.2 | 67.3, 71.1 | 55.5, 76.1 |
+| Crossover (MHz) | 32.5, 57.6 | 27.7, 45.7 | 36.6, 66.2 | 32.1, 60.9 | 29.5, 47.8 |
+| Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 169, 27 | 709, 163, 29 | 536, 174, 27 | 584, 136, 24 | 666, 211, 31 |
+| Settling to 1 % after EN, after the ramp (us) | 2.53, 3.10 | 3.19, 3.68 | 2.18, 2.54 | 3.38, 3.69 | 2.08, 2.48 |
+| CPU seconds of the step | 15.2 | 15.2 | 22.4 | 14.8 | 17.8 |
 
-The rail rises by about 1 % from 25 to 5 mA and spreads from 0.8434 to 0.8585 V. Its start never
+The rail rises by about 1 % from 25 to 5 mA and spreads from 0.8434 to 0.8588 V. Its start never
 overshoots its final value, every start ends within 0.002 % of the operating point, and the pass
 device's terminals stay within VDD of each other (1.26 V at most). The rejection is 20 dB or more
-at 0.1 MHz in every run. It falls short of 20 dB at 3 MHz and 25 mA in every run, at 1 MHz and
-25 mA at ss_hot and at ss_hot at -40 C, and at 3 MHz and 5 mA at ss_hot at -40 C, and is 14.1 dB
-at the least. The noise below 1 MHz is VREFR's, carried to the rail with a gain of 2.43; a .noise
+at 0.1 and 1 MHz in every run, and at 3 MHz at 5 mA. At 3 MHz and 25 mA it reaches 20 dB at ff_cold
+only, and is 16.2 dB at the least (ss_hot at -40 C). The noise below 1 MHz is VREFR's, carried to the rail with a gain of 2.43; a .noise
 summary at 100 kHz and tt, run by hand on the step's deck, puts most of it in bias_ref's pnp branches
 and their OTA. The step writes `vreg_`-named figures (model bench output): `vreg_v`, `vreg_load_ma`,
 `vreg_vrefr_v`, `vreg_headroom_mv`, `vreg_reject5_db`, `vreg_reject25_db`, `vreg_pm_deg`,

@@ -109,8 +109,8 @@ rail with the operating point of the step's .ac deck.
 
 | Run | VREG at 5, 25 mA (V) | VREFR (V) | Vds - Vdsat at 25 mA (mV) | Start peak (V) | Settling to 1 % after EN, 5 and 25 mA (us) | After the 1 us ramp (us) | End against the operating point (%) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.07, 3.08 | 3.70, 3.71 | -0.001 | 52.2 |
-| ff_cold at 1.14 V and 125 C | 0.8585, 0.8464 | 0.3503 | 76.5 | 0.8585, 0.8464 | 1.99, 1.99 | 2.41, 2.41 | 0.000 | 15.4 |
+| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.38, 3.38 | 3.69, 3.69 | -0.002 | 14.8 |
+| ff_cold at 1.14 V and 125 C | 0.8588, 0.8466 | 0.3504 | 76.2 | 0.8588, 0.8466 | 2.06, 2.08 | 2.47, 2.48 | 0.000 | 17.8 |
 
 Neither start overshoots its final value, and the pass device's terminals stay within 1.14 V of each
 other. Rejection, margin and noise at both crossings are in the oscillator's design notes (Regulated
