@@ -136,8 +136,8 @@ XMcg2 VSS VG2 VSS VSS sg13_lv_nmos w=10u l=5u m=80 ; 4,000 um2, 50 pF
 * A gate-source voltage moves 9 % and the weak-inversion ptat loop 8 % with the process, so
 * both shares come from the pnps: 1 and 8 in parallel at equal currents give the ptat share
 * across rbg1, and the emitter voltage across each rbg2 and rbg3 the ctat share. The pair senses
-* three quarters of each emitter voltage, which leaves its tail 0.2 V at 125 C and its drains
-* 0.2 V at -40 C.
+* three quarters of each emitter voltage, which leaves its tail 0.26 V or more at 125 C and
+* 0.27 V across it at -40 C.
 XMba bgo bgsa bgt VSS sg13_lv_nmos w=24u l=1u
 XMbb bgd bgsb bgt VSS sg13_lv_nmos w=24u l=1u
 XMbt bgt unit VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
