@@ -101,6 +101,22 @@ operating point with the injection landed in bias_ref's zero-current state (sign
 bias_ref_start). At the other two crossings the paths differ by 30 to 43 ps/V, above the 19 ps/V
 at the corners.
 
+## Rail (`make deck STEP=vreg`, this round)
+
+Run on vreg and bias_ref as they stand, with `--corner ss_hot --at temp=-40` and `--corner ff_cold
+--at vdd=1.14 --at temp=125`. The start runs hold 5 or 25 mA from the first instant and compare the
+rail with the operating point of the step's .ac deck.
+
+| Run | VREG at 5, 25 mA (V) | VREFR (V) | Vds - Vdsat at 25 mA (mV) | Start peak (V) | Settling to 1 % after EN, 5 and 25 mA (us) | After the 1 us ramp (us) | End against the operating point (%) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.38, 3.38 | 3.69, 3.69 | -0.002 | 14.8 |
+| ff_cold at 1.14 V and 125 C | 0.8588, 0.8466 | 0.3504 | 76.2 | 0.8588, 0.8466 | 2.06, 2.08 | 2.47, 2.48 | 0.000 | 17.8 |
+
+Neither start overshoots its final value, and the pass device's terminals stay within 1.14 V of each
+other. Rejection, margin and noise at both crossings are in the oscillator's design notes (Regulated
+rail). The notes bench bias at both crossings gives the same VMIDL, VMID, VMIDH, VVAR, VG2 and unit
+current as the bias_ref before VREFR.
+
 ## Not run at the crossings
 
 The spur step needs the ring step's figures in the same run and was not run at the crossings, nor
