@@ -5,7 +5,7 @@ xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid 
 
 * the ring at rest, band 8, VTUNE on VMID; its drains reach VDD through the taps and coils
 xring d0p d0n d1p d1n d2p d2n d3p d3n vmid vvar vg2 0 0 0 vdd ib_vco0 ib_vco1 ib_vco2 ib_vco3
-+ vdd vdd 0 vco_ring
++ vdd vreg vdd 0 vco_ring
 
 * the other sinks on their unit diodes
 xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=4u l=1u

@@ -27,14 +27,14 @@ vring vdd_ring 0 {vdd}
 xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd_ring 0
 + vco_ring_c2 c2_side={c2_side}
-xbuf0 d0p d0n ph0p ph0n ib_buf vdd 0 ph_buf
-xbuf1 d1p d1n ph1p ph1n ib_buf vdd 0 ph_buf
-xbuf2 d2p d2n ph2p ph2n ib_buf vdd 0 ph_buf
-xbuf3 d3p d3n ph3p ph3n ib_buf vdd 0 ph_buf
-xbuf4 d0n d0p ph4p ph4n ib_buf vdd 0 ph_buf
-xbuf5 d1n d1p ph5p ph5n ib_buf vdd 0 ph_buf
-xbuf6 d2n d2p ph6p ph6n ib_buf vdd 0 ph_buf
-xbuf7 d3n d3p ph7p ph7n ib_buf vdd 0 ph_buf
+xbuf0 d0p d0n ph0p ph0n ib_buf vreg vdd 0 ph_buf
+xbuf1 d1p d1n ph1p ph1n ib_buf vreg vdd 0 ph_buf
+xbuf2 d2p d2n ph2p ph2n ib_buf vreg vdd 0 ph_buf
+xbuf3 d3p d3n ph3p ph3n ib_buf vreg vdd 0 ph_buf
+xbuf4 d0n d0p ph4p ph4n ib_buf vreg vdd 0 ph_buf
+xbuf5 d1n d1p ph5p ph5n ib_buf vreg vdd 0 ph_buf
+xbuf6 d2n d2p ph6p ph6n ib_buf vreg vdd 0 ph_buf
+xbuf7 d3n d3p ph7p ph7n ib_buf vreg vdd 0 ph_buf
 
 * track-and-hold load
 cl0p ph0p 0 30f

@@ -30,7 +30,7 @@ idiv2 ib_div2 0 20u
 iret ib_ret 0 20u
 
 * PH0's buffer with its phase load, rot_det's clock input and its divider driver
-xbuf inp inn php phn ib_buf vdd_buf 0 ph_buf
+xbuf inp inn php phn ib_buf vreg vdd_buf 0 ph_buf
 cphp php 0 30f
 cphn phn 0 30f
 xrl php phn vdd 0 rot_load

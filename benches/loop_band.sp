@@ -8,7 +8,7 @@ xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid 
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd 0
 + vco_ring
 xtree d0p d0n d1p d1n d2p d2n d3p d3n ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n
-+ ph7p ph7n ck4p ck4n ib_buf vdd 0 ph_tree
++ ph7p ph7n ck4p ck4n ib_buf vreg vdd 0 ph_tree
 
 * first divider stage as the driver's load, biased by its own unit here
 xdiv1 ck4p ck4n ck2p ck2n ib_d1 vdd 0 div2_cml

@@ -20,7 +20,7 @@ rinn inn_s inn 50
 * buffer with one unit for its own diode, and one phase's load: driver, its replica, rotation
 * latch replica and the track-and-hold
 ibuf ib_buf 0 20u
-xbuf inp inn php phn ib_buf vdd 0 ph_buf
+xbuf inp inn php phn ib_buf vreg vdd 0 ph_buf
 idrv ib_drv 0 20u
 xdrv php phn rp rn ib_drv vdd 0 div_drv
 xload rp rn vdd 0 div_load

@@ -30,9 +30,9 @@ vring vdd_ring 0 {vdd}
 xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2
 + vdd 0 bias_ref
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3
-+ ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd_ring 0 vco_ring
++ ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vreg vdd_ring 0 vco_ring
 xtree d0p d0n d1p d1n d2p d2n d3p d3n ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
-+ ck4p ck4n ib_buf vdd 0 ph_tree
++ ck4p ck4n ib_buf vreg vdd 0 ph_tree
 
 * first divider stage as the driver's load, on its own unit
 xdiv1 ck4p ck4n ck2p ck2n ib_d1 vdd 0 div2_cml
@@ -104,10 +104,19 @@ ikick3 d3n d3p pwl(0 0 193p 0 203p 3m 243p 3m 253p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* tail currents for the rail's load
+save all @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmos[ids] @n.xring.xcore1.xm3.nsg13_lv_nmos[ids] @n.xring.xcore1.xm4.nsg13_lv_nmos[ids]
++ @n.xring.xcore2.xm3.nsg13_lv_nmos[ids] @n.xring.xcore2.xm4.nsg13_lv_nmos[ids] @n.xring.xcore3.xm3.nsg13_lv_nmos[ids] @n.xring.xcore3.xm4.nsg13_lv_nmos[ids]
++ @n.xtree.xbuf0.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf1.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf2.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf3.xmtail.nsg13_lv_nmos[ids]
++ @n.xtree.xbuf4.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf5.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf6.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf7.xmtail.nsg13_lv_nmos[ids]
 tran 5p $&stop 0 5p
 rusage time
 wrdata ring_tune.txt v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
-+ v(vtune) v(vmid) i(vring) i(vtune)
++ v(vtune) v(vmid) i(vring) i(vtune) v(vreg)
++ @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmos[ids] @n.xring.xcore1.xm3.nsg13_lv_nmos[ids] @n.xring.xcore1.xm4.nsg13_lv_nmos[ids]
++ @n.xring.xcore2.xm3.nsg13_lv_nmos[ids] @n.xring.xcore2.xm4.nsg13_lv_nmos[ids] @n.xring.xcore3.xm3.nsg13_lv_nmos[ids] @n.xring.xcore3.xm4.nsg13_lv_nmos[ids]
++ @n.xtree.xbuf0.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf1.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf2.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf3.xmtail.nsg13_lv_nmos[ids]
++ @n.xtree.xbuf4.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf5.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf6.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf7.xmtail.nsg13_lv_nmos[ids]
 * every node of core 0 that a transistor touches
 if core_probe > 0
 wrdata core.txt v(d0p) v(xring.g0p) v(xring.xcore0.source) v(d0n) v(xring.g0n) v(xring.xcore0.tailp)

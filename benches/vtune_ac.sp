@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vtune vtune 0 dc 0.30 ac 1
 xbias vdd vdd ib_vco0 ib_vco1 ib_vco2 ib_vco3 vdd vdd vdd vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
 xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 0 0 0 vdd ib_vco0 ib_vco1 ib_vco2 ib_vco3
-+ vdd vdd 0 vco_ring
++ vdd vreg vdd 0 vco_ring
 
 .control
 set num_threads=1

@@ -673,6 +673,13 @@ def time_mean(t, v, start, stop):
     return float(np.trapezoid(np.interp(points, t, v), points) / (stop - start))
 
 
+def summed_mean(t, currents, start, stop):
+    """Sum of the time means of several currents from start to stop (the load of a shared rail)."""
+    if not currents:
+        raise MeasureError("no current to sum")
+    return sum(time_mean(t, current, start, stop) for current in currents)
+
+
 def step_capacitance(t, current, voltage, at, before, after):
     """Capacitance (F) from the charge that a source delivers across a voltage step at time at.
 

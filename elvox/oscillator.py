@@ -46,6 +46,13 @@ LEAST_SWING = 0.1
 
 DRAINS = [f"v(d{core}{side})" for core in range(CORES) for side in "pn"]
 
+# rail load
+# The taps and the phase buffers draw VREG's current, which is read as the channel currents of
+# the core tails and the buffer tails, so that nothing is placed in series with the rail.
+CORE_TAILS = [f"@n.xring.xcore{core}.{tail}.nsg13_lv_nmos[ids]"
+              for core in range(CORES) for tail in ("xm3", "xm4")]
+BUFFER_TAILS = [f"@n.xtree.xbuf{phase}.xmtail.nsg13_lv_nmos[ids]" for phase in range(2 * CORES)]
+
 
 def bit_0_only(before, after):
     return before - after == 1 and before % 2 == 1
@@ -255,12 +262,11 @@ def ring(corner, results):
                     points[code][level] = found[code]
             if level == LOAD_LEVEL:
                 for code in found:
-                    current = ring_current(table, chain, chain.index(code))
-                    currents[code] = (found[code][0], current)
+                    currents[code] = (found[code][0], rail(table, chain, chain.index(code)))
             if load_step:
                 channel = vtune_load(table, chain)
     nearest = min(currents, key=lambda code: abs(currents[code][0] - F_OUT))
-    core_current = currents[nearest][1] / CORES
+    at_lock = currents[nearest][1]
 
     curves = {}
     for code in CODES:
@@ -286,7 +292,9 @@ def ring(corner, results):
         "kvco_mhz_per_v": [round(kvco[code] / 1e6, 1) for code in reaching],
         "kvco_flat_pct": [round(flatness[code] * 100, 1) for code in reaching],
         "kvco_min_mhz_per_v": [round(least[code] / 1e6, 1) for code in reaching],
-        "core_ma": round(core_current * 1e3, 3),
+        "core_ma": round(at_lock["core"] * 1e3, 3),
+        "vreg_ring_v": round(at_lock["vreg"], 4),
+        "vreg_ring_ma": round(at_lock["rail"] * 1e3, 2),
         "core_vmax_v": round(stress[0], 3),
         "ring_swing_min_v": round(swing_min, 3),
         "vtune_load_pf": round((channel["c_fast"] + channel["c_ch"]) * 1e12, 3),
@@ -303,9 +311,15 @@ def ring(corner, results):
     }
 
 
-def ring_current(table, chain, slot):
+def rail(table, chain, slot):
+    """A core's current (its tails and its own VDD share), VREG's load and VREG in one slot."""
     t = measure.column(table, "time")
-    return -measure.time_mean(t, measure.column(table, "i(vring)"), *window(chain, slot))
+    span = window(chain, slot)
+    tails = measure.summed_mean(t, [measure.column(table, name) for name in CORE_TAILS], *span)
+    buffers = measure.summed_mean(t, [measure.column(table, name) for name in BUFFER_TAILS], *span)
+    own = -measure.time_mean(t, measure.column(table, "i(vring)"), *span)
+    return {"core": (tails + own) / CORES, "rail": tails + buffers,
+            "vreg": measure.time_mean(t, measure.column(table, "v(vreg)"), *span)}
 
 
 def vtune_load(table, chain):

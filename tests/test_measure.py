@@ -399,3 +399,29 @@ def test_load_drops_repeated_stop_time():
     table = measure.load(CASES / "repeated_end.txt")
     assert len(table["time"]) == 4
     assert table["time"][-1] == pytest.approx(15e-12)
+
+
+# rail load
+
+def test_summed_mean_of_a_steady_and_a_rippled_current():
+    t = np.linspace(0, 4e-9, 4001)
+    tails = [np.full_like(t, 2.2e-3), 1.0e-3 + 0.4e-3 * np.sin(2 * np.pi * 4e9 * t)]
+    assert measure.summed_mean(t, tails, 1e-9, 3e-9) == pytest.approx(3.2e-3, rel=1e-4)
+    assert measure.summed_mean(t, tails[::-1], 1e-9, 3e-9) == pytest.approx(3.2e-3, rel=1e-4)
+
+
+def test_summed_mean_reads_only_its_window():
+    t = np.linspace(0, 4e-9, 4001)
+    step = np.where(t < 2e-9, 1e-3, 3e-3)
+    assert measure.summed_mean(t, [step, step], 2.5e-9, 4e-9) == pytest.approx(6e-3, rel=1e-4)
+    assert measure.summed_mean(t, [step, step], 0.0, 1.5e-9) == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_summed_mean_needs_currents_inside_the_data():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(MeasureError):
+        measure.summed_mean(t, [], 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.summed_mean(t, [np.ones_like(t)], 3e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.summed_mean(t, [np.ones(10)], 1e-9, 2e-9)

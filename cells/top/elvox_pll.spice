@@ -16,11 +16,11 @@ xlpf VCTRL VTUNE VDD VSS lpf
 
 * ring
 xring d0p d0n d1p d1n d2p d2n d3p d3n VTUNE vvar vg2 B0 B1 B2 B3 ib_vco0 ib_vco1 ib_vco2 ib_vco3
-+ RING_EN VDD VSS vco_ring
++ RING_EN vreg VDD VSS vco_ring
 
 * phase buffers and divider drivers
 xtree d0p d0n d1p d1n d2p d2n d3p d3n PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N
-+ PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N ck4p ck4n ib_buf VDD VSS ph_tree
++ PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N ck4p ck4n ib_buf vreg VDD VSS ph_tree
 
 * feedback divider, 4 GHz to 125 MHz
 xdiv1 ck4p ck4n ck2p ck2n ib_div VDD VSS div2_cml
