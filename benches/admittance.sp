@@ -6,11 +6,11 @@
 
 vdd vdd 0 {vdd}
 
-* ideal phases of 0.2 V a side around 1.0 V, PH1 and PH2 lagging by 45 and 90 degrees;
+* ideal phases of 0.2 V a side around 0.67 V, PH1 and PH2 lagging by 45 and 90 degrees;
 * every input has its own source, so that its current is read alone
 .subckt phase p n lag=0 freq=4g
-vp p 0 sin(1.0 0.2 {freq} 0 0 {90 - lag})
-vn n 0 sin(1.0 0.2 {freq} 0 0 {270 - lag})
+vp p 0 sin(0.67 0.2 {freq} 0 0 {90 - lag})
+vn n 0 sin(0.67 0.2 {freq} 0 0 {270 - lag})
 .ends phase
 
 * rot_det's clock and data inputs

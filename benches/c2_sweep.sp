@@ -25,7 +25,7 @@ vring vdd_ring 0 {vdd}
 * The buffers' own loads are left at the track-and-hold's 30 fF. The divider drivers behind
 * them cost a third of the run time and move the drain load by little.
 xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vdd 0 bias_ref
-xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd_ring 0
+xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vreg vdd_ring 0
 + vco_ring_c2 c2_side={c2_side}
 xbuf0 d0p d0n ph0p ph0n ib_buf vreg vdd 0 ph_buf
 xbuf1 d1p d1n ph1p ph1n ib_buf vreg vdd 0 ph_buf
@@ -82,8 +82,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 if analysis = 0
+  save all @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmos[ids] @n.xring.xcore1.xm3.nsg13_lv_nmos[ids] @n.xring.xcore1.xm4.nsg13_lv_nmos[ids] @n.xring.xcore2.xm3.nsg13_lv_nmos[ids] @n.xring.xcore2.xm4.nsg13_lv_nmos[ids] @n.xring.xcore3.xm3.nsg13_lv_nmos[ids] @n.xring.xcore3.xm4.nsg13_lv_nmos[ids]
   tran 5p $&stop 0 5p
-  wrdata c2_sweep.txt v(d0p,d0n) v(d1p,d1n) v(d2p,d2n) v(d3p,d3n) v(xring.g0p,xring.g0n) v(xring.g1p,xring.g1n) v(xring.g2p,xring.g2n) v(xring.g3p,xring.g3n) i(vring)
+  wrdata c2_sweep.txt v(d0p,d0n) v(d1p,d1n) v(d2p,d2n) v(d3p,d3n) v(xring.g0p,xring.g0n) v(xring.g1p,xring.g1n) v(xring.g2p,xring.g2n) v(xring.g3p,xring.g3n) i(vring) @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmos[ids] @n.xring.xcore1.xm3.nsg13_lv_nmos[ids] @n.xring.xcore1.xm4.nsg13_lv_nmos[ids] @n.xring.xcore2.xm3.nsg13_lv_nmos[ids] @n.xring.xcore2.xm4.nsg13_lv_nmos[ids] @n.xring.xcore3.xm3.nsg13_lv_nmos[ids] @n.xring.xcore3.xm4.nsg13_lv_nmos[ids]
 else
   ac lin 761 1g 20g
   let z_re = real(v(d0p,d0n))

@@ -6,9 +6,9 @@
 
 vdd vdd 0 {vdd}
 
-* a core's drains: a differential sine of 0.30 V a side around VDD through 50 ohm a side
-vinp inp_s 0 sin({vdd} 0.3 {freq} 0 0 0)
-vinn inn_s 0 sin({vdd} -0.3 {freq} 0 0 0)
+* a core's drains: a differential sine of 0.30 V a side around VREG through 50 ohm a side
+vinp inp_s vreg sin(0 0.3 {freq} 0 0 0)
+vinn inn_s vreg sin(0 -0.3 {freq} 0 0 0)
 rinp inp_s inp 50
 rinn inn_s inn 50
 
@@ -53,10 +53,11 @@ rrst rst_s rstb 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save all @n.xbuf.xmtail.nsg13_lv_nmos[ids]
 tran $&step $&stop 0 $&step
 rusage time
 wrdata chain.txt v(inp,inn) v(php,phn) v(ck4p,ck4n) v(ck2p,ck2n) v(ck1p,ck1n) v(fbp,fbn) v(fb_ck) v(q8)
-+ i(vsbuf) i(vsdrv) i(vsdiv1) i(vsdiv2) i(vsck1) i(vstspc) i(vsret) i(vsfb)
++ i(vsbuf) i(vsdrv) i(vsdiv1) i(vsdiv2) i(vsck1) i(vstspc) i(vsret) i(vsfb) @n.xbuf.xmtail.nsg13_lv_nmos[ids]
 quit
 .endc
 .end

@@ -11,9 +11,9 @@
 vdd vdd_a 0 sin({vdd} {tone_a} {freq_a} 0 0 0)
 vdd_b vdd vdd_a sin(0 {tone_b} {freq_b} 0 0 0)
 
-* tank drains at 4 GHz, centred on VDD as the coils' centre taps hold them
-vinp inp_s vdd sin(0 {swing} 4g 0 0 0)
-vinn inn_s vdd sin(0 {-swing} 4g 0 0 0)
+* tank drains at 4 GHz, centred on VREG as the coils' centre taps hold them
+vinp inp_s vreg sin(0 {swing} 4g 0 0 0)
+vinn inn_s vreg sin(0 {-swing} 4g 0 0 0)
 rinp inp_s inp 50
 rinn inn_s inn 50
 

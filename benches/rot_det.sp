@@ -5,7 +5,7 @@
 .param f2=4e9
 .param lag2=-45
 .param amp=0.2
-.param cm=1.0
+.param cm=0.67
 .param low0=1n
 .param off1=10n
 .param on1=12n

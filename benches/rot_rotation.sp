@@ -15,15 +15,15 @@
 vdd vdd 0 {vdd}
 vsa vdd vdd_a 0
 
-* each set: PH0, PH1 lagging PH0 by lag1 and PH2 by lag2, 0.2 V a side around 1.0 V
+* each set: PH0, PH1 lagging PH0 by lag1 and PH2 by lag2, 0.2 V a side around 0.67 V
 * through 400 ohm with 30 fF a side, as a phase buffer drives them
 .subckt phases ph0p ph0n ph1p ph1n ph2p ph2n lag1=45 lag2=90 freq=4g
-v0p s0p 0 sin(1.0 0.2 {freq} 0 0 90)
-v0n s0n 0 sin(1.0 0.2 {freq} 0 0 270)
-v1p s1p 0 sin(1.0 0.2 {freq} 0 0 {90 - lag1})
-v1n s1n 0 sin(1.0 0.2 {freq} 0 0 {270 - lag1})
-v2p s2p 0 sin(1.0 0.2 {freq} 0 0 {90 - lag2})
-v2n s2n 0 sin(1.0 0.2 {freq} 0 0 {270 - lag2})
+v0p s0p 0 sin(0.67 0.2 {freq} 0 0 90)
+v0n s0n 0 sin(0.67 0.2 {freq} 0 0 270)
+v1p s1p 0 sin(0.67 0.2 {freq} 0 0 {90 - lag1})
+v1n s1n 0 sin(0.67 0.2 {freq} 0 0 {270 - lag1})
+v2p s2p 0 sin(0.67 0.2 {freq} 0 0 {90 - lag2})
+v2n s2n 0 sin(0.67 0.2 {freq} 0 0 {270 - lag2})
 r0p s0p ph0p 400
 r0n s0n ph0n 400
 r1p s1p ph1p 400

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elvox import decks, measure
+from elvox import decks, measure, oscillator
 from elvox.decks import BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,7 +115,9 @@ def start(corner, c2, tag, kick=0.0, burst=0.0, burst_freq=2 * F_OUT, band=BAND)
     gains = measure.coupling_gains(t, drains, gates, frequency)
     lags = measure.ring_lags(t, drains, frequency)
     swing = float(np.mean([abs(measure.tone_fit(t, v, [frequency], order=1)[0]) for v in drains]))
-    current = -measure.time_mean(t, measure.column(table, "i(vring)")[late], t[0], t[-1])
+    tails = [measure.column(table, name)[late] for name in oscillator.CORE_TAILS]
+    current = (measure.summed_mean(t, tails, t[0], t[-1])
+               - measure.time_mean(t, measure.column(table, "i(vring)")[late], t[0], t[-1]))
     found.update({"freq_ghz": frequency / 1e9, "swing_v": swing, "v2v1": float(np.mean(gains)),
                   "v2v1_min": float(np.min(gains)), "lag_deg": float(np.mean(lags)),
                   "lag_error_deg": float(np.max(np.abs(lags - 45.0))),

@@ -228,9 +228,11 @@ def pfd(corner):
 CHAIN_FREQUENCIES = (3.6e9, 4.0e9, 4.4e9)
 CHAIN_STAGES = ("v(inp,inn)", "v(php,phn)", "v(ck4p,ck4n)", "v(ck2p,ck2n)", "v(ck1p,ck1n)",
                 "v(fbp,fbn)", "v(fb_ck)")
-CHAIN_BLOCKS = (("ph_buf", "i(vsbuf)"), ("div_drv", "i(vsdrv)"), ("div2_cml_first", "i(vsdiv1)"),
-                ("div2_cml_second", "i(vsdiv2)"), ("cml2cmos_1ghz", "i(vsck1)"),
-                ("div8_tspc", "i(vstspc)"), ("retime", "i(vsret)"), ("cml2cmos_fb", "i(vsfb)"))
+# ph_buf's loads sit on VREG, so its current is its own VDD share and its tail
+CHAIN_BLOCKS = (("ph_buf", ("i(vsbuf)", "@n.xbuf.xmtail.nsg13_lv_nmos[ids]")), ("div_drv", ("i(vsdrv)",)),
+                ("div2_cml_first", ("i(vsdiv1)",)), ("div2_cml_second", ("i(vsdiv2)",)),
+                ("cml2cmos_1ghz", ("i(vsck1)",)), ("div8_tspc", ("i(vstspc)",)), ("retime", ("i(vsret)",)),
+                ("cml2cmos_fb", ("i(vsfb)",)))
 CHAIN_SETTLE = 10e-9
 CHAIN_PERIOD = 8e-9
 
@@ -262,9 +264,10 @@ def chain(corner):
         lags = measure.lag_after(t, measure.column(table, "v(ck1p,ck1n)"), measure.column(table, "v(q8)"),
                                  0.0, corner.vdd / 2, CHAIN_SETTLE)
         figures["chain_q8_after_ps"] = [round(float(np.min(lags)) * 1e12, 1), round(float(np.max(lags)) * 1e12, 1)]
-        for block, node in CHAIN_BLOCKS:
+        for block, nodes in CHAIN_BLOCKS:
+            currents = [measure.column(table, node) for node in nodes]
             figures[f"chain_{block}_ma"] = round(
-                measure.time_mean(t, measure.column(table, node), end - CHAIN_PERIOD, end) * 1e3, 3)
+                measure.summed_mean(t, currents, end - CHAIN_PERIOD, end) * 1e3, 3)
     figures["chain_cpu_s"] = cpu(corner, *runs)
     return figures
 

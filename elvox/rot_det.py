@@ -2,7 +2,7 @@ from elvox import decks, measure
 
 # phase swing a side and common mode of ph_buf's output
 AMPLITUDE = 0.2
-COMMON_MODE = 1.0
+COMMON_MODE = 0.67
 
 # reset check at 4.0 GHz: each window ends a segment of the deck's default schedule, with the
 # ROT that the segment must leave

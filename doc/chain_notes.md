@@ -47,7 +47,7 @@ Both samples are taken on the rising edge of PH0. In the intended rotation PH1 a
 
 A sample of PH2 alone would accept the -135 degree rotation. The decision is correct while the effective sampling instant lies between 45 degrees before and 90 degrees after PH0's crossing. Each slave output goes through a comparator of 10 uA with a push-pull mirror output, which gives full CMOS levels from static CML inputs, then into a NOR2.
 
-The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 1.0 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
+The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 0.67 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
 
 | rot_det bench | ROT at +45, -45, 135, -135 degrees | ROT's edge in PH1's lag |
 |---|---|---|
@@ -75,7 +75,7 @@ Every phase carries the same share of rot_det. rot_load copies the clock input o
 | rot_load | INP INN VDD VSS | Coupler, bias and dummy gates of rot_det's clock input | 0.01 mA |
 | rot_dload | INP INN VDD VSS | Data pair, loads and tail of one rot_det sample | 0.03 mA |
 
-The notes bench admittance (benches/admittance.sp) drives each input and each copy by its own ideal phase of 0.2 V a side around 1.0 V at 4 GHz, with PH1 and PH2 lagging by 45 and 90 degrees, and takes the capacitance a side from the fundamental of the P side's current over the last 2 ns of 5 ns.
+The notes bench admittance (benches/admittance.sp) drives each input and each copy by its own ideal phase of 0.2 V a side around 0.67 V at 4 GHz, with PH1 and PH2 lagging by 45 and 90 degrees, and takes the capacitance a side from the fundamental of the P side's current over the last 2 ns of 5 ns.
 
 | Input capacitance a side, 4 GHz (admittance) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -97,7 +97,7 @@ Each div8_tspc stage is a nine-transistor TSPC flip-flop with its output node fe
 
 ## Chain bench
 
-The notes bench chain (benches/chain.sp) drives ph_buf as the ring does, with a differential sine of 0.30 V a side around VDD through 50 ohm a side. ph_buf carries 30 fF a side, a rot_load and its div_drv, each block is loaded by its next stage as in elvox_pll, and FB_CK drives the CLK pin of a sg13g2_dfrbp_1. Each biased block takes one 20 uA unit and has its own supply source. The dividers start from rest with no kick. Each run lasts 30 ns with 50 steps an input cycle, and the reset is released at 2 ns. Amplitudes are differential peak values over the last 4 ns, currents are means over the last 8 ns, and delays are means over the FB_CK edges after 10 ns, each stage's delay taken from the latest crossing of the stage before it.
+The notes bench chain (benches/chain.sp) drives ph_buf as the ring does, with a differential sine of 0.30 V a side around VREG through 50 ohm a side. ph_buf carries 30 fF a side, a rot_load and its div_drv, each block is loaded by its next stage as in elvox_pll, and FB_CK drives the CLK pin of a sg13g2_dfrbp_1. Each biased block takes one 20 uA unit and has its own supply source. The dividers start from rest with no kick. Each run lasts 30 ns with 50 steps an input cycle, and the reset is released at 2 ns. Amplitudes are differential peak values over the last 4 ns, currents are means over the last 8 ns, and delays are means over the FB_CK edges after 10 ns, each stage's delay taken from the latest crossing of the stage before it.
 
 | Chain bench, 4.0 GHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
