@@ -6,6 +6,10 @@
 
 vdd vdd 0 {vdd}
 
+* bias and the rail
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_rest ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
+xvreg vdd vrefr vreg vdd 0 vreg
+
 * a core's drains: a differential sine of 0.30 V a side around VREG through 50 ohm a side
 vinp inp_s vreg sin(0 0.3 {freq} 0 0 0)
 vinn inn_s vreg sin(0 -0.3 {freq} 0 0 0)

@@ -11,6 +11,10 @@
 vdd vdd_a 0 sin({vdd} {tone_a} {freq_a} 0 0 0)
 vdd_b vdd vdd_a sin(0 {tone_b} {freq_b} 0 0 0)
 
+* bias and the rail
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_rest ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
+xvreg vdd vrefr vreg vdd 0 vreg
+
 * tank drains at 4 GHz, centred on VREG as the coils' centre taps hold them
 vinp inp_s vreg sin(0 {swing} 4g 0 0 0)
 vinn inn_s vreg sin(0 {-swing} 4g 0 0 0)
