@@ -14,7 +14,7 @@ Xc2n DN GP cap_cmim w=3.1u l=3.1u ; matches Xc2p
 * mode near 8.5 GHz.
 XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=110u l=0.5u ng=55 ; 55 times the diode, 2.2 mA
 XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=110u l=0.5u ng=55 ; matches XM3
-Xcfp DN TAILP cap_cmim w=2.6u l=2.6u ; 10 fF, about 3 % of the drain swing on a 0.3 pF tail gate
+Xcfp DN TAILP cap_cmim w=2.6u l=2.6u ; 10 fF, about 2 % of the drain swing on a 0.46 pF tail gate
 Xcfn DP TAILN cap_cmim w=2.6u l=2.6u ; matches Xcfp
 Xrbp BIAS TAILP VSS rppd w=0.5u l=38u ; 20 kohm, slow against the period
 Xrbn BIAS TAILN VSS rppd w=0.5u l=38u ; matches Xrbp

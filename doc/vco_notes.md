@@ -1,16 +1,16 @@
 # Oscillator
 
-The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap fed from VDD through 58 ohm) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
+The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap on the regulated rail VREG) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
 
 ## Core
 
 Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. The two tail devices (XM3, XM4) share the pair's source node. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered node. Separate sources for the two sides were tried and started the ring in the 135-degree mode (see the failure notes), so the source node is shared.
 
-The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 36 times the diode, so the tails carry 2 x 36 x 40 uA = 2.88 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
+The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 55 times the diode, so the tails carry 2 x 55 x 40 uA = 4.4 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
 
 The drain capacitance is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased from the inverted bit, which a small inverter in the core makes, through a divider of 50 kohm from the bit and 60 kohm to VSS (rppd). An off switch therefore rests with its nodes at 0.55 of VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
-Each primary's centre tap is fed from VDD through 58 ohm of rppd (20 by 4.2 um) and held by 15 pF to VSS. The resistor lowers the drains' common mode by about 0.17 V at tt, which keeps the largest terminal voltage under 1.6 V at ff_cold band 0, where the drains swing most. A drain peaks at VDD - I R + A with A its swing a side. The rppd moves against the core current across the corners, so I R is nearly the same at every corner and the tap acts as a fixed shift of the common mode. The 15 pF holds the tap at the harmonics, because with 3.75 pF the tap resonated with the winding and the drains lost their shape.
+Each primary's centre tap sits on VREG, the 0.85 V rail that vreg makes from VDD for the four taps and the eight phase buffers, and keeps its own 15 pF to VSS beside the core. The 15 pF holds the tap at the harmonics, because with 3.75 pF the tap resonated with the winding and the drains lost their shape. The four capacitors add 60 pF to the rail. The drains' common mode is VREG at every corner, against VDD less about 0.17 V with the former 58 ohm feeds, so a drain peaks at 0.85 V plus its swing and the supply reaches the drains only through vreg.
 
 Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
@@ -18,21 +18,37 @@ Every tank and gate node carries a 15 fF estimated wire load until the layout ex
 |---|---|---|
 | L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
 | C2 (Xc2p, Xc2n) | 15 fF, cap_cmim 3.1 um square | The largest value of the C2 sweep that stays in the lower mode at every corner (Resonant coupling) |
-| XM1, XM2 | 40/0.13 um, 20 fingers | 36 uA/um at the tails' current |
-| XM3, XM4 | 72/0.5 um each, 36 times the diode | 2.88 mA in the tails. With 40 and 44 times the ring broke up near 11 GHz at ss, 1.14 V, -40 C, band 15 |
-| Drain tap | 58 ohm rppd from VDD, 15 pF to VSS, one a core | Keeps the drain-bulk peak under 1.6 V at ff_cold band 0 |
-| C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
+| XM1, XM2 | 40/0.13 um, 20 fingers | 55 uA/um at the tails' current |
+| XM3, XM4 | 110/0.5 um each, 55 times the diode | 4.4 mA in the tails, the most that keeps the gate-bulk peak under 1.6 V at ff_cold band 0 with the drains on VREG (Rail and tails) |
+| Drain tap | On VREG, 15 pF to VSS, one a core | Holds the tap at the second harmonic |
+| C_F, R_b | 10 fF, 20 kohm | C_F puts about 2 % of the drain swing on a 0.46 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
 | Fixed C | 249 fF, DP to DN | Places band 8 near 4.0 GHz at tt |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
 | Bank divider | 50 kohm from the inverted bit, 60 kohm to VSS | Off nodes rest at 0.55 of VDD. With two 50 kohm the transient's operating point failed at ss, 1.14 V, -40 C (band 3, VTUNE 0.80 V) |
 | Varactor pair | 16/0.3 um, 8 fingers, gate on 280 fF, channel on 120 fF | The channel's MIM sets most of the load on VTUNE |
 | Varactor feeds | 8.4 kohm from VVAR, 20 kohm from VTUNE | Both nodes settle in about 3 ns, so both carry the same share of the drains' ripple |
 
+## Rail, tails and VG2
+
+With the drains on VREG the drains' common mode fell by 0.18 to 0.24 V, and the largest core voltage at ff_cold band 0 moved from the drain to the gate: it is the gate-bulk peak of the pair, VG2 plus the gate swing, which the rail does not lower. The tails take the margin that this freed, because the swing at ss_hot is limited by the tail current and not by the drains' headroom (0.172 V a side at band 15 with the rail and 36 units against 0.178 V with the 58 ohm feeds).
+
+VG2 stays on its PMOS diode of 4 um. Over a cycle the gates' mean is 0.82 V at ff_cold and 0.89 V at ss_hot and the drains' 0.81 to 0.84 V, so the drains rest near the gates and the pair stays in saturation by about a threshold. The shared source's mean is 0.26 V at ss_hot and 0.27 V at ff_cold, which keeps the tails saturated. Lowering VG2 moves the source down with it and puts the tails in triode at ss_hot (Failure notes).
+
+The tail count was chosen on copies of the ring step's deck in which a 0.85 V source stood for vreg. These copies are not in the repository, so the figures of this table are unconfirmed. The swing is read at ss_hot, band 15, VTUNE 0.30 V, and the stress and the rail's current at ff_cold, bands 3, 1 and 0 at 0.80 V.
+
+| Tails (units) | 36 | 48 | 52 | 54 | 55 | 56 |
+|---|---|---|---|---|---|---|
+| Swing a side at ss_hot, band 15 (V) | 0.172 | 0.259 | 0.286 | 0.300 | 0.309 | 0.316 |
+| Largest core voltage at ff_cold, band 0 (V) | 1.308 | 1.493 | 1.545 | | 1.581 | 1.593 |
+| Rail's current at ff_cold (mA) | 19.5 to 20.1 | 24.0 to 24.8 | 25.4 to 26.1 | | 26.4 to 27.1 | 26.7 to 27.4 |
+
+At 55 units the copies gave 1.596 V at ff_cold with the rail at 0.88 V and 0.307 V at ss_hot with the rail at 0.82 V, the ends of vreg's window. At ss, 1.14 V, -40 C, band 15, the ring ran clean at 3.62 and 3.69 GHz (VTUNE 0.30 and 0.80 V) with 0.39 and 0.40 V a side. The break-up near 11 GHz that stopped the tails at 36 units with the 58 ohm feeds did not appear.
+
 ## Varactor
 
 Each core has one floating pair of sg13_lv_nmos devices with rfmode=1 (XMvp and XMvn). XMvp has its gate coupled to DP through 280 fF and its source and drain coupled to DN through 120 fF, and XMvn the reverse, so each device sees the differential swing, about twice the single-ended one. The swing spreads the device's transition over about 0.4 V either side of its centre. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS.
 
-Above the feeds' corner (about 55 MHz) both terminals follow the drains, whose taps follow VDD, so a supply ripple moves them together and little of it appears across the device. The gate feed was trimmed by .ac to the value at which that ripple is least. The feeds cost about 4 % of the swing. The gate node follows its drain by about 0.87, so its 8.4 kohm appears as about 11 kohm a side, and the channel node's 20 kohm, followed by about 0.69, as about 42 kohm. Together they are about 9 kohm a side against the tank's 400 ohm a side at Q 11.
+Above the feeds' corner (about 55 MHz) both terminals follow the drains, whose taps follow VREG, so a supply ripple moves them together and little of it appears across the device. The gate feed was trimmed by .ac to the value at which that ripple is least. The feeds cost about 4 % of the swing. The gate node follows its drain by about 0.87, so its 8.4 kohm appears as about 11 kohm a side, and the channel node's 20 kohm, followed by about 0.69, as about 42 kohm. Together they are about 9 kohm a side against the tank's 400 ohm a side at Q 11.
 
 The channel feed adds a pole near 55 MHz to the tuning path, which the loop model carries as the channel node behind R_ch (Loop model, "Filter").
 
@@ -90,7 +106,7 @@ The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.
 
 VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (240 by 6 um, 0.08 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and cascode nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
 
-The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VDD through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
+The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VREG through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
 
 The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_ref with the ring at rest at band 8 as its load, VTUNE on VMID, and drives VDD by .ac from 100 kHz to 50 MHz. Each entry is the node's movement as a share of the VDD ripple, this round.
 
