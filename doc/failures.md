@@ -213,4 +213,4 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | With the taps on a 0.85 V rail and the tails at 36 units the swing at ss_hot, band 15 stayed at 0.172 V a side | The swing is set by the tail current, not by the drains' headroom | Tails at 55 units, 0.309 V |
 | With VG2's diode widened to 8 um the swing at ss_hot, band 15 fell to 0.047 V a side (tails at 56 units, 0.85 V source for the rail) | The pair's source fell with VG2 and put the tails in triode, and the rail's current fell from 22.2 to 18.1 mA | VG2 kept on its 4 um diode |
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
-| div_drv drew 0.27 to 0.35 mA instead of 0.36 to 0.39 mA, and its output fell by 14 to 18 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
+| div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
