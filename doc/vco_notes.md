@@ -83,7 +83,7 @@ The figures below are from the schematic at tt, from the ring step run alone wit
 
 The start and every change of bit 1 or above set off a ripple of swing and frequency with a period of about 2.7 ns, which dies out over some 6 ns. Band 9 held for 16.5 ns at 0.55 V (tt, a copy of the step's deck) settles at 3.9847 GHz from 7.3 ns on, and a reading over the first slot's window (3.25 to 4.5 ns) lies 1.8 MHz above it, one over 1.75 to 3.0 ns 21.3 MHz above it. Band 8, after bit 0 turned off at 4.5 ns, settles at 4.0201 GHz, and its reading 0.75 to 2.0 ns after the change lies 0.2 MHz below that, against 3.6 MHz above for a reading 1.5 to 2.75 ns after it. A shorter first slot therefore moves the bands read first away from those read after bit 0 and moves Kvco by up to 15 % (`runs/model_cpu.md`), and the first slot stays at 4.5 ns.
 
-The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
+The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V, with the 58 ohm feeds and the tails at 36 units). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
 
 
 ## Resonant coupling
@@ -100,7 +100,7 @@ The sweep is benches/c2_sweep.sp, run by `make c2-sweep` outside CI (elvox/c2_sw
 
 The mode is the larger of the drain's spectral lines below and above 6 GHz. V2/V1 is averaged over the four transformers. The noise column of the record is Leeson's formula at 1 MHz with the tank run's Q and resistance, the measured drain amplitude, a noise factor of 2 and 6 dB for four coupled cores. It follows Q and swing against C2 and is not a phase-noise figure. A corner stops at its first failing value.
 
-The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, this round on the core as built, 19.4 CPU-minutes). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring at ff_cold starts in the lower mode from either kick, but once started in the doubled mode it stays there. At 60 fF the doubled mode starts from rest at tt (8.91 GHz, core j+1 lagging by 135 degrees) and holds after the burst at ss_hot. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.30 at band 0, a gate-side resonance near 11 GHz and a core current of 2.65 to 3.11 mA.
+The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, this round on the core as built, 19.4 CPU-minutes). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring at ff_cold starts in the lower mode from either kick, but once started in the doubled mode it stays there. At 60 fF the doubled mode starts from rest at tt (8.91 GHz, core j+1 lagging by 135 degrees) and holds after the burst at ss_hot. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.30 at band 0, a gate-side resonance near 11 GHz and a core current of 2.65 to 3.11 mA. That sweep ran on the 58 ohm feeds with the tails at 36 units and has not been rerun with the taps on VREG and the tails at 55 units.
 
 ## Biases from bias_ref
 
@@ -135,7 +135,7 @@ At the loop's frequencies the channel nodes have settled, so the load is C_fast 
 
 ## Measured figures
 
-The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=...`, schematic) runs bias_ref, vco_ring with its four cores and transformers, ph_tree with the first div2_cml as the driver's load and 30 fF a side on every phase. It starts the ring with short kicks into all four tanks, each core 31 ps after the one before, and then steps the band code within the transient. Every band is measured at VTUNE 0.30 and 0.80 V, and the bands that reach 4.0 GHz also at 0.40, 0.55 and 0.65 V. Swing a side is half of one drain's peak-to-peak.
+The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=...`, schematic) runs bias_ref, vreg, vco_ring with its four cores and transformers, ph_tree with the first div2_cml as the driver's load and 30 fF a side on every phase. It starts the ring with short kicks into all four tanks, each core 31 ps after the one before, and then steps the band code within the transient. Every band is measured at VTUNE 0.30 and 0.80 V, and the bands that reach 4.0 GHz also at 0.40, 0.55 and 0.65 V. Swing a side is half of one drain's peak-to-peak.
 
 | Figure (model bench, ring step) | Meaning | Where recorded |
 |---|---|---|
@@ -143,13 +143,31 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `overlap_frac` | Overlap of each adjacent pair of bands as a fraction of their step | row band_overlap |
 | `core_vmax_v` | Largest voltage between two terminals of any core device at band 0 | row core_stress (the project's own, 1.6 V) |
 | `kvco_mhz_per_v`, `kvco_flat_pct`, `kvco_min_mhz_per_v` | Kvco at each reaching band's lock point, its deviation over 0.30 to 0.80 V and its least value | model bench output, `signoff/pending` (kvco_flatness) |
-| `core_ma`, `ring_swing_min_v` | Current of one core and least drain swing a side over the bands | model bench output, `signoff/pending` (core_current, ring_swing_ss_hot) |
+| `core_ma`, `ring_swing_min_v` | Current of one core (its tails and its own VDD share) and least drain swing a side over the bands | model bench output, `signoff/pending` (core_current, ring_swing_ss_hot) |
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
+| `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
-The largest core voltage is the drain-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
+The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 55 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them.
+
+| Ring step | tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
+|---|---|---|---|---|
+| `cover_lo_ghz`, `cover_hi_ghz` | 3.719, 4.428 | 3.637, 4.353 | 3.820, 4.503 | 3.704 to 3.823, 4.374 to 4.571 |
+| `overlap_frac`, least | 0.406 | 0.369 | 0.301 | 0.614, 0.788, 0.785 |
+| `kvco_mhz_per_v` at the reaching bands | 163.8, 132.3 | 185.9, 159.7 | 143.0, 124.0 | 230 and 205, 262 and 211, 206 and 159 |
+| `kvco_flat_pct` | 12.5, 10.4 | 17.4, 14.0 | 11.1, 8.3 | 22 to 25, 31 to 34, 10 to 12 |
+| `kvco_min_mhz_per_v` | 137.4, 131.5 | 146.0, 142.4 | 122.8, 120.1 | 152 to 179 |
+| `core_ma` | 4.405 | 3.962 | 4.830 | 2.89, 2.60, 3.21 |
+| `ring_swing_min_v` | 0.428 | 0.306 | 0.515 | 0.261, 0.178, 0.338 |
+| `core_vmax_v` | 1.520 | 1.472 | 1.570 | 1.397, 1.289, 1.531 |
+| `vreg_ring_v` | 0.8005 | 0.7965 | 0.821 | |
+| `vreg_ring_ma` | 23.96 | 21.95 | 26.51 | |
+
+The larger swing spreads the varactor's transition further, so Kvco is flatter and lower than in run I. The least Kvco at ff_cold is under the plan's 125 MHz/V. The core current is 10.1 % under its tt value at ss_hot and 9.6 % over it at ff_cold.
+
+The largest core voltage is the gate-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
 
 ## Open items
 
 The varactors' channel MIMs couple VTUNE to the drains by about 1 pF in the ring, so in the closed loop VTUNE carries part of the supply ripple. The pushing benches hold VTUNE through 10 ohm and do not see this path, and the loop model does not contain it.
 
-These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the swing at ss_hot against 0.3 V a side (ring_swing_ss_hot), the core current against the plan's 3.5 mA (core_current), and the ring's start from rest with no kick (ring_start_rest). The swing at ss_hot is held back by the break-up near 11 GHz at ss, 1.14 V, -40 C with more tail current and by the gates' peak (VG2 plus the gate swing, which the tap does not lower), so the rest of the swing needs amplitude control.
+These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the core current against the plan's 3.5 mA (core_current), and the ring's start from rest with no kick (ring_start_rest). The core current of 4.4 mA at tt puts 22 to 26.5 mA on the rail, and VREG sat at 0.80 to 0.82 V in the runs of the table against its 0.85 V. With the rail at 0.85 V the margin to 1.6 V at ff_cold band 0 shrinks to about 20 mV (Rail, tails and VG2), so any further swing needs amplitude control.
