@@ -1,7 +1,7 @@
 .subckt vco_core DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN VDD VSS
 
 * cross-coupled pair
-XM1 DP GP SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; 2 um fingers, 55 uA/um at the tails' 4.4 mA
+XM1 DP GP SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; 2 um fingers, 44 uA/um at the tails' 3.52 mA
 XM2 DN GN SOURCE VSS sg13_lv_nmos w=40u l=0.13u ng=20 ; matches XM1
 
 * gate coupling
@@ -12,9 +12,9 @@ Xc2n DN GP cap_cmim w=3.1u l=3.1u ; matches Xc2p
 * The two tails share the pair's source node. Separate sources joined by 6 pF kept
 * the same second harmonic there and started the ring from rest in the 135-degree
 * mode near 8.5 GHz.
-XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=110u l=0.5u ng=55 ; 55 times the diode, 2.2 mA
-XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=110u l=0.5u ng=55 ; matches XM3
-Xcfp DN TAILP cap_cmim w=2.6u l=2.6u ; 10 fF, about 2 % of the drain swing on a 0.46 pF tail gate
+XM3 SOURCE TAILP VSS VSS sg13_lv_nmos w=88u l=0.5u ng=44 ; 44 times the diode, 1.76 mA
+XM4 SOURCE TAILN VSS VSS sg13_lv_nmos w=88u l=0.5u ng=44 ; matches XM3
+Xcfp DN TAILP cap_cmim w=2.6u l=2.6u ; 10 fF, about 2.5 % of the drain swing on a 0.37 pF tail gate
 Xcfn DP TAILN cap_cmim w=2.6u l=2.6u ; matches Xcfp
 Xrbp BIAS TAILP VSS rppd w=0.5u l=38u ; 20 kohm, slow against the period
 Xrbn BIAS TAILN VSS rppd w=0.5u l=38u ; matches Xrbp
