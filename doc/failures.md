@@ -210,7 +210,8 @@ from the schematic, in the bench named, on the design of the round the entry bel
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| With the taps on a 0.85 V rail and the tails at 36 units the swing at ss_hot, band 15 stayed at 0.172 V a side | The swing is set by the tail current, not by the drains' headroom | Tails at 55 units, 0.309 V |
+| With the taps on a 0.85 V rail and the tails at 36 units the swing at ss_hot, band 15 stayed at 0.172 V a side | The swing is set by the tail current, not by the drains' headroom | More tail current (next entry) |
+| With the tails at 55 units the ring swung 0.306 V a side at ss_hot, but at ff_cold Kvco at lock fell to 143.0 and 124.0 MHz/V, the calibration took ICP code 7 at both reaching bands and the bandwidth came to 2.729 and 2.386 MHz with 1.82 and 2.0 dB of peaking (model bench at ff_cold, this round) | The larger swing (0.515 V a side at ff_cold against 0.338 V in run I) spreads the varactor's transition, and the pump's largest code does not make up the lost gain | Tails at 44 units. The swing at ss_hot stays short of 0.3 V |
 | With VG2's diode widened to 8 um the swing at ss_hot, band 15 fell to 0.047 V a side (tails at 56 units, 0.85 V source for the rail) | The pair's source fell with VG2 and put the tails in triode, and the rail's current fell from 22.2 to 18.1 mA | VG2 kept on its 4 um diode |
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
