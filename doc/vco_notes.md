@@ -6,7 +6,7 @@ The oscillator is a closed ring of four LC cores (vco_core) coupled by four tran
 
 Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. The two tail devices (XM3, XM4) share the pair's source node. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered node. Separate sources for the two sides were tried and started the ring in the 135-degree mode (see the failure notes), so the source node is shared.
 
-The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 55 times the diode, so the tails carry 2 x 55 x 40 uA = 4.4 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
+The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 44 times the diode, so the tails carry 2 x 44 x 40 uA = 3.52 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
 
 The drain capacitance is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased from the inverted bit, which a small inverter in the core makes, through a divider of 50 kohm from the bit and 60 kohm to VSS (rppd). An off switch therefore rests with its nodes at 0.55 of VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
@@ -18,10 +18,10 @@ Every tank and gate node carries a 15 fF estimated wire load until the layout ex
 |---|---|---|
 | L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
 | C2 (Xc2p, Xc2n) | 15 fF, cap_cmim 3.1 um square | The largest value of the C2 sweep that stays in the lower mode at every corner (Resonant coupling) |
-| XM1, XM2 | 40/0.13 um, 20 fingers | 55 uA/um at the tails' current |
-| XM3, XM4 | 110/0.5 um each, 55 times the diode | 4.4 mA in the tails, the most that keeps the gate-bulk peak under 1.6 V at ff_cold band 0 with the drains on VREG (Rail and tails) |
+| XM1, XM2 | 40/0.13 um, 20 fingers | 44 uA/um at the tails' current |
+| XM3, XM4 | 88/0.5 um each, 44 times the diode | 3.52 mA in the tails. More current lowers Kvco at ff_cold below what the pump's calibration can make up (Rail, tails and VG2) |
 | Drain tap | On VREG, 15 pF to VSS, one a core | Holds the tap at the second harmonic |
-| C_F, R_b | 10 fF, 20 kohm | C_F puts about 2 % of the drain swing on a 0.46 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
+| C_F, R_b | 10 fF, 20 kohm | C_F puts about 2.5 % of the drain swing on a 0.37 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
 | Fixed C | 249 fF, DP to DN | Places band 8 near 4.0 GHz at tt |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
 | Bank divider | 50 kohm from the inverted bit, 60 kohm to VSS | Off nodes rest at 0.55 of VDD. With two 50 kohm the transient's operating point failed at ss, 1.14 V, -40 C (band 3, VTUNE 0.80 V) |
@@ -30,19 +30,19 @@ Every tank and gate node carries a 15 fF estimated wire load until the layout ex
 
 ## Rail, tails and VG2
 
-With the drains on VREG the drains' common mode fell by 0.18 to 0.24 V, and the largest core voltage at ff_cold band 0 moved from the drain to the gate: it is the gate-bulk peak of the pair, VG2 plus the gate swing, which the rail does not lower. The tails take the margin that this freed, because the swing at ss_hot is limited by the tail current and not by the drains' headroom (0.172 V a side at band 15 with the rail and 36 units against 0.178 V with the 58 ohm feeds).
+With the drains on VREG the drains' common mode fell by 0.18 to 0.24 V, and the largest core voltage at ff_cold band 0 moved from the drain to the gate: it is the gate-bulk peak of the pair, VG2 plus the gate swing, which the rail does not lower. The swing at ss_hot is set by the tail current and not by the drains' headroom (0.172 V a side at band 15 with the rail and 36 units against 0.178 V with the 58 ohm feeds), so the freed margin can only be spent on the tails.
+
+Two limits stop the tails short of 0.3 V a side at ss_hot. The gate-bulk peak at ff_cold reaches 1.6 V near 56 units. Before that, the swing at ff_cold spreads the varactor's transition and lowers Kvco there: at 55 units Kvco at lock fell to 143 and 124 MHz/V at ff_cold and the calibrated bandwidth to 2.386 MHz at ICP code 7 (Failure notes). The tails are therefore 44 units, which gives the plan's 3.5 mA a core at tt.
 
 VG2 stays on its PMOS diode of 4 um. Over a cycle the gates' mean is 0.82 V at ff_cold and 0.89 V at ss_hot and the drains' 0.81 to 0.84 V, so the drains rest near the gates and the pair stays in saturation by about a threshold. The shared source's mean is 0.26 V at ss_hot and 0.27 V at ff_cold, which keeps the tails saturated. Lowering VG2 moves the source down with it and puts the tails in triode at ss_hot (Failure notes).
 
-The tail count was chosen on copies of the ring step's deck in which a 0.85 V source stood for vreg. These copies are not in the repository, so the figures of this table are unconfirmed. The swing is read at ss_hot, band 15, VTUNE 0.30 V, and the stress and the rail's current at ff_cold, bands 3, 1 and 0 at 0.80 V.
+The tail sweep below ran on copies of the ring step's deck in which a 0.85 V source stood for vreg. These copies are not in the repository, so the figures of this table are unconfirmed. The swing is read at ss_hot, band 15, VTUNE 0.30 V, and the largest core voltage and the rail's current at ff_cold, bands 3, 1 and 0 at 0.80 V.
 
 | Tails (units) | 36 | 48 | 52 | 54 | 55 | 56 |
 |---|---|---|---|---|---|---|
 | Swing a side at ss_hot, band 15 (V) | 0.172 | 0.259 | 0.286 | 0.300 | 0.309 | 0.316 |
 | Largest core voltage at ff_cold, band 0 (V) | 1.308 | 1.493 | 1.545 | | 1.581 | 1.593 |
 | Rail's current at ff_cold (mA) | 19.5 to 20.1 | 24.0 to 24.8 | 25.4 to 26.1 | | 26.4 to 27.1 | 26.7 to 27.4 |
-
-At 55 units the copies gave 1.596 V at ff_cold with the rail at 0.88 V and 0.307 V at ss_hot with the rail at 0.82 V, the ends of vreg's window. At ss, 1.14 V, -40 C, band 15, the ring ran clean at 3.62 and 3.69 GHz (VTUNE 0.30 and 0.80 V) with 0.39 and 0.40 V a side. The break-up near 11 GHz that stopped the tails at 36 units with the 58 ohm feeds did not appear.
 
 ## Varactor
 
