@@ -44,6 +44,8 @@ The tail sweep below ran on copies of the ring step's deck in which a 0.85 V sou
 | Largest core voltage at ff_cold, band 0 (V) | 1.308 | 1.493 | 1.545 | | 1.581 | 1.593 |
 | Rail's current at ff_cold (mA) | 19.5 to 20.1 | 24.0 to 24.8 | 25.4 to 26.1 | | 26.4 to 27.1 | 26.7 to 27.4 |
 
+At ss, 1.14 V, -40 C the ring step's deck, run alone for bands 15 and 14 with vreg and the tails at 44 units, ran clean at 3.600 and 3.685 GHz (band 15, VTUNE 0.30 and 0.80 V) with 0.29 and 0.30 V a side and VREG at 0.83 V. With the 58 ohm feeds 44 units had broken up there near 11 GHz.
+
 ## Varactor
 
 Each core has one floating pair of sg13_lv_nmos devices with rfmode=1 (XMvp and XMvn). XMvp has its gate coupled to DP through 280 fF and its source and drain coupled to DN through 120 fF, and XMvn the reverse, so each device sees the differential swing, about twice the single-ended one. The swing spreads the device's transition over about 0.4 V either side of its centre. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS.
