@@ -149,22 +149,22 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
 | `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
-The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 55 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them.
+The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 44 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them.
 
 | Ring step | tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
 |---|---|---|---|---|
-| `cover_lo_ghz`, `cover_hi_ghz` | 3.719, 4.428 | 3.637, 4.353 | 3.820, 4.503 | 3.704 to 3.823, 4.374 to 4.571 |
-| `overlap_frac`, least | 0.406 | 0.369 | 0.301 | 0.614, 0.788, 0.785 |
-| `kvco_mhz_per_v` at the reaching bands | 163.8, 132.3 | 185.9, 159.7 | 143.0, 124.0 | 230 and 205, 262 and 211, 206 and 159 |
-| `kvco_flat_pct` | 12.5, 10.4 | 17.4, 14.0 | 11.1, 8.3 | 22 to 25, 31 to 34, 10 to 12 |
-| `kvco_min_mhz_per_v` | 137.4, 131.5 | 146.0, 142.4 | 122.8, 120.1 | 152 to 179 |
-| `core_ma` | 4.405 | 3.962 | 4.830 | 2.89, 2.60, 3.21 |
-| `ring_swing_min_v` | 0.428 | 0.306 | 0.515 | 0.261, 0.178, 0.338 |
-| `core_vmax_v` | 1.520 | 1.472 | 1.570 | 1.397, 1.289, 1.531 |
-| `vreg_ring_v` | 0.8005 | 0.7965 | 0.821 | |
-| `vreg_ring_ma` | 23.96 | 21.95 | 26.51 | |
+| `cover_lo_ghz`, `cover_hi_ghz` | 3.706, 4.432 | 3.621, 4.351 | 3.812, 4.508 | 3.704, 3.613, 3.823; 4.473, 4.374, 4.571 |
+| `overlap_frac`, least | 0.511 | 0.595 | 0.562 | 0.614, 0.788, 0.785 |
+| `kvco_mhz_per_v` at the reaching bands | 195.5, 154.0 | 220.5, 174.8 | 171.7, 149.0 | 230 and 205, 262 and 211, 206 and 159 |
+| `kvco_flat_pct` | 16.9, 18.1 | 24.0, 21.3 | 17.7, 13.9 | 22 to 25, 31 to 34, 10 to 12 |
+| `kvco_min_mhz_per_v` | 160.2, 148.8 | 158.8, 152.7 | 142.1, 138.9 | 152 to 179 |
+| `core_ma` | 3.536 | 3.184 | 3.912 | 2.89, 2.60, 3.21 |
+| `ring_swing_min_v` | 0.331 | 0.231 | 0.426 | 0.261, 0.178, 0.338 |
+| `core_vmax_v` | 1.396 | 1.364 | 1.432 | 1.397, 1.289, 1.531 |
+| `vreg_ring_v` | 0.8125 | 0.8053 | 0.8341 | |
+| `vreg_ring_ma` | 20.44 | 18.66 | 22.82 | |
 
-The larger swing spreads the varactor's transition further, so Kvco is flatter and lower than in run I. The least Kvco at ff_cold is under the plan's 125 MHz/V. The core current is 10.1 % under its tt value at ss_hot and 9.6 % over it at ff_cold.
+The larger swing spreads the varactor's transition further, so Kvco is lower than in run I at every corner, flatter at tt and ss_hot and less flat at ff_cold. The core current is 10.0 % under its tt value at ss_hot and 10.6 % over it at ff_cold. VREG sat at 0.81 to 0.83 V against its 0.85 V in these runs.
 
 The largest core voltage is the gate-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
 
@@ -172,4 +172,4 @@ The largest core voltage is the gate-bulk voltage of the cross-coupled pair at f
 
 The varactors' channel MIMs couple VTUNE to the drains by about 1 pF in the ring, so in the closed loop VTUNE carries part of the supply ripple. The pushing benches hold VTUNE through 10 ohm and do not see this path, and the loop model does not contain it.
 
-These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the core current against the plan's 3.5 mA (core_current), and the ring's start from rest with no kick (ring_start_rest). The core current of 4.4 mA at tt puts 22 to 26.5 mA on the rail, and VREG sat at 0.80 to 0.82 V in the runs of the table against its 0.85 V. With the rail at 0.85 V the margin to 1.6 V at ff_cold band 0 shrinks to about 20 mV (Rail, tails and VG2), so any further swing needs amplitude control.
+These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the swing at ss_hot against 0.3 V a side (ring_swing_ss_hot), and the ring's start from rest with no kick (ring_start_rest). The swing at ss_hot is held at 0.231 V a side by Kvco at ff_cold (Rail, tails and VG2), so the rest of it needs amplitude control or a wider range of pump codes.
