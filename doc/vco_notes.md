@@ -145,7 +145,7 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `overlap_frac` | Overlap of each adjacent pair of bands as a fraction of their step | row band_overlap |
 | `core_vmax_v` | Largest voltage between two terminals of any core device at band 0 | row core_stress (the project's own, 1.6 V) |
 | `kvco_mhz_per_v`, `kvco_flat_pct`, `kvco_min_mhz_per_v` | Kvco at each reaching band's lock point, its deviation over 0.30 to 0.80 V and its least value | model bench output, `signoff/pending` (kvco_flatness) |
-| `core_ma`, `ring_swing_min_v` | Current of one core (its tails and its own VDD share) and least drain swing a side over the bands | model bench output, `signoff/pending` (core_current, ring_swing_ss_hot) |
+| `core_ma`, `ring_swing_min_v` | Current of one core (its tails and its own VDD share) and least drain swing a side over the bands | model bench output, `signoff/pending` (ring_swing_ss_hot) |
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
 | `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
