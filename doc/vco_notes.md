@@ -34,7 +34,7 @@ With the drains on VREG the drains' common mode fell by 0.18 to 0.24 V, and the 
 
 Two limits stop the tails short of 0.3 V a side at ss_hot. The gate-bulk peak at ff_cold reaches 1.6 V near 56 units. Before that, the swing at ff_cold spreads the varactor's transition and lowers Kvco there: at 55 units Kvco at lock fell to 143 and 124 MHz/V at ff_cold and the calibrated bandwidth to 2.386 MHz at ICP code 7 (Failure notes). The tails are therefore 44 units, which gives the plan's 3.5 mA a core at tt.
 
-VG2 stays on its PMOS diode of 4 um. Over a cycle the gates' mean is 0.82 V at ff_cold and 0.89 V at ss_hot and the drains' 0.81 to 0.84 V, so the drains rest near the gates and the pair stays in saturation by about a threshold. The shared source's mean is 0.26 V at ss_hot and 0.27 V at ff_cold, which keeps the tails saturated. Lowering VG2 moves the source down with it and puts the tails in triode at ss_hot (Failure notes).
+VG2 stays on its PMOS diode of 4 um. In the copies described below, with 54 and 55 units, the gates' mean over a cycle was 0.82 V at ff_cold and 0.89 V at ss_hot and the drains' 0.81 to 0.84 V, so the drains rest near the gates and the pair stays in saturation by about a threshold. The shared source's mean was 0.26 V at ss_hot and 0.27 V at ff_cold, which keeps the tails saturated, and fewer units leave more room. Lowering VG2 moves the source down with it and puts the tails in triode at ss_hot (Failure notes).
 
 The tail sweep below ran on copies of the ring step's deck in which a 0.85 V source stood for vreg. These copies are not in the repository, so the figures of this table are unconfirmed. The swing is read at ss_hot, band 15, VTUNE 0.30 V, and the largest core voltage and the rail's current at ff_cold, bands 3, 1 and 0 at 0.80 V.
 
