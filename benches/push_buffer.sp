@@ -11,16 +11,20 @@
 vdd vdd_a 0 sin({vdd} {tone_a} {freq_a} 0 0 0)
 vdd_b vdd vdd_a sin(0 {tone_b} {freq_b} 0 0 0)
 
-* tank drains at 4 GHz, centred on VDD as the coils' centre taps hold them
-vinp inp_s vdd sin(0 {swing} 4g 0 0 0)
-vinn inn_s vdd sin(0 {-swing} 4g 0 0 0)
+* bias and the rail
+xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_rest ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
+xvreg vdd vrefr vreg vdd 0 vreg
+
+* tank drains at 4 GHz, centred on VREG as the coils' centre taps hold them
+vinp inp_s vreg sin(0 {swing} 4g 0 0 0)
+vinn inn_s vreg sin(0 {-swing} 4g 0 0 0)
 rinp inp_s inp 50
 rinn inn_s inn 50
 
 * buffer with one unit for its own diode, and one phase's load: driver, its replica, rotation
 * latch replica and the track-and-hold
 ibuf ib_buf 0 20u
-xbuf inp inn php phn ib_buf vdd 0 ph_buf
+xbuf inp inn php phn ib_buf vreg vdd 0 ph_buf
 idrv ib_drv 0 20u
 xdrv php phn rp rn ib_drv vdd 0 div_drv
 xload rp rn vdd 0 div_load

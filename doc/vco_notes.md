@@ -1,16 +1,16 @@
 # Oscillator
 
-The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap fed from VDD through 58 ohm) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
+The oscillator is a closed ring of four LC cores (vco_core) coupled by four transformers (xfmr), as in "A Multi-Phase Coupled Oscillator Using Inductive Resonant Coupling and Modified Dual-Tank Techniques", Sections II and III. Transformer Tj carries the drain swing of core j (its primary L1, centre tap on the regulated rail VREG) onto the gates of core j+1 (its secondary L2, centre tap at VG2). The secondaries of T0 to T2 land with S1 on the N gate, and T3 lands with S1 on the P gate, so the ring needs 180 degrees in four steps. With this wiring the lower mode, in which core j+1 lags core j by 45 degrees, is the one that starts.
 
 ## Core
 
 Each core has an NMOS cross-coupled pair (XM1, XM2) whose drains sit on DP and DN and whose gates sit on GP and GN. C2 couples each drain to the opposite gate. The two tail devices (XM3, XM4) share the pair's source node. Each tail gate takes the opposite drain's swing through C_F and its DC bias through R_b from a filtered node. Separate sources for the two sides were tried and started the ring in the 135-degree mode (see the failure notes), so the source node is shared.
 
-The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 36 times the diode, so the tails carry 2 x 36 x 40 uA = 2.88 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
+The core current is set by bias_ref's 20 uA unit on IB and by nothing else. A PMOS diode on IB is mirrored twice (40 uA) into an NMOS diode at the tails' density (20 uA/um), which is filtered by 40 kohm and 2 pF and fed to the tail gates. Each tail is 44 times the diode, so the tails carry 2 x 44 x 40 uA = 3.52 mA. No switch sits in this path. EN low turns on two shunt switches instead, one pulling the tail gates to VSS and one pulling the mirror's gate to VDD, so the core then draws nothing but the IB unit.
 
 The drain capacitance is a fixed MIM (DP to DN), a 4-bit binary bank and a MOS varactor. Each bank bit is a pair of MIM capacitors with an NMOS switch between them. Bk high switches bit k in, so code 15 is the lowest frequency. The switch nodes are biased from the inverted bit, which a small inverter in the core makes, through a divider of 50 kohm from the bit and 60 kohm to VSS (rppd). An off switch therefore rests with its nodes at 0.55 of VDD and its gate at VSS and stays off under the swing, while an on switch has its nodes at VSS and its full gate drive.
 
-Each primary's centre tap is fed from VDD through 58 ohm of rppd (20 by 4.2 um) and held by 15 pF to VSS. The resistor lowers the drains' common mode by about 0.17 V at tt, which keeps the largest terminal voltage under 1.6 V at ff_cold band 0, where the drains swing most. A drain peaks at VDD - I R + A with A its swing a side. The rppd moves against the core current across the corners, so I R is nearly the same at every corner and the tap acts as a fixed shift of the common mode. The 15 pF holds the tap at the harmonics, because with 3.75 pF the tap resonated with the winding and the drains lost their shape.
+Each primary's centre tap sits on VREG, the 0.85 V rail that vreg makes from VDD for the four taps and the eight phase buffers, and keeps its own 15 pF to VSS beside the core. The 15 pF holds the tap at the harmonics, because with 3.75 pF the tap resonated with the winding and the drains lost their shape. The four capacitors add 60 pF to the rail. The drains' common mode is VREG at every corner, against VDD less about 0.17 V with the former 58 ohm feeds, so a drain peaks at 0.85 V plus its swing and the supply reaches the drains only through vreg.
 
 Every tank and gate node carries a 15 fF estimated wire load until the layout exists.
 
@@ -18,21 +18,39 @@ Every tank and gate node carries a 15 fF estimated wire load until the layout ex
 |---|---|---|
 | L1, L2, k | 2.9 nH, 8.7 nH, 0.6 | Larger L1 cuts the tank capacitance for a given band |
 | C2 (Xc2p, Xc2n) | 15 fF, cap_cmim 3.1 um square | The largest value of the C2 sweep that stays in the lower mode at every corner (Resonant coupling) |
-| XM1, XM2 | 40/0.13 um, 20 fingers | 36 uA/um at the tails' current |
-| XM3, XM4 | 72/0.5 um each, 36 times the diode | 2.88 mA in the tails. With 40 and 44 times the ring broke up near 11 GHz at ss, 1.14 V, -40 C, band 15 |
-| Drain tap | 58 ohm rppd from VDD, 15 pF to VSS, one a core | Keeps the drain-bulk peak under 1.6 V at ff_cold band 0 |
-| C_F, R_b | 10 fF, 20 kohm | C_F puts about 3 % of the drain swing on a 0.3 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
+| XM1, XM2 | 40/0.13 um, 20 fingers | 44 uA/um at the tails' current |
+| XM3, XM4 | 88/0.5 um each, 44 times the diode | 3.52 mA in the tails. More current lowers Kvco at ff_cold below what the pump's calibration can make up (Rail, tails and VG2) |
+| Drain tap | On VREG, 15 pF to VSS, one a core | Holds the tap at the second harmonic |
+| C_F, R_b | 10 fF, 20 kohm | C_F puts about 2.5 % of the drain swing on a 0.37 pF tail gate. With 30 fF the tails rectified the swing and ran away at ff_cold |
 | Fixed C | 249 fF, DP to DN | Places band 8 near 4.0 GHz at tt |
 | Bank | 31, 62, 124, 238 fF a side, switches 4, 8, 16, 32 um | The MSB is trimmed from 248 fF for the switch parasitics |
 | Bank divider | 50 kohm from the inverted bit, 60 kohm to VSS | Off nodes rest at 0.55 of VDD. With two 50 kohm the transient's operating point failed at ss, 1.14 V, -40 C (band 3, VTUNE 0.80 V) |
 | Varactor pair | 16/0.3 um, 8 fingers, gate on 280 fF, channel on 120 fF | The channel's MIM sets most of the load on VTUNE |
 | Varactor feeds | 8.4 kohm from VVAR, 20 kohm from VTUNE | Both nodes settle in about 3 ns, so both carry the same share of the drains' ripple |
 
+## Rail, tails and VG2
+
+With the drains on VREG the drains' common mode fell by 0.18 to 0.24 V, and the largest core voltage at ff_cold band 0 moved from the drain to the gate: it is the gate-bulk peak of the pair, VG2 plus the gate swing, which the rail does not lower. The swing at ss_hot is set by the tail current and not by the drains' headroom (0.172 V a side at band 15 with the rail and 36 units against 0.178 V with the 58 ohm feeds), so the freed margin can only be spent on the tails.
+
+Two limits stop the tails short of 0.3 V a side at ss_hot. The gate-bulk peak at ff_cold reaches 1.6 V near 56 units. Before that, the swing at ff_cold spreads the varactor's transition and lowers Kvco there: at 55 units Kvco at lock fell to 143 and 124 MHz/V at ff_cold and the calibrated bandwidth to 2.386 MHz at ICP code 7 (Failure notes). The tails are therefore 44 units, which gives the plan's 3.5 mA a core at tt.
+
+VG2 stays on its PMOS diode of 4 um. In the copies described below, with 54 and 55 units, the gates' mean over a cycle was 0.82 V at ff_cold and 0.89 V at ss_hot and the drains' 0.81 to 0.84 V, so the drains rest near the gates and the pair stays in saturation by about a threshold. The shared source's mean was 0.26 V at ss_hot and 0.27 V at ff_cold, which keeps the tails saturated, and fewer units leave more room. Lowering VG2 moves the source down with it and puts the tails in triode at ss_hot (Failure notes).
+
+The tail sweep below ran on copies of the ring step's deck in which a 0.85 V source stood for vreg. These copies are not in the repository, so the figures of this table are unconfirmed. The swing is read at ss_hot, band 15, VTUNE 0.30 V, and the largest core voltage and the rail's current at ff_cold, bands 3, 1 and 0 at 0.80 V.
+
+| Tails (units) | 36 | 48 | 52 | 54 | 55 | 56 |
+|---|---|---|---|---|---|---|
+| Swing a side at ss_hot, band 15 (V) | 0.172 | 0.259 | 0.286 | 0.300 | 0.309 | 0.316 |
+| Largest core voltage at ff_cold, band 0 (V) | 1.308 | 1.493 | 1.545 | | 1.581 | 1.593 |
+| Rail's current at ff_cold (mA) | 19.5 to 20.1 | 24.0 to 24.8 | 25.4 to 26.1 | | 26.4 to 27.1 | 26.7 to 27.4 |
+
+At ss, 1.14 V, -40 C the ring step's deck, run alone for bands 15 and 14 with vreg and the tails at 44 units, ran clean at 3.600 and 3.685 GHz (band 15, VTUNE 0.30 and 0.80 V) with 0.29 and 0.30 V a side and VREG at 0.83 V. With the 58 ohm feeds 44 units had broken up there near 11 GHz.
+
 ## Varactor
 
 Each core has one floating pair of sg13_lv_nmos devices with rfmode=1 (XMvp and XMvn). XMvp has its gate coupled to DP through 280 fF and its source and drain coupled to DN through 120 fF, and XMvn the reverse, so each device sees the differential swing, about twice the single-ended one. The swing spreads the device's transition over about 0.4 V either side of its centre. The gates take their DC from VVAR through 8.4 kohm and the channels theirs from VTUNE through 20 kohm, so the frequency rises with VTUNE and both biases are referred to VSS.
 
-Above the feeds' corner (about 55 MHz) both terminals follow the drains, whose taps follow VDD, so a supply ripple moves them together and little of it appears across the device. The gate feed was trimmed by .ac to the value at which that ripple is least. The feeds cost about 4 % of the swing. The gate node follows its drain by about 0.87, so its 8.4 kohm appears as about 11 kohm a side, and the channel node's 20 kohm, followed by about 0.69, as about 42 kohm. Together they are about 9 kohm a side against the tank's 400 ohm a side at Q 11.
+Above the feeds' corner (about 55 MHz) both terminals follow the drains, whose taps follow VREG, so a supply ripple moves them together and little of it appears across the device. The gate feed was trimmed by .ac to the value at which that ripple is least. The feeds cost about 4 % of the swing. The gate node follows its drain by about 0.87, so its 8.4 kohm appears as about 11 kohm a side, and the channel node's 20 kohm, followed by about 0.69, as about 42 kohm. Together they are about 9 kohm a side against the tank's 400 ohm a side at Q 11.
 
 The channel feed adds a pole near 55 MHz to the tuning path, which the loop model carries as the channel node behind R_ch (Loop model, "Filter").
 
@@ -67,7 +85,7 @@ The figures below are from the schematic at tt, from the ring step run alone wit
 
 The start and every change of bit 1 or above set off a ripple of swing and frequency with a period of about 2.7 ns, which dies out over some 6 ns. Band 9 held for 16.5 ns at 0.55 V (tt, a copy of the step's deck) settles at 3.9847 GHz from 7.3 ns on, and a reading over the first slot's window (3.25 to 4.5 ns) lies 1.8 MHz above it, one over 1.75 to 3.0 ns 21.3 MHz above it. Band 8, after bit 0 turned off at 4.5 ns, settles at 4.0201 GHz, and its reading 0.75 to 2.0 ns after the change lies 0.2 MHz below that, against 3.6 MHz above for a reading 1.5 to 2.75 ns after it. A shorter first slot therefore moves the bands read first away from those read after bit 0 and moves Kvco by up to 15 % (`runs/model_cpu.md`), and the first slot stays at 4.5 ns.
 
-The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
+The core current has not settled within any slot. It falls with a time constant of about 5 ns after the start, from 2.892 mA a core over the first slot's window to 2.779 mA at 20 ns (tt, band 9, 0.55 V, with the 58 ohm feeds and the tails at 36 units). The step reads it at the band nearest 4.0 GHz at 0.55 V, so it depends on that band's slot.
 
 
 ## Resonant coupling
@@ -84,13 +102,13 @@ The sweep is benches/c2_sweep.sp, run by `make c2-sweep` outside CI (elvox/c2_sw
 
 The mode is the larger of the drain's spectral lines below and above 6 GHz. V2/V1 is averaged over the four transformers. The noise column of the record is Leeson's formula at 1 MHz with the tank run's Q and resistance, the measured drain amplitude, a noise factor of 2 and 6 dB for four coupled cores. It follows Q and swing against C2 and is not a phase-noise figure. A corner stops at its first failing value.
 
-The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, this round on the core as built, 19.4 CPU-minutes). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring at ff_cold starts in the lower mode from either kick, but once started in the doubled mode it stays there. At 60 fF the doubled mode starts from rest at tt (8.91 GHz, core j+1 lagging by 135 degrees) and holds after the burst at ss_hot. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.30 at band 0, a gate-side resonance near 11 GHz and a core current of 2.65 to 3.11 mA.
+The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, this round on the core as built, 19.4 CPU-minutes). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring at ff_cold starts in the lower mode from either kick, but once started in the doubled mode it stays there. At 60 fF the doubled mode starts from rest at tt (8.91 GHz, core j+1 lagging by 135 degrees) and holds after the burst at ss_hot. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.30 at band 0, a gate-side resonance near 11 GHz and a core current of 2.65 to 3.11 mA. That sweep ran on the 58 ohm feeds with the tails at 36 units and has not been rerun with the taps on VREG and the tails at 55 units.
 
 ## Biases from bias_ref
 
 VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (240 by 6 um, 0.08 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and cascode nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
 
-The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VDD through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
+The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VREG through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
 
 The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_ref with the ring at rest at band 8 as its load, VTUNE on VMID, and drives VDD by .ac from 100 kHz to 50 MHz. Each entry is the node's movement as a share of the VDD ripple, this round.
 
@@ -205,7 +223,7 @@ At the loop's frequencies the channel nodes have settled, so the load is C_fast 
 
 ## Measured figures
 
-The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=...`, schematic) runs bias_ref, vco_ring with its four cores and transformers, ph_tree with the first div2_cml as the driver's load and 30 fF a side on every phase. It starts the ring with short kicks into all four tanks, each core 31 ps after the one before, and then steps the band code within the transient. Every band is measured at VTUNE 0.30 and 0.80 V, and the bands that reach 4.0 GHz also at 0.40, 0.55 and 0.65 V. Swing a side is half of one drain's peak-to-peak.
+The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=...`, schematic) runs bias_ref, vreg, vco_ring with its four cores and transformers, ph_tree with the first div2_cml as the driver's load and 30 fF a side on every phase. It starts the ring with short kicks into all four tanks, each core 31 ps after the one before, and then steps the band code within the transient. Every band is measured at VTUNE 0.30 and 0.80 V, and the bands that reach 4.0 GHz also at 0.40, 0.55 and 0.65 V. Swing a side is half of one drain's peak-to-peak.
 
 | Figure (model bench, ring step) | Meaning | Where recorded |
 |---|---|---|
@@ -213,13 +231,31 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `overlap_frac` | Overlap of each adjacent pair of bands as a fraction of their step | row band_overlap |
 | `core_vmax_v` | Largest voltage between two terminals of any core device at band 0 | row core_stress (the project's own, 1.6 V) |
 | `kvco_mhz_per_v`, `kvco_flat_pct`, `kvco_min_mhz_per_v` | Kvco at each reaching band's lock point, its deviation over 0.30 to 0.80 V and its least value | model bench output, `signoff/pending` (kvco_flatness) |
-| `core_ma`, `ring_swing_min_v` | Current of one core and least drain swing a side over the bands | model bench output, `signoff/pending` (core_current, ring_swing_ss_hot) |
+| `core_ma`, `ring_swing_min_v` | Current of one core (its tails and its own VDD share) and least drain swing a side over the bands | model bench output, `signoff/pending` (ring_swing_ss_hot) |
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
+| `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
-The largest core voltage is the drain-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
+The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 44 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them.
+
+| Ring step | tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
+|---|---|---|---|---|
+| `cover_lo_ghz`, `cover_hi_ghz` | 3.706, 4.432 | 3.621, 4.351 | 3.812, 4.508 | 3.704, 3.613, 3.823; 4.473, 4.374, 4.571 |
+| `overlap_frac`, least | 0.511 | 0.595 | 0.562 | 0.614, 0.788, 0.785 |
+| `kvco_mhz_per_v` at the reaching bands | 195.5, 154.0 | 220.5, 174.8 | 171.7, 149.0 | 230 and 205, 262 and 211, 206 and 159 |
+| `kvco_flat_pct` | 16.9, 18.1 | 24.0, 21.3 | 17.7, 13.9 | 22 to 25, 31 to 34, 10 to 12 |
+| `kvco_min_mhz_per_v` | 160.2, 148.8 | 158.8, 152.7 | 142.1, 138.9 | 152 to 179 |
+| `core_ma` | 3.536 | 3.184 | 3.912 | 2.89, 2.60, 3.21 |
+| `ring_swing_min_v` | 0.331 | 0.231 | 0.426 | 0.261, 0.178, 0.338 |
+| `core_vmax_v` | 1.396 | 1.364 | 1.432 | 1.397, 1.289, 1.531 |
+| `vreg_ring_v` | 0.8125 | 0.8053 | 0.8341 | |
+| `vreg_ring_ma` | 20.44 | 18.66 | 22.82 | |
+
+The larger swing spreads the varactor's transition further, so Kvco is lower than in run I at every corner, flatter at tt and ss_hot and less flat at ff_cold. The core current is 10.0 % under its tt value at ss_hot and 10.6 % over it at ff_cold. VREG sat at 0.81 to 0.83 V against its 0.85 V in these runs.
+
+The largest core voltage is the gate-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
 
 ## Open items
 
 The varactors' channel MIMs couple VTUNE to the drains by about 1 pF in the ring, so in the closed loop VTUNE carries part of the supply ripple. The pushing benches hold VTUNE through 10 ohm and do not see this path, and the loop model does not contain it.
 
-These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the swing at ss_hot against 0.3 V a side (ring_swing_ss_hot), the core current against the plan's 3.5 mA (core_current), and the ring's start from rest with no kick (ring_start_rest). The swing at ss_hot is held back by the break-up near 11 GHz at ss, 1.14 V, -40 C with more tail current and by the gates' peak (VG2 plus the gate swing, which the tap does not lower), so the rest of the swing needs amplitude control.
+These are listed in `signoff/pending` with their figures: Kvco flatness (kvco_flatness), the swing at ss_hot against 0.3 V a side (ring_swing_ss_hot), and the ring's start from rest with no kick (ring_start_rest). The swing at ss_hot is held at 0.231 V a side by Kvco at ff_cold (Rail, tails and VG2), so the rest of it needs amplitude control or a wider range of pump codes.
