@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 xbias vdd ib_cp ib_vco0 ib_vco1 ib_vco2 ib_vco3 ib_buf ib_div ib_mon vmidl vmid vmidh vvar vg2 vrefr vdd 0 bias_ref
 xvreg vdd vrefr vreg vdd 0 vreg
-xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vdd 0
+xring d0p d0n d1p d1n d2p d2n d3p d3n vtune vvar vg2 b0 b1 b2 b3 ib_vco0 ib_vco1 ib_vco2 ib_vco3 ring_en vreg vdd 0
 + vco_ring
 xtree d0p d0n d1p d1n d2p d2n d3p d3n ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n
 + ph7p ph7n ck4p ck4n ib_buf vreg vdd 0 ph_tree
