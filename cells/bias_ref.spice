@@ -122,7 +122,17 @@ XMvr1 varref pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 ; 1 unit
 XMvr2 varref varref VSS VSS sg13_lv_nmos w=40u l=1u ; diode, 0.5 uA/um
 Xrvq varref varquiet VSS rppd w=0.5u l=95u ; 50 kohm
 Xcvq varquiet VSS cap_cmim w=36u l=36u ; 2 pF, 1.6 MHz corner
-XMvar1 VVAR pullgate VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=4 ; 4 units
+* VVAR's pull-ups take their gate from a copy of the diode whose drain is held near VVAR by a
+* PMOS on varquiet, so its drain-source voltage follows VDD like theirs. With the drain at
+* VDD - 0.43 V instead, the pull-ups' output conductance carried 5.5 %/V of VDD into their
+* current at ss_hot. The copy's drain sits 28 mV above VVAR at ss_hot and 36 mV below at ss,
+* 1.14 V, -40 C, and a narrower XMpv4 overcorrects.
+XMpv1 pvs unitquiet VSS VSS sg13_lv_nmos w=4u l=2u ; 1 unit
+XMpv2 pullvar ncasquiet pvs VSS sg13_lv_nmos w=8u l=1u ; cascode
+XMpv3 varcopy pullvar VDD VDD sg13_lv_pmos w=240u l=6u ng=24 ; copy of the pull-ups
+XMpv4 pullvar varquiet varcopy varcopy sg13_lv_pmos w=3u l=0.5u ; 6.7 uA/um, diode loop closed at its drain
+Xcpv pullvar VDD cap_cmim w=26u l=26u ; 1 pF
+XMvar1 VVAR pullvar VDD VDD sg13_lv_pmos w=240u l=6u ng=24 m=4 ; 4 units
 XMvar2 VSS varquiet VVAR VVAR sg13_lv_pmos w=32u l=0.5u ; follower
 * The cores' gate feeds couple about 2.2 pF from the drains, which sit on VDD, into VVAR.
 * Inverted MOS capacitors hold VVAR and VG2 from about 0.5 MHz up, where the follower and the

@@ -231,3 +231,4 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | With VG2's diode widened to 8 um the swing at ss_hot, band 15 fell to 0.047 V a side (tails at 56 units, 0.85 V source for the rail) | The pair's source fell with VG2 and put the tails in triode, and the rail's current fell from 22.2 to 18.1 mA | VG2 kept on its 4 um diode |
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
+| With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |

@@ -157,6 +157,39 @@ run starts from its own operating point, and push_low is then what the rail leav
 above plus bias_ref's own share. The step has not yet been run with the rail, which reaches the
 ring with the core's VREG port.
 
+## VVAR's pull-up reference
+
+VVAR's pull-ups take their gate from their own reference diode, whose drain is held near VVAR
+(Oscillator, "Biases from bias_ref"). The table gives the pushing step at ss_hot before and after
+that change, and the ring step at ss_hot after it, all from the schematic. The figures before are
+from `make model CORNER=ss_hot` this round, and those after from `make deck STEP=pushing
+CORNER=ss_hot` and `make deck STEP=ring CORNER=ss_hot`. Each term is the transfer times the
+sensitivity, in MHz/V.
+
+| Pushing step at ss_hot | Before | After |
+|---|---|---|
+| push_low_mhz_per_v | 8.45 | 7.39 |
+| sens_vdd_mhz_per_v | -5.9 | -5.9 |
+| VVAR: transfer_vvar_pct, sens_vvar_mhz_per_v, term | 2.12, -185.5, -3.9 | 1.69, -185.5, -3.1 |
+| VG2: transfer_vg2_pct, sens_vg2_mhz_per_v, term | 4.5, -37.4, -1.7 | 4.19, -37.3, -1.6 |
+| Tail: transfer_tail_pct, sens_tail_mhz_per_v, term | 4.69, 18.3, 0.9 | 4.69, 19.4, 0.9 |
+| CPU seconds of the step | | 530 |
+
+| Ring step at ss_hot, after | Value | Limit |
+|---|---|---|
+| cover_lo_ghz, cover_hi_ghz | 3.621, 4.353 | 3.90 or less, 4.10 or more |
+| overlap_frac, least | 0.582 | 0.20 or more |
+| core_vmax_v | 1.367 | 1.6 |
+| kvco_mhz_per_v at the reaching bands | 221.5, 177.1 | |
+| ring_swing_min_v | 0.232 | |
+| CPU seconds of the step | 497 | |
+
+Coverage, overlap and core voltage moved by 0.013 or less and Kvco by 2.3 MHz/V or less against
+the ring step before the change (Oscillator, "Ring step").
+push_low still misses 5 MHz/V, because the ring's own VDD term and VG2's transfer are unchanged.
+The pushing step was not rerun at tt, ff_cold or the crossings, and the ring step was not rerun at
+tt or ff_cold.
+
 ## Figures
 
 Every figure is printed by the model bench at the corner (`make model CORNER=...` or

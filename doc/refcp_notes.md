@@ -49,12 +49,12 @@ The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same l
 
 | bias_start | VMID after the ramp | VVAR after the ramp | VMID after EN | VVAR after EN |
 |---|---|---|---|---|
-| tt | 0.36 us | 3.19 us | 0.60 us | 3.35 us |
-| ss_hot | 0.56 us | 3.40 us | 1.03 us | 3.56 us |
-| ff_cold | 0.09 us | 2.78 us | 0.85 us | 2.93 us |
-| ss_hot at -40 C | 0.69 us | 3.39 us | 1.26 us | 3.50 us |
+| tt | 0.39 us | 2.88 us | 0.60 us | 3.08 us |
+| ss_hot | 0.58 us | 3.06 us | 1.05 us | 3.21 us |
+| ff_cold | 0.07 us | 2.51 us | 0.85 us | 2.73 us |
+| ss_hot at -40 C | 0.69 us | 3.03 us | 1.27 us | 3.22 us |
 
-VVAR is the slowest node, because its 200 pF charges through the follower. bias_ref starts at every corner and at the slow, cold crossing, where a zero-current DC solution also exists, within 3.6 us of either event. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
+VVAR is the slowest node, because its 200 pF charges through the follower. bias_ref starts at every corner and at the slow, cold crossing, where a zero-current DC solution also exists, within 3.3 us of either event. The logic waits 2560 reference cycles (20.5 us) for the bias after power-up.
 
 ## ref_buf
 

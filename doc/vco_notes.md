@@ -106,7 +106,7 @@ The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.
 
 ## Biases from bias_ref
 
-VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (240 by 6 um, 0.08 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and cascode nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
+VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VVAR is a PMOS follower whose gate sits on an NMOS diode fed by one unit, so VVAR is two gate-source drops above VSS and moves little with the unit current. VG2 is a PMOS diode fed by two units. The pull-ups of both, and the diode's feed, are PMOS copies of a weak-inversion PMOS diode (240 by 6 um, 0.08 uA/um) whose current comes from a copy of the unit sink. They saturate with about 0.1 V across them, which keeps VDD out of the outputs at 1.14 V. VVAR's four pull-ups take their gate from a second copy of that diode on its own copy of the unit sink, with a PMOS of 3 by 0.5 um in its diode loop whose gate is the follower's filtered gate. That PMOS holds the copy's drain 28 mV above VVAR at ss_hot and 36 mV below it at ss, 1.14 V, -40 C, referred to VSS, so the copy's drain-source voltage follows VDD exactly as the pull-ups' does and their output conductance no longer reaches their current. With the copy's drain at VDD less its own gate-source voltage, as VG2's pull-ups still have it, a 20 mV DC step at ss_hot raised the pull-ups' current by 9.5 %/V against 4.0 %/V in the diode, and the difference is the output conductance. The copy of the unit sink has its gates filtered (100 kohm and 2 pF), because bias_ref's own unit and cascode nodes follow VDD above 1 MHz. The follower's gate is filtered the same way (50 kohm and 2 pF).
 
 The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VREG through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
 
@@ -114,12 +114,12 @@ The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_r
 
 | bias_ac | VVAR (V) | VVAR at 0.1, 1, 10, 50 MHz (%) | Worst (%) | VG2 at 0.1, 1, 10, 50 MHz (%) | Worst (%) |
 |---|---|---|---|---|---|
-| tt | 0.887 | 1.26, 1.76, 1.33, 0.99 | 2.03 | 2.10, 2.16, 0.97, 0.90 | 2.81 |
-| ss_hot | 0.868 | 1.81, 1.93, 1.53, 1.03 | 2.50 | 4.34, 2.91, 1.19, 1.09 | 4.63 |
-| ff_cold | 0.857 | 1.06, 1.70, 1.17, 0.95 | 1.87 | 1.78, 2.20, 0.89, 0.83 | 2.62 |
-| ss_hot at -40 C | 1.030 | 10.95, 9.35, 2.59, 1.72 | 11.46 | 4.28, 6.89, 1.18, 0.61 | 7.60 |
+| tt | 0.888 | 0.88, 1.22, 0.39, 0.58 | 1.41 | 1.96, 1.66, 0.54, 0.66 | 2.13 |
+| ss_hot | 0.870 | 1.11, 1.32, 0.48, 0.64 | 1.74 | 4.20, 2.55, 0.73, 0.85 | 4.20 |
+| ff_cold | 0.858 | 0.85, 1.32, 0.34, 0.54 | 1.41 | 1.65, 1.69, 0.49, 0.60 | 1.92 |
+| ss_hot at -40 C | 1.032 | 9.92, 9.88, 1.97, 1.40 | 10.72 | 3.66, 2.15, 0.61, 0.68 | 3.66 |
 
-VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.23 V is left across its pull-up, and both miss it at the slow, cold crossing, where VVAR sits at 1.03 V with about 0.11 V across its pull-up (bias_supply_rejection in `signoff/pending`).
+VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.23 V is left across its pull-up, and both miss it at the slow, cold crossing, where VVAR sits at 1.03 V with about 0.11 V across its pull-ups (bias_supply_rejection in `signoff/pending`). There the pull-ups leave saturation, and the copy's drain, 36 mV below VVAR, does not follow them far enough. A 2 um PMOS puts the copy's drain 90 mV above VVAR at ss_hot and overcorrects (VVAR's DC share -1.3 % at ss_hot and -8.0 % at the crossing, hand runs).
 
 The pushing step measures the same transfers with the phase buffers in place (`transfer_vvar_pct`, `transfer_vg2_pct`), and those are the figures the pushing model uses (Supply pushing).
 

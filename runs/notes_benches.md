@@ -10,8 +10,8 @@ figure is from the schematic. Each job prints its ngspice analysis time as `JOB_
 | Job | Decks | tt | ss_hot | ff_cold | Crossings |
 |---|---|---|---|---|---|
 | bias | bias_op | 1.5 | 1.3 | 1.6 | 1.5 (tt_rc_wcs), 1.5 (tt_rc_bcs), 1.4 (ff_cold at 1.14 V) |
-| bias_start | bias_start, two runs | 7.3 | 6.5 | 8.5 | 7.4 (ss_hot at -40 C) |
-| bias_ac | bias_ac | 1.8 | 1.0 | 2.9 | 2.1 (ss_hot at -40 C) |
+| bias_start | bias_start, two runs | 5.7 | 4.4 | 4.8 | 5.6 (ss_hot at -40 C) |
+| bias_ac | bias_ac | 3.2 | 3.1 | 3.7 | 3.0 (ss_hot at -40 C) |
 | hold | hold, hold_ron | 48.6 | 41.4 | 45.1 | 44.9 (ss_hot at -40 C) |
 | ref_path | ref_path | 116.7 | 109.3 | 133.0 | |
 | pfd | pfd, two runs | 85.8 | 86.6 | 94.7 | |
