@@ -14,6 +14,7 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Band step of 58 MHz from code 7 to 8 | Off-switch parasitics of the lower bits | MSB trimmed to 238 fF |
 | Kvco fell to 105 MHz/V at 0.80 V | The lowest varactor section switched below 0.30 V | Section bias raised to 0.71 and 0.87 V, the VVAR section doubled |
 | The product's phase tree pulled the ring 2.5 % below its bench, where 60 fF stood in for the buffers | The 9 um2 buffer pairs and their drivers load the drains more than 60 fF | The loop bench scans all bands at each corner and takes the band nearest 4.0 GHz (band 6 at tt) |
+| With the bank's inverters on VREG, push_low at ss_hot rose from 8.45 to 11.25 MHz/V, and with the switch gates on VREG as well to 19.38 MHz/V, with band 3 no lower than band 2 (pushing and ring steps, schematic) | The off nodes' share of the ripple offsets the gate path, and 0.85 V of gate drive costs the on switches the tank's Q | Bank kept on VDD. The gate path needs a level that neither follows VDD nor gives up the drive |
 
 ## Clock chain
 

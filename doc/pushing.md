@@ -157,6 +157,37 @@ run starts from its own operating point, and push_low is then what the rail leav
 above plus bias_ref's own share. The step has not yet been run with the rail, which reaches the
 ring with the core's VREG port.
 
+### The core's own supply connections
+
+With the taps and the buffers on VREG, the supply step at ss_hot reads push_low_mhz_per_v of 8.45
+MHz/V and sens_vdd_mhz_per_v of -5.9 MHz/V (`make model CORNER=ss_hot`, schematic). Of the core's
+connections to VDD, only the bank's reach sens_vdd. The mirror (XMbias, XMmirror) reaches the
+ring through the tail feed, which the step holds and reports as the tail's transfer, and the enable
+switches carry nothing while EN is high. The bank has two paths. The bits drive the switch gates at
+VDD, so the ripple moves an on switch's resistance, and the inverters hold an off switch's nodes at
+0.55 of VDD, so the ripple moves its junctions. An .ac at 4 GHz of one core's bank at ss_hot puts
+the first at +3.4 (band 8) to +3.6 fF/V (band 7) and the second at -0.65 to -0.86 fF/V, across the
+tank. One band step there is 12.2 fF and about 45 MHz, so 1 fF/V is about 3.7 MHz/V, and the two
+paths come to about -13 and +3 MHz/V.
+
+Two changes were run, each with a VREG port on vco_core that vco_ring passes to its cores. Neither
+was kept, and the core is as before.
+
+| Change | push_low | sens_vdd | VVAR (transfer, sens) | VG2 | Tail | Ring step |
+|---|---|---|---|---|---|---|
+| None (`make model`, ss_hot) | 8.45 | -5.9 | 2.12 %, -185.5 | 4.5 %, -37.4 | 4.69 %, +18.3 | |
+| Inverters and a second inverter for each switch gate on VREG | 19.38 | -23.9 | 2.12 %, -205.8 | 4.5 %, -8.7 | 4.69 %, +179 | ss_hot stopped: band 3 is not below band 2 at 0.588 V |
+| Inverters on VREG, gates on the bits | 11.25 | -8.6 | 2.12 %, -185.6 | 4.5 %, -37.2 | 4.69 %, +17.3 | ff_cold: cover 3.809 to 4.501 GHz, least overlap 0.58, core_vmax 1.425 V, least swing 0.42 V |
+
+Sensitivities are in MHz/V, each from `make deck STEP=pushing CORNER=ss_hot` and `make deck
+STEP=ring CORNER=...` on the schematic. With the gates at 0.85 V the on switches lose the tank's Q
+(the bank's loss at band 8 rose from 0.34 to 0.57 mS across the tank in the same .ac), the tail
+sensitivity grew tenfold and the band order broke. With the gates kept on the bits, sens_vdd moved
+by -2.7 MHz/V, the off path's share, and push_low rose, because that path offsets the gate path.
+At ff_cold the off switches' nodes then rested near 0.41 V and swung from 0 to 0.83 V with at most
+14 mV of gate-source voltage (band 3 chain). The gate path is the one to cut, and it needs a gate
+level that neither follows VDD nor gives up the switches' drive.
+
 ## Figures
 
 Every figure is printed by the model bench at the corner (`make model CORNER=...` or

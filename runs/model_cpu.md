@@ -514,3 +514,16 @@ over 18.7 to 20.8 MHz/V at tt, 14.8 to 15.3 at ss_hot and 25.3 to 35.2 at ff_col
 C2 at ff_cold, with bias_ref before VREFR, read push_low 23.15 MHz/V, the tones 43.32 and 37.4
 MHz/V and agreement 126.5 and 71.4 %, so the ff_cold figures moved with bias_ref's change as well
 as with the fit.
+
+## Bank supply runs
+
+Two changes to the bank of vco_core, each run once at ss_hot with the pushing step and the ring
+step beside other runs on the machine (doc/pushing.md, "The core's own supply connections"). The
+first pushing run's deck logs were not kept, so its CPU time is missing.
+
+| Change | Step | Corner | CPU s | Result |
+|---|---|---|---|---|
+| Inverters and switch gates on VREG | pushing | ss_hot | | push_low 19.38 MHz/V, sens_vdd -23.9 |
+| Inverters and switch gates on VREG | ring | ss_hot | 543 | stopped: band 3 is not below band 2 at 0.588 V |
+| Inverters on VREG | pushing | ss_hot | 466 | push_low 11.25 MHz/V, sens_vdd -8.6 |
+| Inverters on VREG | ring | ff_cold | 660 | cover 3.809 to 4.501 GHz, overlap 0.58, core_vmax 1.425 V |
