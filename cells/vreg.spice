@@ -23,7 +23,7 @@ XMb x fb tail tail sg13_lv_pmos w=40u l=1u
 XMla d d VSS VSS sg13_lv_nmos w=4u l=2u
 XMlb x d VSS VSS sg13_lv_nmos w=4u l=2u
 * Above the zero the ota's gain falls to gm x rz (about 0.85), so that the output pole
-* dominates and the loop crosses at 28 to 66 MHz from 5 to 25 mA.
+* dominates and the loop crosses at 13 to 21 MHz from 5 to 25 mA (ss_hot).
 Xrz x xz VSS rppd w=0.5u l=6.6u ; 3.5 kohm
 Xcx xz VSS cap_cmim w=57u l=57u ; 4.9 pF, zero near 9 MHz
 
@@ -44,7 +44,7 @@ Xrbot fb VSS VSS rppd w=1u l=163u ; 42 kohm
 Xcff VREG fb cap_cmim w=26u l=26u ; 1 pF, lead from 2.6 to 6.4 MHz
 
 * rail capacitor, inverted nmos
-XMcreg VSS VREG VSS VSS sg13_lv_nmos w=10u l=5u m=320 ; 16,000 um2, 200 pF
+XMcreg VSS VREG VSS VSS sg13_lv_nmos w=10u l=5u m=960 ; 48,000 um2, 600 pF, 11 ohm at 25 MHz against the pass device's output
 
 * shutdown
 XMx1 g EN VDD VDD sg13_lv_pmos w=4u l=0.13u ; pass off

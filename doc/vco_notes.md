@@ -136,7 +136,7 @@ follows VDD and only the pass device's output conductance and the loop carry a r
 50 uA bleed into the diode node keeps the sink's gate above 0.35 V at 5 mA. The OTA is a PMOS pair
 whose body sits on its tail, comparing VREFR (0.35 V) with the rail divided by 60 and 42 kohm, with
 1 pF across the upper resistor. Its load carries 3.5 kohm and 4.9 pF to VSS, so that its gain falls to
-about 0.85 above 9 MHz and the rail's 200 pF of inverted NMOS (XMcreg, 16,000 um2) sets the dominant
+about 0.85 above 9 MHz and the rail's 600 pF of inverted NMOS (XMcreg, 48,000 um2) sets the dominant
 pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
 of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
 EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load. With EN
@@ -197,6 +197,16 @@ given:
 | Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 169, 27 | 709, 163, 29 | 536, 174, 27 | 584, 136, 24 | 666, 211, 31 |
 | Settling to 1 % after EN, after the ramp (us) | 2.53, 3.10 | 3.19, 3.68 | 2.18, 2.54 | 3.38, 3.69 | 2.08, 2.48 |
 | CPU seconds of the step | 15.2 | 15.2 | 22.4 | 14.8 | 17.8 |
+
+The rail's capacitor was 200 pF (16,000 um2) when the table above was taken, and the loop then crossed
+at 28 to 66 MHz. Above the crossing the pass device's output conductance and the capacitor divide the
+ripple, and with 200 pF the rail followed VDD by 34 % at 25 MHz and 52 % at 50 MHz (ss_hot, 25 mA,
+.ac of the vreg step's deck). With 600 pF it follows by 29 % and 27 %, the loop crosses at 12.9 and
+21.0 MHz and its margin is 66.4 and 86.8 degrees, while the rejection to 3 MHz and the start are
+unchanged (vreg step at ss_hot, this round). The ring's 25 and 50 MHz supply tones fell from 21.0 and
+30.3 to 13.5 and 13.3 MHz/V at tt and from 19.4 and 31.2 to 7.1 and 7.6 MHz/V at ff_cold; at ss_hot
+they read 22.2 and 22.7 against 26.0 and 17.4 (pushing step, schematic, this round). The capacitor is
+therefore 600 pF, and run J gives its figures at every corner.
 
 The rail rises by about 1 % from 25 to 5 mA and spreads from 0.8434 to 0.8588 V. Its start never
 overshoots its final value, every start ends within 0.002 % of the operating point, and the pass
