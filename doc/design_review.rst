@@ -347,9 +347,17 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - The model applied the supply tones' pushing at every frequency, and the ring with its
        buffers and tap pushes 19.7 MHz/V below 3 MHz, more than the loop allows.
      - high
-     - Belongs to the regulated rail (vreg), the next part of the work: pushing taken by frequency
-       in the model, and one rail for the four taps and the eight phase buffers.
-     - Pending: ``elvox:spec:supply_jitter`` and ``vreg``.
+     - The four coil taps and the eight phase buffers run from VREG (0.85 V from vreg); the 58 ohm
+       tap feeds are gone and the tails carry 44 units. The model takes the ring's pushing by the
+       ripple's frequency: the whole shift of a 20 mV supply step, every path settled, up to 3 MHz
+       (``push_low_mhz_per_v``), the 25 and 50 MHz tones from 25 MHz up, and the largest of the
+       three in between, where none was measured. The whole pushing below 3 MHz is the project's
+       own row push_low (5 MHz/V).
+     - ``test_oscillator_pushing_by_band`` and ``test_supply_jitter_follows_each_band`` in
+       ``tests/test_model.py`` (both orders), ``test_step_pushing_size_and_sign`` in
+       ``tests/test_pushing.py``; rows push_low and supply_jitter at every corner (run J); the
+       pushing step at the two crossings in ``runs/crossings.md``. Both rows stay in
+       ``signoff/pending`` with their figures.
    * - 33
      - The model agreement was built from typed filter and pump values at every corner and scored a
        loop gain 1.3 times too high at 14.5 %.
@@ -422,14 +430,24 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - vreg has no working point at ss_hot: with 0.17 V or less across a 1 mm pass device at 20 mA
        it sits in triode and rejects 0 to 1 dB.
      - high
-     - Belongs to the regulated rail, the next part of the work.
-     - Pending: ``vreg``.
+     - A 4 mm pass device (L 0.13 um) at a rail of 0.85 V, which leaves 0.29 V across it at
+       1.14 V. Its gate sits on a PMOS diode of 1/57 of its width whose current an NMOS sink from
+       the OTA sets, because an NMOS source follower would need its input above VDD; the gate node
+       is then low in impedance and the rail's 200 pF sets the dominant pole from 5 to 25 mA.
+     - Rows vreg_headroom, vreg_margin, vreg_rejection_light and vreg_rejection_heavy (the
+       project's own) from the model bench's vreg step at every corner (run J); the step at ss,
+       1.14 V, -40 C and at ff, 1.14 V, 125 C in ``runs/crossings.md``; the notes job ``pass`` for
+       the width; the measurement tests in ``tests/test_vreg.py``.
    * - 41
      - The rail's reference, made like VMID, spreads three times its window.
      - high
-     - Belongs to the regulated rail, the next part of the work (VREFR from a PTAT-plus-CTAT voltage
-       in rppd ratios).
-     - Pending: ``vreg``.
+     - VREFR is made from two substrate pnps (one and eight at equal currents) in rppd ratios: a
+       PTAT share from their emitters' difference and a CTAT share from one emitter. It spreads
+       0.3500 to 0.3525 V over the corners and both crossings, and vreg's divider sets the rail at
+       2.43 times VREFR.
+     - ``vreg_vrefr_v`` and ``vreg_v`` from the vreg step at every corner (run J) and at both
+       crossings (``runs/crossings.md``); the notes bench bias shows bias_ref's other outputs
+       unchanged. No mismatch sample has been run.
    * - 42
      - The start-up line of the CPU table is half what its runs need.
      - medium

@@ -17,7 +17,8 @@ Inductive Resonant Coupling and Modified Dual-Tank Techniques" (IEEE JSSC, 2018)
  [div8_tspc] <- [cml2cmos] <- [div2_cml] <- [div2_cml] <- PH0's div_drv          (7 div_load replicas)
                                                           [rot_load] on PH1..PH7, [rot_dload] on PH0, PH3..PH7
                                                           [rot_det]: PH1, PH2 sampled on PH0 -> ROT
-                                                          [bias_ref]: PTAT + CTAT -> IB_*, VMIDL, VMID, VMIDH, VVAR, VG2
+                                                          [bias_ref]: PTAT + CTAT -> IB_*, VMIDL, VMID, VMIDH, VVAR, VG2, VREFR
+                                                          [vreg]: VDD -> VREG (0.85 V) for the coil taps and the eight ph_buf
 ```
 
 ## Results
@@ -87,8 +88,8 @@ While designing, one bench runs at one corner:
 | Command | What it runs |
 |---|---|
 | `make loop CORNER=tt` | The loop bench (settling and transistor runs) |
-| `make model CORNER=ss_hot` | The model bench: ring, pump, spur, divider and pushing steps, then the loop model |
-| `make deck STEP=pump CORNER=ff_cold` | One step of the model bench |
+| `make model CORNER=ss_hot` | The model bench: ring, pump, spur, divider, pushing and vreg steps, then the loop model |
+| `make deck STEP=pump CORNER=ff_cold` | One step of the model bench (`STEP=vreg` runs the rail alone at 5 and 25 mA) |
 | `make deck STEP=divider CORNER=ss_hot AT=temp=-40` | The same at a crossing (`AT=vdd=1.14`, `AT=temp=125` and so on) |
 | `make deck STEP=rot_det CORNER=tt` | rot_det's reset and stopped-clock check with the first divider behind PH0 (`STEP=upper_mode` runs both in the upper mode, `runs/upper_mode.md`) |
 | `make bench-notes CORNER=tt JOB=bias,hold` | The design notes' benches at one corner, outside CI, recorded in `runs/notes_benches.md` |
@@ -109,15 +110,16 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 
 | Cell | Ports | Function |
 |---|---|---|
-| bias_ref | EN IB_CP IB_VCO0..3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 | PTAT plus CTAT unit current, sinks, hold levels (unit currents into rppd) and the oscillator's biases |
+| bias_ref | EN IB_CP IB_VCO0..3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 VREFR | PTAT plus CTAT unit current, sinks, hold levels (unit currents into rppd), the oscillator's biases and the rail's reference VREFR (0.35 V from two substrate pnps in rppd ratios) |
+| vreg | EN VREFR VREG | Regulated rail of 0.85 V for the four coil taps and the eight phase buffers: a 4 mm PMOS pass device mirrored from a gate diode, an OTA from VREFR and 200 pF on the rail |
 | ref_buf | INP INN OUTP OUTN IB | AC-coupled CML receiver of the 125 MHz reference |
 | cml2cmos | INP INN OUT | Self-biased CML to CMOS converter |
 | pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two sg13g2_dfrbp_1, reset delay above 150 ps |
 | cp | UP UPB DN DNB HOLD HOLD_SEL0 HOLD_SEL1 VMIDL VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL | Current-steering pump with a replica amplifier, 45 uA x (6 + ICP); HOLD ties VCTRL to VMID (HOLD_SEL 00), VMIDL (01) or VMIDH (1x) |
 | lpf | VCTRL VTUNE | R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF |
-| vco_core | DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN | One core with varactor, bank, C2 and adaptive tail |
+| vco_core | DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN | One core with varactor, bank, C2 and adaptive tail (tails 44 units, 3.5 mA at tt) |
 | xfmr | P1 P2 CT1 S1 S2 CT2 | Transformer pi model with Q set by `coil_q` |
-| ph_buf | INP INN OUTP OUTN IB | CML phase buffer, 1.0 mA |
+| ph_buf | INP INN OUTP OUTN IB VREG | CML phase buffer, 1.0 mA, its loads on VREG |
 | div_drv | INP INN OUTP OUTN IB | CML stage between a phase buffer and the divider or its replica |
 | div_load | CKP CKN | Replica of the divider's clock input behind seven of the eight div_drv |
 | div2_cml | CKP CKN QP QN IB | CML divide-by-2 |

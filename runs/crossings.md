@@ -117,6 +117,32 @@ other. Rejection, margin and noise at both crossings are in the oscillator's des
 rail). The notes bench bias at both crossings gives the same VMIDL, VMID, VMIDH, VVAR, VG2 and unit
 current as the bias_ref before VREFR.
 
+## Ring and pushing steps on the rail (this round)
+
+Run once on the ring with its taps and phase buffers on VREG and the tails at 44 units, before the
+rail's capacitor went from 200 to 600 pF and before VVAR's pull-ups took their own reference
+(`make deck STEP=ring` and `STEP=pushing` with `CORNER=ss_hot AT=temp=-40` and with `CORNER=ff_cold`
+at `--at vdd=1.14 --at temp=125`, schematic). Every run of the ring step starts from a kick into
+the tanks and sustains its oscillation in the lower mode.
+
+| Run | cover_lo (GHz) | cover_hi (GHz) | Least overlap (step) | Kvco at lock (MHz/V) | Flatness (%) | Least Kvco (MHz/V) | Core current (mA) | core_vmax (V) | Least swing (V) | VREG in the ring (V) | Rail current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 3.600 | 4.353 | 0.677 | 208.4, 171.4 | 9.3, 13.2 | 171.4 | 3.460 | 1.394 | 0.291 | 0.816 | 19.9 |
+| ff_cold at 1.14 V and 125 C | 3.828 | 4.504 | 0.545 | 185.1, 167.6 | 23.5, 23.5 | 125.3 | 3.676 | 1.396 | 0.357 | 0.829 | 21.9 |
+
+| Run | Band | push_low (MHz/V) | Tones at 25 and 50 MHz (MHz/V) | sens_vdd (MHz/V) | VVAR, VG2 share (%) | path_diff at 5 and 25 MHz (ps/V) | Buffer (ps/V) |
+|---|---|---|---|---|---|---|---|
+| ss_hot at -40 C | 7 | 21.58 | 22.25, 19.93 | -1.6 | 11.29, 7.38 | 34.19, 32.36 | 1.05 |
+| ff_cold at 1.14 V and 125 C | 12 | 9.41 | 15.85, 17.23 | -6.6 | 1.64, 2.88 | 40.99, 37.41 | 0.89 |
+
+The whole pushing below 3 MHz misses 5 MHz/V at both crossings. At the slow, cold crossing VVAR
+moves 11.3 % of a ripple, because its pull-ups leave saturation with VVAR at 1.03 V
+(bias_supply_rejection in signoff/pending). The reference and feedback paths differ by 32 to 41 ps/V
+at the crossings, against about 30 (path_diff_crossings). The least Kvco at the fast, hot, low-supply
+crossing is 125.3 MHz/V, at the architecture's floor of 125. VREG in the ring is the mean over each
+reading's window, while the rail still recovers from the ring's start (it dips from 0.846 to 0.820 V
+within 5 ns of the kick at tt and is at 0.835 V by 16 ns).
+
 ## Not run at the crossings
 
 The spur step needs the ring step's figures in the same run and was not run at the crossings, nor
