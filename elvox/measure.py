@@ -1526,14 +1526,19 @@ def division_ratio(counts, least=3):
 
 # regulated rail
 
+def complex_response(freq, values, what, least):
+    """Frequencies and a complex response of the same shape, at least `least` points, all finite."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.shape != values.shape or freq.size < least:
+        raise MeasureError(f"frequency and {what} differ in shape ({freq.shape} and {values.shape})")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the {what} holds a value that is not a number")
+    return freq, values
+
 def rejection_db(freq, transfer, at):
     """Supply rejection (dB) at a frequency, from the transfer of the supply to the rail."""
-    freq = np.asarray(freq, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
-    if freq.shape != transfer.shape or freq.size < 2:
-        raise MeasureError(f"frequency and transfer differ in shape ({freq.shape} and {transfer.shape})")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))):
-        raise MeasureError("the transfer holds a value that is not a number")
+    freq, transfer = complex_response(freq, transfer, "transfer", 2)
     gain = abs(at_frequency(freq, transfer, at))
     if not np.isfinite(gain) or gain <= 0:
         raise MeasureError(f"the rail's transfer at {at:g} Hz is {gain!r}")
@@ -1547,12 +1552,7 @@ def phase_margin(freq, loop):
     Where the gain falls through 1 more than once, the least margin is returned with the frequency
     at which it occurs.
     """
-    freq = np.asarray(freq, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if freq.shape != loop.shape or freq.size < 3:
-        raise MeasureError(f"frequency and loop gain differ in shape ({freq.shape} and {loop.shape})")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
-        raise MeasureError("the loop gain holds a value that is not a number")
+    freq, loop = complex_response(freq, loop, "loop gain", 3)
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise MeasureError("the frequencies must be positive and increase")
     magnitude = np.abs(loop)
