@@ -466,7 +466,7 @@ ring's own swing, which changes no run length. C0 is `make deck STEP=pushing COR
 code before the change (its ring deck already carried the four-tank pulses at zero amplitude), C1
 the same command on the changed code at tt and ss_hot and C2 at ff_cold. M1 is `make model` at
 each corner on the changed code after bias_ref began to make VREFR for vreg (the taps and buffers
-still on VDD), whose pushing step is given here. Other helpers' ngspice runs shared the machine throughout,
+still on VDD), whose pushing step is given here. Other ngspice runs shared the machine throughout,
 and the same paths deck took 73.2 s in C0 and 39.9 s in C1 at tt, so the simulated time is the
 firmer measure.
 
