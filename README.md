@@ -27,41 +27,49 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
 The figures come from one whole signoff run in which every deck was simulated, recorded in
-`runs/table.md` and `runs/values.csv` (run I: `bash .ci/run` in a fresh clone with an empty HOME
-and nothing beside it, on this machine, 2026-12-21).
+`runs/table.md` and `runs/values.csv` (run J: `bash .ci/run` in a fresh clone with an empty HOME
+and nothing beside it, on this machine, 2026-12-21, with the coil taps and phase buffers on the
+regulated rail). Run J ended SIGNOFF FAIL on one row, model_agreement at ff_cold, which has since been
+listed in `signoff/pending` with its cause.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, lock (settle_locked) | 1 | 1 (0.474 us) | 1 (0.506 us) | 1 (0.810 us) | loop bench, settling run (oscillator and dividers behavioural) | met |
-| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle, VTUNE rising) | 1 | 1 (147.2 to 59.0 ps) | 1 (145.3 to 48.4 ps) | 1 (146.3 to 69.9 ps) | loop bench, transistor run, reference leading | met |
+| lock_typical, lock (settle_locked) | 1 | 1 (0.874 us) | 1 (0.386 us) | 1 (0.682 us) | loop bench, settling run (oscillator and dividers behavioural) | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle, VTUNE rising) | 1 | 1 (144.0 to 25.4 ps) | 1 (139.5 to 48.1 ps) | 1 (140.4 to -4.0 ps) | loop bench, transistor run, reference leading | met |
 | lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
-| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 4.0043 | 4.0048 | 4.0040 | transistor run | met |
+| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 4.0064 | 4.0048 | 4.0077 | transistor run | met |
 | phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
-| power (power_mw) | 45 mW at tt | 33.07 | 28.50 | 38.46 | transistor run | met |
-| model_agreement (step_err_pct: settling, transistor) | 20 % | 6.3, 9.3 | 7.5, 6.3 | 13.6, 9.1 | model from the corner's filter and pump against both runs | met |
-| gain_ratio (the project's own: settling, transistor) | 0.85 to 1.15 | 0.919, 0.898 | 0.884, 0.965 | 0.821, 0.884 | loop gain fitted between each run and the model | missed at ff_cold |
-| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.704 | 3.613 | 3.823 | model bench, ring step | met |
-| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.473 | 4.374 | 4.571 | ring step | met |
-| band_overlap (overlap_frac, least) | 0.20 step | 0.614 | 0.788 | 0.785 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.240, 3.197 | 3.207, 3.634 | 3.307, 2.794 | model after the logic's calibration | met |
-| peaking (peaking_db) | 2 dB | 1.40, 1.41 | 1.23, 1.15 | 1.60, 1.78 | model | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 17.0 | 12.2 | 14.8 | model with the pushing step | missed |
-| ref_spur (spur_dbc) | -40 dBc | -79.4 | -76.2 | -81.5 | spur step with the ring's Kvco | met |
-| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.397 | 1.289 | 1.531 | ring step, band 0 | met |
+| power (power_mw) | 45 mW at tt | 35.54 | 30.58 | 40.75 | transistor run | met |
+| model_agreement (step_err_pct: settling, transistor) | 20 % | 4.57, 10.72 | 7.95, 5.09 | 8.47, 32.1 | model from the corner's filter and pump against both runs | missed at ff_cold (transistor run, the rail's start drift) |
+| gain_ratio (the project's own: settling, transistor) | 0.85 to 1.15 | 0.964, 1.236 | 0.849, 1.113 | 0.880, 1.619 | loop gain fitted between each run and the model | missed |
+| cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.708 | 3.621 | 3.811 | model bench, ring step | met |
+| cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.433 | 4.354 | 4.504 | ring step | met |
+| band_overlap (overlap_frac, least) | 0.20 step | 0.468 | 0.568 | 0.535 | ring step | met |
+| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.060, 2.921 | 3.456, 3.350 | 3.017, 2.839 | model after the logic's calibration | met |
+| peaking (peaking_db) | 2 dB | 1.44, 1.49 | 1.18, 1.20 | 1.68, 1.75 | model | met |
+| supply_jitter (supply_jitter_ps) | 6 ps | 4.48 | 7.11 | 4.85 | model with pushing by frequency | missed at ss_hot |
+| push_low (push_low_mhz_per_v, the project's own) | 5 MHz/V | 5.22 | 8.12 | 10.12 | pushing step, supply step with every path settled | missed |
+| ref_spur (spur_dbc) | -40 dBc | -80.6 | -77.7 | -82.9 | spur step with the ring's Kvco | met |
+| core_stress (core_vmax_v, the project's own) | 1.6 V | 1.397 | 1.368 | 1.425 | ring step, band 0 | met |
+| vreg_headroom (vreg_headroom_mv, the project's own) | 50 mV | 176.5 | 85.9 | 257.9 | vreg step, 25 mA | met |
+| vreg_margin (vreg_pm_deg at 5 and 25 mA, the project's own) | 45 degrees | 64.2, 81.0 | 66.4, 86.8 | 61.5, 78.5 | vreg step, loop opened at the OTA's input | met |
+| vreg_rejection_light, vreg_rejection_heavy (at 0.1, 1, 3 MHz, the project's own) | 12 dB | 40.8, 31.4, 23.9; 36.9, 25.5, 18.8 | 26.9, 28.3, 24.3; 25.5, 21.7, 16.0 | 35.4, 31.1, 25.5; 36.4, 26.9, 21.0 | vreg step, 5 mA; 25 mA | met |
 | logic_bench, logic_cases, logic_reset | 0, 6 or more, 0 | 0, 12, 0 | | | logic bench (RTL in Icarus) | met |
-| cold_start (stretch, lock_time_us) | 5 us | 192.8 | 192.8 | 192.8 | model with the logic's search and calibration | missed (stretch) |
+| cold_start (stretch, lock_time_us) | 5 us | 193.4 | 192.8 | 193.4 | model with the logic's search and calibration | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-Other figures of run I: the loop bench ran at ICP code 3, 3 and 5 (the logic's calibration on its
-own tuning curve) with Kvco 224, 236 and 166 MHz/V at its band; the model bench's Kvco at lock is 230
-and 205 MHz/V at tt, 262 and 211 at ss_hot and 206 and 159 at ff_cold, 10 to 34 % from flat over the
-window but never below 151 MHz/V; core current 2.89, 2.60 and 3.21 mA; the ring pushes 26 to 40
-MHz/V in the 50 MHz supply tone and the reference and feedback paths differ by 3.3 to 16.1 ps/V;
-VVAR moves 1.9 to 2.5 % of a supply ripple; the dividers' margin is 1.83, 1.08 and 2.07. Of the
-192.8 us cold start, 147.5 us is the calibration's two hold levels, 20.5 us the bias wait, 16.6 us
-the final comparison, 4.6 us the binary search, 1.5 us the ring check and 2.0 us the closing. The
-pump's current mismatch gives a static offset of 0.08 to 0.20 ps and a model spur of -126 to -132 dBc,
-against the spur step's -76 to -82 dBc, which also holds the switches' charge injection.
+Other figures of run J: the loop bench ran at ICP code 4, 3 and 6 (the logic's calibration on its
+own tuning curve) with Kvco 209, 179 and 171 MHz/V at its band; the model bench's Kvco at lock is 197
+and 157 MHz/V at tt, 222 and 178 at ss_hot and 173 and 150 at ff_cold, 15 to 24 % from flat over
+the window but never below 137 MHz/V; core current 3.55, 3.20 and 3.91 mA; the ring swings 0.331,
+0.232 and 0.425 V a side at band 15; the rail carries 20.5, 18.8 and 22.8 mA and reads 0.829, 0.836
+and 0.827 V in the ring while it recovers from the ring's start (0.844 to 0.856 V at 5 and 25 mA in
+the vreg step, VREFR 0.350 to 0.351 V); the ring pushes 12.1 and 14.2, 22.2 and 22.7, and 5.7 and 9.2
+MHz/V in the 25 and 50 MHz supply tones; the reference and feedback paths differ by 3.3 to 16.1 ps/V;
+VVAR moves 1.4 to 1.7 % of a supply ripple and VG2 1.9 to 4.2 %; the dividers' margin is 2.32, 1.41
+and 2.59. Of the 193 us cold start, 147.5 us is the calibration's two hold levels. The pump's
+current mismatch gives a model spur far below the spur step's figure, which also holds the switches'
+charge injection.
 
 Rows that are not built or not met are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
