@@ -372,7 +372,9 @@ arithmetic, with a PMOS k' of 30 to 60 uA/V2 at ss and 125 C and an Early voltag
      - ``test_step_agreement_follows_the_filter``, the ``pump_gain`` and gain-fit tests in
        ``tests/test_loop.py``; rows model_agreement and gain_ratio at every corner (run H). The
        settling run's ratio at ff_cold is listed in ``signoff/pending`` (``elvox:spec:gain_ratio``,
-       ``pump_large_signal``).
+       ``pump_large_signal``). Since the taps and buffers moved to the rail, the transistor run at
+       ff_cold misses the agreement (32.1 %, run J), because the rail recovers from the ring's start
+       inside its ten cycles (``elvox:spec:model_agreement``).
    * - 34
      - The ring check accepted a dead ring or the doubled mode: a free-running first divider gives
        127 to 148 Q4 counts in 64 cycles, inside the accepted 96 to 160, and rot_det held its last

@@ -233,3 +233,4 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
 | With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
+| With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |
