@@ -9,55 +9,61 @@ Each figure is the sum of ngspice's own analysis time over the decks of one step
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
 | loop | ff_cold | lpf | 0 |
-| loop | ff_cold | pilot | 301 |
-| loop | ff_cold | pump | 163 |
-| loop | ff_cold | search | 142 |
-| loop | ff_cold | settle | 634 |
-| loop | ff_cold | tran | 1108 |
-| loop | ff_cold | tune | 270 |
+| loop | ff_cold | pilot | 231 |
+| loop | ff_cold | pump | 121 |
+| loop | ff_cold | search | 170 |
+| loop | ff_cold | settle | 410 |
+| loop | ff_cold | tran | 1075 |
+| loop | ff_cold | tune | 338 |
 | loop | ss_hot | lpf | 0 |
-| loop | ss_hot | pilot | 171 |
-| loop | ss_hot | pump | 154 |
-| loop | ss_hot | search | 94 |
-| loop | ss_hot | settle | 539 |
-| loop | ss_hot | tran | 922 |
-| loop | ss_hot | tune | 213 |
+| loop | ss_hot | pilot | 199 |
+| loop | ss_hot | pump | 108 |
+| loop | ss_hot | search | 114 |
+| loop | ss_hot | settle | 369 |
+| loop | ss_hot | tran | 685 |
+| loop | ss_hot | tune | 241 |
 | loop | tt | lpf | 0 |
-| loop | tt | pilot | 213 |
-| loop | tt | pump | 172 |
-| loop | tt | search | 111 |
-| loop | tt | settle | 621 |
-| loop | tt | tran | 1009 |
-| loop | tt | tune | 240 |
-| model | ff_cold | divider | 87 |
+| loop | tt | pilot | 232 |
+| loop | tt | pump | 52 |
+| loop | tt | search | 145 |
+| loop | tt | settle | 421 |
+| loop | tt | tran | 884 |
+| loop | tt | tune | 291 |
+| model | ff_cold | divider | 61 |
 | model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 38 |
-| model | ff_cold | pushing | 656 |
-| model | ff_cold | ring | 938 |
-| model | ff_cold | spur | 31 |
-| model | ss_hot | divider | 82 |
+| model | ff_cold | pump | 34 |
+| model | ff_cold | pushing | 676 |
+| model | ff_cold | ring | 869 |
+| model | ff_cold | spur | 46 |
+| model | ff_cold | vreg_ac | 9 |
+| model | ff_cold | vreg_start | 10 |
+| model | ss_hot | divider | 65 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 34 |
-| model | ss_hot | pushing | 507 |
-| model | ss_hot | ring | 557 |
-| model | ss_hot | spur | 70 |
-| model | tt | divider | 99 |
+| model | ss_hot | pump | 28 |
+| model | ss_hot | pushing | 551 |
+| model | ss_hot | ring | 622 |
+| model | ss_hot | spur | 35 |
+| model | ss_hot | vreg_ac | 6 |
+| model | ss_hot | vreg_start | 8 |
+| model | tt | divider | 71 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 48 |
-| model | tt | pushing | 587 |
-| model | tt | ring | 668 |
-| model | tt | spur | 47 |
+| model | tt | pump | 26 |
+| model | tt | pushing | 640 |
+| model | tt | ring | 747 |
+| model | tt | spur | 29 |
+| model | tt | vreg_ac | 6 |
+| model | tt | vreg_start | 8 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| loop | ff_cold | 43.6 |
-| loop | ss_hot | 34.9 |
-| loop | tt | 39.4 |
-| model | ff_cold | 29.2 |
-| model | ss_hot | 20.8 |
-| model | tt | 24.2 |
+| loop | ff_cold | 39.1 |
+| loop | ss_hot | 28.6 |
+| loop | tt | 33.7 |
+| model | ff_cold | 28.4 |
+| model | ss_hot | 21.9 |
+| model | tt | 25.4 |
 
-Sum: 192.1 CPU-minutes of ngspice analysis.
+Sum: 177.2 CPU-minutes of ngspice analysis.
 
 ### Fault logic_loss_of_lock_cleared
 
@@ -73,31 +79,37 @@ Sum: 0.0 CPU-minutes of ngspice analysis.
 
 | Bench | Corner | Step | CPU s |
 |---|---|---|---|
-| model | ff_cold | divider | 68 |
+| model | ff_cold | divider | 69 |
 | model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 24 |
-| model | ff_cold | pushing | 586 |
-| model | ff_cold | ring | 718 |
-| model | ff_cold | spur | 63 |
-| model | ss_hot | divider | 66 |
+| model | ff_cold | pump | 30 |
+| model | ff_cold | pushing | 1030 |
+| model | ff_cold | ring | 760 |
+| model | ff_cold | spur | 45 |
+| model | ff_cold | vreg_ac | 13 |
+| model | ff_cold | vreg_start | 13 |
+| model | ss_hot | divider | 58 |
 | model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 33 |
-| model | ss_hot | pushing | 394 |
-| model | ss_hot | ring | 436 |
-| model | ss_hot | spur | 48 |
-| model | tt | divider | 61 |
+| model | ss_hot | pump | 23 |
+| model | ss_hot | pushing | 708 |
+| model | ss_hot | ring | 533 |
+| model | ss_hot | spur | 57 |
+| model | ss_hot | vreg_ac | 9 |
+| model | ss_hot | vreg_start | 12 |
+| model | tt | divider | 71 |
 | model | tt | lpf | 0 |
-| model | tt | pump | 31 |
-| model | tt | pushing | 412 |
-| model | tt | ring | 524 |
-| model | tt | spur | 42 |
+| model | tt | pump | 32 |
+| model | tt | pushing | 896 |
+| model | tt | ring | 670 |
+| model | tt | spur | 47 |
+| model | tt | vreg_ac | 10 |
+| model | tt | vreg_start | 12 |
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| model | ff_cold | 24.3 |
-| model | ss_hot | 16.3 |
-| model | tt | 17.8 |
+| model | ff_cold | 32.7 |
+| model | ss_hot | 23.4 |
+| model | tt | 29.0 |
 
-Sum: 58.4 CPU-minutes of ngspice analysis.
+Sum: 85.0 CPU-minutes of ngspice analysis.
 
-Whole run: 250.5 CPU-minutes of ngspice analysis.
+Whole run: 262.2 CPU-minutes of ngspice analysis.

@@ -1,5 +1,24 @@
 # Whole signoff run
 
+Run J: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
+machine (8 cores), 2026-12-21, with the coil taps and phase buffers on the regulated rail. No deck
+result was reused, and each fault reran its bench in full. The tests passed (477). `signoff run
+signoff/elvox.toml` took 2381 s (40 minutes) for its spec check and 2046 s (34 minutes) for its
+faults, and the whole `.ci/run` 74.3 minutes. The verdict was SIGNOFF FAIL: one row,
+model_agreement at ff_cold (32.1 % in the transistor run), was missed and not yet on the pending
+list; it has since been listed with its cause. Both faults were caught. For its last 20 minutes the
+faults shared the machine with the next whole run, so their CPU figures read high. Its CPU time is
+`runs/cpu_whole_run.md`: 262.2 CPU-minutes of ngspice analysis, 177.2 in the spec check (loop bench
+101.4, model bench 75.7) and 85.0 in the filter fault's rerun of the model bench. The model bench's
+new vreg step costs 14 to 19 CPU-seconds a corner in the spec check, its pushing step 551 to 676
+against 507 to 656 in run I, and its ring step 622 to 869 against 557 to 938.
+
+On a 2-core machine the filter fault's three model benches, run one after another, would take about
+70 minutes beside a spec check of about 90, so the whole run would again take about 160 minutes,
+over CI's 120 (`run_time` in `signoff/pending`).
+
+## Run I
+
 Run I: `bash .ci/run` in a fresh clone with an empty HOME and nothing beside the clone, on this
 machine (8 cores), 2026-12-21, with no other simulation beside it. No deck result was reused, and
 each fault reran its bench in full. Each bench now simulates one deck at a time, because signoff
@@ -8,7 +27,7 @@ the faults at most three. The tests passed (434). `signoff run signoff/elvox.tom
 minutes) for its spec check and 1538 s (26 minutes) for its faults, 4193 s (70 minutes) for `make
 signoff` and 70.4 minutes for the whole `.ci/run`. The loop bench at ff_cold, now one deck at a
 time, is the longest path. Verdict SIGNOFF OPEN, exit 0, both faults caught. The table of run I is
-`runs/table.md`, its values `runs/values.csv`, its CPU time `runs/cpu_whole_run.md`: 250.5
+`runs/table.md`, its values `runs/values.csv` and its CPU time `runs/cpu_whole_run.md`, since replaced by run J's: 250.5
 CPU-minutes of ngspice analysis, 192.1 in the spec check (loop bench 117.9, model bench 74.2) and
 58.4 in the filter fault's rerun of the model bench.
 
