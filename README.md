@@ -119,7 +119,7 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 | Cell | Ports | Function |
 |---|---|---|
 | bias_ref | EN IB_CP IB_VCO0..3 IB_BUF IB_DIV IB_MON VMIDL VMID VMIDH VVAR VG2 VREFR | PTAT plus CTAT unit current, sinks, hold levels (unit currents into rppd), the oscillator's biases and the rail's reference VREFR (0.35 V from two substrate pnps in rppd ratios) |
-| vreg | EN VREFR VREG | Regulated rail of 0.85 V for the four coil taps and the eight phase buffers: a 4 mm PMOS pass device mirrored from a gate diode, an OTA from VREFR and 200 pF on the rail |
+| vreg | EN VREFR VREG | Regulated rail of 0.85 V for the four coil taps and the eight phase buffers: a 4 mm PMOS pass device mirrored from a gate diode, an OTA from VREFR and 600 pF on the rail |
 | ref_buf | INP INN OUTP OUTN IB | AC-coupled CML receiver of the 125 MHz reference |
 | cml2cmos | INP INN OUT | Self-biased CML to CMOS converter |
 | pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two sg13g2_dfrbp_1, reset delay above 150 ps |
