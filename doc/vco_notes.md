@@ -245,7 +245,7 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
 | `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
-The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 44 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them. Run J, the whole run with the rail's 600 pF and VVAR's own pull-up reference, gives the same rows within a few MHz and 0.02 step (least overlap 0.468, 0.568 and 0.535; `runs/values.csv`).
+The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 44 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them. Run J, the whole run with the rail's 600 pF and VVAR's own pull-up reference, gives coverage within 4 MHz of these and a least overlap up to 0.05 step lower (least overlap 0.468, 0.568 and 0.535; `runs/values.csv`).
 
 | Ring step | tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
 |---|---|---|---|---|
