@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&step $&stop 0 $&step
-rusage time
+rusage time accept
 wrdata admittance.txt v(rck0p) i(v.xrck0.vp) v(rd1p) i(v.xrd1.vp) v(rd2p) i(v.xrd2.vp) v(rlp) i(v.xrl.vp)
 + v(rdlp) i(v.xrdl.vp) v(dckp) i(v.xdck.vp) v(dlp) i(v.xdl.vp)
 quit

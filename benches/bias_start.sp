@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n $&stop 0 20n
-rusage time
+rusage time accept
 wrdata bias_start.txt v(vmid) v(vvar) v(vg2) v(vdd) v(en)
 quit
 .endc

@@ -92,7 +92,7 @@ else
   let z_im = imag(v(d0p,d0n))
   wrdata c2_tank.txt z_re z_im
 end
-rusage time
+rusage time accept
 quit
 .endc
 .end

@@ -59,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 save all @n.xbuf.xmtail.nsg13_lv_nmos[ids]
 tran $&step $&stop 0 $&step
-rusage time
+rusage time accept
 wrdata chain.txt v(inp,inn) v(php,phn) v(ck4p,ck4n) v(ck2p,ck2n) v(ck1p,ck1n) v(fbp,fbn) v(fb_ck) v(q8)
 + i(vsbuf) i(vsdrv) i(vsdiv1) i(vsdiv2) i(vsck1) i(vstspc) i(vsret) i(vsfb) @n.xbuf.xmtail.nsg13_lv_nmos[ids]
 quit

@@ -59,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop 0 $&tstep
-rusage time
+rusage time accept
 wrdata divider.txt v(amp) v(firstp_s,firstn_s) v(ck4p,ck4n) v(ck2p,ck2n) v(secondp_s,secondn_s)
 + v(sck2p,sck2n) v(sck1p,sck1n)
 quit

@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 40u 0 5n
-rusage time
+rusage time accept
 wrdata hold.txt v(vctrl) v(vtune) v(vmidl) v(vmid) v(vmidh)
 quit
 .endc

@@ -102,7 +102,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
-rusage time
+rusage time accept
 wrdata loop_tran.txt v(ph0p,ph0n) v(ph1p,ph1n) v(ph2p,ph2n) v(ph3p,ph3n) v(ph4p,ph4n) v(ph5p,ph5n) v(ph6p,ph6n) v(ph7p,ph7n) v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn) v(rot) i(vdd)
 + v(xpll.xring.xcore0.varcp) v(xpll.xring.xcore0.varcn)
 quit

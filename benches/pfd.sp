@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 26n 0 2p
-rusage time
+rusage time accept
 wrdata pfd.txt v(ref_ck) v(fb_ck) v(up) v(upb) v(dn) v(dnb) v(xpfd.rst) v(xpfd.rstb)
 quit
 .endc

@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 56u 0 10n
-rusage time
+rusage time accept
 wrdata pump.txt i(vctrl) v(vctrl) v(vmidl) v(vmid) v(vmidh)
 quit
 .endc

@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2.5p $&stop 0 2.5p
-rusage time
+rusage time accept
 let in = v(inp,inn)
 let out = v(php,phn)
 wrdata push_buffer.txt in out v(vdd)

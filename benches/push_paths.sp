@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p $&stop 0 10p
-rusage time
+rusage time accept
 wrdata push_paths.txt v(ref_ck) v(fb_ck) v(vdd)
 quit
 .endc

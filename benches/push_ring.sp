@@ -89,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop 0 5p
-rusage time
+rusage time accept
 wrdata push_ring.txt v(d0p,d0n) $probes
 quit
 .endc

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 200n 0 5p
-rusage time
+rusage time accept
 wrdata ref_path.txt v(refs) v(refcp,refcn) v(ref_ck) v(sp,sn) v(conv_ck) i(vrb) i(vcv) i(vcs)
 quit
 .endc

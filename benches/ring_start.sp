@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop 0 5p
-rusage time
+rusage time accept
 wrdata ring_start.txt v(d0p,d0n) v(ph0p,ph0n) v(ck4p,ck4n) v(ck2p,ck2n) v(ck1p,ck1n)
 quit
 .endc

@@ -111,7 +111,7 @@ save all @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmo
 + @n.xtree.xbuf0.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf1.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf2.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf3.xmtail.nsg13_lv_nmos[ids]
 + @n.xtree.xbuf4.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf5.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf6.xmtail.nsg13_lv_nmos[ids] @n.xtree.xbuf7.xmtail.nsg13_lv_nmos[ids]
 tran 5p $&stop 0 5p
-rusage time
+rusage time accept
 wrdata ring_tune.txt v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
 + v(vtune) v(vmid) i(vring) i(vtune) v(vreg)
 + @n.xring.xcore0.xm3.nsg13_lv_nmos[ids] @n.xring.xcore0.xm4.nsg13_lv_nmos[ids] @n.xring.xcore1.xm3.nsg13_lv_nmos[ids] @n.xring.xcore1.xm4.nsg13_lv_nmos[ids]

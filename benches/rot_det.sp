@@ -106,7 +106,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop 0 $&tstep
-rusage time
+rusage time accept
 wrdata rot_det.txt v(ph0p,ph0n) v(ring_en) v(rot) v(ck4p,ck4n) v(ck2p,ck2n) v(ck1p,ck1n) v(q4)
 + v(xrot.master1_p,xrot.master1_n) v(xrot.sample1_p,xrot.sample1_n)
 quit

@@ -62,7 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&step $&stop 0 $&step
-rusage time
+rusage time accept
 wrdata rot_rotation.txt v(rot_a) v(rot_b) v(rot_c) v(rot_d) i(vsa)
 quit
 .endc

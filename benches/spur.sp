@@ -56,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 40n 0 10p
-rusage time
+rusage time accept
 wrdata spur.txt v(vtune) v(vctrl) v(ref_ck) v(fb_ck) v(up) v(dn)
 quit
 .endc

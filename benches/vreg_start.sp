@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n $&stop 0 20n
-rusage time
+rusage time accept
 wrdata vreg_start.txt v(vreg_e5) v(vreg_e25) v(vreg_r5) v(vreg_r25) v(xrege5.g) v(xrege25.g) v(xregr5.g) v(xregr25.g) v(vdde) v(vddr) v(en)
 quit
 .endc
