@@ -59,7 +59,9 @@ plots: setup
 clean:
 	rm -rf build spec
 
-# the last whole run's CPU time, from its ngspice logs
+# the last whole run's CPU time and time points, from its ngspice logs (make cpu-table RUN="run J")
 cpu-table:
-	$(PYTHON) -m elvox.cpu_table build/signoff/elvox > runs/cpu_whole_run.md
+	@mkdir -p build
+	$(PYTHON) -m elvox.cpu_table build/signoff/elvox --run "$(RUN)" > build/cpu_whole_run.md
+	@mv build/cpu_whole_run.md runs/cpu_whole_run.md
 	@echo "runs/cpu_whole_run.md written"

@@ -526,20 +526,43 @@ def anchored_curve(vtune, frequencies, measured, volts, target):
     return shifted, curve_voltage(vtune, shifted, target)
 
 
-def analysis_seconds(log):
-    """CPU seconds of an ngspice run, from the line that 'rusage time' writes in its log."""
+def _rusage_value(log, label):
+    """The value after '=' on the one line of an ngspice log that starts with label."""
     path = Path(log)
     try:
         text = path.read_text(errors="replace")
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
-    found = [line for line in text.splitlines() if line.strip().startswith("Total analysis time")]
+    found = [line for line in text.splitlines() if line.strip().startswith(label)]
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} 'Total analysis time' lines, one is needed")
+        raise MeasureError(f"{path}: {len(found)} '{label}' lines, one is needed")
+    _, equals, value = found[0].partition("=")
+    if not equals:
+        raise MeasureError(f"{path}: cannot read {found[0].strip()!r}")
+    return value.strip(), found[0].strip()
+
+
+def analysis_seconds(log):
+    """CPU seconds of an ngspice run, from the line that 'rusage time' writes in its log."""
+    value, line = _rusage_value(log, "Total analysis time")
     try:
-        return float(found[0].split("=")[1])
-    except (IndexError, ValueError):
-        raise MeasureError(f"{path}: cannot read {found[0].strip()!r}") from None
+        seconds = float(value)
+    except ValueError:
+        raise MeasureError(f"{log}: cannot read {line!r}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise MeasureError(f"{log}: cannot read {line!r}")
+    return seconds
+
+
+def accepted_points(log):
+    """Accepted transient time points of an ngspice run, from the line that 'rusage accept' writes.
+
+    ngspice counts every transient analysis of the run, and writes 0 when none ran.
+    """
+    value, line = _rusage_value(log, "Accepted timepoints")
+    if not value.isdigit():
+        raise MeasureError(f"{log}: cannot read {line!r}")
+    return int(value)
 
 
 # oscillator tuning

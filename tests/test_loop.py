@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from elvox import blocks, measure, model
 from elvox.decks import BenchError
 from elvox.measure import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 F_REF = 125e6
 T_REF = 1 / F_REF
 LEVEL = 0.6
@@ -230,6 +232,28 @@ def test_analysis_seconds(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(MeasureError, match="no such file"):
         measure.analysis_seconds(tmp_path / "missing.log")
+
+
+def test_accepted_points_of_two_transients():
+    # ngspice-45 log of two transients of 20 and 10 ns, 1352 and 680 points, with 'rusage time accept'
+    log = CASES / "rusage_accept.log"
+    assert measure.accepted_points(log) == 2032
+    assert measure.analysis_seconds(log) == pytest.approx(0.015636)
+
+
+def test_accepted_points_missing_or_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 41.2513\n")
+    with pytest.raises(MeasureError, match="0 'Accepted timepoints'"):
+        measure.accepted_points(log)
+    for garbled in ("Accepted timepoints = ", "Accepted timepoints = 1.2e4", "Accepted timepoints = -5"):
+        log.write_text(f"{garbled}\n")
+        with pytest.raises(MeasureError, match="cannot read"):
+            measure.accepted_points(log)
+    log.write_text("Accepted timepoints = 0\n")
+    assert measure.accepted_points(log) == 0
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.accepted_points(tmp_path / "missing.log")
 
 
 # loop start for the model
