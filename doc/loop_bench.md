@@ -7,8 +7,9 @@ models, the listed cells and the levels above after the title line, and replaces
 defaults that the bench passes. Every deck runs on one thread with trap integration and a fixed
 maximum step, writes its waveforms with `wrdata` and reports its own CPU time (`rusage time`), and a
 transient deck also its accepted time points (`rusage time accept`). Every deck is simulated in the
-run that prints its figures, and no result is kept between runs. Every figure comes from the waveforms through `elvox/measure.py`. A failed simulation or a missing
-waveform ends the bench with an error, so no row is printed from it.
+run that prints its figures, and no result is kept between runs. Every figure comes from the
+waveforms through `elvox/measure.py`. A failed simulation or a missing waveform ends the bench with
+an error, so no row is printed from it.
 
 ## Runs
 
