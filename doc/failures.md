@@ -14,7 +14,7 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Band step of 58 MHz from code 7 to 8 | Off-switch parasitics of the lower bits | MSB trimmed to 238 fF |
 | Kvco fell to 105 MHz/V at 0.80 V | The lowest varactor section switched below 0.30 V | Section bias raised to 0.71 and 0.87 V, the VVAR section doubled |
 | The product's phase tree pulled the ring 2.5 % below its bench, where 60 fF stood in for the buffers | The 9 um2 buffer pairs and their drivers load the drains more than 60 fF | The loop bench scans all bands at each corner and takes the band nearest 4.0 GHz (band 6 at tt) |
-| With the bank's inverters on VREG, push_low at ss_hot rose from 8.45 to 11.25 MHz/V, and with the switch gates on VREG as well to 19.38 MHz/V, with band 3 no lower than band 2 (pushing and ring steps, schematic) | The off nodes' share of the ripple offsets the gate path, and 0.85 V of gate drive costs the on switches the tank's Q | Bank kept on VDD. The gate path needs a level that neither follows VDD nor gives up the drive |
+| With the bank's inverters on VREG, push_low at ss_hot rose from 8.45 to 11.25 MHz/V (sens_vdd from -5.9 to -8.6), and with the switch gates on VREG as well to 19.38 MHz/V (sens_vdd -23.9, the tail's sensitivity +179 against +18.3), with band 3 no lower than band 2 (pushing and ring steps at ss_hot, schematic, commit 24a2dc5, each change on a VREG port of vco_core; at ff_cold the inverters on VREG left the off nodes near 0.41 V with at most 14 mV of gate-source voltage) | The off nodes' share of the ripple offsets the gate path, and 0.85 V of gate drive costs the on switches the tank's Q (the bank's loss at band 8 rose from 0.34 to 0.57 mS across the tank) | Bank kept on VDD. The gate path needs a level that neither follows VDD nor gives up the drive |
 
 ## Clock chain
 
@@ -206,7 +206,7 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The ring's tone fitted against a grid through its own edges, without the quiet run: 67 to 3400 MHz/V against 39.9 at tt | The ring's frequency drifts for tens of ns after start-up | The quiet run stays the tone's reference |
 | The pushing step measured ss_hot at band 9, which settles at 3.907 GHz at VMID (band 7: 3.997) | Its 5 ns probes were read from 3.5 to 4.9 ns, and the one-tank start reaches 90 % of the swing only at 5.0 ns at ss_hot (band 8 read 4.017, band 9 3.986 GHz) | The probes start from every tank, run 3 ns and are read from 1.5 to 2.9 ns: band 7 reads 4.013 and band 8 3.958 GHz, and band 7 is taken |
 | The pushing step measures ff_cold at band 12, which settles at 3.968 GHz at VMID, while band 11 settles at 4.018 GHz | The probes read each band 11 to 22 MHz above its settled frequency | Open |
-| The 25 MHz supply tone at ff_cold read 25.9 MHz/V in run M1 and 43.3 in run C2, and 12.1 to 25.9 MHz/V when M1's runs were refitted from 4.5 to 6.5 ns with a background of order 1 to 3 (50 MHz: 30.3 to 32.7) | Over the 36 ns that the two tones need, the ring's slow drift after start-up against the quiet run is not quadratic, and part of it falls on the lower tone | Open: the model takes the larger of the step's and the tones' figures between 3 and 25 MHz, so the reading's error reaches the row only where the tone is the largest |
+| The 25 MHz supply tone at ff_cold read 25.9 MHz/V in run M1 and 43.3 in run C2, and 12.1 to 25.9 MHz/V when M1's runs were refitted from 4.5 to 6.5 ns with a background of order 1 to 3 (50 MHz: 30.3 to 32.7; the same refits gave 32.4 to 35.2 and 40.2 to 40.6 MHz/V at tt and 21.5 to 30.8 and 26.8 to 29.0 at ss_hot, taps fed from VDD) | Over the 36 ns that the two tones need, the ring's slow drift after start-up against the quiet run is not quadratic, and part of it falls on the lower tone | Open: the model takes the larger of the step's and the tones' figures between 3 and 25 MHz, so the reading's error reaches the row only where the tone is the largest |
 
 ## Regulated rail
 
@@ -227,10 +227,11 @@ from the schematic, in the bench named, on the design of the round the entry bel
 
 | Symptom | Cause | Fix |
 |---|---|---|
+| With the coil taps fed from VDD through 58 ohm and the phase buffers on VDD, the supply step read push_low_mhz_per_v of 19.33, 15.01 and 32.3 MHz/V at tt, ss_hot and ff_cold, and the tones 34.4 and 40.4, 22.2 and 27.6, 25.9 and 32.7 MHz/V at 25 and 50 MHz (run M1, `runs/model_cpu.md`; with bias_ref before VREFR 19.2, 15.0 and 23.2 MHz/V, runs C1 and C2) | The buffers are DC-coupled to the drains, so their own supply moves the tanks' load, and the taps move the drains' common mode (+49.5 and -31 MHz/V in a hand run of the ring at tt, design review row 32); the two cancel only in part, and a 58 ohm feed with 15 pF has its corner at 183 MHz | The taps and the buffers on VREG (run J: 5.22, 8.12 and 10.12 MHz/V) |
 | With the taps on a 0.85 V rail and the tails at 36 units the swing at ss_hot, band 15 stayed at 0.172 V a side | The swing is set by the tail current, not by the drains' headroom | More tail current (next entry) |
-| With the tails at 55 units the ring swung 0.306 V a side at ss_hot, but at ff_cold Kvco at lock fell to 143.0 and 124.0 MHz/V, the calibration took ICP code 7 at both reaching bands and the bandwidth came to 2.729 and 2.386 MHz with 1.82 and 2.0 dB of peaking (model bench at ff_cold, this round) | The larger swing (0.515 V a side at ff_cold against 0.338 V in run I) spreads the varactor's transition, and the pump's largest code does not make up the lost gain | Tails at 44 units. The swing at ss_hot stays short of 0.3 V |
+| With the tails at 55 units the ring swung 0.306 V a side at ss_hot, but at ff_cold Kvco at lock fell to 143.0 and 124.0 MHz/V, the calibration took ICP code 7 at both reaching bands and the bandwidth came to 2.729 and 2.386 MHz with 1.82 and 2.0 dB of peaking (model bench at ff_cold, tails at 55 units, commit 5d14b9d) | The larger swing (0.515 V a side at ff_cold against 0.338 V in run I) spreads the varactor's transition, and the pump's largest code does not make up the lost gain | Tails at 44 units. The swing at ss_hot stays short of 0.3 V |
 | With VG2's diode widened to 8 um the swing at ss_hot, band 15 fell to 0.047 V a side (tails at 56 units, 0.85 V source for the rail) | The pair's source fell with VG2 and put the tails in triode, and the rail's current fell from 22.2 to 18.1 mA | VG2 kept on its 4 um diode |
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
-| With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
+| With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step at ss_hot, commit ab66972, with 200 pF on the rail; push_low was 8.45 MHz/V before the change) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
 | With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |

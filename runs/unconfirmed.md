@@ -17,3 +17,4 @@ a statement without the figure, until a committed bench prints it.
 | Share of the supply ripple on VTUNE in the closed loop through the varactors' channel MIMs (4, 16 and 36 % at 1.1, 4.6 and 31 MHz at tt) | Oscillator | .ac deck with the filter, four pairs and the pump open, not in the repository; the path is named in the note without a figure |
 | The MOS capacitors' gate leakage at ff_cold (2.4 uA on VVAR, 0.34 uA on VG2) | Oscillator | Operating-point deck not in the repository |
 | The transistor run's ring falls by about 2 MHz over the 40 ns after its start (pilot at tt, 4.0162 to 4.0150 GHz) | Loop bench | Read from a pilot of an earlier round; the pilot prints its frequency over its last 10 ns only |
+| The bank's two supply paths at ss_hot: +3.4 to +3.6 fF/V through the on switches' gates and -0.65 to -0.86 fF/V through the off switches' nodes, about -13 and +3 MHz/V | Supply pushing | Hand .ac at 4 GHz of one core's bank (commit 24a2dc5, whose vco_core is the present one); the deck is not in the repository |
