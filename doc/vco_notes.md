@@ -44,7 +44,7 @@ The tail sweep below ran on copies of the ring step's deck in which a 0.85 V sou
 | Largest core voltage at ff_cold, band 0 (V) | 1.308 | 1.493 | 1.545 | | 1.581 | 1.593 |
 | Rail's current at ff_cold (mA) | 19.5 to 20.1 | 24.0 to 24.8 | 25.4 to 26.1 | | 26.4 to 27.1 | 26.7 to 27.4 |
 
-At ss, 1.14 V, -40 C the ring step's deck, run alone for bands 15 and 14 with vreg and the tails at 44 units, ran clean at 3.600 and 3.685 GHz (band 15, VTUNE 0.30 and 0.80 V) with 0.29 and 0.30 V a side and VREG at 0.83 V. With the 58 ohm feeds 44 units had broken up there near 11 GHz.
+At ss, 1.14 V, -40 C the ring step's deck, run alone for bands 15 and 14 with vreg and the tails at 44 units (commit c870913, 200 pF on the rail), ran clean at 3.600 and 3.685 GHz (band 15, VTUNE 0.30 and 0.80 V) with 0.29 and 0.30 V a side and VREG at 0.83 V. With the 58 ohm feeds 44 units had broken up there near 11 GHz.
 
 ## Varactor
 
@@ -126,8 +126,8 @@ The pushing step measures the same transfers with the phase buffers in place (`t
 ## Regulated rail
 
 The four coil taps and the eight phase buffers are fed from VREG, which vreg makes from VDD at
-0.85 V. The rail is set at 0.85 V for every part of this round, because it leaves the pass device
-0.29 V at 1.14 V, enough to keep a device of a few millimetres saturated at 25 mA.
+0.85 V. The rail is set at 0.85 V because it leaves the pass device 0.29 V at 1.14 V, enough to
+keep a device of a few millimetres saturated at 25 mA.
 
 The pass device is a PMOS of 4 mm at 0.13 um (400 devices of 10 um, four fingers each). Its gate
 sits on a PMOS diode of 70 um, the same device at 1/57 of the width, and an NMOS sink from the OTA's
@@ -140,8 +140,8 @@ about 0.85 above 9 MHz and the rail's 600 pF of inverted NMOS (XMcreg, 48,000 um
 pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
 of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
 EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load. With EN
-low and 170 ohm on the rail, hand runs give 27 uV and 0.18 uA at tt, and 8.7 mV and 53 uA at ff,
-1.26 V, 125 C, where the 4 mm device leaks.
+low and 170 ohm on the rail, hand runs (commit 6d51b56, decks not in the repository) give 27 uV
+and 0.18 uA at tt, and 8.7 mV and 53 uA at ff, 1.26 V, 125 C, where the 4 mm device leaks.
 
 A source follower from the OTA to the gate, as first planned, does not fit. With its source on the
 gate at VDD - 0.55 V and its bulk on VSS, an NMOS follower drops about 0.5 V, so the OTA's output
@@ -245,22 +245,21 @@ The model bench's ring step (benches/ring_tune.sp, `make deck STEP=ring CORNER=.
 | `vtune_load_pf` | Cores' load on VTUNE at the loop's frequencies | model bench output |
 | `vreg_ring_v`, `vreg_ring_ma` | VREG's mean and the rail's load (the core tails and the phase buffers' tails, read as channel currents) at the band nearest 4.0 GHz at 0.55 V | model bench output |
 
-The table gives the ring step's figures with the taps and the phase buffers on VREG from vreg and the tails at 44 units, from the ring step run alone at tt and ss_hot (`make deck STEP=ring`) and from the model bench at ff_cold (`make model CORNER=ff_cold`), this round, schematic. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them. Run J, the whole run with the rail's 600 pF and VVAR's own pull-up reference, gives coverage within 4 MHz of these and a least overlap up to 0.05 step lower (least overlap 0.468, 0.568 and 0.535; `runs/values.csv`).
+The table gives the ring step's figures from run J (`bash .ci/run`, commit 11f6840, schematic), whose cells are the present ones: the taps and the phase buffers on VREG with 600 pF on the rail, the tails at 44 units and VVAR's pull-ups on their own reference. The figures of run I, with the 58 ohm feeds and the tails at 36 units, are given beside them. Kvco's flatness and least value are given over both reaching bands.
 
-| Ring step | tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
+| Ring step | Run J: tt | ss_hot | ff_cold | Run I: tt, ss_hot, ff_cold |
 |---|---|---|---|---|
-| `cover_lo_ghz`, `cover_hi_ghz` | 3.706, 4.432 | 3.621, 4.351 | 3.812, 4.508 | 3.704, 3.613, 3.823; 4.473, 4.374, 4.571 |
-| `overlap_frac`, least | 0.511 | 0.595 | 0.562 | 0.614, 0.788, 0.785 |
-| `kvco_mhz_per_v` at the reaching bands | 195.5, 154.0 | 220.5, 174.8 | 171.7, 149.0 | 230 and 205, 262 and 211, 206 and 159 |
-| `kvco_flat_pct` | 16.9, 18.1 | 24.0, 21.3 | 17.7, 13.9 | 22 to 25, 31 to 34, 10 to 12 |
-| `kvco_min_mhz_per_v` | 160.2, 148.8 | 158.8, 152.7 | 142.1, 138.9 | 152 to 179 |
-| `core_ma` | 3.536 | 3.184 | 3.912 | 2.89, 2.60, 3.21 |
-| `ring_swing_min_v` | 0.331 | 0.231 | 0.426 | 0.261, 0.178, 0.338 |
-| `core_vmax_v` | 1.396 | 1.364 | 1.432 | 1.397, 1.289, 1.531 |
-| `vreg_ring_v` | 0.8125 | 0.8053 | 0.8341 | |
-| `vreg_ring_ma` | 20.44 | 18.66 | 22.82 | |
+| `cover_lo_ghz`, `cover_hi_ghz` | 3.708, 4.433 | 3.621, 4.354 | 3.811, 4.504 | 3.704, 3.613, 3.823; 4.473, 4.374, 4.571 |
+| `overlap_frac`, least | 0.468 | 0.568 | 0.535 | 0.614, 0.788, 0.785 |
+| `kvco_mhz_per_v` at the reaching bands | 197, 157 | 222, 178 | 173, 150 | 230 and 205, 262 and 211, 206 and 159 |
+| `kvco_flat_pct` | 17.9 to 18.2 | 21.1 to 23.9 | 14.9 to 18.2 | 22 to 25, 31 to 34, 10 to 12 |
+| `core_ma` | 3.55 | 3.20 | 3.91 | 2.89, 2.60, 3.21 |
+| `ring_swing_min_v` | 0.331 | 0.232 | 0.425 | 0.261, 0.178, 0.338 |
+| `core_vmax_v` | 1.397 | 1.368 | 1.425 | 1.397, 1.289, 1.531 |
+| `vreg_ring_v` | 0.829 | 0.836 | 0.827 | |
+| `vreg_ring_ma` | 20.5 | 18.8 | 22.8 | |
 
-The larger swing spreads the varactor's transition further, so Kvco is lower than in run I at every corner, flatter at tt and ss_hot and less flat at ff_cold. The core current is 10.0 % under its tt value at ss_hot and 10.6 % over it at ff_cold. VREG sat at 0.81 to 0.83 V against its 0.85 V in these runs.
+The least Kvco over the window is 137.6 to 159.2 MHz/V over the three corners in run J, against 152 to 179 in run I. The larger swing spreads the varactor's transition further, so Kvco is lower than in run I at every corner, flatter at tt and ss_hot and less flat at ff_cold. The core current is 9.9 % under its tt value at ss_hot and 10.1 % over it at ff_cold. VREG reads 0.83 to 0.84 V in the ring against its 0.85 V, because each run starts the ring from the operating point and the rail still recovers from the ring's start within the reading windows (`vreg_ring_sag` in `signoff/pending`).
 
 The largest core voltage is the gate-bulk voltage of the cross-coupled pair at ff_cold band 0. Every run of the ring step ends in the lower mode with core j+1 lagging core j by 45 degrees, and the loop bench's transistor run checks mode and order from a one-tank kick (`tran_fout_ghz`, `tran_order_ok`).
 

@@ -32,11 +32,11 @@ eleven runs on eight cores had added: the band search at tt took 111 s against 2
 the same decks, the pilot 213 s against 297 s. The settling and transistor runs read about as in
 run H.
 
-## Floor of the benches as built
+## Floor of the benches in run I
 
 Each bench's time follows from the nanoseconds it must simulate, at 4 to 6 CPU-s a ns for the ring
 with its phase tree and 10 to 12 for the whole PLL (`Cost of a time point` below). The parts that
-set the floor, each measured this round:
+set the floor, each measured in run I (commit e828308, before the regulated rail):
 
 | Part | Simulated a corner | CPU a corner (run I) | What holds it there |
 |---|---|---|---|
@@ -89,7 +89,7 @@ transistor run at ff_cold, for example, took 2282 s in run C and 1421 s alone.
 Run alone at one corner with `make loop CORNER=...`, on the three-section varactor that preceded the
 floating pair, the loop bench took 41.9 CPU-minutes at tt, 46.9 at ff_cold and 27.9 at ss_hot (scan
 145 to 234 s, tune 123 to 194, pilot 232 to 482, transistor run 736 to 1421, settling run 440 to 525).
-The scan now runs as two decks of eight bands side by side, the settling run stops after 240
+After that run the scan ran as two decks of eight bands side by side, the settling run stops after 240
 reference cycles, and the transistor run 1 ns after its tenth feedback edge. The ten-cycle transistor
 run keeps every analog block on transistors and takes 12 to 24 CPU-minutes by itself, so the 25
 CPU-minute aim a corner is missed by that run.
@@ -97,7 +97,7 @@ CPU-minute aim a corner is missed by that run.
 ## The model bench alone
 
 Each step was run alone with `make deck STEP=... CORNER=...` on the same cells, before and after
-this round's shortening of its runs.
+the shortening of its runs recorded in commit 932ab71.
 
 | Step | Before, CPU minutes | After, tt | After, ff_cold |
 |---|---|---|---|

@@ -2,7 +2,8 @@
 
 Each CPU figure is ngspice's own analysis time ("Total analysis time" in each deck's log), summed
 over the decks of one step. Simulated time is the sum of the decks' transient stop times (the
-operating-point and .ac decks count 0 ns). The runs of this round shared the 8 cores with up to
+operating-point and .ac decks count 0 ns). The runs of commits b1cd0d8 and 4f6ac03, made before the
+regulated rail, shared the 8 cores with up to
 nine other ngspice runs, so their CPU seconds read higher than on a quiet machine, and the same
 decks varied by up to 1.8 times between two runs (the divider at tt: 202 s and 114 s).
 
@@ -24,7 +25,7 @@ G's only in its length (72 ns instead of 88).
 
 Each entry is simulated ns, CPU seconds and CPU seconds a simulated ns.
 
-| Step | G: CPU s at tt, ss_hot, ff_cold | G-tt | tt, this round | ss_hot, this round | ff_cold, this round |
+| Step | G: CPU s at tt, ss_hot, ff_cold | G-tt | tt, commit 4f6ac03 | ss_hot, commit 4f6ac03 | ff_cold, commit 4f6ac03 |
 |---|---|---|---|---|---|
 | ring | 973, 717, 1071 | 191.8, 950, 4.95 | 150.9, 748, 4.95 | 150.9, 629, 4.16 | 164.7, 959, 5.82 |
 | pushing | 690, 632, 756 | 560.6, 601, 1.07 | A: 560.6, 616, 1.10 | A: 563.1, 549, 0.97 | B: 558.1, 740, 1.33 |
