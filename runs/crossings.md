@@ -33,10 +33,11 @@ and 3.50 us. The logic's bias wait is 2560 reference cycles (20.5 us).
 |---|---|---|---|---|---|
 | ss_hot at -40 C | 1.030 | 11.46 (10.95 at 100 kHz) | 7.60 | 0.63, 3.97, 0.96 | 6.26 (VMIDL to VMIDH) |
 
-## Dividers (`make deck STEP=divider`, this round)
+## Dividers (`make deck STEP=divider`, commit cc9bc90)
 
 Least input swing a side at which both stages divide from rest without a kick, worse stage, in mV.
-The runs use the cells as they stand, with the tailed retime as the second stage's load. The two
+The runs use the cells of commit cc9bc90, with the tailed retime as the second stage's load; div2_cml,
+cml2cmos and retime have not changed since. The two
 crossings with two settings were run as `ELVOX_DECK=divider signoff sim signoff/elvox.toml model
 --corner ... --at vdd=1.14 --at temp=...`.
 
@@ -83,8 +84,8 @@ run again at the slow, cold crossing (`make deck STEP=ring CORNER=ss_hot AT=temp
 
 The core current is 5.0 % below the tt figure of the same ring step (2.884 mA). The fast, hot,
 low-supply crossing was run only on an intermediate design (tails at 44 units, 93 ohm taps), where
-the least Kvco was 123.9 MHz/V against 125 (3.736 mA, 1.425 V, swing 0.383 V); it has not been run on
-the design as it stands.
+the least Kvco was 123.9 MHz/V against 125 (3.736 mA, 1.425 V, swing 0.383 V); it was not run with
+the 58 ohm feeds and 36 units.
 
 ## Pushing step (`ELVOX_DECK=pushing signoff sim ... --at`)
 
@@ -117,7 +118,7 @@ other. Rejection, margin and noise at both crossings are in the oscillator's des
 rail). The notes bench bias at both crossings gives the same VMIDL, VMID, VMIDH, VVAR, VG2 and unit
 current as the bias_ref before VREFR.
 
-## Ring and pushing steps on the rail (this round)
+## Ring and pushing steps on the rail (commit 9d8fbbe)
 
 Run once on the ring with its taps and phase buffers on VREG and the tails at 44 units, before the
 rail's capacitor went from 200 to 600 pF and before VVAR's pull-ups took their own reference
@@ -141,7 +142,7 @@ moves 11.3 % of a ripple, because its pull-ups leave saturation with VVAR at 1.0
 at the crossings, against about 30 (path_diff_crossings). The least Kvco at the fast, hot, low-supply
 crossing is 125.3 MHz/V, at the architecture's floor of 125. VREG in the ring is the mean over each
 reading's window, while the rail still recovers from the ring's start (it dips from 0.846 to 0.820 V
-within 5 ns of the kick at tt and is at 0.835 V by 16 ns).
+within 5 ns of the kick at tt and is at 0.835 V by 16 ns, with 200 pF on the rail).
 
 ## Not run at the crossings
 
