@@ -143,8 +143,8 @@ the feedthrough of the detector's edges are in the spur step's transistor run bu
 so the model's spur is a lower bound on the bench's.
 
 The model bench run alone at tt (`make model CORNER=tt`, schematic, commit fde14df, before the
-regulated rail, 33 CPU-minutes) gave the figures below. Each list has one value for each of the two reaching bands, whose Kvco at
-lock is 268.5 and 242.9 MHz/V. The pump step's largest mismatch over 0.30 to 0.80 V is 0.092 to
+regulated rail, 33 CPU-minutes) gave the figures below. Each list has one value for each of the
+two reaching bands, whose Kvco at lock is 268.5 and 242.9 MHz/V. The pump step's largest mismatch over 0.30 to 0.80 V is 0.092 to
 0.127 % over the eight codes, but near VMID, where the bands lock, it is a fifth of that or less.
 
 | Figure | tt |
