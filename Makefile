@@ -32,8 +32,10 @@ deck: setup
 	ELVOX_DECK=$(STEP) $(SIM) --out build/sim/$(STEP).$(CORNER)$(AT) model
 
 # the resonant-coupling sweep, outside CI
+# signoff sim exits 1 because the c2 step prints none of the model bench's rows, so the report
+# runs anyway and fails by itself when a corner has no results
 c2-sweep: setup
-	ELVOX_DECK=c2 signoff sim $(CONFIG) --corner tt,ss_hot,ff_cold -j 1 --out build/sim/c2 model
+	-ELVOX_DECK=c2 signoff sim $(CONFIG) --corner tt,ss_hot,ff_cold -j 1 --out build/sim/c2 model
 	$(PYTHON) -m elvox.c2_sweep report build/sim/c2
 
 # the design notes' benches at one corner, outside CI (make bench-notes CORNER=tt JOB=bias,hold)

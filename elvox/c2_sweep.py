@@ -300,9 +300,15 @@ def plot(runs, corners, out):
     plt.close(figure)
 
 
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
 def report(folder):
     runs = load_runs(folder)
-    corners = [corner for corner in ("tt", "ss_hot", "ff_cold") if corner in runs]
+    missing = [corner for corner in CORNERS if corner not in runs]
+    if missing:
+        raise BenchError(f"no {RESULTS} for {', '.join(missing)} under {folder}: the sweep did not finish there")
+    corners = list(CORNERS)
     corners += sorted(set(runs) - set(corners))
     chosen, limit = choose(runs)
     cpu = sum(row["cpu_s"] for rows in runs.values() for row in rows)

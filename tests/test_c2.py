@@ -1,7 +1,10 @@
+import json
+
 import numpy as np
 import pytest
 
-from elvox import measure
+from elvox import c2_sweep, measure
+from elvox.decks import BenchError
 from elvox.measure import MeasureError
 
 STEP = 5e-12
@@ -140,3 +143,12 @@ def test_leeson_scales_with_q_and_swing():
     assert measure.leeson_dbc(4e9, 5.0, 800.0, 0.25, 1e6, 27) == pytest.approx(base + 6.02, abs=0.01)
     with pytest.raises(MeasureError):
         measure.leeson_dbc(4e9, 0.0, 800.0, 0.5, 1e6, 27)
+
+
+def test_report_needs_every_corner(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        folder = tmp_path / corner
+        folder.mkdir()
+        (folder / c2_sweep.RESULTS).write_text(json.dumps({"corner": corner, "rows": []}))
+    with pytest.raises(BenchError, match="ff_cold"):
+        c2_sweep.report(tmp_path)

@@ -102,7 +102,7 @@ The sweep is benches/c2_sweep.sp, run by `make c2-sweep` outside CI (elvox/c2_sw
 
 The mode is the larger of the drain's spectral lines below and above 6 GHz. V2/V1 is averaged over the four transformers. The noise column of the record is Leeson's formula at 1 MHz with the tank run's Q and resistance, the measured drain amplitude, a noise factor of 2 and 6 dB for four coupled cores. It follows Q and swing against C2 and is not a phase-noise figure. A corner stops at its first failing value.
 
-The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, this round on the core as built, 19.4 CPU-minutes). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring at ff_cold starts in the lower mode from either kick, but once started in the doubled mode it stays there. At 60 fF the doubled mode starts from rest at tt (8.91 GHz, core j+1 lagging by 135 degrees) and holds after the burst at ss_hot. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.30 at band 0, a gate-side resonance near 11 GHz and a core current of 2.65 to 3.11 mA. That sweep ran on the 58 ohm feeds with the tails at 36 units and has not been rerun with the taps on VREG and the tails at 55 units.
+The sweep's table is recorded in `runs/c2_sweep.md` and plotted in doc/c2_sweep.png (`ELVOX_C2_FF=15,30,60 make c2-sweep`, schematic, c2_sweep deck, band 0, commit e32f671, whose cells are those of run J, 7.8 CPU-minutes and 70,880 accepted time points). C2 is the largest swept value that stays in the lower mode from both kicks and after the burst at every corner. At 30 fF the ring starts in the lower mode from either kick at every corner, but once started in the doubled mode it stays there at tt and ff_cold. At 60 fF it stays in the doubled mode after the burst at ss_hot, and tt and ff_cold were not run there. At 15 fF every corner returns to the lower mode from the burst, with V2/V1 of 1.28 to 1.31 at band 0, a gate-side resonance at 11.0 GHz and a core current of 3.21 to 3.81 mA. The same sweep on the cells of commit d6d7b79 (58 ohm feeds, tails at 36 units) also chose 15 fF, and there 60 fF started the doubled mode from rest at tt.
 
 ## Biases from bias_ref
 

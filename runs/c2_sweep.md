@@ -2,16 +2,16 @@
 
 | C2 (fF) | Corner | From rest, + kick | From rest, - kick | After the burst | f (GHz) | V2/V1 | Lag (deg) | Drain amplitude (V) | Core current (mA) | Gate-side resonance (GHz) | Tank Q | Noise at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 15 | tt | lower | lower | lower | 4.319 | 1.29 | 45.0 | 0.58 | 2.86 | 11.05 | 6.53 | -119.0 |
-| 15 | ss_hot | lower | lower | lower | 4.247 | 1.28 | 45.0 | 0.50 | 2.65 | 11.05 | 6.33 | -116.5 |
-| 15 | ff_cold | lower | lower | lower | 4.409 | 1.30 | 45.0 | 0.68 | 3.11 | 11.07 | 6.68 | -121.3 |
-| 30 | tt | lower | lower | lower | 4.305 | 1.31 | 45.0 | 0.56 | 2.86 | 10.35 | 6.38 | -118.7 |
-| 30 | ss_hot | lower | lower | lower | 4.234 | 1.30 | 45.0 | 0.49 | 2.65 | 10.30 | 6.11 | -116.1 |
-| 30 | ff_cold | lower | lower | doubled | 4.394 | 1.33 | 45.0 | 0.66 | 3.11 | 10.43 | 6.62 | -121.0 |
-| 60 | tt | doubled | not run | not run | 8.907 | 5.08 | 135.0 | 0.14 | 2.87 | 9.55 | 4.59 |  |
-| 60 | ss_hot | lower | lower | doubled | 4.206 | 1.36 | 45.0 | 0.45 | 2.65 | 9.45 | 4.24 | -113.2 |
+| 15 | tt | lower | lower | lower | 4.298 | 1.29 | 45.0 | 0.74 | 3.50 | 11.00 | 6.54 | -121.1 |
+| 15 | ss_hot | lower | lower | lower | 4.235 | 1.28 | 45.0 | 0.62 | 3.21 | 11.00 | 6.37 | -118.5 |
+| 15 | ff_cold | lower | lower | lower | 4.369 | 1.31 | 45.0 | 0.87 | 3.81 | 11.00 | 6.67 | -123.4 |
+| 30 | tt | lower | lower | doubled | 4.287 | 1.32 | 45.0 | 0.71 | 3.50 | 10.30 | 6.45 | -120.8 |
+| 30 | ss_hot | lower | lower | lower | 4.223 | 1.30 | 45.0 | 0.60 | 3.21 | 10.28 | 6.17 | -118.1 |
+| 30 | ff_cold | lower | lower | doubled | 4.359 | 1.33 | 45.0 | 0.84 | 3.82 | 10.35 | 6.72 | -123.3 |
+| 60 | tt | not run | | | | | | | | | | |
+| 60 | ss_hot | lower | lower | doubled | 4.199 | 1.37 | 45.0 | 0.56 | 3.21 | 9.43 | 4.20 | -115.0 |
 | 60 | ff_cold | not run | | | | | | | | | | |
 
 First C2 with the doubled mode at any corner: 30 fF.
 Largest C2 clean at every corner below it: 15 fF.
-Simulation time: 19.4 CPU minutes.
+Simulation time: 7.8 CPU minutes.
