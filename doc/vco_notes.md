@@ -110,16 +110,16 @@ VVAR and VG2 are made in bias_ref from the reference and are referred to VSS. VV
 
 The cores' eight gate feeds couple about 2.2 pF from the drains into VVAR, and the drains sit on VREG through the coils' centre taps. As a capacitive divider, 3 % of a ripple needs 2.24 pF x (1/0.03 - 1) = 72 pF or more on VVAR. VVAR is therefore held by an inverted MOS capacitor of 200 pF (XMcvar, 320 devices of 10 by 5 um, 16,000 um2 at about 12.4 fF/um2) and VG2 by one of 50 pF (XMcg2). They take over from the follower and the diode from about 0.5 MHz up. The MOS capacitors' gate leakage is largest at ff_cold and small against the follower's 80 uA.
 
-The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_ref with the ring at rest at band 8 as its load, VTUNE on VMID, and drives VDD by .ac from 100 kHz to 50 MHz. Each entry is the node's movement as a share of the VDD ripple, this round.
+The notes bench bias_ac (`make bench-notes JOB=bias_ac`, schematic) holds bias_ref and vreg with the ring at rest at band 8 as their load, VTUNE on VMID, and drives VDD by .ac from 100 kHz to 50 MHz. Each entry is the node's movement as a share of the VDD ripple, on the present cells (commit e32f671).
 
 | bias_ac | VVAR (V) | VVAR at 0.1, 1, 10, 50 MHz (%) | Worst (%) | VG2 at 0.1, 1, 10, 50 MHz (%) | Worst (%) |
 |---|---|---|---|---|---|
-| tt | 0.888 | 0.88, 1.22, 0.39, 0.58 | 1.41 | 1.96, 1.66, 0.54, 0.66 | 2.13 |
-| ss_hot | 0.870 | 1.11, 1.32, 0.48, 0.64 | 1.74 | 4.20, 2.55, 0.73, 0.85 | 4.20 |
-| ff_cold | 0.858 | 0.85, 1.32, 0.34, 0.54 | 1.41 | 1.65, 1.69, 0.49, 0.60 | 1.92 |
-| ss_hot at -40 C | 1.032 | 9.92, 9.88, 1.97, 1.40 | 10.72 | 3.66, 2.15, 0.61, 0.68 | 3.66 |
+| tt | 0.888 | 0.88, 1.22, 0.43, 0.35 | 1.41 | 1.96, 1.66, 0.57, 0.54 | 2.13 |
+| ss_hot | 0.870 | 1.11, 1.32, 0.53, 0.37 | 1.74 | 4.20, 2.55, 0.76, 0.70 | 4.20 |
+| ff_cold | 0.858 | 0.85, 1.32, 0.37, 0.34 | 1.41 | 1.65, 1.69, 0.50, 0.50 | 1.92 |
+| ss_hot at -40 C | 1.032 | 9.92, 9.88, 2.04, 1.17 | 10.72 | 3.66, 2.15, 0.63, 0.57 | 3.66 |
 
-VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.23 V is left across its pull-up, and both miss it at the slow, cold crossing, where VVAR sits at 1.03 V with about 0.11 V across its pull-ups (bias_supply_rejection in `signoff/pending`). There the pull-ups leave saturation, and the copy's drain, 36 mV below VVAR, does not follow them far enough. A 2 um PMOS puts the copy's drain 90 mV above VVAR at ss_hot and overcorrects (VVAR's DC share -1.3 % at ss_hot and -8.0 % at the crossing, hand runs).
+VVAR and VG2 meet 3 % at tt and ff_cold. VG2 misses it at ss_hot, where about 0.23 V is left across its pull-up, and both miss it at the slow, cold crossing, where VVAR sits at 1.03 V with about 0.11 V across its pull-ups (bias_supply_rejection in `signoff/pending`). There the pull-ups leave saturation, and the copy's drain, 36 mV below VVAR, does not follow them far enough. A 2 um PMOS puts the copy's drain 90 mV above VVAR at ss_hot and overcorrects (VVAR's DC share -1.3 % at ss_hot and -8.0 % at the crossing, hand runs at commit ab66972 whose decks are not in the repository).
 
 The pushing step measures the same transfers with the phase buffers in place (`transfer_vvar_pct`, `transfer_vg2_pct`), and those are the figures the pushing model uses (Supply pushing).
 
@@ -137,7 +137,7 @@ follows VDD and only the pass device's output conductance and the loop carry a r
 whose body sits on its tail, comparing VREFR (0.35 V) with the rail divided by 60 and 42 kohm, with
 1 pF across the upper resistor. Its load carries 3.5 kohm and 4.9 pF to VSS, so that its gain falls to
 about 0.85 above 9 MHz and the rail's 600 pF of inverted NMOS (XMcreg, 48,000 um2) sets the dominant
-pole. The loop crosses at 28 to 36 MHz at 5 mA and at 46 to 66 MHz at 25 mA. vreg draws about 85 uA
+pole. The loop crosses at 13 to 18 MHz at 5 mA and at 21 to 31 MHz at 25 mA. vreg draws about 85 uA
 of its own (bias 10 uA, tail 15 uA, bleed 50 uA, divider 8 uA) plus the diode's 1/57 of the load.
 EN low turns the bias off and pulls the gate to VDD, and the rail falls with its load. With EN
 low and 170 ohm on the rail, hand runs (commit 6d51b56, decks not in the repository) give 27 uV
@@ -173,46 +173,49 @@ gate-source voltage, weighted for the least spread, moved 9 % over the corners a
 runs, because the gate-source voltage moves with the process and the weak-inversion loop's PTAT
 voltage 8 % between ss and ff at 125 C (Design failures, Regulated rail).
 
-VMIDL, VMID, VMIDH, VVAR, VG2 and the unit current are those of the bias_ref before VREFR to the last
-printed digit at tt, ss_hot, ff_cold, ss_hot at -40 C and ff_cold at 1.14 V and 125 C (notes bench
-bias, run on both cells this round). bias_ref's own current rises by 43 to 55 uA.
+The notes bench bias on the present bias_ref (commit e32f671) gives VMIDL, VMID, VMIDH, VG2 and the
+unit current of the bias_ref before VREFR (commit 190cf8e, Reference path, detector, pump, filter and
+bias) to the last printed digit at tt, ss_hot and ff_cold, and VVAR up to 2 mV higher, from its own
+pull-up reference. bias_ref's own current is 0.578, 0.561 and 0.605 mA, 63 to 76 uA more than
+before.
 
 The model bench's vreg step (`make deck STEP=vreg CORNER=...`, schematic, benches/vreg_ac.sp and
 benches/vreg_start.sp) runs bias_ref and vreg with a sink of kit NMOS mirrored from 50 uA as the
 load, 5 or 25 mA. It reads the operating point, the supply's transfer to the rail by .ac, the loop
 gain on a copy of vreg whose pair's gate is moved onto a 1 V AC source in series with the divider,
 the rail's noise by .noise, and the start after an EN edge and after a 1 us supply ramp, each judged
-against the .ac deck's operating point. Figures from this round, at 5 mA then 25 mA where two are
-given:
+against the .ac deck's operating point. The margin is read by voltage injection alone, which reads it
+8 to 11 degrees high (design review, row 49). The figures below are from the step run alone at commit
+e32f671, on the present cells with 600 pF on the rail, at 5 mA then 25 mA where two are given:
 
 | vreg step | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 1.14 V, 125 C |
 |---|---|---|---|---|---|
 | VREG (V) | 0.8524, 0.8436 | 0.8554, 0.8437 | 0.8507, 0.8434 | 0.8534, 0.8455 | 0.8588, 0.8466 |
 | VREFR (V) | 0.3505 | 0.3513 | 0.3500 | 0.3525 | 0.3504 |
-| Pass device's Vds - Vdsat at 25 mA (mV) | 176.6 | 85.9 | 257.9 | 141.9 | 76.2 |
-| Rejection at 0.1, 1, 3 MHz, 5 mA (dB) | 40.8, 31.4, 24.3 | 26.9, 28.4, 24.8 | 35.4, 31.2, 25.8 | 26.0, 24.9, 20.3 | 27.1, 30.6, 27.9 |
-| Rejection at 0.1, 1, 3 MHz, 25 mA (dB) | 36.9, 25.5, 19.0 | 25.5, 21.7, 16.3 | 36.4, 27.0, 21.1 | 26.3, 20.9, 16.2 | 26.4, 26.0, 19.5 |
-| Phase margin (degrees) | 59.3, 69.4 | 62.4, 78.4 | 56.9, 66.2 | 67.3, 71.1 | 55.5, 76.1 |
-| Crossover (MHz) | 32.5, 57.6 | 27.7, 45.7 | 36.6, 66.2 | 32.1, 60.9 | 29.5, 47.8 |
-| Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 169, 27 | 709, 163, 29 | 536, 174, 27 | 584, 136, 24 | 666, 211, 31 |
-| Settling to 1 % after EN, after the ramp (us) | 2.53, 3.10 | 3.19, 3.68 | 2.18, 2.54 | 3.38, 3.69 | 2.08, 2.48 |
-| CPU seconds of the step | 15.2 | 15.2 | 22.4 | 14.8 | 17.8 |
+| Pass device's Vds - Vdsat at 25 mA (mV) | 176.5 | 85.9 | 257.9 | 141.9 | 76.2 |
+| Rejection at 0.1, 1, 3 MHz, 5 mA (dB) | 40.8, 31.4, 23.9 | 26.9, 28.3, 24.3 | 35.4, 31.1, 25.5 | 26.0, 24.8, 19.9 | 27.1, 30.6, 27.5 |
+| Rejection at 0.1, 1, 3 MHz, 25 mA (dB) | 36.9, 25.5, 18.8 | 25.5, 21.7, 16.0 | 36.4, 26.9, 21.0 | 26.3, 20.9, 16.0 | 26.4, 26.0, 19.3 |
+| Phase margin (degrees) | 64.2, 81.0 | 66.4, 86.8 | 61.5, 78.5 | 72.1, 85.1 | 58.1, 81.5 |
+| Crossover (MHz) | 15.2, 26.6 | 12.9, 21.0 | 17.5, 30.7 | 14.3, 27.9 | 14.4, 22.3 |
+| Noise at 0.1, 1, 10 MHz, 25 mA (nV/rtHz) | 615, 169, 29 | 709, 164, 30 | 536, 175, 29 | 584, 137, 25 | 666, 212, 34 |
+| Settling to 1 % after EN, after the ramp (us) | 2.53, 3.10 | 3.19, 3.68 | 2.18, 2.53 | 3.37, 3.69 | 2.07, 2.48 |
+| CPU seconds, accepted time points of the step | 6.9, 448 | 6.0, 429 | 8.4, 466 | 15.8, 461 | 6.7, 429 |
 
-The rail's capacitor was 200 pF (16,000 um2) when the table above was taken, and the loop then crossed
-at 28 to 66 MHz. Above the crossing the pass device's output conductance and the capacitor divide the
-ripple, and with 200 pF the rail followed VDD by 34 % at 25 MHz and 52 % at 50 MHz (ss_hot, 25 mA,
-.ac of the vreg step's deck). With 600 pF it follows by 29 % and 27 %, the loop crosses at 12.9 and
-21.0 MHz and its margin is 66.4 and 86.8 degrees, while the rejection to 3 MHz and the start are
-unchanged (vreg step at ss_hot, this round). The ring's 25 and 50 MHz supply tones fell from 21.0 and
-30.3 to 13.5 and 13.3 MHz/V at tt and from 19.4 and 31.2 to 7.1 and 7.6 MHz/V at ff_cold; at ss_hot
-they read 22.2 and 22.7 against 26.0 and 17.4 (pushing step, schematic, this round). The capacitor is
-therefore 600 pF, and run J gives its figures at every corner.
+At the three corners these are run J's figures to the printed digit. The rail carries 600 pF because
+the capacitor divides the ripple with the pass device's output conductance above the loop's
+crossing. With 200 pF (16,000 um2, commit da6c05e) the loop crossed at 28 to 66 MHz and the rail
+followed VDD by 34 % at 25 MHz and 52 % at 50 MHz (ss_hot, 25 mA); with 600 pF it follows by 29 % and
+27 % (vreg step at ss_hot, commit fc451c9). The ring's 25 and 50 MHz supply tones fell from 21.0 and
+30.3 to 13.5 and 13.3 MHz/V at tt and from 19.4 and 31.2 to 7.1 and 7.6 MHz/V at ff_cold, and at
+ss_hot read 22.2 and 22.7 against 26.0 and 17.4 (pushing step, commit fc451c9). The rejection to
+3 MHz moved by 0.5 dB or less and the start by 0.01 us or less.
 
 The rail rises by about 1 % from 25 to 5 mA and spreads from 0.8434 to 0.8588 V. Its start never
 overshoots its final value, every start ends within 0.002 % of the operating point, and the pass
 device's terminals stay within VDD of each other (1.26 V at most). The rejection is 20 dB or more
-at 0.1 and 1 MHz in every run, and at 3 MHz at 5 mA. At 3 MHz and 25 mA it reaches 20 dB at ff_cold
-only, and is 16.2 dB at the least (ss_hot at -40 C). The noise below 1 MHz is VREFR's, carried to the rail with a gain of 2.43; a .noise
+at 0.1 and 1 MHz in every run, and at 3 MHz at 5 mA except at ss, 1.14 V, -40 C (19.9 dB). At 3 MHz
+and 25 mA it reaches 20 dB at ff_cold only, and is 16.0 dB at the least (ss_hot and ss_hot at -40 C).
+The noise below 1 MHz is VREFR's, carried to the rail with a gain of 2.43; a .noise
 summary at 100 kHz and tt, run by hand on the step's deck, puts most of it in bias_ref's pnp branches
 and their OTA. The step writes `vreg_`-named figures (model bench output): `vreg_v`, `vreg_load_ma`,
 `vreg_vrefr_v`, `vreg_headroom_mv`, `vreg_reject5_db`, `vreg_reject25_db`, `vreg_pm_deg`,
