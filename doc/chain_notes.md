@@ -6,19 +6,19 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 
 | Cell | Ports | Topology | Current at tt (chain bench) |
 |---|---|---|---|
-| ph_buf | INP INN OUTP OUTN IB VDD VSS | CML pair with 400 ohm rppd loads, tail of 44 unit fingers | 1.012 mA |
-| div_drv | INP INN OUTP OUTN IB VDD VSS | CML pair with 1.2 kohm loads, tail of 18 unit fingers | 0.393 mA |
-| div2_cml | CKP CKN QP QN IB VDD VSS | Two CML latches with tail-less clock pairs, cross pairs 1.75 times the data pairs, 1.5 kohm loads | 1.081 mA (first), 1.266 mA (second) |
+| ph_buf | INP INN OUTP OUTN IB VREG VDD VSS | CML pair with 400 ohm rppd loads on VREG, tail of 44 unit fingers | 0.905 mA |
+| div_drv | INP INN OUTP OUTN IB VDD VSS | CML pair with 1.2 kohm loads, tail of 18 unit fingers | 0.328 mA |
+| div2_cml | CKP CKN QP QN IB VDD VSS | Two CML latches with tail-less clock pairs, cross pairs 1.75 times the data pairs, 1.5 kohm loads | 1.021 mA (first), 1.220 mA (second) |
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.181 mA at 1 GHz, 0.158 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.030 mA |
-| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.358 mA |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset while RSTB (RING_EN) is low | 0.278 mA (rot_det bench, 4 GHz) |
+| retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.357 mA |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset while RSTB (RING_EN) is low | 0.278 mA (rot_det bench, 4 GHz, commit 6f6188c) |
 
-The current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on its own PMOS diode, copies it once, and mirrors it from an NMOS reference.
+The currents are from the chain bench on the present cells (commit e32f671), and the current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on its own PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
 ### Phase buffer and divider driver
 
-The ph_buf input pair is 36 um by 0.25 um in twelve fingers (9 um2 a device), so its offset stays within the phase-spacing budget. The channel is kept short for gm, because the ring's drains swing least at ss_hot (`ring_swing_min_v`), and a 0.38 um channel gives too little gain at 4 GHz there. The tail has 44 fingers rather than 48, because its drain sits 0.2 V above the reference diode's and the mirror gains about 9 %. The inputs take the oscillator's common mode of VDD directly.
+The ph_buf input pair is 36 um by 0.25 um in twelve fingers (9 um2 a device), so its offset stays within the phase-spacing budget. The channel is kept short for gm, because the ring's drains swing least at ss_hot (`ring_swing_min_v`), and a 0.38 um channel gives too little gain at 4 GHz there. The tail has 44 fingers, which gave 0.96 mA with its drain at 0.65 V. The inputs take the drains' common mode, VREG, directly, so the tail's drain sits lower than it did with the drains on VDD, and the tail carries 0.905 mA at tt.
 
 div_drv is a small pair (8 um) with 1.2 kohm loads, so the divider's coupling capacitors and clock gates are isolated from the phase buffer. Its swing is needed because the divider's gates see about 0.8 of it through the coupling capacitors.
 
@@ -32,7 +32,7 @@ A divider must leave its balanced state by itself, because nothing but noise and
 
 div_load's gates are biased from a 0.5 um diode at the replica's density, fed through 60 kohm, so the bias follows the replica over temperature. Its dummy gates are 21 um a side rather than the divider's 20 um, because the divider's clock devices have drains that move against their gates and a dummy with its drain at VSS lacks that Miller charge.
 
-retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime's clock pairs have a tail of about 140 uA a latch. It fits because the AC-coupled clock gates are biased from a replica standing on 10 kohm, below the clock's common mode, and it keeps the latch current from following the clock's amplitude and its VDD-referred common mode (Supply pushing, "Design"). retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. Q8 then changes 510 to 562 ps after the sampling edge at tt, 671 to 751 ps at ss_hot and 392 to 432 ps at ff_cold (chain bench, 4.0 GHz), which leaves at least 249 ps of setup and 392 ps of hold in the 1 ns cycle. rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
+retime and rot_det use the same latch with equal pairs, which is enough there because their data inputs are always driven. retime's clock pairs have a tail of about 140 uA a latch. It fits because the AC-coupled clock gates are biased from a replica standing on 10 kohm, below the clock's common mode, and it keeps the latch current from following the clock's amplitude and its VDD-referred common mode (Supply pushing, "Design"). retime samples Q8 on the rising edge of its CKP, which must be the same polarity as the 1 GHz clock that feeds the converter for div8_tspc. The chain bench gives Q8's timing in that cycle (Chain bench). rot_det's latches run at 40 uA with 5 kohm loads and 1 um devices, so the phase loads stay small. PH0 carries four clock gates a side through 55 fF couplers and PH1 and PH2 carry one data pair each. The other phases carry copies of both (Phase loads).
 
 ### Rotation detector
 
@@ -47,7 +47,7 @@ Both samples are taken on the rising edge of PH0. In the intended rotation PH1 a
 
 A sample of PH2 alone would accept the -135 degree rotation. The decision is correct while the effective sampling instant lies between 45 degrees before and 90 degrees after PH0's crossing. Each slave output goes through a comparator of 10 uA with a push-pull mirror output, which gives full CMOS levels from static CML inputs, then into a NOR2.
 
-The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 0.67 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
+The notes bench rot_det (benches/rot_rotation.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 0.67 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
 
 | rot_det bench | ROT at +45, -45, 135, -135 degrees | ROT's edge in PH1's lag |
 |---|---|---|
@@ -61,7 +61,7 @@ The notes bench rot_det (benches/rot_det.sp) drives four copies of rot_det, each
 
 ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 15 degrees (ss_hot, 3.4 GHz). The effective sampling instant lies later in the cycle at the lower frequency.
 
-When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The second comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH2, and ROT is low whenever the second sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, but a sample taken near its phase's crossing regenerates slowly and the offset moves the decision later. The offset sits on PH2, which crosses 90 degrees after PH0 in the +45 degree rotation, and not on PH1, which crosses 45 degrees after it. Placed on PH1 it moved PH1's edge in the table above past 45 degrees at ss_hot and 3.4 GHz, so the +45 degree rotation read ROT low there (notes bench rot_det, this round). With the offset on PH2 the table above is unchanged (notes bench rot_det at tt, ss_hot and ff_cold, after the change).
+When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The second comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH2, and ROT is low whenever the second sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, but a sample taken near its phase's crossing regenerates slowly and the offset moves the decision later. The offset sits on PH2, which crosses 90 degrees after PH0 in the +45 degree rotation, and not on PH1, which crosses 45 degrees after it. Placed on PH1 it moved PH1's edge in the table above past 45 degrees at ss_hot and 3.4 GHz, so the +45 degree rotation read ROT low there (notes bench rot_det, commit d1bc4d9). With the offset on PH2 the table above is unchanged (notes bench rot_det at tt, ss_hot and ff_cold, commit d1bc4d9).
 
 RSTB is driven by RING_EN. While it is low, an inverter turns on two NMOS of 0.5 um that pull the second sample's master and slave to a high PH2, and ROT is low. They draw about 0.15 mA each through the 5 kohm loads, which puts the master 0.73 V and the slave 0.85 V from balance at tt, against the latch's 0.2 V swing. The logic clears its own copy of ROT with RING_EN as well. The reset draws about 0.3 mA while the ring is off and nothing while it runs.
 
@@ -99,16 +99,20 @@ Each div8_tspc stage is a nine-transistor TSPC flip-flop with its output node fe
 
 The notes bench chain (benches/chain.sp) drives ph_buf as the ring does, with a differential sine of 0.30 V a side around VREG through 50 ohm a side. ph_buf carries 30 fF a side, a rot_load and its div_drv, each block is loaded by its next stage as in elvox_pll, and FB_CK drives the CLK pin of a sg13g2_dfrbp_1. Each biased block takes one 20 uA unit and has its own supply source. The dividers start from rest with no kick. Each run lasts 30 ns with 50 steps an input cycle, and the reset is released at 2 ns. Amplitudes are differential peak values over the last 4 ns, currents are means over the last 8 ns, and delays are means over the FB_CK edges after 10 ns, each stage's delay taken from the latest crossing of the stage before it.
 
-| Chain bench, 4.0 GHz | tt | ss_hot | ff_cold |
+| Chain bench, 4.0 GHz, commit e32f671 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ph_buf output | 0.392 V | 0.389 V | 0.391 V |
-| div_drv output | 0.375 V | 0.365 V | 0.374 V |
-| First div2_cml output | 0.575 V | 0.509 V | 0.590 V |
-| Second div2_cml output | 0.856 V | 0.745 V | 0.899 V |
-| Input crossing to FB_CK rising edge | 463.9 ps | 540.3 ps | 403.7 ps |
-| First and second div2_cml current | 1.081, 1.266 mA | 0.937, 1.037 mA | 1.183, 1.446 mA |
+| ph_buf output | 0.358 V | 0.363 V | 0.350 V |
+| div_drv output | 0.323 V | 0.306 V | 0.317 V |
+| First div2_cml output | 0.511 V | 0.455 V | 0.518 V |
+| Second div2_cml output | 0.819 V | 0.709 V | 0.849 V |
+| Input crossing to FB_CK rising edge | 465.5 ps | 541.6 ps | 404.3 ps |
+| ph_buf and div_drv current | 0.905, 0.328 mA | 0.883, 0.300 mA | 0.935, 0.349 mA |
+| First and second div2_cml current | 1.021, 1.220 mA | 0.896, 1.007 mA | 1.104, 1.377 mA |
+| CPU seconds of the three runs | 81.5 | 71.4 | 72.7 |
 
-At tt the delay splits into 27.5 ps (ph_buf), 30.8 ps (div_drv), 73.8 ps and 73.0 ps (the two dividers), 53.5 ps (retime) and 205.2 ps (cml2cmos into the flip-flop pin). FB_CK counts exactly 32 input cycles in each of the last two periods at 3.6, 4.0 and 4.4 GHz at tt, ss_hot and ff_cold. The two dividers draw 2.35 mA together at tt against the plan's 2.5 mA (1.5 mA and 1.0 mA), and the second draws more than its 1.0 mA because its class-AB clock devices follow the first divider's swing (divider_current in `signoff/pending`).
+At tt the delay splits into 28.0 ps (ph_buf), 32.7 ps (div_drv), 73.9 ps and 72.9 ps (the two dividers), 52.9 ps (retime) and 205.0 ps (cml2cmos into the flip-flop pin). FB_CK counts exactly 32 input cycles in each of the last two periods at 3.6, 4.0 and 4.4 GHz at tt, ss_hot and ff_cold. Q8 changes 508.9 to 561.1 ps after retime's sampling edge at tt, 669.7 to 750.0 ps at ss_hot and 391.3 to 430.8 ps at ff_cold, which leaves at least 250 ps of setup and 391 ps of hold in the 1 ns cycle. The two dividers draw 2.24 mA together at tt against the plan's 2.5 mA (1.5 mA and 1.0 mA), and the second draws more than its 1.0 mA at tt and ff_cold because its class-AB clock devices follow the first divider's swing (divider_current in `signoff/pending`).
+
+With the phases on VREG, div_drv's pair sits lower and its tail leaves saturation, so it draws 0.30 to 0.35 mA against 0.393 mA when the chain ran with the drains on VDD (commit ee0eee9), and its output swing is 14 to 16 % lower, the other stages' 4 to 12 % (Design failures, "Core on the rail"). The chain still divides by 32 at every frequency and corner run.
 
 ## Divider sensitivity
 

@@ -1,6 +1,6 @@
 # Reference path, detector, pump, filter and bias
 
-These five cells set the loop's input side. bias_ref makes every bias current and VSS-referred voltage, ref_buf and cml2cmos turn the 125 MHz reference sine into REF_CK, pfd compares REF_CK with FB_CK, cp turns the detector's pulses into charge on VCTRL, and lpf filters VCTRL into VTUNE. Every figure below is a schematic simulation in ngspice with the ihp-sg13g2 models and names its bench and corner. The notes benches are run with `make bench-notes CORNER=... JOB=...` (benches/notes.toml, elvox/notes.py), outside CI, and the figures given for them here are from this round's runs, recorded in `runs/notes_benches.md`.
+These five cells set the loop's input side. bias_ref makes every bias current and VSS-referred voltage, ref_buf and cml2cmos turn the 125 MHz reference sine into REF_CK, pfd compares REF_CK with FB_CK, cp turns the detector's pulses into charge on VCTRL, and lpf filters VCTRL into VTUNE. Every figure below is a schematic simulation in ngspice with the ihp-sg13g2 models and names its bench and corner. The notes benches are run with `make bench-notes CORNER=... JOB=...` (benches/notes.toml, elvox/notes.py), outside CI. Each table names the commit of its run, and `runs/notes_benches.md` lists the runs with their CPU time.
 
 ## bias_ref
 
@@ -16,18 +16,19 @@ The PMOS loop mirrors, the NMOS loop pair and every output sink are cascoded. Th
 | VMIDL | 4 units into rlo | 0.416 V | 0.449 V | 0.390 V |
 | VMID | 4 units into rmid | 0.545 V | 0.588 V | 0.510 V |
 | VMIDH | 4 units into rhi | 0.645 V | 0.695 V | 0.604 V |
-| VVAR | PMOS follower on an NMOS diode of one unit, 200 pF MOS capacitor | 0.887 V | 0.868 V | 0.857 V |
+| VVAR | PMOS follower on an NMOS diode of one unit, pull-ups on their own reference, 200 pF MOS capacitor | 0.888 V | 0.870 V | 0.858 V |
 | VG2 | PMOS diode of two units, 50 pF MOS capacitor | 0.845 V | 0.906 V | 0.780 V |
+| VREFR | Two substrate pnps in rppd ratios (Oscillator, "Regulated rail"), from the vreg step | 0.3505 V | 0.3513 V | 0.3500 V |
 | EN | high enables | | | |
 
-The notes bench bias (benches/bias_op.sp) holds bias_ref with every sink on its count of unit PMOS diodes (4/1 um), sweeps VDD from 1.14 to 1.26 V and the temperature from -40 to 125 C by .dc, and repeats the supply sweep with EN low. The table's values are at the corner's own supply.
+The notes bench bias (benches/bias_op.sp) holds bias_ref with every sink on its count of unit PMOS diodes (4/1 um), sweeps VDD from 1.14 to 1.26 V and the temperature from -40 to 125 C by .dc, and repeats the supply sweep with EN low. The table's values are at the corner's own supply, from the notes bench at commit e32f671.
 
 | Result (bias bench) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bias_ref's own supply current | 0.509 mA | 0.498 mA | 0.529 mA |
+| bias_ref's own supply current | 0.578 mA | 0.561 mA | 0.605 mA |
 | Unit current change, VDD 1.14 to 1.26 V | 0.49 % | 1.47 % | 0.61 % |
-| dV/dVDD of VMID, VMIDH, VG2, VVAR (static) | 0.031, 0.041, 0.019, 0.011 | 0.042, 0.060, 0.026, 0.012 | 0.034, 0.043, 0.019, 0.011 |
-| Supply current with EN low | 50 nA | 745 nA | 19 nA |
+| dV/dVDD of VMID, VMIDH, VG2, VVAR (static) | 0.031, 0.041, 0.019, 0.008 | 0.042, 0.060, 0.026, 0.008 | 0.034, 0.043, 0.019, 0.009 |
+| Supply current with EN low | 50 nA | 772 nA | 16 nA |
 
 At tt the unit current is 20.48, 19.87 and 19.83 uA at -40, 27 and 125 C, a spread of 3.2 %. With the resistor and capacitor sections moved alone at tt (corners tt_rc_wcs and tt_rc_bcs of the notes configuration) VMID is 0.534 V and 0.557 V, 2.0 % below and 2.3 % above its tt value, while the unit current moves by -11 % and +14 % (17.71 and 22.58 uA).
 
@@ -45,7 +46,7 @@ The model bench's pump step prints the three levels at each corner (`vmidl_v`, `
 
 ### Start-up
 
-The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same loads in two transients of 25 us. In the first, VDD and EN ramp together from 0 over 1 us. In the second, VDD is steady and EN rises at 1 us. Each figure is the time after the ramp's end or the EN edge until the node stays within 1 % of its final value.
+The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same loads in two transients of 25 us. In the first, VDD and EN ramp together from 0 over 1 us. In the second, VDD is steady and EN rises at 1 us. Each figure is the time after the ramp's end or the EN edge until the node stays within 1 % of its final value (commit e32f671, the same to the printed digit as at commit 190cf8e, before VREFR).
 
 | bias_start | VMID after the ramp | VVAR after the ramp | VMID after EN | VVAR after EN |
 |---|---|---|---|---|
@@ -60,7 +61,7 @@ VVAR is the slowest node, because its 200 pF charges through the follower. bias_
 
 The receiver has two resistively loaded NMOS pairs. Both inputs are AC-coupled through 1 pF cap_cmim and biased through 20 kohm rppd from vcm, which is 20 uA into 37.5 kohm (0.75 V) and a 2 pF cap. INN is the quiet side, and it is terminated exactly like INP off chip (50 ohm and 1 pF), so the two inputs see the same high-pass corner (8 MHz). The first stage runs at 200 uA with 2.2 kohm loads, the second at 240 uA with 1.8 kohm loads, and each gives a gain of about 3. The output swing is about 0.44 V a side with a common mode of about 0.98 V.
 
-The notes bench ref_path (benches/ref_path.sp) drives INP with a 0.8 Vpp sine through 50 ohm and 1 pF, terminates INN alike, and loads REF_CK with a sg13g2_dfrbp_1 clock pin. ref_buf takes one 20 uA unit. Each figure is the mean over ten reference cycles from 120 ns, after the input coupling has settled.
+The notes bench ref_path (benches/ref_path.sp) drives INP with a 0.8 Vpp sine through 50 ohm and 1 pF, terminates INN alike, and loads REF_CK with a sg13g2_dfrbp_1 clock pin. ref_buf takes one 20 uA unit. Each figure is the mean over ten reference cycles from 120 ns, after the input coupling has settled. The run is at commit 190cf8e, and ref_buf and cml2cmos have not changed since.
 
 | Result (ref_path) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -77,7 +78,7 @@ The delay pushing of the whole reference path is measured with a supply sine by 
 
 Two sg13g2_dfrbp_1 flip-flops with D tied high by a tie cell are clocked by REF_CK and FB_CK. A NAND2 of the two Q outputs resets both through sg13g2_dlygate4sd2_1. Q_N switches one inverter ahead of Q, so each output pair is built as follows. UP is an inv_4 of Q_N and UPB is an inv_4 of Q. Q_N carries a dummy inv_1 load, and a pair of cross-coupled inv_1 cells ties UP to UPB. The same is done on the DN side.
 
-The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF.
+The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF. The run is at commit 190cf8e.
 
 | Result (pfd) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -119,7 +120,7 @@ Each gate's enable comes from a static NOR of HOLD's complement and the selects 
 
 The notes bench hold (benches/hold.sp and benches/hold_ron.sp) gives the gates' on-resistance from a current of up to 1 uA forced into VCTRL at each selection, and runs bias_ref, cp and lpf with 1.3 pF on VTUNE from VCTRL at 0.30 V with HOLD high and HOLD_SEL stepped through 00, 01, 10, 11 and 00 every 8 us, with UP held on throughout.
 
-| Result (hold) | tt | ss_hot | ff_cold | ss_hot at -40 C |
+| Result (hold, commit e32f671) | tt | ss_hot | ff_cold | ss_hot at -40 C |
 |---|---|---|---|---|
 | Gate on-resistance at VMIDL, VMID, VMIDH | 0.21, 0.41, 0.54 kohm | 0.41, 0.81, 0.66 kohm | 0.13, 0.21, 0.28 kohm | 0.63, 3.97, 0.96 kohm |
 | Settling to 1 mV, 0.30 V to VMID | 4.61 us | 5.82 us | 3.57 us | 6.66 us |
@@ -136,7 +137,7 @@ R1 (4.67 kohm) is in series with C1 (75 pF), C2 (1.75 pF) runs from VCTRL to VSS
 
 The lpf deck (benches/lpf.sp) drives both ports alike and then with VTUNE held, by .ac from 100 kHz to 2 MHz at 0.55 V, and `measure.filter_values` takes the five values from the port currents. The model bench's loop model step runs it at VMID and prints R1 and C1 (`r1_kohm`, `c1_pf`), and the notes bench lpf prints all five.
 
-| Result (notes bench lpf) | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
+| Result (notes bench lpf, commit 190cf8e) | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
 |---|---|---|---|---|---|
 | tt | 4.674 | 75.02 | 1.756 | 1.999 | 0.102 |
 | ss_hot | 5.240 | 82.52 | 1.931 | 2.237 | 0.112 |
