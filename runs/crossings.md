@@ -17,21 +17,24 @@ configuration adds the corners tt_rc_wcs and tt_rc_bcs). All figures are from th
 |---|---|---|---|---|
 | ss_hot at -40 C | 0.459 | 0.601 | 0.710 | 0.039 % |
 | ff_cold at 1.14 V and 125 C | 0.412 | 0.539 | 0.638 | 0.333 % |
-| tt, R and C wcs (notes bench bias, this round) | 0.407 | 0.534 | 0.632 | not run |
-| tt, R and C bcs (notes bench bias, this round) | 0.426 | 0.557 | 0.659 | not run |
-| ff at 1.14 V and -40 C (notes bench bias, this round) | 0.387 | 0.506 | 0.599 | not run |
+| tt, R and C wcs (notes bench bias, commit e32f671) | 0.407 | 0.534 | 0.632 | not run |
+| tt, R and C bcs (notes bench bias, commit e32f671) | 0.426 | 0.557 | 0.659 | not run |
+| ff at 1.14 V and -40 C (notes bench bias, commit e32f671) | 0.387 | 0.506 | 0.599 | not run |
 
 Every level stays inside 0.35 to 0.75 V. The pump rows were run on an earlier bias_ref, before the
 loop's cascodes took their own gate. A zero-current DC solution exists at ss, 1.14 V and -40 C. With
-the pull-up on the loop's cascode gate, the notes bench bias_start (this round) brings VMID within 1 %
-of its value 0.69 us after a 1 us supply ramp and 1.26 us after an EN edge there, and VVAR in 3.39
-and 3.50 us. The logic's bias wait is 2560 reference cycles (20.5 us).
+the pull-up on the loop's cascode gate, the notes bench bias_start (commit e32f671) brings VMID within
+1 % of its value 0.69 us after a 1 us supply ramp and 1.27 us after an EN edge there, and VVAR in 3.03
+and 3.22 us. The logic's bias wait is 2560 reference cycles (20.5 us).
 
-## Bias supply transfer and hold (notes benches bias_ac and hold, this round)
+## Bias supply transfer and hold (notes benches bias_ac and hold, commit e32f671)
 
 | Run | VVAR (V) | VVAR worst transfer (%) | VG2 worst transfer (%) | Hold gates at VMIDL, VMID, VMIDH (kohm) | Longest hold settling to 1 mV (us) |
 |---|---|---|---|---|---|
-| ss_hot at -40 C | 1.030 | 11.46 (10.95 at 100 kHz) | 7.60 | 0.63, 3.97, 0.96 | 6.26 (VMIDL to VMIDH) |
+| ss_hot at -40 C | 1.032 | 10.72 (9.92 at 100 kHz) | 3.66 | 0.63, 3.97, 0.96 | 6.26 between levels (VMIDL to VMIDH), 6.66 from 0.30 V to VMID |
+
+With VVAR's pull-ups on their own reference the worst transfers fell from 11.46 and 7.60 % (commit
+6f6188c).
 
 ## Dividers (`make deck STEP=divider`, commit cc9bc90)
 
@@ -102,21 +105,20 @@ operating point with the injection landed in bias_ref's zero-current state (sign
 bias_ref_start). At the other two crossings the paths differ by 30 to 43 ps/V, above the 19 ps/V
 at the corners.
 
-## Rail (`make deck STEP=vreg`, this round)
+## Rail (`make deck STEP=vreg`, commit e32f671)
 
-Run on vreg and bias_ref as they stand, with `--corner ss_hot --at temp=-40` and `--corner ff_cold
+Run on the present vreg (600 pF on the rail) and bias_ref, with `--corner ss_hot --at temp=-40` and `--corner ff_cold
 --at vdd=1.14 --at temp=125`. The start runs hold 5 or 25 mA from the first instant and compare the
 rail with the operating point of the step's .ac deck.
 
 | Run | VREG at 5, 25 mA (V) | VREFR (V) | Vds - Vdsat at 25 mA (mV) | Start peak (V) | Settling to 1 % after EN, 5 and 25 mA (us) | After the 1 us ramp (us) | End against the operating point (%) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.38, 3.38 | 3.69, 3.69 | -0.002 | 14.8 |
-| ff_cold at 1.14 V and 125 C | 0.8588, 0.8466 | 0.3504 | 76.2 | 0.8588, 0.8466 | 2.06, 2.08 | 2.47, 2.48 | 0.000 | 17.8 |
+| ss_hot at -40 C | 0.8534, 0.8455 | 0.3525 | 141.9 | 0.8534, 0.8455 | 3.36, 3.37 | 3.69, 3.69 | -0.002 | 15.8 |
+| ff_cold at 1.14 V and 125 C | 0.8588, 0.8466 | 0.3504 | 76.2 | 0.8588, 0.8466 | 2.06, 2.08 | 2.47, 2.48 | 0.000 | 6.7 |
 
-Neither start overshoots its final value, and the pass device's terminals stay within 1.14 V of each
-other. Rejection, margin and noise at both crossings are in the oscillator's design notes (Regulated
-rail). The notes bench bias at both crossings gives the same VMIDL, VMID, VMIDH, VVAR, VG2 and unit
-current as the bias_ref before VREFR.
+Neither start overshoots its final value, and the pass device's terminals stay within 1.141 V of
+each other. The same runs with 200 pF (commit 4c1369c) gave the same figures within 0.02 us.
+Rejection, margin and noise at both crossings are in the oscillator's design notes (Regulated rail).
 
 ## Ring and pushing steps on the rail (commit 9d8fbbe)
 
