@@ -33,8 +33,8 @@ and 3.22 us. The logic's bias wait is 2560 reference cycles (20.5 us).
 |---|---|---|---|---|---|
 | ss_hot at -40 C | 1.032 | 10.72 (9.92 at 100 kHz) | 3.66 | 0.63, 3.97, 0.96 | 6.26 between levels (VMIDL to VMIDH), 6.66 from 0.30 V to VMID |
 
-With VVAR's pull-ups on their own reference the worst transfers fell from 11.46 and 7.60 % (commit
-6f6188c).
+On the cells of commit 6f6188c, before the rail and VVAR's own pull-up reference, the worst transfers
+were 11.46 and 7.60 %.
 
 ## Dividers (`make deck STEP=divider`, commit cc9bc90)
 
