@@ -1,7 +1,7 @@
 # Unconfirmed figures
 
 Figures that earlier versions of the design notes gave from decks outside the repository and that
-were not rerun on the cells as they stand. Each was taken out of its note, or is kept there only as
+were not rerun by a committed bench. Each was taken out of its note, or is kept there only as
 a statement without the figure, until a committed bench prints it.
 
 | Figure | Note | Why it is not confirmed |
@@ -18,3 +18,5 @@ a statement without the figure, until a committed bench prints it.
 | The MOS capacitors' gate leakage at ff_cold (2.4 uA on VVAR, 0.34 uA on VG2) | Oscillator | Operating-point deck not in the repository |
 | The transistor run's ring falls by about 2 MHz over the 40 ns after its start (pilot at tt, 4.0162 to 4.0150 GHz) | Loop bench | Read from a pilot of an earlier round; the pilot prints its frequency over its last 10 ns only |
 | The bank's two supply paths at ss_hot: +3.4 to +3.6 fF/V through the on switches' gates and -0.65 to -0.86 fF/V through the off switches' nodes, about -13 and +3 MHz/V | Supply pushing | Hand .ac at 4 GHz of one core's bank (commit 24a2dc5, whose vco_core is the present one); the deck is not in the repository |
+| The rail with EN low and 170 ohm on it: 27 uV and 0.18 uA at tt, 8.7 mV and 53 uA at ff, 1.26 V, 125 C | Oscillator | Hand runs at commit 6d51b56; the decks are not in the repository |
+| A 2 um PMOS in VVAR's pull-up reference: VVAR's DC share -1.3 % at ss_hot and -8.0 % at ss, 1.14 V, -40 C | Oscillator | Hand runs at commit ab66972; the decks are not in the repository |
