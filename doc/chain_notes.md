@@ -12,7 +12,7 @@ The chain turns the oscillator's 4 GHz phases into the 125 MHz feedback clock an
 | cml2cmos | INP INN OUT VDD VSS | NMOS pair with diode loads, push-pull mirror stage, output inverter, rppd self bias | 0.181 mA at 1 GHz, 0.158 mA at 125 MHz |
 | div8_tspc | CK RSTB Q2 Q4 Q8 VDD VSS | Three TSPC toggle stages in ripple, reset on the last node of each stage | 0.030 mA |
 | retime | D CKP CKN QP QN IB VDD VSS | CML master-slave flip-flop with tailed clock pairs, data complement from an inverter | 0.357 mA |
-| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset while RSTB (RING_EN) is low | 0.278 mA (rot_det bench, 4 GHz, commit 6f6188c) |
+| rot_det | PH0P PH0N PH1P PH1N PH2P PH2N RSTB ROT IB VDD VSS | Two CML master-slave flip-flops, two comparators to CMOS, NOR2, reset while RSTB (RING_EN) is low | 0.263 mA (rot_det bench, 4 GHz) |
 
 The currents are from the chain bench on the present cells (commit e32f671), and the current of every biased block includes the 20 uA unit that flows through its own bias diode. Every biased block takes its IB unit on its own PMOS diode, copies it once, and mirrors it from an NMOS reference.
 
@@ -47,19 +47,19 @@ Both samples are taken on the rising edge of PH0. In the intended rotation PH1 a
 
 A sample of PH2 alone would accept the -135 degree rotation. The decision is correct while the effective sampling instant lies between 45 degrees before and 90 degrees after PH0's crossing. Each slave output goes through a comparator of 10 uA with a push-pull mirror output, which gives full CMOS levels from static CML inputs, then into a NOR2.
 
-The notes bench rot_det (benches/rot_rotation.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 0.67 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the the last low and the first high reading places that instant after PH0's crossing.
+The notes bench rot_det (benches/rot_rotation.sp) drives four copies of rot_det, each from synthetic phases of 0.2 V a side around 0.67 V through 400 ohm with 30 fF a side, as a phase buffer drives them, and reads ROT over the last 1 ns of 6 ns. One run sets the four rotations of the table. Two more runs keep PH2 lagging by 90 degrees and set PH1's lag to -10, 0, 10, 20, 25, 30, 35 and 40 degrees. ROT goes high once PH1's lag passes the effective sampling instant, so the last low and the first high reading place that instant after PH0's crossing. The runs below are at commit e32f671.
 
 | rot_det bench | ROT at +45, -45, 135, -135 degrees | ROT's edge in PH1's lag |
 |---|---|---|
 | tt, 3.4 GHz | 1, 0, 0, 0 | 20 to 25 degrees |
 | tt, 4.0 GHz | 1, 0, 0, 0 | |
-| tt, 4.6 GHz | 1, 0, 0, 0 | 0 to 10 degrees |
-| ss_hot, 3.4 GHz | 1, 0, 0, 0 | 25 to 30 degrees |
+| tt, 4.6 GHz | 1, 0, 0, 0 | 10 to 20 degrees |
+| ss_hot, 3.4 GHz | 1, 0, 0, 0 | 30 to 35 degrees |
 | ss_hot, 4.6 GHz | 1, 0, 0, 0 | 10 to 20 degrees |
 | ff_cold, 3.4 GHz | 1, 0, 0, 0 | 10 to 20 degrees |
 | ff_cold, 4.6 GHz | 1, 0, 0, 0 | 0 to 10 degrees |
 
-ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 15 degrees (ss_hot, 3.4 GHz). The effective sampling instant lies later in the cycle at the lower frequency.
+ROT is high for the +45 degree rotation alone at every frequency and corner run. In that rotation PH1 crosses 45 degrees after PH0, so the decision's margin on the tight side is 45 degrees less the edge, at least 10 degrees (ss_hot, 3.4 GHz). With the phases centred on 1.0 V, as the buffers gave them with their loads on VDD (commit 6f6188c), the edges at tt, 4.6 GHz and ss_hot, 3.4 GHz lay 10 and 5 degrees earlier and the margin was 15 degrees. The effective sampling instant lies later in the cycle at the lower frequency.
 
 When PH0 stops, its coupled clock gates settle to the replica's level, both clock devices of each latch carry 20 uA, and the cross pairs (gain below 1 at 10 uA a device) lose their state. The latches fall to balance within a few nanoseconds, and ROT is then set by the comparators at zero input. With a unity mirror in both comparators that gave ROT high (1.14 V) with PH0 stopped at tt, which is the stale ROT that a dead ring would show. The second comparator's PMOS mirror is therefore twice the diode, so at balance it reads a high PH2, and ROT is low whenever the second sample has no clock. A latch output of 0.2 V a side steers the whole 10 uA and overrides the 2 to 1 ratio, but a sample taken near its phase's crossing regenerates slowly and the offset moves the decision later. The offset sits on PH2, which crosses 90 degrees after PH0 in the +45 degree rotation, and not on PH1, which crosses 45 degrees after it. Placed on PH1 it moved PH1's edge in the table above past 45 degrees at ss_hot and 3.4 GHz, so the +45 degree rotation read ROT low there (notes bench rot_det, commit d1bc4d9). With the offset on PH2 the table above is unchanged (notes bench rot_det at tt, ss_hot and ff_cold, commit d1bc4d9).
 
@@ -77,13 +77,13 @@ Every phase carries the same share of rot_det. rot_load copies the clock input o
 
 The notes bench admittance (benches/admittance.sp) drives each input and each copy by its own ideal phase of 0.2 V a side around 0.67 V at 4 GHz, with PH1 and PH2 lagging by 45 and 90 degrees, and takes the capacitance a side from the fundamental of the P side's current over the last 2 ns of 5 ns.
 
-| Input capacitance a side, 4 GHz (admittance) | tt | ss_hot | ff_cold |
+| Input capacitance a side, 4 GHz (admittance, commit e32f671) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rot_det clock input, PH0 | 9.26 fF | 9.08 fF | 9.44 fF |
+| rot_det clock input, PH0 | 9.45 fF | 9.25 fF | 9.61 fF |
 | rot_load | 9.55 fF | 9.26 fF | 9.84 fF |
-| rot_det data input, PH1 | 1.07 fF | 1.04 fF | 1.12 fF |
-| rot_det data input, PH2 | 1.29 fF | 1.25 fF | 1.34 fF |
-| rot_dload | 1.61 fF | 1.54 fF | 1.71 fF |
+| rot_det data input, PH1 | 1.14 fF | 1.13 fF | 1.16 fF |
+| rot_det data input, PH2 | 1.27 fF | 1.24 fF | 1.30 fF |
+| rot_dload | 1.52 fF | 1.46 fF | 1.61 fF |
 | div2_cml clock input | 23.49 fF | 23.20 fF | 24.39 fF |
 | div_load | 25.57 fF | 24.21 fF | 26.97 fF |
 
