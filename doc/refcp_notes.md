@@ -46,7 +46,7 @@ The model bench's pump step prints the three levels at each corner (`vmidl_v`, `
 
 ### Start-up
 
-The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same loads in two transients of 25 us. In the first, VDD and EN ramp together from 0 over 1 us. In the second, VDD is steady and EN rises at 1 us. Each figure is the time after the ramp's end or the EN edge until the node stays within 1 % of its final value (commit e32f671, the same to the printed digit as at commit 190cf8e, before VREFR).
+The notes bench bias_start (benches/bias_start.sp) runs bias_ref with the same loads in two transients of 25 us. In the first, VDD and EN ramp together from 0 over 1 us. In the second, VDD is steady and EN rises at 1 us. Each figure is the time after the ramp's end or the EN edge until the node stays within 1 % of its final value (commit e32f671, the same to the printed digit as at commit ab66972).
 
 | bias_start | VMID after the ramp | VVAR after the ramp | VMID after EN | VVAR after EN |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ VVAR is the slowest node, because its 200 pF charges through the follower. bias_
 
 The receiver has two resistively loaded NMOS pairs. Both inputs are AC-coupled through 1 pF cap_cmim and biased through 20 kohm rppd from vcm, which is 20 uA into 37.5 kohm (0.75 V) and a 2 pF cap. INN is the quiet side, and it is terminated exactly like INP off chip (50 ohm and 1 pF), so the two inputs see the same high-pass corner (8 MHz). The first stage runs at 200 uA with 2.2 kohm loads, the second at 240 uA with 1.8 kohm loads, and each gives a gain of about 3. The output swing is about 0.44 V a side with a common mode of about 0.98 V.
 
-The notes bench ref_path (benches/ref_path.sp) drives INP with a 0.8 Vpp sine through 50 ohm and 1 pF, terminates INN alike, and loads REF_CK with a sg13g2_dfrbp_1 clock pin. ref_buf takes one 20 uA unit. Each figure is the mean over ten reference cycles from 120 ns, after the input coupling has settled. The run is at commit 190cf8e, and ref_buf and cml2cmos have not changed since.
+The notes bench ref_path (benches/ref_path.sp) drives INP with a 0.8 Vpp sine through 50 ohm and 1 pF, terminates INN alike, and loads REF_CK with a sg13g2_dfrbp_1 clock pin. ref_buf takes one 20 uA unit. Each figure is the mean over ten reference cycles from 120 ns, after the input coupling has settled. The run is at commit 4b6deb4, and ref_buf and cml2cmos have not changed since.
 
 | Result (ref_path) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The delay pushing of the whole reference path is measured with a supply sine by 
 
 Two sg13g2_dfrbp_1 flip-flops with D tied high by a tie cell are clocked by REF_CK and FB_CK. A NAND2 of the two Q outputs resets both through sg13g2_dlygate4sd2_1. Q_N switches one inverter ahead of Q, so each output pair is built as follows. UP is an inv_4 of Q_N and UPB is an inv_4 of Q. Q_N carries a dummy inv_1 load, and a pair of cross-coupled inv_1 cells ties UP to UPB. The same is done on the DN side.
 
-The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF. The run is at commit 190cf8e.
+The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF. The run is at commit 4b6deb4.
 
 | Result (pfd) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -137,7 +137,7 @@ R1 (4.67 kohm) is in series with C1 (75 pF), C2 (1.75 pF) runs from VCTRL to VSS
 
 The lpf deck (benches/lpf.sp) drives both ports alike and then with VTUNE held, by .ac from 100 kHz to 2 MHz at 0.55 V, and `measure.filter_values` takes the five values from the port currents. The model bench's loop model step runs it at VMID and prints R1 and C1 (`r1_kohm`, `c1_pf`), and the notes bench lpf prints all five.
 
-| Result (notes bench lpf, commit 190cf8e) | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
+| Result (notes bench lpf, commit 4b6deb4) | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (pF) |
 |---|---|---|---|---|---|
 | tt | 4.674 | 75.02 | 1.756 | 1.999 | 0.102 |
 | ss_hot | 5.240 | 82.52 | 1.931 | 2.237 | 0.112 |

@@ -174,7 +174,7 @@ runs, because the gate-source voltage moves with the process and the weak-invers
 voltage 8 % between ss and ff at 125 C (Design failures, Regulated rail).
 
 The notes bench bias on the present bias_ref (commit e32f671) gives VMIDL, VMID, VMIDH, VG2 and the
-unit current of the bias_ref before VREFR (commit 190cf8e, Reference path, detector, pump, filter and
+unit current of the bias_ref before VREFR (commit 4b6deb4, Reference path, detector, pump, filter and
 bias) to the last printed digit at tt, ss_hot and ff_cold, and VVAR up to 2 mV higher, from its own
 pull-up reference. bias_ref's own current is 0.578, 0.561 and 0.605 mA, 63 to 76 uA more than
 before.
@@ -226,11 +226,11 @@ and their OTA. The step writes `vreg_`-named figures (model bench output): `vreg
 
 The four cores load VTUNE through their varactor channels. The notes bench vtune_ac (`make bench-notes JOB=vtune_ac`, schematic) drives VTUNE by .ac at 1 MHz with the ring at rest at band 8, biased by bias_ref, and takes the load as the current's imaginary part over the angular frequency.
 
-| vtune_ac, four cores | VTUNE 0.30 V | 0.55 V | 0.80 V |
+| vtune_ac, four cores, commit e32f671 | VTUNE 0.30 V | 0.55 V | 0.80 V |
 |---|---|---|---|
-| tt | 1.574 pF | 1.236 pF | 1.173 pF |
-| ss_hot | 1.635 pF | 1.336 pF | 1.267 pF |
-| ff_cold | 1.505 pF | 1.113 pF | 1.080 pF |
+| tt | 1.574 pF | 1.237 pF | 1.173 pF |
+| ss_hot | 1.635 pF | 1.337 pF | 1.267 pF |
+| ff_cold | 1.505 pF | 1.114 pF | 1.080 pF |
 
 At the loop's frequencies the channel nodes have settled, so the load is C_fast + C_ch. The ring step fits the same load from the charge that a 0.1 V step on a running ring takes over 16 ns (`vtune_load_pf`, `vtune_c_fast_pf`, `vtune_c_ch_pf`, `vtune_r_ch_kohm`), and those are the figures that the loop model uses. C3 in cells/lpf.spice is 0.1 pF, so that R3 with C3 and this load gives 2.4 to 3.5 ns.
 
