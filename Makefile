@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/elvox.toml
 
-.PHONY: setup test signoff loop model deck c2-sweep bench-notes table plots cpu-table clean
+.PHONY: setup test signoff loop model gain deck c2-sweep bench-notes table plots cpu-table clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -27,6 +27,10 @@ loop: setup
 SIM = signoff sim $(CONFIG) --corner $(CORNER) $(if $(AT),--at $(AT))
 model: setup
 	$(SIM) --out build/sim/model.$(CORNER)$(AT) model
+
+# the gain bench: the filter, the pump at every code, the reaching bands' ring points, then the model
+gain: setup
+	$(SIM) --out build/sim/gain.$(CORNER)$(AT) gain
 
 deck: setup
 	ELVOX_DECK=$(STEP) $(SIM) --out build/sim/$(STEP).$(CORNER)$(AT) model

@@ -466,13 +466,16 @@ def loop(corner):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "model"):
-        print("usage: python3 -m elvox.blocks loop|model", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "model", "gain"):
+        print("usage: python3 -m elvox.blocks loop|model|gain", file=sys.stderr)
         return 2
     corner = Corner()
     if argv[1] == "model":
         from elvox import model_bench
         return model_bench.main(corner, os.environ.get("ELVOX_DECK"))
+    if argv[1] == "gain":
+        from elvox import gain
+        return gain.main(corner)
     return loop(corner)
 
 

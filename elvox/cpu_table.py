@@ -8,7 +8,7 @@ from elvox.measure import MeasureError, analysis_seconds
 STEPS = (("ring_", "ring"), ("push_", "pushing"), ("divider_", "divider"), ("spur", "spur"),
          ("pump", "pump"), ("lpf", "lpf"), ("loop_band", "search"), ("loop_tune", "tune"),
          ("loop_pilot", "pilot"), ("loop_pump", "pump"), ("loop_tran", "tran"),
-         ("loop_settle", "settle"))
+         ("loop_settle", "settle"), ("gain_ring", "ring"), ("gain_pump", "pump"))
 
 
 class TableError(Exception):

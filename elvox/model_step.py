@@ -75,24 +75,16 @@ def loop_figures(filter_values, figures, logic):
     if not reaching:
         raise BenchError("no band reaches 4.0 GHz, so the loop has no bandwidth to give")
 
-    printed = {key: [] for key in ("icp_code", "bw_mhz", "peaking_db", "bw_uncal_mhz",
-                                   "peaking_uncal_db", "icp_mismatch_lock_pct",
-                                   "static_offset_ps")}
+    # bandwidth and peaking are the gain bench's; the calibrated code still sets these figures
+    printed = {key: [] for key in ("icp_code", "icp_mismatch_lock_pct", "static_offset_ps")}
     jitter = []
     spurs = []
     calibrated_params = {}
     for band in reaching:
         uncalibrated = loop_params(filter_values, figures, band, UNCALIBRATED_CODE)
-        bandwidth, peaking = model.closed_loop(uncalibrated)
-        printed["bw_uncal_mhz"].append(round(bandwidth / 1e6, 3))
-        printed["peaking_uncal_db"].append(round(peaking, 3))
-
         code = int(logic.calibrate(curve, uncalibrated, levels, band))
         calibrated = loop_params(filter_values, figures, band, code)
-        bandwidth, peaking = model.closed_loop(calibrated)
         printed["icp_code"].append(code)
-        printed["bw_mhz"].append(round(bandwidth / 1e6, 3))
-        printed["peaking_db"].append(round(peaking, 3))
         jitter.append(model.supply_jitter_ps(calibrated, figures["_push"]))
         mismatch, offset, spur = mismatch_figures(calibrated, figures, band, code)
         printed["icp_mismatch_lock_pct"].append(round(mismatch, 3))

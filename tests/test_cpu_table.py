@@ -16,14 +16,20 @@ def test_steps_and_corners_are_summed(tmp_path):
     write_log(tmp_path, "model", "tt", "push_sine", [1.5])
     write_log(tmp_path, "model", "tt", "push_base", [2.5])
     write_log(tmp_path, "loop", "ss_hot", "loop_tran", [600.0])
+    write_log(tmp_path, "gain", "tt", "gain_ring_08_vmid", [13.0])
+    write_log(tmp_path, "gain", "tt", "gain_ring_08_lock", [26.0])
+    write_log(tmp_path, "gain", "tt", "gain_pump_4", [5.5])
     totals = cpu_table.collect(tmp_path / "spec")
+    assert totals[("gain", "tt", "ring")] == pytest.approx(39.0)
+    assert totals[("gain", "tt", "pump")] == pytest.approx(5.5)
     assert totals[("model", "tt", "ring")] == pytest.approx(30.0)
     assert totals[("model", "tt", "pushing")] == pytest.approx(4.0)
     assert totals[("loop", "ss_hot", "tran")] == pytest.approx(600.0)
     text = cpu_table.report(tmp_path)
     assert "| model | tt | 0.6 |" in text
     assert "| loop | ss_hot | 10.0 |" in text
-    assert "Whole run: 10.6 CPU-minutes" in text
+    assert "| gain | tt | 0.7 |" in text
+    assert "Whole run: 11.3 CPU-minutes" in text
 
 
 def test_fault_runs_are_added(tmp_path):

@@ -568,16 +568,15 @@ def test_step_figures_per_reaching_band():
     logic = FakeLogic(code=2)
     figures = model_step.earlier_figures(earlier_results())
     printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures, logic)
-    assert printed["bw_uncal_mhz"] == [pytest.approx(3.754, abs=0.01)] * 2
-    assert printed["peaking_uncal_db"] == [pytest.approx(1.2, abs=0.05)] * 2
     assert printed["icp_code"] == [2, 2]
     assert [band for band, _ in logic.calls] == [7, 8]
     assert logic.calls[0][1] == pytest.approx(450e-6)
 
-    # code 2 is 0.8 of code 4's current
-    expected = model.closed_loop(scaled(icp=0.8))
-    assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
-    assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)
+    # bandwidth and peaking are left to the gain bench, and code 2 is 0.8 of code 4's current
+    assert not {"bw_mhz", "peaking_db", "bw_uncal_mhz", "peaking_uncal_db"} & set(printed)
+    assert printed["_params"][7].icp == pytest.approx(0.8 * TT.icp)
+    assert printed["supply_jitter_ps"] == pytest.approx(
+        max(model.supply_jitter_ps(params, PUSH) for params in printed["_params"].values()), abs=1e-3)
     assert printed["lock_time_us"] == 150.0
     assert printed["lock_bias_us"] == 20.0
     assert printed["lock_cal_us"] == 107.0
@@ -723,7 +722,7 @@ def test_step_runs_deck_and_logic(monkeypatch):
     monkeypatch.setattr(model_step.decks, "run", fake_run)
     printed = model_step.loopmodel(None, earlier_results())
     assert runs == [("lpf", {"vbias": "0.5500"}, "frequency")]
-    assert printed["bw_mhz"] == printed["bw_uncal_mhz"]
+    assert printed["icp_code"] == [4, 4]
 
 
 # phase response from a run's own start
@@ -857,6 +856,7 @@ def test_step_takes_the_channel():
     results["ring"]["_channel"] = {"c_fast": 0.03e-12, "r_ch": 2.7e3, "c_ch": 1.35e-12}
     figures = model_step.earlier_figures(results)
     printed = model_step.loop_figures(measure.filter_values(lpf_table()), figures, logic)
-    expected = model.closed_loop(dataclasses.replace(CHANNEL, c3=0.5e-12))
-    assert printed["bw_mhz"][0] == pytest.approx(expected[0] / 1e6, abs=1e-3)
-    assert printed["peaking_db"][0] == pytest.approx(expected[1], abs=1e-3)
+    calibrated = printed["_params"][7]
+    assert (calibrated.c_load, calibrated.r_ch, calibrated.c_ch) == (0.03e-12, 2.7e3, 1.35e-12)
+    assert printed["supply_jitter_ps"] == pytest.approx(
+        model.supply_jitter_ps(dataclasses.replace(CHANNEL, c3=0.5e-12), PUSH), abs=1e-3)

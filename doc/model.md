@@ -221,17 +221,14 @@ reference path, detector, pump, filter and bias (notes bench lpf).
 ## Figures
 
 The step calibrates ICP for every band that reaches 4.0 GHz with the logic's own algorithm
-(`elvox.logic.calibrate`) run on the plant, then evaluates the loop with the measured current at the
-chosen code and the band's Kvco at lock. Lists have one value for each reaching band, in the ring
-step's order.
+(`elvox.logic.calibrate`) run on the plant, then evaluates the supply jitter and the pump's mismatch
+with the measured current at the chosen code and the band's Kvco at lock. Lists have one value for
+each reaching band, in the ring step's order. The bandwidth and peaking rows are the gain bench's
+(below), so that the filter fault reruns that short bench alone.
 
 | Figure | Meaning |
 |---|---|
 | `icp_code` | ICP code chosen by the calibration |
-| `bw_mhz` | Jitter-transfer bandwidth after calibration (MHz) |
-| `peaking_db` | Jitter-transfer peaking after calibration (dB) |
-| `bw_uncal_mhz` | Bandwidth at ICP code 4 (MHz) |
-| `peaking_uncal_db` | Peaking at ICP code 4 (dB) |
 | `supply_jitter_ps` | Worst supply jitter over the reaching bands, calibrated (ps pk-pk) |
 | `icp_mismatch_lock_pct` | (I_up - I_dn) over their mean at the calibrated code and the lock voltage (%) |
 | `static_offset_ps` | Static phase offset e from that mismatch (ps, positive when the reference leads) |
