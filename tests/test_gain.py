@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -328,3 +330,61 @@ def test_bent_curve_changes_the_calibrated_bandwidth():
     ratio = (6 + bowed["icp_code"][0]) / (6 + plain["icp_code"][0])
     assert ratio == pytest.approx(243 / 183, abs=0.12)
     assert bowed["bw_mhz"][0] > 1.15 * plain["bw_mhz"][0]
+
+
+# deck parameters
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.2
+    folder = Path(".")
+
+
+def loaded_ring_table(c_fast=0.02e-12, r_ch=2.4e3, c_ch=1.3e-12, volts=0.5, step=0.1):
+    """A ring run whose VTUNE steps after the read, into C_fast and C_ch behind R_ch."""
+    from elvox import measure
+    table = ring_table(stop=gain.LOAD_AT + gain.LOAD_AFTER + 0.2e-9, vtune=volts)
+    t = table["time"]
+    vtune = volts + step * np.clip((t - gain.LOAD_AT) / gain.LOAD_RISE, 0, 1)
+    channel = measure.channel_voltage(t, vtune, r_ch * c_ch)
+    table["v(vtune)"] = vtune
+    table["i(vtune)"] = -(c_fast * np.gradient(vtune, t) + c_ch * np.gradient(channel, t))
+    return table
+
+
+def fake_decks(monkeypatch, table):
+    runs = []
+
+    def run(corner, deck, params=None, tag=None, **_):
+        runs.append((deck, dict(params), tag))
+        return table
+
+    monkeypatch.setattr(gain.decks, "run", run)
+    monkeypatch.setattr(gain.decks, "cpu_seconds", lambda folder, deck: 1.5)
+    return runs
+
+
+def test_ring_run_follows_the_named_level(monkeypatch):
+    runs = fake_decks(monkeypatch, ring_table(vtune=LEVELS["vmidh"]))
+    found = gain.ring_run(FakeCorner(), 8, "vmidh")
+    deck, params, tag = runs[0]
+    assert (deck, tag) == ("gain_ring", "gain_ring_08_vmidh")
+    assert (params["weight_vmidl"], params["weight_vmid"], params["weight_vmidh"]) == (0, 0, 1)
+    assert float(params["volts"]) == 0.0 and float(params["stop"]) == pytest.approx(gain.STOP)
+    assert found["vtune"] == pytest.approx(0.645) and found["cpu"] == 1.5
+    with pytest.raises(BenchError):
+        gain.ring_run(FakeCorner(), 8, "vmid")
+    with pytest.raises(BenchError):
+        gain.ring_run(FakeCorner(), 8, "vmidh", 0.6)
+
+
+def test_lock_run_fits_the_cores_load(monkeypatch):
+    runs = fake_decks(monkeypatch, loaded_ring_table())
+    found = gain.ring_run(FakeCorner(), 9, "lock", 0.5, gain.LOAD_STEP)
+    params = runs[0][1]
+    assert (params["weight_vmidl"], params["weight_vmid"], params["weight_vmidh"]) == (0, 0, 0)
+    assert float(params["volts"]) == 0.5 and float(params["load_step"]) == pytest.approx(0.1)
+    assert found["channel"]["c_ch"] == pytest.approx(1.3e-12, rel=0.03)
+    assert found["channel"]["r_ch"] == pytest.approx(2.4e3, rel=0.03)
+    with pytest.raises(BenchError, match="not 0.6000"):
+        gain.ring_run(FakeCorner(), 9, "lock", 0.6)

@@ -234,3 +234,13 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
 | With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
 | With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |
+
+## Gain bench
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| With the ICP code stepped every three cycles in one pump run, the charge of a cycle at a 150 ps skew moved by 55 fC over the three cycles of code 1 (tt) | The pump's replica loop settles for tens of ns after a code change | One pump run a code, started from its own operating point |
+| The pump's first cycle after the operating point read 1.2 to 2.1 fC away from the next cycle at the same skew (tt, codes 0, 4 and 7) | The first pulse finds the pump's internal nodes as the operating point left them | A first cycle at -150 ps that is not taken |
+| Pump runs with a 200 ps step read 5.5 fC at a +50 ps skew against 21.1 fC at 20 ps, and with 40 ps the effective current moved 2 to 4 % from a 10 ps run | The pulses and the replica's recovery after them need the fine step | 20 ps, within 0.7 % of the 10 ps run, as in the loop bench's pump runs |
+| Ring runs read 3.25 to 4.5 ns after the start read 0.85 to 4.15 MHz above the same runs read 8 to 10 ns, by an amount that varies with VTUNE, so that segment slopes came out up to 9 % off (tt, band 8) | The start's ripple and the varactors' bias shift have not settled | Every point read from 4.75 to 6.25 ns, within 5 % on every segment |
+| Three levels in one ring run, VTUNE stepped plainly or by twice the step for ln 2 times 3 ns: 3.8 ns after a plain step the frequency was still 9 MHz short, and after the larger step it took about 4 ns to come within 1 MHz (tt, band 8) | The varactor gates' 2.9 ns feed follows the channel's step as well as the channel's own 3 ns | One run from rest for each point, which also gives every point the same history |

@@ -6,7 +6,8 @@ are advanced exactly over one reference period, and the feedback edge moves by t
 of the oscillator's frequency. The same equations give the loop's transfer functions, its phase-step
 response and the plant that the logic's testbench closes around. The model bench's last step,
 `loopmodel` in `elvox/model_step.py`, feeds it with the block benches' figures at the corner.
-The bench's steps are listed by name in `elvox/model_bench.py`. The ring and divider steps run in
+The gain bench (last section) runs the same model on its own runs for the bandwidth and peaking
+rows. The model bench's steps are listed by name in `elvox/model_bench.py`. The ring and divider steps run in
 one lane and the pump and pushing steps in another, and then the spur and loopmodel steps run in
 turn. The lanes run side by side only when the bench is given two cores. signoff gives each bench
 one core (OMP_NUM_THREADS=1), so under signoff the bench simulates one deck at a time, and so does
@@ -256,3 +257,105 @@ follows.
 The bias wait is set by bias_ref's start at ss, 1.14 V and -40 C, and the calibration's two 8192-cycle
 windows by the resolution of the chord. Counting a faster clock than Q4 in the calibration would shorten
 its windows in proportion, which the controller does not do yet.
+
+## Gain bench
+
+The bandwidth and peaking rows come from the gain bench (`elvox/gain.py`, run as
+`python3 -m elvox.blocks gain`, or `make gain CORNER=tt` while designing). It simulates at the
+corner only what the loop gain depends on and then evaluates the same sampled model after the
+logic's own calibration, so that the filter fault reruns a few CPU-minutes a corner instead of the
+model bench. It shares no run with the model or loop bench. Its ring runs form one lane and its
+pump and filter runs another, side by side only when the bench is given two cores.
+
+| Run | Deck | Circuit | Gives |
+|---|---|---|---|
+| filter | `lpf` | lpf alone, biased at VMID | R1, C1, C2, R3 and C3 by .ac, as the loopmodel step reads them |
+| pump, one a code | `gain_pump` | bias_ref, pfd and cp, VCTRL held at bias_ref's VMID by a follower, REF_CK and FB_CK from kit inverters driven through 200 ohm, ICP from VDD through 100 ohm | The charge into VCTRL of one reference cycle at each of the skews -150, 0 and +150 ps, after a first cycle at -150 ps. The slope of charge against the skew measured at the detector's inputs is the effective current (`measure.pump_gain`), and bias_ref gives VMIDL, VMID and VMIDH |
+| ring, one a band and tuning voltage | `gain_ring` | bias_ref, vreg, vco_ring and ph_tree with the first div2_cml and 30 fF a side on every phase, BAND and RING_EN from VDD through 100 ohm, the band set before the operating point | PH0's drain frequency from 4.75 to 6.25 ns after the start from every tank, with VTUNE driven by a follower to bias_ref's VMIDL, VMID or VMIDH in the same deck, or to a set voltage (0.30 V, 0.80 V, the lock point) |
+
+The code can't be stepped within one pump run, because the replica loop takes tens of ns to
+settle after a code change. The first cycle after the operating point reads about 2 fC away from
+the following ones at the same skew, so it is not taken.
+
+The reaching bands are found by bisection. As the logic's search does, each bit of the code is
+set from the top and kept while the ring reaches 4.0 GHz at VMID, which gives the last band that
+does. That band and the faster ones lock below VMID, and the search goes down from it while a
+band's VMIDL point, or else its 0.30 V point, is at 4.0 GHz or below. The slower bands lock above
+VMID and the search goes up while a band's VMIDH point, or else its 0.80 V point, is at 4.0 GHz or
+above. The first band on each side that fails bounds the list. A higher code that is not slower
+than a lower one at any voltage read at both stops the bench. Every reaching band is then read at
+VMIDL, VMID and VMIDH, and at the lock point estimated from its points by linear interpolation.
+The slope at lock is the derivative at the lock run's voltage of the quadratic through that run
+and the two points nearest to it that lie 30 mV or more away. The lock voltage is then moved by
+the lock run's own error over that slope (`vtune_lock_v`). The first lock run steps VTUNE by
+0.1 V after its reading and fits the cores' load C_fast, R_ch and C_ch over the next 6 ns
+(`measure.channel_load`).
+
+Every point is a run from rest read over the same window, so the rail's recovery from the ring's
+start (it sags about 20 mV and recovers over 20 to 25 ns) and the varactors' bias shift are
+common to all of them. The chords and slopes still move with the read time. At tt, band 8, the
+chord from 0.50 to 0.60 V read 184, 186, 194 and 201 MHz/V over 3.25 to 4.5, 4.75 to 6.25, 8 to
+10 and 22 to 24 ns (gain_ring runs held 24 ns, schematic). The calibrated loop gain goes with
+Kvco at lock over the chord, so a scale common to both cancels, and their ratio moves less. Over
+0.30 to 0.80 V in 0.1 V segments, the 4.75 to 6.25 ns window reads each segment's slope within 5 %
+of the runs read from 8 to 10 ns, where the 3.25 to 4.5 ns window of the ring step is up to 9 %
+off (the chord from 0.545 to 0.70 V 5.5 % low). The uncalibrated figures carry the whole scale. The ring runs use the ring step's trapezoidal
+rule and 5 ps maximum step.
+
+The model is `LoopParams` from the filter, the cores' load, the slope at lock and the pump's
+current at the code, evaluated by `model.closed_loop`. The calibration is `logic.calibrate`, the
+RTL in Icarus closed around the plant, with code 4's current and the band's own hold levels. Its
+tuning curve for the band is the band's measured points (hold levels, lock point and any window
+end). Its sequence counts codes 0 and 15 in the ring check, so every other code gets the nearest
+reaching band's points moved by the mean band step, fitted to the VMID readings of the search.
+
+| Printed | Meaning |
+|---|---|
+| `bw_mhz`, `peaking_db` | Bandwidth (MHz) and peaking (dB) of the jitter transfer at the calibrated code, one value a reaching band (rows bandwidth and peaking) |
+| `icp_code` | ICP code chosen by the logic's calibration, one a reaching band |
+| `bw_uncal_mhz`, `peaking_uncal_db` | The same at ICP code 4 |
+| `reach_band` | The reaching bands, in increasing code, the order of every list below |
+| `ring_vmidl_ghz`, `ring_vmid_ghz`, `ring_vmidh_ghz` | Frequency at each hold level |
+| `ring_lock_v`, `ring_lock_ghz` | The lock run's VTUNE and frequency |
+| `vtune_lock_v`, `kvco_lock_mhz_per_v` | Lock voltage and slope at lock, the Kvco of the model |
+| `chord_vmidl_vmid_mhz_per_v`, `chord_vmid_vmidh_mhz_per_v` | The two chords that the calibration can count |
+| `ring_run_band`, `ring_run_v`, `ring_run_ghz` | Every ring run in the order run: band, VTUNE and frequency |
+| `band_step_mhz` | Mean band step from the search's VMID readings |
+| `c_fast_pf`, `c_ch_pf`, `r_ch_kohm` | The cores' load on VTUNE |
+| `vmidl_v`, `vmid_v`, `vmidh_v` | bias_ref's hold levels in the code 4 pump run |
+| `icp_ua`, `pump_offset_fc` | Effective current and charge at zero skew at codes 0 to 7 |
+| `r1_kohm`, `r3_kohm`, `c1_pf`, `c2_pf`, `c3_pf` | Filter values |
+| `ring_cpu_s`, `pump_cpu_s`, `lpf_cpu_s`, `cpu_s` | ngspice analysis time of the bench's decks |
+
+The bench at the three corners, each run alone with `signoff sim` at commit af92cff (schematic
+blocks, model and the logic's RTL), gave the figures below. Each list has one value for each
+reaching band. The CPU time is ngspice's analysis time on a machine that other simulations shared.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Reaching bands | 8, 9 | 6, 7 | 10, 11 |
+| VMIDL, VMID, VMIDH (V) | 0.4157, 0.5447, 0.6445 | 0.4489, 0.5881, 0.6948 | 0.3897, 0.5104, 0.6040 |
+| Lock voltage (V) | 0.5058, 0.7009 | 0.4833, 0.6637 | 0.4175, 0.6101 |
+| Slope at lock (MHz/V) | 193.0, 158.1 | 220.3, 181.9 | 178.2, 151.8 |
+| Chord VMIDL to VMID (MHz/V) | 195.1, 191.8 | 216.1, 214.5 | 171.0, 168.7 |
+| Chord VMID to VMIDH (MHz/V) | 179.5, 177.4 | 193.2, 186.3 | 161.5, 155.0 |
+| Pump at codes 0, 4, 7 (uA) | 271.9, 446.1, 579.5 | 272.9, 440.0, 568.0 | 281.7, 467.3, 613.2 |
+| ICP code | 4, 5 | 3, 4 | 7, 7 |
+| `bw_mhz` | 2.972, 2.669 | 3.460, 3.134 | 3.372, 2.873 |
+| `peaking_db` | 1.481, 1.585 | 1.193, 1.262 | 1.583, 1.756 |
+| `bw_uncal_mhz` | 2.972, 2.428 | 3.837, 3.134 | 2.582, 2.226 |
+| Ring runs, accepted time points of all decks | 13, 33525 | 12, 29529 | 13, 35024 |
+| `cpu_s` (ring, pump) | 241.3 (191.9, 49.4) | 190.5 (141.0, 49.5) | 284.0 (218.2, 65.8) |
+
+The model bench of run J gave 3.060 and 2.921 MHz at tt, 3.456 and 3.350 at ss_hot and 3.017 and
+2.839 at ff_cold. Its slopes at lock agree within 3 %, and its figures are those of a code one
+step higher at tt band 9 and ss_hot band 7 and one step lower at ff_cold band 10: with those codes
+the gain bench's own parts give 2.916 MHz at tt band 9, 3.456 at ss_hot band 7 and 3.110 at
+ff_cold band 10 (model only). Run J's chords were interpolated at the hold levels from a curve read
+3.25 to 4.5 ns after each start, where the upper chord reads about 5 % low. At ff_cold both bands
+take the pump's largest code, and band 11's chord asks for about 13.8 of the pump's units (6 plus
+the code) where the largest code gives 13.
+
+With the filter fault (R1 a decade low) on a copy of the tree, the bench at tt gave 15.917 and
+16.355 dB of peaking and 1.470 and 1.393 MHz (`signoff sim`, gain bench, schematic and model,
+249.7 CPU-seconds), so the peaking and bandwidth rows fail.
