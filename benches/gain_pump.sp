@@ -3,8 +3,8 @@
 .param skew_a=-150p
 .param skew_b=0
 .param skew_c=150p
-.param first=2n
-.param stop=30.1n
+.param first=0.5n
+.param stop=28.6n
 .param step=20p
 .csparam stop={stop}
 .csparam step={step}
