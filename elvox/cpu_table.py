@@ -11,7 +11,7 @@ from elvox.measure import MeasureError, accepted_points, analysis_seconds
 STEPS = (("ring_", "ring"), ("push_", "pushing"), ("divider_", "divider"), ("spur", "spur"),
          ("pump", "pump"), ("lpf", "lpf"), ("loop_band", "search"), ("loop_tune", "tune"),
          ("loop_pilot", "pilot"), ("loop_pump", "pump"), ("loop_tran", "tran"),
-         ("loop_settle", "settle"))
+         ("loop_settle", "settle"), ("gain_ring", "ring"), ("gain_pump", "pump"))
 
 TRANSIENT = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
 ASKS_POINTS = re.compile(r"^\s*rusage\b[^\n]*\baccept\b", re.IGNORECASE | re.MULTILINE)

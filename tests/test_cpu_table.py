@@ -78,6 +78,17 @@ def test_a_deck_whose_branch_ran_no_transient_has_none(tmp_path):
     assert "| model | tt | c2_15f_tank | 3 | no transient | no transient |" in text
 
 
+def test_gain_bench_folders_are_named_by_step(tmp_path):
+    write_report(tmp_path)
+    write_run(tmp_path, "gain", "tt", "gain_ring_08_vmid", [13.0], 2000)
+    write_run(tmp_path, "gain", "tt", "gain_ring_08_lock", [26.0], 4000)
+    write_run(tmp_path, "gain", "tt", "gain_pump_4", [5.5], 1000)
+    totals = cpu_table.collect(tmp_path / "spec")
+    assert totals[("gain", "tt", "ring")].seconds == pytest.approx(39.0)
+    assert totals[("gain", "tt", "ring")].points == 6000
+    assert totals[("gain", "tt", "pump")].seconds == pytest.approx(5.5)
+
+
 def test_fault_runs_are_added(tmp_path):
     write_report(tmp_path)
     write_run(tmp_path, "model", "tt", "spur", [60.0], 2000)
