@@ -95,7 +95,8 @@ While designing, one bench runs at one corner:
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | The loop bench (settling and transistor runs) |
+| `make loop CORNER=tt` | The loop bench (settling run and the paired transistor runs) |
+| `make gain CORNER=tt` | The gain bench: filter, pump at every ICP code, hold levels and the reaching bands' ring points, then the model's bandwidth and peaking after the logic's calibration |
 | `make model CORNER=ss_hot` | The model bench: ring, pump, spur, divider, pushing and vreg steps, then the loop model |
 | `make deck STEP=pump CORNER=ff_cold` | One step of the model bench (`STEP=vreg` runs the rail alone at 5 and 25 mA) |
 | `make deck STEP=divider CORNER=ss_hot AT=temp=-40` | The same at a crossing (`AT=vdd=1.14`, `AT=temp=125` and so on) |
