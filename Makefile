@@ -22,7 +22,8 @@ signoff: setup
 loop: setup
 	$(SIM) --out build/sim/loop.$(CORNER)$(AT) loop
 
-# the model bench, or one of its steps (make deck STEP=pump CORNER=ss_hot AT=temp=-40)
+# the model bench, or some of its steps in order (make deck STEP=pump CORNER=ss_hot AT=temp=-40,
+# make deck STEP=ring,pump,spur)
 # each target runs in its own folder, so that runs at other corners or steps go on beside it
 SIM = signoff sim $(CONFIG) --corner $(CORNER) $(if $(AT),--at $(AT))
 model: setup

@@ -16,6 +16,9 @@ xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp
 vctrl vctrl 0 {vctrl}
 
+* the detector starts cleared, as it rests between edges
+.ic v(xpfd.upq)=0 v(xpfd.dnq)=0
+
 * clocks at 125 MHz, each a kit inverter driven through 200 ohm; FB_CK rises skew after REF_CK
 vref ref_s 0 pulse({vdd} 0 {first} 30p 30p 3.97n 8n)
 rref ref_s ref_in 200

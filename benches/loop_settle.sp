@@ -81,7 +81,7 @@ rfbp fbps fbp 500
 rfbn fbns fbn 500
 cfbp fbp 0 10f
 cfbn fbn 0 10f
-.ic v(dev)=0
+.ic v(dev)=0 v(xpfd.upq)=0 v(xpfd.dnq)=0
 
 .control
 set num_threads=1

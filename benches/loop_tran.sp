@@ -68,7 +68,7 @@ ven ring_en_s 0 {vdd}
 ren ring_en_s ring_en 100
 
 * control voltage preset; in lock the detector rests between edges, so its flip-flops start cleared
-.ic v(vtune)={vtune} v(vctrl)={vtune} v(xpll.xpfd.xffup.net5)=0 v(xpll.xpfd.xffdn.net5)=0
+.ic v(vtune)={vtune} v(vctrl)={vtune} v(xpll.xpfd.upq)=0 v(xpll.xpfd.dnq)=0
 
 * ring and divider starts
 * A symmetric CML divider rests at its balance point in simulation, where noise would tip it on

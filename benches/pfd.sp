@@ -1,4 +1,4 @@
-* elvox notes: detector reset, output widths and alignment
+* elvox notes: detector pulse, reset timer, output widths and alignment
 .param skew=0
 
 vdd vdd 0 {vdd}
@@ -17,13 +17,16 @@ cupb upb 0 8f
 cdn dn 0 8f
 cdnb dnb 0 8f
 
+* the detector starts cleared, as it rests between edges
+.ic v(xpfd.upq)=0 v(xpfd.dnq)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 26n 0 2p
 rusage time
-wrdata pfd.txt v(ref_ck) v(fb_ck) v(up) v(upb) v(dn) v(dnb) v(xpfd.rst) v(xpfd.rstb)
+wrdata pfd.txt v(ref_ck) v(fb_ck) v(up) v(upb) v(dn) v(dnb) v(xpfd.upq) v(xpfd.dnq) v(xpfd.rst)
 quit
 .endc
 .end

@@ -49,7 +49,7 @@ rsel1 hold_sel1_s hold_sel1 100
 * The filter starts charged to VMID, so no long settle is simulated. In lock the detector
 * rests between edges, so its flip-flops start cleared.
 .ic v(vctrl)={vmid} v(vtune)={vmid} v(xlpf.zero)={vmid}
-.ic v(xpfd.xffup.net5)=0 v(xpfd.xffdn.net5)=0
+.ic v(xpfd.upq)=0 v(xpfd.dnq)=0
 
 .control
 set num_threads=1

@@ -1366,6 +1366,81 @@ def pulse_widths(t, v, level, start=0.0, least=1, high=True):
     return np.array(widths)
 
 
+def shortest_pulse(t, v, level, start=0.0, least=2):
+    """Width of the shortest whole pulse of v above level that begins after start."""
+    return float(np.min(pulse_widths(t, v, level, start, least)))
+
+
+def cycle_pulses(t, v, level, first, period, count):
+    """Width of the one whole pulse of v above level that rises in each of count cycles.
+
+    Cycle k runs from half a period before first + k period to half a period after it. A cycle
+    with no pulse rising in it, or with two, fails.
+    """
+    if count < 1 or not period > 0:
+        raise MeasureError(f"{count} cycles of {period:g} s are not a record")
+    pairs = _next_after(crossings(t, v, level, True), crossings(t, v, level, False), 0.0)
+    widths = []
+    for k in range(count):
+        begin = first + (k - 0.5) * period
+        inside = [width for moment, width in pairs if begin <= moment < begin + period]
+        if len(inside) != 1:
+            raise MeasureError(f"cycle {k} from {begin:g} s holds {len(inside)} whole pulses, one is needed")
+        widths.append(inside[0])
+    return np.array(widths)
+
+
+def charge_linearity(skews, charges, inner):
+    """Pump gain (A) over every skew and over those within inner of zero, the line's charge (C) at
+    zero skew, and the charges' largest distance (C) from that line.
+
+    skews are the feedback edge less the reference edge (s, positive while the reference leads),
+    one for each charge into VCTRL. A dead zone flattens the charge around zero, so that the inner
+    gain falls below the whole one. UP and DN acting the wrong way make the gain negative and fail.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape:
+        raise MeasureError(f"{skews.size} skews and {charges.size} charges do not pair up")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a skew or charge is not finite")
+    near = np.abs(skews) <= inner
+    if len(set(skews[near])) < 3 or skews[near].min() >= 0 or skews[near].max() <= 0:
+        raise MeasureError(f"three skews or more within {inner:g} s, on both sides of zero, are needed")
+    if skews[~near].size == 0 or skews[~near].min() >= 0 or skews[~near].max() <= 0:
+        raise MeasureError(f"skews beyond {inner:g} s on both sides are needed")
+    gain, offset = np.polyfit(skews, charges, 1)
+    if gain <= 0:
+        raise MeasureError(f"the charge falls as the reference leads ({gain * 1e6:.1f} uA): "
+                           f"UP and DN act the wrong way")
+    inner_gain = np.polyfit(skews[near], charges[near], 1)[0]
+    residual = float(np.max(np.abs(charges - (gain * skews + offset))))
+    return float(gain), float(inner_gain), float(offset), residual
+
+
+def turn_on_times(t, control, current, level, full, start=0.0, fraction=0.9):
+    """Delay from each rising crossing of control after start until current first reaches
+    fraction of full, inside the same pulse of control. A pulse in which it never does fails.
+    """
+    if not full > 0 or not 0 < fraction <= 1:
+        raise MeasureError(f"a full current of {full:g} A and a fraction of {fraction:g} are not a target")
+    t, current = _pair(t, current)
+    target = fraction * full
+    pulses = _next_after(crossings(t, control, level, True), crossings(t, control, level, False), start)
+    if not pulses:
+        raise MeasureError(f"no whole pulse of the control after {start:g} s")
+    delays = []
+    for moment, width in pulses:
+        inside = np.nonzero((t >= moment) & (t <= moment + width) & (current >= target))[0]
+        if len(inside) == 0:
+            raise MeasureError(f"the current stays below {target:g} A in the pulse at {moment:g} s")
+        k = inside[0]
+        reached = t[k] if k == 0 or current[k - 1] >= target else \
+            t[k - 1] + (target - current[k - 1]) / (current[k] - current[k - 1]) * (t[k] - t[k - 1])
+        delays.append(float(max(reached, moment) - moment))
+    return np.array(delays)
+
+
 def transition_times(t, v, low, high, rising=True, start=0.0):
     """Time of each edge after start from low to high (rising) or from high to low (falling)."""
     if not high > low:

@@ -49,12 +49,16 @@ def run_lane(lane, corner, results):
 
 
 def main(corner, only=None):
-    if only and only not in STEPS and only not in NAMED_ONLY:
+    # only names one step, or several with commas between them, run in that order
+    wanted = [name for name in (only or "").split(",") if name]
+    unknown = [name for name in wanted if name not in STEPS and name not in NAMED_ONLY]
+    if unknown:
         known = " ".join([*STEPS, *NAMED_ONLY])
-        raise BenchError(f"no model-bench step {only!r} (steps: {known})")
+        raise BenchError(f"no model-bench step {' '.join(unknown)!r} (steps: {known})")
     results = {}
-    if only:
-        run_step(only, corner, results)
+    if wanted:
+        for name in wanted:
+            run_step(name, corner, results)
         return 0
     with ThreadPoolExecutor(max_workers=decks.workers(len(LANES))) as pool:
         for lane in [pool.submit(run_lane, lane, corner, results) for lane in LANES]:

@@ -232,11 +232,16 @@ def pfd(corner):
         dn = float(np.mean(measure.pulse_widths(t, signal("dn"), half, start=PFD_START)))
         figures[f"pfd_{name}_up_dn_ps"] = [round(up * 1e12, 1), round(dn * 1e12, 1)]
         if name == "in_phase":
-            figures["pfd_reset_delay_ps"] = round(float(np.mean(measure.edge_delays(
-                t, signal("xpfd.rst"), signal("xpfd.rstb"), half, half, False, False, PFD_START,
+            for side in ("up", "dn"):
+                figures[f"pfd_pulse_{side}_ps"] = round(
+                    measure.shortest_pulse(t, signal(side), half, PFD_START) * 1e12, 1)
+            figures["pfd_loop_ps"] = round(float(np.mean(measure.pulse_widths(
+                t, signal("xpfd.upq"), half, start=PFD_START))) * 1e12, 1)
+            figures["pfd_timer_ps"] = round(float(np.mean(measure.edge_delays(
+                t, signal("xpfd.dnq"), signal("xpfd.rst"), half, half, start=PFD_START,
                 limit=2e-9))) * 1e12, 1)
             figures["pfd_reset_pulse_ps"] = round(float(np.mean(measure.pulse_widths(
-                t, signal("xpfd.rstb"), half, high=False, start=PFD_START))) * 1e12, 1)
+                t, signal("xpfd.rst"), half, start=PFD_START))) * 1e12, 1)
             figures["pfd_ck_to_up_ps"] = round(float(np.mean(measure.edge_delays(
                 t, signal("ref_ck"), signal("up"), half, half, start=PFD_START, limit=2e-9))) * 1e12, 1)
             skews = np.concatenate([measure.crossing_skew(t, signal(a), signal(b), half, PFD_START)
@@ -244,6 +249,98 @@ def pfd(corner):
             figures["pfd_pair_skew_ps"] = round(float(np.max(np.abs(skews))) * 1e12, 1)
     figures["pfd_cpu_s"] = cpu(corner, *runs)
     return figures
+
+
+# dead zone: the product's detector into the pump at code 4, one skew a reference cycle, the first
+# cycles at zero skew so that the replica loop is periodic before the skews are read
+DEADZONE_SKEWS = (0, 0, -40e-12, -20e-12, -10e-12, 0, 10e-12, 20e-12, 40e-12)
+DEADZONE_LEAD = 2
+DEADZONE_FIRST = 6e-9
+DEADZONE_INNER = 15e-12
+DEADZONE_SKEW_TOLERANCE = 2e-12
+TURN_ON_FRACTION = 0.9
+SWITCHES = {"up": ("@n.xcp.xmpo.nsg13_lv_pmos[ids]", "@n.xcp.xmpd.nsg13_lv_pmos[ids]"),
+            "dn": ("@n.xcp.xmno.nsg13_lv_nmos[ids]", "@n.xcp.xmnd.nsg13_lv_nmos[ids]")}
+PERIOD = 8e-9
+
+
+@job("deadzone")
+def deadzone(corner):
+    params = {f"s{k + 1}": f"{skew:.6g}" for k, skew in enumerate(DEADZONE_SKEWS)}
+    params["first"] = f"{DEADZONE_FIRST:.6g}"
+    table = decks.run(corner, "deadzone", params=params)
+    t = measure.column(table, "time")
+    half = corner.vdd / 2
+    count = len(DEADZONE_SKEWS)
+    skews = np.array(DEADZONE_SKEWS[DEADZONE_LEAD:])
+
+    # the clocks must carry the skews asked for
+    ref_edges = measure.crossings(t, measure.column(table, "v(ref_ck)"), half)
+    fb_edges = measure.crossings(t, measure.column(table, "v(fb_ck)"), half)
+    if len(ref_edges) != count or len(fb_edges) != count:
+        raise BenchError(f"{len(ref_edges)} REF_CK and {len(fb_edges)} FB_CK edges, {count} expected")
+    applied = (fb_edges - ref_edges)[DEADZONE_LEAD:]
+    if np.max(np.abs(applied - skews)) > DEADZONE_SKEW_TOLERANCE:
+        raise BenchError(f"the clocks' skews are {np.round(applied * 1e12, 1)} ps, "
+                         f"not {np.round(skews * 1e12, 1)}")
+
+    # charge into VCTRL, each cycle centred on its reference edge
+    charges = measure.cycle_charges(t, measure.column(table, "i(evctrl)"), DEADZONE_FIRST, PERIOD,
+                                    count)[DEADZONE_LEAD:]
+    gain, inner, offset, residual = measure.charge_linearity(applied, charges, DEADZONE_INNER)
+
+    # pulses at the pump's inputs, and the switch currents' turn-on inside them
+    start = DEADZONE_FIRST + (DEADZONE_LEAD - 0.5) * PERIOD
+    widths, turn_on = {}, {}
+    for side, (on, dump) in SWITCHES.items():
+        control = measure.column(table, f"v({side})")
+        widths[side] = measure.cycle_pulses(t, control, half, DEADZONE_FIRST, PERIOD, count)[DEADZONE_LEAD:]
+        current = np.abs(measure.column(table, on))
+        resting = np.abs(measure.column(table, dump))
+        delays = []
+        for k in range(DEADZONE_LEAD, count):
+            edge = DEADZONE_FIRST + k * PERIOD
+            full = measure.time_mean(t, resting, edge - 2e-9, edge - 1e-9)
+            delays.append(float(np.max(measure.turn_on_times(
+                t[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)],
+                control[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)],
+                current[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)], half, full,
+                fraction=TURN_ON_FRACTION))))
+        turn_on[side] = max(delays)
+    zero = skews == 0
+    shortest = min(float(np.min(widths[side])) for side in widths)
+    figures = {
+        "deadzone_skew_ps": [round(value * 1e12, 1) for value in applied],
+        "deadzone_charge_fc": [round(value * 1e15, 3) for value in charges],
+        "deadzone_icp_ua": round(gain * 1e6, 1),
+        "deadzone_inner_ratio": round(inner / gain, 3),
+        "deadzone_offset_fc": round(offset * 1e15, 3),
+        "deadzone_residual_fc": round(residual * 1e15, 3),
+        "deadzone_pulse_up_dn_ps": [round(float(np.min(widths[side][zero])) * 1e12, 1) for side in ("up", "dn")],
+        "deadzone_shortest_ps": round(shortest * 1e12, 1),
+        "pump_turn_on_ps": [round(turn_on[side] * 1e12, 1) for side in ("up", "dn")],
+        "deadzone_margin_ps": round((shortest - max(turn_on.values())) * 1e12, 1),
+        "deadzone_vctrl_v": round(measure.time_mean(t, measure.column(table, "v(vctrl)"), t[-1] - PERIOD, t[-1]), 4),
+        "deadzone_cpu_s": cpu(corner, ("deadzone", "deadzone")),
+    }
+    return figures
+
+
+# the loop bench's pump runs (benches/loop_pump.sp) at code 4, VCTRL at 0.55 V
+
+PUMP_PULSE_VCTRL = 0.55
+
+
+@job("pump_pulse")
+def pump_pulse(corner):
+    from elvox import blocks
+    pump = blocks.pump_charge(corner, PUMP_PULSE_VCTRL, 4)
+    return {
+        "pump_pulse_icp_ua": round(pump["icp"] * 1e6, 2),
+        "pump_pulse_offset_fc": round(pump["offset"] * 1e15, 3),
+        "pump_pulse_vmid_v": round(pump["levels"]["vmid"], 4),
+        "pump_pulse_cpu_s": round(pump["cpu"], 1),
+    }
 
 
 # clock chain

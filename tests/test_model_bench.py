@@ -60,6 +60,14 @@ def test_named_step_runs_alone(monkeypatch):
     assert runs == ["pump", "c2"]
 
 
+def test_listed_steps_run_in_their_order(monkeypatch):
+    runs = fake_steps(monkeypatch, ["ring", "pump", "spur", "loopmodel"])
+    model_bench.main(None, "ring,pump,spur")
+    assert runs == ["ring", "pump", "spur"]
+    with pytest.raises(BenchError, match="nostep"):
+        model_bench.main(None, "ring,nostep")
+
+
 def test_unknown_step_fails(monkeypatch):
     fake_steps(monkeypatch, ["ring", "pump"])
     with pytest.raises(BenchError, match="nostep"):
