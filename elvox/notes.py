@@ -290,7 +290,6 @@ def deadzone(corner):
     gain, inner, offset, residual = measure.charge_linearity(applied, charges, DEADZONE_INNER)
 
     # pulses at the pump's inputs, and the switch currents' turn-on inside them
-    start = DEADZONE_FIRST + (DEADZONE_LEAD - 0.5) * PERIOD
     widths, turn_on = {}, {}
     for side, (on, dump) in SWITCHES.items():
         control = measure.column(table, f"v({side})")
@@ -300,12 +299,11 @@ def deadzone(corner):
         delays = []
         for k in range(DEADZONE_LEAD, count):
             edge = DEADZONE_FIRST + k * PERIOD
+            # the dump-side switch carries the source's whole current before the pulse
             full = measure.time_mean(t, resting, edge - 2e-9, edge - 1e-9)
+            cycle = (t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)
             delays.append(float(np.max(measure.turn_on_times(
-                t[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)],
-                control[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)],
-                current[(t > edge - PERIOD / 2) & (t < edge + PERIOD / 2)], half, full,
-                fraction=TURN_ON_FRACTION))))
+                t[cycle], control[cycle], current[cycle], half, full, fraction=TURN_ON_FRACTION))))
         turn_on[side] = max(delays)
     zero = skews == 0
     shortest = min(float(np.min(widths[side])) for side in widths)

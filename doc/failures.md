@@ -234,3 +234,13 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
 | With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
 | With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |
+
+## Detector's shortest pulse
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| With the kit flip-flops and the delay gate, UP and DN were 551, 771 and 399 ps wide in lock at tt, ss_hot and ff_cold (notes bench pfd, run J's cell) | The pulse is a chain of gate delays, and a gate delay moves by 1.39 and 0.72 times at ss_hot and ff_cold (four fanout-3 inverters: 184, 255 and 132 ps), so no gate-delay loop fits 200 to 250 ps at every corner | The reset runs through an rppd and MOS-capacitor ramp, and each output rises only after a blanking delay of kit inverters, so the gate delays of the loop and the delay cancel |
+| A first timer with a balanced detector inverter (1.5/0.75 um) took 199 ps from the ramp's midpoint to RST at tt, and 1.36, 0.73 and 1.47 times that at ss_hot, ff_cold and ss, -40 C (hand runs) | The ramp is slow where it crosses the trip, so the detector behaves as a gate delay with a slow input | An nmos-heavy detector (0.4/2 um) that trips near the threshold, with a feedback nmos that snaps the ramp |
+| With the blanking delay, UP minus DN grew 1.235 times the skew at ss_hot (1.05 at tt), so the pump's charge a cycle rose with it | UP's gate had 0.74 um series pull-downs into an inv_4, and its node had not settled when the 230 ps pulse ended, so the earlier side fell later | A 1.1/1.5 um gate for UP and a nand2_2 for UPB, sized for equal crossings: 1.025 (ss_hot) and 1.010 (tt) on the pfd alone |
+| The earlier side's blanking delay was 2 ps shorter than the later side's at 40 ps of skew (ss_hot) | The timer's NAND sat on Q, and the later side's setting kicked the earlier Q through its gate while the delay's first stages switched | The timer's NAND is driven from inverters on Q's complement |
+| The operating point of the loop bench's pump deck failed at tt and ss_hot (and ss, -40 C) with the new detector, every node NaN after gmin and source stepping. With the kit flip-flops it failed at ss, -40 C only | The detector's latches and its reset loop give Newton several solutions from an all-zero start | The decks that hold the detector (loop_pump, loop_settle, pfd, deadzone) start its flip-flops cleared through .ic on upq and dnq, as spur and the transistor run already did |

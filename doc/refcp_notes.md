@@ -75,20 +75,49 @@ The delay pushing of the whole reference path is measured with a supply sine by 
 
 ## pfd
 
-Two sg13g2_dfrbp_1 flip-flops with D tied high by a tie cell are clocked by REF_CK and FB_CK. A NAND2 of the two Q outputs resets both through sg13g2_dlygate4sd2_1. Q_N switches one inverter ahead of Q, so each output pair is built as follows. UP is an inv_4 of Q_N and UPB is an inv_4 of Q. Q_N carries a dummy inv_1 load, and a pair of cross-coupled inv_1 cells ties UP to UPB. The same is done on the DN side.
+The detector is two flip-flops of kit transistors (pfd_ff) and a reset timer. Each flip-flop has D tied high: its master latch arms while CK is low, its slave sets Q on CK's rising edge, and RST clears both, Q through one 2 um NMOS in about 50 ps at tt. The master sees CK two inverters after the slave's set gate does, so the set gate is already off when the master re-arms on CK's falling edge. When both flip-flops are set, a NAND of inverters on their Q complements pulls the timer's node (ramp) down through an rppd of 5.73 kohm into a 2/1.5 um NMOS gate capacitor. The ramp falls with a time constant of about 270 ps at tt until an nmos-heavy inverter (0.4/2 um) trips near the NMOS threshold, and two inverters then drive RST. Each Q stays high for 630 to 1000 ps.
 
-The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF.
+UP rises only 17 kit inverters after its flip-flop's Q and falls with Q, and so does DN, so the output pulse is the reset loop less this blanking delay. A pulse made of gate delays alone moves by 1.39 and 0.72 times at ss_hot and ff_cold, which no window of 200 to 250 ps can hold. In the difference the gate delays of the loop and of the blanking delay cancel to first order, and what is left is the ramp. Its rppd and its thin-oxide capacitor move in opposite directions with the process (RC +5.7 % at ss_hot, -5.4 % at ff_cold), and a trip near the NMOS threshold ends the ramp early where thresholds are high, which offsets the slow, cold, low-supply crossing. In lock both outputs carry the same pulse, and with a skew the earlier side's pulse is longer by the skew.
 
-| Result (pfd) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Reset delay, NAND output to RESET_B | 213.2 ps | 298.8 ps | 154.8 ps |
-| RESET_B low pulse | 473.5 ps | 667.8 ps | 343.6 ps |
-| UP and DN width, edges in phase | 551.0, 550.9 ps | 771.4, 771.2 ps | 398.9, 398.8 ps |
-| UP and DN width, REF_CK 200 ps early | 736.3, 535.7 ps | 951.2, 750.6 ps | 588.2, 387.7 ps |
-| Largest crossing skew, UP against UPB and DN against DNB | 4.1 ps | 7.5 ps | 2.4 ps |
-| REF_CK to UP | 255.6 ps | 354.7 ps | 183.6 ps |
+UP is an inv_4 of a NAND of Q and its delayed copy. UPB is an inv_4 of an inv_2 of a second NAND (nand2_2), which has a light load. UP's NAND (1.1 um series NMOS, 1.5 um PMOS) is sized so that both crossings of UP and UPB meet within 3 ps, and a cross-coupled pair of inv_1 cells holds them together. Every output node settles well inside the pulse: with a slower UP gate (0.74 um pull-downs) the earlier side's output fell later, and UP minus DN grew 1.235 times the skew at ss_hot. The timer's NAND is driven through inverters, because on Q it kicked the earlier flip-flop's output when the later one set and shortened the earlier side's blanking delay by 2 ps in 40.
 
-The reset delay must stay above 150 ps, and it is least at ff_cold. A longer delay gate would add margin there, at the cost of a longer overlap pulse at every corner.
+Started from rest, with the supply ramped from 0 in 1 ns and no preset, both flip-flops come up cleared, and the first pulse is within 2.3 ps of the later ones at the three corners and the two crossings. Started with UP set, or with both set, the detector is back to the same pulses by the second reference cycle (hand runs of the pfd deck at commit 491b865). The benches still start it cleared, because the operating point of a deck that holds the detector can fail without that (Design failures, "Detector's shortest pulse").
+
+An edge that arrives while RST is high is ignored, as in every tri-state detector. RST ends about 1.0 to 1.7 ns after the later clock edge (REF_CK to Q, the timer and RST's own width in the table below), so the detector compares edges up to about 6 ns apart in a period of 8 ns.
+
+The notes bench pfd (benches/pfd.sp) drives REF_CK and FB_CK at 125 MHz through two kit inverters each, with the feedback edge in phase or 200 ps late, and loads each output with 8 fF. Its flip-flops start cleared. The figures are from the schematic at commit 491b865 (branch pfd), and the crossings are run with `--at temp=-40` on ss_hot and `--at temp=125 --at vdd=1.14` on ff_cold.
+
+| Result (pfd) | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| Shortest UP and DN pulse, edges in phase (`pfd_pulse_up_ps`, `pfd_pulse_dn_ps`) | 234.1, 234.1 ps | 227.2, 227.2 ps | 230.1, 230.2 ps | 223.0, 223.1 ps | 218.7, 218.7 ps |
+| UP and DN width, REF_CK 200 ps early | 432.5, 232.3 ps | 427.3, 224.5 ps | 428.7, 228.8 ps | 423.2, 221.6 ps | 416.6, 216.2 ps |
+| Q high (the reset loop) | 787.3 ps | 1003.7 ps | 630.2 ps | 979.6 ps | 723.7 ps |
+| Timer, DN's Q to RST | 733.4 ps | 929.6 ps | 590.6 ps | 907.7 ps | 673.5 ps |
+| RST high | 422.9 ps | 583.3 ps | 303.9 ps | 585.1 ps | 374.4 ps |
+| REF_CK to UP | 793.3 ps | 1110.7 ps | 574.9 ps | 1079.1 ps | 726.5 ps |
+| Largest crossing skew, UP against UPB and DN against DNB | 0.6 ps | 1.8 ps | 0.6 ps | 2.3 ps | 1.0 ps |
+
+The kit flip-flops with a sg13g2_dlygate4sd2_1 in the reset gave 551.0, 771.4 and 398.9 ps in the same bench (run J's cell). REF_CK to UP is now 0.58 to 1.11 ns. It delays UP and DN alike, so it moves no charge.
+
+### Dead zone
+
+The notes bench deadzone (benches/deadzone.sp) drives the pump's gating stage with the product's detector, as the loop bench's pump runs do: bias_ref, pfd and cp at ICP code 4, VCTRL held at the deck's own VMID by a follower source, and each clock a kit inverter driven through 200 ohm. One transient of 74 ns gives each reference cycle its own skew: two cycles in phase, so that the replica loop is periodic, then -40, -20, -10, 0, 10, 20 and 40 ps (FB_CK later for a positive skew). The job checks the skews on the clocks to 2 ps, takes each cycle's charge into VCTRL and fits a line over the seven skews (`measure.charge_linearity`). A dead zone would flatten the charge around zero, so the gain over the three skews within 15 ps is printed as a ratio to the whole. The pump's turn-on is the time from UP (DN) crossing VDD/2 to the VCTRL-side switch's channel current reaching 90 % of the current that its dump-side switch carries before the pulse (`measure.turn_on_times`), the larger over the cycles. The margin is the shortest UP or DN pulse of the run, which is the later side at 40 ps, less the larger turn-on. The figures are from the schematic at commit 491b865.
+
+| Result (deadzone) | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| UP and DN at the pump's inputs, zero skew | 232.5 ps | 226.4 ps | 226.7 ps | 222.2 ps | 216.0 ps |
+| Shortest pulse of the run | 224.9 ps | 215.2 ps | 221.2 ps | 212.5 ps | 208.3 ps |
+| Pump gain over -40 to 40 ps (`deadzone_icp_ua`) | 470.1 uA | 507.5 uA | 481.6 uA | 487.7 uA | 510.1 uA |
+| Gain within 15 ps over the whole (`deadzone_inner_ratio`) | 1.027 | 0.993 | 1.021 | 1.023 | 1.011 |
+| Line's charge at zero skew | 2.42 fC | 9.98 fC | 0.68 fC | 6.79 fC | 1.88 fC |
+| Largest distance from the line | 0.16 fC | 0.49 fC | 0.25 fC | 0.30 fC | 0.13 fC |
+| Turn-on of the UP and DN currents to 90 % | 86.2, 96.9 ps | 116.9, 141.1 ps | 68.4, 68.2 ps | 107.3, 129.4 ps | 86.2, 87.3 ps |
+| Margin, shortest pulse less turn-on | 128.0 ps | 74.1 ps | 152.8 ps | 83.0 ps | 121.0 ps |
+| VCTRL (VMID) | 0.545 V | 0.588 V | 0.510 V | 0.602 V | 0.524 V |
+
+The charge is linear through zero at every corner and crossing, within 0.5 fC of its line, and the gain near zero is within 3 % of the whole, so there is no dead zone. The turn-on is mostly the pump's own: its gating stage turns the dump switch off about 40 ps before the VCTRL switch comes on at tt, so the source's node rises and the switch current overshoots to 600 to 750 uA before it settles. At ss_hot it has not settled when a 226 ps pulse ends, so a longer pulse adds charge faster than Icp: the gain over 40 ps is 4.1, 16.0 and 1.3 % above the pump's DC current at code 4 (451.42, 437.55 and 475.22 uA in the model bench's pump step at tt, ss_hot and ff_cold). The line's charge at zero skew, from the pump's mismatch and charge injection, is a static phase error of 5, 20 and 1.4 ps at tt, ss_hot and ff_cold.
+
+The loop bench's pump runs (benches/loop_pump.sp, skews of -150, -50, 50 and 150 ps, VCTRL at 0.55 V), run by the notes job pump_pulse at commit 491b865, give 454.18, 473.28 and 473.42 uA at code 4 at tt, ss_hot and ff_cold. The same deck by hand with the kit flip-flops gave 451.1, 435.5 and 470.0 uA, so the short pulse raises the pump's pulse-mode current by 0.7, 8.7 and 0.7 %, and the loop gain with it.
 
 ## cp
 
@@ -150,6 +179,8 @@ spur = 20 log10(Kvco A / (2 f_ref))
 
 with A the amplitude of that component (`vtune_ripple_mv`) and Kvco the largest of the ring's Kvco values at lock. The step prints `spur_dbc`, judged by the row ref_spur (`runs/table.md`).
 
+With the detector of commit 491b865 the spur step gives -79.31, -67.28 and -92.93 dBc at tt, ss_hot and ff_cold (VTUNE ripple 0.138, 0.487 and 0.033 mV, overlap pulse `pfd_reset_ps` 232.3, 226.3 and 227.0 ps), from `make model CORNER=tt` and `make deck STEP=ring,pump,spur` at the other two corners. Run J, with the kit flip-flops, gave -80.6, -77.7 and -82.9 dBc.
+
 ## Testbenches
 
 Each bench drives the cell from sources with real edges and a source impedance and loads it with its next stage. Bias currents of single blocks come from one 20 uA unit into the block's own diode.
@@ -162,5 +193,6 @@ Each bench drives the cell from sources with real edges and a source impedance a
 | bias_op | notes bench | bias_ref with every sink on its unit diodes, .dc over VDD and temperature, EN low |
 | bias_start | notes bench | the same, VDD and EN ramped from 0 in 1 us, or EN stepped on a steady supply |
 | ref_path | notes bench | sine with 50 ohm and 1 pF on each input, ref_buf, cml2cmos, a dfrbp clock pin, and a second cml2cmos alone |
-| pfd | notes bench | pfd with REF_CK and FB_CK through kit inverters, skews of 0 and 200 ps, 8 fF on each output |
+| pfd | notes bench | pfd with REF_CK and FB_CK through kit inverters, skews of 0 and 200 ps, 8 fF on each output, flip-flops started cleared |
+| deadzone | notes bench | bias_ref, pfd and cp at code 4 with VCTRL held at VMID, clocks through 200 ohm and kit inverters, one skew a cycle from -40 to 40 ps |
 | hold, hold_ron | notes bench | bias_ref, cp and lpf with 1.3 pF on VTUNE, HOLD high and HOLD_SEL stepped every 8 us, UP held on; three pumps with 1 uA forced into VCTRL |

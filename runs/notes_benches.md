@@ -14,7 +14,9 @@ figure is from the schematic. Each job prints its ngspice analysis time as `JOB_
 | bias_ac | bias_ac | 3.2 | 3.1 | 3.7 | 3.0 (ss_hot at -40 C) |
 | hold | hold, hold_ron | 48.6 | 41.4 | 45.1 | 44.9 (ss_hot at -40 C) |
 | ref_path | ref_path | 116.7 | 109.3 | 133.0 | |
-| pfd | pfd, two runs | 85.8 | 86.6 | 94.7 | |
+| pfd | pfd, two runs | 45.1 | 45.7 | 45.1 | 46.8 (ss_hot at -40 C), 44.8 (ff_cold at 125 C, 1.14 V) |
+| deadzone | deadzone, one run of nine cycles | 29.8 | 30.8 | 29.9 | 32.1 (ss_hot at -40 C), 30.6 (ff_cold at 125 C, 1.14 V) |
+| pump_pulse | loop_pump, four skews at code 4 | 29.4 | 27.8 | 27.1 | |
 | chain | chain, at 3.6, 4.0 and 4.4 GHz | 123.5, then 124.3 | 151.0, then 119.0 | 129.7, then 126.4 | |
 | rot_det | rot_det, three or two rotation runs and four sweep runs | 104.4, then 131.8 | 100.2 | 109.1 | |
 | admittance | admittance | 12.1 | 9.2 | 9.2 | |
@@ -30,3 +32,32 @@ quote the second runs, and the figures that both runs print agree.
 The divider step at the crossings (`runs/crossings.md`) and the C2 sweep (`runs/c2_sweep.md`) were
 also rerun this round; both are steps of the model bench, and their CPU time is in their own
 records.
+
+## Detector and dead zone
+
+The jobs pfd and deadzone were run on the detector of commit 491b865 (branch pfd), at the three
+corners with `make bench-notes CORNER=... JOB=pfd` (and `JOB=deadzone`), and at the crossings with
+`signoff sim benches/notes.toml notes` and `--at temp=-40` on ss_hot or `--at temp=125 --at vdd=1.14`
+on ff_cold. Two runs shared the machine with other simulations. The figures below were copied by
+hand from the benches' output, and every one is from the schematic.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| pfd_pulse_up_ps, pfd_pulse_dn_ps | 234.1, 234.1 | 227.2, 227.2 | 230.1, 230.2 | 223.0, 223.1 | 218.7, 218.7 |
+| pfd_ref_early_up_dn_ps | 432.5, 232.3 | 427.3, 224.5 | 428.7, 228.8 | 423.2, 221.6 | 416.6, 216.2 |
+| pfd_loop_ps | 787.3 | 1003.7 | 630.2 | 979.6 | 723.7 |
+| pfd_timer_ps | 733.4 | 929.6 | 590.6 | 907.7 | 673.5 |
+| pfd_reset_pulse_ps | 422.9 | 583.3 | 303.9 | 585.1 | 374.4 |
+| pfd_ck_to_up_ps | 793.3 | 1110.7 | 574.9 | 1079.1 | 726.5 |
+| pfd_pair_skew_ps | 0.6 | 1.8 | 0.6 | 2.3 | 1.0 |
+| deadzone_charge_fc at -40, -20, -10, 0, 10, 20, 40 ps | -16.389, -6.902, -2.409, 2.352, 7.186, 11.922, 21.205 | -10.811, -0.194, 5.021, 10.223, 15.350, 20.328, 29.924 | -18.553, -9.208, -4.108, 0.769, 5.628, 10.419, 19.842 | -12.812, -3.061, 1.725, 6.906, 11.942, 16.746, 26.072 | -18.604, -8.196, -3.279, 1.765, 6.967, 12.179, 22.298 |
+| deadzone_icp_ua | 470.1 | 507.5 | 481.6 | 487.7 | 510.1 |
+| deadzone_inner_ratio | 1.027 | 0.993 | 1.021 | 1.023 | 1.011 |
+| deadzone_offset_fc | 2.424 | 9.977 | 0.684 | 6.788 | 1.876 |
+| deadzone_residual_fc | 0.159 | 0.489 | 0.250 | 0.297 | 0.129 |
+| deadzone_pulse_up_dn_ps | 232.5, 232.5 | 226.4, 226.4 | 226.7, 226.7 | 222.2, 222.2 | 216.0, 216.0 |
+| deadzone_shortest_ps | 224.9 | 215.2 | 221.2 | 212.5 | 208.3 |
+| pump_turn_on_ps (UP, DN) | 86.2, 96.9 | 116.9, 141.1 | 68.4, 68.2 | 107.3, 129.4 | 86.2, 87.3 |
+| deadzone_margin_ps | 128.0 | 74.1 | 152.8 | 83.0 | 121.0 |
+| deadzone_vctrl_v | 0.5447 | 0.5881 | 0.5104 | 0.6020 | 0.5237 |
+| pump_pulse_icp_ua, pump_pulse_offset_fc (VCTRL 0.55 V) | 454.18, 1.312 | 473.28, 8.226 | 473.42, -1.288 | | |
