@@ -57,7 +57,7 @@ Xdnk2 DNB DN VDD VSS sg13g2_inv_1 ; crossing aligner
 * clock
 XMc1p ckb CK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ; 1.86 um on CK, the kit flip-flop's clock pin
 XMc1n ckb CK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ; same as c1p
-XMc2p cki ckb VDD VDD sg13_lv_pmos w=2u l=0.13u ; 3 um drives the set gate and the next stage, 3.6 um
+XMc2p cki ckb VDD VDD sg13_lv_pmos w=2u l=0.13u ; 3 um into the 3.6 um of the set gate and the next stage
 XMc2n cki ckb VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as c2p
 XMc3p ckdb cki VDD VDD sg13_lv_pmos w=0.64u l=0.13u ; the master sees CK fall two stages after the set gate, so X stays high while M rises
 XMc3n ckdb cki VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; same as c3p
