@@ -245,3 +245,13 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | Pump runs with a 200 ps step read 5.5 fC at a +50 ps skew against 21.1 fC at 20 ps, and with 40 ps the effective current moved 2 to 4 % from a 10 ps run | The pulses and the replica's recovery after them need the fine step | 20 ps, within 0.7 % of the 10 ps run, as in the loop bench's pump runs |
 | Ring runs read 3.25 to 4.5 ns after the start read 0.85 to 4.15 MHz above the same runs read 8 to 10 ns, by an amount that varies with VTUNE, so that segment slopes came out up to 9 % off (tt, band 8) | The start's ripple and the varactors' bias shift have not settled | Every point read from 4.75 to 6.25 ns, within 5 % on every segment |
 | Three levels in one ring run, VTUNE stepped plainly or by twice the step for ln 2 times 3 ns: 3.8 ns after a plain step the frequency was still 9 MHz short, and after the larger step it took about 4 ns to come within 1 MHz (tt, band 8) | The varactor gates' 2.9 ns feed follows the channel's step as well as the channel's own 3 ns | One run from rest for each point, which also gives every point the same history |
+
+## Detector's shortest pulse
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| With the kit flip-flops and the delay gate, UP and DN were 551, 771 and 399 ps wide in lock at tt, ss_hot and ff_cold (notes bench pfd, run J's cell) | The pulse is a chain of gate delays, and a gate delay moves by 1.39 and 0.72 times at ss_hot and ff_cold (four fanout-3 inverters: 184, 255 and 132 ps), so no gate-delay loop fits 200 to 250 ps at every corner | The reset runs through an rppd and MOS-capacitor ramp, and each output rises only after a blanking delay of kit inverters, so the gate delays of the loop and the delay cancel |
+| A first timer with a balanced detector inverter (1.5/0.75 um) took 199 ps from the ramp's midpoint to RST at tt, and 1.36, 0.73 and 1.47 times that at ss_hot, ff_cold and ss, -40 C (hand runs) | The ramp is slow where it crosses the trip, so the detector behaves as a gate delay with a slow input | An nmos-heavy detector (0.4/2 um) that trips near the threshold, with a feedback nmos that snaps the ramp |
+| With the blanking delay, UP minus DN grew 1.235 times the skew at ss_hot (1.05 at tt), so the pump's charge a cycle rose with it | UP's gate had 0.74 um series pull-downs into an inv_4, and its node had not settled when the 230 ps pulse ended, so the earlier side fell later | A 1.1/1.5 um gate for UP and a nand2_2 for UPB, sized for equal crossings: 1.025 (ss_hot) and 1.010 (tt) on the pfd alone |
+| The earlier side's blanking delay was 2 ps shorter than the later side's at 40 ps of skew (ss_hot) | The timer's NAND sat on Q, and the later side's setting kicked the earlier Q through its gate while the delay's first stages switched | The timer's NAND is driven from inverters on Q's complement |
+| The operating point of the loop bench's pump deck failed at tt and ss_hot (and ss, -40 C) with the new detector, every node NaN after gmin and source stepping. With the kit flip-flops it failed at ss, -40 C only | The detector's latches and its reset loop give Newton several solutions from an all-zero start | The decks that hold the detector (loop_pump, loop_settle, pfd, deadzone) start its flip-flops cleared through .ic on upq and dnq, as spur and the transistor run already did |
