@@ -123,7 +123,7 @@ blocks on a shared net (16 on IB_BUF, 5 on IB_DIV) divide that net's sink equall
 | vreg | EN VREFR VREG | Regulated rail of 0.85 V for the four coil taps and the eight phase buffers: a 4 mm PMOS pass device mirrored from a gate diode, an OTA from VREFR and 600 pF on the rail |
 | ref_buf | INP INN OUTP OUTN IB | AC-coupled CML receiver of the 125 MHz reference |
 | cml2cmos | INP INN OUT | Self-biased CML to CMOS converter |
-| pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two sg13g2_dfrbp_1, reset delay above 150 ps |
+| pfd | REF_CK FB_CK UP UPB DN DNB | Tri-state detector of two transistor-level flip-flops, reset by an rppd and MOS-capacitor timer, each output rising a blanking delay after its flip-flop: shortest UP and DN pulse 219 to 234 ps at the corners and crossings |
 | cp | UP UPB DN DNB HOLD HOLD_SEL0 HOLD_SEL1 VMIDL VMID VMIDH ICP0 ICP1 ICP2 IB_CP VCTRL | Current-steering pump with a replica amplifier, 45 uA x (6 + ICP); HOLD ties VCTRL to VMID (HOLD_SEL 00), VMIDL (01) or VMIDH (1x) |
 | lpf | VCTRL VTUNE | R1 4.67 kohm, C1 75 pF, C2 1.75 pF, R3 2.0 kohm, C3 0.1 pF |
 | vco_core | DP DN GP GN VTUNE VVAR B0 B1 B2 B3 IB EN | One core with varactor, bank, C2 and adaptive tail (tails 44 units, 3.5 mA at tt) |
