@@ -17,6 +17,9 @@ xbias vdd ib_cp vdd vdd vdd vdd vdd vdd vdd vmidl vmid vmidh vvar vg2 vrefr vdd 
 * detector and pump, VCTRL held at bias_ref's VMID
 xpfd ref_ck fb_ck up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold hold_sel0 hold_sel1 vmidl vmid vmidh icp0 icp1 icp2 ib_cp vctrl vdd 0 cp
+* the detector's flip-flops start cleared; its latches and reset loop give Newton several
+* solutions from an all-zero start
+.ic v(xpfd.upq)=0 v(xpfd.dnq)=0
 ectrl ctrl_e 0 vmid 0 1
 vctrl vctrl ctrl_e 0
 
