@@ -56,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
-rusage time
+rusage time accept
 wrdata loop_band.txt v(ph0p,ph0n)
 quit
 .endc

@@ -102,7 +102,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
-rusage time
+rusage time accept
 wrdata loop_pilot.txt v(ph0p,ph0n) v(ref_ck) v(fb_ck) v(div_rstb) v(xpll.ck1p,xpll.ck1n)
 quit
 .endc

@@ -43,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p $&stop_time 0 20p
-rusage time
+rusage time accept
 wrdata loop_pump.txt i(vctrl) v(ref_ck) v(fb_ck) v(vmidl) v(vmid) v(vmidh)
 quit
 .endc

@@ -88,7 +88,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 40p $&stop_time 0 40p
-rusage time
+rusage time accept
 wrdata loop_settle.txt v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xlpf.zero) v(vch)
 quit
 .endc

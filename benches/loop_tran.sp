@@ -1,11 +1,15 @@
-* elvox loop bench: whole loop started in lock with the reference leading
+* elvox loop bench: whole loop in lock at zero error, then a step of the reference's phase
 .param band=6
 .param icp=4
 .param vtune=0.55
 .param ref_start=2n
+.param lead=3
+.param step=150p
 .param request=6.5n
-.param stop=100n
+.param stop=130n
 .csparam stop_time={stop}
+.param ref_period=8n
+.param step_at={ref_start+(lead-0.5)*ref_period}
 
 vdd vdd 0 {vdd}
 xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_rstb
@@ -16,7 +20,14 @@ xpll refp refn b0 b1 b2 b3 icp0 icp1 icp2 hold hold_sel0 hold_sel1 ring_en div_r
 * The source rests at 0 V and steps to the sine's trough at ref_start, where the receiver's 20 ns
 * coupling is already near its steady state. Started at a zero crossing, the sine leaves an offset
 * that delays REF_CK by tens of ps while it decays.
-vref refs refstep sin(0 0.4 125meg {ref_start} 0 270)
+* The phase step (step > 0 advances the reference) ramps the sine's advance linearly from the peak
+* before the lead-th rising crossing to the stepped sine's next trough. The waveform and its slope
+* stay continuous, no rising crossing falls inside the ramp, and the ramp is centred on a falling
+* crossing, so it leaves no offset on the receiver's coupling. Before step_at both runs of the
+* pair see the same source.
+bref refs refstep v = time < {ref_start} ? -0.4 : 0.4*sin(6.283185307179586*(time - {ref_start}
++ + ({step})*min(max((time - {step_at})/(0.5*{ref_period} - ({step})), 0), 1))/{ref_period}
++ - 1.5707963267948966)
 vstep refstep 0 pulse(0.4 0 {ref_start} 10p 10p 1 2)
 rrefp refs refp 50
 cpadp refp 0 1p
@@ -102,9 +113,10 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
-rusage time
-wrdata loop_tran.txt v(ph0p,ph0n) v(ph1p,ph1n) v(ph2p,ph2n) v(ph3p,ph3n) v(ph4p,ph4n) v(ph5p,ph5n) v(ph6p,ph6n) v(ph7p,ph7n) v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn) v(rot) i(vdd)
-+ v(xpll.xring.xcore0.varcp) v(xpll.xring.xcore0.varcn)
+rusage time accept
+wrdata loop_tran.txt v(ph0p,ph0n) v(ph1p,ph1n) v(ph2p,ph2n) v(ph3p,ph3n) v(ph4p,ph4n) v(ph5p,ph5n) v(ph6p,ph6n) v(ph7p,ph7n) v(ref_ck) v(fb_ck) v(vtune) v(vctrl) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn) v(rot) i(vdd) v(xpll.vreg)
++ v(xpll.xring.xcore0.varcp) v(xpll.xring.xcore0.varcn) v(xpll.xring.xcore1.varcp) v(xpll.xring.xcore1.varcn)
++ v(xpll.xring.xcore2.varcp) v(xpll.xring.xcore2.varcn) v(xpll.xring.xcore3.varcp) v(xpll.xring.xcore3.varcn)
 quit
 .endc
 .end

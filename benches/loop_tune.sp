@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p $&stop_time 0 5p
-rusage time
+rusage time accept
 wrdata loop_tune.txt v(ph0p,ph0n) v(vtune) i(vtune) i(vdd)
 quit
 .endc

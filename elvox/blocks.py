@@ -32,8 +32,10 @@ RING_KICK = 0.3e-9
 RESET_REQUEST = 6.5e-9
 PILOT_REF_START = 2e-9
 PILOT_AVERAGE = 10e-9
+TRAN_LEAD = 3
+TRAN_STEP = 150e-12
 TRAN_CYCLES = 10
-TRAN_PHASE_ERROR = 150e-12
+TRAN_RUNS = (("plus", 1), ("minus", -1))
 TRAN_VTUNE_BEFORE = 2e-9
 LOCK_WINDOW = (0.30, 0.80)
 
@@ -53,7 +55,7 @@ PUMP_TAKEN = 2
 UNCALIBRATED_CODE = 4
 
 PHASE_VECTORS = [f"v(ph{k}p,ph{k}n)" for k in range(8)]
-TRAN_CHANNELS = ("xpll.xring.xcore0.varcp", "xpll.xring.xcore0.varcn")
+TRAN_CHANNELS = tuple(f"xpll.xring.xcore{k}.varc{side}" for k in range(4) for side in "pn")
 CHANNEL_AVERAGE = 0.5e-9
 
 
@@ -187,62 +189,110 @@ def pilot(corner, tuning):
             "ref_delay": float(ref[0] - PILOT_REF_START), "cpu": cpu_seconds(corner, "loop_pilot")}
 
 
-# Every analog block on transistors for ten reference cycles, started in lock at the trimmed
-# voltage with the reference leading. The cores' AC-coupled bias nodes pull the ring slower over
-# the run, which works against the correction that a leading reference needs.
-def transistor_run(corner, tuning, timing, code):
+# Every analog block on transistors, started at the trimmed voltage with the first reference edge
+# on the first feedback edge. After TRAN_LEAD cycles closed at zero error the reference's phase
+# steps by sign times TRAN_STEP in the generator, and the run lasts TRAN_CYCLES cycles more.
+def transistor_run(corner, tuning, timing, code, name, sign):
     # The pilot ran at the tuning's lock voltage, so its edges are stretched to the trimmed
     # frequency, counting from the ring's kick.
     scale = timing["fout"] / F_OUT
     fb_edge = RING_KICK + (timing["fb_edge"] - RING_KICK) * scale
-    ref_start = fb_edge - TRAN_PHASE_ERROR - timing["ref_delay"]
+    ref_start = fb_edge - timing["ref_delay"]
     if ref_start < 0:
         raise BenchError(f"transistor run at {corner.name}: the reference would start at "
                          f"{ref_start * 1e9:.2f} ns")
-    stop = fb_edge + TRAN_CYCLES / F_REF + 1e-9
+    stop = fb_edge + (TRAN_LEAD + TRAN_CYCLES) / F_REF + 1e-9
+    tag = f"loop_tran_{name}"
     table = decks.run(corner, "loop_tran", params={
         "band": tuning["band"], "icp": code, "vtune": f"{timing['vlock']:.5f}",
-        "ref_start": f"{ref_start:.6g}", "request": f"{RESET_REQUEST:.6g}", "stop": f"{stop:.6g}"})
-    whole = table
-    late = measure.column(table, "time") > fb_edge - 0.25 / F_REF
-    table = {name: values[late] for name, values in table.items()}
+        "ref_start": f"{ref_start:.6g}", "lead": TRAN_LEAD, "step": f"{sign * TRAN_STEP:.6g}",
+        "ref_period": f"{1 / F_REF:.6g}", "request": f"{RESET_REQUEST:.6g}",
+        "stop": f"{stop:.6g}"}, tag=tag)
+    return {"table": table, "fb_edge": fb_edge, "cpu": cpu_seconds(corner, "loop_tran", tag)}
+
+
+# One run of the pair: its errors from the first reference edge, and the ring, phases and power
+# over the TRAN_CYCLES cycles after the step
+def tran_record(corner, run):
+    whole = run["table"]
+    late = measure.column(whole, "time") > run["fb_edge"] - 0.25 / F_REF
+    table = {name: values[late] for name, values in whole.items()}
     t = measure.column(table, "time")
     half = corner.vdd / 2
-    ref_ck = measure.column(table, "v(ref_ck)")
     fb_ck = measure.column(table, "v(fb_ck)")
     ph0 = measure.column(table, "v(ph0p,ph0n)")
 
+    edges = TRAN_LEAD + TRAN_CYCLES + 1
     fb = measure.crossings(t, fb_ck, half)
-    if len(fb) < TRAN_CYCLES + 1:
+    if len(fb) < edges:
         raise BenchError(f"transistor run at {corner.name}: {len(fb)} feedback edges in "
-                         f"{TRAN_CYCLES + 1} reference cycles")
-    fb = fb[:TRAN_CYCLES + 1]
+                         f"{edges} reference cycles")
+    fb = fb[TRAN_LEAD:edges]
     window = (t >= fb[0] - 0.1e-9) & (t <= fb[-1] + 0.1e-9)
     counts = measure.cycle_counts(t[window], ph0[window], fb_ck[window], half)
     fout = measure.frequency(t[window], ph0[window])
     phases = [measure.column(table, name) for name in PHASE_VECTORS]
     spacings = measure.phase_spacings(t, phases, fb[0])
 
-    # the error trend decides, the pump's balance is only shown
-    edge_times, errors = measure.phase_errors(t, ref_ck, fb_ck, half)
-    edge_times, errors = edge_times[:TRAN_CYCLES + 1], errors[:TRAN_CYCLES + 1]
-    start = loop_start(table, "xpll.xlpf.zero", TRAN_CHANNELS, edge_times, errors)
-    vtune_change = measure.level_change(measure.column(whole, "time"),
-                                        measure.column(whole, "v(vtune)"),
-                                        (start["at"] - TRAN_VTUNE_BEFORE, start["at"]),
-                                        (edge_times[-2], edge_times[-1]))
-    corrects = measure.loop_corrects(errors, 1, TRAN_CYCLES, vtune_change)
-    up = measure.column(table, "v(xpll.up)")
-    dn = measure.column(table, "v(xpll.dn)")
-    balance = measure.high_time(t, up, half) - measure.high_time(t, dn, half)
-
+    edge_times, errors = measure.phase_errors(t, measure.column(table, "v(ref_ck)"), fb_ck, half)
+    if len(errors) < edges:
+        raise BenchError(f"transistor run at {corner.name}: {len(errors)} reference edges, "
+                         f"{edges} are needed")
+    during = t >= fb[0]
+    balance = (measure.high_time(t[during], measure.column(table, "v(xpll.up)")[during], half)
+               - measure.high_time(t[during], measure.column(table, "v(xpll.dn)")[during], half))
     power = measure.mean_power(t, -measure.column(table, "i(vdd)"), corner.vdd, fb[0], fb[-1])
     rot = measure.column(table, "v(rot)")[t > fb[-2]]
-    return {"counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
+    return {"whole": whole, "edges": edge_times[:edges], "errors": errors[:edges],
+            "counts": counts, "fout": fout, "spacings": spacings, "rot": float(np.min(rot)),
             "order_ok": measure.order_ok(spacings) and measure.mode_ok(fout, F_REF, N_DIV),
-            "corrects": corrects, "vtune_change": vtune_change, "errors": errors,
-            "balance": balance, "power": power, "start": start,
-            "cpu": cpu_seconds(corner, "loop_tran")}
+            "balance": balance, "power": power,
+            "vreg": measure.time_mean(t, measure.column(table, "v(xpll.vreg)"), fb[0], fb[-1])}
+
+
+# The pair judged on half its difference. Both runs are one run up to the step, so the lead-in's
+# figures and the filter's state at the step come from the advanced run.
+def transistor_pair(corner, tuning, plus, minus):
+    runs = [tran_record(corner, run) for run in (plus, minus)]
+    difference, common = measure.paired_errors(runs[0]["errors"], runs[1]["errors"], TRAN_LEAD,
+                                               TRAN_CYCLES)
+    apart = np.max(np.abs(runs[0]["edges"][:TRAN_LEAD] - runs[1]["edges"][:TRAN_LEAD]))
+    if apart > 0.1e-12:
+        raise BenchError(f"transistor pair at {corner.name}: the reference edges differ by "
+                         f"{apart * 1e12:.3f} ps before the step")
+
+    # the first pump pulse after the step, in either run
+    at = min(run["edges"][TRAN_LEAD] + min(float(run["errors"][TRAN_LEAD]), 0.0)
+             for run in runs) - 10e-12
+    whole = runs[0]["whole"]
+    t = measure.column(whole, "time")
+    state = filter_state(whole, "xpll.xlpf.zero", TRAN_CHANNELS, at)
+    periods = [np.diff(run["edges"][TRAN_LEAD:]) for run in runs]
+    firsts = [float(run["errors"][TRAN_LEAD]) for run in runs]
+
+    # VTUNE over the last cycle, each run against the same level before the step
+    changes = [measure.level_change(measure.column(run["whole"], "time"),
+                                    measure.column(run["whole"], "v(vtune)"),
+                                    (at - TRAN_VTUNE_BEFORE, at),
+                                    (run["edges"][-2], run["edges"][-1])) for run in runs]
+    vtune_change = (changes[0] - changes[1]) / 2
+    corrects = measure.loop_corrects(difference, 1, TRAN_CYCLES, vtune_change)
+
+    # the lead-in in lock: its channel voltage and frequency anchor the model's curve
+    lead = (runs[0]["edges"][0], runs[0]["edges"][TRAN_LEAD])
+    channel = np.mean([measure.column(whole, f"v({name})") for name in TRAN_CHANNELS], axis=0)
+    span = (t >= lead[0]) & (t <= lead[1])
+    anchor = {"vchannel": measure.time_mean(t, channel, *lead),
+              "fout": measure.frequency(t[span], measure.column(whole, "v(ph0p,ph0n)")[span]),
+              "vreg": measure.time_mean(t, measure.column(whole, "v(xpll.vreg)"), *lead)}
+    anchor["curve"], _ = measure.anchored_curve(tuning["vtune"], tuning["freq"], anchor["fout"],
+                                                anchor["vchannel"], F_OUT)
+    anchor["vlock"] = anchor["vchannel"]
+    return {"runs": runs, "difference": difference, "common": common,
+            "lead_errors": runs[0]["errors"][:TRAN_LEAD], "vtune_change": vtune_change,
+            "corrects": corrects, "anchor": anchor,
+            "start": {"nodes": state, "firsts": firsts, "periods": periods, "at": at},
+            "cpu": plus["cpu"] + minus["cpu"]}
 
 
 # reference path, detector, pump, filter and bias on transistors; oscillator and dividers
@@ -272,18 +322,24 @@ def settle(corner, tuning, timing, code):
 
 
 # The filter's nodes are read just before the first pump pulse, which starts at the reference
-# edge when the reference leads and at the feedback edge when it lags. The channel nodes carry the tanks' swing through their MIMs, so both
-# sides are averaged over the last CHANNEL_AVERAGE.
+# edge when the reference leads and at the feedback edge when it lags.
 def loop_start(table, zero, channels, edge_times, errors):
     if len(edge_times) < 2:
         raise BenchError(f"{len(edge_times)} reference edges after the loop closes, 2 are needed")
-    t = measure.column(table, "time")
     at = edge_times[0] + min(float(errors[0]), 0.0) - 10e-12
+    return {"nodes": filter_state(table, zero, channels, at), "periods": np.diff(edge_times),
+            "at": at}
+
+
+# C1's node, VCTRL and VTUNE at a time, and the channel nodes' mean over CHANNEL_AVERAGE before
+# it. The channel nodes carry the tanks' swing through their MIMs, so both sides are averaged.
+def filter_state(table, zero, channels, at):
+    t = measure.column(table, "time")
     nodes = [float(np.interp(at, t, measure.column(table, f"v({name})")))
              for name in (zero, "vctrl", "vtune")]
     channel = np.mean([measure.column(table, f"v({name})") for name in channels], axis=0)
     nodes.append(measure.time_mean(t, channel, at - CHANNEL_AVERAGE, at))
-    return {"nodes": nodes, "periods": np.diff(edge_times), "at": at}
+    return nodes
 
 
 # the filter at the trimmed lock voltage, at the corner
@@ -376,6 +432,24 @@ def gain_ratio(tuning, timing, parts, errors, start):
                             start["periods"], parts["code"])
 
 
+# The pair against the model's pair from the filter's state at the step, on the curve anchored at
+# the lead-in
+def pair_agreement(tuning, parts, pair):
+    curve, params = loop_model(tuning, pair["anchor"], parts)
+    start = pair["start"]
+    difference = pair["difference"]
+    response = model.paired_response(curve, tuning["band"], params, start["nodes"], start["firsts"],
+                                     len(difference), start["periods"], parts["code"])
+    return measure.step_error_pct(response[1:], difference[1:], difference[0])
+
+
+def pair_gain_ratio(tuning, parts, pair):
+    curve, params = loop_model(tuning, pair["anchor"], parts)
+    start = pair["start"]
+    return model.paired_gain_ratio(curve, tuning["band"], params, start["nodes"], start["firsts"],
+                                   pair["difference"], start["periods"], parts["code"])
+
+
 def check_window(corner, what, volts):
     low, high = LOCK_WINDOW
     if not low <= volts <= high:
@@ -426,11 +500,14 @@ def loop(corner):
     for name in ("c1", "c2", "c3"):
         print(f"model_{name}_pf = {parts['filter'][name] * 1e12:.4f}", flush=True)
 
+    # the pair first, as it takes longest; at most two decks at once
     with ThreadPoolExecutor(max_workers=decks.workers(2)) as pool:
+        running = [pool.submit(transistor_run, corner, tuning, timing, parts["code"], name, sign)
+                   for name, sign in TRAN_RUNS]
         settling = pool.submit(settle, corner, tuning, timing, parts["code"])
-        running = pool.submit(transistor_run, corner, tuning, timing, parts["code"])
+        plus, minus = (future.result() for future in running)
         verdict = settling.result()
-        tran = running.result()
+    pair = transistor_pair(corner, tuning, plus, minus)
 
     print(f"settle_locked = {int(verdict['locked'])}")
     if verdict["lock_time"] is not None:
@@ -438,29 +515,49 @@ def loop(corner):
     print(f"settle_held_cycles = {verdict['held_cycles']}")
     print(f"settle_final_error_ps = {verdict['final_error'] * 1e12:.3f}")
     print(f"settle_vtune_final_v = {verdict['vtune_final']:.4f}")
-    for count in tran["counts"]:
-        print(f"tran_count = {count}")
-    print(f"tran_phase_error_ps = {tran['errors'][0] * 1e12:.2f}")
-    for error in tran["errors"][1:]:
-        print(f"tran_error_ps = {error * 1e12:.2f}")
-    print(f"tran_vtune_mv = {tran['vtune_change'] * 1e3:.3f}")
-    print(f"tran_updn_ps = {tran['balance'] * 1e12:.2f}")
-    print(f"tran_sign_ok = {int(tran['corrects'])}")
-    print(f"tran_fout_ghz = {tran['fout'] / 1e9:.5f}")
-    print(f"tran_order_ok = {int(tran['order_ok'])}")
-    for spacing in tran["spacings"]:
-        print(f"tran_spacing_deg = {spacing:.3f}")
-    print(f"tran_rot_v = {tran['rot']:.3f}")
-    print(f"power_mw = {tran['power'] * 1e3:.3f}", flush=True)
 
-    runs = (("search", search), ("tune", tuning), ("pilot", timing), ("blocks", parts),
-            ("tran", tran), ("settle", verdict))
-    for name, run in runs:
-        print(f"{name}_cpu_s = {run['cpu']:.1f}")
-    for run in (verdict, tran):
-        print(f"step_err_pct = {step_agreement(tuning, timing, parts, run['errors'], run['start']):.2f}")
-    for run in (verdict, tran):
-        print(f"gain_ratio = {gain_ratio(tuning, timing, parts, run['errors'], run['start']):.3f}")
+    anchor = pair["anchor"]
+    for error in pair["lead_errors"]:
+        print(f"tran_lead_error_ps = {error * 1e12:.2f}")
+    print(f"tran_lead_fout_ghz = {anchor['fout'] / 1e9:.5f}")
+    print(f"tran_lead_vchannel_v = {anchor['vchannel']:.4f}")
+    print(f"tran_lead_vreg_v = {anchor['vreg']:.4f}")
+    print(f"tran_anchor_offset_mhz = {(anchor['curve'][0] - tuning['freq'][0]) / 1e6:.3f}")
+    print(f"tran_phase_error_ps = {pair['difference'][0] * 1e12:.2f}")
+    for error in pair["difference"][1:]:
+        print(f"tran_error_ps = {error * 1e12:.2f}")
+    for error in pair["common"]:
+        print(f"tran_drift_ps = {error * 1e12:.2f}")
+    print(f"tran_vtune_mv = {pair['vtune_change'] * 1e3:.3f}")
+    print(f"tran_sign_ok = {int(pair['corrects'])}")
+    runs = pair["runs"]
+    for run in runs:
+        for count in run["counts"]:
+            print(f"tran_count = {count}")
+    for run in runs:
+        print(f"tran_fout_ghz = {run['fout'] / 1e9:.5f}")
+    for run in runs:
+        print(f"tran_order_ok = {int(run['order_ok'])}")
+    for run in runs:
+        print(f"tran_updn_ps = {run['balance'] * 1e12:.2f}")
+    for run in runs:
+        print(f"tran_vreg_v = {run['vreg']:.4f}")
+    for run in runs:
+        print(f"tran_rot_v = {run['rot']:.3f}")
+    for run in runs:
+        print(f"power_mw = {run['power'] * 1e3:.3f}")
+    for run in runs:
+        for spacing in run["spacings"]:
+            print(f"tran_spacing_deg = {spacing:.3f}", flush=True)
+
+    steps = (("search", search), ("tune", tuning), ("pilot", timing), ("blocks", parts),
+             ("settle", verdict), ("tran", pair))
+    for name, step in steps:
+        print(f"{name}_cpu_s = {step['cpu']:.1f}")
+    print(f"step_err_pct = {step_agreement(tuning, timing, parts, verdict['errors'], verdict['start']):.2f}")
+    print(f"step_err_pct = {pair_agreement(tuning, parts, pair):.2f}")
+    print(f"gain_ratio = {gain_ratio(tuning, timing, parts, verdict['errors'], verdict['start']):.3f}")
+    print(f"gain_ratio = {pair_gain_ratio(tuning, parts, pair):.3f}")
     check_window(corner, "VTUNE at the end of the settling run", verdict["vtune_final"])
     return 0
 

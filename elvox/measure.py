@@ -473,6 +473,31 @@ def loop_corrects(errors, applied_sign, cycles, vtune_change, fraction=0.5):
     return bool(shrinks and np.sign(vtune_change) == applied_sign)
 
 
+def paired_errors(plus, minus, lead, cycles, tolerance=0.1e-12):
+    """Half the difference and half the sum of two runs' phase errors from a step on.
+
+    plus and minus hold the error at each reference edge of two runs that are identical up to a
+    step of the reference's phase at edge lead, advanced in plus and retarded in minus. Their
+    errors before that edge must agree within tolerance. The half difference is the loop's
+    response to the step, free of all that the runs share, such as drift; the half sum is that
+    shared part with the pump's asymmetry. Each holds cycles + 1 values, from edge lead on.
+    """
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if lead < 1 or cycles < 1:
+        raise MeasureError(f"a pair needs a lead-in and cycles after the step, not {lead} and {cycles}")
+    needed = lead + cycles + 1
+    if plus.ndim != 1 or minus.ndim != 1 or min(len(plus), len(minus)) < needed:
+        raise MeasureError(f"{plus.size} and {minus.size} phase errors, {needed} are needed in each")
+    plus, minus = plus[:needed], minus[:needed]
+    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise MeasureError("a phase error of the pair is not finite")
+    apart = float(np.max(np.abs(plus[:lead] - minus[:lead])))
+    if apart > tolerance:
+        raise MeasureError(f"the runs differ by {apart * 1e12:.3f} ps before the step")
+    return (plus[lead:] - minus[lead:]) / 2, (plus[lead:] + minus[lead:]) / 2
+
+
 def _tuning_points(vtune, frequencies):
     vtune = np.asarray(vtune, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)

@@ -548,6 +548,22 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
     return np.array(errors)
 
 
+def paired_response(curve, band, params, nodes, firsts, cycles, reference_periods=(None, None),
+                    icp_code=4):
+    """Half the difference of the closed loop's responses to two first errors from one state.
+
+    firsts are the first errors of a pair of runs that share the filter's nodes when a step of the
+    reference's phase reaches the detector, advanced in the first run and retarded in the second,
+    and reference_periods their own periods from that edge on. Whatever the two responses share
+    cancels, as it does between the runs.
+    """
+    if len(firsts) != 2 or len(reference_periods) != 2:
+        raise MeasureError("a pair needs two first errors and two sets of reference periods")
+    plus, minus = (phase_response(curve, band, params, nodes, first, cycles, periods, icp_code)
+                   for first, periods in zip(firsts, reference_periods))
+    return (plus - minus) / 2
+
+
 def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_code=4,
                span=(0.25, 4.0), points=33, worst_rms=0.2):
     """The factor on the model's pump current whose phase response best fits a run's errors.
@@ -557,17 +573,41 @@ def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_c
     scales Icp R1 Kvco, the loop gain. A best fit at either end of span, or a fit that leaves an
     rms residual above worst_rms of the first error, means the record is not this loop's response.
     """
+    errors = _fit_record(errors)
+
+    def response(factor):
+        scaled = replace(params, icp=params.icp * factor)
+        return phase_response(curve, band, scaled, nodes, errors[0], len(errors),
+                              reference_periods, icp_code)
+
+    return _fitted_gain(response, errors, span, points, worst_rms)
+
+
+def paired_gain_ratio(curve, band, params, nodes, firsts, errors, reference_periods=(None, None),
+                      icp_code=4, span=(0.25, 4.0), points=33, worst_rms=0.2):
+    """gain_ratio for a pair of runs: errors is half their difference, fitted by paired_response."""
+    errors = _fit_record(errors)
+
+    def response(factor):
+        scaled = replace(params, icp=params.icp * factor)
+        return paired_response(curve, band, scaled, nodes, firsts, len(errors), reference_periods,
+                               icp_code)
+
+    return _fitted_gain(response, errors, span, points, worst_rms)
+
+
+def _fit_record(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 3:
         raise MeasureError(f"{errors.size} phase errors, at least 3 are needed for a fit")
     if not np.all(np.isfinite(errors)) or errors[0] == 0:
         raise MeasureError("the phase errors must be finite with a nonzero first error")
+    return errors
 
+
+def _fitted_gain(response, errors, span, points, worst_rms):
     def misfit(factor):
-        scaled = replace(params, icp=params.icp * factor)
-        response = phase_response(curve, band, scaled, nodes, errors[0], len(errors),
-                                  reference_periods, icp_code)
-        return float(np.sum((response[1:] - errors[1:]) ** 2))
+        return float(np.sum((response(factor)[1:] - errors[1:]) ** 2))
 
     grid = np.geomspace(span[0], span[1], points)
     costs = [misfit(factor) for factor in grid]

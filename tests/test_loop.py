@@ -553,3 +553,140 @@ def test_calibration_needs_the_search_step():
         blocks.calibrate(tuning, timing, parts, {9: 3.99e9})
     with pytest.raises(BenchError, match="do not slow"):
         blocks.calibrate(tuning, timing, parts, {8: 3.95e9, 9: 3.99e9, 10: 4.03e9})
+
+
+# the transistor pair: half the difference of two runs stepped +150 and -150 ps after a lead-in
+
+LEAD = blocks.TRAN_LEAD
+CYCLES = blocks.TRAN_CYCLES
+
+
+def paired_record(response, common):
+    # the runs share the lead-in (zero error) and the common part, and step in opposite directions
+    lead = np.zeros(LEAD)
+    plus = np.concatenate((lead, common + response))
+    minus = np.concatenate((lead, common - response))
+    return plus, minus
+
+
+def test_paired_errors_split_response_and_drift():
+    response = shrinking(150e-12, 0.3)
+    drift = -4e-12 * np.arange(CYCLES + 1)
+    plus, minus = paired_record(response, drift)
+    difference, common = measure.paired_errors(plus, minus, LEAD, CYCLES)
+    assert difference == pytest.approx(response, abs=1e-18)
+    assert common == pytest.approx(drift, abs=1e-18)
+
+
+def test_paired_errors_in_the_wrong_order_fail_the_verdict():
+    plus, minus = paired_record(shrinking(150e-12, 0.3), np.zeros(CYCLES + 1))
+    difference, _ = measure.paired_errors(plus, minus, LEAD, CYCLES)
+    assert measure.loop_corrects(difference, 1, CYCLES, 4e-3)
+    swapped, _ = measure.paired_errors(minus, plus, LEAD, CYCLES)
+    assert not measure.loop_corrects(swapped, 1, CYCLES, 4e-3)
+
+
+def test_paired_errors_need_runs_alike_before_the_step():
+    plus, minus = paired_record(shrinking(150e-12, 0.3), np.zeros(CYCLES + 1))
+    minus[1] += 2e-12
+    with pytest.raises(MeasureError, match="before the step"):
+        measure.paired_errors(plus, minus, LEAD, CYCLES)
+
+
+def test_paired_errors_need_every_cycle():
+    plus, minus = paired_record(shrinking(150e-12, 0.3), np.zeros(CYCLES + 1))
+    with pytest.raises(MeasureError, match="14 are needed"):
+        measure.paired_errors(plus, minus[:-1], LEAD, CYCLES)
+    minus[6] = float("nan")
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.paired_errors(plus, minus, LEAD, CYCLES)
+    with pytest.raises(MeasureError, match="lead-in"):
+        measure.paired_errors(plus, minus, 0, CYCLES)
+
+
+# The review's case: an offset of about 1.8 MHz left at the step and a loop at 0.4 of the model's
+# gain. A pump of 300 uA at code 4 halves the model's step by about the fourth cycle's slope, as
+# the bench's loop does.
+DRIFT = 1.8e6
+PAIR_ICP = 300e-6
+
+
+def pair_case():
+    tuning, timing, parts, start = model_case()
+    parts = dict(parts, icp=PAIR_ICP)
+    periods = np.full(CYCLES, T_REF)
+    start = {"nodes": start["nodes"], "firsts": [150e-12, -150e-12], "periods": [periods, periods]}
+    return tuning, timing, parts, start
+
+
+def drifting_run(tuning, timing, parts, start, gain, drift, first):
+    # the ring runs drift away from the anchored curve, and the loop at gain times the model's
+    loop_curve, params = blocks.loop_model(tuning, timing, parts)
+    ring = model.TuningCurve({tuning["band"]: (tuning["vtune"], np.asarray(timing["curve"]) + drift)})
+    return model.phase_response(ring, tuning["band"], replace(params, icp=gain * params.icp),
+                                start["nodes"], first, CYCLES + 1, start["periods"][0])
+
+
+def drifting_pair(gain, drift):
+    tuning, timing, parts, start = pair_case()
+    lead = np.zeros(LEAD)
+    plus, minus = (np.concatenate((lead, drifting_run(tuning, timing, parts, start, gain, drift,
+                                                      first)))
+                   for first in start["firsts"])
+    difference, common = measure.paired_errors(plus, minus, LEAD, CYCLES)
+    pair = {"anchor": timing, "start": start, "difference": difference}
+    return tuning, parts, pair, plus, common
+
+
+def test_one_run_alone_is_passed_by_a_drift():
+    # a slow loop whose drift carries a leading error down meets the half rule in one run
+    *_, plus, _ = drifting_pair(0.4, DRIFT)
+    assert measure.error_shrinks(plus[LEAD:], 1, CYCLES)
+    *_, still, _ = drifting_pair(0.4, 0.0)
+    assert not measure.error_shrinks(still[LEAD:], 1, CYCLES)
+
+
+@pytest.mark.parametrize("drift", [DRIFT, -DRIFT])
+def test_pair_fails_a_slow_loop_whatever_the_drift(drift):
+    tuning, parts, pair, _, _ = drifting_pair(0.4, drift)
+    assert not measure.loop_corrects(pair["difference"], 1, CYCLES, 4e-3)
+    assert blocks.pair_agreement(tuning, parts, pair) > 20
+    assert not 0.85 <= blocks.pair_gain_ratio(tuning, parts, pair) <= 1.15
+
+
+@pytest.mark.parametrize("drift", [DRIFT, -DRIFT])
+def test_pair_passes_the_model_loop_whatever_the_drift(drift):
+    tuning, parts, pair, _, _ = drifting_pair(1.0, drift)
+    assert measure.loop_corrects(pair["difference"], 1, CYCLES, 4e-3)
+    assert blocks.pair_agreement(tuning, parts, pair) < 1
+    assert blocks.pair_gain_ratio(tuning, parts, pair) == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("gain", [0.4, 1.0])
+def test_half_difference_cancels_the_drift(gain):
+    _, _, still, _, quiet = drifting_pair(gain, 0.0)
+    for drift in (DRIFT, -DRIFT):
+        _, _, pair, _, common = drifting_pair(gain, drift)
+        assert pair["difference"] == pytest.approx(still["difference"], abs=0.05e-12)
+        # the drift is in the half sum, with a faster ring bringing the feedback edge earlier
+        assert np.sign(common[-1] - quiet[-1]) == -np.sign(drift)
+        assert abs(common[-1] - quiet[-1]) > 10e-12
+
+
+@pytest.mark.parametrize("gain", [1.3, 0.75])
+def test_pair_gain_ratio_finds_the_record_gain(gain):
+    tuning, parts, pair, _, _ = drifting_pair(gain, DRIFT)
+    assert blocks.pair_gain_ratio(tuning, parts, pair) == pytest.approx(gain, rel=0.02)
+
+
+def test_paired_response_of_a_symmetric_pair_is_the_step_response():
+    tuning, timing, parts, start = pair_case()
+    loop_curve, params = blocks.loop_model(tuning, timing, parts)
+    single = model.phase_response(loop_curve, tuning["band"], params, start["nodes"], 150e-12,
+                                  CYCLES + 1, start["periods"][0])
+    paired = model.paired_response(loop_curve, tuning["band"], params, start["nodes"],
+                                   start["firsts"], CYCLES + 1, start["periods"])
+    assert paired == pytest.approx(single, abs=0.05e-12)
+    with pytest.raises(MeasureError, match="two first errors"):
+        model.paired_response(loop_curve, tuning["band"], params, start["nodes"], [150e-12],
+                              CYCLES + 1, start["periods"])

@@ -5,15 +5,18 @@ corner. Its decks are the plain ngspice files `benches/loop_*.sp`, with `benches
 filter. The runner in `elvox/decks.py` copies each deck into the corner's folder, puts the corner's
 models, the listed cells and the levels above after the title line, and replaces the `.param`
 defaults that the bench passes. Every deck runs on one thread with trap integration and a fixed
-maximum step, writes its waveforms with `wrdata` and reports its own CPU time (`rusage time`).
+maximum step, writes its waveforms with `wrdata` and reports its own CPU time and accepted time
+points (`rusage time accept`).
 Every deck is simulated in the run that prints its figures, and no result is kept between runs.
 Every figure comes from the waveforms through `elvox/measure.py`. A failed simulation or a missing
 waveform ends the bench with an error, so no row is printed from it.
 
 ## Runs
 
-The runs follow one another, except that the settling and transistor runs start together once the
-filter and pump have been simulated. The bench therefore runs two ngspice processes at most.
+The runs follow one another until the filter and pump have been simulated. The two transistor runs
+and the settling run then go to a pool of two, so the bench runs two ngspice processes at most.
+Under signoff each bench is given one core (`decks.workers`), and the three runs follow one
+another.
 
 | Run | Deck | Circuit | Purpose | Printed |
 |---|---|---|---|---|
@@ -21,11 +24,12 @@ filter and pump have been simulated. The bench therefore runs two ngspice proces
 | tune | loop_tune | as search, at the chosen band | VTUNE held 6 ns at each of 0.30 to 0.80 V in 0.1 V steps, and 16 ns at 0.70 V. Gives the tuning curve, Kvco and the lock voltage at 4.0 GHz, and the four cores' load on the filter from the charge they take after the step to 0.70 V | `tune_band`, `tune_freq_ghz`, `tune_kvco_mhz_per_v`, `tune_vtune_lock_v`, `tune_vtune_load_pf`, `tune_c_fast_pf`, `tune_c_ch_pf`, `tune_r_ch_kohm` |
 | pilot | loop_pilot | elvox_pll, VTUNE forced to the tuning's lock voltage, HOLD asserted | The whole loop's own frequency at that voltage, which moves the tuning curve and gives the trimmed lock voltage, then the first feedback edge and the reference path's delay | `pilot_fout_ghz`, `pilot_offset_mhz`, `trim_vtune_v`, `pilot_ref_delay_ns`, `pilot_fb_edge_ns`, `pilot_first_cycles`, `pilot_reset_release_ns`, `pilot_release_phase`, `pilot_fb_period_ns` |
 | blocks | lpf, loop_pump | lpf alone; bias_ref, pfd and cp with VCTRL forced | The filter's values (.ac) at the trimmed lock voltage, the hold levels, the ICP code of the logic's calibration and the pump's charge a cycle at that code, for the runs and the loop model | `pump_vmidl_v`, `pump_vmid_v`, `pump_vmidh_v`, `pump_icp_code4_ua`, `cal_band_step_mhz`, `icp_code`, `pump_charge_fc`, `pump_offset_fc`, `model_icp_ua`, `model_r1_kohm`, `model_c1_pf`, `model_c2_pf`, `model_r3_kohm`, `model_c3_pf` |
-| tran | loop_tran | elvox_pll, loop closed | The transistor run: every analog block on transistors for ten reference cycles, started in lock at the trimmed voltage with the reference leading | `tran_count`, `tran_phase_error_ps`, `tran_error_ps`, `tran_vtune_mv`, `tran_updn_ps`, `tran_sign_ok`, `tran_fout_ghz`, `tran_order_ok`, `tran_spacing_deg`, `tran_rot_v`, `power_mw` |
+| tran | loop_tran, twice | elvox_pll, loop closed | The transistor pair: every analog block on transistors, three reference cycles in lock at zero error, then a reference phase step of +150 ps in one run and -150 ps in the other and ten cycles more | `tran_lead_error_ps`, `tran_lead_fout_ghz`, `tran_lead_vchannel_v`, `tran_lead_vreg_v`, `tran_anchor_offset_mhz`, `tran_phase_error_ps`, `tran_error_ps`, `tran_drift_ps`, `tran_vtune_mv`, `tran_sign_ok`, `tran_count`, `tran_fout_ghz`, `tran_order_ok`, `tran_updn_ps`, `tran_vreg_v`, `tran_rot_v`, `power_mw`, `tran_spacing_deg` |
 | settle | loop_settle | bias_ref, ref_buf, two cml2cmos, pfd, cp and lpf on transistors, oscillator and dividers behavioural | The settling run: from the chosen band, VCTRL held at VMID by HOLD, and a phase error, until lock | `settle_locked`, `settle_lock_time_us`, `settle_held_cycles`, `settle_final_error_ps`, `settle_vtune_final_v` |
 
-Each run also prints its CPU time as `RUN_cpu_s`. Both closed-loop runs are then compared with the
-loop model (`step_err_pct` and `gain_ratio`, settling run first).
+Each step also prints its CPU time as `STEP_cpu_s` (`tran_cpu_s` is the pair's sum). The settling
+run and the pair are then compared with the loop model (`step_err_pct` and `gain_ratio`, settling
+run first).
 
 ## Step setting
 
@@ -94,47 +98,81 @@ DIV_RSTB. `pilot_release_phase` gives the release in cycles after that falling c
 `pilot_first_cycles` counts PH0's cycles in the first divided period, and the bench stops with an
 error unless it is 32, because the transistor run's reference is placed from that edge.
 
-## Transistor run
+The pair's lead-in takes over the pilot's frequency for the transistor runs' model, which is
+anchored at the lead-in itself (see below), but not its timing. Both runs must close the loop at
+zero error, so their first REF_CK edge has to be placed on the first FB_CK edge before either run
+starts. That edge comes from the whole chip's start (the ring's kick, the dividers' kicks and
+release and the path through retime), and the reference path's delay from ref_buf and cml2cmos at
+the corner, and no lighter deck has both. VTUNE must also start at the trimmed voltage, or the
+lead-in runs a few MHz off lock. The pilot is therefore kept, and the settling run still takes its
+moved curve.
+
+## Transistor pair
 
 The ring starts from rest by a 70 fC current kick into one tank node, and its mode and rotation come
 out of the waveforms. Each CML divider gets a 30 fC kick into one output once its clock runs,
 because a symmetric latch pair can rest at its balance point in simulation. The kicks are
 simulation aids and stay only as long as the dividers need them to start. VTUNE and VCTRL start at
 the trimmed voltage and the detector's flip-flops start cleared, as they rest between edges in
-lock. The reset is released as in the pilot. The run stops 1 ns after the tenth cycle's feedback
-edge would come in lock.
+lock. The reset is released as in the pilot.
 
 The pilot ran at the tuning's lock voltage, so its feedback edge is stretched to the trimmed
 frequency, counted from the ring's kick. The reference source rests at 0 V and steps to the trough
 of its sine a quarter period before the first rising crossing, placed so that the first REF_CK
-edge comes 150 ps before the first FB_CK edge. The reference leads, so the oscillator must speed up
-and VTUNE must rise.
+edge comes on the first FB_CK edge. The loop is closed at zero error for a lead-in of three
+reference cycles. The generator then advances the reference's phase by 150 ps in one run (plus)
+and retards it by 150 ps in the other (minus), and each run stops 1 ns after the thirteenth cycle's
+feedback edge would come in lock.
 
-The ring started from rest falls by about 2 MHz over its first 40 ns while the cores' AC-coupled
-varactor and tail bias nodes (time constants of 6 to 80 ns) settle. The pilot shows the same fall
-with VTUNE forced. This drift slows the ring, which works against the correction a leading
-reference needs, so it can't make the run pass. The loop model does not contain it.
+The step is made in the generator, a B source outside the IP behind the same 50 ohm and 1 pF of
+pad. The sine's advance ramps linearly from the peak before the fourth rising crossing to the
+stepped sine's next trough. The waveform and its slope stay continuous there, no rising crossing
+falls inside the ramp, and the ramp is centred on a falling crossing, so it leaves no offset on
+the receiver's 20 ns input coupling. In a deck of bias_ref, ref_buf and cml2cmos alone at tt the
+first stepped REF_CK edge moved by 149.4 ps and the tenth by 149.98 ps, where the same step made
+at once at the trough moved them by 141.7 and 149.6 ps. The two decks
+differ in the step's sign alone, with the same start, parameters and time step settings, and
+ngspice is deterministic, so the runs are one run up to the ramp. The bench stops with an error
+when their lead-in errors or reference edges differ by more than 0.1 ps.
 
-The receiver's input coupling (20 kohm with 1 pF, a 20 ns time constant) is near its steady state
-at the sine's trough, so REF_CK's period is even from the first edge. A sine started at a zero
-crossing would leave an offset of about 1/(2 pi f tau), a sixteenth of its amplitude, on the
-coupling. The pilot and the settling run start their reference the same way.
+The ring's start draws the regulated rail down by about 20 mV, which vreg brings back over tens of
+ns, the start moves VTUNE by about 10 mV before the first pump pulse, and the cores' AC-coupled
+bias nodes (time constants of 6 to 80 ns) settle. The ring's frequency therefore drifts through
+the judged cycles. A drift of a few MHz can carry a single run's error to half by the tenth cycle
+with a loop at 0.4 of the model's gain, and a lead-in alone does not cure that, because R1 C1 is
+about 44 cycles. Both runs carry the same drift, so half their difference is the loop's response
+to the step alone, and half their sum is the drift with the pump's asymmetry
+(`measure.paired_errors`). A loop that was linear about its trajectory would give exactly that
+split, and the model test below shows the difference unchanged by a drift of 1.8 MHz of either
+sign.
+
+The rows are judged on the half difference over the ten cycles after the step, and on each run's
+own ring over those cycles. Each run writes VREG and the eight varactor channel nodes with the
+other signals.
 
 | Figure | Definition |
 |---|---|
-| tran_phase_error_ps | Phase error at the first REF_CK rising edge, the nearest FB_CK rising edge less the REF_CK edge (positive when the reference leads) |
-| tran_error_ps | Phase error at the REF_CK edge that ends each of the ten cycles |
-| tran_vtune_mv | VTUNE's mean over the last reference cycle less its mean over the 2 ns before the first pump pulse |
-| tran_sign_ok | 1 when the first error is positive, as applied, the error after the tenth cycle is half of the first or less in magnitude, and `tran_vtune_mv` is positive (`measure.loop_corrects`) |
-| tran_updn_ps | Time UP is high less time DN is high over the run, printed as a diagnostic only |
-| tran_count | Rising zero crossings of PH0 between successive FB_CK rising edges, one value for each of the ten divided cycles |
-| tran_fout_ghz | PH0's frequency over those cycles |
-| tran_order_ok | 1 when every adjacent spacing lies within 10 degrees of +45 (PHk lags PH(k-1)) and the frequency is within 1 % of 32 times the reference |
-| power_mw | Supply current over the ten divided cycles, integrated over ngspice's uneven steps and divided by their duration, times VDD, with the 30 fF loads and without the reference source |
+| tran_lead_error_ps | Phase error at each of the three lead-in REF_CK edges, the nearest FB_CK rising edge less the REF_CK edge (positive when the reference leads), common to both runs |
+| tran_lead_fout_ghz, tran_lead_vchannel_v, tran_lead_vreg_v | PH0's frequency, the eight channel nodes' mean and VREG's mean over the lead-in, from its first to its fourth REF_CK edge |
+| tran_anchor_offset_mhz | The shift that moves the tuning curve through the lead-in's frequency at its channel voltage |
+| tran_phase_error_ps | Half the difference of the two runs' errors at the first stepped REF_CK edge |
+| tran_error_ps | Half the difference at the REF_CK edge that ends each of the ten cycles after the step |
+| tran_drift_ps | Half the sum at the first stepped edge and at each of the ten, printed only |
+| tran_vtune_mv | Half the difference of the runs' VTUNE change, each run's mean over its last reference cycle less its mean over the 2 ns before the first pump pulse after the step, which the runs share |
+| tran_sign_ok | 1 when the first half difference is positive, the half difference after the tenth cycle is half of the first or less in magnitude, and `tran_vtune_mv` is positive (`measure.loop_corrects`) |
+| tran_count | Rising zero crossings of PH0 between successive FB_CK rising edges, ten cycles a run, plus run first |
+| tran_fout_ghz | PH0's frequency over those cycles, one value a run |
+| tran_order_ok | 1 when every adjacent spacing lies within 10 degrees of +45 (PHk lags PH(k-1)) at the first stepped feedback edge and the frequency is within 1 % of 32 times the reference, one value a run |
+| tran_updn_ps | Time UP is high less time DN is high from the first stepped feedback edge on, a diagnostic |
+| tran_vreg_v | VREG's mean over the ten cycles, one value a run |
+| tran_rot_v | ROT's least value over the last cycle, one value a run |
+| power_mw | Supply current over the ten cycles, integrated over ngspice's uneven steps and divided by their duration, times VDD, with the 30 fF loads and without the reference source, one value a run |
+| tran_spacing_deg | The eight adjacent phase spacings at the first stepped feedback edge, plus run first |
 
 The lock row is judged on the loop's own signals, the phase errors at the detector's inputs and
-VTUNE, not on the pump's pulses. With UP and DN swapped at the pump, or VCTRL left open, the error
-grows or stays and VTUNE falls or stays, and the row fails.
+VTUNE, not on the pump's pulses. With UP and DN swapped at the pump, or VCTRL left open, the half
+difference grows or stays and VTUNE falls or stays, and the row fails. Runs passed in the wrong
+order give a negative first half difference and fail as well.
 
 ## Settling run
 
@@ -183,34 +221,50 @@ hold levels and `pump_icp_code4_ua`, and again at the calibrated code when that 
 
 ## Comparison with the model
 
-Both runs are compared with the loop model's plant (`elvox.model.phase_response`), stepped one
-reference cycle at a time from the run's own state when the loop closes. That state is the phase
-error at the first compared REF_CK edge, the filter nodes (C1's node, VCTRL and VTUNE) just
-before the first pump pulse, the channel node's mean over the 0.5 ns before it (core 0's two
-channel nodes in the transistor run, whose swing cancels in their mean), and the run's measured
-REF_CK periods. The settling run is compared from the first REF_CK edge after HOLD falls, the
-transistor run from its first edge.
+Both the settling run and the pair are compared with the loop model's plant
+(`elvox.model.phase_response`), stepped one reference cycle at a time from the run's own state.
+That state is the phase error at the first compared REF_CK edge, the filter nodes (C1's node,
+VCTRL and VTUNE) just before the first pump pulse, the channel node's mean over the 0.5 ns before
+it, and the run's measured REF_CK periods. The settling run is compared from the first REF_CK edge
+after HOLD falls.
+
+The pair is compared from the first stepped edge with the model's own pair
+(`model.paired_response`): the model runs from the filter's state at the earlier of the two runs'
+first pump pulses after the step (the plus run's REF_CK edge), once with each run's first error and
+reference periods, and half the difference of its two responses is set against the runs' half
+difference. The channel node there is the eight channel nodes' mean, whose swing cancels. The
+model's tuning curve for the pair is the tuning run's curve moved through the lead-in's own
+frequency at the lead-in's channel voltage, where the run is in lock, and its Kvco is the curve's
+slope there.
 
 The model is built from the corner's own blocks, never from typed values:
 
 | Model term | Source |
 |---|---|
-| Oscillator | The tuning run's curve moved by the pilot's offset, linear between the six points, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
+| Oscillator | The tuning run's curve, linear between the six points, moved by the pilot's offset for the settling run and through the lead-in's frequency at its channel voltage for the pair, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
 | Cores' load | The tuning run's C_fast, R_ch and C_ch, with the frequency taken from the channel node |
 | Filter | R1, C1, C2, R3 and C3 from the lpf deck's .ac at the trimmed lock voltage (`measure.filter_values`) |
 | Pump | The effective current at the calibrated code, the slope of the pump's charge a cycle against skew in pulse mode (see below), with pulses as wide as the error |
 
 `step_err_pct` is the largest difference between the model's and the run's error over the run's
-cycles, in percent of the first error (`measure.step_error_pct`). It is printed for the settling
-run and then for the transistor run, and must be 20 % or less.
+cycles, in percent of the first error (`measure.step_error_pct`), for the pair on the half
+differences. It is printed for the settling run and then for the pair, and must be 20 % or less.
 
 A step error of 20 % lets the loop gain be about 30 % off, so the gain is also fitted.
 `gain_ratio` is the factor on the model's pump current (a scale on Icp R1 Kvco) whose response
-fits the run's errors best in least squares over the same cycles (`elvox.model.gain_ratio`). The
+fits the run's errors best in least squares over the same cycles (`elvox.model.gain_ratio`, and
+`paired_gain_ratio` on the half difference for the pair). The
 factor is searched from 0.25 to 4. A best fit at either end of that range, or one that leaves an
 rms residual above a fifth of the first error, ends the bench with an error, because such a
 record is not the loop's step response. The project holds `gain_ratio` within 0.85 to 1.15 at every
-corner, for the settling run and then the transistor run.
+corner, for the settling run and then the pair.
+
+In the model test of the pair (`tests/test_loop.py`) the ring runs 1.8 MHz away from the anchored
+curve, of either sign, in a loop whose model halves the step by the fourth cycle. At 0.4 of the
+model's gain one run alone halves its error by the tenth cycle with the drift that helps (0.44 of
+the step), while the half difference reads 0.65, as without drift, and fails the row, the
+agreement (39 %) and the ratio (0.40). At the model's gain the pair passes with a ratio of 1.00,
+and the half difference moves by less than 0.05 ps with the drift.
 
 ## Results
 
