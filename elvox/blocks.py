@@ -422,14 +422,15 @@ def loop_model(tuning, timing, parts):
 def step_agreement(tuning, timing, parts, errors, start):
     curve, params = loop_model(tuning, timing, parts)
     response = model.phase_response(curve, tuning["band"], params, start["nodes"], errors[0],
-                                    len(errors), start["periods"], parts["code"])
+                                    len(errors), start["periods"], parts["code"],
+                                    parts["offset"])
     return measure.step_error_pct(response[1:], errors[1:], errors[0])
 
 
 def gain_ratio(tuning, timing, parts, errors, start):
     curve, params = loop_model(tuning, timing, parts)
     return model.gain_ratio(curve, tuning["band"], params, start["nodes"], errors,
-                            start["periods"], parts["code"])
+                            start["periods"], parts["code"], offset=parts["offset"])
 
 
 # The pair against the model's pair from the filter's state at the step, on the curve anchored at
@@ -439,7 +440,8 @@ def pair_agreement(tuning, parts, pair):
     start = pair["start"]
     difference = pair["difference"]
     response = model.paired_response(curve, tuning["band"], params, start["nodes"], start["firsts"],
-                                     len(difference), start["periods"], parts["code"])
+                                     len(difference), start["periods"], parts["code"],
+                                     parts["offset"])
     return measure.step_error_pct(response[1:], difference[1:], difference[0])
 
 
@@ -447,7 +449,8 @@ def pair_gain_ratio(tuning, parts, pair):
     curve, params = loop_model(tuning, pair["anchor"], parts)
     start = pair["start"]
     return model.paired_gain_ratio(curve, tuning["band"], params, start["nodes"], start["firsts"],
-                                   pair["difference"], start["periods"], parts["code"])
+                                   pair["difference"], start["periods"], parts["code"],
+                                   offset=parts["offset"])
 
 
 def check_window(corner, what, volts):

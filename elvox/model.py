@@ -411,6 +411,8 @@ class Plant:
         self.period = 1.0 / f_ref
         self.currents = dict(currents) if currents else None
         self.compliance = (headroom, vdd - headroom)
+        # the pump's charge at each reference edge at zero error, in the closed loop only
+        self.offset = 0.0
 
         modes = Modes(params)
         self.size = len(modes.rates)
@@ -499,6 +501,7 @@ class Plant:
         state = [sum(row[j] * self.nodes[j] for j in range(self.size)) for row in self.to_modes]
         area = 0.0
         for k, (m, rate) in enumerate(zip(state, self.rates)):
+            m += self.drive[k] * self.offset
             forced = self.drive[k] * current
             pulse_integral = _phi(rate, width)
             pulse_end = m * math.exp(rate * width) + forced * pulse_integral
@@ -510,13 +513,15 @@ class Plant:
 
 
 def phase_response(curve, band, params, nodes, error0_s, cycles, reference_periods=None,
-                   icp_code=4):
+                   icp_code=4, offset=0.0):
     """Phase error (feedback edge less reference edge, s) at each reference edge of the closed loop.
 
     The plant starts from a run's own state: the filter's nodes (C1's node, VCTRL, VTUNE and, when
     the params have one, the channel node) in volts and the error at the first edge. Without a
     channel voltage the channel starts at VTUNE. reference_periods are the run's periods between
-    its edges; a longer period brings the feedback edge earlier against the reference.
+    its edges; a longer period brings the feedback edge earlier against the reference. offset is
+    the pump's charge (C) into VCTRL at each reference edge at zero error, which the loop holds
+    against with a static error of -offset / Icp.
     """
     nodes = [float(volts) for volts in nodes]
     size = 4 if params.channel else 3
@@ -539,6 +544,7 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
     plant = Plant(curve, params, {"vmidl": level, "vmid": level, "vmidh": level},
                   f_ref=params.f_ref, n=params.n)
     plant.nodes = nodes
+    plant.offset = offset
     plant.detector_phase = -error0_s / plant.period
     errors = []
     for period in periods:
@@ -549,7 +555,7 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
 
 
 def paired_response(curve, band, params, nodes, firsts, cycles, reference_periods=(None, None),
-                    icp_code=4):
+                    icp_code=4, offset=0.0):
     """Half the difference of the closed loop's responses to two first errors from one state.
 
     firsts are the first errors of a pair of runs that share the filter's nodes when a step of the
@@ -559,13 +565,14 @@ def paired_response(curve, band, params, nodes, firsts, cycles, reference_period
     """
     if len(firsts) != 2 or len(reference_periods) != 2:
         raise MeasureError("a pair needs two first errors and two sets of reference periods")
-    plus, minus = (phase_response(curve, band, params, nodes, first, cycles, periods, icp_code)
+    plus, minus = (phase_response(curve, band, params, nodes, first, cycles, periods, icp_code,
+                                  offset)
                    for first, periods in zip(firsts, reference_periods))
     return (plus - minus) / 2
 
 
 def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_code=4,
-               span=(0.25, 4.0), points=33, worst_rms=0.2):
+               span=(0.25, 4.0), points=33, worst_rms=0.2, offset=0.0):
     """The factor on the model's pump current whose phase response best fits a run's errors.
 
     The response starts from the run's own state, as in phase_response, and the fit is least
@@ -578,20 +585,20 @@ def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_c
     def response(factor):
         scaled = replace(params, icp=params.icp * factor)
         return phase_response(curve, band, scaled, nodes, errors[0], len(errors),
-                              reference_periods, icp_code)
+                              reference_periods, icp_code, offset)
 
     return _fitted_gain(response, errors, span, points, worst_rms)
 
 
 def paired_gain_ratio(curve, band, params, nodes, firsts, errors, reference_periods=(None, None),
-                      icp_code=4, span=(0.25, 4.0), points=33, worst_rms=0.2):
+                      icp_code=4, span=(0.25, 4.0), points=33, worst_rms=0.2, offset=0.0):
     """gain_ratio for a pair of runs: errors is half their difference, fitted by paired_response."""
     errors = _fit_record(errors)
 
     def response(factor):
         scaled = replace(params, icp=params.icp * factor)
         return paired_response(curve, band, scaled, nodes, firsts, len(errors), reference_periods,
-                               icp_code)
+                               icp_code, offset)
 
     return _fitted_gain(response, errors, span, points, worst_rms)
 

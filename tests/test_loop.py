@@ -467,7 +467,7 @@ def model_case():
               "channel": {"c_fast": 0.024e-12, "r_ch": 2.5e3, "c_ch": 1.3e-12}}
     timing = {"curve": freqs, "vlock": lock}
     start = {"nodes": [lock] * 4, "periods": np.full(10, T_REF)}
-    return tuning, timing, {"filter": dict(FILTER), "icp": 450e-6, "code": 4}, start
+    return tuning, timing, {"filter": dict(FILTER), "icp": 450e-6, "code": 4, "offset": 0.0}, start
 
 
 def model_record(tuning, timing, parts, start, gain=1.0, first=150e-12, cycles=11):
@@ -690,3 +690,48 @@ def test_paired_response_of_a_symmetric_pair_is_the_step_response():
     with pytest.raises(MeasureError, match="two first errors"):
         model.paired_response(loop_curve, tuning["band"], params, start["nodes"], [150e-12],
                               CYCLES + 1, start["periods"])
+
+
+# the pump's charge at zero error
+
+def test_offset_sets_the_static_error():
+    tuning, timing, parts, start = model_case()
+    loop_curve, params = blocks.loop_model(tuning, timing, parts)
+    periods = np.full(399, T_REF)
+    for offset in (-4e-15, 3e-15):
+        errors = model.phase_response(loop_curve, tuning["band"], params, start["nodes"], 0.0, 400,
+                                      periods, offset=offset)
+        assert errors[-1] == pytest.approx(-offset / params.icp, rel=0.02)
+    still = model.phase_response(loop_curve, tuning["band"], params, start["nodes"], 0.0, 400,
+                                 periods)
+    assert np.max(np.abs(still)) < 1e-15
+
+
+def settling_record(parts, offset, cycles=170):
+    # from 55 mV under the lock voltage with the reference 1 ns ahead, as the settling run at ss_hot
+    tuning, timing, _, _ = model_case()
+    loop_curve, params = blocks.loop_model(tuning, timing, parts)
+    start = {"nodes": [timing["vlock"] - 0.055] * 4, "periods": np.full(cycles - 1, T_REF)}
+    errors = model.phase_response(loop_curve, tuning["band"], params, start["nodes"], 1e-9, cycles,
+                                  start["periods"], offset=offset)
+    return tuning, timing, start, errors
+
+
+def test_gain_ratio_needs_the_pumps_offset():
+    # the record ends on the offset's static error, which a model without it reads as a slower loop
+    _, _, parts, _ = model_case()
+    parts = dict(parts, icp=PAIR_ICP)
+    tuning, timing, start, errors = settling_record(parts, -4e-15)
+    assert errors[-1] == pytest.approx(4e-15 / PAIR_ICP, rel=0.1)
+    with_offset = dict(parts, offset=-4e-15)
+    assert blocks.gain_ratio(tuning, timing, with_offset, errors, start) == pytest.approx(1.0, abs=0.002)
+    assert blocks.step_agreement(tuning, timing, with_offset, errors, start) < 0.1
+    assert blocks.gain_ratio(tuning, timing, parts, errors, start) < 0.985
+    assert blocks.step_agreement(tuning, timing, parts, errors, start) > 0.5
+
+
+def test_pair_is_free_of_the_pumps_offset():
+    tuning, parts, pair, _, _ = drifting_pair(1.0, 0.0)
+    shifted = dict(parts, offset=-4e-15)
+    assert blocks.pair_gain_ratio(tuning, shifted, pair) == pytest.approx(1.0, rel=0.01)
+    assert blocks.pair_agreement(tuning, shifted, pair) < 1

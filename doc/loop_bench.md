@@ -244,7 +244,7 @@ The model is built from the corner's own blocks, never from typed values:
 | Oscillator | The tuning run's curve, linear between the six points, moved by the pilot's offset for the settling run and through the lead-in's frequency at its channel voltage for the pair, so the frequency error at the start and the change of Kvco over the run's excursion are both included |
 | Cores' load | The tuning run's C_fast, R_ch and C_ch, with the frequency taken from the channel node |
 | Filter | R1, C1, C2, R3 and C3 from the lpf deck's .ac at the trimmed lock voltage (`measure.filter_values`) |
-| Pump | The effective current at the calibrated code, the slope of the pump's charge a cycle against skew in pulse mode (see below), with pulses as wide as the error |
+| Pump | The effective current at the calibrated code, the slope of the pump's charge a cycle against skew in pulse mode (see below), with pulses as wide as the error, and the charge at zero skew (`pump_offset_fc`) at each reference edge |
 
 `step_err_pct` is the largest difference between the model's and the run's error over the run's
 cycles, in percent of the first error (`measure.step_error_pct`), for the pair on the half

@@ -64,7 +64,13 @@ The loop bench compares its runs with `phase_response` instead. It steps the pla
 reference cycle at a time from a run's own state (the first error, the filter nodes with the
 channel node, and the measured reference periods), with the oscillator read from the measured
 tuning curve, so that a run whose V_ch crosses segments of the curve is followed without a single
-Kvco. The tuning curve is the static one, frequency against V_ch settled at VTUNE.
+Kvco. The tuning curve is the static one, frequency against V_ch settled at VTUNE. The pump's
+charge at zero error (the intercept of its charge a cycle against skew) can be added at each
+reference edge, and the loop then holds a static error of minus that charge over Icp.
+`paired_response` runs the plant twice from one state with the two first errors of a pair of runs
+stepped in opposite directions, and returns half the difference of the two responses, which is
+what the loop bench compares with its transistor pair. `gain_ratio` and `paired_gain_ratio` fit
+the factor on Icp that best matches a run's errors, or a pair's half difference.
 
 With the nominal values of the design (Icp 450 uA at code 4, R1 4.67 kohm, C1 75 pF, C2 1.75 pF,
 R3 2.0 kohm, C3 0.1 pF, C_L 0.02 pF, R_ch 2.5 kohm, C_ch 1.3 pF, Kvco 250 MHz/V, N 32) the model
