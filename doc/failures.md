@@ -233,4 +233,16 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | The chain bench read ph_buf's current as 0.04 mA | Its loads draw from VREG, so its VDD source carries only the bias | The tail's channel current is added |
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
 | With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step, this round) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
-| With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |
+| With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | The transistor run is a pair judged on half its difference (Loop bench, transistor pair, below) |
+
+## Loop bench, transistor pair
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| A single transistor run can meet the half rule and the agreement with a loop at 0.4 of the model's gain (review of run J: 140.4 to -4.0 ps at ff_cold, gain_ratio 1.619) | The ring's start leaves a drift of a few MHz (the rail, VTUNE's 10 mV and the cores' bias) through the judged cycles, and a lead-in alone does not remove it, as R1 C1 takes about 44 cycles | Two runs, identical up to a reference phase step of +150 ps in one and -150 ps in the other after three cycles in lock, judged on half their difference. At ff_cold (loop bench, commit 4fbcd7b) the half difference fell from 149.2 to 52.3 ps with gain_ratio 0.865 and step_err_pct 6.90, while half the sum went from -16.4 to -70.8 ps |
+| A reference phase step made at once at the sine's trough moved the first stepped REF_CK edge by 141.7 ps of 150, and the tenth by 149.6 ps (bias_ref, ref_buf and cml2cmos alone at tt) | The jump removes a sliver of the trough, an area of about 0.4 V times 150 ps, which the receiver's 20 ns input coupling turns into an offset | The sine's advance ramps linearly from the peak to the stepped sine's trough, centred on a falling crossing: 149.4 ps at the first edge |
+| The settling run's gain_ratio read 0.849 at ss_hot (run J, and the loop bench at commit 4fbcd7b) | In part the model: the pump gives -4.24 fC a cycle at zero skew at ss_hot, so the run ends on a static error of about 11 ps (12.2 ps over its last 40 cycles), which a model that settles to zero can only follow as a slower loop | The pump's charge at zero skew (`pump_offset_fc`) is added at each reference edge in the model: 0.874 at ss_hot, 0.944 at tt and 0.882 at ff_cold from the same records (0.849, 0.964 and 0.880 without it) |
+| Fitted from cycles 5, 10, 20, 30 and 40 of the same ss_hot record, with the offset, the settling run's ratio reads 0.795, 0.811, 0.800, 0.714 and 0.678 | The pump in large signal. In a 330 ns copy of the deck with a 0 V source between pump and VCTRL, the pump's charge a cycle is 0.50 to 1.05 of 394 uA times the net UP time over the first 35 cycles, ringing with a period of about nine cycles, while VCTRL overshoots to 0.776 V against a lock voltage of 0.644 V. The dump follower's node lags VCTRL by up to 134 mV and still sits 24 to 38 mV under it after 35 cycles, and the replica node leads VCTRL by up to 96 mV | Not fixed: it lies in the pump's replica amplifier and dump follower, which ring for tens of cycles after VCTRL moves. The full record meets 0.85 with the offset |
+| The pair's gain_ratio read 0.865 at ff_cold, against 0.935 at tt and 0.968 at ss_hot (commit 4fbcd7b) | The same pump behaviour in small signal. VCTRL jumps about 53 mV in each 150 ps pulse at code 6 (C2 takes the pulse), and the pump's charge a cycle, from the filter's stored charge in the two runs, rings between 0.69 and 1.13 of the held pulse-mode current, a mean of about 0.89 on the half difference (about 0.94 at tt) | Met; listed with its cause |
+| The pump measured in pulse mode on its own filter and the cores' load, VCTRL free, 12 cycles a skew (hand runs from the bench's decks) | The charge a cycle still rings after 12 cycles (52 to 75 fC at +150 ps at tt), so the last two cycles give 0.887, 0.981 and 0.903 of the held current at tt, ss_hot and ff_cold, which does not follow the pairs' 0.935, 0.968 and 0.865 | Not kept: the pump stays measured with VCTRL held |
+
