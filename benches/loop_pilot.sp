@@ -70,6 +70,10 @@ ren ring_en_s ring_en 100
 vtune vtune_s 0 {vtune}
 rtune vtune_s vtune 10
 
+* the detector's flip-flops start cleared, as in the transistor run; its latches and reset
+* loop give Newton several solutions from an all-zero start
+.ic v(xpll.xpfd.upq)=0 v(xpll.xpfd.dnq)=0
+
 * ring and divider starts
 * A symmetric CML divider rests at its balance point in simulation, where noise would tip it on
 * silicon, so each stage gets a 100 ps pulse into one output once its clock runs.
