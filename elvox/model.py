@@ -411,6 +411,8 @@ class Plant:
         self.period = 1.0 / f_ref
         self.currents = dict(currents) if currents else None
         self.compliance = (headroom, vdd - headroom)
+        # the pump's charge at each reference edge at zero error, in the closed loop only
+        self.offset = 0.0
 
         modes = Modes(params)
         self.size = len(modes.rates)
@@ -499,6 +501,7 @@ class Plant:
         state = [sum(row[j] * self.nodes[j] for j in range(self.size)) for row in self.to_modes]
         area = 0.0
         for k, (m, rate) in enumerate(zip(state, self.rates)):
+            m += self.drive[k] * self.offset
             forced = self.drive[k] * current
             pulse_integral = _phi(rate, width)
             pulse_end = m * math.exp(rate * width) + forced * pulse_integral
@@ -510,13 +513,15 @@ class Plant:
 
 
 def phase_response(curve, band, params, nodes, error0_s, cycles, reference_periods=None,
-                   icp_code=4):
+                   icp_code=4, offset=0.0):
     """Phase error (feedback edge less reference edge, s) at each reference edge of the closed loop.
 
     The plant starts from a run's own state: the filter's nodes (C1's node, VCTRL, VTUNE and, when
     the params have one, the channel node) in volts and the error at the first edge. Without a
     channel voltage the channel starts at VTUNE. reference_periods are the run's periods between
-    its edges; a longer period brings the feedback edge earlier against the reference.
+    its edges; a longer period brings the feedback edge earlier against the reference. offset is
+    the pump's charge (C) into VCTRL at each reference edge at zero error, which the loop holds
+    against with a static error of -offset / Icp.
     """
     nodes = [float(volts) for volts in nodes]
     size = 4 if params.channel else 3
@@ -539,6 +544,7 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
     plant = Plant(curve, params, {"vmidl": level, "vmid": level, "vmidh": level},
                   f_ref=params.f_ref, n=params.n)
     plant.nodes = nodes
+    plant.offset = offset
     plant.detector_phase = -error0_s / plant.period
     errors = []
     for period in periods:
@@ -548,8 +554,25 @@ def phase_response(curve, band, params, nodes, error0_s, cycles, reference_perio
     return np.array(errors)
 
 
+def paired_response(curve, band, params, nodes, firsts, cycles, reference_periods=(None, None),
+                    icp_code=4, offset=0.0):
+    """Half the difference of the closed loop's responses to two first errors from one state.
+
+    firsts are the first errors of a pair of runs that share the filter's nodes when a step of the
+    reference's phase reaches the detector, advanced in the first run and retarded in the second,
+    and reference_periods their own periods from that edge on. Whatever the two responses share
+    cancels, as it does between the runs.
+    """
+    if len(firsts) != 2 or len(reference_periods) != 2:
+        raise MeasureError("a pair needs two first errors and two sets of reference periods")
+    plus, minus = (phase_response(curve, band, params, nodes, first, cycles, periods, icp_code,
+                                  offset)
+                   for first, periods in zip(firsts, reference_periods))
+    return (plus - minus) / 2
+
+
 def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_code=4,
-               span=(0.25, 4.0), points=33, worst_rms=0.2):
+               span=(0.25, 4.0), points=33, worst_rms=0.2, offset=0.0):
     """The factor on the model's pump current whose phase response best fits a run's errors.
 
     The response starts from the run's own state, as in phase_response, and the fit is least
@@ -557,17 +580,41 @@ def gain_ratio(curve, band, params, nodes, errors, reference_periods=None, icp_c
     scales Icp R1 Kvco, the loop gain. A best fit at either end of span, or a fit that leaves an
     rms residual above worst_rms of the first error, means the record is not this loop's response.
     """
+    errors = _fit_record(errors)
+
+    def response(factor):
+        scaled = replace(params, icp=params.icp * factor)
+        return phase_response(curve, band, scaled, nodes, errors[0], len(errors),
+                              reference_periods, icp_code, offset)
+
+    return _fitted_gain(response, errors, span, points, worst_rms)
+
+
+def paired_gain_ratio(curve, band, params, nodes, firsts, errors, reference_periods=(None, None),
+                      icp_code=4, span=(0.25, 4.0), points=33, worst_rms=0.2, offset=0.0):
+    """gain_ratio for a pair of runs: errors is half their difference, fitted by paired_response."""
+    errors = _fit_record(errors)
+
+    def response(factor):
+        scaled = replace(params, icp=params.icp * factor)
+        return paired_response(curve, band, scaled, nodes, firsts, len(errors), reference_periods,
+                               icp_code, offset)
+
+    return _fitted_gain(response, errors, span, points, worst_rms)
+
+
+def _fit_record(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 3:
         raise MeasureError(f"{errors.size} phase errors, at least 3 are needed for a fit")
     if not np.all(np.isfinite(errors)) or errors[0] == 0:
         raise MeasureError("the phase errors must be finite with a nonzero first error")
+    return errors
 
+
+def _fitted_gain(response, errors, span, points, worst_rms):
     def misfit(factor):
-        scaled = replace(params, icp=params.icp * factor)
-        response = phase_response(curve, band, scaled, nodes, errors[0], len(errors),
-                                  reference_periods, icp_code)
-        return float(np.sum((response[1:] - errors[1:]) ** 2))
+        return float(np.sum((response(factor)[1:] - errors[1:]) ** 2))
 
     grid = np.geomspace(span[0], span[1], points)
     costs = [misfit(factor) for factor in grid]
