@@ -341,19 +341,20 @@ Rows 44 to 52 are faults of run J's design, rows 53 to 57 those of the revised p
      - high
      - A lead-in of three reference cycles closed at zero error, then a reference phase step in the
        generator; VREG written; the model anchored at the run's own channel voltage.
-     - Rows lock_transistors, model_agreement, gain_ratio in the final whole run.
+     - Rows lock_transistors, model_agreement, gain_ratio at every corner (run L).
    * - 47
      - A row once met (model_agreement) stands on the pending list.
      - high
-     - model_agreement off the pending list; each pending reason checked against its run.
-     - Row model_agreement in the final whole run.
+     - model_agreement and gain_ratio off the pending list; each pending reason checked against its
+       run.
+     - Rows model_agreement and gain_ratio at every corner (run L).
    * - 48
      - The run-time record is taken from loaded machines.
      - medium
      - Each transient deck writes its accepted time points; ``make cpu-table`` lists them beside CPU
        time and names its run; bandwidth and peaking on the gain bench.
      - ``tests/test_cpu_table.py``, ``test_accepted_points_of_two_transients``;
-       ``runs/cpu_whole_run.md`` of the final whole run, alone. Pending: ``run_time``.
+       ``runs/cpu_whole_run.md`` of run L, alone on the machine.
    * - 49
      - vreg's margin is read 8 to 11 degrees high by voltage injection alone.
      - medium
@@ -367,8 +368,10 @@ Rows 44 to 52 are faults of run J's design, rows 53 to 57 those of the revised p
    * - 51
      - The detector's shortest pulse is 540 ps at tt.
      - low
-     - 200 to 250 ps at every corner, with margin over the pump's turn-on from the dead-zone bench.
-     - The detector bench's pulse width; row ref_spur in the final whole run.
+     - A detector of transistor-level flip-flops, reset by an rppd and MOS-capacitor timer, each
+       output rising a blanking delay after its flip-flop: 219 to 234 ps at the corners and
+       crossings, 74 ps or more over the pump's turn-on.
+     - Notes benches pfd and deadzone (``runs/notes_benches.md``); row ref_spur (run L).
    * - 52
      - Notes describe earlier designs as current; this table is long and stale.
      - medium
@@ -391,14 +394,14 @@ Rows 44 to 52 are faults of run J's design, rows 53 to 57 those of the revised p
      - Paired runs, identical up to a +150 and a -150 ps step, judged on half their difference;
        half their sum printed.
      - A test with about 1.8 MHz of drift of each sign and 0.4 of the model's gain, which must fail;
-       rows lock_transistors_typical, lock_transistors in the final whole run.
+       rows lock_transistors_typical, lock_transistors (run L).
    * - 56
      - Two VTUNE points near lock give the calibration a straight line.
      - medium
      - The gain bench reads VMIDL, VMID and VMIDH from bias_ref in the same deck and the lock point
        with its slope.
-     - A model test with a bent curve (183 against 243 MHz/V); rows bandwidth and peaking and the
-       filter fault in the final whole run.
+     - A model test with a bent curve (183 against 243 MHz/V); rows bandwidth and peaking on the gain
+       bench and the filter fault (run L).
    * - 57
      - The run-time table had 9 CPU-minutes left.
      - medium

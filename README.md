@@ -27,29 +27,28 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with junction
 areas from the kit's device models and estimated wire loads (15 fF on each tank and gate node).
 The figures come from one whole signoff run in which every deck was simulated, recorded in
-`runs/table.md` and `runs/values.csv` (run J: `bash .ci/run` in a fresh clone with an empty HOME
-and nothing beside it, on this machine, 2026-12-21, with the coil taps and phase buffers on the
-regulated rail). Run J ended SIGNOFF FAIL on one row, model_agreement at ff_cold, which has since been
-listed in `signoff/pending` with its cause.
+`runs/table.md` and `runs/values.csv` (run L: `bash .ci/run` in a fresh clone of commit 4a409a4 with
+an empty HOME, nothing beside the clone and no other simulation on the machine, 2026-12-22). Run L
+ended SIGNOFF OPEN: every failing item is on the pending list, and both faults were caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, lock (settle_locked) | 1 | 1 (0.874 us) | 1 (0.386 us) | 1 (0.682 us) | loop bench, settling run (oscillator and dividers behavioural) | met |
-| lock_transistors_typical, lock_transistors (tran_sign_ok: error halved by the tenth cycle, VTUNE rising) | 1 | 1 (144.0 to 25.4 ps) | 1 (139.5 to 48.1 ps) | 1 (140.4 to -4.0 ps) | loop bench, transistor run, reference leading | met |
-| lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor run | met |
-| lock_mode (tran_fout_ghz) | 3.96 to 4.04 GHz | 4.0064 | 4.0048 | 4.0077 | transistor run | met |
-| phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor run | met |
-| power (power_mw) | 45 mW at tt | 35.54 | 30.58 | 40.75 | transistor run | met |
-| model_agreement (step_err_pct: settling, transistor) | 20 % | 4.57, 10.72 | 7.95, 5.09 | 8.47, 32.1 | model from the corner's filter and pump against both runs | missed at ff_cold (transistor run, the rail's start drift) |
-| gain_ratio (the project's own: settling, transistor) | 0.85 to 1.15 | 0.964, 1.236 | 0.849, 1.113 | 0.880, 1.619 | loop gain fitted between each run and the model | missed |
+| lock_typical, lock (settle_locked) | 1 | 1 (1.018 us) | 1 (0.506 us) | 1 (0.674 us) | loop bench, settling run (oscillator and dividers behavioural) | met |
+| lock_transistors_typical, lock_transistors (tran_sign_ok: half the pair's difference halved by the tenth cycle, VTUNE moving to correct it) | 1 | 1 (149.5 to 47.9 ps) | 1 (149.6 to 50.0 ps) | 1 (149.2 to 51.1 ps) | loop bench, transistor pair stepped +150 and -150 ps after a three-cycle lead-in | met |
+| lock_count (tran_count) | 32 | 32 | 32 | 32 | transistor pair, every cycle of both runs | met |
+| lock_mode (tran_fout_ghz, each run) | 3.96 to 4.04 GHz | 4.0064, 3.9961 | 4.0058, 3.9957 | 4.0079, 3.9980 | transistor pair | met |
+| phase_order (tran_order_ok) | 1 | 1 | 1 | 1 | transistor pair | met |
+| power (power_mw) | 45 mW at tt | 35.45, 35.41 | 30.61, 30.58 | 40.50, 40.47 | transistor pair | met |
+| model_agreement (step_err_pct: settling run, transistor pair) | 20 % | 2.45, 3.20 | 7.40, 3.67 | 6.89, 6.68 | model from the corner's filter and pump against both runs | met |
+| gain_ratio (the project's own: settling run, transistor pair) | 0.85 to 1.15 | 0.968, 0.928 | 0.922, 0.914 | 0.901, 0.861 | loop gain fitted between each run and the model | met |
+| bandwidth (gain.bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.007, 2.693 | 3.762, 3.393 | 3.281, 2.798 | gain bench: model after the logic's calibration on the bench's own ring points and pump currents | met |
+| peaking (gain.peaking_db) | 2 dB | 1.47, 1.58 | 1.14, 1.21 | 1.61, 1.79 | gain bench | met |
 | cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.708 | 3.621 | 3.811 | model bench, ring step | met |
 | cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.433 | 4.354 | 4.504 | ring step | met |
 | band_overlap (overlap_frac, least) | 0.20 step | 0.468 | 0.568 | 0.535 | ring step | met |
-| bandwidth (bw_mhz, calibrated, each reaching band) | 2.5 to 4 MHz | 3.060, 2.921 | 3.456, 3.350 | 3.017, 2.839 | model after the logic's calibration | met |
-| peaking (peaking_db) | 2 dB | 1.44, 1.49 | 1.18, 1.20 | 1.68, 1.75 | model | met |
 | supply_jitter (supply_jitter_ps) | 6 ps | 4.48 | 7.11 | 4.85 | model with pushing by frequency | missed at ss_hot |
 | push_low (push_low_mhz_per_v, the project's own) | 5 MHz/V | 5.22 | 8.12 | 10.12 | pushing step, supply step with every path settled | missed |
-| ref_spur (spur_dbc) | -40 dBc | -80.6 | -77.7 | -82.9 | spur step with the ring's Kvco | met |
+| ref_spur (spur_dbc) | -40 dBc | -79.3 | -67.3 | -92.9 | spur step with the ring's Kvco | met |
 | core_stress (core_vmax_v, the project's own) | 1.6 V | 1.397 | 1.368 | 1.425 | ring step, band 0 | met |
 | vreg_headroom (vreg_headroom_mv, the project's own) | 50 mV | 176.5 | 85.9 | 257.9 | vreg step, 25 mA | met |
 | vreg_margin (vreg_pm_deg at 5 and 25 mA, the project's own) | 45 degrees | 64.2, 81.0 | 66.4, 86.8 | 61.5, 78.5 | vreg step, loop opened at the OTA's input | met |
@@ -58,8 +57,12 @@ listed in `signoff/pending` with its cause.
 | cold_start (stretch, lock_time_us) | 5 us | 193.4 | 192.8 | 193.4 | model with the logic's search and calibration | missed (stretch) |
 | jitter, phase_spacing, startup, monitor, flow rows | | | | | | not built |
 
-Other figures of run J: the loop bench ran at ICP code 4, 3 and 6 (the logic's calibration on its
-own tuning curve) with Kvco 209, 179 and 171 MHz/V at its band; the model bench's Kvco at lock is 197
+Other figures: in run L the loop bench ran at ICP code 4, 3 and 6 (the logic's calibration on its
+own tuning curve) with Kvco 209, 179 and 171 MHz/V at its band, and the half sum of the transistor
+pair (the drift and the pump's asymmetry) reached -33.6, -25.4 and -74.3 ps by the tenth cycle after
+the step. The detector's shortest pulse is 234, 227 and 230 ps (notes bench pfd at commit 491b865,
+`runs/notes_benches.md`). The figures that follow are run J's model-bench figures, on cells that
+run L shares except the detector, and were not read again from run L's logs: the model bench's Kvco at lock is 197
 and 157 MHz/V at tt, 222 and 178 at ss_hot and 173 and 150 at ff_cold, 15 to 24 % from flat over
 the window but never below 137 MHz/V; core current 3.55, 3.20 and 3.91 mA; the ring swings 0.331,
 0.232 and 0.425 V a side at band 15; the rail carries 20.5, 18.8 and 22.8 mA and reads 0.829, 0.836

@@ -2,114 +2,107 @@
 
 # CPU time of the last whole run
 
-Each figure is the sum of ngspice's own analysis time over the decks of one step, as each deck's log prints it. Icarus and Python time is not counted.
+run L (bash .ci/run in a fresh clone with an empty HOME, commit 4a409a4, alone on the machine): configuration elvox; signoff 1.6c; verdict SIGNOFF OPEN; spec check 2693 s of wall time; faults check 356 s of wall time (from build/signoff/elvox/report.json).
+
+Each figure is the sum of ngspice's own analysis time over the decks of one step, as each deck's log prints it, beside the transient time points that ngspice accepted (`rusage accept`), which do not move with the machine's load. CPU ms per 1000 points is taken over the decks that ran a transient; a step of .ac, .op, .dc or .noise decks alone has no transient. Icarus and Python time is not counted.
 
 ### Spec check
 
-| Bench | Corner | Step | CPU s |
-|---|---|---|---|
-| loop | ff_cold | lpf | 0 |
-| loop | ff_cold | pilot | 231 |
-| loop | ff_cold | pump | 121 |
-| loop | ff_cold | search | 170 |
-| loop | ff_cold | settle | 410 |
-| loop | ff_cold | tran | 1075 |
-| loop | ff_cold | tune | 338 |
-| loop | ss_hot | lpf | 0 |
-| loop | ss_hot | pilot | 199 |
-| loop | ss_hot | pump | 108 |
-| loop | ss_hot | search | 114 |
-| loop | ss_hot | settle | 369 |
-| loop | ss_hot | tran | 685 |
-| loop | ss_hot | tune | 241 |
-| loop | tt | lpf | 0 |
-| loop | tt | pilot | 232 |
-| loop | tt | pump | 52 |
-| loop | tt | search | 145 |
-| loop | tt | settle | 421 |
-| loop | tt | tran | 884 |
-| loop | tt | tune | 291 |
-| model | ff_cold | divider | 61 |
-| model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 34 |
-| model | ff_cold | pushing | 676 |
-| model | ff_cold | ring | 869 |
-| model | ff_cold | spur | 46 |
-| model | ff_cold | vreg_ac | 9 |
-| model | ff_cold | vreg_start | 10 |
-| model | ss_hot | divider | 65 |
-| model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 28 |
-| model | ss_hot | pushing | 551 |
-| model | ss_hot | ring | 622 |
-| model | ss_hot | spur | 35 |
-| model | ss_hot | vreg_ac | 6 |
-| model | ss_hot | vreg_start | 8 |
-| model | tt | divider | 71 |
-| model | tt | lpf | 0 |
-| model | tt | pump | 26 |
-| model | tt | pushing | 640 |
-| model | tt | ring | 747 |
-| model | tt | spur | 29 |
-| model | tt | vreg_ac | 6 |
-| model | tt | vreg_start | 8 |
+| Bench | Corner | Step | CPU s | Accepted points | CPU ms per 1000 points |
+|---|---|---|---|---|---|
+| gain | ff_cold | lpf | 0 | no transient | no transient |
+| gain | ff_cold | pump | 61 | 12155 | 5057.6 |
+| gain | ff_cold | ring | 246 | 22892 | 10731.2 |
+| gain | ss_hot | lpf | 0 | no transient | no transient |
+| gain | ss_hot | pump | 68 | 12072 | 5644.8 |
+| gain | ss_hot | ring | 174 | 17457 | 9968.2 |
+| gain | tt | lpf | 0 | no transient | no transient |
+| gain | tt | pump | 62 | 12096 | 5133.3 |
+| gain | tt | ring | 232 | 21453 | 10808.5 |
+| loop | ff_cold | lpf | 0 | no transient | no transient |
+| loop | ff_cold | pilot | 161 | 4847 | 33178.3 |
+| loop | ff_cold | pump | 75 | 11102 | 6796.7 |
+| loop | ff_cold | search | 57 | 6346 | 9022.2 |
+| loop | ff_cold | settle | 313 | 35304 | 8867.7 |
+| loop | ff_cold | tran | 1674 | 57509 | 29115.7 |
+| loop | ff_cold | tune | 119 | 12451 | 9561.2 |
+| loop | ss_hot | lpf | 0 | no transient | no transient |
+| loop | ss_hot | pilot | 89 | 3877 | 22857.1 |
+| loop | ss_hot | pump | 56 | 11052 | 5024.5 |
+| loop | ss_hot | search | 47 | 5316 | 8892.2 |
+| loop | ss_hot | settle | 303 | 34093 | 8879.7 |
+| loop | ss_hot | tran | 1149 | 45880 | 25037.0 |
+| loop | ss_hot | tune | 105 | 10065 | 10413.1 |
+| loop | tt | lpf | 0 | no transient | no transient |
+| loop | tt | pilot | 104 | 4296 | 24236.0 |
+| loop | tt | pump | 27 | 5529 | 4811.3 |
+| loop | tt | search | 61 | 5762 | 10537.7 |
+| loop | tt | settle | 284 | 34595 | 8220.6 |
+| loop | tt | tran | 1397 | 48949 | 28538.6 |
+| loop | tt | tune | 123 | 11384 | 10834.4 |
+| model | ff_cold | divider | 32 | 20586 | 1536.6 |
+| model | ff_cold | lpf | 0 | no transient | no transient |
+| model | ff_cold | pump | 16 | 6644 | 2357.8 |
+| model | ff_cold | pushing | 402 | 86859 | 4586.5 |
+| model | ff_cold | ring | 348 | 34627 | 10045.5 |
+| model | ff_cold | spur | 28 | 4010 | 6927.2 |
+| model | ff_cold | vreg_ac | 5 | no transient | no transient |
+| model | ff_cold | vreg_start | 6 | 466 | 12802.8 |
+| model | ss_hot | divider | 31 | 20586 | 1481.8 |
+| model | ss_hot | lpf | 0 | no transient | no transient |
+| model | ss_hot | pump | 13 | 6569 | 1906.2 |
+| model | ss_hot | pushing | 308 | 80841 | 3775.0 |
+| model | ss_hot | ring | 268 | 28203 | 9506.0 |
+| model | ss_hot | spur | 27 | 4010 | 6682.6 |
+| model | ss_hot | vreg_ac | 3 | no transient | no transient |
+| model | ss_hot | vreg_start | 5 | 429 | 10843.2 |
+| model | tt | divider | 30 | 20586 | 1459.4 |
+| model | tt | lpf | 0 | no transient | no transient |
+| model | tt | pump | 13 | 6599 | 2007.7 |
+| model | tt | pushing | 371 | 84036 | 4373.4 |
+| model | tt | ring | 307 | 31793 | 9649.2 |
+| model | tt | spur | 23 | 4010 | 5837.3 |
+| model | tt | vreg_ac | 4 | no transient | no transient |
+| model | tt | vreg_start | 5 | 448 | 10357.3 |
 
-| Bench | Corner | CPU minutes |
-|---|---|---|
-| loop | ff_cold | 39.1 |
-| loop | ss_hot | 28.6 |
-| loop | tt | 33.7 |
-| model | ff_cold | 28.4 |
-| model | ss_hot | 21.9 |
-| model | tt | 25.4 |
+| Bench | Corner | CPU minutes | Accepted points | CPU ms per 1000 points |
+|---|---|---|---|---|
+| gain | ff_cold | 5.1 | 35047 | 8763.4 |
+| gain | ss_hot | 4.0 | 29529 | 8200.7 |
+| gain | tt | 4.9 | 33549 | 8762.4 |
+| loop | ff_cold | 40.0 | 127559 | 18815.2 |
+| loop | ss_hot | 29.1 | 110283 | 15847.0 |
+| loop | tt | 33.3 | 110515 | 18061.9 |
+| model | ff_cold | 13.9 | 153192 | 5400.2 |
+| model | ss_hot | 10.9 | 140638 | 4605.8 |
+| model | tt | 12.5 | 147472 | 5056.1 |
 
-Sum: 177.2 CPU-minutes of ngspice analysis.
+Sum: 153.8 CPU-minutes of ngspice analysis, 887784 accepted points, 10371.6 CPU ms per 1000 points.
 
 ### Fault logic_loss_of_lock_cleared
 
-| Bench | Corner | Step | CPU s |
-|---|---|---|---|
-
-| Bench | Corner | CPU minutes |
-|---|---|---|
-
-Sum: 0.0 CPU-minutes of ngspice analysis.
+No ngspice deck ran.
 
 ### Fault lpf_r1_decade_low
 
-| Bench | Corner | Step | CPU s |
-|---|---|---|---|
-| model | ff_cold | divider | 69 |
-| model | ff_cold | lpf | 0 |
-| model | ff_cold | pump | 30 |
-| model | ff_cold | pushing | 1030 |
-| model | ff_cold | ring | 760 |
-| model | ff_cold | spur | 45 |
-| model | ff_cold | vreg_ac | 13 |
-| model | ff_cold | vreg_start | 13 |
-| model | ss_hot | divider | 58 |
-| model | ss_hot | lpf | 0 |
-| model | ss_hot | pump | 23 |
-| model | ss_hot | pushing | 708 |
-| model | ss_hot | ring | 533 |
-| model | ss_hot | spur | 57 |
-| model | ss_hot | vreg_ac | 9 |
-| model | ss_hot | vreg_start | 12 |
-| model | tt | divider | 71 |
-| model | tt | lpf | 0 |
-| model | tt | pump | 32 |
-| model | tt | pushing | 896 |
-| model | tt | ring | 670 |
-| model | tt | spur | 47 |
-| model | tt | vreg_ac | 10 |
-| model | tt | vreg_start | 12 |
+| Bench | Corner | Step | CPU s | Accepted points | CPU ms per 1000 points |
+|---|---|---|---|---|---|
+| gain | ff_cold | lpf | 0 | no transient | no transient |
+| gain | ff_cold | pump | 78 | 12155 | 6389.6 |
+| gain | ff_cold | ring | 251 | 22892 | 10976.2 |
+| gain | ss_hot | lpf | 0 | no transient | no transient |
+| gain | ss_hot | pump | 78 | 12072 | 6498.9 |
+| gain | ss_hot | ring | 174 | 17457 | 9953.2 |
+| gain | tt | lpf | 0 | no transient | no transient |
+| gain | tt | pump | 71 | 12096 | 5842.2 |
+| gain | tt | ring | 238 | 21453 | 11112.0 |
 
-| Bench | Corner | CPU minutes |
-|---|---|---|
-| model | ff_cold | 32.7 |
-| model | ss_hot | 23.4 |
-| model | tt | 29.0 |
+| Bench | Corner | CPU minutes | Accepted points | CPU ms per 1000 points |
+|---|---|---|---|---|
+| gain | ff_cold | 5.5 | 35047 | 9385.5 |
+| gain | ss_hot | 4.2 | 29529 | 8541.0 |
+| gain | tt | 5.2 | 33549 | 9212.0 |
 
-Sum: 85.0 CPU-minutes of ngspice analysis.
+Sum: 14.8 CPU-minutes of ngspice analysis, 98125 accepted points, 9072.0 CPU ms per 1000 points.
 
-Whole run: 262.2 CPU-minutes of ngspice analysis.
+Whole run: 168.6 CPU-minutes of ngspice analysis, 985909 accepted points, 10242.3 CPU ms per 1000 points.

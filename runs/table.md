@@ -4,23 +4,23 @@
 | Lowest output frequency reached continuously from 4.0 GHz down, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at most 3.9 | 3.8108 | GHz | ff_cold | 3.6211 | 3.8108 | met on the schematic |
 | Highest output frequency reached continuously from 4.0 GHz up, over the 16 bands and the control window (oscillator bench; schematic, extracted once drawn) | at least 4.1 | 4.3537 | GHz | ss_hot | 4.3537 | 4.5043 | met on the schematic |
 | Overlap of each pair of adjacent bands over the control window, as a fraction of their step, one value a pair (oscillator bench; schematic, extracted once drawn) | at least 0.2 | 0.468 | step | tt | 0.468 | 2.363 | met on the schematic |
-| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.839 | MHz | ff_cold | 2.839 | 3.456 | met on the schematic |
-| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.754 | dB | ff_cold | 1.181 | 1.754 | met on the schematic |
+| Closed-loop -3 dB bandwidth of the jitter transfer, one value for each band that reaches 4.0 GHz inside the control window (model) | at least 2.5, at most 4 | 2.693 | MHz | tt | 2.693 | 3.762 | met on the schematic |
+| Jitter-transfer peaking, one value for each band that reaches 4.0 GHz inside the control window (model) | at most 2 | 1.787 | dB | ff_cold | 1.14 | 1.787 | met on the schematic |
 | Integrated jitter, rms, 10 kHz to 62.5 MHz, with a -150 dBc/Hz reference floor (model from .noise and the impulse sensitivity function) | at most 1.5 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter 1.0 ps rms | at most 1 |  | ps |  |  |  | not measured (stretch) |
 | Peak-to-peak jitter for a 10 mV supply sine, worst over 100 kHz to 50 MHz (model, with pushing from the oscillator, buffer and divider benches) | at most 6 | 7.114 | ps | ss_hot | 4.48 | 7.114 | missed on the schematic |
-| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -77.65 | dBc | ss_hot | -82.88 | -77.65 | met on the schematic |
+| Reference spur at 125 MHz offset (detector and pump bench in lock on schematic, with the oscillator bench's Kvco) | at most -40 | -67.28 | dBc | ss_hot | -92.93 | -67.28 | met on the schematic |
 | Stretch: cold-start lock, band search included (model with the logic's search) | at most 5 | 193.36 | us | tt | 192.85 | 193.36 | missed on the schematic (stretch) |
 | Settling run at typical: from preset band code and control voltage with a phase error, the loop reaches and holds lock (reference path, detector, pump, filter and bias on transistors; oscillator and dividers behavioural, fitted to their benches at the corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling run at every corner, as lock_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run at typical, every analog block on transistors, ten reference cycles started in lock: the pump corrects the applied phase error with the right sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run at every corner, as lock_transistors_typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor run: oscillator cycles in each of the ten divided cycles | at least 32, at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 4.0077 | GHz | ff_cold | 4.0048 | 4.0077 | met on the schematic |
+| Transistor run: output frequency in the intended mode (N = 32 from 125 MHz), not the doubled-frequency mode | at least 3.96, at most 4.04 | 4.0079 | GHz | ff_cold | 3.9957 | 4.0079 | met on the schematic |
 | Transistor run: the eight buffer outputs step by +45 degrees in the intended rotation | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 | 32.1 | % | ff_cold | 4.57 | 32.1 | missed on the schematic |
-| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 35.537 | mW | tt | 35.537 | 35.537 | met on the schematic |
-| Supply power in lock at every corner, printed only | at most 45 | 40.748 | mW | ff_cold | 30.579 | 40.748 | met on the schematic (stretch) |
+| Model against the settling run and the transistor run on the response to a phase step (model and schematic, extracted once drawn) | at most 20 | 7.4 | % | ss_hot | 2.45 | 7.4 | met on the schematic |
+| Supply power in lock, monitor off (transistor run; schematic, extracted once drawn) | at most 45 | 35.448 | mW | tt | 35.41 | 35.448 | met on the schematic |
+| Supply power in lock at every corner, printed only | at most 45 | 40.496 | mW | ff_cold | 30.584 | 40.496 | met on the schematic (stretch) |
 | Each adjacent phase spacing's deviation from 45 degrees, untrimmed, at the buffer outputs, over the fixed-seed mismatch run (extracted oscillator bench) | at most 3 |  | deg |  |  |  | not measured |
 | The same without mismatch, at every corner | at most 3 |  | deg |  |  |  | not measured |
 | Ring started from rest with its enable ramped, at band codes 0 and 15 and start kicks of both signs: each start ends in the intended mode and rotation, one value a start (schematic, extracted once drawn) | at least 1 |  |  |  |  |  | not measured |
@@ -34,7 +34,7 @@
 | Worst hold slack, slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Largest voltage between two terminals of any oscillator-core device at band 0, the smallest tank capacitance (model bench ring step, schematic) | at most 1.6 | 1.425 | V | ff_cold | 1.368 | 1.425 | met on the schematic |
-| Loop-gain factor (a scale on Icp R1 Kvco) that best fits the model's phase-step response, built from the filter, pump and tuning curve simulated at the corner, to each closed-loop run's errors: settling run, then transistor run (loop bench, schematic) | at least 0.85, at most 1.15 | 1.619 |  | ff_cold | 0.849 | 1.619 | missed on the schematic |
+| Loop-gain factor (a scale on Icp R1 Kvco) that best fits the model's phase-step response, built from the filter, pump and tuning curve simulated at the corner, to each closed-loop run's errors: settling run, then transistor run (loop bench, schematic) | at least 0.85, at most 1.15 | 0.861 |  | ff_cold | 0.861 | 0.968 | met on the schematic |
 | Whole pushing of the ring below 3 MHz: frequency shift of a 20 mV supply step with every path settled, VREG through vreg and the biases moving together (model bench pushing step, schematic) | at most 5 | 10.12 | MHz/V | ff_cold | 5.22 | 10.12 | missed on the schematic |
 | vreg's rejection of VDD at 0.1, 1 and 3 MHz with 5 mA on the rail (model bench vreg step, schematic) | at least 12 | 23.86 | dB | tt | 23.86 | 40.83 | met on the schematic |
 | vreg's rejection of VDD at 0.1, 1 and 3 MHz with 25 mA on the rail (model bench vreg step, schematic) | at least 12 | 16.01 | dB | ss_hot | 16.01 | 36.85 | met on the schematic |
