@@ -86,3 +86,13 @@ caught. After run C the calibration's TARGET was lowered, and the model bench wa
 each corner alone (run D).
 
 Run C's table and values were replaced in `runs/table.md` and `runs/values.csv` by run G's.
+
+## Run L
+
+`bash .ci/run` in a fresh clone of commit 4a409a4 with an empty HOME and no other simulation on the
+machine (8 cores), 2026-12-22. The tests passed (559). `signoff run` took 3049 s of wall time: the
+spec check 2693 s, the faults 356 s (the filter fault reran the gain bench at the three corners, the
+logic fault the logic bench). The spec check's wall time is set by the loop bench at ff_cold, whose
+decks ran one after another on one core (40.0 CPU-minutes). The verdict was SIGNOFF OPEN. A 2-core
+machine was not run; on one, the three loop benches alone would need about 51 minutes of their own
+on two cores, before the model and gain benches.
