@@ -189,9 +189,9 @@ def pilot(corner, tuning):
             "ref_delay": float(ref[0] - PILOT_REF_START), "cpu": cpu_seconds(corner, "loop_pilot")}
 
 
-# Every analog block on transistors, started at the trimmed voltage with the first reference edge
-# on the first feedback edge. After TRAN_LEAD cycles closed at zero error the reference's phase
-# steps by sign times TRAN_STEP in the generator, and the run lasts TRAN_CYCLES cycles more.
+# Every analog block on transistors from the trimmed voltage, the first reference edge on the
+# first feedback edge. After TRAN_LEAD cycles at zero error the generator steps the reference's
+# phase by sign times TRAN_STEP, and the run goes on for TRAN_CYCLES cycles.
 def transistor_run(corner, tuning, timing, code, name, sign):
     # The pilot ran at the tuning's lock voltage, so its edges are stretched to the trimmed
     # frequency, counting from the ring's kick.
@@ -211,8 +211,7 @@ def transistor_run(corner, tuning, timing, code, name, sign):
     return {"table": table, "fb_edge": fb_edge, "cpu": cpu_seconds(corner, "loop_tran", tag)}
 
 
-# One run of the pair: its errors from the first reference edge, and the ring, phases and power
-# over the TRAN_CYCLES cycles after the step
+# one run's errors, ring, phases and power
 def tran_record(corner, run):
     whole = run["table"]
     late = measure.column(whole, "time") > run["fb_edge"] - 0.25 / F_REF
@@ -433,8 +432,7 @@ def gain_ratio(tuning, timing, parts, errors, start):
                             start["periods"], parts["code"], offset=parts["offset"])
 
 
-# The pair against the model's pair from the filter's state at the step, on the curve anchored at
-# the lead-in
+# the pair against the model's pair, on the curve anchored at the lead-in
 def pair_agreement(tuning, parts, pair):
     curve, params = loop_model(tuning, pair["anchor"], parts)
     start = pair["start"]
@@ -503,7 +501,7 @@ def loop(corner):
     for name in ("c1", "c2", "c3"):
         print(f"model_{name}_pf = {parts['filter'][name] * 1e12:.4f}", flush=True)
 
-    # the pair first, as it takes longest; at most two decks at once
+    # the pair first, as it takes longest
     with ThreadPoolExecutor(max_workers=decks.workers(2)) as pool:
         running = [pool.submit(transistor_run, corner, tuning, timing, parts["code"], name, sign)
                    for name, sign in TRAN_RUNS]

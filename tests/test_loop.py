@@ -604,9 +604,8 @@ def test_paired_errors_need_every_cycle():
         measure.paired_errors(plus, minus, 0, CYCLES)
 
 
-# The review's case: an offset of about 1.8 MHz left at the step and a loop at 0.4 of the model's
-# gain. A pump of 300 uA at code 4 halves the model's step by about the fourth cycle's slope, as
-# the bench's loop does.
+# An offset of about 1.8 MHz left at the step, and a loop at 0.4 of the model's gain. With 300 uA
+# at code 4 the model's step falls to a quarter by the tenth cycle, near the bench's loop.
 DRIFT = 1.8e6
 PAIR_ICP = 300e-6
 
@@ -620,7 +619,7 @@ def pair_case():
 
 
 def drifting_run(tuning, timing, parts, start, gain, drift, first):
-    # the ring runs drift away from the anchored curve, and the loop at gain times the model's
+    # the ring off the anchored curve by the drift, the loop at gain times the model's
     loop_curve, params = blocks.loop_model(tuning, timing, parts)
     ring = model.TuningCurve({tuning["band"]: (tuning["vtune"], np.asarray(timing["curve"]) + drift)})
     return model.phase_response(ring, tuning["band"], replace(params, icp=gain * params.icp),

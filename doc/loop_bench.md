@@ -268,35 +268,63 @@ and the half difference moves by less than 0.05 ps with the drift.
 
 ## Results
 
-Figures of the runs with `make loop CORNER=...` (schematic). The settling run has the oscillator
-and dividers behavioural, and every other run is on transistors. The CPU time of each run is kept
-in `runs/loop_cpu.md`.
+Figures of the loop bench (`make loop CORNER=...`, schematic), one corner at a time. The settling
+run has the oscillator and dividers behavioural, and every other run is on transistors. F1 (tt), F2
+(ss_hot) and F3 (ff_cold) ran at commit c7ea635, with the detector whose shortest pulse is about
+230 ps and the pump's charge at zero skew in the model. The CPU time of each deck, with its
+accepted time points, is kept in `runs/loop_cpu.md`.
 
-L1 (tt) and L2 (ff_cold) ran the loop at ICP code 4 with the pump's DC current in the model and a
-settling run of 140 cycles. L3 (ff_cold) and L4 (tt) are the bench as described here, at the
-calibrated code, with the pump in pulse mode and 170 settling cycles (L3 with four cycles a skew).
+| Figure | Run | tt (F1) | ss_hot (F2) | ff_cold (F3) |
+|---|---|---|---|---|
+| Band chosen by the search, band tuned | search, tune | 8, 8 | 7, 7 | 11, 11 |
+| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.5093, 208.9 | 0.6704, 179.0 | 0.5836, 171.3 |
+| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 5.05, 0.4852 | 5.29, 0.6435 | 2.80, 0.5678 |
+| ICP code, pump at that code (uA), charge at zero skew (fC) | blocks | 4, 453.1, 1.13 | 3, 429.1, 6.46 | 6, 569.8, -0.72 |
+| Locked, lock time (us), held cycles, final error (ps) | settle | 1, 1.042, 40, -15.5 | 1, 0.506, 107, -9.5 | 1, 0.674, 86, -2.6 |
+| Lead-in errors (ps) | tran | 3.6, -3.3, -6.3 | -4.1, -8.8, -10.4 | -2.3, -6.4, -10.8 |
+| Lead-in frequency (GHz), channel voltage (V), VREG (V) | tran | 4.00178, 0.4923, 0.8319 | 4.00084, 0.6460, 0.8352 | 4.00251, 0.5747, 0.8304 |
+| Anchor's shift of the tuning curve (MHz) | tran | 5.35 | 5.61 | 4.04 |
+| Half difference at the step and after ten cycles (ps) | tran | 149.45, 47.87 | 149.64, 49.96 | 149.16, 51.11 |
+| Half sum at the step and after ten cycles (ps) | tran | -9.9, -33.9 | -12.2, -25.4 | -17.0, -74.3 |
+| tran_vtune_mv, tran_sign_ok | tran | 23.5, 1 | 25.7, 1 | 26.3, 1 |
+| tran_count, tran_order_ok, tran_rot_v | tran | 32 (all 20), 1 and 1, 1.199 | 32 (all 20), 1 and 1, 1.139 | 32 (all 20), 1 and 1, 1.259 |
+| tran_fout_ghz, plus and minus run | tran | 4.00640, 3.99613 | 4.00576, 3.99570 | 4.00792, 3.99796 |
+| VREG over the ten cycles (V), power_mw, plus and minus run | tran | 0.8428, 35.45 and 35.41 | 0.8436, 30.61 and 30.58 | 0.8427, 40.50 and 40.47 |
+| step_err_pct, settling run and pair (%) | both | 2.24, 3.24 | 7.40, 3.67 | 6.89, 6.68 |
+| gain_ratio, settling run and pair | both | 0.966, 0.928 | 0.922, 0.914 | 0.901, 0.861 |
+| CPU-minutes: search, tune, pilot, blocks, settle, pair; sum | all | 1.0, 1.7, 1.9, 0.5, 4.8, 20.2; 30.1 | 0.8, 1.7, 1.4, 1.1, 4.4, 20.0; 29.4 | 1.1, (57.1), 2.8, 1.4, 5.1, 31.5; 44.4 with P3's tune |
 
-| Figure | Run | tt (L1) | ff_cold (L2) | ff_cold (L3) | tt (L4) |
-|---|---|---|---|---|---|
-| Band chosen by the search, band tuned | search, tune | 9, 9 | 12, 12 | 12, 12 | 9, 9 |
-| Lock voltage of the tuning run (V), Kvco there (MHz/V) | tune | 0.6251, 223.8 | 0.7213, 165.8 | 0.7213, 165.8 | 0.6251, 223.8 |
-| C_fast, C_ch (pF), R_ch (kohm) | tune | 0.023, 1.277, 2.470 | 0.022, 1.191, 2.212 | 0.022, 1.191, 2.212 | 0.023, 1.277, 2.470 |
-| Pilot's offset from the tuning curve (MHz), trimmed lock voltage (V) | pilot | 6.67, 0.5953 | 6.40, 0.6827 | 6.38, 0.6829 | 6.68, 0.5953 |
-| VMIDL, VMID, VMIDH (V) | blocks | | | 0.3897, 0.5104, 0.6040 | 0.4157, 0.5447, 0.6445 |
-| ICP code | blocks | 4 (fixed) | 4 (fixed) | 5 (calibrated) | 3 (calibrated) |
-| Pump at code 4 (uA) | blocks | 451.7 (DC) | 476.6 (DC) | 471.0 (pulse mode) | 451.1 (pulse mode) |
-| Pump at the run's code (uA), offset (fC) | blocks | | | 517.5, -1.56 | 407.6, -2.51 |
-| R1 (kohm), C1 (pF), C2 (pF), R3 (kohm), C3 (pF) | blocks | 4.674, 75.02, 1.756, 1.999, 0.102 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.172, 67.54, 1.581, 1.788, 0.092 | 4.674, 75.02, 1.756, 1.999, 0.102 |
-| Locked, lock time (us), held cycles | settle | 1, 0.266, 107 | 0, 0.834, 36 | 1, 0.498, 108 | 1, 0.554, 101 |
-| First error and error after ten cycles (ps) | tran | 147.2, 51.3 | 146.4, 75.9 | 146.3, 69.1 | 147.2, 60.4 |
-| tran_vtune_mv, tran_sign_ok | tran | 18.9, 1 | 24.2, 0 | 25.5, 1 | 18.6, 1 |
-| tran_fout_ghz, power_mw | tran | 4.00472, 33.14 | 4.00364, 38.39 | 4.00398, 38.46 | 4.00427, 33.07 |
-| step_err_pct, settling and transistor run (%) | both | 6.65, 9.51 | 11.78, 9.15 | 13.36, 8.58 | 6.33, 10.25 |
-| gain_ratio, settling and transistor run | both | 0.916, 0.901 | 0.835, 0.879 | 0.827, 0.895 | 0.915, 0.887 |
+The lead-in is in lock within 2.5 MHz (its errors move by 2 to 7 ps a cycle as the rail
+recovers), and the anchor's shift agrees with the pilot's offset within 0.3 MHz at tt and ss_hot
+and 1.2 MHz at ff_cold. In every pair the two decks agree exactly before the step. The half sum,
+the drift with the pump's asymmetry, moves by 24.0, 13.2 and 57.3 ps over the ten cycles, at
+ff_cold more than half of the half difference's own fall of 98 ps, and none of it reaches the
+judged figures.
 
-At the calibrated code the transistor run halves its error at ff_cold (0.472 of the first) and at
-tt (0.410), and the settling run locks after 62 and 64 cycles. The settling run's gain_ratio at
-ff_cold stays below 0.85. ss_hot has not been run with this bench.
+ngspice's analysis time follows the machine's load, as its accepted time points do not. F3's
+tuning deck was held stopped for about 55 minutes while a whole signoff run had the machine, and its
+figure (in parentheses) is not its cost: it accepted 12451 time points, as in P3, where it took
+148.5 s. F3's pair took 1891 s for 57509 points, where P3's took 1410 s for the same count.
+
+P1 (tt), P2 (ss_hot) and P3 (ff_cold) ran at commit 4fbcd7b, with the earlier detector (pulses of
+about 540 ps) and no pump offset in the model. There the pair's half difference fell from 149.45,
+149.64 and 149.16 ps to 49.32, 54.41 and 52.33 ps (tran_sign_ok 1 at each), with step_err_pct 3.53,
+2.71 and 6.90 % and gain_ratio 0.935, 0.968 and 0.865, while the settling run read 4.57, 7.95 and
+8.47 % and 0.964, 0.849 and 0.880. The single transistor run of run J had read 1.236, 1.113 and
+1.619 at the same corners. With the pump's offset in the model the same settling records fit
+0.944, 0.874 and 0.882. In F2 the offset has the other sign with the new detector, and the fit
+without it would read 0.968 instead of 0.922.
+
+The pump's charge a cycle in the pair, taken from the filter's stored charge (C1, C2, C3 and the
+cores' load at the nodes just before each pulse), rings from cycle to cycle after the step: on the
+half difference between 0.75 and 1.14 of the held pulse-mode current at tt (P1) and between 0.79
+and 1.06 at ff_cold (P3), with means near the fitted ratios. VCTRL jumps by Icp times the pulse
+over C2 (about 53 mV in a 150 ps pulse at ff_cold, code 6), and the pump's replica amplifier and
+dump follower lag it.
+
+The earlier runs L1 to L4 (commits 44a36a4 to fff9642) had one transistor run started with the
+reference leading by 150 ps. At ff_cold (L3, commit 324f006) the settling run's ratio came out at
+0.827.
 
 In pulse mode the pump's effective current is within 1.2 % of its DC value (471.0 against
 476.6 uA at ff_cold, and 449.8 against 451.7 uA at tt in a pump run of this bench's deck alone),
@@ -311,4 +339,7 @@ each pulse (C2 takes the pulse, about 0.33 V/ns). With VCTRL held by a source, p
 0.97 to 0.99 of that current (-500, +500 and +1000 ps at the lock voltage), and held at 0.80, 0.90
 and 1.00 V the charge at +150 ps is 76.1, 73.9 and 61.5 fC. The pump therefore loses current when
 its output moves fast and far during a pulse, which a measurement with VCTRL held cannot show and
-the model, with one current for every pulse, does not follow.
+the model, with one current for every pulse, does not follow. The same copy of P2's settling deck at ss_hot gives 0.50
+to 1.05 of 394 uA times the net UP time over the first 35 cycles, ringing with a period of about
+nine cycles, while VCTRL overshoots to 0.776 V against a lock voltage of 0.644 V. There the dump
+follower's node lags VCTRL by up to 134 mV and the replica node leads it by up to 96 mV.

@@ -152,3 +152,45 @@ At 60 ps the run took more Newton iterations a point and saved little, and it re
 0.18 us earlier than at 40 ps for the same circuit, so the step stays at 40 ps. The run's length
 stays at 170 cycles, because the settling run at ff_cold in run H locked after 0.81 us (101
 cycles), and 140 cycles would leave 39 held cycles against the 40 judged.
+
+## The transistor pair
+
+Runs P1 to P3 are `make loop CORNER=...` on the schematic at commit 4fbcd7b, one corner at a time,
+with one or two other simulations on the machine (load average 2.5 to 5). Under signoff each bench
+gets one core, so the two transistor runs and the settling run followed one another. Each figure
+is ngspice's own analysis time, with the accepted time points beside it.
+
+| Deck | P1, tt | P2, ss_hot | P3, ff_cold |
+|---|---|---|---|
+| loop_band (four codes) | 47.1 s, 5762 points | 41.6 s, 5316 points | 69.5 s, 6346 points |
+| loop_tune | 105.3 s, 11384 points | 78.8 s, 10065 points | 148.5 s, 12451 points |
+| loop_pilot | 102.5 s, 4314 points | 82.3 s, 3877 points | 157.0 s, 4857 points |
+| lpf and loop_pump (four or eight skews) | 25.6 s | 51.1 s | 65.2 s |
+| loop_settle | 184.7 s, 34373 points | 225.1 s, 34035 points | 191.5 s, 34732 points |
+| loop_tran, plus run | 461.6 s, 24777 points | 460.7 s, 22940 points | 706.6 s, 28999 points |
+| loop_tran, minus run | 471.2 s, 24105 points | 504.7 s, 22940 points | 703.6 s, 28510 points |
+| Sum, CPU-minutes | 23.3 | 24.1 | 34.0 |
+
+Each transistor run simulates about 113 ns: the ring's start and the dividers' release up to the
+first feedback edge (8.5 to 9.3 ns), the three-cycle lead-in and the ten cycles after the step.
+The pair costs about twice the single run of run J. The runs share their first 28 to 29 ns, which
+is simulated twice, since ngspice can't continue one transient from a saved state.
+
+F1 to F3 are the same bench at commit c7ea635, with the new detector, again one corner at a time.
+The accepted time points of each deck are within 2 % of P1 to P3's (the detector changed
+between them), while the analysis time moved by up to 34 %. F3's tuning deck was held stopped for about 55
+minutes while a whole signoff run had the machine, and its time is left out of the sum.
+
+| Deck | F1, tt | F2, ss_hot | F3, ff_cold |
+|---|---|---|---|
+| loop_band (four codes) | 57.8 s, 5762 points | 48.1 s, 5316 points | 66.3 s, 6346 points |
+| loop_tune | 104.6 s, 11384 points | 100.6 s, 10065 points | (3428.5 s), 12451 points |
+| loop_pilot | 114.4 s, 4289 points | 84.6 s, 3877 points | 167.8 s, 4847 points |
+| lpf and loop_pump (four or eight skews) | 29.0 s | 67.6 s | 82.5 s |
+| loop_settle | 289.0 s, 34594 points | 263.2 s, 34093 points | 305.5 s, 35304 points |
+| loop_tran, plus run | 577.1 s, 24846 points | 615.9 s, 22940 points | 957.4 s, 28992 points |
+| loop_tran, minus run | 632.4 s, 24112 points | 583.7 s, 22940 points | 934.0 s, 28517 points |
+| Sum, CPU-minutes | 30.1 | 29.4 | 41.9 without the tuning deck |
+
+Over the three corners the bench took 81 CPU-minutes in P1 to P3 and about 104 in F1 to F3 (with
+P3's tuning time in F3), against the 60 planned for it. The pair is 67 to 71 % of each corner.
