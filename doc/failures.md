@@ -241,8 +241,8 @@ from the schematic, in the bench named, on the design of the round the entry bel
 |---|---|---|
 | A single transistor run can meet the half rule and the agreement with a loop at 0.4 of the model's gain (review of run J: 140.4 to -4.0 ps at ff_cold, gain_ratio 1.619) | The ring's start leaves a drift of a few MHz (the rail, VTUNE's 10 mV and the cores' bias) through the judged cycles, and a lead-in alone does not remove it, as R1 C1 takes about 44 cycles | Two runs, identical up to a reference phase step of +150 ps in one and -150 ps in the other after three cycles in lock, judged on half their difference. At ff_cold (loop bench, commit 4fbcd7b) the half difference fell from 149.2 to 52.3 ps with gain_ratio 0.865 and step_err_pct 6.90, while half the sum went from -16.4 to -70.8 ps |
 | A reference phase step made at once at the sine's trough moved the first stepped REF_CK edge by 141.7 ps of 150, and the tenth by 149.6 ps (bias_ref, ref_buf and cml2cmos alone at tt) | The jump removes a sliver of the trough, an area of about 0.4 V times 150 ps, which the receiver's 20 ns input coupling turns into an offset | The sine's advance ramps linearly from the peak to the stepped sine's trough, centred on a falling crossing: 149.4 ps at the first edge |
-| The settling run's gain_ratio read 0.849 at ss_hot (run J, and the loop bench at commit 4fbcd7b) | In part the model: the pump gives -4.24 fC a cycle at zero skew at ss_hot, so the run ends on a static error of about 11 ps (12.2 ps over its last 40 cycles), which a model that settles to zero can only follow as a slower loop | The pump's charge at zero skew (`pump_offset_fc`) is added at each reference edge in the model: 0.874 at ss_hot, 0.944 at tt and 0.882 at ff_cold from the same records (0.849, 0.964 and 0.880 without it). With the detector of about 230 ps (loop bench, commit c7ea635) the charge is +6.46 fC at ss_hot, and the settling run reads 0.922 there (0.968 without the charge), 0.966 at tt and 0.901 at ff_cold |
+| The settling run's gain_ratio read 0.849 at ss_hot (run J, and the loop bench at commit 4fbcd7b) | In part the model: the pump gives -4.24 fC a cycle at zero skew at ss_hot, so the run ends on a static error of about 11 ps (12.2 ps over its last 40 cycles), which a model that settles to zero can only follow as a slower loop | The pump's charge at zero skew (`pump_offset_fc`) is added at each reference edge in the model: 0.874 at ss_hot, 0.944 at tt and 0.882 at ff_cold from the same records (0.849, 0.964 and 0.880 without it). With the detector of about 230 ps (loop bench, commit c7ea635 at tt, be35c68 at ss_hot and ff_cold) the charge is +6.46 fC at ss_hot, and the settling run reads 0.922 there (0.968 without the charge), 0.966 at tt and 0.901 at ff_cold |
 | Fitted from cycles 5, 10, 20, 30 and 40 of the same ss_hot record, with the offset, the settling run's ratio reads 0.795, 0.811, 0.800, 0.714 and 0.678 | The pump in large signal. In a 330 ns copy of the deck with a 0 V source between pump and VCTRL, the pump's charge a cycle is 0.50 to 1.05 of 394 uA times the net UP time over the first 35 cycles, ringing with a period of about nine cycles, while VCTRL overshoots to 0.776 V against a lock voltage of 0.644 V. The dump follower's node lags VCTRL by up to 134 mV and still sits 24 to 38 mV under it after 35 cycles, and the replica node leads VCTRL by up to 96 mV | Not fixed: it lies in the pump's replica amplifier and dump follower, which ring for tens of cycles after VCTRL moves. The full record meets 0.85 with the offset |
-| The pair's gain_ratio read 0.865 at ff_cold, against 0.935 at tt and 0.968 at ss_hot (commit 4fbcd7b) | The same pump behaviour in small signal. VCTRL jumps about 53 mV in each 150 ps pulse at code 6 (C2 takes the pulse), and the pump's charge a cycle, from the filter's stored charge in the two runs, rings between 0.69 and 1.13 of the held pulse-mode current, a mean of about 0.89 on the half difference (about 0.94 at tt) | Met. With the detector of about 230 ps (commit c7ea635) the pair reads 0.928, 0.914 and 0.861 at tt, ss_hot and ff_cold, its pump share at ff_cold 0.84 to 1.02 |
+| The pair's gain_ratio read 0.865 at ff_cold, against 0.935 at tt and 0.968 at ss_hot (commit 4fbcd7b) | The same pump behaviour in small signal. VCTRL jumps about 53 mV in each 150 ps pulse at code 6 (C2 takes the pulse), and the pump's charge a cycle, from the filter's stored charge in the two runs, rings between 0.69 and 1.13 of the held pulse-mode current, a mean of about 0.89 on the half difference (about 0.94 at tt) | Met. With the detector of about 230 ps (commits c7ea635 and be35c68) the pair reads 0.928, 0.914 and 0.861 at tt, ss_hot and ff_cold, its pump share at ff_cold 0.84 to 1.02 |
 | The pump measured in pulse mode on its own filter and the cores' load, VCTRL free, 12 cycles a skew (hand runs from the bench's decks) | The charge a cycle still rings after 12 cycles (52 to 75 fC at +150 ps at tt), so the last two cycles give 0.887, 0.981 and 0.903 of the held current at tt, ss_hot and ff_cold, which does not follow the pairs' 0.935, 0.968 and 0.865 | Not kept: the pump stays measured with VCTRL held |
 

@@ -176,7 +176,8 @@ first feedback edge (8.5 to 9.3 ns), the three-cycle lead-in and the ten cycles 
 The pair costs about twice the single run of run J. The runs share their first 28 to 29 ns, which
 is simulated twice, since ngspice can't continue one transient from a saved state.
 
-F1 to F3 are the same bench at commit c7ea635, with the new detector, again one corner at a time.
+F1 to F3 are the same bench with the new detector, F1 at commit c7ea635 and F2 and F3 at be35c68
+(the pilot deck's detector starts cleared), again one corner at a time.
 The accepted time points of each deck are within 2 % of P1 to P3's (the detector changed
 between them), while the analysis time moved by up to 34 %. F3's tuning deck was held stopped for about 55
 minutes while a whole signoff run had the machine, and its time is left out of the sum.
