@@ -269,11 +269,11 @@ and the half difference moves by less than 0.05 ps with the drift.
 ## Results
 
 Figures of the loop bench (`make loop CORNER=...`, schematic), one corner at a time. The settling
-run has the oscillator and dividers behavioural, and every other run is on transistors. F1 (tt) ran at
-commit c7ea635, F2 (ss_hot) and F3 (ff_cold) at be35c68, which adds only the detector's cleared
+run has the oscillator and dividers behavioural, and every other run is on transistors. F1 (tt) ran
+at commit c7ea635, F2 (ss_hot) and F3 (ff_cold) at be35c68, which adds only the detector's cleared
 start to the pilot deck. All three have the detector whose shortest pulse is about 230 ps and the
-pump's charge at zero skew in the model. The CPU time of each deck, with its
-accepted time points, is kept in `runs/loop_cpu.md`.
+pump's charge at zero skew in the model. The CPU time of each deck, with its accepted time points,
+is kept in `runs/loop_cpu.md`.
 
 | Figure | Run | tt (F1) | ss_hot (F2) | ff_cold (F3) |
 |---|---|---|---|---|
