@@ -407,3 +407,9 @@ Rows 44 to 52 are faults of run J's design, rows 53 to 57 those of the revised p
      - medium
      - Not built yet.
      - ``runs/cpu_whole_run.md`` of each whole run, with time points. Pending: ``run_time``.
+   * - 58
+     - The register description reads GAIN_FAIL as a loop off its window, but band 11 at ff_cold
+       ends at code 7 with GAIN_FAIL inside the window.
+     - low
+     - The calibration text says what GAIN_FAIL with LOCK means.
+     - Rows bandwidth and peaking at ff_cold (run L).

@@ -46,8 +46,8 @@ ended SIGNOFF OPEN: every failing item is on the pending list, and both faults w
 | cover_low (cover_lo_ghz) | 3.90 GHz or less | 3.708 | 3.621 | 3.811 | model bench, ring step | met |
 | cover_high (cover_hi_ghz) | 4.10 GHz or more | 4.433 | 4.354 | 4.504 | ring step | met |
 | band_overlap (overlap_frac, least) | 0.20 step | 0.468 | 0.568 | 0.535 | ring step | met |
-| supply_jitter (supply_jitter_ps) | 6 ps | 4.48 | 7.11 | 4.85 | model with pushing by frequency | missed at ss_hot |
-| push_low (push_low_mhz_per_v, the project's own) | 5 MHz/V | 5.22 | 8.12 | 10.12 | pushing step, supply step with every path settled | missed |
+| supply_jitter (supply_jitter_ps) | 6 ps | 4.48 | 7.11 | 4.85 | model with pushing by frequency | failing at every corner with the band bits driven from VDD; the figures hold B0 to B3 and RING_EN on fixed sources |
+| push_low (push_low_mhz_per_v, the project's own) | 5 MHz/V | 5.22 | 8.12 | 10.12 | pushing step, supply step with every path settled (bits held; larger with the bits on VDD) | missed |
 | ref_spur (spur_dbc) | -40 dBc | -79.3 | -67.3 | -92.9 | spur step with the ring's Kvco | met |
 | core_stress (core_vmax_v, the project's own) | 1.6 V | 1.397 | 1.368 | 1.425 | ring step, band 0 | met |
 | vreg_headroom (vreg_headroom_mv, the project's own) | 50 mV | 176.5 | 85.9 | 257.9 | vreg step, 25 mA | met |

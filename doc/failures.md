@@ -235,6 +235,7 @@ from the schematic, in the bench named, on the design of the round the entry bel
 | div_drv drew 0.326 mA at tt instead of 0.393 mA (0.27 to 0.35 mA over the corners), and its output fell by 14 to 17 %, with the phases 0.18 V below VREG | Its pair's source sits about 0.35 V lower and its tail leaves saturation | A tail at half the density gave only 0.31 against 0.295 mA at ss_hot and was not kept. The chain still divides by 32 at every corner and at ss, 1.14 V, -40 C |
 | With VVAR's pull-ups on their own reference, its drain held near VVAR, VVAR still moved 10.72 % of a VDD ripple at ss, 1.14 V, -40 C (11.3 % before) and push_low read 7.39 MHz/V at ss_hot (notes bench bias_ac and pushing step at ss_hot, commit ab66972, with 200 pF on the rail; push_low was 8.45 MHz/V before the change) | With 0.11 V across them the pull-ups leave saturation, and the reference's drain, 36 mV below VVAR, does not follow them there. VG2's pull-up and the ring's own VDD term are unchanged | Open. A 2 um PMOS in the reference overcorrects (-1.3 % at ss_hot, -8.0 % at the crossing, hand runs) |
 | With the taps and buffers on VREG, the loop bench's transistor run at ff_cold carried the leading reference's error from 140.4 to -4.0 ps in ten cycles, and the model agreement read 32.1 % (gain_ratio 1.619; run J), against 9.1 % in run I | The run starts the ring from its operating point. The ring's start draws the rail down by about 20 mV, and vreg brings it back over tens of ns, inside the judged cycles, which raises the ring's frequency in the direction that the leading reference's correction needs | Open: the transistor run must start with the rail settled, or with the error that this drift opposes |
+| supply_jitter read 4.48 and 4.85 ps at tt and ff_cold, inside 6 ps, and push_low 5.22 to 10.12 MHz/V (pushing step and loop model, run J) | The pushing benches hold B0 to B3 and RING_EN on fixed sources at the corner's supply. On the chip the controller drives them from VDD, and each bit is the gate of a bank switch, so an on switch's resistance, and the capacitance it puts across the tank, follows the supply | Open. Both rows are missed at every corner with the bits on VDD, and the figures are stated as read with the bits held |
 
 ## Gain bench
 

@@ -61,7 +61,8 @@ capacitor, a gate follows the drain it is coupled to, and the drains follow VREG
 
 `benches/push_ring.sp` is the same circuit in a transient at 5 ps, started by an 80 fC kick into
 D0P. The band bits and RING_EN come from fixed sources at the corner's supply, so they do not follow
-the step or the tones. Frequency comes from the rising zero crossings of core 0's differential drain
+the step or the tones. On the chip the controller drives them from VDD, so these figures leave out
+the bank's gate path. Frequency comes from the rising zero crossings of core 0's differential drain
 voltage. All runs share the start-up, and each is compared with the run without a disturbance
 (`push_base`) edge by edge, so the slow settling of the bias nodes after start-up cancels.
 
@@ -174,9 +175,10 @@ Run J (`bash .ci/run`, commit 11f6840, schematic) gives these figures at the thr
 Over the three corners VVAR moves 1.4 to 1.7 % of a ripple and VG2 1.9 to 4.2 %, and the paths
 differ by 3.3 to 16.1 ps/V. At ss_hot the ring's own VDD term, sens_vdd_mhz_per_v, is -6.3 MHz/V.
 
-push_low misses 5 MHz/V at every corner (`elvox:spec:push_low` in `signoff/pending`), and the
-supply jitter misses 6 ps at ss_hot, where the tones set it (`elvox:spec:supply_jitter`). With the
-taps and buffers on the rail the bank is the largest path left, and the bench holds its bits still.
+push_low misses 5 MHz/V at every corner (`elvox:spec:push_low` in `signoff/pending`). The supply
+jitter misses 6 ps at every corner with the bits driven from VDD (`elvox:spec:supply_jitter`). With
+the bits held, as in these figures, it misses at ss_hot only, where the tones set it. With the taps
+and buffers on the rail the bank is the largest path left.
 VG2 misses 3 % at ss_hot, where about 0.23 V is left across its pull-up (`bias_supply_rejection`).
 The paths' difference meets 30 ps/V at the three corners and lies above it at the two crossings run
 (`path_diff_crossings`, `runs/crossings.md`).

@@ -97,11 +97,15 @@ tune.
 A chord of 210 MHz/V over the 0.10 V between VMID and VMIDH is 21 MHz at the ring, or 1.31 MHz at Q4,
 so 8192 reference cycles (65.5 us) give a difference of 21 MHz x 8192 / (16 x 125 MHz) = 86.0 counts,
 and 10 pump units (code 4) on that chord make 860. The loop's bandwidth follows the product of the
-pump units and Kvco at the lock point. The reset value of TARGET is 820 (0x0334), which centres the
-calibrated bandwidth of every reaching band in the 2.5 to 4 MHz window at the three corners (rows
-bandwidth and peaking in `runs/table.md`, model bench after the logic's calibration). A code step changes the
+pump units and Kvco at the lock point. The reset value of TARGET is 820 (0x0334), which keeps the
+calibrated bandwidth of every reaching band inside the 2.5 to 4 MHz window at the three corners (rows
+bandwidth and peaking in `runs/table.md`, gain bench after the logic's calibration). A code step changes the
 loop gain by 1/(6 + ICP), from 17 % at code 0 to 8 % at code 6, and S is good to about two counts in
 86.
+
+At ff_cold band 11 needs more than code 7 gives, so GAIN_FAIL is set there with the bandwidth still
+inside the window (2.798 MHz with 1.79 dB of peaking in run L's gain bench). GAIN_FAIL with LOCK
+means that the calibration ended at an end code, not that the loop is off its window.
 
 ## Lock and loss of lock
 
